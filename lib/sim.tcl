@@ -1,0 +1,60 @@
+# sim.tcl -- run ngspice decks in a build folder and read their results.
+#
+# A deck prints its measurements as lines "RESULT <name> <value>" (ngspice
+# 'echo' in the .control section); run returns them as a dict.
+
+namespace eval ::sp::sim {}
+
+proc ::sp::sim::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+    set env(PDK) ihp-sg13g2
+    set k [file join $env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $k libs.tech ngspice models]]} {
+        return -code error "IHP SG13G2 kit not found under PDK_ROOT=$env(PDK_ROOT) (need $k/libs.tech/ngspice/models)"
+    }
+    return $k
+}
+
+# Write text to file atomically (temp file + rename): a failed step never
+# leaves a half-written file behind.
+proc ::sp::sim::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set fh [open $tmp w]
+    puts -nonewline $fh $text
+    close $fh
+    file rename -force $tmp $path
+}
+
+# Run deck text as DIR/NAME.sp; returns dict of RESULT values.
+proc ::sp::sim::run {dir name deck} {
+    set k [kit]
+    file mkdir $dir
+    file copy -force [file join $k libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    write_atomic [file join $dir $name.sp] $deck
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $name.sp >& $name.log} msg]
+    cd $here
+    set fh [open $log r]; set text [read $fh]; close $fh
+    set res [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^RESULT\s+(\S+)\s+(\S+)} $line -> k v]} { dict set res $k $v }
+    }
+    if {[regexp -line {^(Error|ERROR).*$} $text err] || [dict size $res] == 0} {
+        if {![info exists err]} { set err "no RESULT line" }
+        return -code error "ngspice deck $dir/$name.sp failed: $err (see $log)"
+    }
+    return $res
+}
+
+# Results files: TSV with header  block view corner temp_c param measured
+proc ::sp::sim::results_header {} { return "block\tview\tcorner\ttemp_c\tparam\tmeasured" }
+
+proc ::sp::sim::write_results {path rows} {
+    set lines [list [results_header]]
+    foreach r $rows { lappend lines [join $r \t] }
+    write_atomic $path [join $lines \n]\n
+}
