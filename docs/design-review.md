@@ -1,0 +1,164 @@
+# stackpad design review (milestone 1)
+
+Where the project's physics is decided. Every number is a hand figure first, then a first
+ngspice figure. The ngspice figures come from `tclsh stackpad review` (hand-written decks in
+`docs/review/review.tcl`, results in `build/review/numbers.tsv`) and from the S-parameter bench
+(`tclsh stackpad bench stack_sp tests/cases/stacks/s4x4.stack -corners tt`). Unless stated:
+4x4 stack (8 fingers, 23.12 um x 1.26 um), kit `dio_tt`/`mos_tt`, 27 C, ESD model section.
+
+Block reviews that hang off this one: the rail clamp (`docs/clamp-review.md`), the mux and
+scan register (`docs/mux-review.md`).
+
+## a. Stack diode: device, model and geometry
+
+**Device.** On bulk SG13G2 the only junction that can be put in series is p+ in n-well: the
+n+/p-sub diode's anode is the common substrate. A stack diode is therefore p+ fingers in an
+n-well tub of its own, with n+ well-contact stripes between the fingers; every tub also forms an
+n-well/p-substrate junction from its cathode node to SUB. Between them sits the vertical
+p+/n-well/p-sub PNP (section "left open" below).
+
+**Two simulation views of the same silicon** (`models/stackpad.lib`, one subcircuit
+`spd_pnw A C SUB`, two sections):
+
+| use | p+/n-well junction | n-well/p-sub junction | why |
+|---|---|---|---|
+| conduction, C, RF, HBM/TLP, harmonics (`esd`) | `diodevdd_mod` (sg13g2_esd.lib), area = fingers x w x l | `dsub_2kv_mod` (sg13g2_esd.lib), area = tub area | the kit's ESD diode models are fitted for conduction up to ESD currents; dpantenna's kilo-ohm series resistance (dparea rs = 173 kohm.um^2) would give absurd HBM/TLP voltages and a distorted GHz capacitance |
+| leakage over temperature (`leak`) | `dpantenna` w = finger_w, l = finger_l, m = fingers | `ddnwpsub` (diodes.lib) w/l = tub | fitted for reverse bias, -15..1 V, -40..125 C (diodes.lib header); the ESD models' reverse currents are a by-product of their fit |
+
+The two agree where both are valid: zero-bias area capacitance 0.872 fF/um^2 (diodevdd_mod cj0)
+against 0.825 fF/um^2 (dparea cj), 5 % apart. Leakage differs: at 125 C the pad of the 4x4
+draws 30 nA with the ESD models and 2.5 nA with the reverse-fitted ones (review decks
+`topo_esd_vdd`, `topo_leak_vdd`); the leakage rows use the reverse-fitted view.
+
+**LVS and simulation describe the same silicon.** Magic extracts a marked p+/n-well diode as
+`dpantenna w l` (ihp-sg13g2-extract.tech: `device pdiode dpantenna *pdiode nwell`). The
+generator writes each stack diode with the same finger w, l and count; `spd_pnw` is the
+simulation wrapper of exactly those fingers, plus the tub junction whose size comes from
+`lib/geometry.tcl` - the single place where the drawn geometry is derived (the layout generator
+uses it too). Magic writes the tub junction only as a floating capacitance; the extracted view
+maps each extracted dpantenna group back onto `spd_pnw` (issue 5).
+
+**Geometry.** `diodevdd_mod` is a level-1 model scaled by area only (no cjsw/jsw): its series
+resistance is rs/area = 289.6 ohm.um^2 / A. That scaling is honest only near the fitted shape:
+the kit's ESD diode is one p+ stripe 1.26 um x 27.78 um (35 um^2, P/A = 1.66 /um; read from
+`libs.tech/magic/diodevdd_2kv.tcl`). So the stack diode keeps the **1.26 um stripe** and scales
+by finger count and finger length: a finger of 23.12 um x 1.26 um has P/A = 1.67 /um, the
+fitted ratio. The thesis's SOI stripe (0.46 um, P/A = 4.4 /um) would sit outside the fit.
+Per 4x4 diode: p+ area 8 x 23.12 x 1.26 = 233.1 um^2 (C = 203 fF at 0 V, rs = 1.24 ohm);
+tub 19.36 um x 25.36 um = 491 um^2.
+
+## b. Topology
+
+Thesis (SOI): two anti-parallel strings of N diodes from pad to ground. On bulk:
+
+1. **3.3 V DC on the pad with the strings returned to VSS.** The forward string carries
+   3.3 V / 4 = 0.83 V per diode: hand, I = Is exp(V/nVt) = 1.1e-16 A x exp(0.83/0.0269) =
+   2.7 mA; ngspice 2.1 mA at 27 C, 30 mA at 125 C (`topo_esd_vss`). The leakage spec (1 nA)
+   would need about 10 series diodes at 27 C and more hot. A pad-to-VSS stack cannot sit on a DC-biased pad.
+2. **A negative swing once an n-well sits on the pad.** The backward string's last cathode is an
+   n-well on the pad; its junction to the grounded substrate is a single diode from VSS to the
+   pad. At -1 V the pad sinks 3.8 A (`negswing_vss`): negative swings clamp at one diode, the
+   stack is asymmetric, and HD2 is large: -10.5 dBc at 20 dBm with RET = VSS (`harm_vss_20`).
+   Symmetry on bulk needs every n-well above the substrate.
+3. **HBM current.** Positive zap to VSS: pad -> forward string -> RET; if RET is VDD, on through
+   the rail clamp to VSS. Negative zap (pad below VSS): p-sub -> pad n-well directly
+   (one junction; ngspice -0.85 V at 2 kV with RET grounded, `hbm_neg`) and the backward string.
+
+**Choice.**
+- **RF (GSG) stack pads**: the anti-parallel strings return to **RET = VDD (3.3 V)**,
+  AC-grounded by the rail decap and the clamp; the pad sits at VDD through the stack (DC-blocked
+  probe or bias-tee at 3.3 V). With 0 V across the stack the pad leaks only the tubs' reverse
+  current (14 fA at 27 C, 2.5 nA at 125 C, `topo_leak_vdd`), and every n-well stays above the
+  substrate while the pad stays above about -0.4 V: at the top drive level the pad's minimum is
+  -0.43 V (`harm_vdd_23`) and HD2 is -58 dBc against -10.8 dBc with RET = VSS. A positive zap
+  to VSS then passes through the clamp, which adds its voltage (issue 4 reports that path).
+- **Protected DC pads** (the shared Kelvin sense pad, scan pins, supplies): dual diode - one
+  p+/n-well diode pad -> VDD, one n+/p-sub diode VSS -> pad - plus the RC-triggered rail clamp.
+  Leakage is two reverse junctions; the HBM path is one diode plus the clamp.
+- The tile uses the stack topology on RF1..RF3 (`tile/tile.plan`) and the dual-diode cell on
+  every DC pad.
+
+## c. Hand figures beside the first ngspice figures
+
+| row | hand | first ngspice | limit |
+|---|---|---|---|
+| leak_27 | tub reverse current, area + edge diffusion terms: ~5 fA | 14 fA (`topo_leak_vdd`) | 1 nA |
+| leak_125 | x7e4 (xti 2.1, Eg 1.11 eV): ~0.3 nA; the kit's generation/edge terms add more | 2.5 nA | 50 nA |
+| standby | clamp FET ~2000 um x 0.084 pA/um + 8 mux gates x 54 pA + register ~0.1 nA: < 1 nA | per-um off currents 0.084 pA/um (n), 0.23 pA/um (p) (`mos_leak`) | 100 nA |
+| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench) | 200 fF |
+| rl_5g | shunt C in 50/50 ohm: abs(Gamma) = wCZ0/sqrt(4+(wCZ0)^2) = 0.113: 18.9 dB | 18.87 dB | 15 dB |
+| hd2_hd3 | HD2 from the pad tub's C(V) (dC/dV = -2.3 fF/V at 3.3 V): -64 dBc; HD3 from conduction above 4 x 0.85 V | HD2 -58.1 dBc, HD3 -23.7 dBc: 34.4 dB at 23 dBm (`harm_vdd_23`) | 30 dB |
+| hbm_peak | 1.2 A: 4 x (1.04 x 25.9 mV x ln(1.2 A / 1.1e-16 A) + 1.2 A x 1.24 ohm) = 9.9 V | 10.12 V (`hbm_pos`, stack alone) | 11.2 V |
+| mux_ron | L/(mu Cox W Vov): 2.6 kohm.um / 100 um for the nmos at mid-rail, pmos in parallel: ~45 ohm | 45.8 ohm, n 100/0.45 + p 200/0.45 (`tg_ron`) | 50 ohm |
+| mux_off (27 C) | 100 um x 0.084 pA/um + 200 um x 0.23 pA/um = 54 pA | same per-um sims | 100 pA |
+| mux_off_125 | 100 x 27 pA + 200 x 40 pA = 10.7 nA | same per-um sims | 20 nA |
+| clamp_ftrig | displacement C.dV/dt: 5 pF x 3.3 V/10 us = 1.7 uA; channel off (RC node lags 3 mV on 1 ms, 0.33 V on 10 us) | issue 4 | 10 uA |
+| clamp_leak | 2000 um x 0.084 pA/um = 0.17 nA | issue 4 | 30 nA |
+
+Added rows and why: **mux_off_125** - the brief's 100 pA names no temperature; it is kept at
+27 C. At 125 C no transmission gate can meet both: for a gate with the pmos twice the nmos,
+Ron x Ioff = 45.8 ohm x 10.7 nA = 0.49 uV at 125 C and does not depend on W, so Ron <= 50 ohm
+forces an off current of at least 9.8 nA (more at the slow corner, where Ron needs more W). The limit of
+20 nA follows from what the leakage does there: the sense path reads a voltage (error
+20 nA x 50 ohm = 1 uV), and the off current adds to the RF pad's leakage, where 2.5 nA + 20 nA
+stays inside leak_125 (50 nA). **clamp_ftrig** - 10 uA: a falsely triggered clamp draws
+milliamps, the displacement current of a 10 us ramp about 1.7 uA; 10 uA separates the two by
+more than two decades. **clamp_leak** - 30 nA: the clamp's share of the 100 nA standby budget.
+
+## d. Gate-oxide limit for hbm_peak
+
+The kit gives the HV oxide's thickness and its 3.3 V operating maximum but no breakdown
+figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib).
+- DC (ramped) breakdown of thermal SiO2: about 12.5 MV/cm -> 9.3 V at 7.4 nm.
+- Under ~100 ns pulses the breakdown voltage of thin oxides is about 1.5 x the DC figure
+  (published TLP studies of gate oxides, e.g. Ille et al., Microelectronics Reliability 49,
+  2009, cao2019 reference [13]): V_BD,100ns ~ 14 V. This is an estimate from the literature,
+  not a kit figure; the next tile should carry an HV gate-oxide capacitor for TLP to measure it.
+- Margin rule: the peak pad voltage stays 20 % below V_BD,100ns: **limit 11.2 V**. The rule
+  also covers the 5-15 % spread between HBM testers and the overshoot that a 1 ns simulation
+  step may miss.
+- The limit applies to the stack alone (pad to RET, issue 3) and to a protected DC pad through
+  the real clamp path (issue 4). An RF pad zapped to VSS adds the clamp's voltage to the
+  stack's 10.1 V; the RF characterisation pads protect no gate, and the LNA of the next round
+  must size its stack with the clamp in the path.
+
+## e. Top drive level and the harmonic bench
+
+- Frequency 900 MHz (the thesis's), single tone from a 50 ohm source, 50 ohm load, stack in
+  shunt at the pad as in the S-parameter bench; pad DC = RET = VDD = 3.3 V.
+- Sweep: available power 10 to 30 dBm in 1 dB steps (thesis 10 to 40 dBm; above 30 dBm the
+  4x4 conducts amperes and the bulk pad goes below the substrate).
+- **Top drive level: 23 dBm**, the 1 dB compression point of the 4x4 at tt 27 C: the pad's
+  fundamental is 0.86 dB below its linear value at 23 dBm and 1.38 dB at 24 dBm. It is the
+  highest level at which the pad still passes the signal; above it the stack is clamping.
+  At 20 dBm HD3 (-54.1 dBc) is still below HD2 (-59.2 dBc, the tub's C(V)): the stack has
+  not started to conduct, which is why the row is defined at the compression point.
+- Harmonics 1..5 from an FFT over an integer number of settled periods (the bench states
+  window and noise floor; issue 3).
+
+## f. The capacitance trend
+
+With series capacitance Cd = 203 fF per diode and a tub capacitance Cs = 17 fF (3.3 V reverse)
+on every internal node, a string is a capacitive ladder whose input capacitance does not fall
+as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own tub):
+
+| stack | pure 1/N (2 Cd/N) | with the tubs | thesis measured / simulated (SOI) |
+|---|---|---|---|
+| 4x4 | 101.6 fF | 145.1 fF | 48 / 59 fF |
+| 12x12 | 33.9 fF | 119.2 fF | 18 / 20 fF |
+| 16x16 | 25.4 fF | 118.9 fF | 16 / 15 fF |
+
+On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
+margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
+higher tub bias, or fewer fingers per diode. The thesis figures are comparison points only.
+
+## Left open (known, not modelled)
+
+- **The vertical PNP** p+/n-well/p-sub (kit `pnpMPA`, bf = 1.1, fitted on 2 um^2 devices at
+  low current) turns part of a forward-biased diode's current into substrate current
+  (Darlington effect of diode strings). It lowers the voltage of the later diodes of a
+  conducting string and raises the pad-to-substrate current under HBM/TLP. The `esd` view does
+  not include it; the TLP measurement on the tile will show it (substrate current at the
+  guard ring).
+- Diodes have no process corners or statistics in the kit: their extremes are temperature
+  and the deterministic width-asymmetry sweep (issue 3).
