@@ -1,15 +1,17 @@
 """S-parameter post-processing (scikit-rf): C, Q, return loss, mismatch loss.
 
-usage: sparam.py FILE.s2p OUT.csv
-Prints 'RESULT cpad_2g4 <fF>' and 'RESULT rl_5g <dB>'; writes the per-frequency
-table to OUT.csv.  Formulas: mehmood2013 sections 1.7 and 3.3.
+usage: sparam.py FILE.s2p OUT.csv [OUT.png TITLE]
+Prints 'RESULT cpad_2g4 <fF>' and 'RESULT rl_5g <dB>' (and q_2g4, ml_2g4);
+writes the per-frequency table (f, C, Q, RL, ML) to OUT.csv and, when OUT.png
+is given, C and Q against frequency.  Formulas: mehmood2013 sections 1.7
+and 3.3.
 """
 import sys
 import numpy as np
 import skrf as rf
 
 
-def main(s2p, out):
+def main(s2p, out, png=None, title=None):
     n = rf.Network(s2p)
     f = n.f
     z21 = n.z[:, 1, 0]
@@ -29,6 +31,26 @@ def main(s2p, out):
 
     print(f"RESULT cpad_2g4 {at(c, 2.4e9) * 1e15:.6g}")
     print(f"RESULT rl_5g {at(rl, 5e9):.6g}")
+    print(f"RESULT q_2g4 {at(q, 2.4e9):.6g}")
+    print(f"RESULT ml_2g4 {at(ml, 2.4e9):.6g}")
+    if png:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, ax = plt.subplots(figsize=(6.4, 4.8))
+        ax.plot(f / 1e9, c * 1e15, "C0-", label="C")
+        ax.set_xlabel("frequency [GHz]")
+        ax.set_ylabel("C = -1/(2 pi f Im Z21) [fF]", color="C0")
+        ax.set_ylim(0, 1.2 * np.nanmax(c * 1e15))
+        ax.ticklabel_format(axis="y", useOffset=False)
+        ax.axvline(2.4, color="grey", ls=":", lw=0.8)
+        ax2 = ax.twinx()
+        ax2.semilogy(f / 1e9, q, "C1-", label="Q")
+        ax2.set_ylabel("Q = -Im Z21 / Re Z21", color="C1")
+        ax.set_title(title or s2p, fontsize=9)
+        ax.grid(True, alpha=0.4)
+        fig.tight_layout()
+        fig.savefig(png, dpi=110)
 
 
 if __name__ == "__main__":

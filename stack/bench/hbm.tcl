@@ -1,12 +1,15 @@
 # stack/bench/hbm.tcl -- human-body-model zap of a stack, pad to RET.
 #
 # Source (JS-001 style): 100 pF charged to the stress voltage (initial
-# condition, .tran uic), 1500 ohm and a series inductance Ls = 5 uH.
+# condition, .tran uic), 1500 ohm and a series inductance Ls = 2.5 uH.
 #   JS-001 specifies the short-circuit waveform, not a circuit: peak
-#   0.60..0.73 A/kV, 10-90 % rise 2..10 ns, decay 130..170 ns.  The often
-#   quoted 7.5 uH gives a 10-90 % rise of 2.2*L/R ~ 11 ns in this lumped
-#   circuit (no tester stray capacitances), outside the window; 5 uH gives
-#   ~7 ns, inside it.  hbm_cal below measures the source on a short (a test).
+#   0.60..0.73 A/kV (1.20..1.47 A at 2 kV), 10-90 % rise 2..10 ns, decay
+#   130..170 ns.  Ls is the tester's parasitic: the often quoted 7.5 uH gives
+#   (measured with hbm_cal) 0.610 A/kV and 8.6 ns, at the slow, low edge of
+#   the window, and a pad peak 0.3 V lower on the 4x4; 2.5 uH gives
+#   0.640 A/kV, 3.2 ns, 150 ns -- the fast end of a legal tester, the worse
+#   case for the pad voltage, so hbm_peak is stated for it.  hbm_cal below
+#   measures the source on a short (a test).
 # DUT: the stack alone, VDD and VSS unpowered: RET = 0 V reference, SUB
 #   floating (1 GOhm to RET for DC).  Floating SUB is the worst case for the
 #   negative zap: the backward string must carry it, as the forward string
@@ -22,7 +25,7 @@
 namespace eval ::sp::stackb {
     variable HBM_C 100e-12
     variable HBM_R 1500
-    variable HBM_L 5e-6
+    variable HBM_L 2.5e-6
     variable HBM_T 600e-9
 }
 
@@ -66,6 +69,19 @@ proc ::sp::stackb::hbm_cal {dir {kv 2.0}} {
     set r [::sp::sim::run $dir hbm_cal $deck]
     dict set r ipk_per_kv [expr {[dict get $r ipk] / $kv}]
     return $r
+}
+
+# The JS-001 short-circuit window; returns the list of violations (empty
+# when the source is a legal HBM source).
+proc ::sp::stackb::hbm_cal_check {cal} {
+    set bad {}
+    set k [dict get $cal ipk_per_kv]
+    set r [expr {[dict get $cal rise]*1e9}]
+    set t [expr {[dict get $cal decay]*1e9}]
+    if {$k < 0.60 || $k > 0.73} { lappend bad [format "peak %.3f A/kV outside 0.60..0.73 A/kV" $k] }
+    if {$r < 2 || $r > 10}      { lappend bad [format "10-90 %% rise %.2f ns outside 2..10 ns" $r] }
+    if {$t < 130 || $t > 170}   { lappend bad [format "decay %.1f ns outside 130..170 ns" $t] }
+    return $bad
 }
 
 # One HBM deck: zaps at the voltages vlist (signed, V); sub is 'float' or
@@ -139,14 +155,20 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     set dir [::sp::stackb::rundir $d hbm $view $corner]
     file mkdir $dir
     set cal [::sp::stackb::hbm_cal $dir 2.0]
-    set zaps [::sp::stackb::hbm_run $d $corner $view $dir hbm {2000 -2000} float]
+    set bad [::sp::stackb::hbm_cal_check $cal]
+    if {[llength $bad]} {
+        return -code error "HBM source fails its calibration on a short (JS-001 window): [join $bad {; }]"
+    }
+    # per-junction currents and energies need the schematic's device names
+    set withdev [expr {$view eq "schematic"}]
+    set zaps [::sp::stackb::hbm_run $d $corner $view $dir hbm {2000 -2000} float $withdev]
     set zret [::sp::stackb::hbm_run $d $corner $view $dir hbm_subret {2000 -2000} ret 0]
     set peak 0.0
     foreach z $zaps { set peak [expr {max($peak, abs([dict get $z vpk]))}] }
 
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
-    lappend rep "source: 100 pF, 1500 ohm, Ls 5 uH; on a short at 2 kV: peak [format %.3f [dict get $cal ipk]] A\
+    lappend rep "source: 100 pF, 1500 ohm, Ls [expr {$::sp::stackb::HBM_L*1e6}] uH; on a short at 2 kV: peak [format %.3f [dict get $cal ipk]] A\
  ([format %.3f [dict get $cal ipk_per_kv]] A/kV), rise 10-90 % [format %.2f [expr {[dict get $cal rise]*1e9}]] ns,\
  decay to 36.8 % [format %.1f [expr {[dict get $cal decay]*1e9}]] ns"
     lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case)"

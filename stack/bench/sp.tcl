@@ -6,6 +6,7 @@
 # ML = 1/(1-|S11|^2)  (mehmood2013 section 1.7 and 3.3).
 #
 # short form (CI): 0.5..10 GHz, 96 points.  long form: 0.5..10 GHz, 951 points.
+# Views: sp.csv (f, C, Q, RL, ML) and cq.png (C and Q against frequency).
 
 proc ::sp::bench::stack_sp {d corner view form} {
     set name [dict get $d name]
@@ -25,11 +26,12 @@ proc ::sp::bench::stack_sp {d corner view form} {
         ".control" \
         "sp lin $npts 0.5e9 10e9" \
         "let Rbase=50" \
-        "wrs2p $dir/$name.s2p" \
+        "wrs2p $name.s2p" \
         "echo RESULT done 1" \
         ".endc" ".end"] \n]
     ::sp::sim::run $dir sp $deck
-    set r [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv]
+    set r [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv $dir/cq.png \
+        "C and Q, stack $name, $view, corner $corner, [dict get $c temp] C, pad DC = RET = 3.3 V"]
     set rows {}
     lappend rows [list $name $view $corner [dict get $c temp] cpad_2g4 [dict get $r cpad_2g4]]
     lappend rows [list $name $view $corner [dict get $c temp] rl_5g [dict get $r rl_5g]]

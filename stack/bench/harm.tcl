@@ -1,0 +1,150 @@
+# stack/bench/harm.tcl -- large-signal harmonics of a stack (design review e).
+#
+# Bench (as the S-parameter bench, thesis Figure 22): 900 MHz single tone
+#   from a 50 ohm source, 50 ohm load, the stack in shunt at the pad.  Pad
+#   DC = VDD = RET = 3.3 V: the source's DC level is 3.3 V and the load
+#   returns to 3.3 V, so no DC flows; SUB = 0 V.  Available power P_av =
+#   Vemf^2/(8*50) swept 10..30 dBm (short form 10, 15, 20, 23, 25, 30 dBm;
+#   long form 1 dB steps).  Harmonic k's power is the load's, |V_k(pad)|^2/(2*50).
+# Transient: 60 periods, maximum step T/256; the first 40 periods settle
+#   (the stack's internal nodes find their large-signal DC levels), the last
+#   20 are resampled by ngspice 'linearize' on an exact T/256 grid and
+#   Fourier transformed by post/harm.py: rectangular window over an integer
+#   number of periods (coherent sampling: every harmonic sits on a bin, no
+#   leakage).  Noise floor = the largest non-harmonic bin below 5.5 f0 (the
+#   simulation's numerical floor, stated per power in harm.csv); the
+#   thesis's measurement floor of -85 dBm is drawn on the plot for reference.
+#   Settling check: the two 10-period halves of the window must give the
+#   same harmonics (difference stated as settle_dB).
+# Figures: hd2_hd3 = HD3 - HD2 = P3 - max(P2, floor) in dB at the top drive
+#   level 23 dBm (spec row: the 4x4's 1 dB compression point at tt 27 C,
+#   design review e; a lower bound when HD2 sits below the floor).  Report: harmonics
+#   against P_av (harm.csv, harm.png) and the forward/backward width
+#   asymmetry sweep 0..1 % (thesis Table 7: 0.86 % on the 4x4) at 23 dBm
+#   (asym.csv): the kit has no statistical diode model, so matching is
+#   covered by this deterministic sweep.
+
+namespace eval ::sp::stackb {
+    variable HARM_F0 900e6
+    variable HARM_M 256
+    variable HARM_SETTLE 40
+    variable HARM_WIN 20
+    variable HARM_TOP 23
+}
+
+# Run the harmonic deck of stack d at the powers plist (dBm); returns the
+# list of per-power dicts from post/harm.py's CSV (pav P1..P5 floor HD2 HD3
+# hd2_hd3 settle) and writes dir/tag.csv (+ dir/tag.png when png is set).
+proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
+    variable HARM_F0; variable HARM_M; variable HARM_SETTLE; variable HARM_WIN
+    set name [dict get $d name]
+    set c [::sp::corners::get $corner]
+    set T [expr {1.0/$HARM_F0}]
+    set step [format %.12e [expr {$T/$HARM_M}]]
+    set tstart [format %.12e [expr {$HARM_SETTLE*$T}]]
+    set tstop [format %.12e [expr {($HARM_SETTLE+$HARM_WIN)*$T}]]
+    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view"]
+    lappend lines {*}[preamble $d $corner $view esd]
+    lappend lines ".param vamp=1" \
+        "Vs src 0 dc 3.3 sin(3.3 {vamp} $HARM_F0)" \
+        "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 3.3" \
+        "Xdut pad sense ret 0 $name" "Vret ret 0 3.3" \
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
+    set files {}
+    foreach p $plist {
+        set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]
+        set f [file join $dir ${tag}_[string map {. p - m} $p]dBm.dat]
+        lappend files $p $f
+        lappend lines "alterparam vamp=$vamp" "reset" \
+            "tran $step $tstop $tstart $step" \
+            "meas tran vmin min v(pad)" "meas tran vmax max v(pad)" \
+            "echo PADV $p \$&vmin \$&vmax" \
+            "linearize v(pad)" "wrdata $f v(pad)" "destroy all"
+    }
+    lappend lines "echo RESULT done 1" ".endc" ".end"
+    foreach {p f} $files { file delete -force $f }
+    ::sp::sim::run $dir $tag [join $lines \n]
+    set args [list $dir/$tag.csv $HARM_F0 $HARM_M $HARM_WIN]
+    if {$png ne ""} {
+        lappend args --png $png --title "harmonics, stack $name, $view, corner $corner, [dict get $c temp] C, 900 MHz, 50 ohm"
+    }
+    foreach {p f} $files { lappend args $p:$f }
+    ::sp::python post/harm.py {*}$args
+    lassign [read_csv $dir/$tag.csv] hdr rows
+    set padv [dict create]
+    foreach r [log_rows $dir $tag PADV] { dict set padv [lindex $r 0] [lrange $r 1 2] }
+    set out {}
+    foreach r $rows {
+        set x [dict create]
+        foreach h $hdr v $r { dict set x $h $v }
+        foreach {p f} $files {
+            if {abs($p - [dict get $x pav_dBm]) < 1e-6} {
+                lassign [dict get $padv $p] vmin vmax
+                dict set x vpad_min $vmin
+                dict set x vpad_max $vmax
+            }
+        }
+        lappend out $x
+    }
+    return $out
+}
+
+# The value of field at power p from harm_run's list.
+proc ::sp::stackb::harm_at {res p field} {
+    foreach r $res {
+        if {abs([dict get $r pav_dBm] - $p) < 1e-6} { return [dict get $r $field] }
+    }
+    return -code error "no harmonic result at $p dBm"
+}
+
+proc ::sp::bench::stack_harm {d corner view form} {
+    variable ::sp::stackb::HARM_TOP
+    ::sp::stackb::form $form
+    set name [dict get $d name]
+    set c [::sp::corners::get $corner]
+    set temp [dict get $c temp]
+    set dir [::sp::stackb::rundir $d harm $view $corner]
+    file mkdir $dir
+    if {$form eq "long"} {
+        set plist {}
+        for {set p 10} {$p <= 30} {incr p} { lappend plist $p }
+        set alist {0 0.125 0.25 0.375 0.5 0.625 0.75 0.865 1.0}
+    } else {
+        set plist {10 15 20 23 25 30}
+        set alist {0 0.25 0.5 0.865 1.0}
+    }
+    set res [::sp::stackb::harm_run $d $corner $view $dir harm $plist $dir/harm.png]
+    set top [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
+    set rep [list "harmonics of stack $name ([dict get $d file]), view $view, corner $corner, $temp C" \
+        "900 MHz, 50 ohm source and load, stack in shunt at the pad, pad DC = VDD = RET = 3.3 V, SUB = 0 V" \
+        "FFT: rectangular window over 20 settled periods (after 40), T/256 grid; floor = largest non-harmonic bin" \
+        "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB)" "" \
+        "powers in dBm into the 50 ohm load; Vmin/Vmax: pad voltage extremes (V) over the window" "" \
+        [format "%-7s %8s %8s %8s %8s %8s %9s %8s %8s %7s %7s" P_av P1 P2 P3 P4 P5 floor HD3-HD2 settle Vmin Vmax]]
+    foreach r $res {
+        lappend rep [format "%-7s %8.2f %8.2f %8.2f %8.2f %8.2f %9.2f %8.2f %8.3f %7.3f %7.3f" \
+            [dict get $r pav_dBm] [dict get $r P1_dBm] [dict get $r P2_dBm] [dict get $r P3_dBm] \
+            [dict get $r P4_dBm] [dict get $r P5_dBm] [dict get $r floor_dBm] \
+            [dict get $r hd2_hd3_dB] [dict get $r settle_dB] [dict get $r vpad_min] [dict get $r vpad_max]]
+    }
+    # deterministic matching: backward string wider by a percent (Table 7)
+    set arows {}
+    lappend rep "" "width asymmetry (backward string wider), $HARM_TOP dBm ($dir/asym.csv):" \
+        [format "  %-8s %-10s %8s %8s %8s" asym_% finger_w_bwd P2 P3 HD3-HD2]
+    foreach a $alist {
+        set da [::sp::stackb::asym $d $a]
+        set ra [::sp::stackb::harm_run $da $corner $view $dir asym_[dict get $da name] [list $HARM_TOP]]
+        set r [lindex $ra 0]
+        lappend arows [list $a [dict get $da finger_w_bwd] [dict get $r P2_dBm] [dict get $r P3_dBm] [dict get $r hd2_hd3_dB]]
+        lappend rep [format "  %-8s %-10s %8.2f %8.2f %8.2f" {*}[lindex $arows end]]
+    }
+    ::sp::stackb::csv $dir/asym.csv {asym_pct finger_w_bwd_um P2_dBm P3_dBm hd2_hd3_dB} $arows
+    lappend rep "" "Monte Carlo: none for the stack.  The kit has no statistical model for these diodes\
+ (cornerDIO.lib's dio_* corners and dio_tt_stat move only the Schottky; diodevdd_mod, dsub_2kv_mod, dpantenna and\
+ ddnwpsub have no *_stat variant), so diode matching is covered by the deterministic width-asymmetry\
+ sweep above (0..1 %, bracketing thesis Table 7).  The clamp and mux blocks run MC with the kit's MOS,\
+ resistor and capacitor statistics."
+    lappend rep "" "plot: $dir/harm.png"
+    ::sp::sim::write_atomic $dir/report.txt [join $rep \n]\n
+    return [list [::sp::stackb::row $d $view $corner $temp hd2_hd3 [format %.4g $top]]]
+}

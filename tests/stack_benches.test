@@ -1,0 +1,49 @@
+# stack_benches.test -- the five stack benches of the 4x4 in their short
+# form at the three corners, through the checker (issue 3): every spec row
+# of the stack block is measured at tt, ss and ff and passes.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_benches]
+file delete -force $env(STACKPAD_BUILD)
+set s4 [file join $cases stacks s4x4.stack]
+
+foreach b {stack_sp stack_hbm stack_tlp stack_harm stack_leak} {
+    test $b-3corners "$b short form of the 4x4 runs at tt ss ff" -body {
+        set t0 [clock milliseconds]
+        lassign [run_sp bench $b $s4 -corners {tt ss ff} -form short] rc out
+        puts "$b: [expr {([clock milliseconds]-$t0)/1000.0}] s"
+        if {$rc} { puts $out }
+        set n 0
+        foreach c {tt ss ff} {
+            incr n [file exists [file join $env(STACKPAD_BUILD) results s4x4 ${b}_schematic_$c.tsv]]
+        }
+        list $rc $n
+    } -result {0 3}
+}
+
+test stack-views "the benches wrote their plots and CSVs" -body {
+    set st [file join $env(STACKPAD_BUILD) stacks s4x4]
+    set miss {}
+    foreach c {tt ss ff} {
+        foreach f [list sp_schematic_$c/cq.png tlp_schematic_$c/tlp_iv.png tlp_schematic_$c/tlp_100ns.csv \
+                       harm_schematic_$c/harm.png harm_schematic_$c/harm.csv harm_schematic_$c/asym.csv \
+                       leak_schematic_$c/leak.png leak_schematic_$c/leak.csv hbm_schematic_$c/report.txt] {
+            if {![file exists [file join $st $f]]} { lappend miss $f }
+        }
+    }
+    set miss
+} -result {}
+
+test stack-tlp-report "the TLP report gives the voltage at 0.5, 1 and 2 A" -body {
+    set fh [open [file join $env(STACKPAD_BUILD) stacks s4x4 tlp_schematic_tt report.txt]]
+    set t [read $fh]; close $fh
+    list [regexp {0.5 A: [0-9.]+ V} $t] [regexp {\n  1 A: [0-9.]+ V} $t] [regexp {\n  2 A: [0-9.]+ V} $t]
+} -result {1 1 1}
+
+test stack-check "the stack rows pass the fixed spec table at every corner" -body {
+    lassign [run_sp check -require {cpad_2g4 rl_5g hd2_hd3 hbm_peak leak_27 leak_125}] rc out
+    puts $out
+    set rc
+} -result 0
+
+cleanupTests

@@ -142,11 +142,18 @@ With series capacitance Cd = 203 fF per diode and a tub capacitance Cs = 17 fF (
 on every internal node, a string is a capacitive ladder whose input capacitance does not fall
 as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own tub):
 
-| stack | pure 1/N (2 Cd/N) | with the tubs | thesis measured / simulated (SOI) |
-|---|---|---|---|
-| 4x4 | 101.6 fF | 145.1 fF | 48 / 59 fF |
-| 12x12 | 33.9 fF | 119.2 fF | 18 / 20 fF |
-| 16x16 | 25.4 fF | 118.9 fF | 16 / 15 fF |
+| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C) | thesis measured / simulated (SOI) |
+|---|---|---|---|---|
+| 4x4 | 101.6 fF | 145.1 fF | 146.0 fF | 48 / 59 fF |
+| 12x12 | 33.9 fF | 119.2 fF | 122.0 fF | 18 / 20 fF |
+| 16x16 | 25.4 fF | 118.9 fF | 122.7 fF | 16 / 15 fF |
+
+ngspice from `stack_sp` (docs/stack-comparison.md). The ngspice 16x16 sits 0.6 % above the
+12x12: the floating mid-string nodes are fed only through forward-biased diodes from the pad
+end while their tubs leak to the substrate, so they sag (about 1.6 V in the middle of the
+16x16) and their junctions see less reverse bias. The test (`tests/stack_trend.test`)
+therefore asserts the bulk trend - a fall of more than 10 % from 4x4 to 12x12, then flat within
+2 % - not the thesis's strict 1/N fall.
 
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
