@@ -20,15 +20,26 @@ namespace eval ::sp::netlist {
     variable RFORCE 0.033
 }
 
-proc ::sp::netlist::diode_line {inst a c d nf w} {
+proc ::sp::netlist::diode_line {inst a c d nf w {form sim}} {
+    if {$form eq "lvs"} {
+        # LVS form: the kit device Magic extracts for each p+ finger
+        # (dpantenna w = finger_w, l = finger_l); the tub junction has no
+        # extracted device (docs/layout.md, LVS).
+        set out {}
+        for {set k 1} {$k <= $nf} {incr k} {
+            lappend out [format "X%s_%d %s %s dpantenna w=%gu l=%gu" $inst $k $a $c $w [dict get $d finger_l]]
+        }
+        return [join $out \n]
+    }
     set g [::sp::geom::diode $nf $w [dict get $d finger_l]]
     format "X%s %s %s SUB spd_pnw nf=%d w=%g l=%g wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" \
         $inst $a $c $nf $w [dict get $d finger_l] \
         [dict get $g wnw] [dict get $g lnw] [dict get $g anw] [dict get $g pnw]
 }
 
-# Returns the netlist text for stack dict d.
-proc ::sp::netlist::stack {d} {
+# Returns the netlist text for stack dict d.  form: sim (spd_pnw, the
+# simulation view) or lvs (kit devices as Magic extracts them, for netgen).
+proc ::sp::netlist::stack {d {form sim}} {
     variable RFORCE
     set name [dict get $d name]
     set n [dict get $d series]
@@ -44,14 +55,14 @@ proc ::sp::netlist::stack {d} {
         set a SENSE
         for {set i 1} {$i <= $n} {incr i} {
             set c [expr {$i == $n ? "RET" : "f${p}_$i"}]
-            lappend out [diode_line F${p}_$i $a $c $d [dict get $d fingers] [dict get $d finger_w]]
+            lappend out [diode_line F${p}_$i $a $c $d [dict get $d fingers] [dict get $d finger_w] $form]
             set a $c
         }
         # backward string RET -> SENSE
         set a RET
         for {set i 1} {$i <= $n} {incr i} {
             set c [expr {$i == $n ? "SENSE" : "b${p}_$i"}]
-            lappend out [diode_line B${p}_$i $a $c $d [dict get $d fingers_bwd] [dict get $d finger_w_bwd]]
+            lappend out [diode_line B${p}_$i $a $c $d [dict get $d fingers_bwd] [dict get $d finger_w_bwd] $form]
             set a $c
         }
     }

@@ -24,6 +24,19 @@
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .ends spd_pnw
+* The same two junctions apart, for the extracted view (issue 5,
+* docs/layout.md): one spd_pn per extracted p+ finger (each at its own node
+* of the extracted metal network), one spd_nw per n-well tub (its area and
+* perimeter as drawn).  spd_pnw = spd_pn + spd_nw.
+.subckt spd_pn A C nf=1 w=23.12 l=1.26
+D_pn  A   C diodevdd_mod area={nf*w*l}
+.ends spd_pn
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
+.ends spd_nw
+* Metal resistors of the extracted view are written R a b {max(value, spd_rmin)}:
+* as extracted here; raised to 10 kOhm in the leak section (see there).
+.param spd_rmin=0
 .endl esd
 
 .lib leak
@@ -31,4 +44,15 @@ D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 X_pn  A C   dpantenna w={w*1e-6} l={l*1e-6} m={nf}
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
 .ends spd_pnw
+.subckt spd_pn A C nf=1 w=23.12 l=1.26
+X_pn  A C   dpantenna w={w*1e-6} l={l*1e-6} m={nf}
+.ends spd_pn
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.ends spd_nw
+* Extracted metal resistors (milliohms) next to fA junction currents cannot
+* meet abstol=1e-18 in double precision (3.3 V x 2e-16 / 0.01 ohm = 7e-14 A):
+* the leakage view raises each to 10 kOhm, where the resolution is 7e-20 A and
+* the drop of a nA leakage current stays below 0.1 mV (docs/layout.md).
+.param spd_rmin=1e4
 .endl leak

@@ -1,0 +1,622 @@
+# layout.tcl -- layout and sign-off of the stackpad blocks (issue 5).
+#
+#   tclsh stackpad layout  TARGET [-fault F]   draw (Magic Tcl generator) + PNG
+#   tclsh stackpad drc     TARGET [-deck full|magic|both]   exit 1 on any error
+#   tclsh stackpad lvs     TARGET              netgen, comp.out parsed; exit 1 unless clean
+#   tclsh stackpad guard   TARGET              guard-ring check (KLayout); exit 1 on fail
+#   tclsh stackpad pex     TARGET              Magic extraction with R and C ->
+#                                              the extracted simulation view
+#   tclsh stackpad signoff TARGET              all of the above, report
+# TARGET: a stack description (*.stack).  Products: build/stacks/<name>/layout/
+# and build/stacks/<name>/<name>.ext.spice (what '-view extracted' reads).
+# The conventions and numbers are written down in docs/layout.md.
+
+namespace eval ::sp::layout {
+    # kit devices that netgen sees as placeholders (no subcircuit in either
+    # netlist): a black box of any other name is a failure.
+    variable KIT_DEVICES {dpantenna dantenna schottky sg13_hv_nmos sg13_hv_pmos
+        sg13_lv_nmos sg13_lv_pmos rhigh rppd rsil cap_cmim cap_rfcmim ptap1 ntap1
+        ddnwpsub}
+}
+
+proc ::sp::layout::kitrc {} {
+    return [file join [::sp::sim::kit] libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# Run a Magic Tcl script (text) in dir; returns the log text.  Magic's exit
+# code and a "STACKPAD-ERROR" line in the log are failures.
+proc ::sp::layout::magic {dir name script} {
+    file mkdir $dir
+    set path [file join $dir $name.tcl]
+    ::sp::sim::write_atomic $path "$script\nquit -noprompt\n"
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec magic -dnull -noconsole -rcfile [kitrc] $path >& $log} msg]
+    cd $here
+    set fh [open $log r]; set text [read $fh]; close $fh
+    if {[regexp -line {STACKPAD-ERROR:.*$} $text err]} {
+        return -code error "magic $name: $err (see $log)"
+    }
+    if {$rc} {
+        return -code error "magic $name failed ($msg; see $log)"
+    }
+    return $text
+}
+
+# Resolve a target into a dict: kind name dir gds mag d
+proc ::sp::layout::target {t} {
+    if {[string match *.stack $t]} {
+        set d [::sp::input::read_stack $t]
+        set name [dict get $d name]
+        set dir [file join [::sp::stackdir $name] layout]
+        return [dict create kind stack name $name dir $dir d $d src $t \
+            gds [file join $dir $name.gds] mag [file join $dir $name.mag]]
+    }
+    return -code error -errorcode {STACKPAD INPUT} \
+        "unknown layout target '$t' (allowed: a stack description *.stack)"
+}
+
+proc ::sp::layout::need {tg what} {
+    if {![file exists [dict get $tg $what]]} {
+        return -code error "no layout [dict get $tg $what]: run 'stackpad layout [dict get $tg src]' first"
+    }
+}
+
+# ---------------------------------------------------------------- draw
+proc ::sp::layout::draw {tg fault} {
+    set faults {"" short open spacing noring size}
+    if {$fault ni $faults} {
+        return -code error -errorcode {STACKPAD INPUT} \
+            "unknown fault '$fault' (allowed: short, open, spacing, noring, size)"
+    }
+    set dir [dict get $tg dir]
+    file delete -force $dir
+    file mkdir $dir
+    set root [::sp::root]
+    set t0 [clock milliseconds]
+    magic $dir draw [join [list \
+        "source [file join $root layout magic_util.tcl]" \
+        "source [file join $root layout stack.tcl]" \
+        "if {\[catch {::lay::stack::main [list $root] [list [file normalize [dict get $tg src]]] [list $dir] [list $fault]} e\]} {" \
+        "    puts \"STACKPAD-ERROR: \$e\"" \
+        "}"] \n]
+    set info [info_of $tg]
+    render $tg
+    return $info
+}
+
+proc ::sp::layout::info_of {tg} {
+    set f [file join [dict get $tg dir] [dict get $tg name].layout.tcl]
+    set info {}
+    source $f
+    return $info
+}
+
+proc ::sp::layout::render {tg} {
+    set png [file join [dict get $tg dir] [dict get $tg name].png]
+    exec klayout -zz -r [file join [::sp::root] layout render.py] \
+        -rd gds=[dict get $tg gds] -rd png=$png >@ stdout 2>@ stderr
+    return $png
+}
+
+# ---------------------------------------------------------------- DRC
+# Magic DRC: count of errors of the whole cell (Magic's own rule deck).
+proc ::sp::layout::drc_magic {tg} {
+    need $tg mag
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set log [magic $dir drc_magic [join [list \
+        "load $name" "select top cell" "drc on" "drc check" "drc catchup" \
+        "set n \[drc list count total\]" \
+        "puts \"RESULT magic_drc \$n\"" \
+        "foreach {why boxes} \[drc listall why\] { puts \"MAGIC-DRC: \$why: \[llength \$boxes\]\" }"] \n]]
+    if {![regexp {RESULT magic_drc (\d+)} $log -> n]} {
+        return -code error "magic DRC gave no count (see $dir/drc_magic.log)"
+    }
+    set why [lmap l [split $log \n] {expr {[string match MAGIC-DRC:* $l] ? $l : [continue]}}]
+    return [list $n $why]
+}
+
+# The kit's KLayout deck, full form: main rules + extra (maximal) rules +
+# antenna; density and fill wait for the finished tile (--no_density).
+proc ::sp::layout::drc_klayout {tg} {
+    need $tg gds
+    set rdir [file join [dict get $tg dir] drc_klayout]
+    file delete -force $rdir
+    file mkdir $rdir
+    set deck [file join [::sp::sim::kit] libs.tech klayout tech drc run_drc.py]
+    set py [pyexe]
+    set log [file join $rdir run_drc.log]
+    set rc [catch {exec $py $deck --path=[dict get $tg gds] --topcell=[dict get $tg name] \
+        --run_dir=$rdir --antenna --no_density --mp=1 >& $log} msg]
+    set fh [open $log r]; set text [read $fh]; close $fh
+    # count the violations in every result database the deck wrote
+    set n 0
+    set rules {}
+    foreach db [glob -nocomplain -directory $rdir *.lyrdb] {
+        set fh [open $db r]; set x [read $fh]; close $fh
+        foreach {- cat} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
+            incr n
+            dict incr rules $cat
+        }
+    }
+    set ran [expr {[regexp {Number of DRC errors for maximum rule set} $text]
+                   && [regexp {Completed running Antenna checks} $text]}]
+    if {!$ran} {
+        return -code error "KLayout DRC did not complete the full deck (see $log)"
+    }
+    if {$rc && $n == 0} {
+        # the deck failed without writing violations: report, don't pass
+        return -code error "KLayout DRC exited with an error and no violations (see $log)"
+    }
+    return [list $n $rules]
+}
+
+proc ::sp::layout::pyexe {} {
+    global env
+    if {[info exists env(STACKPAD_PYTHON)]} { return $env(STACKPAD_PYTHON) }
+    foreach p [list [file join [::sp::root] build venv bin python] /opt/eda/bin/python] {
+        if {[file executable $p]} { return $p }
+    }
+    return -code error "no python with klayout (build/venv: run 'make venv')"
+}
+
+# ---------------------------------------------------------------- LVS
+# Schematic netlist for LVS (kit devices as Magic extracts them).
+proc ::sp::layout::lvs_schematic {tg} {
+    set path [file join [dict get $tg dir] [dict get $tg name].lvs_ref.spice]
+    ::sp::sim::write_atomic $path [::sp::netlist::stack [dict get $tg d] lvs]
+    return $path
+}
+
+# Magic extraction for LVS (no parasitics): <name>.lvs.spice
+proc ::sp::layout::extract_lvs {tg} {
+    need $tg mag
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    file mkdir [file join $dir lvs]
+    magic $dir extract_lvs [join [list \
+        "load $name" "select top cell" \
+        "extract path [file join $dir lvs]" "extract all" \
+        "ext2spice lvs" "ext2spice -p [file join $dir lvs] -o [file join $dir $name.lvs.spice]"] \n]
+    return [file join $dir $name.lvs.spice]
+}
+
+# Run netgen and judge comp.out.  Returns {ok reasons}.
+proc ::sp::layout::lvs {tg} {
+    variable KIT_DEVICES
+    set lay [extract_lvs $tg]
+    set sch [lvs_schematic $tg]
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set out [file join $dir comp.out]
+    file delete -force $out
+    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
+    set log [file join $dir netgen.log]
+    catch {exec netgen -batch lvs "$lay $name" "$sch $name" $setup $out >& $log}
+    return [judge_comp $out $name]
+}
+
+# Parse a netgen comp.out: the final verdict, property errors, pin
+# mismatches and black boxes of non-kit cells are failures.
+proc ::sp::layout::judge_comp {out top} {
+    variable KIT_DEVICES
+    if {![file exists $out]} { return [list 0 [list "netgen wrote no $out"]] }
+    set fh [open $out r]; set text [read $fh]; close $fh
+    set bad {}
+    if {![regexp {Final result:\s*\n?\s*Circuits match uniquely} $text]} {
+        if {[regexp {Final result:\s*([^\n]*)} $text -> v]} {
+            lappend bad "final result: $v"
+        } else {
+            lappend bad "no final result"
+        }
+    }
+    if {[regexp -nocase {property errors|Property error|has property mismatch|mismatch in property} $text]} {
+        lappend bad "property errors"
+    }
+    foreach l [split $text \n] {
+        if {[regexp {^\s*Mismatch} $l] || [regexp {There were property errors} $l]} {
+            lappend bad [string trim $l]
+        }
+    }
+    if {[regexp {Cell pin lists for [^\n]* altered to match|pins (?:do not|don't) match|Pin mismatch|not equivalent} $text m]} {
+        lappend bad "pins: $m"
+    }
+    foreach {- c} [regexp -all -inline {cell (\S+) is a placeholder, treated as a black box} $text] {
+        if {$c ni $KIT_DEVICES} { lappend bad "black box: $c" }
+    }
+    foreach {- c} [regexp -all -inline {Circuit \d cell (\S+) and Circuit \d cell \S+ are black boxes} $text] {
+        if {$c ni $KIT_DEVICES} { lappend bad "black box: $c" }
+    }
+    if {![regexp "Subcircuit pins:\[^\n\]*\n.*Circuit 1: $top\\s" $text]} {
+        lappend bad "no pin comparison of $top"
+    }
+    return [list [expr {[llength $bad] == 0}] [lsort -unique $bad]]
+}
+
+# ---------------------------------------------------------------- guard ring
+proc ::sp::layout::guard {tg} {
+    need $tg gds
+    set rings "p:SUB:nwell,diff"
+    set out [exec klayout -b -r [file join [::sp::root] layout guardring.py] \
+        -rd gds=[dict get $tg gds] -rd cell=[dict get $tg name] -rd rings=$rings 2>@1]
+    set lines [lmap l [split $out \n] {expr {[string match RESULT* $l] ? $l : [continue]}}]
+    ::sp::sim::write_atomic [file join [dict get $tg dir] guard.txt] [join $lines \n]\n
+    return [list [regexp {RESULT guard pass} $out] $lines]
+}
+
+# ---------------------------------------------------------------- extraction
+# Magic extraction with parasitic R and C, then the simulation view
+# build/stacks/<name>/<name>.ext.spice (same subckt name and pins as the
+# schematic view).  docs/layout.md "Extracted view" says what is done and why:
+#  * every extracted p+ finger (dpantenna) -> spd_pn (models/stackpad.lib),
+#    at its own node of the extracted metal network;
+#  * every n-well tub -> spd_nw with the tub's drawn area and perimeter, on
+#    the tub's cathode node (Magic has no n-well/p-sub device and no n-well
+#    capacitance in its deck: without this the tub junctions would be lost);
+#  * the substrate resistor network (Magic: 3 kohm/sq p-well) is merged into
+#    the SUB pin: the tile's substrate is tied by the guard ring;
+#  * force metal: Magic's extresist crashes on metal-resistor devices (magic
+#    issue #528), so the rm7 segment is cut in the copy that extresist sees
+#    and put back as the resistor the plain extraction gives it, between PAD
+#    and the SENSE-net node nearest to where it joins the landing.
+proc ::sp::layout::pex {tg} {
+    need $tg mag
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set info [info_of $tg]
+    set pdir [file join $dir pex]
+    file delete -force $pdir
+    file mkdir $pdir
+    # the force metal's resistance from the plain extraction (LVS netlist)
+    set lvsnet [extract_lvs $tg]
+    set rf [force_r $lvsnet]
+    lassign [dict get $info force] fx1 fy1 fx2 fy2
+    file copy -force [dict get $tg mag] [file join $pdir $name.mag]
+    magic $pdir pex [join [list \
+        "load $name" "select top cell" \
+        "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" "erase [dict get $info forcelayer]" \
+        "extract all" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $pdir $name.rc.spice]" \
+        "ext2sim labels on" "ext2sim" \
+        "extresist tolerance 10" "extresist all" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
+        "ext2spice -o [file join $pdir $name.pex.spice]"] \n]
+    set raw [file join $pdir $name.pex.spice]
+    if {![file exists $raw]} { return -code error "magic wrote no $raw" }
+    # node nearest to the top end of the force metal (where it joins the landing)
+    set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \
+        [expr {($fx1+$fx2)/2.0}] $fy2]
+    set alias [ext_aliases [file join $pdir $name.ext]]
+    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias]
+    set path [file join [::sp::stackdir $name] $name.ext.spice]
+    ::sp::sim::write_atomic $path $text
+    return $path
+}
+
+proc ::sp::layout::force_r {lvsnet} {
+    set fh [open $lvsnet r]; set t [read $fh]; close $fh
+    set rs [regexp -all -inline -line {^R\S*\s+(?:PAD\s+SENSE|SENSE\s+PAD)\s+(\S+)} $t]
+    if {[llength $rs] != 2} {
+        return -code error "no single PAD-SENSE metal resistor in $lvsnet"
+    }
+    return [lindex $rs 1]
+}
+
+# rnode lines of a .res.ext: rnode "NAME" ... x y (internal units, scale line)
+proc ::sp::layout::nearest_rnode {resext net x y} {
+    set fh [open $resext r]; set t [read $fh]; close $fh
+    set unit 0.005
+    if {[regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $t -> a b c]} {
+        set unit [expr {$c / 100.0}]
+    }
+    set best {}
+    set bd 1e99
+    foreach {- n px py} [regexp -all -inline -line "^rnode \"(${net}(?:\\.\\S+)?)\" \\S+ \\S+ (-?\\d+) (-?\\d+)" $t] {
+        set dd [expr {hypot($px*$unit - $x, $py*$unit - $y)}]
+        if {$dd < $bd} { set bd $dd; set best $n }
+    }
+    if {$best eq ""} { return $net }
+    return $best
+}
+
+# Turn Magic's R+C netlist into the stack's extracted simulation view.
+# Names Magic merged into one node ("equiv" lines of a .ext): dict
+# label -> the node's name.  A tub whose label lost to another name (a short)
+# then still hangs on its real node.
+proc ::sp::layout::ext_aliases {ext} {
+    set fh [open $ext r]; set t [read $fh]; close $fh
+    set nodes {}
+    foreach {- n} [regexp -all -inline -line {^node "([^"]+)"} $t] { dict set nodes $n 1 }
+    set a [dict create]
+    foreach {- x y} [regexp -all -inline -line {^equiv "([^"]+)" "([^"]+)"} $t] {
+        if {[dict exists $nodes $x]} { dict set a $y $x } else { dict set a $x $y }
+    }
+    return $a
+}
+
+proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
+    set fh [open $raw r]; set t [read $fh]; close $fh
+    set fh [open $rc r]; set tc [read $fh]; close $fh
+    regsub -all {\n\+} $tc { } tc
+    # join continuation lines
+    regsub -all {\n\+} $t { } t
+    set out {}
+    lappend out "* stack $name -- extracted view (Magic R+C extraction of the generated layout); build product, do not edit"
+    lappend out "* p+ fingers -> spd_pn, n-well tubs -> spd_nw (models/stackpad.lib); substrate network merged into SUB;"
+    lappend out "* force metal Rforce = Magic's resistance of the drawn TopMetal1 strap (docs/layout.md)"
+    lappend out ".subckt $name PAD SENSE RET SUB"
+    set nd 0; set nr 0; set nc 0
+    set sub {^SUB(\.\S+)?$}
+    foreach line [split $t \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line] || [string match .* $line]} continue
+        set f [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $f 0] {
+            X* {
+                if {[lindex $f 3] ne "dpantenna"} {
+                    return -code error "unexpected device in extraction: $line"
+                }
+                set p [dict create]
+                foreach kv [lrange $f 4 end] {
+                    lassign [split $kv =] k v
+                    dict set p $k [expr {[string map {u e-6} $v] * 1e6}]
+                }
+                lappend out [format "%s %s %s spd_pn nf=1 w=%.4g l=%.4g" [lindex $f 0] \
+                    [lindex $f 1] [lindex $f 2] [dict get $p w] [dict get $p l]]
+                incr nd
+            }
+            R* {
+                lassign $f n a b v
+                if {[regexp $sub $a]} { set a SUB }
+                if {[regexp $sub $b]} { set b SUB }
+                if {$a eq $b} continue
+                lappend out "$n $a $b {max($v, spd_rmin)}"
+                incr nr
+            }
+            C* {
+                # extresist's own node capacitances ignore shielding (each
+                # metal of a stack counted to the substrate): the capacitances
+                # come from the plain extraction instead (below)
+                continue
+            }
+            default {
+                return -code error "unexpected line in extraction: $line"
+            }
+        }
+    }
+    # capacitances of the plain extraction (shielding, coupling), lumped at
+    # each net's root node of the resistor network
+    foreach line [split $tc \n] {
+        set f [regexp -all -inline {\S+} [string trim $line]]
+        if {![string match C* [lindex $f 0]]} continue
+        lassign $f n a b v
+        if {[regexp $sub $a]} { set a SUB }
+        if {[regexp $sub $b]} { set b SUB }
+        if {$a eq $b} continue
+        lappend out "C_$n $a $b $v"
+        incr nc
+    }
+    # n-well tubs: drawn size from lib/geometry.tcl (the generator's source)
+    set i 0
+    foreach tub [dict get $info tubs] {
+        lassign $tub net kind p j
+        if {[dict exists $alias $net]} { set net [dict get $alias $net] }
+        if {$kind eq "F"} {
+            set g [::sp::geom::diode [dict get $d fingers] [dict get $d finger_w] [dict get $d finger_l]]
+        } else {
+            set g [::sp::geom::diode [dict get $d fingers_bwd] [dict get $d finger_w_bwd] [dict get $d finger_l]]
+        }
+        incr i
+        lappend out [format "XT%d %s SUB spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $i $net \
+            [dict get $g wnw] [dict get $g lnw] [dict get $g anw] [dict get $g pnw]]
+    }
+    lappend out "Rforce PAD $fnode {max($rf, spd_rmin)}"
+    lappend out ".ends $name"
+    lappend out "* $nd fingers, $i tubs, $nr resistors, $nc capacitors"
+    return [join $out \n]\n
+}
+
+# ---------------------------------------------------------------- commands
+# Each check is its own command with an exit code (non-zero = failed).
+
+proc ::sp::cmd_layout {argv} {
+    set o [::sp::opts $argv {fault {}}]
+    if {[llength [dict get $o args]] != 1} { return -code error "usage: stackpad layout TARGET \[-fault F\]" }
+    set tg [::sp::layout::target [lindex [dict get $o args] 0]]
+    set info [::sp::layout::draw $tg [dict get $o fault]]
+    set R [dict get $info rules]
+    puts "layout [dict get $tg name]: [dict get $tg gds]"
+    puts [format "  HBM 2 kV: %.3f A per string, %.3f A per finger, %.3f A per strap" \
+        [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
+    puts [format "  Metal1 fingers %.2f um; %d+%d straps per diode on Metal3..Metal%d, %.2f um wide; %d Via1 per crossing" \
+        [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    puts [format "  cell %.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+}
+
+proc ::sp::cmd_drc {argv} {
+    set o [::sp::opts $argv {deck both}]
+    if {[llength [dict get $o args]] != 1} { return -code error "usage: stackpad drc TARGET \[-deck full|magic|both\]" }
+    set tg [::sp::layout::target [lindex [dict get $o args] 0]]
+    set deck [dict get $o deck]
+    if {$deck ni {full magic both}} { return -code error "unknown -deck '$deck' (allowed: full, magic, both)" }
+    set bad 0
+    set rep {}
+    if {$deck in {magic both}} {
+        lassign [::sp::layout::drc_magic $tg] n why
+        lappend rep "magic_drc\t$n"
+        puts "Magic DRC [dict get $tg name]: $n error(s)"
+        foreach w $why { puts "  $w" }
+        if {$n} { incr bad }
+    }
+    if {$deck in {full both}} {
+        lassign [::sp::layout::drc_klayout $tg] n rules
+        lappend rep "klayout_drc_full\t$n"
+        puts "KLayout DRC (main + extra rules + antenna) [dict get $tg name]: $n error(s)"
+        dict for {r c} $rules { puts "  $r: $c" }
+        if {$n} { incr bad }
+    }
+    ::sp::sim::write_atomic [file join [dict get $tg dir] drc.txt] [join $rep \n]\n
+    if {$bad} { return -code error "DRC failed" }
+}
+
+proc ::sp::cmd_lvs {argv} {
+    if {[llength $argv] != 1} { return -code error "usage: stackpad lvs TARGET" }
+    set tg [::sp::layout::target [lindex $argv 0]]
+    lassign [::sp::layout::lvs $tg] ok why
+    set out [file join [dict get $tg dir] comp.out]
+    ::sp::sim::write_atomic [file join [dict get $tg dir] lvs.txt] "lvs\t[expr {$ok ? "match" : "fail"}]\n[join $why \n]\n"
+    if {$ok} {
+        puts "LVS [dict get $tg name]: match (pins and device sizes), $out"
+    } else {
+        puts "LVS [dict get $tg name]: FAIL ($out)"
+        foreach w $why { puts "  $w" }
+        return -code error "LVS failed"
+    }
+}
+
+proc ::sp::cmd_guard {argv} {
+    if {[llength $argv] != 1} { return -code error "usage: stackpad guard TARGET" }
+    set tg [::sp::layout::target [lindex $argv 0]]
+    lassign [::sp::layout::guard $tg] ok lines
+    foreach l $lines { puts "  $l" }
+    if {!$ok} { return -code error "guard-ring check failed" }
+    puts "guard ring [dict get $tg name]: closed, contacted, encloses the stack, tied to SUB"
+}
+
+proc ::sp::cmd_pex {argv} {
+    if {[llength $argv] != 1} { return -code error "usage: stackpad pex TARGET" }
+    set tg [::sp::layout::target [lindex $argv 0]]
+    set p [::sp::layout::pex $tg]
+    puts "extracted view: $p"
+}
+
+# Sign-off of one target: draw, DRC (full KLayout deck + Magic), LVS, guard
+# ring, extraction, the benches on the extracted view; report
+# build/stacks/<name>/layout/signoff.md.  Exit code non-zero when a check
+# (DRC, LVS, guard ring) fails; spec rows are judged by 'stackpad check'.
+proc ::sp::cmd_signoff {argv} {
+    set o [::sp::opts $argv {form short corners {tt ss ff} benches {stack_sp stack_leak stack_hbm} deck both}]
+    if {[llength [dict get $o args]] != 1} {
+        return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\]"
+    }
+    set src [lindex [dict get $o args] 0]
+    set tg [::sp::layout::target $src]
+    set name [dict get $tg name]
+    set t0 [clock seconds]
+    set fails {}
+    set rep {}
+    ::sp::cmd_layout [list $src]
+    set info [::sp::layout::info_of $tg]
+    foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck [dict get $o deck]]] \
+                             lvs [list ::sp::cmd_lvs [list $src]] \
+                             guard [list ::sp::cmd_guard [list $src]]] {
+        if {[catch $cmd msg]} {
+            lappend fails "$step: $msg"
+            dict set rep $step FAIL
+        } else {
+            dict set rep $step pass
+        }
+    }
+    ::sp::cmd_pex [list $src]
+    # benches: extracted view, and the schematic view beside it
+    set rows {}
+    foreach b [dict get $o benches] {
+        foreach view {schematic extracted} {
+            # the schematic view only where its results are not there yet
+            if {$view eq "schematic"} {
+                set have 1
+                foreach c [dict get $o corners] {
+                    if {![file exists [file join [::sp::build] results $name ${b}_schematic_$c.tsv]]} { set have 0 }
+                }
+                if {$have} continue
+            }
+            if {[catch {::sp::cmd_bench [list $b $src -corners [dict get $o corners] -view $view -form [dict get $o form]]} msg]} {
+                lappend fails "bench $b $view: $msg"
+            }
+        }
+    }
+    ::sp::layout::report $tg $info $rep [dict get $o corners] $fails [expr {[clock seconds]-$t0}]
+    if {[llength $fails]} {
+        foreach f $fails { puts stderr "  $f" }
+        return -code error "signoff of $name failed ([llength $fails] item(s), see [file join [dict get $tg dir] signoff.md])"
+    }
+    puts "signoff $name: DRC clean, LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+}
+
+# Results of one bench/view/corner as a dict param -> value ({} if missing).
+proc ::sp::layout::results {name bench view corner} {
+    set f [file join [::sp::build] results $name ${bench}_${view}_$corner.tsv]
+    set r [dict create]
+    if {![file exists $f]} { return $r }
+    set fh [open $f r]; set t [read $fh]; close $fh
+    foreach line [lrange [split [string trim $t] \n] 1 end] {
+        set c [split $line \t]
+        dict set r [lindex $c 4] [lindex $c 5]
+    }
+    return $r
+}
+
+proc ::sp::layout::report {tg info rep corners fails secs} {
+    set name [dict get $tg name]
+    set dir [dict get $tg dir]
+    set R [dict get $info rules]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    lassign [dict get $info ring] gx1 gy1 gx2 gy2
+    set L {}
+    lappend L "# Layout sign-off: $name" ""
+    lappend L "Generated by \`tclsh stackpad signoff [dict get $tg src]\` ($secs s); build product." ""
+    lappend L "!\[layout\]($name.png)" ""
+    lappend L "| item | value |" "|---|---|"
+    lappend L [format "| cell (pins included) | %.2f um x %.2f um = %.0f um^2 |" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+    lappend L [format "| inside the guard ring (outer edge) | %.2f um x %.2f um = %.0f um^2 |" [expr {$gx2-$gx1}] [expr {$gy2-$gy1}] [expr {($gx2-$gx1)*($gy2-$gy1)}]]
+    lappend L [format "| HBM 2 kV current | %.3f A per string, %.3f A per finger, %.3f A per strap |" [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
+    lappend L [format "| metal | Metal1 fingers %.2f um; %d+%d straps/diode on Metal3..Metal%d, %.2f um; %d Via1/crossing |" [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
+    foreach k {drc lvs guard} {
+        set v [expr {[dict exists $rep $k] ? [dict get $rep $k] : "not run"}]
+        lappend L "| $k | $v |"
+    }
+    foreach f {drc.txt lvs.txt guard.txt} {
+        set p [file join $dir $f]
+        if {[file exists $p]} {
+            set fh [open $p r]; set t [string trim [read $fh]]; close $fh
+            lappend L "| $f | [string map [list \n {; } \t { }] $t] |"
+        }
+    }
+    lappend L "" "## Pre- against post-layout" ""
+    lappend L "| param | corner | schematic | extracted | change |" "|---|---|---|---|---|"
+    foreach b {stack_sp stack_leak stack_hbm} {
+        foreach c $corners {
+            set s [results $name $b schematic $c]
+            set e [results $name $b extracted $c]
+            dict for {p v} $e {
+                set sv [expr {[dict exists $s $p] ? [dict get $s $p] : "-"}]
+                set ch "-"
+                if {[string is double -strict $sv] && $sv != 0} { set ch [format %+.1f%% [expr {100.0*($v-$sv)/$sv}]] }
+                lappend L "| $p | $c | $sv | $v | $ch |"
+            }
+        }
+    }
+    # C(f) and RL(f), schematic against extracted
+    set pairs {}
+    foreach c $corners {
+        set t [dict get [::sp::corners::get $c] temp]
+        foreach view {schematic extracted} {
+            set csv [file join [::sp::stackdir $name] sp_${view}_$c sp.csv]
+            if {[file exists $csv]} { lappend pairs "$view $c $t C=$csv" }
+        }
+    }
+    if {[llength $pairs]} {
+        set png [file join $dir prepost_sp.png]
+        if {![catch {::sp::python post/layout_prepost.py $png "stack $name: shunt C and return loss, schematic (dashed) against extracted (solid)" {*}$pairs}]} {
+            lappend L "" "!\[pre/post\](prepost_sp.png)"
+        }
+    }
+    if {[llength $fails]} {
+        lappend L "" "## Failures" ""
+        foreach f $fails { lappend L "- $f" }
+    }
+    ::sp::sim::write_atomic [file join $dir signoff.md] [join $L \n]\n
+}

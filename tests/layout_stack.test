@@ -1,0 +1,142 @@
+# layout_stack.test -- layout and sign-off of the diode stack (issue 5).
+#   * the 4x4: drawn, DRC clean on the kit's full KLayout deck (main + extra
+#     rules + antenna) and in Magic, LVS match with pins and sizes, guard ring
+#     proven, extracted view simulated (cpad_2g4, rl_5g at tt through the
+#     checker);
+#   * the five planted faults, each caught by its check:
+#       short one series diode (4x4)   -> LVS fails; extracted cpad_2g4 at ss
+#                                         breaks its limit (checker fails)
+#       open a series node (tiny)      -> LVS fails
+#       spacing below M1.b (tiny)      -> DRC fails (Magic and KLayout)
+#       no guard ring (tiny)           -> guard-ring check fails (LVS still matches)
+#       one finger mis-sized (tiny)    -> LVS property error
+#   * clear errors on bad requests.
+# tiny = tests/cases/layout/tiny.stack (2 diodes per string: fast checks).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set base [file join $env(STACKPAD_BUILD) layout]
+file delete -force $base
+set s4 [file join $cases stacks s4x4.stack]
+set tiny [file join $cases layout tiny.stack]
+
+# run the driver in its own build folder
+proc sp_in {sub args} {
+    set ::env(STACKPAD_BUILD) [file join $::base $sub]
+    return [run_sp {*}$args]
+}
+
+test layout-4x4-clean "4x4: layout, full DRC, LVS, guard ring all pass" -body {
+    set res {}
+    foreach step {layout drc lvs guard} {
+        lassign [sp_in ok $step $s4] rc out
+        if {$rc} { puts $out }
+        lappend res $rc
+        set ::out_$step $out
+    }
+    set res
+} -result {0 0 0 0}
+
+test layout-4x4-drc-count "4x4: both DRC decks report zero errors" -body {
+    list [regexp {Magic DRC s4x4: 0 error} $::out_drc] \
+        [regexp {KLayout DRC \(main \+ extra rules \+ antenna\) s4x4: 0 error} $::out_drc]
+} -result {1 1}
+
+test layout-4x4-lvs-pins "4x4: LVS compares the four pins and the device sizes" -body {
+    set fh [open [file join $base ok stacks s4x4 layout comp.out]]; set t [read $fh]; close $fh
+    list [regexp {Circuits match uniquely} $t] \
+        [regexp {PAD\s+\|PAD} $t] [regexp {SENSE\s+\|SENSE} $t] [regexp {RET\s+\|RET} $t] [regexp {SUB\s+\|SUB} $t] \
+        [regexp {dpantenna \(64->8\)} $t]
+} -result {1 1 1 1 1 1}
+
+test layout-4x4-extracted "4x4: extracted view passes cpad_2g4 and rl_5g at tt" -body {
+    lassign [sp_in ok pex $s4] rc1 out1
+    lassign [sp_in ok bench stack_sp $s4 -view extracted -corners tt] rc2 out2
+    lassign [sp_in ok check -require {cpad_2g4 rl_5g} -corners tt] rc3 out3
+    if {$rc1 || $rc2 || $rc3} { puts "$out1\n$out2\n$out3" }
+    list $rc1 $rc2 $rc3 [regexp {extracted\s+tt\s+27\s+cpad_2g4} $out2] \
+        [expr {[regexp {cpad_2g4\s+([0-9.]+)} $out2 -> c] && $c > 146 && $c < 200}]
+} -result {0 0 0 1 1}
+
+test layout-4x4-extracted-netlist "extracted view: subckt name and pins as the schematic, tubs mapped" -body {
+    set fh [open [file join $base ok stacks s4x4 s4x4.ext.spice]]; set t [read $fh]; close $fh
+    list [regexp -line {^\.subckt s4x4 PAD SENSE RET SUB$} $t] \
+        [regexp -all -line {^X\S+ \S+ \S+ spd_pn } $t] \
+        [regexp -all -line {^XT\d+ \S+ SUB spd_nw } $t] \
+        [regexp -line {^Rforce PAD SENSE\S* } $t]
+} -result {1 64 8 1}
+
+test layout-fault-short "short one series diode of the 4x4: LVS fails, extracted cpad_2g4 breaks at ss" -body {
+    lassign [sp_in short layout $s4 -fault short] rc0 out0
+    lassign [sp_in short lvs $s4] rc1 out1
+    lassign [sp_in short pex $s4] rc2 out2
+    lassign [sp_in short bench stack_sp $s4 -view extracted -corners ss] rc3 out3
+    lassign [sp_in short check -require cpad_2g4 -corners ss] rc4 out4
+    puts $out3
+    list $rc0 $rc1 [regexp {LVS s4x4: FAIL} $out1] $rc2 $rc3 $rc4 \
+        [regexp {s4x4\s+extracted\s+ss\s+125\s+cpad_2g4\s+[0-9.]+\s+<=200\s+\S+\s+\S+\s+\S+\s+no} $out4]
+} -result {0 1 1 0 0 1 1}
+
+test layout-fault-open "open a series node: LVS fails" -body {
+    sp_in open layout $tiny -fault open
+    lassign [sp_in open lvs $tiny] rc out
+    list $rc [regexp {LVS tiny: FAIL} $out]
+} -result {1 1}
+
+test layout-fault-spacing "a Metal1 spacing below M1.b: Magic and KLayout DRC fail" -body {
+    sp_in spacing layout $tiny -fault spacing
+    lassign [sp_in spacing drc $tiny -deck magic] rc1 out1
+    lassign [sp_in spacing drc $tiny -deck full] rc2 out2
+    list $rc1 [regexp {M1\.b} $out1] $rc2 [regexp {M1\.b: [1-9]} $out2]
+} -result {1 1 1 1}
+
+test layout-fault-noring "no guard ring: the ring check fails, LVS still matches" -body {
+    sp_in noring layout $tiny -fault noring
+    lassign [sp_in noring guard $tiny] rc1 out1
+    lassign [sp_in noring lvs $tiny] rc2 out2
+    list $rc1 [regexp {RESULT p_SUB_closed 0} $out1] $rc2
+} -result {1 1 0}
+
+test layout-fault-size "one finger 20 % short: LVS property error" -body {
+    sp_in size layout $tiny -fault size
+    lassign [sp_in size lvs $tiny] rc out
+    set fh [open [file join $base size stacks tiny layout comp.out]]; set t [read $fh]; close $fh
+    list $rc [regexp {property errors} $out] [regexp {Property errors were found} $t]
+} -result {1 1 1}
+
+test layout-tiny-clean "the tiny stack itself is clean (the faults above are the only difference)" -body {
+    set res {}
+    foreach step {layout lvs guard} {
+        lassign [sp_in tiny $step $tiny] rc out
+        lappend res $rc
+    }
+    lassign [sp_in tiny drc $tiny -deck magic] rc out
+    lappend res $rc
+} -result {0 0 0 0}
+
+test layout-bad-fault "unknown fault: clear error" -body {
+    lassign [sp_in bad layout $tiny -fault melt] rc out
+    list $rc [regexp {unknown fault 'melt' \(allowed: short, open, spacing, noring, size\)} $out]
+} -result {1 1}
+
+test layout-bad-target "unknown target: clear error" -body {
+    lassign [sp_in bad lvs nothing.txt] rc out
+    list $rc [regexp {unknown layout target 'nothing.txt'} $out]
+} -result {1 1}
+
+test layout-no-layout "a check before the layout: clear error" -body {
+    file delete -force [file join $base none]
+    lassign [sp_in none drc $tiny] rc out
+    list $rc [regexp {no layout .*: run 'stackpad layout} $out]
+} -result {1 1}
+
+test layout-too-small "a stack whose fingers cannot carry the HBM current: clear error" -body {
+    set f [file join $base small.stack]
+    file mkdir $base
+    set fh [open $f w]
+    puts $fh "name small\nseries 2\nparallel 1\nfingers 2\nfinger_w 5\nfinger_l 1.26\njunction pnw"
+    close $fh
+    lassign [sp_in small layout $f] rc out
+    list $rc [regexp {no strap plan carries 0.667 A per finger} $out]
+} -result {1 1}
+
+cleanupTests
