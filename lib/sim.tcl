@@ -31,7 +31,10 @@ proc ::sp::sim::write_atomic {path text} {
 proc ::sp::sim::run {dir name deck} {
     set k [kit]
     file mkdir $dir
-    file copy -force [file join $k libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    # the kit's .spiceinit (OSDI models), plus one thread per ngspice: CI may
+    # run several decks at once on 2 cores, where OpenMP threads spin-wait.
+    set fh [open [file join $k libs.tech ngspice .spiceinit]]; set init [read $fh]; close $fh
+    write_atomic [file join $dir .spiceinit] "$init\nset num_threads=1\n"
     write_atomic [file join $dir $name.sp] $deck
     set log [file join $dir $name.log]
     set here [pwd]
