@@ -4,6 +4,8 @@
 # 'echo' in the .control section); run returns them as a dict.
 
 namespace eval ::sp::sim {}
+# ngspice is built with OpenMP: one thread per deck (CI on 2 shared cores).
+set ::env(OMP_NUM_THREADS) 1
 
 proc ::sp::sim::kit {} {
     global env

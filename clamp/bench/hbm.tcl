@@ -1,0 +1,98 @@
+# clamp/bench/hbm.tcl -- 2 kV HBM through the real clamp path (issue 4, bench 1).
+#
+# Four zaps:
+#   dcpad +2 kV : pad -> p+/n-well diode -> VDD bus -> clamp -> VSS bus -> ground
+#   dcpad -2 kV : ground (VSS) -> n+/p-sub diode -> pad
+#   stack +/-2 kV: the RF pad: pad -> the stack d (RET on the VDD bus) -> clamp
+# VDD and VSS unpowered: VSS is the grounded return, VDD floats.  HBM network
+# 100 pF / 1500 ohm / 7.5 uH, from 0 V everywhere (uic).  Bus metal 0.2 ohm
+# each way (wire estimate, lib.tcl).
+#
+# Results: hbm_peak (V) of the protected DC pad = worst of both polarities
+# (block dcpad).  The stack pad's figures and the clamp's on-time against the
+# HBM decay go to the report build/clamp/hbm_<view>_<corner>/hbm_report.tsv
+# (they have no spec row of their own; the stack pad case is reported, not
+# checked).
+# One deck per zap (hbm_dp, hbm_dn, hbm_sp, hbm_sn).
+# short form: 1.2 us, 0.5 ns max step.  long form: 3 us, 0.1 ns max step, plus
+# a PNG of the positive dcpad zap.  A deck whose step collapses is rerun with
+# a smaller max step (the report names the step used).
+
+proc ::sp::bench::clamp_hbm {d corner view form} {
+    set c [::sp::corners::get $corner]
+    set temp [dict get $c temp]
+    set dir [::sp::clamp::dir hbm $view $corner]
+    set sname [dict get $d name]
+    # max steps tried in turn: in a faulted clamp the rail can run into the
+    # drain-junction avalanche, where a step size occasionally collapses
+    # ("timestep too small"); a smaller max step then gets through.
+    lassign [expr {$form eq "long" ? {3e-6 {0.1n 0.05n 0.02n}} : {1.2e-6 {0.5n 0.2n 0.1n 0.05n}}}] tstop tmaxes
+    set head [list "* 2 kV HBM, clamp path, corner $corner, $temp C, view $view[::sp::clamp::tag]" \
+        [::sp::clamp::kit_lines $corner] \
+        ".lib [::sp::root]/models/padcell.lib esd" \
+        ".lib [::sp::root]/models/stackpad.lib esd" \
+        ".include [::sp::clamp::netlist $view]" \
+        ".include [::sp::root]/clamp/dcpad.spice" \
+        ".include [::sp::stack_netlist $d $view]" \
+        ".temp $temp" \
+        "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
+        "* where a faulted rail runs into the drain-junction avalanche" \
+        ".option method=gear abstol=1e-10 vntol=1e-5"]
+    # one deck per zap: a circuit that fails to converge cannot spoil the others
+    set zaps {dp dcpad 1 dn dcpad -1 sp stack 1 sn stack -1}
+    set r [dict create]
+    set steps {}
+    foreach {t kind pol} $zaps {
+        foreach tmax $tmaxes {
+            set lines $head
+            lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname] \
+                ".control" "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
+            if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t] }
+            if {$form eq "long" && $t eq "dp"} {
+                lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) v(xcl_dp.g) v(xcl_dp.x) i(vic_dp)"
+            }
+            lappend lines ".endc" ".end"
+            if {![catch {::sp::sim::run $dir hbm_$t [join $lines \n]\n} rt]} {
+                set log [file join $dir hbm_$t.log]
+                set fh [open $log]; set txt [read $fh]; close $fh
+                if {![regexp {Timestep too small} $txt]} break
+                set rt "timestep too small (see $log)"
+            }
+            set rt [list ERROR $rt]
+        }
+        if {[lindex $rt 0] eq "ERROR"} {
+            return -code error "clamp_hbm: zap $t ($kind) failed at every max step $tmaxes: [lindex $rt 1]"
+        }
+        set r [dict merge $r $rt]
+        lappend steps $t $tmax
+    }
+
+    set tau_hbm [expr {1500*100e-12}]
+    set pos [dict get $r vpk_dp]
+    set neg [expr {-[dict get $r vpk_dn]}]
+    set peak [expr {max($pos, $neg)}]
+    set rep {}
+    foreach {t kind pol} $zaps {
+        set what "$kind [expr {$pol > 0 ? {+2} : {-2}}] kV"
+        lappend rep [list vpk_$t [dict get $r vpk_$t] V "$what: peak pad voltage"]
+        lappend rep [list vdd_$t [dict get $r vdd_$t] V "$what: peak of the floating VDD rail at the clamp"]
+        lappend rep [list vddend_$t [dict get $r vddend_$t] V "$what: VDD rail at the end of the transient"]
+        lappend rep [list icl_$t [dict get $r icl_$t] A "$what: peak clamp current"]
+        if {$pol > 0} {
+            set ton [dict get $r ton_$t]
+            lappend rep [list ton_$t $ton s "$what: clamp on-time = last fall of the gate through $::sp::clamp::VGON V (zap at t = 0)"]
+            lappend rep [list ton_ratio_$t [expr {$ton/$tau_hbm}] - "$what: on-time / HBM decay (150 ns)"]
+        }
+    }
+    lappend rep [list hbm_peak_dcpad $peak V "protected DC pad, worst polarity (spec row hbm_peak, limit 11.2 V)"]
+    lappend rep [list hbm_peak_stack [expr {max([dict get $r vpk_sp], -[dict get $r vpk_sn])}] V \
+        "RF pad with stack $sname, RET on VDD, through the clamp (reported, not a spec row)"]
+    lappend rep [list max_step [join $steps ,] s "transient max step used per zap"]
+    ::sp::clamp::report $dir/hbm_report.tsv \
+        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname" $rep
+    if {$form eq "long"} {
+        ::sp::python post/clamp_plot.py hbm $dir/hbm_dp.txt $dir/hbm_dp.png \
+            "2 kV HBM on the protected DC pad, corner $corner, $temp C[::sp::clamp::tag]"
+    }
+    return [list [list dcpad[::sp::clamp::tag] $view $corner $temp hbm_peak $peak]]
+}

@@ -1,0 +1,53 @@
+# clamp/bench/leak.tcl -- standby leakage of the rail clamp (issue 4, bench 4).
+#
+# Operating point, VDD = 3.3 V, gmin 1e-18, at -40, 27, 85, 125 C with the
+# corner's mos/res/cap sections (the temperature is swept, not the corner's
+# default).  Also the protected DC pad's dual diode in its reverse-fitted
+# view (models/padcell.lib leak), pad at 0 V and at 3.3 V, VDD 3.3 V: these
+# feed the tile standby budget and the per-pad leakage, reported only.
+# Result: clamp_leak (nA) at 27 C.  Report: build/clamp/leak_<view>_<corner>/leak_report.tsv.
+# Short and long forms are the same (four operating points).
+
+namespace eval ::sp::clamp {}
+
+proc ::sp::bench::clamp_leak {d corner view form} {
+    ::sp::corners::get $corner
+    set dir [::sp::clamp::dir leak $view $corner]
+    set temps {-40 27 85 125}
+    set l [list "* clamp and dcpad leakage at 3.3 V, corner $corner, view $view[::sp::clamp::tag]" \
+        [::sp::clamp::kit_lines $corner] \
+        ".lib [::sp::root]/models/padcell.lib leak" \
+        ".include [::sp::clamp::netlist $view]" \
+        ".include [::sp::root]/clamp/dcpad.spice" \
+        ".option gmin=1e-18" \
+        "Vdd vdd 0 3.3" \
+        "Xcl vdd 0 clamp" \
+        "* dual-diode pad at 3.3 V and at 0 V, each on its own VDD source" \
+        "Vph padh 0 3.3" "Vdh vddh 0 3.3" "Xph padh vddh 0 dcpad" \
+        "Vpl padl 0 0"   "Vdl vddl 0 3.3" "Xpl padl vddl 0 dcpad" \
+        ".control"]
+    foreach t $temps {
+        set n [string map {- m} $t]
+        lappend l "option temp=$t" "op" \
+            "echo RESULT clamp_$n \$&i(vdd)" \
+            "echo RESULT padh_$n \$&i(vph)" "echo RESULT padl_$n \$&i(vpl)" \
+            "echo RESULT vddh_$n \$&i(vdh)"
+    }
+    lappend l ".endc" ".end"
+    set r [::sp::sim::run $dir leak [join $l \n]\n]
+    set rep {}
+    foreach t $temps {
+        set n [string map {- m} $t]
+        # ngspice source currents flow into the + terminal: a load draws -I
+        lappend rep [list clamp_leak_$n [expr {-[dict get $r clamp_$n]*1e9}] nA "clamp at VDD 3.3 V, $t C"]
+    }
+    foreach t $temps {
+        set n [string map {- m} $t]
+        lappend rep [list dcpad_pad33_$n [expr {-[dict get $r padh_$n]*1e9}] nA "dual-diode pad at 3.3 V, VDD 3.3 V, $t C: pad current"]
+        lappend rep [list dcpad_pad0_$n [expr {[dict get $r padl_$n]*1e9}] nA "dual-diode pad at 0 V, VDD 3.3 V, $t C: current out of the pad"]
+        lappend rep [list dcpad_vdd_$n [expr {-[dict get $r vddh_$n]*1e9}] nA "dual-diode pad at 3.3 V: VDD current (n-well tub to p-sub), $t C"]
+    }
+    ::sp::clamp::report $dir/leak_report.tsv "leakage at 3.3 V, corner $corner (mos/res/cap), view $view[::sp::clamp::tag]" $rep
+    set leak27 [expr {-[dict get $r clamp_27]*1e9}]
+    return [list [list clamp[::sp::clamp::tag] $view $corner 27 clamp_leak $leak27]]
+}

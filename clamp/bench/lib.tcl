@@ -1,0 +1,242 @@
+# clamp/bench/lib.tcl -- helpers shared by the rail-clamp benches (issue 4).
+#
+# The clamp is a hand-written netlist (clamp/clamp.spice, subckt 'clamp VDD
+# VSS'); the protected DC pad's dual diode is clamp/dcpad.spice (subckt
+# 'dcpad PAD VDD VSS', devices from models/padcell.lib).  Sizing and the
+# choices behind every bench: docs/clamp-review.md.
+#
+# Planted faults (tests only): STACKPAD_CLAMP_FAULT selects a clamp variant
+# written from clamp.spice into the build folder:
+#   rcut10   every trigger-resistor segment (XR1..XR16) cut to a tenth of its l
+#   rcut100  the same, to a hundredth
+# Results of a faulted run carry the fault in their block name
+# (e.g. dcpad_rcut100), and their folders end in _<fault>.
+
+namespace eval ::sp::clamp {
+    # HBM network (JEDEC JS-001 / ESDA): 100 pF, 1500 ohm, series L for a
+    # 2..10 ns rise (L/R = 5 ns).  TLP: 50 ohm line, 100 ns pulse, 10 ns rise.
+    variable HBM_C 100p
+    variable HBM_R 1500
+    variable HBM_L 7.5u
+    # wire estimate of the VDD and VSS buses between a pad cell and the clamp:
+    # Metal1..Metal5 stacked, 20 um wide, 200 um long, ~0.02 ohm/sq -> 0.2 ohm
+    # each (replaced by extraction once the tile is laid out).
+    variable RBUS 0.2
+    # the gate counts as 'on' above this voltage (hv nmos Vth ~0.7 V at tt)
+    variable VGON 1.0
+    # trigger-resistor segments in clamp.spice (checked when a fault is written)
+    variable NSEG 16
+    variable faults {rcut10 0.1 rcut100 0.01}
+}
+
+proc ::sp::clamp::fault {} {
+    variable faults
+    global env
+    if {![info exists env(STACKPAD_CLAMP_FAULT)] || $env(STACKPAD_CLAMP_FAULT) in {"" none}} {
+        return ""
+    }
+    set f $env(STACKPAD_CLAMP_FAULT)
+    if {![dict exists $faults $f]} {
+        return -code error -errorcode {STACKPAD INPUT} \
+            "STACKPAD_CLAMP_FAULT: '$f' is not a planted fault (allowed: none, [join [dict keys $faults] {, }])"
+    }
+    return $f
+}
+
+# suffix for block names and folders
+proc ::sp::clamp::tag {} {
+    set f [fault]
+    return [expr {$f eq "" ? "" : "_$f"}]
+}
+
+# Path of the clamp netlist to include (the real one, or a planted fault).
+proc ::sp::clamp::netlist {view} {
+    variable faults
+    variable NSEG
+    if {$view ne "schematic"} {
+        return -code error -errorcode {STACKPAD INPUT} \
+            "clamp benches: view '$view' not available yet (allowed: schematic; the clamp layout is another issue)"
+    }
+    set src [file join [::sp::root] clamp clamp.spice]
+    lint $src
+    set f [fault]
+    if {$f eq ""} { return $src }
+    set k [dict get $faults $f]
+    set fh [open $src r]; set text [read $fh]; close $fh
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        if {[regexp {^(XR\d+\s.*\srhigh\s.*\sl=)([0-9.]+)u(.*)$} $line -> a l b]} {
+            set line "$a[format %g [expr {$l*$k}]]u$b"
+            incr n
+        }
+        lappend out $line
+    }
+    if {$n != $NSEG} {
+        return -code error "planted fault $f: found $n trigger-resistor segments XR* in $src, expected $NSEG"
+    }
+    set path [file join [::sp::build] clamp clamp_$f.spice]
+    ::sp::sim::write_atomic $path "* planted fault $f: trigger resistor segments l x $k (generated from clamp.spice)\n[join $out \n]"
+    return $path
+}
+
+proc ::sp::clamp::dir {bench view corner} {
+    return [file join [::sp::build] clamp ${bench}_${view}_$corner[tag]]
+}
+
+# Kit sections of a corner, as lines.
+proc ::sp::clamp::kit_lines {corner} { return [::sp::corners::spice $corner] }
+
+# Kit sections of the Monte Carlo (lib/corners.tcl: mc).
+proc ::sp::clamp::mc_lines {} {
+    lassign $::sp::corners::mc mos res cap dio
+    return [join [list ".lib cornerMOShv.lib $mos" ".lib cornerRES.lib $res" \
+        ".lib cornerCAP.lib $cap" ".lib cornerDIO.lib $dio"] \n]
+}
+
+# A report file (not a results file: extra figures with no spec row).
+# rows: list of {name value unit note}
+proc ::sp::clamp::report {path title rows} {
+    set lines [list "# $title" "name\tvalue\tunit\tnote"]
+    foreach r $rows {
+        lassign $r n v u note
+        if {[string is double -strict $v]} { set v [format %.4g $v] }
+        lappend lines "$n\t$v\t$u\t$note"
+    }
+    ::sp::sim::write_atomic $path [join $lines \n]\n
+}
+
+# HBM zap circuit lines.  kind: dcpad | stack.  pol: +1 | -1.  Nodes carry
+# the suffix t.  The zapped pad's return is VSS = ground; VDD floats (it is
+# reached only through the pad devices).
+proc ::sp::clamp::hbm_lines {t kind pol {stackname ""}} {
+    variable HBM_C; variable HBM_R; variable HBM_L; variable RBUS
+    set v [expr {$pol * 2000}]
+    set l [list "* HBM [expr {$pol > 0 ? {+} : {-}}]2 kV on a $kind pad ($t)" \
+        "Chbm_$t h_$t 0 $HBM_C ic=$v" \
+        "Rhbm_$t h_$t l_$t $HBM_R" \
+        "Lhbm_$t l_$t pad_$t $HBM_L"]
+    if {$kind eq "dcpad"} {
+        lappend l "Xpad_$t pad_$t vddp_$t 0 dcpad"
+    } else {
+        lappend l "Xstk_$t pad_$t sense_$t vddp_$t 0 $stackname"
+    }
+    lappend l "Rbv_$t vddp_$t vddm_$t $RBUS" \
+        "Vic_$t vddm_$t vdd_$t 0" \
+        "Xcl_$t vdd_$t vss_$t clamp" \
+        "Rbs_$t vss_$t 0 $RBUS"
+    return [join $l \n]
+}
+
+# ngspice measurements of one HBM circuit: peak pad voltage (max for +, min
+# for -), peak and final VDD at the clamp, clamp current peak, gate peak.
+# tend: transient stop time (s).
+proc ::sp::clamp::hbm_meas {t pol tend} {
+    variable VGON
+    # measurement names carry an m_ prefix: a vector named like a node
+    # (e.g. vdd_dp) would shadow v(vdd_dp) in later commands (wrdata)
+    set ext [expr {$pol > 0 ? "max" : "min"}]
+    return [join [list \
+        "meas tran m_vpk_$t $ext v(pad_$t)" \
+        "meas tran m_vdd_$t max v(vdd_$t)" \
+        "meas tran m_vddend_$t find v(vdd_$t) at=[expr {0.999*$tend}]" \
+        "let i_cl_$t = i(vic_$t)" \
+        "meas tran m_icl_$t max i_cl_$t" \
+        "meas tran m_gpk_$t max v(xcl_$t.g)" \
+        "echo RESULT vpk_$t \$&m_vpk_$t" \
+        "echo RESULT vdd_$t \$&m_vdd_$t" \
+        "echo RESULT vddend_$t \$&m_vddend_$t" \
+        "echo RESULT icl_$t \$&m_icl_$t" \
+        "echo RESULT gpk_$t \$&m_gpk_$t"] \n]
+}
+
+# on-time: the gate's last fall through VGON (only for positive zaps, where
+# the clamp conducts).  Prints RESULT ton_t (s) or -1 when the gate never rose.
+proc ::sp::clamp::ton_meas {t} {
+    variable VGON
+    return [join [list \
+        "if m_gpk_$t > $VGON" \
+        "  meas tran m_ton_$t when v(xcl_$t.g)=$VGON fall=LAST" \
+        "  echo RESULT ton_$t \$&m_ton_$t" \
+        "else" \
+        "  echo RESULT ton_$t -1" \
+        "end"] \n]
+}
+
+# Supply ramp circuit: VDD from 0 to 3.3 V in tr seconds, held; clamp alone.
+proc ::sp::clamp::ramp_lines {t tr thold} {
+    return [join [list \
+        "Vdd_$t vdd_$t 0 pwl(0 0 $tr 3.3 [expr {$tr + $thold}] 3.3)" \
+        "Xcl_$t vdd_$t 0 clamp"] \n]
+}
+
+proc ::sp::clamp::fmt_s {x} { return [format %.4g $x] }
+
+# LVS-friendliness of a hand-written clamp netlist: every element is a kit
+# device as Magic extracts it (ihp-sg13g2-extract.tech 'device' lines), with
+# its pin count and only the parameters Magic writes; no ideal element, no
+# expression.  Returns the number of devices; raises an error naming the
+# file, line and problem otherwise.
+namespace eval ::sp::clamp {
+    # device -> {pins allowed-params}
+    variable KIT {
+        sg13_hv_nmos {4 {w l ng}}
+        sg13_hv_pmos {4 {w l ng}}
+        rhigh        {3 {w l}}
+        rppd         {3 {w l}}
+        cap_cmim     {2 {w l}}
+    }
+}
+
+proc ::sp::clamp::lint {file {pins {VDD VSS}}} {
+    variable KIT
+    if {![file readable $file]} { return -code error -errorcode {STACKPAD INPUT} "$file: cannot read file" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set n 0; set ndev 0; set insub 0; set seen 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set bad [list -code error -errorcode {STACKPAD INPUT}]
+        if {[string index $line 0] eq "+"} { return {*}$bad "$file: line $n: continuation lines are not allowed (one device per line)" }
+        set w [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} {
+            if {[lrange $w 2 end] ne $pins} {
+                return {*}$bad "$file: line $n: subckt pins '[lrange $w 2 end]' (expected: $pins)"
+            }
+            set insub 1; incr seen; continue
+        }
+        if {$key eq ".ends"} { set insub 0; continue }
+        if {!$insub} { return {*}$bad "$file: line $n: '$line' outside the subckt" }
+        if {![string match x* $key]} {
+            return {*}$bad "$file: line $n: element '[lindex $w 0]' is not a kit subcircuit instance (ideal elements are not allowed in a signed-off block)"
+        }
+        set params {}
+        set nodes {}
+        foreach t [lrange $w 1 end] {
+            if {[string first = $t] >= 0} { lappend params $t } else { lappend nodes $t }
+        }
+        set dev [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        if {![dict exists $KIT $dev]} {
+            return {*}$bad "$file: line $n: device '$dev' is not one Magic extracts (allowed: [join [dict keys $KIT] {, }])"
+        }
+        lassign [dict get $KIT $dev] np allowed
+        if {[llength $nodes] != $np} {
+            return {*}$bad "$file: line $n: $dev has [llength $nodes] pins (expected $np)"
+        }
+        foreach p $params {
+            lassign [split $p =] k v
+            if {$k ni $allowed} {
+                return {*}$bad "$file: line $n: parameter '$k' of $dev (allowed: [join $allowed {, }])"
+            }
+            if {![regexp {^[0-9]+(\.[0-9]+)?u?$} $v]} {
+                return {*}$bad "$file: line $n: value '$v' of $k is not a plain number (um with 'u')"
+            }
+        }
+        incr ndev
+    }
+    if {$seen != 1} { return -code error -errorcode {STACKPAD INPUT} "$file: expected exactly one .subckt, found $seen" }
+    return $ndev
+}
