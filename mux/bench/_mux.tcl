@@ -1,0 +1,56 @@
+# mux/bench/_mux.tcl -- helpers of the Kelvin-sense mux benches (issue 7).
+# (Sourced by the driver with the benches; defines no bench itself.)
+#
+# Views:  schematic  mux/mux.spice (hand-written)
+#         extracted  <build>/mux/layout/sp_mux.ext.spice (Magic, with
+#                    parasitic C; 'tclsh stackpad mux_layout' writes it)
+# The schematic netlist can be replaced for a planted-fault run by setting
+# STACKPAD_MUX_SPICE to another file (tests/mux_fault.test does).
+
+namespace eval ::sp::mux {}
+
+proc ::sp::mux::dir {} { return [file join [::sp::build] mux] }
+
+proc ::sp::mux::netlist {view} {
+    global env
+    switch -- $view {
+        schematic {
+            if {[info exists env(STACKPAD_MUX_SPICE)] && $env(STACKPAD_MUX_SPICE) ne ""} {
+                set p $env(STACKPAD_MUX_SPICE)
+            } else {
+                set p [file join [::sp::root] mux mux.spice]
+            }
+        }
+        extracted {
+            set p [file join [dir] layout sp_mux.ext.spice]
+            if {![file exists $p]} {
+                return -code error -errorcode {STACKPAD INPUT} \
+                    "no extracted mux netlist $p: run 'tclsh stackpad mux_layout' first"
+            }
+        }
+        default {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "unknown view '$view' (allowed: schematic, extracted)"
+        }
+    }
+    if {![file readable $p]} {
+        return -code error -errorcode {STACKPAD INPUT} "mux netlist '$p' cannot be read"
+    }
+    return [file normalize $p]
+}
+
+# Report files (figures that are not spec rows) go to <build>/report/mux/.
+proc ::sp::mux::report {name lines} {
+    set p [file join [::sp::build] report mux $name]
+    ::sp::sim::write_atomic $p [join $lines \n]\n
+    return $p
+}
+
+# Common deck head: corner sections, the mux netlist, temperature.
+proc ::sp::mux::head {title corner view temp} {
+    join [list "* $title, corner $corner, $temp C, view $view" \
+        [::sp::corners::spice $corner] \
+        ".include [netlist $view]" \
+        ".option gmin=1e-18 abstol=1e-16" \
+        ".temp $temp"] \n
+}

@@ -1,0 +1,85 @@
+# mux/bench/ron.tcl -- on-resistance of one mux slice against signal voltage.
+#
+# Bench: slice selected (SEL = VDD = 3.3 V); A swept 0..3.3 V by an ideal
+# source, B held 1 mV above A by a second ideal source; Ron = 1 mV / I.
+# Worst point over the sweep -> mux_ron (spec: <= 50 ohm).  Temperature: the
+# corner's (tt 27 C, ss 125 C, ff -40 C).
+#   short form: 0.05 V steps (67 points); long form: 0.01 V steps.
+# Also written: <build>/mux/ron_<view>_<corner>.csv (V, Ron) and the plot
+# <build>/report/mux/mux_ron_<view>.png of every corner simulated so far.
+# Monte Carlo (corner tt only): mos_tt_stat (process statistics, fixed seed 7),
+# 10 runs short / 100 long, worst point of each run ->
+# <build>/report/mux/mux_ron_mc_<view>.tsv (not a spec row: its corner is tt_stat).
+
+proc ::sp::bench::mux_ron {d corner view form} {
+    set c [::sp::corners::get $corner]
+    set t [dict get $c temp]
+    set dir [file join [::sp::mux::dir] ron_${view}_$corner]
+    set step [expr {$form eq "long" ? 0.01 : 0.05}]
+    set csv [file join [::sp::mux::dir] ron_${view}_$corner.csv]
+    set deck [join [list \
+        [::sp::mux::head "mux on-resistance" $corner $view $t] \
+        "Vdd vdd 0 3.3" \
+        "Vsel sel 0 3.3" \
+        "Va a 0 0" \
+        "Vb b a 1m" \
+        "Xm a b sel vdd 0 sp_mux" \
+        ".control" \
+        "dc Va 0 3.3 $step" \
+        "let ron=1e-3/abs(i(Vb))" \
+        "let worst=vecmax(ron)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $csv ron" \
+        "echo RESULT mux_ron \$&worst" \
+        ".endc" ".end"] \n]
+    set r [::sp::sim::run $dir ron $deck]
+    set rows [list [list mux $view $corner $t mux_ron [dict get $r mux_ron]]]
+    # plot of every corner simulated so far (corner + temperature in the legend)
+    set csvs {}
+    foreach cn [::sp::corners::names] {
+        set f [file join [::sp::mux::dir] ron_${view}_$cn.csv]
+        if {[file exists $f]} { lappend csvs $cn:[dict get [::sp::corners::get $cn] temp]:$f }
+    }
+    file mkdir [file join [::sp::build] report mux]
+    ::sp::python post/mux_ron.py [file join [::sp::build] report mux mux_ron_$view.png] $view {*}$csvs
+    if {$corner eq "tt"} { ::sp::mux::ron_mc $view $form $step }
+    return $rows
+}
+
+proc ::sp::mux::ron_mc {view form step} {
+    set n [expr {$form eq "long" ? 100 : 10}]
+    set dir [file join [dir] ron_mc_$view]
+    set deck [join [list \
+        "* mux on-resistance Monte Carlo, mos_tt_stat, seed 7, $n runs, 27 C, view $view" \
+        ".lib cornerMOShv.lib mos_tt_stat" \
+        ".include [netlist $view]" \
+        ".option gmin=1e-18" \
+        ".temp 27" \
+        "Vdd vdd 0 3.3" "Vsel sel 0 3.3" "Va a 0 0" "Vb b a 1m" \
+        "Xm a b sel vdd 0 sp_mux" \
+        ".control" \
+        "setseed 7" \
+        "mc_source" \
+        "let run=0" \
+        "while run < $n" \
+        "  dc Va 0 3.3 $step" \
+        "  let ron=1e-3/abs(i(Vb))" \
+        "  let worst=vecmax(ron)" \
+        "  set k = \"\$&run\"" \
+        "  echo RESULT ron_\$k \$&worst" \
+        "  let run=run+1" \
+        "  mc_source" \
+        "end" \
+        ".endc" ".end"] \n]
+    set r [::sp::sim::run $dir ron_mc $deck]
+    set v [lmap k [lsort -dictionary [dict keys $r]] {dict get $r $k}]
+    if {[llength $v] != $n} { return -code error "mux_ron Monte Carlo: [llength $v] of $n runs reported (see $dir)" }
+    set m [expr {[::tcl::mathop::+ {*}$v] / double($n)}]
+    set s [expr {sqrt([::tcl::mathop::+ {*}[lmap x $v {expr {($x-$m)**2}}]] / max(1,$n-1))}]
+    set mx [::tcl::mathfunc::max {*}$v]
+    report mux_ron_mc_$view.tsv [list \
+        "# mux_ron Monte Carlo: mos_tt_stat, seed 7, $n runs, 27 C, view $view, worst point over 0..3.3 V per run" \
+        "runs\tmean_ohm\tsigma_ohm\tmax_ohm\tmean_plus_3sigma_ohm\tlimit_ohm" \
+        [format "%d\t%.2f\t%.2f\t%.2f\t%.2f\t50" $n $m $s $mx [expr {$m+3*$s}]]]
+}

@@ -1,0 +1,180 @@
+# scan/bench/_layout.tcl -- layout and sign-off of the scan register and the
+# mux slice (issue 7).  Driver commands (defined here, sourced by the driver):
+#
+#   tclsh stackpad scan_layout [-fault short_data] [-drc 0|1]   register sp_scan<N>
+#   tclsh stackpad mux_layout                        one mux slice sp_mux
+#   tclsh stackpad mux_signoff [-form short|long] [-corners C]
+#        both layouts, then mux_ron / mux_off (three corners) and the pattern
+#        test (tt; long form: the corners) on the extracted view
+#
+# Each layout command: Magic generator (scan/magic/rowcells.tcl + register.tcl
+# or mux/magic/slice.tcl; kit layer types, no kit cell) -> GDS, PNG; Magic
+# extraction with parasitic C -> the extracted simulation view
+# (<build>/scan/layout/sp_scan<N>.ext.spice, <build>/mux/layout/sp_mux.ext.spice);
+# DRC: the kit's full KLayout deck (run_drc.py: main + extra rules + antenna,
+# no density: ::sp::layout::drc_klayout) and Magic's deck; LVS: netgen with
+# the kit setup against the schematic (scan/scan.spice + ::sp::scan::netlist,
+# mux/mux.spice), comp.out judged by ::sp::layout::judge_comp (final result,
+# property errors, pins).  The extracted view is written even when DRC or
+# LVS fail (the planted-fault test simulates it); the command then exits 1.
+# Report: <dir>/signoff.txt.
+
+namespace eval ::sp::mxlay {}
+
+proc ::sp::mxlay::target {block} {
+    switch -- $block {
+        scan {
+            set n [::sp::scan::stages]
+            set name sp_scan$n
+            set dir [file join [::sp::scan::dir] layout]
+        }
+        mux {
+            set name sp_mux
+            set dir [file join [::sp::mux::dir] layout]
+        }
+        default { return -code error "unknown block '$block'" }
+    }
+    dict create block $block name $name dir $dir \
+        gds [file join $dir $name.gds] mag [file join $dir $name.mag] src $block
+}
+
+proc ::sp::mxlay::schematic {tg} {
+    set path [file join [dict get $tg dir] [dict get $tg name].lvs_ref.spice]
+    if {[dict get $tg block] eq "scan"} {
+        set fh [open [file join [::sp::root] scan scan.spice] r]; set t [read $fh]; close $fh
+        append t \n [::sp::scan::netlist [::sp::scan::stages]]
+    } else {
+        set fh [open [::sp::mux::netlist schematic] r]; set t [read $fh]; close $fh
+    }
+    ::sp::sim::write_atomic $path $t
+    return $path
+}
+
+proc ::sp::mxlay::draw {tg fault} {
+    set dir [dict get $tg dir]
+    file delete -force $dir
+    file mkdir $dir
+    set root [::sp::root]
+    if {[dict get $tg block] eq "scan"} {
+        set call "::mxl::reg::main [::sp::scan::stages] [list $dir] [list $fault]"
+        set src [list [file join $root scan magic rowcells.tcl] [file join $root scan magic register.tcl]]
+    } else {
+        set call "::mxl::mux::main [list $dir] [list $fault]"
+        set src [list [file join $root scan magic rowcells.tcl] [file join $root mux magic slice.tcl]]
+    }
+    set s {}
+    foreach f $src { lappend s "source [list $f]" }
+    lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e\" }"
+    ::sp::layout::magic $dir draw [join $s \n]
+    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    set png [file join $dir [dict get $tg name].png]
+    catch {exec klayout -zz -r [file join $root layout render.py] \
+        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+}
+
+# Magic extraction: LVS netlist (no parasitics) and the simulation view:
+# the mux slice with parasitic R and C (extresist: the switch's straps and
+# buses are in series with Ron), the register with parasitic C.
+proc ::sp::mxlay::extract {tg} {
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set s [list "load $name" "select top cell" \
+        "extract do capacitance" "extract do coupling" "extract do resistance" "extract all" \
+        "ext2spice lvs" "ext2spice -o [file join $dir $name.lvs.spice]"]
+    if {[dict get $tg block] eq "mux"} {
+        lappend s "ext2sim labels on" "ext2sim" "extresist tolerance 10" "extresist all" \
+            "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
+            "ext2spice -o [file join $dir $name.pex.spice]"
+        set what "parasitic R and C"
+    } else {
+        lappend s "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $dir $name.pex.spice]"
+        set what "parasitic C"
+    }
+    ::sp::layout::magic $dir extract [join $s \n]
+    set fh [open [file join $dir $name.pex.spice] r]; set t [read $fh]; close $fh
+    set nc [regexp -all -line {^C} $t]
+    set nr [regexp -all -line {^R} $t]
+    set nd [regexp -all -line {^X} $t]
+    set hdr "* $name -- extracted view (Magic extraction of the generated layout, $what); build product, do not edit\n* $nd devices, $nr resistors, $nc capacitors\n"
+    ::sp::sim::write_atomic [file join $dir $name.ext.spice] "$hdr$t"
+    return [list $nd $nr $nc]
+}
+
+proc ::sp::mxlay::lvs {tg} {
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set lay [file join $dir $name.lvs.spice]
+    set sch [schematic $tg]
+    set out [file join $dir comp.out]
+    file delete -force $out
+    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
+    catch {exec netgen -batch lvs "$lay $name" "$sch $name" $setup $out >& [file join $dir netgen.log]}
+    return [::sp::layout::judge_comp $out $name]
+}
+
+# Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
+# decks (the planted-fault test, where LVS and the extracted view are the point).
+proc ::sp::mxlay::run {block fault {drc 1}} {
+    set tg [target $block]
+    set name [dict get $tg name]
+    set dir [dict get $tg dir]
+    set t0 [clock milliseconds]
+    draw $tg $fault
+    set info {}
+    source [file join $dir $name.layout.tcl]
+    lassign [extract $tg] nd nr nc
+    if {$drc} {
+        lassign [::sp::layout::drc_magic $tg] nmag why
+        lassign [::sp::layout::drc_klayout $tg] nkl rules
+    } else {
+        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
+    }
+    lassign [lvs $tg] lok lwhy
+    lassign [dict get $info bbox_um] x1 y1 x2 y2
+    set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
+        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
+    foreach w $why { lappend L "magic_rule\t$w" }
+    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
+    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
+    ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}]
+    return [list $ok $L]
+}
+
+proc ::sp::mxlay::cmd {block argv} {
+    set o [::sp::opts $argv {fault {} drc 1}]
+    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
+        return -code error "usage: stackpad ${block}_layout \[-fault F\] \[-drc 0|1\]"
+    }
+    lassign [run $block [dict get $o fault] [dict get $o drc]] ok L
+    foreach l $L { puts $l }
+    if {!$ok} { return -code error "$block layout sign-off failed (DRC or LVS)" }
+}
+
+proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }
+proc ::sp::cmd_mux_layout {argv} { ::sp::mxlay::cmd mux $argv }
+
+# Both layouts, then the benches on the extracted view.
+proc ::sp::cmd_mux_signoff {argv} {
+    set o [::sp::opts $argv {form short corners {tt ss ff}}]
+    set form [dict get $o form]
+    set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
+    set fails {}
+    foreach b {mux scan} {
+        if {[catch {::sp::mxlay::cmd $b {}} msg]} { lappend fails $msg }
+    }
+    foreach b {mux_ron mux_off} {
+        if {[catch {::sp::cmd_bench [list $b $s4 -corners [dict get $o corners] -view extracted -form $form]} msg]} {
+            lappend fails "$b extracted: $msg"
+        }
+    }
+    set pc [expr {$form eq "long" ? [dict get $o corners] : {tt}}]
+    if {[catch {::sp::cmd_bench [list scan_pattern $s4 -corners $pc -view extracted -form $form]} msg]} {
+        lappend fails "scan_pattern extracted: $msg"
+    }
+    if {[llength $fails]} { return -code error "mux/scan sign-off: [join $fails {; }]" }
+}

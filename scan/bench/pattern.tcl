@@ -1,0 +1,197 @@
+# scan/bench/pattern.tcl -- transistor-level pattern test of the scan register
+# with its N mux slices (issue 7).
+#
+# Circuit: sp_scan<N> + N sp_mux slices (A = s<i>, B = sense), VDD 3.3 V.
+#   Stack-side sources: V_i = 0.2 + 2.9 i/(N-1) V behind 1 kOhm each (bench
+#   elements standing for the stack's sense node; distinct voltages, so the
+#   sense pad tells which slice is on).  Sense pad: 20 kOhm || 1 pF to VSS.
+#   SO: 1 pF (pad).  Ideal PWL sources on SI, CLK, UPD, RSTB (rise/fall T/50).
+# Sequence (clock period T, 50 % duty, SI changes T/10 after the falling edge;
+# UPD and RSTB pulses of width max(T, 50 ns), then 300 ns before the checks):
+#   RSTB low for 2T (latches cleared: no slice selected)
+#   flush:        N clocks shifting 0 (the flip-flops power up unknown)
+#   walking one:  one clock shifting 1, then N-1 clocks shifting 0, an UPD
+#                 after every clock: the one walks through stage 0 .. N-1 and
+#                 each slice is selected alone, in turn
+#   all ones:     N clocks shifting 1, UPD (every slice on), then an RSTB
+#                 pulse (none selected, flip-flops keep their ones)
+#   all zeros:    N clocks shifting 0 (SO reads the ones back), UPD (none)
+#   read-back:    N clocks shifting 0 (SO reads the zeros back)
+# Checks (all must pass): before every rising edge (0.05T before it) SO shows
+# stage N-1 of a register model of the sequence (|SO - expected| < 0.2 VDD;
+# the walking one and the all-ones/all-zeros patterns leave through SO bit by
+# bit); after every UPD/RSTB every SEL<i> (within 0.1 VDD of the expected
+# rail) and the sense pad: none selected -> < 50 mV; selected set E -> the
+# divider value with Ron = 40 ohm, within 50 mV (neighbouring V_i are 414 mV
+# apart for N = 8).
+# Report: <build>/report/scan/pattern_<view>_<corner>_<f>MHz.tsv.
+# Returns no result rows (no spec row); fails with the list of failed checks.
+#   short form: 10 MHz.  long form: 10 MHz and 100 MHz (the fastest scan
+#   clock simulated).
+
+namespace eval ::sp::scan {
+    variable RS 1e3
+    variable RL 2e4
+    variable RON 40.0
+}
+
+proc ::sp::bench::scan_pattern {d corner view form} {
+    set fs [expr {$form eq "long" ? {10e6 100e6} : {10e6}}]
+    set bad {}
+    foreach f $fs {
+        lassign [::sp::scan::pattern $corner $view $f] ok nfail rep
+        if {!$ok} { lappend bad "[expr {$f/1e6}] MHz: $nfail checks failed (see $rep)" }
+    }
+    if {[llength $bad]} {
+        return -code error "scan pattern test FAILED at corner $corner, view $view: [join $bad {; }]"
+    }
+    return {}
+}
+
+proc ::sp::scan::expect_sense {n sel} {
+    variable RS; variable RL; variable RON
+    if {![llength $sel]} { return 0.0 }
+    set g [expr {1.0/$RL}]; set num 0.0
+    foreach i $sel {
+        set v [expr {0.2 + 2.9*$i/double(max(1,$n-1))}]
+        set num [expr {$num + $v/($RS+$RON)}]
+        set g [expr {$g + 1.0/($RS+$RON)}]
+    }
+    return [expr {$num/$g}]
+}
+
+# Returns {ok nfailed reportpath}
+proc ::sp::scan::pattern {corner view fclk} {
+    variable RS; variable RL
+    set c [::sp::corners::get $corner]
+    set temp [dict get $c temp]
+    set n [stages]
+    set T [expr {1.0/$fclk}]
+    set tr [expr {$T/50.0}]
+    set tu [expr {max($T, 50e-9)}]
+    set tw 3e-7
+    # operations: {clk BIT} {upd} {rst}
+    set ops {}
+    for {set i 0} {$i < $n} {incr i} { lappend ops {clk 0} }
+    lappend ops {clk 1} {upd}
+    for {set i 1} {$i < $n} {incr i} { lappend ops {clk 0} {upd} }
+    for {set i 0} {$i < $n} {incr i} { lappend ops {clk 1} }
+    lappend ops {upd} {rst}
+    for {set i 0} {$i < $n} {incr i} { lappend ops {clk 0} }
+    lappend ops {upd}
+    for {set i 0} {$i < $n} {incr i} { lappend ops {clk 0} }
+    # waveforms as {t v} lists (start values)
+    set clk {0 0}; set si {0 0}; set upd {0 0}; set rstb {0 0}
+    proc ::sp::scan::edge {var t v tr} {
+        upvar $var w
+        set last [lindex $w end]
+        if {$last == $v} return
+        lappend w $t $last [expr {$t+$tr}] $v
+    }
+    edge rstb [expr {2*$T}] 3.3 $tr
+    set meas {}
+    set checks {}
+    lappend meas [list sense_rst v(sense) [expr {1.5*$T}]]
+    lappend checks [list sense_rst sense 0.0 "reset: no slice selected"]
+    # register model: stage contents (x = unknown), latched selects
+    set reg [lrepeat $n x]
+    set t [expr {3*$T}]
+    set nc 0; set nu 0
+    foreach op $ops {
+        switch -- [lindex $op 0] {
+            clk {
+                set b [lindex $op 1]
+                edge si [expr {$t+$T/10}] [expr {$b ? 3.3 : 0}] $tr
+                edge clk [expr {$t+$T/2}] 3.3 $tr
+                edge clk [expr {$t+$T}] 0 $tr
+                set exp [lindex $reg end]
+                if {$exp ne "x"} {
+                    lappend meas [list so_c$nc v(so) [expr {$t+0.45*$T}]]
+                    lappend checks [list so_c$nc so $exp "before clock $nc: SO = stage [expr {$n-1}] = $exp"]
+                }
+                set reg [linsert [lrange $reg 0 end-1] 0 $b]
+                incr nc
+                set t [expr {$t+$T}]
+            }
+            upd - rst {
+                incr nu
+                if {[lindex $op 0] eq "upd"} {
+                    edge upd [expr {$t+$T/4}] 3.3 $tr
+                    edge upd [expr {$t+$T/4+$tu}] 0 $tr
+                    set latched $reg
+                    set what "UPD, register [join $reg {}] (stage 0 first)"
+                } else {
+                    edge rstb [expr {$t+$T/4}] 0 $tr
+                    edge rstb [expr {$t+$T/4+$tu}] 3.3 $tr
+                    set latched [lrepeat $n 0]
+                    set what "RSTB pulse (flip-flops hold [join $reg {}])"
+                }
+                set ts [expr {$t+$T/4+$tu+$tw}]
+                set on {}
+                for {set i 0} {$i < $n} {incr i} { if {[lindex $latched $i] eq "1"} { lappend on $i } }
+                lappend meas [list sense_u$nu v(sense) $ts]
+                lappend checks [list sense_u$nu sense [expect_sense $n $on] "$what -> slices {$on} on"]
+                for {set i 0} {$i < $n} {incr i} {
+                    lappend meas [list sel_u${nu}_$i v(sel$i) $ts]
+                    lappend checks [list sel_u${nu}_$i sel [lindex $latched $i] "after $what: SEL$i"]
+                }
+                set t [expr {$ts+$T}]
+            }
+        }
+    }
+    set tstop [expr {$t+$T}]
+    set pwl {}
+    foreach {name var} {vclk clk vsi si vupd upd vrstb rstb} {
+        set w [set $var]
+        lappend pwl "$name $var 0 pwl([join [lmap x $w {format %.6g $x}] { }])"
+    }
+    set src {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend src "VS$i vs$i 0 [format %.4f [expr {0.2 + 2.9*$i/double(max(1,$n-1))}]]" \
+            "RS$i vs$i s$i $RS"
+    }
+    set fmhz [format %g [expr {$fclk/1e6}]]
+    set dir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz]
+    set ctl {}
+    foreach m $meas {
+        lassign $m name node tm
+        lappend ctl "meas tran $name find $node at=[format %.6g $tm]" "echo RESULT $name \$&$name"
+    }
+    set deck [join [list \
+        "* scan register + $n mux slices: pattern test, corner $corner, $temp C, view $view, scan clock $fmhz MHz" \
+        [corner_spice $corner] \
+        [top $view $n] \
+        ".temp $temp" \
+        ".option reltol=3e-3" \
+        "Vdd vdd 0 3.3" \
+        {*}$pwl \
+        {*}$src \
+        "RL sense 0 $RL" "CL sense 0 1p" "CSO so 0 1p" \
+        ".control" \
+        "tran [format %.4g [expr {$T/20}]] [format %.6g $tstop] 0 [format %.4g [expr {$T/10}]]" \
+        {*}$ctl \
+        ".endc" ".end"] \n]
+    set r [::sp::sim::run $dir pattern $deck]
+    # evaluate
+    set rep [list "# scan pattern test: $n stages + $n mux slices, corner $corner ([dict get $c mos], $temp C), view $view, scan clock $fmhz MHz, VDD 3.3 V" \
+        "check\tkind\texpected\tmeasured_V\tpass\twhat"]
+    set nfail 0
+    foreach ch $checks {
+        lassign $ch name kind exp what
+        if {![dict exists $r $name]} {
+            set v NaN; set ok 0
+        } else {
+            set v [dict get $r $name]
+            switch -- $kind {
+                so    { set ok [expr {abs($v - 3.3*$exp) < 0.66}] }
+                sel   { set ok [expr {abs($v - 3.3*$exp) < 0.33}] }
+                sense { set ok [expr {abs($v - $exp) < 0.05}] }
+            }
+        }
+        if {!$ok} { incr nfail }
+        lappend rep [format "%s\t%s\t%.4g\t%s\t%s\t%s" $name $kind $exp $v [expr {$ok ? "yes" : "NO"}] $what]
+    }
+    lappend rep "# [llength $checks] checks, $nfail failed -> [expr {$nfail ? {FAIL} : {PASS}}]"
+    set rp [report pattern_${view}_${corner}_${fmhz}MHz.tsv $rep]
+    return [list [expr {$nfail == 0}] $nfail $rp]
+}

@@ -1,0 +1,285 @@
+# Kelvin-sense mux and scan register: design review (issue 7)
+
+Block review hanging off `docs/design-review.md`. Every figure is a hand figure first, then
+the ngspice figure of the bench that makes it (`tclsh stackpad bench NAME
+tests/cases/stacks/s4x4.stack -corners "tt ss ff" [-view extracted] [-form long]`; the
+stack description is ignored by these benches). Kit models `cornerMOShv.lib` (tt 27 C,
+ss 125 C, ff -40 C unless a temperature is named), VDD = 3.3 V, HV devices only
+(`sg13_hv_nmos` L >= 0.45 um, `sg13_hv_pmos` L >= 0.40 um, model range W 0.3..10 um
+per finger).
+
+Files: `mux/mux.spice` (slice), `scan/scan.spice` (register cells), the register
+`sp_scan<N>` written by `::sp::scan::netlist` (`scan/bench/_scan.tcl`), benches
+`mux/bench/*.tcl`, `scan/bench/*.tcl`, layout generators `scan/magic/rowcells.tcl`,
+`scan/magic/register.tcl`, `mux/magic/slice.tcl`, flow `scan/bench/_layout.tcl`
+(commands `mux_layout`, `scan_layout`, `mux_signoff`), plot `post/mux_ron.py`, tests
+`tests/mux_*.test`, `tests/scan_*.test`.
+
+## 1. Architecture
+
+- **N slices, one shared sense pad.** Slice i connects stack i's Kelvin sense node (A) to
+  the shared DC sense pad (B) through a transmission gate. N = max(8, pads in
+  `tile/tile.plan`) = 8 today (3 pads in the plan: slices 3..7 are spare; tying their A to
+  VSS, VDD or a stack's force side gives on-chip references for the sense path).
+- **Selection is one-hot.** Bit i of the register drives slice i: one bit set = one stack on
+  the pad, no bit set = none. RSTB (active low) clears every update latch, so after
+  power-up (RSTB held low) no slice is on. The register can hold several ones (the
+  pattern test uses all ones to switch every path at once); the measurement plan selects
+  one at a time. A binary address + decoder would forbid two at once but hides which
+  slice a register bit drives and adds a decoder of 8 gates; one-hot keeps the scan
+  test of every select line direct.
+- **Register = shift chain + update latch.** Static master-slave flip-flop per bit
+  (`sp_dff`), a transparent-high latch (`sp_lat`) between it and the slice: shifting
+  does not disturb the selection until UPD is pulsed. Scan-out buffer `sp_sobuf` drives
+  the SO pad. No kit standard cell; every node is driven by a complementary pair or a
+  transmission gate: **no static current path** (standby below).
+
+## 2. Mux slice sizing
+
+Slice (`mux/mux.spice`): TG nMOS 160 um / 0.6 um (16 x 10 um), pMOS 260 um / 0.4 um
+(26 x 10 um); two local inverters SEL -> ENB -> EN (n 2/0.45, p 4/0.4).
+
+### Ron over 0..3.3 V (`mux_ron`)
+
+Hand: from the kit at Vgs = 3.3 V (bench-free per-um sims) k'n = 126 uA/V^2,
+k'p = 33 uA/V^2 (tt 27 C, mobility degradation included). The nMOS' source follows the
+signal, its body effect raises Vtn to about 1.05 V at mid-rail; |Vtp| about 0.85 V.
+- signal 1.65 V: Gn = 126u x 160/0.6 x (3.3-1.65-1.05) = 20 mS, Gp = 33u x 260/0.4 x
+  (1.65-0.85) = 17 mS: Ron = 27 ohm (ngspice tt: 25 ohm).
+- signal 2.2 V (the worst point): the nMOS is off (Vov ~ 0), Gp = 33u x 650 x 1.35 =
+  29 mS: Ron = 34 ohm (ngspice tt: 32.1 ohm at 2.2 V).
+- ss 125 C: mobility down about 30 %, thresholds up: about 44 ohm.
+
+| corner (temp) | schematic | extracted (R+C) | limit |
+|---|---|---|---|
+| tt (27 C) | 32.10 ohm | 33.00 ohm | 50 ohm |
+| ss (125 C) | 43.88 ohm | 44.80 ohm | 50 ohm |
+| ff (-40 C) | 23.70 ohm | 24.64 ohm | 50 ohm |
+
+Worst point at 2.15-2.25 V signal at every corner. Plot: `build/report/mux/mux_ron_schematic.png`
+and `..._extracted.png` (corner and temperature in the legend). The pMOS sets the worst
+point: at 2.2 V the nMOS has no overdrive, so the pMOS width is what the ss corner needs.
+
+Monte Carlo (`mos_tt_stat`, process statistics, fixed seed 7, 27 C, worst point per run;
+`build/report/mux/mux_ron_mc_schematic.tsv`): short form 10 runs: mean 32.24 ohm,
+sigma 1.34 ohm, max 35.14 ohm; long form 100 runs: mean 32.27 ohm, sigma 1.19 ohm, max 35.52 ohm (mean + 3 sigma 35.8 ohm). Ron matters for matching only
+in the sense that every slice must stay under the limit; it does not enter the Kelvin
+reading (next paragraph).
+
+**What Ron does to the measurement.** The sense path carries only the voltmeter's input
+current (pA) plus the off slices' leakage: 50 ohm x 1 nA = 50 nV. The 50 ohm limit is
+therefore generous for the Kelvin function; the off-leakage is the figure that matters.
+
+### Off-leakage (`mux_off`, `mux_off_125`)
+
+Bench: slice off (SEL = 0), 3.3 V across it in both polarities (A = 3.3/B = 0 and
+A = 0/B = 3.3); the row is the worse current at B (the shared pad node).
+
+Hand: per-um off current of the HV devices at Vgs = 0, Vds = 3.3 V (tt): nMOS L 0.6 um
+0.012 pA/um (27 C), 7.9 pA/um (125 C); pMOS L 0.4 um 0.25 pA/um (27 C), 48 pA/um
+(125 C), these include the pMOS drain's gate-induced drain leakage and its p+/n-well
+junction when the drain is at 0 V. 160 x 0.012 + 260 x 0.25 = 67 pA (27 C);
+160 x 7.9 + 260 x 48 = 13.7 nA (125 C).
+
+| corner | mux_off 27 C | limit | mux_off_125 | limit | 7 off slices at the pad, 27 C / 125 C |
+|---|---|---|---|---|---|
+| tt | 67.3 pA | 100 pA | 13.7 nA | 20 nA | 0.47 nA / 96 nA |
+| ss | 5.4 pA | 100 pA | 5.3 nA | 20 nA | 0.04 nA / 37 nA |
+| ff | **813 pA** | 100 pA | **41.0 nA** | 20 nA | 5.7 nA / 287 nA |
+
+(extracted view: the same to 0.3 %; `build/report/mux/mux_off_<view>_<corner>.tsv` has both
+polarities and -40/85 C in the long form.)
+
+**The ff rows fail, and no transmission gate in this kit can pass them together with
+mux_ron.** At ff 27 C the pMOS drain on the 0 V side leaks 2.8 pA/um, mostly
+gate-induced drain leakage (gate at 3.3 V, drain at 0 V: it barely changes with
+temperature, 249 pA at -40 C) - it scales with the pMOS width only. The pMOS width is
+fixed by Ron at ss 125 C at the 2.2 V worst point, where the nMOS cannot help: variants
+swept (nMOS/pMOS um): 160/260 -> 43.9 ohm / 813 pA; 240/200 -> 55.4 ohm / 632 pA;
+320/160 -> 68.1 ohm / 512 pA; 400/130 -> 82.9 ohm / 423 pA. Reaching 100 pA at ff needs
+the pMOS below about 35 um, i.e. Ron above 200 ohm at ss. Ron x Ioff is a property of the
+device (ff 27 C: 1.3e-8 V for the pMOS at its best length, so Ron <= 50 ohm forces
+>= 260 pA from the pMOS alone). Series (T-switch) or stacked gates do not help with
+rail-to-rail 3.3 V across the gate: whichever device touches the rail its gate sits at
+has Vgs = 0, and the GIDL needs the gate 3.3 V from the drain. Only a gate driven beyond
+the rails (a charge pump, i.e. a clocked supply in standby) would.
+Engineering reason for a revision, if the lead wants one: the limit protects the RF pads'
+leakage rows and the sense reading; in the tile the A side sits at VDD (the RF pads' DC
+bias) and the shared pad at the selected stack's voltage, also about VDD, so the off
+slices see about 0 V, not 3.3 V; and a voltage reading through 50 ohm is not disturbed
+by nA. A limit written at tt (or at ss/tt only) keeps the intent. The spec table is not
+changed here.
+
+### Charge injection (`mux_inject`, report)
+
+Hand: channel charge at turn-off, nMOS Cox W L (VDD - V - Vtn) = 4.66 fF/um^2 x 96 um^2
+x 2.4 V = 1.07 pC at 0.2 V signal (pMOS nearly off), the pMOS' likewise near 3.1 V,
+opposite sign; near mid-rail the two cancel. About half goes to the pad side, plus the
+gate-overlap coupling of the 3.3 V EN/ENB swing (~0.15 pC).
+
+ngspice (`build/report/mux/mux_inject_schematic_<corner>.tsv`; pad = 1 pF + the 7 off
+slices, A behind 1 kohm; step of the floating pad 200 ns after turn-off; Q and the off
+slices' own pad capacitance C_B from a second run with 2 pF):
+
+| signal | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| 0.2 V | -299 mV (Q = -0.86 pC, C_B 1.9 pF) | -262 mV (-0.82 pC) | -333 mV (-0.93 pC) |
+| 1.65 V | +2 mV (cancels) | -1 mV | -2 mV |
+| 3.1 V | +277 mV (Q = +1.13 pC) | +225 mV (+1.23 pC) | +323 mV (+1.14 pC) |
+
+The pad then floats; it
+does not matter for a measurement: the next selected slice re-drives it within
+(Ron + source) x C_pad, nanoseconds, and the reading is DC.
+
+### ESD exposure of the shared DC pad and of the sense nodes
+
+- **Shared sense pad (B side).** It is a protected DC pad: the dual-diode cell
+  (`clamp/dcpad.spice`: p+/n-well diode to VDD, n+/p-sub diode from VSS) plus the RC rail
+  clamp (`clamp/clamp.spice`), designed in `clamp/` (issue 4); not designed here. The mux
+  adds only diffusions on that node: 8 x the B side of the switches, i.e. n+/p-sub and
+  p+/n-well(VDD) junctions in parallel with, and of the same polarity as, the pad cell's
+  diodes (they share, they cannot open a new path). No gate is connected to the pad; the
+  switch gates (EN/ENB, near VSS/VDD when unpowered) see the pad voltage across their
+  gate-drain overlap, which is exactly what hbm_peak (11.2 V, design review d) bounds for a
+  protected DC pad through the real clamp path (issue 4 reports it).
+- **Sense nodes (A side) - a finding for the tile.** The Kelvin sense node is the stack's
+  top node, i.e. the RF pad itself. The A side of an off slice puts on it
+  (`mux_load`, tt): **C = 131 fF at 2.4 GHz** (the 4x4 stack alone is 146 fF against the
+  200 fF cpad_2g4 limit) and two junction diodes, p+ to the n-well at VDD and n+ to the
+  substrate: 0.32 mA into A at 3.8 V, 2.5 mA at 4.0 V, 0.14 mA out at -0.5 V. An RF swing
+  of more than about 0.5 V above VDD is clipped by the mux, and an HBM zap on the RF pad
+  finds a one-diode path pad -> sense metal -> mux p+ -> VDD in parallel with the
+  4-diode string. **Recommendation:** a series resistor in every sense line at the stack
+  (tile level, not inside the slice, whose Ron is specified): 10 kohm (e.g. rppd) makes the
+  mux look like 0.3 fF in parallel with 10 kohm at 2.4 GHz, limits the clipping current to
+  about 0.2 mA at a 3 V swing and the ESD current into the sense line to tens of mA, and
+  costs 10 kohm x 13.7 nA = 0.14 mV of Kelvin error at 125 C tt (0.7 uV at 27 C). The
+  lead decides; the stack's RF and HD benches do not include the mux today.
+
+## 3. Scan register
+
+Cells (`scan/scan.spice`, all HV): inverter n 0.6/0.45 p 1.2/0.4; 2x inverter (clock
+buffers, forward inverters of the storage loops) n 1.2 p 2.4; weak feedback inverter
+n 0.3/1.0 p 0.3/1.0; delay inverter n 0.6/5 p 1.2/5; transmission gate n 0.6/0.45
+p 1.2/0.4; NAND2 n 0.6 p 1.2.
+
+- **Write-back.** With equal forward and feedback inverters the first version lost its
+  master state at the ff corner: during the cb/cd overlap of the rising edge the slave's
+  stored value drove back through the slave gate into mb and flipped the master. Fix:
+  forward inverters 2x, feedback inverters weak (W/L 0.3/1.0), so the writing side
+  always wins.
+- **Hold.** The local clock buffer makes cb and cd one inverter apart; a flip-flop's Q
+  must not reach the next master before that master has closed. Q leaves through a
+  long-channel inverter (L = 5 um) and an inverter. Hold margin against clock skew along
+  the data direction (`scan_hold`, four flip-flops, receiver late by delta per stage,
+  delta swept 0..3 ns): **0.75 ns at ff -40 C, 1.0 ns at tt 27 C, 1.5 ns at ss 125 C**
+  (with the first, equal-sized buffer it was below 0.3 ns at ff). The clock edges inside
+  a bit differ by wire RC only (picoseconds across the 361 um register). The layout brings CLK in from the scan-out end, so on silicon the skew has the
+  safe sign.
+- **Latch with clear.** `sp_lat`: transmission gate (UPD), NAND2 with RSTB, weak feedback;
+  RSTB = 0 forces SEL = 0 whatever UPD does.
+
+### Pattern test (`scan_pattern`)
+
+Transistor level, 8 bits + 8 mux slices, the stack sides at distinct voltages
+0.2..3.1 V behind 1 kohm, the sense pad 20 kohm || 1 pF: RSTB, 8 flush clocks, a walking
+one through stage 0..7 with an update after every clock (each slice alone on the pad),
+all ones (every slice on), RSTB pulse (none), all zeros (none), 8 read-back clocks. SO is
+checked before every clock against a model of the register (the walking one, the ones and
+the zeros leave through SO bit by bit), every SEL and the sense pad after every
+update/reset: 132 checks.
+
+| view | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| schematic, 10 MHz | pass (132/132) | pass | pass |
+| schematic, 100 MHz | pass | pass | pass |
+| extracted, 10 MHz | pass | pass | pass |
+| extracted, 100 MHz | pass | pass | pass |
+
+**Fastest scan clock simulated: 100 MHz** (long form; the short form in CI runs 10 MHz).
+The sense pad reads the selected stack side within 2 mV of the divider value
+(`build/report/scan/pattern_<view>_<corner>_<f>MHz.tsv`, one line per check).
+
+Simulator note: with the kit's `psp103.osdi`, ngspice-45 stops these transient decks with
+"Timestep too small" at clock edges (NR cannot converge however small the step). The
+failure follows the pMOS impact-ionisation term: switching `swimpact` off in the pMOS
+cards (and only there) removes it, switching it off in the nMOS cards does not. The
+transient decks of the register (pattern, hold) therefore load a copy of the kit's HV
+MOS library in which the two `sg13g2_hv_pmos*` cards have `swimpact = 0`
+(`::sp::scan::models_noii`, generated from the kit files at run time, the diff is two
+lines); impact ionisation is a substrate current at high Vds with the channel on, it
+plays no role in the logic. The DC benches (Ron, leakage, standby) use the kit library
+unchanged. reltol = 3e-3 in the pattern deck (results within 2 mV of 1e-3).
+
+### Standby leakage (`scan_standby`, for the tile's standby row)
+
+Register + 8 slices, static (CLK = UPD = SI = 0, RSTB = 1), content 0, no slice selected,
+VDD 3.3 V; "nominal": stack sides and sense pad at 3.3 V (the tile's bias), "worst":
+sense pad at 0 V (3.3 V across every off slice). Total drawn from the 3.3 V nodes:
+
+| corner | 27 C nominal | 27 C worst | 125 C nominal | 125 C worst | register alone 27 C |
+|---|---|---|---|---|---|
+| tt | 0.044 nA | 0.58 nA | 8.7 nA | 119 nA | 0.032 nA |
+| ss | 0.005 nA | 0.048 nA | 3.2 nA | 46 nA | 0.003 nA |
+| ff | 0.50 nA | 7.0 nA | 29 nA | 357 nA | 0.38 nA |
+
+(`build/report/scan/standby_schematic_<corner>.tsv`, also -40 and 85 C; "worst" counts the
+stack-side current through the off slices into the 0 V pad.) Against the 100 nA tile
+standby row (27 C) the block takes at most 0.5 nA in the tile's bias and 7 nA in the
+worst case, at ff.
+
+Hand: register 324 devices, about half off, 0.6-1.2 um wide: ~200 um x 0.1-0.2 pA/um
+= 0.03 nA at tt 27 C.
+
+## 4. Layout
+
+By script (Magic Tcl, kit layer types, no kit cell, no kit generator):
+
+- `sp_scan8`: one row, 8 identical bits + the scan-out buffer, VSS rail on a p-tap strip,
+  nMOS, pin gap, pMOS in one n-well, VDD rail on an n-tap strip; all local wiring on
+  Metal1/poly, nets routed by Metal2 stubs to Metal3 tracks (track 0 the data line
+  SI -> q0 -> ... -> q7 -> buffer, 1 CLK, 2 UPD, 3 RSTB); SEL<i> and SO leave on Metal2
+  at the top edge, CLK/UPD/RSTB ports at the buffer end. 360.9 um x 8.2 um = 2960 um^2 (bit
+pitch 45 um), 328 devices (the buffer's fingers merge to the schematic's 324).
+- `sp_mux`: nMOS and pMOS switch blocks side by side (vertical 10 um fingers, S/D columns
+  alternating A/B), straps Metal1+Metal2 with Via1 strips, A and B buses Metal2-4 1.8 um
+  wide with their ports at the middle, p-tap column (VSS) and n-tap columns (VDD) within
+  the latch-up distance, the two drivers in a row cell underneath. 44.2 um x 24.8 um =
+1096 um^2.
+
+Sign-off (`tclsh stackpad mux_layout`, `scan_layout`; report `build/<block>/layout/signoff.txt`):
+the kit's full KLayout deck (run_drc.py main + extra rules + antenna, no density) 0 errors,
+Magic DRC 0 errors, netgen LVS (kit setup; final result, property errors and pins
+parsed) match. Extraction: register with parasitic C, slice with parasitic R and C
+(extresist): the first slice layout, with Metal1 straps and 0.6 um Metal2 buses, added
+8 ohm to Ron (ss 52 ohm, failing); the straps and buses were widened and stacked, the
+metal now adds 0.9 ohm.
+
+Planted faults (CI): `tests/mux_fault.test` (switch nMOS at a tenth of its width: mux_ron
+204/324/132 ohm at tt/ss/ff, all fail the checker), `tests/scan_fault.test`
+(`scan_layout -fault short_data`: a Metal3 bar shorts bit 3's data input to the CLK track:
+LVS fails, the pattern test on the extracted view fails).
+
+## 5. Tests and run times
+
+`TESTS='{mux,scan}_*.test' taskset -c 0,1 tclsh tests/all.tcl` (2 cores, idle machine,
+one ngspice thread per deck): 293 s wall in total - mux_bench 3 s, mux_fault 3 s,
+mux_layout 102 s (both layouts with the full KLayout deck, extracted mux benches at three
+corners, extracted pattern test at tt), scan_fault 92 s, scan_pattern 86 s (tt, ss, ff),
+scan_standby 7 s. 11 tests pass; the two mux_off tests (schematic and extracted) fail at
+the ff corner, as section 2 explains. The long forms (`make`): benches at three corners
+about 6 min, `mux_signoff -form long` (pattern test at 10 and 100 MHz at three corners on
+the extracted view) about 11 min, single-threaded.
+
+## 6. Open points
+
+- mux_off (ff, 27 C: 813 pA) and mux_off_125 (ff: 41 nA) fail; see section 2 for why no
+  sizing passes them together with mux_ron, and what a revised limit would rest on.
+- The mux's A side loads the RF pads (section 2, ESD/sense nodes): a series resistor per
+  sense line at the stack is proposed; it is a tile decision.
+- The slice's extracted view carries the metal resistance at 27 C values (Magic's sheet
+  resistances have no temperature coefficient): at 125 C the 0.9 ohm of metal is about
+  1.2 ohm; ss Ron 45.1 ohm.
+- The register's extracted view carries parasitic C only. Its longest wires are the
+  Metal3 CLK/UPD/RSTB tracks, 361 um x 0.26 um, about 140 ohm end to end against
+  kilo-ohm gate drivers and the off-chip pin driver: an RC of picoseconds.
