@@ -22,7 +22,7 @@ tools:
 	@command -v $(TCLSH) >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
 	  { echo "ERROR: IHP SG13G2 kit not found at PDK_ROOT=$(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
-	@for t in ngspice magic netgen klayout openvaf python3; do \
+	@for t in ngspice magic netgen klayout openvaf xschem python3; do \
 	  command -v $$t >/dev/null || { echo "ERROR: tool '$$t' is not on PATH (this flow needs the 'chip' machine's EDA tools)" >&2; exit 1; }; done
 
 venv: $(VENV)/.stamp

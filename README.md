@@ -11,6 +11,10 @@ make          # the main job on a fresh machine (installs its venv, runs the flo
 make test     # the tests; ends with "N passed, N failed", non-zero on any failure
 ```
 
+Today `make` runs the whole flow and then exits non-zero at the spec check, on purpose: the
+extracted 4x4 misses hbm_peak and the mux misses mux_off at ff (docs/design-review.md,
+"Findings"); the report is `build/report/spec.tsv`.
+
 Both need the `chip` machine's EDA tools (ngspice, magic, netgen, klayout, openvaf) and
 the kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets
 `PDK=ihp-sg13g2` itself). The Makefile builds `build/venv` from `requirements.txt`
@@ -131,7 +135,7 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` on 8 cores: about 5 s today (the short S-parameter bench at tt).
+`make test` from a fresh clone, pinned to 2 cores (`taskset -c 0,1`): 9 min 24 s, 166 tests (longest: mux/scan layout and pattern tests about 5 min together, stack layout 83 s, clamp 84 s).
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,

@@ -169,3 +169,20 @@ higher tub bias, or fewer fingers per diode. The thesis figures are comparison p
   guard ring).
 - Diodes have no process corners or statistics in the kit: their extremes are temperature
   and the deterministic width-asymmetry sweep (issue 3).
+
+## Findings after the blocks were built (open, carried in the issues)
+
+- **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`): the drawn wiring adds about
+  1.2 ohm, so the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
+  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. With 4 series diodes of
+  8 x 23.12 um fingers there is no room for both rows; the stack sizing (more fingers per
+  diode, a smaller tub to buy the capacitance back) is the next design step. `make` stops at
+  the spec check on these rows; the limit is not moved.
+- **The mux loads the RF pads** (issue 7, `docs/mux-review.md`): the Kelvin node is the stack's
+  top node, and each off slice adds about 131 fF at 2.4 GHz and its junction diodes to VDD/VSS
+  there. A series resistor of about 10 kohm in each sense line at the stack decouples it
+  (0.14 mV Kelvin error at 125 C); not drawn yet.
+- **mux_off fails at ff** (pMOS GIDL, 813 pA at 27 C): no transmission-gate sizing meets it
+  together with mux_ron <= 50 ohm at ss 125 C; the test keeps the failure visible.
+- The first mux and clamp figures of section c were the first sizing; the blocks' own reviews
+  (`docs/mux-review.md`, `docs/clamp-review.md`) hold the final sizes and figures.
