@@ -38,6 +38,8 @@ XR14 r13 r14 VSS rhigh w=0.5u l=20u
 XR15 r14 r15 VSS rhigh w=0.5u l=20u
 XR16 r15 X   VSS rhigh w=0.5u l=20u
 XC1 X VSS cap_cmim w=18.5u l=18.5u
+* antenna diode of X (the MIM plate on X fails the antenna rule Ant.b without it)
+XDA VSS X dantenna w=0.6u l=0.6u
 * detector: PMOS sense, resistor load
 XMP1 N1 X VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XRN1 N1  n1a VSS rhigh w=0.5u l=42u

@@ -17,6 +17,9 @@
 
 namespace eval ::sp::clamp {}
 
+# view extracted: the big FET is 100 extracted fingers, so the channel
+# current ich is reported as the supply current icl (the same to within the
+# leakage of the rest of the clamp).
 proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
     set c [::sp::corners::get $corner]
     set l [list "* clamp false trigger: $name, corner $corner, [dict get $c temp] C, view $view[tag]" \
@@ -26,10 +29,10 @@ proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
         $src \
         "Xcl vdd 0 clamp" \
         ".control" \
-        "save all @n.xcl.xmb.nsg13_hv_nmos\[ids\]" \
+        {*}[expr {$view eq "extracted" ? {} : [list "save all @n.xcl.xmb.nsg13_hv_nmos\[ids\]"]}] \
         $tran \
         "let icl = -i(vdd)" \
-        "let ich = @n.xcl.xmb.nsg13_hv_nmos\[ids\]" \
+        [expr {$view eq "extracted" ? "let ich = icl" : "let ich = @n.xcl.xmb.nsg13_hv_nmos\[ids\]"}] \
         $meas $extra ".endc" ".end"]
     return [join $l \n]\n
 }

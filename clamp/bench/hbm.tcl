@@ -18,6 +18,8 @@
 # a PNG of the positive dcpad zap.  A deck whose step collapses is rerun with
 # a smaller max step (the report names the step used).
 
+# view extracted: the clamp's extracted view (clamp/bench/_layout.tcl); the
+# RF pad's stack stays in its schematic view (the clamp is what is signed off).
 proc ::sp::bench::clamp_hbm {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
@@ -33,7 +35,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         ".lib [::sp::root]/models/stackpad.lib esd" \
         ".include [::sp::clamp::netlist $view]" \
         ".include [::sp::root]/clamp/dcpad.spice" \
-        ".include [::sp::stack_netlist $d $view]" \
+        ".include [::sp::stack_netlist $d [expr {$view eq {extracted} ? {schematic} : $view}]]" \
         ".temp $temp" \
         "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
         "* where a faulted rail runs into the drain-junction avalanche" \

@@ -53,9 +53,22 @@ proc ::sp::clamp::tag {} {
 proc ::sp::clamp::netlist {view} {
     variable faults
     variable NSEG
+    if {$view eq "extracted"} {
+        # the extracted view of the clamp layout (clamp/bench/_layout.tcl)
+        if {[fault] ne ""} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "clamp benches: planted fault [fault] exists only in the schematic view"
+        }
+        set p [file join [::sp::build] clamp layout clamp.ext.spice]
+        if {![file exists $p]} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "clamp benches: view 'extracted' not available (no extracted clamp netlist $p: run 'tclsh stackpad clamp_layout' first)"
+        }
+        return $p
+    }
     if {$view ne "schematic"} {
         return -code error -errorcode {STACKPAD INPUT} \
-            "clamp benches: view '$view' not available yet (allowed: schematic; the clamp layout is another issue)"
+            "clamp benches: unknown view '$view' (allowed: schematic, extracted)"
     }
     set src [file join [::sp::root] clamp clamp.spice]
     lint $src
@@ -185,6 +198,7 @@ namespace eval ::sp::clamp {
         rhigh        {3 {w l}}
         rppd         {3 {w l}}
         cap_cmim     {2 {w l}}
+        dantenna     {2 {w l}}
     }
 }
 

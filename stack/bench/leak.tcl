@@ -29,6 +29,18 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
     set tag leak_[string map {- m} $temp]C
     set lines [list "* leakage of stack $name, corner $corner, $temp C, view $view"]
     lappend lines {*}[preamble $d $corner $view leak $temp]
+    # Operating-point start: every internal string node near 3.3 V (they
+    # settle a few uV below; pad = RET = 3.3 V).  Without it the 16x16 at
+    # -40 C (fA currents through 15 nodes in series) fails every DC
+    # continuation and ngspice falls back to a transient op.  The names are
+    # the generator's string nodes f<k>_<j> / b<k>_<j> (kept as labels in the
+    # extracted view); only those present in the netlist are set.
+    set fh [open [::sp::stack_netlist $d $view]]; set net [read $fh]; close $fh
+    set ns {}
+    foreach n [lsort -unique [regexp -all -inline {\m[fb]\d+_\d+\M} $net]] {
+        lappend ns "v(xdut.$n)=3.3"
+    }
+    if {[llength $ns]} { lappend lines ".nodeset [join $ns { }]" }
     lappend lines "Xdut pad sense ret sub $name" \
         "Vpad pad 0 3.3" "Vret ret 0 3.3" "Vsub sub 0 0" \
         ".option gmin=1e-18 abstol=1e-18" ".control" "op" \

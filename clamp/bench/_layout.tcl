@@ -1,0 +1,299 @@
+# clamp/bench/_layout.tcl -- layout and sign-off of the rail clamp (issue 5).
+# Driver commands (defined here, sourced by the driver):
+#
+#   tclsh stackpad clamp_layout [-fault bigfet] [-drc 0|1]
+#        Magic generator clamp/magic/clamp.tcl -> <build>/clamp/layout/clamp.gds,
+#        PNG; Magic extraction (LVS netlist; R+C simulation view
+#        <build>/clamp/layout/clamp.ext.spice, what '-view extracted' of the
+#        clamp benches reads); DRC: the kit's full KLayout deck (main + extra
+#        rules + antenna, ::sp::layout::drc_klayout) and Magic's deck; LVS:
+#        netgen with the kit setup against clamp/clamp.spice, comp.out judged
+#        by ::sp::layout::judge_comp (final result, property errors, pins).
+#        Report <dir>/signoff.txt; exit 1 on any DRC error or LVS failure.
+#   tclsh stackpad clamp_signoff [-form short|long] [-corners C]
+#        clamp_layout, then the clamp benches (clamp_leak, clamp_ftrig,
+#        clamp_hbm) on the extracted view; figures against the schematic view
+#        appended to signoff.txt.
+# Planted fault (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
+# instead of 100 -> LVS must report the property error (w 1800u vs 2000u).
+
+namespace eval ::sp::cllay {}
+
+proc ::sp::cllay::target {} {
+    set dir [file join [::sp::build] clamp layout]
+    dict create name clamp dir $dir gds [file join $dir clamp.gds] \
+        mag [file join $dir clamp.mag] src clamp
+}
+
+proc ::sp::cllay::draw {tg fault} {
+    set dir [dict get $tg dir]
+    file delete -force $dir
+    file mkdir $dir
+    set root [::sp::root]
+    set s [list "source [list [file join $root layout magic_util.tcl]]" \
+        "source [list [file join $root clamp magic clamp.tcl]]" \
+        "if {\[catch {::clamp::main [list $dir] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"]
+    ::sp::layout::magic $dir draw [join $s \n]
+    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    set png [file join $dir clamp.png]
+    catch {exec klayout -zz -r [file join $root layout render.py] \
+        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+}
+
+# LVS netlist (no parasitics) and the simulation view with R and C.
+# extresist (R) is tried; if Magic fails on it the view has C only (said in
+# the header and the report).
+proc ::sp::cllay::extract {tg} {
+    set dir [dict get $tg dir]
+    ::sp::layout::magic $dir extract [join [list "load clamp" "select top cell" \
+        "extract do capacitance" "extract do coupling" "extract all" \
+        "ext2spice lvs" "ext2spice -o [file join $dir clamp.lvs.spice]" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $dir clamp.rc.spice]"] \n]
+    set what "parasitic C"
+    set src [file join $dir clamp.rc.spice]
+    if {![catch {::sp::layout::magic $dir extres [join [list "load clamp" "select top cell" \
+            "extract do capacitance" "extract do coupling" "extract do resistance" "extract all" \
+            "ext2sim labels on" "ext2sim" "extresist tolerance 10" "extresist all" \
+            "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
+            "ext2spice -o [file join $dir clamp.pex.spice]"] \n]}] \
+        && [file exists [file join $dir clamp.pex.spice]]} {
+        set what "parasitic R and C"
+        set src [file join $dir clamp.pex.spice]
+    }
+    set fh [open $src r]; set t [read $fh]; close $fh
+    set t [fix_wells $t]
+    set nc [regexp -all -line {^C} $t]
+    set nr [regexp -all -line {^R} $t]
+    set nd [regexp -all -line {^X\S*\s.*(sg13_hv|rhigh|cap_cmim)} $t]
+    set hdr "* clamp -- extracted view (Magic extraction of the generated layout, $what); build product, do not edit\n* $nr resistors, $nc capacitors\n"
+    ::sp::sim::write_atomic [file join $dir clamp.ext.spice] "$hdr$t"
+    return [list $what $nr $nc]
+}
+
+# extresist splits the rhigh cells' well/substrate terminal into a node
+# ".t0" behind a substrate resistor to a node ".n0" that is not the cell's
+# pin (the pin keeps the name with '#'): the body would float.  Map every
+# split well node back onto its pin and drop the resistors that become loops.
+proc ::sp::cllay::fix_wells {t} {
+    regsub -all {\m(w_[^\s.#]+)\.[tn][0-9]+\M} $t {\1#} t
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && $a eq $b} continue
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+proc ::sp::cllay::lvs {tg} {
+    set dir [dict get $tg dir]
+    set lay [file join $dir clamp.lvs.spice]
+    set sch [file join [::sp::root] clamp clamp.spice]
+    set out [file join $dir comp.out]
+    file delete -force $out
+    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
+    catch {exec netgen -batch lvs "$lay clamp" "$sch clamp" $setup $out >& [file join $dir netgen.log]}
+    return [::sp::layout::judge_comp $out clamp]
+}
+
+# Sum of drawn MOS widths and counts of the kit devices in an LVS netlist.
+proc ::sp::cllay::census {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh
+    set c [dict create]
+    foreach line [split $t \n] {
+        if {![regexp {^X\S*\s.*\s(sg13_hv_nmos|sg13_hv_pmos|rhigh|cap_cmim)\s(.*)$} $line -> dev p]} continue
+        dict incr c n_$dev
+        if {[regexp {(?:^|\s)w=([0-9.]+)u} $p -> w]} {
+            dict set c w_$dev [expr {([dict exists $c w_$dev] ? [dict get $c w_$dev] : 0) + $w}]
+        }
+    }
+    return $c
+}
+
+proc ::sp::cllay::run {fault drc} {
+    set tg [target]
+    set dir [dict get $tg dir]
+    set t0 [clock milliseconds]
+    draw $tg $fault
+    set info {}
+    source [file join $dir clamp.layout.tcl]
+    lassign [extract $tg] what nr nc
+    if {$drc} {
+        lassign [::sp::layout::drc_magic $tg] nmag why
+        # KLayout 0.30.8 occasionally dies (SIGSEGV, multi-threaded boolean
+        # in the maximal deck) on this cell; a deck that did not complete is
+        # run once more before it counts as a failure
+        if {[catch {::sp::layout::drc_klayout $tg} r]} {
+            puts stderr "KLayout DRC: $r; running it once more"
+            set r [::sp::layout::drc_klayout $tg]
+        }
+        lassign $r nkl rules
+    } else {
+        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
+    }
+    lassign [lvs $tg] lok lwhy
+    lassign [dict get $info bbox_um] x1 y1 x2 y2
+    set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
+        "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
+        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
+    foreach w $why { lappend L "magic_rule\t$w" }
+    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
+    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
+    lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
+    ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}]
+    return [list $ok $L]
+}
+
+proc ::sp::cmd_clamp_layout {argv} {
+    set o [::sp::opts $argv {fault {} drc 1}]
+    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
+        return -code error "usage: stackpad clamp_layout \[-fault bigfet\] \[-drc 0|1\]"
+    }
+    lassign [::sp::cllay::run [dict get $o fault] [dict get $o drc]] ok L
+    foreach l $L { puts $l }
+    if {!$ok} { return -code error "clamp layout sign-off failed (DRC or LVS)" }
+}
+
+# The layout, then the clamp benches on the extracted view (and the
+# schematic view beside it); pre/post figures appended to signoff.txt.
+proc ::sp::cmd_clamp_signoff {argv} {
+    set o [::sp::opts $argv {form short corners {tt ss ff} benches {clamp_leak clamp_ftrig clamp_tlp clamp_hbm}}]
+    set form [dict get $o form]
+    set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
+    set fails {}
+    if {[catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
+    set d [::sp::input::read_stack $s4]
+    set rows {}
+    foreach b [dict get $o benches] {
+        foreach view {schematic extracted} {
+            if {[catch {::sp::cmd_bench [list $b $s4 -corners [dict get $o corners] -view $view -form $form]} msg]} {
+                lappend fails "$b $view: $msg"
+                continue
+            }
+        }
+        foreach c [dict get $o corners] {
+            set s [::sp::layout::results [::sp::cllay::block $b] $b schematic $c]
+            set e [::sp::layout::results [::sp::cllay::block $b] $b extracted $c]
+            dict for {p v} $e {
+                set sv [expr {[dict exists $s $p] ? [dict get $s $p] : "-"}]
+                set ch -
+                if {[string is double -strict $sv] && $sv != 0 && [string is double -strict $v]} {
+                    set ch [format %+.1f%% [expr {100.0*($v-$sv)/$sv}]]
+                }
+                lappend rows "prepost\t$b\t$c\t$p\tschematic $sv\textracted $v\t$ch"
+            }
+        }
+    }
+    set f [file join [dict get [::sp::cllay::target] dir] signoff.txt]
+    set fh [open $f a]
+    foreach r $rows { puts $fh $r }
+    foreach x $fails { puts $fh "failure\t$x" }
+    close $fh
+    foreach r $rows { puts $r }
+    if {[llength $fails]} { return -code error "clamp sign-off: [join $fails {; }]" }
+    puts "clamp signoff: DRC clean, LVS match, benches on the extracted view ($f)"
+}
+
+# results folder (block name) of a clamp bench: the stack file's name
+proc ::sp::cllay::block {b} { return s4x4 }
+
+# ---------------------------------------------------------------- central block
+# tclsh stackpad central_layout [-fault noret] [-drc 0|1]
+#   the 4x4 stack (tests/cases/stacks/s4x4.stack, layout/stack.tcl) and the
+#   clamp drawn, then cell `central` (layout/central.tcl) placing both whole and
+#   wiring them as layout/central.spice says; full KLayout DRC + Magic DRC,
+#   netgen LVS against stack LVS netlist + clamp/clamp.spice + central.spice.
+#   Report <build>/central/layout/signoff.txt; exit 1 on any failure.
+proc ::sp::cllay::central {drc {fault {}}} {
+    set t0 [clock milliseconds]
+    set root [::sp::root]
+    set s4 [file join $root tests cases stacks s4x4.stack]
+    set stg [::sp::layout::target $s4]
+    ::sp::layout::draw $stg ""
+    set sinfo [::sp::layout::info_of $stg]
+    set ctg [target]
+    draw $ctg ""
+    set dir [file join [::sp::build] central layout]
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [concat [glob -directory [dict get $stg dir] *.mag] [glob -directory [dict get $ctg dir] *.mag]] {
+        file copy -force $f $dir
+    }
+    # RET terminal: the stack's TopMetal2 landing (10 x 10 um) at its bottom edge
+    lassign [dict get $sinfo bbox] sx1 sy1 sx2 sy2
+    set ret [ret_box [dict get $stg gds]]
+    ::sp::layout::magic $dir draw [join [list \
+        "source [list [file join $root layout magic_util.tcl]]" \
+        "source [list [file join $root layout central.tcl]]" \
+        "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
+    set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
+    catch {exec klayout -zz -r [file join $root layout render.py] \
+        -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
+    # LVS
+    ::sp::layout::magic $dir extract [join [list "load central" "select top cell" "extract all" \
+        "ext2spice lvs" "ext2spice -o [file join $dir central.lvs.spice]"] \n]
+    set ref [file join $dir central.lvs_ref.spice]
+    set fh [open [file join $root clamp clamp.spice]]; set cl [read $fh]; close $fh
+    set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
+    ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
+    set out [file join $dir comp.out]
+    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
+    catch {exec netgen -batch lvs "[file join $dir central.lvs.spice] central" "$ref central" $setup $out >& [file join $dir netgen.log]}
+    lassign [::sp::layout::judge_comp $out central] lok lwhy
+    if {$drc} {
+        lassign [::sp::layout::drc_magic $tg] nmag why
+        if {[catch {::sp::layout::drc_klayout $tg} r]} {
+            puts stderr "KLayout DRC: $r; running it once more"
+            set r [::sp::layout::drc_klayout $tg]
+        }
+        lassign $r nkl rules
+    } else {
+        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
+    }
+    set info {}
+    source [file join $dir central.layout.tcl]
+    lassign [dict get $info bbox_um] x1 y1 x2 y2
+    set L [list "# layout sign-off central (issue 5): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
+    foreach w $why { lappend L "magic_rule\t$w" }
+    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$out"
+    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
+    ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
+    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}] $L]
+}
+
+# The stack's RET landing: the TopMetal2 (134/0) shape touching the bottom
+# edge of the cell, from the GDS (KLayout).
+proc ::sp::cllay::ret_box {gds} {
+    set py [::sp::layout::pyexe]
+    set code {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1]); top = ly.top_cell()
+li = ly.find_layer(134, 0)
+r = db.Region(top.begin_shapes_rec(li)).merged()
+bb = top.bbox()
+best = min(r.each(), key=lambda p: p.bbox().bottom)
+b = best.bbox()
+print("RET %.3f %.3f %.3f %.3f" % (b.left*ly.dbu, b.bottom*ly.dbu, b.right*ly.dbu, b.top*ly.dbu))
+}
+    set out [exec $py -c $code $gds]
+    if {![regexp {RET (\S+) (\S+) (\S+) (\S+)} $out -> a b c d]} { return -code error "no RET landing in $gds" }
+    return [list $a $b $c $d]
+}
+
+proc ::sp::cmd_central_layout {argv} {
+    set o [::sp::opts $argv {drc 1 fault {}}]
+    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
+        return -code error "usage: stackpad central_layout \[-fault noret\] \[-drc 0|1\]"
+    }
+    lassign [::sp::cllay::central [dict get $o drc] [dict get $o fault]] ok L
+    foreach l $L { puts $l }
+    if {!$ok} { return -code error "central block layout sign-off failed (DRC or LVS)" }
+}

@@ -162,6 +162,10 @@ Pad cell: the tub 23.8 x 27.2 um = 650 um^2 plus a 200 um n+ ring round the pad.
 | TLP R_on (0.29 -> 2.29 A) | 1.86 ohm | 2.12 ohm | 1.65 ohm | |
 
 Notes.
+- The layout (issue 5, docs/layout.md) added an antenna diode on X (`XDA`, kit `dantenna`
+  0.6 x 0.6 um): the kit model gives it 0.47 nA at 3.3 V, 27 C, so clamp_leak is now
+  0.637 / 0.499 / 1.629 nA (tt / ss / ff; the table above is before it). The other rows are
+  unchanged within the benches' resolution (the diode is reverse biased).
 - The RF pad through the clamp stays at 10.8 V although the stack alone gives 10.1 V and the
   clamp adds 3.6 V: the peak clamp current is only 0.77 A. The rest (~0.45 A) leaves through
   the stack tubs' n-well/p-sub junctions, whose model (`dsub_2kv_mod`, bv = 10 V) breaks down

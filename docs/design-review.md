@@ -172,12 +172,18 @@ higher tub bias, or fewer fingers per diode. The thesis figures are comparison p
 
 ## Findings after the blocks were built (open, carried in the issues)
 
-- **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`): the drawn wiring adds about
-  1.2 ohm, so the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
-  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. With 4 series diodes of
-  8 x 23.12 um fingers there is no room for both rows; the stack sizing (more fingers per
-  diode, a smaller tub to buy the capacitance back) is the next design step. `make` stops at
-  the spec check on these rows; the limit is not moved.
+- **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`, "hbm_peak fails after
+  extraction"): the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
+  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. The drawn wiring costs
+  about 2.4 ohm (3.1 V at 1.27 A; mostly the strap-finger crossings' vias and the Metal1 run
+  to them, then the contacts), but with SUB floating the pad-end tub's breakdown into the
+  substrate (bv = 10 V in the tub model) and the far tub's forward bias clamp the pad near
+  11.7-11.9 V and hide most of it: the chain alone reaches 13.7 V at ff. The wiring would
+  have to lose 80-85 % of its resistance; the best wiring tried brings the chain alone to
+  11.86 V with cpad_2g4 at ss 30 fF over its limit; a smaller tub buys only 2.3 fF. With 4
+  series diodes of 8 x 23.12 um there is no room for both rows: the stack sizing (issue 3)
+  or the owner of the hbm_peak limit must decide. `make` stops at the spec check on these
+  rows; the limit is not moved.
 - **The mux loads the RF pads** (issue 7, `docs/mux-review.md`): the Kelvin node is the stack's
   top node, and each off slice adds about 131 fF at 2.4 GHz and its junction diodes to VDD/VSS
   there. A series resistor of about 10 kohm in each sense line at the stack decouples it

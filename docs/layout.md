@@ -165,19 +165,60 @@ rl_5g extracted (4x4): 17.2/16.5/17.7 dB (limit 15). leak_125 extracted 2.50 nA 
 finger sidewalls ~20 fF, straps and pads the rest), 9-12 fF of the SENSE and RET nets to the
 substrate (strips, straps, plates).
 
-**hbm_peak fails after extraction** (11.4-11.9 V against 11.2 V). The schematic leaves
-0.6 V at ff for all interconnect; at 1.28 A peak that is 0.47 ohm from PAD to RET. The
-extraction finds about 1.2 ohm: roughly 0.25 ohm per diode (the strap run of one diode height
-between diode j and j+1, Via1/Via2 at the crossings at 9 ohm per cut, contacts at 17 ohm per
-cut) and 0.1 ohm in the force metal and strips. Variants tried (straps from Metal2, wider and
-thicker straps up to TopMetal1, three or more strap pairs, wider Metal1 at the crossings) moved
-hbm_peak by 0.03 to 0.3 V while adding 3 to 12 fF at ss, where cpad_2g4 has 7 fF left; the
-terminal strips on TopMetal1 with via farms (now drawn) took 0.2 V off. Part
-of the extracted resistance is an artefact of extresist (each finger's current enters its
-Metal1 at a single point) and part (contacts, ~0.06 ohm per diode) is already inside the
-ESD diode model's fitted rs; neither covers the gap. With this stack (4 x 8 fingers of
-23.12 um) the two rows cannot both pass after layout; the choice belongs to the stack
-(issue 3: more finger area per diode lowers rs and raises C) or to the hbm_peak limit's
+**hbm_peak fails after extraction** (11.4-11.9 V against 11.2 V), and no change to the strap
+plan, the stack description or the extraction found so far passes it together with cpad_2g4
+(issue 5 search, figures below at ff / ss, where each row is worst).
+
+*What holds the pad at 11.8 V is not the chain.* With SUB floating (the spec case) the
+n-well of the diode whose cathode is at the zapped end (B1_4's tub on SENSE, F1_4's on RET for
+the other polarity) breaks down into the substrate (`dsub_2kv_mod`, bv 10 V) and the substrate
+forward-biases the other end's tub: a parallel path that conducts from about 11.7 V. The
+extracted forward chain alone (the same netlist with the `spd_nw` tubs left out) reaches
+13.68 / -13.96 V at ff in the HBM bench, against 10.59 V with every extracted resistor at zero:
+the drawn wiring costs about 3.1 V (2.4 ohm at 1.27 A), not 1.2 ohm, and the tub path hides
+most of it. That is why every variant below moves hbm_peak by less than 0.1 V: the pad drops
+under the tub path's knee only when the chain alone does. Scaling all extracted resistors
+(tubs kept, DC 1.273 A into PAD at ff, positive polarity; 11.77 V as drawn): x0.5 -> 11.68 V,
+x0.3 -> 11.51 V, x0.2 -> 11.21 V, x0.1 -> 10.90 V.
+The wiring has to lose 80-85 % of its resistance.
+
+*Where the 2.4 ohm is* (DC at 1.273 A, ff, chain alone, one class of resistors set to zero at a
+time): the strap-finger crossings, -1.88 V (each crossing is one row of 8 Via1 and 8 Via2,
+2.25 ohm, plus the Metal1 run from the point where Magic's extresist lets the finger's current
+into its Metal1 - the finger's middle - to the strap: 2.89 and 4.16 ohm per p+ or n+ finger
+branch); the diffusion contacts (17 ohm per cut: 0.25 ohm per p+ finger, 0.48 per n+ finger),
+-0.37 V; with the crossings at zero the chain alone is still at 11.81 V (contacts, straps at
+0.058 ohm per finger pitch, strips, force metal).
+
+| variant (4x4, everything else as drawn) | hbm_peak ff ext (V) | chain alone ff (V) | cpad_2g4 ss ext (fF) |
+|---|---|---|---|
+| as drawn: 2+2 straps Metal3..Metal4, 1 via row per crossing, Metal1 0.50 | 11.89 | 13.68 | 192.7 |
+| 3 Via1/Via2 rows per crossing (Metal1 pad 1.07 um) | 11.86 | 12.96 | 200.2 |
+| straps from Metal2 (no Via2) | 11.88 | 13.12 | 199.2 |
+| straps from Metal2 + 3 rows | 11.86 | 12.69 | 205.4 |
+| 3+3 straps | 11.86 | 12.90 | 204.2 |
+| 3+3 straps + 3 rows | 11.83 | 12.34 | 216.3 |
+| straps to Metal5 + 3 rows | 11.86 | 12.91 | 202.4 |
+| Metal2 + 3+3 + 3 rows | 11.82 | 12.16 | 229.9 |
+| extraction: each p+ stripe and contact cut in 8 (current enters at 8 points) | 11.87 | 13.23 | 192.7 |
+| Metal2 + 3+3 + 3 rows, fingers cut in 8 | 11.78 | 11.86 | 229.9 |
+| n-well enclosure 0.62 -> 0.31 (tub area -5.6 %) | 11.89 | - | 190.4 |
+| same + Metal2 + 3 rows | 11.86 | - | 203.3 |
+| stack: 12 fingers instead of 8 (as drawn otherwise) | 11.58 | 11.31 | 274.9 |
+
+("chain alone": the extracted netlist without the tubs, DC 1.273 A into PAD, -40 C, positive
+polarity; hbm_peak is the HBM bench, both polarities.) The best
+wiring found takes the chain to 11.86 V while cpad_2g4 at ss goes 30 fF over its limit; the
+tub area is no lever (2.3 fF for half the enclosure). Finger count and width at constant
+junction area change neither the junction capacitance nor rs, and more area per diode raises
+C faster than it lowers the pad voltage (12 fingers: -0.31 V, +82 fF). Two artefacts of the
+extraction pull in opposite directions and were not changed: extresist injects each finger's
+current at one point (cutting the fingers into 8 pieces in the extraction copy takes 0.46 V off
+the chain alone, 0.02 V off hbm_peak), and it puts the RET port on the n-well node of F1_4, so
+the forward string's current leaves without crossing F1_4's n+ contacts, the RET straps, strip
+and plate (optimistic). The contacts (0.37 V) are partly inside the ESD diode model's fitted
+rs. With this stack (4 x 8 fingers of 23.12 um, limits unchanged) the two rows cannot both pass
+after layout; the choice belongs to the stack sizing (issue 3) or to the hbm_peak limit's
 owner.
 
 ## Wall times (8-core machine; tests under `taskset -c 0,1`)
@@ -187,3 +228,126 @@ owner.
 - full KLayout deck: 27 s (4x4), 20 s (tiny), ~45 s (16x16); Magic DRC, LVS, extraction
   under 2 s each.
 - `TESTS='layout_*.test' taskset -c 0,1 tclsh tests/all.tcl`: about 90 s.
+
+## Rail clamp `clamp` (issue 5)
+
+Generator `clamp/magic/clamp.tcl` (Magic Tcl, kit layer types; rhigh and cap_cmim from the
+kit device generators `sg13g2::rhigh` / `sg13g2::cap_cmim` via `magic::gencell`, no kit
+cell); driver `clamp/bench/_layout.tcl`:
+
+- `tclsh stackpad clamp_layout [-fault bigfet] [-drc 0|1]`: draw, PNG, extraction (LVS
+  netlist; R+C simulation view `<build>/clamp/layout/clamp.ext.spice`), Magic DRC, the kit's
+  full KLayout deck (main + maximal + antenna, no density), netgen LVS against
+  `clamp/clamp.spice` judged by `::sp::layout::judge_comp`; report
+  `<build>/clamp/layout/signoff.txt`; exit 1 on any DRC error or LVS failure.
+- `tclsh stackpad clamp_signoff [-form F] [-corners C]`: the above, then `clamp_leak`,
+  `clamp_ftrig`, `clamp_tlp`, `clamp_hbm` on both views at tt/ss/ff, schematic against
+  extracted appended to `signoff.txt` (`prepost` rows). The clamp benches take
+  `-view extracted` (`::sp::clamp::netlist`); in `clamp_hbm` the RF pad's stack stays in its
+  schematic view; in `clamp_ftrig` on the extracted view the big FET is 100 devices, so `ich`
+  is reported as the supply current.
+- Test `tests/clamp_layout.test` (about 2.5 min on 2 cores): clean layout, extracted
+  `clamp_leak` through the checker, planted fault `bigfet` (MB drawn with 90 fingers) ->
+  `lvs FAIL` with `property errors`; the central block below and its planted fault.
+
+**Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
+(y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
+VSS on TopMetal2 (labels over the middle of MB). Between the buses, left to right: XR1..XR16
+(rhigh 0.5 x 20 um, serpentine on Metal2, pitch 2 um), the MIM cap (cap_cmim 18.5 x 18.5 um;
+Metal5 plate strapped to the VSS bus, TopMetal1 top plate up a via tower to X), RN1..RN4
+(0.5 x 42), RG (0.5 x 34), MP1 MP2 MP3 (each in its n-well with an n+ tap ring on VDD),
+MN2 MN3 (each in a p+ tap ring on VSS), and MB: 100 fingers 20/0.45 um in one p+ tap ring
+(87.3 x 23.1 um), drains up to VDD, sources down to VSS, a Metal1 gate bar over a poly bar with
+a poly contact under every finger. Nets X, N1, N2, G on Metal3 tracks under the VDD bus,
+Metal2 drops. Every MOS is drawn as fingers on hvndiff/hvpdiff with the contact-column
+geometry of the mux slice.
+
+**Metal for the HBM current** (same rules as the stack: 0.2 A/um^2 of metal cross-section,
+50 x the DC limit per contact/via): 1.333 A over 100 fingers = 13.3 mA per finger, 26.7 mA per
+inner strap. Metal1 on the finger 0.5 um (0.21 um^2: 42 mA); strap to the bus Metal2 +
+Metal3 + Metal4, 0.5 um each with Via strips (0.735 um^2: 147 mA); contacts: a column of about
+58 cuts per strap (26.7 mA needs 1). Buses: Metal2..Metal5 (4 x 0.49 um) + TopMetal1 (2.0) +
+TopMetal2 (3.0), 5 um wide: 34.8 um^2 = 7.0 A, five times the whole HBM current even if it all
+ran along the bus.
+
+**Latch-up / guard rings**: a closed p+ tap ring (hvpsd, contacted on all four sides, Metal1
+over it) round every nMOS (tied to VSS through Via1 where the source straps cross it), a closed
+n+ tap ring (hvnsd) round every pMOS inside its n-well (tied to VDD the same way); every
+diffusion within 11 um of its ring (LU.a/LU.b: 20 um).
+
+**Antenna diode and a generator fix** (both found by the full deck):
+- Antenna: X carries the MIM top plate (327 um^2 TopMetal1) and one 0.9 um^2 gate (MP1);
+  Ant.b (ratio 200 without a diode) failed at 376. The protection diode is the kit's marked
+  n+/p-sub diode (Magic type `ndiode`, extracted as `dantenna w=0.6u l=0.6u`), tied to X; it
+  is `XDA` in `clamp/clamp.spice`, so LVS compares it and both views simulate it. It is
+  reverse biased (X >= VSS); the kit model gives it 0.47 nA at 3.3 V and 27 C (its corner
+  term, 4 corners, dominates a 0.36 um^2 diode), which raises clamp_leak to 0.64 nA at tt
+  (limit 30 nA). A p+ tie next to it (Metal2 to VSS) satisfies LU.b (N+ within 20 um of a
+  p-sub tie).
+- The kit's rhigh generator encloses its contact bars by 0.043 um of Metal1 at the ends; the
+  deck wants 0.05 (CntB.h1): the generator adds Metal1 over both ends of every resistor.
+
+**Results** (`clamp_layout`): Magic DRC 0, KLayout full deck 0 (main, maximal, antenna), LVS
+"Circuits match uniquely" with pins and sizes (103 hv nMOS fingers = MB 100 x 20 + MN2 +
+MN3 2 x 5; 7 hv pMOS fingers; 21 rhigh; 1 cap_cmim). Planted fault `bigfet`: "Netlists match
+uniquely with property errors" -> FAIL. KLayout 0.30.8 crashed once (SIGSEGV in a
+multi-threaded boolean of the maximal deck) on this cell; the driver runs a deck that did not
+complete once more before it counts as a failure.
+
+**Extraction**: Magic R+C (`extresist`), 1085 resistors, 968 capacitors. extresist leaves the
+rhigh cells' substrate terminal behind a substrate resistor on a node that is not the cell's
+pin (the body would float); `::sp::cllay::fix_wells` puts it back on the pin. Metal resistance
+VDD pin -> VSS pin through MB with every channel shorted (ngspice DC on the extracted network):
+0.59 ohm (1.44 ohm with Metal2-only straps and the pins at the bus end, the first version).
+The schematic has no metal at all, so this is the whole difference at TLP currents.
+
+**Extracted against schematic** (`clamp_signoff`, short form, 17 min on the 8-core machine;
+`<build>/clamp/layout/signoff.txt`):
+
+| bench / figure | corner | schematic | extracted | change |
+|---|---|---|---|---|
+| clamp_leak (nA, 27 C) | tt / ss / ff | 0.164 / 0.0256 / 1.156 | 0.167 / 0.0283 / 1.159 | +1.7 / +10.6 / +0.2 % (before the antenna diode XDA: the diode adds 0.47 nA to both views at 27 C; schematic with it 0.637 / 0.499 / 1.629) |
+| clamp_ftrig (uA, limit 10) | tt / ss / ff | 0.511 / 0.506 / 0.583 | 1.206 / 1.093 / 1.444 | +136 / +116 / +148 % |
+| hbm_peak of the DC pad (V, limit 11.2) | tt / ss / ff | 6.09 / 6.59 / 5.72 | 6.63 / 7.17 / 6.23 | +8.9 % each |
+| TLP, clamp alone, 80 V line (A at V) | tt | 1.520 A at 4.01 V | 1.506 A at 4.70 V | +0.69 V |
+| TLP, 80 V | ss / ff | 1.506 A at 4.70 V / 1.530 A at 3.51 V | 1.492 A at 5.38 V / 1.516 A at 4.22 V | +0.68 / +0.71 V |
+
+All spec rows still pass on the extracted view. clamp_ftrig doubles: it is the 10 us ramp's
+peak, displacement current through the capacitances the layout adds (buses, straps, the MIM
+plate to substrate), still a tenth of the limit. The TLP voltage rises by about 0.45 ohm x I
+(the metal, above); hbm_peak by 0.55 V. `clamp_tlp` and `clamp_mc` write reports only (no spec
+row), so the `prepost` rows of `signoff.txt` list leak, ftrig and hbm; the TLP figures above
+are from `<build>/clamp/tlp_<view>_<corner>/tlp_iv.tsv`. Extracted-view benches are slow
+(R+C network: `clamp_ftrig` about 4 min per corner, `clamp_hbm` about 3 min), so CI runs only
+the extracted `clamp_leak`.
+
+## Central block `central` (issue 5, phase 2)
+
+`tclsh stackpad central_layout [-fault noret] [-drc 0|1]` (driver in
+`clamp/bench/_layout.tcl`, generator `layout/central.tcl`, hand netlist
+`layout/central.spice`): draws the 4x4 stack (`tests/cases/stacks/s4x4.stack`,
+`layout/stack.tcl`) and the clamp, then cell `central` holding both whole as instances:
+
+- the clamp 4 um below the stack, its VDD bus under the stack's RET landing; RET -> VDD: a
+  TopMetal2 strap as wide as the landing (10 um x 3 um = 30 um^2: 6 A at 0.2 A/um^2);
+- SUB (the stack's guard ring) -> VSS: the VSS bus extended to the left (Metal2..TopMetal2),
+  a Metal1+Metal2 riser left of both cells, Metal1 onto the ring's left side. (The p-substrate
+  joins SUB and VSS too; Magic extracts one substrate node, so LVS cannot tell whether this
+  metal tie is there.)
+- pins PAD (TopMetal2) and SENSE (TopMetal1) of the stack, VDD and VSS on the clamp's
+  TopMetal2 buses.
+
+Connections as the pad-cell schematic of the HBM bench has them (`::sp::clamp::hbm_lines`,
+kind stack: `Xstk pad sense vddp 0 <stack>`, `Xcl vdd vss clamp`): the stack's RET on VDD,
+its SUB on VSS. (The brief said "RET tied to the clamp's VSS"; the benches put RET on the VDD
+bus and that is what is drawn - one line in `central.spice` and one strap to change if the
+tile wants it the other way.) LVS reference = the stack's LVS netlist (`::sp::netlist::stack
+.. lvs`) + `clamp/clamp.spice` + `layout/central.spice`; netgen compares hierarchically
+(s4x4, clamp, central).
+
+Results: cell 209.2 x 193.5 um (bounding box; the stack 60 x 125 um sits on the left of
+the clamp's 203 x 64 um, the rest is empty); Magic DRC 0, KLayout full deck 0, LVS "Circuits
+match uniquely", pins PAD SENSE VDD VSS. Planted fault `noret` (the RET strap left out):
+"Netlists do not match" -> FAIL. Via arrays of the parent must not overlap the clamp's own
+(Magic: "can't abut or partially overlap between subcells"; KLayout: V2.a..TV1.b where the
+cut grids meet): the bus extension's vias stop 0.5 um short of the clamp, the metals overlap.
