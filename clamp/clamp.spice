@@ -8,7 +8,8 @@
 *
 *  VDD --[R: 16 x rhigh 0.5u x 20u in series, 1.04 MOhm]-- X --[C: cap_cmim 18.5u x 18.5u, 0.516 pF]-- VSS
 *  tau = R*C = 0.54 us (tt)
-*  detector: MP1 (source VDD, gate X) with a 0.54 MOhm rhigh load (RN1..RN4)
+*  detector: MP1 (source VDD, gate X; 3/0.675 um: W/L of the first 2/0.45, gate
+*            area 2.03 um^2 for the antenna rule Ant.b on X, which carries the MIM plate) with a 0.54 MOhm rhigh load (RN1..RN4)
 *            -> N1 high when VDD - X exceeds about |Vtp| (an absolute lag,
 *            not VDD/2: slow ramps at low VDD cannot trip it)
 *  N1 -> INV2 (MP2/MN2) -> N2 -> INV3 (MP3/MN3) -> G -> big nMOS MB (drain VDD, source VSS)
@@ -38,10 +39,8 @@ XR14 r13 r14 VSS rhigh w=0.5u l=20u
 XR15 r14 r15 VSS rhigh w=0.5u l=20u
 XR16 r15 X   VSS rhigh w=0.5u l=20u
 XC1 X VSS cap_cmim w=18.5u l=18.5u
-* antenna diode of X (the MIM plate on X fails the antenna rule Ant.b without it)
-XDA VSS X dantenna w=0.6u l=0.6u
 * detector: PMOS sense, resistor load
-XMP1 N1 X VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP1 N1 X VDD VDD sg13_hv_pmos w=3u l=0.675u ng=1
 XRN1 N1  n1a VSS rhigh w=0.5u l=42u
 XRN2 n1a n1b VSS rhigh w=0.5u l=42u
 XRN3 n1b n1c VSS rhigh w=0.5u l=42u

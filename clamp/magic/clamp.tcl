@@ -190,23 +190,10 @@ proc ::clamp::main {outdir fault} {
     }
     tovdd [lindex $xs 0] $yt 0.36
     drop X [lindex $xs end] $yt
-    # antenna diode of X: the kit's marked n+/p-sub diode (Magic type ndiode,
-    # extracted as dantenna, 0.6 x 0.6 um; XDA in clamp/clamp.spice).  X
-    # carries the MIM top plate (327 um^2 TopMetal1) and one 0.9 um^2 gate
-    # (MP1): Ant.b (ratio 200 without a diode) fails without it.  The
-    # junction is reverse biased (X >= VSS) and leaks fA.
-    set xd [expr {[lindex $xs end]+1.2}]
-    r ndiode [expr {$xd-0.3}] 46.7 [expr {$xd+0.3}] 47.3
-    r ndiodec [expr {$xd-0.08}] 46.92 [expr {$xd+0.08}] 47.08
-    via1 $xd 47.0
-    r m2 [expr {[lindex $xs end]-0.15}] 46.82 $xd 47.18
-    # its p+ tie (LU.b: N+ active within 20 um of a p-sub tap), Metal2 down to VSS
-    set xt [expr {$xd+1.25}]
-    r hvpsd [expr {$xt-0.25}] 46.2 [expr {$xt+0.25}] 47.8
-    r hvpsc [expr {$xt-0.08}] 46.37 [expr {$xt+0.08}] 47.63
-    r m1 [expr {$xt-0.25}] 46.2 [expr {$xt+0.25}] 47.8
-    r via1 [expr {$xt-0.1}] 46.4 [expr {$xt+0.1}] 47.6
-    r m2 [expr {$xt-0.2}] -0.5 [expr {$xt+0.2}] 47.8
+    # (no antenna diode: X carries the MIM top plate, 327 um^2 TopMetal1, and
+    # MP1's gate, 3 x 0.675 = 2.03 um^2: Ant.b ratio 161 < 200.  MP1 was
+    # 2 x 0.45 um (ratio 376); a kit dantenna on X was tried and dropped: its
+    # corner diode (rs 486 kohm, cj = 0) stalls every transient bench.)
     # ---------------- MIM cap 18.5 x 18.5: plate (Metal5) 19.7 square
     set cx0 35.0; set cy0 1.5
     box values ${cx0}um ${cy0}um ${cx0}um ${cy0}um
@@ -241,8 +228,8 @@ proc ::clamp::main {outdir fault} {
     tovss $xg $yb 0.36
     # ---------------- pMOS MP1 MP2 MP3 (top of the band), nMOS MN2 MN3 (bottom)
     set x 71.5
-    foreach {w nf d g} {2 1 N1 X  4 1 N2 N1  10 5 G N2} {
-        set xe [small p $x [expr {42.0-$w}] $w 0.45 $nf $d $g]
+    foreach {w l nf d g} {3 0.675 1 N1 X  4 0.45 1 N2 N1  10 0.45 5 G N2} {
+        set xe [small p $x [expr {42.0-$w}] $w $l $nf $d $g]
         set x [expr {$xe + 1.5 + 0.62 + 2.5}]
     }
     set x [expr {$x - 0.62}]

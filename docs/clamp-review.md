@@ -17,7 +17,7 @@ Corners (lib/corners.tcl): tt = mos_tt/res_typ/cap_typ 27 C, ss = mos_ss/res_wcs
 ```
 VDD ─┬──[XR1..XR16: rhigh 0.5 x 20 um, 1.04 MΩ]──┬─ X ──[XC1: cap_cmim 18.5 x 18.5 um, 0.52 pF]── VSS
      │                                            │
-     ├─ XMP1 (hv pmos 2/0.45, gate X) ── N1 ──[XRN1..4: rhigh 0.5 x 42 um, 0.54 MΩ]── VSS
+     ├─ XMP1 (hv pmos 3/0.675 (first 2/0.45, see notes), gate X) ── N1 ──[XRN1..4: rhigh 0.5 x 42 um, 0.54 MΩ]── VSS
      ├─ inv2: XMP2 4/0.45, XMN2 10/0.45   N1 → N2
      ├─ inv3: XMP3 50/0.45 (5 fingers), XMN3 10/0.45 (2 fingers)   N2 → G ──[XRG: rhigh 0.5 x 34 um, 110 kΩ]── VSS
      └─ XMB: hv nmos 2000/0.45, 100 fingers of 20 um, drain VDD, gate G, source/body VSS
@@ -116,7 +116,7 @@ ss/125 C the same FET needs 4.4 V (0.51 mA/um).
   trigger at ss (threshold 6-7 us). Why not shorter: tau = 54 ns is the planted fault (section 7).
 
 ### 3.5 Inverter sizing
-- XMP1 2/0.45 with 0.54 MOhm: N1 crosses inv2's threshold (~1.8 V at 3.7 V) at I = 3.3 uA, i.e.
+- XMP1 2/0.45 (now 3/0.675, same W/L) with 0.54 MOhm: N1 crosses inv2's threshold (~1.8 V at 3.7 V) at I = 3.3 uA, i.e.
   near XMP1's threshold; on a 10 us ramp (lag 0.18 V) XMP1 passes pA and N1 stays at mV.
 - inv3 drives XMB's gate: C_G = 2000 x 0.45 um^2 x 4.65 fF/um^2 (7.43 nm) = 4.2 pF plus
   overlaps, ~5 pF. XMP3 50 um at VSG = 3.7 V gives 50 x 0.25 mA/um = 12.7 mA: 5 pF x 3.7 V /
@@ -162,10 +162,10 @@ Pad cell: the tub 23.8 x 27.2 um = 650 um^2 plus a 200 um n+ ring round the pad.
 | TLP R_on (0.29 -> 2.29 A) | 1.86 ohm | 2.12 ohm | 1.65 ohm | |
 
 Notes.
-- The layout (issue 5, docs/layout.md) added an antenna diode on X (`XDA`, kit `dantenna`
-  0.6 x 0.6 um): the kit model gives it 0.47 nA at 3.3 V, 27 C, so clamp_leak is now
-  0.637 / 0.499 / 1.629 nA (tt / ss / ff; the table above is before it). The other rows are
-  unchanged within the benches' resolution (the diode is reverse biased).
+- The layout (issue 5, docs/layout.md) changed MP1 from 2 x 0.45 um to 3 x 0.675 um (same
+  W/L): X carries the MIM plate and failed the antenna rule Ant.b with the smaller gate. The
+  figures in the table moved by less than 0.1 % (hbm_peak 6.086 / 6.593 / 5.725 V,
+  clamp_ftrig 0.51 / 0.51 / 0.58 uA, clamp_leak 0.164 / 0.026 / 1.159 nA at tt / ss / ff).
 - The RF pad through the clamp stays at 10.8 V although the stack alone gives 10.1 V and the
   clamp adds 3.6 V: the peak clamp current is only 0.77 A. The rest (~0.45 A) leaves through
   the stack tubs' n-well/p-sub junctions, whose model (`dsub_2kv_mod`, bv = 10 V) breaks down

@@ -275,15 +275,17 @@ over it) round every nMOS (tied to VSS through Via1 where the source straps cros
 n+ tap ring (hvnsd) round every pMOS inside its n-well (tied to VDD the same way); every
 diffusion within 11 um of its ring (LU.a/LU.b: 20 um).
 
-**Antenna diode and a generator fix** (both found by the full deck):
-- Antenna: X carries the MIM top plate (327 um^2 TopMetal1) and one 0.9 um^2 gate (MP1);
-  Ant.b (ratio 200 without a diode) failed at 376. The protection diode is the kit's marked
-  n+/p-sub diode (Magic type `ndiode`, extracted as `dantenna w=0.6u l=0.6u`), tied to X; it
-  is `XDA` in `clamp/clamp.spice`, so LVS compares it and both views simulate it. It is
-  reverse biased (X >= VSS); the kit model gives it 0.47 nA at 3.3 V and 27 C (its corner
-  term, 4 corners, dominates a 0.36 um^2 diode), which raises clamp_leak to 0.64 nA at tt
-  (limit 30 nA). A p+ tie next to it (Metal2 to VSS) satisfies LU.b (N+ within 20 um of a
-  p-sub tie).
+**Antenna rule on X and a generator fix** (both found by the full deck):
+- Antenna: X carries the MIM top plate (327 um^2 TopMetal1) and MP1's gate. With MP1 at
+  2 x 0.45 um (0.9 um^2) Ant.b (ratio 200 without a diode) failed at 376. Two fixes were
+  tried: (1) a protection diode, the kit's marked n+/p-sub diode (`ndiode`, extracted as
+  `dantenna`), which LVS and the extracted view see - dropped, because the kit's `dantenna`
+  has a corner diode with rs = 486 kohm and cj = 0 (an internal node with no capacitance):
+  every transient clamp bench stalled at a 1e-14 s time step (clamp_hbm from 1 s to over
+  30 min), and it leaked 0.47 nA at 3.3 V; (2) a larger MP1 gate: **MP1 is now 3 x 0.675 um**
+  (the same W/L as 2 x 0.45, gate area 2.03 um^2, ratio 161 < 200). The clamp's figures are
+  unchanged within 0.1 % (schematic, tt/ss/ff: hbm_peak of the DC pad 6.086 / 6.593 / 5.725 V,
+  clamp_ftrig 0.51 / 0.51 / 0.58 uA, clamp_leak 0.164 / 0.026 / 1.159 nA).
 - The kit's rhigh generator encloses its contact bars by 0.043 um of Metal1 at the ends; the
   deck wants 0.05 (CntB.h1): the generator adds Metal1 over both ends of every resistor.
 
@@ -306,7 +308,7 @@ The schematic has no metal at all, so this is the whole difference at TLP curren
 
 | bench / figure | corner | schematic | extracted | change |
 |---|---|---|---|---|
-| clamp_leak (nA, 27 C) | tt / ss / ff | 0.164 / 0.0256 / 1.156 | 0.167 / 0.0283 / 1.159 | +1.7 / +10.6 / +0.2 % (before the antenna diode XDA: the diode adds 0.47 nA to both views at 27 C; schematic with it 0.637 / 0.499 / 1.629) |
+| clamp_leak (nA, 27 C; MP1 2 x 0.45, before the antenna fix) | tt / ss / ff | 0.164 / 0.0256 / 1.156 | 0.167 / 0.0283 / 1.159 | +1.7 / +10.6 / +0.2 % |
 | clamp_ftrig (uA, limit 10) | tt / ss / ff | 0.511 / 0.506 / 0.583 | 1.206 / 1.093 / 1.444 | +136 / +116 / +148 % |
 | hbm_peak of the DC pad (V, limit 11.2) | tt / ss / ff | 6.09 / 6.59 / 5.72 | 6.63 / 7.17 / 6.23 | +8.9 % each |
 | TLP, clamp alone, 80 V line (A at V) | tt | 1.520 A at 4.01 V | 1.506 A at 4.70 V | +0.69 V |
