@@ -11,7 +11,10 @@ make          # the main job on a fresh machine (installs its venv, runs the flo
 make test     # the tests; ends with "N passed, N failed", non-zero on any failure
 ```
 
-Today `make` runs the whole flow and then exits non-zero at the spec check, on purpose: the
+Today `make` runs the whole flow (about 75 minutes on one core of the 8-core machine: the
+4x4's benches, clamp, mux and scan, the layouts with DRC/LVS/extraction of the 4x4, 12x12,
+16x16, the clamp, the mux, the scan register and the central block, the behavioural models,
+LEFs, symbols and datasheets) and then exits non-zero at the spec check, on purpose: the
 extracted 4x4 misses hbm_peak and the mux misses mux_off at ff (docs/design-review.md,
 "Findings"); the report is `build/report/spec.tsv`.
 
@@ -24,7 +27,9 @@ and stops with a clear message when the kit or a tool is missing. `.ci/run` call
 ## The driver
 
 Everything runs through one Tcl driver, `tclsh stackpad COMMAND` (`tclsh stackpad help`):
-`doctor`, `validate`, `netlist`, `bench`, `check`, `all`. Products go to `build/`
+`doctor`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
+commands (`layout`, `drc`, `lvs`, `guard`, `pex`, `signoff`, `clamp_layout`, `clamp_signoff`,
+`central_layout`, `mux_layout`, `scan_layout`, `mux_signoff`) and `all`. Products go to `build/`
 (or `$STACKPAD_BUILD`); nothing in `build/` is committed.
 
 ## Inputs
