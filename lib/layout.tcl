@@ -185,17 +185,22 @@ proc ::sp::layout::extract_lvs {tg} {
 
 # Run netgen and judge comp.out.  Returns {ok reasons}.
 proc ::sp::layout::lvs {tg} {
-    variable KIT_DEVICES
     set lay [extract_lvs $tg]
     set sch [lvs_schematic $tg]
     set dir [dict get $tg dir]
     set name [dict get $tg name]
+    return [netgen $dir $lay $sch $name]
+}
+
+# netgen with the kit's setup: layout netlist lay against schematic sch, top
+# cell top in both; comp.out and netgen.log in dir.  Returns judge_comp's
+# {ok reasons} (netgen exits 0 on failure).
+proc ::sp::layout::netgen {dir lay sch top} {
     set out [file join $dir comp.out]
     file delete -force $out
     set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
-    set log [file join $dir netgen.log]
-    catch {exec netgen -batch lvs "$lay $name" "$sch $name" $setup $out >& $log}
-    return [judge_comp $out $name]
+    catch {exec netgen -batch lvs "$lay $top" "$sch $top" $setup $out >& [file join $dir netgen.log]}
+    return [judge_comp $out $top]
 }
 
 # Parse a netgen comp.out: the final verdict, property errors, pin

@@ -88,11 +88,7 @@ proc ::sp::cllay::lvs {tg} {
     set dir [dict get $tg dir]
     set lay [file join $dir clamp.lvs.spice]
     set sch [file join [::sp::root] clamp clamp.spice]
-    set out [file join $dir comp.out]
-    file delete -force $out
-    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
-    catch {exec netgen -batch lvs "$lay clamp" "$sch clamp" $setup $out >& [file join $dir netgen.log]}
-    return [::sp::layout::judge_comp $out clamp]
+    return [::sp::layout::netgen $dir $lay $sch clamp]
 }
 
 # Sum of drawn MOS widths and counts of the kit devices in an LVS netlist.
@@ -109,6 +105,21 @@ proc ::sp::cllay::census {path} {
     return $c
 }
 
+# Both DRC decks of target tg (drc 0: not run); returns {nmag why nkl rules}.
+# KLayout 0.30.8 occasionally dies (SIGSEGV, multi-threaded boolean in the
+# maximal deck) on the clamp; a deck that did not complete is run once more
+# before it counts as a failure.
+proc ::sp::cllay::drc {tg drc} {
+    if {!$drc} { return [list "not run" {} "not run" {}] }
+    lassign [::sp::layout::drc_magic $tg] nmag why
+    if {[catch {::sp::layout::drc_klayout $tg} r]} {
+        puts stderr "KLayout DRC: $r; running it once more"
+        set r [::sp::layout::drc_klayout $tg]
+    }
+    lassign $r nkl rules
+    return [list $nmag $why $nkl $rules]
+}
+
 proc ::sp::cllay::run {fault drc} {
     set tg [target]
     set dir [dict get $tg dir]
@@ -117,19 +128,7 @@ proc ::sp::cllay::run {fault drc} {
     set info {}
     source [file join $dir clamp.layout.tcl]
     lassign [extract $tg] what nr nc
-    if {$drc} {
-        lassign [::sp::layout::drc_magic $tg] nmag why
-        # KLayout 0.30.8 occasionally dies (SIGSEGV, multi-threaded boolean
-        # in the maximal deck) on this cell; a deck that did not complete is
-        # run once more before it counts as a failure
-        if {[catch {::sp::layout::drc_klayout $tg} r]} {
-            puts stderr "KLayout DRC: $r; running it once more"
-            set r [::sp::layout::drc_klayout $tg]
-        }
-        lassign $r nkl rules
-    } else {
-        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
-    }
+    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
     lassign [lvs $tg] lok lwhy
     lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
@@ -240,20 +239,8 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set fh [open [file join $root clamp clamp.spice]]; set cl [read $fh]; close $fh
     set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
     ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
-    set out [file join $dir comp.out]
-    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
-    catch {exec netgen -batch lvs "[file join $dir central.lvs.spice] central" "$ref central" $setup $out >& [file join $dir netgen.log]}
-    lassign [::sp::layout::judge_comp $out central] lok lwhy
-    if {$drc} {
-        lassign [::sp::layout::drc_magic $tg] nmag why
-        if {[catch {::sp::layout::drc_klayout $tg} r]} {
-            puts stderr "KLayout DRC: $r; running it once more"
-            set r [::sp::layout::drc_klayout $tg]
-        }
-        lassign $r nkl rules
-    } else {
-        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
-    }
+    lassign [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central] lok lwhy
+    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
     set info {}
     source [file join $dir central.layout.tcl]
     lassign [dict get $info bbox_um] x1 y1 x2 y2
@@ -262,7 +249,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
         "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
     dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
     foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$out"
+    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n

@@ -105,11 +105,7 @@ proc ::sp::mxlay::lvs {tg} {
     set name [dict get $tg name]
     set lay [file join $dir $name.lvs.spice]
     set sch [schematic $tg]
-    set out [file join $dir comp.out]
-    file delete -force $out
-    set setup [file join [::sp::sim::kit] libs.tech netgen ihp-sg13g2_setup.tcl]
-    catch {exec netgen -batch lvs "$lay $name" "$sch $name" $setup $out >& [file join $dir netgen.log]}
-    return [::sp::layout::judge_comp $out $name]
+    return [::sp::layout::netgen $dir $lay $sch $name]
 }
 
 # Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
