@@ -249,11 +249,12 @@ def main(meta_path, out):
            "C(V) (fitted to the transistor-level capacitance matrix at V(PAD,RET) = -3.3..3.3 V, tile and "
            "unpowered tub bias, 0.1..10 GHz) and the Wunsch-Bell failure limit (cao2019 section 4.2): "
            "turn-on when |I(pad)| > ion, tw = time conducting, E = integral of V*I, failure when "
-           "E >= E_f(tw) = ef0 (tw/100 ns)^mef; then a latch (internal node, never falls) switches "
+           "E >= E_f(tw) = efa + ef0 (tw/100 ns)^mef + pss tw (adiabatic, Wunsch-Bell and steady-state "
+           "terms, Dwyer's three regions); then a latch (internal node, never falls) switches "
            "1 ohm across the stack. Outputs (operating-point variables): `failed`, `energy`, `tw`, "
            "`ef`, `power`, `istack`, e.g. `@n.xdut.n1[failed]`.", ""]
     md += ["### Fit error (model/fit.py, against the transistor-level runs it was fitted to)", "",
-           "| corner | pad C, all biases near 2.4 GHz (%) | pad C 0.1..10 GHz (%) | TLP V fwd (%) | TLP V bwd (%) | E_f power law over the widths (%) |",
+           "| corner | pad C, all biases near 2.4 GHz (%) | pad C 0.1..10 GHz (%) | TLP V fwd (%) | TLP V bwd (%) | E_f over the widths (%) |",
            "|---|---|---|---|---|---|"]
     for c in corners:
         p = P.get(c, {})
@@ -318,7 +319,10 @@ def main(meta_path, out):
         if ws:
             ax.loglog(ws, [float(p[f"it2_{w}ns"]["value"]) for w in ws], "o-", label=f"{c} ({temps[c]} C)")
         if "ef0" in p:
-            md_law = f"E_f = {float(p['ef0']['value'])*1e6:.3f} uJ x (t_w/100 ns)^{float(p['mef']['value']):.3f}"
+            def pv(k):
+                return float(p[k]["value"]) if k in p else 0.0
+            md_law = (f"E_f = {pv('efa')*1e6:.3f} uJ + {pv('ef0')*1e6:.3f} uJ x (t_w/100 ns)^{pv('mef'):.1f}"
+                      f" + {pv('pss'):.2f} W x t_w")
             P[c]["_law"] = md_law
     md.append("")
     for c in corners:

@@ -45,15 +45,22 @@ Failure energy: physical basis (the kit gives none)
   string fails at a string power ns*P_f(t_w): It2(t_w) is read off the
   transistor-level TLP I-V at that width, E_f = Vt2*It2*t_w (cao2019
   section 3.1's definition, strings only, force metal excluded as in the
-  model), and E_f(t_w) = ef0*(t_w/100 ns)^mef is fitted to the TLP widths
-  (cao2019 eq. 4.2, power law in the Wunsch-Bell region).
+  model), and E_f(t_w) = efa + ef0*(t_w/100 ns)^0.5 + pss*t_w is fitted to
+  the TLP widths (non-negative least squares on the relative error).  The
+  three terms are Dwyer's three regions (cao2019 section 4.2 cites them):
+  the adiabatic energy efa (short pulses, E_f flat), the Wunsch-Bell power
+  law (P_f ~ t^-1/2, cao2019 eq. 4.2 within the Wunsch-Bell region) and the
+  steady-state failure power pss (long pulses, P_f flat).  The 10 ns..1 us
+  widths span all three, so one power law over them misses by up to 17 %
+  (4x4, tt); cao2019 4.2.1: "the fitting function of failure power does not
+  have to follow the power law".
 """
 import math
 import os
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 from scipy.special import erf
 
 T_CRIT = 1688.0        # K, silicon melting point
@@ -69,6 +76,24 @@ KB = 1.380649e-23
 
 
 # ---------------------------------------------------------------- thermal model
+def ef_law(t, efa, ef0, mef, pss):
+    """E_f(t_w) of the model (stackpad_bm.va): efa + ef0 (t_w/100 ns)^mef + pss t_w."""
+    return efa + ef0 * (np.asarray(t) / 100e-9) ** mef + pss * np.asarray(t)
+
+
+def ef_fit(tws, efs):
+    """Fit efa, ef0, pss >= 0 (mef = 0.5, Wunsch-Bell) to E_f at the TLP widths,
+    minimising the relative error.  Fewer than three widths: the Wunsch-Bell
+    term alone."""
+    mef = 0.5
+    if len(tws) < 3:
+        ef0 = float(np.exp(np.mean(np.log(efs / (tws / 100e-9) ** mef))))
+        return 0.0, ef0, mef, 0.0
+    A = np.vstack([np.ones_like(tws), (tws / 100e-9) ** mef, tws / 100e-9]).T / efs[:, None]
+    x, _ = nnls(A, np.ones_like(efs))
+    return float(x[0]), float(x[1]), mef, float(x[2] / 100e-9)
+
+
 def zth_boxes(t, xs, w, b, x0):
     """Temperature rise per watt (K/W) at (x0, 0, 0) after a constant power
     step of length t (s): equal boxes of width w (cm, centred at xs), length b
@@ -501,17 +526,18 @@ def do_fit(d, out):
             pts.append((t, ef, it2, vt2, pf_d, pf_t, elem))
         tws = np.array([p[0] for p in pts])
         efs = np.array([p[1] for p in pts])
+        efa, ef0, mef, pss = ef_fit(tws, efs)
+        ferr = np.abs(ef_law(tws, efa, ef0, mef, pss) / efs - 1) * 100
+        # one power law over the widths, for the comparison with cao2019 Figure 3.8
         if len(pts) > 1:
-            A = np.vstack([np.ones(len(pts)), np.log(tws / 100e-9)]).T
-            coef, *_ = np.linalg.lstsq(A, np.log(efs), rcond=None)
-            ef0, mef = math.exp(coef[0]), float(coef[1])
+            slope = float(np.polyfit(np.log(tws), np.log(efs), 1)[0]) - 1
         else:
-            ef0, mef = efs[0], 0.5
-        ferr = np.abs(ef0 * (tws / 100e-9) ** mef / efs - 1) * 100
+            slope = float("nan")
         rep.append(f"  failure (thermal model: T_crit {T_CRIT:g} K, ambient {temp:g} C, heated depth "
-                   f"{D_HEAT*1e4:g} um, Si k {K_SI} W/cmK, rho*c {RHO_C} J/cm3K): E_f = {ef0*1e6:.3f} uJ * "
-                   f"(t_w/100 ns)^{mef:.3f}; power-law error max {ferr.max():.1f} % over the widths; "
-                   f"P_f slope {mef-1:.2f} (cao2019 Figure 3.8, pn-diodes: about -0.8)")
+                   f"{D_HEAT*1e4:g} um, Si k {K_SI} W/cmK, rho*c {RHO_C} J/cm3K): E_f = {efa*1e6:.3f} uJ + "
+                   f"{ef0*1e6:.3f} uJ * (t_w/100 ns)^{mef:.1f} + {pss:.2f} W * t_w; error max {ferr.max():.1f} % "
+                   f"over the widths; P_f slope of one power law over them {slope:.2f} "
+                   f"(cao2019 Figure 3.8, pn-diodes: about -0.8)")
         for kv in (2, 4):
             kk = meta.get(f"kit{kv}kv_{corner}")
             if kk:
@@ -524,8 +550,8 @@ def do_fit(d, out):
             rep.append(f"    {t*1e9:6.0f}ns {pf_d:8.2f} W {pf_t:8.2f} W {it2:6.3f} A {vt2:6.2f} V {ef*1e6:8.3f} uJ  {elem}")
         tt = np.logspace(-8.3, -5.7, 40)
         axe.loglog(tws * 1e9, efs * 1e6, "o", label=f"from TLP widths, {corner} {temp:g} C")
-        axe.loglog(tt * 1e9, ef0 * (tt / 100e-9) ** mef * 1e6, "--",
-                   label=f"fit {ef0*1e6:.2f} uJ (t/100ns)^{mef:.2f}, {corner}")
+        axe.loglog(tt * 1e9, ef_law(tt, efa, ef0, mef, pss) * 1e6, "--",
+                   label=f"fit {efa*1e6:.2f} uJ + {ef0*1e6:.2f} uJ (t/100ns)^{mef:.1f} + {pss:.1f} W t, {corner}")
 
         def row(k, v, unit, note=""):
             rows.append((corner, k, v, unit, note))
@@ -548,15 +574,17 @@ def do_fit(d, out):
         for k in ("iss", "nsub", "rsub", "bvs", "nbvs", "rbd"):
             row(k, tub[k], {"iss": "A", "rsub": "ohm", "bvs": "V", "rbd": "ohm"}.get(k, ""), "end-tub diode")
         row("ion", ION, "A", "turn-on current (t0)")
-        row("ef0", ef0, "J", "failure energy at 100 ns")
-        row("mef", mef, "", "E_f power-law exponent")
+        row("efa", efa, "J", "E_f adiabatic term")
+        row("ef0", ef0, "J", "E_f Wunsch-Bell term at 100 ns")
+        row("mef", mef, "", "E_f Wunsch-Bell exponent")
+        row("pss", pss, "W", "E_f steady-state failure power")
         row("rfail", 1.0, "ohm", "failed-stack impedance")
         # fit figures (not model parameters)
         row("fit_cpad_err_2g4_pct", err_24, "%", "pad C error near 2.4 GHz, all biases")
         row("fit_cpad_err_pct", err_all, "%", "pad C error 0.1..10 GHz")
         row("fit_tlp_err_f_pct", fits["f"]["err_tlp"], "%", "forward TLP V error")
         row("fit_tlp_err_b_pct", fits["b"]["err_tlp"], "%", "backward TLP V error")
-        row("fit_ef_err_pct", float(ferr.max()), "%", "E_f power-law error over the widths")
+        row("fit_ef_err_pct", float(ferr.max()), "%", "E_f fit error over the widths")
         for k, v in rows_kit:
             row(k, v, "%", "thermal model: kit ESD diode at its rated HBM level, peak rise / rise to failure")
         for t, ef, it2, vt2, pf_d, pf_t, elem in pts:

@@ -23,7 +23,10 @@
 //               |I| > ion (turn-on t0 = when it first rises),
 //               tw = time conducting since t0, E = integral of
 //               V(SENSE,RET)*I(pad) over the conduction, Ef(tw) =
-//               ef0*(tw/100 ns)^mef; E >= Ef sets a latch that only ever
+//               efa + ef0*(tw/100 ns)^mef + pss*tw (Dwyer's three regions:
+//               adiabatic energy efa, the Wunsch-Bell power law, steady-state
+//               power pss; efa = pss = 0 is the plain power law of cao2019
+//               eq. 4.2); E >= Ef sets a latch that only ever
 //               rises and switches an rfail (1 ohm) path SENSE-RET in.
 //               failmode=0 keeps the bookkeeping but never fails.
 // State lives on internal nodes (OpenVAF/ngspice do not keep hidden state
@@ -86,8 +89,10 @@ module stackpad_bm(PAD, SENSE, RET, SUB);
     // --- Wunsch-Bell failure limit
     parameter integer failmode = 1 from [0:1];      // 0: energy bookkeeping only, never fails
     parameter real ion    = 0.02   from (0:inf);    // turn-on current [A]
-    parameter real ef0    = 1e-6   from (0:inf);    // failure energy at tw = 100 ns [J]
-    parameter real mef    = 0.5    from [0:1];      // Ef ~ tw^mef
+    parameter real efa    = 0      from [0:inf);    // adiabatic failure energy (tw -> 0) [J]
+    parameter real ef0    = 1e-6   from (0:inf);    // Wunsch-Bell term at tw = 100 ns [J]
+    parameter real mef    = 0.5    from [0:1];      // Wunsch-Bell term ~ tw^mef
+    parameter real pss    = 0      from [0:inf);    // steady-state failure power (long tw) [W]
     parameter real twmin  = 1e-9   from (0:inf);    // Ef floor width [s]
     parameter real rfail  = 1.0    from (0:inf);    // impedance of a failed stack [ohm]
     parameter real tlatch = 20e-12 from (0:inf);    // latch time constant [s]
@@ -219,7 +224,7 @@ module stackpad_bm(PAD, SENSE, RET, SUB);
         I(nen) <+ ddt(1e-6*V(nen)) - flag*max(power, 0) + 1e-18*V(nen);
         tw = max(V(ntw), 0)*1e-9;
         energy = max(V(nen), 0)*1e-6;
-        ef = ef0*pow(max(tw, twmin)/100e-9, mef);
+        ef = efa + ef0*pow(max(tw, twmin)/100e-9, mef) + pss*max(tw, twmin);
         e = (energy - ef)/ef;
         trig = sstep(e/0.01);
         if (failmode == 0) trig = 0;

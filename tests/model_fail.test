@@ -26,11 +26,13 @@ test model-fail-fault "planted fault: latch disabled (failmode=0), the check rep
     set r [::sp::model::fail_check [file join $env(STACKPAD_BUILD) fault] $d tt 100e-9 0.03 {failmode 0}]
     switches $r
 } -result 0
-test model-fail-hbm "2 kV HBM: no failure with the fitted limit, failure with E_f / 20" -body {
+test model-fail-hbm "2 kV HBM: no failure with the fitted limit, failure with E_f / 20 (all three terms)" -body {
     set dir [file join $env(STACKPAD_BUILD) hbm]
     set p [::sp::model::read_params [::sp::model::params_file s4x4] tt]
     set a [lindex [::sp::model::hbm $dir $d tt bm {2000}] 0]
-    set b [lindex [::sp::model::hbm $dir $d tt bm {2000} [dict create ef0 [expr {[dict get $p ef0]/20.0}]]] 0]
+    set cut [dict create]
+    foreach k {efa ef0 pss} { dict set cut $k [expr {[dict get $p $k]/20.0}] }
+    set b [lindex [::sp::model::hbm $dir $d tt bm {2000} $cut] 0]
     list [expr {[dict get $a failed] > 0.5}] [expr {[dict get $b failed] > 0.5}]
 } -result {0 1}
 

@@ -13,7 +13,7 @@ test model-osdi "stackpad_bm.va compiles with openvaf --target_cpu generic into 
 
 # every model parameter that the fit sets is in each committed set, per corner
 set required {ns rforce is_f n_f ikf_f isr_f rs_f cj_f is_b n_b ikf_b isr_b rs_b cj_b vj mj fc vjr mr
-    ctub vjs ms cti vji mti iss nsub rsub bvs nbvs rbd ion ef0 mef rfail}
+    ctub vjs ms cti vji mti iss nsub rsub bvs nbvs rbd ion efa ef0 mef pss rfail}
 foreach s {s4x4 s12x12 s16x16} {
     foreach c {tt ss ff} {
         test model-params-$s-$c "committed parameter set of $s at $c is complete and numeric" -body {
