@@ -11,11 +11,14 @@ make          # the main job on a fresh machine (installs its venv, runs the flo
 make test     # the tests; ends with "N passed, N failed", non-zero on any failure
 ```
 
-Today `make` runs the whole flow (about 75 minutes on one core of the 8-core machine: the
-4x4's benches, clamp, mux and scan, the layouts with DRC/LVS/extraction of the 4x4, 12x12,
+Today `make` runs the whole flow (3 h 36 min measured from a fresh clone on the 8-core machine,
+2026-12-16; ngspice runs one deck at a time, so it is one core's work; the extracted clamp's
+`clamp_ftrig` and `clamp_tlp` take about 20 and 17 min per corner of that: the 4x4's benches,
+clamp, mux and scan, the layouts with DRC/LVS/extraction of the 4x4, 12x12,
 16x16, the clamp, the mux, the scan register and the central block, the behavioural models,
-LEFs, symbols and datasheets) and then exits non-zero at the spec check, on purpose: the
-extracted 4x4 misses hbm_peak and the mux misses mux_off at ff (docs/design-review.md,
+LEFs, symbols and datasheets) and then exits non-zero at the spec check, on purpose (25 of
+140 rows fail): hbm_peak of the 4x4, 12x12 and 16x16 (extracted; the 12x12 and 16x16 also
+schematic), hd2_hd3 of the 12x12 and 16x16, and the mux's mux_off at ff (docs/design-review.md,
 "Findings"); the report is `build/report/spec.tsv`.
 
 Both need the `chip` machine's EDA tools (ngspice, magic, netgen, klayout, openvaf) and
@@ -140,7 +143,7 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a fresh clone, pinned to 2 cores (`taskset -c 0,1`): 9 min 24 s, 166 tests (longest: mux/scan layout and pattern tests about 5 min together, stack layout 83 s, clamp 84 s).
+`make test` from a fresh clone, pinned to 2 cores (`taskset -c 2,3`, `CI=true`): about 13.5 min, 172 tests (longest: mux/scan layout and pattern tests about 5 min together, stack layout 83 s, clamp 84 s).
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,

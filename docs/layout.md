@@ -320,7 +320,9 @@ plate to substrate), still a tenth of the limit. The TLP voltage rises by about 
 (the metal, above); hbm_peak by 0.55 V. `clamp_tlp` and `clamp_mc` write reports only (no spec
 row), so the `prepost` rows of `signoff.txt` list leak, ftrig and hbm; the TLP figures above
 are from `<build>/clamp/tlp_<view>_<corner>/tlp_iv.tsv`. Extracted-view benches are slow
-(R+C network: `clamp_ftrig` about 4 min per corner, `clamp_hbm` about 3 min), so CI runs only
+(R+C network, long form in `make`, measured 2026-12-16: `clamp_ftrig` about 20 min per corner
+(its glitch and 100 ns decks step at 0.1 ns for 12 and 10 us), `clamp_tlp` about 17 min,
+`clamp_hbm` about 4 min), so CI runs only
 the extracted `clamp_leak`.
 
 ## Central block `central` (issue 5, phase 2)
