@@ -143,7 +143,7 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a fresh clone, pinned to 2 cores (`taskset -c 2,3`, `CI=true`): 14 min 17 s, 172 tests (longest: mux/scan layout and pattern tests about 5 min together, stack layout 83 s, clamp 84 s).
+`make test` from a fresh clone, pinned to 2 cores (`taskset -c 2,3`, `CI=true`): 14 min 17 s, 172 tests. Unpinned on the 8-core machine the same clone takes 8 min 48 s; its longest files are mux_layout 93 s, clamp_layout 86 s, layout_stack 67 s, scan_pattern 65 s, scan_fault 60 s.
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
