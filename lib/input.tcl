@@ -116,7 +116,8 @@ proc ::sp::input::read_stack {file} {
 
 # Tile plan: one line per pad:  PADNAME  STACKFILE
 # STACKFILE is relative to the plan's folder.  Returns a list of
-# {pad stackdict} pairs in plan order.
+# {pad stackdict} pairs in plan order; each stackdict also holds 'file', the
+# stack description's path.
 proc ::sp::input::read_plan {file} {
     if {![file readable $file]} { fail $file "" "cannot read file" }
     set fh [open $file r]
@@ -144,7 +145,7 @@ proc ::sp::input::read_plan {file} {
         if {[catch {read_stack $path} d]} {
             return -code error -errorcode {STACKPAD INPUT} "$file: line $n: pad $pad: $d"
         }
-        lappend out $pad $d
+        lappend out $pad [dict set d file [file normalize $path]]
     }
     if {[llength $out] == 0} { fail $file "" "the plan names no pad" }
     return $out

@@ -530,11 +530,12 @@ proc ::sp::cmd_signoff {argv} {
     set rows {}
     foreach b [dict get $o benches] {
         foreach view {schematic extracted} {
-            # the schematic view only where its results are not there yet
+            # the schematic view only where no fresh result is there (one
+            # whose recorded inputs are all unchanged, ::sp::spec::fresh)
             if {$view eq "schematic"} {
                 set have 1
                 foreach c [dict get $o corners] {
-                    if {![file exists [file join [::sp::build] results $name ${b}_schematic_$c.tsv]]} { set have 0 }
+                    if {![::sp::spec::fresh [file join [::sp::build] results $name ${b}_schematic_$c.tsv]]} { set have 0 }
                 }
                 if {$have} continue
             }

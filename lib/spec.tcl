@@ -1,13 +1,28 @@
-# spec.tcl -- the specification table and the checker.
+# spec.tcl -- the specification table, the list of unmet figures and the checker.
 #
-# stackpad check ?-spec FILE? ?-out FILE? ?-require IDS? ?-corners NAMES? RESULTS...
+# stackpad check ?-spec FILE? ?-out FILE? ?-require IDS? ?-corners NAMES? ?-open FILE? RESULTS...
 #   RESULTS: results TSV files or folders holding *.tsv (header
-#   "block view corner temp_c param measured").  Writes spec.tsv with
-#   block view corner temp_c param measured limit brief unit margin pass
-#   and exits non-zero when a row fails, when a measurement names no spec
-#   row, or when a required spec row lacks a measurement at one of its corners.
+#   "block view corner temp_c param measured").  Writes the report with
+#   block view corner temp_c param measured limit brief unit margin pass open
+#   and exits non-zero when
+#     - a row fails (without -open), or a failing row is not on the open
+#       list, or a row on the open list now passes (with -open FILE);
+#     - a measurement names no spec row;
+#     - a required spec row lacks a measurement at one of its corners, for
+#       each block and view that reports it (completeness per block, view and
+#       corner; a Monte Carlo block, name *_mc, at tt only: the kit's global
+#       statistics exist around the typical corner only), or a row on the
+#       open list was not measured;
+#     - a result is stale: an input recorded beside it (FILE.inputs, written
+#       by the bench: the deck's netlists and models, the flow's sources) has
+#       changed or is gone since the bench ran.
+#
+# spec/open.tsv, the one list of spec rows not yet met: columns
+#   block view corner row measured limit why fix
 
-namespace eval ::sp::spec {}
+namespace eval ::sp::spec {
+    variable OPEN_HEADER {block view corner row measured limit why fix}
+}
 
 proc ::sp::spec::read_table {file} {
     set fh [open $file r]; set text [read $fh]; close $fh
@@ -37,6 +52,60 @@ proc ::sp::spec::read_table {file} {
     return $rows
 }
 
+# The open list: dict "block view corner row" -> the line's fields.  Every
+# field is checked against the spec table; a bad line is refused with the
+# file, the line, the field and what is allowed.
+proc ::sp::spec::read_open {file table} {
+    variable OPEN_HEADER
+    if {![file exists $file]} { return -code error "$file: no such file (the list of unmet figures)" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set open [dict create]
+    set header {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {$header eq ""} {
+            if {$f ne $OPEN_HEADER} {
+                return -code error "$file: line $n: header must be: [join $OPEN_HEADER { }]"
+            }
+            set header $f
+            continue
+        }
+        if {[llength $f] != [llength $header]} {
+            return -code error "$file: line $n: [llength $f] columns, expected [llength $header] ([join $header {, }])"
+        }
+        set r [dict create line $n]
+        foreach h $header v $f { dict set r $h [string trim $v] }
+        if {![dict exists $table [dict get $r row]]} {
+            return -code error "$file: line $n: field 'row': '[dict get $r row]' is not a row of the spec table (allowed: [join [dict keys $table] {, }])"
+        }
+        if {[dict get $r view] ni {schematic extracted model}} {
+            return -code error "$file: line $n: field 'view': '[dict get $r view]' (allowed: schematic, extracted, model)"
+        }
+        if {[dict get $r corner] ni [::sp::corners::names]} {
+            return -code error "$file: line $n: field 'corner': '[dict get $r corner]' (allowed: [join [::sp::corners::names] {, }])"
+        }
+        if {![regexp {^[a-z][a-z0-9_]*$} [dict get $r block]]} {
+            return -code error "$file: line $n: field 'block': '[dict get $r block]' is not a block name (\[a-z\]\[a-z0-9_\]*)"
+        }
+        foreach k {why fix} {
+            if {[dict get $r $k] eq ""} {
+                return -code error "$file: line $n: field '$k' is empty (say why the row fails and what would fix it)"
+            }
+        }
+        set key [list [dict get $r block] [dict get $r view] [dict get $r corner] [dict get $r row]]
+        if {[dict exists $open $key]} {
+            return -code error "$file: line $n: duplicate entry '$key' (first on line [dict get $open $key line])"
+        }
+        dict set open $key $r
+    }
+    if {$header eq ""} { return -code error "$file: no header line" }
+    return $open
+}
+
+# Results: list of {file rows}; '#' lines are comments.
 proc ::sp::spec::read_results {paths} {
     set files {}
     foreach p $paths {
@@ -52,7 +121,7 @@ proc ::sp::spec::read_results {paths} {
         }
     }
     set want [split [::sp::sim::results_header] \t]
-    set rows {}
+    set out {}
     foreach f $files {
         set fh [open $f r]; set text [read $fh]; close $fh
         set lines [split [string trimright $text \n] \n]
@@ -60,8 +129,10 @@ proc ::sp::spec::read_results {paths} {
             return -code error "$f: header must be: [join $want { }]"
         }
         set n 1
+        set rows {}
         foreach line [lrange $lines 1 end] {
             incr n
+            if {[string index $line 0] eq "#"} continue
             set r [split $line \t]
             if {[llength $r] != 6} { return -code error "$f: line $n: expected 6 columns" }
             lassign $r block view corner temp param meas
@@ -73,43 +144,110 @@ proc ::sp::spec::read_results {paths} {
             }
             lappend rows $r
         }
+        lappend out [list $f $rows]
     }
-    return $rows
+    return $out
+}
+
+# Why the result file f may not be used: {} when every input recorded in
+# f.inputs (sha256sum format, written by the bench) is unchanged.  A result
+# without a record was not written by a bench: refused, unless its record
+# says it is a hand-written case ("# hand-written").
+proc ::sp::spec::stale {f} {
+    set rec $f.inputs
+    if {![file exists $rec]} {
+        return "no record of its inputs ($rec): not written by a bench of this flow"
+    }
+    set want [::sp::sim::read_inputs $rec]
+    if {![llength $want]} {
+        set fh [open $rec r]; set t [read $fh]; close $fh
+        if {[regexp -line {^# hand-written} $t]} { return {} }
+        return "its record $rec lists no inputs"
+    }
+    set why {}
+    set paths [dict keys $want]
+    set have [::sp::sim::sha256 $paths]
+    foreach p $paths {
+        if {![dict exists $have $p]} {
+            lappend why "input $p is gone"
+        } elseif {[dict get $have $p] ne [dict get $want $p]} {
+            lappend why "input $p changed since the bench ran"
+        }
+    }
+    return [join $why {; }]
+}
+
+# 1 when result file f may be reused (its inputs are unchanged).
+proc ::sp::spec::fresh {f} {
+    expr {[file exists $f] && [stale $f] eq ""}
 }
 
 # Returns {exitcode reporttext}; writes out.
-proc ::sp::spec::check {specfile out results require corners} {
+proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
     set table [read_table $specfile]
-    set rows [read_results $results]
-    set lines [list [join {block view corner temp_c param measured limit brief unit margin pass} \t]]
+    set open [expr {$openfile ne "" ? [read_open $openfile $table] : [dict create]}]
+    set files [read_results $results]
+    set lines [list [join {block view corner temp_c param measured limit brief unit margin pass open} \t]]
     set fails 0
     set problems {}
     set seen [dict create]
+    set have [dict create]
     set pretty {}
-    foreach r $rows {
-        lassign $r block view corner temp param meas
-        if {![dict exists $table $param]} {
-            lappend problems "measurement '$param' ($block $view $corner) names no row of the spec table"
+    set nopen 0
+    foreach fr $files {
+        lassign $fr file rows
+        set why [stale $file]
+        if {$why ne ""} {
+            lappend problems "stale result $file: $why (rerun its bench)"
             incr fails
             continue
         }
-        set s [dict get $table $param]
-        set lim [dict get $s value]
-        if {[dict get $s op] eq "<="} {
-            set margin [expr {$lim - $meas}]
-        } else {
-            set margin [expr {$meas - $lim}]
+        foreach r $rows {
+            lassign $r block view corner temp param meas
+            if {![dict exists $table $param]} {
+                lappend problems "measurement '$param' ($block $view $corner) names no row of the spec table"
+                incr fails
+                continue
+            }
+            set key [list $block $view $corner $param]
+            if {[dict exists $have $key]} {
+                lappend problems "row $param of $block $view $corner is measured twice ([dict get $have $key] and $file)"
+                incr fails
+                continue
+            }
+            dict set have $key $file
+            set s [dict get $table $param]
+            set lim [dict get $s value]
+            if {[dict get $s op] eq "<="} {
+                set margin [expr {$lim - $meas}]
+            } else {
+                set margin [expr {$meas - $lim}]
+            }
+            set pass [expr {$margin >= 0 ? "yes" : "no"}]
+            set listed [dict exists $open $key]
+            if {$openfile eq ""} {
+                if {$pass eq "no"} { incr fails }
+            } elseif {$pass eq "no" && !$listed} {
+                lappend problems "row $param of $block $view $corner fails ([format %.4g $meas] against [dict get $s limit] [dict get $s unit]) and is not on $openfile"
+                incr fails
+            } elseif {$pass eq "yes" && $listed} {
+                lappend problems "row $param of $block $view $corner is on $openfile (line [dict get $open $key line]) but now passes ([format %.4g $meas] against [dict get $s limit] [dict get $s unit]): take it off the list"
+                incr fails
+            } elseif {$listed} {
+                incr nopen
+            }
+            dict lappend seen [list $param $block $view] $corner
+            set brief [string trim [dict get $s brief] \"]
+            set ol [expr {$listed ? "listed" : ""}]
+            lappend lines [join [list $block $view $corner $temp $param [format %.4g $meas] \
+                [dict get $s limit] $brief [dict get $s unit] [format %.4g $margin] $pass $ol] \t]
+            lappend pretty [list $block $view $corner $temp $param [format %.4g $meas] \
+                "[dict get $s limit] [dict get $s unit]" $brief [format %.3g $margin] \
+                [expr {$listed && $pass eq "no" ? "open" : $pass}]]
         }
-        set pass [expr {$margin >= 0 ? "yes" : "no"}]
-        if {$pass eq "no"} { incr fails }
-        dict lappend seen $param $corner
-        set brief [string trim [dict get $s brief] \"]
-        lappend lines [join [list $block $view $corner $temp $param [format %.4g $meas] \
-            [dict get $s limit] $brief [dict get $s unit] [format %.4g $margin] $pass] \t]
-        lappend pretty [list $block $view $corner $temp $param [format %.4g $meas] \
-            "[dict get $s limit] [dict get $s unit]" $brief [format %.3g $margin] $pass]
     }
-    if {$require eq "all"} { set require [dict keys $table] }
+    set all [expr {$require eq "all"}]
+    if {$all} { set require [dict keys $table] }
     foreach id $require {
         if {![dict exists $table $id]} {
             lappend problems "required row '$id' is not in the spec table"
@@ -117,16 +255,44 @@ proc ::sp::spec::check {specfile out results require corners} {
             continue
         }
         set need [expr {[llength $corners] ? $corners : [dict get $table $id corners]}]
-        foreach c $need {
-            if {![dict exists $seen $id] || $c ni [dict get $seen $id]} {
-                lappend problems "required row '$id' has no measurement at corner '$c'"
-                incr fails
+        # completeness per block, view and corner
+        set groups [lmap k [dict keys $seen] {expr {[lindex $k 0] eq $id ? $k : [continue]}}]
+        if {![llength $groups]} {
+            lappend problems "required row '$id' has no measurement"
+            incr fails
+            continue
+        }
+        foreach g $groups {
+            # a Monte Carlo block (name *_mc) samples the kit's global
+            # statistics, which exist around the typical corner only
+            # (cornerMOShv.lib mos_tt_stat): it is required at tt
+            set gneed [expr {[string match *_mc [lindex $g 1]] ? [lsearch -all -inline $need tt] : $need}]
+            foreach c $gneed {
+                if {$c ni [dict get $seen $g]} {
+                    lappend problems "required row '$id' of [lindex $g 1] [lindex $g 2] has no measurement at corner '$c'"
+                    incr fails
+                }
             }
+        }
+    }
+    # every listed row in the scope of this check must have been measured
+    # (the scope of a check of some rows: the blocks and views it measured)
+    set bv [dict create]
+    dict for {key f} $have { dict set bv [lrange $key 0 1] 1 }
+    dict for {key r} $open {
+        lassign $key block view corner id
+        if {$id ni $require} continue
+        if {!$all && ![dict exists $bv [list $block $view]]} continue
+        set need [expr {[llength $corners] ? $corners : [dict get $table $id corners]}]
+        if {$corner ni $need} continue
+        if {![dict exists $have $key]} {
+            lappend problems "row $id of $block $view $corner is on $openfile (line [dict get $r line]) but was not measured"
+            incr fails
         }
     }
     ::sp::sim::write_atomic $out [join $lines \n]\n
     # readable table
-    set w {10 10 6 6 10 11 12 22 9 4}
+    set w {10 10 6 6 11 11 12 22 9 4}
     set fmt [join [lmap x $w {string cat "%-" $x "s"}] " "]
     set rep [list [format $fmt block view corner temp_c param measured limit brief margin pass]]
     foreach p $pretty {
@@ -134,6 +300,22 @@ proc ::sp::spec::check {specfile out results require corners} {
         lappend rep [format $fmt {*}$p]
     }
     foreach p $problems { lappend rep "PROBLEM: $p" }
-    lappend rep "spec check: [llength $pretty] rows, $fails failing or missing -> [expr {$fails ? {FAIL} : {PASS}}] ($out)"
+    set ol [expr {$openfile ne "" ? ", $nopen open (listed in $openfile)" : ""}]
+    lappend rep "spec check: [llength $pretty] rows$ol, $fails failing or missing -> [expr {$fails ? {FAIL} : {PASS}}] ($out)"
     return [list [expr {$fails ? 1 : 0}] [join $rep \n]]
+}
+
+# The open list as a readable table (tests/all.tcl prints it before its
+# closing line).
+proc ::sp::spec::open_text {file} {
+    set table [read_table [file join [::sp::root] spec spec.tsv]]
+    set open [read_open $file $table]
+    set L [list "spec/open.tsv -- spec rows not yet met: [dict size $open]"]
+    set fmt "%-8s %-10s %-6s %-12s %-9s %-8s %s"
+    lappend L [format $fmt block view corner row measured limit "why / what would fix it"]
+    dict for {key r} $open {
+        lappend L [format $fmt {*}$key [dict get $r measured] [dict get $r limit] [dict get $r why]]
+        lappend L [format "%-52s fix: %s" "" [dict get $r fix]]
+    }
+    return [join $L \n]
 }

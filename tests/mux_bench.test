@@ -15,24 +15,15 @@ test mux-ron-3corners "mux_ron at tt ss ff passes; PNG and Monte Carlo written" 
     list $rc1 $rc2 $png [regexp -line {^10\t} $mc] [llength [regexp -all -inline {mux_ron\t} $out1]]
 } -result {0 0 1 1 3}
 
-# mux_off / mux_off_125 FAIL at ff (pMOS GIDL, 813 pA at 27 C; 41 nA at 125 C):
-# an open finding of issue 7 (docs/mux-review.md), not waived.  The tt and ss
-# rows must pass; the ff rows must still be reported failing by the checker -
-# when the design is fixed, this test flags it and is turned into a pass test.
-test mux-off-3corners "mux_off (27 C) and mux_off_125 pass at tt and ss" -body {
+# mux_off / mux_off_125 at tt, ss and ff, judged against the list of unmet
+# figures: rows that fail must be on spec/open.tsv (today the ff rows, pMOS
+# GIDL, docs/mux-review.md), rows that pass must not be.
+test mux-off-3corners "mux_off (27 C) and mux_off_125 at tt ss ff agree with spec/open.tsv" -body {
     lassign [run_sp bench mux_off $s4 -corners {tt ss ff}] rc1 out1
-    lassign [run_sp check -require {mux_off mux_off_125} -corners {tt ss} -out $env(STACKPAD_BUILD)/report/off.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_schematic_tt.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_schematic_ss.tsv] rc2 out2
+    lassign [run_sp check -require {mux_off mux_off_125} -open [file join $repo spec open.tsv] \
+        -out $env(STACKPAD_BUILD)/report/off.tsv $env(STACKPAD_BUILD)/results] rc2 out2
     puts $out2
-    list $rc1 $rc2
-} -result {0 0}
-
-test mux-off-ff-open "KNOWN FAILURE (issue 7 open): mux_off at ff is reported failing" -body {
-    lassign [run_sp check -require {mux_off mux_off_125} -corners ff -out $env(STACKPAD_BUILD)/report/off_ff.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_schematic_ff.tsv] rc out
-    puts $out
-    list $rc [regexp {mux_off\s+\S+\s+<=100 pA.*no} $out]
-} -result {1 1}
+    list $rc1 $rc2 [regexp -all {\mmux\s+schematic\s+(tt|ss|ff)\s+\S+\s+mux_off(_125)?\M} $out2]
+} -result {0 0 6}
 
 cleanupTests

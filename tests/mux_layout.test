@@ -27,19 +27,14 @@ test mux-extracted-ron "mux_ron on the extracted view passes at tt ss ff" -body 
     list $rc [regexp -all {mux_ron\s+\S+\s+<=50 ohm\s+\S+\s+\S+\s+yes} $out]
 } -result {0 3}
 
-# ff fails (pMOS GIDL): an open finding of issue 7, see tests/mux_bench.test.
-test mux-extracted-off "mux_off and mux_off_125 on the extracted view pass at tt and ss" -body {
-    lassign [run_sp check -require {mux_off mux_off_125} -corners {tt ss} -out $env(STACKPAD_BUILD)/report/off.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_extracted_tt.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_extracted_ss.tsv] rc out
+# mux_off / mux_off_125 on the extracted view at tt, ss and ff, judged
+# against spec/open.tsv (failing rows listed, passing rows not).
+test mux-extracted-off "extracted mux_off and mux_off_125 at tt ss ff agree with spec/open.tsv" -body {
+    lassign [run_sp check -require {mux_off mux_off_125} -open [file join $repo spec open.tsv] \
+        -out $env(STACKPAD_BUILD)/report/off.tsv \
+        {*}[glob $env(STACKPAD_BUILD)/results/s4x4/mux_off_extracted_*.tsv]] rc out
     puts $out
-    list $rc
-} -result {0}
-
-test mux-extracted-off-ff-open "KNOWN FAILURE (issue 7 open): extracted mux_off at ff is reported failing" -body {
-    lassign [run_sp check -require {mux_off mux_off_125} -corners ff -out $env(STACKPAD_BUILD)/report/off_ff.tsv \
-        $env(STACKPAD_BUILD)/results/s4x4/mux_off_extracted_ff.tsv] rc out
-    list $rc
-} -result {1}
+    list $rc [regexp -all {\mmux\s+extracted\s+(tt|ss|ff)\s+\S+\s+mux_off(_125)?\M} $out]
+} -result {0 6}
 
 cleanupTests
