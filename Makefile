@@ -4,11 +4,26 @@
 #   make test   the tests (CI runs exactly this through .ci/run)
 SHELL       := /bin/bash
 export PDK_ROOT ?= /opt/pdk
-export PDK      := ihp-sg13g2
+# The kit rule is the driver's (::sp::sim::kit, 'stackpad doctor kit'), run
+# first by 'kit', before any package, venv or tool: PDK given on the make
+# command line must be ihp-sg13g2; a PDK from the environment that names no
+# kit folder under PDK_ROOT stops; one that names another kit there (a
+# machine default) is overridden with a one-line note.  The recipes below
+# then see PDK=ihp-sg13g2.
+PDK_GIVEN   := $(PDK)
+PDK_ORIGIN  := $(origin PDK)
+override export PDK := ihp-sg13g2
+# no user site-packages for any python the recipes run (the driver sets it too)
+export PYTHONNOUSERSITE := 1
 VENV        := build/venv
 TCLSH       := tclsh
+PYTHON3     := python3
+# The tools' private home (the driver's ::sp::home for the default build
+# folder): pip runs with HOME there and without a cache, so nothing reads or
+# writes the user's home folder.
+PRIVHOME    := $(CURDIR)/build/home
 
-.PHONY: all test deps tools venv clean
+.PHONY: all test deps kit tools venv clean
 all: deps
 	$(TCLSH) stackpad all -form long
 
@@ -17,18 +32,31 @@ test: deps
 
 deps: tools venv
 
-# Debian packages the flow needs; installed when missing (root on these machines).
-tools:
-	@command -v $(TCLSH) >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
-	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
-	  { echo "ERROR: IHP SG13G2 kit not found at PDK_ROOT=$(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
-	@for t in ngspice magic netgen klayout openvaf xschem python3; do \
-	  command -v $$t >/dev/null || { echo "ERROR: tool '$$t' is not on PATH (this flow needs the 'chip' machine's EDA tools)" >&2; exit 1; }; done
+# Debian packages the flow and the tests use, installed when missing (root
+# on these machines): tcl (tclsh with tcltest, the only Tcl package used) and
+# python3-venv (python3 -m venv with ensurepip, for Debian's python3; a
+# python3 of pyenv or another build has it built in).  The EDA tools
+# (ngspice magic netgen klayout openvaf xschem) are not Debian packages
+# here: 'stackpad doctor tools' stops when one is not on PATH.
+apt_install = { [ "$$(id -u)" = 0 ] || { echo "ERROR: Debian package '$(1)' is missing: run make as root, or apt-get install $(1)" >&2; exit 1; }; \
+  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $(1); }
+
+kit:
+	@command -v $(TCLSH) >/dev/null || $(call apt_install,tcl)
+	@PDK='$(PDK_GIVEN)' STACKPAD_PDK_ORIGIN='$(PDK_ORIGIN)' $(TCLSH) stackpad doctor kit
+
+tools: kit
+	@$(PYTHON3) -c 'import venv, ensurepip' 2>/dev/null || $(call apt_install,python3-venv)
+	@$(PYTHON3) -c 'import venv, ensurepip' 2>/dev/null || \
+	  { echo "ERROR: $(PYTHON3) ($$(command -v $(PYTHON3))) has no venv/ensurepip module: run make PYTHON3=/usr/bin/python3" >&2; exit 1; }
+	@$(TCLSH) stackpad doctor tools
 
 venv: $(VENV)/.stamp
-$(VENV)/.stamp: requirements.txt
-	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+$(VENV)/.stamp: requirements.txt | tools
+	mkdir -p $(PRIVHOME)
+	HOME=$(PRIVHOME) PIP_NO_CACHE_DIR=1 $(PYTHON3) -m venv $(VENV)
+	HOME=$(PRIVHOME) PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q --no-cache-dir \
+	  --disable-pip-version-check -r requirements.txt
 	touch $@
 
 clean:

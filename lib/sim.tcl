@@ -7,14 +7,40 @@ namespace eval ::sp::sim {}
 # ngspice is built with OpenMP: one thread per deck (CI on 2 shared cores).
 set ::env(OMP_NUM_THREADS) 1
 
+# The kit: $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), the only
+# kit this flow supports.  The one rule for PDK (the Makefile runs it first,
+# 'stackpad doctor kit', so make and the driver cannot disagree):
+#  * PDK given on the make command line (the Makefile passes make's
+#    $(origin PDK) as STACKPAD_PDK_ORIGIN) must be ihp-sg13g2;
+#  * the kit's folder must hold libs.tech/ngspice/models;
+#  * a PDK from the environment that names no kit folder under PDK_ROOT
+#    stops; one that names another kit there (a machine default) is
+#    overridden, with a one-line note on stderr.
+# Every child then sees PDK=ihp-sg13g2.  Returns the kit's folder.
 proc ::sp::sim::kit {} {
     global env
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set k [file join $env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory [file join $k libs.tech ngspice models]]} {
-        return -code error "IHP SG13G2 kit not found under PDK_ROOT=$env(PDK_ROOT) (need $k/libs.tech/ngspice/models)"
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
+    set root $env(PDK_ROOT)
+    set want ihp-sg13g2
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+    set origin [expr {[info exists env(STACKPAD_PDK_ORIGIN)] ? $env(STACKPAD_PDK_ORIGIN) : "environment"}]
+    if {$origin eq "command line" && $pdk ne $want} {
+        return -code error -errorcode {STACKPAD KIT} \
+            "PDK=$pdk given on the make command line: this flow supports only PDK=$want"
     }
+    set k [file join $root $want]
+    if {![file isdirectory [file join $k libs.tech ngspice models]]} {
+        return -code error -errorcode {STACKPAD KIT} \
+            "IHP SG13G2 kit not found under PDK_ROOT=$root (need $k/libs.tech/ngspice/models)"
+    }
+    if {$pdk ni [list "" $want]} {
+        if {![regexp {^[^/]+$} $pdk] || $pdk in {. ..} || ![file isdirectory [file join $root $pdk]]} {
+            return -code error -errorcode {STACKPAD KIT} \
+                "PDK=$pdk (environment) names no kit under PDK_ROOT=$root: this flow needs PDK=$want (or PDK unset)"
+        }
+        puts stderr "note: PDK=$pdk from the environment is another kit; overridden: this flow uses PDK=$want"
+    }
+    set env(PDK) $want
     return $k
 }
 
