@@ -18,6 +18,8 @@
 #   net        the ring's net (connectivity Activ-Cont-Metal1-...-TopMetal2,
 #              named by the pin labels) carries the name NET
 # Last line: RESULT guard pass|fail.  The driver turns it into the exit code.
+# Threads: the Region booleans here are flat (single-threaded); the netlist
+# extraction gets an explicit thread count of 1 (LayoutToNetlist.threads).
 import sys
 import pya
 
@@ -53,6 +55,7 @@ ntap = (act - psd) & nw
 
 # connectivity for the net check
 l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, top, []))
+l2n.threads = 1
 lay = {}
 for n, (a, b) in L.items():
     li = ly.find_layer(a, b)

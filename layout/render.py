@@ -1,10 +1,14 @@
 # render.py -- PNG view of a layout (KLayout is the tool; run by the driver):
-#   klayout -zz -r layout/render.py -rd gds=CELL.gds -rd png=CELL.png -rd title=TEXT
+#   klayout -b -r layout/render.py -rd gds=CELL.gds -rd png=CELL.png -rd title=TEXT
 # Kit layer colours (sg13g2.lyp), whole cell fitted, scale bar from KLayout.
+# Batch mode (-b: no configuration, no autorun macros of KLAYOUT_HOME); the
+# LayoutView draws offscreen.  Threads: one drawing worker, set explicitly
+# (KLayout's "drawing-workers"); nothing else here runs in parallel.
 import os
 import pya
 
 lv = pya.LayoutView()
+lv.set_config("drawing-workers", "1")
 lv.set_config("background-color", "#ffffff")
 lv.set_config("grid-visible", "false")
 lv.set_config("text-visible", "true")

@@ -95,7 +95,7 @@ proc ::sp::layout::info_of {tg} {
 
 proc ::sp::layout::render {tg} {
     set png [file join [dict get $tg dir] [dict get $tg name].png]
-    exec klayout -zz -r [file join [::sp::root] layout render.py] \
+    ::sp::hexec klayout -b -r [file join [::sp::root] layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=$png >@ stdout 2>@ stderr
     return $png
 }
@@ -128,8 +128,10 @@ proc ::sp::layout::drc_klayout {tg} {
     set deck [file join [::sp::sim::kit] libs.tech klayout tech drc run_drc.py]
     set py [pyexe]
     set log [file join $rdir run_drc.log]
-    set rc [catch {exec $py $deck --path=[dict get $tg gds] --topcell=[dict get $tg name] \
-        --run_dir=$rdir --antenna --no_density --mp=1 >& $log} msg]
+    # one process (--mp=1) and one KLayout thread (--density_thr=1 sets the
+    # decks' threads(): without it their tiling takes every core)
+    set rc [catch {::sp::hexec $py $deck --path=[dict get $tg gds] --topcell=[dict get $tg name] \
+        --run_dir=$rdir --antenna --no_density --mp=1 --density_thr=1 >& $log} msg]
     set fh [open $log r]; set text [read $fh]; close $fh
     # count the violations in every result database the deck wrote
     set n 0
@@ -244,7 +246,7 @@ proc ::sp::layout::judge_comp {out top} {
 proc ::sp::layout::guard {tg} {
     need $tg gds
     set rings "p:SUB:nwell,diff"
-    set out [exec klayout -b -r [file join [::sp::root] layout guardring.py] \
+    set out [::sp::hexec klayout -b -r [file join [::sp::root] layout guardring.py] \
         -rd gds=[dict get $tg gds] -rd cell=[dict get $tg name] -rd rings=$rings 2>@1]
     set lines [lmap l [split $out \n] {expr {[string match RESULT* $l] ? $l : [continue]}}]
     ::sp::sim::write_atomic [file join [dict get $tg dir] guard.txt] [join $lines \n]\n

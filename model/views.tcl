@@ -75,7 +75,9 @@ proc ::sp::views::symbol_netlist {sym dir} {
     set rc [file join [::sp::sim::kit] libs.tech xschem xschemrc]
     set args [list -n -s -q -x -o $dir]
     if {[file exists $rc]} { set args [linsert $args 0 --rcfile $rc] }
-    if {[catch {exec xschem {*}$args $sch 2>@1} msg]} {
+    # xschem writes ~/.xschem (recent files, a copy of its xschemrc): HOME is
+    # the driver's private <build>/home (::sp::private_env), made by hexec
+    if {[catch {::sp::hexec xschem {*}$args $sch 2>@1} msg]} {
         return -code error "xschem failed on $sch: $msg"
     }
     set net [file join $dir symtest.spice]

@@ -36,7 +36,7 @@ proc ::sp::cllay::draw {tg fault} {
     ::sp::layout::magic $dir draw [join $s \n]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
     set png [file join $dir clamp.png]
-    catch {exec klayout -zz -r [file join $root layout render.py] \
+    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
 }
 
@@ -230,7 +230,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
         "source [list [file join $root layout central.tcl]]" \
         "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
-    catch {exec klayout -zz -r [file join $root layout render.py] \
+    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
     # LVS
     ::sp::layout::magic $dir extract [join [list "load central" "select top cell" "extract all" \
@@ -257,7 +257,8 @@ proc ::sp::cllay::central {drc {fault {}}} {
 }
 
 # The stack's RET landing: the TopMetal2 (134/0) shape touching the bottom
-# edge of the cell, from the GDS (KLayout).
+# edge of the cell, from the GDS (KLayout).  Single-threaded: a flat Region merge
+# of one layer (no tiling, no deep mode).
 proc ::sp::cllay::ret_box {gds} {
     set py [::sp::layout::pyexe]
     set code {

@@ -68,7 +68,7 @@ proc ::sp::mxlay::draw {tg fault} {
     ::sp::layout::magic $dir draw [join $s \n]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
     set png [file join $dir [dict get $tg name].png]
-    catch {exec klayout -zz -r [file join $root layout render.py] \
+    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
 }
 

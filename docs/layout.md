@@ -86,7 +86,9 @@ Activ-Cont-Metal1-...-TopMetal2 and named by the pin labels, is SUB.
 
 `stackpad drc`: the kit's KLayout deck `run_drc.py` in its full form: main rules + extra
 (maximal) rules + `--antenna`, `--no_density` (density and fill wait for the tile), run
-with `build/venv` python (or `/opt/eda/bin/python`); the violations are counted in the result
+with `build/venv` python (or `/opt/eda/bin/python`) as one process with one KLayout thread
+(`--mp=1 --density_thr=1`: the decks' `threads()` otherwise takes every core; the maximal deck
+has hung for 28 min on 8 cores); the violations are counted in the result
 database (`*.lyrdb`) and the log must show that the maximal and antenna parts ran. Magic DRC
 (`drc check`, the kit's Magic deck) runs beside it. The 4x4, 12x12 and 16x16 are clean on
 both.
