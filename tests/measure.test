@@ -40,4 +40,40 @@ test measure-blocks "the report holds each block of the tile in each view at tt,
     set miss
 } -result {}
 
+# The list against the real report: a planted list without its first entry
+# (that failing row is then unlisted) and one with a passing row added both
+# fail the check that measure-short passed.
+proc open_variant {name edit} {
+    set fh [open [file join $::repo spec open.tsv]]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    set lines [{*}$edit $lines]
+    set f [file join $::env(STACKPAD_BUILD) $name]
+    set fh [open $f w]; puts $fh [join $lines \n]; close $fh
+    return $f
+}
+proc drop_first {lines} {
+    set i [lsearch -regexp $lines {^block\t}]
+    set ::dropped [split [lindex $lines $i+1] \t]
+    return [lreplace $lines $i+1 $i+1]
+}
+proc add_passing {lines} {
+    lappend lines [join {s4x4 schematic tt cpad_2g4 146 <=200 {planted: a passing row on the list} {take it off}} \t]
+}
+
+test measure-open-unlisted "the real report with one failing row taken off the list: the check fails naming it" -body {
+    set f [open_variant open_drop.tsv drop_first]
+    lassign [run_sp check -require all -open $f -out [file join $env(STACKPAD_BUILD) drop.tsv] \
+        [file join $env(STACKPAD_BUILD) results]] rc out
+    lassign $::dropped b v c id
+    list $rc [regexp "row $id of $b $v $c fails \\(\[^)\]*\\) and is not on \\S*open_drop.tsv" $out] \
+        [regexp -all {PROBLEM} $out]
+} -result {1 1 1}
+
+test measure-open-passing "the real report with a passing row added to the list: the check fails naming it" -body {
+    set f [open_variant open_add.tsv add_passing]
+    lassign [run_sp check -require all -open $f -out [file join $env(STACKPAD_BUILD) add.tsv] \
+        [file join $env(STACKPAD_BUILD) results]] rc out
+    list $rc [regexp {row cpad_2g4 of s4x4 schematic tt is on \S*open_add.tsv \(line \d+\) but now passes} $out] \
+        [regexp -all {PROBLEM} $out]
+} -result {1 1 1}
+
 cleanupTests

@@ -11,28 +11,50 @@ make          # the main job on a fresh machine (installs its venv, runs the flo
 make test     # the tests; ends with "N passed, N failed", non-zero on any failure
 ```
 
-Today `make` runs the whole flow (3 h 36 min measured from a fresh clone on the 8-core machine,
-2026-12-16; ngspice runs one deck at a time, so it is one core's work; the extracted clamp's
-`clamp_ftrig` and `clamp_tlp` take about 20 and 17 min per corner of that: the 4x4's benches,
-clamp, mux and scan, the layouts with DRC/LVS/extraction of the 4x4, 12x12,
-16x16, the clamp, the mux, the scan register and the central block, the behavioural models,
-LEFs, symbols and datasheets) and then exits non-zero at the spec check, on purpose (25 of
-140 rows fail): hbm_peak of the 4x4, 12x12 and 16x16 (extracted; the 12x12 and 16x16 also
-schematic), hd2_hd3 of the 12x12 and 16x16, and the mux's mux_off at ff (docs/design-review.md,
-"Findings"); the report is `build/report/spec.tsv`.
+`make` runs the main job, `tclsh stackpad all` (long forms): `stackpad measure`, which measures
+every spec row of every block (each stack of `tile/tile.plan`, the protected DC pad, the rail clamp,
+the mux slice, the tile standby) on every view (schematic and extracted, with the layout sign-offs
+DRC, LVS, guard ring and extraction they need) at every corner of `spec/spec.tsv`, and checks the
+report against the list of unmet figures `spec/open.tsv`; then the characterisation without spec
+rows (TLP, mux injection and load, scan register), the thesis comparison, the behavioural models and
+the views (symbols, LEFs, datasheets). It ends non-zero when any step fails: a bench, a DRC, LVS or
+guard-ring failure of any block, or the check. The report is `build/report/spec.tsv`.
+(The last end-to-end `make` took 3 h 36 min on the 8-core machine, one deck at a time.)
 
-Both need the `chip` machine's EDA tools (ngspice, magic, netgen, klayout, openvaf) and
-the kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets
-`PDK=ihp-sg13g2` itself). The Makefile builds `build/venv` from `requirements.txt`
-and stops with a clear message when the kit or a tool is missing. `.ci/run` calls
-`make test` and nothing else.
+`make test` runs the same `stackpad measure` in its short form (tests/measure.test) beside the
+planted-fault and unit tests, prints `spec/open.tsv` just before its closing `N passed, N failed`
+line and leaves the combined report of all non-fault rows at `build/report/spec.tsv`.
+
+Both need the `chip` machine's EDA tools (ngspice, magic, netgen, klayout, openvaf, xschem) and
+the kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Before anything else
+the Makefile runs `tclsh stackpad doctor kit`: with an empty or wrong `PDK_ROOT`, or `PDK=nokit`
+(on the make command line or in the environment), `make` and `make test` stop at once with a
+message naming what is missing; a `PDK` in the environment that names another kit folder (the
+machine's default) is overridden with a one-line note, since the flow supports `ihp-sg13g2`
+only. The Makefile installs the Debian packages it uses when missing (`tcl`, `python3-venv`;
+root, `apt-get update` first), builds `build/venv` from `requirements.txt` without pip's cache,
+and stops with a clear message when a tool is missing. Nothing reads or writes the home folder:
+every tool the driver runs gets `HOME=build/home` (KLayout in batch mode `-b` with
+`KLAYOUT_HOME` there, matplotlib's `MPLCONFIGDIR` there). `.ci/run` calls `make test` and
+nothing else.
+
+## The list of unmet figures: `spec/open.tsv`
+
+One line per spec row not yet met: `block view corner row measured limit why fix` (tab
+separated; `why` names the document section that explains it, `fix` what would fix it). The
+checker with `-open spec/open.tsv` (`stackpad measure` always uses it) fails when a failing row is
+not on the list, when a listed row passes (take it off), when a listed row of the measured blocks
+was not measured, or when the list itself is malformed (file, line, field and what is allowed).
+No release is tagged while the list holds a row. Today it holds 25 rows: hbm_peak of the
+extracted 4x4 and of the 12x12 and 16x16 (both views), hd2_hd3 of the 12x12 and 16x16, and
+mux_off / mux_off_125 of the mux at ff (both views).
 
 ## The driver
 
 Everything runs through one Tcl driver, `tclsh stackpad COMMAND` (`tclsh stackpad help`):
-`doctor`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
+`doctor [kit|tools]`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
 commands (`layout`, `drc`, `lvs`, `guard`, `pex`, `signoff`, `clamp_layout`, `clamp_signoff`,
-`central_layout`, `mux_layout`, `scan_layout`, `mux_signoff`) and `all`. Products go to `build/`
+`central_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
 (or `$STACKPAD_BUILD`); nothing in `build/` is committed.
 
 ## Inputs
@@ -81,12 +103,21 @@ range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (al
 
 ## Results and the checker
 
-A bench writes `build/results/<block>/<bench>_<view>_<corner>.tsv` with the header
-`block view corner temp_c param measured` (units of the spec table). `tclsh stackpad check`
-compares them with `spec/spec.tsv`, writes `build/report/spec.tsv`
-(`block view corner temp_c param measured limit brief unit margin pass`), prints the table with
-the brief's figure beside each limit and exits non-zero when a row fails or a required row
-lacks a measurement at one of its corners.
+A bench first deletes its old result, then writes `build/results/<block>/<bench>_<view>_<corner>.tsv`
+with the header `block view corner temp_c param measured` (units of the spec table) and beside it
+`<...>.tsv.inputs`, the SHA-256 of every file the result was computed from (`sha256sum -c` format:
+the decks' netlists, extracted views and kit model files, the OSDI files, the driver, `lib/`, the
+bench's folder and `post/`). `tclsh stackpad check [-open spec/open.tsv]` compares the results with
+`spec/spec.tsv`, writes `build/report/spec.tsv`
+(`block view corner temp_c param measured limit brief unit margin pass open`), prints the table
+with the brief's figure beside each limit and exits non-zero when
+
+- a row fails (with `-open`: a failing row is not on the list, or a listed row passes);
+- a required row lacks a measurement at one of its corners, judged per block and view (a
+  Monte Carlo block, `*_mc`, at tt only: the kit's global statistics exist around tt only);
+- a row of a block, view and corner is measured twice, or names no spec row;
+- a result is stale: one of its recorded inputs changed or is gone (or it has no record). The
+  layout sign-off reuses a schematic result only when it is fresh by the same test.
 
 ## Stack benches (issue 3)
 
