@@ -29,30 +29,145 @@ proc ::sp::sim::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
-# Run deck text as DIR/NAME.sp; returns dict of RESULT values.
-proc ::sp::sim::run {dir name deck} {
+# Step limit of every run, by count: the runner puts "stop after STEPS" at the
+# start of the deck's .control section (limit below).  ngspice then pauses
+# any analysis after STEPS output points ("condition met: stop after N",
+# "tran simulation interrupted"), and judge fails the run.  It counts the
+# points an analysis writes: transient time points (from tstart on: the
+# settling before a tstart > 0, as in stack_harm, is not counted), and the
+# points of an ac/dc/sp sweep likewise.  ngspice-45 ignores .option itl5
+# (the old total transient iteration limit), so this is the only bound.
+# Default 250000, measured 2026-12-16 on every bench of 'make' and 'make
+# test' (ngspice's "No. of Data Rows"): the largest is clamp_ftrig's glitch
+# deck in the long form, 120026 points (12 us at 0.1 ns max step; 24042 in
+# the short form), then its r100n deck 101011; clamp_hbm long 30106 (its
+# retry at 0.02 ns max step would need about 150000), stack_hbm's source
+# calibration 30011.  250000 is about 2x the largest and covers that retry.
+# A bench that needs more states its own count (run's steps argument).
+# DC iteration limits relied on: ngspice's defaults itl1 = 100 (Newton
+# iterations of an operating point, and of each gmin/source step),
+# itl2 = 50 (per dc-sweep point), itl4 = 10 (per transient time point); no
+# deck changes them.  When they are exhausted ngspice falls back to a
+# transient op, which judge fails.
+namespace eval ::sp::sim { variable STEPS 250000 }
+
+# Run deck text as DIR/NAME.sp; returns dict of RESULT values.  Every run is
+# judged (judge below): ngspice's exit code, the log's failure lines and the
+# step limit.  steps: the step limit of this run (default STEPS).
+proc ::sp::sim::run {dir name deck {steps {}}} {
+    variable STEPS
+    if {$steps eq ""} { set steps $STEPS }
+    if {![string is integer -strict $steps] || $steps < 1} {
+        return -code error "::sp::sim::run: step limit '$steps' must be a positive integer"
+    }
     set k [kit]
     file mkdir $dir
     # the kit's .spiceinit (OSDI models), plus one thread per ngspice: CI may
     # run several decks at once on 2 cores, where OpenMP threads spin-wait.
     set fh [open [file join $k libs.tech ngspice .spiceinit]]; set init [read $fh]; close $fh
     write_atomic [file join $dir .spiceinit] "$init\nset num_threads=1\n"
-    write_atomic [file join $dir $name.sp] $deck
+    set sp [file join $dir $name.sp]
+    write_atomic $sp [limit $deck $steps $sp]
     set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp >& $name.log} msg]
+    set rc [catch {exec ngspice -b $name.sp >& $name.log} msg opts]
     cd $here
+    set code 0
+    if {$rc} {
+        # stderr goes to the log, so exec fails only on the exit status (or
+        # when ngspice could not be started at all)
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set code [lindex $ec 2] }
+            CHILDKILLED { set code "signal [lindex $ec 2]" }
+            default { return -code error "ngspice deck $sp: could not run ngspice: $msg" }
+        }
+    }
     set fh [open $log r]; set text [read $fh]; close $fh
     set res [dict create]
     foreach line [split $text \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} $line -> k v]} { dict set res $k $v }
     }
-    if {[regexp -line {^(Error|ERROR).*$} $text err] || [dict size $res] == 0} {
-        if {![info exists err]} { set err "no RESULT line" }
-        return -code error "ngspice deck $dir/$name.sp failed: $err (see $log)"
+    set why [judge $text $code $steps [dict size $res] [lindex [split $deck \n] 0]]
+    if {[llength $why]} {
+        return -code error "ngspice deck $sp failed: [join $why {; }] (see $log)"
     }
     return $res
+}
+
+# The deck with "stop after STEPS" as the first command of its (first)
+# .control section.  'reset' and 'mc_source' reload the circuit, which drops
+# its breakpoints (verified with ngspice-45), so the line is repeated after
+# each of them.  A deck without a .control section cannot be bounded.
+proc ::sp::sim::limit {deck steps sp} {
+    set out {}
+    set first 1
+    set inctl 0
+    foreach line [split $deck \n] {
+        lappend out $line
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
+            set inctl 1
+            if {$first} { lappend out "stop after $steps"; set first 0 }
+        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set inctl 0
+        } elseif {$inctl && [regexp {^(\s*)(reset|mc_source)\s*$} $line -> ind]} {
+            lappend out "${ind}stop after $steps"
+        }
+    }
+    if {$first} {
+        return -code error "ngspice deck $sp has no .control section: its step limit cannot be set"
+    }
+    return [join $out \n]
+}
+
+# The verdict on one run: a list of reasons (empty = good).  log: ngspice's
+# output, code: its exit code, steps: the run's step limit, nres: RESULT
+# lines found, title: the deck's first line (ngspice repeats it, lowercased,
+# in "Circuit:" lines and listings: those lines are not judged, so a title
+# cannot trip a check).
+# "gmin stepping failed" and "source stepping failed" alone are not
+# failures: they are steps of ngspice's operating-point search, and a later
+# step that completes (true gmin, source stepping) ends at the nominal gmin
+# and full sources, i.e. a DC solution.  When every step fails ngspice falls
+# back to a transient op ("Transient op started"), and that fails.
+proc ::sp::sim::judge {log code steps nres {title {}}} {
+    set why {}
+    set title [string tolower [string trim $title]]
+    if {$title ne ""} {
+        set keep {}
+        foreach line [split $log \n] {
+            if {[string first $title [string tolower $line]] < 0} { lappend keep $line }
+        }
+        set log [join $keep \n]
+    }
+    if {[regexp -nocase -line {^.*timestep too small.*$} $log l]} {
+        lappend why "Timestep too small: the transient step collapsed ([string trim $l])"
+    }
+    if {[regexp -line {^.*singular matrix.*$} $log l]} {
+        lappend why "singular matrix: a node without a DC path ([string trim $l])"
+    }
+    if {[regexp -nocase -line {^.*(no convergence|without convergence).*$} $log l]} {
+        lappend why "no convergence ([string trim $l])"
+    }
+    if {[regexp -line {^.*Transient op started.*$} $log]} {
+        lappend why "the DC operating point did not converge: ngspice fell back to a transient op\
+ (\"Transient op started\"), which is not a DC solution"
+    }
+    if {[regexp -nocase -line {^.*iteration limit.*$} $log l]} {
+        lappend why "iteration limit ([string trim $l])"
+    }
+    if {[regexp -nocase -line {^.*simulation interrupted.*$} $log l]} {
+        if {[regexp -line {condition met: stop\s+after} $log]} {
+            lappend why "step limit $steps reached ([string trim $l] after $steps points)"
+        } else {
+            lappend why [string trim $l]
+        }
+    }
+    if {[regexp -line {^(Error|ERROR).*$} $log l]} { lappend why [string trim $l] }
+    if {$code ne "0"} { lappend why "ngspice exit code $code" }
+    if {!$nres} { lappend why "no RESULT line" }
+    return $why
 }
 
 # Results files: TSV with header  block view corner temp_c param measured
