@@ -54,16 +54,14 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
                 lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) v(xcl_dp.g) v(xcl_dp.x) i(vic_dp)"
             }
             lappend lines ".endc" ".end"
-            if {![catch {::sp::sim::run $dir hbm_$t [join $lines \n]\n} rt]} {
-                set log [file join $dir hbm_$t.log]
-                set fh [open $log]; set txt [read $fh]; close $fh
-                if {![regexp {Timestep too small} $txt]} break
-                set rt "timestep too small (see $log)"
-            }
+            if {![catch {::sp::sim::run $dir hbm_$t [join $lines \n]\n} rt]} break
             set rt [list ERROR $rt]
+            # the runner fails a collapsed step ("Timestep too small"): only
+            # that failure is retried with a smaller max step
+            if {![string match "*Timestep too small*" [lindex $rt 1]]} break
         }
         if {[lindex $rt 0] eq "ERROR"} {
-            return -code error "clamp_hbm: zap $t ($kind) failed at every max step $tmaxes: [lindex $rt 1]"
+            return -code error "clamp_hbm: zap $t ($kind) failed (max step $tmax of $tmaxes): [lindex $rt 1]"
         }
         set r [dict merge $r $rt]
         lappend steps $t $tmax

@@ -29,8 +29,10 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
     set tag leak_[string map {- m} $temp]C
     set lines [list "* leakage of stack $name, corner $corner, $temp C, view $view"]
     lappend lines {*}[preamble $d $corner $view leak $temp]
-    # Operating-point start: every internal string node near 3.3 V (they
-    # settle a few uV below; pad = RET = 3.3 V).  Without it the 16x16 at
+    # Operating-point start: every internal string node at 3.3 V (pad = RET
+    # = 3.3 V; the 4x4's nodes settle a few uV below, longer strings sag
+    # further: the tubs' leakage to SUB is drawn through forward-biased
+    # p+/n-well diodes, 16x16 at 27 C down to 1.4 V).  Without it the 16x16 at
     # -40 C (fA currents through 15 nodes in series) fails every DC
     # continuation and ngspice falls back to a transient op.  The names are
     # the generator's string nodes f<k>_<j> / b<k>_<j> (kept as labels in the
@@ -47,12 +49,8 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
         "let ipad = -i(vpad)" "let iret = -i(vret)" "let isub = -i(vsub)" \
         "echo RESULT ipad \$&ipad" "echo RESULT iret \$&iret" "echo RESULT isub \$&isub" \
         ".endc" ".end"
+    # the runner (::sp::sim::run) refuses a transient-op fallback: not a DC solution
     set r [::sp::sim::run $dir $tag [join $lines \n]]
-    set fh [open $dir/$tag.log]; set log [read $fh]; close $fh
-    if {[string match -nocase "*transient op started*" $log]} {
-        return -code error "leakage deck $dir/$tag.sp: the DC operating point did not converge\
- (ngspice fell back to a transient op, not a DC solution; see $dir/$tag.log)"
-    }
     dict set r temp $temp
     return $r
 }
