@@ -61,7 +61,7 @@ proc ::sp::cllay::extract {tg} {
         set src [file join $dir clamp.pex.spice]
     }
     set fh [open $src r]; set t [read $fh]; close $fh
-    set t [fix_wells $t]
+    set t [fix_bodies [fix_wells $t]]
     set nc [regexp -all -line {^C} $t]
     set nr [regexp -all -line {^R} $t]
     set nd [regexp -all -line {^X\S*\s.*(sg13_hv|rhigh|cap_cmim)} $t]
@@ -82,6 +82,128 @@ proc ::sp::cllay::fix_wells {t} {
         lappend out $line
     }
     return [join $out \n]
+}
+
+# Magic's extraction gives each rhigh cell its resistor body (the xres
+# region, pin 'a_...#' of the cell) as a node of its own that only
+# capacitors touch: body to substrate, to neighbouring bodies and wires, and
+# to the cell's own contact heads.  At DC nothing defines its potential (a
+# singular matrix, and ngspice falls back to a transient operating point).
+# Physically the body is the resistor itself, at potentials between its two
+# terminals: its capacitance is distributed along the resistor, and its
+# lumped (pi) form puts half of every body capacitance on each terminal (as
+# the kit's own rhigh model does with its body-to-substrate area and
+# perimeter, a1 = a2, p1 = p2).  So: every capacitor to a body becomes two
+# of half the value, one on each terminal of that resistor (a quarter on
+# each pair between two bodies); a body's capacitance to its own terminals
+# (contact heads, 4 and 31 aF) would become a loop on its terminal and is
+# dropped; the body pin goes from the cell and its instances.  The body's
+# total capacitance to everything else is kept.
+proc ::sp::cllay::fix_bodies {t} {
+    # one line per element: join continuation lines
+    regsub -all {\n\+} $t { } t
+    set lines [split $t \n]
+    # the rhigh cells: body pin index and the pins of its two terminals
+    set cells [dict create]
+    set sub {}
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> sub pins]} {
+            set pins [regexp -all -inline {\S+} $pins]
+            set blk {}
+            continue
+        }
+        if {$sub eq ""} continue
+        if {![regexp -nocase {^\.ends} $line]} { lappend blk $line; continue }
+        set dev {}
+        foreach l $blk {
+            if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+\S+\s+rhigh\M} $l -> t1 t2]} { set dev [list $t1 $t2] }
+        }
+        if {[llength $dev]} {
+            # a pin touched by capacitors only is the body; a terminal pin is
+            # the device's terminal itself or its contact resistor's far end
+            set used {}
+            foreach l $blk { if {![string match C* $l]} { lappend used {*}[lrange [regexp -all -inline {\S+} $l] 1 end] } }
+            set body [lmap p $pins { if {$p in $used} continue; set p }]
+            set term {}
+            foreach td $dev {
+                set tp [expr {$td in $pins ? $td : ""}]
+                foreach l $blk {
+                    if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $l -> a b]} {
+                        if {$a eq $td && $b in $pins} { set tp $b }
+                        if {$b eq $td && $a in $pins} { set tp $a }
+                    }
+                }
+                lappend term [lsearch -exact $pins $tp]
+            }
+            if {[llength $body] == 1 && -1 ni $term} {
+                dict set cells $sub [list [lsearch -exact $pins $body] {*}$term]
+            }
+        }
+        set sub {}
+    }
+    # body nets -> their terminal nets: the cells' own pins, and per instance
+    set bodies [dict create]
+    set out {}
+    set sub {}
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> sub pins]} {
+            if {[dict exists $cells $sub]} {
+                set pins [regexp -all -inline {\S+} $pins]
+                lassign [dict get $cells $sub] ib i1 i2
+                dict set bodies $sub [lindex $pins $ib] [list [lindex $pins $i1] [lindex $pins $i2]]
+                set line ".subckt $sub [join [lreplace $pins $ib $ib] { }]"
+            }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set sub {}
+        } elseif {[regexp {^X\S*\s} $line]} {
+            set w [regexp -all -inline {\S+} $line]
+            set cell [lindex $w end]
+            if {[dict exists $cells $cell]} {
+                lassign [dict get $cells $cell] ib i1 i2
+                set nets [lrange $w 1 end-1]
+                dict set bodies $sub [lindex $nets $ib] [list [lindex $nets $i1] [lindex $nets $i2]]
+                set line [join [concat [lindex $w 0] [lreplace $nets $ib $ib] [list $cell]] { }]
+            }
+        }
+        lappend out $line
+    }
+    # the capacitors (each block's bodies: the cell's own inside a cell, the
+    # instances' at the top level)
+    set res {}
+    set sub {}
+    foreach line $out {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> sub]} {
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set sub {}
+        } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b v]} {
+            set bmap [expr {[dict exists $bodies $sub] ? [dict get $bodies $sub] : {}}]
+            if {[dict exists $bmap $a] || [dict exists $bmap $b]} {
+                set na [expr {[dict exists $bmap $a] ? [dict get $bmap $a] : [list $a]}]
+                set nb [expr {[dict exists $bmap $b] ? [dict get $bmap $b] : [list $b]}]
+                # own terminals: a body with one of its own terminals
+                if {([dict exists $bmap $a] && $b in $na) || ([dict exists $bmap $b] && $a in $nb)} continue
+                set c [expr {[value $v]/([llength $na]*[llength $nb])}]
+                set k 0
+                foreach x $na {
+                    foreach y $nb {
+                        if {$x ne $y} { lappend res [format "%s_%d %s %s %.6g" $name [incr k] $x $y $c] }
+                    }
+                }
+                continue
+            }
+        }
+        lappend res $line
+    }
+    return [join $res \n]
+}
+
+# A SPICE number with its scale suffix (Magic writes e.g. 0.03065f).
+proc ::sp::cllay::value {v} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])?$} $v -> x s]} {
+        return -code error "fix_bodies: cannot read capacitance '$v'"
+    }
+    set m [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} [string tolower $s]]
+    return [expr {$x*$m}]
 }
 
 proc ::sp::cllay::lvs {tg} {
