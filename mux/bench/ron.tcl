@@ -2,7 +2,8 @@
 #
 # Bench: slice selected (SEL = VDD = 3.3 V); A swept 0..3.3 V by an ideal
 # source, B held 1 mV above A by a second ideal source; Ron = 1 mV / I.
-# Worst point over the sweep -> mux_ron (spec: <= 50 ohm).  Temperature: the
+# Worst point over the sweep -> mux_ron (spec: <= 50 ohm).  One operating
+# point per voltage (see below).  Temperature: the
 # corner's (tt 27 C, ss 125 C, ff -40 C).
 #   short form: 0.05 V steps (67 points); long form: 0.01 V steps.
 # Also written: <build>/mux/ron_<view>_<corner>.csv (V, Ron) and the plot
@@ -17,24 +18,34 @@ proc ::sp::bench::mux_ron {d corner view form} {
     set dir [file join [::sp::mux::dir] ron_${view}_$corner]
     set step [expr {$form eq "long" ? 0.01 : 0.05}]
     set csv [file join [::sp::mux::dir] ron_${view}_$corner.csv]
-    set deck [join [list \
-        [::sp::mux::head "mux on-resistance" $corner $view $t] \
+    # One operating point per signal voltage (alter + op), not a dc sweep:
+    # in the extracted view at ff (-40 C) the sweep's continuation from the
+    # previous point fails at 1.2 V and ngspice falls back to a transient op,
+    # while the operating point at every voltage converges on its own (26
+    # Newton iterations).  Each point is then a DC solution of its own.
+    set np [expr {int(round(3.3/$step))}]
+    set l [list [::sp::mux::head "mux on-resistance" $corner $view $t] \
         "Vdd vdd 0 3.3" \
         "Vsel sel 0 3.3" \
         "Va a 0 0" \
         "Vb b a 1m" \
         "Xm a b sel vdd 0 sp_mux" \
-        ".control" \
-        "dc Va 0 3.3 $step" \
-        "let ron=1e-3/abs(i(Vb))" \
-        "let worst=vecmax(ron)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $csv ron" \
-        "echo RESULT mux_ron \$&worst" \
-        ".endc" ".end"] \n]
-    set r [::sp::sim::run $dir ron $deck]
-    set rows [list [list mux $view $corner $t mux_ron [dict get $r mux_ron]]]
+        ".control"]
+    for {set k 0} {$k <= $np} {incr k} {
+        set v [format %.4g [expr {$k*$step}]]
+        lappend l "alter Va dc=$v" "op" "let ron=1e-3/abs(i(Vb))" "echo RON $v \$&ron"
+    }
+    lappend l "echo RESULT points [expr {$np+1}]" ".endc" ".end"
+    set r [::sp::sim::run $dir ron [join $l \n]]
+    set pts [::sp::stackb::log_rows $dir ron RON]
+    if {[llength $pts] != $np+1} {
+        return -code error "mux_ron: [llength $pts] of [expr {$np+1}] points reported (see $dir/ron.log)"
+    }
+    # the CSV as ngspice's wrdata wrote it before (header, V and Ron columns)
+    ::sp::sim::write_atomic $csv [join [concat [list " v-sweep ron"] \
+        [lmap p $pts {format " %.8e %.8e" {*}$p}]] \n]\n
+    set worst [::tcl::mathfunc::max {*}[lmap p $pts {lindex $p 1}]]
+    set rows [list [list mux $view $corner $t mux_ron $worst]]
     # plot of every corner simulated so far (corner + temperature in the legend)
     set csvs {}
     foreach cn [::sp::corners::names] {
