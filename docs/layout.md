@@ -298,7 +298,18 @@ complete once more before it counts as a failure.
 
 **Extraction**: Magic R+C (`extresist`), 1085 resistors, 968 capacitors. extresist leaves the
 rhigh cells' substrate terminal behind a substrate resistor on a node that is not the cell's
-pin (the body would float); `::sp::cllay::fix_wells` puts it back on the pin. Metal resistance
+pin (the body would float); `::sp::cllay::fix_wells` puts it back on the pin. Each rhigh
+cell's resistor body (Magic's xres region, cell pin `a_...#`) is a node only capacitors touch
+(to substrate 2.7-5.6 fF, to neighbouring bodies and wires): at DC it floated ("singular
+matrix", and ngspice fell back to a transient op, which the runner now refuses).
+`::sp::cllay::fix_bodies` folds it onto the resistor's two terminals, half of each body
+capacitance per terminal (the pi form of a distributed RC line, as the kit's rhigh model
+lumps its own body capacitance, a1 = a2), and drops the body-to-own-terminal caps (4 and
+31 aF). Moved figures (extracted, before -> after): clamp_leak at 27 C tt/ss/ff 0.1676 /
+0.02866 / 1.1621 -> 0.1676 / 0.02832 / 1.1621 nA, at -40 C 1.2e5 / 6.9e4 / -1.6e4 -> 0.0052 /
+0.0031 / 0.058 nA (the transient op was no DC solution); clamp_ftrig 1.207 / 1.093 / 1.445 ->
+1.218 / 1.105 / 1.457 uA, its settled current 1.61 / 15.4 / 1.50 -> 0.163 / 13.95 / 0.054 nA;
+hbm_peak and TLP unchanged to 0.2 mV. Metal resistance
 VDD pin -> VSS pin through MB with every channel shorted (ngspice DC on the extracted network):
 0.59 ohm (1.44 ohm with Metal2-only straps and the pins at the bus end, the first version).
 The schematic has no metal at all, so this is the whole difference at TLP currents.
