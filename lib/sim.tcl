@@ -197,6 +197,14 @@ proc ::sp::sim::judge {log code steps nres {title {}}} {
     return $why
 }
 
+# A bench's run folder, emptied: a bench clears its results before it
+# writes (nothing of an earlier run is left to be read as this run's).
+proc ::sp::sim::rundir {path} {
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
 # Results files: TSV with header  block view corner temp_c param measured
 proc ::sp::sim::results_header {} { return "block\tview\tcorner\ttemp_c\tparam\tmeasured" }
 

@@ -40,7 +40,7 @@ proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
 proc ::sp::bench::clamp_ftrig {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
-    set dir [::sp::clamp::dir ftrig $view $corner]
+    set dir [::sp::sim::rundir [::sp::clamp::dir ftrig $view $corner]]
     set long [expr {$form eq "long"}]
     set f [expr {$long ? 0.2 : 1.0}]
     set res [dict create]

@@ -23,7 +23,7 @@
 proc ::sp::bench::clamp_hbm {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
-    set dir [::sp::clamp::dir hbm $view $corner]
+    set dir [::sp::sim::rundir [::sp::clamp::dir hbm $view $corner]]
     set sname [dict get $d name]
     # max steps tried in turn: in a faulted clamp the rail can run into the
     # drain-junction avalanche, where a step size occasionally collapses

@@ -12,7 +12,7 @@ namespace eval ::sp::clamp {}
 
 proc ::sp::bench::clamp_leak {d corner view form} {
     ::sp::corners::get $corner
-    set dir [::sp::clamp::dir leak $view $corner]
+    set dir [::sp::sim::rundir [::sp::clamp::dir leak $view $corner]]
     set temps {-40 27 85 125}
     set l [list "* clamp and dcpad leakage at 3.3 V, corner $corner, view $view[::sp::clamp::tag]" \
         [::sp::clamp::kit_lines $corner] \

@@ -23,7 +23,7 @@ proc ::sp::bench::clamp_mc {d corner view form} {
     }
     set temp 27
     set n [expr {$form eq "long" ? 40 : 8}]
-    set dir [::sp::clamp::dir mc $view $corner]
+    set dir [::sp::sim::rundir [::sp::clamp::dir mc $view $corner]]
     set l [list "* clamp Monte Carlo ($n samples, seed $::sp::clamp::MC_SEED), 27 C, view $view[::sp::clamp::tag]" \
         [::sp::clamp::mc_lines] \
         ".lib [::sp::root]/models/padcell.lib esd" \

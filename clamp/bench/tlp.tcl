@@ -16,7 +16,7 @@ namespace eval ::sp::clamp {}
 proc ::sp::bench::clamp_tlp {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
-    set dir [::sp::clamp::dir tlp $view $corner]
+    set dir [::sp::sim::rundir [::sp::clamp::dir tlp $view $corner]]
     if {$form eq "long"} {
         set amps {}
         for {set v 4} {$v <= 120} {incr v 4} { lappend amps $v }

@@ -15,7 +15,7 @@
 proc ::sp::bench::mux_inject {d corner view form} {
     set c [::sp::corners::get $corner]
     set t [dict get $c temp]
-    set dir [file join [::sp::mux::dir] inject_${view}_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::mux::dir] inject_${view}_$corner]]
     set l [list [::sp::mux::head "mux charge injection" $corner $view $t] \
         ".param cpad=1p" \
         "Vdd vdd 0 3.3" \

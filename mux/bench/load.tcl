@@ -15,7 +15,7 @@
 proc ::sp::bench::mux_load {d corner view form} {
     set c [::sp::corners::get $corner]
     set t [dict get $c temp]
-    set dir [file join [::sp::mux::dir] load_${view}_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::mux::dir] load_${view}_$corner]]
     set l [list [::sp::mux::head "mux slice load on the sense node" $corner $view $t] \
         "Vdd vdd 0 3.3" "Vsel sel 0 0" "Vb b 0 3.3" \
         "Va a 0 dc 3.3 ac 1" "Xm a b sel vdd 0 sp_mux" \

@@ -15,7 +15,7 @@
 
 proc ::sp::bench::mux_off {d corner view form} {
     ::sp::corners::get $corner
-    set dir [file join [::sp::mux::dir] off_${view}_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::mux::dir] off_${view}_$corner]]
     set temps {27 125}
     if {$form eq "long"} { set temps {-40 27 85 125} }
     set lines [list "* mux off-leakage, corner $corner, view $view" \

@@ -15,7 +15,7 @@
 proc ::sp::bench::mux_ron {d corner view form} {
     set c [::sp::corners::get $corner]
     set t [dict get $c temp]
-    set dir [file join [::sp::mux::dir] ron_${view}_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::mux::dir] ron_${view}_$corner]]
     set step [expr {$form eq "long" ? 0.01 : 0.05}]
     set csv [file join [::sp::mux::dir] ron_${view}_$corner.csv]
     # One operating point per signal voltage (alter + op), not a dc sweep:
@@ -60,7 +60,7 @@ proc ::sp::bench::mux_ron {d corner view form} {
 
 proc ::sp::mux::ron_mc {view form step} {
     set n [expr {$form eq "long" ? 100 : 10}]
-    set dir [file join [dir] ron_mc_$view]
+    set dir [::sp::sim::rundir [file join [dir] ron_mc_$view]]
     set deck [join [list \
         "* mux on-resistance Monte Carlo, mos_tt_stat, seed 7, $n runs, 27 C, view $view" \
         ".lib cornerMOShv.lib mos_tt_stat" \

@@ -19,6 +19,7 @@ proc ::sp::bench::scan_hold {d corner view form} {
         "delta_ns\tpattern_out\tpass"]
     set margin -1
     set failed 0
+    set dir [::sp::sim::rundir [file join [::sp::scan::dir] hold_$corner]]
     foreach dl $deltas {
         set l [list "* sp_dff chain, skew $dl ns per stage, corner $corner" \
             [::sp::scan::corner_spice $corner] \
@@ -36,7 +37,7 @@ proc ::sp::bench::scan_hold {d corner view form} {
             lappend l "meas tran o$k find v(d4) at=$tm" "echo RESULT o$k \$&o$k"
         }
         lappend l ".endc" ".end"
-        set r [::sp::sim::run [file join [::sp::scan::dir] hold_$corner] h[string map {. p} $dl] [join $l \n]]
+        set r [::sp::sim::run $dir h[string map {. p} $dl] [join $l \n]]
         set bits [join [lmap k {1 2 3 4 5 6} {expr {[dict get $r o$k] > 1.65 ? 1 : 0}}] {}]
         set ok [expr {$bits eq "110100"}]
         lappend rep "$dl\t$bits\t[expr {$ok ? {yes} : {no}}]"

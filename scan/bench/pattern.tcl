@@ -151,7 +151,7 @@ proc ::sp::scan::pattern {corner view fclk} {
             "RS$i vs$i s$i $RS"
     }
     set fmhz [format %g [expr {$fclk/1e6}]]
-    set dir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz]
+    set dir [::sp::sim::rundir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz]]
     set ctl {}
     foreach m $meas {
         lassign $m name node tm

@@ -28,7 +28,7 @@ proc ::sp::bench::scan_standby {d corner view form} {
     ::sp::corners::get $corner
     set n [::sp::scan::stages]
     set temps [expr {$form eq "long" ? {-40 27 85 125} : {27 125}}]
-    set dir [file join [::sp::scan::dir] standby_${view}_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::scan::dir] standby_${view}_$corner]]
     set l [list "* scan register + $n mux slices, standby, corner $corner, view $view" \
         [::sp::corners::spice $corner] \
         ".option gmin=1e-18 abstol=1e-16"]

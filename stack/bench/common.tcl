@@ -4,9 +4,10 @@
 
 namespace eval ::sp::stackb {}
 
-# Run folder of one bench run: build/stacks/<name>/<bench>_<view>_<corner>
+# Run folder of one bench run: build/stacks/<name>/<bench>_<view>_<corner>,
+# emptied (::sp::sim::rundir)
 proc ::sp::stackb::rundir {d bench view corner} {
-    return [file join [::sp::stackdir [dict get $d name]] ${bench}_${view}_$corner]
+    return [::sp::sim::rundir [file join [::sp::stackdir [dict get $d name]] ${bench}_${view}_$corner]]
 }
 
 # The deck lines every stack bench starts with: the kit corner sections, the
@@ -23,6 +24,35 @@ proc ::sp::stackb::preamble {d corner view section {temp {}}} {
         ".lib [::sp::root]/models/stackpad.lib $section" \
         ".include [::sp::stack_netlist $d $view]" \
         ".temp $temp"]
+}
+
+# DC iteration limit of the stack benches' operating points (.option itl1,
+# ngspice's default 100): the extracted long strings at -40 C, whose
+# mid-string nodes carry fA through many small extracted resistors, need up
+# to about 900 Newton iterations (extracted 16x16 at ff: 920 for stack_sp;
+# 189 for stack_leak at -40 C) to meet the same convergence tolerances.  A
+# limit by count: a solution found is a DC solution at the deck's tolerances.
+namespace eval ::sp::stackb { variable ITL1 2000 }
+
+# Operating-point start of a stack instantiated as Xdut with pad = RET =
+# 3.3 V: every internal string node at 3.3 V (the 4x4's nodes settle a few uV
+# below, longer strings sag further: the tubs' leakage to SUB is drawn
+# through forward-biased p+/n-well diodes, 16x16 at 27 C down to 1.4 V).
+# Without it the long strings (fA..pA currents through 11..15 nodes in
+# series) fail every DC continuation and ngspice falls back to a transient
+# op, which the runner refuses.  The names are the generator's string nodes
+# f<k>_<j> / b<k>_<j> (kept as labels in the extracted view); only those
+# present in the netlist are set.  Returns the .nodeset line (or nothing).
+proc ::sp::stackb::nodesets {d view} {
+    set ns [lmap n [string_nodes $d $view] {string cat "v(xdut.$n)=3.3"}]
+    if {![llength $ns]} { return {} }
+    return [list ".nodeset [join $ns { }]"]
+}
+
+# The internal string nodes f<k>_<j> / b<k>_<j> of the stack's netlist.
+proc ::sp::stackb::string_nodes {d view} {
+    set fh [open [::sp::stack_netlist $d $view]]; set net [read $fh]; close $fh
+    lsort -unique [regexp -all -inline {\m[fb]\d+_\d+\M} $net]
 }
 
 # Checks a bench's -form argument.

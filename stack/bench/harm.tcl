@@ -6,6 +6,14 @@
 #   returns to 3.3 V, so no DC flows; SUB = 0 V.  Available power P_av =
 #   Vemf^2/(8*50) swept 10..30 dBm (short form 10, 15, 20, 23, 25, 30 dBm;
 #   long form 1 dB steps).  Harmonic k's power is the load's, |V_k(pad)|^2/(2*50).
+# Start: the operating point, solved first on its own at reltol 1e-5 with
+#   every string node started at 3.3 V (::sp::stackb::nodesets); the
+#   transient (reltol 1e-6) then starts from it (.ic on the string nodes at
+#   their solved voltages).  At reltol 1e-6 the long strings' operating point
+#   has no Newton solution (their floating mid-string nodes carry fA and
+#   ngspice falls back to a transient op, which the runner refuses; issue 14
+#   makes that operating point well-posed); the 4x4's figures are the same
+#   either way (34.39/40.52/30.92 dB before, see README).
 # Transient: 60 periods, maximum step T/256; the first 40 periods settle
 #   (the stack's internal nodes find their large-signal DC levels), the last
 #   20 are resampled by ngspice 'linearize' on an exact T/256 grid and
@@ -43,13 +51,24 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     set step [format %.12e [expr {$T/$HARM_M}]]
     set tstart [format %.12e [expr {$HARM_SETTLE*$T}]]
     set tstop [format %.12e [expr {($HARM_SETTLE+$HARM_WIN)*$T}]]
-    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view"]
-    lappend lines {*}[preamble $d $corner $view esd]
-    lappend lines ".param vamp=1" \
+    set circuit [list {*}[preamble $d $corner $view esd] ".param vamp=1" \
         "Vs src 0 dc 3.3 sin(3.3 {vamp} $HARM_F0)" \
         "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 3.3" \
-        "Xdut pad sense ret 0 $name" "Vret ret 0 3.3" \
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
+        "Xdut pad sense ret 0 $name" "Vret ret 0 3.3"]
+    # the starting point (see the header)
+    set nodes [string_nodes $d $view]
+    set op [list "* operating point of the harmonic bench, stack $name, corner $corner, [dict get $c temp] C, view $view" \
+        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" "op"]
+    set i 0
+    foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i"; incr i }
+    lappend op "echo RESULT done 1" ".endc" ".end"
+    set v [::sp::sim::run $dir ${tag}_op [join $op \n]]
+    set ic {}
+    set i 0
+    foreach n $nodes { lappend ic "v(xdut.$n)=[dict get $v v$i]"; incr i }
+    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" {*}$circuit]
+    if {[llength $ic]} { lappend lines ".ic [join $ic { }]" }
+    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
     set files {}
     foreach p $plist {
         set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]

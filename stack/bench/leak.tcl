@@ -29,23 +29,10 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
     set tag leak_[string map {- m} $temp]C
     set lines [list "* leakage of stack $name, corner $corner, $temp C, view $view"]
     lappend lines {*}[preamble $d $corner $view leak $temp]
-    # Operating-point start: every internal string node at 3.3 V (pad = RET
-    # = 3.3 V; the 4x4's nodes settle a few uV below, longer strings sag
-    # further: the tubs' leakage to SUB is drawn through forward-biased
-    # p+/n-well diodes, 16x16 at 27 C down to 1.4 V).  Without it the 16x16 at
-    # -40 C (fA currents through 15 nodes in series) fails every DC
-    # continuation and ngspice falls back to a transient op.  The names are
-    # the generator's string nodes f<k>_<j> / b<k>_<j> (kept as labels in the
-    # extracted view); only those present in the netlist are set.
-    set fh [open [::sp::stack_netlist $d $view]]; set net [read $fh]; close $fh
-    set ns {}
-    foreach n [lsort -unique [regexp -all -inline {\m[fb]\d+_\d+\M} $net]] {
-        lappend ns "v(xdut.$n)=3.3"
-    }
-    if {[llength $ns]} { lappend lines ".nodeset [join $ns { }]" }
+    lappend lines {*}[::sp::stackb::nodesets $d $view]
     lappend lines "Xdut pad sense ret sub $name" \
         "Vpad pad 0 3.3" "Vret ret 0 3.3" "Vsub sub 0 0" \
-        ".option gmin=1e-18 abstol=1e-18" ".control" "op" \
+        ".option gmin=1e-18 abstol=1e-18 itl1=$::sp::stackb::ITL1" ".control" "op" \
         "let ipad = -i(vpad)" "let iret = -i(vret)" "let isub = -i(vsub)" \
         "echo RESULT ipad \$&ipad" "echo RESULT iret \$&iret" "echo RESULT isub \$&isub" \
         ".endc" ".end"

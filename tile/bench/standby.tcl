@@ -32,7 +32,7 @@ proc ::sp::bench::tile_standby {d corner view form} {
     }
     set c [::sp::corners::get $corner]
     set n [::sp::scan::stages]
-    set dir [file join [::sp::build] tile standby_$corner]
+    set dir [::sp::sim::rundir [file join [::sp::build] tile standby_$corner]]
     set plan [::sp::input::read_plan [file join [::sp::root] tile tile.plan]]
     set temps [expr {$form eq "long" ? {-40 27 85 125} : {27 125}}]
     set l [list "* whole tile, standby, corner $corner" [::sp::corners::spice $corner] \
