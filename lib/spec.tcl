@@ -24,21 +24,42 @@ namespace eval ::sp::spec {
     variable OPEN_HEADER {block view corner row measured limit why fix}
 }
 
-proc ::sp::spec::read_table {file} {
+# The rows of a tab-separated table with a header line ('#' lines and blank
+# lines skipped): list of {lineno dict}; a row with another column count is
+# refused with the file and the line.  header: the header it must have ({}:
+# any).
+proc ::sp::spec::read_tsv {file {header {}}} {
+    if {![file exists $file]} { return -code error "$file: no such file" }
     set fh [open $file r]; set text [read $fh]; close $fh
-    set rows [dict create]
+    set want $header
     set header {}
+    set out {}
     set n 0
     foreach line [split $text \n] {
         incr n
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
-        if {$header eq ""} { set header $f; continue }
+        if {$header eq ""} {
+            if {$want ne "" && $f ne $want} {
+                return -code error "$file: line $n: header must be: [join $want { }]"
+            }
+            set header $f
+            continue
+        }
         if {[llength $f] != [llength $header]} {
-            return -code error "$file: line $n: [llength $f] columns, expected [llength $header]"
+            return -code error "$file: line $n: [llength $f] columns, expected [llength $header] ([join $header {, }])"
         }
         set r [dict create]
-        foreach h $header v $f { dict set r $h $v }
+        foreach h $header v $f { dict set r $h [string trim $v] }
+        lappend out $n $r
+    }
+    if {$header eq ""} { return -code error "$file: no header line" }
+    return $out
+}
+
+proc ::sp::spec::read_table {file} {
+    set rows [dict create]
+    foreach {n r} [read_tsv $file] {
         set id [dict get $r id]
         if {[dict exists $rows $id]} { return -code error "$file: line $n: duplicate id '$id'" }
         if {![regexp {^(<=|>=)(-?[0-9.eE+-]+)$} [dict get $r limit] -> op val] ||
@@ -57,27 +78,9 @@ proc ::sp::spec::read_table {file} {
 # file, the line, the field and what is allowed.
 proc ::sp::spec::read_open {file table} {
     variable OPEN_HEADER
-    if {![file exists $file]} { return -code error "$file: no such file (the list of unmet figures)" }
-    set fh [open $file r]; set text [read $fh]; close $fh
     set open [dict create]
-    set header {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set f [split $line \t]
-        if {$header eq ""} {
-            if {$f ne $OPEN_HEADER} {
-                return -code error "$file: line $n: header must be: [join $OPEN_HEADER { }]"
-            }
-            set header $f
-            continue
-        }
-        if {[llength $f] != [llength $header]} {
-            return -code error "$file: line $n: [llength $f] columns, expected [llength $header] ([join $header {, }])"
-        }
-        set r [dict create line $n]
-        foreach h $header v $f { dict set r $h [string trim $v] }
+    foreach {n r} [read_tsv $file $OPEN_HEADER] {
+        dict set r line $n
         if {![dict exists $table [dict get $r row]]} {
             return -code error "$file: line $n: field 'row': '[dict get $r row]' is not a row of the spec table (allowed: [join [dict keys $table] {, }])"
         }
@@ -101,7 +104,6 @@ proc ::sp::spec::read_open {file table} {
         }
         dict set open $key $r
     }
-    if {$header eq ""} { return -code error "$file: no header line" }
     return $open
 }
 
