@@ -214,7 +214,15 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a fresh clone, pinned to 2 cores (`taskset -c 2,3`, `CI=true`): 14 min 17 s, 172 tests. Unpinned on the 8-core machine the same clone takes 8 min 48 s; its longest files are mux_layout 93 s, clamp_layout 86 s, layout_stack 67 s, scan_pattern 65 s, scan_fault 60 s.
+`make test` from a clean clone of 933a503, pinned to 2 cores with an empty home folder
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 26 min 32 s, 206 passed,
+0 failed, and the home folder was still empty afterwards. The test files run on two workers:
+measure.test (every spec row, short forms) takes 25 min 54 s on one of them and sets the
+time; the other 24 files take 12 min 7 s on the other (the longest: mux_layout 136 s,
+clamp_layout 117 s, layout_stack 97 s, scan_fault 97 s, scan_pattern 91 s). Inside
+measure.test the extracted clamp's `clamp_ftrig` is the longest step (about 160 s per corner).
+Unpinned on the 8-core machine the same suite takes 26 min (measure.test alone; the rest ends
+after 106 s).
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
