@@ -214,7 +214,7 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a clean clone of 933a503, pinned to 2 cores with an empty home folder
+`make test` from a clean clone of 465591c, pinned to 2 cores with an empty home folder
 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 26 min 32 s, 206 passed,
 0 failed, and the home folder was still empty afterwards. The test files run on two workers:
 measure.test (every spec row, short forms) takes 25 min 54 s on one of them and sets the
