@@ -82,8 +82,60 @@ proc ::sp::layout::draw {tg fault} {
         "    puts \"STACKPAD-ERROR: \$e\"" \
         "}"] \n]
     set info [info_of $tg]
+    rhigh_implants $tg
     render $tg
     return $info
+}
+
+# ---------------------------------------------------------------- rhigh layers
+# The GDS step after Magic's 'gds write', for every block (stack, mux, scan,
+# clamp, central): Magic's GDS carries the rhigh resistors' GatPoly, PolyRes,
+# pSD, SalBlock and heat marker but neither nSD (7/0) nor EXTBlock (111/0),
+# without which the kit's LVS and DRC do not see a rhigh (docs/layout.md
+# "Resistors as fabricated").  layout/rhigh_implants.py adds both, as the
+# kit's PCell draws them, to every cell whose Magic database (its .mag in the
+# block's folder) holds the xres type, and fails on a PolyRes shape anywhere
+# else.  The GDS is rewritten in place; <dir>/rhigh.txt records the result.
+# skip: an instance name left without the two layers (planted fault
+# rnolayers).  Returns a dict cells instances fixed skipped.
+proc ::sp::layout::rhigh_cells {dir} {
+    set cells {}
+    foreach f [lsort [glob -nocomplain -directory $dir *.mag]] {
+        set fh [open $f r]; set t [read $fh]; close $fh
+        if {[regexp -line {^<< (ppolyres|npolyres) >>$} $t -> ty]} {
+            return -code error "[file tail $f]: Magic type $ty (rppd/rsil): the GDS step knows rhigh only"
+        }
+        if {[regexp -line {^<< xpolyres >>$} $t]} { lappend cells [file rootname [file tail $f]] }
+    }
+    return $cells
+}
+
+proc ::sp::layout::rhigh_implants {tg {skip {}}} {
+    set dir [dict get $tg dir]
+    set gds [dict get $tg gds]
+    set cells [rhigh_cells $dir]
+    set tmp $gds.tmp
+    set args [list -rd gds=$gds -rd out=$tmp -rd rhigh=[join $cells ,]]
+    if {$skip ne ""} { lappend args -rd skip=$skip }
+    set rc [catch {::sp::hexec klayout -b -r [file join [::sp::root] layout rhigh_implants.py] {*}$args 2>@1} out]
+    set r [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^RESULT\s+(\S+)\s+(.*)$} $line -> k v]} { dict set r $k $v }
+    }
+    if {[dict exists $r error]} {
+        file delete -force $tmp
+        return -code error "rhigh layers of $gds: [dict get $r error]"
+    }
+    if {$rc || ![dict exists $r fixed_instances] || ![file exists $tmp]} {
+        file delete -force $tmp
+        return -code error "rhigh layers of $gds: KLayout failed ($out)"
+    }
+    file rename -force $tmp $gds
+    set res [dict create cells [dict get $r rhigh_cells] instances [dict get $r rhigh_instances] \
+        fixed [dict get $r fixed_instances] skipped [dict get $r skipped]]
+    ::sp::sim::write_atomic [file join $dir rhigh.txt] \
+        "rhigh_cells\t[dict get $res cells]\t[join $cells { }]\nrhigh_instances\t[dict get $res instances]\nrhigh_with_nsd_extblock\t[dict get $res fixed]\nrhigh_without\t[dict get $res skipped]\n"
+    return $res
 }
 
 proc ::sp::layout::info_of {tg} {

@@ -5,6 +5,13 @@
 #     view runs the leakage bench and passes clamp_leak through the checker;
 #   * planted fault bigfet: the big nMOS drawn with 90 fingers instead of 100
 #     -> LVS reports the property error and the command fails.
+#   * the rhigh layers (docs/layout.md "Resistors as fabricated"): the clean
+#     GDS carries nSD and EXTBlock over all 21 resistors; planted fault
+#     rnolayers leaves them off XR16 only (Magic and netgen cannot see it);
+#     on that GDS, with XRG's EXTBlock one 5 nm grid step short, the kit's
+#     full deck runs and reports exactly Rhi.e once: the rhigh rules apply to
+#     the layers the GDS step adds, and the layer-less XR16 draws no DRC
+#     error (only the kit's LVS finds it: one rhigh fewer).
 #   * phase 2, the central block: central_layout clean (DRC both decks, LVS);
 #     planted fault noret (the stack's RET not strapped to VDD) -> LVS fails.
 # About 2.5 min on 2 cores.  The benches at three corners on the extracted
@@ -27,8 +34,9 @@ test clamp-layout-clean "clamp: full KLayout DRC 0, Magic DRC 0, LVS match" -bod
     if {$rc} { puts $out }
     set t [cl_report ok]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
-        [regexp -line {^lvs\tmatch} $t] [regexp -line {^mb\t100 fingers} $t]
-} -result {0 1 1 1 1}
+        [regexp -line {^lvs\tmatch} $t] [regexp -line {^mb\t100 fingers} $t] \
+        [regexp -line {^gds_rhigh\t21 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: -$} $t]
+} -result {0 1 1 1 1 1}
 
 test clamp-layout-extracted-leak "extracted clamp view: clamp_leak at tt passes the checker" -body {
     lassign [cl_in ok bench clamp_leak [file join $cases stacks s4x4.stack] -corners tt -view extracted] rc out
@@ -48,8 +56,64 @@ test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> LVS propert
 
 test clamp-layout-bad-fault "unknown layout fault is refused" -body {
     lassign [cl_in bad clamp_layout -fault nosuch -drc 0] rc out
-    list $rc [regexp {unknown fault 'nosuch'} $out]
+    list $rc [regexp {unknown fault 'nosuch' \(allowed: bigfet, rnolayers\)} $out]
 } -result {1 1}
+
+# The rhigh layers of each named instance's cell in a GDS: "NAME CELL nsd ext"
+# per line (nsd/ext: 1 when the cell has nSD 7/0 / EXTBlock 111/0 over its
+# PolyRes 128/0).  With plant=INST: that instance's EXTBlock is cut one 5 nm
+# grid step short at its top end, written to out.
+proc cl_rhigh {gds {plant {}} {out {}}} {
+    set code {
+import sys, klayout.db as db
+gds, plant, out = sys.argv[1], sys.argv[2], sys.argv[3]
+ly = db.Layout(); ly.read(gds)
+top = ly.top_cell()
+pr, ns, ex = ly.layer(128, 0), ly.layer(7, 0), ly.layer(111, 0)
+for i in top.each_inst():
+    c = i.cell
+    body = db.Region(c.shapes(pr))
+    if body.is_empty():
+        continue
+    def has(li):
+        r = db.Region(c.shapes(li))
+        return int(not r.is_empty() and (body - r).is_empty())
+    print(i.property(61), c.name, has(ns), has(ex))
+    if i.property(61) == plant:
+        e = db.Region(c.shapes(ex))
+        b = e.bbox()
+        e -= db.Region(db.Box(b.left, b.top - int(round(0.005 / ly.dbu)), b.right, b.top))
+        c.shapes(ex).clear()
+        c.shapes(ex).insert(e)
+if out:
+    ly.write(out)
+}
+    return [exec [::sp::layout::pyexe] -c $code $gds $plant $out]
+}
+
+test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; Magic's side still matches" -body {
+    lassign [cl_in rnolayers clamp_layout -fault rnolayers -drc 0] rc out
+    if {$rc} { puts $out }
+    set t [cl_report rnolayers]
+    set lines [split [cl_rhigh [file join $::base rnolayers clamp layout clamp.gds]] \n]
+    set with 0; set without {}
+    foreach l $lines {
+        lassign $l inst cell nsd ext
+        if {$nsd && $ext} { incr with } elseif {!$nsd && !$ext} { lappend without $inst $cell }
+    }
+    list $rc [regexp -line {^gds_rhigh\t20 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: XR16:rhigh_\w+_nolayers$} $t] \
+        [llength $lines] $with [lindex $without 0] [string match *_nolayers [lindex $without 1]] \
+        [regexp -line {^lvs\tmatch} $t]
+} -result {0 1 21 20 XR16 1 1}
+
+test clamp-layout-rhi-applies "kit's full deck on the rnolayers GDS with XRG's EXTBlock 5 nm short: exactly Rhi.e, once" -body {
+    set dir [file join $::base rnolayers rhi]
+    file mkdir $dir
+    set gds [file join $dir clamp.gds]
+    cl_rhigh [file join $::base rnolayers clamp layout clamp.gds] XRG $gds
+    set ::env(STACKPAD_BUILD) [file join $::base rnolayers]
+    ::sp::layout::drc_klayout [dict create name clamp dir $dir gds $gds]
+} -result {1 {Rhi.e 1}}
 
 # phase 2: the central block (4x4 stack + clamp as one cell, layout/central.tcl,
 # hand netlist layout/central.spice)

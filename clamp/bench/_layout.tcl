@@ -25,19 +25,36 @@ proc ::sp::cllay::target {} {
         mag [file join $dir clamp.mag] src clamp
 }
 
+# Planted faults of the clamp layout: bigfet (the generator draws MB with 90
+# fingers) and rnolayers (the GDS step leaves nSD and EXTBlock off the one
+# resistor RNOLAYERS names, XR16, the trigger resistor's segment at X: Magic's
+# database and netgen LVS do not see it, the kit's LVS finds one rhigh fewer).
+namespace eval ::sp::cllay {
+    variable FAULTS {bigfet rnolayers}
+    variable RNOLAYERS XR16
+}
+
 proc ::sp::cllay::draw {tg fault} {
+    variable FAULTS
+    variable RNOLAYERS
+    if {$fault ni [concat {""} $FAULTS]} {
+        return -code error "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
+    }
     set dir [dict get $tg dir]
     file delete -force $dir
     file mkdir $dir
     set root [::sp::root]
+    set gfault [expr {$fault eq "bigfet" ? $fault : ""}]
     set s [list "source [list [file join $root layout magic_util.tcl]]" \
         "source [list [file join $root clamp magic clamp.tcl]]" \
-        "if {\[catch {::clamp::main [list $dir] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"]
+        "if {\[catch {::clamp::main [list $dir] [list $gfault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"]
     ::sp::layout::magic $dir draw [join $s \n]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    set rh [::sp::layout::rhigh_implants $tg [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
     set png [file join $dir clamp.png]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+    return $rh
 }
 
 # LVS netlist (no parasitics) and the simulation view with R and C.
@@ -206,6 +223,11 @@ proc ::sp::cllay::value {v} {
     return [expr {$x*$m}]
 }
 
+# signoff.txt line of the GDS step's result (::sp::layout::rhigh_implants)
+proc ::sp::cllay::rhigh_line {rh} {
+    return "gds_rhigh\t[dict get $rh fixed] of [dict get $rh instances] rhigh with nSD and EXTBlock ([dict get $rh cells] cells); without: [dict get $rh skipped]"
+}
+
 proc ::sp::cllay::lvs {tg} {
     set dir [dict get $tg dir]
     set lay [file join $dir clamp.lvs.spice]
@@ -246,7 +268,7 @@ proc ::sp::cllay::run {fault drc} {
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]
-    draw $tg $fault
+    set rh [draw $tg $fault]
     set info {}
     source [file join $dir clamp.layout.tcl]
     lassign [extract $tg] what nr nc
@@ -257,7 +279,7 @@ proc ::sp::cllay::run {fault drc} {
         [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+        [rhigh_line $rh] "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
     dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
@@ -272,7 +294,7 @@ proc ::sp::cllay::run {fault drc} {
 proc ::sp::cmd_clamp_layout {argv} {
     set o [::sp::opts $argv {fault {} drc 1}]
     if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad clamp_layout \[-fault bigfet\] \[-drc 0|1\]"
+        return -code error "usage: stackpad clamp_layout \[-fault bigfet|rnolayers\] \[-drc 0|1\]"
     }
     lassign [::sp::cllay::run [dict get $o fault] [dict get $o drc]] ok L
     foreach l $L { puts $l }
@@ -352,6 +374,9 @@ proc ::sp::cllay::central {drc {fault {}}} {
         "source [list [file join $root layout central.tcl]]" \
         "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
+    # the rhigh layers over the clamp's resistors (Magic writes the clamp's
+    # cells into central.gds again, without them)
+    set rh [::sp::layout::rhigh_implants $tg]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
     # LVS
@@ -368,7 +393,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off central (issue 5): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+        [rhigh_line $rh] "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
     dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"

@@ -67,6 +67,9 @@ proc ::sp::mxlay::draw {tg fault} {
     lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e\" }"
     ::sp::layout::magic $dir draw [join $s \n]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    # the rhigh layers Magic's GDS lacks (none expected here: the step fails
+    # on any PolyRes shape that is no rhigh)
+    ::sp::layout::rhigh_implants $tg
     set png [file join $dir [dict get $tg name].png]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
