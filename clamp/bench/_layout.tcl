@@ -1,9 +1,11 @@
 # clamp/bench/_layout.tcl -- layout and sign-off of the rail clamp (issue 5).
 # Driver commands (defined here, sourced by the driver):
 #
-#   tclsh stackpad clamp_layout [-fault bigfet] [-drc 0|1]
+#   tclsh stackpad clamp_layout [-fault bigfet|rnolayers] [-drc 0|1]
 #        Magic generator clamp/magic/clamp.tcl -> <build>/clamp/layout/clamp.gds,
-#        PNG; Magic extraction (LVS netlist; R+C simulation view
+#        the GDS step that adds nSD and EXTBlock over the 21 rhigh
+#        (::sp::layout::rhigh_implants, docs/layout.md "Resistors as
+#        fabricated"), PNG; Magic extraction (LVS netlist; R+C simulation view
 #        <build>/clamp/layout/clamp.ext.spice, what '-view extracted' of the
 #        clamp benches reads); DRC: the kit's full KLayout deck (main + extra
 #        rules + antenna, ::sp::layout::drc_klayout) and Magic's deck; LVS:
@@ -14,8 +16,9 @@
 #        clamp_layout, then the clamp benches (clamp_leak, clamp_ftrig,
 #        clamp_hbm) on the extracted view; figures against the schematic view
 #        appended to signoff.txt.
-# Planted fault (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
-# instead of 100 -> LVS must report the property error (w 1800u vs 2000u).
+# Planted faults (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
+# instead of 100 -> LVS must report the property error (w 1800u vs 2000u);
+# rnolayers = the GDS of XR16 without nSD and EXTBlock (below).
 
 namespace eval ::sp::cllay {}
 

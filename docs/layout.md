@@ -237,7 +237,8 @@ Generator `clamp/magic/clamp.tcl` (Magic Tcl, kit layer types; rhigh and cap_cmi
 kit device generators `sg13g2::rhigh` / `sg13g2::cap_cmim` via `magic::gencell`, no kit
 cell); driver `clamp/bench/_layout.tcl`:
 
-- `tclsh stackpad clamp_layout [-fault bigfet] [-drc 0|1]`: draw, PNG, extraction (LVS
+- `tclsh stackpad clamp_layout [-fault bigfet|rnolayers] [-drc 0|1]`: draw, the GDS step
+  that adds nSD and EXTBlock over the 21 rhigh ("Resistors as fabricated" below), PNG, extraction (LVS
   netlist; R+C simulation view `<build>/clamp/layout/clamp.ext.spice`), Magic DRC, the kit's
   full KLayout deck (main + maximal + antenna, no density), netgen LVS against
   `clamp/clamp.spice` judged by `::sp::layout::judge_comp`; report
@@ -248,9 +249,11 @@ cell); driver `clamp/bench/_layout.tcl`:
   `-view extracted` (`::sp::clamp::netlist`); in `clamp_hbm` the RF pad's stack stays in its
   schematic view; in `clamp_ftrig` on the extracted view the big FET is 100 devices, so `ich`
   is reported as the supply current.
-- Test `tests/clamp_layout.test` (about 2.5 min on 2 cores): clean layout, extracted
-  `clamp_leak` through the checker, planted fault `bigfet` (MB drawn with 90 fingers) ->
-  `lvs FAIL` with `property errors`; the central block below and its planted fault.
+- Test `tests/clamp_layout.test` (about 3.5 min on 2 cores): clean layout (with nSD and
+  EXTBlock over 21 of 21 rhigh), extracted `clamp_leak` through the checker, planted fault
+  `bigfet` (MB drawn with 90 fingers) -> `lvs FAIL` with `property errors`; planted fault
+  `rnolayers` (XR16's GDS without nSD and EXTBlock) and the kit deck's Rhi.e on a 5 nm short
+  EXTBlock ("Resistors as fabricated"); the central block below and its planted fault.
 
 **Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
 (y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
@@ -337,6 +340,100 @@ are from `<build>/clamp/tlp_<view>_<corner>/tlp_iv.tsv`. Extracted-view benches 
 (its glitch and 100 ns decks step at 0.1 ns for 12 and 10 us), `clamp_tlp` about 17 min,
 `clamp_hbm` about 4 min), so CI runs only
 the extracted `clamp_leak`.
+
+## Resistors as fabricated (issue 13)
+
+**Cause.** The clamp's 21 rhigh (XR1..XR16 0.5 x 20 um, XRN1..XRN4 0.5 x 42 um, XRG 0.5 x 34 um,
+Magic type `xres` from the kit generator `sg13g2::rhigh`) came out of Magic's `gds write`
+with GatPoly heads, PolyRes (128/0), pSD, SalBlock and the heat marker, but without nSD (7/0)
+and EXTBlock (111/0). The kit recognises rhigh only where all of them overlap: KLayout LVS
+(`res_derivations.lvs`: `polyres_mk = polyres_drw.and(extblock_drw)...`, `rhigh_res =
+polyres_mk.and(psd_drw).and(nsd_drw).and(salblock_drw)`), the maximal DRC deck (`Rhigh_a` =
+GatPoly_res and pSD and nSD and SalBlock, rules Rhi.a-f) and Magic's own GDS reader
+(`ihp-sg13g2-cifin.tech`: `xres` = POLYRES and EXTBLOCK and SBLK and PSD and NSD). Magic's
+GDS style (`ihp-sg13g2-cifout.tech`, read, not changed) asks for both layers (`layer NSD` and
+`layer EXTBLOCK`: `bloat-all xres poly` (with pres, nres for EXTBLOCK), `grow 180`); the kit's
+PCell (`sg13g2_pycell_lib/ihp/rhigh_code.py`) draws pSD, nSD and EXTBlock as one rectangle,
+the GatPoly of heads and body grown by 0.18 um (Rhi_c = Rppd_b of `sg13g2_tech.json`). Magic
+8.3.629 writes only the first `bloat-all` seeded on the xres tiles (PSD): on the kit's own
+rhigh cell alone, `cif see NSD` and `cif see EXTBLOCK` show the shape, but `gds write` and
+`cif write` of the same cell have neither, and a second `gds write` in the same Magic session
+loses the PSD as well. The seed tiles stay marked as visited after the first `bloat-all`, so
+every later one finds nothing to grow.
+
+What the old GDS was: the kit's LVS (`run_lvs.py --run_mode=deep --net_only`) extracted no
+resistor at all from it (no EXTBlock: no `polyres_mk`), Magic read it back with none either,
+and for the kit's DRC, by the maximal deck's own definitions, pSD + SalBlock over GatPoly
+without nSD is an rppd (`Rppd_0`, `Rppd_all`): the Rppd rules applied to them, Rhi.a-f to
+nothing. On silicon the bodies would have been p+ doped
+unsalicided poly without the n implant: rppd-like, 260 instead of 1360 ohm/sq.
+
+**Fix.** `layout/rhigh_implants.py` (KLayout, `klayout -b` through `::sp::hexec`), run by
+`::sp::layout::rhigh_implants` (lib/layout.tcl) on every block's GDS right after Magic writes
+it: stack (`::sp::layout::draw`), mux and scan (`::sp::mxlay::draw`), clamp
+(`::sp::cllay::draw`), central (`::sp::cllay::central`, whose GDS Magic writes with the clamp's
+cells again). The rhigh cells are the ones whose Magic database (`.mag` in the block's folder)
+holds `xpolyres`; into each it adds nSD and EXTBlock = (PolyRes + the GatPoly touching it)
+grown by 0.18 um, after checking that the cell's pSD over the resistor is exactly that shape
+(so nSD is identical to pSD, Rhi.b). It fails on a PolyRes shape in any other cell, on an
+`rppd`/`rsil` type in a `.mag`, and on a rhigh cell that already has either layer; the result
+goes to `<dir>/rhigh.txt` and the clamp's and central block's `signoff.txt` (`gds_rhigh 21 of
+21 rhigh with nSD and EXTBlock (3 cells)`). Stack, mux and scan register: 0 rhigh, no PolyRes,
+RES, nSD or EXTBlock in their GDS.
+
+Magic's database stays as it is (extraction, netgen LVS, the extracted view): Magic's `xres`
+is the kit's rhigh (`device rsubcircuit rhigh xres ...` in its extract section, 1360 ohm/sq)
+whatever implant layers its GDS writer emits, and the step adds exactly the layers Magic's
+own style asks for. Magic's reader agrees: the fixed clamp GDS read back (`gds read`,
+`extract`, `ext2spice lvs`) gives the 21 instances of three rhigh cells with `w=0.5u
+l=20u/42u/34u`; the old one gave none.
+
+**Proof.** The kit's full deck (main + maximal + antenna) on the fixed clamp and central
+block: 0 (its log: `nsd_drw has 21 polygons`, `extblock_drw has 21 polygons`, Rhi.a-f run).
+The rules apply: the same GDS with XRG's EXTBlock cut one 5 nm grid step short at its top end
+gives exactly `Rhi.e` once (test `clamp-layout-rhi-applies`). The kit's LVS
+(`run_lvs.py --run_mode=deep`): `--net_only` extracts 21 rhigh, 16 x `w=0.5u l=20u`, 4 x
+`w=0.5u l=42u`, 1 x `w=0.5u l=34u`; against a hand-written reference (clamp/clamp.spice in the
+reader's R/C/M forms, `--no_series_res` so that the segments stay apart) "Congratulations!
+Netlists match." (the project's kit-LVS step comes from another branch).
+
+**Planted fault `rnolayers`** (`tclsh stackpad clamp_layout -fault rnolayers`): the GDS step
+gives XR16 (the trigger resistor's segment at X) a private copy of its cell,
+`rhigh_<id>_nolayers`, without nSD and EXTBlock; the other 20 keep them
+(`gds_rhigh 20 of 21 ... without: XR16:rhigh_<id>_nolayers`). Magic DRC, the kit's DRC (0) and
+netgen LVS (match) do not see it; the kit's LVS does: "ERROR : Netlists don't match", its
+cross-reference (the `.lvsdb`) holding the schematic device `R16` (rhigh w=0.5 l=20) without
+layout partner, the nets `R15`, `X` and `VSS` mismatched, 20 rhigh in the layout against 21. Test
+`clamp-layout-fault-rnolayers`: the faulted GDS has both layers over 20 instances and neither
+over XR16; the LVS assertion waits for the kit-LVS step.
+
+**Trigger RC before and after** (kit sheet resistances: `cornerRES.lib`, `rsh_rhigh` 1360 /
+1700 / 1020 and `rsh_rppd` 260 / 286 / 234 ohm/sq for res_typ / res_wcs / res_bcs;
+`resistors_mod.lib`: rhigh W_eff = w - 0.04 um (subckt) - 0.04 um (model `xw`) = 0.42 um,
+end resistance 80 ohm um / w = 160 ohm per end; rppd W_eff = w + 0.006 + 0.006 = 0.512 um,
+70 ohm per end). Hand, tt: rhigh 16 x (1360 x 20 / 0.42 + 2 x 160) = 16 x 65.1 kohm = 1.041
+MOhm; rppd-like 16 x (260 x 20 / 0.512 + 2 x 70) = 16 x 10.3 kohm = 0.165 MOhm; C = 0.516 pF
+(docs/clamp-review.md 3.4). ngspice (kit models, through `::sp::sim::run`, 16 segments and the
+MIM alone):
+
+| corner, temperature | R rhigh (after) | R rppd-like (before) | C MIM | tau after | tau before |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.041 MOhm | 0.165 MOhm | 0.516 pF | 0.538 us | 85 ns |
+| ss, 125 C | 1.033 MOhm | 0.184 MOhm | 0.568 pF | 0.587 us | 105 ns |
+| ff, -40 C | 0.910 MOhm | 0.147 MOhm | 0.465 pF | 0.423 us | 68 ns |
+
+So the old GDS would have fabricated a trigger 5.6-6.3 x faster (and RN1..RN4, RG 6 x lower).
+Both simulation views were rhigh all along (the schematic by netlist, the extracted view by
+Magic's `xres`: `rhigh l=20u w=0.5u` etc., with 15 ohm per contact head from extresist, so the
+extracted R values are rhigh's), so the `clamp_signoff -form short` re-run (tt/ss/ff, both
+views, 14 min) moved no figure: clamp_leak extracted 0.1676 / 0.02832 / 1.1621 nA, clamp_ftrig
+extracted 1.218 / 1.105 / 1.457 uA, hbm_peak 6.086 / 6.593 / 5.725 V schematic and 6.631 /
+7.173 / 6.235 V extracted, TLP at 80 V as in the table above. What the old silicon would have
+done (schematic view with all 21 resistors as the kit's rppd, the nearest kit device, short
+forms): hbm_peak of the DC pad 6.097 V at tt/27 C and 6.615 V at ss/125 C (as now), but
+**11.68 V at ff/-40 C, over the 11.2 V limit** (now 5.72 V): the clamp times out at 0.25 us
+(now 0.58 us) and the floating VDD rail charges to 10.7 V; clamp_ftrig 0.495 / 0.514 / 0.493
+uA, clamp_leak unchanged.
 
 ## Central block `central` (issue 5, phase 2)
 
