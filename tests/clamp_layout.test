@@ -14,8 +14,9 @@
 #     error (only the kit's LVS finds it: one rhigh fewer).
 #   * phase 2, the central block: central_layout clean (DRC both decks, LVS);
 #     planted fault noret (the stack's RET not strapped to VDD) -> LVS fails.
-# About 2.5 min on 2 cores.  The benches at three corners on the extracted
-# view are 'tclsh stackpad clamp_signoff' (long: ~15 min, not in CI).
+# About 3 min on 2 cores (184 s beside another test file).  The benches at
+# three corners on the extracted view are 'tclsh stackpad clamp_signoff'
+# (long: ~15 min, not in CI).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) clamp_layout]
 file delete -force $base

@@ -249,7 +249,7 @@ cell); driver `clamp/bench/_layout.tcl`:
   `-view extracted` (`::sp::clamp::netlist`); in `clamp_hbm` the RF pad's stack stays in its
   schematic view; in `clamp_ftrig` on the extracted view the big FET is 100 devices, so `ich`
   is reported as the supply current.
-- Test `tests/clamp_layout.test` (about 3.5 min on 2 cores): clean layout (with nSD and
+- Test `tests/clamp_layout.test` (about 3 min on 2 cores, 184 s measured): clean layout (with nSD and
   EXTBlock over 21 of 21 rhigh), extracted `clamp_leak` through the checker, planted fault
   `bigfet` (MB drawn with 90 fingers) -> `lvs FAIL` with `property errors`; planted fault
   `rnolayers` (XR16's GDS without nSD and EXTBlock) and the kit deck's Rhi.e on a 5 nm short
