@@ -33,8 +33,11 @@
 #     squares): that marker is where the PAD and SENSE nets part in LVS.
 #     SENSE: TopMetal1 tap from the TOP strip's left end to the cell's left
 #     edge.  RET: plate below the RET strip.  SUB: the guard ring.
-#   * guard ring: closed p+ substrate-tap ring (psd + contacts + Metal1)
-#     around everything, tied to SUB.
+#   * guard ring: closed p+ substrate-tap ring (contacts + Metal1) around
+#     everything, tied to SUB; drawn as Magic's ptap (the kit's substrate
+#     tie ptap1: GDS Substrate 40/0 over the tap, labelled sub! by the GDS
+#     step ::sp::kitlvs::tie_labels), so the kit's LVS sees the ring as a
+#     device between the SUB metal and the substrate (docs/layout.md).
 #
 # Metal sizing for the 2 kV HBM peak current (1500 ohm: I = 1.333 A) with
 # the current split over 'parallel' strings: see ::lay::stack::rules.
@@ -62,8 +65,7 @@ namespace eval ::lay::stack {
     variable RING_GAP 1.50   ;# inner guard-ring edge to anything inside
     variable RING_W   0.80   ;# guard-ring active width
     variable PLATE   10.00   ;# PAD/RET TopMetal2 plate
-    variable FORCE_W  4.00   ;# force-metal width (TopMetal1, >= 3.4 um for the HBM current)
-    variable RSQ_TM1  0.018  ;# TopMetal1 sheet resistance, ohm/sq (kit extraction table)
+    # force metal: width and length from lib/netlist.tcl (FORCE_W, force_l)
     variable TAP_W    2.00   ;# SENSE tap (TopMetal1, >= TM1.a 1.64)
 }
 
@@ -203,7 +205,8 @@ proc ::lay::stack::strap {xc y1 y2 R ys} {
 # short open spacing noring size (planted faults for the tests).
 proc ::lay::stack::draw {d fault} {
     variable NW_SP; variable END_GAP; variable BAR; variable RING_GAP
-    variable RING_W; variable PLATE; variable FORCE_W; variable RSQ_TM1; variable TAP_W
+    variable RING_W; variable PLATE; variable TAP_W
+    set FORCE_W $::sp::netlist::FORCE_W
     set N  [dict get $d series]
     set NP [dict get $d parallel]
     set R  [rules $d]
@@ -327,7 +330,7 @@ proc ::lay::stack::draw {d fault} {
     set xc [expr {($xl + $xr)/2.0}]
     # PAD: force metal (TopMetal1 marked rm6) drawn as the schematic's
     # Rforce, then the plate (TopMetal1 + TopMetal2, TopVia2 farm)
-    set flen [expr {$::sp::netlist::RFORCE / $RSQ_TM1 * $FORCE_W}]
+    set flen [::sp::netlist::force_l]
     set fy1 $ybar_t2
     set fy2 [expr {$fy1 + $flen}]
     ::lay::r rm6 [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2
@@ -354,14 +357,15 @@ proc ::lay::stack::draw {d fault} {
         ::lay::r psc [expr {$gx1 + 0.1}] [expr {$gy1 + 5.1}] [expr {$gx1 + $RING_W - 0.1}] [expr {$gy1 + 5.9}]
     }
     ::lay::pin SUB m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}] 4
-    return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] \
+    return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
                 cols $cols colx $colx DY $DY]
 }
 
-# Closed p+ substrate-tap ring: psd active of width w with a contact row,
-# Metal1 on top, outer box (x1,y1)-(x2,y2).
+# Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:
+# p+ Activ + pSD + the kit's Substrate marker 40/0) of width w with a
+# contact row, Metal1 on top, outer box (x1,y1)-(x2,y2).
 proc ::lay::stack::ring {x1 y1 x2 y2 w} {
     set sides [list \
         $x1 $y1 $x2 [expr {$y1+$w}] \
@@ -369,12 +373,12 @@ proc ::lay::stack::ring {x1 y1 x2 y2 w} {
         $x1 $y1 [expr {$x1+$w}] $y2 \
         [expr {$x2-$w}] $y1 $x2 $y2]
     foreach {a b c dd} $sides {
-        ::lay::r psd $a $b $c $dd
+        ::lay::r ptap $a $b $c $dd
         ::lay::r m1 $a $b $c $dd
     }
     foreach {a b c dd} $sides {
         # contact tile inside the active (Cnt.c 0.07) and the metal (0.05)
-        ::lay::r psc [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$dd-0.1}]
+        ::lay::r ptapc [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$dd-0.1}]
     }
 }
 

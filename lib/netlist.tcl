@@ -15,9 +15,20 @@
 #   replaced by the extracted metal).
 
 namespace eval ::sp::netlist {
-    # force-path metal from the pad to the stack top: TopMetal2 strap,
-    # 3 squares at 11 mOhm/sq (SG13G2 TM2 3 um thick) -> about 33 mOhm.
+    # force-path metal from the pad to the stack top, about 33 mOhm: drawn
+    # (layout/stack.tcl) as a TopMetal1 strap FORCE_W wide marked as metal
+    # resistor, RFORCE / RSQ_TM1 squares long on the 5 nm grid (force_l);
+    # the kit's LVS compares it as res_topmetal1 w l (lib/kitlvs.tcl).
     variable RFORCE 0.033
+    variable FORCE_W 4.00   ;# um (>= 3.4 um for the HBM current, docs/layout.md)
+    variable RSQ_TM1 0.018  ;# TopMetal1 sheet resistance, ohm/sq (kit extraction table)
+}
+
+# Drawn length (um) of the force metal: RFORCE / RSQ_TM1 squares of
+# FORCE_W, on the 5 nm grid (what Magic draws and both LVS decks measure).
+proc ::sp::netlist::force_l {} {
+    variable RFORCE; variable FORCE_W; variable RSQ_TM1
+    return [format %.3f [expr {round($RFORCE / $RSQ_TM1 * $FORCE_W / 0.005) * 0.005}]]
 }
 
 proc ::sp::netlist::diode_line {inst a c d nf w {form sim}} {
