@@ -10,12 +10,15 @@
 # clamp's TopMetal2 buses.  Sourced in Magic after layout/magic_util.tcl, run
 # in a folder holding s4x4.mag, clamp.mag and the clamp's device cells.
 # geometry: stack info (bbox, RET terminal) passed by the driver.
-# Planted fault (tests only): noret = the RET strap left out -> LVS fails.
+# Planted faults (tests only): noret = the RET strap left out -> LVS fails;
+# nosub = the Metal1 jumper from the riser onto the guard ring left out (the
+# ring's tie to VSS open) -> the kit's LVS fails on the ring's substrate tie
+# ptap1 (netgen cannot see it: Magic extracts one substrate node).
 
 namespace eval ::central {}
 
 proc ::central::main {outdir sbbox ret ring {fault {}}} {
-    if {$fault ni {{} noret}} { error "unknown fault '$fault' (allowed: noret)" }
+    if {$fault ni {{} noret nosub}} { error "unknown fault '$fault' (allowed: noret, nosub)" }
     cd $outdir
     lassign $sbbox sx1 sy1 sx2 sy2
     lassign $ret rx1 ry1 rx2 ry2
@@ -40,9 +43,11 @@ proc ::central::main {outdir sbbox ret ring {fault {}}} {
     ::lay::mstack 2 7 $xr1 [expr {$oy-5.0}] [expr {$ox-0.5}] $oy
     foreach m {m2 m3 m4 m5 m6 m7} { ::lay::r $m [expr {$ox-0.5}] [expr {$oy-5.0}] [expr {$ox+1.0}] $oy }
     # (the p-substrate joins SUB and VSS as well: Magic extracts one
-    # substrate node, so this riser is a metal tie LVS cannot miss or prove)
+    # substrate node, so netgen cannot tell whether this riser is there; the
+    # kit's LVS sees the ring as its substrate tie ptap1 between the ring's
+    # metal and the substrate and compares the metal's net: docs/layout.md)
     ::lay::mstack 1 2 $xr1 [expr {$oy-5.0}] $xr2 [expr {$gy1+2.5}]
-    ::lay::r m1 $xr1 $gy1 [expr {$gx1+0.3}] [expr {$gy1+2.5}]
+    if {$fault ne "nosub"} { ::lay::r m1 $xr1 $gy1 [expr {$gx1+0.3}] [expr {$gy1+2.5}] }
     # pins
     ::lay::r m7 22.37 21.45 24.37 23.45
     ::lay::pin PAD m7 22.37 21.45 24.37 23.45 1

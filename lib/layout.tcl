@@ -81,6 +81,8 @@ proc ::sp::layout::draw {tg fault} {
         "if {\[catch {::lay::stack::main [list $root] [list [file normalize [dict get $tg src]]] [list $dir] [list $fault]} e\]} {" \
         "    puts \"STACKPAD-ERROR: \$e\"" \
         "}"] \n]
+    # the ring's sub! text for the kit's LVS (its substrate tie ptap1)
+    ::sp::kitlvs::tie_labels [dict get $tg gds]
     set info [info_of $tg]
     render $tg
     return $info
@@ -185,6 +187,42 @@ proc ::sp::layout::extract_lvs {tg} {
     return [file join $dir $name.lvs.spice]
 }
 
+# The stack's LVS netlist in the form the kit's LVS reads (lib/kitlvs.tcl),
+# converted from the netgen form (::sp::netlist::stack d lvs) with two
+# additions only the kit's deck extracts:
+#  * the force metal Rforce as the kit's res_topmetal1 w l (Magic gives it
+#    as a plain resistor value, the kit's deck by its drawn w and l);
+#  * the guard ring as the kit's substrate tie ptap1 between SUB (the ring's
+#    metal, TIE) and the substrate sub! (WELL), with the drawn ring's area
+#    and perimeter (the tie's size is the generator's ring; what LVS checks
+#    is what it connects): with it the SUB pin has a device, and in the
+#    central block the ring's tie to VSS is compared (docs/layout.md).
+proc ::sp::layout::kit_netlist {tg} {
+    set info [info_of $tg]
+    set name [dict get $tg name]
+    set ring [ring_tie $info]
+    return [list [::sp::netlist::stack [dict get $tg d] lvs] \
+        -metal [list Rforce [list res_topmetal1 $::sp::netlist::FORCE_W [::sp::netlist::force_l]]] \
+        -extra [list $name [list $ring]]]
+}
+
+# The ring's ptap1 line (kit form): outer box and width from the generator.
+proc ::sp::layout::ring_tie {info} {
+    lassign [dict get $info ring] x1 y1 x2 y2
+    set w [dict get $info ringw]
+    set a [expr {($x2-$x1)*($y2-$y1) - ($x2-$x1-2*$w)*($y2-$y1-2*$w)}]
+    set p [expr {2*(($x2-$x1)+($y2-$y1)) + 2*(($x2-$x1-2*$w)+($y2-$y1-2*$w))}]
+    return [format "XRING SUB sub! ptap1 A=%.4fp P=%.4fu" $a $p]
+}
+
+# The kit's LVS of a stack: {ok reasons verdict ...} (::sp::kitlvs::check).
+proc ::sp::layout::kit_lvs {tg} {
+    need $tg gds
+    set k [kit_netlist $tg]
+    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] \
+        [lindex $k 0] {*}[lrange $k 1 end]]
+}
+
 # Run netgen and judge comp.out.  Returns {ok reasons}.
 proc ::sp::layout::lvs {tg} {
     set lay [extract_lvs $tg]
@@ -221,6 +259,13 @@ proc ::sp::layout::judge_comp {out top} {
     }
     if {[regexp -nocase {property errors|Property error|has property mismatch|mismatch in property} $text]} {
         lappend bad "property errors"
+    }
+    # each property error names the two devices and the values:
+    #   sg13_hv_nmos:0 vs. sg13_hv_nmos:MB:
+    #    w circuit1: 0.0018   circuit2: 0.002   (delta=10.5%, cutoff=1%)
+    foreach {- a b vals} [regexp -all -inline -line {^(\S+:\S+) vs\. (\S+:\S+):\n((?:[ \t]+\S[^\n]*\n?)+)} $text] {
+        set v [regsub -all {\s+} [string trim $vals] { }]
+        lappend bad "property error: layout $a vs. schematic $b: $v"
     }
     foreach l [split $text \n] {
         if {[regexp {^\s*Mismatch} $l] || [regexp {There were property errors} $l]} {
@@ -469,18 +514,27 @@ proc ::sp::cmd_drc {argv} {
     if {$bad} { return -code error "DRC failed" }
 }
 
+# Both LVS runs, netgen and the kit's KLayout LVS; fails when either fails.
 proc ::sp::cmd_lvs {argv} {
     if {[llength $argv] != 1} { return -code error "usage: stackpad lvs TARGET" }
     set tg [::sp::layout::target [lindex $argv 0]]
     lassign [::sp::layout::lvs $tg] ok why
     set out [file join [dict get $tg dir] comp.out]
-    ::sp::sim::write_atomic [file join [dict get $tg dir] lvs.txt] "lvs\t[expr {$ok ? "match" : "fail"}]\n[join $why \n]\n"
+    set kit [::sp::layout::kit_lvs $tg]
+    set L [list "lvs\t[expr {$ok ? "match" : "fail"}]"]
+    foreach w $why { lappend L "lvs_problem\t$w" }
+    lappend L "kit_lvs\t[expr {[dict get $kit ok] ? "match" : "fail"}]"
+    foreach w [dict get $kit reasons] { lappend L "kit_lvs_problem\t$w" }
+    ::sp::sim::write_atomic [file join [dict get $tg dir] lvs.txt] [join $L \n]\n
     if {$ok} {
         puts "LVS [dict get $tg name]: match (pins and device sizes), $out"
     } else {
         puts "LVS [dict get $tg name]: FAIL ($out)"
         foreach w $why { puts "  $w" }
-        return -code error "LVS failed"
+    }
+    ::sp::kitlvs::show $kit
+    if {!$ok || ![dict get $kit ok]} {
+        return -code error "LVS failed ([join [concat [expr {$ok ? {} : {netgen}}] [expr {[dict get $kit ok] ? {} : {kit}}]] { and }])"
     }
 }
 

@@ -213,6 +213,12 @@ proc ::sp::cllay::lvs {tg} {
     return [::sp::layout::netgen $dir $lay $sch clamp]
 }
 
+# The kit's LVS of the clamp against clamp/clamp.spice (lib/kitlvs.tcl).
+proc ::sp::cllay::kit_lvs {tg} {
+    set fh [open [file join [::sp::root] clamp clamp.spice] r]; set t [read $fh]; close $fh
+    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] clamp $t -block clamp]
+}
+
 # Sum of drawn MOS widths and counts of the kit devices in an LVS netlist.
 proc ::sp::cllay::census {path} {
     set fh [open $path r]; set t [read $fh]; close $fh
@@ -252,6 +258,7 @@ proc ::sp::cllay::run {fault drc} {
     lassign [extract $tg] what nr nc
     lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
     lassign [lvs $tg] lok lwhy
+    set kit [kit_lvs $tg]
     lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
@@ -262,10 +269,11 @@ proc ::sp::cllay::run {fault drc} {
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    lappend L {*}[::sp::kitlvs::report_lines $kit]
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]
     return [list $ok $L]
 }
 
@@ -276,7 +284,7 @@ proc ::sp::cmd_clamp_layout {argv} {
     }
     lassign [::sp::cllay::run [dict get $o fault] [dict get $o drc]] ok L
     foreach l $L { puts $l }
-    if {!$ok} { return -code error "clamp layout sign-off failed (DRC or LVS)" }
+    if {!$ok} { return -code error "clamp layout sign-off failed (DRC, netgen LVS or kit LVS)" }
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -323,7 +331,7 @@ proc ::sp::cmd_clamp_signoff {argv} {
 proc ::sp::cllay::block {b} { return s4x4 }
 
 # ---------------------------------------------------------------- central block
-# tclsh stackpad central_layout [-fault noret] [-drc 0|1]
+# tclsh stackpad central_layout [-fault noret|nosub] [-drc 0|1]
 #   the 4x4 stack (tests/cases/stacks/s4x4.stack, layout/stack.tcl) and the
 #   clamp drawn, then cell `central` (layout/central.tcl) placing both whole and
 #   wiring them as layout/central.spice says; full KLayout DRC + Magic DRC,
@@ -352,6 +360,9 @@ proc ::sp::cllay::central {drc {fault {}}} {
         "source [list [file join $root layout central.tcl]]" \
         "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
+    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    # the stack ring's sub! text for the kit's LVS (its substrate tie ptap1)
+    ::sp::kitlvs::tie_labels [dict get $tg gds]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
     # LVS
@@ -362,6 +373,13 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
     ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
     lassign [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central] lok lwhy
+    # the kit's LVS: the same three sources, flat (the stack's substrate
+    # body is the block's substrate, tied to VSS by the clamp's taps: the
+    # ring's ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit LVS)
+    set fh [open $ref r]; set reftext [read $fh]; close $fh
+    lassign [lrange [::sp::layout::kit_netlist $stg] 1 end] - metal - extra
+    set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext -block central \
+        -metal $metal -extra $extra -flat central -global {sub! VSS}]
     lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
     set info {}
     source [file join $dir central.layout.tcl]
@@ -373,9 +391,10 @@ proc ::sp::cllay::central {drc {fault {}}} {
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    lappend L {*}[::sp::kitlvs::report_lines $kit]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}] $L]
+    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}] $L]
 }
 
 # The stack's RET landing: the TopMetal2 (134/0) shape touching the bottom
@@ -401,9 +420,9 @@ print("RET %.3f %.3f %.3f %.3f" % (b.left*ly.dbu, b.bottom*ly.dbu, b.right*ly.db
 proc ::sp::cmd_central_layout {argv} {
     set o [::sp::opts $argv {drc 1 fault {}}]
     if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad central_layout \[-fault noret\] \[-drc 0|1\]"
+        return -code error "usage: stackpad central_layout \[-fault noret|nosub\] \[-drc 0|1\]"
     }
     lassign [::sp::cllay::central [dict get $o drc] [dict get $o fault]] ok L
     foreach l $L { puts $l }
-    if {!$ok} { return -code error "central block layout sign-off failed (DRC or LVS)" }
+    if {!$ok} { return -code error "central block layout sign-off failed (DRC, netgen LVS or kit LVS)" }
 }

@@ -108,6 +108,14 @@ proc ::sp::mxlay::lvs {tg} {
     return [::sp::layout::netgen $dir $lay $sch $name]
 }
 
+# The kit's LVS of the block against the same schematic netgen reads
+# (lib/kitlvs.tcl).
+proc ::sp::mxlay::kit_lvs {tg} {
+    set fh [open [schematic $tg] r]; set t [read $fh]; close $fh
+    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] $t \
+        -block [dict get $tg block]]
+}
+
 # Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
 # decks (the planted-fault test, where LVS and the extracted view are the point).
 proc ::sp::mxlay::run {block fault {drc 1}} {
@@ -126,6 +134,7 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
         set nmag "not run"; set why {}; set nkl "not run"; set rules {}
     }
     lassign [lvs $tg] lok lwhy
+    set kit [kit_lvs $tg]
     lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
@@ -135,9 +144,10 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    lappend L {*}[::sp::kitlvs::report_lines $kit]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]
     return [list $ok $L]
 }
 
@@ -148,7 +158,7 @@ proc ::sp::mxlay::cmd {block argv} {
     }
     lassign [run $block [dict get $o fault] [dict get $o drc]] ok L
     foreach l $L { puts $l }
-    if {!$ok} { return -code error "$block layout sign-off failed (DRC or LVS)" }
+    if {!$ok} { return -code error "$block layout sign-off failed (DRC, netgen LVS or kit LVS)" }
 }
 
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }
