@@ -1,13 +1,21 @@
 # clamp_layout.test -- layout sign-off of the RC rail clamp (issue 5):
 #   * clamp/magic/clamp.tcl drawn; the kit's full KLayout deck (main + extra
 #     rules + antenna) and Magic's deck report 0 errors; netgen LVS against
-#     clamp/clamp.spice matches with pins and device sizes; the extracted R+C
-#     view runs the leakage bench and passes clamp_leak through the checker;
+#     clamp/clamp.spice matches with pins and device sizes; the kit's KLayout
+#     LVS (issue 13) matches every MOS and the MIM cap and differs exactly by
+#     the 21 rhigh its deck does not recognise yet (listed open in
+#     layout/kit_lvs_open.tsv until branch i13-res); the extracted R+C view
+#     runs the leakage bench and passes clamp_leak through the checker;
 #   * planted fault bigfet: the big nMOS drawn with 90 fingers instead of 100
-#     -> LVS reports the property error and the command fails.
-#   * phase 2, the central block: central_layout clean (DRC both decks, LVS);
-#     planted fault noret (the stack's RET not strapped to VDD) -> LVS fails.
-# About 2.5 min on 2 cores.  The benches at three corners on the extracted
+#     -> both LVS runs name MB (netgen: w 0.0018 against 0.002; kit: W 1800
+#     against 2000) and the command fails.
+#   * phase 2, the central block: central_layout clean (DRC both decks, netgen
+#     LVS; kit LVS open on the same 21 rhigh, everything else matched,
+#     including the guard ring's substrate tie to VSS); planted faults noret
+#     (the stack's RET not strapped to VDD) -> LVS fails; nosub (the ring's
+#     tie to VSS open) -> netgen cannot see it (one substrate node), the kit's
+#     LVS fails on the ring's tie device and the stack's SUB net.
+# About 3 min on 2 cores.  The benches at three corners on the extracted
 # view are 'tclsh stackpad clamp_signoff' (long: ~15 min, not in CI).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) clamp_layout]
@@ -30,6 +38,18 @@ test clamp-layout-clean "clamp: full KLayout DRC 0, Magic DRC 0, LVS match" -bod
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^mb\t100 fingers} $t]
 } -result {0 1 1 1 1}
 
+# the kit's LVS of the same layout: the MOS devices and the MIM cap match,
+# the difference is exactly the 21 rhigh (schematic devices without a layout
+# device: the deck needs nSD and EXTBlock over them), listed open
+test clamp-layout-kit-lvs "clamp: kit LVS differs exactly by the 21 rhigh (listed open), everything else matches" -body {
+    set t [cl_report ok]
+    set dev [regexp -all -line {^kit_lvs_problem\tdevice } $t]
+    set rh [regexp -all -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH \S+ \(w=0.5 l=(20|34|42) } $t]
+    set other [regexp -all -line {^kit_lvs_problem\t(?!device mismatch: clamp: layout - \| schematic RHIGH |net mismatch: clamp: |circuit nomatch: |netlists don't match).*$} $t]
+    list [regexp -line {^kit_lvs\topen: 21 rhigh \(branch i13-res} $t] $dev $rh $other \
+        [regexp -line {^kit_lvs_matched\tcap_cmim 1, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
+} -result {1 21 21 0 1}
+
 test clamp-layout-extracted-leak "extracted clamp view: clamp_leak at tt passes the checker" -body {
     lassign [cl_in ok bench clamp_leak [file join $cases stacks s4x4.stack] -corners tt -view extracted] rc out
     if {$rc} { puts $out }
@@ -39,12 +59,15 @@ test clamp-layout-extracted-leak "extracted clamp view: clamp_leak at tt passes 
     list $rc $rc2 [regexp {clamp\s+extracted\s+tt\s+27\s+clamp_leak} $out]
 } -result {0 0 1}
 
-test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> LVS property error, command fails" -body {
+test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> both LVS runs name MB, command fails" -body {
     lassign [cl_in bigfet clamp_layout -fault bigfet -drc 0] rc out
     set t [cl_report bigfet]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^lvs_problem\tproperty errors$} $t] \
+        [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 } $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: clamp: layout sg13_hv_nmos \S+ \(L=0.45 W=1800 rfmode=0\) \| schematic sg13_hv_nmos MB \(L=0.45 W=2000 rfmode=0\)$} $t] \
         [regexp -line {^mb\t90 fingers} $t]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test clamp-layout-bad-fault "unknown layout fault is refused" -body {
     lassign [cl_in bad clamp_layout -fault nosuch -drc 0] rc out
@@ -63,13 +86,26 @@ test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS m
     if {$rc} { puts $out }
     set t [ce_report central]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
-        [regexp -line {^lvs\tmatch} $t]
-} -result {0 1 1 1}
+        [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\topen: 21 rhigh } $t] \
+        [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 1, res_topmetal1 1, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
+} -result {0 1 1 1 1 1}
+
+# the ring's tie to VSS is compared: the kit's LVS sees the ring as its
+# substrate tie ptap1 (SUB metal to substrate); with the Metal1 jumper from
+# the riser onto the ring left out, the ring's metal is a net of its own
+test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
+    lassign [cl_in nosub central_layout -fault nosub -drc 0] rc out
+    set t [ce_report nosub]
+    list $rc [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \S+ \(A=249.536 P=623.84\) \| schematic PTAP1 XSTK.RING \(A=249.536 P=623.84\)$} $t] \
+        [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout \S+\.SUB \| schematic -$} $t] \
+        [regexp {central block layout sign-off failed} $out]
+} -result {1 1 1 1 1 1}
 
 test central-layout-fault-noret "planted fault: RET strap left out -> LVS fails" -body {
     lassign [cl_in noret central_layout -fault noret -drc 0] rc out
     set t [ce_report noret]
-    list $rc [regexp -line {^lvs\tFAIL} $t]
-} -result {1 1}
+    list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^kit_lvs\tFAIL\t} $t]
+} -result {1 1 1}
 
 cleanupTests

@@ -1,15 +1,19 @@
 # layout_stack.test -- layout and sign-off of the diode stack (issue 5).
 #   * the 4x4: drawn, DRC clean on the kit's full KLayout deck (main + extra
-#     rules + antenna) and in Magic, LVS match with pins and sizes, guard ring
+#     rules + antenna) and in Magic, LVS match with pins and sizes on both
+#     netgen and the kit's KLayout LVS (run_lvs.py, issue 13), guard ring
 #     proven, extracted view simulated (cpad_2g4, rl_5g at tt through the
 #     checker);
 #   * the five planted faults, each caught by its check:
-#       short one series diode (4x4)   -> LVS fails; extracted cpad_2g4 at ss
-#                                         breaks its limit (checker fails)
-#       open a series node (tiny)      -> LVS fails
+#       short one series diode (4x4)   -> LVS fails (netgen and kit); extracted
+#                                         cpad_2g4 at ss breaks its limit
+#       open a series node (tiny)      -> LVS fails (netgen and kit)
 #       spacing below M1.b (tiny)      -> DRC fails (Magic and KLayout)
-#       no guard ring (tiny)           -> guard-ring check fails (LVS still matches)
-#       one finger mis-sized (tiny)    -> LVS property error
+#       no guard ring (tiny)           -> guard-ring check fails; netgen still
+#                                         matches, the kit's LVS misses the
+#                                         ring's substrate tie ptap1
+#       one finger mis-sized (tiny)    -> LVS property error (netgen), the
+#                                         finger's parameters (kit)
 #   * clear errors on bad requests.
 # tiny = tests/cases/layout/tiny.stack (2 diodes per string: fast checks).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -48,6 +52,17 @@ test layout-4x4-lvs-pins "4x4: LVS compares the four pins and the device sizes" 
         [regexp {dpantenna \(64->8\)} $t]
 } -result {1 1 1 1 1 1}
 
+test layout-4x4-kit-lvs "4x4: the kit's LVS matches: diodes, force metal, the ring's substrate tie, the four pins" -body {
+    set fh [open [file join $base ok stacks s4x4 layout lvs.txt]]; set t [read $fh]; close $fh
+    set fh [open [file join $base ok stacks s4x4 layout kit_lvs s4x4_extracted.cir]]; set x [read $fh]; close $fh
+    list [regexp -line {^lvs\tmatch$} $t] [regexp -line {^kit_lvs\tmatch$} $t] \
+        [regexp {kit LVS s4x4: match \(run_lvs.py --run_mode=deep} $::out_lvs] \
+        [regexp -line {^\.SUBCKT s4x4( (SUB|RET|SENSE|PAD)){4}$} $x] \
+        [regexp -all -line {^D\S+ .* dpantenna A=29.1312p P=48.76u m=8$} $x] \
+        [regexp -line {^\S+ SENSE PAD res_topmetal1 .*L=7.335u W=4u} $x] \
+        [regexp -line {^R\S+ SUB \S+ ptap1 } $x]
+} -result {1 1 1 1 8 1 1}
+
 test layout-4x4-extracted "4x4: extracted view passes cpad_2g4 and rl_5g at tt" -body {
     lassign [sp_in ok pex $s4] rc1 out1
     lassign [sp_in ok bench stack_sp $s4 -view extracted -corners tt] rc2 out2
@@ -72,15 +87,16 @@ test layout-fault-short "short one series diode of the 4x4: LVS fails, extracted
     lassign [sp_in short bench stack_sp $s4 -view extracted -corners ss] rc3 out3
     lassign [sp_in short check -require cpad_2g4 -corners ss] rc4 out4
     puts $out3
-    list $rc0 $rc1 [regexp {LVS s4x4: FAIL} $out1] $rc2 $rc3 $rc4 \
+    list $rc0 $rc1 [regexp {LVS s4x4: FAIL} $out1] [regexp {kit LVS s4x4: FAIL} $out1] $rc2 $rc3 $rc4 \
         [regexp {s4x4\s+extracted\s+ss\s+125\s+cpad_2g4\s+[0-9.]+\s+<=200\s+\S+\s+\S+\s+\S+\s+no} $out4]
-} -result {0 1 1 0 0 1 1}
+} -result {0 1 1 1 0 0 1 1}
 
 test layout-fault-open "open a series node: LVS fails" -body {
     sp_in open layout $tiny -fault open
     lassign [sp_in open lvs $tiny] rc out
-    list $rc [regexp {LVS tiny: FAIL} $out]
-} -result {1 1}
+    list $rc [regexp {LVS tiny: FAIL} $out] [regexp {kit LVS tiny: FAIL} $out] \
+        [regexp {stackpad lvs: LVS failed \(netgen and kit\)} $out]
+} -result {1 1 1 1}
 
 test layout-fault-spacing "a Metal1 spacing below M1.b: Magic and KLayout DRC fail" -body {
     sp_in spacing layout $tiny -fault spacing
@@ -89,19 +105,24 @@ test layout-fault-spacing "a Metal1 spacing below M1.b: Magic and KLayout DRC fa
     list $rc1 [regexp {M1\.b} $out1] $rc2 [regexp {M1\.b: [1-9]} $out2]
 } -result {1 1 1 1}
 
-test layout-fault-noring "no guard ring: the ring check fails, LVS still matches" -body {
+test layout-fault-noring "no guard ring: the ring check fails; netgen matches, the kit's LVS misses the ring's tie" -body {
     sp_in noring layout $tiny -fault noring
     lassign [sp_in noring guard $tiny] rc1 out1
     lassign [sp_in noring lvs $tiny] rc2 out2
-    list $rc1 [regexp {RESULT p_SUB_closed 0} $out1] $rc2
-} -result {1 1 0}
+    list $rc1 [regexp {RESULT p_SUB_closed 0} $out1] $rc2 [regexp {LVS tiny: match} $out2] \
+        [regexp {kit LVS tiny: FAIL} $out2] \
+        [regexp {device mismatch: tiny: layout - \| schematic PTAP1 RING } $out2] \
+        [regexp {stackpad lvs: LVS failed \(kit\)} $out2]
+} -result {1 1 1 1 1 1 1}
 
 test layout-fault-size "one finger 20 % short: LVS property error" -body {
     sp_in size layout $tiny -fault size
     lassign [sp_in size lvs $tiny] rc out
     set fh [open [file join $base size stacks tiny layout comp.out]]; set t [read $fh]; close $fh
-    list $rc [regexp {property errors} $out] [regexp {Property errors were found} $t]
-} -result {1 1 1}
+    list $rc [regexp {property errors} $out] [regexp {Property errors were found} $t] \
+        [regexp {property error: layout dpantenna:\S+ vs\. schematic dpantenna:F1_2_1: w circuit1: 9.36e-05 circuit2: 9.6e-05} $out] \
+        [regexp {device parameters differ: tiny: layout dpantenna \S+ \(A=15.12 P=26.52 m=7\) \| schematic DPANTENNA F1_2_1 \(A=15.12 P=26.52 m=8\)} $out]
+} -result {1 1 1 1 1}
 
 test layout-tiny-clean "the tiny stack itself is clean (the faults above are the only difference)" -body {
     set res {}

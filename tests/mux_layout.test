@@ -1,6 +1,7 @@
 # mux_layout.test -- layout sign-off of the mux slice and the scan register
 # (issue 7): Magic generators, the kit's full KLayout DRC deck (0 errors),
-# Magic DRC, netgen LVS (pins and sizes, comp.out parsed), extraction with C;
+# Magic DRC, netgen LVS (pins and sizes, comp.out parsed) and the kit's
+# KLayout LVS (run_lvs.py, both must match), extraction with C;
 # mux_ron and mux_off at tt ss ff and the pattern test (tt) on the extracted
 # view.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -14,11 +15,12 @@ test mux-signoff "both layouts clean, extracted benches run, pattern passes" -bo
     foreach b {mux scan} n {sp_mux sp_scan8} {
         set fh [open $env(STACKPAD_BUILD)/$b/layout/signoff.txt]; set t [read $fh]; close $fh
         lappend r [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
-            [regexp -line {^lvs\tmatch} $t]
+            [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tmatch\t} $t] \
+            [regexp -all -line {^kit_lvs_problem} $t]
     }
     set fh [open $env(STACKPAD_BUILD)/report/scan/pattern_extracted_tt_10MHz.tsv]; set p [read $fh]; close $fh
     list $rc {*}$r [regexp {0 failed -> PASS} $p]
-} -result {0 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 0 1 1 1 1 0 1}
 
 test mux-extracted-ron "mux_ron on the extracted view passes at tt ss ff" -body {
     lassign [run_sp check -require mux_ron -out $env(STACKPAD_BUILD)/report/ron.tsv \

@@ -1,6 +1,7 @@
 # scan_fault.test -- planted layout fault (issue 7): the register's data line
 # (bit 3's input) shorted to its neighbour track (CLK) in the layout.  LVS
-# must fail, and the pattern test on the extracted view must fail.
+# (netgen and the kit's) must fail, and the pattern test on the extracted
+# view must fail.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) scan_fault]
 file delete -force $env(STACKPAD_BUILD)
@@ -12,8 +13,9 @@ test scan-fault-short-data "data line shorted: LVS fails, extracted pattern test
     lassign [run_sp bench scan_pattern [file join $cases stacks s4x4.stack] -corners tt -view extracted] rc3 out3
     puts $out3
     set fh [open $env(STACKPAD_BUILD)/report/scan/pattern_extracted_tt_10MHz.tsv]; set p [read $fh]; close $fh
-    list $rc1 [regexp -line {^lvs\tFAIL} $out1] [regexp -line {^klayout_drc_full\t0$} $out1] $rc2 $rc3 \
+    list $rc1 [regexp -line {^lvs\tFAIL} $out1] [regexp -line {^kit_lvs\tFAIL\t} $out1] \
+        [regexp -line {^klayout_drc_full\t0$} $out1] $rc2 $rc3 \
         [regexp {checks, ([1-9]\d*) failed -> FAIL} $p]
-} -result {1 1 1 0 1 1}
+} -result {1 1 1 1 0 1 1}
 
 cleanupTests
