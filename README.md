@@ -132,9 +132,11 @@ twice the largest run measured, the long form's clamp glitch deck at 120026; a b
 its own); the DC iteration limits are ngspice's (itl1 100, itl2 50, itl4 10), except the stack
 benches' operating points, which state itl1 = 2000 (the extracted long strings at -40 C need up
 to about 900 Newton iterations). KLayout runs with one thread (`run_drc.py --mp=1
---density_thr=1`; the project's own KLayout scripts are single-threaded and say so). Magic's,
-netgen's and KLayout's results are parsed, not their exit codes (netgen and run_drc.py exit 0
-on failures).
+--density_thr=1`; `run_lvs.py` has no thread switch and its deck sets no threads, so its LVS
+runs on one: measured; the project's own KLayout scripts are single-threaded and say so).
+Magic's, netgen's and KLayout's results are parsed, not their exit codes (netgen, run_drc.py
+and run_lvs.py exit 0 on failures: the kit LVS's verdict is its deck's log line checked against
+run_lvs.py's summary, the differences are read from its `.lvsdb`).
 
 ## Short forms: what CI drops
 
@@ -180,8 +182,12 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 `tclsh stackpad layout|drc|lvs|guard|pex|signoff STACK`: the Magic Tcl generator
 (`layout/stack.tcl`, geometry from `lib/geometry.tcl`) draws the stack into
 `build/stacks/<name>/layout/` (`.mag`, `.gds`, `.png`); `drc` runs the kit's KLayout deck in full
-(main + extra rules + antenna, no density) and Magic DRC, `lvs` netgen against the LVS form of
-the netlist (`comp.out` judged), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
+(main + extra rules + antenna, no density) and Magic DRC, `lvs` two LVS runs that must both
+match: netgen against the LVS form of the netlist (`comp.out` judged) and the kit's KLayout LVS
+(`run_lvs.py --run_mode=deep`) against the same netlist in the kit's form (issue 13,
+`lib/kitlvs.tcl`; every block's sign-off runs both; known differences with a fix under way are
+listed in `layout/kit_lvs_open.tsv`, today the clamp's 21 rhigh, which the kit's deck does not
+recognise in the GDS yet), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
 `signoff` does all of it plus the stack benches on both views and writes `signoff.md` (cell
 areas, pre/post table and figure). `make` and `make test` sign off every stack of the tile plan. Conventions, the HBM metal rule,
@@ -196,7 +202,7 @@ the N-bit register `sp_scan<N>`, N = max(8, pads in the tile plan), is written b
 `mux_inject`, `mux_load`, `scan_pattern` (transistor-level pattern test, fails on a failed
 check), `scan_standby` (standby report for the tile row), `scan_hold`; reports in
 `build/report/mux/`, `build/report/scan/`. Layout: `tclsh stackpad mux_layout|scan_layout`
-(Magic generators `mux/magic/`, `scan/magic/`; full KLayout deck + Magic DRC, netgen LVS,
+(Magic generators `mux/magic/`, `scan/magic/`; full KLayout deck + Magic DRC, netgen and kit LVS,
 extraction -> `-view extracted`), `tclsh stackpad mux_signoff` (both + the benches on the
 extracted view). Sizing, results, spec problems: `docs/mux-review.md`.
 

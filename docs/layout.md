@@ -71,8 +71,17 @@ over the fingers (0.167 A per finger for 8 fingers).
 
 ## Guard ring
 
-A closed p+ substrate-tap ring (psd Activ 0.80 um, a contact row all round, Metal1 over
-it) around every stack, tied to SUB (the SUB pin is on the ring's Metal1). The latch-up rules
+A closed p+ substrate-tap ring (p+ Activ 0.80 um, a contact row all round, Metal1 over
+it) around every stack, tied to SUB (the SUB pin is on the ring's Metal1). It is drawn as
+Magic's `ptap` type, which Magic writes as p+ Activ + pSD + the kit's Substrate marker (40/0):
+the kit's substrate tie `ptap1`, which the kit's KLayout LVS extracts as a device between the
+ring's metal (TIE) and the substrate (WELL) once a `sub!` text (TEXT 63/0) touches the marker
+(section "Kit LVS"; Magic has no layer that writes TEXT 63/0, so the GDS step
+`::sp::kitlvs::tie_labels`, `layout/tie_labels.py`, adds it to every Substrate polygon of every
+cell of the GDS the flow writes: the stacks and the central block). Magic's extraction (its
+default style, the one the flow uses) treats `ptap` as substrate like `psd`: the extracted view
+and netgen's LVS netlist are unchanged (checked: identical to the `psd` ring's); DRC clean on
+both decks. The latch-up rules
 of the kit (LU.a..LU.d1) ask for no n-well ring here (LU.a: every p+ within 20 um of an n-well
 tie - the n+ stripes are 0.30 um away; the I/O guidelines' double rings concern MOS output
 buffers), so there is none. Check (`layout/guardring.py`, KLayout): for the ring spec
@@ -97,8 +106,9 @@ both.
 
 In the schematic PAD and SENSE are one node except for the force metal (`Rforce PAD SENSE
 0.033`). The layout draws that force metal as a TopMetal1 strap marked as a metal resistor
-(Magic type `rm6`, GDS TopMetal1 + its resistor marker), 4 um wide and RFORCE / 18 mOhm/sq =
-1.83 squares long. Magic extracts it as a resistor PAD-SENSE of 0.033 ohm, so PAD and SENSE
+(Magic type `rm6`, GDS TopMetal1 + its resistor marker), `FORCE_W` = 4 um wide and RFORCE /
+18 mOhm/sq = 1.83 squares long, 7.335 um on the 5 nm grid (`::sp::netlist::force_l`, one
+source for the generator and the kit's LVS form). Magic extracts it as a resistor PAD-SENSE of 0.033 ohm, so PAD and SENSE
 are two nets in both netlists and netgen compares them pin by pin; the SENSE tap leaves the
 top strip on the SENSE side of the marker.
 
@@ -106,8 +116,8 @@ The LVS schematic is `::sp::netlist::stack d lvs` (`tclsh stackpad netlist` give
 simulation form): the same subcircuit with each diode written as `fingers` kit `dpantenna`
 devices (w = finger_w, l = finger_l). Magic's deck has no device for the n-well/p-substrate
 junction, so the LVS netlist has none either: SUB connects to the guard ring only, and netgen
-reports it as a disconnected pin on both sides (matched). The ring check above is what proves
-SUB. netgen exits 0 whatever the result: `comp.out` is judged - the final verdict must be
+reports it as a disconnected pin on both sides (matched). The ring check above proves the ring;
+the kit's LVS (below) compares SUB through the ring's substrate tie `ptap1`. netgen exits 0 whatever the result: `comp.out` is judged - the final verdict must be
 "Circuits match uniquely", and property errors, pin-list changes and black boxes of any cell
 that is not a kit device are failures.
 
@@ -141,15 +151,137 @@ that is not a kit device are failures.
   `spd_rmin` = 0 in section esd and 10 kohm in section leak, where the resolution is 7e-20 A and
   a nA leakage current drops less than 0.1 mV.
 
+## Kit LVS (issue 13)
+
+Every layout sign-off runs two LVS: netgen (above) and the kit's KLayout LVS,
+`libs.tech/klayout/tech/lvs/run_lvs.py`, on the GDS the flow writes. A block's sign-off fails
+when either fails. One call per block, `::sp::kitlvs::check DIR GDS TOP NETLIST ?options?`
+(`lib/kitlvs.tcl`): the stack (`stackpad lvs`, `signoff`), the clamp (`clamp_layout`), the
+central block (`central_layout`), the mux slice and the scan register (`mux_layout`,
+`scan_layout`); a new block (the DC pad) is one more call with its GDS and the netlist it gives
+netgen.
+
+**Run.** `run_lvs.py --layout=GDS --netlist=<dir>/kit_lvs/TOP.cdl --topcell=TOP
+--run_dir=<dir>/kit_lvs --run_mode=deep --no_series_res --no_parallel_res` with the
+`build/venv` python (it imports `klayout.db`; the deck itself runs as `klayout -b -r
+sg13g2.lvs`, HOME and KLAYOUT_HOME private as for every tool). `--no_series_res
+--no_parallel_res` (the README's switches for resistors only) keep every drawn resistor
+segment a device of its own, compared with its schematic line one by one as netgen does (the
+clamp draws its trigger resistor as the schematic's sixteen segments); MOS fingers and diodes
+are still combined (parallel W, area and perimeter add). Threads: run_lvs.py has no thread
+switch and the deck sets none (no `threads()` in `sg13g2.lvs` or its rule decks), so KLayout's
+LVS engine runs one thread: measured 99-100 % of one core on every block (`/usr/bin/time`).
+
+**Netlist view.** The kit's deck reads a kit device only as a SPICE element with the kit's
+model name (`M`, `R`, `C`, `D`; `rule_decks/globals.lvs` PREFIX_MAP); our netlists give kit
+devices as `X` instances, which it would read as subcircuits without a definition, empty black
+boxes. `::sp::kitlvs::convert` writes the kit form from the same text netgen reads (the stack's
+`::sp::netlist::stack d lvs`, `clamp/clamp.spice`, `mux/mux.spice` via `::sp::mux::netlist`,
+`scan/scan.spice` + `::sp::scan::netlist`, `layout/central.spice`), at every run, to
+`<dir>/kit_lvs/TOP.cdl`: each `X` line whose model is a kit device (sg13_hv/lv_nmos/pmos,
+dpantenna, dantenna, rhigh, rppd, rsil, cap_cmim, ptap1, ntap1) becomes the element of that
+device with the same nodes, model and parameters (`XMB ... sg13_hv_nmos w=2000u l=0.45u
+ng=100` -> `MMB ...`; `tests/kit_lvs.test` checks that the two forms hold the same devices);
+other `X` lines stay subcircuit instances. Only two things are added, both devices only the
+kit's deck extracts:
+- the stack's force metal `Rforce`: Magic gives it as a plain resistor value, the kit's deck as
+  `res_topmetal1` with its drawn `w` and `l` (`-metal {Rforce {res_topmetal1 4.00 7.335}}`);
+  a plain resistor without such an entry is refused;
+- the stack's guard ring as the kit's substrate tie, `ptap1` between SUB (TIE) and the
+  substrate `sub!` (WELL), with the drawn ring's area and perimeter from the generator's ring
+  box (`::sp::layout::ring_tie`; the tie's size is the layout's, what LVS checks is what it
+  connects; its A/P are compared as the kit compares them).
+The central block is written flat (`-flat central`): the stack's substrate body is the block's
+substrate, which the clamp's p+ taps tie to VSS, so the global `sub!` is VSS there (`-global
+{sub! VSS}`), and KLayout's `align` flattens the layout's stack and clamp cells to match
+(hierarchically the layout's `s4x4` gets the substrate as a fifth pin, which the stack's
+four-pin subcircuit does not have).
+
+**Verdict.** run_lvs.py exits 0 when the netlists do not match. The verdict is the deck's own
+line in its log `<dir>/kit_lvs/<gds>.log` ("Congratulations! Netlists match." or "ERROR :
+Netlists don't match"; neither = "the deck gave no verdict"), which must agree with
+run_lvs.py's summary (`| Status | PASS |`) and its exit code; what differs is read from the LVS
+database `<gds>.lvsdb` with KLayout's cross-reference (`layout/kit_lvs_report.py`), one line
+per circuit, pin, net, device or subcircuit pair that is not a match, devices with their class,
+name and parameters (after KLayout combined the fingers). Messages (stdout of `stackpad lvs`,
+`kit_lvs.txt` and the block's `signoff.txt`):
+
+```
+kit LVS s4x4: match (run_lvs.py --run_mode=deep, 5.2 s, <dir>/kit_lvs)
+kit LVS tiny: FAIL (run_lvs.py --run_mode=deep, 5.6 s, <dir>/kit_lvs)
+  netlists don't match
+  device parameters differ: tiny: layout dpantenna $3 (A=15.12 P=26.52 m=7) | schematic DPANTENNA F1_2_1 (A=15.12 P=26.52 m=8)
+kit_lvs	match|FAIL|open: ...	<secs> s	<dir>          (signoff.txt, then:)
+kit_lvs_matched	cap_cmim 1, sg13_hv_nmos 3, sg13_hv_pmos 3
+kit_lvs_problem	device mismatch: clamp: layout - | schematic RHIGH RG (w=0.5 l=34 ps=0 b=0 m=1)
+```
+
+(`layout -` / `schematic -`: no counterpart; schematic names are upper case, KLayout's reader's.)
+`stackpad lvs` ends with `LVS failed (netgen)`, `(kit)` or `(netgen and kit)`. netgen's
+property errors now name the devices too (`property error: layout sg13_hv_nmos:0 vs. schematic
+sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 (delta=10.5%, cutoff=1%)`).
+
+**Known differences: `layout/kit_lvs_open.tsv`.** The kit's deck recognises rhigh only under
+nSD and EXTBlock (`rule_decks/res_derivations.lvs`: `polyres_drw & extblock & psd & nsd &
+salblock`), which the clamp's GDS lacks (Magic's rhigh does not write them); branch i13-res
+adds them with a GDS step. Until then the clamp and the central block differ by their 21 rhigh.
+Like `spec/open.tsv` for spec rows, the list names block, device class, count, why and fix; a
+block whose kit LVS differs by exactly its listed differences is reported `FAIL, open` (signoff
+line `kit_lvs	open: 21 rhigh (branch i13-res ...)`, every difference still listed) and its
+sign-off goes on; "exactly": every device difference is a schematic device of a listed class
+without a layout device, as many as listed, and every net difference is a schematic net that
+such a device touches. Any other difference fails (a parameter, a layout-only device or net, a
+pin, another net: the bigfet fault fails the clamp although its rhigh are open), and so does a
+listed row that no longer shows (take it off the list; `tests/kit_lvs.test`). No release while
+a row is listed. Delete the rows to make the two blocks' sign-off fail on them outright.
+
+**Results** (`--run_mode=deep`, one thread, run_lvs.py's wall time incl. KLayout's start):
+
+| block | kit LVS | matched (after combining fingers) | time |
+|---|---|---|---|
+| s4x4 | match | 8 dpantenna (m=8 each), res_topmetal1, ptap1; pins PAD SENSE RET SUB | 5.2 s |
+| s12x12 / s16x16 | match | as the 4x4 | 7.1 / 8.0 s |
+| tiny | match | | 5.5 s |
+| mux slice sp_mux | match | 3 hv nMOS, 3 hv pMOS | 4.9 s |
+| scan register sp_scan8 | match | 162 hv nMOS, 162 hv pMOS (summed over its cells) | 5.6 s |
+| clamp | open: exactly the 21 rhigh (16 x 20 um, RG 34 um, RN1..4 42 um) | 3 hv nMOS (MB 2000 um, MN2, MN3), 3 hv pMOS, the MIM cap | 6.3 s |
+| central | open: the same 21 rhigh | the 8 stack diodes, force metal, ring tie ptap1 (TIE = WELL = VSS), the clamp's MOS and cap | 7.7 s |
+
+**The central block's SUB tie is compared.** The ring's `ptap1` has its TIE on the stack's SUB
+(the ring's metal) and its WELL on the substrate, which is VSS through the clamp's taps; the
+schematic (`central.spice`: the stack's SUB on VSS) gives it VSS on both. With the Metal1 jumper
+from the riser onto the ring left out (planted fault `central_layout -fault nosub`), the ring's
+metal is a net of its own: `kit_lvs_problem	device mismatch: central: layout ptap1 $10
+(A=249.536 P=623.84) | schematic PTAP1 XSTK.RING (A=249.536 P=623.84)` and `net mismatch:
+central: layout $2.SUB | schematic -`; the sign-off fails. netgen still matches (below).
+
+**Where netgen and the kit disagree, and why:**
+- *The SUB tie* (central `nosub`, and the stack's `noring`): Magic's extraction (default
+  style) puts every p+ tap and the substrate on one node, so netgen sees the ring and VSS as one
+  net whether the metal tie is there or not, and a stack without its ring still has SUB on the
+  substrate: netgen matches both. The kit's deck extracts the ring as `ptap1` (TIE and WELL
+  separate) and fails both: `nosub` as above, `noring` with `device mismatch: tiny: layout - |
+  schematic PTAP1 RING`. (Magic's `ngspice(lvs)` extraction style would extract `ptap1` too, but
+  it also changes how every other kit device is written; not used.)
+- *rhigh* (clamp, central): Magic recognises rhigh by its own `xres` type and netgen matches
+  all 21; the kit's deck needs nSD and EXTBlock in the GDS (open, above).
+- *A mis-sized finger* (stack `size`): netgen pairs the finger and reports its `w`; the kit's
+  deck combines equal parallel fingers first, so it reports the diode with one finger fewer
+  (`m=7` against `m=8`) and the short finger as a layout device of its own.
+- *Tolerances*: netgen compares w and l of every device within 1 % (the kit's netgen setup);
+  the kit's deck compares diode A and P within 1 % (`EnDiode`), MOS W and L and the tie's A and
+  P as KLayout's default (exact within rounding), metal resistors by w and l (Magic's netgen
+  form by the value 0.033 ohm). The bigfet fault (10 % of MB's width) fails both.
+
 ## Planted faults (tests/layout_stack.test)
 
 | fault | cell | caught by |
 |---|---|---|
-| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | LVS fails; extracted cpad_2g4 at ss 216.6 fF > 200 fF (checker fails). At tt (199.2 fF) and ff (188.8 fF) the row still passes: the 4x4's capacitance is set by the tubs on the internal nodes as much as by the series chain (design review f), so losing one of four diodes raises it by 12 % only; ss (125 C) has the largest junction capacitance and breaks. |
-| series node f1_1 cut in the gap between two diodes | tiny | LVS fails |
+| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | LVS fails (netgen and kit); extracted cpad_2g4 at ss 216.6 fF > 200 fF (checker fails). At tt (199.2 fF) and ff (188.8 fF) the row still passes: the 4x4's capacitance is set by the tubs on the internal nodes as much as by the series chain (design review f), so losing one of four diodes raises it by 12 % only; ss (125 C) has the largest junction capacitance and breaks. |
+| series node f1_1 cut in the gap between two diodes | tiny | LVS fails (netgen and kit) |
 | Metal1 finger 0.12 um from its neighbour | tiny | Magic DRC (M1.b, M1.e) and KLayout DRC (M1.b) fail |
-| no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; LVS still matches |
-| one p+ finger 20 % short | tiny | LVS property error |
+| no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) |
+| one p+ finger 20 % short | tiny | netgen property error on the finger's w; kit: the diode's parameters differ (m=7 against 8) |
 
 `tiny` = `tests/cases/layout/tiny.stack` (2 diodes per string, 8 fingers of 12 um: small
 and fast; 12 um is about the shortest finger the HBM rule can strap).
@@ -227,8 +359,8 @@ owner.
 
 - `tclsh stackpad signoff tests/cases/stacks/s4x4.stack` (3 corners, sp + leak + hbm on both
   views, full DRC): 81 s.
-- full KLayout deck: 27 s (4x4), 20 s (tiny), ~45 s (16x16); Magic DRC, LVS, extraction
-  under 2 s each.
+- full KLayout deck: 27 s (4x4), 20 s (tiny), ~45 s (16x16); Magic DRC, netgen LVS,
+  extraction under 2 s each; the kit's LVS 5-8 s per block (section "Kit LVS").
 - `TESTS='layout_*.test' taskset -c 0,1 tclsh tests/all.tcl`: about 90 s.
 
 ## Rail clamp `clamp` (issue 5)
@@ -240,7 +372,8 @@ cell); driver `clamp/bench/_layout.tcl`:
 - `tclsh stackpad clamp_layout [-fault bigfet] [-drc 0|1]`: draw, PNG, extraction (LVS
   netlist; R+C simulation view `<build>/clamp/layout/clamp.ext.spice`), Magic DRC, the kit's
   full KLayout deck (main + maximal + antenna, no density), netgen LVS against
-  `clamp/clamp.spice` judged by `::sp::layout::judge_comp`; report
+  `clamp/clamp.spice` judged by `::sp::layout::judge_comp` and the kit's KLayout LVS against
+  the same netlist (section "Kit LVS"); report
   `<build>/clamp/layout/signoff.txt`; exit 1 on any DRC error or LVS failure.
 - `tclsh stackpad clamp_signoff [-form F] [-corners C]`: the above, then `clamp_leak`,
   `clamp_ftrig`, `clamp_tlp`, `clamp_hbm` on both views at tt/ss/ff, schematic against
@@ -248,9 +381,10 @@ cell); driver `clamp/bench/_layout.tcl`:
   `-view extracted` (`::sp::clamp::netlist`); in `clamp_hbm` the RF pad's stack stays in its
   schematic view; in `clamp_ftrig` on the extracted view the big FET is 100 devices, so `ich`
   is reported as the supply current.
-- Test `tests/clamp_layout.test` (about 2.5 min on 2 cores): clean layout, extracted
-  `clamp_leak` through the checker, planted fault `bigfet` (MB drawn with 90 fingers) ->
-  `lvs FAIL` with `property errors`; the central block below and its planted fault.
+- Test `tests/clamp_layout.test` (about 3 min on 2 cores): clean layout, the kit's LVS open
+  on exactly the 21 rhigh, extracted `clamp_leak` through the checker, planted fault `bigfet`
+  (MB drawn with 90 fingers) -> `lvs FAIL` with `property errors` naming MB and the kit's LVS
+  naming MB; the central block below and its planted faults (`noret`, `nosub`).
 
 **Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
 (y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
@@ -294,7 +428,11 @@ diffusion within 11 um of its ring (LU.a/LU.b: 20 um).
 **Results** (`clamp_layout`): Magic DRC 0, KLayout full deck 0 (main, maximal, antenna), LVS
 "Circuits match uniquely" with pins and sizes (103 hv nMOS fingers = MB 100 x 20 + MN2 +
 MN3 2 x 5; 7 hv pMOS fingers; 21 rhigh; 1 cap_cmim). Planted fault `bigfet`: "Netlists match
-uniquely with property errors" -> FAIL. KLayout 0.30.8 crashed once (SIGSEGV in a
+uniquely with property errors" -> FAIL, naming MB (`property error: layout sg13_hv_nmos:0 vs.
+schematic sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002`); the kit's LVS fails too,
+naming MB (`device parameters differ: clamp: layout sg13_hv_nmos $3 (L=0.45 W=1800 rfmode=0) |
+schematic sg13_hv_nmos MB (L=0.45 W=2000 rfmode=0)`) although the clamp's rhigh are listed
+open. Kit LVS of the clean clamp: open, exactly the 21 rhigh (section "Kit LVS"). KLayout 0.30.8 crashed once (SIGSEGV in a
 multi-threaded boolean of the maximal deck) on this cell; the driver runs a deck that did not
 complete once more before it counts as a failure.
 
@@ -340,7 +478,7 @@ the extracted `clamp_leak`.
 
 ## Central block `central` (issue 5, phase 2)
 
-`tclsh stackpad central_layout [-fault noret] [-drc 0|1]` (driver in
+`tclsh stackpad central_layout [-fault noret|nosub] [-drc 0|1]` (driver in
 `clamp/bench/_layout.tcl`, generator `layout/central.tcl`, hand netlist
 `layout/central.spice`): draws the 4x4 stack (`tests/cases/stacks/s4x4.stack`,
 `layout/stack.tcl`) and the clamp, then cell `central` holding both whole as instances:
@@ -349,8 +487,9 @@ the extracted `clamp_leak`.
   TopMetal2 strap as wide as the landing (10 um x 3 um = 30 um^2: 6 A at 0.2 A/um^2);
 - SUB (the stack's guard ring) -> VSS: the VSS bus extended to the left (Metal2..TopMetal2),
   a Metal1+Metal2 riser left of both cells, Metal1 onto the ring's left side. (The p-substrate
-  joins SUB and VSS too; Magic extracts one substrate node, so LVS cannot tell whether this
-  metal tie is there.)
+  joins SUB and VSS too; Magic extracts one substrate node, so netgen cannot tell whether this
+  metal tie is there; the kit's LVS compares it through the ring's substrate tie `ptap1`:
+  planted fault `nosub`, section "Kit LVS".)
 - pins PAD (TopMetal2) and SENSE (TopMetal1) of the stack, VDD and VSS on the clamp's
   TopMetal2 buses.
 
@@ -364,7 +503,9 @@ tile wants it the other way.) LVS reference = the stack's LVS netlist (`::sp::ne
 
 Results: cell 209.2 x 193.5 um (bounding box; the stack 60 x 125 um sits on the left of
 the clamp's 203 x 64 um, the rest is empty); Magic DRC 0, KLayout full deck 0, LVS "Circuits
-match uniquely", pins PAD SENSE VDD VSS. Planted fault `noret` (the RET strap left out):
-"Netlists do not match" -> FAIL. Via arrays of the parent must not overlap the clamp's own
+match uniquely", pins PAD SENSE VDD VSS; kit LVS open on the clamp's 21 rhigh, everything
+else matched (section "Kit LVS"). Planted faults: `noret` (the RET strap left out): "Netlists do
+not match" -> FAIL on both LVS runs; `nosub` (the ring's tie to VSS open): the kit's LVS fails
+on the ring's `ptap1`, netgen matches. Via arrays of the parent must not overlap the clamp's own
 (Magic: "can't abut or partially overlap between subcells"; KLayout: V2.a..TV1.b where the
 cut grids meet): the bus extension's vias stop 0.5 um short of the clamp, the metals overlap.
