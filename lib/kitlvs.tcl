@@ -233,11 +233,6 @@ proc ::sp::kitlvs::expand {subs s map prefix depth {globals {}}} {
 # (the netgen-form text), conversion options as for convert.
 proc ::sp::kitlvs::check {dir gds top netlist args} {
     variable SWITCHES
-    set block $top
-    if {[dict exists $args -block]} {
-        set block [dict get $args -block]
-        dict unset args -block
-    }
     set rdir [file join $dir kit_lvs]
     file delete -force $rdir
     file mkdir $rdir
@@ -251,14 +246,10 @@ proc ::sp::kitlvs::check {dir gds top netlist args} {
         --topcell=$top --run_dir=$rdir {*}$SWITCHES >& $out} msg]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set res [judge $rdir $gds $out $rc]
-    set res [open_items $res $block $cdl]
     dict set res secs $secs
     dict set res dir $rdir
     dict set res cdl $cdl
     set v [expr {[dict get $res ok] ? "match" : "FAIL"}]
-    if {[dict get $res open] ne ""} {
-        set v "FAIL, open: [dict get $res open] ([file tail [openfile]])"
-    }
     dict set res verdict [format "kit LVS %s: %s (run_lvs.py --run_mode=deep, %.1f s, %s)" $top $v $secs $rdir]
     ::sp::sim::write_atomic [file join $dir kit_lvs.txt] [join [report_lines $res] \n]\n
     return $res
@@ -342,105 +333,10 @@ proc ::sp::kitlvs::show {res} {
     foreach r [dict get $res reasons] { puts "  $r" }
 }
 
-# ---------------------------------------------------------------- open items
-# layout/kit_lvs_open.tsv: the kit-LVS differences that are known and have a
-# fix under way, one line per block and device class: block, class, count,
-# why, fix (tab separated, '#' comments).  Like spec/open.tsv for the spec
-# rows: a block whose kit LVS fails with exactly its listed differences is
-# reported "FAIL, open" and its sign-off goes on (the row is the record that
-# it is not met: no release while the list holds a row); any other
-# difference fails it, and so does a listed row that no longer shows (take it
-# off the list).  What "exactly" means: every device difference is a
-# schematic device of a listed class without a layout counterpart, their
-# number is the listed count, and every net difference is a schematic net
-# that a listed device touches (the nets around a missing device cannot
-# match); a parameter difference, a layout-only device or net, a pin, or a
-# net no listed device touches is a failure.
-proc ::sp::kitlvs::openfile {} { return [file join [::sp::root] layout kit_lvs_open.tsv] }
-
-proc ::sp::kitlvs::open_list {} {
-    set f [openfile]
-    set rows {}
-    if {![file exists $f]} { return $rows }
-    set fh [open $f r]; set t [read $fh]; close $fh
-    set n 0
-    foreach l [split $t \n] {
-        incr n
-        if {[string trim $l] eq "" || [string index [string trim $l] 0] eq "#"} continue
-        set c [split $l \t]
-        if {[llength $c] != 5 || ![string is integer -strict [lindex $c 2]] || [lindex $c 2] < 1} {
-            return -code error "$f:$n: expected 5 tab-separated fields block class count why fix (count an integer >= 1): $l"
-        }
-        lappend rows $c
-    }
-    return $rows
-}
-
-# Classes of the devices on each net of a kit-form netlist: dict NET -> classes
-# (upper case, as KLayout reports schematic names).
-proc ::sp::kitlvs::net_classes {cdl} {
-    variable ELEMENT
-    set fh [open $cdl r]; set t [read $fh]; close $fh
-    set m [dict create]
-    foreach l [lines $t] {
-        set f [regexp -all -inline {\S+} $l]
-        set i 1
-        while {$i < [llength $f] && ![dict exists $ELEMENT [lindex $f $i]] && ![string match res_* [lindex $f $i]]} { incr i }
-        if {$i >= [llength $f]} continue
-        set cls [string toupper [lindex $f $i]]
-        foreach n [lrange $f 1 [expr {$i - 1}]] { dict lappend m [string toupper $n] $cls }
-    }
-    return $m
-}
-
-proc ::sp::kitlvs::open_items {res block cdl} {
-    dict set res open ""
-    set rows [lmap r [open_list] { if {[lindex $r 0] ne $block} continue; set r }]
-    if {![llength $rows]} { return $res }
-    if {[dict get $res ok]} {
-        dict set res ok 0
-        dict set res reasons [list "matched, but [file tail [openfile]] lists [join [lmap r $rows {format {%s %s} [lindex $r 2] [lindex $r 1]}] {, }] for $block: take the row off the list"]
-        return $res
-    }
-    set want [dict create]
-    foreach r $rows { dict set want [string toupper [lindex $r 1]] [lindex $r 2] }
-    set nets [net_classes $cdl]
-    set have [dict create]
-    set other {}
-    foreach r [dict get $res reasons] {
-        if {$r eq "netlists don't match" || [regexp {^circuit (mismatch|nomatch):} $r]} continue
-        if {[regexp {^device mismatch: \S+: layout - \| schematic (\S+) } $r -> cls]
-            && [dict exists $want $cls]} {
-            dict incr have $cls
-            continue
-        }
-        if {[regexp {^net mismatch: \S+: layout \S+ \| schematic (\S+)$} $r -> n] && $n ne "-"
-            && [dict exists $nets $n]} {
-            set hit 0
-            foreach c [dict get $nets $n] { if {[dict exists $want $c]} { set hit 1 } }
-            if {$hit} continue
-        }
-        lappend other $r
-    }
-    foreach {c n} $want {
-        set h [expr {[dict exists $have $c] ? [dict get $have $c] : 0}]
-        if {$h != $n} { lappend other "[file tail [openfile]] lists $n $c for $block, the comparison shows $h" }
-    }
-    if {[llength $other]} {
-        dict set res reasons $other
-        return $res
-    }
-    # exactly the listed differences
-    dict set res ok 1
-    dict set res open [join [lmap r $rows {format {%s %s (%s)} [lindex $r 2] [lindex $r 1] [lindex $r 4]}] {, }]
-    return $res
-}
-
 # signoff.txt lines of a result: kit_lvs <match|FAIL> <secs> <dir>, then
 # one kit_lvs_problem line per difference.
 proc ::sp::kitlvs::report_lines {res} {
     set v [expr {[dict get $res ok] ? "match" : "FAIL"}]
-    if {[dict get $res open] ne ""} { set v "open: [dict get $res open]" }
     set L [list [format "kit_lvs\t%s\t%.1f s\t%s" $v [dict get $res secs] [dict get $res dir]] \
         "kit_lvs_matched\t[dict get $res matched]"]
     foreach r [dict get $res reasons] { lappend L "kit_lvs_problem\t$r" }

@@ -2,10 +2,9 @@
 #   * clamp/magic/clamp.tcl drawn; the kit's full KLayout deck (main + extra
 #     rules + antenna) and Magic's deck report 0 errors; netgen LVS against
 #     clamp/clamp.spice matches with pins and device sizes; the kit's KLayout
-#     LVS (issue 13) matches every MOS and the MIM cap and differs exactly by
-#     the 21 rhigh its deck does not recognise yet (listed open in
-#     layout/kit_lvs_open.tsv until branch i13-res); the extracted R+C view
-#     runs the leakage bench and passes clamp_leak through the checker;
+#     LVS (issue 13) matches every device, the 21 rhigh included; the
+#     extracted R+C view runs the leakage bench and passes clamp_leak through
+#     the checker;
 #   * planted fault bigfet: the big nMOS drawn with 90 fingers instead of 100
 #     -> both LVS runs name MB (netgen: w 0.0018 against 0.002; kit: W 1800
 #     against 2000) and the command fails.
@@ -45,17 +44,13 @@ test clamp-layout-clean "clamp: full KLayout DRC 0, Magic DRC 0, LVS match" -bod
         [regexp -line {^gds_rhigh\t21 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: -$} $t]
 } -result {0 1 1 1 1 1}
 
-# the kit's LVS of the same layout: the MOS devices and the MIM cap match,
-# the difference is exactly the 21 rhigh (schematic devices without a layout
-# device: the deck needs nSD and EXTBlock over them), listed open
-test clamp-layout-kit-lvs "clamp: kit LVS differs exactly by the 21 rhigh (listed open), everything else matches" -body {
+# the kit's LVS of the same layout: every device matches, the 21 rhigh as
+# rhigh of the drawn sizes (the GDS step's nSD and EXTBlock over them)
+test clamp-layout-kit-lvs "clamp: kit LVS matches, 21 rhigh among the devices" -body {
     set t [cl_report ok]
-    set dev [regexp -all -line {^kit_lvs_problem\tdevice } $t]
-    set rh [regexp -all -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH \S+ \(w=0.5 l=(20|34|42) } $t]
-    set other [regexp -all -line {^kit_lvs_problem\t(?!device mismatch: clamp: layout - \| schematic RHIGH |net mismatch: clamp: |circuit nomatch: |netlists don't match).*$} $t]
-    list [regexp -line {^kit_lvs\topen: 21 rhigh \(branch i13-res} $t] $dev $rh $other \
-        [regexp -line {^kit_lvs_matched\tcap_cmim 1, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
-} -result {1 21 21 0 1}
+    list [regexp -line {^kit_lvs	match	} $t] [regexp -all -line {^kit_lvs_problem	} $t] \
+        [regexp -line {^kit_lvs_matched	cap_cmim 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
+} -result {1 0 1}
 
 test clamp-layout-extracted-leak "extracted clamp view: clamp_leak at tt passes the checker" -body {
     lassign [cl_in ok bench clamp_leak [file join $cases stacks s4x4.stack] -corners tt -view extracted] rc out
@@ -113,7 +108,7 @@ if out:
     return [exec [::sp::layout::pyexe] -c $code $gds $plant $out]
 }
 
-test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; Magic's side still matches" -body {
+test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; the kit's LVS names XR16, Magic's side still matches" -body {
     lassign [cl_in rnolayers clamp_layout -fault rnolayers -drc 0] rc out
     if {$rc} { puts $out }
     set t [cl_report rnolayers]
@@ -125,8 +120,10 @@ test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and
     }
     list $rc [regexp -line {^gds_rhigh\t20 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: XR16:rhigh_\w+_nolayers$} $t] \
         [llength $lines] $with [lindex $without 0] [string match *_nolayers [lindex $without 1]] \
-        [regexp -line {^lvs\tmatch} $t]
-} -result {0 1 21 20 XR16 1 1}
+        [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH XR16 \(} $t] \
+        [regexp -all -line {^kit_lvs_problem\tdevice } $t]
+} -result {1 1 21 20 XR16 1 1 1 1 1}
 
 test clamp-layout-rhi-applies "kit's full deck on the rnolayers GDS with XRG's EXTBlock 5 nm short: exactly Rhi.e, once" -body {
     set dir [file join $::base rnolayers rhi]
@@ -149,8 +146,8 @@ test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS m
     if {$rc} { puts $out }
     set t [ce_report central]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
-        [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\topen: 21 rhigh } $t] \
-        [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 1, res_topmetal1 1, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
+        [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tmatch\t} $t] \
+        [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 1, res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
 } -result {0 1 1 1 1 1}
 
 # the ring's tie to VSS is compared: the kit's LVS sees the ring as its

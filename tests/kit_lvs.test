@@ -3,8 +3,9 @@
 # The runs themselves are in the layout tests, on the layouts they draw
 # anyway: layout_stack.test (the 4x4 matches; the stack's faults fail it),
 # mux_layout.test (mux slice and scan register match), scan_fault.test,
-# clamp_layout.test (the clamp and the central block: exactly the 21 rhigh
-# open, bigfet named by both runs, the central SUB tie compared).
+# clamp_layout.test (the clamp and the central block match, the 21 rhigh
+# included; bigfet named by both runs, rnolayers names XR16, the central SUB
+# tie compared).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -65,50 +66,6 @@ test kit-form-refusals "what the kit's LVS cannot compare is refused with the li
     catch {::sp::kitlvs::convert ".subckt a x\n.ends" -nosuch 1} m; lappend r [regexp {unknown option -nosuch} $m]
     set r
 } -result {1 1 1 1 1}
-
-# the open list: a block's kit LVS that differs exactly by its listed
-# differences is "open"; anything else, or a listed row that no longer
-# shows, fails (cases built from the clamp's real messages)
-set cdl [file join $env(STACKPAD_BUILD) kit_lvs_test.cdl]
-file mkdir [file dirname $cdl]
-set fh [open $cdl w]
-puts $fh [::sp::kitlvs::convert [slurp [file join $repo clamp clamp.spice]]]
-close $fh
-proc judged {reasons} {
-    set r [dict create ok 0 reasons $reasons]
-    return [::sp::kitlvs::open_items $r clamp $::cdl]
-}
-set rh {}
-foreach n {R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 RG RN1 RN2 RN3 RN4} {
-    lappend rh "device mismatch: clamp: layout - | schematic RHIGH $n (w=0.5 l=20 ps=0 b=0 m=1)"
-}
-set common [list "netlists don't match" "circuit nomatch: layout clamp | schematic CLAMP" \
-    "net mismatch: clamp: layout - | schematic N1A" "net mismatch: clamp: layout G | schematic G"]
-
-test kit-open-exact "clamp: exactly the 21 listed rhigh -> open" -body {
-    set r [judged [concat $common $rh]]
-    list [dict get $r ok] [regexp {^21 rhigh \(branch i13-res} [dict get $r open]]
-} -result {1 1}
-
-test kit-open-extra "clamp: the 21 rhigh and MB's width -> fails, naming MB" -body {
-    set r [judged [concat $common $rh [list "device parameters differ: clamp: layout sg13_hv_nmos \$3 (L=0.45 W=1800 rfmode=0) | schematic sg13_hv_nmos MB (L=0.45 W=2000 rfmode=0)"]]]
-    list [dict get $r ok] [dict get $r open] [dict get $r reasons]
-} -result {0 {} {{device parameters differ: clamp: layout sg13_hv_nmos $3 (L=0.45 W=1800 rfmode=0) | schematic sg13_hv_nmos MB (L=0.45 W=2000 rfmode=0)}}}
-
-test kit-open-count "clamp: 20 rhigh where 21 are listed -> fails" -body {
-    set r [judged [concat $common [lrange $rh 1 end]]]
-    list [dict get $r ok] [dict get $r reasons]
-} -result {0 {{kit_lvs_open.tsv lists 21 RHIGH for clamp, the comparison shows 20}}}
-
-test kit-open-net "clamp: a net no missing resistor touches differs -> fails" -body {
-    set r [judged [concat $common $rh [list "net mismatch: clamp: layout N2 | schematic N2"]]]
-    list [dict get $r ok] [dict get $r reasons]
-} -result {0 {{net mismatch: clamp: layout N2 | schematic N2}}}
-
-test kit-open-gone "clamp matches while the list holds its row -> fails: take it off" -body {
-    set r [::sp::kitlvs::open_items [dict create ok 1 reasons {}] clamp $cdl]
-    list [dict get $r ok] [regexp {lists 21 rhigh for clamp: take the row off the list} [dict get $r reasons]]
-} -result {0 1}
 
 test kit-judge-log "a run is judged on the deck's log and run_lvs.py's summary, not its exit code" -body {
     set d [file join $env(STACKPAD_BUILD) kit_judge]

@@ -241,7 +241,7 @@ proc ::sp::cllay::lvs {tg} {
 # The kit's LVS of the clamp against clamp/clamp.spice (lib/kitlvs.tcl).
 proc ::sp::cllay::kit_lvs {tg} {
     set fh [open [file join [::sp::root] clamp clamp.spice] r]; set t [read $fh]; close $fh
-    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] clamp $t -block clamp]
+    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] clamp $t]
 }
 
 # Sum of drawn MOS widths and counts of the kit devices in an LVS netlist.
@@ -406,7 +406,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     # ring's ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit LVS)
     set fh [open $ref r]; set reftext [read $fh]; close $fh
     lassign [lrange [::sp::layout::kit_netlist $stg] 1 end] - metal - extra
-    set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext -block central \
+    set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext \
         -metal $metal -extra $extra -flat central -global {sub! VSS}]
     lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
     set info {}
