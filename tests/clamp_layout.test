@@ -108,7 +108,7 @@ if out:
     return [exec [::sp::layout::pyexe] -c $code $gds $plant $out]
 }
 
-test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; the kit's LVS names XR16, Magic's side still matches" -body {
+test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; the kit's LVS names R16 (XR16), Magic's side still matches" -body {
     lassign [cl_in rnolayers clamp_layout -fault rnolayers -drc 0] rc out
     if {$rc} { puts $out }
     set t [cl_report rnolayers]
@@ -121,7 +121,7 @@ test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and
     list $rc [regexp -line {^gds_rhigh\t20 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: XR16:rhigh_\w+_nolayers$} $t] \
         [llength $lines] $with [lindex $without 0] [string match *_nolayers [lindex $without 1]] \
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH XR16 \(} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH R16 \(w=0.5 l=20 } $t] \
         [regexp -all -line {^kit_lvs_problem\tdevice } $t]
 } -result {1 1 21 20 XR16 1 1 1 1 1}
 
