@@ -93,6 +93,23 @@ proc ::sp::layout::info_of {tg} {
     return $info
 }
 
+# Run a Magic generator into target tg's fresh folder: source each file of
+# sources, then call (a Tcl command inside Magic; an error it raises becomes
+# a STACKPAD-ERROR line, a failure); the generator must write the GDS.  Then
+# the PNG <name>.png (KLayout; a failed render is logged in render.log, not
+# a failure).  For the blocks drawn by one call (clamp, mux, scan, dcpad).
+proc ::sp::layout::generate {tg sources call} {
+    set dir [dict get $tg dir]
+    file delete -force $dir
+    file mkdir $dir
+    set s [lmap f $sources {list source $f}]
+    lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"
+    magic $dir draw [join $s \n]
+    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    catch {::sp::hexec klayout -b -r [file join [::sp::root] layout render.py] \
+        -rd gds=[dict get $tg gds] -rd png=[file join $dir [dict get $tg name].png] >& [file join $dir render.log]}
+}
+
 proc ::sp::layout::render {tg} {
     set png [file join [dict get $tg dir] [dict get $tg name].png]
     ::sp::hexec klayout -b -r [file join [::sp::root] layout render.py] \
@@ -242,10 +259,31 @@ proc ::sp::layout::judge_comp {out top} {
     return [list [expr {[llength $bad] == 0}] [lsort -unique $bad]]
 }
 
+# The DRC and LVS lines of a block's signoff.txt: both decks' counts and
+# rules (drc: {nmag why nkl rules}), the LVS verdict and its problems (lvs:
+# {ok reasons}) with netgen's comp.out.
+proc ::sp::layout::check_lines {drc lvs comp} {
+    lassign $drc nmag why nkl rules
+    lassign $lvs lok lwhy
+    set L [list "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
+    foreach w $why { lappend L "magic_rule\t$w" }
+    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$comp"
+    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+    return $L
+}
+
+# "cell" line of a signoff.txt: the bounding box {x1 y1 x2 y2} (um).
+proc ::sp::layout::cell_line {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]
+}
+
 # ---------------------------------------------------------------- guard ring
-proc ::sp::layout::guard {tg} {
+# rings: the ring specs of layout/guardring.py (TYPE:NET:WHAT ...); a stack's
+# is its p+ ring on SUB round every n-well and diffusion.
+proc ::sp::layout::guard {tg {rings "p:SUB:nwell,diff"}} {
     need $tg gds
-    set rings "p:SUB:nwell,diff"
     set out [::sp::hexec klayout -b -r [file join [::sp::root] layout guardring.py] \
         -rd gds=[dict get $tg gds] -rd cell=[dict get $tg name] -rd rings=$rings 2>@1]
     set lines [lmap l [split $out \n] {expr {[string match RESULT* $l] ? $l : [continue]}}]
@@ -280,18 +318,8 @@ proc ::sp::layout::pex {tg} {
     set lvsnet [extract_lvs $tg]
     set rf [force_r $lvsnet]
     lassign [dict get $info force] fx1 fy1 fx2 fy2
-    file copy -force [dict get $tg mag] [file join $pdir $name.mag]
-    magic $pdir pex [join [list \
-        "load $name" "select top cell" \
-        "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" "erase [dict get $info forcelayer]" \
-        "extract all" \
-        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $pdir $name.rc.spice]" \
-        "ext2sim labels on" "ext2sim" \
-        "extresist tolerance 10" "extresist all" \
-        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
-        "ext2spice -o [file join $pdir $name.pex.spice]"] \n]
-    set raw [file join $pdir $name.pex.spice]
-    if {![file exists $raw]} { return -code error "magic wrote no $raw" }
+    set raw [magic_rc $tg $pdir [list "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
+        "erase [dict get $info forcelayer]"]]
     # node nearest to the top end of the force metal (where it joins the landing)
     set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \
         [expr {($fx1+$fx2)/2.0}] $fy2]
@@ -300,6 +328,27 @@ proc ::sp::layout::pex {tg} {
     set path [file join [::sp::stackdir $name] $name.ext.spice]
     ::sp::sim::write_atomic $path $text
     return $path
+}
+
+# Magic's R+C extraction of a copy of tg's cell in pdir: the Magic commands
+# pre edit the copy first; the plain extraction with coupling capacitances
+# -> <name>.rc.spice; then the commands mid (edits extresist must not see,
+# the cell re-extracted after them); then extresist -> <name>.pex.spice,
+# whose path is returned, and <name>.res.ext (the resistor network's nodes).
+proc ::sp::layout::magic_rc {tg pdir pre {mid {}}} {
+    set name [dict get $tg name]
+    file copy -force [dict get $tg mag] [file join $pdir $name.mag]
+    set s [list "load $name" "select top cell" {*}$pre "extract all" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $pdir $name.rc.spice]"]
+    if {[llength $mid]} { lappend s {*}$mid "select top cell" "extract all" }
+    lappend s "ext2sim labels on" "ext2sim" \
+        "extresist tolerance 10" "extresist all" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
+        "ext2spice -o [file join $pdir $name.pex.spice]"
+    magic $pdir pex [join $s \n]
+    set raw [file join $pdir $name.pex.spice]
+    if {![file exists $raw]} { return -code error "magic wrote no $raw" }
+    return $raw
 }
 
 proc ::sp::layout::force_r {lvsnet} {
@@ -344,67 +393,13 @@ proc ::sp::layout::ext_aliases {ext} {
 }
 
 proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
-    set fh [open $raw r]; set t [read $fh]; close $fh
-    set fh [open $rc r]; set tc [read $fh]; close $fh
-    regsub -all {\n\+} $tc { } tc
-    # join continuation lines
-    regsub -all {\n\+} $t { } t
     set out {}
     lappend out "* stack $name -- extracted view (Magic R+C extraction of the generated layout); build product, do not edit"
     lappend out "* p+ fingers -> spd_pn, n-well tubs -> spd_nw (models/stackpad.lib); substrate network merged into SUB;"
     lappend out "* force metal Rforce = Magic's resistance of the drawn TopMetal1 strap (docs/layout.md)"
     lappend out ".subckt $name PAD SENSE RET SUB"
-    set nd 0; set nr 0; set nc 0
-    set sub {^SUB(\.\S+)?$}
-    foreach line [split $t \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string match {\**} $line] || [string match .* $line]} continue
-        set f [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $f 0] {
-            X* {
-                if {[lindex $f 3] ne "dpantenna"} {
-                    return -code error "unexpected device in extraction: $line"
-                }
-                set p [dict create]
-                foreach kv [lrange $f 4 end] {
-                    lassign [split $kv =] k v
-                    dict set p $k [expr {[string map {u e-6} $v] * 1e6}]
-                }
-                lappend out [format "%s %s %s spd_pn nf=1 w=%.4g l=%.4g" [lindex $f 0] \
-                    [lindex $f 1] [lindex $f 2] [dict get $p w] [dict get $p l]]
-                incr nd
-            }
-            R* {
-                lassign $f n a b v
-                if {[regexp $sub $a]} { set a SUB }
-                if {[regexp $sub $b]} { set b SUB }
-                if {$a eq $b} continue
-                lappend out "$n $a $b {max($v, spd_rmin)}"
-                incr nr
-            }
-            C* {
-                # extresist's own node capacitances ignore shielding (each
-                # metal of a stack counted to the substrate): the capacitances
-                # come from the plain extraction instead (below)
-                continue
-            }
-            default {
-                return -code error "unexpected line in extraction: $line"
-            }
-        }
-    }
-    # capacitances of the plain extraction (shielding, coupling), lumped at
-    # each net's root node of the resistor network
-    foreach line [split $tc \n] {
-        set f [regexp -all -inline {\S+} [string trim $line]]
-        if {![string match C* [lindex $f 0]]} continue
-        lassign $f n a b v
-        if {[regexp $sub $a]} { set a SUB }
-        if {[regexp $sub $b]} { set b SUB }
-        if {$a eq $b} continue
-        lappend out "C_$n $a $b $v"
-        incr nc
-    }
+    lassign [pex_body $raw $rc {^SUB(\.\S+)?$} SUB {dpantenna spd_pn}] body nd nr nc
+    lappend out {*}$body
     # n-well tubs: drawn size from lib/geometry.tcl (the generator's source)
     set i 0
     foreach tub [dict get $info tubs] {
@@ -423,6 +418,70 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
     lappend out ".ends $name"
     lappend out "* $nd fingers, $i tubs, $nr resistors, $nc capacitors"
     return [join $out \n]\n
+}
+
+# The body of an extracted view from Magic's R+C netlist raw: every device
+# through devmap (kit device -> model; each becomes "<model> nf=1 w l" at
+# its own nodes of the metal network; any other device is an error), every
+# resistor written {max(R, spd_rmin)}; the capacitances from the plain
+# extraction rc (extresist's own node capacitances ignore shielding, each
+# metal of a stack counted to the substrate), lumped at each net's root
+# node.  Nodes matching subre (none when "") are merged into subnet.
+# Returns {lines ndevices nresistors ncapacitors}.
+proc ::sp::layout::pex_body {raw rc subre subnet devmap} {
+    set fh [open $raw r]; set t [read $fh]; close $fh
+    set fh [open $rc r]; set tc [read $fh]; close $fh
+    # join continuation lines
+    regsub -all {\n\+} $tc { } tc
+    regsub -all {\n\+} $t { } t
+    set out {}
+    set nd 0; set nr 0; set nc 0
+    foreach line [split $t \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line] || [string match .* $line]} continue
+        set f [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $f 0] {
+            X* {
+                if {![dict exists $devmap [lindex $f 3]]} {
+                    return -code error "unexpected device in extraction: $line"
+                }
+                set p [dict create]
+                foreach kv [lrange $f 4 end] {
+                    lassign [split $kv =] k v
+                    dict set p $k [expr {[string map {u e-6 m e-3} $v] * 1e6}]
+                }
+                lappend out [format "%s %s %s %s nf=1 w=%.4g l=%.4g" [lindex $f 0] \
+                    [lindex $f 1] [lindex $f 2] [dict get $devmap [lindex $f 3]] [dict get $p w] [dict get $p l]]
+                incr nd
+            }
+            R* {
+                lassign $f n a b v
+                if {$subre ne "" && [regexp $subre $a]} { set a $subnet }
+                if {$subre ne "" && [regexp $subre $b]} { set b $subnet }
+                if {$a eq $b} continue
+                lappend out "$n $a $b {max($v, spd_rmin)}"
+                incr nr
+            }
+            C* {
+                # extresist's own node capacitances: not used (above)
+                continue
+            }
+            default {
+                return -code error "unexpected line in extraction: $line"
+            }
+        }
+    }
+    foreach line [split $tc \n] {
+        set f [regexp -all -inline {\S+} [string trim $line]]
+        if {![string match C* [lindex $f 0]]} continue
+        lassign $f n a b v
+        if {$subre ne "" && [regexp $subre $a]} { set a $subnet }
+        if {$subre ne "" && [regexp $subre $b]} { set b $subnet }
+        if {$a eq $b} continue
+        lappend out "C_$n $a $b $v"
+        incr nc
+    }
+    return [list $out $nd $nr $nc]
 }
 
 # ---------------------------------------------------------------- commands

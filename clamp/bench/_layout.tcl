@@ -26,18 +26,9 @@ proc ::sp::cllay::target {} {
 }
 
 proc ::sp::cllay::draw {tg fault} {
-    set dir [dict get $tg dir]
-    file delete -force $dir
-    file mkdir $dir
     set root [::sp::root]
-    set s [list "source [list [file join $root layout magic_util.tcl]]" \
-        "source [list [file join $root clamp magic clamp.tcl]]" \
-        "if {\[catch {::clamp::main [list $dir] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"]
-    ::sp::layout::magic $dir draw [join $s \n]
-    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
-    set png [file join $dir clamp.png]
-    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
-        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+    ::sp::layout::generate $tg [list [file join $root layout magic_util.tcl] [file join $root clamp magic clamp.tcl]] \
+        "::clamp::main [list [dict get $tg dir]] [list $fault]"
 }
 
 # LVS netlist (no parasitics) and the simulation view with R and C.
@@ -250,18 +241,15 @@ proc ::sp::cllay::run {fault drc} {
     set info {}
     source [file join $dir clamp.layout.tcl]
     lassign [extract $tg] what nr nc
-    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
-    lassign [lvs $tg] lok lwhy
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
+    set dr [::sp::cllay::drc $tg $drc]
+    lassign $dr nmag - nkl
+    set lv [lvs $tg]
+    set lok [lindex $lv 0]
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out]]]
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
@@ -361,18 +349,15 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set fh [open [file join $root clamp clamp.spice]]; set cl [read $fh]; close $fh
     set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
     ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
-    lassign [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central] lok lwhy
-    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
+    set lv [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central]
+    set lok [lindex $lv 0]
+    set dr [::sp::cllay::drc $tg $drc]
+    lassign $dr nmag - nkl
     set info {}
     source [file join $dir central.layout.tcl]
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off central (issue 5): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out]]]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
     return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}] $L]

@@ -51,10 +51,8 @@ proc ::sp::mxlay::schematic {tg} {
 }
 
 proc ::sp::mxlay::draw {tg fault} {
-    set dir [dict get $tg dir]
-    file delete -force $dir
-    file mkdir $dir
     set root [::sp::root]
+    set dir [dict get $tg dir]
     if {[dict get $tg block] eq "scan"} {
         set call "::mxl::reg::main [::sp::scan::stages] [list $dir] [list $fault]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root scan magic register.tcl]]
@@ -62,14 +60,7 @@ proc ::sp::mxlay::draw {tg fault} {
         set call "::mxl::mux::main [list $dir] [list $fault]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root mux magic slice.tcl]]
     }
-    set s {}
-    foreach f $src { lappend s "source [list $f]" }
-    lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e\" }"
-    ::sp::layout::magic $dir draw [join $s \n]
-    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
-    set png [file join $dir [dict get $tg name].png]
-    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
-        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+    ::sp::layout::generate $tg $src $call
 }
 
 # Magic extraction: LVS netlist (no parasitics) and the simulation view:
@@ -120,21 +111,17 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
     source [file join $dir $name.layout.tcl]
     lassign [extract $tg] nd nr nc
     if {$drc} {
-        lassign [::sp::layout::drc_magic $tg] nmag why
-        lassign [::sp::layout::drc_klayout $tg] nkl rules
+        set dr [concat [::sp::layout::drc_magic $tg] [::sp::layout::drc_klayout $tg]]
     } else {
-        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
+        set dr [list "not run" {} "not run" {}]
     }
-    lassign [lvs $tg] lok lwhy
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
+    lassign $dr nmag - nkl
+    set lv [lvs $tg]
+    set lok [lindex $lv 0]
     set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
         "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out]]]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
     set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok}]
