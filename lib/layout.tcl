@@ -244,6 +244,13 @@ proc ::sp::layout::judge_comp {out top} {
             lappend bad [string trim $l]
         }
     }
+    # each property mismatch by name: "dev:inst vs. dev:inst:" then one line
+    # " prop circuit1: v1   circuit2: v2   (delta=..., cutoff=...)" per property
+    foreach {- d1 d2 props} [regexp -all -inline {\n(\S+) vs\. (\S+):\n((?:[ \t]+\S+ circuit1: [^\n]*\n)+)} $text] {
+        foreach {- p v1 v2 how} [regexp -all -inline {(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+(\([^)]*\))} $props] {
+            lappend bad "property $p: layout $d1 $v1, schematic $d2 $v2 $how"
+        }
+    }
     if {[regexp {Cell pin lists for [^\n]* altered to match|pins (?:do not|don't) match|Pin mismatch|not equivalent} $text m]} {
         lappend bad "pins: $m"
     }
@@ -271,6 +278,20 @@ proc ::sp::layout::check_lines {drc lvs comp} {
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$comp"
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
     return $L
+}
+
+# A block's layout command (clamp_layout, central_layout, mux_layout,
+# scan_layout, dcpad_layout): options [-fault F] [-drc 0|1]; run, a command
+# prefix, gets the fault and the drc flag and returns {ok lines}; the lines
+# are printed; not ok is an error "<what> layout sign-off failed (<checks>)".
+proc ::sp::layout::command {cmd faults run what checks argv} {
+    set o [::sp::opts $argv {fault {} drc 1}]
+    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
+        return -code error "usage: stackpad $cmd \[-fault $faults\] \[-drc 0|1\]"
+    }
+    lassign [{*}$run [dict get $o fault] [dict get $o drc]] ok L
+    foreach l $L { puts $l }
+    if {!$ok} { return -code error "$what layout sign-off failed ($checks)" }
 }
 
 # "cell" line of a signoff.txt: the bounding box {x1 y1 x2 y2} (um).

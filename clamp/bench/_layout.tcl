@@ -258,13 +258,7 @@ proc ::sp::cllay::run {fault drc} {
 }
 
 proc ::sp::cmd_clamp_layout {argv} {
-    set o [::sp::opts $argv {fault {} drc 1}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad clamp_layout \[-fault bigfet\] \[-drc 0|1\]"
-    }
-    lassign [::sp::cllay::run [dict get $o fault] [dict get $o drc]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "clamp layout sign-off failed (DRC or LVS)" }
+    ::sp::layout::command clamp_layout bigfet ::sp::cllay::run clamp "DRC or LVS" $argv
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -384,11 +378,6 @@ print("RET %.3f %.3f %.3f %.3f" % (b.left*ly.dbu, b.bottom*ly.dbu, b.right*ly.db
 }
 
 proc ::sp::cmd_central_layout {argv} {
-    set o [::sp::opts $argv {drc 1 fault {}}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad central_layout \[-fault noret\] \[-drc 0|1\]"
-    }
-    lassign [::sp::cllay::central [dict get $o drc] [dict get $o fault]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "central block layout sign-off failed (DRC or LVS)" }
+    ::sp::layout::command central_layout noret {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
+        "central block" "DRC or LVS" $argv
 }

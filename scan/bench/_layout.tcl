@@ -129,13 +129,7 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
 }
 
 proc ::sp::mxlay::cmd {block argv} {
-    set o [::sp::opts $argv {fault {} drc 1}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad ${block}_layout \[-fault F\] \[-drc 0|1\]"
-    }
-    lassign [run $block [dict get $o fault] [dict get $o drc]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "$block layout sign-off failed (DRC or LVS)" }
+    ::sp::layout::command ${block}_layout F [list ::sp::mxlay::run $block] $block "DRC or LVS" $argv
 }
 
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }
