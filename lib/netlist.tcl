@@ -20,14 +20,15 @@ namespace eval ::sp::netlist {
     variable RFORCE 0.033
 }
 
-proc ::sp::netlist::diode_line {inst a c d nf w {form sim}} {
+proc ::sp::netlist::diode_line {inst a c d nf w {form sim} {dev dpantenna}} {
     if {$form eq "lvs"} {
         # LVS form: the kit device Magic extracts for each p+ finger
-        # (dpantenna w = finger_w, l = finger_l); the tub junction has no
-        # extracted device (docs/layout.md, LVS).
+        # (dpantenna w = finger_w, l = finger_l; dev dantenna for an n+
+        # stripe on p-sub); the tub junction has no extracted device
+        # (docs/layout.md, LVS).
         set out {}
         for {set k 1} {$k <= $nf} {incr k} {
-            lappend out [format "X%s_%d %s %s dpantenna w=%gu l=%gu" $inst $k $a $c $w [dict get $d finger_l]]
+            lappend out [format "X%s_%d %s %s %s w=%gu l=%gu" $inst $k $a $c $dev $w [dict get $d finger_l]]
         }
         return [join $out \n]
     }
