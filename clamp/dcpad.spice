@@ -6,8 +6,9 @@
 *        One device on purpose: the kit's reverse-fitted dantenna has a
 *        soft-breakdown corner term (dcorner, 4 corners per device) that gives
 *        0.47 nA per device at 3.3 V and 27 C whatever its size; ten fingers
-*        would leak 4.7 nA (leak_27 allows 1 nA per pad).  The stripe may be
-*        laid out as a ring around the pad (one device for Magic).
+*        would leak 4.7 nA (leak_27 allows 1 nA per pad).  Laid out as one
+*        straight stripe (clamp/magic/dcpad.tcl): Magic takes a diode's w and
+*        l from its bounding box, so a ring would not extract as 200 x 1.26.
 * The p-sub is VSS.  The RC rail clamp (clamp.spice) sits between VDD and VSS.
 * Positive zap pad->VSS: pad -> XDP -> VDD -> clamp -> VSS.
 * Negative zap:          VSS -> XDN -> pad.

@@ -54,7 +54,7 @@ mux_off / mux_off_125 of the mux at ff (both views).
 Everything runs through one Tcl driver, `tclsh stackpad COMMAND` (`tclsh stackpad help`):
 `doctor [kit|tools]`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
 commands (`layout`, `drc`, `lvs`, `guard`, `pex`, `signoff`, `clamp_layout`, `clamp_signoff`,
-`central_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
+`central_layout`, `dcpad_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
 (or `$STACKPAD_BUILD`); nothing in `build/` is committed.
 
 ## Inputs
@@ -90,7 +90,7 @@ range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (al
 | `spec/` | `spec.tsv`, the one specification table (fixed at milestone 1); `open.tsv`, the one list of rows not yet met |
 | `models/stackpad.lib` | simulation view of one stack diode (two model sections, design review a) |
 | `stack/` | the diode-stack block: benches in `stack/bench/` |
-| `clamp/` | RC-triggered rail clamp `clamp.spice` and the protected DC pad `dcpad.spice` (issue 4); diode views `models/padcell.lib`; benches `clamp_hbm`, `clamp_tlp`, `clamp_ftrig`, `clamp_leak`, `clamp_mc` in `clamp/bench/`; review `docs/clamp-review.md`; planted faults via `STACKPAD_CLAMP_FAULT=rcut10|rcut100` (tests only) |
+| `clamp/` | RC-triggered rail clamp `clamp.spice` and the protected DC pad `dcpad.spice` (issue 4); Magic generators `magic/clamp.tcl`, `magic/dcpad.tcl` (issues 5, 13); diode views `models/padcell.lib`; benches `clamp_hbm`, `clamp_tlp`, `clamp_ftrig`, `clamp_leak`, `clamp_mc` in `clamp/bench/`; review `docs/clamp-review.md`; planted faults via `STACKPAD_CLAMP_FAULT=rcut10|rcut100` (tests only) |
 | `mux/`, `scan/` | Kelvin-sense mux slice and scan register (issue 7): netlists, benches in `*/bench/`, Magic generators in `*/magic/` |
 | `post/` | Python post-processing only (scikit-rf, numpy) |
 | `layout/` | layout generators (Magic Tcl) and KLayout scripts (guard-ring check, PNG render), issue 5 |

@@ -63,8 +63,9 @@ they scale is, rs, ikf and cj0 by area, so the stripes keep l = 1.26 um.
 (`dcorner`, area = 4 corners per device, ibv 0.35 uA, nbv 48.9): at 3.3 V and 27 C it gives
 0.47 nA per device whatever the device size (ngspice: w = 25 um m = 10 -> 4.73 nA; w = 250 um
 m = 1 -> 0.47 nA; w = 27.8 um m = 1 -> 0.47 nA). Ten fingers would leak 4.7 nA against
-leak_27's 1 nA per pad; one stripe leaks 0.47 nA. The stripe can be drawn as a ring round the
-pad (one device for Magic). Whether silicon has this corner leakage is for the tile to measure.
+leak_27's 1 nA per pad; one stripe leaks 0.47 nA. The layout draws it as one straight stripe
+(docs/layout.md, "Protected DC pad cell"): Magic gives a diode the w and l of its bounding
+box, so a ring round the pad would extract as 51 x 51 um and fail LVS. Whether silicon has this corner leakage is for the tile to measure.
 
 ## 3. Hand sizing
 
@@ -139,7 +140,8 @@ XMB 100 fingers x 20 um: ~0.8 um per finger -> 81 x 22 um, with ESD drain spacin
 ring ~110 x 30 um = 3300 um^2. Resistors: 21 rhigh stripes (16 + 4 + 1) of 0.5 um at ~1.5 um
 pitch, 20-42 um long: ~35 x 45 um = 1600 um^2. MIM 18.5 x 18.5 um = 340 um^2 (between Metal5
 and TopMetal1, can sit over XMB). Inverters ~200 um^2. **~5100 um^2 (about 75 x 70 um).**
-Pad cell: the tub 23.8 x 27.2 um = 650 um^2 plus a 200 um n+ ring round the pad.
+Pad cell: the tub 23.8 x 27.2 um = 650 um^2 plus a 200 um n+ stripe (drawn: 204.5 x 91.2 um
+with a 66 um pad, docs/layout.md).
 
 ## 4. Results (schematic, short and long forms agree within 0.1 %)
 

@@ -368,3 +368,138 @@ match uniquely", pins PAD SENSE VDD VSS. Planted fault `noret` (the RET strap le
 "Netlists do not match" -> FAIL. Via arrays of the parent must not overlap the clamp's own
 (Magic: "can't abut or partially overlap between subcells"; KLayout: V2.a..TV1.b where the
 cut grids meet): the bus extension's vias stop 0.5 um short of the clamp, the metals overlap.
+
+## Protected DC pad cell `dcpad` (issue 13)
+
+Generator `clamp/magic/dcpad.tcl` (Magic Tcl, kit layer types, no kit cell; the p+/n-well
+diode drawn by the stack generator's `::lay::stack::diode`, `strap`, `rules` and `ring`),
+driver `clamp/bench/_dcpad.tcl`, test `tests/dcpad_layout.test`:
+
+- `tclsh stackpad dcpad_layout [-fault nshort] [-drc 0|1]`: draw, PNG, the kit's full KLayout
+  deck (main + maximal + antenna, no density) and Magic's deck, netgen LVS with pins and sizes
+  (`::sp::layout::judge_comp`), guard-ring check, extracted view, report; products in
+  `<build>/dcpad/layout/` (`dcpad.{mag,gds,png}`, `dcpad.lvs_ref.spice`, `comp.out`,
+  `guard.txt`, `dcpad.ext.spice`, `signoff.txt`); exit 1 on any DRC error, LVS or guard-ring
+  failure.
+
+**Devices and LVS.** The driver reads `clamp/dcpad.spice` (the generator gets nf, w, l from it)
+and writes its LVS form from it (`::sp::netlist::diode_line`, the kit device names Magic
+extracts, as for the stack): XDP `spd_dvdd nf=10 w=25 l=1.26` -> ten `dpantenna 25u x 1.26u`
+PAD-VDD, XDN `spd_dvss nf=1 w=200 l=1.26` -> one `dantenna 200u x 1.26u` VSS-PAD (its
+p-sub anode is the substrate node, tied to VSS by the taps). The n-well/p-sub junction of the
+tub has no Magic device and is left out of both netlists, as in the stack. netgen merges the ten
+parallel `dpantenna` (w added) on both sides and compares w and l to 1 %. Every LVS check of
+this flow goes through one procedure, `::sp::dplay::lvs` (a further LVS step is one `lappend`
+there).
+
+**XDN is one straight stripe, not a ring.** Magic gives a diode the w and l of its bounding box:
+a square n+ ring of 200 um mean perimeter (51.26 um outside) extracts as `dantenna w=51.26u
+l=51.26u`, an L of 100 + 100 um as 101.26 x 100 um (tried); only a straight stripe extracts as
+the schematic's 200 x 1.26 um. (The kit's KLayout LVS compares area and perimeter instead,
+where a ring would pass within its 1 %.) So the cell is as wide as the stripe.
+
+**Floor plan** (204.5 x 91.2 um = 18642 um^2, pins included; origin at the ring's lower left
+corner):
+
+| y (um) | what |
+|---|---|
+| -5.0 .. 0 | VSS bus: TopMetal1 + TopMetal2 (pin VSS); Metal2..Metal5 reach up over the ring's bottom side, Via1 all along it |
+| 0 .. 1.26 | guard ring bottom side (p+ tap) |
+| 2.25 .. 3.51 | XDN: n+ stripe 200 x 1.26 um (x 2.25..202.25), 0.99 um from the p+ on all four sides |
+| 4.50 .. 5.76 | inner p+ tap: a p+ bar across the ring |
+| 9.46 .. 75.46 | pad (x 54.4..120.4); XDP right of it (tub x 123.5..150.7, y 13.2..37.0) |
+| 79.16 .. 80.42 | guard ring top side |
+| 81.16 .. 86.16 | VDD bus, Metal2..TopMetal2 (pin VDD) |
+
+- **Pad landing**: TopMetal2 plate 66 x 66 um, passivation opening (Magic `glass` -> Passiv
+  9/0 and dfpad 41/0) 50 x 50 um, 8 um inside the plate edge (the deck's Pad.fR: metal exits at
+  least 7 um beyond the opening; Pas.c 2.1 um), a TopMetal1 frame 5 um wide under the plate's
+  edge with the TopVia2 array (outside the opening: Pad.kR), pin PAD on TopMetal2. No Activ
+  within 11.7 um of the opening (Pad.d1R 11.2 um) and no metal below TopMetal2 under it: nothing
+  is drawn under the pad. The plate needs no slits inside dfpad (Slt.c); no other metal of the
+  cell is wider than 30 um in both directions.
+- **XDN**: contacts along the whole stripe, Metal1..Metal5 1.8 um wide over it with via rows,
+  a TopVia1 row (237 cuts) into the PAD strip (TopMetal1, 12.5 um high, over the stripe and the
+  inner tap, up into the pad's frame). The anode: the ring's bottom side (Via1 straight into the
+  VSS bus) and the inner tap (Metal1..Metal3 2 um to the ring's left and right sides, which drop
+  on Metal1..Metal4 into the bus). The 0.99 um between n+ and p+ is the spacing of the structure
+  the kit's `diodevss_mod` was fitted on (diodevss_2kv: n+ 1.26 um, p+ 0.99 um away on both
+  sides); the model's rs assumes it.
+- **XDP**: ten p+ stripes 25 x 1.26 um in one n-well tub 23.8 x 27.24 um (`lib/geometry.tcl`,
+  the schematic's tub), drawn as a stack diode: the stack generator's strap plan for 1.333 A over
+  10 fingers (2+2 straps on Metal3..Metal4, 3.41 um), but Metal1 fingers 0.87 um (the widest the
+  finger pitch allows) and two via rows per crossing: a DC pad has no capacitance budget.
+  Anode straps down into anode blocks (Metal3..TopMetal1) on the PAD strip, cathode straps up
+  across the ring's top side into the VDD bus.
+- **Metal for the 2 kV HBM current** (1.333 A each polarity, the rule of this document: 0.2
+  A/um^2 of metal cross-section, 50 x the kit's DC limit per cut; the generator refuses a path
+  that falls short, `hbm_path` lines of `signoff.txt`):
+
+| path | metal / cuts | carries | needs |
+|---|---|---|---|
+| PAD strip over XDN | TopMetal1 12.5 um | 5.0 A | 1.33 A |
+| pad frame | TopMetal1 5 um | 2.0 A | 0.67 A |
+| inner tap to each ring side | Metal1..Metal3 2 um | 0.56 A | 0.33 A |
+| ring side into the VSS bus | Metal1..Metal4 1.8 um | 0.68 A | 0.33 A |
+| VSS bus, VDD bus | Metal2..TopMetal2 5 um | 7.0 A | 1.33 A |
+| XDP strap (each of 2+2) | Metal3..Metal4 3.41 um | 0.67 A | 0.67 A |
+| XDP anode block | 36 TopVia1 | 2.5 A | 0.67 A |
+| XDN contacts / TopVia1 | 588 / 237 cuts (one row) | 8.8 / 16.6 A | 1.33 A |
+| pad TopVia2, one frame side | 33 cuts (one row) | 16.5 A | 0.67 A |
+| ring bottom Via1 into VSS bus | 499 cuts (one row) | 10.0 A | 0.67 A |
+
+**Rings.** One closed p+ guard ring (psd 1.26 um, a contact row all round, Metal1 over it) round
+every n-well and diffusion, on VSS; with the inner tap it frames the n+ stripe on all sides.
+Check `layout/guardring.py` with the ring spec `p:VSS:nwell,diff` (`::sp::layout::guard` takes
+the spec): closed, encloses, contacted, net VSS - pass. **No n-well ring round XDP**: its tub is
+the VDD n-well itself, with an n+ tie 0.30 um from each p+ stripe on both long sides (eleven n+
+stripes); a ring would change the tub that the schematic, the ESD model's `dsub_2kv_mod` area
+and the extracted view describe (`lib/geometry.tcl`), and the hole current of the vertical
+p+/n-well/p-sub transistor goes to the p+ guard ring, which is its collector, whatever n-well is
+around. (An n-well electron collector would belong round XDN, the injector on a negative
+excursion; the kit's latch-up rules do not ask for one and the tile's CMOS is far away: not
+drawn.)
+
+**Extracted view** `dcpad.ext.spice`, subckt `dcpad PAD VDD VSS` (Magic R+C, 159 resistors):
+each p+ stripe `spd_pn nf=1 w=25 l=1.26`, the tub `spd_nw` with its drawn size
+(`models/stackpad.lib`), XDN `spd_dvss nf=1 w=200 l=1.26` (`models/padcell.lib`), resistors
+`{max(R, spd_rmin)}`, capacitances of the plain extraction lumped at each net's root (PAD-VSS
+207 fF, VDD-VSS 113 fF, PAD-VDD 101 fF: the 0.87 um Metal1 fingers side by side). `clamp_hbm`
+loads both libraries (section esd), so its `-view extracted` can include this file in place
+of `clamp/dcpad.spice` (not wired yet;
+`clamp_leak` would also need `stackpad.lib leak`). Magic's `extresist` segfaults on the
+`ndiode` (magic 8.3.629, as on metal resistors, issue #528): in the copy extresist sees, the n+
+stripe and its contacts are erased and its Metal1 column closed (`::sp::layout::magic_rc`'s edits
+after the plain extraction); XDN goes back as one `spd_dvss` from the VSS node to the PAD node
+nearest the stripe's centre (one device on purpose: the `dantenna` corner term), the tub from
+the VDD node to the VSS node nearest the tub's centre.
+
+**Results** (`dcpad_layout`): Magic DRC 0 (also with the `drc(full)` style), KLayout full deck 0
+(main, maximal with the recommended rules, antenna), LVS "Circuits match uniquely" with pins
+PAD VDD VSS and sizes (10 -> 1 merged `dpantenna`, 1 `dantenna`), guard ring pass. DC at the 2 kV
+peak current, tt, 27 C, VDD = VSS = 0 (`extracted_dc` in `signoff.txt`):
+
+| | +1.333 A into PAD | -1.333 A |
+|---|---|---|
+| schematic (`clamp/dcpad.spice`) | +2.230 V | -2.118 V |
+| extracted | +2.626 V | -2.242 V |
+
+The positive path's +0.40 V (0.30 ohm) is mostly the Metal1 run from each p+ stripe's middle,
+where extresist lets the stripe's current into its Metal1, to the two anode straps (2.3 and 1.5
+ohm per stripe branch): the single-injection artefact of the stack's extraction. With the
+stack's own finger plan (Metal1 0.40 um, one via row) it was +0.55 V; 3+3 narrower straps gave
++0.44 V. The schematic hbm_peak of the DC pad is 6.09 V at tt against 11.2 V.
+
+Two things found on the way: the pad landing fails the recommended Pad.fR unless the plate
+reaches 7 um past the opening (the first plate had 5 um); and Magic's cut arrays of two via
+regions less than about 1.4 um apart came out interleaved in the GDS (1152 V3.b errors when one
+anode strip ran 0.6 um under a cathode strap): the anode blocks stop 1.5 um short of the
+cathode straps.
+
+**Planted fault** `nshort`: the n+ stripe drawn 180 um (10 % short). LVS: "Netlists match
+uniquely with property errors", `lvs_problem	property w: layout dantenna:2 0.00018, schematic
+dantenna:DN_1 0.0002 (delta=10.5%, cutoff=1%)` (judge_comp now names every mismatch netgen
+lists) -> FAIL, exit 1. A fault name other than `nshort` is refused before anything is drawn.
+
+**Times** (8-core machine, `taskset -c 2-7`): `dcpad_layout` 47 s (KLayout deck 38 s, the rest
+under 10 s); `-fault nshort -drc 0` 8 s; `tests/dcpad_layout.test` 46 s.
