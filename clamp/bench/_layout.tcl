@@ -43,21 +43,10 @@ proc ::sp::cllay::draw {tg fault} {
     if {$fault ni [concat {""} $FAULTS]} {
         return -code error "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
     }
-    set dir [dict get $tg dir]
-    file delete -force $dir
-    file mkdir $dir
     set root [::sp::root]
     set gfault [expr {$fault eq "bigfet" ? $fault : ""}]
-    set s [list "source [list [file join $root layout magic_util.tcl]]" \
-        "source [list [file join $root clamp magic clamp.tcl]]" \
-        "if {\[catch {::clamp::main [list $dir] [list $gfault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"]
-    ::sp::layout::magic $dir draw [join $s \n]
-    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
-    set rh [::sp::layout::rhigh_implants $tg [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
-    set png [file join $dir clamp.png]
-    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
-        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
-    return $rh
+    return [::sp::layout::generate $tg [list [file join $root layout magic_util.tcl] [file join $root clamp magic clamp.tcl]] \
+        "::clamp::main [list [dict get $tg dir]] [list $gfault]" [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
 }
 
 # LVS netlist (no parasitics) and the simulation view with R and C.
@@ -281,20 +270,16 @@ proc ::sp::cllay::run {fault drc} {
     set info {}
     source [file join $dir clamp.layout.tcl]
     lassign [extract $tg] what nr nc
-    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
-    lassign [lvs $tg] lok lwhy
+    set dr [::sp::cllay::drc $tg $drc]
+    lassign $dr nmag - nkl
+    set lv [lvs $tg]
+    set lok [lindex $lv 0]
     set kit [kit_lvs $tg]
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
-        [rhigh_line $rh] "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
-    lappend L {*}[::sp::kitlvs::report_lines $kit]
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
@@ -303,13 +288,7 @@ proc ::sp::cllay::run {fault drc} {
 }
 
 proc ::sp::cmd_clamp_layout {argv} {
-    set o [::sp::opts $argv {fault {} drc 1}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad clamp_layout \[-fault bigfet|rnolayers\] \[-drc 0|1\]"
-    }
-    lassign [::sp::cllay::run [dict get $o fault] [dict get $o drc]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "clamp layout sign-off failed (DRC, netgen LVS or kit LVS)" }
+    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS or kit LVS" $argv
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -400,7 +379,8 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set fh [open [file join $root clamp clamp.spice]]; set cl [read $fh]; close $fh
     set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
     ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
-    lassign [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central] lok lwhy
+    set lv [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central]
+    set lok [lindex $lv 0]
     # the kit's LVS: the same three sources, flat (the stack's substrate
     # body is the block's substrate, tied to VSS by the clamp's taps: the
     # ring's ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit LVS)
@@ -408,18 +388,13 @@ proc ::sp::cllay::central {drc {fault {}}} {
     lassign [lrange [::sp::layout::kit_netlist $stg] 1 end] - metal - extra
     set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext \
         -metal $metal -extra $extra -flat central -global {sub! VSS}]
-    lassign [::sp::cllay::drc $tg $drc] nmag why nkl rules
+    set dr [::sp::cllay::drc $tg $drc]
+    lassign $dr nmag - nkl
     set info {}
     source [file join $dir central.layout.tcl]
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off central (issue 5): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
-        [rhigh_line $rh] "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
-    lappend L {*}[::sp::kitlvs::report_lines $kit]
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
     return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}] $L]
@@ -446,11 +421,6 @@ print("RET %.3f %.3f %.3f %.3f" % (b.left*ly.dbu, b.bottom*ly.dbu, b.right*ly.db
 }
 
 proc ::sp::cmd_central_layout {argv} {
-    set o [::sp::opts $argv {drc 1 fault {}}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad central_layout \[-fault noret|nosub\] \[-drc 0|1\]"
-    }
-    lassign [::sp::cllay::central [dict get $o drc] [dict get $o fault]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "central block layout sign-off failed (DRC, netgen LVS or kit LVS)" }
+    ::sp::layout::command central_layout noret|nosub {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
+        "central block" "DRC, netgen LVS or kit LVS" $argv
 }

@@ -51,10 +51,8 @@ proc ::sp::mxlay::schematic {tg} {
 }
 
 proc ::sp::mxlay::draw {tg fault} {
-    set dir [dict get $tg dir]
-    file delete -force $dir
-    file mkdir $dir
     set root [::sp::root]
+    set dir [dict get $tg dir]
     if {[dict get $tg block] eq "scan"} {
         set call "::mxl::reg::main [::sp::scan::stages] [list $dir] [list $fault]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root scan magic register.tcl]]
@@ -62,17 +60,7 @@ proc ::sp::mxlay::draw {tg fault} {
         set call "::mxl::mux::main [list $dir] [list $fault]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root mux magic slice.tcl]]
     }
-    set s {}
-    foreach f $src { lappend s "source [list $f]" }
-    lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e\" }"
-    ::sp::layout::magic $dir draw [join $s \n]
-    if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
-    # the rhigh layers Magic's GDS lacks (none expected here: the step fails
-    # on any PolyRes shape that is no rhigh)
-    ::sp::layout::rhigh_implants $tg
-    set png [file join $dir [dict get $tg name].png]
-    catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
-        -rd gds=[dict get $tg gds] -rd png=$png >& [file join $dir render.log]}
+    ::sp::layout::generate $tg $src $call
 }
 
 # Magic extraction: LVS netlist (no parasitics) and the simulation view:
@@ -115,8 +103,7 @@ proc ::sp::mxlay::lvs {tg} {
 # (lib/kitlvs.tcl).
 proc ::sp::mxlay::kit_lvs {tg} {
     set fh [open [schematic $tg] r]; set t [read $fh]; close $fh
-    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] $t \
-        -block [dict get $tg block]]
+    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] $t]
 }
 
 # Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
@@ -131,23 +118,18 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
     source [file join $dir $name.layout.tcl]
     lassign [extract $tg] nd nr nc
     if {$drc} {
-        lassign [::sp::layout::drc_magic $tg] nmag why
-        lassign [::sp::layout::drc_klayout $tg] nkl rules
+        set dr [concat [::sp::layout::drc_magic $tg] [::sp::layout::drc_klayout $tg]]
     } else {
-        set nmag "not run"; set why {}; set nkl "not run"; set rules {}
+        set dr [list "not run" {} "not run" {}]
     }
-    lassign [lvs $tg] lok lwhy
+    lassign $dr nmag - nkl
+    set lv [lvs $tg]
+    set lok [lindex $lv 0]
     set kit [kit_lvs $tg]
-    lassign [dict get $info bbox_um] x1 y1 x2 y2
     set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [format "cell\t%.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]] \
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
         "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
-        "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
-    dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
-    foreach w $why { lappend L "magic_rule\t$w" }
-    lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t[file join $dir comp.out]"
-    foreach w $lwhy { lappend L "lvs_problem\t$w" }
-    lappend L {*}[::sp::kitlvs::report_lines $kit]
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
     set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]
@@ -155,13 +137,7 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
 }
 
 proc ::sp::mxlay::cmd {block argv} {
-    set o [::sp::opts $argv {fault {} drc 1}]
-    if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad ${block}_layout \[-fault F\] \[-drc 0|1\]"
-    }
-    lassign [run $block [dict get $o fault] [dict get $o drc]] ok L
-    foreach l $L { puts $l }
-    if {!$ok} { return -code error "$block layout sign-off failed (DRC, netgen LVS or kit LVS)" }
+    ::sp::layout::command ${block}_layout F [list ::sp::mxlay::run $block] $block "DRC, netgen LVS or kit LVS" $argv
 }
 
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }
