@@ -22,15 +22,16 @@ proc dp_file {sub f} {
     return $t
 }
 
-test dcpad-layout-clean "DC pad: full KLayout DRC 0, Magic DRC 0, LVS match, guard ring on VSS" -body {
+test dcpad-layout-clean "DC pad: full KLayout DRC 0, Magic DRC 0, netgen and kit LVS match, guard ring on VSS" -body {
     lassign [dp_in ok dcpad_layout] rc out
     if {$rc} { puts $out }
     set t [dp_file ok signoff.txt]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
         [regexp -line {^lvs\tmatch \(pins and device sizes\)} $t] [regexp -line {^lvs_problem} $t] \
         [regexp -line {^guard\tpass} $t] [regexp -line {^guard_item\tRESULT p_VSS_net 1 VSS$} $t] \
-        [regexp -line {^xdn\tone n\+ stripe 200\.00 x 1\.26 um} $t]
-} -result {0 1 1 1 0 1 1 1}
+        [regexp -line {^xdn\tone n\+ stripe 200\.00 x 1\.26 um} $t] \
+        [regexp -line {^kit_lvs\tmatch\t} $t] [regexp -line {^kit_lvs_matched\tdantenna 1, dpantenna 1$} $t]
+} -result {0 1 1 1 0 1 1 1 1 1}
 
 test dcpad-layout-lvs-ref "LVS form written from clamp/dcpad.spice; netgen compares sizes and pins" -body {
     set ref [dp_file ok dcpad.lvs_ref.spice]
@@ -51,13 +52,15 @@ test dcpad-layout-extracted "extracted view: subckt dcpad PAD VDD VSS on the ben
         [expr {$sp > 2.0 && $ep >= $sp && $ep < $sp + 0.6}] [expr {$sn < -2.0 && $en <= $sn && $en > $sn - 0.3}]
 } -result {1 10 1 1 1 1}
 
-test dcpad-layout-fault-nshort "planted fault: n+ stripe 10 % short -> LVS property error on dantenna w, command fails" -body {
+test dcpad-layout-fault-nshort "planted fault: n+ stripe 10 % short -> both LVS runs name DN_1 (netgen w, kit area/perimeter), command fails" -body {
     lassign [dp_in nshort dcpad_layout -fault nshort -drc 0] rc out
     set t [dp_file nshort signoff.txt]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^lvs_problem\tproperty errors$} $t] \
         [regexp -line {^lvs_problem\tproperty w: layout dantenna:\S+ 0\.00018, schematic dantenna:DN_1 0\.0002 \(delta=10\.5%, cutoff=1%\)$} $t] \
-        [regexp -line {^xdn\tone n\+ stripe 180\.00 x 1\.26 um} $t] [regexp {dcpad layout sign-off failed} $out]
-} -result {1 1 1 1 1 1}
+        [regexp -line {^xdn\tone n\+ stripe 180\.00 x 1\.26 um} $t] [regexp {dcpad layout sign-off failed} $out] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\)$} $t]
+} -result {1 1 1 1 1 1 1 1}
 
 test dcpad-layout-bad-fault "unknown layout fault is refused before anything is drawn" -body {
     lassign [dp_in bad dcpad_layout -fault nosuch] rc out

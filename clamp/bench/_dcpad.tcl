@@ -94,17 +94,17 @@ proc ::sp::dplay::sizes {} {
 
 # LVS of the DC pad, the one place every LVS check of this flow goes
 # through: the layout's Magic extraction against the LVS form of
-# clamp/dcpad.spice.  Each check appends {ok reasons} to res (today
-# netgen with the kit setup; another LVS step is one more lappend).
-# Returns {ok reasons}.
+# clamp/dcpad.spice (netgen with the kit setup), and the kit's KLayout LVS
+# on the GDS against the same text.  Returns {ok reasons kit}: netgen's
+# verdict and reasons, and the kit LVS's result (::sp::kitlvs::check); the
+# sign-off needs both.
 proc ::sp::dplay::lvs {tg} {
     set lay [::sp::layout::extract_lvs $tg]
     set sch [lvs_ref $tg]
-    set res {}
-    lappend res [::sp::layout::netgen [dict get $tg dir] $lay $sch dcpad]
-    set ok 1; set why {}
-    foreach r $res { set ok [expr {$ok && [lindex $r 0]}]; lappend why {*}[lindex $r 1] }
-    return [list $ok $why]
+    lassign [::sp::layout::netgen [dict get $tg dir] $lay $sch dcpad] ok why
+    set fh [open $sch r]; set t [read $fh]; close $fh
+    set kit [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] dcpad $t]
+    return [list $ok $why $kit]
 }
 
 # Extracted view (Magic R+C).  extresist crashes on Magic's ndiode (the
@@ -208,15 +208,15 @@ proc ::sp::dplay::run {fault drc} {
     lappend L "extracted_view\t$ext ($nd diodes, $nr resistors, $nc capacitors)" \
         [format "extracted_dc\tPAD at +/-%.3f A DC (tt, 27 C, VDD = VSS = 0): schematic %+.3f / %+.3f V, extracted %+.3f / %+.3f V" \
             [expr {2000.0/$::sp::clamp::HBM_R}] $sp $sn $ep $en] \
-        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out]] \
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] [lindex $lv 2]] \
         "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round every n-well and diffusion)"
     foreach g $glines { lappend L "guard_item\t$g" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && [lindex $lv 0] && $gok}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && [lindex $lv 0] && [dict get [lindex $lv 2] ok] && $gok}]
     return [list $ok $L]
 }
 
 proc ::sp::cmd_dcpad_layout {argv} {
-    ::sp::layout::command dcpad_layout nshort ::sp::dplay::run dcpad "DRC, LVS or guard ring" $argv
+    ::sp::layout::command dcpad_layout nshort ::sp::dplay::run dcpad "DRC, netgen LVS, kit LVS or guard ring" $argv
 }

@@ -185,9 +185,9 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 (main + extra rules + antenna, no density) and Magic DRC, `lvs` two LVS runs that must both
 match: netgen against the LVS form of the netlist (`comp.out` judged) and the kit's KLayout LVS
 (`run_lvs.py --run_mode=deep`) against the same netlist in the kit's form (issue 13,
-`lib/kitlvs.tcl`; every block's sign-off runs both; known differences with a fix under way are
-listed in `layout/kit_lvs_open.tsv`, today the clamp's 21 rhigh, which the kit's deck does not
-recognise in the GDS yet), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
+`lib/kitlvs.tcl`; every block's sign-off runs both and fails when either fails: the stacks,
+the clamp, the protected DC pad `dcpad_layout`, the central block, the mux slice and the scan
+register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
 `signoff` does all of it plus the stack benches on both views and writes `signoff.md` (cell
 areas, pre/post table and figure). After every block's Magic `gds write` (stack, mux, scan,

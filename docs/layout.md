@@ -211,7 +211,7 @@ kit LVS s4x4: match (run_lvs.py --run_mode=deep, 5.2 s, <dir>/kit_lvs)
 kit LVS tiny: FAIL (run_lvs.py --run_mode=deep, 5.6 s, <dir>/kit_lvs)
   netlists don't match
   device parameters differ: tiny: layout dpantenna $3 (A=15.12 P=26.52 m=7) | schematic DPANTENNA F1_2_1 (A=15.12 P=26.52 m=8)
-kit_lvs	match|FAIL|open: ...	<secs> s	<dir>          (signoff.txt, then:)
+kit_lvs	match|FAIL	<secs> s	<dir>          (signoff.txt, then:)
 kit_lvs_matched	cap_cmim 1, sg13_hv_nmos 3, sg13_hv_pmos 3
 kit_lvs_problem	device mismatch: clamp: layout - | schematic RHIGH RG (w=0.5 l=34 ps=0 b=0 m=1)
 ```
@@ -221,19 +221,12 @@ kit_lvs_problem	device mismatch: clamp: layout - | schematic RHIGH RG (w=0.5 l=3
 property errors now name the devices too (`property error: layout sg13_hv_nmos:0 vs. schematic
 sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 (delta=10.5%, cutoff=1%)`).
 
-**Known differences: `layout/kit_lvs_open.tsv`.** The kit's deck recognises rhigh only under
-nSD and EXTBlock (`rule_decks/res_derivations.lvs`: `polyres_drw & extblock & psd & nsd &
-salblock`), which the clamp's GDS lacks (Magic's rhigh does not write them); branch i13-res
-adds them with a GDS step. Until then the clamp and the central block differ by their 21 rhigh.
-Like `spec/open.tsv` for spec rows, the list names block, device class, count, why and fix; a
-block whose kit LVS differs by exactly its listed differences is reported `FAIL, open` (signoff
-line `kit_lvs	open: 21 rhigh (branch i13-res ...)`, every difference still listed) and its
-sign-off goes on; "exactly": every device difference is a schematic device of a listed class
-without a layout device, as many as listed, and every net difference is a schematic net that
-such a device touches. Any other difference fails (a parameter, a layout-only device or net, a
-pin, another net: the bigfet fault fails the clamp although its rhigh are open), and so does a
-listed row that no longer shows (take it off the list; `tests/kit_lvs.test`). No release while
-a row is listed. Delete the rows to make the two blocks' sign-off fail on them outright.
+**No difference is waived.** Both LVS runs must match in every sign-off. The clamp's 21 rhigh,
+which the kit's deck recognises only under nSD and EXTBlock (`rule_decks/res_derivations.lvs`:
+`polyres_drw & extblock & psd & nsd & salblock`), match since the GDS step of "Resistors as
+fabricated" draws those layers; its planted fault `rnolayers` shows the kit's LVS naming the
+resistor left without them (`device mismatch: clamp: layout - | schematic RHIGH R16 (w=0.5
+l=20 ...)`).
 
 **Results** (`--run_mode=deep`, one thread, run_lvs.py's wall time incl. KLayout's start):
 
@@ -244,8 +237,9 @@ a row is listed. Delete the rows to make the two blocks' sign-off fail on them o
 | tiny | match | | 5.5 s |
 | mux slice sp_mux | match | 3 hv nMOS, 3 hv pMOS | 4.9 s |
 | scan register sp_scan8 | match | 162 hv nMOS, 162 hv pMOS (summed over its cells) | 5.6 s |
-| clamp | open: exactly the 21 rhigh (16 x 20 um, RG 34 um, RN1..4 42 um) | 3 hv nMOS (MB 2000 um, MN2, MN3), 3 hv pMOS, the MIM cap | 6.3 s |
-| central | open: the same 21 rhigh | the 8 stack diodes, force metal, ring tie ptap1 (TIE = WELL = VSS), the clamp's MOS and cap | 7.7 s |
+| clamp | match | 3 hv nMOS (MB 2000 um, MN2, MN3), 3 hv pMOS, the MIM cap, 21 rhigh (16 x 20 um, RG 34 um, RN1..4 42 um) | 6.3 s |
+| central | match | the 8 stack diodes, force metal, ring tie ptap1 (TIE = WELL = VSS), the clamp's MOS, cap and 21 rhigh | 7.7 s |
+| dcpad | match | 10 dpantenna 25 x 1.26 um (combined), 1 dantenna 200 x 1.26 um | 7.1 s |
 
 **The central block's SUB tie is compared.** The ring's `ptap1` has its TIE on the stack's SUB
 (the ring's metal) and its WELL on the substrate, which is VSS through the clamp's taps; the
