@@ -222,15 +222,15 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a clean clone of 465591c, pinned to 2 cores with an empty home folder
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 26 min 32 s, 206 passed,
+`make test` from a clean clone of 65c897a, pinned to 2 cores with an empty home folder
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 33 min 0 s, 222 passed,
 0 failed, and the home folder was still empty afterwards. The test files run on two workers:
-measure.test (every spec row, short forms) takes 25 min 54 s on one of them and sets the
-time; the other 24 files take 12 min 7 s on the other (the longest: mux_layout 136 s,
-clamp_layout 117 s, layout_stack 97 s, scan_fault 97 s, scan_pattern 91 s). Inside
-measure.test the extracted clamp's `clamp_ftrig` is the longest step (about 160 s per corner).
-Unpinned on the 8-core machine the same suite takes 26 min (measure.test alone; the rest ends
-after 106 s).
+measure.test (every spec row, short forms, with every block's sign-off: two DRC decks, netgen and
+the kit's LVS) takes 32 min 18 s on one of them and sets the time; the other 27 files take
+19 min 8 s on the other (the longest: clamp_layout 309 s, mux_layout 167 s, layout_stack 155 s,
+scan_fault 132 s, scan_pattern 99 s, dcpad_layout 82 s). Inside measure.test the extracted
+clamp's `clamp_ftrig` is the longest step (about 160 s per corner). Before the kit's LVS and the
+DC pad cell (465591c) the same run took 26 min 32 s (206 tests).
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
