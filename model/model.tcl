@@ -274,7 +274,7 @@ proc ::sp::model::kit_check {dir kv corner} {
     set lines [list "* kit $cell under $kv kV HBM, $corner" [::sp::corners::spice $corner] \
         ".include sg13g2_esd.lib" ".temp [dict get $c temp]" ".param vz=[expr {$kv*1000}]" \
         [::sp::stackb::hbm_source] "X1 vdd pad 0 $cell" "Vdd vdd 0 0" ".control" \
-        "tran 0.05n $::sp::stackb::HBM_T uic" "let p = (v(pad)-v(vdd))*i(lz)" \
+        "tran 0.05n $::sp::hbm::T uic" "let p = (v(pad)-v(vdd))*i(vhbmz)" \
         "wrdata kit_${kv}kv.txt p" "echo RESULT done 1" ".endc" ".end"]
     ::sp::sim::run $dir kit_${kv}kv [join $lines \n]
     ::sp::stackb::csv [file join $dir kit_${kv}kv.csv] {t_s p_W} [read_wrdata [file join $dir kit_${kv}kv.txt] 1]
@@ -422,9 +422,9 @@ proc ::sp::model::hbm {dir d corner view vlist {overrides {}} {pfile {}}} {
     set lines [list "* HBM, $view, corner $corner" $setup ".param vz=1000" \
         [::sp::stackb::hbm_source] $dut "Vret ret 0 0" "Rsub sub ret 1e9" ".options reltol=1e-4" ".control"]
     foreach v $vlist {
-        lappend lines "alterparam vz=$v" "reset" "tran 0.05n $::sp::stackb::HBM_T uic" \
+        lappend lines "alterparam vz=$v" "reset" "tran 0.05n $::sp::hbm::T uic" \
             "meas tran vmax max v(pad)" "meas tran vmin min v(pad)" \
-            "meas tran imax max i(lz)" "meas tran imin min i(lz)"
+            "meas tran imax max i(vhbmz)" "meas tran imin min i(vhbmz)"
         if {$view eq "bm"} {
             lappend lines "let fl = @n.xdut.n1\[failed\]" "meas tran fmax max fl"
         } else {

@@ -5,7 +5,7 @@
 #   dcpad -2 kV : ground (VSS) -> n+/p-sub diode -> pad
 #   stack +/-2 kV: the RF pad: pad -> the stack d (RET on the VDD bus) -> clamp
 # VDD and VSS unpowered: VSS is the grounded return, VDD floats.  HBM network
-# 100 pF / 1500 ohm / 7.5 uH, from 0 V everywhere (uic).  Bus metal 0.2 ohm
+# the one network ::sp::hbm (lib/hbm.tcl), from 0 V everywhere (uic).  Bus metal 0.2 ohm
 # each way (wire estimate, lib.tcl).
 #
 # Results: hbm_peak (V) of the protected DC pad = worst of both polarities

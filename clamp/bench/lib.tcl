@@ -13,11 +13,9 @@
 # (e.g. dcpad_rcut100), and their folders end in _<fault>.
 
 namespace eval ::sp::clamp {
-    # HBM network (JEDEC JS-001 / ESDA): 100 pF, 1500 ohm, series L for a
-    # 2..10 ns rise (L/R = 5 ns).  TLP: 50 ohm line, 100 ns pulse, 10 ns rise.
-    variable HBM_C 100p
-    variable HBM_R 1500
-    variable HBM_L 7.5u
+    # HBM network: the one network of every HBM bench, ::sp::hbm (lib/hbm.tcl).
+    # TLP: 50 ohm line, 100 ns pulse, 10 ns rise.
+    variable HBM_R [dict get [::sp::hbm::network] R]
     # wire estimate of the VDD and VSS buses between a pad cell and the clamp:
     # Metal1..Metal5 stacked, 20 um wide, 200 um long, ~0.02 ohm/sq -> 0.2 ohm
     # each (replaced by extraction once the tile is laid out).
@@ -123,12 +121,10 @@ proc ::sp::clamp::report {path title rows} {
 # the suffix t.  The zapped pad's return is VSS = ground; VDD floats (it is
 # reached only through the pad devices).
 proc ::sp::clamp::hbm_lines {t kind pol {stackname ""}} {
-    variable HBM_C; variable HBM_R; variable HBM_L; variable RBUS
+    variable RBUS
     set v [expr {$pol * 2000}]
     set l [list "* HBM [expr {$pol > 0 ? {+} : {-}}]2 kV on a $kind pad ($t)" \
-        "Chbm_$t h_$t 0 $HBM_C ic=$v" \
-        "Rhbm_$t h_$t l_$t $HBM_R" \
-        "Lhbm_$t l_$t pad_$t $HBM_L"]
+        [::sp::hbm::lines _$t pad_$t 0 $v]]
     if {$kind eq "dcpad"} {
         lappend l "Xpad_$t pad_$t vddp_$t 0 dcpad"
     } else {

@@ -37,11 +37,11 @@ proc ::sp::review::decks {} {
                 "echo RESULT vmin \$&vmin" ".endc" ".end"] \n]
         }
     }
-    # hbm: 2 kV, 100 pF / 1500 ohm, stack alone pad -> RET (grounded)
+    # hbm: 2 kV, the one HBM network (lib/hbm.tcl), stack alone pad -> RET (grounded)
     foreach {pol v} {pos 2000 neg -2000} {
         lappend d hbm_$pol [join [list "* 4x4 2 kV HBM $pol, stack alone" ".lib cornerDIO.lib dio_tt" \
             $esd ".include $net" "Xd pad sense 0 0 s4x4" \
-            "Ch hv 0 100p IC=$v" "Rh hv a 1500" "Lh a pad 7.5u" \
+            [::sp::hbm::lines "" pad 0 $v] \
             ".control" "tran 0.1n 300n uic" "meas tran vmax max v(pad)" "meas tran vmin min v(pad)" \
             "echo RESULT vmax \$&vmax" "echo RESULT vmin \$&vmin" ".endc" ".end"] \n]
     }

@@ -1,15 +1,10 @@
 # stack/bench/hbm.tcl -- human-body-model zap of a stack, pad to RET.
 #
-# Source (JS-001 style): 100 pF charged to the stress voltage (initial
-# condition, .tran uic), 1500 ohm and a series inductance Ls = 2.5 uH.
-#   JS-001 specifies the short-circuit waveform, not a circuit: peak
-#   0.60..0.73 A/kV (1.20..1.47 A at 2 kV), 10-90 % rise 2..10 ns, decay
-#   130..170 ns.  Ls is the tester's parasitic: the often quoted 7.5 uH gives
-#   (measured with hbm_cal) 0.610 A/kV and 8.6 ns, at the slow, low edge of
-#   the window, and a pad peak 0.3 V lower on the 4x4; 2.5 uH gives
-#   0.640 A/kV, 3.2 ns, 150 ns -- the fast end of a legal tester, the worse
-#   case for the pad voltage, so hbm_peak is stated for it.  hbm_cal below
-#   measures the source on a short (a test).
+# Source: the one HBM network, ::sp::hbm (lib/hbm.tcl): 100 pF, 1500 ohm,
+#   1.6 uH, 1 pF stray -- the fastest source JS-001 allows (rise 2.1 ns into
+#   a short).  The bench measures it on a short first and refuses it outside
+#   the JS-001 window.  Sensitivity (report only): the 2 kV peak with the
+#   ideal network (no L, no stray) and with the slowest legal source (8.6 uH).
 # DUT: the stack alone, VDD and VSS unpowered: RET = 0 V reference, SUB
 #   floating (1 GOhm to RET for DC).  Floating SUB is the worst case for the
 #   negative zap: the backward string must carry it, as the forward string
@@ -22,85 +17,29 @@
 # short form: 2 kV, both polarities.  long form: also the sweep
 #   250 V .. 4 kV both polarities (hbm_sweep.csv).
 
-namespace eval ::sp::stackb {
-    variable HBM_C 100e-12
-    variable HBM_R 1500
-    variable HBM_L 2.5e-6
-    variable HBM_T 600e-9
-}
-
-# The HBM source between node 'pad' and ground, charged to {vz}.
-proc ::sp::stackb::hbm_source {} {
-    variable HBM_C; variable HBM_R; variable HBM_L
-    return [join [list \
-        "* HBM source: C=$HBM_C charged to vz, R=$HBM_R, Ls=$HBM_L" \
-        "Cz chg 0 $HBM_C ic={vz}" \
-        "Rz chg lz1 $HBM_R" \
-        "Lz lz1 pad $HBM_L"] \n]
-}
-
-# Calibrate the source on a short: returns dict ipk (A) ipk_per_kv (A/kV)
-# rise (s, 10-90 %) decay (s, peak to 36.8 % of peak).
-proc ::sp::stackb::hbm_cal {dir {kv 2.0}} {
-    variable HBM_T
-    set deck [join [list \
-        "* HBM source calibration on a short, [expr {$kv*1000}] V" \
-        ".param vz=[expr {$kv*1000.0}]" \
-        [hbm_source] \
-        "Vshort pad 0 0" \
-        ".control" \
-        "tran 0.02n $HBM_T uic" \
-        "let ish = i(lz)" \
-        "meas tran ipk max ish" \
-        "let i10 = 0.1*ipk" \
-        "let i90 = 0.9*ipk" \
-        "let i37 = 0.368*ipk" \
-        "meas tran t10 when ish=i10 rise=1" \
-        "meas tran t90 when ish=i90 rise=1" \
-        "let di = deriv(ish)" \
-        "meas tran tpk when di=0 fall=1" \
-        "meas tran t37 when ish=i37 fall=1" \
-        "echo RESULT ipk \$&ipk" \
-        "let rise = t90-t10" \
-        "let decay = t37-tpk" \
-        "echo RESULT rise \$&rise" \
-        "echo RESULT decay \$&decay" \
-        ".endc" ".end"] \n]
-    set r [::sp::sim::run $dir hbm_cal $deck]
-    dict set r ipk_per_kv [expr {[dict get $r ipk] / $kv}]
-    return $r
-}
-
-# The JS-001 short-circuit window; returns the list of violations (empty
-# when the source is a legal HBM source).
-proc ::sp::stackb::hbm_cal_check {cal} {
-    set bad {}
-    set k [dict get $cal ipk_per_kv]
-    set r [expr {[dict get $cal rise]*1e9}]
-    set t [expr {[dict get $cal decay]*1e9}]
-    if {$k < 0.60 || $k > 0.73} { lappend bad [format "peak %.3f A/kV outside 0.60..0.73 A/kV" $k] }
-    if {$r < 2 || $r > 10}      { lappend bad [format "10-90 %% rise %.2f ns outside 2..10 ns" $r] }
-    if {$t < 130 || $t > 170}   { lappend bad [format "decay %.1f ns outside 130..170 ns" $t] }
-    return $bad
+# The HBM network between node 'pad' and ground, charged to {vz}; the zap
+# current is i(vhbmz).  net: a network dict (default the spec's, ::sp::hbm).
+proc ::sp::stackb::hbm_source {{net {}}} {
+    return [::sp::hbm::lines z pad 0 {{vz}} $net]
 }
 
 # One HBM deck: zaps at the voltages vlist (signed, V); sub is 'float' or
 # 'ret'.  Returns a list of dicts: vz vpk (V, signed extreme of V(pad)) ipk
 # (A, signed extreme) dev (dict name -> {ipk_A energy_J}).
-proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1}} {
-    variable HBM_T
+proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}} {
+    set T $::sp::hbm::T
     set name [dict get $d name]
     set c [::sp::corners::get $corner]
     set lines [list "* HBM zap of stack $name, corner $corner, [dict get $c temp] C, view $view, SUB $sub"]
     lappend lines {*}[preamble $d $corner $view esd]
-    lappend lines ".param vz=1000" [hbm_source] "Xdut pad sense ret sub $name" "Vret ret 0 0"
+    lappend lines ".param vz=1000" [hbm_source $net] "Xdut pad sense ret sub $name" "Vret ret 0 0"
     if {$sub eq "float"} {
         lappend lines "Rsub sub ret 1e9"
     } else {
         lappend lines "Vsub sub ret 0"
     }
     set devs [expr {$withdev ? [devices $d] : {}}]
-    set save {.save v(pad) i(lz)}
+    set save {.save v(pad) i(vhbmz)}
     foreach dv $devs {
         lassign $dv dn a k vec
         foreach n [list $a $k] { if {$n ne "0"} { append save " v($n)" } }
@@ -108,15 +47,15 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1}} {
     }
     lappend lines $save ".options reltol=1e-4" ".control"
     foreach v $vlist {
-        lappend lines "alterparam vz=$v" "reset" "tran 0.05n $HBM_T uic" \
+        lappend lines "alterparam vz=$v" "reset" "tran 0.05n $T uic" \
             "meas tran vmax max v(pad)" "meas tran vmin min v(pad)" \
-            "meas tran imax max i(lz)" "meas tran imin min i(lz)" \
+            "meas tran imax max i(vhbmz)" "meas tran imin min i(vhbmz)" \
             "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin"
         foreach dv $devs {
             lassign $dv dn a k vec
             lappend lines "let pw = (v($a)-v($k))*$vec" \
                 "let ia = abs($vec)" \
-                "meas tran e integ pw from=0 to=$HBM_T" \
+                "meas tran e integ pw from=0 to=$T" \
                 "meas tran ipkd max ia" \
                 "echo DEV $v $dn \$&ipkd \$&e"
         }
@@ -148,41 +87,106 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1}} {
     return $out
 }
 
+# The zap voltage (V, signed as pol) at which the peak |V(pad)| reaches lim:
+# bisection by count (NBIS steps) between 0 and HBM_VMAX.  Returns
+# {vz n_steps} or {>HBM_VMAX 0} when the peak stays below lim up to it.
+namespace eval ::sp::stackb { variable NBIS 6; variable HBM_VMAX 4000 }
+proc ::sp::stackb::hbm_at_limit {d corner view dir pol lim} {
+    variable NBIS; variable HBM_VMAX
+    set z [lindex [hbm_run $d $corner $view $dir hbm_lim_hi [list [expr {$pol*$HBM_VMAX}]] float 0] 0]
+    if {abs([dict get $z vpk]) < $lim} { return [list ">$HBM_VMAX" 0] }
+    set lo 0.0; set hi $HBM_VMAX
+    for {set i 0} {$i < $NBIS} {incr i} {
+        set m [expr {0.5*($lo+$hi)}]
+        set z [lindex [hbm_run $d $corner $view $dir hbm_lim_$i [list [expr {$pol*$m}]] float 0] 0]
+        if {abs([dict get $z vpk]) < $lim} { set lo $m } else { set hi $m }
+    }
+    return [list [expr {$pol*0.5*($lo+$hi)}] $NBIS]
+}
+
+# Tub geometry of the stack's devices: dict inst -> {anw_um2 pnw_um}.
+proc ::sp::stackb::tub_geometry {d} {
+    set g [dict create]
+    foreach line [split [::sp::netlist::stack $d] \n] {
+        if {![regexp {^X(\S+)\s.*spd_pnw} $line -> inst]} continue
+        set a [expr {[regexp {anw=([0-9.eE+-]+)} $line -> av] ? $av : "?"}]
+        set p [expr {[regexp {pnw=([0-9.eE+-]+)} $line -> pv] ? $pv : "?"}]
+        dict set g x[string tolower $inst] [list $a $p]
+    }
+    return $g
+}
+
 proc ::sp::bench::stack_hbm {d corner view form} {
     ::sp::stackb::form $form
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
     set dir [::sp::stackb::rundir $d hbm $view $corner]
     file mkdir $dir
-    set cal [::sp::stackb::hbm_cal $dir 2.0]
-    set bad [::sp::stackb::hbm_cal_check $cal]
+    set cal [::sp::hbm::cal $dir]
+    set bad [::sp::hbm::check $cal]
     if {[llength $bad]} {
         return -code error "HBM source fails its calibration on a short (JS-001 window): [join $bad {; }]"
     }
+    set lim [dict get [dict get [::sp::spec::read_table [file join [::sp::root] spec spec.tsv]] hbm_peak] value]
     # per-junction currents and energies need the schematic's device names
     set withdev [expr {$view eq "schematic"}]
     set zaps [::sp::stackb::hbm_run $d $corner $view $dir hbm {2000 -2000} float $withdev]
     set zret [::sp::stackb::hbm_run $d $corner $view $dir hbm_subret {2000 -2000} ret 0]
-    set peak 0.0
-    foreach z $zaps { set peak [expr {max($peak, abs([dict get $z vpk]))}] }
+    set peak 0.0; set wpol 1
+    foreach z $zaps {
+        if {abs([dict get $z vpk]) > $peak} {
+            set peak [expr {abs([dict get $z vpk])}]
+            set wpol [expr {[dict get $z vz] >= 0 ? 1 : -1}]
+        }
+    }
+    # sensitivity to the source: the ideal network and the slowest legal one
+    set sens {}
+    foreach w {ideal slow} {
+        set zs [::sp::stackb::hbm_run $d $corner $view $dir hbm_$w {2000 -2000} float 0 [::sp::hbm::network $w]]
+        set p 0.0
+        foreach z $zs { set p [expr {max($p, abs([dict get $z vpk]))}] }
+        lappend sens $w $p
+    }
+    lassign [::sp::stackb::hbm_at_limit $d $corner $view $dir $wpol $lim] vlim nbis
 
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
-    lappend rep "source: 100 pF, 1500 ohm, Ls [expr {$::sp::stackb::HBM_L*1e6}] uH; on a short at 2 kV: peak [format %.3f [dict get $cal ipk]] A\
- ([format %.3f [dict get $cal ipk_per_kv]] A/kV), rise 10-90 % [format %.2f [expr {[dict get $cal rise]*1e9}]] ns,\
- decay to 36.8 % [format %.1f [expr {[dict get $cal decay]*1e9}]] ns"
+    lappend rep [::sp::hbm::describe $cal]
     lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case)"
-    lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit 11.2 V)"
+    lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit $lim V)"
+    lappend rep "  sensitivity: ideal network (no L, no stray C) [format %.3f [dict get $sens ideal]] V;\
+ slowest legal source (L [format %g [expr {[dict get [::sp::hbm::network slow] L]*1e6}]] uH) [format %.3f [dict get $sens slow]] V"
+    if {$nbis} {
+        lappend rep "  zap voltage at which the peak reaches $lim V ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nbis steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vlim] V"
+    } else {
+        lappend rep "  zap voltage at which the peak reaches $lim V: above $::sp::stackb::HBM_VMAX V"
+    }
     lappend rep ""
     lappend rep [format "%-8s %-10s %-10s" zap_V Vpad_pk_V Ipad_pk_A]
     foreach z $zaps {
         lappend rep [format "%-8s %-10.3f %-10.3f" [dict get $z vz] [dict get $z vpk] [dict get $z ipk]]
     }
+    set geo [::sp::stackb::tub_geometry $d]
     foreach z $zaps {
         lappend rep "" "per junction at [dict get $z vz] V (SUB floating): peak |I| (A), energy (uJ)"
         dict for {dn v} [dict get $z dev] {
             lassign $v ip e
             lappend rep [format "  %-14s %9.4f %10.4f" $dn $ip [expr {$e*1e6}]]
+        }
+        # issue 14 item 4: the tub (n-well/p-sub) junctions
+        set tub {}
+        dict for {dn v} [dict get $z dev] {
+            if {![string match *.d_sub $dn]} continue
+            lassign $v ip e
+            set inst [lindex [split $dn .] 0]
+            lassign [expr {[dict exists $geo $inst] ? [dict get $geo $inst] : {? ?}}] a p
+            set jp [expr {[string is double -strict $p] ? [format %.2f [expr {$ip*1e3/$p}]] : "?"}]
+            set ja [expr {[string is double -strict $a] ? [format %.3f [expr {$ip*1e3/$a}]] : "?"}]
+            lappend tub [format "  %-14s %9.4f A  %8s mA/um (perimeter %s um)  %8s mA/um2 (area %s um2)  %9.4f uJ" \
+                $dn $ip $jp $p $ja $a [expr {$e*1e6}]]
+        }
+        if {[llength $tub]} {
+            lappend rep "tub (n-well/p-sub) junction currents at [dict get $z vz] V: peak |I|, per tub perimeter and area, energy" {*}$tub
         }
     }
     lappend rep "" "SUB tied to RET (information only):"
