@@ -47,8 +47,16 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
     foreach {t kind pol} $zaps {
         foreach tmax $tmaxes {
             set lines $head
-            lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname] \
-                ".control" "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
+            lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname] ".control"
+            # issue 14 item 4: the current of every tub (n-well/p-sub)
+            # junction of the stack (RET on VDD, SUB = VSS)
+            set tubs [expr {$kind eq "stack" ? [::sp::clamp::tub_vecs $d $t] : {}}]
+            if {[llength $tubs]} { lappend lines "save all [join [dict values $tubs]]" }
+            lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
+            dict for {dn vec} $tubs {
+                lappend lines "let itub = abs($vec)" "meas tran m_itub max itub" \
+                    "echo RESULT itub_${t}_$dn \$&m_itub"
+            }
             if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t] }
             if {$form eq "long" && $t eq "dp"} {
                 lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) v(xcl_dp.g) v(xcl_dp.x) i(vic_dp)"
@@ -82,6 +90,11 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             set ton [dict get $r ton_$t]
             lappend rep [list ton_$t $ton s "$what: clamp on-time = last fall of the gate through $::sp::clamp::VGON V (zap at t = 0)"]
             lappend rep [list ton_ratio_$t [expr {$ton/$tau_hbm}] - "$what: on-time / HBM decay (150 ns)"]
+        }
+    }
+    foreach t {sp sn} {
+        foreach k [lsort [dict keys $r itub_${t}_*]] {
+            lappend rep [list $k [dict get $r $k] A "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS): peak |I| of tub junction [string range $k 8 end]"]
         }
     }
     lappend rep [list hbm_peak_dcpad $peak V "protected DC pad, worst polarity (spec row hbm_peak, limit 11.2 V)"]

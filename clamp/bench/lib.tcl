@@ -137,6 +137,18 @@ proc ::sp::clamp::hbm_lines {t kind pol {stackname ""}} {
     return [join $l \n]
 }
 
+# The tub (n-well/p-sub) junctions of stack d as zapped by hbm_lines (zap
+# t): dict inst -> ngspice device-current vector.
+proc ::sp::clamp::tub_vecs {d t} {
+    set out [dict create]
+    foreach dv [::sp::stackb::devices $d] {
+        lassign $dv dn a k vec
+        if {![string match *.d_sub $dn]} continue
+        dict set out [lindex [split $dn .] 0] [string map [list @d.xdut. @d.xstk_$t.] $vec]
+    }
+    return $out
+}
+
 # ngspice measurements of one HBM circuit: peak pad voltage (max for +, min
 # for -), peak and final VDD at the clamp, clamp current peak, gate peak.
 # tend: transient stop time (s).
