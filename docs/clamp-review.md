@@ -70,9 +70,11 @@ box, so a ring round the pad would extract as 51 x 51 um and fail LVS. Whether s
 ## 3. Hand sizing
 
 ### 3.1 HBM current
-2 kV / 1500 ohm = 1.33 A. The 7.5 uH series inductor gives a rise with L/R = 5 ns; the peak
-comes at t ~ 5 ns x ln(150/5) = 17 ns, where the 150 ns decay has taken e^(-17/150):
-**1.18 A hand**, **1.217 A at 17.7 ns** simulated (tt).
+2 kV / 1500 ohm = 1.33 A. This section was sized with a 7.5 uH series inductor (L/R = 5 ns,
+peak 1.18 A hand, 1.217 A at 17.7 ns simulated). Since issue 14 every HBM bench uses the one
+network of lib/hbm.tcl (1.6 uH, 1 pF stray: JS-001's fastest source, L/R = 1.07 ns): 1.296 A
+peak into a short; the table below keeps the 7.5 uH figures of the sizing, the bench's
+figures with the one network are in its report (docs/design-review.md d).
 
 ### 3.2 Pad-voltage budget (positive zap pad -> VSS, limit hbm_peak 11.2 V)
 

@@ -118,9 +118,46 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   also covers the 5-15 % spread between HBM testers and the overshoot that a 1 ns simulation
   step may miss.
 - The limit applies to the stack alone (pad to RET, issue 3) and to a protected DC pad through
-  the real clamp path (issue 4). An RF pad zapped to VSS adds the clamp's voltage to the
-  stack's 10.1 V; the RF characterisation pads protect no gate, and the LNA of the next round
-  must size its stack with the clamp in the path.
+  the real clamp path (issue 4).
+- **The HBM source (issue 14).** JS-001 defines HBM by the current into a short, not by a
+  circuit: at 2 kV a peak of 1.20-1.47 A, a 10-90 % rise of 2-10 ns and a decay of
+  130-170 ns (figures from the issue's brief and from memory of the standard; cao2019
+  line 951 quotes the 0.67 A/kV, line 1135 the cable inductance and board capacitance of an
+  HBM source). The benches used 2.5 uH (stack), 7.5 uH (DC pad, review deck); the row now
+  names one network, `::sp::hbm` (lib/hbm.tcl): 100 pF, 1500 ohm, **1.6 uH** series and
+  **1 pF** stray from the pin to the return, which measures 1.296 A, a 2.14 ns rise and a
+  149.9 ns decay into a short (the fastest legal source: 1.4 uH gives 1.89 ns and fails).
+  The fastest source is the worst case for a pad with a few hundred fF; the stray is the
+  smallest a socketed pin sees, a larger one only slows the pin's edge. Each stack HBM report
+  gives beside the row the peak with the ideal network (no L: a current step, no tester) and
+  with the slowest legal source (8.6 uH, rise 9.71 ns), the zap voltage at which the peak
+  reaches 11.2 V (bisection, 6 steps) and the energy per junction. tests/hbm_source.test
+  measures the network into a short and fails sources 1 ns outside the rise window and
+  decays outside 130-170 ns.
+- **Where the current goes when an RF pad is zapped to VSS with RET on VDD (issue 14).** What
+  this section said before, that the clamp's voltage adds to the stack's, is wrong: the
+  pad-end tub of the backward string (its n-well on the pad) avalanches into the p-substrate
+  (= VSS) at about 10 V (the kit's `dsub_2kv_mod`, bv = 10 V) and carries the zap current in
+  parallel with the string and the clamp. clamp_hbm reports the peak current of every tub
+  junction (hbm_report.tsv, itub_sp_*; tt, 27 C, 2 kV, this network): 4x4: pad 10.81 V, the
+  pad-end tub xb1_4 carries 0.52 A and the string plus clamp 0.77 A; 12x12 and 16x16: pad
+  10.84 V, the pad-end tub carries 1.29 A, the whole zap (clamp 7 mA and 1 mA). The tub is
+  490.97 um^2 with an 89.44 um edge: 1.29 A is 14.4 mA per um of edge, 2.6 mA/um^2
+  (4x4: 5.8 mA/um, 1.1 mA/um^2), at about 10-11 V, so about 0.15 W per um of edge.
+  **Is that a robust path?** The kit gives no figure for it: sg13g2_esd.lib models the
+  n-well/p-sub junction of its 2 kV and 4 kV pad diodes (`dsub_2kv_mod`, `dsub_4kv_mod`,
+  225 and 381 um^2) only by bv = 10 V and rs, and neither the model file nor the kit's
+  documents state a failure current or which pin pair the 2 kV rating covers. From memory
+  of published TLP data (not a kit figure), a junction in reverse avalanche fails at a few
+  mA per um of edge under 100 ns pulses, several times less than the same junction
+  forward, because it dissipates V_BR x I in its depletion layer, and a well's avalanche
+  tends to filament at its corners. 14 mA/um is above that; a stack that leans on the
+  tub's avalanche is therefore **not** counted as protected: the 12x12 and 16x16 with RET on
+  VDD are unprotected in practice whatever their pad voltage, the 4x4 marginal. The product
+  stack must keep the zap in forward-biased diodes (a short stack that conducts below 10 V,
+  or a tub that cannot break down into the substrate), and the next tile should carry a tub
+  for TLP to measure its avalanche failure current. The stack's TLP bench does not yet
+  report the tub currents (not done in issue 14).
 
 ## e. Top drive level and the harmonic bench
 
