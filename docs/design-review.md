@@ -143,7 +143,12 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   pad-end tub xb1_4 carries 0.52 A and the string plus clamp 0.77 A; 12x12 and 16x16: pad
   10.84 V, the pad-end tub carries 1.29 A, the whole zap (clamp 7 mA and 1 mA). The tub is
   490.97 um^2 with an 89.44 um edge: 1.29 A is 14.4 mA per um of edge, 2.6 mA/um^2
-  (4x4: 5.8 mA/um, 1.1 mA/um^2), at about 10-11 V, so about 0.15 W per um of edge.
+  (4x4: 5.8 mA/um, 1.1 mA/um^2), at about 10-11 V, so about 0.15 W per um of edge. The
+  stack alone (stack_hbm, SUB floating, the row's case; report.txt, tt) shows the same: in
+  the 12x12 and 16x16 the pad-end tub avalanches into the floating substrate and the zap
+  returns through the RET-end tub forward: 1.24 A (13.9 mA/um, 1.85 uJ) and 1.29 A
+  (14.4 mA/um, 2.10 uJ) in the avalanching tub; in the 4x4 the strings carry the zap
+  (0.36 uJ per forward diode) and no tub carries more than 8 mA.
   **Is that a robust path?** The kit gives no figure for it: sg13g2_esd.lib models the
   n-well/p-sub junction of its 2 kV and 4 kV pad diodes (`dsub_2kv_mod`, `dsub_4kv_mod`,
   225 and 381 um^2) only by bv = 10 V and rs, and neither the model file nor the kit's
