@@ -58,7 +58,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     # the starting point (see the header)
     set nodes [string_nodes $d $view]
     set op [list "* operating point of the harmonic bench, stack $name, corner $corner, [dict get $c temp] C, view $view" \
-        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" "op"]
+        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=[::sp::stackb::gmin [dict get $c temp]] itl1=$::sp::stackb::ITL1" ".control" "op"]
     set i 0
     foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i"; incr i }
     lappend op "echo RESULT done 1" ".endc" ".end"
@@ -68,7 +68,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     foreach n $nodes { lappend ic "v(xdut.$n)=[dict get $v v$i]"; incr i }
     set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" {*}$circuit]
     if {[llength $ic]} { lappend lines ".ic [join $ic { }]" }
-    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
+    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=[::sp::stackb::gmin [dict get $c temp]]" ".control"
     set files {}
     foreach p $plist {
         set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]
