@@ -111,10 +111,12 @@ proc ::sp::stackb::compare {form out} {
         "n-well/p-sub junction of its tub (17 fF at 3.3 V), so a string is a capacitive ladder whose input" \
         "capacitance tends to a constant (design review f: 68 fF per string) instead of falling as 1/N;" \
         "the thesis's SOI diodes had no substrate junction.  Beyond about 12 diodes the simulated C is flat" \
-        "to within 2 %.  A ladder of identical linear sections falls monotonically; the small rise comes" \
-        "from the floating internal nodes' DC bias: with the \`esd\` section's currents the mid-string nodes of" \
-        "the 16x16 sit near 1.6 V instead of 3.3 V (frequency-independent: the same C from 0.5 to 10 GHz)," \
-        "so their junctions sit closer to forward bias (more capacitance)." "" \
+        "to within 2 %.  A ladder of identical linear sections falls monotonically[expr {$mono ? {, and so does the simulation} : {; the simulation does not (see the table)}}]:" \
+        "at the stack benches' gmin (1e-18 S at 27 C, ::sp::stackb::gmin) the devices set the DC bias of the" \
+        "floating internal nodes (16x16: 2.98..3.26 V).  Before issue 14 ngspice's default gmin (1e-12 S across" \
+        "every junction: 3.3 pA per tub at 3.3 V, more than the tub's own 88 fA) pulled the 16x16's mid-string" \
+        "nodes down to 1.6 V; their junctions then sat closer to forward bias (more capacitance) and the 16x16" \
+        "came out 0.6 % above the 12x12 - a solver artefact, not the silicon (design review f)." "" \
         "## Harmonics against series count (stack_harm: 900 MHz, 50 ohm source and load, output power into the load)" "" \
         "Settling: 400 periods before the 20-period FFT window (the bench's 40 are enough for the 4x4 only)." "" \
         "At 20 dBm the pad swings 3.3 +- 3.2 V and stays above the substrate for every stack. At $HARM_TOP dBm" \

@@ -10,10 +10,11 @@
 #   every string node started at 3.3 V (::sp::stackb::nodesets); the
 #   transient (reltol 1e-6) then starts from it (.ic on the string nodes at
 #   their solved voltages).  At reltol 1e-6 the long strings' operating point
-#   has no Newton solution (their floating mid-string nodes carry fA and
-#   ngspice falls back to a transient op, which the runner refuses; issue 14
-#   makes that operating point well-posed); the 4x4's figures are the same
-#   either way (34.39/40.52/30.92 dB before, see README).
+#   has no Newton solution (ngspice falls back to a transient op, which the
+#   runner refuses).  Both decks run at the stack benches' gmin
+#   (::sp::stackb::gmin: 1e-18 S at 27 C and above, where the devices set the
+#   floating mid-string nodes; ngspice's default at -40 C, issue 14 item 2,
+#   open; design review f).
 # Transient: 60 periods, maximum step T/256; the first 40 periods settle
 #   (the stack's internal nodes find their large-signal DC levels), the last
 #   20 are resampled by ngspice 'linearize' on an exact T/256 grid and
