@@ -200,7 +200,12 @@ its -40 C row is not yet stable against the tolerance either. A lead for the fix
 circuit with the reference moved to the string's potential (pad = RET = 0 V, SUB = -3.3 V; only
 differences matter to the devices) takes the rounding out of the node voltages: the 16x16 at
 ff then solves at gmin 1e-19 S at reltol 1e-3 and 1e-4 (cpad_2g4 109.162 fF both, 109.168 fF at
-1e-18 S and reltol 1e-4), but not yet at every gmin and tolerance.
+1e-18 S and reltol 1e-4; the 12x12 109.369 / 109.365 fF at 1e-18 / 1e-19 S, the same at both
+tolerances; the 4x4 133.687 fF at all four), but the 16x16 at 1e-18 S and reltol 1e-3 still has no
+Newton solution, and the leakage bench at -40 C still fails at reltol 1e-4: not yet well-posed
+at every gmin and tolerance, so it is not in the benches. The physical cold figures are therefore
+about 109 fF for the 12x12 and 16x16 (nodes at 3.3 V), not the 118.8 / 119.3 fF the benches report
+at the default gmin.
 
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
