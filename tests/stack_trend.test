@@ -2,7 +2,7 @@
 # The thesis (SOI) saw C fall as 1/N.  On bulk every internal node carries its
 # tub's n-well/p-sub junction, so a string is a capacitive ladder whose input
 # capacitance saturates (docs/design-review.md f: hand 145.1 / 119.2 / 118.9 fF,
-# every internal node at 3.3 V).  At the stack benches' gmin (1e-18 S at 27 C,
+# every internal node at 3.3 V).  At the stack benches' gmin (1e-17 S at 27 C,
 # ::sp::stackb::gmin) the devices, not the solver, bias the floating
 # mid-string nodes (16x16: 2.98..3.26 V), and ngspice gives 145.16 / 119.32 /
 # 119.17 fF: C falls strictly with series count, by more than 10 % from 4x4 to

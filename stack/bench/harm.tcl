@@ -12,7 +12,7 @@
 #   their solved voltages).  At reltol 1e-6 the long strings' operating point
 #   has no Newton solution (ngspice falls back to a transient op, which the
 #   runner refuses).  Both decks run at the stack benches' gmin
-#   (::sp::stackb::gmin: 1e-18 S at 27 C and above, where the devices set the
+#   (::sp::stackb::gmin: 1e-17 S at 27 C and above, where the devices set the
 #   floating mid-string nodes; ngspice's default at -40 C, issue 14 item 2,
 #   open; design review f).
 # Transient: 60 periods, maximum step T/256; the first 40 periods settle

@@ -85,7 +85,7 @@ Thesis (SOI): two anti-parallel strings of N diodes from pad to ground. On bulk:
 | leak_27 | tub reverse current, area + edge diffusion terms: ~5 fA | 14 fA (`topo_leak_vdd`) | 1 nA |
 | leak_125 | x7e4 (xti 2.1, Eg 1.11 eV): ~0.3 nA; the kit's generation/edge terms add more | 2.5 nA | 50 nA |
 | standby | clamp FET ~2000 um x 0.084 pA/um + 8 mux gates x 54 pA + register ~0.1 nA: < 1 nA | per-um off currents 0.084 pA/um (n), 0.23 pA/um (p) (`mos_leak`) | 100 nA |
-| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench, ngspice's default gmin 1e-12 S); 145.16 fF at gmin 1e-18 S (issue 14, section f) | 200 fF |
+| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench, ngspice's default gmin 1e-12 S); 145.16 fF at gmin 1e-17 S (issue 14, section f) | 200 fF |
 | rl_5g | shunt C in 50/50 ohm: abs(Gamma) = wCZ0/sqrt(4+(wCZ0)^2) = 0.113: 18.9 dB | 18.87 dB | 15 dB |
 | hd2_hd3 | HD2 from the pad tub's C(V) (dC/dV = -2.3 fF/V at 3.3 V): -64 dBc; HD3 from conduction above 4 x 0.85 V | HD2 -58.1 dBc, HD3 -23.7 dBc: 34.4 dB at 23 dBm (`harm_vdd_23`) | 30 dB |
 | hbm_peak | 1.2 A: 4 x (1.04 x 25.9 mV x ln(1.2 A / 1.1e-16 A) + 1.2 A x 1.24 ohm) = 9.9 V | 10.12 V (`hbm_pos`, stack alone) | 11.2 V |
@@ -142,7 +142,7 @@ With series capacitance Cd = 203 fF per diode and a tub capacitance Cs = 17 fF (
 on every internal node, a string is a capacitive ladder whose input capacitance does not fall
 as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own tub):
 
-| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C), gmin 1e-18 S | first ngspice, default gmin 1e-12 S | thesis measured / simulated (SOI) |
+| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C), gmin 1e-17 S | first ngspice, default gmin 1e-12 S | thesis measured / simulated (SOI) |
 |---|---|---|---|---|---|
 | 4x4 | 101.6 fF | 145.1 fF | 145.16 fF | 146.0 fF | 48 / 59 fF |
 | 12x12 | 33.9 fF | 119.2 fF | 119.32 fF | 122.0 fF | 18 / 20 fF |
@@ -162,26 +162,33 @@ per diode (8 fingers, 520 um^2 tub), a tub reverse current at 3.3 V of 88 fA at 
 nr = 2) of 2.5e-11 S at 27 C and 4.0e-14 S at -40 C. gmin drew 3.3 pA per tub at 3.3 V -
 40 times the tub's own current at 27 C - through the forward-biased p+/n-well diodes, and the
 16x16's mid-string nodes sagged to 1.56 V (the old explanation of the flat trend, "the nodes
-sag to about 1.6 V", described the solver, not the silicon). At 1e-18 S the gmin current
-(3.3e-18 A per junction) is four decades below the tub's at 27 C, the 16x16's nodes sit at
-2.98..3.26 V (set by the tubs' currents over the junctions' conductance) and the 16x16 comes
-out below the 12x12. At 125 C the tubs' current (about 9 nA per tub) swamps either gmin.
+sag to about 1.6 V", described the solver, not the silicon). At 1e-17 S the gmin current
+(3.3e-17 A per junction) is 2.7 decades below the tub's at 27 C, the 16x16's nodes sit at
+2.98..3.26 V (set by the tubs' currents over the junctions' conductance; the same at 1e-18 S)
+and the 16x16 comes out below the 12x12. At 125 C the tubs' current (nA)
+swamps either gmin.
 
-**Why 1e-18 S is small enough: figures at gmin X = 1e-18 S and X/10 (schematic view).**
-stack_sp and stack_harm run at 1e-18 S at 27 C and above (`::sp::stackb::gmin`,
-stack/bench/common.tcl); stack_leak already ran there.
+**Why 1e-17 S is small enough: figures at gmin X = 1e-17 S and X/10 (schematic view).**
+stack_sp and stack_harm run at 1e-17 S at 27 C and above (`::sp::stackb::gmin`,
+stack/bench/common.tcl); stack_leak runs at 1e-18 S at every temperature, as before.
 
-| stack | corner | cpad_2g4 (fF) 1e-18 / 1e-19 | rl_5g (dB) 1e-18 / 1e-19 | hd2_hd3 (dB) 1e-18 / 1e-19 |
+| stack | corner | cpad_2g4 (fF) 1e-17 / 1e-18 | rl_5g (dB) 1e-17 / 1e-18 | hd2_hd3 (dB) 1e-17 / 1e-18 |
 |---|---|---|---|---|
-| 4x4 | tt 27 C | 145.156 / 145.156 | 18.9235 / 18.9235 | 34.404 / 34.401 |
-| 4x4 | ss 125 C | 160.394 / 160.394 | 18.0712 / 18.0712 | 40.498 / 40.489 |
-| 12x12 | tt 27 C | 119.315 / 119.316 | 20.6057 / 20.6056 | -1.163 / -1.163 |
+| 4x4 | tt 27 C | 145.156 / 145.156 | 18.9235 / 18.9235 | 34.403 / 34.404 |
+| 4x4 | ss 125 C | 160.394 / 160.394 | 18.0712 / 18.0712 | 40.501 / 40.498 |
+| 12x12 | tt 27 C | 119.316 / 119.315 | 20.6056 / 20.6057 | -1.163 / -1.163 |
 | 12x12 | ss 125 C | 138.813 / 138.813 | 19.3063 / 19.3063 | -1.511 / -1.511 |
-| 16x16 | tt 27 C | 119.173 / 119.173 | 20.6159 / 20.6159 | -1.163 / -1.164 (1e-17; at 1e-19 the transient's first step collapses) |
+| 16x16 | tt 27 C | 119.173 / 119.173 | 20.6159 / 20.6159 | -1.164 / -1.163 |
 | 16x16 | ss 125 C | 146.215 / 146.215 | 18.8606 / 18.8606 | -1.512 / -1.512 |
+| 4x4 | ff -40 C | 139.134 / 136.722 (default 1e-12 / 1e-13; open) | 19.2866 / 19.4365 | 30.919 / 30.921 |
+| 12x12 | ff -40 C | 118.801 / 115.723 (default 1e-12 / 1e-13; open) | 20.6428 / 20.8688 | -0.914 / no DC solution |
+| 16x16 | ff -40 C | 119.259 / 116.447 (default 1e-12 / 1e-13; open) | 20.6097 / 20.8150 | -0.914 / no DC solution |
 
-(hd2_hd3 of the 4x4 moves by 0.01 dB, the transient's own resolution; the 16x16 at tt with
-the default gmin gave -1.152 dB.)
+(hd2_hd3 moves by at most 0.003 dB, the transient's own resolution; at 1e-19 S cpad_2g4 and
+rl_5g are again the same. The default gmin gave 146.0 / 122.0 / 122.7 fF and, for the 16x16 at
+tt, -1.152 dB.) Not lower than 1e-17 S: at 1e-18 S the harmonic bench's transient of the
+20x20 and longer (`compare -form long`), at 1e-19 S that of the 16x16, collapses its first
+step at a tub's series-resistance node (9 mohm next to fA currents).
 
 **The cold corner (ff, -40 C) is not done (issue 14, item 2, open).** There the p+/n-well
 junction's zero-bias conductance (4e-14 S per diode) is smaller than what double precision
@@ -193,7 +200,9 @@ Newton solution below gmin 1e-15 S, and down to there gmin still sets their mid-
 1.8e-19 A over 4e-14 S: under 5 uV per tub). The 4x4 solves at 1e-18 S (ff cpad_2g4 133.70 fF,
 133.74 fF at 1e-19, against 139.13 fF at the default). Until the cold operating point is
 well-posed the -40 C runs of stack_sp and stack_harm keep ngspice's default gmin, as before,
-and their figures are set by gmin, not the devices. The leakage bench (section `leak`, gmin
+and their figures are set by gmin, not the devices (they are stable against the tolerance -
+cpad_2g4 at ff 139.134 / 139.105, 118.801 / 118.801, 119.259 / 119.259 fF for 4x4 / 12x12 / 16x16
+at reltol 1e-3 / 1e-4, the same with abstol 1e-13 - but not against gmin). The leakage bench (section `leak`, gmin
 1e-18, abstol 1e-18, metal raised to 10 kohm) solves at -40 C at the default reltol, but
 12x12 and 16x16 have no DC solution at reltol 1e-4 (the 4x4 gives the same figures at both):
 its -40 C row is not yet stable against the tolerance either. A lead for the fix: the same
