@@ -29,4 +29,12 @@ test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the lad
         [lmap x $cs h $hand {expr {abs($x - $h) <= 0.005*$h}}]
 } -result {1 1 1 {1 1 1}}
 
+test trend-gmin "the sp decks of the trend run state the stack benches' gmin at 27 C (1e-17 S)" -body {
+    lmap n {s4x4 s12x12 s16x16} {
+        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
+        set fh [open $f]; set deck [read $fh]; close $fh
+        list [regexp -line {^\.option gmin=1e-17 } $deck] [expr {[::sp::stackb::gmin 27] == 1e-17}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
 cleanupTests
