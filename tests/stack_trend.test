@@ -2,7 +2,7 @@
 # The thesis (SOI) saw C fall as 1/N.  On bulk every internal node carries its
 # tub's n-well/p-sub junction, so a string is a capacitive ladder whose input
 # capacitance saturates (docs/design-review.md f: hand 145.1 / 119.2 / 118.9 fF,
-# every internal node at 3.3 V).  At the stack benches' gmin (1e-17 S at 27 C,
+# every internal node at 3.3 V).  At the S-parameter bench's gmin (1e-17 S at 27 C,
 # ::sp::stackb::gmin) the devices, not the solver, bias the floating
 # mid-string nodes (16x16: 2.98..3.26 V), and ngspice gives 145.16 / 119.32 /
 # 119.17 fF: C falls strictly with series count, by more than 10 % from 4x4 to
@@ -29,7 +29,7 @@ test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the lad
         [lmap x $cs h $hand {expr {abs($x - $h) <= 0.005*$h}}]
 } -result {1 1 1 {1 1 1}}
 
-test trend-gmin "the sp decks of the trend run state the stack benches' gmin at 27 C (1e-17 S)" -body {
+test trend-gmin "the sp decks of the trend run state the S-parameter bench's gmin at 27 C (1e-17 S)" -body {
     lmap n {s4x4 s12x12 s16x16} {
         set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
         set fh [open $f]; set deck [read $fh]; close $fh

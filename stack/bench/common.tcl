@@ -34,8 +34,8 @@ proc ::sp::stackb::preamble {d corner view section {temp {}}} {
 # limit by count: a solution found is a DC solution at the deck's tolerances.
 namespace eval ::sp::stackb { variable ITL1 2000 }
 
-# gmin of the small-signal and harmonic stack benches (.option gmin;
-# ngspice's default 1e-12 S), by temperature: ::sp::stackb::gmin.  ngspice
+# gmin of the small-signal stack bench (stack_sp; .option gmin; ngspice's
+# default 1e-12 S), by temperature: ::sp::stackb::gmin.  ngspice
 # puts gmin across every junction.  The string's internal nodes float: each
 # is tied to its neighbours only by p+/n-well junctions near 0 V and loses its
 # tub's n-well/p-sub reverse current to SUB, so its DC level is the balance of
@@ -44,10 +44,11 @@ namespace eval ::sp::stackb { variable ITL1 2000 }
 # 520 um^2: 88 fA at 27 C) and pulled the 16x16's mid-string nodes down to
 # about 1.6 V (issue 14).  At 1e-17 S (3.3e-17 A per junction, 2.7 decades
 # below the tub's current at 27 C) the devices set the operating point at
-# 27 C and above: cpad_2g4, rl_5g and hd2_hd3 do not move when gmin is
-# lowered to 1e-18 (design review f, table).  Not lower: at 1e-18 the
-# harmonic bench's transient of the 20x20 and longer (1e-19: the 16x16)
-# collapses its first step at a tub's series-resistance node.
+# 27 C and above: cpad_2g4 and rl_5g do not move when gmin is
+# lowered to 1e-18 (design review f, table).  The harmonic bench (stack_harm)
+# still runs at the default: at these gmin its transient's first step
+# collapses at the pad tub's series-resistance node for some stacks and
+# drive levels (issue 14, open; harm.tcl header).
 # At -40 C the junctions' currents near 0 V fall below what double precision
 # resolves across the diodes' series resistances (about 6e-16 A at 3.3 V
 # over 1.2 ohm): the 12x12 and 16x16 have no DC solution below gmin 1e-15,

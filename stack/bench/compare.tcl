@@ -112,7 +112,7 @@ proc ::sp::stackb::compare {form out} {
         "capacitance tends to a constant (design review f: 68 fF per string) instead of falling as 1/N;" \
         "the thesis's SOI diodes had no substrate junction.  Beyond about 12 diodes the simulated C is flat" \
         "to within 2 %.  A ladder of identical linear sections falls monotonically[expr {$mono ? {, and so does the simulation} : {; the simulation does not (see the table)}}]:" \
-        "at the stack benches' gmin (1e-17 S at 27 C, ::sp::stackb::gmin) the devices set the DC bias of the" \
+        "at the S-parameter bench's gmin (1e-17 S at 27 C, ::sp::stackb::gmin) the devices set the DC bias of the" \
         "floating internal nodes (16x16: 2.98..3.26 V).  Before issue 14 ngspice's default gmin (1e-12 S across" \
         "every junction: 3.3 pA per tub at 3.3 V, more than the tub's own 88 fA) pulled the 16x16's mid-string" \
         "nodes down to 1.6 V; their junctions then sat closer to forward bias (more capacitance) and the 16x16" \

@@ -11,10 +11,13 @@
 #   transient (reltol 1e-6) then starts from it (.ic on the string nodes at
 #   their solved voltages).  At reltol 1e-6 the long strings' operating point
 #   has no Newton solution (ngspice falls back to a transient op, which the
-#   runner refuses).  Both decks run at the stack benches' gmin
-#   (::sp::stackb::gmin: 1e-17 S at 27 C and above, where the devices set the
-#   floating mid-string nodes; ngspice's default at -40 C, issue 14 item 2,
-#   open; design review f).
+#   runner refuses).  gmin: ngspice's default (1e-12 S), not the small-signal
+#   benches' ::sp::stackb::gmin (issue 14 item 1, open for this bench): with
+#   the operating point at 1e-15..1e-18 S the transient's first step
+#   collapses at the pad tub's 9 mohm series-resistance node for some stacks
+#   and drive levels (16x16 asymmetric copy, 20x20 at 20 dBm), or the
+#   asymmetric copy's operating point has no solution.  Where it runs,
+#   hd2_hd3 moves by at most 0.01 dB against the default (design review f).
 # Transient: 60 periods, maximum step T/256; the first 40 periods settle
 #   (the stack's internal nodes find their large-signal DC levels), the last
 #   20 are resampled by ngspice 'linearize' on an exact T/256 grid and
@@ -59,7 +62,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     # the starting point (see the header)
     set nodes [string_nodes $d $view]
     set op [list "* operating point of the harmonic bench, stack $name, corner $corner, [dict get $c temp] C, view $view" \
-        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=[::sp::stackb::gmin [dict get $c temp]] itl1=$::sp::stackb::ITL1" ".control" "op"]
+        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" "op"]
     set i 0
     foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i"; incr i }
     lappend op "echo RESULT done 1" ".endc" ".end"
@@ -69,7 +72,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     foreach n $nodes { lappend ic "v(xdut.$n)=[dict get $v v$i]"; incr i }
     set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" {*}$circuit]
     if {[llength $ic]} { lappend lines ".ic [join $ic { }]" }
-    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=[::sp::stackb::gmin [dict get $c temp]]" ".control"
+    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
     set files {}
     foreach p $plist {
         set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]

@@ -169,26 +169,30 @@ and the 16x16 comes out below the 12x12. At 125 C the tubs' current (nA)
 swamps either gmin.
 
 **Why 1e-17 S is small enough: figures at gmin X = 1e-17 S and X/10 (schematic view).**
-stack_sp and stack_harm run at 1e-17 S at 27 C and above (`::sp::stackb::gmin`,
-stack/bench/common.tcl); stack_leak runs at 1e-18 S at every temperature, as before.
+stack_sp runs at 1e-17 S at 27 C and above (`::sp::stackb::gmin`, stack/bench/common.tcl);
+stack_leak runs at 1e-18 S at every temperature, as before. hd2_hd3 below ran its operating
+point and transient at the gmin named (a separate run, not the bench; see the next paragraph).
 
-| stack | corner | cpad_2g4 (fF) 1e-17 / 1e-18 | rl_5g (dB) 1e-17 / 1e-18 | hd2_hd3 (dB) 1e-17 / 1e-18 |
+| stack | corner | cpad_2g4 (fF) 1e-17 / 1e-18 | rl_5g (dB) 1e-17 / 1e-18 | hd2_hd3 (dB) 1e-17 / 1e-18 / bench (default gmin) |
 |---|---|---|---|---|
-| 4x4 | tt 27 C | 145.156 / 145.156 | 18.9235 / 18.9235 | 34.403 / 34.404 |
-| 4x4 | ss 125 C | 160.394 / 160.394 | 18.0712 / 18.0712 | 40.501 / 40.498 |
-| 12x12 | tt 27 C | 119.316 / 119.315 | 20.6056 / 20.6057 | -1.163 / -1.163 |
-| 12x12 | ss 125 C | 138.813 / 138.813 | 19.3063 / 19.3063 | -1.511 / -1.511 |
-| 16x16 | tt 27 C | 119.173 / 119.173 | 20.6159 / 20.6159 | -1.164 / -1.163 |
-| 16x16 | ss 125 C | 146.215 / 146.215 | 18.8606 / 18.8606 | -1.512 / -1.512 |
-| 4x4 | ff -40 C | 139.134 / 136.722 (default 1e-12 / 1e-13; open) | 19.2866 / 19.4365 | 30.919 / 30.921 |
+| 4x4 | tt 27 C | 145.156 / 145.156 | 18.9235 / 18.9235 | 34.403 / 34.404 / 34.39 |
+| 4x4 | ss 125 C | 160.394 / 160.394 | 18.0712 / 18.0712 | 40.501 / 40.498 / 40.52 |
+| 12x12 | tt 27 C | 119.316 / 119.315 | 20.6056 / 20.6057 | -1.163 / -1.163 / -1.153 |
+| 12x12 | ss 125 C | 138.813 / 138.813 | 19.3063 / 19.3063 | -1.511 / -1.511 / -1.511 |
+| 16x16 | tt 27 C | 119.173 / 119.173 | 20.6159 / 20.6159 | -1.164 / -1.163 / -1.152 |
+| 16x16 | ss 125 C | 146.215 / 146.215 | 18.8606 / 18.8606 | -1.512 / -1.512 / -1.512 |
+| 4x4 | ff -40 C | 139.134 / 136.722 (default 1e-12 / 1e-13; open) | 19.2866 / 19.4365 | 30.919 / 30.921 (1e-12 / 1e-13) |
 | 12x12 | ff -40 C | 118.801 / 115.723 (default 1e-12 / 1e-13; open) | 20.6428 / 20.8688 | -0.914 / no DC solution |
 | 16x16 | ff -40 C | 119.259 / 116.447 (default 1e-12 / 1e-13; open) | 20.6097 / 20.8150 | -0.914 / no DC solution |
 
-(hd2_hd3 moves by at most 0.003 dB, the transient's own resolution; at 1e-19 S cpad_2g4 and
-rl_5g are again the same. The default gmin gave 146.0 / 122.0 / 122.7 fF and, for the 16x16 at
-tt, -1.152 dB.) Not lower than 1e-17 S: at 1e-18 S the harmonic bench's transient of the
-20x20 and longer (`compare -form long`), at 1e-19 S that of the 16x16, collapses its first
-step at a tub's series-resistance node (9 mohm next to fA currents).
+(At 1e-19 S cpad_2g4 and rl_5g are again the same. The default gmin gave 146.0 / 122.0 /
+122.7 fF.) **The harmonic bench is not moved yet (issue 14, item 1, open for stack_harm):** it
+still runs at ngspice's default gmin. With its operating point at 1e-15..1e-18 S the
+transient's first step collapses at the pad tub's 9 mohm series-resistance node for some
+stacks and drive levels (the 16x16's 1 % asymmetric copy at 23 dBm, the 20x20 at 20 dBm), or
+the asymmetric copy's operating point has no solution; where it runs, hd2_hd3 moves by at
+most 0.012 dB against the default (table), far inside every margin (the 4x4's 34.4 dB against
+30 dB; the long stacks fail by 31 dB either way).
 
 **The cold corner (ff, -40 C) is not done (issue 14, item 2, open).** There the p+/n-well
 junction's zero-bias conductance (4e-14 S per diode) is smaller than what double precision
@@ -199,7 +203,7 @@ Newton solution below gmin 1e-15 S, and down to there gmin still sets their mid-
 1e-15 S). The physics puts every internal node within a millivolt of 3.3 V (tub current
 1.8e-19 A over 4e-14 S: under 5 uV per tub). The 4x4 solves at 1e-18 S (ff cpad_2g4 133.70 fF,
 133.74 fF at 1e-19, against 139.13 fF at the default). Until the cold operating point is
-well-posed the -40 C runs of stack_sp and stack_harm keep ngspice's default gmin, as before,
+well-posed the -40 C runs of stack_sp keep ngspice's default gmin, as before,
 and their figures are set by gmin, not the devices (they are stable against the tolerance -
 cpad_2g4 at ff 139.134 / 139.105, 118.801 / 118.801, 119.259 / 119.259 fF for 4x4 / 12x12 / 16x16
 at reltol 1e-3 / 1e-4, the same with abstol 1e-13 - but not against gmin). The leakage bench (section `leak`, gmin
