@@ -151,7 +151,10 @@ as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus
 ngspice from `stack_sp` (docs/stack-comparison.md). C falls strictly with series count and
 each figure is the hand ladder's within 0.3 %; the test (`tests/stack_trend.test`) asserts
 that: a fall of more than 10 % from 4x4 to 12x12, a strict fall of less than 2 % from 12x12
-to 16x16, and each figure within 0.5 % of the hand ladder.
+to 16x16, and each figure within 0.5 % of the hand ladder. Beyond the 16x16 (`compare -form long`) C rises again
+by 0.11 fF to 119.28 fF at 28x28: the tubs' own reverse current (88 fA each at 27 C), fed
+through up to 27 forward-biased diodes, lowers the middle nodes of the longer strings - that
+is the devices (the same within 0.02 fF at gmin 1e-18 and 1e-19 S), not the solver.
 
 **What was wrong (issue 14).** The first figures ran at ngspice's default gmin, 1e-12 S, which
 ngspice places across every junction. A string's internal nodes float: each is tied to its
