@@ -189,7 +189,11 @@ point and transient at the gmin named (a separate run, not the bench; see the ne
 | 16x16 | ff -40 C | 119.259 / 116.447 (default 1e-12 / 1e-13; open) | 20.6097 / 20.8150 | -0.914 / no DC solution |
 
 (At 1e-19 S cpad_2g4 and rl_5g are again the same. The default gmin gave 146.0 / 122.0 /
-122.7 fF.) **The harmonic bench is not moved yet (issue 14, item 1, open for stack_harm):** it
+122.7 fF.) Extracted view at tt, 1e-17 / 1e-18 S: 4x4 176.552 / 176.552 fF, 12x12 141.788 /
+141.766 fF, 16x16 138.625 / 138.393 fF (1e-19: 138.426; 1e-16: 138.806): the extracted 16x16,
+whose mid-string nodes also carry the drawn metal's milliohm resistors, still moves by 0.17 %
+from 1e-17 to 1e-18 S and settles only there - 1e-18 S for the extracted long strings is left
+to the follow-up (the default gave 145.2 fF). **The harmonic bench is not moved yet (issue 14, item 1, open for stack_harm):** it
 still runs at ngspice's default gmin. With its operating point at 1e-15..1e-18 S the
 transient's first step collapses at the pad tub's 9 mohm series-resistance node for some
 stacks and drive levels (the 16x16's 1 % asymmetric copy at 23 dBm, the 20x20 at 20 dBm), or
@@ -242,7 +246,7 @@ higher tub bias, or fewer fingers per diode. The thesis figures are comparison p
 
 - **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`, "hbm_peak fails after
   extraction"): the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
-  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. The drawn wiring costs
+  cpad_2g4 after extraction is 177 / 193 / 168 fF (176.6 at tt with the sp bench's gmin, issue 14) against 200 fF. The drawn wiring costs
   about 2.4 ohm (3.1 V at 1.27 A; mostly the strap-finger crossings' vias and the Metal1 run
   to them, then the contacts), but with SUB floating the pad-end tub's breakdown into the
   substrate (bv = 10 V in the tub model) and the far tub's forward bias clamp the pad near
