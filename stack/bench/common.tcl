@@ -34,38 +34,10 @@ proc ::sp::stackb::preamble {d corner view section {temp {}}} {
 # limit by count: a solution found is a DC solution at the deck's tolerances.
 namespace eval ::sp::stackb { variable ITL1 2000 }
 
-# gmin of the small-signal stack bench (stack_sp; .option gmin; ngspice's
-# default 1e-12 S), by temperature: ::sp::stackb::gmin.  ngspice
-# puts gmin across every junction.  The string's internal nodes float: each
-# is tied to its neighbours only by p+/n-well junctions near 0 V and loses its
-# tub's n-well/p-sub reverse current to SUB, so its DC level is the balance of
-# those currents.  At the default 1e-12 S the solver's current (3.3 pA per
-# tub at 3.3 V) is larger than the tub's own reverse current (dsub_2kv_mod,
-# 520 um^2: 88 fA at 27 C) and pulled the 16x16's mid-string nodes down to
-# about 1.6 V (issue 14).  At 1e-17 S (3.3e-17 A per junction, 2.7 decades
-# below the tub's current at 27 C) the devices set the operating point at
-# 27 C and above: cpad_2g4 and rl_5g do not move when gmin is
-# lowered to 1e-18 (design review f, table).  The harmonic bench (stack_harm)
-# still runs at the default: at these gmin its transient's first step
-# collapses at the pad tub's series-resistance node for some stacks and
-# drive levels (issue 14, open; harm.tcl header).
-# At -40 C the junctions' currents near 0 V fall below what double precision
-# resolves across the diodes' series resistances (about 6e-16 A at 3.3 V
-# over 1.2 ohm): the 12x12 and 16x16 have no DC solution below gmin 1e-15,
-# and down to there gmin still sets their mid-string nodes (16x16 cpad_2g4 at
-# ff: 116.4 / 113.5 / 111.0 fF at 1e-13 / 1e-14 / 1e-15).  Until that
-# operating point is made well-posed (issue 14, item 2, open) the -40 C runs
-# keep ngspice's default, as before, and their figures are set by gmin.
-namespace eval ::sp::stackb { variable GMIN 1e-17; variable GMIN_COLD 1e-12 }
-proc ::sp::stackb::gmin {temp} {
-    variable GMIN; variable GMIN_COLD
-    if {$temp <= -40} { return $GMIN_COLD }
-    return $GMIN
-}
-
 # Operating-point start of a stack instantiated as Xdut with pad = RET =
-# 3.3 V: every internal string node at 3.3 V, where the devices hold it (at
-# gmin 1e-17 the nodes settle within a few tenths of a volt of it).
+# 3.3 V: every internal string node at 3.3 V (the 4x4's nodes settle a few uV
+# below, longer strings sag further: the tubs' leakage to SUB is drawn
+# through forward-biased p+/n-well diodes, 16x16 at 27 C down to 1.4 V).
 # Without it the long strings (fA..pA currents through 11..15 nodes in
 # series) fail every DC continuation and ngspice falls back to a transient
 # op, which the runner refuses.  The names are the generator's string nodes

@@ -104,9 +104,6 @@ proc ::sp::stackb::compare {form out} {
             [expr {[dict get $r csim] eq "" ? "-" : [dict get $r csim]}]]
     }
     set r4 [lindex $rows 0]
-    # the lowest C and the rise after it (the longer strings' own tub currents)
-    set cmin [lindex [lsort -real -index 1 [lmap r $rows {list [dict get $r n] [dict get $r c]}]] 0]
-    set rise [expr {[dict get [lindex $rows end] c] - [lindex $cmin 1]}]
     set ratio [expr {[dict get $r4 c] / double([dict get $r4 cmeas])}]
     lappend md "" "C falls monotonically with series count ([join [lmap r $rows {format %dx%d [dict get $r n] [dict get $r n]}] {, }]):\
  [expr {$mono ? {yes} : {NO}}]." \
@@ -114,15 +111,10 @@ proc ::sp::stackb::compare {form out} {
         "n-well/p-sub junction of its tub (17 fF at 3.3 V), so a string is a capacitive ladder whose input" \
         "capacitance tends to a constant (design review f: 68 fF per string) instead of falling as 1/N;" \
         "the thesis's SOI diodes had no substrate junction.  Beyond about 12 diodes the simulated C is flat" \
-        "to within 2 %.  A ladder of identical linear sections falls monotonically; here C is lowest at\
- [lindex $cmin 0]x[lindex $cmin 0] and the longest stack sits [format %.2f $rise] fF above it: the tubs' own reverse" \
-        "current (88 fA each at 27 C) is fed through the forward-biased p+/n-well diodes from the string ends," \
-        "so the more tubs a string has, the lower its middle nodes sit (16x16: 2.98..3.26 V) and the closer" \
-        "their junctions are to forward bias (more capacitance); the same within 0.02 fF at gmin 1e-18 and" \
-        "1e-19 S.  The S-parameter bench runs at gmin 1e-17 S at 27 C (::sp::stackb::gmin).  Before issue 14" \
-        "it ran at ngspice's default, 1e-12 S across every junction: 3.3 pA per tub at 3.3 V, 40 times the" \
-        "tub's own current, pulled the 16x16's mid-string nodes down to 1.6 V and the 16x16 came out 0.6 %" \
-        "above the 12x12 - a solver artefact, not the silicon (design review f)." "" \
+        "to within 2 %.  A ladder of identical linear sections falls monotonically; the small rise comes" \
+        "from the floating internal nodes' DC bias: with the \`esd\` section's currents the mid-string nodes of" \
+        "the 16x16 sit near 1.6 V instead of 3.3 V (frequency-independent: the same C from 0.5 to 10 GHz)," \
+        "so their junctions sit closer to forward bias (more capacitance)." "" \
         "## Harmonics against series count (stack_harm: 900 MHz, 50 ohm source and load, output power into the load)" "" \
         "Settling: 400 periods before the 20-period FFT window (the bench's 40 are enough for the 4x4 only)." "" \
         "At 20 dBm the pad swings 3.3 +- 3.2 V and stays above the substrate for every stack. At $HARM_TOP dBm" \

@@ -10,14 +10,10 @@
 #   every string node started at 3.3 V (::sp::stackb::nodesets); the
 #   transient (reltol 1e-6) then starts from it (.ic on the string nodes at
 #   their solved voltages).  At reltol 1e-6 the long strings' operating point
-#   has no Newton solution (ngspice falls back to a transient op, which the
-#   runner refuses).  gmin: ngspice's default (1e-12 S), not the small-signal
-#   benches' ::sp::stackb::gmin (issue 14 item 1, open for this bench): with
-#   the operating point at 1e-15..1e-18 S the transient's first step
-#   collapses at the pad tub's 9 mohm series-resistance node for some stacks
-#   and drive levels (16x16 asymmetric copy, 20x20 at 20 dBm), or the
-#   asymmetric copy's operating point has no solution.  Where it runs,
-#   hd2_hd3 moves by at most 0.01 dB against the default (design review f).
+#   has no Newton solution (their floating mid-string nodes carry fA and
+#   ngspice falls back to a transient op, which the runner refuses; issue 14
+#   makes that operating point well-posed); the 4x4's figures are the same
+#   either way (34.39/40.52/30.92 dB before, see README).
 # Transient: 60 periods, maximum step T/256; the first 40 periods settle
 #   (the stack's internal nodes find their large-signal DC levels), the last
 #   20 are resampled by ngspice 'linearize' on an exact T/256 grid and

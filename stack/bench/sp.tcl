@@ -28,7 +28,7 @@ proc ::sp::bench::stack_sp {d corner view form} {
         "Vret ret 0 3.3" \
         "V1 pad 0 dc 3.3 ac 1 portnum 1 z0 50" \
         "V2 pad 0 dc 3.3 ac 1 portnum 2 z0 50" \
-        ".option gmin=[::sp::stackb::gmin [dict get $c temp]] itl1=$::sp::stackb::ITL1" \
+        ".option itl1=$::sp::stackb::ITL1" \
         ".control" \
         "sp lin $npts 0.5e9 10e9" \
         "let Rbase=50" \

@@ -131,10 +131,7 @@ per kind). Limits are counts, never seconds: every analysis is bounded by ngspic
 twice the largest run measured, the long form's clamp glitch deck at 120026; a bench may state
 its own); the DC iteration limits are ngspice's (itl1 100, itl2 50, itl4 10), except the stack
 benches' operating points, which state itl1 = 2000 (the extracted long strings at -40 C need up
-to about 900 Newton iterations) and gmin = 1e-17 S at 27 C and above (stack_sp;
-stack_leak 1e-18 S at every temperature; stack_harm still at the default): ngspice's default 1e-12 S, placed across every junction, and not
-the devices set the long strings' floating mid-string nodes (issue 14, design review f; the -40 C
-operating point of the long strings and the harmonic bench are still open there). KLayout runs with one thread (`run_drc.py --mp=1
+to about 900 Newton iterations). KLayout runs with one thread (`run_drc.py --mp=1
 --density_thr=1`; `run_lvs.py` has no thread switch and its deck sets no threads, so its LVS
 runs on one: measured; the project's own KLayout scripts are single-threaded and say so).
 Magic's, netgen's and KLayout's results are parsed, not their exit codes (netgen, run_drc.py

@@ -85,7 +85,7 @@ Thesis (SOI): two anti-parallel strings of N diodes from pad to ground. On bulk:
 | leak_27 | tub reverse current, area + edge diffusion terms: ~5 fA | 14 fA (`topo_leak_vdd`) | 1 nA |
 | leak_125 | x7e4 (xti 2.1, Eg 1.11 eV): ~0.3 nA; the kit's generation/edge terms add more | 2.5 nA | 50 nA |
 | standby | clamp FET ~2000 um x 0.084 pA/um + 8 mux gates x 54 pA + register ~0.1 nA: < 1 nA | per-um off currents 0.084 pA/um (n), 0.23 pA/um (p) (`mos_leak`) | 100 nA |
-| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench, ngspice's default gmin 1e-12 S); 145.16 fF at gmin 1e-17 S (issue 14, section f) | 200 fF |
+| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench) | 200 fF |
 | rl_5g | shunt C in 50/50 ohm: abs(Gamma) = wCZ0/sqrt(4+(wCZ0)^2) = 0.113: 18.9 dB | 18.87 dB | 15 dB |
 | hd2_hd3 | HD2 from the pad tub's C(V) (dC/dV = -2.3 fF/V at 3.3 V): -64 dBc; HD3 from conduction above 4 x 0.85 V | HD2 -58.1 dBc, HD3 -23.7 dBc: 34.4 dB at 23 dBm (`harm_vdd_23`) | 30 dB |
 | hbm_peak | 1.2 A: 4 x (1.04 x 25.9 mV x ln(1.2 A / 1.1e-16 A) + 1.2 A x 1.24 ohm) = 9.9 V | 10.12 V (`hbm_pos`, stack alone) | 11.2 V |
@@ -184,90 +184,18 @@ With series capacitance Cd = 203 fF per diode and a tub capacitance Cs = 17 fF (
 on every internal node, a string is a capacitive ladder whose input capacitance does not fall
 as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own tub):
 
-| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C), gmin 1e-17 S | first ngspice, default gmin 1e-12 S | thesis measured / simulated (SOI) |
-|---|---|---|---|---|---|
-| 4x4 | 101.6 fF | 145.1 fF | 145.16 fF | 146.0 fF | 48 / 59 fF |
-| 12x12 | 33.9 fF | 119.2 fF | 119.32 fF | 122.0 fF | 18 / 20 fF |
-| 16x16 | 25.4 fF | 118.9 fF | 119.17 fF | 122.7 fF | 16 / 15 fF |
-
-ngspice from `stack_sp` (docs/stack-comparison.md). C falls strictly with series count and
-each figure is the hand ladder's within 0.3 %; the test (`tests/stack_trend.test`) asserts
-that: a fall of more than 10 % from 4x4 to 12x12, a strict fall of less than 2 % from 12x12
-to 16x16, and each figure within 0.5 % of the hand ladder. Beyond the 16x16 (`compare -form long`) C rises again
-by 0.11 fF to 119.28 fF at 28x28: the tubs' own reverse current (88 fA each at 27 C), fed
-through up to 27 forward-biased diodes, lowers the middle nodes of the longer strings - that
-is the devices (the same within 0.02 fF at gmin 1e-18 and 1e-19 S), not the solver.
-
-**What was wrong (issue 14).** The first figures ran at ngspice's default gmin, 1e-12 S, which
-ngspice places across every junction. A string's internal nodes float: each is tied to its
-neighbours only by p+/n-well junctions near 0 V and loses its tub's n-well/p-sub reverse current
-to SUB, so its DC level is set by the balance of those currents. The kit's `esd` models give,
-per diode (8 fingers, 520 um^2 tub), a tub reverse current at 3.3 V of 88 fA at 27 C and
-1.8e-19 A at -40 C, and a p+/n-well zero-bias conductance (generation-recombination term isr,
-nr = 2) of 2.5e-11 S at 27 C and 4.0e-14 S at -40 C. gmin drew 3.3 pA per tub at 3.3 V -
-40 times the tub's own current at 27 C - through the forward-biased p+/n-well diodes, and the
-16x16's mid-string nodes sagged to 1.56 V (the old explanation of the flat trend, "the nodes
-sag to about 1.6 V", described the solver, not the silicon). At 1e-17 S the gmin current
-(3.3e-17 A per junction) is 2.7 decades below the tub's at 27 C, the 16x16's nodes sit at
-2.98..3.26 V (set by the tubs' currents over the junctions' conductance; the same at 1e-18 S)
-and the 16x16 comes out below the 12x12. At 125 C the tubs' current (nA)
-swamps either gmin.
-
-**Why 1e-17 S is small enough: figures at gmin X = 1e-17 S and X/10 (schematic view).**
-stack_sp runs at 1e-17 S at 27 C and above (`::sp::stackb::gmin`, stack/bench/common.tcl);
-stack_leak runs at 1e-18 S at every temperature, as before. hd2_hd3 below ran its operating
-point and transient at the gmin named (a separate run, not the bench; see the next paragraph).
-
-| stack | corner | cpad_2g4 (fF) 1e-17 / 1e-18 | rl_5g (dB) 1e-17 / 1e-18 | hd2_hd3 (dB) 1e-17 / 1e-18 / bench (default gmin) |
+| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C) | thesis measured / simulated (SOI) |
 |---|---|---|---|---|
-| 4x4 | tt 27 C | 145.156 / 145.156 | 18.9235 / 18.9235 | 34.403 / 34.404 / 34.39 |
-| 4x4 | ss 125 C | 160.394 / 160.394 | 18.0712 / 18.0712 | 40.501 / 40.498 / 40.52 |
-| 12x12 | tt 27 C | 119.316 / 119.315 | 20.6056 / 20.6057 | -1.163 / -1.163 / -1.153 |
-| 12x12 | ss 125 C | 138.813 / 138.813 | 19.3063 / 19.3063 | -1.511 / -1.511 / -1.511 |
-| 16x16 | tt 27 C | 119.173 / 119.173 | 20.6159 / 20.6159 | -1.164 / -1.163 / -1.152 |
-| 16x16 | ss 125 C | 146.215 / 146.215 | 18.8606 / 18.8606 | -1.512 / -1.512 / -1.512 |
-| 4x4 | ff -40 C | 139.134 / 136.722 (default 1e-12 / 1e-13; open) | 19.2866 / 19.4365 | 30.919 / 30.921 (1e-12 / 1e-13) |
-| 12x12 | ff -40 C | 118.801 / 115.723 (default 1e-12 / 1e-13; open) | 20.6428 / 20.8688 | -0.914 / no DC solution |
-| 16x16 | ff -40 C | 119.259 / 116.447 (default 1e-12 / 1e-13; open) | 20.6097 / 20.8150 | -0.914 / no DC solution |
+| 4x4 | 101.6 fF | 145.1 fF | 146.0 fF | 48 / 59 fF |
+| 12x12 | 33.9 fF | 119.2 fF | 122.0 fF | 18 / 20 fF |
+| 16x16 | 25.4 fF | 118.9 fF | 122.7 fF | 16 / 15 fF |
 
-(At 1e-19 S cpad_2g4 and rl_5g are again the same. The default gmin gave 146.0 / 122.0 /
-122.7 fF.) Extracted view at tt, 1e-17 / 1e-18 S: 4x4 176.552 / 176.552 fF, 12x12 141.788 /
-141.766 fF, 16x16 138.625 / 138.393 fF (1e-19: 138.426; 1e-16: 138.806): the extracted 16x16,
-whose mid-string nodes also carry the drawn metal's milliohm resistors, still moves by 0.17 %
-from 1e-17 to 1e-18 S and settles only there - 1e-18 S for the extracted long strings is left
-to the follow-up (the default gave 145.2 fF). **The harmonic bench is not moved yet (issue 14, item 1, open for stack_harm):** it
-still runs at ngspice's default gmin. With its operating point at 1e-15..1e-18 S the
-transient's first step collapses at the pad tub's 9 mohm series-resistance node for some
-stacks and drive levels (the 16x16's 1 % asymmetric copy at 23 dBm, the 20x20 at 20 dBm), or
-the asymmetric copy's operating point has no solution; where it runs, hd2_hd3 moves by at
-most 0.012 dB against the default (table), far inside every margin (the 4x4's 34.4 dB against
-30 dB; the long stacks fail by 31 dB either way).
-
-**The cold corner (ff, -40 C) is not done (issue 14, item 2, open).** There the p+/n-well
-junction's zero-bias conductance (4e-14 S per diode) is smaller than what double precision
-resolves across its series resistance (rs 1.24 ohm: 0.8 S x 3.3 V x 1.1e-16 = 3e-16 A, i.e.
-about 7 mV of node voltage against reltol x 3.3 V = 3.3 mV): the 12x12 and 16x16 have no DC
-Newton solution below gmin 1e-15 S, and down to there gmin still sets their mid-string nodes
-(16x16 cpad_2g4 at ff: 119.26 / 116.45 / 113.53 / 111.02 fF at gmin 1e-12 / 1e-13 / 1e-14 /
-1e-15 S). The physics puts every internal node within a millivolt of 3.3 V (tub current
-1.8e-19 A over 4e-14 S: under 5 uV per tub). The 4x4 solves at 1e-18 S (ff cpad_2g4 133.70 fF,
-133.74 fF at 1e-19, against 139.13 fF at the default). Until the cold operating point is
-well-posed the -40 C runs of stack_sp keep ngspice's default gmin, as before,
-and their figures are set by gmin, not the devices (they are stable against the tolerance -
-cpad_2g4 at ff 139.134 / 139.105, 118.801 / 118.801, 119.259 / 119.259 fF for 4x4 / 12x12 / 16x16
-at reltol 1e-3 / 1e-4, the same with abstol 1e-13 - but not against gmin). The leakage bench (section `leak`, gmin
-1e-18, abstol 1e-18, metal raised to 10 kohm) solves at -40 C at the default reltol, but
-12x12 and 16x16 have no DC solution at reltol 1e-4 (the 4x4 gives the same figures at both):
-its -40 C row is not yet stable against the tolerance either. A lead for the fix: the same
-circuit with the reference moved to the string's potential (pad = RET = 0 V, SUB = -3.3 V; only
-differences matter to the devices) takes the rounding out of the node voltages: the 16x16 at
-ff then solves at gmin 1e-19 S at reltol 1e-3 and 1e-4 (cpad_2g4 109.162 fF both, 109.168 fF at
-1e-18 S and reltol 1e-4; the 12x12 109.369 / 109.365 fF at 1e-18 / 1e-19 S, the same at both
-tolerances; the 4x4 133.687 fF at all four), but the 16x16 at 1e-18 S and reltol 1e-3 still has no
-Newton solution, and the leakage bench at -40 C still fails at reltol 1e-4: not yet well-posed
-at every gmin and tolerance, so it is not in the benches. The physical cold figures are therefore
-about 109 fF for the 12x12 and 16x16 (nodes at 3.3 V), not the 118.8 / 119.3 fF the benches report
-at the default gmin.
+ngspice from `stack_sp` (docs/stack-comparison.md). The ngspice 16x16 sits 0.6 % above the
+12x12: the floating mid-string nodes are fed only through forward-biased diodes from the pad
+end while their tubs leak to the substrate, so they sag (about 1.6 V in the middle of the
+16x16) and their junctions see less reverse bias. The test (`tests/stack_trend.test`)
+therefore asserts the bulk trend - a fall of more than 10 % from 4x4 to 12x12, then flat within
+2 % - not the thesis's strict 1/N fall.
 
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
@@ -288,7 +216,7 @@ higher tub bias, or fewer fingers per diode. The thesis figures are comparison p
 
 - **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`, "hbm_peak fails after
   extraction"): the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
-  cpad_2g4 after extraction is 177 / 193 / 168 fF (176.6 at tt with the sp bench's gmin, issue 14) against 200 fF. The drawn wiring costs
+  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. The drawn wiring costs
   about 2.4 ohm (3.1 V at 1.27 A; mostly the strap-finger crossings' vias and the Metal1 run
   to them, then the contacts), but with SUB floating the pad-end tub's breakdown into the
   substrate (bv = 10 V in the tub model) and the far tub's forward bias clamp the pad near

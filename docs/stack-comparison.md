@@ -9,12 +9,12 @@ The thesis stacks were SOI (0.46 um stripes, no substrate junction).
 
 | stack | this work, sim (fF) | thesis measured (fF) | thesis simulated (fF) |
 |---|---|---|---|
-| 4x4 | 145.2 | 48 | 59 |
-| 12x12 | 119.3 | 18 | 20 |
-| 16x16 | 119.2 | 16 | 15 |
-| 20x20 | 119.2 | - | - |
-| 24x24 | 119.2 | - | - |
-| 28x28 | 119.3 | - | - |
+| 4x4 | 146.0 | 48 | 59 |
+| 12x12 | 122.0 | 18 | 20 |
+| 16x16 | 122.7 | 16 | 15 |
+| 20x20 | 123.0 | - | - |
+| 24x24 | 123.7 | - | - |
+| 28x28 | 124.4 | - | - |
 
 C falls monotonically with series count (4x4, 12x12, 16x16, 20x20, 24x24, 28x28): NO.
 
@@ -22,14 +22,10 @@ The 4x4 is 3.0 x the thesis's measured figure. On bulk every internal node carri
 n-well/p-sub junction of its tub (17 fF at 3.3 V), so a string is a capacitive ladder whose input
 capacitance tends to a constant (design review f: 68 fF per string) instead of falling as 1/N;
 the thesis's SOI diodes had no substrate junction.  Beyond about 12 diodes the simulated C is flat
-to within 2 %.  A ladder of identical linear sections falls monotonically; here C is lowest at 16x16 and the longest stack sits 0.11 fF above it: the tubs' own reverse
-current (88 fA each at 27 C) is fed through the forward-biased p+/n-well diodes from the string ends,
-so the more tubs a string has, the lower its middle nodes sit (16x16: 2.98..3.26 V) and the closer
-their junctions are to forward bias (more capacitance); the same within 0.02 fF at gmin 1e-18 and
-1e-19 S.  The S-parameter bench runs at gmin 1e-17 S at 27 C (::sp::stackb::gmin).  Before issue 14
-it ran at ngspice's default, 1e-12 S across every junction: 3.3 pA per tub at 3.3 V, 40 times the
-tub's own current, pulled the 16x16's mid-string nodes down to 1.6 V and the 16x16 came out 0.6 %
-above the 12x12 - a solver artefact, not the silicon (design review f).
+to within 2 %.  A ladder of identical linear sections falls monotonically; the small rise comes
+from the floating internal nodes' DC bias: with the `esd` section's currents the mid-string nodes of
+the 16x16 sit near 1.6 V instead of 3.3 V (frequency-independent: the same C from 0.5 to 10 GHz),
+so their junctions sit closer to forward bias (more capacitance).
 
 ## Harmonics against series count (stack_harm: 900 MHz, 50 ohm source and load, output power into the load)
 
@@ -43,22 +39,22 @@ that junction itself clamps the negative peaks (Vmin about -0.7 V) and HD2 jumps
 | stack | P2 @20 (dBm) | P3 @20 | P5 @20 | HD3-HD2 @20 (dB) | P2 @23 | P3 @23 | P5 @23 | HD3-HD2 @23 (dB) | Vmin pad @23 (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | 4x4 | -39.2 | -34.2 | -41.2 | 5.0 | -35.9 | -1.5 | -11.8 | 34.4 | -0.43 |
-| 12x12 | -37.5 | -43.2 | -62.8 | -5.7 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
-| 16x16 | -36.9 | -42.4 | -59.9 | -5.5 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
-| 20x20 | -36.6 | -41.9 | -58.5 | -5.3 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
-| 24x24 | -36.3 | -41.6 | -57.9 | -5.2 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
-| 28x28 | -36.2 | -41.5 | -58.0 | -5.2 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
+| 12x12 | -38.1 | -43.3 | -62.9 | -5.2 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
+| 16x16 | -38.1 | -43.2 | -62.9 | -5.0 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
+| 20x20 | -38.1 | -43.1 | -62.9 | -5.0 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
+| 24x24 | -38.1 | -43.1 | -62.9 | -5.0 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
+| 28x28 | -38.1 | -43.1 | -62.9 | -5.0 | -10.6 | -11.8 | -15.8 | -1.2 | -0.68 |
 
 ## HD2 with the thesis's Table 7 asymmetry (backward finger width)
 
 | stack | finger_w_bwd (um) | asymmetry (%) | P2 @20 sym / Table 7 (dBm) | HD3-HD2 @20 sym / Table 7 (dB) | P2 @23 sym / Table 7 (dBm) | HD3-HD2 @23 sym / Table 7 (dB) |
 |---|---|---|---|---|---|---|
 | 4x4 | 23.32 | 0.87 | -39.2 / -39.0 | 5.0 / 4.9 | -35.9 / -35.7 | 34.4 / 34.2 |
-| 12x12 | 23.19 | 0.30 | -37.5 / -37.4 | -5.7 / -5.7 | -10.6 / -10.6 | -1.2 / -1.2 |
-| 16x16 | 23.19 | 0.30 | -36.9 / -36.8 | -5.5 / -5.5 | -10.6 / -10.6 | -1.2 / -1.2 |
-| 20x20 | 23.18 | 0.26 | -36.6 / -36.6 | -5.3 / -5.3 | -10.6 / -10.6 | -1.2 / -1.2 |
-| 24x24 | 23.17 | 0.22 | -36.3 / -36.3 | -5.2 / -5.2 | -10.6 / -10.6 | -1.2 / -1.2 |
-| 28x28 | 23.17 | 0.22 | -36.2 / -36.2 | -5.2 / -5.3 | -10.6 / -10.6 | -1.2 / -1.2 |
+| 12x12 | 23.19 | 0.30 | -38.1 / -38.1 | -5.2 / -5.2 | -10.6 / -10.6 | -1.2 / -1.2 |
+| 16x16 | 23.19 | 0.30 | -38.1 / -38.1 | -5.0 / -5.1 | -10.6 / -10.6 | -1.2 / -1.2 |
+| 20x20 | 23.18 | 0.26 | -38.1 / -38.1 | -5.0 / -5.0 | -10.6 / -10.6 | -1.2 / -1.2 |
+| 24x24 | 23.17 | 0.22 | -38.1 / -38.1 | -5.0 / -5.0 | -10.6 / -10.6 | -1.2 / -1.2 |
+| 28x28 | 23.17 | 0.22 | -38.1 / -38.1 | -5.0 / -5.0 | -10.6 / -10.6 | -1.2 / -1.2 |
 
 The thesis's simulated even harmonics of the symmetric SOI stack sat below its -85 dBm floor and its
 Table 7 asymmetry was fitted to raise them to the measured level.  On bulk, the n-well/p-sub junction
