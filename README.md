@@ -222,15 +222,17 @@ symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` 
 
 ## Time
 
-`make test` from a clean clone of 65c897a, pinned to 2 cores with an empty home folder
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16): 33 min 0 s, 222 passed,
-0 failed, and the home folder was still empty afterwards. The test files run on two workers:
-measure.test (every spec row, short forms, with every block's sign-off: two DRC decks, netgen and
-the kit's LVS) takes 32 min 18 s on one of them and sets the time; the other 27 files take
-19 min 8 s on the other (the longest: clamp_layout 309 s, mux_layout 167 s, layout_stack 155 s,
-scan_fault 132 s, scan_pattern 99 s, dcpad_layout 82 s). Inside measure.test the extracted
-clamp's `clamp_ftrig` is the longest step (about 160 s per corner). Before the kit's LVS and the
-DC pad cell (465591c) the same run took 26 min 32 s (206 tests).
+`make test` from a clean clone, pinned to 2 cores with an empty home folder
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16), last measured on 2161614:
+36 min 24 s, 232 tests (231 passed, 1 failed: that commit's stack_sp at gmin 1e-17 S found no
+operating point for the extracted 16x16 at tt; the change was reverted in 7faa8b2, whose
+stack_sp passes on the same extracted netlist), the home folder still empty afterwards. The
+test files run on two workers: measure.test (every spec row, short forms, with every block's
+sign-off: two DRC decks, netgen and the kit's LVS) takes 35 min 26 s on one of them and sets
+the time; the other files take about 18 min on the other (the longest: clamp_layout about
+5 min, mux_layout, layout_stack and scan_fault 2-3 min each). Inside measure.test the extracted
+clamp's `clamp_ftrig` is the longest step (about 160 s per corner). Earlier clean-clone runs:
+65c897a 33 min 0 s (222 passed), 465591c 26 min 32 s (206 passed).
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
