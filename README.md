@@ -86,7 +86,7 @@ range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (al
 | folder | what |
 |---|---|
 | `stackpad` | the driver |
-| `lib/` | driver libraries: inputs, geometry, corners, ngspice runner, netlist generator, spec checker |
+| `lib/` | driver libraries: inputs, geometry, corners, ngspice runner, netlist generator, spec checker, layout flow, kit LVS (`kitlvs.tcl`), the one HBM network (`hbm.tcl`) |
 | `spec/` | `spec.tsv`, the one specification table (fixed at milestone 1); `open.tsv`, the one list of rows not yet met |
 | `models/stackpad.lib` | simulation view of one stack diode (two model sections, design review a) |
 | `stack/` | the diode-stack block: benches in `stack/bench/` |
