@@ -121,11 +121,11 @@ proc ::sp::hbm::cal {dir {net {}} {kv 2.0} {tag fast}} {
         "meas tran t10 when ish=i10 rise=1" \
         "meas tran t90 when ish=i90 rise=1" \
         "meas tran t37 when ish=i37 fall=1" \
-        "echo RESULT ipk \$&ipk" \
+        "echo RESULT ipk \$&ipk >> hbm_cal_$tag.rows" \
         "let rise = t90-t10" \
         "let decay = t37-tpk" \
-        "echo RESULT rise \$&rise" \
-        "echo RESULT decay \$&decay" \
+        "echo RESULT rise \$&rise >> hbm_cal_$tag.rows" \
+        "echo RESULT decay \$&decay >> hbm_cal_$tag.rows" \
         ".endc" ".end"] \n]
     set r [::sp::sim::run $dir hbm_cal_$tag $deck]
     dict set r ipk_per_kv [expr {[dict get $r ipk] / $kv}]

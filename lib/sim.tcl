@@ -1,7 +1,19 @@
 # sim.tcl -- run ngspice decks in a build folder and read their results.
 #
-# A deck prints its measurements as lines "RESULT <name> <value>" (ngspice
-# 'echo' in the .control section); run returns them as a dict.
+# Figures never share a stream with ngspice's messages (issue 28).  A deck
+# writes its figures with ngspice's output redirection into a file of its
+# own, NAME.rows in its run folder: lines "RESULT <name> <number>" (run
+# returns them as a dict) and tagged rows "TAG <field> ..." (read with
+# ::sp::sim::rows).  ngspice's stdout goes to NAME.log and its stderr to
+# NAME.err, apart: ngspice writes echo output to a buffered stdout and its
+# notes to an unbuffered stderr, so one file for both tears lines wherever
+# the stdout buffer fills ("RON 8.86357Note: Starting dynamic gmin
+# stepping").  Keeping the two streams apart is not enough for figures:
+# stdout carries ngspice's own lines too ("Doing analysis at TEMP", "No. of
+# Data Rows", the compatibility note), which land inside a row that a deck
+# prints in pieces around an analysis; a file that only the deck's echo
+# lines write has nothing else in it.  The judge reads both streams, each
+# whole.
 
 namespace eval ::sp::sim {}
 # ngspice is built with OpenMP: one thread per deck (CI on 2 shared cores).
@@ -78,8 +90,14 @@ proc ::sp::sim::write_atomic {path text} {
 namespace eval ::sp::sim { variable STEPS 250000 }
 
 # Run deck text as DIR/NAME.sp; returns dict of RESULT values.  Every run is
-# judged (judge below): ngspice's exit code, the log's failure lines and the
-# step limit.  steps: the step limit of this run (default STEPS).
+# judged (judge below): ngspice's exit code, its failure lines on stdout
+# (DIR/NAME.log) and stderr (DIR/NAME.err), and the step limit.  The
+# figures are read from DIR/NAME.rows only (the deck's 'echo ... >>
+# NAME.rows' lines, see the head of this file): every line must parse
+# (a RESULT line is "RESULT <name> <finite number>", a tagged row starts
+# with an upper-case tag), no RESULT name twice, at least one RESULT line;
+# anything else is an error naming the deck, the file's line and what was
+# expected.  steps: the step limit of this run (default STEPS).
 proc ::sp::sim::run {dir name deck {steps {}}} {
     variable STEPS
     if {$steps eq ""} { set steps $STEPS }
@@ -93,16 +111,20 @@ proc ::sp::sim::run {dir name deck {steps {}}} {
     set fh [open [file join $k libs.tech ngspice .spiceinit]]; set init [read $fh]; close $fh
     write_atomic [file join $dir .spiceinit] "$init\nset num_threads=1\n"
     set sp [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set err [file join $dir $name.err]
+    set rowsf [file join $dir $name.rows]
+    # nothing of an earlier run of this deck is left to be read as this run's
+    file delete -force $log $err $rowsf
     write_atomic $sp [limit $deck $steps $sp]
     record_deck $dir $deck
-    set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp >& $name.log} msg opts]
+    set rc [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} msg opts]
     cd $here
     set code 0
     if {$rc} {
-        # stderr goes to the log, so exec fails only on the exit status (or
+        # both streams go to files, so exec fails only on the exit status (or
         # when ngspice could not be started at all)
         set ec [dict get $opts -errorcode]
         switch -- [lindex $ec 0] {
@@ -111,27 +133,110 @@ proc ::sp::sim::run {dir name deck {steps {}}} {
             default { return -code error "ngspice deck $sp: could not run ngspice: $msg" }
         }
     }
-    set fh [open $log r]; set text [read $fh]; close $fh
-    set res [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^RESULT\s+(\S+)\s+(\S+)} $line -> k v]} { dict set res $k $v }
-    }
+    # the judge reads each stream whole (stdout first, then stderr): a line
+    # of one stream is never cut by the other
+    set text "[readfile $log]\n[readfile $err]"
+    lassign [results $sp $rowsf] res bad
     set why [judge $text $code $steps [dict size $res] [lindex [split $deck \n] 0]]
+    # a RESULT line that does not parse is named as such, not as a missing one
+    if {[llength $bad] && $why eq [list "no RESULT line"]} { set why {} }
     if {[llength $why]} {
-        return -code error "ngspice deck $sp failed: [join $why {; }] (see $log)"
+        return -code error "ngspice deck $sp failed: [join $why {; }] (see $log and $err)"
+    }
+    if {[llength $bad]} {
+        return -code error "ngspice deck $sp: [join $bad {; }]"
     }
     return $res
+}
+
+# The RESULT lines of a rows file: {dict errors}.  errors: one message per
+# line that does not parse (file, line number, the line, what was expected)
+# and per RESULT name given twice.  A missing file is no row (judge then
+# reports "no RESULT line").
+proc ::sp::sim::results {sp rowsf} {
+    set res [dict create]
+    set bad {}
+    if {![file exists $rowsf]} { return [list $res $bad] }
+    set n 0
+    foreach line [split [readfile $rowsf] \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set f [regexp -all -inline {\S+} $line]
+        set where "[file tail $rowsf] line $n \"$line\""
+        if {![regexp {^[A-Z][A-Z0-9_]*$} [lindex $f 0]]} {
+            lappend bad "$where: expected a row \"TAG field ...\" (TAG upper case)"
+        } elseif {[lindex $f 0] eq "RESULT"} {
+            if {[llength $f] != 3 || ![regexp {^[A-Za-z0-9_.]+$} [lindex $f 1]] || ![number [lindex $f 2]]} {
+                lappend bad "$where: expected \"RESULT <name> <number>\" (a finite number)"
+            } elseif {[dict exists $res [lindex $f 1]]} {
+                lappend bad "$where: RESULT [lindex $f 1] given twice"
+            } else {
+                dict set res [lindex $f 1] [lindex $f 2]
+            }
+        }
+    }
+    return [list $res $bad]
+}
+
+# A finite number as ngspice prints it (not nan or inf).
+proc ::sp::sim::number {x} {
+    expr {[string is double -strict $x] && ![regexp -nocase {nan|inf} $x]}
+}
+
+# The rows "TAG f1 f2 ..." that deck DIR/NAME.sp wrote to NAME.rows, as a
+# list of field lists.  fields: the row's field names after the tag, each
+# a number unless written NAME:word (then any word, e.g. a device name).
+# count: how many such rows the deck asked for.  A row with another number
+# of fields or a field that is not a finite number, and a row count other
+# than count, are errors naming the deck, the line and what was expected.
+proc ::sp::sim::rows {dir name tag fields count} {
+    set sp [file join $dir $name.sp]
+    set rowsf [file join $dir $name.rows]
+    set want "\"$tag [join $fields { }]\" ([llength $fields] fields after the tag,\
+ numbers unless marked :word)"
+    if {![file exists $rowsf]} {
+        return -code error "ngspice deck $sp: no rows file [file tail $rowsf] (expected $count rows $want)"
+    }
+    set out {}
+    set n 0
+    foreach line [split [readfile $rowsf] \n] {
+        incr n
+        set f [regexp -all -inline {\S+} $line]
+        if {[lindex $f 0] ne $tag} continue
+        set f [lrange $f 1 end]
+        set ok [expr {[llength $f] == [llength $fields]}]
+        if {$ok} {
+            foreach x $f fn $fields {
+                if {![string match *:word $fn] && ![number $x]} { set ok 0 }
+            }
+        }
+        if {!$ok} {
+            return -code error "ngspice deck $sp: [file tail $rowsf] line $n \"$line\": expected $want"
+        }
+        lappend out $f
+    }
+    if {[llength $out] != $count} {
+        return -code error "ngspice deck $sp: [llength $out] rows $tag in [file tail $rowsf], the deck asked for $count (each $want)"
+    }
+    return $out
 }
 
 # The deck with "stop after STEPS" as the first command of its (first)
 # .control section.  'reset' and 'mc_source' reload the circuit, which drops
 # its breakpoints (verified with ngspice-45), so the line is repeated after
 # each of them.  A deck without a .control section cannot be bounded.
+# Every echo of the .control section must write to the deck's own rows
+# file (">> NAME.rows"): an echo to ngspice's output would put a figure
+# where ngspice's messages cut into it; such a deck is refused, naming the
+# line.
 proc ::sp::sim::limit {deck steps sp} {
+    set rowsf [file rootname [file tail $sp]].rows
     set out {}
     set first 1
     set inctl 0
+    set n 0
     foreach line [split $deck \n] {
+        incr n
         lappend out $line
         if {[regexp -nocase {^\s*\.control\s*$} $line]} {
             set inctl 1
@@ -140,12 +245,21 @@ proc ::sp::sim::limit {deck steps sp} {
             set inctl 0
         } elseif {$inctl && [regexp {^(\s*)(reset|mc_source)\s*$} $line -> ind]} {
             lappend out "${ind}stop after $steps"
+        } elseif {$inctl && [regexp -nocase {^\s*echo\M} $line] && ![to_rows $line $rowsf]} {
+            return -code error "ngspice deck $sp line $n \"[string trim $line]\": echo must write to the\
+ deck's rows file (echo ... >> $rowsf): ngspice's messages cut into its output"
         }
     }
     if {$first} {
         return -code error "ngspice deck $sp has no .control section: its step limit cannot be set"
     }
     return [join $out \n]
+}
+
+# Does the ngspice command line end in ">> ROWSF" (appends to the rows file)?
+proc ::sp::sim::to_rows {line rowsf} {
+    set i [string last ">>" $line]
+    expr {$i > 0 && [string trim [string range $line [expr {$i+2}] end]] eq $rowsf}
 }
 
 # The verdict on one run: a list of reasons (empty = good).  log: ngspice's

@@ -180,7 +180,7 @@ proc ::sp::model::cv_run {dir tag setup dut {bias {}} {fstart 1e8} {fstop 1e10} 
         lappend runs [list $k $vpr $vrs]
         incr k
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     ::sp::sim::run $dir $tag [join $lines \n]
     set rows {}
     foreach r $runs {
@@ -229,12 +229,12 @@ proc ::sp::model::dc_run {dir tag setup dut ns} {
         "* default gmin: with gmin=1e-15 the -40 C solution shows uA-level artefacts" \
         "Vp pad 0 0" "Vr ret 0 0" "Rsub sub ret 1e9" ".control" \
         "dc vp -$vmax $vmax [expr {$vmax/200.0}]" \
-        "let ip = -i(vp)" "wrdata ${tag}_iv.txt ip" "echo RESULT done 1" ".endc" ".end"]
+        "let ip = -i(vp)" "wrdata ${tag}_iv.txt ip" "echo RESULT done 1 >> ${tag}_iv.rows" ".endc" ".end"]
     ::sp::sim::run $dir ${tag}_iv [join $lines \n]
     set lines [list "* DC I-V of the tubs: SUB above PAD = RET" $setup $dut \
         "Vp pad 0 0" "Vr ret pad 0" "Vs sub 0 0" ".control" \
         "dc vs 0 1.1 0.01" "let is = -i(vs)" "wrdata ${tag}_sub.txt is" \
-        "echo RESULT done 1" ".endc" ".end"]
+        "echo RESULT done 1 >> ${tag}_sub.rows" ".endc" ".end"]
     ::sp::sim::run $dir ${tag}_sub [join $lines \n]
     set iv [read_wrdata [file join $dir ${tag}_iv.txt] 1]
     set sub [read_wrdata [file join $dir ${tag}_sub.txt] 1]
@@ -275,7 +275,7 @@ proc ::sp::model::kit_check {dir kv corner} {
         ".include sg13g2_esd.lib" ".temp [dict get $c temp]" ".param vz=[expr {$kv*1000}]" \
         [::sp::stackb::hbm_source] "X1 vdd pad 0 $cell" "Vdd vdd 0 0" ".control" \
         "tran 0.05n $::sp::hbm::T uic" "let p = (v(pad)-v(vdd))*i(vhbmz)" \
-        "wrdata kit_${kv}kv.txt p" "echo RESULT done 1" ".endc" ".end"]
+        "wrdata kit_${kv}kv.txt p" "echo RESULT done 1 >> kit_${kv}kv.rows" ".endc" ".end"]
     ::sp::sim::run $dir kit_${kv}kv [join $lines \n]
     ::sp::stackb::csv [file join $dir kit_${kv}kv.csv] {t_s p_W} [read_wrdata [file join $dir kit_${kv}kv.txt] 1]
     # the kit cells' geometry (libs.tech/magic/diodevdd_<kv>kv.tcl): one p+
@@ -404,13 +404,12 @@ proc ::sp::model::cpad {dir d corner view vprs {overrides {}} {pfile {}}} {
             "let z21 = 100*S_2_1/((1-S_1_1)*(1-S_2_2)-S_1_2*S_2_1)" \
             "let cf = -1e15/(2*pi*frequency*imag(z21))" \
             "let cy = 1e15*imag(1/z21)/(2*pi*frequency)" \
-            "let c1 = cf\[1\]" "let c2 = cy\[1\]" "echo CPAD $v \$&c1 \$&c2" "destroy all"
+            "let c1 = cf\[1\]" "let c2 = cy\[1\]" "echo CPAD $v \$&c1 \$&c2 >> cpad_$view.rows" "destroy all"
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> cpad_$view.rows" ".endc" ".end"
     ::sp::sim::run $dir cpad_$view [join $lines \n]
     set out {}
-    foreach r [::sp::stackb::log_rows $dir cpad_$view CPAD] { lappend out [lrange $r 1 2] }
-    if {[llength $out] != [llength $vprs]} { return -code error "cpad deck $dir/cpad_$view.sp: missing points" }
+    foreach r [::sp::sim::rows $dir cpad_$view CPAD {v c1 c2} [llength $vprs]] { lappend out [lrange $r 1 2] }
     return $out
 }
 
@@ -430,17 +429,16 @@ proc ::sp::model::hbm {dir d corner view vlist {overrides {}} {pfile {}}} {
         } else {
             lappend lines "let fmax = 0"
         }
-        lappend lines "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin \$&fmax" "destroy all"
+        lappend lines "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin \$&fmax >> hbm_$view.rows" "destroy all"
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> hbm_$view.rows" ".endc" ".end"
     ::sp::sim::run $dir hbm_$view [join $lines \n]
     set out {}
-    foreach r [::sp::stackb::log_rows $dir hbm_$view ZAP] {
+    foreach r [::sp::sim::rows $dir hbm_$view ZAP {vz vmax vmin imax imin failed} [llength $vlist]] {
         lassign $r v vmax vmin imax imin fl
         lappend out [dict create vz $v vpk [expr {$v >= 0 ? $vmax : $vmin}] \
             ipk [expr {$v >= 0 ? $imax : $imin}] failed $fl]
     }
-    if {[llength $out] != [llength $vlist]} { return -code error "HBM deck $dir/hbm_$view.sp: missing zaps" }
     return $out
 }
 
@@ -479,11 +477,10 @@ proc ::sp::model::tlp_fail {dir tag d corner vch w {overrides {}} {pfile {}}} {
         "let twv = @n.xdut.n1\[tw\]" "let efv = @n.xdut.n1\[ef\]" \
         "let rr = en/efv" "let fend = fl\[length(fl)-1\]" \
         "meas tran fmax max fl" "meas tran emax max en" "meas tran twmax max twv" "meas tran rmax max rr" \
-        "echo PULSE \$&va \$&ia \$&fmax \$&emax \$&twmax \$&rmax \$&fend" \
-        "echo RESULT done 1" ".endc" ".end"]
+        "echo PULSE \$&va \$&ia \$&fmax \$&emax \$&twmax \$&rmax \$&fend >> $tag.rows" \
+        "echo RESULT done 1 >> $tag.rows" ".endc" ".end"]
     ::sp::sim::run $dir $tag [join $lines \n]
-    set row [lindex [::sp::stackb::log_rows $dir $tag PULSE] 0]
-    if {[llength $row] != 7} { return -code error "TLP pulse deck $dir/$tag.sp: no result (see $dir/$tag.log)" }
+    set row [lindex [::sp::sim::rows $dir $tag PULSE {v i failed energy tw ratio failed_end} 1] 0]
     lassign $row v i fl e tw r fend
     return [dict create v $v i $i failed $fl energy $e tw $tw ratio $r failed_end $fend]
 }

@@ -9,8 +9,10 @@ set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) sim_judge]
 file delete -force $env(STACKPAD_BUILD)
 set dir $env(STACKPAD_BUILD)
 
-# run deck text; returns {rc message-or-results}
+# run deck text; returns {rc message-or-results}.  @ROWS@ in the deck is
+# its rows file NAME.rows (one deck text runs under several names here).
 proc judged {name deck args} {
+    set deck [string map [list @ROWS@ $name.rows] $deck]
     set rc [catch {::sp::sim::run $::dir $name $deck {*}$args} m]
     return [list $rc $m]
 }
@@ -24,7 +26,7 @@ R1 out a 1
 C1 a 0 1f
 .control
 tran 0.01n 20n
-echo RESULT a 1
+echo RESULT a 1 >> @ROWS@
 .endc
 .end
 }
@@ -37,7 +39,7 @@ C1 a 0 1p
 C2 a in 1p
 .control
 op
-echo RESULT a 1
+echo RESULT a 1 >> @ROWS@
 .endc
 .end
 }
@@ -51,7 +53,7 @@ C1 a 0 1p
 .control
 op
 let va = v(a)
-echo RESULT a $&va
+echo RESULT a $&va >> @ROWS@
 .endc
 .end
 }
@@ -66,7 +68,7 @@ C1 a 0 1p
 .control
 op
 let va = v(a)
-echo RESULT a $&va
+echo RESULT a $&va >> @ROWS@
 .endc
 .end
 }
@@ -77,7 +79,7 @@ V1 in 0 1
 R1 in 0 1k
 .control
 op
-echo RESULT a 1
+echo RESULT a 1 >> @ROWS@
 quit 3
 .endc
 .end
@@ -91,7 +93,7 @@ C1 out 0 1p
 .control
 tran 0.1n 10n
 let n = length(time)
-echo RESULT n $&n
+echo RESULT n $&n >> @ROWS@
 .endc
 .end
 }
@@ -99,29 +101,29 @@ echo RESULT n $&n
 test judge-timestep "a collapsing transient step fails as Timestep too small" -body {
     lassign [judged timestep $deck_timestep] rc m
     list $rc [regexp {^ngspice deck \S+/timestep\.sp failed: Timestep too small: the transient step collapsed \(doAnalyses: TRAN:  Timestep too small; time = } $m] \
-        [string match "*(see */timestep.log)" $m]
+        [string match "*(see */timestep.log and */timestep.err)" $m]
 } -result {1 1 1}
 
 test judge-singular "a floating node fails as singular matrix, naming the node" -body {
     lassign [judged singular $deck_singular] rc m
-    list $rc [string match "ngspice deck */singular.sp failed: singular matrix: a node without a DC path (Warning: singular matrix:  check node a)*(see */singular.log)" $m]
+    list $rc [string match "ngspice deck */singular.sp failed: singular matrix: a node without a DC path (Warning: singular matrix:  check node a)*(see */singular.log and */singular.err)" $m]
 } -result {1 1}
 
 test judge-tranop "a transient-op fallback fails: not a DC solution" -body {
     lassign [judged tranop $deck_tranop] rc m
-    list $rc [string match "ngspice deck */tranop.sp failed: the DC operating point did not converge: ngspice fell back to a transient op (\"Transient op started\"), which is not a DC solution (see */tranop.log)" $m]
+    list $rc [string match "ngspice deck */tranop.sp failed: the DC operating point did not converge: ngspice fell back to a transient op (\"Transient op started\"), which is not a DC solution (see */tranop.log and */tranop.err)" $m]
 } -result {1 1}
 
 test judge-srcstep "gmin stepping failed, source stepping completed: a DC solution, the run passes" -body {
     lassign [judged srcstep $deck_srcstep] rc m
-    set fh [open $dir/srcstep.log]; set log [read $fh]; close $fh
+    set fh [open $dir/srcstep.err]; set log [read $fh]; close $fh
     list $rc [regexp {gmin stepping failed} $log] [regexp {Source stepping completed} $log] \
         [expr {abs([dict get $m a] - 0.5) < 1e-3}]
 } -result {0 1 1 1}
 
 test judge-exit "a non-zero exit code fails the run even with its RESULT lines" -body {
     lassign [judged exit $deck_exit] rc m
-    list $rc [string match "ngspice deck */exit.sp failed: ngspice exit code 3 (see */exit.log)" $m]
+    list $rc [string match "ngspice deck */exit.sp failed: ngspice exit code 3 (see */exit.log and */exit.err)" $m]
 } -result {1 1}
 
 test judge-steps "step limit: one point short fails with its message, exactly the count passes" -body {
@@ -132,7 +134,7 @@ test judge-steps "step limit: one point short fails with its message, exactly th
     lassign [judged steps_exact $deck_steps $n] rc2 r2
     set fh [open $dir/steps_short.sp]; set sp [read $fh]; close $fh
     list $rc0 [expr {$n > 50}] $rc1 \
-        [string match "ngspice deck */steps_short.sp failed: step limit [expr {$n-1}] reached (tran simulation interrupted after [expr {$n-1}] points) (see */steps_short.log)" $m1] \
+        [string match "ngspice deck */steps_short.sp failed: step limit [expr {$n-1}] reached (tran simulation interrupted after [expr {$n-1}] points) (see */steps_short.log and */steps_short.err)" $m1] \
         $rc2 [expr {[dict get $r2 n] == $n}] [regexp "\n\\.control\nstop after [expr {$n-1}]\ntran " $sp]
 } -result {0 1 1 1 0 1 1}
 

@@ -163,7 +163,7 @@ proc ::sp::dplay::dc {net dir} {
         ".lib [::sp::root]/models/padcell.lib esd" ".lib [::sp::root]/models/stackpad.lib esd" \
         ".include $net" ".temp 27" \
         "Ip 0 pad dc 0" "Vd vdd 0 0" "X1 pad vdd 0 dcpad" ".control"]
-    foreach {n v} [list pos $i neg -$i] { lappend l "alter Ip dc=$v" "op" "echo RESULT v$n \$&v(pad)" }
+    foreach {n v} [list pos $i neg -$i] { lappend l "alter Ip dc=$v" "op" "echo RESULT v$n \$&v(pad) >> dc.rows" }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir dc [join $l \n]\n]
     return [list [dict get $r vpos] [dict get $r vneg]]

@@ -56,15 +56,16 @@ proc ::sp::bench::clamp_ftrig {d corner view form} {
             "meas tran gpk max v(xcl.g)" \
             "meas tran iset avg icl from=$t0 to=$tend" \
             "meas tran q integ icl from=0 to=$tend" \
-            "echo RESULT ipk \$&ipk" "echo RESULT ichpk \$&ichpk" "echo RESULT gpk \$&gpk" \
-            "echo RESULT iset \$&iset" "echo RESULT q \$&q"] \n]
+            "echo RESULT ipk \$&ipk >> $name.rows" "echo RESULT ichpk \$&ichpk >> $name.rows" \
+            "echo RESULT gpk \$&gpk >> $name.rows" "echo RESULT iset \$&iset >> $name.rows" \
+            "echo RESULT q \$&q >> $name.rows"] \n]
         if {$name eq "r100n"} {
             # on-time of a fast power-up: gate above VGON, last fall
             append meas \n[join [list \
                 "if gpk > $::sp::clamp::VGON" \
                 "  meas tran ton when v(xcl.g)=$::sp::clamp::VGON fall=LAST" \
-                "  echo RESULT ton \$&ton" \
-                "else" "  echo RESULT ton 0" "end"] \n]
+                "  echo RESULT ton \$&ton >> $name.rows" \
+                "else" "  echo RESULT ton 0 >> $name.rows" "end"] \n]
         }
         set extra ""
         if {$long && $name ne "r1m"} { set extra "wrdata $dir/$name.txt v(vdd) v(xcl.x) v(xcl.g) icl ich" }
@@ -80,7 +81,8 @@ proc ::sp::bench::clamp_ftrig {d corner view form} {
     foreach {w a b} {step 1u 5u dip 5u 6u ret 6u 12u} {
         lappend meas "meas tran ipk_$w max icl from=$a to=$b" "meas tran gpk_$w max v(xcl.g) from=$a to=$b" \
             "meas tran q_$w integ icl from=$a to=$b" \
-            "echo RESULT ipk_$w \$&ipk_$w" "echo RESULT gpk_$w \$&gpk_$w" "echo RESULT q_$w \$&q_$w"
+            "echo RESULT ipk_$w \$&ipk_$w >> glitch.rows" "echo RESULT gpk_$w \$&gpk_$w >> glitch.rows" \
+            "echo RESULT q_$w \$&q_$w >> glitch.rows"
     }
     set extra [expr {$long ? "wrdata $dir/glitch.txt v(vdd) v(xcl.x) v(xcl.g) icl ich" : ""}]
     dict set res glitch [::sp::sim::run $dir glitch [::sp::clamp::ftrig_deck $corner $view glitch \

@@ -55,7 +55,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
             dict for {dn vec} $tubs {
                 lappend lines "let itub = abs($vec)" "meas tran m_itub max itub" \
-                    "echo RESULT itub_${t}_$dn \$&m_itub"
+                    "echo RESULT itub_${t}_$dn \$&m_itub >> hbm_$t.rows"
             }
             if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t] }
             if {$form eq "long" && $t eq "dp"} {

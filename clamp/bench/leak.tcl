@@ -29,9 +29,9 @@ proc ::sp::bench::clamp_leak {d corner view form} {
     foreach t $temps {
         set n [string map {- m} $t]
         lappend l "option temp=$t" "op" \
-            "echo RESULT clamp_$n \$&i(vdd)" \
-            "echo RESULT padh_$n \$&i(vph)" "echo RESULT padl_$n \$&i(vpl)" \
-            "echo RESULT vddh_$n \$&i(vdh)"
+            "echo RESULT clamp_$n \$&i(vdd) >> leak.rows" \
+            "echo RESULT padh_$n \$&i(vph) >> leak.rows" "echo RESULT padl_$n \$&i(vpl) >> leak.rows" \
+            "echo RESULT vddh_$n \$&i(vdh) >> leak.rows"
     }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir leak [join $l \n]\n]

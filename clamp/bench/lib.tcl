@@ -164,11 +164,11 @@ proc ::sp::clamp::hbm_meas {t pol tend} {
         "let i_cl_$t = i(vic_$t)" \
         "meas tran m_icl_$t max i_cl_$t" \
         "meas tran m_gpk_$t max v(xcl_$t.g)" \
-        "echo RESULT vpk_$t \$&m_vpk_$t" \
-        "echo RESULT vdd_$t \$&m_vdd_$t" \
-        "echo RESULT vddend_$t \$&m_vddend_$t" \
-        "echo RESULT icl_$t \$&m_icl_$t" \
-        "echo RESULT gpk_$t \$&m_gpk_$t"] \n]
+        "echo RESULT vpk_$t \$&m_vpk_$t >> hbm_$t.rows" \
+        "echo RESULT vdd_$t \$&m_vdd_$t >> hbm_$t.rows" \
+        "echo RESULT vddend_$t \$&m_vddend_$t >> hbm_$t.rows" \
+        "echo RESULT icl_$t \$&m_icl_$t >> hbm_$t.rows" \
+        "echo RESULT gpk_$t \$&m_gpk_$t >> hbm_$t.rows"] \n]
 }
 
 # on-time: the gate's last fall through VGON (only for positive zaps, where
@@ -178,9 +178,9 @@ proc ::sp::clamp::ton_meas {t} {
     return [join [list \
         "if m_gpk_$t > $VGON" \
         "  meas tran m_ton_$t when v(xcl_$t.g)=$VGON fall=LAST" \
-        "  echo RESULT ton_$t \$&m_ton_$t" \
+        "  echo RESULT ton_$t \$&m_ton_$t >> hbm_$t.rows" \
         "else" \
-        "  echo RESULT ton_$t -1" \
+        "  echo RESULT ton_$t -1 >> hbm_$t.rows" \
         "end"] \n]
 }
 

@@ -39,12 +39,12 @@ proc ::sp::bench::clamp_mc {d corner view form} {
             "meas tran vpk max v(pad_dp)" \
             "meas tran gpk max v(xcl_dp.g)" \
             "meas tran ton when v(xcl_dp.g)=$::sp::clamp::VGON fall=LAST" \
-            "echo RESULT vpk_$k \$&vpk" "echo RESULT ton_$k \$&ton" \
+            "echo RESULT vpk_$k \$&vpk >> mc.rows" "echo RESULT ton_$k \$&ton >> mc.rows" \
             "tran 5n 25u 0 5n" \
             "let icl = -i(vdd_r)" \
             "meas tran ipk max icl" \
             "meas tran gpkr max v(xcl_r.g)" \
-            "echo RESULT ipk_$k \$&ipk" "echo RESULT gpkr_$k \$&gpkr"
+            "echo RESULT ipk_$k \$&ipk >> mc.rows" "echo RESULT gpkr_$k \$&gpkr >> mc.rows"
     }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir mc [join $l \n]\n]

@@ -46,7 +46,7 @@ proc ::sp::bench::clamp_tlp {d corner view form} {
         lappend l "meas tran v$k avg v(d$k) from=$t0 to=$t1" \
             "meas tran i$k avg i(vs$k) from=$t0 to=$t1" \
             "meas tran vmax$k max v(d$k)" \
-            "echo RESULT v$k \$&v$k" "echo RESULT i$k \$&i$k" "echo RESULT vmax$k \$&vmax$k"
+            "echo RESULT v$k \$&v$k >> tlp.rows" "echo RESULT i$k \$&i$k >> tlp.rows" "echo RESULT vmax$k \$&vmax$k >> tlp.rows"
     }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir tlp [join $l \n]\n]

@@ -32,7 +32,7 @@ proc ::sp::bench::mux_inject {d corner view form} {
             lappend l "alterparam cpad=$cp" "reset" "alter Va dc=$v" \
                 "tran 0.1n 220n 0 0.5n" \
                 "meas tran vb0 find v(b) at=19n" "meas tran vb1 find v(b) at=220n" \
-                "let dv=vb1-vb0" "echo RESULT dv_$k \$&dv"
+                "let dv=vb1-vb0" "echo RESULT dv_$k \$&dv >> inject.rows"
         }
     }
     lappend l ".endc" ".end"

@@ -21,10 +21,10 @@ proc ::sp::bench::mux_load {d corner view form} {
         "Va a 0 dc 3.3 ac 1" "Xm a b sel vdd 0 sp_mux" \
         ".control" \
         "ac lin 1 2.4e9 2.4e9" \
-        "let ca=-imag(i(Va))/(2*pi*2.4e9)" "echo RESULT ca \$&ca"]
+        "let ca=-imag(i(Va))/(2*pi*2.4e9)" "echo RESULT ca \$&ca >> load.rows"]
     foreach v {3.6 3.8 4.0 4.3 -0.3 -0.5 -0.7} {
         set k [string map {. p - m} $v]
-        lappend l "alter Va dc=$v" "op" "let ia=-i(Va)" "echo RESULT ia_$k \$&ia"
+        lappend l "alter Va dc=$v" "op" "let ia=-i(Va)" "echo RESULT ia_$k \$&ia >> load.rows"
     }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir load [join $l \n]]

@@ -31,8 +31,8 @@ proc ::sp::bench::mux_off {d corner view form} {
         lappend lines "set temp=$t" "op" \
             "let ibf=abs(i(Vbf))" "let ibr=abs(i(Vbr))" \
             "let iaf=abs(i(Vaf))" "let iar=abs(i(Var))" \
-            "echo RESULT ibf_$tn \$&ibf" "echo RESULT ibr_$tn \$&ibr" \
-            "echo RESULT iaf_$tn \$&iaf" "echo RESULT iar_$tn \$&iar"
+            "echo RESULT ibf_$tn \$&ibf >> off.rows" "echo RESULT ibr_$tn \$&ibr >> off.rows" \
+            "echo RESULT iaf_$tn \$&iaf >> off.rows" "echo RESULT iar_$tn \$&iar >> off.rows"
     }
     lappend lines ".endc" ".end"
     set r [::sp::sim::run $dir off [join $lines \n]]

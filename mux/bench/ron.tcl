@@ -33,14 +33,11 @@ proc ::sp::bench::mux_ron {d corner view form} {
         ".control"]
     for {set k 0} {$k <= $np} {incr k} {
         set v [format %.4g [expr {$k*$step}]]
-        lappend l "alter Va dc=$v" "op" "let ron=1e-3/abs(i(Vb))" "echo RON $v \$&ron"
+        lappend l "alter Va dc=$v" "op" "let ron=1e-3/abs(i(Vb))" "echo RON $v \$&ron >> ron.rows"
     }
-    lappend l "echo RESULT points [expr {$np+1}]" ".endc" ".end"
+    lappend l "echo RESULT points [expr {$np+1}] >> ron.rows" ".endc" ".end"
     set r [::sp::sim::run $dir ron [join $l \n]]
-    set pts [::sp::stackb::log_rows $dir ron RON]
-    if {[llength $pts] != $np+1} {
-        return -code error "mux_ron: [llength $pts] of [expr {$np+1}] points reported (see $dir/ron.log)"
-    }
+    set pts [::sp::sim::rows $dir ron RON {v ron} [expr {$np+1}]]
     # the CSV as ngspice's wrdata wrote it before (header, V and Ron columns)
     ::sp::sim::write_atomic $csv [join [concat [list " v-sweep ron"] \
         [lmap p $pts {format " %.8e %.8e" {*}$p}]] \n]\n
@@ -78,7 +75,7 @@ proc ::sp::mux::ron_mc {view form step} {
         "  let ron=1e-3/abs(i(Vb))" \
         "  let worst=vecmax(ron)" \
         "  set k = \"\$&run\"" \
-        "  echo RESULT ron_\$k \$&worst" \
+        "  echo RESULT ron_\$k \$&worst >> ron_mc.rows" \
         "  let run=run+1" \
         "  mc_source" \
         "end" \

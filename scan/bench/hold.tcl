@@ -21,6 +21,7 @@ proc ::sp::bench::scan_hold {d corner view form} {
     set failed 0
     set dir [::sp::sim::rundir [file join [::sp::scan::dir] hold_$corner]]
     foreach dl $deltas {
+        set name h[string map {. p} $dl]
         set l [list "* sp_dff chain, skew $dl ns per stage, corner $corner" \
             [::sp::scan::corner_spice $corner] \
             ".include [file join [::sp::root] scan scan.spice]" \
@@ -34,10 +35,10 @@ proc ::sp::bench::scan_hold {d corner view form} {
         lappend l ".control" "tran 0.1n 1.2u 0 1n"
         foreach k {1 2 3 4 5 6} {
             set tm [expr {(50+100*($k+3)+80)*1e-9}]
-            lappend l "meas tran o$k find v(d4) at=$tm" "echo RESULT o$k \$&o$k"
+            lappend l "meas tran o$k find v(d4) at=$tm" "echo RESULT o$k \$&o$k >> $name.rows"
         }
         lappend l ".endc" ".end"
-        set r [::sp::sim::run $dir h[string map {. p} $dl] [join $l \n]]
+        set r [::sp::sim::run $dir $name [join $l \n]]
         set bits [join [lmap k {1 2 3 4 5 6} {expr {[dict get $r o$k] > 1.65 ? 1 : 0}}] {}]
         set ok [expr {$bits eq "110100"}]
         lappend rep "$dl\t$bits\t[expr {$ok ? {yes} : {no}}]"

@@ -155,7 +155,7 @@ proc ::sp::scan::pattern {corner view fclk} {
     set ctl {}
     foreach m $meas {
         lassign $m name node tm
-        lappend ctl "meas tran $name find $node at=[format %.6g $tm]" "echo RESULT $name \$&$name"
+        lappend ctl "meas tran $name find $node at=[format %.6g $tm]" "echo RESULT $name \$&$name >> pattern.rows"
     }
     set deck [join [list \
         "* scan register + $n mux slices: pattern test, corner $corner, $temp C, view $view, scan clock $fmhz MHz" \

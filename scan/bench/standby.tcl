@@ -68,9 +68,9 @@ proc ::sp::bench::scan_standby {d corner view form} {
             for {set i 0} {$i < $n} {incr i} { lappend is "i(VS$i)" }
             lappend l "let ir=-i(VDDR)" "let im=-i(VDDM)" "let ip=-i(VPAD)" \
                 "let ist=-([join $is +])"
-            foreach v {ir im ip ist} { lappend l "echo RESULT ${v}_${case}_$tn \$&$v" }
+            foreach v {ir im ip ist} { lappend l "echo RESULT ${v}_${case}_$tn \$&$v >> standby.rows" }
             for {set i 0} {$i < $n} {incr i} {
-                lappend l "let s$i=v(sel$i)" "echo RESULT sel${i}_${case}_$tn \$&s$i"
+                lappend l "let s$i=v(sel$i)" "echo RESULT sel${i}_${case}_$tn \$&s$i >> standby.rows"
             }
         }
     }

@@ -90,16 +90,6 @@ proc ::sp::stackb::devices {d} {
     return $out
 }
 
-# Lines "TAG f1 f2 ..." of an ngspice log, as a list of field lists.
-proc ::sp::stackb::log_rows {dir name tag} {
-    set fh [open [file join $dir $name.log] r]; set text [read $fh]; close $fh
-    set out {}
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq $tag} { lappend out [lrange $line 1 end] }
-    }
-    return $out
-}
-
 # Write a CSV file: header list and rows (list of lists).
 proc ::sp::stackb::csv {path header rows} {
     set lines [list [join $header ,]]

@@ -60,8 +60,8 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     set op [list "* operating point of the harmonic bench, stack $name, corner $corner, [dict get $c temp] C, view $view" \
         {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" "op"]
     set i 0
-    foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i"; incr i }
-    lappend op "echo RESULT done 1" ".endc" ".end"
+    foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i >> ${tag}_op.rows"; incr i }
+    lappend op "echo RESULT done 1 >> ${tag}_op.rows" ".endc" ".end"
     set v [::sp::sim::run $dir ${tag}_op [join $op \n]]
     set ic {}
     set i 0
@@ -77,10 +77,10 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
         lappend lines "alterparam vamp=$vamp" "reset" \
             "tran $step $tstop $tstart $step" \
             "meas tran vmin min v(pad)" "meas tran vmax max v(pad)" \
-            "echo PADV $p \$&vmin \$&vmax" \
+            "echo PADV $p \$&vmin \$&vmax >> $tag.rows" \
             "linearize v(pad)" "wrdata $f v(pad)" "destroy all"
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     foreach {p f} $files { file delete -force $f }
     ::sp::sim::run $dir $tag [join $lines \n]
     set args [list $dir/$tag.csv $HARM_F0 $HARM_M $HARM_WIN]
@@ -91,7 +91,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     ::sp::python post/harm.py {*}$args
     lassign [read_csv $dir/$tag.csv] hdr rows
     set padv [dict create]
-    foreach r [log_rows $dir $tag PADV] { dict set padv [lindex $r 0] [lrange $r 1 2] }
+    foreach r [::sp::sim::rows $dir $tag PADV {pav vmin vmax} [llength $plist]] { dict set padv [lindex $r 0] [lrange $r 1 2] }
     set out {}
     foreach r $rows {
         set x [dict create]

@@ -50,22 +50,22 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
         lappend lines "alterparam vz=$v" "reset" "tran 0.05n $T uic" \
             "meas tran vmax max v(pad)" "meas tran vmin min v(pad)" \
             "meas tran imax max i(vhbmz)" "meas tran imin min i(vhbmz)" \
-            "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin"
+            "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin >> $tag.rows"
         foreach dv $devs {
             lassign $dv dn a k vec
             lappend lines "let pw = (v($a)-v($k))*$vec" \
                 "let ia = abs($vec)" \
                 "meas tran e integ pw from=0 to=$T" \
                 "meas tran ipkd max ia" \
-                "echo DEV $v $dn \$&ipkd \$&e"
+                "echo DEV $v $dn \$&ipkd \$&e >> $tag.rows"
         }
         lappend lines "destroy all"
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     ::sp::sim::run $dir $tag [join $lines \n]
     set out {}
-    set devrows [log_rows $dir $tag DEV]
-    foreach z [log_rows $dir $tag ZAP] {
+    set devrows [::sp::sim::rows $dir $tag DEV {vz dn:word ipk_A energy_J} [expr {[llength $vlist]*[llength $devs]}]]
+    foreach z [::sp::sim::rows $dir $tag ZAP {vz vmax vmin imax imin} [llength $vlist]] {
         lassign $z v vmax vmin imax imin
         set r [dict create vz $v]
         if {$v >= 0} {
@@ -80,9 +80,6 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
         }
         dict set r dev $dd
         lappend out $r
-    }
-    if {[llength $out] != [llength $vlist]} {
-        return -code error "HBM deck $dir/$tag.sp: [llength $out] of [llength $vlist] zaps measured (see $dir/$tag.log)"
     }
     return $out
 }

@@ -34,7 +34,7 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
         "Vpad pad 0 3.3" "Vret ret 0 3.3" "Vsub sub 0 0" \
         ".option gmin=1e-18 abstol=1e-18 itl1=$::sp::stackb::ITL1" ".control" "op" \
         "let ipad = -i(vpad)" "let iret = -i(vret)" "let isub = -i(vsub)" \
-        "echo RESULT ipad \$&ipad" "echo RESULT iret \$&iret" "echo RESULT isub \$&isub" \
+        "echo RESULT ipad \$&ipad >> $tag.rows" "echo RESULT iret \$&iret >> $tag.rows" "echo RESULT isub \$&isub >> $tag.rows" \
         ".endc" ".end"
     # the runner (::sp::sim::run) refuses a transient-op fallback: not a DC solution
     set r [::sp::sim::run $dir $tag [join $lines \n]]

@@ -33,7 +33,7 @@ proc ::sp::bench::stack_sp {d corner view form} {
         "sp lin $npts 0.5e9 10e9" \
         "let Rbase=50" \
         "wrs2p $name.s2p" \
-        "echo RESULT done 1" \
+        "echo RESULT done 1 >> sp.rows" \
         ".endc" ".end"] \n]
     ::sp::sim::run $dir sp $deck
     set r [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv $dir/cq.png \

@@ -70,20 +70,17 @@ proc ::sp::tlp::sweep {dir tag setup dut vlist width args} {
             "meas tran va avg v(tlp_dut) from=$from to=$to" \
             "meas tran ia avg i(vtlp_i) from=$from to=$to" \
             "meas tran vpk max v(tlp_dut)" \
-            "echo TLP $v \$&va \$&ia \$&vpk" \
+            "echo TLP $v \$&va \$&ia \$&vpk >> $tag.rows" \
             "destroy all"
     }
-    lappend lines "echo RESULT done 1" ".endc" ".end"
+    lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     ::sp::sim::run $dir $tag [join $lines \n]
     set out {}
     set rows {}
-    foreach r [::sp::stackb::log_rows $dir $tag TLP] {
+    foreach r [::sp::sim::rows $dir $tag TLP {vch va ia vpk} [llength $vlist]] {
         lassign $r v va ia vpk
         lappend out [dict create vch $v v $va i $ia vpk $vpk]
         lappend rows [list $v $va $ia $vpk]
-    }
-    if {[llength $out] != [llength $vlist]} {
-        return -code error "TLP deck $dir/$tag.sp: [llength $out] of [llength $vlist] pulses measured (see $dir/$tag.log)"
     }
     ::sp::stackb::csv $dir/$tag.csv {vcharge_V v_V i_A vpk_V} $rows
     return $out

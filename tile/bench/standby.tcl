@@ -62,12 +62,12 @@ proc ::sp::bench::tile_standby {d corner view form} {
     foreach t $temps {
         set tn [string map {- m} $t]
         lappend l "set temp=$t" "op" \
-            "let ivdd = -i(vdd)" "echo RESULT ivdd_$tn \$&ivdd" \
+            "let ivdd = -i(vdd)" "echo RESULT ivdd_$tn \$&ivdd >> standby.rows" \
             "let iin = abs(i(vclk)) + abs(i(vupd)) + abs(i(vsi)) + abs(i(vrstb)) + abs(i(vsense))" \
-            "echo RESULT iin_$tn \$&iin"
+            "echo RESULT iin_$tn \$&iin >> standby.rows"
         set sels {}
         for {set k 0} {$k < $n} {incr k} { lappend sels "v(sel$k)" }
-        lappend l "let selmax = vecmax([join $sels { + }])" "echo RESULT selsum_$tn \$&selmax"
+        lappend l "let selmax = vecmax([join $sels { + }])" "echo RESULT selsum_$tn \$&selmax >> standby.rows"
     }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir standby [join $l \n]]

@@ -121,8 +121,25 @@ with the brief's figure beside each limit and exits non-zero when
 
 ## Tools are judged, and bounded by count
 
+Figures never share a stream with ngspice's messages (issue 28). A deck writes its figures
+with ngspice's output redirection into a file of its own, `echo RESULT <name> <value> >>
+NAME.rows` (and tagged rows `echo TAG f1 f2 ... >> NAME.rows`); ngspice's stdout goes to
+`NAME.log` and its stderr to `NAME.err`. Why a file and not stdout alone: ngspice buffers
+stdout and writes its notes unbuffered to stderr, so one file for both tore lines wherever
+the buffer filled (`RON 8.86357Note: Starting dynamic gmin stepping`, about one `mux_ron`
+run in four); stdout alone still carries ngspice's own lines (`Doing analysis at TEMP`),
+which land inside a row printed in pieces around an analysis (tests/sim_rows.test shows
+both). The runner refuses a deck whose `.control` section has an `echo` not into its own
+rows file, naming the line; a row that does not parse (`RESULT <name> <finite number>`,
+or a tagged row whose fields and count `::sp::sim::rows` is told) is an error naming the
+deck, the line and what was expected, never a wrong number; a RESULT name given twice is
+an error. tests/sim_rows.test plants each case and scans the sources (every deck `echo`
+goes to a rows file, `print`/`fourier` to a file, no bench reads `.log`/`.err`);
+tests/mux_repeat.test runs mux_fault.test and mux_bench.test 20 times in a row.
+
 Every ngspice deck runs through `::sp::sim::run` (lib/sim.tcl, one thread per deck), which fails
-the bench on ngspice's exit code and on its own failure lines, each with its message:
+the bench on ngspice's exit code and on its own failure lines (stdout and stderr, each read
+whole), each with its message:
 `Timestep too small`, `singular matrix` (a node without a DC path), `no convergence`, a fallback
 to a transient operating point (`Transient op started`: not a DC solution), `iteration limit`,
 the step limit, `Error` lines, and a missing RESULT line (tests/sim_judge.test plants one deck

@@ -60,6 +60,30 @@ Worst point at 2.15-2.25 V signal at every corner. Plot: `build/report/mux/mux_r
 and `..._extracted.png` (corner and temperature in the legend). The pMOS sets the worst
 point: at 2.2 V the nMOS has no overdrive, so the pMOS width is what the ss corner needs.
 
+**Why the ff operating points start with gmin stepping (issue 28).** At ff (-40 C) every
+one of the 67 operating points of the schematic `mux_ron` deck (4 of 67 in the extracted
+view) prints `Note: Starting dynamic gmin stepping` on stderr; tt and ss print none. It
+is a hard start, not a node without a DC path, and not the deck's options:
+- every node of the slice has a DC path (SEL, VDD, A and B are sources, EN and ENB are
+  driven by static inverters); no `singular matrix` is reported, and gmin stepping ends
+  at the deck's own gmin with a converged Newton solution (a DC solution, which the
+  runner accepts);
+- ngspice's default gmin and abstol give the same 67 notes, and so does `itl1` raised
+  from 100 to 5000: the direct Newton iteration from the all-zero start cycles, it is
+  not merely slow;
+- the smallest circuit that shows it is one `sg13_hv_nmos` (w 2 um, l 0.45 um) with its
+  gate at 3.3 V pulling a 1 Gohm resistor to 3.3 V, at `mos_ff` and -40 C (the first
+  driver inverter of the slice is this case); at `mos_tt` -40 C, at `mos_ff` 27 C and
+  -20 C it converges directly, at `mos_ff` 0 C it does not: the kit's PSP model at the
+  fast corner near the cold end, started from 0 V, not a property of the slice;
+- a `.nodeset` on ENB (any value, 0 V included: it changes only the first iterations)
+  removes the notes, and the 67 Ron figures are then identical to the last printed
+  digit (23.7035 ohm worst at ff).
+So the deck is not at fault and is left as it is; what made the note harmful was that it
+was written into the same file as the figures and cut them (`RON 8.86357Note: ...`).
+Since issue 28 the figures go to a file of their own (`ron.rows`) and the note stays in
+`ron.err`, where the runner judges it.
+
 Monte Carlo (`mos_tt_stat`, process statistics, fixed seed 7, 27 C, worst point per run;
 `build/report/mux/mux_ron_mc_schematic.tsv`): short form 10 runs: mean 32.24 ohm,
 sigma 1.34 ohm, max 35.14 ohm; long form 100 runs: mean 32.27 ohm, sigma 1.19 ohm, max 35.52 ohm (mean + 3 sigma 35.8 ohm). Ron matters for matching only
