@@ -40,6 +40,21 @@ test stack-tlp-report "the TLP report gives the voltage at 0.5, 1 and 2 A" -body
     list [regexp {0.5 A: [0-9.]+ V} $t] [regexp {\n  1 A: [0-9.]+ V} $t] [regexp {\n  2 A: [0-9.]+ V} $t]
 } -result {1 1 1}
 
+# issue 14 item 4: the tub junctions' currents in the TLP bench.  With SUB
+# floating, what one tub sends into the substrate another takes out (KCL
+# through the 1 Gohm SUB resistor); at the top charge voltage (2.5 A) the
+# 4x4's pad-end tub xb1_4 (its n-well on the pad) avalanches (reverse, so
+# negative) and the RET-end tub xf1_4 returns it forward.
+test stack-tlp-tubs "TLP tub currents: the pad-end tub reverse, the RET-end tub forward, KCL holds" -body {
+    lassign [::sp::stackb::read_csv [file join $env(STACKPAD_BUILD) stacks s4x4 tlp_schematic_tt tlp_100ns_tubs.csv]] hdr rows
+    set top [lindex $rows end]
+    foreach h $hdr v $top { set x($h) $v }
+    set sum 0.0
+    foreach h $hdr { if {[string match *_iavg_A $h]} { set sum [expr {$sum + $x($h)}] } }
+    list [llength $rows] [expr {$x(xb1_4_iavg_A) < -0.1*$x(i_A)}] [expr {$x(xf1_4_iavg_A) > 0.1*$x(i_A)}] \
+        [expr {abs($x(xb1_4_iavg_A) + $x(xf1_4_iavg_A)) < 1e-3*$x(i_A)}] [expr {abs($sum) < 1e-6}]
+} -result {6 1 1 1 1}
+
 test stack-check "the stack rows pass the fixed spec table at every corner" -body {
     lassign [run_sp check -require {cpad_2g4 rl_5g hd2_hd3 hbm_peak leak_27 leak_125}] rc out
     puts $out

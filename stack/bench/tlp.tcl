@@ -22,6 +22,12 @@
 #   the quasi-static I-V PNG (post/tlp_plot.py) and report.txt with the
 #   voltage at 0.5, 1 and 2 A of the 100 ns curve.  No spec row: TLP is
 #   characterisation (the behavioural model of issue 6 fits these CSVs).
+#   Tub currents (issue 14 item 4): the current of every tub (n-well/p-sub)
+#   junction per pulse, tlp_<width>ns_tubs.csv (peak |I| and the signed
+#   mean over the 70..90 % window; negative = reverse, the tub avalanches
+#   into the floating substrate), and in report.txt the largest tub current
+#   of each pulse with its share of the DUT current and its density per um
+#   of tub edge (the edge pnw of the netlist).
 
 namespace eval ::sp::tlp {}
 
@@ -33,15 +39,20 @@ namespace eval ::sp::tlp {}
 #   width    : pulse width (s)
 # options: -rise 10-90 % rise time (s, default 1e-9)  -rs series resistor
 #   (ohm, default 50)  -window {from to} fraction of width (default 0.7 0.9)
-#   -t0 switch closing time (s, default 1e-9)
-# Returns a list of dicts {vch v i vpk}; writes dir/tag.csv.
+#   -t0 switch closing time (s, default 1e-9)  -devs {{name vector} ...}
+#   device currents to report per pulse (ngspice vectors such as
+#   @d.xdut.xb1_4.d_sub[id], current from anode to cathode)
+# Returns a list of dicts {vch v i vpk dev}; dev: dict name -> {ipk_A iavg_A}
+# (peak |I| over the record, signed mean over the window: negative = the
+# junction conducts in reverse); writes dir/tag.csv.
 proc ::sp::tlp::sweep {dir tag setup dut vlist width args} {
-    set o [dict merge {-rise 1e-9 -rs 50 -window {0.7 0.9} -t0 1e-9} $args]
+    set o [dict merge {-rise 1e-9 -rs 50 -window {0.7 0.9} -t0 1e-9 -devs {}} $args]
     foreach k [dict keys $o] {
-        if {$k ni {-rise -rs -window -t0}} {
-            return -code error "::sp::tlp::sweep: unknown option $k (allowed: -rise, -rs, -window, -t0)"
+        if {$k ni {-rise -rs -window -t0 -devs}} {
+            return -code error "::sp::tlp::sweep: unknown option $k (allowed: -rise, -rs, -window, -t0, -devs)"
         }
     }
+    set devs [dict get $o -devs]
     if {![string is double -strict $width] || $width <= 0} {
         return -code error "::sp::tlp::sweep: width '$width' must be a positive number (s)"
     }
@@ -62,28 +73,96 @@ proc ::sp::tlp::sweep {dir tag setup dut vlist width args} {
         "Rtlp_far tlp_far 0 1e12" \
         "Vtlp_sw tlp_b tlp_a pwl(0 0 $t0 0 [expr {$t0+$ramp}] {vch})" \
         "Rtlp_s tlp_b tlp_m [dict get $o -rs]" \
-        "Vtlp_i tlp_m tlp_dut 0" \
-        ".control"
+        "Vtlp_i tlp_m tlp_dut 0"
+    if {[llength $devs]} {
+        lappend lines ".save v(tlp_dut) i(vtlp_i) [join [lmap dv $devs {lindex $dv 1}]]"
+    }
+    lappend lines ".control"
     foreach v $vlist {
         lappend lines "alterparam vch=$v" "reset" \
             "tran $step $tend 0 $step" \
             "meas tran va avg v(tlp_dut) from=$from to=$to" \
             "meas tran ia avg i(vtlp_i) from=$from to=$to" \
             "meas tran vpk max v(tlp_dut)" \
-            "echo TLP $v \$&va \$&ia \$&vpk >> $tag.rows" \
-            "destroy all"
+            "echo TLP $v \$&va \$&ia \$&vpk >> $tag.rows"
+        foreach dv $devs {
+            lassign $dv dn vec
+            lappend lines "let idv = $vec" "let iabs = abs(idv)" "meas tran ipkd max iabs" \
+                "meas tran iavd avg idv from=$from to=$to" \
+                "echo DEV $v $dn \$&ipkd \$&iavd >> $tag.rows"
+        }
+        lappend lines "destroy all"
     }
     lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     ::sp::sim::run $dir $tag [join $lines \n]
     set out {}
     set rows {}
+    set devrows [::sp::sim::rows $dir $tag DEV {vch dn:word ipk_A iavg_A} [expr {[llength $vlist]*[llength $devs]}]]
     foreach r [::sp::sim::rows $dir $tag TLP {vch va ia vpk} [llength $vlist]] {
         lassign $r v va ia vpk
-        lappend out [dict create vch $v v $va i $ia vpk $vpk]
+        set dd [dict create]
+        foreach dr $devrows {
+            lassign $dr dv dn ip iav
+            if {$dv == $v} { dict set dd $dn [list $ip $iav] }
+        }
+        lappend out [dict create vch $v v $va i $ia vpk $vpk dev $dd]
         lappend rows [list $v $va $ia $vpk]
     }
     ::sp::stackb::csv $dir/$tag.csv {vcharge_V v_V i_A vpk_V} $rows
     return $out
+}
+
+# The tub (n-well/p-sub) junctions of stack d: flat list name {vector
+# edge_um} (name: the diode instance, e.g. xb1_4; edge: its tub's pnw).
+proc ::sp::tlp::tub_junctions {d} {
+    set edge [dict create]
+    foreach line [split [::sp::netlist::stack $d] \n] {
+        if {[regexp {^X(\S+)\s.*\mspd_pnw\M.*\mpnw=(\S+)} $line -> inst p]} {
+            dict set edge x[string tolower $inst] $p
+        }
+    }
+    set out {}
+    foreach dv [::sp::stackb::devices $d] {
+        lassign $dv dn a k vec
+        if {![string match *.d_sub $dn]} continue
+        set inst [lindex [split $dn .] 0]
+        lappend out $inst [list $vec [dict get $edge $inst]]
+    }
+    return $out
+}
+
+# Tub currents of one TLP sweep: writes dir/tag_tubs.csv and returns the
+# report lines, per pulse: the tub with the largest reverse mean current
+# (avalanche into the floating substrate), its share of the DUT current and
+# its density per um of its edge, and the tub with the largest forward mean
+# current (where that current leaves the substrate again).
+proc ::sp::tlp::tub_report {dir tag iv tubs} {
+    set names [dict keys $tubs]
+    set hdr [list vcharge_V i_A]
+    foreach tn $names { lappend hdr ${tn}_ipk_A ${tn}_iavg_A }
+    set rows {}
+    set rep [list "  tub (n-well/p-sub) junctions, mean over the window ($dir/${tag}_tubs.csv):" \
+        [format "  %-8s %-9s %-10s %-11s %-7s %-9s %-10s %-11s" Vch_V I_A rev_tub Irev_A share mA/um fwd_tub Ifwd_A]]
+    foreach r $iv {
+        set dd [dict get $r dev]
+        set row [list [dict get $r vch] [dict get $r i]]
+        set rv {- 0.0}; set fw {- 0.0}
+        foreach tn $names {
+            lassign [dict get $dd $tn] ip iav
+            lappend row $ip $iav
+            if {$iav < [lindex $rv 1]} { set rv [list $tn $iav] }
+            if {$iav > [lindex $fw 1]} { set fw [list $tn $iav] }
+        }
+        lappend rows $row
+        lassign $rv rt ir
+        set itot [dict get $r i]
+        set share [expr {abs($itot) > 0 ? abs($ir)/abs($itot) : 0.0}]
+        set dens [expr {$rt eq "-" ? 0.0 : 1e3*abs($ir)/[lindex [dict get $tubs $rt] 1]}]
+        lappend rep [format "  %-8s %-9.4f %-10s %-11.4g %-7.3f %-9.3f %-10s %-11.4g" [dict get $r vch] $itot \
+            $rt $ir $share $dens {*}$fw]
+    }
+    ::sp::stackb::csv $dir/${tag}_tubs.csv $hdr $rows
+    return $rep
 }
 
 # Voltage at current ia on an I-V list (linear interpolation); "" if the
@@ -112,6 +191,9 @@ proc ::sp::bench::stack_tlp {d corner view form} {
     file mkdir $dir
     set setup [join [::sp::stackb::preamble $d $corner $view esd] \n]
     set dut [join [list "Xdut tlp_dut sense 0 sub $name" "Rsub sub 0 1e9"] \n]
+    # the tub junctions (name -> {vector edge_um})
+    set tubs [::sp::tlp::tub_junctions $d]
+    set devs [lmap {tn tv} $tubs {list $tn [lindex $tv 0]}]
     if {$form eq "long"} {
         set widths {10 30 100 300 1000}
         set vl {}
@@ -125,8 +207,9 @@ proc ::sp::bench::stack_tlp {d corner view form} {
  V, I averaged over 70..90 % of the width; RET = 0 V, SUB floating; positive polarity" ""]
     set csvs {}
     foreach w $widths {
-        set iv [::sp::tlp::sweep $dir tlp_${w}ns $setup $dut $vl [expr {$w*1e-9}]]
+        set iv [::sp::tlp::sweep $dir tlp_${w}ns $setup $dut $vl [expr {$w*1e-9}] -devs $devs]
         lappend csvs $dir/tlp_${w}ns.csv
+        lappend rep {*}[::sp::tlp::tub_report $dir tlp_${w}ns $iv $tubs]
         if {$w == 100} { set iv100 $iv }
         lappend rep "width $w ns ($dir/tlp_${w}ns.csv):" [format "  %-8s %-9s %-9s %-9s" Vch_V V_V I_A Vpk_V]
         foreach r $iv {

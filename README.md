@@ -188,7 +188,7 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 |---|---|---|
 | `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png` |
 | `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (peak I, energy per junction), long: `hbm_sweep.csv` |
-| `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`; `::sp::tlp::sweep` is reusable for any DUT |
+| `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`, the tub junctions' currents `tlp_<w>ns_tubs.csv` (issue 14 item 4); `::sp::tlp::sweep` is reusable for any DUT |
 | `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %) |
 | `stack_leak` | leak_27 (27 C), leak_125 (125 C) | `leak.csv`, `leak.png` |
 

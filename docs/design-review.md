@@ -161,8 +161,25 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   VDD are unprotected in practice whatever their pad voltage, the 4x4 marginal. The product
   stack must keep the zap in forward-biased diodes (a short stack that conducts below 10 V,
   or a tub that cannot break down into the substrate), and the next tile should carry a tub
-  for TLP to measure its avalanche failure current. The stack's TLP bench does not yet
-  report the tub currents (not done in issue 14).
+  for TLP to measure its avalanche failure current.
+  The stack's TLP bench (stack_tlp, RET = 0 V, SUB floating, positive polarity) reports the
+  current of every tub junction per pulse (`tlp_<w>ns_tubs.csv`, report.txt; mean over the
+  70..90 % window): the pad-end tub of the backward string avalanches into the floating
+  substrate and the RET-end tub of the forward string returns the same current forward
+  (KCL through the 1 Gohm SUB resistor, tests/stack_benches.test). 100 ns, schematic view:
+
+  | stack, corner (temp) | I_DUT 1.0 A: tub share, mA/um | I_DUT 2.0 A | I_DUT 2.5 A |
+  |---|---|---|---|
+  | 4x4 tt (27 C) | 0 % (every tub under 0.1 uA) | 24.4 %, 5.4 mA/um | 39.2 %, 10.9 mA/um |
+  | 4x4 ss (125 C) | 0 % | 24.6 %, 5.5 mA/um | 39.2 %, 10.9 mA/um |
+  | 4x4 ff (-40 C) | 0 % | 24.1 %, 5.3 mA/um | 39.0 %, 10.8 mA/um |
+  | 12x12 tt (27 C) | 95.3 %, 10.5 mA/um | 97.5 %, 21.6 mA/um | 98.0 %, 27.2 mA/um |
+  | 16x16 tt (27 C) | 100 %, 11.0 mA/um | 100 %, 22.2 mA/um | 100 %, 27.8 mA/um |
+
+  The 4x4's strings carry a TLP pulse alone up to about 1.5 A (pad 11.4 V), then the pad
+  tub takes a growing share; the 12x12's and 16x16's strings never conduct below the tub's
+  breakdown, so a TLP pulse on them is a test of the tub's avalanche, at densities above
+  the few mA/um quoted above from 0.5 A on.
 
 ## e. Top drive level and the harmonic bench
 
