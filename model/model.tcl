@@ -67,8 +67,13 @@ proc ::sp::model::osdi {} {
     return $out
 }
 
+# The committed parameter set of a stack (model/params/<name>.tsv) and the
+# one 'stackpad model' writes by default (the build folder).
 proc ::sp::model::params_file {name} {
     return [file join [::sp::root] model params $name.tsv]
+}
+proc ::sp::model::build_params {name} {
+    return [file join [dir $name] params.tsv]
 }
 
 # Read one corner's parameter set from a params TSV (header: corner param
@@ -287,25 +292,31 @@ proc ::sp::model::kit_check {dir kv corner} {
 
 # --- the driver subcommand ---------------------------------------------------
 
+# The fit goes to the build folder (build/model/<stack>/params.tsv) unless
+# -out names a file; -commit 1 writes the committed set
+# model/params/<stack>.tsv, which only the long form at tt ss ff may
+# replace (refused otherwise, before anything runs).
 proc ::sp::cmd_model {argv} {
-    set o [opts $argv [list corners {tt ss ff} form long out {}]]
+    set o [opts $argv [list corners {tt ss ff} form long out {} commit 0]]
     lassign [dict get $o args] sfile
-    if {$sfile eq "" || [llength [dict get $o args]] != 1} {
-        return -code error "usage: stackpad model STACK \[-corners \"tt ss ff\"\] \[-form short|long\] \[-out FILE\]"
-    }
+    set usage "usage: stackpad model STACK \[-corners \"tt ss ff\"\] \[-form short|long\] \[-out FILE | -commit 1\]"
+    if {$sfile eq "" || [llength [dict get $o args]] != 1} { return -code error $usage }
     ::sp::stackb::form [dict get $o form]
     set d [::sp::input::read_stack $sfile]
     foreach c [dict get $o corners] { ::sp::corners::get $c }
-    # the committed parameter set model/params/<stack>.tsv comes from the
-    # long form (all five TLP widths); the short form writes to the build
-    # folder unless -out says otherwise
     set out [dict get $o out]
-    if {$out eq ""} {
-        if {[dict get $o form] eq "long"} {
-            set out [::sp::model::params_file [dict get $d name]]
-        } else {
-            set out [file join [::sp::model::dir [dict get $d name]] params_short.tsv]
+    set commit [dict get $o commit]
+    if {$commit ni {0 1}} { return -code error -errorcode {STACKPAD INPUT} "-commit '$commit' (allowed: 0, 1)" }
+    if {$commit} {
+        if {$out ne ""} { return -code error -errorcode {STACKPAD INPUT} "-out and -commit 1 exclude each other" }
+        if {[dict get $o form] ne "long" || [dict get $o corners] ne {tt ss ff}} {
+            return -code error -errorcode {STACKPAD INPUT} "model -commit 1: the committed parameter set\
+ [::sp::model::params_file [dict get $d name]] is the long form's at tt ss ff\
+ (given: -form [dict get $o form], -corners \"[dict get $o corners]\"): nothing written"
         }
+        set out [::sp::model::params_file [dict get $d name]]
+    } elseif {$out eq ""} {
+        set out [::sp::model::build_params [dict get $d name]]
     }
     ::sp::model::characterise_and_fit $d [dict get $o corners] [dict get $o form] $out
 }
@@ -334,10 +345,8 @@ proc ::sp::model::characterise_and_fit {d corners form out} {
         file mkdir $cd
         set setup [tl_setup $d $corner]
         set dut "Xdut pad sense ret sub $name"
-        puts "model $name $corner: capacitance matrix"
-        cv_run $cd cv $setup $dut
-        puts "model $name $corner: DC I-V"
-        dc_run $cd dc $setup $dut $ns
+        ::sp::timed "model $name $corner: capacitance matrix" [list cv_run $cd cv $setup $dut]
+        ::sp::timed "model $name $corner: DC I-V" [list dc_run $cd dc $setup $dut $ns]
         # TLP: 100 ns both polarities for the I-V fit; every width for the
         # failure levels (charge voltages extended until the thermal
         # failure power is passed: fit.py's 'pfail' subcommand gives it)
@@ -356,22 +365,21 @@ proc ::sp::model::characterise_and_fit {d corners form out} {
             set imax [expr {1.3*($idf + $itf)}]
             set pols [expr {$w == 100 ? {pos neg} : {pos}}]
             foreach pol $pols {
-                puts "model $name $corner: TLP $w ns $pol (to [format %.2f $imax] A)"
-                ::sp::tlp::sweep $cd tlp_${w}ns_$pol $setup [tlp_dut $name $pol] \
-                    [tlp_vlist $ns $imax $npts] [expr {$w*1e-9}]
+                ::sp::timed "model $name $corner: TLP $w ns $pol (to [format %.2f $imax] A)" \
+                    [list ::sp::tlp::sweep $cd tlp_${w}ns_$pol $setup [tlp_dut $name $pol] \
+                        [tlp_vlist $ns $imax $npts] [expr {$w*1e-9}]]
             }
         }
     }
     foreach corner $corners {
         foreach kv {2 4} {
-            set k [kit_check [dir $name $corner] $kv $corner]
+            set k [::sp::timed "model $name $corner: kit ${kv} kV diode check" [list kit_check [dir $name $corner] $kv $corner]]
             lappend meta [list kit${kv}kv_$corner "[dict get $k peak_W] [dict get $k maxdT_K] [dict get $k limit_K]"]
         }
     }
     set mfile [file join [dir $name] meta.tsv]
     ::sp::sim::write_atomic $mfile [join [lmap r $meta {join $r \t}] \n]\n
-    puts "model $name: fit"
-    set r [::sp::python model/fit.py fit [dir $name] $out]
+    set r [::sp::timed "model $name: fit" [list ::sp::python model/fit.py fit [dir $name] $out]]
     puts "model $name: parameters $out, report [file join [dir $name] fit_report.txt]"
     return $r
 }

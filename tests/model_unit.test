@@ -54,6 +54,48 @@ test model-badstack "stackpad model refuses a bad description before simulating"
     list $rc [string match "*series_zero.stack: field 'series'*" $out] [file exists [file join $env(STACKPAD_BUILD) model s4x4]]
 } -result {1 1 0}
 
+# issue 37 item 4: 'model' and 'views' leave the source tree as they found
+# it unless told (-commit 1), and refuse a partial set for the committed
+# files before anything runs.
+proc tree_sums {} {
+    set out {}
+    foreach f [split [exec git -C $::repo ls-files -- model/params views docs/datasheet] \n] {
+        lappend out [exec sha256sum [file join $::repo $f]]
+    }
+    return $out
+}
+test model-commit-short "model -commit 1 with the short form is refused, nothing written" -body {
+    set before [tree_sums]
+    lassign [run_sp model $cases/stacks/s4x4.stack -form short -commit 1] rc out
+    list $rc [string match "*model -commit 1: the committed parameter set */model/params/s4x4.tsv is the long\
+ form's at tt ss ff (given: -form short, -corners \"tt ss ff\"): nothing written*" $out] \
+        [expr {[tree_sums] eq $before}] [file exists [file join $env(STACKPAD_BUILD) model s4x4]]
+} -result {1 1 1 0}
+test model-commit-corners "model -commit 1 at one corner is refused" -body {
+    lassign [run_sp model $cases/stacks/s4x4.stack -corners tt -commit 1] rc out
+    list $rc [string match "*(given: -form long, -corners \"tt\"): nothing written*" $out]
+} -result {1 1}
+test model-commit-out "-out and -commit 1 exclude each other; -commit takes 0 or 1" -body {
+    lassign [run_sp model $cases/stacks/s4x4.stack -commit 1 -out x.tsv] rc1 out1
+    lassign [run_sp model $cases/stacks/s4x4.stack -commit yes] rc2 out2
+    list $rc1 [string match "*-out and -commit 1 exclude each other*" $out1] \
+        $rc2 [string match "*-commit 'yes' (allowed: 0, 1)*" $out2]
+} -result {1 1 1 1}
+test views-commit-partial "views -commit 1 at one corner is refused, the committed views unchanged" -body {
+    set before [tree_sums]
+    lassign [run_sp views $cases/stacks/s4x4.stack -corners tt -commit 1] rc out
+    list $rc [string match "*views -commit 1: the committed views of s4x4 need every corner tt ss ff\
+ (given: -corners \"tt\"): nothing written*" $out] [expr {[tree_sums] eq $before}]
+} -result {1 1 1}
+test views-build "views writes symbol and datasheet into the build folder; the source tree is unchanged" -body {
+    set before [tree_sums]
+    lassign [run_sp views $cases/stacks/s4x4.stack -corners tt] rc out
+    if {$rc} { puts $out }
+    set vd [file join $env(STACKPAD_BUILD) views s4x4]
+    list $rc [file exists $vd/s4x4.sym] [file exists $vd/s4x4.md] [expr {[tree_sums] eq $before}] \
+        [regexp -line {^<- views s4x4 tt: model against transistor level  \d+ s  ok$} $out]
+} -result {0 1 1 1 1}
+
 # the xschem symbol: generated, netlisted by xschem, checked; planted fault:
 # a symbol with one pin less must fail the check
 test model-symbol "the s4x4 symbol netlists to 'x1 n n n n s4x4' with the kit xschemrc" -body {

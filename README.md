@@ -229,13 +229,20 @@ extracted view). Sizing, results, spec problems: `docs/mux-review.md`.
 
 `tclsh stackpad model STACK` characterises the transistor-level stack (capacitance matrix at
 18 biases and 0.1..10 GHz, DC I-V, TLP through `::sp::tlp::sweep` at 10/30/100/300/1000 ns) at
-tt/ss/ff, fits `model/stackpad_bm.va` (`model/fit.py`) and writes `model/params/<stack>.tsv`
-(the short form writes to the build folder). The OSDI is compiled by `openvaf --target_cpu generic`
+tt/ss/ff, fits `model/stackpad_bm.va` (`model/fit.py`) and writes `build/model/<stack>/params.tsv`.
+The OSDI is compiled by `openvaf --target_cpu generic`
 into `build/model/` and loaded with `pre_osdi`; `::sp::model::setup NAME CORNER` returns the SPICE
 text of subcircuit `<stack>_bm PAD SENSE RET SUB`. Failure outputs are operating-point variables
-(`@n.<inst>.n1[failed]`, `energy`, `tw`, `ef`). `tclsh stackpad views STACK` writes the xschem
-symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` if it exists) and
-`docs/datasheet/<stack>.md`; `make` runs both for 4x4, 12x12 and 16x16 after the spec check.
+(`@n.<inst>.n1[failed]`, `energy`, `tw`, `ef`). `tclsh stackpad views STACK [-params FILE]` writes the
+xschem symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` if it exists)
+and the datasheet into `build/views/<stack>/` (model parameters: the committed set unless `-params`
+names another). `make` runs both for 4x4, 12x12 and 16x16 after the spec check, the views from the
+parameters it just fitted, and leaves the source tree as it found it (issue 37). The committed
+sets are replaced only when asked: `model STACK -commit 1` writes `model/params/<stack>.tsv` and
+`views STACK -commit 1` writes `views/xschem/`, `views/lef/` and `docs/datasheet/`; both refuse a
+partial set (the short form, or not every corner tt ss ff) before anything runs, with nothing
+written (tests/model_unit.test). Every step of the characterisation, the models and the views
+prints a line as it starts (`-> model s4x4 tt: DC I-V`) and as it ends (`<- ...  12 s  ok`).
 
 ## Time
 
