@@ -23,7 +23,7 @@ PYTHON3     := python3
 # writes the user's home folder.
 PRIVHOME    := $(CURDIR)/build/home
 
-.PHONY: all test deps kit tools venv clean
+.PHONY: all test deps kit tools venv clean release
 all: deps
 	$(TCLSH) stackpad all -form long
 
@@ -58,6 +58,11 @@ $(VENV)/.stamp: requirements.txt | tools
 	HOME=$(PRIVHOME) PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q --no-cache-dir \
 	  --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The release gate (issue 29): refuses while spec/open.tsv holds a line
+# that is not out of reach; 'make release TAG=v1' tags an allowed release.
+release: kit
+	$(TCLSH) stackpad release $(if $(TAG),-tag $(TAG))
 
 clean:
 	rm -rf build

@@ -17,11 +17,34 @@
 #       by the bench: the deck's netlists and models, the flow's sources) has
 #       changed or is gone since the bench ran.
 #
-# spec/open.tsv, the one list of spec rows not yet met: columns
-#   block view corner row measured limit why fix
+#     - a listed row's figure is not today's (compared at the digits the
+#       list prints), or today's is better than the list's best figure.
+#
+# spec/brief.tsv, the brief as a checklist (issue 29): columns
+#   id kind item proof
+# kind: row part output sign-off fault next-round; proof: one or more of
+# "test FILE NAME" (that tcltest test passed in this run), "report BLOCK
+# ROW" (every report line of that block and spec row passes, at every
+# corner of the row in each view it is measured in), "measured BLOCK VIEW
+# ROW,ROW..." (each of those rows has a report line of that block and view
+# at every corner of the row, pass or not) or "none" (nothing proves it
+# yet), separated by " ; ".
+#
+# spec/open.tsv, the one list of what is not met or not built: columns
+#   kind id block view corner row measured limit best why fix attempts reach
+# kind row: a spec row not met (block view corner row name the report
+# line, id the brief line of that block and row, measured today's figure,
+# best the best so far); any other kind: a brief line whose proof does not
+# pass (id; block view corner row '-'; measured, limit, best a figure or
+# '-').  attempts: "N" or "N: where; where ..." (N places, each a docs
+# section or a commit).  reach: open or out-of-reach (a line the release
+# gate may let stand: its why is the analysis, three recorded attempts and
+# the best figure).
 
 namespace eval ::sp::spec {
-    variable OPEN_HEADER {block view corner row measured limit why fix}
+    variable OPEN_HEADER {kind id block view corner row measured limit best why fix attempts reach}
+    variable BRIEF_HEADER {id kind item proof}
+    variable KINDS {row part output sign-off fault next-round}
 }
 
 # The rows of a tab-separated table with a header line ('#' lines and blank
@@ -73,38 +96,228 @@ proc ::sp::spec::read_table {file} {
     return $rows
 }
 
-# The open list: dict "block view corner row" -> the line's fields.  Every
-# field is checked against the spec table; a bad line is refused with the
-# file, the line, the field and what is allowed.
+# The open list: dict key -> the line's fields (plus 'line' and
+# 'nattempts').  key: the list "block view corner row" for a kind row line,
+# the brief id for any other.  Every field is checked; a bad line is
+# refused with the file, the line, the field and what is allowed.
 proc ::sp::spec::read_open {file table} {
     variable OPEN_HEADER
+    variable KINDS
     set open [dict create]
     foreach {n r} [read_tsv $file $OPEN_HEADER] {
         dict set r line $n
-        if {![dict exists $table [dict get $r row]]} {
-            return -code error "$file: line $n: field 'row': '[dict get $r row]' is not a row of the spec table (allowed: [join [dict keys $table] {, }])"
+        set kind [dict get $r kind]
+        if {$kind ni $KINDS} { open_bad $file $n kind $kind "(allowed: [join $KINDS {, }])" }
+        if {![regexp {^[a-z0-9][a-z0-9_.-]*$} [dict get $r id]]} {
+            open_bad $file $n id [dict get $r id] "is not a brief id (\[a-z0-9\]\[a-z0-9_.-\]*)"
         }
-        if {[dict get $r view] ni {schematic extracted model}} {
-            return -code error "$file: line $n: field 'view': '[dict get $r view]' (allowed: schematic, extracted, model)"
-        }
-        if {[dict get $r corner] ni [::sp::corners::names]} {
-            return -code error "$file: line $n: field 'corner': '[dict get $r corner]' (allowed: [join [::sp::corners::names] {, }])"
-        }
-        if {![regexp {^[a-z][a-z0-9_]*$} [dict get $r block]]} {
-            return -code error "$file: line $n: field 'block': '[dict get $r block]' is not a block name (\[a-z\]\[a-z0-9_\]*)"
+        if {$kind eq "row"} {
+            if {![dict exists $table [dict get $r row]]} {
+                open_bad $file $n row [dict get $r row] "is not a row of the spec table (allowed: [join [dict keys $table] {, }])"
+            }
+            if {[dict get $r view] ni {schematic extracted model}} {
+                open_bad $file $n view [dict get $r view] "(allowed: schematic, extracted, model)"
+            }
+            if {[dict get $r corner] ni [::sp::corners::names]} {
+                open_bad $file $n corner [dict get $r corner] "(allowed: [join [::sp::corners::names] {, }])"
+            }
+            if {![regexp {^[a-z][a-z0-9_]*$} [dict get $r block]]} {
+                open_bad $file $n block [dict get $r block] "is not a block name (\[a-z\]\[a-z0-9_\]*)"
+            }
+            foreach k {measured best} {
+                if {![string is double -strict [dict get $r $k]]} {
+                    open_bad $file $n $k [dict get $r $k] "is not a number (a row line carries today's and the best figure)"
+                }
+            }
+            set key [list [dict get $r block] [dict get $r view] [dict get $r corner] [dict get $r row]]
+        } else {
+            foreach k {block view corner row} {
+                if {[dict get $r $k] ne "-"} { open_bad $file $n $k [dict get $r $k] "(allowed for kind $kind: -)" }
+            }
+            foreach k {measured best} {
+                set v [dict get $r $k]
+                if {$v ne "-" && ![string is double -strict $v]} { open_bad $file $n $k $v "(allowed: a number or -)" }
+            }
+            set key [dict get $r id]
         }
         foreach k {why fix} {
             if {[dict get $r $k] eq ""} {
-                return -code error "$file: line $n: field '$k' is empty (say why the row fails and what would fix it)"
+                return -code error "$file: line $n: field '$k' is empty (say why it is not met and what would fix it)"
             }
         }
-        set key [list [dict get $r block] [dict get $r view] [dict get $r corner] [dict get $r row]]
+        set at [dict get $r attempts]
+        set ok [regexp {^(\d+)(?::\s*(.*))?$} $at -> na refs]
+        if {$ok} {
+            set places [lsearch -all -inline -not [lmap x [split $refs ";"] {string trim $x}] {}]
+            set ok [expr {[llength $places] == $na}]
+        }
+        if {!$ok} {
+            open_bad $file $n attempts $at "(allowed: 0, or N: followed by N places separated by ';', each a docs section or a commit)"
+        }
+        dict set r nattempts $na
+        if {[dict get $r reach] ni {open out-of-reach}} {
+            open_bad $file $n reach [dict get $r reach] "(allowed: open, out-of-reach)"
+        }
         if {[dict exists $open $key]} {
             return -code error "$file: line $n: duplicate entry '$key' (first on line [dict get $open $key line])"
         }
         dict set open $key $r
     }
     return $open
+}
+
+proc ::sp::spec::open_bad {file n field val allowed} {
+    return -code error -level 2 "$file: line $n: field '$field': '$val' $allowed"
+}
+
+# The checklist: list of {lineno dict} with dict id kind item proof and
+# proofs (a list of {test FILE NAME} | {report BLOCK ROW} | {none}).
+proc ::sp::spec::read_brief {file} {
+    variable BRIEF_HEADER
+    variable KINDS
+    set out {}
+    set ids [dict create]
+    foreach {n r} [read_tsv $file $BRIEF_HEADER] {
+        set id [dict get $r id]
+        if {![regexp {^[a-z0-9][a-z0-9_.-]*$} $id]} {
+            return -code error "$file: line $n: field 'id': '$id' (allowed: \[a-z0-9\]\[a-z0-9_.-\]*)"
+        }
+        if {[dict exists $ids $id]} {
+            return -code error "$file: line $n: duplicate id '$id' (first on line [dict get $ids $id])"
+        }
+        dict set ids $id $n
+        if {[dict get $r kind] ni $KINDS} {
+            return -code error "$file: line $n: field 'kind': '[dict get $r kind]' (allowed: [join $KINDS {, }])"
+        }
+        if {[dict get $r item] eq ""} { return -code error "$file: line $n: field 'item' is empty" }
+        set proofs {}
+        foreach p [split [dict get $r proof] ";"] {
+            set p [regexp -all -inline {\S+} $p]
+            switch -- [lindex $p 0] {
+                test    { set ok [expr {[llength $p] == 3 && [string match *.test [lindex $p 1]]}] }
+                report  { set ok [expr {[llength $p] == 3}] }
+                measured { set ok [expr {[llength $p] == 4}] }
+                none    { set ok [expr {[llength $p] == 1}] }
+                default { set ok 0 }
+            }
+            if {!$ok} {
+                return -code error "$file: line $n: field 'proof': '[join $p { }]' (allowed: 'test FILE.test NAME',\
+ 'report BLOCK ROW', 'measured BLOCK VIEW ROW,ROW...' or 'none', separated by ';')"
+            }
+            lappend proofs $p
+        }
+        dict set r proofs $proofs
+        lappend out $n $r
+    }
+    return $out
+}
+
+# A report written by check (build/report/spec.tsv): list of line dicts.
+proc ::sp::spec::read_report {file} {
+    if {![file exists $file]} { return {} }
+    lmap {n r} [read_tsv $file] {set r}
+}
+
+# One proof's verdict: {pass ""}, {fail WHY} or {unknown ""} (its test file
+# did not run, or there is no report).  passed: dict "FILE NAME" -> 1 for
+# the tests that passed; ran: the test files that ran; report: list of
+# report line dicts ({} when there is no report); table: the spec table.
+proc ::sp::spec::proof_verdict {p passed ran report table} {
+    switch -- [lindex $p 0] {
+        none { return {fail "nothing proves it yet"} }
+        test {
+            lassign $p - file name
+            if {$file ni $ran} { return {unknown ""} }
+            if {[dict exists $passed [list $file $name]]} { return {pass ""} }
+            return [list fail "test $name of $file did not pass"]
+        }
+        report {
+            lassign $p - block row
+            if {![llength $report]} { return {unknown ""} }
+            if {![dict exists $table $row]} { return [list fail "'$row' is not a row of the spec table"] }
+            set lines [lmap r $report {expr {[dict get $r block] eq $block && [dict get $r param] eq $row ? $r : [continue]}}]
+            if {![llength $lines]} { return [list fail "the report has no line of $block $row"] }
+            set bad [lmap r $lines {expr {[dict get $r pass] eq "yes" ? [continue] : "[dict get $r view] [dict get $r corner]"}}]
+            foreach v [lsort -unique [lmap r $lines {dict get $r view}]] {
+                foreach c [dict get $table $row corners] {
+                    set at [lmap r $lines {expr {[dict get $r view] eq $v && [dict get $r corner] eq $c ? 1 : [continue]}}]
+                    if {![llength $at]} { lappend bad "$v $c unmeasured" }
+                }
+            }
+            if {[llength $bad]} { return [list fail "$block $row fails or is missing at [join $bad {, }]"] }
+            return {pass ""}
+        }
+        measured {
+            lassign $p - block view rows
+            if {![llength $report]} { return {unknown ""} }
+            set miss {}
+            foreach row [split $rows ,] {
+                if {![dict exists $table $row]} { return [list fail "'$row' is not a row of the spec table"] }
+                foreach c [dict get $table $row corners] {
+                    set at [lmap r $report {expr {[dict get $r block] eq $block && [dict get $r view] eq $view
+                        && [dict get $r corner] eq $c && [dict get $r param] eq $row ? 1 : [continue]}}]
+                    if {![llength $at]} { lappend miss "$row $c" }
+                }
+            }
+            if {[llength $miss]} { return [list fail "$block $view not measured: [join $miss {, }]"] }
+            return {pass ""}
+        }
+    }
+}
+
+# The checklist against the list (issue 29 item 3): problems, one message
+# per brief line whose proof does not pass and that is not listed, per
+# listed brief line whose proof passes, and per open line naming no brief
+# line.  A line whose proof is unknown (its test file did not run, no
+# report) is not judged.
+proc ::sp::spec::brief_check {brieffile openfile table passed ran report} {
+    set brief [read_brief $brieffile]
+    set open [read_open $openfile $table]
+    set byid [dict create]
+    dict for {key r} $open { dict lappend byid [dict get $r id] $r }
+    set problems {}
+    set ids {}
+    foreach {n b} $brief {
+        set id [dict get $b id]
+        lappend ids $id
+        set verdict pass
+        set why {}
+        foreach p [dict get $b proofs] {
+            lassign [proof_verdict $p $passed $ran $report $table] v w
+            if {$v eq "fail"} {
+                set verdict fail
+                lappend why $w
+            } elseif {$v eq "unknown" && $verdict eq "pass"} {
+                set verdict unknown
+            }
+        }
+        set listed [dict exists $byid $id]
+        if {$verdict eq "fail" && !$listed} {
+            lappend problems "brief line $id ([file tail $brieffile] line $n) has no passing proof ([join $why {; }]) and is not on [file tail $openfile]"
+        } elseif {$verdict eq "pass" && $listed} {
+            set l [lindex [dict get $byid $id] 0]
+            lappend problems "brief line $id ([file tail $brieffile] line $n) is on [file tail $openfile] (line [dict get $l line]) but its proof passes: take it off the list"
+        }
+    }
+    dict for {id ls} $byid {
+        if {$id ni $ids} {
+            lappend problems "[file tail $openfile] line [dict get [lindex $ls 0] line]: id '$id' names no line of [file tail $brieffile]"
+        }
+    }
+    return $problems
+}
+
+# Is today's figure the listed one, at the digits the list prints?  listed:
+# the list's text (11.7, -0.9145, 813.2, 1.2e-15).
+proc ::sp::spec::same_figure {listed meas} {
+    if {[regexp {^[-+]?\d*\.?(\d*)[eE]([-+]?\d+)$} $listed -> fp ex]} {
+        set q [expr {pow(10.0, $ex - [string length $fp])}]
+    } elseif {[regexp {^[-+]?\d*\.?(\d*)$} $listed -> fp]} {
+        set q [expr {pow(10.0, -[string length $fp])}]
+    } else {
+        return 0
+    }
+    expr {abs($meas - $listed) <= 0.5*$q*(1.0 + 1e-9)}
 }
 
 # Results: list of {file rows}; '#' lines are comments.
@@ -153,8 +366,9 @@ proc ::sp::spec::read_results {paths} {
 
 # Why the result file f may not be used: {} when every input recorded in
 # f.inputs (sha256sum format, written by the bench) is unchanged.  A result
-# without a record was not written by a bench: refused, unless its record
-# says it is a hand-written case ("# hand-written").
+# without a record, or whose record lists no input, is refused: no
+# exception (issue 29; the checker's own planted cases get real records in
+# their tests).
 proc ::sp::spec::stale {f} {
     set rec $f.inputs
     if {![file exists $rec]} {
@@ -162,8 +376,6 @@ proc ::sp::spec::stale {f} {
     }
     set want [::sp::sim::read_inputs $rec]
     if {![llength $want]} {
-        set fh [open $rec r]; set t [read $fh]; close $fh
-        if {[regexp -line {^# hand-written} $t]} { return {} }
         return "its record $rec lists no inputs"
     }
     set why {}
@@ -237,6 +449,20 @@ proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
                 incr fails
             } elseif {$listed} {
                 incr nopen
+                # the list carries today's figure and the best so far
+                set o [dict get $open $key]
+                if {![same_figure [dict get $o measured] $meas]} {
+                    lappend problems "row $param of $block $view $corner: $openfile line [dict get $o line] lists\
+ [dict get $o measured], today's figure is [format %.6g $meas]: write today's figure on the list"
+                    incr fails
+                }
+                set best [dict get $o best]
+                set better [expr {[dict get $s op] eq "<=" ? $meas < $best : $meas > $best}]
+                if {$better && ![same_figure $best $meas]} {
+                    lappend problems "row $param of $block $view $corner: today's figure [format %.6g $meas] is better\
+ than the best [dict get $o best] on $openfile (line [dict get $o line]): write it as the best"
+                    incr fails
+                }
             }
             dict lappend seen [list $param $block $view] $corner
             set brief [string trim [dict get $s brief] \"]
@@ -282,6 +508,7 @@ proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
     set bv [dict create]
     dict for {key f} $have { dict set bv [lrange $key 0 1] 1 }
     dict for {key r} $open {
+        if {[dict get $r kind] ne "row"} continue
         lassign $key block view corner id
         if {$id ni $require} continue
         if {!$all && ![dict exists $bv [list $block $view]]} continue
@@ -307,17 +534,66 @@ proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
     return [list [expr {$fails ? 1 : 0}] [join $rep \n]]
 }
 
-# The open list as a readable table (tests/all.tcl prints it before its
-# closing line).
+# The open list as a readable table, with a count per kind (tests/all.tcl
+# prints it before its closing line).
 proc ::sp::spec::open_text {file} {
+    variable KINDS
     set table [read_table [file join [::sp::root] spec spec.tsv]]
     set open [read_open $file $table]
-    set L [list "spec/open.tsv -- spec rows not yet met: [dict size $open]"]
-    set fmt "%-8s %-10s %-6s %-12s %-9s %-8s %s"
-    lappend L [format $fmt block view corner row measured limit "why / what would fix it"]
-    dict for {key r} $open {
-        lappend L [format $fmt {*}$key [dict get $r measured] [dict get $r limit] [dict get $r why]]
-        lappend L [format "%-52s fix: %s" "" [dict get $r fix]]
+    set count [dict create]
+    foreach k $KINDS { dict set count $k 0 }
+    dict for {key r} $open { dict incr count [dict get $r kind] }
+    set L [list "spec/open.tsv -- not met or not built: [dict size $open] line(s):\
+ [join [lmap k $KINDS {string cat $k " " [dict get $count $k]}] {, }]"]
+    foreach k $KINDS {
+        if {![dict get $count $k]} continue
+        lappend L "== $k: [dict get $count $k]"
+        if {$k eq "row"} {
+            set fmt "%-8s %-10s %-6s %-12s %-9s %-9s %-8s %s"
+            lappend L [format $fmt block view corner row measured best limit "why / what would fix it"]
+        } else {
+            set fmt "%-30s %-9s %-9s %s"
+            lappend L [format $fmt id measured best "why / what would fix it"]
+        }
+        dict for {key r} $open {
+            if {[dict get $r kind] ne $k} continue
+            set reach [expr {[dict get $r reach] eq "out-of-reach" ? " \[out of reach\]" : ""}]
+            if {$k eq "row"} {
+                lappend L [format $fmt {*}$key [dict get $r measured] [dict get $r best] [dict get $r limit] [dict get $r why]$reach]
+                set ind 57
+            } else {
+                lappend L [format $fmt [dict get $r id] [dict get $r measured] [dict get $r best] [dict get $r why]$reach]
+                set ind 50
+            }
+            lappend L [format "%-${ind}s fix: %s" "" [dict get $r fix]]
+            lappend L [format "%-${ind}s attempts: %s" "" [dict get $r attempts]]
+        }
     }
     return [join $L \n]
+}
+
+# The release gate (issue 29 item 4): the reasons the tree may not be
+# released ({} = it may).  Every line of the list refuses, except one marked
+# out-of-reach that carries its analysis (why), three recorded attempts and
+# its best figure.
+proc ::sp::spec::release_refusals {openfile brieffile} {
+    set table [read_table [file join [::sp::root] spec spec.tsv]]
+    set open [read_open $openfile $table]
+    read_brief $brieffile
+    set why {}
+    dict for {key r} $open {
+        set n [dict get $r line]
+        set what "[file tail $openfile] line $n ([dict get $r kind] [dict get $r id][expr {[dict get $r kind] eq "row" ? " $key" : ""}])"
+        if {[dict get $r reach] ne "out-of-reach"} {
+            lappend why "$what is open"
+            continue
+        }
+        if {[dict get $r nattempts] < 3} {
+            lappend why "$what is marked out of reach with [dict get $r nattempts] recorded attempt(s): three are needed"
+        }
+        if {[dict get $r best] eq "-"} {
+            lappend why "$what is marked out of reach without its best figure"
+        }
+    }
+    return $why
 }

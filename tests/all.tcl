@@ -1,6 +1,9 @@
 # tests/all.tcl -- run every tests/*.test file in its own tclsh, add up the
-# counts, print the list of unmet figures (spec/open.tsv) and then
-# "N passed, N failed"; exit non-zero on any failure.
+# counts, judge the checklist spec/brief.tsv against the list spec/open.tsv
+# (issue 29: a line without a passing proof that is not listed, or a listed
+# line whose proof passes, is a failure; the proofs are the tests that
+# passed in this run and the report measure.test leaves), print the list
+# and then "N passed, N failed"; exit non-zero on any failure.
 # (tcltest's own summary exits 0 on failure, so we count ourselves.)
 # Select files with TESTS='glob' in the environment.  The files run side by
 # side on STACKPAD_JOBS workers (default: the machine's cores), each in its
@@ -19,12 +22,14 @@ set files [lsort [glob -directory $dir $pat]]
 set first [lsearch -all -inline $files */measure.test]
 set queue [concat $first [lmap f $files {expr {$f in $first ? [continue] : $f}}]]
 set passed 0; set failed 0; set skipped 0
+set ran {}
+set passed_tests [dict create]
 set running 0
 set t00 [clock seconds]
 
 proc start {f} {
     global running
-    set fh [open |[list [info nameofexecutable] $f -verbose e 2>@1] r]
+    set fh [open |[list [info nameofexecutable] $f -verbose pe 2>@1] r]
     fconfigure $fh -blocking 0
     set ::out($fh) ""
     set ::t0($fh) [clock seconds]
@@ -40,6 +45,17 @@ proc collect {fh f} {
     catch {close $fh}
     set out $::out($fh)
     puts "==== [file tail $f]"
+    # tcltest -verbose p: "++++ NAME PASSED" per passed test (not printed)
+    lappend ::ran [file tail $f]
+    set keep {}
+    foreach line [split $out \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> t]} {
+            dict set ::passed_tests [list [file tail $f] $t] 1
+        } else {
+            lappend keep $line
+        }
+    }
+    set out [join $keep \n]
     puts $out
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p; incr skipped $s; incr failed $fl
@@ -61,11 +77,25 @@ while {[llength $queue] || $running} {
     vwait ::tick
 }
 
-# the one list of unmet figures, just before the closing line (measure.test
-# fails when the list and the measured report disagree)
-set ofile [file join [file dirname $dir] spec open.tsv]
+# the checklist against the list, then the one list, just before the
+# closing line (measure.test fails when the list's rows and the measured
+# report disagree; here the checklist's proofs: the tests that passed and
+# the report measure.test left, when it ran)
+set root [file dirname $dir]
+set ofile [file join $root spec open.tsv]
+set bfile [file join $root spec brief.tsv]
 namespace eval ::sp { variable no_main 1 }
-source [file join [file dirname $dir] stackpad]
+source [file join $root stackpad]
+set report [expr {"measure.test" in $ran ? [::sp::spec::read_report [file join $root build report spec.tsv]] : {}}]
+if {[catch {::sp::spec::brief_check $bfile $ofile [::sp::spec::read_table [file join $root spec spec.tsv]] \
+        $passed_tests $ran $report} problems]} {
+    puts "spec/brief.tsv, spec/open.tsv: $problems"
+    incr failed
+} else {
+    foreach p $problems { puts "BRIEF: $p" }
+    puts "brief check: [llength $problems] problem(s) ([llength $ran] test file(s) ran[expr {[llength $report] ? ", with the measured report" : ""}])"
+    if {[llength $problems]} { incr failed }
+}
 if {[catch {::sp::spec::open_text $ofile} text]} {
     puts "spec/open.tsv: $text"
     incr failed

@@ -4,15 +4,19 @@
 # a message naming what is missing, and exit non-zero; 'tclsh stackpad
 # doctor' follows the same rule.  A PDK from the environment that names
 # another kit folder under PDK_ROOT (a machine default) is overridden with a
-# one-line note.  Kits here are folders we make: an empty PDK_ROOT and a
-# fake one holding ihp-sg13g2/libs.tech/ngspice/models and 'otherkit'.
+# one-line note.  Kits here are folders we make: an empty PDK_ROOT, a fake
+# one holding ihp-sg13g2/libs.tech/ngspice/models only (where PDK=nokit
+# names no kit) and one that also holds a made-up kit folder 'nokit' (the
+# machine-default case).  'nokit' is the only made-up kit name.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::kt [file join $env(STACKPAD_BUILD) kit]
 file delete -force $::kt
 set ::empty [file join $::kt empty]
-set ::fake [file join $::kt kits]
-file mkdir $::empty [file join $::fake ihp-sg13g2 libs.tech ngspice models] [file join $::fake otherkit]
+set ::bare [file join $::kt kits]
+set ::fake [file join $::kt kits_other]
+file mkdir $::empty [file join $::bare ihp-sg13g2 libs.tech ngspice models] \
+    [file join $::fake ihp-sg13g2 libs.tech ngspice models] [file join $::fake nokit]
 # where a venv would go if the stop came too late: a path that cannot be made
 set ::novenv /proc/stackpad-no-venv/venv
 
@@ -53,8 +57,8 @@ foreach goal {all test} {
     } -result {1 1 0 0}
 
     test kit-env-$goal "PDK=nokit make $goal stops: nokit names no kit under PDK_ROOT" -body {
-        lassign [make_run {PDK=nokit} $goal PDK_ROOT=$::fake] rc out
-        stopped $rc $out "PDK=nokit (environment) names no kit under PDK_ROOT=$::fake: this flow needs PDK=ihp-sg13g2 (or PDK unset)"
+        lassign [make_run {PDK=nokit} $goal PDK_ROOT=$::bare] rc out
+        stopped $rc $out "PDK=nokit (environment) names no kit under PDK_ROOT=$::bare: this flow needs PDK=ihp-sg13g2 (or PDK unset)"
     } -result {1 1 0 0}
 
     test kit-env-root-$goal "PDK_ROOT=<empty> in the environment: make $goal stops the same way" -body {
@@ -64,11 +68,11 @@ foreach goal {all test} {
 }
 
 test kit-make-other "a PDK in the environment naming another kit is overridden with a note; on the command line it stops" -body {
-    lassign [make_run {PDK=otherkit} kit PDK_ROOT=$::fake] rc1 out1
-    lassign [make_run {} kit PDK=otherkit PDK_ROOT=$::fake] rc2 out2
-    list $rc1 [regexp -line {^note: PDK=otherkit from the environment is another kit; overridden: this flow uses PDK=ihp-sg13g2$} $out1] \
+    lassign [make_run {PDK=nokit} kit PDK_ROOT=$::fake] rc1 out1
+    lassign [make_run {} kit PDK=nokit PDK_ROOT=$::fake] rc2 out2
+    list $rc1 [regexp -line {^note: PDK=nokit from the environment is another kit; overridden: this flow uses PDK=ihp-sg13g2$} $out1] \
         [string match "*kit: $::fake/ihp-sg13g2*" $out1] \
-        [expr {$rc2 != 0}] [string match "*PDK=otherkit given on the make command line*" $out2]
+        [expr {$rc2 != 0}] [string match "*PDK=nokit given on the make command line*" $out2]
 } -result {0 1 1 1 1}
 
 test kit-doctor "tclsh stackpad doctor: the same rule, exit code and message" -body {
@@ -76,12 +80,12 @@ test kit-doctor "tclsh stackpad doctor: the same rule, exit code and message" -b
     set r {}
     lassign [run_env [list PDK_ROOT=$::empty] tclsh $sp doctor] rc out
     lappend r [expr {$rc != 0}] [string match "*MISSING: IHP SG13G2 kit not found under PDK_ROOT=$::empty*" $out]
-    lassign [run_env [list PDK=nokit PDK_ROOT=$::fake] tclsh $sp doctor] rc out
-    lappend r [expr {$rc != 0}] [string match "*MISSING: PDK=nokit (environment) names no kit under PDK_ROOT=$::fake*" $out]
-    lassign [run_env [list PDK=nokit PDK_ROOT=$::fake] tclsh $sp doctor kit] rc out
+    lassign [run_env [list PDK=nokit PDK_ROOT=$::bare] tclsh $sp doctor] rc out
+    lappend r [expr {$rc != 0}] [string match "*MISSING: PDK=nokit (environment) names no kit under PDK_ROOT=$::bare*" $out]
+    lassign [run_env [list PDK=nokit PDK_ROOT=$::bare] tclsh $sp doctor kit] rc out
     lappend r [expr {$rc != 0}]
-    lassign [run_env [list PDK=otherkit PDK_ROOT=$::fake] tclsh $sp doctor kit] rc out
-    lappend r $rc [regexp -line {^note: PDK=otherkit from the environment is another kit} $out] \
+    lassign [run_env [list PDK=nokit PDK_ROOT=$::fake] tclsh $sp doctor kit] rc out
+    lappend r $rc [regexp -line {^note: PDK=nokit from the environment is another kit} $out] \
         [regexp -line "^kit: [string map {. \\.} $::fake]/ihp-sg13g2\$" $out]
     lassign [run_env [list PDK=ihp-sg13g2 PDK_ROOT=$::fake] tclsh $sp doctor kit] rc out
     lappend r $rc [regexp {note:} $out]
@@ -96,7 +100,7 @@ test kit-doctor-proc "::sp::sim::kit sets PDK=ihp-sg13g2 for the children and re
     }
     try {
         set env(PDK_ROOT) $::fake
-        set env(PDK) otherkit
+        set env(PDK) nokit
         unset -nocomplain env(STACKPAD_PDK_ORIGIN)
         set k [::sp::sim::kit]
         list [expr {$k eq [file join $::fake ihp-sg13g2]}] $env(PDK)

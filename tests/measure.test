@@ -51,19 +51,32 @@ proc open_variant {name edit} {
     return $f
 }
 proc drop_first {lines} {
-    set i [lsearch -regexp $lines {^block\t}]
-    set ::dropped [split [lindex $lines $i+1] \t]
-    return [lreplace $lines $i+1 $i+1]
+    set i [lsearch -regexp $lines {^row\t}]
+    set ::dropped [split [lindex $lines $i] \t]
+    return [lreplace $lines $i $i]
 }
 proc add_passing {lines} {
-    lappend lines [join {s4x4 schematic tt cpad_2g4 146 <=200 {planted: a passing row on the list} {take it off}} \t]
+    lappend lines [join {row row.s4x4.cpad_2g4 s4x4 schematic tt cpad_2g4 146 <=200 146
+        {planted: a passing row on the list} {take it off} 0 open} \t]
+}
+# the first row line with another figure (its last printed digit one up)
+proc drift_first {lines} {
+    set i [lsearch -regexp $lines {^row\t}]
+    set f [split [lindex $lines $i] \t]
+    set m [lindex $f 6]
+    regexp {\.(\d*)$} $m -> fp
+    set q [expr {[info exists fp] ? pow(10.0, -[string length $fp]) : 1.0}]
+    set ::drifted [list {*}[lrange $f 2 5] $m [format %.[expr {[info exists fp] ? [string length $fp] : 0}]f [expr {$m + $q}]]]
+    lset f 6 [lindex $::drifted end]
+    lset f 8 [lindex $::drifted end]
+    return [lreplace $lines $i $i [join $f \t]]
 }
 
 test measure-open-unlisted "the real report with one failing row taken off the list: the check fails naming it" -body {
     set f [open_variant open_drop.tsv drop_first]
     lassign [run_sp check -require all -open $f -out [file join $env(STACKPAD_BUILD) drop.tsv] \
         [file join $env(STACKPAD_BUILD) results]] rc out
-    lassign $::dropped b v c id
+    lassign [lrange $::dropped 2 5] b v c id
     list $rc [regexp "row $id of $b $v $c fails \\(\[^)\]*\\) and is not on \\S*open_drop.tsv" $out] \
         [regexp -all {PROBLEM} $out]
 } -result {1 1 1}
@@ -73,6 +86,15 @@ test measure-open-passing "the real report with a passing row added to the list:
     lassign [run_sp check -require all -open $f -out [file join $env(STACKPAD_BUILD) add.tsv] \
         [file join $env(STACKPAD_BUILD) results]] rc out
     list $rc [regexp {row cpad_2g4 of s4x4 schematic tt is on \S*open_add.tsv \(line \d+\) but now passes} $out] \
+        [regexp -all {PROBLEM} $out]
+} -result {1 1 1}
+
+test measure-open-drift "the real report with a listed figure one printed digit off: the check fails naming it" -body {
+    set f [open_variant open_drift.tsv drift_first]
+    lassign [run_sp check -require all -open $f -out [file join $env(STACKPAD_BUILD) drift.tsv] \
+        [file join $env(STACKPAD_BUILD) results]] rc out
+    lassign $::drifted b v c id m bad
+    list $rc [regexp "row $id of $b $v $c: \\S*open_drift.tsv line \\d+ lists $bad, today's figure is" $out] \
         [regexp -all {PROBLEM} $out]
 } -result {1 1 1}
 

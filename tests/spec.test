@@ -23,9 +23,25 @@ dict for {id fig} $brief {
     } -result 1
 }
 
+# The planted result sets (tests/cases/results/*.tsv) are judged here, by
+# this test, never by measure: each is copied into the build folder with a
+# real record of its input, the case file itself (sha256sum format, as a
+# bench writes it), so the checker's stale test applies to them as to any
+# result; norecord.tsv is copied without one.  (No result is accepted
+# without its input hashes: there is no '# hand-written' exception.)
+proc case {file} {
+    set src [file join $::cases results $file]
+    set dst [file join $::env(STACKPAD_BUILD) cases $file]
+    file mkdir [file dirname $dst]
+    file copy -force $src $dst
+    if {$file ne "norecord.tsv"} {
+        set fh [open $dst.inputs w]; puts $fh [exec sha256sum -- $src]; close $fh
+    }
+    return $dst
+}
 proc check_case {file} {
     set out [file join $::env(STACKPAD_BUILD) check [file rootname [file tail $file]].tsv]
-    lassign [run_sp check -out $out [file join $::cases results $file]] rc msg
+    lassign [run_sp check -out $out [case $file]] rc msg
     return $rc
 }
 
@@ -53,7 +69,7 @@ test check-missing "a required row without measurement fails" -body {
 proc open_case {results open} {
     set out [file join $::env(STACKPAD_BUILD) check open_[file rootname $open].tsv]
     return [run_sp check -out $out -open [file join $::cases open $open] \
-        [file join $::cases results $results]]
+        [case $results]]
 }
 
 test open-unlisted "a failing row that is not on the list fails the check, naming the row" -body {
@@ -69,6 +85,16 @@ test open-listed "the same failing row on the list: the check passes and counts 
 test open-listed-passes "a listed row that now passes fails the check: take it off the list" -body {
     lassign [open_case pass.tsv leak_tt_passes.tsv] rc out
     list $rc [regexp {row leak_27 of case schematic tt is on \S*leak_tt_passes.tsv \(line 3\) but now passes \(0.0003 against <=1 nA\): take it off the list} $out]
+} -result {1 1}
+
+test open-listed-drift "a listed row whose figure is not today's fails: write today's figure" -body {
+    lassign [open_case fail_hbm_peak.tsv hbm_ss_drift.tsv] rc out
+    list $rc [regexp {row hbm_peak of case schematic ss: \S*hbm_ss_drift.tsv line 3 lists 11.6, today's figure is 11.5: write today's figure on the list} $out]
+} -result {1 1}
+
+test open-listed-best "a listed row whose best is worse than today's fails: write it as the best" -body {
+    lassign [open_case fail_hbm_peak.tsv hbm_ss_best.tsv] rc out
+    list $rc [regexp {row hbm_peak of case schematic ss: today's figure 11.5 is better than the best 11.6 on \S*hbm_ss_best.tsv \(line 3\): write it as the best} $out]
 } -result {1 1}
 
 test open-listed-unmeasured "a listed row that was not measured fails the check" -body {
@@ -96,7 +122,7 @@ test open-committed "spec/open.tsv reads: every line names a spec row, a corner,
 # ---- completeness per block, view and corner
 test check-incomplete-view "a view measured at one corner only fails, naming the view and corner" -body {
     lassign [run_sp check -require cpad_2g4 -out [file join $::env(STACKPAD_BUILD) check inc.tsv] \
-        [file join $::cases results incomplete_view.tsv]] rc out
+        [case incomplete_view.tsv]] rc out
     list $rc [regexp {required row 'cpad_2g4' of case extracted has no measurement at corner 'ss'} $out] \
         [regexp {of case extracted has no measurement at corner 'ff'} $out] \
         [regexp {of case schematic has no measurement} $out]
@@ -105,9 +131,24 @@ test check-incomplete-view "a view measured at one corner only fails, naming the
 # ---- no check passes on old data
 test check-norecord "a result without the record of its inputs is refused" -body {
     lassign [run_sp check -require cpad_2g4 -corners tt -out [file join $::env(STACKPAD_BUILD) check norec.tsv] \
-        [file join $::cases results norecord.tsv]] rc out
+        [case norecord.tsv]] rc out
     list $rc [regexp {stale result \S*norecord.tsv: no record of its inputs} $out]
 } -result {1 1}
+
+test check-handwritten "a record that lists no input (the old '# hand-written' mark) is refused" -body {
+    set f [case pass.tsv]
+    set fh [open $f.inputs w]; puts $fh "# hand-written test case: no inputs"; close $fh
+    lassign [run_sp check -out [file join $::env(STACKPAD_BUILD) check hw.tsv] $f] rc out
+    list $rc [regexp {stale result \S*pass.tsv: its record \S*pass.tsv.inputs lists no inputs} $out]
+} -result {1 1}
+
+test check-case-edited "a planted case edited after its record was written is stale" -body {
+    set f [case pass.tsv]
+    set fh [open $f.inputs w]; puts $fh [exec sha256sum -- [file join $::cases results pass.tsv]]; close $fh
+    set rec [::sp::spec::stale $f]
+    set fh [open $f.inputs w]; puts $fh "[string repeat 0 64]  [file join $::cases results pass.tsv]"; close $fh
+    list $rec [regexp {input \S*pass.tsv changed since the bench ran} [::sp::spec::stale $f]]
+} -result {{} 1}
 
 test check-stale "a result whose netlist changed after the bench ran is refused; rerunning clears it" -body {
     set b [file join $::env(STACKPAD_BUILD) stale]

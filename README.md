@@ -38,16 +38,42 @@ every tool the driver runs gets `HOME=build/home` (KLayout in batch mode `-b` wi
 `KLAYOUT_HOME` there, matplotlib's `MPLCONFIGDIR` there). `.ci/run` calls `make test` and
 nothing else.
 
-## The list of unmet figures: `spec/open.tsv`
+## The checklist and the one list: `spec/brief.tsv`, `spec/open.tsv`
 
-One line per spec row not yet met: `block view corner row measured limit why fix` (tab
-separated; `why` names the document section that explains it, `fix` what would fix it). The
-checker with `-open spec/open.tsv` (`stackpad measure` always uses it) fails when a failing row is
-not on the list, when a listed row passes (take it off), when a listed row of the measured blocks
-was not measured, or when the list itself is malformed (file, line, field and what is allowed).
-No release is tagged while the list holds a row. Today it holds 25 rows: hbm_peak of the
-extracted 4x4 and of the 12x12 and 16x16 (both views), hd2_hd3 of the 12x12 and 16x16, and
-mux_off / mux_off_125 of the mux at ff (both views).
+`spec/brief.tsv` is the brief as a checklist (issue 29): one line per thing the brief asks for
+(`id kind item proof`; kind `row`, `part`, `output`, `sign-off`, `fault` or `next-round`): every
+spec row of every block that carries it, every part (stacks and their trend, clamp, muxes, scan
+register, guard rings, trim, GSG pads and de-embedding, measurement plan, the tile), every
+per-stack output (netlist, layout, benches, datasheet, LEF, symbol, model), every sign-off,
+the first usable product, every planted fault, Monte Carlo with mismatch, and the next round.
+Its `proof` says what shows the line built and met: `test FILE NAME` (that test passed in this
+run of `make test`), `report BLOCK ROW` (every line of that block and row in the measured
+report passes), `measured BLOCK VIEW ROWS` (those rows are measured on that view at every
+corner), or `none`; several proofs separated by ` ; ` must all pass.
+
+`spec/open.tsv` is the one list of what is not met or not built: `kind id block view corner row
+measured limit best why fix attempts reach` (tab separated). A `row` line names a spec row not met
+(block, view, corner, row; today's short-form figure in `measured`, the best so far in `best`);
+any other kind names a checklist line whose proof does not pass (`id`; `-` in block, view, corner,
+row). `why` names the document section that explains it, `fix` what would fix it, `attempts`
+the count of recorded attempts and where each is recorded (`2: docs/x.md section; commit abc1234`),
+`reach` is `open` or `out-of-reach`. A bad line is refused with the file, the line, the field and
+what is allowed.
+
+`make test` fails, naming the line, when the two drift apart: a failing row that is not listed, a
+listed row that passes, a listed row that was not measured, a listed row whose figure is not
+today's (compared at the digits the list prints) or whose best is worse than today's
+(tests/measure.test through the checker); a checklist line without a passing proof that is not
+listed, a listed line whose proof passes, a list line that names no checklist line (tests/all.tcl,
+after every test file, from the tests that passed and the report measure.test left; a line whose
+test file did not run is not judged). No result is accepted without the record of its input
+hashes (the checker's own planted results get real records in tests/spec.test). `make test`
+prints the whole list with a count per kind just before its closing line.
+
+**Release gate.** `tclsh stackpad release` (`make release TAG=NAME` tags an allowed release)
+refuses while the list holds a line that is not `out-of-reach`, and an `out-of-reach` line without
+three recorded attempts or without its best figure; it names every line that stands in the way
+(tests/brief.test plants each refusal). Today it refuses.
 
 ## The driver
 
@@ -87,7 +113,7 @@ range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (al
 |---|---|
 | `stackpad` | the driver |
 | `lib/` | driver libraries: inputs, geometry, corners, ngspice runner, netlist generator, spec checker, layout flow, kit LVS (`kitlvs.tcl`), the one HBM network (`hbm.tcl`) |
-| `spec/` | `spec.tsv`, the one specification table (fixed at milestone 1); `open.tsv`, the one list of rows not yet met |
+| `spec/` | `spec.tsv`, the one specification table (fixed at milestone 1); `brief.tsv`, the brief as a checklist; `open.tsv`, the one list of what is not met or not built |
 | `models/stackpad.lib` | simulation view of one stack diode (two model sections, design review a) |
 | `stack/` | the diode-stack block: benches in `stack/bench/` |
 | `clamp/` | RC-triggered rail clamp `clamp.spice` and the protected DC pad `dcpad.spice` (issue 4); Magic generators `magic/clamp.tcl`, `magic/dcpad.tcl` (issues 5, 13); diode views `models/padcell.lib`; benches `clamp_hbm`, `clamp_tlp`, `clamp_ftrig`, `clamp_leak`, `clamp_mc` in `clamp/bench/`; review `docs/clamp-review.md`; planted faults via `STACKPAD_CLAMP_FAULT=rcut10|rcut100` (tests only) |
