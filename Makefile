@@ -13,6 +13,11 @@ export PDK_ROOT ?= /opt/pdk
 PDK_GIVEN   := $(PDK)
 PDK_ORIGIN  := $(origin PDK)
 override export PDK := ihp-sg13g2
+# Workers of the driver's job pool and of the test runner (issue 18):
+# 'make JOBS=N' (default: the machine's cores).
+ifdef JOBS
+export STACKPAD_JOBS := $(JOBS)
+endif
 # no user site-packages for any python the recipes run (the driver sets it too)
 export PYTHONNOUSERSITE := 1
 VENV        := build/venv

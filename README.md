@@ -19,7 +19,20 @@ report against the list of unmet figures `spec/open.tsv`; then the characterisat
 rows (TLP, mux injection and load, scan register), the thesis comparison, the behavioural models and
 the views (symbols, LEFs, datasheets). It ends non-zero when any step fails: a bench, a DRC, LVS or
 guard-ring failure of any block, or the check. The report is `build/report/spec.tsv`.
-(The last end-to-end `make` took 3 h 36 min on the 8-core machine, one deck at a time.)
+(The last end-to-end serial `make` took 3 h 36 min on the 8-core machine, one deck at a time.)
+
+**The job pool (issue 18).** `measure` and the main job run their steps as jobs on
+`STACKPAD_JOBS` workers (`make JOBS=N`; default the machine's cores): each job is one driver
+command (`bench stack_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff"`, `signoff ...`,
+`clamp_signoff ...`, `model ...`) in a process of its own with its run folders and its log
+`build/jobs/<id>.log`; a stack's sign-off runs after its schematic benches, the 4x4's and the
+clamp's after the central block (which redraws their layout folders), the views after their model
+and the comparison. One line per job as it starts and ends (`measure [ 12/23] RF1 s4x4 stack_hbm
+schematic tt ss ff   41 s  ok  (11 left, 300 s elapsed)`); a failed job names its log, the jobs
+that need it are skipped and named, the others run on, and the run ends non-zero with the list.
+No two jobs may declare one run folder (refused before anything runs; lib/pool.tcl,
+tests/pool.test). Processes rather than a generated Makefile: a job is exactly the command a
+designer would type, and its exit code and log are its verdict.
 
 `make test` runs the same `stackpad measure` in its short form (tests/measure.test) beside the
 planted-fault and unit tests, prints `spec/open.tsv` just before its closing `N passed, N failed`
