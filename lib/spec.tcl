@@ -238,8 +238,11 @@ proc ::sp::spec::proof_verdict {p passed ran report table} {
             set lines [lmap r $report {expr {[dict get $r block] eq $block && [dict get $r param] eq $row ? $r : [continue]}}]
             if {![llength $lines]} { return [list fail "the report has no line of $block $row"] }
             set bad [lmap r $lines {expr {[dict get $r pass] eq "yes" ? [continue] : "[dict get $r view] [dict get $r corner]"}}]
+            # a Monte Carlo block (*_mc) at tt only, as the checker requires it
+            set need [dict get $table $row corners]
+            if {[string match *_mc $block]} { set need [lsearch -all -inline $need tt] }
             foreach v [lsort -unique [lmap r $lines {dict get $r view}]] {
-                foreach c [dict get $table $row corners] {
+                foreach c $need {
                     set at [lmap r $lines {expr {[dict get $r view] eq $v && [dict get $r corner] eq $c ? 1 : [continue]}}]
                     if {![llength $at]} { lappend bad "$v $c unmeasured" }
                 }
