@@ -218,6 +218,34 @@ def main(meta_path, out):
         md += [f"![HBM sweep]({png(fig, 'hbm_sweep.png')})", ""]
     else:
         md += [f"HBM sweep (long form of stack_hbm): {MISSING} for `{name}`.", ""]
+    # issue 14: the row's peak beside the ideal network and the slowest legal
+    # source (the source sensitivity), and the zap voltage at which the peak
+    # reaches the limit, from each stack_hbm report
+    srows = []
+    for view in ("schematic", "extracted"):
+        for c in corners:
+            p = os.path.join(sd, f"hbm_{view}_{c}", "report.txt")
+            if not os.path.exists(p):
+                continue
+            with open(p) as fh:
+                t = fh.read()
+            pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
+            se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
+            zl = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V[^:]*: (above \d+|-?\d+) V", t)
+            srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
+                         f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
+                         f"{zl.group(2) if zl else MISSING} |")
+    if srows:
+        md += ["### HBM: source sensitivity and the zap voltage at the limit", "",
+               "The row's network is JS-001's fastest legal source (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, "
+               "1 pF stray); beside it the peak with the ideal network (no L, no stray: a current step, no "
+               "tester) and with the slowest legal source (8.6 uH), and the zap voltage at which the peak "
+               "reaches the 11.2 V limit (bisection by count, 6 steps, 0..4000 V; stack_hbm report.txt). "
+               "Stack alone, pad to RET = 0 V, SUB floating, both polarities.", "",
+               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | zap at 11.2 V (V) |",
+               "|---|---|---|---|---|---|"] + srows + [""]
+    else:
+        md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
 
     # ------------------------------------------------------------ thesis comparison
     md += ["## Thesis comparison (mehmood2013; comparison only, never a pass mark)", ""]

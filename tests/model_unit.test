@@ -92,9 +92,11 @@ test views-build "views writes symbol and datasheet into the build folder; the s
     lassign [run_sp views $cases/stacks/s4x4.stack -corners tt] rc out
     if {$rc} { puts $out }
     set vd [file join $env(STACKPAD_BUILD) views s4x4]
+    set md [::sp::sim::readfile $vd/s4x4.md]
     list $rc [file exists $vd/s4x4.sym] [file exists $vd/s4x4.md] [expr {[tree_sums] eq $before}] \
-        [regexp -line {^<- views s4x4 tt: model against transistor level  \d+ s  ok$} $out]
-} -result {0 1 1 1 1}
+        [regexp -line {^<- views s4x4 tt: model against transistor level  \d+ s  ok$} $out] \
+        [regexp {HBM source sensitivity and zap voltage at the limit|### HBM: source sensitivity} $md]
+} -result {0 1 1 1 1 1}
 
 # the xschem symbol: generated, netlisted by xschem, checked; planted fault:
 # a symbol with one pin less must fail the check
