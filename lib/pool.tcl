@@ -24,9 +24,13 @@ namespace eval ::sp::pool {
 
 # A job: id (unique word), label (one line), cmd (arguments of the
 # driver), dirs (run folders it writes, relative to the build folder),
-# needs (ids of jobs that must end well first).
-proc ::sp::pool::job {id label cmd {dirs {}} {needs {}}} {
-    return [dict create id $id label $label cmd $cmd dirs $dirs needs $needs]
+# needs (ids of jobs that must end well first).  A job whose cmd starts
+# with "-exec" runs the command that follows instead of the driver (the
+# test runner's test files).  done: a command prefix called at the global
+# level with the job's id, exit code and log when it ends (the test runner
+# prints each file's output then).
+proc ::sp::pool::job {id label cmd {dirs {}} {needs {}} {done {}}} {
+    return [dict create id $id label $label cmd $cmd dirs $dirs needs $needs done $done]
 }
 
 # Worker count: JOBS/STACKPAD_JOBS when set (a whole number 1..64),
@@ -36,7 +40,9 @@ proc ::sp::pool::workers {} {
     set n ""
     if {[info exists env(STACKPAD_JOBS)] && $env(STACKPAD_JOBS) ne ""} { set n $env(STACKPAD_JOBS) }
     if {$n eq ""} {
-        if {[catch {exec nproc} n]} { set n 1 }
+        # GNU nproc honours OMP_NUM_THREADS, which the runner sets to 1 for
+        # ngspice (lib/sim.tcl): ask it without
+        if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n]} { set n 1 }
     }
     if {![string is integer -strict $n] || $n < 1 || $n > 64} {
         return -code error -errorcode {STACKPAD INPUT} "STACKPAD_JOBS: '$n' is not a worker count (allowed: integer 1..64)"
@@ -119,7 +125,12 @@ proc ::sp::pool::start_ready {p jdir} {
         set P(log,$id) $fh
         set P(t,$id) [clock milliseconds]
         set P(state,$id) running
-        set cmd [list [info nameofexecutable] [file join [::sp::root] stackpad] {*}[dict get $j cmd]]
+        set cmd [dict get $j cmd]
+        if {[lindex $cmd 0] eq "-exec"} {
+            set cmd [lrange $cmd 1 end]
+        } else {
+            set cmd [list [info nameofexecutable] [file join [::sp::root] stackpad] {*}$cmd]
+        }
         set pipe [open |[concat $cmd [list 2>@1]] r]
         fconfigure $pipe -blocking 0 -translation binary
         fconfigure $fh -translation binary
@@ -156,6 +167,7 @@ proc ::sp::pool::collect {p pipe j log} {
         set v "FAILED (exit $code, log $log)"
         lappend P(bad) [list $id [dict get $j label] "FAILED (exit $code)" $log]
     }
+    if {[dict get $j done] ne ""} { uplevel #0 [list {*}[dict get $j done] $id $code $log] }
     puts [format "%s \[%3d/%d\] %-44s %6.0f s  %s  (%d left, %.0f s elapsed)" $P(tag) $P(done) $P(total) \
         [dict get $j label] $dt $v [expr {$P(total) - $P(done)}] $el]
     flush stdout

@@ -6,16 +6,18 @@
 # and then "N passed, N failed"; exit non-zero on any failure.
 # (tcltest's own summary exits 0 on failure, so we count ourselves.)
 # Select files with TESTS='glob' in the environment.  The files run side by
-# side on STACKPAD_JOBS workers (default: the machine's cores), each in its
-# own build folder; measure.test, the longest, starts first.  A file's output
-# is printed whole when it ends.
+# side as jobs of the driver's pool (lib/pool.tcl, issue 18) on
+# STACKPAD_JOBS workers (default: the machine's cores), each in its own
+# build folder; measure.test, the longest, starts first.  A file's output is
+# printed whole when it ends.
 set dir [file dirname [file normalize [info script]]]
+set root [file dirname $dir]
+namespace eval ::sp { variable no_main 1 }
+source [file join $root stackpad]
 set pat *.test
 if {[info exists env(TESTS)] && $env(TESTS) ne ""} { set pat $env(TESTS) }
-set jobs [expr {[info exists env(STACKPAD_JOBS)] && $env(STACKPAD_JOBS) ne "" ? $env(STACKPAD_JOBS)
-                : [exec nproc]}]
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 64} {
-    puts stderr "STACKPAD_JOBS: '$jobs' is not a worker count (allowed: integer 1..64)"
+if {[catch {::sp::pool::workers} jobs]} {
+    puts stderr $jobs
     exit 2
 }
 set files [lsort [glob -directory $dir $pat]]
@@ -24,26 +26,11 @@ set queue [concat $first [lmap f $files {expr {$f in $first ? [continue] : $f}}]
 set passed 0; set failed 0; set skipped 0
 set ran {}
 set passed_tests [dict create]
-set running 0
-set t00 [clock seconds]
 
-proc start {f} {
-    global running
-    set fh [open |[list [info nameofexecutable] $f -verbose pe 2>@1] r]
-    fconfigure $fh -blocking 0
-    set ::out($fh) ""
-    set ::t0($fh) [clock seconds]
-    fileevent $fh readable [list collect $fh $f]
-    incr running
-}
-
-proc collect {fh f} {
-    global running passed failed skipped
-    append ::out($fh) [read $fh]
-    if {![eof $fh]} return
-    fconfigure $fh -blocking 1
-    catch {close $fh}
-    set out $::out($fh)
+# a test file ended: print its output, count its tests
+proc collect {f id code log} {
+    global passed failed skipped
+    set out [::sp::sim::readfile $log]
     puts "==== [file tail $f]"
     # tcltest -verbose p: "++++ NAME PASSED" per passed test (not printed)
     lappend ::ran [file tail $f]
@@ -63,29 +50,23 @@ proc collect {fh f} {
         puts "[file tail $f]: no tcltest summary (crashed?)"
         incr failed
     }
-    puts "==== [file tail $f]: [expr {[clock seconds]-$::t0($fh)}] s (elapsed [expr {[clock seconds]-$::t00}] s)"
     flush stdout
-    incr running -1
-    set ::tick 1
 }
 
-while {[llength $queue] || $running} {
-    while {$running < $jobs && [llength $queue]} {
-        set queue [lassign $queue f]
-        start $f
-    }
-    vwait ::tick
+set J {}
+foreach f $queue {
+    set id test.[file rootname [file tail $f]]
+    lappend J [::sp::pool::job $id [file tail $f] [list -exec [info nameofexecutable] $f -verbose pe] \
+        [list test/[file rootname [file tail $f]]] {} [list collect $f]]
 }
+::sp::pool::run $J $jobs test
 
 # the checklist against the list, then the one list, just before the
 # closing line (measure.test fails when the list's rows and the measured
 # report disagree; here the checklist's proofs: the tests that passed and
 # the report measure.test left, when it ran)
-set root [file dirname $dir]
 set ofile [file join $root spec open.tsv]
 set bfile [file join $root spec brief.tsv]
-namespace eval ::sp { variable no_main 1 }
-source [file join $root stackpad]
 set report [expr {"measure.test" in $ran ? [::sp::spec::read_report [file join $root build report spec.tsv]] : {}}]
 if {[catch {::sp::spec::brief_check $bfile $ofile [::sp::spec::read_table [file join $root spec spec.tsv]] \
         $passed_tests $ran $report} problems]} {

@@ -90,6 +90,14 @@ test pool-worker-count "STACKPAD_JOBS must be a worker count 1..64" -body {
     set r
 } -result {1 {STACKPAD_JOBS: '0' is not a worker count (allowed: integer 1..64)} 1 {STACKPAD_JOBS: '65' is not a worker count (allowed: integer 1..64)} 1 {STACKPAD_JOBS: 'two' is not a worker count (allowed: integer 1..64)} 0 3}
 
+test pool-workers-default "without STACKPAD_JOBS the pool takes the cores it may use (OMP_NUM_THREADS=1 notwithstanding)" -body {
+    set keep [expr {[info exists env(STACKPAD_JOBS)] ? $env(STACKPAD_JOBS) : ""}]
+    unset -nocomplain env(STACKPAD_JOBS)
+    set n [::sp::pool::workers]
+    set env(STACKPAD_JOBS) $keep
+    list $env(OMP_NUM_THREADS) [expr {$n == [exec env -u OMP_NUM_THREADS nproc]}]
+} -result {1 1}
+
 test pool-flow-lists "measure's and the main job's lists: no shared run folder, every need earlier" -body {
     list [::sp::pool::validate [::sp::measure_jobs short]] [::sp::pool::validate [::sp::all_jobs long]] \
         [llength [::sp::measure_jobs short]]
