@@ -539,7 +539,7 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
         lappend out [format "XT%d %s SUB spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $i $net \
             [dict get $g wnw] [dict get $g lnw] [dict get $g anw] [dict get $g pnw]]
     }
-    lappend out "Rforce PAD $fnode {max($rf, spd_rmin)}"
+    lappend out "Rforce PAD $fnode {max($rf, spd_rmin)} ac=$rf"
     lappend out ".ends $name"
     lappend out "* $nd fingers, $i tubs, $nr resistors, $nc capacitors"
     return [join $out \n]\n
@@ -548,10 +548,12 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
 # The body of an extracted view from Magic's R+C netlist raw: every device
 # through devmap (kit device -> model; each becomes "<model> nf=1 w l" at
 # its own nodes of the metal network; any other device is an error), every
-# resistor written {max(R, spd_rmin)}; the capacitances from the plain
-# extraction rc (extresist's own node capacitances ignore shielding, each
-# metal of a stack counted to the substrate), lumped at each net's root
-# node.  Nodes matching subre (none when "") are merged into subnet.
+# resistor written {max(R, spd_rmin)} ac=R (the DC floor spd_rmin is the
+# model section's, models/stackpad.lib; AC analyses use R); the
+# capacitances from the plain extraction rc (extresist's own node
+# capacitances ignore shielding, each metal of a stack counted to the
+# substrate), lumped at each net's root node.  Nodes matching subre (none
+# when "") are merged into subnet.
 # Returns {lines ndevices nresistors ncapacitors}.
 proc ::sp::layout::pex_body {raw rc subre subnet devmap} {
     set fh [open $raw r]; set t [read $fh]; close $fh
@@ -584,7 +586,7 @@ proc ::sp::layout::pex_body {raw rc subre subnet devmap} {
                 if {$subre ne "" && [regexp $subre $a]} { set a $subnet }
                 if {$subre ne "" && [regexp $subre $b]} { set b $subnet }
                 if {$a eq $b} continue
-                lappend out "$n $a $b {max($v, spd_rmin)}"
+                lappend out "$n $a $b {max($v, spd_rmin)} ac=$v"
                 incr nr
             }
             C* {

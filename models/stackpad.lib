@@ -1,6 +1,6 @@
 * stackpad.lib -- simulation view of one stack diode (p+/n-well, SG13G2).
 *
-* One subcircuit, two model sections; which one a bench loads is a design
+* One subcircuit, three model sections; which one a bench loads is a design
 * decision written down in docs/design-review.md (section a):
 *
 *   .lib stackpad.lib esd   conduction, capacitance, RF, HBM/TLP, harmonics
@@ -9,17 +9,48 @@
 *                            area scaling (rs/area), so the stripe width
 *                            finger_l should stay near 1.26 um.
 *       n-well/p-sub       : dsub_2kv_mod (sg13g2_esd.lib), area = n-well area.
+*   .lib stackpad.lib rf    S-parameters (stack_sp): the junctions of section
+*                            esd; the extracted metal's DC resistance floored
+*                            at 10 ohm, its AC resistance as extracted (below).
 *   .lib stackpad.lib leak  reverse leakage over temperature
 *       p+/n-well junction : dpantenna (diodes.lib), fitted -15..1 V,
 *                            -40..125 C, per finger w x l, m = fingers.
 *       n-well/p-sub       : ddnwpsub (diodes.lib), fitted for reverse bias.
 *
-* Both sections need the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
+* Every section needs the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
 * section) loaded by the bench.  Pins: A anode (p+), C cathode (n-well), SUB.
 * Parameters (um, um^2): nf fingers, w finger width, l finger length,
 * wnw/lnw n-well tub size, anw/pnw its area and perimeter (lib/geometry.tcl).
 
 .lib esd
+.lib stackpad.lib esd_junctions
+* Metal resistors of the extracted view are written R a b {max(value, spd_rmin)}
+* ac=value: as extracted here (DC and AC); raised to 10 kOhm in the leak section
+* and, for DC only, to 10 ohm in the rf section (see there).
+.param spd_rmin=0
+.endl esd
+
+.lib rf
+.lib stackpad.lib esd_junctions
+* The DC currents in the extracted metal of a stack are the tubs' leakage
+* (1.7e-19 A at -40 C .. 7.5 nA per tub at 125 C): a milliohm resistor drops
+* 1e-16 V at 27 C, below what double precision resolves beside node voltages
+* of a tenth of a volt, and a 1000 S metal conductance eliminated next to a
+* p+ finger's junction (3e-12 S at 27 C) leaves a rounding error of
+* 1.1e-16 x 1000 S = 1e-13 S in the Newton matrix: the extracted long
+* strings' operating point depended on Magic's element order (in the fifth
+* digit of cpad_2g4 even with the deck's reference at the string's
+* potential) and had no solution at reltol 1e-4 (issue 14; design review f).
+* For the operating point each metal resistor is at least 10 ohm, the size
+* of a finger's own series resistance (diodevdd_mod rs/area = 9.95 ohm), so
+* it adds no conductance the devices do not already have; at 125 C the
+* largest metal current (about 110 nA, 15 tubs) drops 1.1 uV on it.  The AC
+* (S-parameter) analysis uses each resistor's extracted value (ac=).
+.param spd_rmin=10
+.endl rf
+
+.lib esd_junctions
+* the junctions of sections esd and rf
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
@@ -34,10 +65,7 @@ D_pn  A   C diodevdd_mod area={nf*w*l}
 .subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .ends spd_nw
-* Metal resistors of the extracted view are written R a b {max(value, spd_rmin)}:
-* as extracted here; raised to 10 kOhm in the leak section (see there).
-.param spd_rmin=0
-.endl esd
+.endl esd_junctions
 
 .lib leak
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
