@@ -1,27 +1,115 @@
-# stack_trend.test -- the capacitance trend against series count (issue 3).
+# stack_trend.test -- the capacitance trend against series count (issues 3, 14).
 # The thesis (SOI) saw C fall as 1/N.  On bulk every internal node carries its
 # tub's n-well/p-sub junction, so a string is a capacitive ladder whose input
-# capacitance saturates (docs/design-review.md f: hand 145.1 / 119.2 / 118.9 fF).
-# The test asserts the bulk trend: C falls from 4x4 to 12x12 by more than 10 %
-# and is flat (within 2 %) from 12x12 to 16x16.  A strict fall 12x12 > 16x16 is
-# not physics here: the floating mid-string nodes sag (16x16: ~1.6 V), which
-# raises their junction capacitance by ~0.6 %.
+# capacitance saturates (docs/design-review.md f).  At the S-parameter bench's
+# operating point (gmin 1e-22 S, reference at the string's potential:
+# stack/bench/sp.tcl) the devices bias the floating mid-string nodes:
+#  * tt 27 C: the tubs' own reverse current (83 fA each) is drawn through the
+#    p+/n-well junctions (24 pS each near 0 V), and the 16x16's lowest nodes
+#    sit 0.11 V below the string ends (at ngspice's default gmin they sat at
+#    1.6 V).  C falls strictly with series count - by more than 10 % from 4x4
+#    to 12x12, by less than 2 % from 12x12 to 16x16 - and each figure is the
+#    hand ladder's (145.1 / 119.2 / 118.9 fF, every node at 3.3 V) within
+#    0.5 %.  Every p+/n-well junction sits above -3 n Vt (-81 mV), where the
+#    kit's diode model (ngspice level 1) keeps its generation term: the
+#    physical one of the model's DC solutions (design review f).
+#  * ff -40 C: 1.7e-19 A per tub over 4e-14 S per junction: every node within
+#    a millivolt of the ends (0.14 mV), and C is the ladder's with every node
+#    at 3.3 V and the -40 C junctions (133.69 / 109.36 / 109.16 fF) within
+#    0.1 %.  (At the default gmin the benches reported 139.1 / 118.8 /
+#    119.3 fF.)
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_trend]
 file delete -force $env(STACKPAD_BUILD)
 
-test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 and saturates at 16x16 (tt 27 C)" -body {
-    set cs {}
-    foreach n {s4x4 s12x12 s16x16} {
-        lassign [run_sp bench stack_sp [file join $cases stacks $n.stack] -corners tt] rc out
-        if {$rc} { return "bench failed: $out" }
-        regexp {cpad_2g4\s+(\S+)} $out -> c
-        lappend cs $c
+# cpad_2g4 of the three stacks at corner: {4x4 12x12 16x16}, from the
+# driver's output (one bench run per stack, corners tt and ff)
+set ::trend {}
+proc trend {corner} {
+    if {![dict size $::trend]} {
+        foreach n {s4x4 s12x12 s16x16} {
+            lassign [run_sp bench stack_sp [file join $::cases stacks $n.stack] -corners {tt ff}] rc out
+            if {$rc} { return -code error "bench failed: $out" }
+            foreach c {tt ff} {
+                if {![regexp "schematic\\s+$c\\s+\\S+\\s+cpad_2g4\\s+(\\S+)" $out -> x]} {
+                    return -code error "no cpad_2g4 at $c: $out"
+                }
+                dict lappend ::trend $c $x
+            }
+        }
     }
-    puts "C(4x4, 12x12, 16x16) = $cs fF"
+    return [dict get $::trend $corner]
+}
+
+# The operating point the bench wrote (op.csv): dict node -> volts above SUB.
+proc op {stack corner} {
+    set f [file join $::env(STACKPAD_BUILD) stacks $stack sp_schematic_$corner op.csv]
+    lassign [::sp::stackb::read_csv $f] hdr rows
+    set v [dict create]
+    foreach r $rows { dict set v {*}$r }
+    return $v
+}
+
+# Voltages of the p+/n-well junctions (anode - cathode) of the strings of an
+# N-series stack: forward string PAD -> f1_1 .. f1_(N-1) -> RET, backward
+# string RET -> b1_1 .. b1_(N-1) -> PAD.
+proc junctions {v n} {
+    set out {}
+    foreach s {f b} ends {{pad ret} {ret pad}} {
+        lassign $ends a z
+        set chain [list $a]
+        for {set j 1} {$j < $n} {incr j} { lappend chain ${s}1_$j }
+        lappend chain $z
+        for {set i 1} {$i < [llength $chain]} {incr i} {
+            lappend out [expr {[dict get $v [lindex $chain $i-1]] - [dict get $v [lindex $chain $i]]}]
+        }
+    }
+    return $out
+}
+
+test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the ladder (tt 27 C)" -body {
+    set cs [trend tt]
+    puts "C(4x4, 12x12, 16x16) at tt = $cs fF"
     lassign $cs a b c
-    list [expr {$b < 0.9*$a}] [expr {abs($c - $b) <= 0.02*$b}]
-} -result {1 1}
+    set hand {145.1 119.2 118.9}
+    list [expr {$b < 0.9*$a}] [expr {$c < $b}] [expr {$b - $c <= 0.02*$b}] \
+        [lmap x $cs h $hand {expr {abs($x - $h) <= 0.005*$h}}]
+} -result {1 1 1 {1 1 1}}
+
+test trend-c-cold "C at -40 C (ff) is the ladder's with every node at the string ends' potential" -body {
+    set cs [trend ff]
+    puts "C(4x4, 12x12, 16x16) at ff = $cs fF"
+    lassign $cs a b c
+    # ladder: series 187.9 fF (p+/n-well at 0 V), tub 15.53 fF (3.3 V), -40 C
+    set hand {133.69 109.36 109.16}
+    list [expr {$b < 0.9*$a}] [expr {$c < $b}] \
+        [lmap x $cs h $hand {expr {abs($x - $h) <= 0.001*$h}}]
+} -result {1 1 {1 1 1}}
+
+test trend-op "the 16x16's operating point: the devices' sag at tt, the ends' potential at -40 C" -body {
+    trend tt
+    set tt [op s16x16 tt]
+    set ff [op s16x16 ff]
+    set nodes [lsearch -all -inline -regexp [dict keys $tt] {^[fb]\d+_\d+$}]
+    set low [tcl::mathfunc::min {*}[lmap n $nodes {dict get $tt $n}]]
+    set jmin [tcl::mathfunc::min {*}[junctions $tt 16]]
+    set dff [tcl::mathfunc::max {*}[lmap n $nodes {expr {abs([dict get $ff $n] - 3.3)}}]]
+    puts [format "16x16: lowest node %.4f V at tt (%.4f V below the ends), lowest junction %.4f V; at ff every node within %.3g V of the ends" \
+        $low [expr {3.3 - $low}] $jmin $dff]
+    list [llength $nodes] [expr {3.3 - $low > 0.05 && 3.3 - $low < 0.2}] [expr {$jmin > -0.0807}] \
+        [expr {$dff < 1e-3}]
+} -result {30 1 1 1}
+
+test trend-deck "the sp decks state the bench's operating point: gmin 1e-22 S, reference at the string's potential, section rf" -body {
+    trend tt
+    lmap n {s4x4 s12x12 s16x16} {
+        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
+        set fh [open $f]; set deck [read $fh]; close $fh
+        list [regexp -line {^\.option gmin=1e-22 } $deck] [expr {$::sp::stackb::GMIN_SP == 1e-22}] \
+            [regexp -line {^Vsub sub 0 -3\.3$} $deck] [regexp -line {^Vret ret 0 0$} $deck] \
+            [regexp -line {^V1 pad 0 dc 0 } $deck] [regexp -line {stackpad\.lib rf$} $deck]
+    }
+} -result {{1 1 1 1 1 1} {1 1 1 1 1 1} {1 1 1 1 1 1}}
 
 cleanupTests

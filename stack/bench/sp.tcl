@@ -5,12 +5,31 @@
 # C = -1/(2 pi f Im Z21), Q = -Im Z21 / Re Z21, RL = -20 log|S11|,
 # ML = 1/(1-|S11|^2)  (mehmood2013 section 1.7 and 3.3).
 #
-# Operating point started from every string node at 3.3 V (.nodeset,
-# ::sp::stackb::nodesets) with the stack benches' DC iteration limit
-# (::sp::stackb::ITL1): the extracted 16x16 at ff (-40 C) needs about 900
-# Newton iterations.
+# Operating point (issue 14; docs/design-review.md f), set by the devices:
+#  * gmin ::sp::stackb::GMIN_SP (1e-22 S), below 0.2 % of the smallest
+#    device current of the stack (the tub's 1.7e-19 A at -40 C); the figures
+#    are the same at 1e-23 S.
+#  * the deck's reference is the string's potential: pad = RET = node 0,
+#    SUB = -3.3 V (pad DC = RET = VDD = 3.3 V above SUB = VSS: the same
+#    circuit, every source an AC short to node 0 as before).  ngspice solves
+#    for node voltages, not their changes, and the rounding of the Newton
+#    matrix (conductances from 0.8 S, a diode's series resistance, to
+#    4e-14 S, a p+/n-well junction at -40 C) scales with them: at 3.3 V it
+#    was millivolts (no DC solution at -40 C below gmin 1e-15; at 27 C and
+#    gmin 1e-17 the extracted 16x16's nodes came out up to 0.56 V above the
+#    string's ends, by Magic's element order); at the string's potential
+#    the internal nodes sit within the devices' own offsets of 0 V.
+#  * model section rf (models/stackpad.lib): the extracted metal's DC
+#    resistance floored at 10 ohm, its S-parameters with the extracted values.
+#  * every string node started at the ends' potential (.nodeset,
+#    ::sp::stackb::nodesets), the stack benches' DC iteration limit
+#    (::sp::stackb::ITL1).
+# The same figures (6 digits) with the extracted netlist's elements shuffled
+# and at reltol 1e-4 (tests/stack_trend.test).
 # short form (CI): 0.5..10 GHz, 96 points.  long form: 0.5..10 GHz, 951 points.
-# Views: sp.csv (f, C, Q, RL, ML) and cq.png (C and Q against frequency).
+# Views: sp.csv (f, C, Q, RL, ML), cq.png (C and Q against frequency) and
+# op.csv (the operating point: pad, RET and every string node, volts above
+# SUB; ::sp::stackb::op_csv).
 
 proc ::sp::bench::stack_sp {d corner view form} {
     set name [dict get $d name]
@@ -20,22 +39,27 @@ proc ::sp::bench::stack_sp {d corner view form} {
     set deck [join [list \
         "* S-parameters of stack $name, corner $corner, [dict get $c temp] C, view $view" \
         [::sp::corners::spice $corner] \
-        ".lib [::sp::root]/models/stackpad.lib esd" \
+        ".lib [::sp::root]/models/stackpad.lib rf" \
         ".include [::sp::stack_netlist $d $view]" \
         ".temp [dict get $c temp]" \
-        "Xdut pad sense ret 0 $name" \
-        {*}[::sp::stackb::nodesets $d $view] \
-        "Vret ret 0 3.3" \
-        "V1 pad 0 dc 3.3 ac 1 portnum 1 z0 50" \
-        "V2 pad 0 dc 3.3 ac 1 portnum 2 z0 50" \
-        ".option itl1=$::sp::stackb::ITL1" \
+        "* reference: the string's potential (pad = RET = 0 V, SUB = -3.3 V)" \
+        "Xdut pad sense ret sub $name" \
+        {*}[::sp::stackb::nodesets $d $view 0] \
+        "Vret ret 0 0" \
+        "Vsub sub 0 -3.3" \
+        "V1 pad 0 dc 0 ac 1 portnum 1 z0 50" \
+        "V2 pad 0 dc 0 ac 1 portnum 2 z0 50" \
+        ".option gmin=$::sp::stackb::GMIN_SP itl1=$::sp::stackb::ITL1" \
         ".control" \
         "sp lin $npts 0.5e9 10e9" \
         "let Rbase=50" \
         "wrs2p $name.s2p" \
+        "op" \
+        "print all > op.txt" \
         "echo RESULT done 1 >> sp.rows" \
         ".endc" ".end"] \n]
     ::sp::sim::run $dir sp $deck
+    ::sp::stackb::op_csv $d $view $dir/op.txt $dir/op.csv
     set r [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv $dir/cq.png \
         "C and Q, stack $name, $view, corner $corner, [dict get $c temp] C, pad DC = RET = 3.3 V"]
     set rows {}

@@ -1,0 +1,105 @@
+# stack_sp_op.test -- the S-parameter bench's operating point is the devices'
+# and does not depend on how it is solved (issue 14, items 1 and 2).
+# The extracted 16x16 (its mid-string nodes carry milliohm metal and fA
+# currents) at tt, ss and ff: the same cpad_2g4 and rl_5g (as the bench
+# prints them, 6 digits)
+#  * with the extracted netlist's elements in three shuffled orders (Magic
+#    writes them in a different order from run to run; at gmin 1e-17 S and
+#    the old reference the operating point depended on it: 138.3 .. 141.8 fF
+#    at tt, and a clean-clone run found none),
+#  * at gmin 1e-23 S, a decade below the bench's,
+# and within 1e-4 of them at reltol 1e-4, ten times tighter than the bench's
+# (ngspice's default 1e-3; at 125 C the nodes sag by volts and the tighter
+# Newton tolerance moves cpad_2g4 by 0.002 fF).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_sp_op]
+file delete -force $env(STACKPAD_BUILD)
+
+set s16 [file join $cases stacks s16x16.stack]
+set d16 [::sp::input::read_stack $s16]
+set ext [file join $env(STACKPAD_BUILD) stacks s16x16 s16x16.ext.spice]
+
+# the bench in this process at corner; returns {cpad_2g4 rl_5g}
+proc sp16 {corner} {
+    set rows [::sp::bench::stack_sp $::d16 $corner extracted short]
+    list [lindex [lsearch -inline -index 4 $rows cpad_2g4] 5] [lindex [lsearch -inline -index 4 $rows rl_5g] 5]
+}
+
+# the extracted netlist with the element lines of its subcircuit shuffled
+# (seeded), written in place; returns the original text
+proc shuffle {path seed} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    expr {srand($seed)}
+    set head {}; set body {}; set tail {}; set st 0
+    foreach l [split $text \n] {
+        if {$st == 0} { lappend head $l; if {[string match .subckt* $l]} { set st 1 }; continue }
+        if {$st == 1 && [string match .ends* $l]} { set st 2 }
+        if {$st == 1} { lappend body [list [expr {rand()}] $l] } else { lappend tail $l }
+    }
+    set body [lmap x [lsort -real -index 0 $body] {lindex $x 1}]
+    set fh [open $path w]; puts -nonewline $fh [join [concat $head $body $tail] \n]; close $fh
+    return $text
+}
+
+proc restore {path text} { set fh [open $path w]; puts -nonewline $fh $text; close $fh }
+
+# every run's deck with an extra .option line (the test's knob) before the
+# bench's own
+set ::extra ""
+rename ::sp::sim::run ::sp::sim::run_bench
+proc ::sp::sim::run {dir name deck args} {
+    if {$::extra ne ""} {
+        set deck [string map [list "\n.option gmin=" "\n.option $::extra\n.option gmin="] $deck]
+    }
+    ::sp::sim::run_bench $dir $name $deck {*}$args
+}
+
+test sp-op-extracted "the extracted 16x16 is laid out and extracted" -body {
+    lassign [run_sp layout $s16] rc1 out1
+    lassign [run_sp pex $s16] rc2 out2
+    if {$rc1 || $rc2} { puts "$out1\n$out2" }
+    list $rc1 $rc2 [file exists $ext]
+} -result {0 0 1}
+
+foreach corner {tt ss ff} {
+    test sp-op-order-$corner "extracted 16x16 at $corner: the same figures in three element orders and at gmin 1e-23 S" -body {
+        set base [sp16 $corner]
+        set out {}
+        foreach seed {1 2 3} {
+            set orig [shuffle $ext $seed]
+            set r [catch {sp16 $corner} f]
+            restore $ext $orig
+            if {$r} { return "order $seed: $f" }
+            lappend out [expr {$f eq $base}]
+        }
+        set g $::sp::stackb::GMIN_SP
+        set ::sp::stackb::GMIN_SP [format %g [expr {$g / 10.0}]]
+        set r [catch {sp16 $corner} f]
+        set ::sp::stackb::GMIN_SP $g
+        if {$r} { return "gmin: $f" }
+        lappend out [expr {$f eq $base}]
+        puts "extracted 16x16 $corner: cpad_2g4 rl_5g = $base; at gmin [format %g [expr {$g / 10.0}]]: $f"
+        set out
+    } -result {1 1 1 1}
+
+    test sp-op-reltol-$corner "extracted 16x16 at $corner: within 1e-4 at reltol 1e-4" -body {
+        set base [sp16 $corner]
+        set ::extra "reltol=1e-4"
+        set r [catch {sp16 $corner} f]
+        set ::extra ""
+        if {$r} { return "reltol 1e-4: $f" }
+        puts "extracted 16x16 $corner: cpad_2g4 rl_5g = $base; at reltol 1e-4: $f"
+        lmap a $base b $f { expr {abs($a - $b) <= 1e-4 * abs($a)} }
+    } -result {1 1}
+}
+
+test sp-op-deck-reltol "the reltol knob reached the deck" -body {
+    set ::extra "reltol=1e-4"
+    catch {sp16 tt}
+    set ::extra ""
+    set fh [open [file join $env(STACKPAD_BUILD) stacks s16x16 sp_extracted_tt sp.sp]]; set t [read $fh]; close $fh
+    regexp -line {^\.option reltol=1e-4$} $t
+} -result 1
+
+cleanupTests
