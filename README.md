@@ -147,8 +147,8 @@ per kind). Limits are counts, never seconds: every analysis is bounded by ngspic
 `stop after N` breakpoint, inserted by the runner (N = 250000 points per analysis by default, about
 twice the largest run measured, the long form's clamp glitch deck at 120026; a bench may state
 its own); the DC iteration limits are ngspice's (itl1 100, itl2 50, itl4 10), except the stack
-benches' operating points, which state itl1 = 2000 (the extracted long strings at -40 C need up
-to about 900 Newton iterations). KLayout runs with one thread (`run_drc.py --mp=1
+benches' operating points, which state itl1 = 2000 (the extracted long strings at -40 C needed up
+to about 900 Newton iterations at the old 3.3 V reference; stack_leak 189). KLayout runs with one thread (`run_drc.py --mp=1
 --density_thr=1`; `run_lvs.py` has no thread switch and its deck sets no threads, so its LVS
 runs on one: measured; the project's own KLayout scripts are single-threaded and say so).
 Magic's, netgen's and KLayout's results are parsed, not their exit codes (netgen, run_drc.py
@@ -186,11 +186,19 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 
 | bench | spec rows | views |
 |---|---|---|
-| `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png` |
+| `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png`, `op.csv` (operating point: string nodes, volts above SUB) |
 | `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (peak I, energy per junction), long: `hbm_sweep.csv` |
 | `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`; `::sp::tlp::sweep` is reusable for any DUT |
 | `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %) |
 | `stack_leak` | leak_27 (27 C), leak_125 (125 C) | `leak.csv`, `leak.png` |
+
+`stack_sp`'s operating point is the devices' (issue 14, design review f): gmin 1e-22 S (below
+0.2 % of the smallest device current, the tub's 1.7e-19 A at -40 C; the figures are the same at
+1e-23 S), the deck's reference at the string's potential (pad = RET = 0 V, SUB = -3.3 V: ngspice's
+rounding scales with the node voltages), model section `rf` (the extracted metal's DC resistance
+at least 10 ohm, its AC value as extracted) and every string node started at the ends' potential.
+`tests/stack_sp_op.test` shows the extracted 16x16's figures unchanged in three element orders and
+at gmin 1e-23 S (tt, ss, ff), and within 1e-4 at reltol 1e-4.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 
@@ -253,7 +261,9 @@ clamp's `clamp_ftrig` is the longest step (about 160 s per corner). Earlier clea
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
-the capacitance trend 5 s, the HBM and TLP sources 1 s). In `make` (long forms, measured unpinned; ngspice runs one deck at a time): the five
+the capacitance trend 5 s, the HBM and TLP sources 1 s), plus `stack_sp_op.test` (the extracted
+16x16's S-parameter operating point in three element orders, at gmin 1e-23 S and reltol 1e-4, three
+corners) 32 s measured unpinned beside the others on two workers. In `make` (long forms, measured unpinned; ngspice runs one deck at a time): the five
 benches at three corners about 96 s, the thesis comparison (`tclsh stackpad compare -form long`,
 six stacks) about 2 min 20 s.
 

@@ -85,7 +85,7 @@ Thesis (SOI): two anti-parallel strings of N diodes from pad to ground. On bulk:
 | leak_27 | tub reverse current, area + edge diffusion terms: ~5 fA | 14 fA (`topo_leak_vdd`) | 1 nA |
 | leak_125 | x7e4 (xti 2.1, Eg 1.11 eV): ~0.3 nA; the kit's generation/edge terms add more | 2.5 nA | 50 nA |
 | standby | clamp FET ~2000 um x 0.084 pA/um + 8 mux gates x 54 pA + register ~0.1 nA: < 1 nA | per-um off currents 0.084 pA/um (n), 0.23 pA/um (p) (`mos_leak`) | 100 nA |
-| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench) | 200 fF |
+| cpad_2g4 | ladder: series 203 fF, tub 17 fF at 3.3 V on each internal node and on the pad: 145.1 fF | 146.0 fF (sp bench, ngspice's default gmin 1e-12 S); 145.16 fF at the bench's operating point (issue 14, section f) | 200 fF |
 | rl_5g | shunt C in 50/50 ohm: abs(Gamma) = wCZ0/sqrt(4+(wCZ0)^2) = 0.113: 18.9 dB | 18.87 dB | 15 dB |
 | hd2_hd3 | HD2 from the pad tub's C(V) (dC/dV = -2.3 fF/V at 3.3 V): -64 dBc; HD3 from conduction above 4 x 0.85 V | HD2 -58.1 dBc, HD3 -23.7 dBc: 34.4 dB at 23 dBm (`harm_vdd_23`) | 30 dB |
 | hbm_peak | 1.2 A: 4 x (1.04 x 25.9 mV x ln(1.2 A / 1.1e-16 A) + 1.2 A x 1.24 ohm) = 9.9 V | 10.12 V (`hbm_pos`, stack alone) | 11.2 V |
@@ -182,20 +182,129 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
 
 With series capacitance Cd = 203 fF per diode and a tub capacitance Cs = 17 fF (3.3 V reverse)
 on every internal node, a string is a capacitive ladder whose input capacitance does not fall
-as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own tub):
+as Cd/N but tends to Cs/2 + sqrt(Cs^2/4 + Cs Cd) = 68 fF. Hand (two strings plus the pad's own
+tub, every internal node at the ends' potential; at -40 C the kit's junctions give Cd = 187.9 fF
+at 0 V and Cs = 15.53 fF at 3.3 V):
 
-| stack | pure 1/N (2 Cd/N) | hand, with the tubs | ngspice (tt 27 C) | thesis measured / simulated (SOI) |
-|---|---|---|---|---|
-| 4x4 | 101.6 fF | 145.1 fF | 146.0 fF | 48 / 59 fF |
-| 12x12 | 33.9 fF | 119.2 fF | 122.0 fF | 18 / 20 fF |
-| 16x16 | 25.4 fF | 118.9 fF | 122.7 fF | 16 / 15 fF |
+| stack | pure 1/N (2 Cd/N) | hand, with the tubs, 27 C | ngspice tt 27 C | hand, -40 C | ngspice ff -40 C | first ngspice (default gmin) tt / ff | thesis measured / simulated (SOI) |
+|---|---|---|---|---|---|---|---|
+| 4x4 | 101.6 fF | 145.1 fF | 145.156 fF | 133.69 fF | 133.687 fF | 146.0 / 139.1 fF | 48 / 59 fF |
+| 12x12 | 33.9 fF | 119.2 fF | 119.316 fF | 109.36 fF | 109.365 fF | 122.0 / 118.8 fF | 18 / 20 fF |
+| 16x16 | 25.4 fF | 118.9 fF | 119.172 fF | 109.16 fF | 109.162 fF | 122.7 / 119.3 fF | 16 / 15 fF |
 
-ngspice from `stack_sp` (docs/stack-comparison.md). The ngspice 16x16 sits 0.6 % above the
-12x12: the floating mid-string nodes are fed only through forward-biased diodes from the pad
-end while their tubs leak to the substrate, so they sag (about 1.6 V in the middle of the
-16x16) and their junctions see less reverse bias. The test (`tests/stack_trend.test`)
-therefore asserts the bulk trend - a fall of more than 10 % from 4x4 to 12x12, then flat within
-2 % - not the thesis's strict 1/N fall.
+ngspice from `stack_sp` (schematic view) at its operating point (below). C falls strictly with
+series count. At -40 C every figure is the hand ladder's within 0.01 %: the internal nodes sit at
+the ends' potential (the 16x16's lowest 0.14 mV below). At 27 C the tubs' own reverse current
+(83 fA each) is drawn through the p+/n-well junctions (24 pS each near 0 V) from both string
+ends, the 16x16's lowest nodes sit 0.11 V below the ends, their junctions closer to forward
+bias, and C is 0.04-0.23 % above the ladder; beyond the 16x16 (`compare -form long`,
+docs/stack-comparison.md) the sag grows with the number of tubs and C rises again by 0.1 fF to
+the 28x28. The test (`tests/stack_trend.test`) asserts this: at tt a fall of more than 10 % from
+4x4 to 12x12, a strict fall of less than 2 % to the 16x16 and each figure within 0.5 % of the
+hand ladder; at ff a strict fall and each figure within 0.1 % of the -40 C ladder; the 16x16's
+lowest node 0.05..0.2 V below the ends at tt and within 1 mV at ff; every p+/n-well junction
+above -3 n Vt (below).
+
+**What was wrong (issue 14).** The first figures ran at ngspice's default gmin, 1e-12 S, which
+ngspice places across every junction. A string's internal nodes float: each is tied to its
+neighbours only by p+/n-well junctions near 0 V and loses its tub's n-well/p-sub reverse current
+to SUB, so its DC level is set by the balance of those currents. The kit's `esd` models give,
+per diode (8 fingers, 491 um^2 tub, tub at 3.3 V reverse):
+
+| | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tub (dsub_2kv_mod) reverse current | 1.7e-19 A | 8.3e-14 A | 7.5e-9 A |
+| p+/n-well (diodevdd_mod) conductance at 0 V (isr term, nr = 2) | 4.0e-14 S | 2.4e-11 S | 6.6e-9 S |
+| their ratio: a node's offset per tub | 4.3 uV | 3.4 mV | 1.1 V |
+
+gmin drew 3.3 pA per tub at 3.3 V - 40 times the tub's own current at 27 C and 2e7 times at
+-40 C - through the forward-biased p+/n-well junctions: the 16x16's mid-string nodes sagged to
+1.56 V at 27 C and to 0.11 V above SUB at -40 C (the old explanation of the flat trend, "the nodes sag to about
+1.6 V", described the solver, not the silicon), and the -40 C figures were set by gmin (119.3 fF
+for the 16x16 against 109.16 fF). Two numerical faults hid behind that gmin, and the first fix
+(gmin 1e-17 S, reverted in 7faa8b2) met both:
+
+- *Rounding.* ngspice solves for node voltages, not their changes, and the rounding of its
+  Newton matrix - conductances from 0.8 S (a diode's series resistance) and 1000 S (the
+  extracted milliohm metal) down to 4e-14 S (a p+/n-well junction at -40 C) - scales with them.
+  With the string at 3.3 V above node 0 that is u x 0.8 S x 3.3 V = 3e-16 A (u = 1.1e-16, the
+  unit roundoff) at each junction, 7 mV across 4e-14 S at -40 C (against reltol x 3.3 V =
+  3.3 mV): below gmin 1e-15 S the -40 C long strings had no DC solution. In the extracted metal it is u x 1000 S x 3.3 V = 4e-13 A,
+  more than a tub's 8e-14 A at 27 C: at gmin 1e-17 S the extracted 16x16's string nodes
+  converged up to 0.56 V *above* the string ends (where no device can hold them), to a point set
+  by Magic's element order - cpad_2g4 138.3 fF in one order, 141.8 fF in three shuffled orders,
+  and in a clean-clone CI run no operating point at all.
+- *Two DC solutions at 27 C.* The kit's diode model (ngspice level 1) carries the
+  recombination/generation term (isr) only for junction voltages above -3 n Vt (-81 mV at 27 C);
+  below, its reverse current drops to the diffusion term (1e-16 A), a step the silicon does not
+  have (the generation current grows with reverse bias). The long strings then have a second DC
+  solution in which the last junction of each string sits at -0.32 V and passes no current: the
+  16x16 at 118.90 fF instead of 119.17 fF. The physical solution is the one with every junction
+  above -3 n Vt, where the model is complete; started from every string node at the ends'
+  potential, Newton finds it.
+
+**The operating point now (issue 14, items 1 and 2; `stack/bench/sp.tcl`).**
+
+- gmin 1e-22 S (`::sp::stackb::GMIN_SP`): 3.3e-22 A per junction at 3.3 V, below 0.2 % of the
+  smallest device current of the stack (the tub at -40 C). The devices set every node.
+- The deck's reference is the string's potential: pad = RET = node 0, SUB = -3.3 V (the same
+  circuit; pad DC = RET = VDD = 3.3 V above SUB, every source an AC short to node 0 as before).
+  The string nodes then sit within the devices' own offsets of 0 V, where double precision
+  resolves femtoamperes.
+- Model section `rf` (`models/stackpad.lib`): the extracted metal's DC resistance at least
+  10 ohm - a finger's own series resistance (9.95 ohm), so it adds no conductance the devices do
+  not already have; the largest DC metal current (about 110 nA at 125 C) drops 1.1 uV on it - and
+  its AC resistance as extracted (ngspice `ac=`, written by the extraction for every metal
+  resistor).
+- Every string node started at the ends' potential (`.nodeset`), which selects the physical
+  solution above.
+
+**What biases the mid-string nodes at -40 C.** The p+/n-well junctions' own
+recombination/generation conductance (isr, 4e-14 S per diode) against the tub's diffusion
+current (1.7e-19 A): the nodes sit 4 uV per tub below their neighbours, the 16x16's lowest
+0.14 mV below the ends. They are not floating in time either: a power-up transient of the 16x16
+at -40 C (pad and RET rising 3.3 V above SUB in 1 us, gmin 1e-22, reltol 1e-4; a check run, not a
+bench) leaves the middle node 3.0 V low (the tubs' capacitance holds it near SUB), 0.12 V low after
+100 s, 0.28 mV after 300 s and 0.131 mV from 600 s on - the DC solution (0.140 mV) within the
+transient's tolerance. The assumption stated for the cold figures is therefore a tile biased for
+some minutes before the RF measurement. The kit models hold no other current at these nodes (no
+surface or edge term for the tub); a silicon generation current in the tub would only need to
+stay below the p+/n-well junctions' conductance times a millivolt (4e-17 A per tub) to leave the
+figures unchanged.
+
+**Why 1e-22 S is small enough, and the figures are the devices': both views, every stack and
+corner.** The bench's figures against the same run with gmin a decade lower (1e-23 S), with the
+extracted netlist's (or the schematic netlist's) elements in five shuffled orders, and with reltol
+ten times tighter (1e-4; ngspice's default 1e-3 is the bench's):
+
+| stack | view | corner | cpad_2g4 (fF) | rl_5g (dB) | at 1e-23 S | 5 element orders | reltol 1e-4 |
+|---|---|---|---|---|---|---|---|
+| 4x4 | schematic | tt 27 C | 145.156 | 18.9235 | same | same | same |
+| 4x4 | schematic | ss 125 C | 160.400 | 18.0709 | same | same | 160.392 / 18.0713 |
+| 4x4 | schematic | ff -40 C | 133.687 | 19.6292 | same | same | same |
+| 4x4 | extracted | tt 27 C | 176.585 | 17.2510 | same | same | same |
+| 4x4 | extracted | ss 125 C | 192.685 | 16.5126 | same | same | 192.680 / 16.5128 |
+| 4x4 | extracted | ff -40 C | 165.099 | 17.8236 | same | same | same |
+| 12x12 | schematic | tt 27 C | 119.316 | 20.6056 | same | same | same |
+| 12x12 | schematic | ss 125 C | 138.816 | 19.3061 | same | same | 138.811 / 19.3064 |
+| 12x12 | schematic | ff -40 C | 109.365 | 21.3555 | same | same | same |
+| 12x12 | extracted | tt 27 C | 142.404 | 19.0868 | same | same | same |
+| 12x12 | extracted | ss 125 C | 165.813 | 17.7869 | same | same | 165.807 / 17.7872 |
+| 12x12 | extracted | ff -40 C | 132.330 | 19.7160 | same | same | same |
+| 16x16 | schematic | tt 27 C | 119.172 | 20.6160 | same | same | same |
+| 16x16 | schematic | ss 125 C | 146.215 | 18.8606 | same | same | same |
+| 16x16 | schematic | ff -40 C | 109.162 | 21.3714 | same | same | same |
+| 16x16 | extracted | tt 27 C | 142.109 | 19.1045 | same | same | same |
+| 16x16 | extracted | ss 125 C | 176.403 | 17.2587 | same | same | 176.401 / 17.2588 |
+| 16x16 | extracted | ff -40 C | 131.945 | 19.7409 | same | same | same |
+
+("same": the bench's six digits.) The -40 C figures are stable against the tolerance. At 125 C
+the tubs' nanoamperes pull each string's far nodes down to SUB (a real nonlinear solve) and the
+tighter Newton tolerance moves cpad_2g4 by at most 0.008 fF (0.005 %). The operating point takes
+10 / 12 / 33 Newton iterations (extracted 16x16 at ff / tt / ss; 920 at ff before).
+`tests/stack_sp_op.test` repeats the extracted 16x16's rows (three orders, 1e-23 S, reltol 1e-4)
+in every `make test`. The harmonic bench (`stack_harm`) still runs at ngspice's default gmin with
+the 3.3 V reference (issue 14, item 1, open for it); `stack_leak` at its own gmin 1e-18 S.
 
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
@@ -216,7 +325,7 @@ higher tub bias, or fewer fingers per diode. The thesis figures are comparison p
 
 - **Extracted 4x4 misses hbm_peak** (issue 5, `docs/layout.md`, "hbm_peak fails after
   extraction"): the pad reaches 11.70 / 11.40 / 11.89 V (tt / ss / ff) against 11.2 V, while
-  cpad_2g4 after extraction is 177 / 193 / 168 fF against 200 fF. The drawn wiring costs
+  cpad_2g4 after extraction is 177 / 193 / 165 fF against 200 fF. The drawn wiring costs
   about 2.4 ohm (3.1 V at 1.27 A; mostly the strap-finger crossings' vias and the Metal1 run
   to them, then the contacts), but with SUB floating the pad-end tub's breakdown into the
   substrate (bv = 10 V in the tub model) and the far tub's forward bias clamp the pad near

@@ -147,9 +147,12 @@ that is not a kit device are failures.
   where it joins the strip.
 - **metal resistors in the leakage view**: milliohm resistors next to fA junction currents
   cannot meet `abstol=1e-18` in double precision (3.3 V x 2e-16 / 0.01 ohm = 7e-14 A; the
-  leakage deck does not converge). The resistors are written `{max(value, spd_rmin)}` with
-  `spd_rmin` = 0 in section esd and 10 kohm in section leak, where the resolution is 7e-20 A and
-  a nA leakage current drops less than 0.1 mV.
+  leakage deck does not converge). The resistors are written `{max(value, spd_rmin)} ac=value`
+  with `spd_rmin` = 0 in section esd and 10 kohm in section leak, where the resolution is 7e-20 A
+  and a nA leakage current drops less than 0.1 mV. Section rf (the S-parameter bench) sets
+  10 ohm for the operating point only; its AC analysis uses the extracted values (`ac=`; design
+  review f: the extracted long strings' operating point otherwise depended on Magic's element
+  order).
 
 ## Kit LVS (issue 13)
 
@@ -271,7 +274,7 @@ central: layout $2.SUB | schematic -`; the sign-off fails. netgen still matches 
 
 | fault | cell | caught by |
 |---|---|---|
-| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | LVS fails (netgen and kit); extracted cpad_2g4 at ss 216.6 fF > 200 fF (checker fails). At tt (199.2 fF) and ff (188.8 fF) the row still passes: the 4x4's capacitance is set by the tubs on the internal nodes as much as by the series chain (design review f), so losing one of four diodes raises it by 12 % only; ss (125 C) has the largest junction capacitance and breaks. |
+| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | LVS fails (netgen and kit); extracted cpad_2g4 at ss 216.6 fF > 200 fF (checker fails). At tt (198.3 fF) and ff (185.4 fF) the row still passes: the 4x4's capacitance is set by the tubs on the internal nodes as much as by the series chain (design review f), so losing one of four diodes raises it by 12 % only; ss (125 C) has the largest junction capacitance and breaks. |
 | series node f1_1 cut in the gap between two diodes | tiny | LVS fails (netgen and kit) |
 | Metal1 finger 0.12 um from its neighbour | tiny | Magic DRC (M1.b, M1.e) and KLayout DRC (M1.b) fail |
 | no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) |
@@ -284,11 +287,14 @@ and fast; 12 um is about the shortest finger the HBM rule can strap).
 
 | stack | cell incl. pins (um) | area (um^2) | inside ring (um) | cpad_2g4 tt/ss/ff (fF) sch -> ext | hbm_peak tt/ss/ff (V) sch -> ext |
 |---|---|---|---|---|---|
-| s4x4 | 60.1 x 125.5 | 7543 | 57.1 x 100.4 | 146.0/160.4/139.1 -> 177.3/192.7/167.9 | 10.43/10.15/10.60 -> 11.70/11.40/11.89 |
-| s12x12 | 60.1 x 294.8 | 17721 | 57.1 x 269.7 | 122.0/138.8/118.8 -> 145.0/165.8/140.1 | - |
-| s16x16 | 60.1 x 379.4 | 22809 | 57.1 x 354.4 | 122.7/146.2/119.3 -> 145.2/176.4/141.0 | - |
+| s4x4 | 60.1 x 125.5 | 7543 | 57.1 x 100.4 | 145.2/160.4/133.7 -> 176.6/192.7/165.1 | 10.43/10.15/10.60 -> 11.70/11.40/11.89 |
+| s12x12 | 60.1 x 294.8 | 17721 | 57.1 x 269.7 | 119.3/138.8/109.4 -> 142.4/165.8/132.3 | - |
+| s16x16 | 60.1 x 379.4 | 22809 | 57.1 x 354.4 | 119.2/146.2/109.2 -> 142.1/176.4/131.9 | - |
 
-rl_5g extracted (4x4): 17.2/16.5/17.7 dB (limit 15). leak_125 extracted 2.50 nA at every corner
+cpad_2g4 at the S-parameter bench's operating point (issue 14, design review f; at ngspice's
+default gmin the benches gave 146.0/160.4/139.1 -> 177.3/192.7/167.9, 122.0/138.8/118.8 ->
+145.0/165.8/140.1 and 122.7/146.2/119.3 -> 145.2/176.4/140.7 fF, the tt and ff figures set by
+gmin). rl_5g extracted (4x4): 17.3/16.5/17.8 dB (limit 15). leak_125 extracted 2.50 nA at every corner
 (limit 50). Where the capacitance comes from (4x4, tt): 35 fF anode-cathode per diode (Metal1
 finger sidewalls ~20 fF, straps and pads the rest), 9-12 fF of the SENSE and RET nets to the
 substrate (strips, straps, plates).
@@ -696,7 +702,7 @@ drawn.)
 **Extracted view** `dcpad.ext.spice`, subckt `dcpad PAD VDD VSS` (Magic R+C, 159 resistors):
 each p+ stripe `spd_pn nf=1 w=25 l=1.26`, the tub `spd_nw` with its drawn size
 (`models/stackpad.lib`), XDN `spd_dvss nf=1 w=200 l=1.26` (`models/padcell.lib`), resistors
-`{max(R, spd_rmin)}`, capacitances of the plain extraction lumped at each net's root (PAD-VSS
+`{max(R, spd_rmin)} ac=R`, capacitances of the plain extraction lumped at each net's root (PAD-VSS
 207 fF, VDD-VSS 113 fF, PAD-VDD 101 fF: the 0.87 um Metal1 fingers side by side). `clamp_hbm`
 loads both libraries (section esd), so its `-view extracted` can include this file in place
 of `clamp/dcpad.spice` (not wired yet;
