@@ -14,9 +14,45 @@
 #   ngspice falls back to a transient op, which the runner refuses; issue 14
 #   makes that operating point well-posed); the 4x4's figures are the same
 #   either way (34.39/40.52/30.92 dB before, see README).
-# Transient: 60 periods, maximum step T/256; the first 40 periods settle
-#   (the stack's internal nodes find their large-signal DC levels), the last
-#   20 are resampled by ngspice 'linearize' on an exact T/256 grid and
+# Drive (issue 37): the source's EMF is 3.3 V + vamp*env(t)*sin(2 pi f0 t),
+#   an ideal behavioural source (B element; bench only).  env is exactly 0
+#   for the first HARM_HOLD = 1 period, rises as a raised cosine
+#   0.5*(1 - cos(pi (t - Th)/Tr)) over the next HARM_RAMP = 10 periods and
+#   is 1 after.  Why: ngspice starts a transient with a step of tstep/100 =
+#   43 fs and doubles it up to the maximum step T/256 = 4.3 ps (about 9 ps
+#   of circuit time).  At such steps a tub's capacitance over the step (C/h:
+#   18 fF / 43 fs = 0.4 S) is large, and the kit's tub junction
+#   (dsub_2kv_mod, rs = 4.759 ohm / area = 0.01 ohm to SUB) puts its internal
+#   node at the edge of what the transient's Newton test (reltol 1e-6,
+#   abstol 1e-15, vntol 1e-9) can resolve in double precision: a first step
+#   that fails is cut by 8, which makes C/h larger still, down to the
+#   minimum step ("Timestep too small ... trouble with node
+#   ...d_sub#internal", or the source's branch).  Diagnosed on the failing
+#   deck: it passes with that rs raised 1000 times, or with ngspice's default
+#   abstol 1e-12; neither is used here.  Whether it happened depended on the
+#   amplitude's last digits, not on the level's physics: the full sine from
+#   t = 0 failed the 16x16's long form at 21 dBm (tt, 7.0963 V; 7.0997 V and
+#   7.1 V passed, 7.15 V failed); over 10..30 dBm in 0.5 dB steps it failed
+#   3 of 369 stack x corner x level runs (16x16: 21 and 24.5 dBm at tt, 11 dBm
+#   at ff).  A ramp from t = 0 (drive ~1e-12 V during those steps) failed
+#   as chaotically (4x4 at tt: 9 to 20 of 201 levels, 10..30 dBm in 0.1 dB
+#   steps, shortened transients), a full sine switched on after 1 period
+#   failed at its own onset (1 of 201).  Held at exactly the operating point
+#   the first steps change nothing and pass; the drive then starts at the
+#   maximum step with zero amplitude and zero slope (v(src) - 3.3 V grows as
+#   (t - Th)^3), and the envelope's slope is continuous at its end too, so
+#   nothing is switched: 0 of 201 levels (same screen) failed for every stack of the plan
+#   at tt ss ff, and 0 of 369 in the full bench at 0.5 dB steps.  Solver
+#   tolerances are those of the bench before.  HARM_RAMP = 0 gives the
+#   start before issue 37 (the full sine from t = HARM_HOLD; with
+#   HARM_HOLD = 0 from t = 0), kept as the reference tests/harm_ramp.test
+#   compares against.
+# Transient: HARM_HOLD + HARM_RAMP + 60 periods = 71, maximum step T/256:
+#   the hold and the ramp, then 40 periods at full amplitude that settle
+#   (the stack's internal nodes find their large-signal DC levels: the
+#   settle is extended by the hold and the ramp, so the full-amplitude
+#   settle is the 40 periods it was before), then the last 20 are resampled
+#   by ngspice 'linearize' on an exact T/256 grid and
 #   Fourier transformed by post/harm.py: rectangular window over an integer
 #   number of periods (coherent sampling: every harmonic sits on a bin, no
 #   leakage).  Noise floor = the largest non-harmonic bin below 5.5 f0 (the
@@ -36,8 +72,25 @@ namespace eval ::sp::stackb {
     variable HARM_F0 900e6
     variable HARM_M 256
     variable HARM_SETTLE 40
+    variable HARM_HOLD 1
+    variable HARM_RAMP 10
     variable HARM_WIN 20
     variable HARM_TOP 23
+    # Resolution of the hd2_hd3 figure, dB: twice the largest settle_dB at
+    # 23 dBm of the short form's nine runs (the stacks of tile/tile.plan at
+    # tt ss ff, schematic view): 0.022 dB (4x4 at tt 27 C), from either the
+    # ramped start or the one from t = 0.  A change smaller than this cannot
+    # be told from settling (hd2_hd3 is P3 - P2; the report prints 0.01 dB);
+    # ten more settle periods moved it by at most 0.011 dB.
+    variable HARM_RES 0.05
+    # Step limit of each transient of the deck (::sp::sim::run's count, set
+    # again after every 'reset'): ngspice counts the points of the
+    # 20-period window from tstart on (hold, ramp and settle before it are not
+    # counted; at least 20*256+1 = 5121).  Measured for issue 37 over 10..30
+    # dBm in 0.5 dB steps, every stack of the plan at tt ss ff (schematic):
+    # 5121..8457 (the most at 30 dBm and ss: 12x12 8457, 16x16 8446); about
+    # twice the largest.
+    variable HARM_STEPS 20000
 }
 
 # Run the harmonic deck of stack d at the powers plist (dBm); returns the
@@ -45,14 +98,24 @@ namespace eval ::sp::stackb {
 # hd2_hd3 settle) and writes dir/tag.csv (+ dir/tag.png when png is set).
 proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     variable HARM_F0; variable HARM_M; variable HARM_SETTLE; variable HARM_WIN
+    variable HARM_HOLD; variable HARM_RAMP; variable HARM_STEPS
     set name [dict get $d name]
     set c [::sp::corners::get $corner]
     set T [expr {1.0/$HARM_F0}]
     set step [format %.12e [expr {$T/$HARM_M}]]
-    set tstart [format %.12e [expr {$HARM_SETTLE*$T}]]
-    set tstop [format %.12e [expr {($HARM_SETTLE+$HARM_WIN)*$T}]]
-    set circuit [list {*}[preamble $d $corner $view esd] ".param vamp=1" \
-        "Vs src 0 dc 3.3 sin(3.3 {vamp} $HARM_F0)" \
+    set t0 [expr {$HARM_HOLD+$HARM_RAMP}]
+    set tstart [format %.12e [expr {($t0+$HARM_SETTLE)*$T}]]
+    set tstop [format %.12e [expr {($t0+$HARM_SETTLE+$HARM_WIN)*$T}]]
+    # the drive (see the header)
+    set th [format %.12e [expr {$HARM_HOLD*$T}]]
+    set tr [format %.12e [expr {$HARM_RAMP*$T}]]
+    set te [format %.12e [expr {$t0*$T}]]
+    if {$HARM_RAMP > 0} {
+        set src "Bs src 0 V = 3.3 + vamp*(time < $th ? 0 : (time < $te ? 0.5*(1 - cos(pi*(time - $th)/$tr)) : 1))*sin(2*pi*$HARM_F0*time)"
+    } else {
+        set src "Vs src 0 dc 3.3 sin(3.3 {vamp} $HARM_F0[expr {$HARM_HOLD > 0 ? " $th" : ""}])"
+    }
+    set circuit [list {*}[preamble $d $corner $view esd] ".param vamp=1" $src \
         "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 3.3" \
         "Xdut pad sense ret 0 $name" "Vret ret 0 3.3"]
     # the starting point (see the header)
@@ -82,7 +145,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     }
     lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
     foreach {p f} $files { file delete -force $f }
-    ::sp::sim::run $dir $tag [join $lines \n]
+    ::sp::sim::run $dir $tag [join $lines \n] $HARM_STEPS
     set args [list $dir/$tag.csv $HARM_F0 $HARM_M $HARM_WIN]
     if {$png ne ""} {
         lappend args --png $png --title "harmonics, stack $name, $view, corner $corner, [dict get $c temp] C, 900 MHz, 50 ohm"
@@ -108,6 +171,14 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     return $out
 }
 
+# The drive levels (available power, dBm) of a form of the bench.
+proc ::sp::stackb::harm_levels {form} {
+    if {[form $form] eq "short"} { return {10 15 20 23 25 30} }
+    set plist {}
+    for {set p 10} {$p <= 30} {incr p} { lappend plist $p }
+    return $plist
+}
+
 # The value of field at power p from harm_run's list.
 proc ::sp::stackb::harm_at {res p field} {
     foreach r $res {
@@ -124,20 +195,19 @@ proc ::sp::bench::stack_harm {d corner view form} {
     set temp [dict get $c temp]
     set dir [::sp::stackb::rundir $d harm $view $corner]
     file mkdir $dir
+    set plist [::sp::stackb::harm_levels $form]
     if {$form eq "long"} {
-        set plist {}
-        for {set p 10} {$p <= 30} {incr p} { lappend plist $p }
         set alist {0 0.125 0.25 0.375 0.5 0.625 0.75 0.865 1.0}
     } else {
-        set plist {10 15 20 23 25 30}
         set alist {0 0.25 0.5 0.865 1.0}
     }
     set res [::sp::stackb::harm_run $d $corner $view $dir harm $plist $dir/harm.png]
     set top [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
     set rep [list "harmonics of stack $name ([dict get $d file]), view $view, corner $corner, $temp C" \
         "900 MHz, 50 ohm source and load, stack in shunt at the pad, pad DC = VDD = RET = 3.3 V, SUB = 0 V" \
-        "FFT: rectangular window over 20 settled periods (after 40), T/256 grid; floor = largest non-harmonic bin" \
-        "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB)" "" \
+        "drive held at the operating point for $::sp::stackb::HARM_HOLD period(s), ramped in over $::sp::stackb::HARM_RAMP (raised cosine)" \
+        "FFT: rectangular window over 20 settled periods (after 40 at full drive), T/256 grid; floor = largest non-harmonic bin" \
+        "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB; resolution $::sp::stackb::HARM_RES dB)" "" \
         "powers in dBm into the 50 ohm load; Vmin/Vmax: pad voltage extremes (V) over the window" "" \
         [format "%-7s %8s %8s %8s %8s %8s %9s %8s %8s %7s %7s" P_av P1 P2 P3 P4 P5 floor HD3-HD2 settle Vmin Vmax]]
     foreach r $res {
