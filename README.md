@@ -213,6 +213,10 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 | `scan_pattern` on the extracted view | tt, 10 MHz | tt, ss, ff, 10 and 100 MHz |
 | `tile_standby` | 27 and 125 C (both forms: the long form's -40/85 C points do not converge yet) | - |
 
+The harmonic bench's long-form level sweep (10..30 dBm in 1 dB steps) of the plan's longest
+stack at its worst corner (16x16 at ss 125 C) runs in `make test` too, under the bench's step
+limit (`tests/harm_ramp.test`, about 20 s).
+
 `clamp_leak` has one form. Characterisation without spec rows (`stack_tlp`, `clamp_tlp`,
 `mux_inject`, `mux_load`, `scan_standby`, `scan_hold`, the thesis comparison) runs in `make`
 only, and in the tests that check it.
@@ -238,6 +242,11 @@ rounding scales with the node voltages), model section `rf` (the extracted metal
 at least 10 ohm, its AC value as extracted) and every string node started at the ends' potential.
 `tests/stack_sp_op.test` shows the extracted 16x16's figures unchanged in three element orders and
 at gmin 1e-23 S (tt, ss, ff), and within 1e-4 at reltol 1e-4.
+
+`stack_harm` holds its drive at the operating point for one period and ramps it in over ten
+(raised cosine) before the 40 settling periods and the 20-period window: a sine switched on at
+full amplitude could collapse the transient's first femtosecond steps at a tub node (issue 37;
+header of `stack/bench/harm.tcl`). It resolves hd2_hd3 to 0.05 dB.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 

@@ -194,6 +194,13 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   not started to conduct, which is why the row is defined at the compression point.
 - Harmonics 1..5 from an FFT over an integer number of settled periods (the bench states
   window and noise floor; issue 3).
+- Start (issue 37): the drive is held at the operating point for one period, while ngspice's
+  first steps (43 fs, doubling) pass, then ramps in over ten periods (raised cosine); the 40
+  settling periods at full drive follow. A sine switched on at full amplitude at such steps
+  could collapse the step at a tub's internal node (the kit's tub junction has 0.01 ohm to
+  SUB) at levels picked by the amplitude's last digits (16x16, 21 dBm at tt). hd2_hd3 at
+  23 dBm moved by at most 0.005 dB for every stack and corner, at the other short-form
+  levels by at most 0.02 dB (resolution 0.05 dB).
 
 ## f. The capacitance trend
 
