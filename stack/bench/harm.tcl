@@ -41,9 +41,10 @@
 #   the first steps change nothing and pass; the drive then starts at the
 #   maximum step with zero amplitude and zero slope (v(src) - 3.3 V grows as
 #   (t - Th)^3), and the envelope's slope is continuous at its end too, so
-#   nothing is switched: 0 of 201 levels (same screen) failed for every stack of the plan
-#   at tt ss ff, and 0 of 369 in the full bench at 0.5 dB steps.  Solver
-#   tolerances are those of the bench before.  HARM_RAMP = 0 gives the
+#   nothing is switched: 0 of 201 levels (same screen) failed for every
+#   stack of the plan at tt ss ff, and 0 of 369 in the full bench at 0.5 dB
+#   steps (extracted 16x16 at ss: 0 of 41).  Solver tolerances are those of
+#   the bench before.  HARM_RAMP = 0 gives the
 #   start before issue 37 (the full sine from t = HARM_HOLD; with
 #   HARM_HOLD = 0 from t = 0), kept as the reference tests/harm_ramp.test
 #   compares against.
