@@ -101,6 +101,6 @@ test pool-workers-default "without STACKPAD_JOBS the pool takes the cores it may
 test pool-flow-lists "measure's and the main job's lists: no shared run folder, every need earlier" -body {
     list [::sp::pool::validate [::sp::measure_jobs short]] [::sp::pool::validate [::sp::all_jobs long]] \
         [llength [::sp::measure_jobs short]]
-} -result {{} {} 23}
+} -result {{} {} 42}
 
 cleanupTests

@@ -293,16 +293,23 @@ proc ::sp::cmd_clamp_layout {argv} {
 
 # The layout, then the clamp benches on the extracted view (and the
 # schematic view beside it); pre/post figures appended to signoff.txt.
+# -run 0: no layout and no bench, only the pre/post rows of the results the
+# job pool's clamp jobs wrote (measure runs the layout and every bench,
+# view and corner as jobs of their own, then this).
 proc ::sp::cmd_clamp_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff} benches {clamp_leak clamp_ftrig clamp_tlp clamp_hbm}}]
+    set o [::sp::opts $argv {form short corners {tt ss ff} benches {clamp_leak clamp_ftrig clamp_tlp clamp_hbm} run 1}]
     set form [dict get $o form]
+    if {[dict get $o run] ni {0 1}} {
+        return -code error -errorcode {STACKPAD INPUT} "-run '[dict get $o run]' (allowed: 0, 1)"
+    }
+    set run [dict get $o run]
     set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
     set fails {}
-    if {[catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
+    if {$run && [catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
     set d [::sp::input::read_stack $s4]
     set rows {}
     foreach b [dict get $o benches] {
-        foreach view {schematic extracted} {
+        foreach view [expr {$run ? {schematic extracted} : {}}] {
             if {[catch {::sp::cmd_bench [list $b $s4 -corners [dict get $o corners] -view $view -form $form]} msg]} {
                 lappend fails "$b $view: $msg"
                 continue
