@@ -71,10 +71,15 @@ proc ::sp::cllay::extract {tg} {
     }
     set fh [open $src r]; set t [read $fh]; close $fh
     set t [fix_bodies [fix_wells $t]]
+    lassign [fix_substrate $t [substrate_net [file join $dir clamp.ext]]] t ndrop cdrop
+    no_negative_c $t $src
     set nc [regexp -all -line {^C} $t]
     set nr [regexp -all -line {^R} $t]
     set nd [regexp -all -line {^X\S*\s.*(sg13_hv|rhigh|cap_cmim)} $t]
     set hdr "* clamp -- extracted view (Magic extraction of the generated layout, $what); build product, do not edit\n* $nr resistors, $nc capacitors\n"
+    if {$ndrop} {
+        append hdr "* dropped: $ndrop capacitors of the substrate net to the substrate (sum [format %.4g [expr {$cdrop*1e15}]] fF; ::sp::cllay::fix_substrate)\n"
+    }
     ::sp::sim::write_atomic [file join $dir clamp.ext.spice] "$hdr$t"
     return [list $what $nr $nc]
 }
@@ -204,6 +209,64 @@ proc ::sp::cllay::fix_bodies {t} {
         lappend res $line
     }
     return [join $res \n]
+}
+
+# The net Magic takes for the substrate: the .ext file's 'substrate "NAME"
+# ...' line (the clamp: VSS, tied to the p-substrate by its taps).
+proc ::sp::cllay::substrate_net {ext} {
+    set fh [open $ext r]; set t [read $fh]; close $fh
+    if {![regexp -line {^substrate\s+"([^"]+)"} $t -> net]} {
+        return -code error "$ext: no 'substrate' line: cannot tell the substrate net"
+    }
+    return $net
+}
+
+# The substrate net's capacitance to the substrate (issue 37).  Magic gives
+# the net that is the substrate no capacitance to it (clamp.ext: 'substrate
+# "VSS" 0 0 ...', resistance 0, capacitance 0).  extresist splits that net
+# into its resistor network's nodes (VSS.t<n>, VSS.n<n>) and ext2spice writes
+# each node's share of the net's substrate capacitance as a capacitor to the
+# substrate node 0: shares of that zero from which each piece's coupling
+# capacitances were subtracted, so 364 of them are 0 and 110 negative (down
+# to -0.124 fF at VSS.t154; sum -0.28 fF).  A negative capacitance at a node
+# held by ohms of metal is a pole in the right half plane: 9 of those nodes
+# touch no device (VSS.n305..n317), time constants 1.2e-21..4.4e-18 s.  A
+# step cut to that scale does not come back ('Timestep too small; time =
+# 5.10155e-08, timestep = 1.25e-22: trouble with node "xc8.vss.t155"', the
+# long form's TLP at ff when its 30 amplitudes shared one deck).  They are
+# not physical (a conductor has no capacitance to itself): every capacitor
+# between a node of net and node 0 is dropped, every other one is kept.
+# Returns {text ndropped sum_of_dropped_F}.
+proc ::sp::cllay::fix_substrate {t net} {
+    set out {}
+    set n 0
+    set sum 0.0
+    set re "^[regsub -all {[][\\.*+?(){}^$|]} $net {\\&}](\\.\[tn\]\[0-9\]+)?$"
+    foreach line [split $t \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b v]
+                && (($a eq "0" && [regexp $re $b]) || ($b eq "0" && [regexp $re $a]))} {
+            incr n
+            set sum [expr {$sum + [value $v]}]
+            continue
+        }
+        lappend out $line
+    }
+    return [list [join $out \n] $n $sum]
+}
+
+# No capacitor of the simulation view may be negative (see fix_substrate):
+# an error naming the first one, and how many there are.
+proc ::sp::cllay::no_negative_c {t src} {
+    set bad {}
+    foreach line [split $t \n] {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b v] && [value $v] < 0} {
+            lappend bad "$name $a $b $v"
+        }
+    }
+    if {[llength $bad]} {
+        return -code error "extracted clamp ($src): [llength $bad] negative capacitor(s), first: [lindex $bad 0]\
+ (a negative capacitance is a right-half-plane pole: the transient step collapses)"
+    }
 }
 
 # A SPICE number with its scale suffix (Magic writes e.g. 0.03065f).

@@ -453,7 +453,24 @@ lumps its own body capacitance, a1 = a2), and drops the body-to-own-terminal cap
 0.02866 / 1.1621 -> 0.1676 / 0.02832 / 1.1621 nA, at -40 C 1.2e5 / 6.9e4 / -1.6e4 -> 0.0052 /
 0.0031 / 0.058 nA (the transient op was no DC solution); clamp_ftrig 1.207 / 1.093 / 1.445 ->
 1.218 / 1.105 / 1.457 uA, its settled current 1.61 / 15.4 / 1.50 -> 0.163 / 13.95 / 0.054 nA;
-hbm_peak and TLP unchanged to 0.2 mV. Metal resistance
+hbm_peak and TLP unchanged to 0.2 mV. The substrate net (VSS: Magic's `substrate "VSS"` line in
+`clamp.ext`, capacitance 0) is split by extresist into 474 nodes of its resistor network, and
+ext2spice writes each node's share of that net's capacitance to the substrate as a capacitor to
+node 0: 364 are 0, 110 negative (down to -0.124 fF at VSS.t154, sum -0.28 fF; each piece's
+coupling capacitances subtracted from its area capacitance). A negative capacitance at a node
+held by ohms of metal is a pole in the right half plane: the R+C network (devices open) had 117
+of them; 9 of the negative nodes touch no device, so no device capacitance offsets them
+(VSS.n305..n317, time constants 1.2e-21..4.4e-18 s; VSS.n314 is 0.48 ohm from VSS.t155, MN2's
+source). The long form's TLP at ff, 30 amplitudes in one deck then, collapsed its step to that
+scale (`Timestep too small; time = 5.10155e-08, timestep = 1.25e-22: trouble with node
+"xc8.vss.t155"` in `make`, issue 37; reproduced with xc6). A conductor has no capacitance to
+itself: `::sp::cllay::fix_substrate` drops every capacitor between a node of the substrate net
+and node 0 (the header of `clamp.ext.spice` counts them), and the extraction stops on any
+negative capacitor left (`::sp::cllay::no_negative_c`). After it the capacitance matrix has no
+negative eigenvalue and the network no right-half-plane pole; the same deck runs to its end
+(506 s). Each amplitude alone converged even with those capacitors, to the same figures
+(within 0.005 %, tt and ff): only a step cut to 1e-20 s meets them, so the check on the
+extracted view, not the TLP run, is what keeps them out. Metal resistance
 VDD pin -> VSS pin through MB with every channel shorted (ngspice DC on the extracted network):
 0.59 ohm (1.44 ohm with Metal2-only straps and the pins at the bus end, the first version).
 The schematic has no metal at all, so this is the whole difference at TLP currents.
