@@ -493,9 +493,26 @@ plate to substrate), still a tenth of the limit. The TLP voltage rises by about 
 row), so the `prepost` rows of `signoff.txt` list leak, ftrig and hbm; the TLP figures above
 are from `<build>/clamp/tlp_<view>_<corner>/tlp_iv.tsv`. Extracted-view benches are slow
 (R+C network, long form in `make`, measured 2026-12-16: `clamp_ftrig` about 20 min per corner
-(its glitch and 100 ns decks step at 0.1 ns for 12 and 10 us), `clamp_tlp` about 17 min,
-`clamp_hbm` about 4 min), so CI runs only
-the extracted `clamp_leak`.
+(its glitch and 100 ns decks step at 0.1 ns for 12 and 10 us), `clamp_hbm` about 4 min;
+`clamp_tlp` took about 17 min with its 30 amplitudes in one deck, 224-265 s per corner on the
+8-core machine with one deck per amplitude, issue 37), so CI runs the extracted `clamp_leak`
+and, since issue 37, the extracted `clamp_tlp` long form at ff (`tests/clamp_tlp_ext.test`).
+
+**TLP, long form, schematic against extracted** (100 ns, 10 ns rise, 70-90 ns average, 30
+amplitudes 4..120 V, one deck each; issue 37, from `tlp_iv.tsv`; V at a current interpolated in
+the I-V; R_on the slope from 0.29 to 2.0 A):
+
+| corner | view | V at 0.29 A | V at 1.29 A | V at 2.0 A | 120 V line: I, V (v_dut_max) | R_on |
+|---|---|---|---|---|---|---|
+| tt, 27 C | schematic | 1.684 | 3.582 | 4.905 | 2.292 A, 5.399 V (5.468 V) | 1.88 ohm |
+| tt, 27 C | extracted | 1.801 | 4.197 | 5.885 | 2.269 A, 6.548 V (6.687 V) | 2.39 ohm |
+| ss, 125 C | schematic | 1.937 | 4.226 | 5.684 | 2.277 A, 6.148 V (6.219 V) | 2.19 ohm |
+| ss, 125 C | extracted | 2.055 | 4.840 | 6.762 | 2.252 A, 7.397 V (7.543 V) | 2.75 ohm |
+| ff, -40 C | schematic | 1.497 | 3.189 | 4.312 | 2.304 A, 4.807 V (4.885 V) | 1.65 ohm |
+| ff, -40 C | extracted | 1.615 | 3.738 | 5.267 | 2.282 A, 5.876 V (6.010 V) | 2.14 ohm |
+
+The extracted clamp's R_on is 0.49-0.56 ohm higher, the metal of the section above (0.59 ohm
+with every channel shorted); every amplitude converges at every corner on both views.
 
 ## Resistors as fabricated (issue 13)
 
