@@ -12,8 +12,19 @@
 # Result: clamp_ftrig (uA) = worst peak of r1m and r10u.  The settled current
 # (mean over the last 10 % of the hold) and the rest go to the report
 # build/clamp/ftrig_<view>_<corner>/ftrig_report.tsv.
-# short form: max step 1 us (1 ms ramp), 5 ns (10 us), 0.5 ns (100 ns).
+# short form: max step 1 us (1 ms ramp), 5 ns (10 us), 2.5 ns (100 ns
+# power-up, glitch: their 10..100 ns edges are PWL breakpoints, where
+# ngspice cuts the step to the edge by itself, and the truncation-error
+# control keeps the step small across them).
 # long form: 5x finer, plus PNGs of the 10 us ramp and the 100 ns power-up.
+# The 2.5 ns step of the r100n and glitch decks (0.5 ns until issue 18):
+# on the extracted clamp at tt it cut them from 54 and 65 s to 13 and 16 s
+# (about 2.5 ms per time point of the 2000-node extracted network, 20 000
+# and 24 000 points at 0.5 ns), with the figures within 0.2 % (peaks,
+# charges, on-time; the gate peaks within 1 %) except the ones at the
+# numerical floor (the 165 pA settled current 1.1 %, the clamp current
+# during the dip 0.65 vs 8.8 nA); the spec row's decks r1m and r10u are
+# unchanged.
 
 namespace eval ::sp::clamp {}
 
@@ -47,7 +58,7 @@ proc ::sp::bench::clamp_ftrig {d corner view form} {
     # slow and fast ramps
     foreach {name tr thold tmax} [list r1m 1e-3 2e-3 [expr {1e-6*$f}] \
                                        r10u 10e-6 20e-6 [expr {5e-9*$f}] \
-                                       r100n 100e-9 10e-6 [expr {0.5e-9*$f}]] {
+                                       r100n 100e-9 10e-6 [expr {2.5e-9*$f}]] {
         set tend [expr {$tr + $thold}]
         set t0 [expr {$tend - 0.1*$thold}]
         set meas [join [list \
@@ -75,7 +86,7 @@ proc ::sp::bench::clamp_ftrig {d corner view form} {
         dict set res $name [::sp::sim::run $dir $name $deck]
     }
     # step and glitch from the powered operating point
-    set tmax [expr {0.5e-9*$f}]
+    set tmax [expr {2.5e-9*$f}]
     set src "Vdd vdd 0 pwl(0 3.3 1u 3.3 1.01u 3.6 5u 3.6 5.01u 2.3 6u 2.3 6.01u 3.3 12u 3.3)"
     set meas {}
     foreach {w a b} {step 1u 5u dip 5u 6u ret 6u 12u} {

@@ -206,7 +206,7 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 | `stack_harm` | 10, 15, 20, 23, 25, 30 dBm | 1 dB steps 10..30 dBm |
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
 | `clamp_hbm` | 1.2 us record, 0.5 ns max step | 3 us, 0.1 ns, waveform PNGs |
-| `clamp_ftrig` | max step 1 us / 5 ns / 0.5 ns (1 ms / 10 us / 100 ns ramps) | 5x finer steps, PNGs |
+| `clamp_ftrig` | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us ramps, 100 ns power-up and glitch; issue 18) | 5x finer steps, PNGs |
 | `clamp_mc` | 8 samples | 40 samples |
 | `mux_ron` | 0.05 V signal steps, 10 Monte Carlo samples | 0.01 V steps, 100 samples |
 | `mux_off` | 27 and 125 C (the rows' temperatures) | -40 and 85 C beside them |
