@@ -700,9 +700,12 @@ proc ::sp::cmd_pex {argv} {
 # build/stacks/<name>/layout/signoff.md.  Exit code non-zero when a check
 # (DRC, LVS, guard ring) fails; spec rows are judged by 'stackpad check'.
 proc ::sp::cmd_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff} benches {stack_sp stack_leak stack_hbm} deck both}]
+    set o [::sp::opts $argv {form short corners {tt ss ff} benches {stack_sp stack_leak stack_hbm} deck both run 1}]
     if {[llength [dict get $o args]] != 1} {
-        return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\]"
+        return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
+    }
+    if {[dict get $o run] ni {0 1}} {
+        return -code error -errorcode {STACKPAD INPUT} "-run '[dict get $o run]' (allowed: 0, 1)"
     }
     set src [lindex [dict get $o args] 0]
     set tg [::sp::layout::target $src]
@@ -710,22 +713,41 @@ proc ::sp::cmd_signoff {argv} {
     set t0 [clock seconds]
     set fails {}
     set rep {}
-    ::sp::cmd_layout [list $src]
-    set info [::sp::layout::info_of $tg]
-    foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck [dict get $o deck]]] \
-                             lvs [list ::sp::cmd_lvs [list $src]] \
-                             guard [list ::sp::cmd_guard [list $src]]] {
-        if {[catch $cmd msg]} {
-            lappend fails "$step: $msg"
-            dict set rep $step FAIL
-        } else {
-            dict set rep $step pass
+    # the verdicts of DRC, LVS and the guard ring, kept beside the layout
+    # for the report of a later '-run 0' (the job pool's last step)
+    set checks [file join [dict get $tg dir] signoff_checks.tsv]
+    if {[dict get $o run]} {
+        ::sp::cmd_layout [list $src]
+        foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck [dict get $o deck]]] \
+                                 lvs [list ::sp::cmd_lvs [list $src]] \
+                                 guard [list ::sp::cmd_guard [list $src]]] {
+            if {[catch $cmd msg]} {
+                lappend fails "$step: $msg"
+                dict set rep $step FAIL
+            } else {
+                dict set rep $step pass
+            }
+        }
+        ::sp::sim::write_atomic $checks [join [lmap {k v} $rep {string cat $k \t $v}] \n]\n
+        ::sp::cmd_pex [list $src]
+    } else {
+        # -run 0: no layout, no bench: the report from the verdicts the
+        # layout job kept and the results the bench jobs wrote
+        if {![file exists $checks]} {
+            return -code error "signoff -run 0: no $checks (run 'stackpad signoff $src -benches {}' first)"
+        }
+        foreach line [split [string trim [::sp::sim::readfile $checks]] \n] {
+            lassign [split $line \t] k v
+            dict set rep $k $v
+            if {$v ne "pass"} { lappend fails "$k: $v (signoff_checks.tsv)" }
         }
     }
-    ::sp::cmd_pex [list $src]
+    set info [::sp::layout::info_of $tg]
     # benches: extracted view, and the schematic view beside it
     set rows {}
-    foreach b [dict get $o benches] {
+    # (-benches "" or {} from a shell: none)
+    set benches [lsearch -all -inline -not [concat {*}[dict get $o benches]] {}]
+    foreach b [expr {[dict get $o run] ? $benches : {}}] {
         foreach view {schematic extracted} {
             # the schematic view only where no fresh result is there (one
             # whose recorded inputs are all unchanged, ::sp::spec::fresh)

@@ -98,9 +98,14 @@ test pool-workers-default "without STACKPAD_JOBS the pool takes the cores it may
     list $env(OMP_NUM_THREADS) [expr {$n == [exec env -u OMP_NUM_THREADS nproc]}]
 } -result {1 1}
 
+test pool-signoff-report-alone "signoff -run 0 (the pool's report step) without the layout job's verdicts is refused" -body {
+    lassign [run_sp signoff $s4 -run 0] rc out
+    list $rc [regexp {signoff -run 0: no \S+/stacks/s4x4/layout/signoff_checks.tsv \(run 'stackpad signoff \S+ -benches \{\}' first\)} $out]
+} -result {1 1}
+
 test pool-flow-lists "measure's and the main job's lists: no shared run folder, every need earlier" -body {
     list [::sp::pool::validate [::sp::measure_jobs short]] [::sp::pool::validate [::sp::all_jobs long]] \
         [llength [::sp::measure_jobs short]]
-} -result {{} {} 42}
+} -result {{} {} 72}
 
 cleanupTests

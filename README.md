@@ -25,9 +25,12 @@ guard-ring failure of any block, or the check. The report is `build/report/spec.
 `STACKPAD_JOBS` workers (`make JOBS=N`; default the machine's cores): each job is one driver
 command (`bench stack_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff"`, `signoff ...`,
 `clamp_signoff ...`, `model ...`) in a process of its own with its run folders and its log
-`build/jobs/<id>.log`; a stack's sign-off runs after its schematic benches, the 4x4's and the
-clamp's after the central block (which redraws their layout folders), the views after their model
-and the comparison. One line per job as it starts and ends (`measure [ 12/23] RF1 s4x4 stack_hbm
+`build/jobs/<id>.log`; a stack's layout sign-off (layout, DRC, LVS, guard ring, extraction:
+`signoff STACK -benches ""`) runs first, then each extracted bench and corner, then its report
+(`signoff STACK -run 0`, from the verdicts the layout job kept and the results); the clamp's
+layout, each clamp bench per view and corner, then its pre/post rows (`clamp_signoff -run 0`);
+the 4x4's and the clamp's layout after the central block (which redraws their layout folders),
+the views after their model and the comparison. One line per job as it starts and ends (`measure [ 12/23] RF1 s4x4 stack_hbm
 schematic tt ss ff   41 s  ok  (11 left, 300 s elapsed)`); a failed job names its log, the jobs
 that need it are skipped and named, the others run on, and the run ends non-zero with the list.
 No two jobs may declare one run folder (refused before anything runs; lib/pool.tcl,
