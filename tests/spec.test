@@ -18,8 +18,7 @@ dict for {id fig} $brief {
     } -result $fig
     test reason-$id "a revised limit of $id carries its reason" -body {
         set r [dict get $table $id]
-        expr {[dict get $r limit] eq [dict get $r brief] || [string trim [dict get $r reason]] ne ""
-              || $id eq "hbm_peak"}
+        expr {[dict get $r limit] eq [dict get $r brief] || [string trim [dict get $r reason]] ne ""}
     } -result 1
 }
 
@@ -39,6 +38,19 @@ proc case {file} {
     }
     return $dst
 }
+# every row that the brief does not give as it stands (a limit that differs
+# from the brief's figure, or a row added without one) carries its reason
+test reason-added-rows "every changed or added row carries its written reason" -body {
+    set miss {}
+    dict for {id r} $table {
+        set added [string match {*row added*} [dict get $r brief]]
+        if {([dict get $r limit] ne [dict get $r brief] || $added) && [string trim [dict get $r reason]] eq ""} {
+            lappend miss $id
+        }
+    }
+    set miss
+} -result {}
+
 proc check_case {file} {
     set out [file join $::env(STACKPAD_BUILD) check [file rootname [file tail $file]].tsv]
     lassign [run_sp check -out $out [case $file]] rc msg

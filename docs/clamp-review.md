@@ -212,7 +212,7 @@ The worst samples go to the results (`dcpad_mc`, `clamp_mc`, corner tt) and pass
 |---|---|---|
 | clamp_hbm | 1.2 us, 0.5 ns max step, one deck per zap | 3 us, 0.1 ns, PNG |
 | clamp_tlp | 8 pulses 5..120 V | 30 pulses 4..120 V, PNG |
-| clamp_ftrig | max step 1 us / 5 ns / 0.5 ns (1 ms / 10 us / 100 ns) | 5x finer, PNGs |
+| clamp_ftrig | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us / 100 ns and glitch; 0.5 ns before issue 18) | 5x finer, PNGs |
 | clamp_leak | -40, 27, 85, 125 C | same |
 | clamp_mc | 8 samples | 40 samples |
 
