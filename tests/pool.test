@@ -106,6 +106,6 @@ test pool-signoff-report-alone "signoff -run 0 (the pool's report step) without 
 test pool-flow-lists "measure's and the main job's lists: no shared run folder, every need earlier" -body {
     list [::sp::pool::validate [::sp::measure_jobs short]] [::sp::pool::validate [::sp::all_jobs long]] \
         [llength [::sp::measure_jobs short]]
-} -result {{} {} 72}
+} -result {{} {} 76}
 
 cleanupTests

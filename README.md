@@ -28,7 +28,7 @@ command (`bench stack_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff"`, `s
 `build/jobs/<id>.log`; a stack's layout sign-off (layout, DRC, LVS, guard ring, extraction:
 `signoff STACK -benches ""`) runs first, then each extracted bench and corner, then its report
 (`signoff STACK -run 0`, from the verdicts the layout job kept and the results); the clamp's
-layout, each clamp bench per view and corner, then its pre/post rows (`clamp_signoff -run 0`);
+layout, each clamp bench per view and corner, then its pre/post rows (`clamp_signoff -run 0`); the mux slice's and the scan register's layouts, then their extracted benches;
 the 4x4's and the clamp's layout after the central block (which redraws their layout folders),
 the views after their model and the comparison. One line per job as it starts and ends (`measure [ 12/23] RF1 s4x4 stack_hbm
 schematic tt ss ff   41 s  ok  (11 left, 300 s elapsed)`); a failed job names its log, the jobs
