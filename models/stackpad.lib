@@ -12,6 +12,9 @@
 *   .lib stackpad.lib rf    S-parameters (stack_sp): the junctions of section
 *                            esd; the extracted metal's DC resistance floored
 *                            at 10 ohm, its AC resistance as extracted (below).
+*   .lib stackpad.lib dc    operating points at tight tolerances (stack_harm's
+*                            start): the junctions of section esd, the
+*                            extracted metal floored at 100 ohm (below).
 *   .lib stackpad.lib leak  reverse leakage over temperature
 *       p+/n-well junction : dpantenna (diodes.lib), fitted -15..1 V,
 *                            -40..125 C, per finger w x l, m = fingers.
@@ -49,8 +52,26 @@
 .param spd_rmin=10
 .endl rf
 
+.lib dc
+.lib stackpad.lib esd_junctions
+* The operating point of a large-signal bench at tight tolerances (stack_harm:
+* reltol 1e-5, abstol 1e-15, vntol 1e-9; issue 14, design review e).  At 27 C
+* a finger's p+/n-well junction near 0 V conducts 3 pS (24 pS for the 8-finger
+* diode) and the Newton matrix's rounding at a node beside a series
+* conductance G is about u x G / g relative (u = 1.1e-16): at the rf floor
+* (10 ohm, 0.1 S per extracted finger) 3.7e-6, within a factor of 3 of reltol
+* 1e-5, and the extracted long strings' operating point converged by chance or
+* not at all.  The DC currents in the metal are the tubs' leakage (at most
+* about 110 nA, 125 C): here each metal resistor is at least 100 ohm
+* (u x G / g = 3.7e-7), which moves a node by at most 11 uV at 125 C and
+* 1.2e-10 V at 27 C.  The bench removes the junction's own series resistance
+* for the operating point for the same reason (see stack/bench/harm.tcl).
+* Transients use section esd (the metal as extracted).
+.param spd_rmin=100
+.endl dc
+
 .lib esd_junctions
-* the junctions of sections esd and rf
+* the junctions of sections esd, rf and dc
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}

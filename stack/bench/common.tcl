@@ -11,13 +11,13 @@ proc ::sp::stackb::rundir {d bench view corner} {
 }
 
 # The deck lines every stack bench starts with: the kit corner sections, the
-# stack diode's model section (esd or leak, models/stackpad.lib), the stack
+# stack diode's model section (esd, rf, dc or leak, models/stackpad.lib), the stack
 # netlist and the temperature.
 proc ::sp::stackb::preamble {d corner view section {temp {}}} {
     set c [::sp::corners::get $corner]
     if {$temp eq ""} { set temp [dict get $c temp] }
-    if {$section ni {esd leak}} {
-        return -code error "model section '$section' (allowed: esd, leak)"
+    if {$section ni {esd rf dc leak}} {
+        return -code error "model section '$section' (allowed: esd, rf, dc, leak)"
     }
     return [list \
         [::sp::corners::spice $corner] \
@@ -50,7 +50,8 @@ namespace eval ::sp::stackb { variable ITL1 2000 }
 # device current in the stack (the tub at -40 C): the devices set the
 # operating point at every corner, and cpad_2g4 and rl_5g are the same at
 # 1e-23 S (docs/design-review.md f).  stack_leak states its own (1e-18 S);
-# stack_harm runs at ngspice's default (issue 14, open for it).
+# stack_harm its ::sp::stackb::GMIN_HARM (1e-22 S, the same reason: design
+# review e).
 namespace eval ::sp::stackb { variable GMIN_SP 1e-22 }
 
 # Operating-point start of a stack instantiated as Xdut whose pad and RET

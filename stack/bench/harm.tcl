@@ -2,19 +2,47 @@
 #
 # Bench (as the S-parameter bench, thesis Figure 22): 900 MHz single tone
 #   from a 50 ohm source, 50 ohm load, the stack in shunt at the pad.  Pad
-#   DC = VDD = RET = 3.3 V: the source's DC level is 3.3 V and the load
-#   returns to 3.3 V, so no DC flows; SUB = 0 V.  Available power P_av =
+#   DC = VDD = RET = 3.3 V above SUB = VSS: the source's DC level is the
+#   pad's and the load returns to it, so no DC flows.  Available power P_av =
 #   Vemf^2/(8*50) swept 10..30 dBm (short form 10, 15, 20, 23, 25, 30 dBm;
 #   long form 1 dB steps).  Harmonic k's power is the load's, |V_k(pad)|^2/(2*50).
-# Start: the operating point, solved first on its own at reltol 1e-5 with
-#   every string node started at 3.3 V (::sp::stackb::nodesets); the
-#   transient (reltol 1e-6) then starts from it (.ic on the string nodes at
-#   their solved voltages).  At reltol 1e-6 the long strings' operating point
-#   has no Newton solution (their floating mid-string nodes carry fA and
-#   ngspice falls back to a transient op, which the runner refuses; issue 14
-#   makes that operating point well-posed); the 4x4's figures are the same
-#   either way (34.39/40.52/30.92 dB before, see README).
-# Drive (issue 37): the source's EMF is 3.3 V + vamp*env(t)*sin(2 pi f0 t),
+# Operating point (issue 14; docs/design-review.md e, f), set by the devices
+#   as stack_sp's (stack/bench/sp.tcl), in both the operating point and the
+#   transient:
+#  * gmin GMIN_HARM = 1e-22 S (ngspice's default 1e-12 S drew 3.3 pA per tub
+#    and set the long strings' floating mid-nodes: the 4x4's sat 0.27 V and
+#    the 16x16's 1.7 V below the ends at 27 C); 3.3e-22 A per junction at
+#    3.3 V, below 0.2 % of the smallest device current of the stack (the
+#    tub's 1.7e-19 A at -40 C).  The figures are the same at 1e-23 S (design
+#    review e).
+#  * the deck's reference is the string's potential: pad DC = RET = node 0,
+#    SUB = -3.3 V (the same circuit; every source as before less 3.3 V; the
+#    report's pad voltages are above SUB as before).
+#  * every string node started at the ends' potential (::sp::stackb::nodesets),
+#    the DC iteration limit ::sp::stackb::ITL1.
+#  * the operating point is solved on its own (reltol HARM_OP_RELTOL = 1e-5,
+#    abstol 1e-15, vntol 1e-9) in model section dc (models/stackpad.lib: the
+#    extracted metal at least 100 ohm) and without the p+/n-well junctions'
+#    own series resistance (altermod rs=0 on HARM_OP_RS0, diodevdd_mod).
+#    Why: at 27 C a p+/n-well junction near 0 V conducts 24 pS (8 fingers; 3
+#    pS per extracted finger) and the rounding of the Newton matrix at a
+#    node beside a series conductance G is about u x G / g relative (u =
+#    1.1e-16): with the junction's rs (1.24 ohm, 0.8 S; 9.95 ohm per finger)
+#    or the extracted metal at 10 ohm that is 3.7e-6, within a factor of 3 of
+#    reltol 1e-5.  The long strings' operating point then converged by chance:
+#    the schematic 16x16 at tt in 381..1060 Newton iterations, one of its six
+#    decks only by gmin stepping; the extracted 12x12 and 16x16 at tt not at
+#    all (transient op, refused), with either reference.  Left out or floored,
+#    the same operating points take 11..36 iterations.  At the operating
+#    point these resistances carry the tubs' leakage only (1.2 pA per string
+#    at 27 C, at most about 110 nA at 125 C): leaving out rs moves a node by
+#    at most 0.14 uV, the 100 ohm metal floor by at most 11 uV (125 C).
+#  * the transient (reltol 1e-6, abstol 1e-15, vntol 1e-9, the same gmin) is
+#    the full model, section esd (the metal as extracted, the junctions' rs:
+#    the 10 ohm floor of section rf would act on the large-signal currents
+#    too), and starts from the operating point (.ic on the string nodes at
+#    their solved voltages; the other nodes solved around them).
+# Drive (issue 37): the source's EMF is the pad's DC + vamp*env(t)*sin(2 pi f0 t),
 #   an ideal behavioural source (B element; bench only).  env is exactly 0
 #   for the first HARM_HOLD = 1 period, rises as a raised cosine
 #   0.5*(1 - cos(pi (t - Th)/Tr)) over the next HARM_RAMP = 10 periods and
@@ -39,7 +67,7 @@
 #   steps, shortened transients), a full sine switched on after 1 period
 #   failed at its own onset (1 of 201).  Held at exactly the operating point
 #   the first steps change nothing and pass; the drive then starts at the
-#   maximum step with zero amplitude and zero slope (v(src) - 3.3 V grows as
+#   maximum step with zero amplitude and zero slope (v(src) - its DC grows as
 #   (t - Th)^3), and the envelope's slope is continuous at its end too, so
 #   nothing is switched: 0 of 201 levels (same screen) failed for every
 #   stack of the plan at tt ss ff, and 0 of 369 in the full bench at 0.5 dB
@@ -92,6 +120,63 @@ namespace eval ::sp::stackb {
     # 5121..8457 (the most at 30 dBm and ss: 12x12 8457, 16x16 8446); about
     # twice the largest.
     variable HARM_STEPS 20000
+    # gmin of the operating point and the transient (.options gmin; see the
+    # header) and the operating point's reltol (the transient's is 1e-6)
+    variable GMIN_HARM 1e-22
+    variable HARM_OP_RELTOL 1e-5
+    # kit junction models whose series resistance the operating point leaves
+    # out (see the header)
+    variable HARM_OP_RS0 diodevdd_mod
+}
+
+# The bench around stack d (instantiated as Xdut) without the model lines:
+# the drive (a parameter vamp), source and load, RET and SUB.  The deck's
+# reference is the string's potential (see the header): pad DC = RET = node
+# 0, SUB = -3.3 V.
+proc ::sp::stackb::harm_bench {d} {
+    variable HARM_F0; variable HARM_HOLD; variable HARM_RAMP
+    set T [expr {1.0/$HARM_F0}]
+    set th [format %.12e [expr {$HARM_HOLD*$T}]]
+    set tr [format %.12e [expr {$HARM_RAMP*$T}]]
+    set te [format %.12e [expr {($HARM_HOLD+$HARM_RAMP)*$T}]]
+    if {$HARM_RAMP > 0} {
+        set src "Bs src 0 V = vamp*(time < $th ? 0 : (time < $te ? 0.5*(1 - cos(pi*(time - $th)/$tr)) : 1))*sin(2*pi*$HARM_F0*time)"
+    } else {
+        set src "Vs src 0 dc 0 sin(0 {vamp} $HARM_F0[expr {$HARM_HOLD > 0 ? " $th" : ""}])"
+    }
+    return [list ".param vamp=1" $src "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 0" \
+        "Xdut pad sense ret sub [dict get $d name]" "Vret ret 0 0" "Vsub sub 0 -3.3"]
+}
+
+# The bench's operating point (see the header): deck dir/tag_op.sp, model
+# section dc without the p+/n-well junctions' series resistance, every
+# string node started at the ends' potential.  Writes dir/tag_op.csv (pad,
+# RET and every string node, volts above SUB) and returns the dict of the
+# string nodes' voltages in the deck's reference (string node -> volts).
+proc ::sp::stackb::harm_op {d corner view dir tag} {
+    variable GMIN_HARM; variable HARM_OP_RELTOL; variable HARM_OP_RS0
+    set c [::sp::corners::get $corner]
+    set nodes [string_nodes $d $view]
+    set op [list "* operating point of the harmonic bench, stack [dict get $d name], corner $corner, [dict get $c temp] C, view $view" \
+        {*}[preamble $d $corner $view dc] {*}[harm_bench $d] {*}[nodesets $d $view 0] \
+        ".options reltol=$HARM_OP_RELTOL gmin=$GMIN_HARM abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" \
+        {*}[lmap m $HARM_OP_RS0 {string cat "altermod $m rs=0"}] "op" \
+        "let vpad = v(pad)" "echo RESULT vpad \$&vpad >> ${tag}_op.rows"]
+    set i 0
+    foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i >> ${tag}_op.rows"; incr i }
+    lappend op "echo RESULT done 1 >> ${tag}_op.rows" ".endc" ".end"
+    set v [::sp::sim::run $dir ${tag}_op [join $op \n]]
+    set out [dict create]
+    set rows {}
+    set i 0
+    foreach n $nodes {
+        dict set out $n [dict get $v v$i]
+        lappend rows [list $n [format %.9g [expr {[dict get $v v$i] + 3.3}]]]
+        incr i
+    }
+    csv $dir/${tag}_op.csv {node v_V} [list [list pad [format %.9g [expr {[dict get $v vpad] + 3.3}]]] {ret 3.3} \
+        {*}[lsort -dictionary -index 0 $rows]]
+    return $out
 }
 
 # Run the harmonic deck of stack d at the powers plist (dBm); returns the
@@ -99,7 +184,7 @@ namespace eval ::sp::stackb {
 # hd2_hd3 settle) and writes dir/tag.csv (+ dir/tag.png when png is set).
 proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     variable HARM_F0; variable HARM_M; variable HARM_SETTLE; variable HARM_WIN
-    variable HARM_HOLD; variable HARM_RAMP; variable HARM_STEPS
+    variable HARM_HOLD; variable HARM_RAMP; variable HARM_STEPS; variable GMIN_HARM
     set name [dict get $d name]
     set c [::sp::corners::get $corner]
     set T [expr {1.0/$HARM_F0}]
@@ -107,32 +192,13 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     set t0 [expr {$HARM_HOLD+$HARM_RAMP}]
     set tstart [format %.12e [expr {($t0+$HARM_SETTLE)*$T}]]
     set tstop [format %.12e [expr {($t0+$HARM_SETTLE+$HARM_WIN)*$T}]]
-    # the drive (see the header)
-    set th [format %.12e [expr {$HARM_HOLD*$T}]]
-    set tr [format %.12e [expr {$HARM_RAMP*$T}]]
-    set te [format %.12e [expr {$t0*$T}]]
-    if {$HARM_RAMP > 0} {
-        set src "Bs src 0 V = 3.3 + vamp*(time < $th ? 0 : (time < $te ? 0.5*(1 - cos(pi*(time - $th)/$tr)) : 1))*sin(2*pi*$HARM_F0*time)"
-    } else {
-        set src "Vs src 0 dc 3.3 sin(3.3 {vamp} $HARM_F0[expr {$HARM_HOLD > 0 ? " $th" : ""}])"
-    }
-    set circuit [list {*}[preamble $d $corner $view esd] ".param vamp=1" $src \
-        "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 3.3" \
-        "Xdut pad sense ret 0 $name" "Vret ret 0 3.3"]
-    # the starting point (see the header)
-    set nodes [string_nodes $d $view]
-    set op [list "* operating point of the harmonic bench, stack $name, corner $corner, [dict get $c temp] C, view $view" \
-        {*}$circuit {*}[nodesets $d $view] ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" "op"]
-    set i 0
-    foreach n $nodes { lappend op "let v$i = v(xdut.$n)" "echo RESULT v$i \$&v$i >> ${tag}_op.rows"; incr i }
-    lappend op "echo RESULT done 1 >> ${tag}_op.rows" ".endc" ".end"
-    set v [::sp::sim::run $dir ${tag}_op [join $op \n]]
-    set ic {}
-    set i 0
-    foreach n $nodes { lappend ic "v(xdut.$n)=[dict get $v v$i]"; incr i }
-    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" {*}$circuit]
+    # the starting point (see the header): the operating point, then the
+    # transient from it (.ic on the string nodes), model section esd
+    set ic [lmap {n x} [harm_op $d $corner $view $dir $tag] {string cat "v(xdut.$n)=$x"}]
+    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" \
+        {*}[preamble $d $corner $view esd] {*}[harm_bench $d]]
     if {[llength $ic]} { lappend lines ".ic [join $ic { }]" }
-    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" ".control"
+    lappend lines ".options reltol=1e-6 gmin=$GMIN_HARM abstol=1e-15 vntol=1e-9" ".control"
     set files {}
     foreach p $plist {
         set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]
@@ -141,6 +207,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
         lappend lines "alterparam vamp=$vamp" "reset" \
             "tran $step $tstop $tstart $step" \
             "meas tran vmin min v(pad)" "meas tran vmax max v(pad)" \
+            "let vmin = vmin + 3.3" "let vmax = vmax + 3.3" \
             "echo PADV $p \$&vmin \$&vmax >> $tag.rows" \
             "linearize v(pad)" "wrdata $f v(pad)" "destroy all"
     }
@@ -205,7 +272,8 @@ proc ::sp::bench::stack_harm {d corner view form} {
     set res [::sp::stackb::harm_run $d $corner $view $dir harm $plist $dir/harm.png]
     set top [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
     set rep [list "harmonics of stack $name ([dict get $d file]), view $view, corner $corner, $temp C" \
-        "900 MHz, 50 ohm source and load, stack in shunt at the pad, pad DC = VDD = RET = 3.3 V, SUB = 0 V" \
+        "900 MHz, 50 ohm source and load, stack in shunt at the pad, pad DC = VDD = RET = 3.3 V above SUB" \
+        "operating point set by the devices: gmin $::sp::stackb::GMIN_HARM S (operating point and transient), reference at the string's potential, string nodes started at the ends' ($dir/harm_op.csv)" \
         "drive held at the operating point for $::sp::stackb::HARM_HOLD period(s), ramped in over $::sp::stackb::HARM_RAMP (raised cosine)" \
         "FFT: rectangular window over 20 settled periods (after 40 at full drive), T/256 grid; floor = largest non-harmonic bin" \
         "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB; resolution $::sp::stackb::HARM_RES dB)" "" \
@@ -217,10 +285,16 @@ proc ::sp::bench::stack_harm {d corner view form} {
             [dict get $r P4_dBm] [dict get $r P5_dBm] [dict get $r floor_dBm] \
             [dict get $r hd2_hd3_dB] [dict get $r settle_dB] [dict get $r vpad_min] [dict get $r vpad_max]]
     }
-    # deterministic matching: backward string wider by a percent (Table 7)
+    # deterministic matching: backward string wider by a percent (Table 7);
+    # a netlist change, so schematic view only (the layout draws the
+    # symmetric stack: an asymmetric one has no extracted netlist)
+    if {$view ne "schematic"} { set alist {} }
     set arows {}
     lappend rep "" "width asymmetry (backward string wider), $HARM_TOP dBm ($dir/asym.csv):" \
         [format "  %-8s %-10s %8s %8s %8s" asym_% finger_w_bwd P2 P3 HD3-HD2]
+    if {![llength $alist]} {
+        lappend rep "  (schematic view only: the layout draws the symmetric stack, an asymmetric one has no $view netlist)"
+    }
     foreach a $alist {
         set da [::sp::stackb::asym $d $a]
         set ra [::sp::stackb::harm_run $da $corner $view $dir asym_[dict get $da name] [list $HARM_TOP]]
