@@ -11,6 +11,8 @@
 # and within 1e-4 of them at reltol 1e-4, ten times tighter than the bench's
 # (ngspice's default 1e-3; at 125 C the nodes sag by volts and the tighter
 # Newton tolerance moves cpad_2g4 by 0.002 fF).
+# The harmonic bench's operating point on the same netlist (three orders,
+# gmin 1e-23 S) and its transient at 23 dBm at tt (below).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_sp_op]
@@ -101,5 +103,51 @@ test sp-op-deck-reltol "the reltol knob reached the deck" -body {
     set fh [open [file join $env(STACKPAD_BUILD) stacks s16x16 sp_extracted_tt sp.sp]]; set t [read $fh]; close $fh
     regexp -line {^\.option reltol=1e-4$} $t
 } -result 1
+
+# The harmonic bench's operating point (stack/bench/harm.tcl: reltol 1e-5,
+# abstol 1e-15, model section dc without the p+/n-well rs) on the same
+# extracted 16x16: it converges in every element order and at gmin 1e-23 S,
+# and the string nodes agree within 10 uV (measured: at most 5 uV at tt and
+# 3 uV at ff across five orders; the old bench's operating point fell back to
+# a transient op at tt and ff).
+proc harmop16 {corner tag} {
+    ::sp::stackb::harm_op $::d16 $corner extracted [file join $::env(STACKPAD_BUILD) harm_op_$corner $tag] harm
+}
+foreach corner {tt ss ff} {
+    test harm-op-order-$corner "extracted 16x16 at $corner: the harmonic bench's operating point in three element orders and at gmin 1e-23 S" -body {
+        set base [harmop16 $corner base]
+        set dv {}
+        foreach seed {1 2 3} {
+            set orig [shuffle $ext $seed]
+            set r [catch {harmop16 $corner s$seed} v]
+            restore $ext $orig
+            if {$r} { return "order $seed: $v" }
+            lappend dv [tcl::mathfunc::max {*}[lmap {n x} $v {expr {abs($x - [dict get $base $n])}}]]
+        }
+        set g $::sp::stackb::GMIN_HARM
+        set ::sp::stackb::GMIN_HARM [format %g [expr {$g / 10.0}]]
+        set r [catch {harmop16 $corner g10} v]
+        set ::sp::stackb::GMIN_HARM $g
+        if {$r} { return "gmin: $v" }
+        lappend dv [tcl::mathfunc::max {*}[lmap {n x} $v {expr {abs($x - [dict get $base $n])}}]]
+        puts "extracted 16x16 $corner, harmonic bench's operating point: largest node change in three orders and at gmin/10: $dv V"
+        list [dict size $base] [lmap x $dv {expr {$x <= 1e-5}}]
+    } -result {30 {1 1 1 1}}
+}
+
+# The harmonic bench's transient on the extracted 16x16 at tt (one level, the
+# row's 23 dBm): it starts from that operating point in section esd (the
+# metal as extracted) and converges (the old bench's operating point fell
+# back to a transient op here, which the runner refuses).
+test harm-extracted-tt "extracted 16x16 at tt: the harmonic bench's transient at 23 dBm converges from its operating point" -body {
+    set dir [file join $env(STACKPAD_BUILD) harm_ext_tt]
+    set r [::sp::stackb::harm_run $d16 tt extracted $dir harm [list $::sp::stackb::HARM_TOP]]
+    set h [dict get [lindex $r 0] hd2_hd3_dB]
+    set s [dict get [lindex $r 0] settle_dB]
+    puts "extracted 16x16 tt: hd2_hd3 at $::sp::stackb::HARM_TOP dBm $h dB (settle $s dB)"
+    set fh [open $dir/harm.sp]; set t [read $fh]; close $fh
+    list [string is double -strict $h] [expr {$s <= $::sp::stackb::HARM_RES}] [regexp -line {stackpad\.lib esd$} $t] \
+        [regexp -line {^\.ic } $t]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -18,6 +18,11 @@
 #    at 3.3 V and the -40 C junctions (133.69 / 109.36 / 109.16 fF) within
 #    0.1 %.  (At the default gmin the benches reported 139.1 / 118.8 /
 #    119.3 fF.)
+# The harmonic bench (stack/bench/harm.tcl) solves the same operating point on
+# its own, at reltol 1e-5 (section dc, without the p+/n-well rs, design
+# review e): every string node of the 16x16 within 1e-4 V of stack_sp's
+# (whose Newton test at reltol 1e-3 resolves these nodes, 0.1 V from the
+# ends, to 1e-4 V; measured 9 uV at tt, 2 uV at ff).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_trend]
@@ -100,6 +105,26 @@ test trend-op "the 16x16's operating point: the devices' sag at tt, the ends' po
     list [llength $nodes] [expr {3.3 - $low > 0.05 && 3.3 - $low < 0.2}] [expr {$jmin > -0.0807}] \
         [expr {$dff < 1e-3}]
 } -result {30 1 1 1}
+
+test trend-harm-op "the harmonic bench's operating point is the S-parameter bench's (16x16 at tt and ff)" -body {
+    trend tt
+    set d [::sp::input::read_stack [file join $::cases stacks s16x16.stack]]
+    set out {}
+    foreach corner {tt ff} {
+        set sp [op s16x16 $corner]
+        set dir [file join $::env(STACKPAD_BUILD) harm_op_$corner]
+        ::sp::stackb::harm_op $d $corner schematic $dir harm
+        lassign [::sp::stackb::read_csv $dir/harm_op.csv] hdr rows
+        set dv 0
+        foreach r $rows {
+            lassign $r n v
+            if {$n ne "pad"} { set dv [expr {max($dv, abs($v - [dict get $sp $n]))}] }
+        }
+        puts [format "16x16 %s: harmonic bench's operating point within %.3g V of stack_sp's" $corner $dv]
+        lappend out [llength $rows] [expr {$dv < 1e-4}]
+    }
+    return $out
+} -result {32 1 32 1}
 
 test trend-deck "the sp decks state the bench's operating point: gmin 1e-22 S, reference at the string's potential, section rf" -body {
     trend tt
