@@ -235,7 +235,7 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 | `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png`, `op.csv` (operating point: string nodes, volts above SUB) |
 | `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (peak I, energy per junction), long: `hbm_sweep.csv` |
 | `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`, the tub junctions' currents `tlp_<w>ns_tubs.csv` (issue 14 item 4); `::sp::tlp::sweep` is reusable for any DUT |
-| `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %) |
+| `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %, schematic view), `harm_op.csv` (operating point: string nodes, volts above SUB) |
 | `stack_leak` | leak_27 (27 C), leak_125 (125 C) | `leak.csv`, `leak.png` |
 
 `stack_sp`'s operating point is the devices' (issue 14, design review f): gmin 1e-22 S (below
@@ -250,6 +250,14 @@ at gmin 1e-23 S (tt, ss, ff), and within 1e-4 at reltol 1e-4.
 (raised cosine) before the 40 settling periods and the 20-period window: a sine switched on at
 full amplitude could collapse the transient's first femtosecond steps at a tub node (issue 37;
 header of `stack/bench/harm.tcl`). It resolves hd2_hd3 to 0.05 dB.
+Its operating point is the devices' too (issue 14, design review e): gmin 1e-22 S in the
+operating point and the transient, the deck's reference at the string's potential, every string
+node started at the ends'. The operating point is solved on its own at reltol 1e-5 in model
+section `dc` (the extracted metal at least 100 ohm) without the p+/n-well junctions' series
+resistance - at 27 C their conductance beside the junctions' 24 pS put the Newton matrix's
+rounding within a factor of 3 of that tolerance - and the transient (section `esd`, the full
+model) starts from it. `harm_op.csv` holds it (volts above SUB). The width-asymmetry sweep runs on
+the schematic view only.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 

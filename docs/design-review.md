@@ -201,6 +201,100 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   SUB) at levels picked by the amplitude's last digits (16x16, 21 dBm at tt). hd2_hd3 at
   23 dBm moved by at most 0.005 dB for every stack and corner, at the other short-form
   levels by at most 0.02 dB (resolution 0.05 dB).
+- Operating point (issue 14, item 1; header of `stack/bench/harm.tcl`): the devices', as the
+  S-parameter bench's (section f), in the operating point and in the transient. Below.
+
+**What was wrong (issue 14).** The harmonic bench solved its operating point and ran its
+transient at ngspice's default gmin (1e-12 S) with the 3.3 V reference (pad = RET = 3.3 V,
+SUB = node 0). gmin set the string nodes it started from: the 4x4's middle node 0.27 V below the
+string ends at 27 C, the 16x16's lowest 1.74 V below at 27 C and 3.19 V below (0.11 V above SUB)
+at -40 C, where the devices put them 0.11 V and 0.14 mV below (section f). On the extracted view
+the operating point had no DC solution at tt and ff (every stack: ngspice fell back to a
+transient op, which the runner refuses); only ss ran.
+
+**The operating point now.**
+
+- gmin 1e-22 S (`::sp::stackb::GMIN_HARM`) in the operating point and the transient: 3.3e-22 A
+  per junction at 3.3 V, below 0.2 % of the smallest device current (the tub at -40 C), as
+  section f. The deck's reference is the string's potential (pad DC = RET = node 0, SUB = -3.3 V;
+  the same circuit, every source less 3.3 V; the report's pad voltages stay above SUB); every
+  string node is started at the ends' potential.
+- The operating point is solved on its own at the bench's tolerances (reltol 1e-5, abstol
+  1e-15, vntol 1e-9), in model section `dc` (`models/stackpad.lib`: the extracted metal at least
+  100 ohm) and without the p+/n-well junction's own series resistance (`altermod diodevdd_mod
+  rs=0`). At 27 C such a junction near 0 V conducts 24 pS (3 pS per extracted finger), and the
+  rounding of ngspice's Newton matrix at a node beside a series conductance G is about u x G / g
+  relative (u = 1.1e-16): with the kit's rs (1.24 ohm per 8-finger diode, 0.8 S; 9.95 ohm per
+  finger) or the metal at section rf's 10 ohm floor that is 3.7e-6, within a factor of 3 of
+  reltol 1e-5. With only gmin and the reference changed, the schematic 16x16 at tt then took
+  381..1060 Newton iterations (one of its six decks converged only by gmin stepping), the
+  extracted 12x12 and 16x16 at tt none (transient op); the schematic 16x16 converged in 14
+  iterations with rs ten times larger or left out, and in none with it a tenth. These resistances
+  carry the tubs' leakage only (1.2 pA per string at 27 C, at most about 110 nA at 125 C):
+  leaving out rs moves a node by at most 0.14 uV, the 100 ohm floor by at most 11 uV (125 C).
+  Every operating point of the bench now takes 11..37 Newton iterations (schematic, the 90 decks
+  of the long form: 13..14 / 34..37 / 11..12 at tt / ss / ff; the old bench's 20..421), and
+  no gmin or source stepping.
+- The transient is the full model (section `esd`: the metal as extracted, the junctions' rs;
+  section rf's 10 ohm floor would act on the large-signal currents), at reltol 1e-6, abstol
+  1e-15, vntol 1e-9 as before, and starts from the operating point (`.ic` on the string nodes).
+- The operating point is stack_sp's: every string node of the 16x16 within 9 uV (tt) and 2 uV
+  (ff) of `stack_sp`'s `op.csv` (within 0.5 mV at ss, where stack_sp's Newton test at reltol
+  1e-3 resolves the nodes that sag by volts to millivolts); `tests/stack_trend.test`.
+
+hd2_hd3 at 23 dBm (the row; short form, schematic view unless stated), before (main at
+b4978a5: default gmin, 3.3 V reference) and now:
+
+| stack | corner | before (dB) | now (dB) | change | now, gmin 1e-23 S | extracted, before | extracted, now |
+|---|---|---|---|---|---|---|---|
+| 4x4 | tt 27 C | 34.41 | 34.40 | -0.009 | 34.41 | no DC solution | 33.18 |
+| 4x4 | ss 125 C | 40.51 | 40.50 | -0.001 | 40.51 | 38.53 | 38.54 |
+| 4x4 | ff -40 C | 30.92 | 30.92 | -0.004 | 30.92 | no DC solution | 29.93 |
+| 12x12 | tt 27 C | -1.153 | -1.164 | -0.010 | -1.163 | no DC solution | -1.173 |
+| 12x12 | ss 125 C | -1.512 | -1.512 | 0.000 | -1.512 | -1.514 | -1.514 |
+| 12x12 | ff -40 C | -0.914 | -0.931 | -0.017 | -0.931 | no DC solution | -0.950 |
+| 16x16 | tt 27 C | -1.152 | -1.164 | -0.012 | -1.165 | no DC solution | -1.175 |
+| 16x16 | ss 125 C | -1.513 | -1.513 | 0.000 | -1.513 | -1.517 | -1.517 |
+| 16x16 | ff -40 C | -0.915 | -0.933 | -0.018 | -0.933 | no DC solution | -0.953 |
+
+Every change of the row is below the bench's resolution (0.05 dB), although the strings' middle
+nodes sit elsewhere through the FFT window (window mean above SUB, before / now: 4x4 at tt
+3.58 / 3.30 V; 16x16 at tt 2.45 / 3.20 V, at ff 1.22 / 3.31 V): at 23 dBm the 4x4's strings conduct
+and the longer stacks' pad tub clamps (section "Harmonics against series count" of
+docs/stack-comparison.md), and neither depends on the middle nodes' bias. Below the row's level it
+does: at 10..20 dBm no stack conducts and HD2 comes from the tubs' C(V) at the string nodes' bias,
+which the operating point sets. There, at tt and ff, P2 rises by up to 5.2 dB (4x4 at ff, 10 dBm:
+-66.95 to -61.77 dBm; the 12x12 and 16x16 by 0.2..2.8 dB) and hd2_hd3 falls by up to 5.3 dB; at ss
+(the default gmin's 3.3 pA small beside the tubs' nanoamperes) nothing moves, and from 25 dBm up
+nothing moves by more than 0.003 dB.
+
+**gmin a decade lower.** At 1e-23 S no string node of the operating point moves by more than
+0.24 uV (ff; 0 at tt and ss, at the printed six digits) - the 0.2 % of the -40 C offsets the gmin
+current stands for - and hd2_hd3 at no level of the short form by more than 0.013 dB (the 4x4
+at 23 dBm and tt, where the figure's own settling, settle_dB, is 0.009 dB; every other level and
+stack within 0.005 dB, the long stacks at 23 dBm within 0.0003 dB). Between 1e-23 and 1e-24 S the
+same figures move by up to 0.010 dB, of either sign, and from 1e-20 to 1e-25 S the 4x4's 23 dBm
+figure at tt scatters over 34.390..34.409 dB without a trend: the transient's numerical scatter, a
+quarter of the resolution. On the extracted view (short form, every stack and corner) the figures
+at 1e-23 S are those at 1e-22 S within ${EXT_G} dB. `tests/harm_ramp.test` repeats it for the 4x4
+and 16x16 at tt and ff (operating point within 1 uV, hd2_hd3 within half the resolution);
+`tests/stack_sp_op.test` the extracted 16x16's operating point in three element orders and at
+1e-23 S (within 5 uV) and its transient at 23 dBm (tt).
+
+**Convergence.** Every stack of tile/tile.plan at tt, ss and ff, schematic view, short form and
+the long form's level sweep (10..30 dBm in 1 dB steps, with the width-asymmetry sweep's nine
+decks), and the extracted view in the short and long forms: every operating point converges by
+Newton from its start (no gmin or source stepping, no transient op) and every transient runs
+to the end (no timestep collapse), under the bench's step limit.
+
+**Extracted view.** The bench runs there now (the width-asymmetry sweep is a netlist change and
+runs on the schematic view only: an asymmetric stack has no layout). The extracted 4x4 at ff
+-40 C gives hd2_hd3 = 29.93 dB, below the 30 dB limit (33.18 / 38.54 dB at tt / ss; schematic
+30.92 dB): P3 is 0.62 dB lower (-5.06 against -4.44 dBm) and P2 0.37 dB higher (-34.99 against
+-35.36 dBm) than on the schematic view (not isolated; the likely cause is the drawn wiring's
+resistance in series with the conducting strings, about 2.4 ohm per string, docs/layout.md). The
+figure is the same at gmin 1e-23 S and its settling is 0.000 dB. The sign-off does not run stack_harm
+(spec/open.tsv, signoff.extracted.*, issue 15 item 4); this is what it will find there.
 
 ## f. The capacitance trend
 
@@ -327,8 +421,10 @@ the tubs' nanoamperes pull each string's far nodes down to SUB (a real nonlinear
 tighter Newton tolerance moves cpad_2g4 by at most 0.008 fF (0.005 %). The operating point takes
 10 / 12 / 33 Newton iterations (extracted 16x16 at ff / tt / ss; 920 at ff before).
 `tests/stack_sp_op.test` repeats the extracted 16x16's rows (three orders, 1e-23 S, reltol 1e-4)
-in every `make test`. The harmonic bench (`stack_harm`) still runs at ngspice's default gmin with
-the 3.3 V reference (issue 14, item 1, open for it); `stack_leak` at its own gmin 1e-18 S.
+in every `make test`. The harmonic bench (`stack_harm`) runs at the same operating point (gmin
+1e-22 S, the string's reference, the nodes started at the ends'), solved at its tighter
+tolerances in section `dc` without the p+/n-well rs (section e); `stack_leak` at its own gmin
+1e-18 S.
 
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
