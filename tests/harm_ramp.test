@@ -25,8 +25,8 @@
 #    (the most transient points per level and the slowest: 16x16 and 12x12 at
 #    ss, measured for issue 37), converges level by level within the bench's
 #    step limit HARM_STEPS, which every transient of the deck states.
-# About 60 s on one core (4x4 twice 2 s, the gmin pairs 25 s, the 16x16
-# sweep 25 s).
+# About 50 s on one core (the gmin pairs 25 s, the 4x4's ramp and sine 4 s,
+# the 16x16 sweep 20 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) harm_ramp]
