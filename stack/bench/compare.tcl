@@ -32,7 +32,8 @@ proc ::sp::stackb::compare {form out} {
     set temp [dict get [::sp::corners::get $corner] temp]
     # long stacks barely conduct at 20 dBm: their floating internal nodes
     # take hundreds of periods to find their DC level (12x12: P2 moves
-    # 0.4 dB between 40 and 400 settling periods; the 4x4 < 0.02 dB)
+    # 0.1 dB between 40 and 400 settling periods from the devices' operating
+    # point, 0.4 dB from the default gmin's; the 4x4 < 0.02 dB)
     variable HARM_SETTLE
     set keep $HARM_SETTLE
     set HARM_SETTLE 400

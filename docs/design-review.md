@@ -276,7 +276,7 @@ stack within 0.005 dB, the long stacks at 23 dBm within 0.0003 dB). Between 1e-2
 same figures move by up to 0.010 dB, of either sign, and from 1e-20 to 1e-25 S the 4x4's 23 dBm
 figure at tt scatters over 34.390..34.409 dB without a trend: the transient's numerical scatter, a
 quarter of the resolution. On the extracted view (short form, every stack and corner) the figures
-at 1e-23 S are those at 1e-22 S within ${EXT_G} dB. `tests/harm_ramp.test` repeats it for the 4x4
+at 1e-23 S are those at 1e-22 S within 0.008 dB. `tests/harm_ramp.test` repeats it for the 4x4
 and 16x16 at tt and ff (operating point within 1 uV, hd2_hd3 within half the resolution);
 `tests/stack_sp_op.test` the extracted 16x16's operating point in three element orders and at
 1e-23 S (within 5 uV) and its transient at 23 dBm (tt).
