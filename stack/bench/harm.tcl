@@ -33,7 +33,7 @@
 #    the schematic 16x16 at tt in 381..1060 Newton iterations, one of its six
 #    decks only by gmin stepping; the extracted 12x12 and 16x16 at tt not at
 #    all (transient op, refused), with either reference.  Left out or floored,
-#    the same operating points take 11..36 iterations.  At the operating
+#    the same operating points take 11..37 iterations.  At the operating
 #    point these resistances carry the tubs' leakage only (1.2 pA per string
 #    at 27 C, at most about 110 nA at 125 C): leaving out rs moves a node by
 #    at most 0.14 uV, the 100 ohm metal floor by at most 11 uV (125 C).
