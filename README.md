@@ -218,7 +218,9 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 
 The harmonic bench's long-form level sweep (10..30 dBm in 1 dB steps) of the plan's longest
 stack at its worst corner (16x16 at ss 125 C) runs in `make test` too, under the bench's step
-limit (`tests/harm_ramp.test`, about 20 s).
+limit (`tests/harm_ramp.test`, about 20 s), and so does the extracted clamp's long-form TLP at ff
+(30 amplitudes, the width and corner that failed in `make`; `tests/clamp_tlp_ext.test`, about
+4 min): a failure that only the long form meets does not wait for the next `make` (issue 37).
 
 `clamp_leak` has one form. Characterisation without spec rows (`stack_tlp`, `clamp_tlp`,
 `mux_inject`, `mux_load`, `scan_standby`, `scan_hold`, the thesis comparison) runs in `make`
