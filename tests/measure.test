@@ -68,7 +68,6 @@ proc drift_first {lines} {
     set q [expr {[info exists fp] ? pow(10.0, -[string length $fp]) : 1.0}]
     set ::drifted [list {*}[lrange $f 2 5] $m [format %.[expr {[info exists fp] ? [string length $fp] : 0}]f [expr {$m + $q}]]]
     lset f 6 [lindex $::drifted end]
-    lset f 8 [lindex $::drifted end]
     return [lreplace $lines $i $i [join $f \t]]
 }
 
