@@ -315,17 +315,20 @@ prints a line as it starts (`-> model s4x4 tt: DC I-V`) and as it ends (`<- ... 
 
 ## Time
 
+`make` from a clean clone with an empty home folder (2026-12-17, a26c767; the commits after it change
+docs, committed data and tests only): **61 min 1 s on 2 cores** (`HOME=$(mktemp -d) taskset -c 0,1
+make`: the pool's 2 workers; 101 min of CPU), exit 0, spec check 140 rows, 25 listed in spec/open.tsv,
+0 failing or missing, and `git status` clean afterwards; 28 min 35 s on 4 cores (`taskset -c 2-5`,
+95 min of CPU). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and failed (issue 37).
+
 `make test` from a clean clone, pinned to 2 cores with an empty home folder
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16), last measured on 2161614:
-36 min 24 s, 232 tests (231 passed, 1 failed: that commit's stack_sp at gmin 1e-17 S found no
-operating point for the extracted 16x16 at tt; the change was reverted in 7faa8b2, whose
-stack_sp passes on the same extracted netlist), the home folder still empty afterwards. The
-test files run on two workers: measure.test (every spec row, short forms, with every block's
-sign-off: two DRC decks, netgen and the kit's LVS) takes 35 min 26 s on one of them and sets
-the time; the other files take about 18 min on the other (the longest: clamp_layout about
-5 min, mux_layout, layout_stack and scan_fault 2-3 min each). Inside measure.test the extracted
-clamp's `clamp_ftrig` is the longest step (about 160 s per corner). Earlier clean-clone runs:
-65c897a 33 min 0 s (222 passed), 465591c 26 min 32 s (206 passed).
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17, bfe171c): **24 min 14 s,
+24 min 16 s and 23 min 13 s** in three clean clones on separate core pairs (two side by side, the
+third beside them), each 326 passed, 0 failed, the brief check 0 problems with the measured report,
+the home folder empty afterwards. The test files run as jobs of the pool on two workers; measure.test
+(every spec row, short forms, with every block's sign-off: two DRC decks, netgen and the kit's LVS)
+runs its own 76 jobs on two workers beside them (about 24 min of the run). Earlier: 2161614 36 min
+24 s (serial measure), 65c897a 33 min 0 s, 465591c 26 min 32 s.
 
 Stack block (issue 3), measured with `taskset -c 0,1` (2 cores): `TESTS='stack_*.test'` takes
 about 40 s (the five short stack benches of the 4x4 at tt/ss/ff about 30 s, the planted fault 6 s,
