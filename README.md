@@ -37,6 +37,13 @@ No two jobs may declare one run folder (refused before anything runs; lib/pool.t
 tests/pool.test). Processes rather than a generated Makefile: a job is exactly the command a
 designer would type, and its exit code and log are its verdict.
 
+Measured side by side on one clean clone (53a5d3e, the 8-core machine otherwise idle, 2026-12-17):
+`stackpad measure -form short` (76 jobs: every block's sign-off and every spec row) took **22 min
+35 s with STACKPAD_JOBS=1 and 3 min 3 s with STACKPAD_JOBS=8: 7.4x on 8 cores**; the two reports
+`build/report/spec.tsv` are identical byte for byte (140 rows). The longest chain with 8 workers is
+the 16x16's layout sign-off then its extracted HBM bench (about 50 + 105 s); the largest job's
+peak memory is 0.57 GB (`/usr/bin/time -v`, the largest child process).
+
 `make test` runs the same `stackpad measure` in its short form (tests/measure.test) beside the
 planted-fault and unit tests, prints `spec/open.tsv` just before its closing `N passed, N failed`
 line and leaves the combined report of all non-fault rows at `build/report/spec.tsv`.
