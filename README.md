@@ -327,7 +327,8 @@ docs, committed data and tests only): **61 min 1 s on 2 cores** (`HOME=$(mktemp 
 make`: the pool's 2 workers; 101 min of CPU), exit 0, spec check 140 rows, 25 listed in spec/open.tsv,
 0 failing or missing, and `git status` clean afterwards; 28 min 35 s on 4 cores (`taskset -c 2-5`,
 95 min of CPU); **15 min 20 s on all 8 cores** (4509623, the machine otherwise idle, 90 min of CPU), exit 0,
-the same spec check, `git status` clean. The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
+the same spec check, `git status` clean; its report is identical byte for byte to the 2- and 4-core
+runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
 `make test` from a clean clone, pinned to 2 cores with an empty home folder
