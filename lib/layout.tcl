@@ -700,7 +700,7 @@ proc ::sp::cmd_pex {argv} {
 # build/stacks/<name>/layout/signoff.md.  Exit code non-zero when a check
 # (DRC, LVS, guard ring) fails; spec rows are judged by 'stackpad check'.
 proc ::sp::cmd_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff} benches {stack_sp stack_leak stack_hbm} deck both run 1}]
+    set o [::sp::opts $argv {form short corners {tt ss ff} benches default deck both run 1}]
     if {[llength [dict get $o args]] != 1} {
         return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
     }
@@ -747,6 +747,7 @@ proc ::sp::cmd_signoff {argv} {
     set rows {}
     # (-benches "" or {} from a shell: none)
     set benches [lsearch -all -inline -not [concat {*}[dict get $o benches]] {}]
+    if {$benches eq "default"} { set benches [::sp::extracted_benches [dict get $tg d]] }
     foreach b [expr {[dict get $o run] ? $benches : {}}] {
         foreach view {schematic extracted} {
             # the schematic view only where no fresh result is there (one
@@ -763,7 +764,7 @@ proc ::sp::cmd_signoff {argv} {
             }
         }
     }
-    ::sp::layout::report $tg $info $rep [dict get $o corners] $fails [expr {[clock seconds]-$t0}]
+    ::sp::layout::report $tg $info $rep [dict get $o corners] $benches $fails [expr {[clock seconds]-$t0}]
     if {[llength $fails]} {
         foreach f $fails { puts stderr "  $f" }
         return -code error "signoff of $name failed ([llength $fails] item(s), see [file join [dict get $tg dir] signoff.md])"
@@ -784,7 +785,7 @@ proc ::sp::layout::results {name bench view corner} {
     return $r
 }
 
-proc ::sp::layout::report {tg info rep corners fails secs} {
+proc ::sp::layout::report {tg info rep corners benches fails secs} {
     set name [dict get $tg name]
     set dir [dict get $tg dir]
     set R [dict get $info rules]
@@ -812,7 +813,7 @@ proc ::sp::layout::report {tg info rep corners fails secs} {
     }
     lappend L "" "## Pre- against post-layout" ""
     lappend L "| param | corner | schematic | extracted | change |" "|---|---|---|---|---|"
-    foreach b {stack_sp stack_leak stack_hbm} {
+    foreach b $benches {
         foreach c $corners {
             set s [results $name $b schematic $c]
             set e [results $name $b extracted $c]
