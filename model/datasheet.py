@@ -247,6 +247,51 @@ def main(meta_path, out):
     else:
         md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
 
+    # issue 15: hd2_hd3 on both views, the asymmetry at which the row fails
+    # (the schematic's width sweep) and the strings' asymmetry the
+    # extraction shows (layout/strings.tsv, ::sp::layout::strings)
+    arows = []
+    for c in corners:
+        hd = {}
+        for view in ("schematic", "extracted"):
+            p = os.path.join(sd, f"harm_{view}_{c}", "report.txt")
+            m = None
+            if os.path.exists(p):
+                with open(p) as fh:
+                    m = re.search(r"^hd2_hd3 at [0-9.]+ dBm = ([-0-9.]+) dB", fh.read(), re.M)
+            hd[view] = m.group(1) if m else MISSING
+        af = os.path.join(sd, f"harm_schematic_{c}", "asym_fail.csv")
+        fail = MISSING
+        if os.path.exists(af):
+            with open(af) as fh:
+                r = next(csv.DictReader(fh))
+            a = float(r["asym_fail_pct"])
+            fail = {"at": f"{a:.2f} %", "below": "fails at 0 %", "above": f"> {a:g} % (passes the sweep)"}[r["kind"]]
+        arows.append(f"| {c} ({temps[c]} C) | {hd['schematic']} | {hd['extracted']} | {fail} |")
+    md += ["### Harmonics and the strings' asymmetry", "",
+           "hd2_hd3 (HD3 - HD2 at 23 dBm, limit >= 30 dB) on both views, and the backward string's width "
+           "asymmetry at which the row fails on the schematic view (stack_harm's sweep 0..8 %, linear between "
+           "its points; thesis Table 7: 0.86 %).", "",
+           "| corner | schematic (dB) | extracted (dB) | row fails at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
+    st = os.path.join(sd, "layout", "strings.tsv")
+    if os.path.exists(st):
+        srs = {r["string"]: r for r in read_tsv(st)}
+        md += ["Wiring of each string from the extraction (metal and vias between the string's ends, diodes "
+               "shorted; capacitance of the string's metal; `tclsh stackpad strings`, docs/layout.md):", "",
+               "| string | wiring R (ohm) | wiring C (fF) |", "|---|---|---|"]
+        for k in ("forward", "backward"):
+            if k in srs:
+                md.append(f"| {k} | {fnum(srs[k]['r_ohm'])} | {fnum(srs[k]['c_fF'])} |")
+        if "forward" in srs and "backward" in srs:
+            rf, rb = float(srs["forward"]["r_ohm"]), float(srs["backward"]["r_ohm"])
+            cf, cb = float(srs["forward"]["c_fF"]), float(srs["backward"]["c_fF"])
+            md += ["", f"Forward against backward: R differs by {abs(rf - rb) / max(rf, rb) * 100:.1f} %, C by "
+                   f"{abs(cf - cb) / max(cf, cb) * 100:.1f} % of the wiring's own value; the extracted view's "
+                   "hd2_hd3 above includes this asymmetry."]
+        md.append("")
+    else:
+        md += [f"Wiring R and C of each string: {MISSING} (no layout/strings.tsv: `tclsh stackpad strings` not run).", ""]
+
     # ------------------------------------------------------------ thesis comparison
     md += ["## Thesis comparison (mehmood2013; comparison only, never a pass mark)", ""]
     cmp_rows = []

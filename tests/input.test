@@ -2,16 +2,20 @@
 # one is refused with the expected message, and nothing is written.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# the thesis stacks: 8 fingers of 23.12 um; the three-series candidate of
+# issue 15: 8 fingers of 20 um
 foreach f [lsort [glob -directory $cases/stacks *.stack]] {
-    test good-[file tail $f] "thesis stack [file tail $f] validates" -body {
+    set want [expr {[file tail $f] eq "s3x3.stack" ? {3 8 20 1} : "[string range [file rootname [file tail $f]] 1 [string first x [file tail $f]]-1] 8 23.12 1"}]
+    test good-[file tail $f] "stack [file tail $f] validates" -body {
         set d [::sp::input::read_stack $f]
-        list [dict get $d fingers] [dict get $d finger_w] [expr {[dict get $d name] eq [file rootname [file tail $f]]}]
-    } -result {8 23.12 1}
+        list [dict get $d series] [dict get $d fingers] [dict get $d finger_w] [expr {[dict get $d name] eq [file rootname [file tail $f]]}]
+    } -result $want
 }
 
-test good-plan "the tile plan validates" -body {
-    llength [::sp::input::read_plan [file join $repo tile tile.plan]]
-} -result 6
+test good-plan "the tile plan validates: RF1..RF4 with the 4x4 on RF1" -body {
+    set p [::sp::input::read_plan [file join $repo tile tile.plan]]
+    list [dict keys $p] [dict get $p RF1 name]
+} -result {{RF1 RF2 RF3 RF4} s4x4}
 
 set nbad 0
 foreach f [lsort [glob -directory $cases/bad *.stack *.plan]] {

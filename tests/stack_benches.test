@@ -26,7 +26,7 @@ test stack-views "the benches wrote their plots and CSVs" -body {
     set miss {}
     foreach c {tt ss ff} {
         foreach f [list sp_schematic_$c/cq.png tlp_schematic_$c/tlp_iv.png tlp_schematic_$c/tlp_100ns.csv \
-                       harm_schematic_$c/harm.png harm_schematic_$c/harm.csv harm_schematic_$c/asym.csv \
+                       harm_schematic_$c/harm.png harm_schematic_$c/harm.csv harm_schematic_$c/asym.csv harm_schematic_$c/asym_fail.csv \
                        leak_schematic_$c/leak.png leak_schematic_$c/leak.csv hbm_schematic_$c/report.txt] {
             if {![file exists [file join $st $f]]} { lappend miss $f }
         }
@@ -62,3 +62,29 @@ test stack-check "the stack rows pass the fixed spec table at every corner" -bod
 } -result 0
 
 cleanupTests
+
+# The asymmetry at which hd2_hd3 fails (issue 15), from the sweep: linear
+# between the last passing and the first failing point; a point exactly at
+# the limit passes (the row is >= 30 dB), one just below fails.
+test stack-asym-fail "asym_fail: interpolated, at the limit, just below it, none failing, symmetric failing" -body {
+    namespace eval ::sp::stackb {}; namespace eval ::sp::bench {}
+    source [file join $repo stack bench harm.tcl]
+    lmap pts {{{0 40.0} {1 35.0} {2 25.0}} {{0 40.0} {1 30.0} {2 25.0}} {{0 40.0} {1 29.999} {2 25.0}}
+              {{0 40.0} {8 30.0}} {{0 29.999} {1 35.0}}} {
+        lassign [::sp::stackb::asym_fail $pts 30.0] a k
+        list [format %.6g $a] $k
+    }
+} -result {{1.5 at} {1 at} {0.9999 at} {8 above} {0 below}}
+
+test stack-asym-csv "the 4x4's harmonic bench states where the row fails over its asymmetry sweep (0..8 %)" -body {
+    set out {}
+    foreach c {tt ss ff} {
+        set f [file join $env(STACKPAD_BUILD) stacks s4x4 harm_schematic_$c asym_fail.csv]
+        set fh [open $f]; set rows [split [string trim [read $fh]] \n]; close $fh
+        lassign [split [lindex $rows 1] ,] a kind
+        set fh [open [file join $env(STACKPAD_BUILD) stacks s4x4 harm_schematic_$c asym.csv]]
+        set n [llength [split [string trim [read $fh]] \n]]; close $fh
+        lappend out [list $c [lindex $rows 0] [expr {$kind in {at above below}}] [expr {$n - 1}]]
+    }
+    set out
+} -result {{tt asym_fail_pct,kind 1 8} {ss asym_fail_pct,kind 1 8} {ff asym_fail_pct,kind 1 8}}

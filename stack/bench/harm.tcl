@@ -239,6 +239,23 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     return $out
 }
 
+# The width asymmetry (%) at which hd2_hd3 falls below lim, from the sweep
+# pts {{asym_pct hd2_hd3_dB} ...} (ascending asymmetry): {a at} linear
+# between the last passing and the first failing point; {0 below} when the
+# symmetric stack fails already; {amax above} when no point fails.
+proc ::sp::stackb::asym_fail {pts lim} {
+    lassign [lindex $pts 0] a0 h0
+    if {$h0 < $lim} { return [list 0 below] }
+    foreach p [lrange $pts 1 end] {
+        lassign $p a h
+        if {$h < $lim} {
+            return [list [expr {$a0 + ($a - $a0)*double($h0 - $lim)/($h0 - $h)}] at]
+        }
+        lassign $p a0 h0
+    }
+    return [list $a0 above]
+}
+
 # The drive levels (available power, dBm) of a form of the bench.
 proc ::sp::stackb::harm_levels {form} {
     if {[form $form] eq "short"} { return {10 15 20 23 25 30} }
@@ -264,10 +281,14 @@ proc ::sp::bench::stack_harm {d corner view form} {
     set dir [::sp::stackb::rundir $d harm $view $corner]
     file mkdir $dir
     set plist [::sp::stackb::harm_levels $form]
+    # the width asymmetry sweep (thesis Table 7: 0.86 % on the 4x4), on to
+    # 8 % so that the asymmetry at which the row fails is bracketed
+    # (::sp::stackb::asym_fail; issue 15 holds the extracted strings'
+    # asymmetry against it)
     if {$form eq "long"} {
-        set alist {0 0.125 0.25 0.375 0.5 0.625 0.75 0.865 1.0}
+        set alist {0 0.125 0.25 0.375 0.5 0.625 0.75 0.865 1.0 2 4 8}
     } else {
-        set alist {0 0.25 0.5 0.865 1.0}
+        set alist {0 0.25 0.5 0.865 1.0 2 4 8}
     }
     set res [::sp::stackb::harm_run $d $corner $view $dir harm $plist $dir/harm.png]
     set top [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
@@ -303,10 +324,18 @@ proc ::sp::bench::stack_harm {d corner view form} {
         lappend rep [format "  %-8s %-10s %8.2f %8.2f %8.2f" {*}[lindex $arows end]]
     }
     ::sp::stackb::csv $dir/asym.csv {asym_pct finger_w_bwd_um P2_dBm P3_dBm hd2_hd3_dB} $arows
+    if {[llength $arows]} {
+        lassign [::sp::stackb::asym_fail [lmap r $arows {list [lindex $r 0] [lindex $r 4]}] 30.0] af kind
+        ::sp::stackb::csv $dir/asym_fail.csv {asym_fail_pct kind} [list [list $af $kind]]
+        lappend rep "  the row (>= 30 dB) [dict get [list \
+            at [format "fails at a width asymmetry of %.3g %% (linear between the sweep's points)" $af] \
+            below "fails on the symmetric stack already" \
+            above [format "passes over the whole sweep (to %g %%)" $af]] $kind] ($dir/asym_fail.csv)"
+    }
     lappend rep "" "Monte Carlo: none for the stack.  The kit has no statistical model for these diodes\
  (cornerDIO.lib's dio_* corners and dio_tt_stat move only the Schottky; diodevdd_mod, dsub_2kv_mod, dpantenna and\
  ddnwpsub have no *_stat variant), so diode matching is covered by the deterministic width-asymmetry\
- sweep above (0..1 %, bracketing thesis Table 7).  The clamp and mux blocks run MC with the kit's MOS,\
+ sweep above (0..8 %, thesis Table 7's 0.86 % inside it).  The clamp and mux blocks run MC with the kit's MOS,\
  resistor and capacitor statistics."
     lappend rep "" "plot: $dir/harm.png"
     ::sp::sim::write_atomic $dir/report.txt [join $rep \n]\n
