@@ -17,6 +17,9 @@ namespace eval ::sp::layout {
     variable KIT_DEVICES {dpantenna dantenna schottky sg13_hv_nmos sg13_hv_pmos
         sg13_lv_nmos sg13_lv_pmos rhigh rppd rsil cap_cmim cap_rfcmim ptap1 ntap1
         ddnwpsub}
+    # the benches a stack's sign-off runs on both views: every stack row's
+    # (issue 15; the TLP bench has no row)
+    variable STACK_BENCHES {stack_sp stack_leak stack_hbm stack_harm}
 }
 
 proc ::sp::layout::kitrc {} {
@@ -700,7 +703,7 @@ proc ::sp::cmd_pex {argv} {
 # build/stacks/<name>/layout/signoff.md.  Exit code non-zero when a check
 # (DRC, LVS, guard ring) fails; spec rows are judged by 'stackpad check'.
 proc ::sp::cmd_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff} benches default deck both run 1}]
+    set o [::sp::opts $argv [list form short corners {tt ss ff} benches $::sp::layout::STACK_BENCHES deck both run 1]]
     if {[llength [dict get $o args]] != 1} {
         return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
     }
@@ -747,7 +750,6 @@ proc ::sp::cmd_signoff {argv} {
     set rows {}
     # (-benches "" or {} from a shell: none)
     set benches [lsearch -all -inline -not [concat {*}[dict get $o benches]] {}]
-    if {$benches eq "default"} { set benches [::sp::extracted_benches [dict get $tg d]] }
     foreach b [expr {[dict get $o run] ? $benches : {}}] {
         foreach view {schematic extracted} {
             # the schematic view only where no fresh result is there (one

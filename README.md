@@ -125,7 +125,9 @@ Stack description (`*.stack`), e.g. `tests/cases/stacks/s4x4.stack`:
 | finger_w_bwd | 1.0..50.0 um, optional | finger width of the backward string (thesis Table 7 asymmetry) |
 
 Tile plan (`tile/tile.plan`): one line per pad, `PAD STACKFILE` (path relative to the plan);
-pad names `[A-Z][A-Z0-9_]*`, each once.
+pad names `[A-Z][A-Z0-9_]*`, each once. Today: RF1 the 4x4 (the product), RF2 and RF3 the thesis's
+12x12 and 16x16 (comparison), RF4 the three-series candidate `s3x3` (issue 15: 3 x 8 fingers x 20 um,
+a lower-swing product beside the 4x4, never instead of it).
 
 A bad input is refused before anything is written, with the file, the field and the allowed
 range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (allowed: integer 1..32)`.
@@ -312,7 +314,7 @@ text of subcircuit `<stack>_bm PAD SENSE RET SUB`. Failure outputs are operating
 (`@n.<inst>.n1[failed]`, `energy`, `tw`, `ef`). `tclsh stackpad views STACK [-params FILE]` writes the
 xschem symbol, the LEF (Magic `lef write` of `build/stacks/<stack>/layout/<stack>.mag` if it exists)
 and the datasheet into `build/views/<stack>/` (model parameters: the committed set unless `-params`
-names another). `make` runs both for 4x4, 12x12 and 16x16 after the spec check, the views from the
+names another). `make` runs both for every stack of the tile plan after the spec check, the views from the
 parameters it just fitted, and leaves the source tree as it found it (issue 37). The committed
 sets are replaced only when asked: `model STACK -commit 1` writes `model/params/<stack>.tsv` and
 `views STACK -commit 1` writes `views/xschem/`, `views/lef/` and `docs/datasheet/`; both refuse a
