@@ -71,8 +71,14 @@ namespace eval ::lay::stack {
 
 # Metal sizing.  Returns a dict: ns (straps per set), w1 (Metal1 finger
 # width), top (straps on Metal3..Mtop), ws (strap width), nvia (Via1 per
-# strap-finger crossing), the currents and the estimated anode-cathode
-# coupling of one diode (aF) that the choice minimises.
+# strap-finger crossing needed), the currents, cest (estimated
+# anode-cathode coupling of one diode, fF), rvia (estimated crossing-via R
+# per diode, ohm) and cost = series x rvia + 0.028 ohm/fF x cest, the
+# figure of merit of issue 15 that the choice minimises among the plans
+# that carry the HBM current (every metal at most J_ESD, every via at most
+# I_VIA): Metal1 finger width from the current of half a strap interval,
+# strap width from the strap current, widened in steps of one via pitch
+# for more cuts per crossing.
 proc ::lay::stack::rules {d} {
     variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
     set P   [::sp::geom::pitch [dict get $d finger_l]]
@@ -94,25 +100,52 @@ proc ::lay::stack::rules {d} {
             for {set top 4} {$top <= 5} {incr top} {
                 set t 0.0
                 for {set m 3} {$m <= $top} {incr m} { set t [expr {$t + [lindex $::lay::THICK $m]}] }
-                set ws [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
-                if {$ws + $sreq > $pitch} continue
+                set wsmin [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
+                if {$wsmin + $sreq > $pitch} continue
+                # wider straps than the current needs: more vias per crossing
+                # (less R), more coupling; the figure of merit picks
+                for {set k 0} {$k <= 6} {incr k} {
+                set ws [expr {$wsmin + 0.41*$k}]
+                if {$ws + $sreq > $pitch} break
                 # Via1 that fit across the strap (0.19 + 0.22 pitch, 0.05 enclosure)
                 set nfit [expr {int(floor(($ws - 0.1 + 0.22)/0.41))}]
                 if {$nfit < $nvia} continue
-                # estimated coupling per diode (kit sidewall coefficients, aF)
-                set cm1 [expr {2*$nf*$fw*28.735/(($P/2.0) - $w1 - 0.057)}]
-                set cst [expr {(2*$ns-1)*2*$H*($top-2)*40.98/($pitch - $ws - 0.033)
-                               + 2*$ns*($nf+0.5)*$ws*$w1*23.1}]
-                set cost [expr {$cm1 + $cst}]
+                # figure of merit (issue 15): wiring R per string + 0.028
+                # ohm/fF x anode-cathode C per diode, both estimated here
+                # from the kit's extraction tables (ihp-sg13g2-extract.tech,
+                # aF/um and aF/um^2; Via1/Via2 9 ohm per cut) and calibrated
+                # on Magic's extraction of the 4x4 (docs/layout.md):
+                #  * Metal1 fingers: sidewall 28.735/(s-0.057) + ~13 aF/um of
+                #    fringe to the diffusions, both sides of every p+ finger;
+                #  * straps over the other net's fingers: their Metal1 edges
+                #    fringing up (17.3 aF/um) and the overlap (23.1 aF/um^2);
+                #  * neighbouring straps of the two sets over a diode:
+                #    Metal3/Metal4 sidewall 37.7/(g-0.045) aF/um per layer;
+                #  * vias: one row of cuts per crossing, Via1 + Via2.
+                set gap1 [expr {($P/2.0) - $w1}]
+                set cm1 [expr {2*$nf*$fw*(28.735/($gap1 - 0.057) + 13.0)}]
+                set cx  [expr {2*$ns*($nf+0.5)*$ws*(2*17.349 + 23.122*$w1)}]
+                set g   [expr {$pitch - $ws}]
+                set csd [expr {(2*$ns-1)*$H*($top-2)*37.679/($g - 0.045)}]
+                set nvr [expr {int(floor(($ws - 0.11 + 0.22)/0.41))}]
+                set rvia [expr {2*2*9.0/($nf*$ns*$nvr)}]
+                set N [dict get $d series]
+                set cost [expr {$N*$rvia + 0.028*($cm1 + $cx + $csd)/1000.0}]
                 if {$best eq "" || $cost < [dict get $best cost]} {
                     set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia \
                         istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
-                        tstrap $t]
+                        tstrap $t cest [expr {($cm1 + $cx + $csd)/1000.0}] rvia $rvia]
+                }
                 }
                 break
             }
         }
         if {$best ne ""} break
+    }
+    # exploration only (docs/layout.md, the strap sweep): STACKPAD_STRAPS="key
+    # value ..." overrides the plan's keys (ns w1 ws top sbot rows)
+    if {$best ne "" && [info exists ::env(STACKPAD_STRAPS)]} {
+        foreach {k v} $::env(STACKPAD_STRAPS) { dict set best $k $v }
     }
     if {$best eq ""} {
         return -code error "no strap plan carries [format %.3f $ifin] A per finger of [format %.2f $fw] um (fingers $nf, parallel [dict get $d parallel]): use more fingers or longer fingers"
@@ -142,7 +175,9 @@ proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault} {
     set H  [expr {$nf*$P + $NT}]
     set w1 [dict get $R w1]
     ::lay::r nwell [expr {$ox-$EX-$NE}] [expr {$oy-$NE}] [expr {$ox+$fw+$EX+$NE}] [expr {$oy+$H+$NE}]
-    ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
+    if {$tubnet ne ""} {
+        ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
+    }
     set yn {}; set yp {}
     for {set i 0} {$i <= $nf} {incr i} {
         set y0 [expr {$oy + $i*$P}]
@@ -187,13 +222,19 @@ proc ::lay::stack::strap {xc y1 y2 R ys} {
     set x1 [expr {$xc - $ws/2.0}]
     set x2 [expr {$xc + $ws/2.0}]
     set sbot 3; if {[dict exists $R sbot]} { set sbot [dict get $R sbot] }
-    set hp 0.2; if {[dict exists $R w1pad]} { set hp [expr {[dict get $R w1pad] - 0.06}] }
+    set rows 1; if {[dict exists $R rows]} { set rows [dict get $R rows] }
+    # via tile height: rows of 0.19 um cuts at 0.22 um spacing + the 5 nm border
+    set hp [expr {$rows*0.19 + ($rows-1)*0.22 + 0.01}]
+    if {[dict exists $R w1pad]} { set hp [expr {[dict get $R w1pad] - 0.06}] }
+    set w1 [dict get $R w1]
     ::lay::mstack $sbot [dict get $R top] $x1 $y1 $x2 $y2
     foreach y $ys {
-        if {$hp > 0.21} {
+        if {$hp + 0.06 > $w1 + 1e-9} {
             ::lay::r m1 $x1 [expr {$y-$hp/2.0-0.03}] $x2 [expr {$y+$hp/2.0+0.03}]
         }
-        ::lay::r m2 $x1 [expr {$y-$hp/2.0-0.05}] $x2 [expr {$y+$hp/2.0+0.05}]
+        if {$sbot == 3} {
+            ::lay::r m2 $x1 [expr {$y-$hp/2.0-0.05}] $x2 [expr {$y+$hp/2.0+0.05}]
+        }
         ::lay::r via1 [expr {$x1+0.05}] [expr {$y-$hp/2.0}] [expr {$x2-0.05}] [expr {$y+$hp/2.0}]
         if {$sbot == 3} {
             ::lay::r via2 [expr {$x1+0.05}] [expr {$y-$hp/2.0}] [expr {$x2-0.05}] [expr {$y+$hp/2.0}]
@@ -241,6 +282,7 @@ proc ::lay::stack::draw {d fault} {
     set x 0.0
     set colx {}
     set tubs {}
+    set diodes {}
     set xbars {}
     foreach c $cols {
         lassign $c kind p nf fw
@@ -262,7 +304,11 @@ proc ::lay::stack::draw {d fault} {
             }
             set dfault ""
             if {$fault in {size spacing} && $kind eq "F" && $p == 1 && $j == 1} { set dfault $fault }
-            lappend yc [diode $ox $oy $nf $fw $fl $R $cnet $dfault]
+            # no label on the tub: a label there is where Magic's R
+            # extraction puts the net's port (RET and SENSE at a tub, not at
+            # their pins); internal nodes are named on their straps
+            lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault]
+            lappend diodes [list $ox $oy $nf $fw [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}] $cnet]
             lappend tubs [list $cnet $kind $p $j]
             dict set box $j [list $oy [expr {$oy + $H}]]
         }
@@ -274,6 +320,10 @@ proc ::lay::stack::draw {d fault} {
             set y1 [expr {min($a1,$b1) - 0.3}]
             set y2 [expr {max($a2,$b2) + 0.3}]
             set vias [concat [lindex $yc $j 0] [lindex $yc [expr {$j+1}] 1]]
+            set lx [expr {[lindex $ps 0] - $ws/2.0}]
+            set ly [expr {$y1 + 0.3}]
+            ::lay::netlabel ${pfx}_[expr {$j+1}] [lindex $::lay::MET [dict get $R top]] \
+                [expr {$lx + 0.01}] $ly [expr {$lx + 0.04}] [expr {$ly + 0.03}]
             foreach xs $ps {
                 if {$fault eq "open" && $kind eq "F" && $p == 1 && $j == 0} {
                     # planted fault: the node f1_1 cut in the gap between the
@@ -360,7 +410,7 @@ proc ::lay::stack::draw {d fault} {
     return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
-                cols $cols colx $colx DY $DY]
+                cols $cols colx $colx DY $DY diodes $diodes]
 }
 
 # Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:

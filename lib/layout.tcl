@@ -444,16 +444,60 @@ proc ::sp::layout::pex {tg} {
     set rf [force_r $lvsnet]
     lassign [dict get $info force] fx1 fy1 fx2 fy2
     set raw [magic_rc $tg $pdir [list "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
-        "erase [dict get $info forcelayer]"]]
+        "erase [dict get $info forcelayer]"] [finger_cuts $info [dict get $tg d]]]
     # node nearest to the top end of the force metal (where it joins the landing)
     set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \
         [expr {($fx1+$fx2)/2.0}] $fy2]
     set alias [ext_aliases [file join $pdir $name.ext]]
-    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias]
+    set tubnodes [tub_nodes $raw [file join $pdir $name.res.ext] $info [dict get $tg d]]
+    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias $tubnodes]
     set path [file join [::sp::stackdir $name] $name.ext.spice]
     ::sp::sim::write_atomic $path $text
     return $path
 }
+
+# Magic commands that cut every diode of the extraction copy into pieces
+# along its fingers (x), so that extresist lets each finger's current into
+# its metal at one point per piece instead of one point per finger: a cut
+# 10 nm wide through the p+ and n+ stripes, their contacts and the n-well
+# (each piece its own tub node) at the midpoint between two neighbouring
+# straps, Metal1 painted back over the cut.  The pieces' devices add up to
+# the drawn fingers (w = finger_w / pieces each).  Only the copy extresist
+# reads is cut: the capacitances come from the drawn cell.
+proc ::sp::layout::finger_cuts {info d} {
+    if {![dict exists $info diodes]} { return {} }
+    set R [dict get $info rules]
+    set ns [dict get $R ns]
+    set w1 [dict get $R w1]
+    set fl [dict get $d finger_l]
+    set P [::sp::geom::pitch $fl]
+    set NT $::sp::geom::NTAP_W
+    set SP $::sp::geom::PN_SP
+    set NE $::sp::geom::NW_ENC
+    set cmds {}
+    set wcut 0.01
+    foreach dd [dict get $info diodes] {
+        lassign $dd ox oy nf fw
+        set H [expr {$nf*$P + $NT}]
+        for {set i 1} {$i < 2*$ns} {incr i} {
+            set x [::lay_snap [expr {$ox + $i*$fw/(2.0*$ns) - $wcut/2.0}]]
+            set x2 [expr {$x + $wcut}]
+            lappend cmds "box values ${x}um [expr {$oy - $NE - 0.01}]um ${x2}um [expr {$oy + $H + $NE + 0.01}]um"
+            lappend cmds "erase pdic" "erase pdiode" "erase nsc" "erase nsd"
+            lappend cmds "erase nwell"
+            for {set k 0} {$k <= $nf} {incr k} {
+                set yc [expr {$oy + $k*$P + $NT/2.0}]
+                lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                if {$k < $nf} {
+                    set yc [expr {$oy + $k*$P + $NT + $SP + $fl/2.0}]
+                    lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                }
+            }
+        }
+    }
+    return $cmds
+}
+proc ::lay_snap {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 
 # Magic's R+C extraction of a copy of tg's cell in pdir: the Magic commands
 # pre edit the copy first; the plain extraction with coupling capacitances
@@ -517,7 +561,41 @@ proc ::sp::layout::ext_aliases {ext} {
     return $a
 }
 
-proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
+# The node of each tub in the extracted network: of the diodes' cathode
+# nodes (the n-well pieces of finger_cuts), the one nearest the tub's centre.
+# Returns a list in the order of the info's tubs ({} where none is found:
+# the tub then hangs on its net's root node).
+proc ::sp::layout::tub_nodes {raw resext info d} {
+    if {![dict exists $info diodes]} { return {} }
+    set fh [open $raw r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t { } t
+    set cat [dict create]
+    foreach {- k} [regexp -all -inline -line {^X\S+\s+\S+\s+(\S+)\s+dpantenna} $t] { dict set cat $k 1 }
+    set fh [open $resext r]; set r [read $fh]; close $fh
+    set unit 0.005
+    if {[regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $r -> a b c]} { set unit [expr {$c / 100.0}] }
+    set pos [dict create]
+    foreach {- n px py} [regexp -all -inline -line {^rnode "(\S+)" \S+ \S+ (-?\d+) (-?\d+)} $r] {
+        if {[dict exists $cat $n]} { dict set pos $n [list [expr {$px*$unit}] [expr {$py*$unit}]] }
+    }
+    set P [::sp::geom::pitch [dict get $d finger_l]]
+    set out {}
+    foreach dd [dict get $info diodes] {
+        lassign $dd ox oy nf fw a k
+        set xc [expr {$ox + $fw/2.0}]
+        set yc [expr {$oy + ($nf*$P + $::sp::geom::NTAP_W)/2.0}]
+        set best {}; set bd 1e99
+        dict for {n xy} $pos {
+            if {[lindex [split $n .] 0] ne $k} continue
+            set dist [expr {hypot([lindex $xy 0] - $xc, [lindex $xy 1] - $yc)}]
+            if {$dist < $bd} { set bd $dist; set best $n }
+        }
+        lappend out $best
+    }
+    return $out
+}
+
+proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes {}}} {
     set out {}
     lappend out "* stack $name -- extracted view (Magic R+C extraction of the generated layout); build product, do not edit"
     lappend out "* p+ fingers -> spd_pn, n-well tubs -> spd_nw (models/stackpad.lib); substrate network merged into SUB;"
@@ -530,6 +608,7 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
     foreach tub [dict get $info tubs] {
         lassign $tub net kind p j
         if {[dict exists $alias $net]} { set net [dict get $alias $net] }
+        if {[lindex $tubnodes $i] ne ""} { set net [lindex $tubnodes $i] }
         if {$kind eq "F"} {
             set g [::sp::geom::diode [dict get $d fingers] [dict get $d finger_w] [dict get $d finger_l]]
         } else {
@@ -844,4 +923,148 @@ proc ::sp::layout::report {tg info rep corners fails secs} {
         foreach f $fails { lappend L "- $f" }
     }
     ::sp::sim::write_atomic [file join $dir signoff.md] [join $L \n]\n
+}
+
+# ---------------------------------------------------------------- wiring R and C per string
+# ::sp::layout::wire_rc TG -> dict (also written to <dir>/wire.tsv):
+#   r <string> {fwd R_force_fwd bwd R_force_bwd sfwd R_sense_fwd sbwd R_sense_bwd}
+#   c <diode>  {a ANODE k CATHODE ak C_ak}        (fF, anode-cathode coupling)
+#   csub <net> C                                  (fF, net to SUB)
+#   cstring <string> {ak_mean ak_max}
+# R (ohm): the extracted view (build/stacks/<name>/<name>.ext.spice) as
+# simulated, with the diodes of one string replaced by shorts (0 V sources),
+# the other string's diodes, the tubs and every capacitor left out; DC, 1 A.
+#   forward  F<p>: 1 A into PAD, RET at 0: fwd = V(PAD)/1 A - Rforce (the
+#            wiring the schematic does not have: from where the force metal
+#            lands to the RET pin), sfwd = V(SENSE) (from the SENSE pin);
+#   backward B<p>: 1 A into RET, PAD at 0: bwd = V(RET) - Rforce, sbwd =
+#            V(RET) - V(SENSE).
+# C (fF): Magic's plain extraction of the drawn cell (<dir>/pex/<name>.rc.spice,
+# coupling capacitances, lumped per net): the capacitance between each
+# diode's anode and cathode nets (it adds to the diode's own), and each
+# net's capacitance to SUB.
+proc ::sp::layout::wire_rc {tg} {
+    set name [dict get $tg name]
+    set d [dict get $tg d]
+    set N [dict get $d series]
+    set NP [dict get $d parallel]
+    set dir [dict get $tg dir]
+    set ext [file join [::sp::stackdir $name] $name.ext.spice]
+    set rcf [file join $dir pex $name.rc.spice]
+    foreach f [list $ext $rcf] {
+        if {![file exists $f]} { return -code error "no $f: run 'stackpad pex [dict get $tg src]' first" }
+    }
+    set fh [open $ext r]; set t [read $fh]; close $fh
+    set res [dict create]
+    set rf 0.0
+    regexp -line {^Rforce .* ac=(\S+)\s*$} $t -> rf
+    set wdir [file join $dir wire]
+    for {set p 1} {$p <= $NP} {incr p} {
+        foreach kind {F B} {
+            set s [string tolower $kind]$p
+            # the string's chain of nets: anode -> cathode of each diode
+            set chain {}
+            set a [expr {$kind eq "F" ? "SENSE" : "RET"}]
+            for {set i 1} {$i <= $N} {incr i} {
+                set c [expr {$i == $N ? ($kind eq "F" ? "RET" : "SENSE") : "${s}_$i"}]
+                lappend chain "$a $c"
+                set a $c
+            }
+            set lines [list "* wiring R of string [string toupper $s] (diodes shorted): $name" ".option noacct rshunt=1e12"]
+            set nsh 0
+            foreach line [split $t \n] {
+                set f [regexp -all -inline {\S+} $line]
+                switch -glob -- [lindex $f 0] {
+                    XT* - C* - .* - "" - \\* { continue }
+                    Rforce { lappend lines "Rforce [lindex $f 1] [lindex $f 2] $rf" }
+                    R* {
+                        regexp {ac=(\S+)} $line -> v
+                        lappend lines "[lindex $f 0] [lindex $f 1] [lindex $f 2] $v"
+                    }
+                    X* {
+                        set an [lindex [split [lindex $f 1] .] 0]
+                        set kn [lindex [split [lindex $f 2] .] 0]
+                        if {"$an $kn" in $chain} {
+                            lappend lines "V[lindex $f 0] [lindex $f 1] [lindex $f 2] 0"
+                            incr nsh
+                        }
+                    }
+                }
+            }
+            if {$nsh == 0} { return -code error "wire_rc: no diode of string [string toupper $s] in $ext" }
+            if {$kind eq "F"} {
+                lappend lines "Iin 0 PAD 1" "Vret RET 0 0" "Rsub SUB 0 1e9"
+                set probe {PAD SENSE}
+            } else {
+                lappend lines "Iin 0 RET 1" "Vpad PAD 0 0" "Rsub SUB 0 1e9"
+                set probe {RET SENSE}
+            }
+            lappend lines ".control" "op"
+            set i 0
+            foreach n $probe { lappend lines "let v$i = v($n)" "echo RESULT v$i \$&v$i >> $s.rows"; incr i }
+            lappend lines ".endc" ".end"
+            set r [::sp::sim::run $wdir $s [join $lines \n]]
+            if {$kind eq "F"} {
+                dict set res r [string toupper $s] [dict create fwd [expr {[dict get $r v0] - $rf}] sfwd [dict get $r v1] nshort $nsh]
+            } else {
+                dict set res r [string toupper $s] [dict create bwd [expr {[dict get $r v0] - $rf}] sbwd [expr {[dict get $r v0] - [dict get $r v1]}] nshort $nsh]
+            }
+            # capacitances
+            set fh [open $rcf r]; set tc [read $fh]; close $fh
+            regsub -all {\n\+} $tc { } tc
+            set cc [dict create]
+            foreach line [split $tc \n] {
+                set f [regexp -all -inline {\S+} $line]
+                if {![string match C* [lindex $f 0]]} continue
+                lassign $f - a b v
+                set v [expr {[string map {f e-15 p e-12 a e-18} $v] * 1e15}]
+                set key [lsort [list $a $b]]
+                dict incr cc $key 0
+                dict set cc $key [expr {[dict get $cc $key] + $v}]
+            }
+            set i 0
+            set cs {}
+            foreach ac $chain {
+                incr i
+                set key [lsort $ac]
+                set v [expr {[dict exists $cc $key] ? [dict get $cc $key] : 0.0}]
+                dict set res c [string toupper $s]_$i [dict create a [lindex $ac 0] k [lindex $ac 1] ak $v]
+                lappend cs $v
+            }
+            set mean [expr {[tcl::mathop::+ {*}$cs]/double([llength $cs])}]
+            dict set res cstring [string toupper $s] [dict create ak_mean $mean ak_max [tcl::mathfunc::max {*}$cs]]
+            dict for {key v} $cc {
+                if {"SUB" in $key} {
+                    dict set res csub [lindex [lsearch -inline -all -not -exact $key SUB] 0] $v
+                }
+            }
+        }
+    }
+    # wire.tsv: block item quantity value unit
+    set out [list "block\titem\tquantity\tvalue\tunit"]
+    dict for {s v} [dict get $res r] {
+        dict for {k x} $v {
+            if {$k eq "nshort"} continue
+            lappend out [format "%s\t%s\tr_%s\t%.4f\tohm" $name $s $k $x]
+        }
+    }
+    dict for {s v} [dict get $res cstring] {
+        lappend out [format "%s\t%s\tc_ak_mean\t%.3f\tfF" $name $s [dict get $v ak_mean]]
+        lappend out [format "%s\t%s\tc_ak_max\t%.3f\tfF" $name $s [dict get $v ak_max]]
+    }
+    dict for {dn v} [dict get $res c] {
+        lappend out [format "%s\t%s\tc_ak\t%.3f\tfF" $name $dn [dict get $v ak]]
+    }
+    dict for {n v} [dict get $res csub] {
+        lappend out [format "%s\t%s\tc_sub\t%.3f\tfF" $name $n $v]
+    }
+    ::sp::sim::write_atomic [file join $dir wire.tsv] "[join $out \n]\n"
+    return $res
+}
+
+proc ::sp::cmd_wire {argv} {
+    if {[llength $argv] != 1} { return -code error "usage: stackpad wire TARGET" }
+    set tg [::sp::layout::target [lindex $argv 0]]
+    set r [::sp::layout::wire_rc $tg]
+    set fh [open [file join [dict get $tg dir] wire.tsv] r]; puts -nonewline [read $fh]; close $fh
 }
