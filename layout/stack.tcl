@@ -127,14 +127,26 @@ proc ::lay::stack::rules {d} {
                 set cx  [expr {2*$ns*($nf+0.5)*$ws*(2*17.349 + 23.122*$w1)}]
                 set g   [expr {$pitch - $ws}]
                 set csd [expr {(2*$ns-1)*$H*($top-2)*37.679/($g - 0.045)}]
+                #  * rows of vias per crossing (1 or 2): the Metal1 pad under
+                #    two rows (0.67 um) comes closer to the other net's
+                #    fingers along the strap's width.
                 set nvr [expr {int(floor(($ws - 0.11 + 0.22)/0.41))}]
-                set rvia [expr {2*2*9.0/($nf*$ns*$nvr)}]
-                set N [dict get $d series]
-                set cost [expr {$N*$rvia + 0.028*($cm1 + $cx + $csd)/1000.0}]
-                if {$best eq "" || $cost < [dict get $best cost]} {
-                    set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia \
-                        istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
-                        tstrap $t cest [expr {($cm1 + $cx + $csd)/1000.0}] rvia $rvia]
+                foreach rows {1 2} {
+                    set hp1 [expr {$rows*0.19 + ($rows-1)*0.22 + 0.07}]
+                    set cpad 0.0
+                    if {$hp1 > $w1} {
+                        set gp [expr {$P/2.0 - $hp1/2.0 - $w1/2.0}]
+                        set cpad [expr {2*$ns*($nf+0.5)*2*$ws*(28.735/($gp - 0.057) - 28.735/($gap1 - 0.057))}]
+                    }
+                    set rvia [expr {2*2*9.0/($nf*$ns*$nvr*$rows)}]
+                    set N [dict get $d series]
+                    set cest [expr {($cm1 + $cx + $csd + $cpad)/1000.0}]
+                    set cost [expr {$N*$rvia + 0.028*$cest}]
+                    if {$best eq "" || $cost < [dict get $best cost]} {
+                        set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia rows $rows \
+                            istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
+                            tstrap $t cest $cest rvia $rvia]
+                    }
                 }
                 }
                 break

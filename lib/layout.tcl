@@ -456,41 +456,52 @@ proc ::sp::layout::pex {tg} {
     return $path
 }
 
-# Magic commands that cut every diode of the extraction copy into pieces
-# along its fingers (x), so that extresist lets each finger's current into
-# its metal at one point per piece instead of one point per finger: a cut
-# 10 nm wide through the p+ and n+ stripes, their contacts and the n-well
-# (each piece its own tub node) at the midpoint between two neighbouring
-# straps, Metal1 painted back over the cut.  The pieces' devices add up to
-# the drawn fingers (w = finger_w / pieces each).  Only the copy extresist
-# reads is cut: the capacitances come from the drawn cell.
+# Magic commands that cut the contact rows of every finger of the
+# extraction copy into pieces, so that extresist lets each finger's current
+# into its Metal1 at one point per piece (the piece's contact, ~17 ohm / its
+# cuts) instead of one point per finger: cuts 10 nm wide through the contact
+# rows only (the p+ and n+ diffusions and the n-well stay whole, so each
+# finger stays one device and each diode one n-well node: the device count
+# and the bench times stay as they were), Metal1 painted back over each cut.
+# The cuts: at both edges of every strap crossing (the piece under a strap
+# feeds its vias directly) and midway between neighbouring straps.  Only the
+# copy extresist reads is cut: the capacitances come from the drawn cell.
 proc ::sp::layout::finger_cuts {info d} {
     if {![dict exists $info diodes]} { return {} }
     set R [dict get $info rules]
     set ns [dict get $R ns]
+    set ws [dict get $R ws]
     set w1 [dict get $R w1]
     set fl [dict get $d finger_l]
     set P [::sp::geom::pitch $fl]
     set NT $::sp::geom::NTAP_W
     set SP $::sp::geom::PN_SP
-    set NE $::sp::geom::NW_ENC
-    set cmds {}
     set wcut 0.01
+    # the p+ contact tile's half height (::lay::stack::diode)
+    set hc [expr {min($fl/2.0 - 0.07, $w1/2.0 - 0.05)}]
+    set cmds {}
     foreach dd [dict get $info diodes] {
         lassign $dd ox oy nf fw
-        set H [expr {$nf*$P + $NT}]
-        for {set i 1} {$i < 2*$ns} {incr i} {
-            set x [::lay_snap [expr {$ox + $i*$fw/(2.0*$ns) - $wcut/2.0}]]
+        set cs {}
+        for {set i 0} {$i < 2*$ns} {incr i} { lappend cs [expr {($i + 0.5)*$fw/(2.0*$ns)}] }
+        set xs {}
+        foreach c $cs { lappend xs [expr {$c - $ws/2.0}] [expr {$c + $ws/2.0}] }
+        for {set i 1} {$i < 2*$ns} {incr i} { lappend xs [expr {$i*$fw/(2.0*$ns)}] }
+        foreach xl [lsort -real $xs] {
+            if {$xl < 0.3 || $xl > $fw - 0.3} continue
+            set x [::lay_snap [expr {$ox + $xl - $wcut/2.0}]]
             set x2 [expr {$x + $wcut}]
-            lappend cmds "box values ${x}um [expr {$oy - $NE - 0.01}]um ${x2}um [expr {$oy + $H + $NE + 0.01}]um"
-            lappend cmds "erase pdic" "erase pdiode" "erase nsc" "erase nsd"
-            lappend cmds "erase nwell"
             for {set k 0} {$k <= $nf} {incr k} {
-                set yc [expr {$oy + $k*$P + $NT/2.0}]
-                lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                set y0 [expr {$oy + $k*$P}]
+                set yc [expr {$y0 + $NT/2.0}]
+                lappend cmds "box values ${x}um [::lay_snap [expr {$y0 + 0.07}]]um ${x2}um [::lay_snap [expr {$y0 + $NT - 0.07}]]um" \
+                    "erase nsc" "paint nsd" \
+                    "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
                 if {$k < $nf} {
-                    set yc [expr {$oy + $k*$P + $NT + $SP + $fl/2.0}]
-                    lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                    set yc [expr {$y0 + $NT + $SP + $fl/2.0}]
+                    lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $hc}]]um ${x2}um [::lay_snap [expr {$yc + $hc}]]um" \
+                        "erase pdic" "paint pdiode" \
+                        "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
                 }
             }
         }
@@ -602,6 +613,30 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes
     lappend out "* force metal Rforce = Magic's resistance of the drawn TopMetal1 strap (docs/layout.md)"
     lappend out ".subckt $name PAD SENSE RET SUB"
     lassign [pex_body $raw $rc {^SUB(\.\S+)?$} SUB {dpantenna spd_pn}] body nd nr nc
+    # n-well tie contacts: Magic's extraction chains an n+ tap contact (nsc)
+    # through three planes (n-well, n+ diffusion, Metal1), a contact
+    # resistance (17 ohm / cuts) on each step: twice the kit's 17 ohm per
+    # cut (measured on single stripes: 34.6 ohm for one cut, 0.496 ohm for
+    # the 70 of a 23.98 um stripe; the p+ contacts and the vias come out as
+    # 17 and 9 ohm per cut).  There is no contact between the n-well and its
+    # n+ tap (the well's spreading resistance is inside the diode model's
+    # rs): every resistor at an n-well node (a diode piece's cathode) is
+    # such a contact and is halved.
+    set cat [dict create]
+    foreach line $body {
+        if {[regexp {^X\S+ \S+ (\S+) spd_pn } $line -> k]} { dict set cat $k 1 }
+    }
+    set nhalf 0
+    set body [lmap line $body {
+        if {[regexp {^(R\S+) (\S+) (\S+) \{max\((\S+), spd_rmin\)\} ac=(\S+)$} $line -> rn a b v -]
+            && ([dict exists $cat $a] || [dict exists $cat $b])} {
+            incr nhalf
+            set v [expr {$v / 2.0}]
+            set line "$rn $a $b {max($v, spd_rmin)} ac=$v"
+        }
+        set line
+    }]
+    lappend out "* n-well tie contacts halved (Magic counts 2 x 17 ohm per cut): $nhalf resistors"
     lappend out {*}$body
     # n-well tubs: drawn size from lib/geometry.tcl (the generator's source)
     set i 0
@@ -702,8 +737,13 @@ proc ::sp::cmd_layout {argv} {
     puts "layout [dict get $tg name]: [dict get $tg gds]"
     puts [format "  HBM 2 kV: %.3f A per string, %.3f A per finger, %.3f A per strap" \
         [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
-    puts [format "  Metal1 fingers %.2f um; %d+%d straps per diode on Metal3..Metal%d, %.2f um wide; %d Via1 per crossing" \
-        [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
+    set rows [expr {[dict exists $R rows] ? [dict get $R rows] : 1}]
+    set sbot [expr {[dict exists $R sbot] ? [dict get $R sbot] : 3}]
+    set ncut [expr {int(floor(([dict get $R ws] - 0.11 + 0.22)/0.41))}]
+    puts [format "  Metal1 fingers %.2f um; %d+%d straps per diode on Metal%d..Metal%d, %.2f um wide; %d Via1 per crossing needed, %d x %d placed" \
+        [dict get $R w1] [dict get $R ns] [dict get $R ns] $sbot [dict get $R top] [dict get $R ws] [dict get $R nvia] $rows $ncut]
+    puts [format "  strap plan: estimated crossing-via R %.3f ohm per diode, anode-cathode C %.1f fF per diode (figure of merit %.3f ohm)" \
+        [dict get $R rvia] [dict get $R cest] [dict get $R cost]]
     lassign [dict get $info bbox] x1 y1 x2 y2
     puts [format "  cell %.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
