@@ -240,6 +240,15 @@ proc ::lay::stack::strap {xc y1 y2 R ys} {
     if {[dict exists $R w1pad]} { set hp [expr {[dict get $R w1pad] - 0.06}] }
     set w1 [dict get $R w1]
     ::lay::mstack $sbot [dict get $R top] $x1 $y1 $x2 $y2
+    # where the extraction copy cuts the strap's via arrays (::lay::stack::viacut)
+    set yy [lsort -real $ys]
+    for {set i 1} {$i < [llength $yy]} {incr i} {
+        viacut $x1 [expr {([lindex $yy $i-1] + [lindex $yy $i])/2.0}] $x2 $sbot [dict get $R top] x
+    }
+    set ya [expr {[llength $yy] ? [lindex $yy 0] : $y2}]
+    set yb [expr {[llength $yy] ? [lindex $yy end] : $y2}]
+    for {set y [expr {$ya - 2.0}]} {$y > $y1 + 0.5} {set y [expr {$y - 2.0}]} { viacut $x1 $y $x2 $sbot [dict get $R top] x }
+    for {set y [expr {$yb + 2.0}]} {$y < $y2 - 0.5} {set y [expr {$y + 2.0}]} { viacut $x1 $y $x2 $sbot [dict get $R top] x }
     foreach y $ys {
         if {$hp + 0.06 > $w1 + 1e-9} {
             ::lay::r m1 $x1 [expr {$y-$hp/2.0-0.03}] $x2 [expr {$y+$hp/2.0+0.03}]
@@ -254,6 +263,25 @@ proc ::lay::stack::strap {xc y1 y2 R ys} {
     }
 }
 
+# A cut through the via arrays of a metal stack (metals lo..hi), 10 nm wide,
+# across it at a (dir x: the cut runs along x from a1 to a2 at y = b; dir y:
+# along y from a1 to a2 at x = b).  Not drawn: recorded for the extraction
+# copy (info key viacuts, ::sp::layout::pex).  Magic's R extraction joins
+# the metals of one via area at one point, its centre: a strap's or strip's
+# stacked metals would then share its current only there.  Cut into pieces
+# about 2 um long, they are joined along their length.
+proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
+    variable VIACUTS
+    if {$hi <= $lo} return
+    set b1 [::lay::snap [expr {$b - 0.005}]]
+    set b2 [::lay::snap [expr {$b1 + 0.01}]]
+    if {$dir eq "x"} {
+        lappend VIACUTS [list $a1 $b1 $a2 $b2 $lo $hi]
+    } else {
+        lappend VIACUTS [list $b1 $a1 $b2 $a2 $lo $hi]
+    }
+}
+
 # Draw the whole stack cell for stack dict d.  fault: "" or one of
 # short open spacing noring size (planted faults for the tests).
 proc ::lay::stack::draw {d fault} {
@@ -263,6 +291,7 @@ proc ::lay::stack::draw {d fault} {
     set N  [dict get $d series]
     set NP [dict get $d parallel]
     set R  [rules $d]
+    variable VIACUTS {}
     set ns [dict get $R ns]
     set ws [dict get $R ws]
     set NT $::sp::geom::NTAP_W
@@ -381,6 +410,10 @@ proc ::lay::stack::draw {d fault} {
     # ohm each; TopVia1 2.2 ohm, Via3/4 9 ohm, in hundreds)
     ::lay::mstack 3 6 $xl $ybar_t1 $xr $ybar_t2
     ::lay::mstack 3 6 $xl $ybar_b1 $xr $ybar_b2
+    for {set x [expr {$xl + 2.0}]} {$x < $xr - 0.5} {set x [expr {$x + 2.0}]} {
+        viacut $ybar_t1 $x $ybar_t2 3 6 y
+        viacut $ybar_b1 $x $ybar_b2 3 6 y
+    }
     # guard ring
     set gx1 [expr {min($x0, $xl) - $RING_GAP - $RING_W}]
     set gx2 [expr {max($x1, $xr) + $RING_GAP + $RING_W}]
@@ -422,7 +455,7 @@ proc ::lay::stack::draw {d fault} {
     return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
-                cols $cols colx $colx DY $DY diodes $diodes]
+                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS]
 }
 
 # Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:

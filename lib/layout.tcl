@@ -506,6 +506,16 @@ proc ::sp::layout::finger_cuts {info d} {
             }
         }
     }
+    # the via arrays of straps and strips, cut every ~2 um (::lay::stack::viacut)
+    if {[dict exists $info viacuts]} {
+        set MET {{} m1 m2 m3 m4 m5 m6 m7}
+        foreach c [dict get $info viacuts] {
+            lassign $c x1 y1 x2 y2 lo hi
+            lappend cmds "box values ${x1}um ${y1}um ${x2}um ${y2}um"
+            for {set m $lo} {$m < $hi} {incr m} { lappend cmds "erase via$m" }
+            for {set m $lo} {$m <= $hi} {incr m} { lappend cmds "paint [lindex $MET $m]" }
+        }
+    }
     return $cmds
 }
 proc ::lay_snap {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
@@ -637,6 +647,24 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes
         set line
     }]
     lappend out "* n-well tie contacts halved (Magic counts 2 x 17 ohm per cut): $nhalf resistors"
+    # exact reduction of the resistor network (no capacitor sits on an
+    # internal node: DC and AC unchanged): every node that is no pin, no
+    # device or tub terminal, no capacitor node and not the force metal's
+    # node is eliminated when it has at most three neighbours
+    set keep [dict create PAD 1 SENSE 1 RET 1 SUB 1 $fnode 1]
+    foreach line $body {
+        set f [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $f 0] {
+            R* { }
+            C* { dict set keep [lindex $f 1] 1; dict set keep [lindex $f 2] 1 }
+            default { dict set keep [lindex $f 1] 1; dict set keep [lindex $f 2] 1 }
+        }
+    }
+    foreach n $tubnodes { if {$n ne ""} { dict set keep $n 1 } }
+    foreach tub [dict get $info tubs] { dict set keep [lindex $tub 0] 1 }
+    set nr0 $nr
+    lassign [reduce_r $body $keep] body nr
+    lappend out "* resistor network reduced exactly (series, parallel, star-mesh): $nr0 -> $nr resistors"
     lappend out {*}$body
     # n-well tubs: drawn size from lib/geometry.tcl (the generator's source)
     set i 0
@@ -657,6 +685,78 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes
     lappend out ".ends $name"
     lappend out "* $nd fingers, $i tubs, $nr resistors, $nc capacitors"
     return [join $out \n]\n
+}
+
+# Exact reduction of the resistor lines of an extracted body (lines of
+# pex_body: "Rn a b {max(v, spd_rmin)} ac=v"; other lines kept as they are):
+# nodes not in dict keep with one, two or three neighbours are eliminated
+# (star-mesh: the node's conductances g_i become g_i g_j / sum g between
+# each pair of its neighbours, added in parallel to what is there), and
+# nodes with up to eight neighbours when that adds no more resistors than
+# it removes, until none is left.  Returns {lines nresistors}.
+proc ::sp::layout::reduce_r {body keep} {
+    set other {}
+    set adj [dict create]
+    foreach line $body {
+        if {![regexp {^R\S+ (\S+) (\S+) \{max\(\S+, spd_rmin\)\} ac=(\S+)$} $line -> a b v]} {
+            lappend other $line
+            continue
+        }
+        if {$a eq $b} continue
+        set g [expr {1.0/max($v, 1e-6)}]
+        foreach {x y} [list $a $b $b $a] {
+            set old 0.0
+            if {[dict exists $adj $x $y]} { set old [dict get $adj $x $y] }
+            dict set adj $x $y [expr {$old + $g}]
+        }
+    }
+    set todo [dict keys $adj]
+    while {[llength $todo]} {
+        set next {}
+        foreach n $todo {
+            if {[dict exists $keep $n] || ![dict exists $adj $n]} continue
+            set nb [dict get $adj $n]
+            set deg [dict size $nb]
+            if {$deg > 8} continue
+            if {$deg > 3} {
+                # eliminated only when it adds no more resistors than it removes
+                set ms [dict keys $nb]
+                set miss 0
+                for {set i 0} {$i < $deg} {incr i} {
+                    for {set j [expr {$i+1}]} {$j < $deg} {incr j} {
+                        if {![dict exists $adj [lindex $ms $i] [lindex $ms $j]]} { incr miss }
+                    }
+                }
+                if {$miss > $deg} continue
+            }
+            set G 0.0
+            dict for {m g} $nb { set G [expr {$G + $g}] }
+            set ms [dict keys $nb]
+            foreach m $ms { dict unset adj $m $n; lappend next $m }
+            for {set i 0} {$i < [llength $ms]} {incr i} {
+                for {set j [expr {$i+1}]} {$j < [llength $ms]} {incr j} {
+                    set x [lindex $ms $i]; set y [lindex $ms $j]
+                    set g [expr {[dict get $nb $x]*[dict get $nb $y]/$G}]
+                    set old 0.0
+                    if {[dict exists $adj $x $y]} { set old [dict get $adj $x $y] }
+                    dict set adj $x $y [expr {$old + $g}]
+                    dict set adj $y $x [expr {$old + $g}]
+                }
+            }
+            dict unset adj $n
+        }
+        set todo [lsort -unique $next]
+    }
+    set out $other
+    set k 0
+    foreach x [lsort [dict keys $adj]] {
+        dict for {y g} [dict get $adj $x] {
+            if {[string compare $x $y] >= 0} continue
+            set v [format %.6g [expr {1.0/$g}]]
+            lappend out "R_r[incr k] $x $y {max($v, spd_rmin)} ac=$v"
+        }
+    }
+    return [list $out $k]
 }
 
 # The body of an extracted view from Magic's R+C netlist raw: every device
