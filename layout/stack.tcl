@@ -25,8 +25,9 @@
 #     fingers) and feeds the anode of diode j+1 (vias on its p+ fingers).
 #     The series node is that set of straps; no lateral bus.
 #   * string ends: the terminal straps run past the column end into a strip
-#     (Metal3..TopMetal1, via farms) across all columns: TOP strip at the
-#     top, RET strip at the bottom.
+#     (the straps' top metal..TopMetal1, via farms, 3 um wide, 0.5 um from
+#     the n-wells) across all columns: TOP strip at the top, RET strip at
+#     the bottom.
 #   * PAD: plate (TopMetal1 + TopMetal2, pin on TopMetal2) above the TOP
 #     strip, joined by the force metal, a TopMetal1 strap marked as metal
 #     resistor (rm6) and drawn as the schematic's Rforce (RFORCE / 18 mOhm/sq
@@ -60,8 +61,8 @@ namespace eval ::lay::stack {
     variable NW_SP    1.80   ;# n-well to n-well, different nets (NW.b1)
     variable W1_MIN   0.26   ;# Metal1 finger: contact 0.16 + 2 x 0.05
     variable W1_MAX   0.87   ;# Metal1 finger: keeps M1.e 0.24 to the next finger
-    variable END_GAP  1.50   ;# column end (n-well) to the terminal bar
-    variable BAR      5.00   ;# TOP/RET strip width (Metal3..TopMetal1)
+    variable END_GAP  0.50   ;# column end (n-well) to the TOP/RET strip (metal only)
+    variable BAR      3.00   ;# TOP/RET strip width (the straps' top metal..TopMetal1)
     variable RING_GAP 1.50   ;# inner guard-ring edge to anything inside
     variable RING_W   0.80   ;# guard-ring active width
     variable PLATE   10.00   ;# PAD/RET TopMetal2 plate
@@ -88,6 +89,9 @@ proc ::lay::stack::rules {d} {
     set istr [expr {$I_HBM / [dict get $d parallel]}]
     set ifin [expr {$istr / $nf}]
     set t1 [lindex $::lay::THICK 1]
+    # ohm per fF of the figure of merit (the stack's wire_weight; 0.028 from
+    # the schematic study of the 4x4: hbm_peak margin against cpad_2g4 margin)
+    set wgt [expr {[dict exists $d wire_weight] ? [dict get $d wire_weight] : 0.028}]
     set best {}
     foreach sreq {1.0 0.4 0.24} {
         for {set ns 1} {$ns <= 32} {incr ns} {
@@ -139,9 +143,9 @@ proc ::lay::stack::rules {d} {
                         set cpad [expr {2*$ns*($nf+0.5)*2*$ws*(28.735/($gp - 0.057) - 28.735/($gap1 - 0.057))}]
                     }
                     set rvia [expr {2*2*9.0/($nf*$ns*$nvr*$rows)}]
-                    set N [dict get $d series]
+                    set N [expr {[dict exists $d series] ? [dict get $d series] : 1}]
                     set cest [expr {($cm1 + $cx + $csd + $cpad)/1000.0}]
-                    set cost [expr {$N*$rvia + 0.028*$cest}]
+                    set cost [expr {$N*$rvia + $wgt*$cest}]
                     if {$best eq "" || $cost < [dict get $best cost]} {
                         set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia rows $rows \
                             istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
@@ -405,14 +409,18 @@ proc ::lay::stack::draw {d fault} {
     set xr [lindex [lsort -real $xbars] end]
     set x0 [expr {[lindex $colx 0] - $EX - $NE}]
     set x1 [expr {$x - $NW_SP}]
-    # TOP (SENSE net) and RET strips: Metal3..TopMetal1 with via farms over
-    # their whole length, across all columns (few TopVia2 in the path: 1.1
-    # ohm each; TopVia1 2.2 ohm, Via3/4 9 ohm, in hundreds)
-    ::lay::mstack 3 6 $xl $ybar_t1 $xr $ybar_t2
-    ::lay::mstack 3 6 $xl $ybar_b1 $xr $ybar_b2
+    # TOP (SENSE net) and RET strips: the straps' top metal..TopMetal1 with
+    # via farms over their whole length, across all columns (few TopVia2 in
+    # the path: 1.1 ohm each; TopVia1 2.2 ohm, Via3/4 9 ohm, in hundreds)
+    # (issue 15: from the straps' top metal up, not from Metal3, and 3 um
+    # wide: the SENSE strip's capacitance to the substrate is pad
+    # capacitance; 3.47 um of metal thickness x 3 um carries 2.1 A)
+    set slo [dict get $R top]
+    ::lay::mstack $slo 6 $xl $ybar_t1 $xr $ybar_t2
+    ::lay::mstack $slo 6 $xl $ybar_b1 $xr $ybar_b2
     for {set x [expr {$xl + 2.0}]} {$x < $xr - 0.5} {set x [expr {$x + 2.0}]} {
-        viacut $ybar_t1 $x $ybar_t2 3 6 y
-        viacut $ybar_b1 $x $ybar_b2 3 6 y
+        viacut $ybar_t1 $x $ybar_t2 $slo 6 y
+        viacut $ybar_b1 $x $ybar_b2 $slo 6 y
     }
     # guard ring
     set gx1 [expr {min($x0, $xl) - $RING_GAP - $RING_W}]

@@ -24,6 +24,7 @@ namespace eval ::sp::input {
         junction    {enum   {pnw} {}  1 {}    "junction type: pnw = p+/n-well"}
         fingers_bwd {int    1    32   0 {}    "p+ fingers per diode of the backward string (default: fingers)"}
         finger_w_bwd {real  1.0  50.0 0 {}    "finger width of the backward string, um (default: finger_w)"}
+        wire_weight {real   0.0  1.0  0 {}    "ohm per fF: the layout's strap plan minimises wiring R per string + wire_weight x anode-cathode C per diode (default 0.028, docs/layout.md)"}
     }
 }
 
