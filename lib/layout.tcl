@@ -1066,8 +1066,11 @@ proc ::sp::layout::report {tg info rep corners fails secs} {
 }
 
 # ---------------------------------------------------------------- wiring R and C per string
-# ::sp::layout::wire_rc TG -> dict (also written to <dir>/wire.tsv):
+# ::sp::layout::wire_rc TG -> dict (also written to <dir>/wire.tsv, columns
+# block item quantity value unit):
 #   r <string> {fwd R_force_fwd bwd R_force_bwd sfwd R_sense_fwd sbwd R_sense_bwd}
+#   hand {cont_p cont_n vias m1 links terms strips joint tv2 total counts}
+#                                                 (::sp::layout::wire_hand)
 #   c <diode>  {a ANODE k CATHODE ak C_ak}        (fF, anode-cathode coupling)
 #   csub <net> C                                  (fF, net to SUB)
 #   cstring <string> {ak_mean ak_max}
@@ -1198,8 +1201,85 @@ proc ::sp::layout::wire_rc {tg} {
     dict for {n v} [dict get $res csub] {
         lappend out [format "%s\t%s\tc_sub\t%.3f\tfF" $name $n $v]
     }
+    set h [wire_hand $d]
+    lappend out [format "%s\thand\tr_string\t%.4f\tohm" $name [dict get $h total]]
+    dict set res hand $h
     ::sp::sim::write_atomic [file join $dir wire.tsv] "[join $out \n]\n"
     return $res
+}
+
+# Hand figure of one string's wiring R (ohm) for stack dict d, from the
+# kit's sheet and cut resistances (Magic's extraction table of the kit,
+# libs.tech/magic/ihp-sg13g2-extract.tech, default style: Metal1 110,
+# Metal2..Metal5 88, TopMetal1 18 mOhm/sq; Cont 17, Via1..Via4 9, TopVia2
+# 1.1 ohm per cut) and the drawn cut counts (the GDS squares of the kit's
+# Magic output style: Cont 0.16 at 0.18, Via1/Via2 0.19 at 0.22, TopVia2
+# 0.9 at 1.06).  One-dimensional: every finger's current enters its Metal1
+# uniformly along the finger, every strap and strip carries its current
+# over its width.  Returns a dict of the terms (per diode: cont_p cont_n
+# vias m1; per string: links terms strips joint tv2) and total.
+proc ::sp::layout::wire_hand {d} {
+    if {![namespace exists ::lay::stack]} {
+        namespace eval :: [list source [file join [::sp::root] layout magic_util.tcl]]
+        namespace eval :: [list source [file join [::sp::root] layout stack.tcl]]
+    }
+    set R [::lay::stack::rules $d]
+    set N [dict get $d series]; set nf [dict get $d fingers]
+    set fw [dict get $d finger_w]; set fl [dict get $d finger_l]
+    set ns [dict get $R ns]; set ws [dict get $R ws]; set w1 [dict get $R w1]
+    set rows [expr {[dict exists $R rows] ? [dict get $R rows] : 1}]
+    set top [dict get $R top]
+    set NE $::sp::geom::NW_ENC; set EX $::sp::geom::EXT_Y
+    set P [::sp::geom::pitch $fl]; set H [expr {$nf*$P + $::sp::geom::NTAP_W}]
+    # n+ stripes: the two outer ones carry half a finger's current
+    set wfac [expr {(2*0.25 + ($nf-1))/double($nf*$nf)}]
+    set cuts {{L size sp {border 0}} { expr {int(floor(($L - 2*$border + $sp)/($size + $sp) + 1e-9))} }}
+    set np [apply $cuts [expr {$fw - 0.14}] 0.16 0.18]
+    set nn [apply $cuts [expr {$fw + 2*$EX - 0.14}] 0.16 0.18]
+    set nv [apply $cuts [expr {$ws - 0.1}] 0.19 0.22 0.005]
+    set t [dict create]
+    dict set t cont_p [expr {17.0/($nf*$np)}]
+    dict set t cont_n [expr {17.0/$nn*$wfac}]
+    set rx [expr {2*9.0/($nv*$rows)}]
+    dict set t vias [expr {$rx/($nf*$ns) + $rx/$ns*$wfac}]
+    # Metal1 along the fingers, uniform injection, to the own straps
+    set Rp [expr {0.110/$w1}]
+    set rd 0.0
+    foreach {len off set} [list $fw 0.0 0 [expr {$fw + 2*$EX}] $EX 1] {
+        set c {}
+        for {set i $set} {$i < 2*$ns} {incr i 2} { lappend c [expr {$off + ($i+0.5)*$fw/(2.0*$ns)}] }
+        set b [list 0.0]
+        for {set i 1} {$i < [llength $c]} {incr i} { lappend b [expr {([lindex $c $i-1] + [lindex $c $i])/2.0}] }
+        lappend b $len
+        set r 0.0
+        for {set i 0} {$i < [llength $c]} {incr i} {
+            foreach Ls [list [expr {[lindex $c $i] - [lindex $b $i]}] [expr {[lindex $b $i+1] - [lindex $c $i]}]] {
+                set r [expr {$r + ($Ls/$len)**2 * $Rp*$Ls/3.0}]
+            }
+        }
+        set rd [expr {$rd + ($set == 0 ? $r/$nf : $r*$wfac)}]
+    }
+    dict set t m1 $rd
+    # straps Metal3..Mtop (88 mOhm/sq each): current in and out over a diode's height
+    set Rs [expr {0.088/($top - 2)/($ns*$ws)}]
+    set DY [expr {$H + 2*$NE + $::lay::stack::NW_SP}]
+    dict set t links [expr {($N - 1)*$Rs*($DY - $H/3.0)}]
+    dict set t terms [expr {2*$Rs*($::lay::stack::END_GAP + $NE + $H/3.0)}]
+    # TOP and RET strips (Mtop..TopMetal1), from the force landing / RET
+    # joint (the cell's middle) to the middle of the column
+    set rsq [expr {1.0/((6 - $top)/0.088 + 1/0.018)}]
+    set colw [expr {$fw + 2*$EX + 2*$NE}]
+    dict set t strips [expr {2*$rsq/$::lay::stack::BAR*(($colw + $::lay::stack::NW_SP/2.0) - $colw/2.0)}]
+    # RET joint: TopMetal1 FORCE_W wide over the ring and its gap
+    dict set t joint [expr {0.018*($::lay::stack::RING_GAP + $::lay::stack::RING_W + 0.5)/$::sp::netlist::FORCE_W}]
+    # PAD and RET plates: TopVia2 array (0.5 um enclosure)
+    set n2 [apply $cuts [expr {$::lay::stack::PLATE - 1.0}] 0.9 1.06]
+    dict set t tv2 [expr {2*1.1/($n2*$n2)}]
+    set tot [expr {$N*([dict get $t cont_p] + [dict get $t cont_n] + [dict get $t vias] + [dict get $t m1])
+        + [dict get $t links] + [dict get $t terms] + [dict get $t strips] + [dict get $t joint] + [dict get $t tv2]}]
+    dict set t total $tot
+    dict set t counts [list p $np n $nn via [expr {$nv*$rows}] tv2 [expr {$n2*$n2}]]
+    return $t
 }
 
 proc ::sp::cmd_wire {argv} {
@@ -1207,4 +1287,8 @@ proc ::sp::cmd_wire {argv} {
     set tg [::sp::layout::target [lindex $argv 0]]
     set r [::sp::layout::wire_rc $tg]
     set fh [open [file join [dict get $tg dir] wire.tsv] r]; puts -nonewline [read $fh]; close $fh
+    set h [dict get $r hand]
+    puts [format "# %s hand r_string %.4f ohm (per diode: p+ contacts %.4f, n+ contacts %.4f, crossing vias %.4f, Metal1 %.4f; per string: straps %.4f + %.4f, strips %.4f, RET joint %.4f, TopVia2 %.4f; cuts %s)" \
+        [dict get $tg name] [dict get $h total] [dict get $h cont_p] [dict get $h cont_n] [dict get $h vias] [dict get $h m1] \
+        [dict get $h links] [dict get $h terms] [dict get $h strips] [dict get $h joint] [dict get $h tv2] [dict get $h counts]]
 }
