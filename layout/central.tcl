@@ -17,7 +17,7 @@
 
 namespace eval ::central {}
 
-proc ::central::main {outdir sbbox ret ring {fault {}}} {
+proc ::central::main {outdir sbbox ret ring {fault {}} {pins {}}} {
     if {$fault ni {{} noret nosub}} { error "unknown fault '$fault' (allowed: noret, nosub)" }
     cd $outdir
     lassign $sbbox sx1 sy1 sx2 sy2
@@ -49,10 +49,15 @@ proc ::central::main {outdir sbbox ret ring {fault {}}} {
     ::lay::mstack 1 2 $xr1 [expr {$oy-5.0}] $xr2 [expr {$gy1+2.5}]
     if {$fault ne "nosub"} { ::lay::r m1 $xr1 $gy1 [expr {$gx1+0.3}] [expr {$gy1+2.5}] }
     # pins
-    ::lay::r m7 22.37 21.45 24.37 23.45
-    ::lay::pin PAD m7 22.37 21.45 24.37 23.45 1
-    ::lay::r m6 -5.3 5.12 -3.3 7.12
-    ::lay::pin SENSE m6 -5.3 5.12 -3.3 7.12 2
+    # (the stack's own pin boxes, from its generator's info)
+    set pb {22.37 21.45 24.37 23.45}
+    set sb {-5.3 5.12 -3.3 7.12}
+    if {[dict exists $pins PAD]} { set pb [dict get $pins PAD] }
+    if {[dict exists $pins SENSE]} { set sb [dict get $pins SENSE] }
+    ::lay::r m7 {*}$pb
+    ::lay::pin PAD m7 {*}$pb 1
+    ::lay::r m6 {*}$sb
+    ::lay::pin SENSE m6 {*}$sb 2
     set vy [expr {$oy+56.5}]
     ::lay::r m7 [expr {$ox+2}] [expr {$vy-1}] [expr {$ox+6}] [expr {$vy+1}]
     ::lay::pin VDD m7 [expr {$ox+2}] [expr {$vy-1}] [expr {$ox+6}] [expr {$vy+1}] 3

@@ -169,6 +169,57 @@ proc ::lay::stack::rules {d} {
     return $best
 }
 
+# The strap plan before issue 15 (kept for the DC pad's XDP, which has no
+# capacitance budget and whose drawing and figures docs/layout.md records):
+# the fewest-coupling plan that carries the current, straps as narrow as the
+# current allows, one via row.  Same dict keys as ::lay::stack::rules.
+proc ::lay::stack::rules_coupling {d} {
+    variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
+    set P   [::sp::geom::pitch [dict get $d finger_l]]
+    set nf  [expr {min([dict get $d fingers], [dict get $d fingers_bwd])}]
+    set fw  [expr {min([dict get $d finger_w], [dict get $d finger_w_bwd])}]
+    set H   [expr {$nf*$P + $::sp::geom::NTAP_W}]
+    set istr [expr {$I_HBM / [dict get $d parallel]}]
+    set ifin [expr {$istr / $nf}]
+    set t1 [lindex $::lay::THICK 1]
+    set best {}
+    foreach sreq {1.0 0.4 0.24} {
+        for {set ns 1} {$ns <= 32} {incr ns} {
+            set pitch [expr {$fw / (2.0*$ns)}]
+            # M1 finger: carries the current of half a strap interval
+            set w1 [expr {max($W1_MIN, ceil($ifin/(2.0*$ns)/($t1*$J_ESD)/0.01)*0.01)}]
+            if {$w1 > $W1_MAX} continue
+            set is [expr {$istr / $ns}]
+            set nvia [expr {int(ceil($ifin/$ns/$I_VIA - 1e-9))}]
+            for {set top 4} {$top <= 5} {incr top} {
+                set t 0.0
+                for {set m 3} {$m <= $top} {incr m} { set t [expr {$t + [lindex $::lay::THICK $m]}] }
+                set ws [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
+                if {$ws + $sreq > $pitch} continue
+                # Via1 that fit across the strap (0.19 + 0.22 pitch, 0.05 enclosure)
+                set nfit [expr {int(floor(($ws - 0.1 + 0.22)/0.41))}]
+                if {$nfit < $nvia} continue
+                # estimated coupling per diode (kit sidewall coefficients, aF)
+                set cm1 [expr {2*$nf*$fw*28.735/(($P/2.0) - $w1 - 0.057)}]
+                set cst [expr {(2*$ns-1)*2*$H*($top-2)*40.98/($pitch - $ws - 0.033)
+                               + 2*$ns*($nf+0.5)*$ws*$w1*23.1}]
+                set cost [expr {$cm1 + $cst}]
+                if {$best eq "" || $cost < [dict get $best cost]} {
+                    set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia \
+                        istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
+                        tstrap $t]
+                }
+                break
+            }
+        }
+        if {$best ne ""} break
+    }
+    if {$best eq ""} {
+        return -code error "no strap plan carries [format %.3f $ifin] A per finger of [format %.2f $fw] um (fingers $nf, parallel [dict get $d parallel]): use more fingers or longer fingers"
+    }
+    return $best
+}
+
 # x positions (local, from the p+ stripe start) of strap set s (0 or 1)
 proc ::lay::stack::pos {fw ns s} {
     set out {}
@@ -328,6 +379,7 @@ proc ::lay::stack::draw {d fault} {
     set colx {}
     set tubs {}
     set diodes {}
+    set nodelabels {}
     set xbars {}
     foreach c $cols {
         lassign $c kind p nf fw
@@ -351,7 +403,8 @@ proc ::lay::stack::draw {d fault} {
             if {$fault in {size spacing} && $kind eq "F" && $p == 1 && $j == 1} { set dfault $fault }
             # no label on the tub: a label there is where Magic's R
             # extraction puts the net's port (RET and SENSE at a tub, not at
-            # their pins); internal nodes are named on their straps
+            # their pins); internal nodes are named on their straps, in the
+            # extraction copy only
             lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault]
             lappend diodes [list $ox $oy $nf $fw [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}] $cnet]
             lappend tubs [list $cnet $kind $p $j]
@@ -365,10 +418,12 @@ proc ::lay::stack::draw {d fault} {
             set y1 [expr {min($a1,$b1) - 0.3}]
             set y2 [expr {max($a2,$b2) + 0.3}]
             set vias [concat [lindex $yc $j 0] [lindex $yc [expr {$j+1}] 1]]
+            # the node's name, for the extraction copy only (a label in the
+            # GDS would be a pin of the kit's LVS): ::sp::layout::pex
             set lx [expr {[lindex $ps 0] - $ws/2.0}]
             set ly [expr {$y1 + 0.3}]
-            ::lay::netlabel ${pfx}_[expr {$j+1}] [lindex $::lay::MET [dict get $R top]] \
-                [expr {$lx + 0.01}] $ly [expr {$lx + 0.04}] [expr {$ly + 0.03}]
+            lappend nodelabels [list ${pfx}_[expr {$j+1}] [lindex $::lay::MET [dict get $R top]] \
+                {*}[lmap v [list [expr {$lx + 0.01}] $ly [expr {$lx + 0.04}] [expr {$ly + 0.03}]] {::lay::snap $v}]]
             foreach xs $ps {
                 if {$fault eq "open" && $kind eq "F" && $p == 1 && $j == 0} {
                     # planted fault: the node f1_1 cut in the gap between the
@@ -440,11 +495,13 @@ proc ::lay::stack::draw {d fault} {
     set py2 [expr {max($fy2, $gy2) + $PLATE}]
     ::lay::mstack 6 7 [expr {$xc - $PLATE/2.0}] $fy2 [expr {$xc + $PLATE/2.0}] $py2
     ::lay::pin PAD m7 [expr {$xc - 1}] [expr {$py2 - 3}] [expr {$xc + 1}] [expr {$py2 - 1}] 1
+    dict set pins PAD [lmap v [list [expr {$xc - 1}] [expr {$py2 - 3}] [expr {$xc + 1}] [expr {$py2 - 1}]] {::lay::snap $v}]
     # SENSE: TopMetal1 tap from the TOP strip's left end past the ring
     set sx1 [expr {$gx1 - 3.0}]
     set ts1 [expr {$ybar_t2 - $TAP_W}]
     ::lay::r m6 $sx1 $ts1 [expr {$xl + 0.5}] $ybar_t2
     ::lay::pin SENSE m6 $sx1 $ts1 [expr {$sx1 + 2.0}] $ybar_t2 2
+    dict set pins SENSE [lmap v [list $sx1 $ts1 [expr {$sx1 + 2.0}] $ybar_t2] {::lay::snap $v}]
     # RET plate below the ring (TopMetal1 + TopMetal2), joined by TopMetal1
     set ry1 [expr {min($ybar_b1, $gy1) - $PLATE}]
     set ry2 [expr {$ry1 + $PLATE}]
@@ -463,7 +520,7 @@ proc ::lay::stack::draw {d fault} {
     return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
-                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS]
+                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS pins $pins nodelabels $nodelabels]
 }
 
 # Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:

@@ -443,7 +443,15 @@ proc ::sp::layout::pex {tg} {
     set lvsnet [extract_lvs $tg]
     set rf [force_r $lvsnet]
     lassign [dict get $info force] fx1 fy1 fx2 fy2
-    set raw [magic_rc $tg $pdir [list "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
+    # the internal nodes' names (on a strap of each; not in the drawn cell)
+    set labels {}
+    if {[dict exists $info nodelabels]} {
+        foreach l [dict get $info nodelabels] {
+            lassign $l n layer x1 y1 x2 y2
+            lappend labels "box values ${x1}um ${y1}um ${x2}um ${y2}um" "label $n c $layer"
+        }
+    }
+    set raw [magic_rc $tg $pdir [list {*}$labels "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
         "erase [dict get $info forcelayer]"] [finger_cuts $info [dict get $tg d]]]
     # node nearest to the top end of the force metal (where it joins the landing)
     set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \

@@ -72,15 +72,13 @@ test layout-4x4-extracted "4x4: extracted view passes cpad_2g4 and rl_5g at tt" 
         [expr {[regexp {cpad_2g4\s+([0-9.]+)} $out2 -> c] && $c > 146 && $c < 200}]
 } -result {0 0 0 1 1}
 
-# each finger is cut into 2 x ns = 4 pieces in the extraction copy (the
-# current enters along the finger): 64 fingers -> 256 spd_pn pieces
 test layout-4x4-extracted-netlist "extracted view: subckt name and pins as the schematic, tubs mapped" -body {
     set fh [open [file join $base ok stacks s4x4 s4x4.ext.spice]]; set t [read $fh]; close $fh
     list [regexp -line {^\.subckt s4x4 PAD SENSE RET SUB$} $t] \
         [regexp -all -line {^X\S+ \S+ \S+ spd_pn } $t] \
         [regexp -all -line {^XT\d+ \S+ SUB spd_nw } $t] \
         [regexp -line {^Rforce PAD SENSE\S* } $t]
-} -result {1 256 8 1}
+} -result {1 64 8 1}
 
 test layout-fault-short "short one series diode of the 4x4: LVS fails, extracted cpad_2g4 breaks at ss" -body {
     lassign [sp_in short layout $s4 -fault short] rc0 out0

@@ -432,7 +432,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     ::sp::layout::magic $dir draw [join [list \
         "source [list [file join $root layout magic_util.tcl]]" \
         "source [list [file join $root layout central.tcl]]" \
-        "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
+        "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault] [list [dict get $sinfo pins]]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
     # the rhigh layers over the clamp's resistors (Magic writes the clamp's

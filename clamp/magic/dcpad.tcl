@@ -165,7 +165,7 @@ proc ::dcpad::draw {devs fault} {
     # the stack generator's strap plan (count, width, metals), but Metal1
     # fingers as wide as the finger pitch allows and two via rows per
     # crossing (w1pad): a DC pad has no capacitance budget to keep
-    set R [::lay::stack::rules $d]
+    set R [::lay::stack::rules_coupling $d]
     dict set R w1 $::lay::stack::W1_MAX
     dict set R w1pad $::lay::stack::W1_MAX
     set ox [expr {$px2 - $PAD_IN + $PAD_ACT + $::sp::geom::EXT_Y}]
