@@ -37,8 +37,8 @@ backward columns upside down so that both strings start/end at the top node (top
 cell) and at RET (bottom). Metal1 fingers on every stripe; vertical straps (Metal3..Metal4
 for the 4x4, Metal2 pads at their own crossings) cross the fingers, alternating between two
 position sets, so one set of straps is both the cathode collector of diode j and the anode
-feed of diode j+1 - no lateral bus. Strips (Metal3..TopMetal1 with via farms) join the
-string ends; the PAD and RET plates are TopMetal1+TopMetal2 (pins on TopMetal2), SENSE a
+feed of diode j+1 - no lateral bus. Strips (the straps' top metal..TopMetal1 with via farms,
+section "Wiring and extraction (issue 15)") join the string ends; the PAD and RET plates are TopMetal1+TopMetal2 (pins on TopMetal2), SENSE a
 TopMetal1 tap, SUB the guard ring.
 
 **Why straps and narrow Metal1.** The first plan (metal straps along the fingers to side
@@ -63,11 +63,164 @@ over the fingers (0.167 A per finger for 8 fingers).
 - **Contacts and vias: at most 50 x the kit's DC limit** (Cont 15 mA, Via1-4 20 mA,
   TopVia1 70 mA, TopVia2 500 mA per cut). Assumption as above.
 - What it gives on the 4x4: Metal1 fingers 0.50 um (a finger segment carries at most half a
-  strap interval's current, 0.042 A), 2+2 straps per diode on Metal3..Metal4, 3.41 um wide
-  (0.667 A each), 5 Via1 per crossing needed (8 placed). TOP/RET strips 5 um of
-  Metal3..TopMetal1; force metal 4 um of TopMetal1 (3.3 um needed).
+  strap interval's current, 0.042 A), 2+2 straps per diode on Metal3..Metal4, at least 3.41 um
+  wide (0.667 A each; drawn 4.64 um since issue 15, below), 5 Via1 per crossing needed (11
+  placed). TOP/RET strips 5 um of Metal3..TopMetal1; force metal 4 um of TopMetal1 (3.3 um
+  needed).
 - A stack whose fingers cannot carry their share is refused with a clear error (e.g. 2
   fingers of 5 um: "no strap plan carries 0.667 A per finger ...").
+
+## Wiring and extraction (issue 15)
+
+**Figure of merit.** The strap plan (`::lay::stack::rules`) minimises, among the plans that
+carry the HBM current by the rule above, the wiring R of a string plus 0.028 ohm/fF times
+the anode-cathode wiring capacitance of one diode (the schematic study's rule of thumb for
+the 4x4: R_wire + 0.028 C_wire <= about 1.1 ohm; the stack field `wire_weight` changes the
+0.028). Both are estimated from the kit's extraction tables (`ihp-sg13g2-extract.tech`:
+sidewall, fringe and overlap coefficients; 9 ohm per Via1/Via2 cut): Metal1 finger sidewall
+and fringe, the Metal1 edges of the other net under the straps, the sidewall between the two
+strap sets, the Metal1 pad of a second via row, and the crossing vias. The estimate sits
+3-5 fF under Magic's capacitance (the Metal2 pads and vias it leaves out) with the right
+slope; the choice was checked against Magic on the variants below. Straps may be wider than
+the current needs (in steps of one via pitch: more cuts per crossing) and carry one or two
+via rows per crossing. The DC pad's XDP keeps the plan it had (`rules_coupling`).
+
+**What it draws** (4x4; 3x3 in brackets): Metal1 fingers 0.50 um (the current rule with
+2 straps per set), 2+2 straps per diode on Metal3..Metal4, 4.23 um wide [3.41 um], two via
+rows per crossing (2 x 10 [2 x 8] Via1 and as many Via2; one row of 8 before), both ends of
+every finger reached by a strap of its set (straps at 1/8, 5/8 and 3/8, 7/8 of the finger);
+TOP and RET strips 3 um wide on the straps' top metal..TopMetal1 (before: 5 um of
+Metal3..TopMetal1) and 0.5 um from the n-wells (before 1.5 um): the SENSE strip is pad-net
+metal over the substrate (3.47 um of metal x 3 um carries 2.1 A). Force and sense stay
+apart: the force metal lands in the middle of the TOP strip, the SENSE tap leaves at its
+left end. Cell 60.12 x 119.47 um = 7183 um^2 [53.88 x 98.31 um = 5297 um^2] (7543 um^2
+before). Not drawn (table below): straps from Metal2 (no Via2: the best R + 0.028 C_ak, 2.44 ohm,
+but the pad-net capacitance to the substrate the figure of merit leaves out rises with it:
+SENSE 9.3 fF, cpad_2g4 at ss 199.1 fF), TopMetal1 or Metal5 on the straps (the sidewall
+between the two strap sets grows faster than R falls), 3+3 straps (0.34 um Metal1, but
+every strap adds its sidewall to the other set).
+
+**Extraction: how Magic was made to do it** (`::sp::layout::pex`, all in the copy of the
+cell that `extresist` reads; the capacitances stay those of the drawn cell):
+- *Current along the finger*: `::sp::layout::finger_cuts` cuts every finger's contact row
+  (p+ and n+) with 10 nm gaps at both edges of every strap crossing and midway between
+  straps, Metal1 painted back. extresist puts one contact node per piece, so each finger's
+  current enters its Metal1 at 7 points along it (the piece under a strap straight into its
+  vias) instead of at the finger's middle. The diffusions and the n-well stay whole: each
+  finger stays one device (64 spd_pn on the 4x4, as before). Cutting the devices and the
+  n-well into pieces as well gave the same string R within 0.1 % and 4 x the devices
+  (256): extracted stack_hbm took 4 x as long.
+- *Straps and strips*: Magic joins the metals of one via area at one point, its centre: a
+  strap's Metal3 and Metal4 (and the strips' four metals) shared their current only there
+  (+0.3 ohm per string against the hand figure). The generator records a cut every ~2 um
+  through every strap's and strip's via arrays (`::lay::stack::viacut`, info key
+  `viacuts`), applied in the copy.
+- *n-well tie contacts*: Magic chains an n+ tap contact through three planes (n-well, n+
+  diffusion, Metal1) with 17 ohm / cuts on each step: 34 ohm per cut (measured on single
+  stripes: 34.6 ohm for one cut, 0.496 ohm for the 70 cuts of a 23.98 um stripe; p+
+  contacts and vias come out at the kit's 17 and 9 ohm per cut). Every resistor at a diode's
+  n-well node is such a contact and is halved (`convert_pex`; the n-well's own spreading
+  resistance is in the diode model's rs).
+- *Ports*: the tubs carry no labels any more (a label on a tub is where extresist put the
+  net's port: RET sat on F1_4's n-well, so the forward current left without crossing F1_4's
+  n+ contacts, straps, strip and plate); internal nodes are named on their straps, RET and
+  SENSE only by their pins (TopMetal2 RET plate, TopMetal1 SENSE tap). Each tub's spd_nw
+  hangs on its diode's n-well node (before: on the net's root, for RET the pin).
+- *Size*: the network is reduced exactly (star-mesh elimination of every internal node
+  with at most three neighbours, or more when that adds no resistor; no capacitor sits on
+  an internal node, so DC and AC are unchanged): 1321 -> 585 resistors on the 4x4, 1017 ->
+  434 on the 3x3.
+
+**R and C per string** (`tclsh stackpad wire STACK`, proc `::sp::layout::wire_rc TG`,
+`build/stacks/<name>/layout/wire.tsv`). R: the extracted view with one string's diodes
+shorted (0 V sources), the other string, tubs and capacitors left out, 1 A DC: forward 1 A
+into PAD with RET at 0, R_fwd = V(PAD) - Rforce (the schematic keeps Rforce), backward 1 A
+into RET with PAD at 0, R_bwd = V(RET) - Rforce; from the SENSE pin: R_sfwd = V(SENSE),
+R_sbwd = V(RET) - V(SENSE). C: Magic's plain extraction of the drawn cell, the capacitance
+between each diode's anode and cathode nets (C_ak, it adds to the diode's own; mean and max
+per string) and each net to SUB.
+
+| stack, drawing | R_fwd / R_bwd (ohm) | R from SENSE fwd / bwd | hand | C_ak mean / max per diode (fF) | SENSE, RET, PAD to SUB (fF) | R + 0.028 C_ak |
+|---|---|---|---|---|---|---|
+| 4x4 before, as extracted before (docs above: single point, RET at F1_4's tub) | about 2.4 | | | 35.1 / 35.8 | 9.8, 11.8, 3.1 | 3.4 |
+| 4x4 before, extracted as now | 2.070 / 2.072 | | 2.039 | 35.1 / 35.8 | 9.8, 11.8, 3.1 | 3.05 |
+| **4x4 now** | **1.431 / 1.444** | 1.351 / 1.396 | 1.343 | **40.7 / 41.5** | 6.6, 8.8, 3.1 | **2.57** |
+| **3x3 now** | **1.313 / 1.316** | 1.263 / 1.305 | 1.200 | **35.2 / 35.6** | 7.5, 8.1, 3.1 | **2.30** |
+| 12x12 now | 3.350 / 3.367 | 3.273 / 3.320 | 3.404 | 42.1 / 43.7 | | |
+| 16x16 now | 4.361 / 4.378 | 4.284 / 4.331 | 4.468 | 42.1 / 43.7 | | |
+
+The forward/backward asymmetry is 1 % (0.013 ohm on the 4x4: the two columns are mirror
+images except for the SENSE tap and the force landing, which sit left of the middle). The
+SENSE pin reads 0.05..0.08 ohm less than the force landing: the tap leaves the TOP strip
+at its left end, downstream of the landing for the forward string.
+
+**Hand figure** (`::sp::layout::wire_hand D`, also in `wire.tsv`): the kit's sheet and cut
+resistances as its Magic extraction table states them (`libs.tech/magic/ihp-sg13g2-extract.tech`,
+default style: Metal1 110, Metal2..Metal5 88, TopMetal1 18, TopMetal2 11 mOhm/sq; Cont
+17, Via1..Via4 9, TopVia1 2.2, TopVia2 1.1 ohm per cut) and the drawn cut counts (the GDS
+squares of the kit's Magic output style: Cont 0.16 um at 0.18, Via1/Via2 0.19 at 0.22,
+TopVia2 0.9 at 1.06). 4x4: per diode p+ contacts 0.031 (68 cuts per finger), n+ contacts
+0.028 (71 per stripe, the two outer stripes carrying half a finger), crossing vias 0.109
+(2 x 10 Via1 + Via2 per crossing, 16 + 18 crossings), Metal1 along the fingers 0.036
+(uniform injection, both ends to a strap); per string straps 0.236 + 0.075 (Metal3+Metal4,
+in and out over a diode's height), strips 0.116, RET joint 0.013, the two plates' TopVia2
+0.088 (25 cuts each): **1.343 ohm against 1.431 extracted (+6.5 %)**; 3x3 1.200 against
+1.313 (+9.4 %); the old 4x4 drawing 2.039 against 2.070 (+1.5 %). The rest is the strips:
+the hand figure runs the current along a strip's width, the extraction spreads it from the
+4 um force landing through the 3 um strip into the straps' corners.
+
+**Extracted benches** (sign-off, short forms, `build/stacks/<name>/layout/signoff.md`):
+
+| | cpad_2g4 tt / ss / ff (fF, <= 200) | hbm_peak tt / ss / ff (V, <= 11.2) |
+|---|---|---|
+| 4x4 schematic | 145.2 / 160.4 / 133.7 | 10.50 / 10.22 / 10.67 |
+| 4x4 before, extraction before | 176.6 / 192.7 / 165.1 | 11.70 / 11.40 / 11.89 |
+| 4x4 before, extraction now | - / 192.7 / - | - / - / 12.28 |
+| **4x4 now** | **176.3 / 192.5 / 164.8** | **11.96 / 11.65 / 12.17** |
+| 3x3 schematic | 147.5 / 163.7 / 136.0 | 8.66 / 8.46 / 8.78 |
+| **3x3 now** | **182.4 / 199.5 / 170.9** | **10.36 / 10.15 / 10.48** |
+
+(The schematic hbm_peak of the 4x4 is 10.50 / 10.22 / 10.67 on this branch's base; the table
+further up has 10.43 / 10.15 / 10.60 from an earlier model state.)
+
+- The 3x3 passes both rows after layout, cpad_2g4 at ss by 0.5 fF: with 5 um strips from
+  Metal3 it was 203.1 fF (SENSE to substrate 11.0 fF), so the strips decided it. Its
+  hbm_peak has 0.7 V margin: a plan with less C and more R would buy cpad margin (one via
+  row: C_ak -2.8 fF, R +0.3 ohm, cpad_2g4 ss 201.0 fF with the old strips).
+- The 4x4 still fails hbm_peak after layout, now by 0.45..0.97 V; the honest extraction
+  made it worse than the old figures (RET port at the pin, tubs on their nodes), the new
+  wiring took 0.11 V of that back at ff. Its cpad_2g4 passes by 7.5 fF at ss.
+- Against the target (about 0.5 ohm and 10 fF per string): the contacts alone are 0.24
+  ohm per 4x4 string (one row per finger, 17 ohm per cut), the crossing vias 0.44, the
+  straps 0.31; the Metal1 fingers' own sidewall and fringe is 24 fF per diode (19.7 fF at
+  the 0.26 um minimum, which the current rule allows only with 4 straps per set, whose
+  sidewall costs more). This cell topology (interdigitated Metal1 fingers, crossing
+  straps) does not get near 10 fF of anode-cathode capacitance per diode.
+
+**Strap variants** (4x4, the extraction as now, strips as now unless noted):
+
+| plan | R_fwd (ohm) | C_ak (fF) | R + 0.028 C | cpad_2g4 ss | hbm_peak ff |
+|---|---|---|---|---|---|
+| the old plan: 3.41 um, one via row (strips as now) | 2.177 | 35.3 | 3.17 | 189.1 | 12.36 |
+| 4.23 um, one row | 1.873 | 37.5 | 2.92 | 190.6 | 12.29 |
+| **4.23 um, two rows (drawn)** | **1.431** | **40.7** | **2.57** | **192.5** | **12.17** |
+| 4.64 um, two rows | 1.328 | 42.8 | 2.52 | 194.0 | 12.13 |
+| 5.05 um, two rows | 1.270 | 46.2 | 2.56 | 196.3 | 12.12 |
+| 3+3 straps 2.27 um, Metal1 0.34 um, two rows | 1.618 | 37.7 | 2.67 | 190.6 | 12.20 |
+| straps from Metal2 (no Via2), 4.23 um, two rows | 1.156 | 45.9 | 2.44 | 199.1 | 12.08 |
+| 2+2 straps 2.27 um on Metal3..Metal5, two rows | 2.094 | 36.2 | 3.11 | 188.4 | 12.38 |
+**Bench run time** (one deck set, STACKPAD_JOBS=1, idle machine): extracted `stack_hbm`
+at ff TIME_HBM; extracted `stack_sp` at ss TIME_SP. Extracted view size: 64 spd_pn, 8
+tubs, 675 resistors, 25 capacitors (before: 64, 8, 664, 25).
+
+**Calibration cells** (how the Magic figures above were found; not in the flow): single
+diodes with one n+ stripe 0.36..23.98 um long under a wide Metal1, and Via1 tiles of 1..20
+cuts between wide Metal1 and Metal2, R extracted (`extresist tolerance 0`) between the
+label and the device terminal: n+ tap contacts 34.6 / 11.56 / 5.78 / 2.04 / 1.02 / 0.496
+ohm for 1 / 3 / 6 / 17 / 35 / 70 drawn cuts (34 ohm per cut); Via1 9.0 / 4.5 / 3.0 / 1.44
+ohm for 1 / 2 / 3 / 6 cuts, and about 10 % more cuts than drawn for rows of 8..11 and 2 x
+10 (Magic's count from the area is a little generous there: the extracted crossing R is a
+few per cent low).
 
 ## Guard ring
 
@@ -124,7 +277,10 @@ that is not a kit device are failures.
 ## Extracted view
 
 `stackpad pex` runs Magic's extraction with R and C (`extract all`, `extresist`,
-`ext2spice extresist on`) on the drawn cell and writes
+`ext2spice extresist on`) on a copy of the drawn cell (edited for extresist as section
+"Wiring and extraction (issue 15)" says: contact rows and via arrays cut into pieces,
+internal node names on the straps, n-well tie contacts at 17 ohm per cut, the network
+reduced exactly) and writes
 `build/stacks/<name>/<name>.ext.spice`, the subcircuit `<name> PAD SENSE RET SUB` that
 `-view extracted` includes. What is done to Magic's output, and why:
 - **p+ fingers**: each extracted `dpantenna` becomes `spd_pn nf=1 w l` (new in
@@ -284,6 +440,10 @@ central: layout $2.SUB | schematic -`; the sign-off fails. netgen still matches 
 and fast; 12 um is about the shortest finger the HBM rule can strap).
 
 ## Results (view=extracted beside schematic, short forms)
+
+(Issue 5's drawing and extraction. Issue 15's wiring and honest extraction: section
+"Wiring and extraction (issue 15)" above; the variant table below was measured with the old
+extraction, whose single-point finger injection and RET port on F1_4's n-well it names.)
 
 | stack | cell incl. pins (um) | area (um^2) | inside ring (um) | cpad_2g4 tt/ss/ff (fF) sch -> ext | hbm_peak tt/ss/ff (V) sch -> ext |
 |---|---|---|---|---|---|
