@@ -87,8 +87,10 @@ via rows per crossing. The DC pad's XDP keeps the plan it had (`rules_coupling`)
 
 **What it draws** (4x4; 3x3 in brackets): Metal1 fingers 0.50 um (the current rule with
 2 straps per set), 2+2 straps per diode on Metal3..Metal4, 4.23 um wide [3.41 um], two via
-rows per crossing (2 x 10 [2 x 8] Via1 and as many Via2; one row of 8 before), both ends of
-every finger reached by a strap of its set (straps at 1/8, 5/8 and 3/8, 7/8 of the finger);
+rows per crossing (2 x 10 [2 x 8] Via1 and as many Via2; one row of 8 before); each finger
+is tapped at two points (1/8 and 5/8 of its length for one net, 3/8 and 7/8 for the other),
+so its far end is 3/8 of its length from a strap: contacting both ends literally would take
+a third strap per set (the 3+3 row below: more sidewall between the sets);
 TOP and RET strips 3 um wide on the straps' top metal..TopMetal1 (before: 5 um of
 Metal3..TopMetal1) and 0.5 um from the n-wells (before 1.5 um): the SENSE strip is pad-net
 metal over the substrate (3.47 um of metal x 3 um carries 2.1 A). Force and sense stay
@@ -96,8 +98,8 @@ apart: the force metal lands in the middle of the TOP strip, the SENSE tap leave
 left end. Cell 60.12 x 119.47 um = 7183 um^2 [53.88 x 98.31 um = 5297 um^2] (7543 um^2
 before). Not drawn (table below): straps from Metal2 (no Via2: the best R + 0.028 C_ak, 2.44 ohm,
 but the pad-net capacitance to the substrate the figure of merit leaves out rises with it:
-SENSE 9.3 fF, cpad_2g4 at ss 199.1 fF), TopMetal1 or Metal5 on the straps (the sidewall
-between the two strap sets grows faster than R falls), 3+3 straps (0.34 um Metal1, but
+SENSE 9.3 fF, cpad_2g4 at ss 199.1 fF), Metal5 on the straps (and TopMetal1, in an earlier
+state of the sweep: the sidewall between the two strap sets grows faster than R falls), 3+3 straps (0.34 um Metal1, but
 every strap adds its sidewall to the other set).
 
 **Extraction: how Magic was made to do it** (`::sp::layout::pex`, all in the copy of the
@@ -209,9 +211,13 @@ further up has 10.43 / 10.15 / 10.60 from an earlier model state.)
 | 3+3 straps 2.27 um, Metal1 0.34 um, two rows | 1.618 | 37.7 | 2.67 | 190.6 | 12.20 |
 | straps from Metal2 (no Via2), 4.23 um, two rows | 1.156 | 45.9 | 2.44 | 199.1 | 12.08 |
 | 2+2 straps 2.27 um on Metal3..Metal5, two rows | 2.094 | 36.2 | 3.11 | 188.4 | 12.38 |
-**Bench run time** (one deck set, STACKPAD_JOBS=1, idle machine): extracted `stack_hbm`
-at ff TIME_HBM; extracted `stack_sp` at ss TIME_SP. Extracted view size: 64 spd_pn, 8
-tubs, 675 resistors, 25 capacitors (before: 64, 8, 664, 25).
+**Bench run time** (4x4, one bench and corner, short form, STACKPAD_JOBS=1, the base
+commit's flow and this one alternated twice on the 8-core machine with a load of about 2.5
+from other work): extracted `stack_hbm` at ff 31.7 / 31.1 s before, 27.8 / 29.5 s now;
+extracted `stack_sp` at ss 2.1 / 2.2 s before, 2.0 / 1.7 s now. Extracted view: 64 spd_pn,
+8 tubs, 585 resistors, 26 capacitors (before: 64, 8, 664, 25). Cutting the devices as well
+(256 spd_pn) had made stack_hbm 4 x slower; so did the via-array cuts before the network
+reduction (1594 resistors: 91 s).
 
 **Calibration cells** (how the Magic figures above were found; not in the flow): single
 diodes with one n+ stripe 0.36..23.98 um long under a wide Metal1, and Via1 tiles of 1..20
@@ -793,7 +799,8 @@ tile wants it the other way.) LVS reference = the stack's LVS netlist (`::sp::ne
 .. lvs`) + `clamp/clamp.spice` + `layout/central.spice`; netgen compares hierarchically
 (s4x4, clamp, central).
 
-Results: cell 209.2 x 193.5 um (bounding box; the stack 60 x 125 um sits on the left of
+Results: cell 209.2 x 193.5 um (209.2 x 187.5 um since issue 15; the stack's PAD and SENSE
+pins now come from its generator's info) (bounding box; the stack 60 x 125 um sits on the left of
 the clamp's 203 x 64 um, the rest is empty); Magic DRC 0, KLayout full deck 0, LVS "Circuits
 match uniquely", pins PAD SENSE VDD VSS; kit LVS open on the clamp's 21 rhigh, everything
 else matched (section "Kit LVS"). Planted faults: `noret` (the RET strap left out): "Netlists do
