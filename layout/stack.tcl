@@ -25,8 +25,9 @@
 #     fingers) and feeds the anode of diode j+1 (vias on its p+ fingers).
 #     The series node is that set of straps; no lateral bus.
 #   * string ends: the terminal straps run past the column end into a strip
-#     (Metal3..TopMetal1, via farms) across all columns: TOP strip at the
-#     top, RET strip at the bottom.
+#     (the straps' top metal..TopMetal1, via farms, 3 um wide, 0.5 um from
+#     the n-wells) across all columns: TOP strip at the top, RET strip at
+#     the bottom.
 #   * PAD: plate (TopMetal1 + TopMetal2, pin on TopMetal2) above the TOP
 #     strip, joined by the force metal, a TopMetal1 strap marked as metal
 #     resistor (rm6) and drawn as the schematic's Rforce (RFORCE / 18 mOhm/sq
@@ -60,8 +61,8 @@ namespace eval ::lay::stack {
     variable NW_SP    1.80   ;# n-well to n-well, different nets (NW.b1)
     variable W1_MIN   0.26   ;# Metal1 finger: contact 0.16 + 2 x 0.05
     variable W1_MAX   0.87   ;# Metal1 finger: keeps M1.e 0.24 to the next finger
-    variable END_GAP  1.50   ;# column end (n-well) to the terminal bar
-    variable BAR      5.00   ;# TOP/RET strip width (Metal3..TopMetal1)
+    variable END_GAP  0.50   ;# column end (n-well) to the TOP/RET strip (metal only)
+    variable BAR      3.00   ;# TOP/RET strip width (the straps' top metal..TopMetal1)
     variable RING_GAP 1.50   ;# inner guard-ring edge to anything inside
     variable RING_W   0.80   ;# guard-ring active width
     variable PLATE   10.00   ;# PAD/RET TopMetal2 plate
@@ -71,9 +72,108 @@ namespace eval ::lay::stack {
 
 # Metal sizing.  Returns a dict: ns (straps per set), w1 (Metal1 finger
 # width), top (straps on Metal3..Mtop), ws (strap width), nvia (Via1 per
-# strap-finger crossing), the currents and the estimated anode-cathode
-# coupling of one diode (aF) that the choice minimises.
+# strap-finger crossing needed), the currents, cest (estimated
+# anode-cathode coupling of one diode, fF), rvia (estimated crossing-via R
+# per diode, ohm) and cost = series x rvia + 0.028 ohm/fF x cest, the
+# figure of merit of issue 15 that the choice minimises among the plans
+# that carry the HBM current (every metal at most J_ESD, every via at most
+# I_VIA): Metal1 finger width from the current of half a strap interval,
+# strap width from the strap current, widened in steps of one via pitch
+# for more cuts per crossing.
 proc ::lay::stack::rules {d} {
+    variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
+    set P   [::sp::geom::pitch [dict get $d finger_l]]
+    set nf  [expr {min([dict get $d fingers], [dict get $d fingers_bwd])}]
+    set fw  [expr {min([dict get $d finger_w], [dict get $d finger_w_bwd])}]
+    set H   [expr {$nf*$P + $::sp::geom::NTAP_W}]
+    set istr [expr {$I_HBM / [dict get $d parallel]}]
+    set ifin [expr {$istr / $nf}]
+    set t1 [lindex $::lay::THICK 1]
+    # ohm per fF of the figure of merit (the stack's wire_weight; 0.028 from
+    # the schematic study of the 4x4: hbm_peak margin against cpad_2g4 margin)
+    set wgt [expr {[dict exists $d wire_weight] ? [dict get $d wire_weight] : 0.028}]
+    set best {}
+    foreach sreq {1.0 0.4 0.24} {
+        for {set ns 1} {$ns <= 32} {incr ns} {
+            set pitch [expr {$fw / (2.0*$ns)}]
+            # M1 finger: carries the current of half a strap interval
+            set w1 [expr {max($W1_MIN, ceil($ifin/(2.0*$ns)/($t1*$J_ESD)/0.01)*0.01)}]
+            if {$w1 > $W1_MAX} continue
+            set is [expr {$istr / $ns}]
+            set nvia [expr {int(ceil($ifin/$ns/$I_VIA - 1e-9))}]
+            for {set top 4} {$top <= 5} {incr top} {
+                set t 0.0
+                for {set m 3} {$m <= $top} {incr m} { set t [expr {$t + [lindex $::lay::THICK $m]}] }
+                set wsmin [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
+                if {$wsmin + $sreq > $pitch} continue
+                # wider straps than the current needs: more vias per crossing
+                # (less R), more coupling; the figure of merit picks
+                for {set k 0} {$k <= 6} {incr k} {
+                set ws [expr {$wsmin + 0.41*$k}]
+                if {$ws + $sreq > $pitch} break
+                # Via1 that fit across the strap (0.19 + 0.22 pitch, 0.05 enclosure)
+                set nfit [expr {int(floor(($ws - 0.1 + 0.22)/0.41))}]
+                if {$nfit < $nvia} continue
+                # figure of merit (issue 15): wiring R per string + 0.028
+                # ohm/fF x anode-cathode C per diode, both estimated here
+                # from the kit's extraction tables (ihp-sg13g2-extract.tech,
+                # aF/um and aF/um^2; Via1/Via2 9 ohm per cut) and calibrated
+                # on Magic's extraction of the 4x4 (docs/layout.md):
+                #  * Metal1 fingers: sidewall 28.735/(s-0.057) + ~13 aF/um of
+                #    fringe to the diffusions, both sides of every p+ finger;
+                #  * straps over the other net's fingers: their Metal1 edges
+                #    fringing up (17.3 aF/um) and the overlap (23.1 aF/um^2);
+                #  * neighbouring straps of the two sets over a diode:
+                #    Metal3/Metal4 sidewall 37.7/(g-0.045) aF/um per layer;
+                #  * vias: one row of cuts per crossing, Via1 + Via2.
+                set gap1 [expr {($P/2.0) - $w1}]
+                set cm1 [expr {2*$nf*$fw*(28.735/($gap1 - 0.057) + 13.0)}]
+                set cx  [expr {2*$ns*($nf+0.5)*$ws*(2*17.349 + 23.122*$w1)}]
+                set g   [expr {$pitch - $ws}]
+                set csd [expr {(2*$ns-1)*$H*($top-2)*37.679/($g - 0.045)}]
+                #  * rows of vias per crossing (1 or 2): the Metal1 pad under
+                #    two rows (0.67 um) comes closer to the other net's
+                #    fingers along the strap's width.
+                set nvr [expr {int(floor(($ws - 0.11 + 0.22)/0.41))}]
+                foreach rows {1 2} {
+                    set hp1 [expr {$rows*0.19 + ($rows-1)*0.22 + 0.07}]
+                    set cpad 0.0
+                    if {$hp1 > $w1} {
+                        set gp [expr {$P/2.0 - $hp1/2.0 - $w1/2.0}]
+                        set cpad [expr {2*$ns*($nf+0.5)*2*$ws*(28.735/($gp - 0.057) - 28.735/($gap1 - 0.057))}]
+                    }
+                    set rvia [expr {2*2*9.0/($nf*$ns*$nvr*$rows)}]
+                    set N [expr {[dict exists $d series] ? [dict get $d series] : 1}]
+                    set cest [expr {($cm1 + $cx + $csd + $cpad)/1000.0}]
+                    set cost [expr {$N*$rvia + $wgt*$cest}]
+                    if {$best eq "" || $cost < [dict get $best cost]} {
+                        set best [dict create ns $ns w1 $w1 top $top ws $ws nvia $nvia rows $rows \
+                            istring $istr ifinger $ifin istrap $is pitch $P cost $cost \
+                            tstrap $t cest $cest rvia $rvia]
+                    }
+                }
+                }
+                break
+            }
+        }
+        if {$best ne ""} break
+    }
+    # exploration only (docs/layout.md, the strap sweep): STACKPAD_STRAPS="key
+    # value ..." overrides the plan's keys (ns w1 ws top sbot rows)
+    if {$best ne "" && [info exists ::env(STACKPAD_STRAPS)]} {
+        foreach {k v} $::env(STACKPAD_STRAPS) { dict set best $k $v }
+    }
+    if {$best eq ""} {
+        return -code error "no strap plan carries [format %.3f $ifin] A per finger of [format %.2f $fw] um (fingers $nf, parallel [dict get $d parallel]): use more fingers or longer fingers"
+    }
+    return $best
+}
+
+# The strap plan before issue 15 (kept for the DC pad's XDP, which has no
+# capacitance budget and whose drawing and figures docs/layout.md records):
+# the fewest-coupling plan that carries the current, straps as narrow as the
+# current allows, one via row.  Same dict keys as ::lay::stack::rules.
+proc ::lay::stack::rules_coupling {d} {
     variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
     set P   [::sp::geom::pitch [dict get $d finger_l]]
     set nf  [expr {min([dict get $d fingers], [dict get $d fingers_bwd])}]
@@ -142,7 +242,9 @@ proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault} {
     set H  [expr {$nf*$P + $NT}]
     set w1 [dict get $R w1]
     ::lay::r nwell [expr {$ox-$EX-$NE}] [expr {$oy-$NE}] [expr {$ox+$fw+$EX+$NE}] [expr {$oy+$H+$NE}]
-    ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
+    if {$tubnet ne ""} {
+        ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
+    }
     set yn {}; set yp {}
     for {set i 0} {$i <= $nf} {incr i} {
         set y0 [expr {$oy + $i*$P}]
@@ -187,17 +289,51 @@ proc ::lay::stack::strap {xc y1 y2 R ys} {
     set x1 [expr {$xc - $ws/2.0}]
     set x2 [expr {$xc + $ws/2.0}]
     set sbot 3; if {[dict exists $R sbot]} { set sbot [dict get $R sbot] }
-    set hp 0.2; if {[dict exists $R w1pad]} { set hp [expr {[dict get $R w1pad] - 0.06}] }
+    set rows 1; if {[dict exists $R rows]} { set rows [dict get $R rows] }
+    # via tile height: rows of 0.19 um cuts at 0.22 um spacing + the 5 nm border
+    set hp [expr {$rows*0.19 + ($rows-1)*0.22 + 0.01}]
+    if {[dict exists $R w1pad]} { set hp [expr {[dict get $R w1pad] - 0.06}] }
+    set w1 [dict get $R w1]
     ::lay::mstack $sbot [dict get $R top] $x1 $y1 $x2 $y2
+    # where the extraction copy cuts the strap's via arrays (::lay::stack::viacut)
+    set yy [lsort -real $ys]
+    for {set i 1} {$i < [llength $yy]} {incr i} {
+        viacut $x1 [expr {([lindex $yy $i-1] + [lindex $yy $i])/2.0}] $x2 $sbot [dict get $R top] x
+    }
+    set ya [expr {[llength $yy] ? [lindex $yy 0] : $y2}]
+    set yb [expr {[llength $yy] ? [lindex $yy end] : $y2}]
+    for {set y [expr {$ya - 2.0}]} {$y > $y1 + 0.5} {set y [expr {$y - 2.0}]} { viacut $x1 $y $x2 $sbot [dict get $R top] x }
+    for {set y [expr {$yb + 2.0}]} {$y < $y2 - 0.5} {set y [expr {$y + 2.0}]} { viacut $x1 $y $x2 $sbot [dict get $R top] x }
     foreach y $ys {
-        if {$hp > 0.21} {
+        if {$hp + 0.06 > $w1 + 1e-9} {
             ::lay::r m1 $x1 [expr {$y-$hp/2.0-0.03}] $x2 [expr {$y+$hp/2.0+0.03}]
         }
-        ::lay::r m2 $x1 [expr {$y-$hp/2.0-0.05}] $x2 [expr {$y+$hp/2.0+0.05}]
+        if {$sbot == 3} {
+            ::lay::r m2 $x1 [expr {$y-$hp/2.0-0.05}] $x2 [expr {$y+$hp/2.0+0.05}]
+        }
         ::lay::r via1 [expr {$x1+0.05}] [expr {$y-$hp/2.0}] [expr {$x2-0.05}] [expr {$y+$hp/2.0}]
         if {$sbot == 3} {
             ::lay::r via2 [expr {$x1+0.05}] [expr {$y-$hp/2.0}] [expr {$x2-0.05}] [expr {$y+$hp/2.0}]
         }
+    }
+}
+
+# A cut through the via arrays of a metal stack (metals lo..hi), 10 nm wide,
+# across it at a (dir x: the cut runs along x from a1 to a2 at y = b; dir y:
+# along y from a1 to a2 at x = b).  Not drawn: recorded for the extraction
+# copy (info key viacuts, ::sp::layout::pex).  Magic's R extraction joins
+# the metals of one via area at one point, its centre: a strap's or strip's
+# stacked metals would then share its current only there.  Cut into pieces
+# about 2 um long, they are joined along their length.
+proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
+    variable VIACUTS
+    if {$hi <= $lo} return
+    set b1 [::lay::snap [expr {$b - 0.005}]]
+    set b2 [::lay::snap [expr {$b1 + 0.01}]]
+    if {$dir eq "x"} {
+        lappend VIACUTS [list $a1 $b1 $a2 $b2 $lo $hi]
+    } else {
+        lappend VIACUTS [list $b1 $a1 $b2 $a2 $lo $hi]
     }
 }
 
@@ -210,6 +346,7 @@ proc ::lay::stack::draw {d fault} {
     set N  [dict get $d series]
     set NP [dict get $d parallel]
     set R  [rules $d]
+    variable VIACUTS {}
     set ns [dict get $R ns]
     set ws [dict get $R ws]
     set NT $::sp::geom::NTAP_W
@@ -241,6 +378,8 @@ proc ::lay::stack::draw {d fault} {
     set x 0.0
     set colx {}
     set tubs {}
+    set diodes {}
+    set nodelabels {}
     set xbars {}
     foreach c $cols {
         lassign $c kind p nf fw
@@ -262,7 +401,12 @@ proc ::lay::stack::draw {d fault} {
             }
             set dfault ""
             if {$fault in {size spacing} && $kind eq "F" && $p == 1 && $j == 1} { set dfault $fault }
-            lappend yc [diode $ox $oy $nf $fw $fl $R $cnet $dfault]
+            # no label on the tub: a label there is where Magic's R
+            # extraction puts the net's port (RET and SENSE at a tub, not at
+            # their pins); internal nodes are named on their straps, in the
+            # extraction copy only
+            lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault]
+            lappend diodes [list $ox $oy $nf $fw [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}] $cnet]
             lappend tubs [list $cnet $kind $p $j]
             dict set box $j [list $oy [expr {$oy + $H}]]
         }
@@ -274,6 +418,12 @@ proc ::lay::stack::draw {d fault} {
             set y1 [expr {min($a1,$b1) - 0.3}]
             set y2 [expr {max($a2,$b2) + 0.3}]
             set vias [concat [lindex $yc $j 0] [lindex $yc [expr {$j+1}] 1]]
+            # the node's name, for the extraction copy only (a label in the
+            # GDS would be a pin of the kit's LVS): ::sp::layout::pex
+            set lx [expr {[lindex $ps 0] - $ws/2.0}]
+            set ly [expr {$y1 + 0.3}]
+            lappend nodelabels [list ${pfx}_[expr {$j+1}] [lindex $::lay::MET [dict get $R top]] \
+                {*}[lmap v [list [expr {$lx + 0.01}] $ly [expr {$lx + 0.04}] [expr {$ly + 0.03}]] {::lay::snap $v}]]
             foreach xs $ps {
                 if {$fault eq "open" && $kind eq "F" && $p == 1 && $j == 0} {
                     # planted fault: the node f1_1 cut in the gap between the
@@ -314,11 +464,19 @@ proc ::lay::stack::draw {d fault} {
     set xr [lindex [lsort -real $xbars] end]
     set x0 [expr {[lindex $colx 0] - $EX - $NE}]
     set x1 [expr {$x - $NW_SP}]
-    # TOP (SENSE net) and RET strips: Metal3..TopMetal1 with via farms over
-    # their whole length, across all columns (few TopVia2 in the path: 1.1
-    # ohm each; TopVia1 2.2 ohm, Via3/4 9 ohm, in hundreds)
-    ::lay::mstack 3 6 $xl $ybar_t1 $xr $ybar_t2
-    ::lay::mstack 3 6 $xl $ybar_b1 $xr $ybar_b2
+    # TOP (SENSE net) and RET strips: the straps' top metal..TopMetal1 with
+    # via farms over their whole length, across all columns (few TopVia2 in
+    # the path: 1.1 ohm each; TopVia1 2.2 ohm, Via3/4 9 ohm, in hundreds)
+    # (issue 15: from the straps' top metal up, not from Metal3, and 3 um
+    # wide: the SENSE strip's capacitance to the substrate is pad
+    # capacitance; 3.47 um of metal thickness x 3 um carries 2.1 A)
+    set slo [dict get $R top]
+    ::lay::mstack $slo 6 $xl $ybar_t1 $xr $ybar_t2
+    ::lay::mstack $slo 6 $xl $ybar_b1 $xr $ybar_b2
+    for {set x [expr {$xl + 2.0}]} {$x < $xr - 0.5} {set x [expr {$x + 2.0}]} {
+        viacut $ybar_t1 $x $ybar_t2 $slo 6 y
+        viacut $ybar_b1 $x $ybar_b2 $slo 6 y
+    }
     # guard ring
     set gx1 [expr {min($x0, $xl) - $RING_GAP - $RING_W}]
     set gx2 [expr {max($x1, $xr) + $RING_GAP + $RING_W}]
@@ -337,11 +495,13 @@ proc ::lay::stack::draw {d fault} {
     set py2 [expr {max($fy2, $gy2) + $PLATE}]
     ::lay::mstack 6 7 [expr {$xc - $PLATE/2.0}] $fy2 [expr {$xc + $PLATE/2.0}] $py2
     ::lay::pin PAD m7 [expr {$xc - 1}] [expr {$py2 - 3}] [expr {$xc + 1}] [expr {$py2 - 1}] 1
+    dict set pins PAD [lmap v [list [expr {$xc - 1}] [expr {$py2 - 3}] [expr {$xc + 1}] [expr {$py2 - 1}]] {::lay::snap $v}]
     # SENSE: TopMetal1 tap from the TOP strip's left end past the ring
     set sx1 [expr {$gx1 - 3.0}]
     set ts1 [expr {$ybar_t2 - $TAP_W}]
     ::lay::r m6 $sx1 $ts1 [expr {$xl + 0.5}] $ybar_t2
     ::lay::pin SENSE m6 $sx1 $ts1 [expr {$sx1 + 2.0}] $ybar_t2 2
+    dict set pins SENSE [lmap v [list $sx1 $ts1 [expr {$sx1 + 2.0}] $ybar_t2] {::lay::snap $v}]
     # RET plate below the ring (TopMetal1 + TopMetal2), joined by TopMetal1
     set ry1 [expr {min($ybar_b1, $gy1) - $PLATE}]
     set ry2 [expr {$ry1 + $PLATE}]
@@ -360,7 +520,7 @@ proc ::lay::stack::draw {d fault} {
     return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
-                cols $cols colx $colx DY $DY]
+                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS pins $pins nodelabels $nodelabels]
 }
 
 # Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:

@@ -446,17 +446,90 @@ proc ::sp::layout::pex {tg} {
     set lvsnet [extract_lvs $tg]
     set rf [force_r $lvsnet]
     lassign [dict get $info force] fx1 fy1 fx2 fy2
-    set raw [magic_rc $tg $pdir [list "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
-        "erase [dict get $info forcelayer]"]]
+    # the internal nodes' names (on a strap of each; not in the drawn cell)
+    set labels {}
+    if {[dict exists $info nodelabels]} {
+        foreach l [dict get $info nodelabels] {
+            lassign $l n layer x1 y1 x2 y2
+            lappend labels "box values ${x1}um ${y1}um ${x2}um ${y2}um" "label $n c $layer"
+        }
+    }
+    set raw [magic_rc $tg $pdir [list {*}$labels "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
+        "erase [dict get $info forcelayer]"] [finger_cuts $info [dict get $tg d]]]
     # node nearest to the top end of the force metal (where it joins the landing)
     set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \
         [expr {($fx1+$fx2)/2.0}] $fy2]
     set alias [ext_aliases [file join $pdir $name.ext]]
-    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias]
+    set tubnodes [tub_nodes $raw [file join $pdir $name.res.ext] $info [dict get $tg d]]
+    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias $tubnodes]
     set path [file join [::sp::stackdir $name] $name.ext.spice]
     ::sp::sim::write_atomic $path $text
     return $path
 }
+
+# Magic commands that cut the contact rows of every finger of the
+# extraction copy into pieces, so that extresist lets each finger's current
+# into its Metal1 at one point per piece (the piece's contact, ~17 ohm / its
+# cuts) instead of one point per finger: cuts 10 nm wide through the contact
+# rows only (the p+ and n+ diffusions and the n-well stay whole, so each
+# finger stays one device and each diode one n-well node: the device count
+# and the bench times stay as they were), Metal1 painted back over each cut.
+# The cuts: at both edges of every strap crossing (the piece under a strap
+# feeds its vias directly) and midway between neighbouring straps.  Only the
+# copy extresist reads is cut: the capacitances come from the drawn cell.
+proc ::sp::layout::finger_cuts {info d} {
+    if {![dict exists $info diodes]} { return {} }
+    set R [dict get $info rules]
+    set ns [dict get $R ns]
+    set ws [dict get $R ws]
+    set w1 [dict get $R w1]
+    set fl [dict get $d finger_l]
+    set P [::sp::geom::pitch $fl]
+    set NT $::sp::geom::NTAP_W
+    set SP $::sp::geom::PN_SP
+    set wcut 0.01
+    # the p+ contact tile's half height (::lay::stack::diode)
+    set hc [expr {min($fl/2.0 - 0.07, $w1/2.0 - 0.05)}]
+    set cmds {}
+    foreach dd [dict get $info diodes] {
+        lassign $dd ox oy nf fw
+        set cs {}
+        for {set i 0} {$i < 2*$ns} {incr i} { lappend cs [expr {($i + 0.5)*$fw/(2.0*$ns)}] }
+        set xs {}
+        foreach c $cs { lappend xs [expr {$c - $ws/2.0}] [expr {$c + $ws/2.0}] }
+        for {set i 1} {$i < 2*$ns} {incr i} { lappend xs [expr {$i*$fw/(2.0*$ns)}] }
+        foreach xl [lsort -real $xs] {
+            if {$xl < 0.3 || $xl > $fw - 0.3} continue
+            set x [::lay_snap [expr {$ox + $xl - $wcut/2.0}]]
+            set x2 [expr {$x + $wcut}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set y0 [expr {$oy + $k*$P}]
+                set yc [expr {$y0 + $NT/2.0}]
+                lappend cmds "box values ${x}um [::lay_snap [expr {$y0 + 0.07}]]um ${x2}um [::lay_snap [expr {$y0 + $NT - 0.07}]]um" \
+                    "erase nsc" "paint nsd" \
+                    "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                if {$k < $nf} {
+                    set yc [expr {$y0 + $NT + $SP + $fl/2.0}]
+                    lappend cmds "box values ${x}um [::lay_snap [expr {$yc - $hc}]]um ${x2}um [::lay_snap [expr {$yc + $hc}]]um" \
+                        "erase pdic" "paint pdiode" \
+                        "box values ${x}um [::lay_snap [expr {$yc - $w1/2.0}]]um ${x2}um [::lay_snap [expr {$yc + $w1/2.0}]]um" "paint m1"
+                }
+            }
+        }
+    }
+    # the via arrays of straps and strips, cut every ~2 um (::lay::stack::viacut)
+    if {[dict exists $info viacuts]} {
+        set MET {{} m1 m2 m3 m4 m5 m6 m7}
+        foreach c [dict get $info viacuts] {
+            lassign $c x1 y1 x2 y2 lo hi
+            lappend cmds "box values ${x1}um ${y1}um ${x2}um ${y2}um"
+            for {set m $lo} {$m < $hi} {incr m} { lappend cmds "erase via$m" }
+            for {set m $lo} {$m <= $hi} {incr m} { lappend cmds "paint [lindex $MET $m]" }
+        }
+    }
+    return $cmds
+}
+proc ::lay_snap {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 
 # Magic's R+C extraction of a copy of tg's cell in pdir: the Magic commands
 # pre edit the copy first; the plain extraction with coupling capacitances
@@ -520,19 +593,96 @@ proc ::sp::layout::ext_aliases {ext} {
     return $a
 }
 
-proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
+# The node of each tub in the extracted network: of the diodes' cathode
+# nodes (the n-well pieces of finger_cuts), the one nearest the tub's centre.
+# Returns a list in the order of the info's tubs ({} where none is found:
+# the tub then hangs on its net's root node).
+proc ::sp::layout::tub_nodes {raw resext info d} {
+    if {![dict exists $info diodes]} { return {} }
+    set fh [open $raw r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t { } t
+    set cat [dict create]
+    foreach {- k} [regexp -all -inline -line {^X\S+\s+\S+\s+(\S+)\s+dpantenna} $t] { dict set cat $k 1 }
+    set fh [open $resext r]; set r [read $fh]; close $fh
+    set unit 0.005
+    if {[regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $r -> a b c]} { set unit [expr {$c / 100.0}] }
+    set pos [dict create]
+    foreach {- n px py} [regexp -all -inline -line {^rnode "(\S+)" \S+ \S+ (-?\d+) (-?\d+)} $r] {
+        if {[dict exists $cat $n]} { dict set pos $n [list [expr {$px*$unit}] [expr {$py*$unit}]] }
+    }
+    set P [::sp::geom::pitch [dict get $d finger_l]]
+    set out {}
+    foreach dd [dict get $info diodes] {
+        lassign $dd ox oy nf fw a k
+        set xc [expr {$ox + $fw/2.0}]
+        set yc [expr {$oy + ($nf*$P + $::sp::geom::NTAP_W)/2.0}]
+        set best {}; set bd 1e99
+        dict for {n xy} $pos {
+            if {[lindex [split $n .] 0] ne $k} continue
+            set dist [expr {hypot([lindex $xy 0] - $xc, [lindex $xy 1] - $yc)}]
+            if {$dist < $bd} { set bd $dist; set best $n }
+        }
+        lappend out $best
+    }
+    return $out
+}
+
+proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes {}}} {
     set out {}
     lappend out "* stack $name -- extracted view (Magic R+C extraction of the generated layout); build product, do not edit"
     lappend out "* p+ fingers -> spd_pn, n-well tubs -> spd_nw (models/stackpad.lib); substrate network merged into SUB;"
     lappend out "* force metal Rforce = Magic's resistance of the drawn TopMetal1 strap (docs/layout.md)"
     lappend out ".subckt $name PAD SENSE RET SUB"
     lassign [pex_body $raw $rc {^SUB(\.\S+)?$} SUB {dpantenna spd_pn}] body nd nr nc
+    # n-well tie contacts: Magic's extraction chains an n+ tap contact (nsc)
+    # through three planes (n-well, n+ diffusion, Metal1), a contact
+    # resistance (17 ohm / cuts) on each step: twice the kit's 17 ohm per
+    # cut (measured on single stripes: 34.6 ohm for one cut, 0.496 ohm for
+    # the 70 of a 23.98 um stripe; the p+ contacts and the vias come out as
+    # 17 and 9 ohm per cut).  There is no contact between the n-well and its
+    # n+ tap (the well's spreading resistance is inside the diode model's
+    # rs): every resistor at an n-well node (a diode piece's cathode) is
+    # such a contact and is halved.
+    set cat [dict create]
+    foreach line $body {
+        if {[regexp {^X\S+ \S+ (\S+) spd_pn } $line -> k]} { dict set cat $k 1 }
+    }
+    set nhalf 0
+    set body [lmap line $body {
+        if {[regexp {^(R\S+) (\S+) (\S+) \{max\((\S+), spd_rmin\)\} ac=(\S+)$} $line -> rn a b v -]
+            && ([dict exists $cat $a] || [dict exists $cat $b])} {
+            incr nhalf
+            set v [expr {$v / 2.0}]
+            set line "$rn $a $b {max($v, spd_rmin)} ac=$v"
+        }
+        set line
+    }]
+    lappend out "* n-well tie contacts halved (Magic counts 2 x 17 ohm per cut): $nhalf resistors"
+    # exact reduction of the resistor network (no capacitor sits on an
+    # internal node: DC and AC unchanged): every node that is no pin, no
+    # device or tub terminal, no capacitor node and not the force metal's
+    # node is eliminated when it has at most three neighbours
+    set keep [dict create PAD 1 SENSE 1 RET 1 SUB 1 $fnode 1]
+    foreach line $body {
+        set f [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $f 0] {
+            R* { }
+            C* { dict set keep [lindex $f 1] 1; dict set keep [lindex $f 2] 1 }
+            default { dict set keep [lindex $f 1] 1; dict set keep [lindex $f 2] 1 }
+        }
+    }
+    foreach n $tubnodes { if {$n ne ""} { dict set keep $n 1 } }
+    foreach tub [dict get $info tubs] { dict set keep [lindex $tub 0] 1 }
+    set nr0 $nr
+    lassign [reduce_r $body $keep] body nr
+    lappend out "* resistor network reduced exactly (series, parallel, star-mesh): $nr0 -> $nr resistors"
     lappend out {*}$body
     # n-well tubs: drawn size from lib/geometry.tcl (the generator's source)
     set i 0
     foreach tub [dict get $info tubs] {
         lassign $tub net kind p j
         if {[dict exists $alias $net]} { set net [dict get $alias $net] }
+        if {[lindex $tubnodes $i] ne ""} { set net [lindex $tubnodes $i] }
         if {$kind eq "F"} {
             set g [::sp::geom::diode [dict get $d fingers] [dict get $d finger_w] [dict get $d finger_l]]
         } else {
@@ -546,6 +696,78 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}}} {
     lappend out ".ends $name"
     lappend out "* $nd fingers, $i tubs, $nr resistors, $nc capacitors"
     return [join $out \n]\n
+}
+
+# Exact reduction of the resistor lines of an extracted body (lines of
+# pex_body: "Rn a b {max(v, spd_rmin)} ac=v"; other lines kept as they are):
+# nodes not in dict keep with one, two or three neighbours are eliminated
+# (star-mesh: the node's conductances g_i become g_i g_j / sum g between
+# each pair of its neighbours, added in parallel to what is there), and
+# nodes with up to eight neighbours when that adds no more resistors than
+# it removes, until none is left.  Returns {lines nresistors}.
+proc ::sp::layout::reduce_r {body keep} {
+    set other {}
+    set adj [dict create]
+    foreach line $body {
+        if {![regexp {^R\S+ (\S+) (\S+) \{max\(\S+, spd_rmin\)\} ac=(\S+)$} $line -> a b v]} {
+            lappend other $line
+            continue
+        }
+        if {$a eq $b} continue
+        set g [expr {1.0/max($v, 1e-6)}]
+        foreach {x y} [list $a $b $b $a] {
+            set old 0.0
+            if {[dict exists $adj $x $y]} { set old [dict get $adj $x $y] }
+            dict set adj $x $y [expr {$old + $g}]
+        }
+    }
+    set todo [dict keys $adj]
+    while {[llength $todo]} {
+        set next {}
+        foreach n $todo {
+            if {[dict exists $keep $n] || ![dict exists $adj $n]} continue
+            set nb [dict get $adj $n]
+            set deg [dict size $nb]
+            if {$deg > 8} continue
+            if {$deg > 3} {
+                # eliminated only when it adds no more resistors than it removes
+                set ms [dict keys $nb]
+                set miss 0
+                for {set i 0} {$i < $deg} {incr i} {
+                    for {set j [expr {$i+1}]} {$j < $deg} {incr j} {
+                        if {![dict exists $adj [lindex $ms $i] [lindex $ms $j]]} { incr miss }
+                    }
+                }
+                if {$miss > $deg} continue
+            }
+            set G 0.0
+            dict for {m g} $nb { set G [expr {$G + $g}] }
+            set ms [dict keys $nb]
+            foreach m $ms { dict unset adj $m $n; lappend next $m }
+            for {set i 0} {$i < [llength $ms]} {incr i} {
+                for {set j [expr {$i+1}]} {$j < [llength $ms]} {incr j} {
+                    set x [lindex $ms $i]; set y [lindex $ms $j]
+                    set g [expr {[dict get $nb $x]*[dict get $nb $y]/$G}]
+                    set old 0.0
+                    if {[dict exists $adj $x $y]} { set old [dict get $adj $x $y] }
+                    dict set adj $x $y [expr {$old + $g}]
+                    dict set adj $y $x [expr {$old + $g}]
+                }
+            }
+            dict unset adj $n
+        }
+        set todo [lsort -unique $next]
+    }
+    set out $other
+    set k 0
+    foreach x [lsort [dict keys $adj]] {
+        dict for {y g} [dict get $adj $x] {
+            if {[string compare $x $y] >= 0} continue
+            set v [format %.6g [expr {1.0/$g}]]
+            lappend out "R_r[incr k] $x $y {max($v, spd_rmin)} ac=$v"
+        }
+    }
+    return [list $out $k]
 }
 
 # The body of an extracted view from Magic's R+C netlist raw: every device
@@ -626,8 +848,13 @@ proc ::sp::cmd_layout {argv} {
     puts "layout [dict get $tg name]: [dict get $tg gds]"
     puts [format "  HBM 2 kV: %.3f A per string, %.3f A per finger, %.3f A per strap" \
         [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
-    puts [format "  Metal1 fingers %.2f um; %d+%d straps per diode on Metal3..Metal%d, %.2f um wide; %d Via1 per crossing" \
-        [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
+    set rows [expr {[dict exists $R rows] ? [dict get $R rows] : 1}]
+    set sbot [expr {[dict exists $R sbot] ? [dict get $R sbot] : 3}]
+    set ncut [expr {int(floor(([dict get $R ws] - 0.11 + 0.22)/0.41))}]
+    puts [format "  Metal1 fingers %.2f um; %d+%d straps per diode on Metal%d..Metal%d, %.2f um wide; %d Via1 per crossing needed, %d x %d placed" \
+        [dict get $R w1] [dict get $R ns] [dict get $R ns] $sbot [dict get $R top] [dict get $R ws] [dict get $R nvia] $rows $ncut]
+    puts [format "  strap plan: estimated crossing-via R %.3f ohm per diode, anode-cathode C %.1f fF per diode (figure of merit %.3f ohm)" \
+        [dict get $R rvia] [dict get $R cest] [dict get $R cost]]
     lassign [dict get $info bbox] x1 y1 x2 y2
     puts [format "  cell %.2f um x %.2f um = %.0f um^2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
@@ -847,4 +1074,232 @@ proc ::sp::layout::report {tg info rep corners benches fails secs} {
         foreach f $fails { lappend L "- $f" }
     }
     ::sp::sim::write_atomic [file join $dir signoff.md] [join $L \n]\n
+}
+
+# ---------------------------------------------------------------- wiring R and C per string
+# ::sp::layout::wire_rc TG -> dict (also written to <dir>/wire.tsv, columns
+# block item quantity value unit):
+#   r <string> {fwd R_force_fwd bwd R_force_bwd sfwd R_sense_fwd sbwd R_sense_bwd}
+#   hand {cont_p cont_n vias m1 links terms strips joint tv2 total counts}
+#                                                 (::sp::layout::wire_hand)
+#   c <diode>  {a ANODE k CATHODE ak C_ak}        (fF, anode-cathode coupling)
+#   csub <net> C                                  (fF, net to SUB)
+#   cstring <string> {ak_mean ak_max}
+# R (ohm): the extracted view (build/stacks/<name>/<name>.ext.spice) as
+# simulated, with the diodes of one string replaced by shorts (0 V sources),
+# the other string's diodes, the tubs and every capacitor left out; DC, 1 A.
+#   forward  F<p>: 1 A into PAD, RET at 0: fwd = V(PAD)/1 A - Rforce (the
+#            wiring the schematic does not have: from where the force metal
+#            lands to the RET pin), sfwd = V(SENSE) (from the SENSE pin);
+#   backward B<p>: 1 A into RET, PAD at 0: bwd = V(RET) - Rforce, sbwd =
+#            V(RET) - V(SENSE).
+# C (fF): Magic's plain extraction of the drawn cell (<dir>/pex/<name>.rc.spice,
+# coupling capacitances, lumped per net): the capacitance between each
+# diode's anode and cathode nets (it adds to the diode's own), and each
+# net's capacitance to SUB.
+proc ::sp::layout::wire_rc {tg} {
+    set name [dict get $tg name]
+    set d [dict get $tg d]
+    set N [dict get $d series]
+    set NP [dict get $d parallel]
+    set dir [dict get $tg dir]
+    set ext [file join [::sp::stackdir $name] $name.ext.spice]
+    set rcf [file join $dir pex $name.rc.spice]
+    foreach f [list $ext $rcf] {
+        if {![file exists $f]} { return -code error "no $f: run 'stackpad pex [dict get $tg src]' first" }
+    }
+    set fh [open $ext r]; set t [read $fh]; close $fh
+    set res [dict create]
+    set rf 0.0
+    regexp -line {^Rforce .* ac=(\S+)\s*$} $t -> rf
+    set wdir [file join $dir wire]
+    for {set p 1} {$p <= $NP} {incr p} {
+        foreach kind {F B} {
+            set s [string tolower $kind]$p
+            # the string's chain of nets: anode -> cathode of each diode
+            set chain {}
+            set a [expr {$kind eq "F" ? "SENSE" : "RET"}]
+            for {set i 1} {$i <= $N} {incr i} {
+                set c [expr {$i == $N ? ($kind eq "F" ? "RET" : "SENSE") : "${s}_$i"}]
+                lappend chain "$a $c"
+                set a $c
+            }
+            set lines [list "* wiring R of string [string toupper $s] (diodes shorted): $name" ".option noacct rshunt=1e12"]
+            set nsh 0
+            foreach line [split $t \n] {
+                set f [regexp -all -inline {\S+} $line]
+                switch -glob -- [lindex $f 0] {
+                    XT* - C* - .* - "" - \\* { continue }
+                    Rforce { lappend lines "Rforce [lindex $f 1] [lindex $f 2] $rf" }
+                    R* {
+                        regexp {ac=(\S+)} $line -> v
+                        lappend lines "[lindex $f 0] [lindex $f 1] [lindex $f 2] $v"
+                    }
+                    X* {
+                        set an [lindex [split [lindex $f 1] .] 0]
+                        set kn [lindex [split [lindex $f 2] .] 0]
+                        if {"$an $kn" in $chain} {
+                            lappend lines "V[lindex $f 0] [lindex $f 1] [lindex $f 2] 0"
+                            incr nsh
+                        }
+                    }
+                }
+            }
+            if {$nsh == 0} { return -code error "wire_rc: no diode of string [string toupper $s] in $ext" }
+            if {$kind eq "F"} {
+                lappend lines "Iin 0 PAD 1" "Vret RET 0 0" "Rsub SUB 0 1e9"
+                set probe {PAD SENSE}
+            } else {
+                lappend lines "Iin 0 RET 1" "Vpad PAD 0 0" "Rsub SUB 0 1e9"
+                set probe {RET SENSE}
+            }
+            lappend lines ".control" "op"
+            set i 0
+            foreach n $probe { lappend lines "let v$i = v($n)" "echo RESULT v$i \$&v$i >> $s.rows"; incr i }
+            lappend lines ".endc" ".end"
+            set r [::sp::sim::run $wdir $s [join $lines \n]]
+            if {$kind eq "F"} {
+                dict set res r [string toupper $s] [dict create fwd [expr {[dict get $r v0] - $rf}] sfwd [dict get $r v1] nshort $nsh]
+            } else {
+                dict set res r [string toupper $s] [dict create bwd [expr {[dict get $r v0] - $rf}] sbwd [expr {[dict get $r v0] - [dict get $r v1]}] nshort $nsh]
+            }
+            # capacitances
+            set fh [open $rcf r]; set tc [read $fh]; close $fh
+            regsub -all {\n\+} $tc { } tc
+            set cc [dict create]
+            foreach line [split $tc \n] {
+                set f [regexp -all -inline {\S+} $line]
+                if {![string match C* [lindex $f 0]]} continue
+                lassign $f - a b v
+                set v [expr {[string map {f e-15 p e-12 a e-18} $v] * 1e15}]
+                set key [lsort [list $a $b]]
+                dict incr cc $key 0
+                dict set cc $key [expr {[dict get $cc $key] + $v}]
+            }
+            set i 0
+            set cs {}
+            foreach ac $chain {
+                incr i
+                set key [lsort $ac]
+                set v [expr {[dict exists $cc $key] ? [dict get $cc $key] : 0.0}]
+                dict set res c [string toupper $s]_$i [dict create a [lindex $ac 0] k [lindex $ac 1] ak $v]
+                lappend cs $v
+            }
+            set mean [expr {[tcl::mathop::+ {*}$cs]/double([llength $cs])}]
+            dict set res cstring [string toupper $s] [dict create ak_mean $mean ak_max [tcl::mathfunc::max {*}$cs]]
+            dict for {key v} $cc {
+                if {"SUB" in $key} {
+                    dict set res csub [lindex [lsearch -inline -all -not -exact $key SUB] 0] $v
+                }
+            }
+        }
+    }
+    # wire.tsv: block item quantity value unit
+    set out [list "block\titem\tquantity\tvalue\tunit"]
+    dict for {s v} [dict get $res r] {
+        dict for {k x} $v {
+            if {$k eq "nshort"} continue
+            lappend out [format "%s\t%s\tr_%s\t%.4f\tohm" $name $s $k $x]
+        }
+    }
+    dict for {s v} [dict get $res cstring] {
+        lappend out [format "%s\t%s\tc_ak_mean\t%.3f\tfF" $name $s [dict get $v ak_mean]]
+        lappend out [format "%s\t%s\tc_ak_max\t%.3f\tfF" $name $s [dict get $v ak_max]]
+    }
+    dict for {dn v} [dict get $res c] {
+        lappend out [format "%s\t%s\tc_ak\t%.3f\tfF" $name $dn [dict get $v ak]]
+    }
+    dict for {n v} [dict get $res csub] {
+        lappend out [format "%s\t%s\tc_sub\t%.3f\tfF" $name $n $v]
+    }
+    set h [wire_hand $d]
+    lappend out [format "%s\thand\tr_string\t%.4f\tohm" $name [dict get $h total]]
+    dict set res hand $h
+    ::sp::sim::write_atomic [file join $dir wire.tsv] "[join $out \n]\n"
+    return $res
+}
+
+# Hand figure of one string's wiring R (ohm) for stack dict d, from the
+# kit's sheet and cut resistances (Magic's extraction table of the kit,
+# libs.tech/magic/ihp-sg13g2-extract.tech, default style: Metal1 110,
+# Metal2..Metal5 88, TopMetal1 18 mOhm/sq; Cont 17, Via1..Via4 9, TopVia2
+# 1.1 ohm per cut) and the drawn cut counts (the GDS squares of the kit's
+# Magic output style: Cont 0.16 at 0.18, Via1/Via2 0.19 at 0.22, TopVia2
+# 0.9 at 1.06).  One-dimensional: every finger's current enters its Metal1
+# uniformly along the finger, every strap and strip carries its current
+# over its width.  Returns a dict of the terms (per diode: cont_p cont_n
+# vias m1; per string: links terms strips joint tv2) and total.
+proc ::sp::layout::wire_hand {d} {
+    if {![namespace exists ::lay::stack]} {
+        namespace eval :: [list source [file join [::sp::root] layout magic_util.tcl]]
+        namespace eval :: [list source [file join [::sp::root] layout stack.tcl]]
+    }
+    set R [::lay::stack::rules $d]
+    set N [dict get $d series]; set nf [dict get $d fingers]
+    set fw [dict get $d finger_w]; set fl [dict get $d finger_l]
+    set ns [dict get $R ns]; set ws [dict get $R ws]; set w1 [dict get $R w1]
+    set rows [expr {[dict exists $R rows] ? [dict get $R rows] : 1}]
+    set top [dict get $R top]
+    set NE $::sp::geom::NW_ENC; set EX $::sp::geom::EXT_Y
+    set P [::sp::geom::pitch $fl]; set H [expr {$nf*$P + $::sp::geom::NTAP_W}]
+    # n+ stripes: the two outer ones carry half a finger's current
+    set wfac [expr {(2*0.25 + ($nf-1))/double($nf*$nf)}]
+    set cuts {{L size sp {border 0}} { expr {int(floor(($L - 2*$border + $sp)/($size + $sp) + 1e-9))} }}
+    set np [apply $cuts [expr {$fw - 0.14}] 0.16 0.18]
+    set nn [apply $cuts [expr {$fw + 2*$EX - 0.14}] 0.16 0.18]
+    set nv [apply $cuts [expr {$ws - 0.1}] 0.19 0.22 0.005]
+    set t [dict create]
+    dict set t cont_p [expr {17.0/($nf*$np)}]
+    dict set t cont_n [expr {17.0/$nn*$wfac}]
+    set rx [expr {2*9.0/($nv*$rows)}]
+    dict set t vias [expr {$rx/($nf*$ns) + $rx/$ns*$wfac}]
+    # Metal1 along the fingers, uniform injection, to the own straps
+    set Rp [expr {0.110/$w1}]
+    set rd 0.0
+    foreach {len off set} [list $fw 0.0 0 [expr {$fw + 2*$EX}] $EX 1] {
+        set c {}
+        for {set i $set} {$i < 2*$ns} {incr i 2} { lappend c [expr {$off + ($i+0.5)*$fw/(2.0*$ns)}] }
+        set b [list 0.0]
+        for {set i 1} {$i < [llength $c]} {incr i} { lappend b [expr {([lindex $c $i-1] + [lindex $c $i])/2.0}] }
+        lappend b $len
+        set r 0.0
+        for {set i 0} {$i < [llength $c]} {incr i} {
+            foreach Ls [list [expr {[lindex $c $i] - [lindex $b $i]}] [expr {[lindex $b $i+1] - [lindex $c $i]}]] {
+                set r [expr {$r + ($Ls/$len)**2 * $Rp*$Ls/3.0}]
+            }
+        }
+        set rd [expr {$rd + ($set == 0 ? $r/$nf : $r*$wfac)}]
+    }
+    dict set t m1 $rd
+    # straps Metal3..Mtop (88 mOhm/sq each): current in and out over a diode's height
+    set Rs [expr {0.088/($top - 2)/($ns*$ws)}]
+    set DY [expr {$H + 2*$NE + $::lay::stack::NW_SP}]
+    dict set t links [expr {($N - 1)*$Rs*($DY - $H/3.0)}]
+    dict set t terms [expr {2*$Rs*($::lay::stack::END_GAP + $NE + $H/3.0)}]
+    # TOP and RET strips (Mtop..TopMetal1), from the force landing / RET
+    # joint (the cell's middle) to the middle of the column
+    set rsq [expr {1.0/((6 - $top)/0.088 + 1/0.018)}]
+    set colw [expr {$fw + 2*$EX + 2*$NE}]
+    dict set t strips [expr {2*$rsq/$::lay::stack::BAR*(($colw + $::lay::stack::NW_SP/2.0) - $colw/2.0)}]
+    # RET joint: TopMetal1 FORCE_W wide over the ring and its gap
+    dict set t joint [expr {0.018*($::lay::stack::RING_GAP + $::lay::stack::RING_W + 0.5)/$::sp::netlist::FORCE_W}]
+    # PAD and RET plates: TopVia2 array (0.5 um enclosure)
+    set n2 [apply $cuts [expr {$::lay::stack::PLATE - 1.0}] 0.9 1.06]
+    dict set t tv2 [expr {2*1.1/($n2*$n2)}]
+    set tot [expr {$N*([dict get $t cont_p] + [dict get $t cont_n] + [dict get $t vias] + [dict get $t m1])
+        + [dict get $t links] + [dict get $t terms] + [dict get $t strips] + [dict get $t joint] + [dict get $t tv2]}]
+    dict set t total $tot
+    dict set t counts [list p $np n $nn via [expr {$nv*$rows}] tv2 [expr {$n2*$n2}]]
+    return $t
+}
+
+proc ::sp::cmd_wire {argv} {
+    if {[llength $argv] != 1} { return -code error "usage: stackpad wire TARGET" }
+    set tg [::sp::layout::target [lindex $argv 0]]
+    set r [::sp::layout::wire_rc $tg]
+    set fh [open [file join [dict get $tg dir] wire.tsv] r]; puts -nonewline [read $fh]; close $fh
+    set h [dict get $r hand]
+    puts [format "# %s hand r_string %.4f ohm (per diode: p+ contacts %.4f, n+ contacts %.4f, crossing vias %.4f, Metal1 %.4f; per string: straps %.4f + %.4f, strips %.4f, RET joint %.4f, TopVia2 %.4f; cuts %s)" \
+        [dict get $tg name] [dict get $h total] [dict get $h cont_p] [dict get $h cont_n] [dict get $h vias] [dict get $h m1] \
+        [dict get $h links] [dict get $h terms] [dict get $h strips] [dict get $h joint] [dict get $h tv2] [dict get $h counts]]
 }
