@@ -158,11 +158,6 @@ proc ::lay::stack::rules {d} {
         }
         if {$best ne ""} break
     }
-    # exploration only (docs/layout.md, the strap sweep): STACKPAD_STRAPS="key
-    # value ..." overrides the plan's keys (ns w1 ws top sbot rows)
-    if {$best ne "" && [info exists ::env(STACKPAD_STRAPS)]} {
-        foreach {k v} $::env(STACKPAD_STRAPS) { dict set best $k $v }
-    }
     if {$best eq ""} {
         return -code error "no strap plan carries [format %.3f $ifin] A per finger of [format %.2f $fw] um (fingers $nf, parallel [dict get $d parallel]): use more fingers or longer fingers"
     }

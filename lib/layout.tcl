@@ -960,6 +960,8 @@ proc ::sp::cmd_signoff {argv} {
         }
         ::sp::sim::write_atomic $checks [join [lmap {k v} $rep {string cat $k \t $v}] \n]\n
         ::sp::cmd_pex [list $src]
+        # each string's wiring R and C (wire.tsv, the datasheet's)
+        ::sp::layout::wire_rc $tg
     } else {
         # -run 0: no layout, no bench: the report from the verdicts the
         # layout job kept and the results the bench jobs wrote
@@ -1038,6 +1040,14 @@ proc ::sp::layout::report {tg info rep corners benches fails secs} {
         if {[file exists $p]} {
             set fh [open $p r]; set t [string trim [read $fh]]; close $fh
             lappend L "| $f | [string map [list \n {; } \t { }] $t] |"
+        }
+    }
+    set wf [file join $dir wire.tsv]
+    if {[file exists $wf]} {
+        lappend L "" "## Wiring per string (stackpad wire, wire.tsv)" "" "| string | quantity | value |" "|---|---|---|"
+        foreach line [lrange [split [string trim [::sp::sim::readfile $wf]] \n] 1 end] {
+            lassign [split $line \t] - item q v u
+            if {$q in {r_fwd r_bwd c_ak_mean r_string}} { lappend L "| $item | $q | $v $u |" }
         }
     }
     lappend L "" "## Pre- against post-layout" ""

@@ -273,24 +273,30 @@ def main(meta_path, out):
            "asymmetry at which the row fails on the schematic view (stack_harm's sweep 0..8 %, linear between "
            "its points; thesis Table 7: 0.86 %).", "",
            "| corner | schematic (dB) | extracted (dB) | row fails at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
-    st = os.path.join(sd, "layout", "strings.tsv")
+    st = os.path.join(sd, "layout", "wire.tsv")
     if os.path.exists(st):
-        srs = {r["string"]: r for r in read_tsv(st)}
-        md += ["Wiring of each string from the extraction (metal and vias between the string's ends, diodes "
-               "shorted; capacitance of the string's metal; `tclsh stackpad strings`, docs/layout.md):", "",
-               "| string | wiring R (ohm) | wiring C (fF) |", "|---|---|---|"]
-        for k in ("forward", "backward"):
-            if k in srs:
-                md.append(f"| {k} | {fnum(srs[k]['r_ohm'])} | {fnum(srs[k]['c_fF'])} |")
-        if "forward" in srs and "backward" in srs:
-            rf, rb = float(srs["forward"]["r_ohm"]), float(srs["backward"]["r_ohm"])
-            cf, cb = float(srs["forward"]["c_fF"]), float(srs["backward"]["c_fF"])
-            md += ["", f"Forward against backward: R differs by {abs(rf - rb) / max(rf, rb) * 100:.1f} %, C by "
-                   f"{abs(cf - cb) / max(cf, cb) * 100:.1f} % of the wiring's own value; the extracted view's "
-                   "hd2_hd3 above includes this asymmetry."]
+        w = {(r["item"], r["quantity"]): float(r["value"]) for r in read_tsv(st)}
+        strings = sorted({i for i, q in w if q in ("r_fwd", "r_bwd")})
+        md += ["Wiring of each string from the extraction (`tclsh stackpad wire`, docs/layout.md 'Wiring and "
+               "extraction'): R from where the force metal lands to the RET pin with the string's diodes shorted "
+               "(DC, 1 A), and the mean anode-cathode coupling of its diodes (it adds to each diode's own "
+               "capacitance); the hand figure from the kit's sheet and cut resistances beside it.", "",
+               "| string | wiring R (ohm) | anode-cathode C per diode, mean (fF) |", "|---|---|---|"]
+        rs, cs = [], []
+        for s in strings:
+            r = w.get((s, "r_fwd"), w.get((s, "r_bwd")))
+            c = w.get((s, "c_ak_mean"))
+            rs.append(r); cs.append(c)
+            md.append(f"| {s} ({'forward' if s.startswith('F') else 'backward'}) | {r:.3f} | {c:.2f} |")
+        if ("hand", "r_string") in w:
+            md.append(f"| hand figure | {w[('hand', 'r_string')]:.3f} | - |")
+        if len(rs) >= 2:
+            md += ["", f"Forward against backward: the wiring R differs by {(max(rs) - min(rs)) / max(rs) * 100:.1f} %, "
+                   f"the anode-cathode C by {(max(cs) - min(cs)) / max(cs) * 100:.1f} % (of the wiring's own values); "
+                   "the extracted view's hd2_hd3 above includes this asymmetry."]
         md.append("")
     else:
-        md += [f"Wiring R and C of each string: {MISSING} (no layout/strings.tsv: `tclsh stackpad strings` not run).", ""]
+        md += [f"Wiring R and C of each string: {MISSING} (no layout/wire.tsv: `tclsh stackpad wire` not run).", ""]
 
     # ------------------------------------------------------------ thesis comparison
     md += ["## Thesis comparison (mehmood2013; comparison only, never a pass mark)", ""]
