@@ -28,7 +28,7 @@
 .lib esd
 .lib stackpad.lib esd_junctions
 * Metal resistors of the extracted view are written R a b {max(value, spd_rmin)}
-* ac=value: as extracted here (DC and AC); raised to 10 kOhm in the leak section
+* ac=value: as extracted here (DC and AC); raised to 100 kOhm in the leak section
 * and, for DC only, to 10 ohm in the rf section (see there).
 .param spd_rmin=0
 .endl esd
@@ -101,7 +101,14 @@ X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
 .ends spd_nw
 * Extracted metal resistors (milliohms) next to fA junction currents cannot
 * meet abstol=1e-18 in double precision (3.3 V x 2e-16 / 0.01 ohm = 7e-14 A):
-* the leakage view raises each to 10 kOhm, where the resolution is 7e-20 A and
-* the drop of a nA leakage current stays below 0.1 mV (docs/layout.md).
-.param spd_rmin=1e4
+* the leakage view raises each to 100 kOhm, where the resolution is 7e-21 A
+* per resistor.  10 kOhm (7e-20 A) was enough until issue 15 cut the contact
+* rows into pieces: a series node of the extracted 12x12 and 16x16 then holds
+* a few hundred resistors, their rounding adds up past abstol, and the -40 C
+* operating point (tubs at 1.7e-19 A) had no solution (gmin and source
+* stepping failed, a transient op refused).  At 125 C the largest metal
+* current is about 110 nA (15 tubs): 11 mV across one floored resistor at
+* most; the extracted 16x16's leak_125 moves 0.09 % (8.892 -> 8.885 nA) and
+* its leak_27 0.03 % from 10 kOhm (docs/layout.md).
+.param spd_rmin=1e5
 .endl leak

@@ -310,8 +310,10 @@ reduced exactly) and writes
 - **metal resistors in the leakage view**: milliohm resistors next to fA junction currents
   cannot meet `abstol=1e-18` in double precision (3.3 V x 2e-16 / 0.01 ohm = 7e-14 A; the
   leakage deck does not converge). The resistors are written `{max(value, spd_rmin)} ac=value`
-  with `spd_rmin` = 0 in section esd and 10 kohm in section leak, where the resolution is 7e-20 A
-  and a nA leakage current drops less than 0.1 mV. Section rf (the S-parameter bench) sets
+  with `spd_rmin` = 0 in section esd and 100 kohm in section leak, where the resolution is 7e-21 A
+  per resistor (10 kohm until issue 15's extraction put a few hundred resistors on a series node of
+  the 12x12 and 16x16: the -40 C operating point then had no solution; models/stackpad.lib) and
+  the 110 nA of 15 tubs at 125 C drop at most 11 mV across one floored resistor. Section rf (the S-parameter bench) sets
   10 ohm for the operating point only; its AC analysis uses the extracted values (`ac=`; design
   review f: the extracted long strings' operating point otherwise depended on Magic's element
   order).
