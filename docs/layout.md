@@ -199,6 +199,23 @@ further up has 10.43 / 10.15 / 10.60 from an earlier model state.)
   sidewall costs more). This cell topology (interdigitated Metal1 fingers, crossing
   straps) does not get near 10 fF of anode-cathode capacitance per diode.
 
+**Asymmetry of the two strings** (issue 15 item 4; `wire.tsv` and stack_harm, short form,
+`build/stacks/<name>/harm_<view>_<corner>/`). The forward and backward columns are mirror
+images except for the SENSE tap and the force landing: on the 4x4 the wiring R differs by
+0.013 ohm (1.431 / 1.444, 0.9 % of the wiring, about 0.2 % of a string's whole series
+resistance with its diodes' 4 x 1.24 ohm) and the mean anode-cathode coupling by 0.59 fF per
+diode (40.69 / 40.10, 1.5 % of the wiring, about 0.2 % of a diode's own capacitance); on the
+3x3 0.002 ohm and 0.01 fF. The asymmetry at which hd2_hd3 fails, from stack_harm's width sweep
+on the schematic (the backward string's fingers wider by 0..8 %, every diode's R and C
+changing together; `asym_fail.csv`): the 4x4 at 4.4 % at ff (-40 C) and beyond 8 % at tt and
+ss; the 3x3 beyond 8 % at every corner. The drawn strings sit twenty times inside the 4x4's
+limit. hd2_hd3 on the extracted view: 4x4 33.66 / 39.65 / 30.24 dB (tt / ss / ff; schematic
+34.40 / 40.50 / 30.92), 3x3 48.71 / 52.36 / 47.79 dB (schematic 49.41 / 53.11 / 48.37): the
+wiring costs 0.6..0.9 dB at every corner alike, which the strings' difference does not explain
+(about 0.2 % against 4.4 %): it is the series resistance and capacitance the wiring adds to
+both strings (the 4x4 at ff keeps 0.24 dB). The datasheets carry these figures (section
+'Harmonics and the strings' asymmetry').
+
 **Strap variants** (4x4, the extraction as now, strips as now unless noted):
 
 | plan | R_fwd (ohm) | C_ak (fF) | R + 0.028 C | cpad_2g4 ss | hbm_peak ff |
