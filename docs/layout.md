@@ -212,8 +212,9 @@ ss; the 3x3 beyond 8 % at every corner. The drawn strings sit twenty times insid
 limit. hd2_hd3 on the extracted view: 4x4 33.66 / 39.65 / 30.24 dB (tt / ss / ff; schematic
 34.40 / 40.50 / 30.92), 3x3 48.71 / 52.36 / 47.79 dB (schematic 49.41 / 53.11 / 48.37): the
 wiring costs 0.6..0.9 dB at every corner alike, which the strings' difference does not explain
-(about 0.2 % against 4.4 %): it is the series resistance and capacitance the wiring adds to
-both strings (the 4x4 at ff keeps 0.24 dB). The datasheets carry these figures (section
+(about 0.2 % against 4.4 %); the likelier cause is the series resistance and capacitance the
+wiring adds to both strings alike (not separated by a run of its own; the 4x4 at ff keeps
+0.24 dB). The datasheets carry these figures (section
 'Harmonics and the strings' asymmetry').
 
 **Strap variants** (4x4, the extraction as now, strips as now unless noted):
