@@ -150,14 +150,27 @@ test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS m
         [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 1, res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
 } -result {0 1 1 1 1 1}
 
+# The stack's ring as the kit's LVS measures the tie ptap1 (area and perimeter
+# of the closed p+ ring, width w, outer box W x H): A = 2w(W+H) - 4w^2,
+# P = 4(W+H) - 8w, from the stack's layout info (the drawing may change).
+proc ring_ap {sub} {
+    set fh [open [file join $::base $sub stacks s4x4 layout s4x4.layout.tcl]]; set src [read $fh]; close $fh
+    eval $src
+    lassign [dict get $info ring] x1 y1 x2 y2
+    set w [dict get $info ringw]
+    set s [expr {($x2 - $x1) + ($y2 - $y1)}]
+    return [format "A=%g P=%g" [expr {2*$w*$s - 4*$w*$w}] [expr {4*$s - 8*$w}]]
+}
+
 # the ring's tie to VSS is compared: the kit's LVS sees the ring as its
 # substrate tie ptap1 (SUB metal to substrate); with the Metal1 jumper from
 # the riser onto the ring left out, the ring's metal is a net of its own
 test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
     lassign [cl_in nosub central_layout -fault nosub -drc 0] rc out
     set t [ce_report nosub]
+    set ap [string map {. \\.} [ring_ap nosub]]
     list $rc [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line {^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \S+ \(A=249.536 P=623.84\) \| schematic PTAP1 XSTK.RING \(A=249.536 P=623.84\)$} $t] \
+        [regexp -line "^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \\S+ \\($ap\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)\$" $t] \
         [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout \S+\.SUB \| schematic -$} $t] \
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1}
