@@ -823,6 +823,12 @@ proc ::sp::layout::pex_body {raw rc subre subnet devmap} {
             }
         }
     }
+    # Magic writes the coupling capacitors in an order (and each one's two
+    # nodes in an order) that changes from run to run; the element order
+    # moves the marginal figures in their fourth digit (the extracted 12x12's
+    # hd2_hd3 at ff, -0.9539 against -0.9536 dB): written in one order, each
+    # with its nodes sorted and the lines sorted as text
+    set cs {}
     foreach line [split $tc \n] {
         set f [regexp -all -inline {\S+} [string trim $line]]
         if {![string match C* [lindex $f 0]]} continue
@@ -830,7 +836,10 @@ proc ::sp::layout::pex_body {raw rc subre subnet devmap} {
         if {$subre ne "" && [regexp $subre $a]} { set a $subnet }
         if {$subre ne "" && [regexp $subre $b]} { set b $subnet }
         if {$a eq $b} continue
-        lappend out "C_$n $a $b $v"
+        lappend cs [list {*}[lsort [list $a $b]] $v]
+    }
+    foreach c [lsort $cs] {
+        lappend out "C_C$nc [join $c { }]"
         incr nc
     }
     return [list $out $nd $nr $nc]
