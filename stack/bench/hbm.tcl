@@ -85,20 +85,24 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
 }
 
 # The zap voltage (V, signed as pol) at which the peak |V(pad)| reaches lim:
-# bisection by count (NBIS steps) between 0 and HBM_VMAX.  Returns
-# {vz n_steps} or {>HBM_VMAX 0} when the peak stays below lim up to it.
+# bisection by count (NBIS steps, or nbis when given) between 0 and
+# HBM_VMAX; the decks are <tag>_hi, <tag>_0 .. (tag: default hbm_lim; two
+# limits in one run folder need two tags).  Returns {vz n_steps}, vz the
+# middle of the last bracket (within HBM_VMAX / 2^(n_steps+1) of the
+# crossing), or {>HBM_VMAX 0} when the peak stays below lim up to it.
 namespace eval ::sp::stackb { variable NBIS 6; variable HBM_VMAX 4000 }
-proc ::sp::stackb::hbm_at_limit {d corner view dir pol lim} {
+proc ::sp::stackb::hbm_at_limit {d corner view dir pol lim {tag hbm_lim} {nbis {}}} {
     variable NBIS; variable HBM_VMAX
-    set z [lindex [hbm_run $d $corner $view $dir hbm_lim_hi [list [expr {$pol*$HBM_VMAX}]] float 0] 0]
+    if {$nbis eq ""} { set nbis $NBIS }
+    set z [lindex [hbm_run $d $corner $view $dir ${tag}_hi [list [expr {$pol*$HBM_VMAX}]] float 0] 0]
     if {abs([dict get $z vpk]) < $lim} { return [list ">$HBM_VMAX" 0] }
     set lo 0.0; set hi $HBM_VMAX
-    for {set i 0} {$i < $NBIS} {incr i} {
+    for {set i 0} {$i < $nbis} {incr i} {
         set m [expr {0.5*($lo+$hi)}]
-        set z [lindex [hbm_run $d $corner $view $dir hbm_lim_$i [list [expr {$pol*$m}]] float 0] 0]
+        set z [lindex [hbm_run $d $corner $view $dir ${tag}_$i [list [expr {$pol*$m}]] float 0] 0]
         if {abs([dict get $z vpk]) < $lim} { set lo $m } else { set hi $m }
     }
-    return [list [expr {$pol*0.5*($lo+$hi)}] $NBIS]
+    return [list [expr {$pol*0.5*($lo+$hi)}] $nbis]
 }
 
 # Tub geometry of the stack's devices: dict inst -> {anw_um2 pnw_um}.
