@@ -12,6 +12,12 @@
 *   .lib stackpad.lib rf    S-parameters (stack_sp): the junctions of section
 *                            esd; the extracted metal's DC resistance floored
 *                            at 10 ohm, its AC resistance as extracted (below).
+*   .lib stackpad.lib rf_ddnw  the tub-model variant of section rf (stack_sp
+*                            reports cpad_2g4 with it beside the row; docs/
+*                            design-review.md g): the p+/n-well junction and
+*                            metal of section rf, the n-well/p-sub junction
+*                            ddnwpsub (diodes.lib, area and sidewall) instead
+*                            of dsub_2kv_mod (area only).
 *   .lib stackpad.lib dc    operating points at tight tolerances (stack_harm's
 *                            start): the junctions of section esd, the
 *                            extracted metal floored at 100 ohm (below).
@@ -52,6 +58,13 @@
 .param spd_rmin=10
 .endl rf
 
+.lib rf_ddnw
+.lib stackpad.lib esd_junctions_ddnw
+* section rf with the tub junction of section leak (ddnwpsub, w/l = tub):
+* the S-parameter bench's variant (design review g); DC floor as in rf.
+.param spd_rmin=10
+.endl rf_ddnw
+
 .lib dc
 .lib stackpad.lib esd_junctions
 * The operating point of a large-signal bench at tight tolerances (stack_harm:
@@ -87,6 +100,21 @@ D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .ends spd_nw
 .endl esd_junctions
+
+.lib esd_junctions_ddnw
+* the junctions of section rf_ddnw: diodevdd_mod as in esd_junctions, the
+* tub as ddnwpsub (diodes.lib; pins NWell bn; ab = w x l, pb = 2 (w + l))
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+D_pn  A   C diodevdd_mod area={nf*w*l}
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.ends spd_pnw
+.subckt spd_pn A C nf=1 w=23.12 l=1.26
+D_pn  A   C diodevdd_mod area={nf*w*l}
+.ends spd_pn
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.ends spd_nw
+.endl esd_junctions_ddnw
 
 .lib leak
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92

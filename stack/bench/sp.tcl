@@ -30,21 +30,41 @@
 # Views: sp.csv (f, C, Q, RL, ML), cq.png (C and Q against frequency) and
 # op.csv (the operating point: pad, RET and every string node, volts above
 # SUB; ::sp::stackb::op_csv).
+# Tub model: the row's (TUB_ROW, below) and beside it the kit's other
+# n-well/p-sub model, in tub_<model>/ with both figures in tub_variant.tsv
+# (docs/design-review.md g).
 
-proc ::sp::bench::stack_sp {d corner view form} {
+# The tub (n-well/p-sub) model of the row and its variant (docs/design-
+# review.md g): TUB_ROW names the model cpad_2g4 and rl_5g are judged with,
+# the other one is run beside it and written to the run folder's
+# tub_variant.tsv (cpad_2g4 and rl_5g with each model).  Model section per
+# tub: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
+# area and sidewall) -> rf_ddnw.
+namespace eval ::sp::stackb {
+    variable TUB_ROW dsub_2kv
+    variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
+}
+
+# One S-parameter run of stack d with the tub model tub (a key of
+# TUB_SECTION) in the run folder dir.  Returns the dict of post/sparam.py's
+# RESULT lines (cpad_2g4, rl_5g, ...).
+proc ::sp::stackb::sp_run {d corner view form tub dir} {
+    variable TUB_SECTION
+    if {![dict exists $TUB_SECTION $tub]} {
+        return -code error -errorcode {STACKPAD INPUT} "tub model '$tub' (allowed: [join [dict keys $TUB_SECTION] {, }])"
+    }
     set name [dict get $d name]
-    set dir [::sp::sim::rundir [::sp::stackdir $name]/sp_${view}_$corner]
     set c [::sp::corners::get $corner]
     set npts [expr {$form eq "long" ? 951 : 96}]
     set deck [join [list \
-        "* S-parameters of stack $name, corner $corner, [dict get $c temp] C, view $view" \
+        "* S-parameters of stack $name, corner $corner, [dict get $c temp] C, view $view, tub model $tub" \
         [::sp::corners::spice $corner] \
-        ".lib [::sp::root]/models/stackpad.lib rf" \
+        ".lib [::sp::root]/models/stackpad.lib [dict get $TUB_SECTION $tub]" \
         ".include [::sp::stack_netlist $d $view]" \
         ".temp [dict get $c temp]" \
         "* reference: the string's potential (pad = RET = 0 V, SUB = -3.3 V)" \
         "Xdut pad sense ret sub $name" \
-        {*}[::sp::stackb::nodesets $d $view 0] \
+        {*}[nodesets $d $view 0] \
         "Vret ret 0 0" \
         "Vsub sub 0 -3.3" \
         "V1 pad 0 dc 0 ac 1 portnum 1 z0 50" \
@@ -59,9 +79,27 @@ proc ::sp::bench::stack_sp {d corner view form} {
         "echo RESULT done 1 >> sp.rows" \
         ".endc" ".end"] \n]
     ::sp::sim::run $dir sp $deck
-    ::sp::stackb::op_csv $d $view $dir/op.txt $dir/op.csv
-    set r [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv $dir/cq.png \
-        "C and Q, stack $name, $view, corner $corner, [dict get $c temp] C, pad DC = RET = 3.3 V"]
+    op_csv $d $view $dir/op.txt $dir/op.csv
+    return [::sp::python post/sparam.py $dir/$name.s2p $dir/sp.csv $dir/cq.png \
+        "C and Q, stack $name, $view, corner $corner, [dict get $c temp] C, pad DC = RET = 3.3 V, tub $tub"]
+}
+
+proc ::sp::bench::stack_sp {d corner view form} {
+    set name [dict get $d name]
+    set dir [::sp::sim::rundir [::sp::stackdir $name]/sp_${view}_$corner]
+    set c [::sp::corners::get $corner]
+    set row $::sp::stackb::TUB_ROW
+    set r [::sp::stackb::sp_run $d $corner $view $form $row $dir]
+    # the other tub model beside the row (report only)
+    set tv [list [join {tub role corner temp_c cpad_2g4_fF rl_5g_dB} \t]]
+    lappend tv [join [list $row row $corner [dict get $c temp] [dict get $r cpad_2g4] [dict get $r rl_5g]] \t]
+    foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
+        if {$tub eq $row} continue
+        set vdir [::sp::sim::rundir $dir/tub_$tub]
+        set rv [::sp::stackb::sp_run $d $corner $view $form $tub $vdir]
+        lappend tv [join [list $tub variant $corner [dict get $c temp] [dict get $rv cpad_2g4] [dict get $rv rl_5g]] \t]
+    }
+    ::sp::sim::write_atomic $dir/tub_variant.tsv [join $tv \n]\n
     set rows {}
     lappend rows [list $name $view $corner [dict get $c temp] cpad_2g4 [dict get $r cpad_2g4]]
     lappend rows [list $name $view $corner [dict get $c temp] rl_5g [dict get $r rl_5g]]
