@@ -95,7 +95,43 @@ def main(tsv, out, climit, vlimit):
         if col in kpv:
             print(f"RESULT ff_per_kv_{tag}_min {min(kpv[col]):.2f}")
             print(f"RESULT ff_per_kv_{tag}_max {max(kpv[col]):.2f}")
+    budget(rows, out.rsplit(".", 1)[0] + "_budget.tsv", climit, vlimit)
     print(f"RESULT points {len(rows)}")
+
+
+def budget(rows, path, climit, vlimit):
+    """The wiring each schematic sizing affords, per string: R_max from the
+    2 kV peak's rise per ohm of lumped R (fitted over the sizing's wired
+    points; the capacitance does not move the peak) and C_max from the C
+    budget (C rises by exactly the strings' lumped C), with each tub model.
+    Written to PATH (tab separated)."""
+    cols = ["sizing", "tub", "cpad_corner", "cpad_temp_c", "c0_fF", "hbm_corner", "hbm_temp_c",
+            "peak0_2kv_V", "dpeak_dR_V_per_ohm", "rmax_ohm_per_string", "cmax_fF_per_string"]
+    out = []
+    for s in dict.fromkeys(r["sizing"] for r in rows if r["view"] == "schematic"):
+        pts = [r for r in rows if r["view"] == "schematic" and r["sizing"] == s]
+        z = [r for r in pts if num(r["rwire_ohm"]) == 0 and num(r["cwire_fF"]) == 0]
+        w = [r for r in pts if num(r["rwire_ohm"]) > 0]
+        if not z or not w:
+            continue
+        z = z[0]
+        p0 = num(z["hbm_peak_2kv_V"])
+        x = np.array([num(r["rwire_ohm"]) for r in w])
+        y = np.array([num(r["hbm_peak_2kv_V"]) - p0 for r in w])
+        slope = float(np.dot(x, y) / np.dot(x, x))
+        rmax = (vlimit - p0) / slope
+        nstr = 2 * int(z["parallel"])
+        for col, tub in (("cpad_2g4_fF", z["tub_row"]), ("cpad_2g4_other_fF", z["tub_other"])):
+            c0 = num(z[col])
+            cmax = (climit - c0) / nstr
+            out.append([s, tub, z["cpad_corner"], z["cpad_temp_c"], f"{c0:.2f}", z["hbm_corner"], z["hbm_temp_c"],
+                        f"{p0:.3f}", f"{slope:.3f}",
+                        f"{rmax:.3f}" if rmax >= 0 else "none", f"{cmax:.1f}" if cmax >= 0 else "none"])
+    with open(path, "w") as fh:
+        fh.write("\t".join(cols) + "\n")
+        for r in out:
+            fh.write("\t".join(r) + "\n")
+    print(f"RESULT budget {path}")
 
 
 if __name__ == "__main__":

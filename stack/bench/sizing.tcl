@@ -30,14 +30,17 @@
 # Products: <build>/report/sizing.tsv (one line per sizing, view and
 # wiring) and sizing.png (post/sizing_plot.py: C at 2.4 GHz, ss, against
 # the zap voltage at which the peak reaches 11.2 V, ff; each sizing's
-# wiring points joined to its zero-wiring point, the 200 fF and 2 kV lines).
+# wiring points joined to its zero-wiring point, the 200 fF and 2 kV lines)
+# and sizing_budget.tsv: the wiring per string each schematic sizing with
+# wired points affords, with each tub model (R from the 2 kV peak's rise per
+# ohm, C from the capacitance budget).
 # The HBM source is the spec's network (::sp::hbm); its calibration on a
 # short is stack_hbm's (not repeated here).
 
 namespace eval ::sp::sizing {
     variable SERIES 4
     variable FINGER_L 1.26
-    variable SIZES {7x20 8x20 8x23.12 9x24 10x25 12x24 2x4x23.12}
+    variable SIZES {7x20 8x20 8x23.12 8x24 9x24 10x25 12x24 2x4x23.12}
     variable V_OXIDE 9.3    ;# V, DC breakdown of the 7.4 nm gate oxide (design review d)
     variable CPAD_CORNER ss
     variable HBM_CORNER ff

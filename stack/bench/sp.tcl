@@ -30,9 +30,9 @@
 # Views: sp.csv (f, C, Q, RL, ML), cq.png (C and Q against frequency) and
 # op.csv (the operating point: pad, RET and every string node, volts above
 # SUB; ::sp::stackb::op_csv).
-# Tub model: the row's (TUB_ROW, below) and beside it the kit's other
-# n-well/p-sub model, in tub_<model>/ with both figures in tub_variant.tsv
-# (docs/design-review.md g).
+# Tub model: the row's (TUB_ROW, below) and, in the long form, beside it the
+# kit's other n-well/p-sub model, in tub_<model>/ with both figures in
+# tub_variant.tsv (docs/design-review.md g).
 
 # The tub (n-well/p-sub) model of the row and its variant (docs/design-
 # review.md g): TUB_ROW names the model cpad_2g4 and rl_5g are judged with,
@@ -90,11 +90,12 @@ proc ::sp::bench::stack_sp {d corner view form} {
     set c [::sp::corners::get $corner]
     set row $::sp::stackb::TUB_ROW
     set r [::sp::stackb::sp_run $d $corner $view $form $row $dir]
-    # the other tub model beside the row (report only)
+    # the other tub model beside the row (report only; long form: the short
+    # form of CI keeps one run per corner, the sizing study runs both)
     set tv [list [join {tub role corner temp_c cpad_2g4_fF rl_5g_dB} \t]]
     lappend tv [join [list $row row $corner [dict get $c temp] [dict get $r cpad_2g4] [dict get $r rl_5g]] \t]
     foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
-        if {$tub eq $row} continue
+        if {$tub eq $row || $form ne "long"} continue
         set vdir [::sp::sim::rundir $dir/tub_$tub]
         set rv [::sp::stackb::sp_run $d $corner $view $form $tub $vdir]
         lappend tv [join [list $tub variant $corner [dict get $c temp] [dict get $rv cpad_2g4] [dict get $rv rl_5g]] \t]

@@ -272,6 +272,23 @@ the schematic view only.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 
+`stack_sp -form long` also runs the kit's other tub model beside the row (section `rf_ddnw` of
+`models/stackpad.lib`, `ddnwpsub` tubs; run folder `tub_ddnwpsub/`, both figures in
+`tub_variant.tsv`; design review g). The row's model is `::sp::stackb::TUB_ROW`.
+
+**Sizing study (issue 30).** `tclsh stackpad sizing [-view schematic|extracted] [-sizes "8x23.12
+8x24 2x4x23.12 ..."] [-rwire "0 0.5 1.0" -cwire "0 10 30"] [-nbis 8] [-out F]`: four in series,
+finger_l 1.26 um; per sizing (FINGERSxWIDTH or PARALLELxFINGERSxWIDTH) a temporary stack
+description in `build/sizing/stacks/`, per wiring point (the i-th R with the i-th C, per string)
+one `sizing_point` job on the pool: cpad_2g4 at ss with both tub models, the 2 kV HBM peak at ff
+and the zap voltages at which it reaches 11.2 V and 9.3 V (`stack_hbm`'s bisection, `-nbis`
+steps of 0..4 kV). The lumped wiring (R in series with each string, C from the pad to RET) is a
+schematic-study element only (`::sp::netlist::stack`, key `bench_wire`: no stack description can
+carry it, the LVS form refuses it); `-view extracted` draws and extracts each sizing (`layout`,
+`pex`) and takes no lumped wiring. Products: `build/report/sizing.tsv`, `sizing.png` and
+`sizing_budget.tsv` (the wiring per string each sizing affords; `post/sizing_plot.py`).
+`tests/sizing.test` checks the figures on a planted 8x20.
+
 ## Layout and sign-off (issue 5)
 
 `tclsh stackpad layout|drc|lvs|guard|pex|signoff STACK`: the Magic Tcl generator
