@@ -29,6 +29,8 @@ The two agree where both are valid: zero-bias area capacitance 0.872 fF/um^2 (di
 against 0.825 fF/um^2 (dparea cj), 5 % apart. Leakage differs: at 125 C the pad of the 4x4
 draws 30 nA with the ESD models and 2.5 nA with the reverse-fitted ones (review decks
 `topo_esd_vdd`, `topo_leak_vdd`); the leakage rows use the reverse-fitted view.
+The tub's capacitance is another matter: the two tub models disagree by 2.5x there, and
+section g (issue 30) judges it with `ddnwpsub`.
 
 **LVS and simulation describe the same silicon.** Magic extracts a marked p+/n-well diode as
 `dpantenna w l` (ihp-sg13g2-extract.tech: `device pdiode dpantenna *pdiode nwell`). The
@@ -429,6 +431,168 @@ tolerances in section `dc` without the p+/n-well rs (section e); `stack_leak` at
 On bulk the trend flattens after about six diodes: longer stacks add voltage and leakage
 margin but no capacitance benefit. Levers: a smaller tub (tighter n+ contact layout), a
 higher tub bias, or fewer fingers per diode. The thesis figures are comparison points only.
+
+## g. The tub (n-well/p-substrate) model (issue 30, design review a)
+
+Every stack diode's tub forms an n-well/p-substrate junction from its cathode to SUB, biased
+0..3.3 V reverse in the tile, and at 2.4 GHz its capacitance hangs on every string node (section
+f). The kit has two models for it, and they disagree by 2.5x on that capacitance:
+
+| | `dsub_2kv_mod` (sg13g2_esd.lib) | `ddnwpsub` (diodes.lib) |
+|---|---|---|
+| where in the kit | sg13g2_esd.lib:24, the substrate diode of the ESD cell `diodevdd_2kv` (lines 29-34: `dsub_2kv VSS VDD dsub_2kv_mod area=sub_A pj=sub_P`, sub_A = 224.9559, sub_P = 81.12, line 30) | diodes.lib:225-306, the outer junction of `isolbox` (line 139: `xdnwpsub NWell bn ddnwpsub`) |
+| which silicon | the n-well of the kit's own p+/n-well ESD diode: sub_A and sub_P are exactly its drawn NWell box, 6.63 x 33.93 um (libs.tech/magic/diodevdd_2kv.tcl:27-28, 1326 x 6786 units of 5 nm); the kit's LVS recognises that diode only without nBuLay (libs.tech/klayout/tech/lvs/rule_decks/esd_derivations.lvs:36, 42, 50) - plain NWell on p-substrate, as our tubs | the isolation box: LVS recognises it only with nBuLay (diode_derivations.lvs:62) and its n terminal is the nBuLay (line 74); the model's area term (`ab = w x l` of the box, diodes.lib:229, 247) is the buried layer's bottom, its sidewall term (`pb`, 247) the NWell ring facing p-well, its width `xd` the pWellBlock gap (0 here: our generator draws no pWellBlock, the tub meets p-well as at xd = 0) |
+| documentation | none: no header, no fitting range, no statement of what was fitted (sg13g2_esd.lib:1-21 is the licence and "COMMON ESD MODELS") | diodes.lib:90-106: testfield T327, lot PQE701, "all IHP 0u13 technologies (SG13S, SG13G2)", -40..125 C, DC -80..1 V, "designed for reverse direction" |
+| capacitance terms | area only: cj = 99.77 aF/um^2, vj = 0.4547 V, m = 0.5 (default); no cjsw, so the `pj=sub_P` the kit passes adds nothing (ngspice level 1: cjsw defaults to 0) | area cj = 70.13 aF/um^2 (mj 0.387, vj 0.336; line 297), sidewall cjsw = 471.3 aF/um at xd = 0 (mjsw 0.284, php 0.637; line 300), 14.4 um of corner at 389.8 aF/um (lines 246, 289) |
+| the 4x4's tub (19.36 x 25.36 um, 491 um^2, 89.4 um), 3.3 V reverse, 27 C | 17.05 fF (all area) | 41.85 fF: area 13.7, sidewall 25.1, corner 3.1 fF |
+| at -40 / 125 C | 15.53 / 14.75 fF | 39.53 / 35.00 fF |
+
+(ngspice 2.4 GHz AC of each model alone on that tub, kit `dio_tt`; the process specification
+`libs.doc/doc/SG13G2_os_process_spec.pdf` gives no n-well/p-substrate capacitance.)
+
+**Decision: the tub's capacitance is judged with `ddnwpsub`.** Why:
+
+1. *The sidewall.* A drawn n-well meets the p-well (the kit's default outside NWell) along its
+   whole perimeter; that junction is the most heavily doped of the tub's and carries a
+   capacitance per um that `ddnwpsub` fits (471 aF/um at 0 V, the NWell ring against p-well at
+   xd = 0: the same layers and the same neighbour as our tubs) and `dsub_2kv_mod` does not
+   have at all. `dsub_2kv_mod` gives the kit's own ESD cell 22.4 fF at 0 V in all - less than
+   `ddnwpsub`'s sidewall of that cell alone (38.2 fF) - and scales by area only: for a tub
+   with a smaller perimeter-to-area ratio than its 0.36 /um cell (ours 0.18 /um) it moves
+   sidewall charge it never had into area, for a thin tub it loses it.
+2. *The fitting range.* Our use - 0..3.3 V reverse, -40..125 C, small signal - is inside
+   `ddnwpsub`'s stated range (-80..1 V, -40..125 C, reverse direction). `dsub_2kv_mod` states
+   none; its rs (4.759, divided by the area) and ikf are those of a forward-conducting ESD
+   path (section a: the ESD models are used for what they conduct).
+3. *What is left uncertain* is the bottom: `ddnwpsub`'s area term is the nBuLay's bottom, not
+   an n-well's. Both face the lightly doped substrate, and the two models' area terms are
+   70 and 100 aF/um^2. With `dsub_2kv_mod`'s area term under `ddnwpsub`'s sidewall and corner
+   the 4x4's tub would be 45.2 fF instead of 41.9 fF at 27 C: `ddnwpsub` may still be low by
+   about 3 fF per tub (8 %), not high. The evidence does not favour the smaller model on any
+   term, and where it is not settled (the bottom), the rule is the larger capacitance - which
+   is `ddnwpsub` again.
+
+**What stays with `dsub_2kv_mod`:** conduction (sections esd and dc: HBM, TLP, harmonics). There
+the tub matters as a forward or breaking-down path to SUB (with SUB floating the pad-end tub's
+bv = 10 V clamps the 2 kV peak, `docs/layout.md`), which is what the ESD cell's model is for;
+`ddnwpsub`'s series resistances (5e5 and 1e4 ohm) and its edge breakdown (nbv 0.5) are those of
+a reverse-bias fit: a check run of the 4x4's 2 kV HBM deck at ff with `ddnwpsub` tubs stopped at
+60 ps ("timestep too small" at a string node), where the `dsub_2kv` deck gives 10.67 V. Leakage
+(section leak) already uses `ddnwpsub`.
+
+**Where it is on this branch (i30-size).** Section `rf_ddnw` of `models/stackpad.lib` is section
+`rf` with `ddnwpsub` tubs; `stack_sp -form long` runs it beside the row (run folder
+`tub_ddnwpsub/`, both figures in `tub_variant.tsv`; the short form of CI keeps one run per
+corner), and the sizing study reports both at every point. The
+row's model is `::sp::stackb::TUB_ROW` (`stack/bench/sp.tcl`), still `dsub_2kv` here: switching
+it to `ddnwpsub` moves cpad_2g4 and rl_5g of every stack, view and corner and so
+`spec/open.tsv`, which is the merge's re-measure, not this branch's (the numbers it will bring,
+4x4 on the schematic: cpad_2g4 199.71 / 199.38 / 186.41 fF at tt / ss / ff against 145.16 /
+160.40 / 133.69 fF; extracted at ss 231.92 fF against 192.69 fF). Note that with `ddnwpsub`
+the 4x4's worst cpad_2g4 corner is tt (27 C), not ss: its capacitance has no temperature rise
+to outweigh the tubs' own fall at 125 C.
+
+## h. Four-series sizing study: capacitance against HBM (issue 30, item 1, the analysis)
+
+`tclsh stackpad sizing` (README, "Sizing study"; `stack/bench/sizing.tcl`): per sizing a
+temporary four-series description (finger_l 1.26 um), cpad_2g4 at ss (125 C) with both tub models
+(row model `dsub_2kv` first, `ddnwpsub` beside it, section g) and, at ff (-40 C), the 2 kV peak
+(both polarities, the worse kept) and the zap voltages at which the peak reaches 11.2 V (the
+hbm_peak limit) and 9.3 V (the oxide's DC breakdown, section d) by `stack_hbm`'s own bisection
+(8 steps of 0..4 kV: +-7.8 V). Wiring on the schematic view: a lumped R in series with each string
+and a C from the pad to RET per string - ideal elements of this study only (`bench_wire`, never in
+a description or a signed-off netlist). Run on this branch (2 workers, about 2 min each):
+`sizing -rwire "0 0.5 1.0" -cwire "0 10 30"` (below), `sizing -sizes "8x22 8x23.12 8x24 8x25 8x26
+9x24" -rwire "0 0.25 0.5 0.75 1.0" -cwire "0 0 0 0 0"` (R alone) and `sizing -view extracted
+-sizes "8x23.12 8x24 9x24"` (today's generator, before issue 15's wiring).
+
+| sizing (fingers x um) | p+ per diode | wiring per string | C 2.4 GHz ss 125 C, dsub / ddnwpsub | 2 kV peak ff -40 C | zap at 11.2 V ff | zap at 9.3 V ff |
+|---|---|---|---|---|---|---|
+| 7x20 | 176.4 um^2 | none | 122.2 / 159.4 fF | 11.72 V | 1648 V | 1195 V |
+| 8x20 | 201.6 | none | 139.2 / 177.1 | 11.61 | 1867 | 1367 |
+| 8x23.12 (today's 4x4) | 233.1 | none | 160.4 / 199.4 | 10.67 | 2164 | 1586 |
+| 8x24 | 241.9 | none | 166.4 / 205.7 | 10.43 | 2242 | 1648 |
+| 9x24 | 272.2 | none | 186.7 / 226.1 | 9.74 | 2523 | 1852 |
+| 10x25 | 315.0 | none | 215.5 / 255.0 | 8.98 | 2914 | 2133 |
+| 12x24 | 362.9 | none | 247.8 / 287.1 | 8.34 | 3352 | 2445 |
+| 2x4x23.12 (two strings each way) | 116.5 | none | 163.8 / 238.2 | 10.67 | 2164 | 1586 |
+| 8x23.12 | | 0.5 ohm, 10 fF | 180.4 / 219.4 | 11.31 | 1961 | 1445 |
+| 8x24 | | 0.5 ohm, 10 fF | 186.4 / 225.7 | 11.07 | 2039 | 1492 |
+| 9x24 | | 0.5 ohm, 10 fF | 206.7 / 246.1 | 10.38 | 2258 | 1664 |
+| 8x23.12 | | 1.0 ohm, 30 fF | 220.4 / 259.4 | 11.95 | 1805 | 1320 |
+| 8x24 | | 1.0 ohm, 30 fF | 226.4 / 265.7 | 11.72 | 1867 | 1367 |
+| 9x24 | | 1.0 ohm, 30 fF | 246.7 / 286.1 | 11.02 | 2055 | 1508 |
+| 8x23.12 extracted (today) | | as drawn | 192.7 / 231.9 | 11.89 | 1430 | 1055 |
+| 8x24 extracted (today) | | as drawn | 199.3 / 238.8 | 11.89 | 1461 | 1070 |
+| 9x24 extracted (today) | | as drawn | 220.5 / 260.0 | 11.87 | 1586 | 1164 |
+
+(The full table, with rl_5g and every wiring point: `build/report/sizing.tsv`; the plot
+`sizing.png`: C against the 11.2 V zap, one point per sizing and wiring, each sizing's wired points
+joined to its bare one, the other tub model hollow, the 200 fF and 2 kV lines.)
+
+What the numbers say:
+
+- **C per kV.** Without wiring, C at 2.4 GHz (ss) per kV of the 11.2 V zap (ff) is 73.9-74.6 fF/kV
+  for every single-string sizing with `dsub_2kv` tubs (the schematic study's "about 74" holds), and
+  85.7-96.7 fF/kV with `ddnwpsub` tubs (their larger capacitance grows with the tub's perimeter);
+  two parallel strings per direction cost 75.7 / 110 fF/kV: the same conduction with twice the
+  tubs. At 2 kV, with no wiring at all, a four-series stack therefore needs about 148 fF
+  (`dsub_2kv`) or 185-190 fF (`ddnwpsub`) of the 200 fF.
+- **The wiring's share.** The lumped C adds exactly its value per string to cpad_2g4 (20.0 fF for
+  10 fF on each of the two strings; tests/sizing.test) and does not move the peak; the lumped R
+  raises the 2 kV peak by 1.28-1.29 V per ohm of each string (0.64 V per ohm with two strings per
+  direction), as the 1.29 A peak current says. Parallel strings are worse on both counts: more
+  tubs, and the wiring's C counted on four strings.
+- **What a 4x4 can afford** (`build/report/sizing_budget.tsv`; R from the 2 kV peak's rise per
+  ohm, C from the capacitance budget at ss):
+
+  | sizing | 2 kV peak bare | R per string, at most | C per string, at most: dsub_2kv / ddnwpsub tubs |
+  |---|---|---|---|
+  | 8x22 | 11.00 V | 0.16 ohm | 23.6 / 4.3 fF |
+  | 8x23.12 | 10.67 V | 0.41 ohm | 19.8 / 0.3 fF |
+  | 8x24 | 10.43 V | 0.60 ohm | 16.8 fF / none (205.7 fF bare) |
+  | 8x25 | 10.18 V | 0.79 ohm | 13.4 fF / none |
+  | 8x26 | 9.95 V | 0.97 ohm | 10.0 fF / none |
+  | 9x24 | 9.74 V | 1.14 ohm | 6.6 fF / none |
+
+  With `dsub_2kv` tubs the affordable wiring runs from 0.16 ohm / 24 fF to 1.1 ohm / 7 fF per
+  string, about C <= 26 fF - 17 fF/ohm x R; 0.5 ohm and 10 fF fit the 8x24 (186.4 fF and 11.07 V:
+  13.6 fF and 0.13 V left). With `ddnwpsub` tubs - the model section g judges the row with - a
+  four-series stack affords at most about 0.16 ohm with 4 fF, or 0.41 ohm with 0.3 fF, per
+  string: no drawn wiring.
+- **Today's drawn wiring** (before issue 15's): 16.1-16.9 fF per string (extracted minus schematic
+  C at ss, halved) and, from the 11.2 V zap (1430-1586 V, against 2164-2523 V bare), the HBM loss of
+  about 2 ohm of lumped R per string; the 2 kV peak itself sits at 11.87-11.89 V for every size,
+  where SUB floating lets the pad-end tub break down (bv 10 V; "Findings" below) and hides the rest. No
+  size gets the extracted stack under 11.2 V with that wiring: the 9x24 already costs 220.5 fF.
+
+**Where this leaves item 1.** With the row judged with `ddnwpsub` (section g) no four-series
+sizing meets cpad_2g4 and hbm_peak together once any realistic wiring is added; with `dsub_2kv`
+the 8x24 does, provided issue 15's wiring stays within 0.60 ohm and 16.8 fF per string. The
+sizing, the decision and its margins wait for issue 15's `stackpad wire` figures (rerun:
+`tclsh stackpad sizing -view extracted -sizes "8x23.12 8x24 9x24"` after the merge). Neither limit
+nor condition is moved here.
+
+Margins of every row of the 8x24 on the schematic view without wiring (`bench ... -form long`,
+tt / ss / ff; a temporary description, not a block of the plan):
+
+| row | tt 27 C | ss 125 C | ff -40 C | limit | worst margin |
+|---|---|---|---|---|---|
+| cpad_2g4, dsub_2kv (ddnwpsub) | 150.54 (206.04) fF | 166.37 (205.66) fF | 138.65 (192.28) fF | <= 200 fF | 33.6 fF at ss (-6.0 fF at tt) |
+| rl_5g, dsub_2kv (ddnwpsub) | 18.61 (15.94) dB | 17.76 (15.96) dB | 19.32 (16.52) dB | >= 15 dB | 2.76 dB at ss (0.94 dB at tt) |
+| hbm_peak (zap at 11.2 V, 6 steps) | 10.26 V (2281 V) | 9.98 V (2594 V) | 10.43 V (2219 V) | <= 11.2 V | 0.77 V at ff |
+| hd2_hd3 | 34.24 dB | 40.44 dB | 30.80 dB | >= 30 dB | 0.80 dB at ff (today's 4x4: 0.92 dB) |
+| leak_27 | 0.028 pA | 0.028 pA | 0.028 pA | <= 1 nA | 1 nA |
+| leak_125 | 2.564 nA | 2.564 nA | 2.564 nA | <= 50 nA | 47.4 nA |
+
+**The diode model's fitted range.** `diodevdd_mod` scales by area only and was fitted on one
+p+ stripe 1.26 um x 27.78 um (P/A 1.659 /um, section a). Every sizing keeps finger_l at 1.26 um,
+so P/A = 2/1.26 + 2/finger_w: 1.687 /um at 20 um, 1.671 at 24 um, 1.667 at 25 um (+0.5..1.7 % off
+the fit); finger_w >= 13 um keeps it within 5 %, and the input's 50 um (1.627 /um) too. The finger
+count only multiplies fitted stripes. The 2 kV peak current density is 3.6-7.3 mA/um^2 of p+ for
+every sizing here (5.5 at 8x23.12), against the 38 mA/um^2 of the kit's 2 kV cell (1.33 A on
+35 um^2): inside what the model was made for. Reasonable: 6..12 fingers of 13..50 um; below
+6 fingers the tub turns long and thin (more perimeter per area, more `ddnwpsub` sidewall C).
 
 ## Left open (known, not modelled)
 
