@@ -4,7 +4,7 @@
 # known bounds, the bisection's step count and bracket (the peak just below
 # the reported zap is under the limit, just above it is not), the lumped
 # wiring's share (C up by exactly two strings' C, the zap down with R), and
-# the refusals.  About 25 s on 2 cores.
+# the refusals; the command end to end.  About 30 s on 2 cores.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) sizing]
@@ -61,5 +61,15 @@ test sizing-refusals "no LVS form of the lumped wiring; no lumped wiring on the 
     lassign [run_sp sizing -rwire "0 0.5" -cwire 0] rc m
     lappend r $rc [string match {*pair up*} $m]
 } -result {1 1 1 1 1 1 1 1 1 1 2x4x23p12 8x23p12 1 1}
+
+test sizing-command "the command: one sizing, two wiring points as pool jobs -> sizing.tsv (header and two lines), sizing.png, sizing_budget.tsv" -body {
+    set out [file join $env(STACKPAD_BUILD) report sz.tsv]
+    lassign [run_sp sizing -sizes 8x20 -rwire "0 0.5" -cwire "0 10" -nbis 3 -out $out] rc msg
+    set fh [open $out]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set fh [open [file rootname $out]_budget.tsv]; set b [split [string trim [read $fh]] \n]; close $fh
+    list $rc [llength $lines] [lindex [split [lindex $lines 0] \t] 0] [lmap l [lrange $lines 1 end] {lindex [split $l \t] 0}] \
+        [lmap l [lrange $lines 1 end] {lindex [split $l \t] end}] [file exists [file rootname $out].png] \
+        [lmap l [lrange $b 1 end] {lindex [split $l \t] 1}]
+} -result {0 3 sizing {8x20 8x20} {3 3} 1 {dsub_2kv ddnwpsub}}
 
 cleanupTests
