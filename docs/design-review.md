@@ -590,8 +590,8 @@ p+ stripe 1.26 um x 27.78 um (P/A 1.659 /um, section a). Every sizing keeps fing
 so P/A = 2/1.26 + 2/finger_w: 1.687 /um at 20 um, 1.671 at 24 um, 1.667 at 25 um (+0.5..1.7 % off
 the fit); finger_w >= 13 um keeps it within 5 %, and the input's 50 um (1.627 /um) too. The finger
 count only multiplies fitted stripes. The 2 kV peak current density is 3.6-7.3 mA/um^2 of p+ for
-every sizing here (5.5 at 8x23.12), against the 38 mA/um^2 of the kit's 2 kV cell (1.33 A on
-35 um^2): inside what the model was made for. Reasonable: 6..12 fingers of 13..50 um; below
+every sizing here (5.5 at 8x23.12), against 38 mA/um^2 in the kit's cell at the 2 kV of its
+name (1.33 A on 35 um^2): well below the densities its model is meant for. Reasonable: 6..12 fingers of 13..50 um; below
 6 fingers the tub turns long and thin (more perimeter per area, more `ddnwpsub` sidewall C).
 
 ## Left open (known, not modelled)
