@@ -36,17 +36,17 @@ def main(tsv, out, climit, vlimit):
     fig, ax = plt.subplots(figsize=(8.0, 5.6))
     xz = [num(r["zap_11v2_V"]) / 1000 for r in rows if num(r["zap_11v2_V"]) == num(r["zap_11v2_V"])]
     ax.set_xlim(min(xz + [2.0]) - 0.1, max(xz + [2.0]) + 0.1)
-    wirings = sorted({(num(r["rwire_ohm"]), num(r["cwire_fF"]), r["view"]) for r in rows})
+    wirings = sorted({(num(r["rwire_ohm"]), num(r["cwire_fF"]), r["view"]) for r in rows},
+                     key=lambda w: (w[2] == "extracted", w[0], w[1]))
     markers = ["o", "s", "^", "D", "v", "P", "X"]
     mk = {w: markers[i % len(markers)] for i, w in enumerate(wirings)}
-    sizings = []
-    for r in rows:
-        if (r["sizing"], r["view"]) not in sizings:
-            sizings.append((r["sizing"], r["view"]))
+    sizings = list(dict.fromkeys(r["sizing"] for r in rows))
     colors = {s: f"C{i % 10}" for i, s in enumerate(sizings)}
     for s in sizings:
-        pts = [r for r in rows if (r["sizing"], r["view"]) == s]
-        pts.sort(key=lambda r: (num(r["rwire_ohm"]), num(r["cwire_fF"])))
+        # the bare schematic point first, then the lumped wiring, then the
+        # extracted view: each line runs from the bare point to the wired ones
+        pts = [r for r in rows if r["sizing"] == s]
+        pts.sort(key=lambda r: (r["view"] == "extracted", num(r["rwire_ohm"]), num(r["cwire_fF"])))
         x = np.array([num(r["zap_11v2_V"]) / 1000 for r in pts])
         y = np.array([num(r["cpad_2g4_fF"]) for r in pts])
         ax.plot(x, y, "-", color=colors[s], lw=0.8, alpha=0.7)
@@ -54,8 +54,7 @@ def main(tsv, out, climit, vlimit):
             w = (num(r["rwire_ohm"]), num(r["cwire_fF"]), r["view"])
             ax.plot(xi, yi, mk[w], color=colors[s], ms=6)
             ax.plot(xi, num(r["cpad_2g4_other_fF"]), mk[w], mfc="none", color=colors[s], ms=6, alpha=0.6)
-        x0 = pts[0]
-        ax.annotate(f"{s[0]}" + ("" if s[1] == "schematic" else " (ext)"), (x[0], y[0]),
+        ax.annotate(s + ("" if pts[0]["view"] == "schematic" else " (ext)"), (x[0], y[0]),
                     textcoords="offset points", xytext=(4, -10), fontsize=7, color=colors[s])
     for w, m in mk.items():
         lab = ("extracted wiring" if w[2] == "extracted" else
@@ -77,7 +76,8 @@ def main(tsv, out, climit, vlimit):
     y0 = min(min(num(r["cpad_2g4_fF"]) for r in rows), climit) - 15
     ax.fill_between([2.0, ax.get_xlim()[1]], [y0, y0], [climit, climit], color="C2", alpha=0.06, lw=0,
                     label="both rows met (2 kV, C limit)")
-    ax.set_ylim(bottom=y0)
+    ytop = max(max(num(r["cpad_2g4_fF"]), num(r["cpad_2g4_other_fF"])) for r in rows)
+    ax.set_ylim(y0, max(ytop, climit) + 10)
     ax.axhline(climit, color="C3", ls="--", lw=0.9, label=f"cpad_2g4 limit {climit:g} fF")
     ax.axvline(2.0, color="C4", ls="--", lw=0.9, label="2 kV (hbm_peak's zap)")
     r0 = rows[0]

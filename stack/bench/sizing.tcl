@@ -26,7 +26,9 @@
 # ideal elements of this study only, never in a signed-off netlist).  On
 # the extracted view the drawn wiring is the layout's: the point draws the
 # sizing's layout and extracts it ('stackpad layout' and 'stackpad pex' on
-# the temporary description) and refuses a lumped R or C.
+# the temporary description) and refuses a lumped R or C; 'sizing -view
+# extracted' runs each sizing's bare schematic point first, so the table and
+# the plot show the drawn wiring's share.
 # Products: <build>/report/sizing.tsv (one line per sizing, view and
 # wiring) and sizing.png (post/sizing_plot.py: C at 2.4 GHz, ss, against
 # the zap voltage at which the peak reaches 11.2 V, ff; each sizing's
@@ -215,15 +217,23 @@ proc ::sp::cmd_sizing {argv} {
     foreach tok [dict get $o sizes] {
         set sf [::sp::sizing::stack_file $tok]
         set name [dict get [::sp::input::read_stack $sf] name]
-        foreach rw $rws cw $cws {
+        # on the extracted view each sizing's bare schematic point first:
+        # the difference is the drawn wiring's share
+        set points {}
+        if {$view eq "extracted"} { lappend points [list schematic 0 0] }
+        foreach rw $rws cw $cws { lappend points [list $view $rw $cw] }
+        set prev {}
+        foreach pt $points {
+            lassign $pt v rw cw
             set pn [::sp::sizing::point_name $name $rw $cw]
-            set out [file join $pdir ${pn}_$view.tsv]
+            set out [file join $pdir ${pn}_$v.tsv]
             file delete -force $out
             lappend outs $out
-            set dirs [list stacks/$pn/sizing_$view]
-            if {$view eq "extracted"} { lappend dirs stacks/$pn/layout }
-            lappend J [::sp::pool::job sz.$pn.$view "sizing $tok $view R $rw ohm C $cw fF" \
-                [list sizing_point $sf -view $view -rwire $rw -cwire $cw -nbis [dict get $o nbis] -out $out] $dirs]
+            set dirs [list stacks/$pn/sizing_$v]
+            if {$v eq "extracted"} { lappend dirs stacks/$pn/layout }
+            lappend J [::sp::pool::job sz.$pn.$v "sizing $tok $v R $rw ohm C $cw fF" \
+                [list sizing_point $sf -view $v -rwire $rw -cwire $cw -nbis [dict get $o nbis] -out $out] $dirs $prev]
+            set prev [expr {$v eq "schematic" && $view eq "extracted" ? [list sz.$pn.$v] : {}}]
         }
     }
     set n [::sp::pool::workers]
