@@ -285,7 +285,7 @@ and the zap voltages at which it reaches 11.2 V and 9.3 V (`stack_hbm`'s bisecti
 steps of 0..4 kV). The lumped wiring (R in series with each string, C from the pad to RET) is a
 schematic-study element only (`::sp::netlist::stack`, key `bench_wire`: no stack description can
 carry it, the LVS form refuses it); `-view extracted` draws and extracts each sizing (`layout`,
-`pex`) and takes no lumped wiring. Products: `build/report/sizing.tsv`, `sizing.png` and
+`pex`) after its bare schematic point (the drawn wiring's share) and takes no lumped wiring. Products: `build/report/sizing.tsv`, `sizing.png` and
 `sizing_budget.tsv` (the wiring per string each sizing affords; `post/sizing_plot.py`).
 `tests/sizing.test` checks the figures on a planted 8x20.
 
