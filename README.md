@@ -301,8 +301,11 @@ match: netgen against the LVS form of the netlist (`comp.out` judged) and the ki
 the clamp, the protected DC pad `dcpad_layout`, the central block, the mux slice and the scan
 register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
-`signoff` does all of it plus the stack benches on both views and writes `signoff.md` (cell
-areas, pre/post table and figure). After every block's Magic `gds write` (stack, mux, scan,
+`signoff` does all of it plus the four row benches (S-parameters, leakage, HBM, harmonics) on both
+views and `wire` (each string's wiring R and C from the extraction, with the hand figure from the
+kit's sheet and cut resistances: `build/stacks/<name>/layout/wire.tsv`; issue 15, docs/layout.md
+'Wiring and extraction'), and writes `signoff.md` (cell areas, wiring per string, pre/post table
+and figure). After every block's Magic `gds write` (stack, mux, scan,
 clamp, central) the GDS step `layout/rhigh_implants.py` adds the nSD and EXTBlock that Magic
 leaves off the rhigh resistors (docs/layout.md, "Resistors as fabricated"). `make` and `make test` sign off every stack of the tile plan. Conventions, the HBM metal rule,
 the extracted view and the planted faults: `docs/layout.md`.
