@@ -56,6 +56,111 @@ proc ::sp::sim::kit {} {
     return $k
 }
 
+# ---------------------------------------------------------------- kit copies
+# Only the kit's own files are used, unmodified (issue 21): no patched copy
+# of a model or tech file anywhere, the build folder included.  A file whose
+# name is the name of a file under the kit's libs.tech (models, OSDI,
+# .spiceinit, the KLayout/Magic/netgen tech files ...) must be byte for byte
+# one of the kit's files of that name; anything else is a modified copy.
+# Names that say nothing of a process (README, LICENSE, Python packaging)
+# are not judged.
+
+# The kit's libs.tech files by name: dict name -> list of paths (read once
+# per kit folder and process).
+namespace eval ::sp::sim { variable knames [dict create] }
+proc ::sp::sim::kit_names {{k {}}} {
+    variable knames
+    if {$k eq ""} { set k [kit] }
+    if {[dict exists $knames $k]} { return [dict get $knames $k] }
+    set names [dict create]
+    set todo [list [file join $k libs.tech]]
+    while {[llength $todo]} {
+        set d [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        foreach f [entries $d f] {
+            if {[regexp {^(README.*|LICENSE.*|__init__\.py|setup\.py|install\.py|Makefile)$} [file tail $f]]} continue
+            dict lappend names [file tail $f] $f
+        }
+        foreach s [entries $d d] { lappend todo $s }
+    }
+    dict set knames $k $names
+    return $names
+}
+
+# The files (type f) or folders (type d) in folder d, hidden ones too,
+# sorted; a link to a file counts as a file, a link to a folder is not
+# followed.
+proc ::sp::sim::entries {d type} {
+    set out {}
+    foreach e [concat [glob -nocomplain -directory $d *] [glob -nocomplain -directory $d -types hidden *]] {
+        if {[file tail $e] in {. ..}} continue
+        if {$type eq "f" && [file isfile $e]} { lappend out $e }
+        if {$type eq "d" && [file type $e] eq "directory"} { lappend out $e }
+    }
+    return [lsort -unique $out]
+}
+
+proc ::sp::sim::same_bytes {a b} {
+    if {[file size $a] != [file size $b]} { return 0 }
+    set fa [open $a rb]; set fb [open $b rb]
+    set same 1
+    while {1} {
+        set x [read $fa 65536]; set y [read $fb 65536]
+        if {$x ne $y} { set same 0; break }
+        if {$x eq ""} break
+    }
+    close $fa; close $fb
+    return $same
+}
+
+# One message per file of paths that has a kit file's name but is none of
+# the kit's files of that name byte for byte (the kit's own files, by path
+# under the kit, are not judged).  names: from kit_names.
+proc ::sp::sim::kit_copy_problems {paths names {k {}}} {
+    if {$k eq ""} { set k [kit] }
+    set kn [file normalize $k]
+    set out {}
+    foreach p $paths {
+        set t [file tail $p]
+        if {![dict exists $names $t]} continue
+        set np [file normalize $p]
+        if {[string first $kn/ $np] == 0} continue
+        # a file that vanished meanwhile (another job's run folder) is no copy
+        if {[catch {
+            set same 0
+            foreach kf [dict get $names $t] {
+                if {[same_bytes $p $kf]} { set same 1; break }
+            }
+        }]} continue
+        if {!$same} {
+            set kf [dict get $names $t]
+            set what [expr {[llength $kf] == 1 ? "the kit's [lindex $kf 0]"
+                : "each of the kit's files of that name ([join $kf {, }])"}]
+            lappend out "$p is a modified copy of a kit file: it differs from $what (only the kit's own files may be used, unmodified)"
+        }
+    }
+    return $out
+}
+
+# Every file under dir (recursively; the Python venv, packages from PyPI,
+# skipped) that is a modified copy of a kit file: list of messages.
+proc ::sp::sim::kit_copies {dir {k {}}} {
+    if {$k eq ""} { set k [kit] }
+    set names [kit_names $k]
+    set files {}
+    set todo [list $dir]
+    while {[llength $todo]} {
+        set d [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        foreach f [entries $d f] { lappend files $f }
+        foreach s [entries $d d] {
+            if {[file tail $s] eq "venv" && [file exists [file join $s pyvenv.cfg]]} continue
+            lappend todo $s
+        }
+    }
+    return [kit_copy_problems [lsort $files] $names $k]
+}
+
 # Write text to file atomically (temp file + rename): a failed step never
 # leaves a half-written file behind.
 proc ::sp::sim::write_atomic {path text} {
@@ -106,10 +211,16 @@ proc ::sp::sim::run {dir name deck {steps {}}} {
     }
     set k [kit]
     file mkdir $dir
-    # the kit's .spiceinit (OSDI models), plus one thread per ngspice: CI may
-    # run several decks at once on 2 cores, where OpenMP threads spin-wait.
-    set fh [open [file join $k libs.tech ngspice .spiceinit]]; set init [read $fh]; close $fh
-    write_atomic [file join $dir .spiceinit] "$init\nset num_threads=1\n"
+    # ngspice's init file of the run folder, spice.rc: the kit's own
+    # .spiceinit (OSDI models, model path), sourced where it is, unchanged,
+    # then one thread per ngspice (CI may run several decks at once on 2
+    # cores, where OpenMP threads spin-wait).  No copy of the kit's file: a
+    # ./.spiceinit would be read instead of spice.rc, so none is left here.
+    file delete -force [file join $dir .spiceinit]
+    write_atomic [file join $dir spice.rc] [join [list \
+        "* stackpad run folder (lib/sim.tcl): the kit's init file as it is, then one thread" \
+        "source [file join $k libs.tech ngspice .spiceinit]" \
+        "set num_threads=1"] \n]\n
     set sp [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set err [file join $dir $name.err]
@@ -117,7 +228,11 @@ proc ::sp::sim::run {dir name deck {steps {}}} {
     # nothing of an earlier run of this deck is left to be read as this run's
     file delete -force $log $err $rowsf
     write_atomic $sp [limit $deck $steps $sp]
-    record_deck $dir $deck
+    # a deck that loads a modified copy of a kit file is not run
+    set copies [kit_copy_problems [record_deck $dir $deck] [kit_names $k] $k]
+    if {[llength $copies]} {
+        return -code error "ngspice deck $sp not run: it loads [join $copies {; }]"
+    }
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} msg opts]
@@ -341,7 +456,7 @@ proc ::sp::sim::write_results {path rows {inputs {}}} {
 # ---------------------------------------------------------------- inputs
 # Every deck run since inputs_reset adds the files it reads (its .include and
 # .lib files, recursively, and the OSDI files it and the kit's .spiceinit
-# load) to the list inputs_list returns.
+# load) to the list inputs_list returns; record_deck returns them.
 namespace eval ::sp::sim { variable inputs {} }
 proc ::sp::sim::inputs_reset {} { variable inputs; set inputs [dict create] }
 proc ::sp::sim::inputs_list {} { variable inputs; dict keys $inputs }
@@ -351,9 +466,9 @@ proc ::sp::sim::record_deck {dir deck} {
     set k [kit]
     set path [list $dir [file join $k libs.tech ngspice models]]
     set init [file join $k libs.tech ngspice .spiceinit]
-    foreach p [concat [deck_files $deck $path] [deck_files [readfile $init] $path]] {
-        dict set inputs $p 1
-    }
+    set files [concat [deck_files $deck $path] [deck_files [readfile $init] $path]]
+    foreach p $files { dict set inputs $p 1 }
+    return $files
 }
 
 proc ::sp::sim::readfile {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
