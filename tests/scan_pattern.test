@@ -1,7 +1,8 @@
 # scan_pattern.test -- the scan register (issue 7), schematic view: the
 # transistor-level pattern test (walking one through 8 bits, all ones, RSTB,
 # all zeros; read back through SO; every selected mux checked at the sense
-# pad) at tt, ss and ff, 10 MHz scan clock; the register netlist generator.
+# pad) at tt, ss and ff, 10 MHz scan clock, on the kit's own HV MOS library
+# (issue 21: no copy of a kit file is loaded); the register netlist generator.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) scan_pattern]
 file delete -force $env(STACKPAD_BUILD)
@@ -20,5 +21,19 @@ foreach c {tt ss ff} {
         list $rc [regexp {# 132 checks, 0 failed -> PASS} $r]
     } -result {0 1}
 }
+
+# issue 21: the pattern test runs on the kit's own HV MOS library, not on a
+# copy (the deck of the tt run above)
+test scan-pattern-kit-models "the pattern deck loads the kit's own model files, no copy of one" -body {
+    set dir [file join $env(STACKPAD_BUILD) scan pattern_schematic_tt_10MHz]
+    set deck [::sp::sim::readfile [file join $dir pattern.sp]]
+    set k [file normalize [::sp::sim::kit]]
+    set files [::sp::sim::deck_files $deck [list $dir [file join $k libs.tech ngspice models]]]
+    set libs [lmap f $files {expr {[string match *.lib $f] ? $f : [continue]}}]
+    list [regexp -line {^\.lib cornerMOShv\.lib mos_tt$} $deck] \
+        [expr {[file join $k libs.tech ngspice models sg13g2_moshv_parm.lib] in $files}] \
+        [lmap f $libs {expr {[string first $k/ $f] == 0 ? [continue] : $f}}] \
+        [::sp::sim::kit_copies $env(STACKPAD_BUILD)]
+} -result {1 1 {} {}}
 
 cleanupTests

@@ -7,7 +7,8 @@
 # the layout brings the clock in from the scan-out end, so the real skew has
 # the other sign).  Ideal pulse clock, 100 ns period, 1 ns edges; a data
 # pattern 1 1 0 1 0 0 at the first D.  delta swept 0 .. 3 ns; the margin is
-# the largest delta for which the chain still delivers the pattern.
+# the largest delta for which the chain still delivers the pattern.  The
+# kit's own models; time step at most 0.1 ns (below).
 # Report <build>/report/scan/hold_<view>_<corner>.tsv (schematic view only).
 
 proc ::sp::bench::scan_hold {d corner view form} {
@@ -23,7 +24,7 @@ proc ::sp::bench::scan_hold {d corner view form} {
     foreach dl $deltas {
         set name h[string map {. p} $dl]
         set l [list "* sp_dff chain, skew $dl ns per stage, corner $corner" \
-            [::sp::scan::corner_spice $corner] \
+            [::sp::corners::spice $corner] \
             ".include [file join [::sp::root] scan scan.spice]" \
             ".temp $temp" ".option reltol=3e-3" \
             "Vdd vdd 0 3.3" \
@@ -32,7 +33,13 @@ proc ::sp::bench::scan_hold {d corner view form} {
             lappend l "vc$i c$i 0 pulse(0 3.3 [expr {50+$i*$dl}]n 1n 1n 49n 100n)" \
                 "X$i d$i d[expr {$i+1}] c$i vdd 0 sp_dff"
         }
-        lappend l ".control" "tran 0.1n 1.2u 0 1n"
+        # largest time step 0.1 ns, a tenth of the 1 ns edges: a step across a
+        # whole edge can fail Newton, ngspice retries from the failed iterate,
+        # the OSDI PSP (no junction voltage limiting) runs away to NaN and the
+        # step collapses ("Timestep too small", docs/mux-review.md, issue 21);
+        # in a skew sweep (0..3 ns by 0.1 ns, tt ss ff: 93 decks) 3 failed with
+        # 1 ns, 1 with 0.2 ns, none with 0.1 ns
+        lappend l ".control" "tran 0.1n 1.2u 0 0.1n"
         foreach k {1 2 3 4 5 6} {
             set tm [expr {(50+100*($k+3)+80)*1e-9}]
             lappend l "meas tran o$k find v(d4) at=$tm" "echo RESULT o$k \$&o$k >> $name.rows"

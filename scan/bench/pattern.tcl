@@ -5,7 +5,15 @@
 #   Stack-side sources: V_i = 0.2 + 2.9 i/(N-1) V behind 1 kOhm each (bench
 #   elements standing for the stack's sense node; distinct voltages, so the
 #   sense pad tells which slice is on).  Sense pad: 20 kOhm || 1 pF to VSS.
-#   SO: 1 pF (pad).  Ideal PWL sources on SI, CLK, UPD, RSTB (rise/fall T/50).
+#   SO: 1 pF (pad).  Ideal PWL sources on SI, CLK, UPD, RSTB (rise/fall T/50),
+#   each edge a linear ramp written as SEG = 10 segments.  The corners are
+#   breakpoints, so no time step spans more than a tenth of an edge (issue
+#   21, docs/mux-review.md "Timestep too small at the clock edges"): a step
+#   across a whole edge (0.8 ns of a 2 ns clock edge) sends Newton's
+#   iterates of the unlimited OSDI PSP model volts off; once such a point is
+#   rejected, ngspice-45 starts the shorter retry from that iterate, which
+#   can run away to NaN, and every later retry fails ("Timestep too small").
+#   The kit's own models, unmodified.
 # Sequence (clock period T, 50 % duty, SI changes T/10 after the falling edge;
 # UPD and RSTB pulses of width max(T, 50 ns), then 300 ns before the checks):
 #   RSTB low for 2T (latches cleared: no slice selected)
@@ -30,6 +38,7 @@
 #   clock simulated).
 
 namespace eval ::sp::scan {
+    variable SEG 10
     variable RS 1e3
     variable RL 2e4
     variable RON 40.0
@@ -82,11 +91,18 @@ proc ::sp::scan::pattern {corner view fclk} {
     for {set i 0} {$i < $n} {incr i} { lappend ops {clk 0} }
     # waveforms as {t v} lists (start values)
     set clk {0 0}; set si {0 0}; set upd {0 0}; set rstb {0 0}
+    # an edge: a linear ramp of length tr, written as SEG segments: each
+    # corner is a breakpoint, so ngspice lands on every tenth of an edge
+    # (no step across a whole edge: see the head of this file)
     proc ::sp::scan::edge {var t v tr} {
         upvar $var w
+        variable SEG
         set last [lindex $w end]
         if {$last == $v} return
-        lappend w $t $last [expr {$t+$tr}] $v
+        lappend w $t $last
+        for {set k 1} {$k <= $SEG} {incr k} {
+            lappend w [expr {$t + $tr*$k/double($SEG)}] [expr {$last + ($v - $last)*$k/double($SEG)}]
+        }
     }
     edge rstb [expr {2*$T}] 3.3 $tr
     set meas {}
@@ -143,7 +159,12 @@ proc ::sp::scan::pattern {corner view fclk} {
     set pwl {}
     foreach {name var} {vclk clk vsi si vupd upd vrstb rstb} {
         set w [set $var]
-        lappend pwl "$name $var 0 pwl([join [lmap x $w {format %.6g $x}] { }])"
+        set pts [lmap {x y} $w {format "%.10g %.6g" $x $y}]
+        set l "$name $var 0 pwl("
+        for {set k 0} {$k < [llength $pts]} {incr k 8} {
+            append l [join [lrange $pts $k [expr {$k+7}]] { }] \n+
+        }
+        lappend pwl "[string range $l 0 end-2])"
     }
     set src {}
     for {set i 0} {$i < $n} {incr i} {
@@ -159,7 +180,7 @@ proc ::sp::scan::pattern {corner view fclk} {
     }
     set deck [join [list \
         "* scan register + $n mux slices: pattern test, corner $corner, $temp C, view $view, scan clock $fmhz MHz" \
-        [corner_spice $corner] \
+        [::sp::corners::spice $corner] \
         [top $view $n] \
         ".temp $temp" \
         ".option reltol=3e-3" \
