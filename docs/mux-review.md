@@ -196,7 +196,9 @@ p 1.2/0.4; NAND2 n 0.6 p 1.2.
   must not reach the next master before that master has closed. Q leaves through a
   long-channel inverter (L = 5 um) and an inverter. Hold margin against clock skew along
   the data direction (`scan_hold`, four flip-flops, receiver late by delta per stage,
-  delta swept 0..3 ns): **0.75 ns at ff -40 C, 1.0 ns at tt 27 C, 1.5 ns at ss 125 C**
+  delta swept 0..3 ns): **1.0 ns at ff -40 C, 1.0 ns at tt 27 C, 1.5 ns at ss 125 C** on
+  the kit's own models with a 0.1 ns step (issue 21; in 0.1 ns steps of delta: 1.1 ns at
+  ff, 1.4 ns at tt); on the former patched copy with 1 ns steps it read 0.75 ns at ff
   (with the first, equal-sized buffer it was below 0.3 ns at ff). The clock edges inside
   a bit differ by wire RC only (picoseconds across the 361 um register). The layout brings CLK in from the scan-out end, so on silicon the skew has the
   safe sign.
@@ -213,27 +215,86 @@ checked before every clock against a model of the register (the walking one, the
 the zeros leave through SO bit by bit), every SEL and the sense pad after every
 update/reset: 132 checks.
 
-| view | tt 27 C | ss 125 C | ff -40 C |
+Checks passed, and the largest distance of the sense pad from the divider value, on the
+kit's own models (issue 21). "before": the decks as they were (two-point edges), only the
+patched copy of the kit library dropped; "after": every input edge in 10 segments (next
+section). On the former patched copy every deck passed too (132/132).
+
+| view, scan clock | tt 27 C before / after | ss 125 C before / after | ff -40 C before / after |
 |---|---|---|---|
-| schematic, 10 MHz | pass (132/132) | pass | pass |
-| schematic, 100 MHz | pass | pass | pass |
-| extracted, 10 MHz | pass | pass | pass |
-| extracted, 100 MHz | pass | pass | pass |
+| schematic, 10 MHz | 132/132, 2.44 mV / 132/132, 2.44 mV | 132/132, 0.99 mV / 132/132, 0.99 mV | 132/132, 3.25 mV / 132/132, 3.25 mV |
+| schematic, 100 MHz | 132/132, 2.44 mV / 132/132, 2.44 mV | 132/132, 0.99 mV / 132/132, 0.99 mV | 132/132, 3.25 mV / 132/132, 3.25 mV |
+| extracted, 10 MHz | 132/132, 10.4 mV / 132/132, 10.6 mV | 132/132, 10.5 mV / 132/132, 10.6 mV | 132/132, 10.6 mV / 132/132, 10.5 mV |
+| extracted, 100 MHz | 132/132, 19.2 mV / 132/132, 19.2 mV | 132/132, 19.0 mV / 132/132, 19.7 mV | 132/132, 18.9 mV / 132/132, 19.0 mV |
 
 **Fastest scan clock simulated: 100 MHz** (long form; the short form in CI runs 10 MHz).
-The sense pad reads the selected stack side within 2 mV of the divider value
-(`build/report/scan/pattern_<view>_<corner>_<f>MHz.tsv`, one line per check).
+The sense pad reads the selected stack side within 3.3 mV of the divider value on the
+schematic and within 20 mV on the extracted view (the check allows 50 mV;
+`build/report/scan/pattern_<view>_<corner>_<f>MHz.tsv`, one line per check). The
+committed decks passed before the fix as well: their step sequence happened to miss the
+failure, which a change of tolerance or integration method brings back (next section).
 
-Simulator note: with the kit's `psp103.osdi`, ngspice-45 stops these transient decks with
-"Timestep too small" at clock edges (NR cannot converge however small the step). The
-failure follows the pMOS impact-ionisation term: switching `swimpact` off in the pMOS
-cards (and only there) removes it, switching it off in the nMOS cards does not. The
-transient decks of the register (pattern, hold) therefore load a copy of the kit's HV
-MOS library in which the two `sg13g2_hv_pmos*` cards have `swimpact = 0`
-(`::sp::scan::models_noii`, generated from the kit files at run time, the diff is two
-lines); impact ionisation is a substrate current at high Vds with the channel on, it
-plays no role in the logic. The DC benches (Ron, leakage, standby) use the kit library
-unchanged. reltol = 3e-3 in the pattern deck (results within 2 mV of 1e-3).
+Simulator settings: the kit's own models, unmodified (no copy of a kit file is loaded
+or written: `tests/kit_copies.test`); reltol = 3e-3 (results within 2 mV of 1e-3); every
+input edge written as 10 linear segments (next section).
+
+### "Timestep too small" at the clock edges: the cause (issue 21)
+
+Until issue 21 the transient decks of the register (pattern, hold) loaded a copy of the
+kit's HV MOS library with the pMOS impact-ionisation term switched off, because ngspice-45
+stopped them with "Timestep too small" at clock edges and the failure "followed" that
+term. That was a mask, not the cause. What happens (found on the kit's library with
+ngspice's `set ngdebug`, and with gdb on `psp103.osdi` trapping the first invalid
+floating-point operation):
+
+1. ngspice takes a time step across most of an input edge (0.8 ns of a 2 ns clock edge;
+   most of the failing pattern decks below stop at the falling clock edge at 1.2 us). Inside it every bit's clock buffer
+   switches; Newton's iterates of the OSDI PSP model, which has no junction or gate
+   voltage limiting (the kit's `psp103` Verilog-A has no `$limit`, unlike ngspice's
+   built-in MOS models), go volts off: cd -13 V, mb -13 V, s +11 V in the first
+   iterations. That point converges after some 25 iterations, but is rejected (truncation
+   error).
+2. ngspice-45 starts the shorter retry from the last iterate of the rejected point, not
+   from the last accepted solution. From there Newton runs away: 10 V, 100 V, 1 kV ... 1e10 V
+   within 25 iterations (traced: the pattern deck at 1.2009 us, the hold deck at 511 ns).
+3. At such voltages PSP takes the square root of a negative round-off residue (the trap
+   fired inside `eval_0` of `psp103.osdi`, instance `x0.xt4.xp`, a pMOS): the solution is
+   NaN (`ngdebug`: "non-convergence, node ... is nan").
+4. Every further retry starts from NaN and fails; the step is cut 8x down to about 1e-21 s:
+   "Timestep too small". The node ngspice names (`xreg.xb0.xf.cb`, `x0.cb`, `d1`) is only
+   the first free node of the matrix, holding NaN.
+
+Switching the pMOS impact ionisation off changes the iterates (its expression is one of
+the places where PSP meets the runaway voltages), so a given deck passed; the failure is
+chaotic in the step sequence. On the kit's library, with the old decks:
+
+| deck (kit library, old edges) | runs | "Timestep too small" |
+|---|---|---|
+| pattern, schematic + extracted, tt ss ff, 10 and 100 MHz, as committed | 12 | 0 |
+| pattern, schematic 10 MHz tt ss ff: reltol 3e-3/1e-3 x trap/gear x max step 10/5/2.5 ns | 36 | 16 (trap 3 of 18, gear 13 of 18) |
+| hold (4 flip-flops, 1 ns edges), skew 0..3 ns by 0.1 ns, tt ss ff, trap reltol 3e-3 | 93 | 3 (the committed bench: ff, 1.5 ns) |
+| same, gear / reltol 1e-3 / both | 279 | 10 |
+| same, itl4 50, klu, gmin 1e-10, rshunt 1e10, vntol 1e-5 (failing decks only) | 110 | 29 |
+| same, the inputs through kit-device inverters (a driver like the pad's) | 186 | 12 |
+
+Not the cause: the edges were finite already (T/50, 1 ns); the integration method, the
+tolerances, the Newton limits, gmin/rshunt and a real driver in front of the inputs each
+move the failures, none removes them: the failure is the restart from a bad iterate, which
+any step across a whole edge can trigger.
+
+The fix keeps Newton's start near its solution: no time step spans more than a tenth of
+an input edge. `scan_pattern` writes every edge of its ideal sources as 10 linear segments
+(same waveform, T/50 rise and fall; each corner is a breakpoint, so the steps inside an
+edge are at most T/500 and the flat parts are not slowed); `scan_hold` limits its step to
+0.1 ns (its edges are 1 ns). Checked with the same perturbations:
+
+| deck (kit library, fixed) | runs | "Timestep too small" |
+|---|---|---|
+| pattern, schematic 10 MHz tt ss ff: reltol 3e-3/1e-3 x trap/gear | 12 | 0 (before: 5) |
+| hold, skew 0..3 ns by 0.1 ns, tt ss ff, trap reltol 3e-3, max step 0.1 ns | 93 | 0 (max step 0.2 ns: 1) |
+
+Cost: the pattern deck at 10 MHz takes about 6900 time points instead of 2300 (tt
+schematic 48 s instead of 30 s).
 
 ### Standby leakage (`scan_standby`, for the tile's standby row)
 
@@ -293,7 +354,10 @@ corners, extracted pattern test at tt), scan_fault 92 s, scan_pattern 86 s (tt, 
 scan_standby 7 s. 11 tests pass; the two mux_off tests (schematic and extracted) fail at
 the ff corner, as section 2 explains. The long forms (`make`): benches at three corners
 about 6 min, `mux_signoff -form long` (pattern test at 10 and 100 MHz at three corners on
-the extracted view) about 11 min, single-threaded.
+the extracted view) about 11 min, single-threaded. Since issue 21 the pattern decks land on
+every tenth of each input edge (about 3x the time points): with one worker on a shared
+machine scan_pattern took 281 s and scan_fault 246 s; `bench scan_pattern -form long` 7.6 min
+on the schematic and 24 min on the extracted view, `scan_hold` 6.6 min (0.1 ns steps).
 
 ## 6. Open points
 
