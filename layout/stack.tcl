@@ -80,7 +80,17 @@ namespace eval ::lay::stack {
 # I_VIA): Metal1 finger width from the current of half a strap interval,
 # strap width from the strap current, widened in steps of one via pitch
 # for more cuts per crossing.
-proc ::lay::stack::rules {d} {
+# The current each part of a stack's wiring carries and the strap options
+# that carry it (the part both strap plans share): returns {S options}, S a
+# dict of P (finger pitch) nf fw (the smaller string's fingers and width) H
+# (diode height) istr ifin (HBM current per string and finger) and options,
+# for each strap-to-strap clearance sreq (1.0, 0.4, 0.24 um, tried in that
+# order), the list of {ns pitch w1 is nvia tops}: ns straps per set with
+# their pitch, the Metal1 finger width w1 for half a strap interval's
+# current, the strap current is, the Via1 cuts per crossing it needs, and
+# tops the strap stacks Metal3..Mtop {top t wsmin} (thickness, the width
+# the current needs) whose strap fits the pitch.
+proc ::lay::stack::options {d} {
     variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
     set P   [::sp::geom::pitch [dict get $d finger_l]]
     set nf  [expr {min([dict get $d fingers], [dict get $d fingers_bwd])}]
@@ -89,11 +99,9 @@ proc ::lay::stack::rules {d} {
     set istr [expr {$I_HBM / [dict get $d parallel]}]
     set ifin [expr {$istr / $nf}]
     set t1 [lindex $::lay::THICK 1]
-    # ohm per fF of the figure of merit (the stack's wire_weight; 0.028 from
-    # the schematic study of the 4x4: hbm_peak margin against cpad_2g4 margin)
-    set wgt [expr {[dict exists $d wire_weight] ? [dict get $d wire_weight] : 0.028}]
-    set best {}
+    set opts {}
     foreach sreq {1.0 0.4 0.24} {
+        set os {}
         for {set ns 1} {$ns <= 32} {incr ns} {
             set pitch [expr {$fw / (2.0*$ns)}]
             # M1 finger: carries the current of half a strap interval
@@ -101,11 +109,33 @@ proc ::lay::stack::rules {d} {
             if {$w1 > $W1_MAX} continue
             set is [expr {$istr / $ns}]
             set nvia [expr {int(ceil($ifin/$ns/$I_VIA - 1e-9))}]
+            set tops {}
             for {set top 4} {$top <= 5} {incr top} {
                 set t 0.0
                 for {set m 3} {$m <= $top} {incr m} { set t [expr {$t + [lindex $::lay::THICK $m]}] }
                 set wsmin [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
                 if {$wsmin + $sreq > $pitch} continue
+                lappend tops [list $top $t $wsmin]
+            }
+            lappend os [list $ns $pitch $w1 $is $nvia $tops]
+        }
+        lappend opts $sreq $os
+    }
+    return [list [dict create P $P nf $nf fw $fw H $H istr $istr ifin $ifin] $opts]
+}
+
+proc ::lay::stack::rules {d} {
+    lassign [options $d] S opts
+    dict with S {}
+    # ohm per fF of the figure of merit (the stack's wire_weight; 0.028 from
+    # the schematic study of the 4x4: hbm_peak margin against cpad_2g4 margin)
+    set wgt [expr {[dict exists $d wire_weight] ? [dict get $d wire_weight] : 0.028}]
+    set best {}
+    foreach {sreq os} $opts {
+        foreach o $os {
+            lassign $o ns pitch w1 is nvia tops
+            foreach tp $tops {
+                lassign $tp top t wsmin
                 # wider straps than the current needs: more vias per crossing
                 # (less R), more coupling; the figure of merit picks
                 for {set k 0} {$k <= 6} {incr k} {
@@ -169,28 +199,14 @@ proc ::lay::stack::rules {d} {
 # the fewest-coupling plan that carries the current, straps as narrow as the
 # current allows, one via row.  Same dict keys as ::lay::stack::rules.
 proc ::lay::stack::rules_coupling {d} {
-    variable I_HBM; variable J_ESD; variable I_VIA; variable W1_MIN; variable W1_MAX
-    set P   [::sp::geom::pitch [dict get $d finger_l]]
-    set nf  [expr {min([dict get $d fingers], [dict get $d fingers_bwd])}]
-    set fw  [expr {min([dict get $d finger_w], [dict get $d finger_w_bwd])}]
-    set H   [expr {$nf*$P + $::sp::geom::NTAP_W}]
-    set istr [expr {$I_HBM / [dict get $d parallel]}]
-    set ifin [expr {$istr / $nf}]
-    set t1 [lindex $::lay::THICK 1]
+    lassign [options $d] S opts
+    dict with S {}
     set best {}
-    foreach sreq {1.0 0.4 0.24} {
-        for {set ns 1} {$ns <= 32} {incr ns} {
-            set pitch [expr {$fw / (2.0*$ns)}]
-            # M1 finger: carries the current of half a strap interval
-            set w1 [expr {max($W1_MIN, ceil($ifin/(2.0*$ns)/($t1*$J_ESD)/0.01)*0.01)}]
-            if {$w1 > $W1_MAX} continue
-            set is [expr {$istr / $ns}]
-            set nvia [expr {int(ceil($ifin/$ns/$I_VIA - 1e-9))}]
-            for {set top 4} {$top <= 5} {incr top} {
-                set t 0.0
-                for {set m 3} {$m <= $top} {incr m} { set t [expr {$t + [lindex $::lay::THICK $m]}] }
-                set ws [expr {max(0.6, ceil($is/($J_ESD*$t)/0.01)*0.01)}]
-                if {$ws + $sreq > $pitch} continue
+    foreach {sreq os} $opts {
+        foreach o $os {
+            lassign $o ns pitch w1 is nvia tops
+            foreach tp $tops {
+                lassign $tp top t ws
                 # Via1 that fit across the strap (0.19 + 0.22 pitch, 0.05 enclosure)
                 set nfit [expr {int(floor(($ws - 0.1 + 0.22)/0.41))}]
                 if {$nfit < $nvia} continue
