@@ -943,9 +943,7 @@ proc ::sp::cmd_signoff {argv} {
     if {[llength [dict get $o args]] != 1} {
         return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
     }
-    if {[dict get $o run] ni {0 1}} {
-        return -code error -errorcode {STACKPAD INPUT} "-run '[dict get $o run]' (allowed: 0, 1)"
-    }
+    ::sp::flag $o run
     set src [lindex [dict get $o args] 0]
     set tg [::sp::layout::target $src]
     set name [dict get $tg name]

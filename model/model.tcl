@@ -305,8 +305,7 @@ proc ::sp::cmd_model {argv} {
     set d [::sp::input::read_stack $sfile]
     foreach c [dict get $o corners] { ::sp::corners::get $c }
     set out [dict get $o out]
-    set commit [dict get $o commit]
-    if {$commit ni {0 1}} { return -code error -errorcode {STACKPAD INPUT} "-commit '$commit' (allowed: 0, 1)" }
+    set commit [::sp::flag $o commit]
     if {$commit} {
         if {$out ne ""} { return -code error -errorcode {STACKPAD INPUT} "-out and -commit 1 exclude each other" }
         if {[dict get $o form] ne "long" || [dict get $o corners] ne {tt ss ff}} {

@@ -212,8 +212,7 @@ proc ::sp::cmd_views {argv} {
     set d [::sp::input::read_stack $sfile]
     foreach c [dict get $o corners] { ::sp::corners::get $c }
     set name [dict get $d name]
-    set commit [dict get $o commit]
-    if {$commit ni {0 1}} { return -code error -errorcode {STACKPAD INPUT} "-commit '$commit' (allowed: 0, 1)" }
+    set commit [::sp::flag $o commit]
     if {$commit && [lsort [dict get $o corners]] ne {ff ss tt}} {
         return -code error -errorcode {STACKPAD INPUT} "views -commit 1: the committed views of $name need\
  every corner tt ss ff (given: -corners \"[dict get $o corners]\"): nothing written"

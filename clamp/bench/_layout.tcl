@@ -362,10 +362,7 @@ proc ::sp::cmd_clamp_layout {argv} {
 proc ::sp::cmd_clamp_signoff {argv} {
     set o [::sp::opts $argv {form short corners {tt ss ff} benches {clamp_leak clamp_ftrig clamp_tlp clamp_hbm} run 1}]
     set form [dict get $o form]
-    if {[dict get $o run] ni {0 1}} {
-        return -code error -errorcode {STACKPAD INPUT} "-run '[dict get $o run]' (allowed: 0, 1)"
-    }
-    set run [dict get $o run]
+    set run [::sp::flag $o run]
     set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
     set fails {}
     if {$run && [catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
