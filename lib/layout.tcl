@@ -1130,6 +1130,19 @@ proc ::sp::layout::wire_rc {tg} {
     set rf 0.0
     regexp -line {^Rforce .* ac=(\S+)\s*$} $t -> rf
     set wdir [file join $dir wire]
+    # the plain extraction's capacitances, lumped per pair of nets (fF)
+    set fh [open $rcf r]; set tc [read $fh]; close $fh
+    regsub -all {\n\+} $tc { } tc
+    set cc [dict create]
+    foreach line [split $tc \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {![string match C* [lindex $f 0]]} continue
+        lassign $f - a b v
+        set v [expr {[string map {f e-15 p e-12 a e-18} $v] * 1e15}]
+        set key [lsort [list $a $b]]
+        dict incr cc $key 0
+        dict set cc $key [expr {[dict get $cc $key] + $v}]
+    }
     for {set p 1} {$p <= $NP} {incr p} {
         foreach kind {F B} {
             set s [string tolower $kind]$p
@@ -1181,18 +1194,6 @@ proc ::sp::layout::wire_rc {tg} {
                 dict set res r [string toupper $s] [dict create bwd [expr {[dict get $r v0] - $rf}] sbwd [expr {[dict get $r v0] - [dict get $r v1]}] nshort $nsh]
             }
             # capacitances
-            set fh [open $rcf r]; set tc [read $fh]; close $fh
-            regsub -all {\n\+} $tc { } tc
-            set cc [dict create]
-            foreach line [split $tc \n] {
-                set f [regexp -all -inline {\S+} $line]
-                if {![string match C* [lindex $f 0]]} continue
-                lassign $f - a b v
-                set v [expr {[string map {f e-15 p e-12 a e-18} $v] * 1e15}]
-                set key [lsort [list $a $b]]
-                dict incr cc $key 0
-                dict set cc $key [expr {[dict get $cc $key] + $v}]
-            }
             set i 0
             set cs {}
             foreach ac $chain {
@@ -1204,11 +1205,11 @@ proc ::sp::layout::wire_rc {tg} {
             }
             set mean [expr {[tcl::mathop::+ {*}$cs]/double([llength $cs])}]
             dict set res cstring [string toupper $s] [dict create ak_mean $mean ak_max [tcl::mathfunc::max {*}$cs]]
-            dict for {key v} $cc {
-                if {"SUB" in $key} {
-                    dict set res csub [lindex [lsearch -inline -all -not -exact $key SUB] 0] $v
-                }
-            }
+        }
+    }
+    dict for {key v} $cc {
+        if {"SUB" in $key} {
+            dict set res csub [lindex [lsearch -inline -all -not -exact $key SUB] 0] $v
         }
     }
     # wire.tsv: block item quantity value unit
