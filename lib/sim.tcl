@@ -73,15 +73,9 @@ proc ::sp::sim::kit_names {{k {}}} {
     if {$k eq ""} { set k [kit] }
     if {[dict exists $knames $k]} { return [dict get $knames $k] }
     set names [dict create]
-    set todo [list [file join $k libs.tech]]
-    while {[llength $todo]} {
-        set d [lindex $todo 0]
-        set todo [lrange $todo 1 end]
-        foreach f [entries $d f] {
-            if {[regexp {^(README.*|LICENSE.*|__init__\.py|setup\.py|install\.py|Makefile)$} [file tail $f]]} continue
-            dict lappend names [file tail $f] $f
-        }
-        foreach s [entries $d d] { lappend todo $s }
+    foreach f [files_under [file join $k libs.tech]] {
+        if {[regexp {^(README.*|LICENSE.*|__init__\.py|setup\.py|install\.py|Makefile)$} [file tail $f]]} continue
+        dict lappend names [file tail $f] $f
     }
     dict set knames $k $names
     return $names
@@ -147,6 +141,13 @@ proc ::sp::sim::kit_copy_problems {paths names {k {}}} {
 proc ::sp::sim::kit_copies {dir {k {}}} {
     if {$k eq ""} { set k [kit] }
     set names [kit_names $k]
+    return [kit_copy_problems [lsort [files_under $dir 1]] $names $k]
+}
+
+# Every file under folder dir, breadth first (entries: hidden ones too, links
+# to folders not followed); with skipvenv a Python venv (a folder 'venv'
+# holding pyvenv.cfg: packages from PyPI) is not entered.
+proc ::sp::sim::files_under {dir {skipvenv 0}} {
     set files {}
     set todo [list $dir]
     while {[llength $todo]} {
@@ -154,11 +155,11 @@ proc ::sp::sim::kit_copies {dir {k {}}} {
         set todo [lrange $todo 1 end]
         foreach f [entries $d f] { lappend files $f }
         foreach s [entries $d d] {
-            if {[file tail $s] eq "venv" && [file exists [file join $s pyvenv.cfg]]} continue
+            if {$skipvenv && [file tail $s] eq "venv" && [file exists [file join $s pyvenv.cfg]]} continue
             lappend todo $s
         }
     }
-    return [kit_copy_problems [lsort $files] $names $k]
+    return $files
 }
 
 # Write text to file atomically (temp file + rename): a failed step never
