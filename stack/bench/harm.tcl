@@ -4,8 +4,8 @@
 #   from a 50 ohm source, 50 ohm load, the stack in shunt at the pad.  Pad
 #   DC = VDD = RET = 3.3 V above SUB = VSS: the source's DC level is the
 #   pad's and the load returns to it, so no DC flows.  Available power P_av =
-#   Vemf^2/(8*50) swept 10..30 dBm (short form 10, 15, 20, 23, 25, 30 dBm;
-#   long form 1 dB steps).  Harmonic k's power is the load's, |V_k(pad)|^2/(2*50).
+#   Vemf^2/(8*50) swept 10..30 dBm (short form 10, 15, 20, 23, 25, 30 dBm,
+#   on an extracted view 23 dBm only; long form 1 dB steps).  Harmonic k's power is the load's, |V_k(pad)|^2/(2*50).
 # Operating point (issue 14; docs/design-review.md e, f), set by the devices
 #   as stack_sp's (stack/bench/sp.tcl), in both the operating point and the
 #   transient:
@@ -256,9 +256,18 @@ proc ::sp::stackb::asym_fail {pts lim} {
     return [list $a0 above]
 }
 
-# The drive levels (available power, dBm) of a form of the bench.
-proc ::sp::stackb::harm_levels {form} {
-    if {[form $form] eq "short"} { return {10 15 20 23 25 30} }
+# The drive levels (available power, dBm) of a form of the bench, on a
+# view.  The short form of an extracted view runs the row's level only
+# (HARM_TOP): the curve over power is the schematic's and the long form's
+# (datasheets come from long runs); on the 12x12 and 16x16 the extracted
+# decks take about 1 min per level and corner, and CI's 60 minutes on
+# 2 cores do not hold six levels of three extracted stacks (README, Time).
+proc ::sp::stackb::harm_levels {form {view schematic}} {
+    variable HARM_TOP
+    if {[form $form] eq "short"} {
+        if {$view ne "schematic"} { return [list $HARM_TOP] }
+        return {10 15 20 23 25 30}
+    }
     set plist {}
     for {set p 10} {$p <= 30} {incr p} { lappend plist $p }
     return $plist
@@ -280,7 +289,7 @@ proc ::sp::bench::stack_harm {d corner view form} {
     set temp [dict get $c temp]
     set dir [::sp::stackb::rundir $d harm $view $corner]
     file mkdir $dir
-    set plist [::sp::stackb::harm_levels $form]
+    set plist [::sp::stackb::harm_levels $form $view]
     # the width asymmetry sweep (thesis Table 7: 0.86 % on the 4x4), on to
     # 8 % so that the asymmetry at which the row fails is bracketed
     # (::sp::stackb::asym_fail; issue 15 holds the extracted strings'

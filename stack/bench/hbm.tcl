@@ -14,8 +14,9 @@
 #   (spec row).  Report (build/stacks/<name>/hbm_<view>_<corner>/report.txt):
 #   peak current, peak voltage per polarity, peak current and dissipated
 #   energy of every junction of the stack (esd model section).
-# short form: 2 kV, both polarities.  long form: also the sweep
-#   250 V .. 4 kV both polarities (hbm_sweep.csv).
+# short form: 2 kV, both polarities (on an extracted view without the
+#   source sensitivity and the zap voltage at the limit).  long form: also
+#   the sweep 250 V .. 4 kV both polarities (hbm_sweep.csv).
 
 # The HBM network between node 'pad' and ground, charged to {vz}; the zap
 # current is i(vhbmz).  net: a network dict (default the spec's, ::sp::hbm).
@@ -140,27 +141,38 @@ proc ::sp::bench::stack_hbm {d corner view form} {
             set wpol [expr {[dict get $z vz] >= 0 ? 1 : -1}]
         }
     }
-    # sensitivity to the source: the ideal network and the slowest legal one
+    # sensitivity to the source: the ideal network and the slowest legal one,
+    # and the zap voltage at the limit; on an extracted view in the long
+    # form only (9 of its 12 decks, 11 of its 15 zaps; CI's short form of three extracted
+    # stacks does not fit 60 minutes on 2 cores, README, Time; the
+    # datasheets come from long runs)
+    set full [expr {$form eq "long" || $view eq "schematic"}]
     set sens {}
-    foreach w {ideal slow} {
+    foreach w [expr {$full ? {ideal slow} : {}}] {
         set zs [::sp::stackb::hbm_run $d $corner $view $dir hbm_$w {2000 -2000} float 0 [::sp::hbm::network $w]]
         set p 0.0
         foreach z $zs { set p [expr {max($p, abs([dict get $z vpk]))}] }
         lappend sens $w $p
     }
-    lassign [::sp::stackb::hbm_at_limit $d $corner $view $dir $wpol $lim] vlim nbis
+    if {$full} {
+        lassign [::sp::stackb::hbm_at_limit $d $corner $view $dir $wpol $lim] vlim nbis
+    }
 
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
     lappend rep [::sp::hbm::describe $cal]
     lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case)"
     lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit $lim V)"
-    lappend rep "  sensitivity: ideal network (no L, no stray C) [format %.3f [dict get $sens ideal]] V;\
- slowest legal source (L [format %g [expr {[dict get [::sp::hbm::network slow] L]*1e6}]] uH) [format %.3f [dict get $sens slow]] V"
-    if {$nbis} {
-        lappend rep "  zap voltage at which the peak reaches $lim V ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nbis steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vlim] V"
+    if {!$full} {
+        lappend rep "  sensitivity to the source and zap voltage at the limit: long form only on the $view view"
     } else {
-        lappend rep "  zap voltage at which the peak reaches $lim V: above $::sp::stackb::HBM_VMAX V"
+        lappend rep "  sensitivity: ideal network (no L, no stray C) [format %.3f [dict get $sens ideal]] V;\
+ slowest legal source (L [format %g [expr {[dict get [::sp::hbm::network slow] L]*1e6}]] uH) [format %.3f [dict get $sens slow]] V"
+        if {$nbis} {
+            lappend rep "  zap voltage at which the peak reaches $lim V ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nbis steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vlim] V"
+        } else {
+            lappend rep "  zap voltage at which the peak reaches $lim V: above $::sp::stackb::HBM_VMAX V"
+        }
     }
     lappend rep ""
     lappend rep [format "%-8s %-10s %-10s" zap_V Vpad_pk_V Ipad_pk_A]
