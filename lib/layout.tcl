@@ -292,21 +292,135 @@ proc ::sp::layout::ring_tie {info} {
     return [format "XRING SUB sub! ptap1 A=%.4fp P=%.4fu" $a $p]
 }
 
-# The kit's LVS of a stack: {ok reasons verdict ...} (::sp::kitlvs::check).
+# The kit's LVS of a stack: {ok reasons verdict ...} (::sp::kitlvs::check);
+# on a mismatch the reasons end with the diodes the layout netlist lacks or
+# shorts (::sp::layout::diode_census on the deck's .lvsdb).
 proc ::sp::layout::kit_lvs {tg} {
     need $tg gds
     set k [kit_netlist $tg]
-    return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] \
-        [lindex $k 0] {*}[lrange $k 1 end]]
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set res [::sp::kitlvs::check $dir [dict get $tg gds] $name [lindex $k 0] {*}[lrange $k 1 end]]
+    if {![dict get $res ok]} {
+        set db [file join [dict get $res dir] $name.lvsdb]
+        if {[file exists $db]} {
+            dict lappend res reasons {*}[diode_census [info_of $tg] [lvsdb_diodes $db] "the kit's layout netlist"]
+            ::sp::sim::write_atomic [file join $dir kit_lvs.txt] [join [::sp::kitlvs::report_lines $res] \n]\n
+        }
+    }
+    return $res
 }
 
-# Run netgen and judge comp.out.  Returns {ok reasons}.
+# Run netgen and judge comp.out.  Returns {ok reasons}; on a mismatch the
+# reasons end with the diodes Magic's layout netlist lacks or shorts
+# (::sp::layout::diode_census on the .ext file netgen's netlist came from).
 proc ::sp::layout::lvs {tg} {
     set lay [extract_lvs $tg]
     set sch [lvs_schematic $tg]
     set dir [dict get $tg dir]
     set name [dict get $tg name]
-    return [netgen $dir $lay $sch $name]
+    lassign [netgen $dir $lay $sch $name] ok why
+    set ext [file join $dir lvs $name.ext]
+    if {!$ok && [file exists $ext]} {
+        lappend why {*}[diode_census [info_of $tg] [ext_diodes $ext] "Magic's layout netlist"]
+    }
+    return [list $ok $why]
+}
+
+# ------------------------------------------------ which diode (issue 30)
+# A shorted series diode merges two nets, and both LVS tools then report
+# nets and, for a string of identical diodes, a device their matchers pick
+# by symmetry (the kit's deck named B1_4 for a short of F1_2).  The layout
+# netlists still say where: Magic's .ext keeps each extracted finger with
+# its place and its two nets (a shorted finger has one net on both), the
+# kit's .lvsdb keeps each combined device with its place (a device whose
+# terminals are one net is dropped).  Each drawn diode's box comes from the
+# generator (info: diodes, tubs, rules pitch); the census names every diode
+# whose box holds no device, fewer fingers than drawn, or a finger with
+# anode and cathode on one net.
+
+# The drawn diodes: list of {name x1 y1 x2 y2 nf} (um), name as in the
+# schematic (F1_2: forward string 1, second diode from the pad).
+proc ::sp::layout::diode_boxes {info} {
+    set pitch [dict get [dict get $info rules] pitch]
+    set out {}
+    foreach dio [dict get $info diodes] tub [dict get $info tubs] {
+        lassign $dio ox oy nf fw
+        lassign $tub cnet kind p j
+        lappend out [list $kind${p}_[expr {$j+1}] [expr {$ox - 0.5}] [expr {$oy - 0.5}] \
+            [expr {$ox + $fw + 0.5}] [expr {$oy + $nf*$pitch + 1.5}] $nf]
+    }
+    return $out
+}
+
+# The p+/n-well devices of a Magic .ext file: list of {x y fingers nets}
+# (um; nets: the terminals' node names).
+proc ::sp::layout::ext_diodes {ext} {
+    set t [::sp::sim::readfile $ext]
+    if {![regexp -line {^scale\s+\S+\s+\S+\s+(\S+)} $t -> ls]} {
+        return -code error "$ext: no scale line"
+    }
+    set u [expr {$ls * 0.01}]
+    set out {}
+    foreach {- x y rest} [regexp -all -line -inline {^device\s+\S+\s+dpantenna\s+(-?\d+)\s+(-?\d+)\s+(.*)$} $t] {
+        set nets [lrange [lmap {- n} [regexp -all -inline {"([^"]*)"} $rest] {set n}] 1 end]
+        lappend out [list [expr {$x*$u}] [expr {$y*$u}] 1 $nets]
+    }
+    return $out
+}
+
+# The p+/n-well devices of the layout circuit of a KLayout .lvsdb: list of
+# {x y fingers nets} (um; fingers: the combined device's m; nets: its
+# terminals' net ids).
+proc ::sp::layout::lvsdb_diodes {db} {
+    set t [::sp::sim::readfile $db]
+    set j [string first "\nH(" $t]
+    if {$j < 0} { set j [string length $t] }
+    set lay [string range $t 0 $j]
+    set dbu 0.001
+    regexp {\n\s*U\(([0-9.eE+-]+)\)} $lay -> dbu
+    set out {}
+    set body ""; set in 0
+    foreach line [split $lay \n] {
+        if {!$in} {
+            if {[regexp {^\s*D\(\d+ D\$dpantenna\s*$} $line]} { set in 1; set body "" }
+            continue
+        }
+        if {![regexp {^\s*\)\s*$} $line]} { append body $line \n; continue }
+        set in 0
+        if {![regexp -line {^\s*Y\((-?\d+) (-?\d+)\)\s*$} $body -> x y]} continue
+        set m 1
+        regexp {E\(m ([0-9.]+)\)} $body -> m
+        set nets [lmap {- n} [regexp -all -inline {T\(\w+ (\d+)\)} $body] {set n}]
+        lappend out [list [expr {$x*$dbu}] [expr {$y*$dbu}] [expr {int(round($m))}] $nets]
+    }
+    return $out
+}
+
+# Problems (one line per diode) of the devices devs against the drawn
+# diodes of info; where names the netlist in the lines.
+proc ::sp::layout::diode_census {info devs where} {
+    if {![dict exists $info diodes]} { return {} }
+    set L {}
+    foreach b [diode_boxes $info] {
+        lassign $b name x1 y1 x2 y2 nf
+        set n 0; set short {}
+        foreach dv $devs {
+            lassign $dv x y m nets
+            if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+            incr n $m
+            if {[llength [lsort -unique $nets]] == 1} { lappend short [lindex $nets 0] }
+        }
+        set at [format "drawn at x %.2f..%.2f, y %.2f..%.2f um" [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] [expr {$y2 - 1.5}]]
+        if {$n == 0} {
+            lappend L "diode $name ($nf fingers, $at): no device in $where (missing: shorted or not drawn)"
+        } elseif {[llength $short]} {
+            lappend L "diode $name ($nf fingers, $at): [llength $short] finger(s) with anode and cathode on one net ([join [lsort -unique $short] {, }]) in $where (shorted)"
+        } elseif {$n != $nf} {
+            lappend L "diode $name ($nf fingers, $at): $n finger(s) in $where"
+        }
+    }
+    return $L
 }
 
 # netgen with the kit's setup: layout netlist lay against schematic sch, top

@@ -43,6 +43,25 @@ def fnum(x, fmt="{:.4g}"):
         return str(x)
 
 
+def hbm_zaps(sd, corners):
+    """The zap voltages at which the HBM peak reaches the limit and 9.3 V,
+    per (view, corner), from the stack_hbm reports: {(view, corner): (z11, z93)}
+    (strings as written, 'above 4000' possible; None when not in the report)."""
+    out = {}
+    for view in ("schematic", "extracted"):
+        for c in corners:
+            p = os.path.join(sd, f"hbm_{view}_{c}", "report.txt")
+            if not os.path.exists(p):
+                continue
+            with open(p) as fh:
+                t = fh.read()
+            zl = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V \((?:positive|negative) zap[^:]*: (-?\d+) V"
+                           r"|zap voltage at which the peak reaches ([0-9.]+) V: (above \d+) V", t)
+            zo = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V, the oxide's estimated DC breakdown[^:]*: (above \d+|-?\d+) V", t)
+            out[(view, c)] = ((zl.group(2) or zl.group(4)) if zl else None, zo.group(2) if zo else None)
+    return out
+
+
 def main(meta_path, out):
     meta = {r["key"]: r["value"] for r in read_tsv(meta_path)}
     name = meta["name"]
@@ -103,6 +122,13 @@ def main(meta_path, out):
     else:
         md += [f"{MISSING}: no rows for `{name}` in `build/report/spec.tsv` (its benches and "
                "`tclsh stackpad check` have not been run for this stack).", ""]
+    # issue 30: beside hbm_peak, the zap voltages at 11.2 V and 9.3 V
+    zz = hbm_zaps(meta["stack_dir"], corners)
+    if zz:
+        md += ["hbm_peak beside its limit: the zap voltage at which the peak reaches 11.2 V (the limit) and "
+               "9.3 V (the gate oxide's estimated DC breakdown, design review d), per view and corner: " +
+               "; ".join(f"{v} {c} {z11 or MISSING} V / {z93 or MISSING} V" for (v, c), (z11, z93) in zz.items()) +
+               " (2 kV is the row's level; section \"HBM: source sensitivity and the zap voltage at the limit\").", ""]
     stack_ids = [i for i, s in spec.items() if s.get("bench", "").startswith("stack/")]
     have = {(r["param"], r["corner"]) for r in rep}
     miss = []
@@ -146,8 +172,35 @@ def main(meta_path, out):
         md += [f"{MISSING}: no `extracted` rows for `{name}` in the spec report (extraction of issue 5 "
                "not run for this stack); schematic only.", ""]
 
-    # ------------------------------------------------------------ long-form benches
+    # issue 30: the tub model's sensitivity, cpad_2g4 and rl_5g with the
+    # kit's two n-well/p-sub models (stack_sp long form: tub_variant.tsv)
     sd = meta["stack_dir"]
+    trows = []
+    for view in ("schematic", "extracted"):
+        for c in corners:
+            p = os.path.join(sd, f"sp_{view}_{c}", "tub_variant.tsv")
+            if not os.path.exists(p):
+                continue
+            tv = {r["role"]: r for r in read_tsv(p)}
+            if "row" not in tv or "variant" not in tv:
+                continue
+            r, v = tv["row"], tv["variant"]
+            trows.append(f"| {view} | {c} ({temps[c]} C) | {fnum(r['cpad_2g4_fF'])} | {fnum(v['cpad_2g4_fF'])} | "
+                         f"{fnum(r['rl_5g_dB'])} | {fnum(v['rl_5g_dB'])} |")
+            tubs = (r["tub"], v["tub"])
+    md += ["### The tub model's sensitivity", ""]
+    if trows:
+        md += [f"The stack's n-well tubs sit on the p-substrate; the kit models that junction twice and the two disagree "
+               f"by about 2.5x on its capacitance. The rows are judged with `{tubs[0]}` (area and sidewall, documented "
+               f"and fitted for this use; design review g); beside it `{tubs[1]}` (area only). "
+               "stack_sp long form, 2.4 GHz and 5 GHz, pad DC = RET = 3.3 V.", "",
+               f"| view | corner | cpad_2g4, {tubs[0]} (row) (fF) | cpad_2g4, {tubs[1]} (fF) | rl_5g, {tubs[0]} (row) (dB) | rl_5g, {tubs[1]} (dB) |",
+               "|---|---|---|---|---|---|"] + trows + [""]
+    else:
+        md += [f"The tub model's sensitivity: {MISSING} (no `tub_variant.tsv` of a long-form stack_sp run).", ""]
+
+    # ------------------------------------------------------------ long-form benches
+
     md += ["## Bench curves (transistor level, schematic view)", ""]
     spc = [(c, os.path.join(sd, f"sp_schematic_{c}", "sp.csv")) for c in corners]
     spc = [(c, p) for c, p in spc if os.path.exists(p)]
@@ -231,19 +284,21 @@ def main(meta_path, out):
                 t = fh.read()
             pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
             se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
-            zl = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V[^:]*: (above \d+|-?\d+) V", t)
+            z11, z93 = hbm_zaps(sd, [c]).get((view, c), (None, None))
             srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
                          f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
-                         f"{zl.group(2) if zl else MISSING} |")
+                         f"{z11 or MISSING} | {z93 or MISSING} |")
     if srows:
         md += ["### HBM: source sensitivity and the zap voltage at the limit", "",
                "The row's network is JS-001's fastest legal source (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, "
                "1 pF stray); beside it the peak with the ideal network (no L, no stray: a current step, no "
                "tester) and with the slowest legal source (8.6 uH), and the zap voltage at which the peak "
-               "reaches the 11.2 V limit (bisection by count, 6 steps, 0..4000 V; stack_hbm report.txt). "
+               "reaches the 11.2 V limit and the one at which it reaches 9.3 V, the gate oxide's estimated DC "
+               "breakdown (design review d: for a reader who holds a more conservative oxide figure; "
+               "bisection by count, 6 steps, 0..4000 V, the polarity worse at 2 kV; stack_hbm report.txt). "
                "Stack alone, pad to RET = 0 V, SUB floating, both polarities.", "",
-               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | zap at 11.2 V (V) |",
-               "|---|---|---|---|---|---|"] + srows + [""]
+               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | zap at 11.2 V (V) | zap at 9.3 V (V) |",
+               "|---|---|---|---|---|---|---|"] + srows + [""]
     else:
         md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
 
@@ -326,7 +381,11 @@ def main(meta_path, out):
            f"`{name}_bm PAD SENSE RET SUB` with the corner's parameter set. Contents: the strings' diode "
            "law (fitted to DC and 100 ns TLP), the tub diodes with their breakdown to SUB, a charge-based "
            "C(V) (fitted to the transistor-level capacitance matrix at V(PAD,RET) = -3.3..3.3 V, tile and "
-           "unpowered tub bias, 0.1..10 GHz) and the Wunsch-Bell failure limit (cao2019 section 4.2): "
+           "unpowered tub bias, 0.1..10 GHz; **with the conduction section's tub model `dsub_2kv`, not the "
+           "spec rows' `ddnwpsub`**: at the tile's bias the model's pad C is the `dsub_2kv` column of \"The tub "
+           "model's sensitivity\" above, lower than the rows' figure; its one junction law per inner tub, "
+           "divided linearly along both strings, fits `ddnwpsub`'s tubs to about 6 %, outside the 3 % its check "
+           "asks: spec/open.tsv, output model lines) and the Wunsch-Bell failure limit (cao2019 section 4.2): "
            "turn-on when |I(pad)| > ion, tw = time conducting, E = integral of V*I, failure when "
            "E >= E_f(tw) = efa + ef0 (tw/100 ns)^mef + pss tw (adiabatic, Wunsch-Bell and steady-state "
            "terms, Dwyer's three regions); then a latch (internal node, never falls) switches "

@@ -96,12 +96,15 @@ test figure-digits-small "-0.9145 and 1.2e-15 at their own digits" -body {
 proc release {open} {
     run_sp release -open [file join $::cases release $open]
 }
-test release-today "today's tree is refused, naming every line of spec/open.tsv" -body {
+test release-today "today's tree is refused, naming every open line of spec/open.tsv (its out-of-reach lines, each with three attempts and its best figure, stand)" -body {
     lassign [run_sp release] rc out
-    set n [llength [dict keys [::sp::spec::read_open [file join $repo spec open.tsv] $table]]]
+    set n 0; set nr 0
+    dict for {k r} [::sp::spec::read_open [file join $repo spec open.tsv] $table] {
+        if {[dict get $r reach] eq "out-of-reach"} { incr nr } else { incr n }
+    }
     list $rc [regexp "release refused: $n line\\(s\\) of \\S*spec/open.tsv stand in the way" $out] \
-        [expr {[regexp -all {is open} $out] == $n}]
-} -result {1 1 1}
+        [expr {[regexp -all {is open} $out] == $n}] [regexp {marked out of reach} $out] [expr {$nr > 0}]
+} -result {1 1 1 0 1}
 test release-open-line "an open line is refused" -body {
     lassign [release open_line.tsv] rc out
     list $rc [regexp {open_line.tsv line 4 \(part x.open\) is open} $out] [regexp -all {line \d+ \(} $out]

@@ -3,10 +3,14 @@
 #     rules + antenna) and in Magic, LVS match with pins and sizes on both
 #     netgen and the kit's KLayout LVS (run_lvs.py, issue 13), guard ring
 #     proven, extracted view simulated (cpad_2g4, rl_5g at tt through the
-#     checker);
+#     checker with the one list, spec/open.tsv);
 #   * the five planted faults, each caught by its check:
-#       short one series diode (4x4)   -> LVS fails (netgen and kit); extracted
-#                                         cpad_2g4 at ss breaks its limit
+#       short one series diode (4x4)   -> LVS fails, both tools name F1_2
+#                                         (::sp::layout::diode_census); the
+#                                         extracted hd2_hd3 and rl_5g break at
+#                                         every corner, cpad_2g4 (failing
+#                                         without the fault, spec/open.tsv)
+#                                         rises above its listed figure
 #       open a series node (tiny)      -> LVS fails (netgen and kit)
 #       spacing below M1.b (tiny)      -> DRC fails (Magic and KLayout)
 #       no guard ring (tiny)           -> guard-ring check fails; netgen still
@@ -63,14 +67,16 @@ test layout-4x4-kit-lvs "4x4: the kit's LVS matches: diodes, force metal, the ri
         [regexp -line {^R\S+ SUB \S+ ptap1 } $x]
 } -result {1 1 1 1 8 1 1}
 
-test layout-4x4-extracted "4x4: extracted view passes cpad_2g4 and rl_5g at tt" -body {
+test layout-4x4-extracted "4x4: extracted view at tt: cpad_2g4 above the schematic's, judged with the one list (spec/open.tsv: it fails, issue 30)" -body {
     lassign [sp_in ok pex $s4] rc1 out1
     lassign [sp_in ok bench stack_sp $s4 -view extracted -corners tt] rc2 out2
     lassign [sp_in ok check -require {cpad_2g4 rl_5g} -corners tt] rc3 out3
-    if {$rc1 || $rc2 || $rc3} { puts "$out1\n$out2\n$out3" }
-    list $rc1 $rc2 $rc3 [regexp {extracted\s+tt\s+27\s+cpad_2g4} $out2] \
-        [expr {[regexp {cpad_2g4\s+([0-9.]+)} $out2 -> c] && $c > 146 && $c < 200}]
-} -result {0 0 0 1 1}
+    lassign [sp_in ok check -require {cpad_2g4 rl_5g} -corners tt -open [file join [::sp::root] spec open.tsv]] rc4 out4
+    if {$rc1 || $rc2 || !$rc3 || $rc4} { puts "$out1\n$out2\n$out3\n$out4" }
+    # the schematic's 199.7 fF (ddnwpsub tubs) plus the drawn wiring
+    list $rc1 $rc2 $rc3 $rc4 [regexp {extracted\s+tt\s+27\s+cpad_2g4} $out2] \
+        [expr {[regexp {cpad_2g4\s+([0-9.]+)} $out2 -> c] && $c > 200 && $c < 260}]
+} -result {0 0 1 0 1 1}
 
 test layout-4x4-extracted-netlist "extracted view: subckt name and pins as the schematic, tubs mapped" -body {
     set fh [open [file join $base ok stacks s4x4 s4x4.ext.spice]]; set t [read $fh]; close $fh
@@ -80,16 +86,36 @@ test layout-4x4-extracted-netlist "extracted view: subckt name and pins as the s
         [regexp -line {^Rforce PAD SENSE\S* } $t]
 } -result {1 64 8 1}
 
-test layout-fault-short "short one series diode of the 4x4: LVS fails, extracted cpad_2g4 breaks at ss" -body {
+test layout-fault-short "short one series diode of the 4x4 (F1_2): both LVS tools name it; the extracted hd2_hd3 and rl_5g break at tt, ss and ff, cpad_2g4 rises above the listed figure" -body {
     lassign [sp_in short layout $s4 -fault short] rc0 out0
     lassign [sp_in short lvs $s4] rc1 out1
     lassign [sp_in short pex $s4] rc2 out2
-    lassign [sp_in short bench stack_sp $s4 -view extracted -corners ss] rc3 out3
-    lassign [sp_in short check -require cpad_2g4 -corners ss] rc4 out4
-    puts $out3
-    list $rc0 $rc1 [regexp {LVS s4x4: FAIL} $out1] [regexp {kit LVS s4x4: FAIL} $out1] $rc2 $rc3 $rc4 \
-        [regexp {s4x4\s+extracted\s+ss\s+125\s+cpad_2g4\s+[0-9.]+\s+<=200\s+\S+\s+\S+\s+\S+\s+no} $out4]
-} -result {0 1 1 1 0 0 1 1}
+    lassign [sp_in short bench stack_harm $s4 -view extracted -corners {tt ss ff}] rc3 out3
+    lassign [sp_in short bench stack_sp $s4 -view extracted -corners {tt ss ff}] rc4 out4
+    lassign [sp_in short check -require {hd2_hd3 rl_5g cpad_2g4} -corners {tt ss ff}] rc5 out5
+    puts "$out3\n$out4"
+    set r [list $rc0 $rc1 [regexp {LVS s4x4: FAIL} $out1] [regexp {kit LVS s4x4: FAIL} $out1]]
+    # each tool names the diode, and no other
+    lappend r [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): 8 finger\(s\) with anode and cathode on one net \([^)]+\) in Magic's layout netlist \(shorted\)} $out1] \
+        [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): no device in the kit's layout netlist \(missing: shorted or not drawn\)} $out1] \
+        [regexp -all {\n  diode } $out1]
+    lappend r $rc2 $rc3 $rc4 $rc5
+    set fails {}
+    foreach line [split $out5 \n] {
+        if {[regexp {^s4x4\s+extracted\s+(tt|ss|ff)\s+\S+\s+(\S+)\s.*\sno\s*$} $line -> c p]} { dict incr fails $p }
+    }
+    foreach p {hd2_hd3 rl_5g cpad_2g4} { lappend r [expr {[dict exists $fails $p] ? [dict get $fails $p] : 0}] }
+    # the shorted diode raises the pad capacitance above today's figure on
+    # the list at every corner
+    set open [::sp::spec::read_open [file join [::sp::root] spec open.tsv] [::sp::spec::read_table [file join [::sp::root] spec spec.tsv]]]
+    set up 0
+    foreach c {tt ss ff} {
+        regexp "s4x4\textracted\t$c\t\\S+\tcpad_2g4\t(\\S+)" $out4 -> f
+        set listed [dict get [dict get $open [list s4x4 extracted $c cpad_2g4]] measured]
+        incr up [expr {$f > $listed + 10}]
+    }
+    lappend r $up
+} -result {0 1 1 1 1 1 2 0 0 0 1 3 3 3 3}
 
 test layout-fault-open "open a series node: LVS fails" -body {
     sp_in open layout $tiny -fault open

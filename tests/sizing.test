@@ -17,12 +17,14 @@ set step [expr {$::sp::stackb::HBM_VMAX / double(1 << $NB)}]
 set p0 [::sp::sizing::point $planted schematic 0 0 $NB]
 set p1 [::sp::sizing::point $planted schematic 0.5 10 $NB]
 
-test sizing-bounds "planted 8x20: its 2 kV peak at ff above 11.2 V, so 1.6 kV < zap(11.2 V) < 2 kV; 1.0 kV < zap(9.3 V) < zap(11.2 V)" -body {
+test sizing-bounds "planted 8x20: its 2 kV peak at ff above 11.2 V, so 1.6 kV < zap(11.2 V) < 2 kV; 1.0 kV < zap(9.3 V) < zap(11.2 V); C at ss 177 fF with the rows' ddnwpsub tubs, 139 fF with dsub_2kv" -body {
     set z [dict get $p0 zap_11v2_V]; set z9 [dict get $p0 zap_9v3_V]
     list [dict get $p0 hbm_corner] [dict get $p0 hbm_temp_c] [dict get $p0 cpad_corner] [dict get $p0 cpad_temp_c] \
         [expr {[dict get $p0 hbm_peak_2kv_V] > 11.2}] [expr {$z > 1600 && $z < 2000}] \
-        [expr {$z9 > 1000 && $z9 < $z}] [expr {[dict get $p0 cpad_2g4_fF] > 120 && [dict get $p0 cpad_2g4_fF] < 160}]
-} -result {ff -40 ss 125 1 1 1 1}
+        [expr {$z9 > 1000 && $z9 < $z}] \
+        [expr {[dict get $p0 tub_row] eq "ddnwpsub" && [dict get $p0 cpad_2g4_fF] > 160 && [dict get $p0 cpad_2g4_fF] < 200}] \
+        [expr {[dict get $p0 tub_other] eq "dsub_2kv" && [dict get $p0 cpad_2g4_other_fF] > 120 && [dict get $p0 cpad_2g4_other_fF] < 160}]
+} -result {ff -40 ss 125 1 1 1 1 1}
 
 test sizing-bisection "the bisection: NB steps, the zap the middle of a bracket of 4 kV / 2^NB (to its 0.1 V print), the peak under the limit at its low end and not at its high end" -body {
     set z [dict get $p0 zap_11v2_V]
@@ -70,6 +72,6 @@ test sizing-command "the command: one sizing, two wiring points as pool jobs -> 
     list $rc [llength $lines] [lindex [split [lindex $lines 0] \t] 0] [lmap l [lrange $lines 1 end] {lindex [split $l \t] 0}] \
         [lmap l [lrange $lines 1 end] {lindex [split $l \t] end}] [file exists [file rootname $out].png] \
         [lmap l [lrange $b 1 end] {lindex [split $l \t] 1}]
-} -result {0 3 sizing {8x20 8x20} {3 3} 1 {dsub_2kv ddnwpsub}}
+} -result {0 3 sizing {8x20 8x20} {3 3} 1 {ddnwpsub dsub_2kv}}
 
 cleanupTests

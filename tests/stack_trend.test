@@ -28,29 +28,31 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) stack_trend]
 file delete -force $env(STACKPAD_BUILD)
 
-# cpad_2g4 of the three stacks at corner: {4x4 12x12 16x16}, from the
-# driver's output (one bench run per stack, corners tt and ff)
+# The ladder figures below are those of the kit's area-only tub model
+# dsub_2kv_mod, the one the conduction benches use (stack_harm's operating
+# point among them: section dc); the spec rows are judged with ddnwpsub
+# since issue 30 (docs/design-review.md g), whose trend is test trend-c-row.
+# cpad_2g4 of the three stacks at corner with tub model tub: {4x4 12x12
+# 16x16}, from stack_sp's own deck (::sp::stackb::sp_run; corners tt, ff).
 set ::trend {}
-proc trend {corner} {
-    if {![dict size $::trend]} {
+proc spdir {n corner tub} { return [file join $::env(STACKPAD_BUILD) sp $n.$corner.$tub] }
+proc trend {corner {tub dsub_2kv}} {
+    if {![dict exists $::trend $tub,tt]} {
         foreach n {s4x4 s12x12 s16x16} {
-            lassign [run_sp bench stack_sp [file join $::cases stacks $n.stack] -corners {tt ff}] rc out
-            if {$rc} { return -code error "bench failed: $out" }
+            set d [::sp::input::read_stack [file join $::cases stacks $n.stack]]
             foreach c {tt ff} {
-                if {![regexp "schematic\\s+$c\\s+\\S+\\s+cpad_2g4\\s+(\\S+)" $out -> x]} {
-                    return -code error "no cpad_2g4 at $c: $out"
-                }
-                dict lappend ::trend $c $x
+                set dir [spdir $n $c $tub]
+                file mkdir $dir
+                dict lappend ::trend $tub,$c [dict get [::sp::stackb::sp_run $d $c schematic short $tub $dir] cpad_2g4]
             }
         }
     }
-    return [dict get $::trend $corner]
+    return [dict get $::trend $tub,$corner]
 }
 
-# The operating point the bench wrote (op.csv): dict node -> volts above SUB.
-proc op {stack corner} {
-    set f [file join $::env(STACKPAD_BUILD) stacks $stack sp_schematic_$corner op.csv]
-    lassign [::sp::stackb::read_csv $f] hdr rows
+# The operating point the deck wrote (op.csv): dict node -> volts above SUB.
+proc op {stack corner {tub dsub_2kv}} {
+    lassign [::sp::stackb::read_csv [file join [spdir $stack $corner $tub] op.csv]] hdr rows
     set v [dict create]
     foreach r $rows { dict set v {*}$r }
     return $v
@@ -73,7 +75,24 @@ proc junctions {v n} {
     return $out
 }
 
-test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the ladder (tt 27 C)" -body {
+test trend-c-row "with the rows' tub model (ddnwpsub, the bench's deck) C falls from 4x4 to 12x12 and saturates (tt 27 C)" -body {
+    set cs {}
+    foreach n {s4x4 s12x12 s16x16} {
+        lassign [run_sp bench stack_sp [file join $::cases stacks $n.stack] -corners tt] rc out
+        if {$rc || ![regexp {schematic\s+tt\s+\S+\s+cpad_2g4\s+(\S+)} $out -> x]} { return "bench failed: $out" }
+        lappend cs $x
+        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
+        set fh [open $f]; set deck [read $fh]; close $fh
+        if {![regexp -line {stackpad\.lib rf_ddnw$} $deck]} { return "$n: the bench's deck does not load section rf_ddnw" }
+    }
+    puts "C(4x4, 12x12, 16x16) at tt, ddnwpsub tubs = $cs fF"
+    lassign $cs a b c
+    # each tub hangs on its node at 41.9 fF (the 4x4's, design review g)
+    # against 17.1 fF with dsub_2kv: the ladder saturates sooner
+    list [expr {$b < 0.97*$a}] [expr {$c <= $b}] [expr {$b - $c <= 0.02*$b}] [expr {$a > 1.3*[lindex [trend tt] 0]}]
+} -result {1 1 1 1}
+
+test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the ladder (tt 27 C, dsub_2kv tubs)" -body {
     set cs [trend tt]
     puts "C(4x4, 12x12, 16x16) at tt = $cs fF"
     lassign $cs a b c
@@ -82,7 +101,7 @@ test trend-c "C at 2.4 GHz falls 4x4 -> 12x12 -> 16x16 and saturates, as the lad
         [lmap x $cs h $hand {expr {abs($x - $h) <= 0.005*$h}}]
 } -result {1 1 1 {1 1 1}}
 
-test trend-c-cold "C at -40 C (ff) is the ladder's with every node at the string ends' potential" -body {
+test trend-c-cold "C at -40 C (ff) is the ladder's with every node at the string ends' potential (dsub_2kv tubs)" -body {
     set cs [trend ff]
     puts "C(4x4, 12x12, 16x16) at ff = $cs fF"
     lassign $cs a b c
@@ -92,7 +111,7 @@ test trend-c-cold "C at -40 C (ff) is the ladder's with every node at the string
         [lmap x $cs h $hand {expr {abs($x - $h) <= 0.001*$h}}]
 } -result {1 1 {1 1 1}}
 
-test trend-op "the 16x16's operating point: the devices' sag at tt, the ends' potential at -40 C" -body {
+test trend-op "the 16x16's operating point: the devices' sag at tt, the ends' potential at -40 C (dsub_2kv tubs)" -body {
     trend tt
     set tt [op s16x16 tt]
     set ff [op s16x16 ff]
@@ -106,7 +125,7 @@ test trend-op "the 16x16's operating point: the devices' sag at tt, the ends' po
         [expr {$dff < 1e-3}]
 } -result {30 1 1 1}
 
-test trend-harm-op "the harmonic bench's operating point is the S-parameter bench's (16x16 at tt and ff)" -body {
+test trend-harm-op "the harmonic bench's operating point is the S-parameter deck's with the same junctions (16x16 at tt and ff, dsub_2kv tubs: section dc)" -body {
     trend tt
     set d [::sp::input::read_stack [file join $::cases stacks s16x16.stack]]
     set out {}
@@ -126,10 +145,10 @@ test trend-harm-op "the harmonic bench's operating point is the S-parameter benc
     return $out
 } -result {32 1 32 1}
 
-test trend-deck "the sp decks state the bench's operating point: gmin 1e-22 S, reference at the string's potential, section rf" -body {
+test trend-deck "the sp decks state the bench's operating point: gmin 1e-22 S, reference at the string's potential, section rf (dsub_2kv tubs)" -body {
     trend tt
     lmap n {s4x4 s12x12 s16x16} {
-        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
+        set f [file join [spdir $n tt dsub_2kv] sp.sp]
         set fh [open $f]; set deck [read $fh]; close $fh
         list [regexp -line {^\.option gmin=1e-22 } $deck] [expr {$::sp::stackb::GMIN_SP == 1e-22}] \
             [regexp -line {^Vsub sub 0 -3\.3$} $deck] [regexp -line {^Vret ret 0 0$} $deck] \

@@ -16,7 +16,9 @@
 #   energy of every junction of the stack (esd model section).
 # short form: 2 kV, both polarities (on an extracted view without the
 #   source sensitivity and the zap voltage at the limit).  long form: also
-#   the sweep 250 V .. 4 kV both polarities (hbm_sweep.csv).
+#   the sweep 250 V .. 4 kV both polarities (hbm_sweep.csv) and the zap
+#   voltage at which the peak reaches V_OXIDE (9.3 V, the oxide's estimated
+#   DC breakdown, design review d; decks hbm_ox_*).
 
 # The HBM network between node 'pad' and ground, charged to {vz}; the zap
 # current is i(vhbmz).  net: a network dict (default the spec's, ::sp::hbm).
@@ -91,7 +93,12 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
 # limits in one run folder need two tags).  Returns {vz n_steps}, vz the
 # middle of the last bracket (within HBM_VMAX / 2^(n_steps+1) of the
 # crossing), or {>HBM_VMAX 0} when the peak stays below lim up to it.
-namespace eval ::sp::stackb { variable NBIS 6; variable HBM_VMAX 4000 }
+namespace eval ::sp::stackb {
+    variable NBIS 6; variable HBM_VMAX 4000
+    # V, the estimated DC breakdown of the 7.4 nm gate oxide (design review
+    # d): the long form also states the zap at which the peak reaches it
+    variable V_OXIDE 9.3
+}
 proc ::sp::stackb::hbm_at_limit {d corner view dir pol lim {tag hbm_lim} {nbis {}}} {
     variable NBIS; variable HBM_VMAX
     if {$nbis eq ""} { set nbis $NBIS }
@@ -157,6 +164,9 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     if {$full} {
         lassign [::sp::stackb::hbm_at_limit $d $corner $view $dir $wpol $lim] vlim nbis
     }
+    if {$form eq "long"} {
+        lassign [::sp::stackb::hbm_at_limit $d $corner $view $dir $wpol $::sp::stackb::V_OXIDE hbm_ox] vox nox
+    }
 
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
@@ -172,6 +182,14 @@ proc ::sp::bench::stack_hbm {d corner view form} {
             lappend rep "  zap voltage at which the peak reaches $lim V ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nbis steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vlim] V"
         } else {
             lappend rep "  zap voltage at which the peak reaches $lim V: above $::sp::stackb::HBM_VMAX V"
+        }
+    }
+    if {$form eq "long"} {
+        set ox $::sp::stackb::V_OXIDE
+        if {$nox} {
+            lappend rep "  zap voltage at which the peak reaches $ox V, the oxide's estimated DC breakdown ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nox steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vox] V"
+        } else {
+            lappend rep "  zap voltage at which the peak reaches $ox V, the oxide's estimated DC breakdown: above $::sp::stackb::HBM_VMAX V"
         }
     }
     lappend rep ""

@@ -43,7 +43,6 @@ namespace eval ::sp::sizing {
     variable SERIES 4
     variable FINGER_L 1.26
     variable SIZES {7x20 8x20 8x23.12 8x24 9x24 10x25 12x24 2x4x23.12}
-    variable V_OXIDE 9.3    ;# V, DC breakdown of the 7.4 nm gate oxide (design review d)
     variable CPAD_CORNER ss
     variable HBM_CORNER ff
     variable NBIS 8
@@ -96,7 +95,7 @@ proc ::sp::sizing::point_name {name rw cw} {
 # One point: the figures of stack description sfile on view with the
 # lumped wiring rw (ohm) / cw (fF) per string.  Returns a dict of COLUMNS.
 proc ::sp::sizing::point {sfile view rw cw nbis} {
-    variable V_OXIDE; variable CPAD_CORNER; variable HBM_CORNER
+    variable CPAD_CORNER; variable HBM_CORNER
     set d [::sp::input::read_stack $sfile]
     foreach {k v} [list rwire $rw cwire $cw] {
         if {![string is double -strict $v] || $v < 0} {
@@ -156,7 +155,7 @@ proc ::sp::sizing::point {sfile view rw cw nbis} {
         }
     }
     lassign [::sp::stackb::hbm_at_limit $d $HBM_CORNER $view $hdir $pol $lim lim_hbm $nbis] z112 n112
-    lassign [::sp::stackb::hbm_at_limit $d $HBM_CORNER $view $hdir $pol $V_OXIDE lim_ox $nbis] z93 n93
+    lassign [::sp::stackb::hbm_at_limit $d $HBM_CORNER $view $hdir $pol $::sp::stackb::V_OXIDE lim_ox $nbis] z93 n93
     dict set r hbm_corner $HBM_CORNER
     dict set r hbm_temp_c [dict get $hc temp]
     dict set r hbm_peak_2kv_V [format %.4g $peak]

@@ -41,7 +41,7 @@
 # tub: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
 # area and sidewall) -> rf_ddnw.
 namespace eval ::sp::stackb {
-    variable TUB_ROW dsub_2kv
+    variable TUB_ROW ddnwpsub
     variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
 }
 

@@ -272,9 +272,12 @@ the schematic view only.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 
-`stack_sp -form long` also runs the kit's other tub model beside the row (section `rf_ddnw` of
-`models/stackpad.lib`, `ddnwpsub` tubs; run folder `tub_ddnwpsub/`, both figures in
-`tub_variant.tsv`; design review g). The row's model is `::sp::stackb::TUB_ROW`.
+The rows cpad_2g4 and rl_5g are judged with the kit's `ddnwpsub` tubs (section `rf_ddnw` of
+`models/stackpad.lib`; `::sp::stackb::TUB_ROW`, design review g, issue 30). `stack_sp -form long`
+also runs the kit's other tub model beside the row (`dsub_2kv`, section `rf`; run folder
+`tub_dsub_2kv/`, both figures in `tub_variant.tsv` and in the datasheet's "The tub model's
+sensitivity"). The conduction benches (HBM, TLP, harmonics) and the behavioural model's fit keep
+`dsub_2kv` (design review g; spec/open.tsv, output.s4x4.model.tub).
 
 **Sizing study (issue 30).** `tclsh stackpad sizing [-view schematic|extracted] [-sizes "8x23.12
 8x24 2x4x23.12 ..."] [-rwire "0 0.5 1.0" -cwire "0 10 30"] [-nbis 8] [-out F]`: four in series,

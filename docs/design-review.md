@@ -480,17 +480,17 @@ a reverse-bias fit: a check run of the 4x4's 2 kV HBM deck at ff with `ddnwpsub`
 60 ps ("timestep too small" at a string node), where the `dsub_2kv` deck gives 10.67 V. Leakage
 (section leak) already uses `ddnwpsub`.
 
-**Where it is on this branch (i30-size).** Section `rf_ddnw` of `models/stackpad.lib` is section
-`rf` with `ddnwpsub` tubs; `stack_sp -form long` runs it beside the row (run folder
-`tub_ddnwpsub/`, both figures in `tub_variant.tsv`; the short form of CI keeps one run per
-corner), and the sizing study reports both at every point. The
-row's model is `::sp::stackb::TUB_ROW` (`stack/bench/sp.tcl`), still `dsub_2kv` here: switching
-it to `ddnwpsub` moves cpad_2g4 and rl_5g of every stack, view and corner and so
-`spec/open.tsv`, which is the merge's re-measure, not this branch's (the numbers it will bring,
-4x4 on the schematic: cpad_2g4 199.71 / 199.38 / 186.41 fF at tt / ss / ff against 145.16 /
-160.40 / 133.69 fF; extracted at ss 231.92 fF against 192.69 fF). Note that with `ddnwpsub`
-the 4x4's worst cpad_2g4 corner is tt (27 C), not ss: its capacitance has no temperature rise
-to outweigh the tubs' own fall at 125 C.
+**Where it is.** Section `rf_ddnw` of `models/stackpad.lib` is section `rf` with `ddnwpsub`
+tubs. The row's model is `::sp::stackb::TUB_ROW` (`stack/bench/sp.tcl`): **`ddnwpsub` since
+issue 30**. `stack_sp -form long` runs the other model beside it (run folder `tub_dsub_2kv/`,
+both figures in `tub_variant.tsv`, and in each datasheet's "The tub model's sensitivity"); the
+short form of CI keeps one run per corner; the sizing study reports both at every point. The
+switch moved cpad_2g4 and rl_5g of every stack, view and corner (4x4 on the schematic:
+cpad_2g4 199.71 / 199.38 / 186.41 fF at tt / ss / ff against 145.16 / 160.40 / 133.69 fF with
+`dsub_2kv`; extracted 232.63 / 231.81 / 219.38 fF against @@DSUBEXT@@ fF), and every
+stack's extracted cpad_2g4 now fails (section i, `spec/open.tsv`). With `ddnwpsub` the 4x4's
+worst cpad_2g4 corner is tt (27 C), not ss: its capacitance has no temperature rise to outweigh
+the tubs' own fall at 125 C.
 
 ## h. Four-series sizing study: capacitance against HBM (issue 30, item 1, the analysis)
 
@@ -568,10 +568,9 @@ What the numbers say:
 
 **Where this leaves item 1.** With the row judged with `ddnwpsub` (section g) no four-series
 sizing meets cpad_2g4 and hbm_peak together once any realistic wiring is added; with `dsub_2kv`
-the 8x24 does, provided issue 15's wiring stays within 0.60 ohm and 16.8 fF per string. The
-sizing, the decision and its margins wait for issue 15's `stackpad wire` figures (rerun:
-`tclsh stackpad sizing -view extracted -sizes "8x23.12 8x24 9x24"` after the merge). Neither limit
-nor condition is moved here.
+the 8x24 would, if its wiring stayed within 0.60 ohm and 16.8 fF per string. Issue 15's wiring
+measures 1.43 ohm and about 16 fF per string: section i reruns the study on the extracted view
+and decides. Neither limit nor condition is moved here.
 
 Margins of every row of the 8x24 on the schematic view without wiring (`bench ... -form long`,
 tt / ss / ff; a temporary description, not a block of the plan):
