@@ -43,23 +43,24 @@ def fnum(x, fmt="{:.4g}"):
         return str(x)
 
 
-def hbm_zaps(sd, corners):
-    """The zap voltages at which the HBM peak reaches the limit and 9.3 V,
-    per (view, corner), from the stack_hbm reports: {(view, corner): (z11, z93)}
-    (strings as written, 'above 4000' possible; None when not in the report)."""
-    out = {}
+def hbm_reports(sd, corners):
+    """(view, corner, text) of every stack_hbm report.txt in the stack's run folder."""
     for view in ("schematic", "extracted"):
         for c in corners:
             p = os.path.join(sd, f"hbm_{view}_{c}", "report.txt")
-            if not os.path.exists(p):
-                continue
-            with open(p) as fh:
-                t = fh.read()
-            zl = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V \((?:positive|negative) zap[^:]*: (-?\d+) V"
-                           r"|zap voltage at which the peak reaches ([0-9.]+) V: (above \d+) V", t)
-            zo = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V, the oxide's estimated DC breakdown[^:]*: (above \d+|-?\d+) V", t)
-            out[(view, c)] = ((zl.group(2) or zl.group(4)) if zl else None, zo.group(2) if zo else None)
-    return out
+            if os.path.exists(p):
+                with open(p) as fh:
+                    yield view, c, fh.read()
+
+
+def zaps_of(t):
+    """The zap voltages at which the HBM peak reaches the limit and 9.3 V in
+    one stack_hbm report: (z11, z93), strings as written ('above 4000'
+    possible), None when the report does not state it."""
+    zl = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V \((?:positive|negative) zap[^:]*: (-?\d+) V"
+                   r"|zap voltage at which the peak reaches ([0-9.]+) V: (above \d+) V", t)
+    zo = re.search(r"zap voltage at which the peak reaches ([0-9.]+) V, the oxide's estimated DC breakdown[^:]*: (above \d+|-?\d+) V", t)
+    return ((zl.group(2) or zl.group(4)) if zl else None, zo.group(2) if zo else None)
 
 
 def main(meta_path, out):
@@ -123,7 +124,7 @@ def main(meta_path, out):
         md += [f"{MISSING}: no rows for `{name}` in `build/report/spec.tsv` (its benches and "
                "`tclsh stackpad check` have not been run for this stack).", ""]
     # issue 30: beside hbm_peak, the zap voltages at 11.2 V and 9.3 V
-    zz = hbm_zaps(meta["stack_dir"], corners)
+    zz = {(v, c): zaps_of(t) for v, c, t in hbm_reports(meta["stack_dir"], corners)}
     if zz:
         md += ["hbm_peak beside its limit: the zap voltage at which the peak reaches 11.2 V (the limit) and "
                "9.3 V (the gate oxide's estimated DC breakdown, design review d), per view and corner: " +
@@ -275,19 +276,13 @@ def main(meta_path, out):
     # source (the source sensitivity), and the zap voltage at which the peak
     # reaches the limit, from each stack_hbm report
     srows = []
-    for view in ("schematic", "extracted"):
-        for c in corners:
-            p = os.path.join(sd, f"hbm_{view}_{c}", "report.txt")
-            if not os.path.exists(p):
-                continue
-            with open(p) as fh:
-                t = fh.read()
-            pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
-            se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
-            z11, z93 = hbm_zaps(sd, [c]).get((view, c), (None, None))
-            srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
-                         f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
-                         f"{z11 or MISSING} | {z93 or MISSING} |")
+    for view, c, t in hbm_reports(sd, corners):
+        pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
+        se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
+        z11, z93 = zaps_of(t)
+        srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
+                     f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
+                     f"{z11 or MISSING} | {z93 or MISSING} |")
     if srows:
         md += ["### HBM: source sensitivity and the zap voltage at the limit", "",
                "The row's network is JS-001's fastest legal source (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, "

@@ -593,6 +593,85 @@ every sizing here (5.5 at 8x23.12), against 38 mA/um^2 in the kit's cell at the 
 name (1.33 A on 35 um^2): well below the densities its model is meant for. Reasonable: 6..12 fingers of 13..50 um; below
 6 fingers the tub turns long and thin (more perimeter per area, more `ddnwpsub` sidewall C).
 
+## i. The 4x4 after issue 15's wiring: trade, attempts and decision (issue 30)
+
+**The trade on the extracted view.** `tclsh stackpad sizing -view extracted -sizes "8x23.12 8x24
+9x24 10x25 12x24"` (issue 15's generator: ESD-grade straps, honest extraction; 4 workers, about
+3 min): per sizing the schematic point without wiring and the drawn, extracted one. C at 2.4 GHz
+at ss (125 C) with the rows' `ddnwpsub` tubs (section g) and with `dsub_2kv` beside it; the 2 kV
+peak at ff (-40 C), the worse polarity; the zap voltages at which the peak reaches 11.2 V (the
+limit) and 9.3 V (the oxide's DC breakdown, section d), bisection in 8 steps of 0..4 kV.
+
+| sizing | view | C ss, ddnwpsub / dsub_2kv | 2 kV peak ff | zap at 11.2 V | zap at 9.3 V | C per kV at 11.2 V, ddnwpsub / dsub_2kv |
+|---|---|---|---|---|---|---|
+| 8x23.12 (the 4x4) | schematic | 199.4 / 160.4 fF | 10.67 V | 2164 V | 1586 V | 92.1 / 74.1 fF/kV |
+| 8x23.12 (the 4x4) | extracted | 231.8 / 192.5 fF | 12.17 V (neg.) | 1680 V | 1242 V | 138.0 / 114.6 fF/kV |
+| 8x24 | schematic | 205.7 / 166.4 | 10.43 | 2242 | 1648 | 91.7 / 74.2 |
+| 8x24 | extracted | 238.4 / 198.8 | 12.10 (neg.) | 1742 | 1273 | 136.8 / 114.1 |
+| 9x24 | schematic | 226.1 / 186.7 | 9.74 | 2523 | 1852 | 89.6 / 74.0 |
+| 9x24 | extracted | 260.1 / 220.6 | 11.49 | 1930 | 1414 | 134.8 / 114.3 |
+| 10x25 | schematic | 255.0 / 215.5 | 8.98 | 2914 | 2133 | 87.5 / 74.0 |
+| 10x25 | extracted | 289.8 / 250.4 | 10.79 (neg.) | 2117 | 1555 | 136.9 / 118.3 |
+| 12x24 | schematic | 287.1 / 247.8 | 8.34 | 3352 | 2445 | 85.7 / 73.9 |
+| 12x24 | extracted | 322.7 / 283.6 | 10.26 (neg.) | 2305 | 1695 | 140.0 / 123.0 |
+
+(`build/report/sizing.tsv` and `sizing.png` of that run: C against the 11.2 V zap, each sizing's
+drawn point joined to its bare one, the other tub model hollow, the 200 fF and 2 kV lines.)
+
+- **The wiring's share** (extracted minus schematic): 32.4-35.6 fF of C at ss (with either tub
+  model: the wiring's C does not depend on it), and 22-31 % of the 11.2 V zap (2164 -> 1680 V on
+  the 4x4): 1.43 ohm per string at the 1.29 A peak, and the backward string's extracted
+  wiring, which makes the negative zap the worse one on four of the five sizings.
+- **C per kV.** Drawn and extracted, a four-series stack costs 135-140 fF per kV of the zap that
+  reaches 11.2 V with `ddnwpsub` tubs (114-123 fF/kV with `dsub_2kv`), against 86-92 (74) fF/kV
+  bare. At 2 kV that is 270-280 fF (228-246 fF); within 200 fF a four-series stack takes 1.43-1.48
+  kV (1.63-1.75 kV with `dsub_2kv`). **No four-series sizing meets cpad_2g4 and hbm_peak together
+  after extraction, with either tub model**: the rows need C per kV at or below 100 fF/kV, and
+  the wiring alone (32-36 fF and 22-31 % of the zap) takes that away from the best bare figure.
+- **What would change it.** (1) A drawn wiring at or under 0.16 ohm and 4 fF per string
+  (section h's budget with `ddnwpsub` tubs): the contacts alone are 0.24 ohm per string, and the
+  strap and strip metal that carries 2 kV at 0.2 A/um^2 (issue 15) couples about 16 fF per
+  string. (2) Less tub capacitance: section g's tub is 60 % sidewall against the p-well. A
+  PWell:block ring around each tub (46/21; PWB.a/b/c 0.62 um) is the kit's own lever, its
+  `ddnwpsub` gap parameter xd: on the schematic 4x4 at tt cpad_2g4 falls from 199.7 fF (xd = 0)
+  to 171.2 fF (1 um) and 159.9 fF (2 um), 140.4 fF at ff (2 um). At ss (125 C) the kit's model
+  has no solution for any xd > 0: the sidewall term's junction potential php is 0.20 / 0.15 V at
+  27 C for xd = 1 / 2 um (diodes.lib:300, its temperature law, tlevc = 0, takes it below zero
+  before 125 C), so the row cannot be judged at its hot corner with the kit's files, and a
+  patched copy is not allowed. (3) Diodes without a tub: SOI, the thesis's process, not this one.
+- **The attempts** (the three spec/open.tsv counts for the 4x4's rows): (1) the 4x4 (8x23.12)
+  with issue 15's wiring: cpad_2g4 232.6 / 231.8 / 219.4 fF at tt / ss / ff, hbm_peak 11.96 /
+  11.65 / 12.17 V; (2) the same generator at 8x24, 9x24, 10x25 and 12x24 (table); (3) the
+  PWell:block tub at xd = 1 and 2 um (above). Before them: the generator before issue 15 at
+  8x23.12, 8x24 and 9x24 (section h: 11.87-11.89 V, 192.7-220.5 fF with `dsub_2kv`).
+
+**Decision: the 4x4 stays 8 fingers x 23.12 um per diode, four in series each way.** It is the
+only sizing here that meets every row on the schematic view (cpad_2g4 199.71 fF at tt with
+`ddnwpsub`, 0.29 fF inside the limit; hbm_peak 10.67 V at ff); after extraction its worst
+shortfalls are the smallest of the sizings tried, counted as a fraction of each limit: cpad_2g4
+by 16 % (232.6 fF at tt) and hbm_peak by 9 % (12.17 V at ff), where 8x24 misses by 19 % / 8 %,
+9x24 by 30 % / 3 %, 10x25 meets hbm_peak (10.79 V) and misses cpad_2g4 by 45 %. It is also the
+thesis's size, so the comparison with the SOI figures stays one to one. The rows it misses stay
+on spec/open.tsv, marked out of reach with the analysis above and the three attempts, each with
+its best figure. The 3x3 on RF4 stays as the lower-swing candidate; with `ddnwpsub` tubs its
+extracted cpad_2g4 fails too (226.8 / 230.7 / 214.0 fF), while its hbm_peak keeps 0.7-1.0 V of
+margin, so it can shrink: that re-size is open (spec/open.tsv, row.s3x3.cpad_2g4).
+
+Margins of every row of the 4x4 (8x23.12), short form, both views (`make test`'s measure;
+margin = distance to the limit, negative where it fails):
+
+@@MARGINS@@
+
+**The planted fault** (issue 30; tests/layout_stack.test `layout-fault-short`): diode F1_2 shorted
+by a Metal3 bar. Both LVS tools fail and `::sp::layout::diode_census` names it in each from the
+tool's own layout netlist and the generator's diode boxes: netgen's side (Magic's .ext) finds its
+eight fingers with anode and cathode on one net, the kit's side (.lvsdb) finds no device in its
+box (the deck drops a device whose terminals are one net; its matcher, resolving the two strings'
+symmetry, named B1_4 instead). Extracted with the short: hd2_hd3 4.12 / 6.30 / 2.43 dB and
+rl_5g 14.09 / 14.06 / 14.58 dB at tt / ss / ff, both breaking at every corner where the intact 4x4
+passes them (hd2_hd3) or passes at ff (rl_5g); cpad_2g4 256.8 / 257.9 / 242.0 fF, 24-26 fF above
+the intact stack's, which already fails (above).
+
 ## Left open (known, not modelled)
 
 - **The vertical PNP** p+/n-well/p-sub (kit `pnpMPA`, bf = 1.1, fitted on 2 um^2 devices at
