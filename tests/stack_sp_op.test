@@ -8,9 +8,9 @@
 #    the old reference the operating point depended on it: 138.3 .. 141.8 fF
 #    at tt, and a clean-clone run found none),
 #  * at gmin 1e-23 S, a decade below the bench's,
-# and within 1e-4 of them at reltol 1e-4, ten times tighter than the bench's
-# (ngspice's default 1e-3; at 125 C the nodes sag by volts and the tighter
-# Newton tolerance moves cpad_2g4 by 0.002 fF).
+# and within 1e-5 of them at reltol 1e-5, ten times tighter than the bench's
+# 1e-4 (::sp::stackb::RELTOL_SP; at ngspice's default 1e-3 the 125 C figure
+# moved with the element order once the tubs were ddnwpsub, issue 30).
 # The harmonic bench's operating point on the same netlist (three orders,
 # gmin 1e-23 S) and its transient at 23 dBm at tt (below).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -85,23 +85,23 @@ foreach corner {tt ss ff} {
         set out
     } -result {1 1 1 1}
 
-    test sp-op-reltol-$corner "extracted 16x16 at $corner: within 1e-4 at reltol 1e-4" -body {
+    test sp-op-reltol-$corner "extracted 16x16 at $corner: within 1e-5 at reltol 1e-5" -body {
         set base [sp16 $corner]
-        set ::extra "reltol=1e-4"
+        set ::extra "reltol=1e-5"
         set r [catch {sp16 $corner} f]
         set ::extra ""
-        if {$r} { return "reltol 1e-4: $f" }
-        puts "extracted 16x16 $corner: cpad_2g4 rl_5g = $base; at reltol 1e-4: $f"
-        lmap a $base b $f { expr {abs($a - $b) <= 1e-4 * abs($a)} }
+        if {$r} { return "reltol 1e-5: $f" }
+        puts "extracted 16x16 $corner: cpad_2g4 rl_5g = $base; at reltol 1e-5: $f"
+        lmap a $base b $f { expr {abs($a - $b) <= 1e-5 * abs($a)} }
     } -result {1 1}
 }
 
-test sp-op-deck-reltol "the reltol knob reached the deck" -body {
-    set ::extra "reltol=1e-4"
+test sp-op-deck-reltol "the reltol knob reached the deck, after the bench's own reltol 1e-4 (the later line rules)" -body {
+    set ::extra "reltol=1e-5"
     catch {sp16 tt}
     set ::extra ""
     set fh [open [file join $env(STACKPAD_BUILD) stacks s16x16 sp_extracted_tt sp.sp]]; set t [read $fh]; close $fh
-    regexp -line {^\.option reltol=1e-4$} $t
+    regexp {\n\.option reltol=1e-4\n\.option reltol=1e-5\n\.option gmin=} $t
 } -result 1
 
 # The harmonic bench's operating point (stack/bench/harm.tcl: reltol 1e-5,

@@ -40,6 +40,13 @@
 # tub_variant.tsv (cpad_2g4 and rl_5g with each model).  Model section per
 # tub: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
 # area and sidewall) -> rf_ddnw.
+# The operating point's Newton tolerance (ngspice's default reltol 1e-3):
+# with ddnwpsub tubs (issue 30) the extracted 16x16's mid-string nodes at
+# 125 C sag far enough that at 1e-3 cpad_2g4 moved by up to 0.003 fF with
+# Magic's element order (213.295 .. 213.301 fF); at 1e-4 it is 213.292 fF
+# in every order, as at 1e-5 (tests/stack_sp_op.test).
+namespace eval ::sp::stackb { variable RELTOL_SP 1e-4 }
+
 namespace eval ::sp::stackb {
     variable TUB_ROW ddnwpsub
     variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
@@ -69,6 +76,7 @@ proc ::sp::stackb::sp_run {d corner view form tub dir} {
         "Vsub sub 0 -3.3" \
         "V1 pad 0 dc 0 ac 1 portnum 1 z0 50" \
         "V2 pad 0 dc 0 ac 1 portnum 2 z0 50" \
+        ".option reltol=$::sp::stackb::RELTOL_SP" \
         ".option gmin=$::sp::stackb::GMIN_SP itl1=$::sp::stackb::ITL1" \
         ".control" \
         "sp lin $npts 0.5e9 10e9" \
