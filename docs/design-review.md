@@ -487,7 +487,7 @@ both figures in `tub_variant.tsv`, and in each datasheet's "The tub model's sens
 short form of CI keeps one run per corner; the sizing study reports both at every point. The
 switch moved cpad_2g4 and rl_5g of every stack, view and corner (4x4 on the schematic:
 cpad_2g4 199.71 / 199.38 / 186.41 fF at tt / ss / ff against 145.16 / 160.40 / 133.69 fF with
-`dsub_2kv`; extracted 232.63 / 231.81 / 219.38 fF against @@DSUBEXT@@ fF), and every
+`dsub_2kv`; extracted 232.63 / 231.81 / 219.38 fF against 176.3 / 192.5 / 164.8 fF), and every
 stack's extracted cpad_2g4 now fails (section i, `spec/open.tsv`). With `ddnwpsub` the 4x4's
 worst cpad_2g4 corner is tt (27 C), not ss: its capacitance has no temperature rise to outweigh
 the tubs' own fall at 125 C.
@@ -660,7 +660,23 @@ margin, so it can shrink: that re-size is open (spec/open.tsv, row.s3x3.cpad_2g4
 Margins of every row of the 4x4 (8x23.12), short form, both views (`make test`'s measure;
 margin = distance to the limit, negative where it fails):
 
-@@MARGINS@@
+| row | view | tt 27 C | ss 125 C | ff -40 C | limit | worst margin |
+|---|---|---|---|---|---|---|
+| cpad_2g4 (ddnwpsub) | schematic | 199.71 fF | 199.38 fF | 186.41 fF | <= 200 fF | 0.29 fF at tt |
+| cpad_2g4 (ddnwpsub) | extracted | 232.63 fF | 231.81 fF | 219.38 fF | <= 200 fF | -32.63 fF at tt |
+| cpad_2g4 (dsub_2kv, beside) | schematic / extracted | 145.2 / 176.3 fF | 160.4 / 192.5 fF | 133.7 / 164.8 fF | <= 200 fF | 39.6 / 7.5 fF at ss |
+| rl_5g (ddnwpsub) | schematic | 16.20 dB | 16.22 dB | 16.79 dB | >= 15 dB | 1.20 dB at tt |
+| rl_5g (ddnwpsub) | extracted | 14.92 dB | 14.95 dB | 15.41 dB | >= 15 dB | -0.08 dB at tt |
+| hbm_peak | schematic | 10.50 V | 10.22 V | 10.67 V | <= 11.2 V | 0.53 V at ff |
+| hbm_peak | extracted | 11.96 V | 11.65 V | 12.17 V | <= 11.2 V | -0.97 V at ff |
+| hd2_hd3 | schematic | 34.40 dB | 40.50 dB | 30.92 dB | >= 30 dB | 0.92 dB at ff |
+| hd2_hd3 | extracted | 33.66 dB | 39.66 dB | 30.24 dB | >= 30 dB | 0.24 dB at ff |
+| leak_27 | schematic / extracted | 0.043 / 0.021 pA | same | same | <= 1 nA | 1.0 nA |
+| leak_125 | schematic / extracted | 2.50 nA | 2.50 nA | 2.50 nA | <= 50 nA | 47.5 nA |
+
+(The leakage benches run each corner's devices at the row's temperature; the kit's diode
+corners do not move these diodes, so the three corners agree. The hbm_peak zap voltages at 11.2 V
+and 9.3 V per corner are in the datasheet, docs/datasheet/s4x4.md.)
 
 **The planted fault** (issue 30; tests/layout_stack.test `layout-fault-short`): diode F1_2 shorted
 by a Metal3 bar. Both LVS tools fail and `::sp::layout::diode_census` names it in each from the
