@@ -356,15 +356,15 @@ the same spec check, `git status` clean; its report is identical byte for byte t
 runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
-`make test` from a clean clone, pinned to 2 cores with an empty home folder, **over the 60-minute
-limit since issue 15** (a2b4fb0, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`,
-the machine otherwise idle for its last 20 minutes): **62 min 38 s**, 339 passed, 0 failed, the brief
-check 0 problems, `git status` clean; measure.test 3333 s of it (103 jobs: the 3x3 on RF4, stack_harm on
-the extracted view of every stack, the asymmetry sweep to 8 %), the other test files about 3700 s of
-work beside it (the scan pattern decks of issue 21 take about 3 x their time points). Not yet done,
-the way back under the limit: the short form of stack_harm on the extracted view at the row's 23 dBm
-only (about 2.5 min per corner of the 12x12 and 16x16 today) and the HBM bench's source sensitivity and
-bisection on the extracted view in the long form only (10 of its 13 decks). Before issue 15 (bfe171c): **24 min 14 s,
+`make test` from a clean clone, pinned to 2 cores with an empty home folder (b8653b8, 2026-12-17,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, other jobs on the machine's other cores):
+**33 min 1 s**, 339 passed, 0 failed. Issue 15 had taken it to 62 min 38 s (a2b4fb0: the 3x3 on RF4,
+stack_harm on the extracted view of every stack, the asymmetry sweep to 8 %); back under the limit
+by two cuts of the short form on the extracted view, where the twelve extracted 12x12 and 16x16
+decks cost most: stack_harm runs the row's 23 dBm only (`::sp::stackb::harm_levels`; the curve over
+power is the schematic's, and the long form's), and stack_hbm runs the 2 kV zaps without the source
+sensitivity and the zap bisection (9 of its 12 decks; long form only, where the datasheets come
+from). Before issue 15 (bfe171c): **24 min 14 s,
 24 min 16 s and 23 min 13 s** in three clean clones on separate core pairs (two side by side, the
 third beside them), each 326 passed, 0 failed, the brief check 0 problems with the measured report,
 the home folder empty afterwards. The test files run as jobs of the pool on two workers; measure.test
