@@ -213,9 +213,9 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 
 | bench | short form (CI) | long form (`make`) adds |
 |---|---|---|
-| `stack_sp` | 96 frequency points 0.5..10 GHz | 951 points |
-| `stack_hbm` | 2 kV, both polarities | the zap-voltage sweep to failure |
-| `stack_harm` | 10, 15, 20, 23, 25, 30 dBm | 1 dB steps 10..30 dBm |
+| `stack_sp` | 96 frequency points 0.5..10 GHz | 951 points; cpad_2g4 and rl_5g with the other tub model beside the row |
+| `stack_hbm` | 2 kV, both polarities; on the schematic view also the source sensitivity and the zap voltage at 11.2 V | the zap-voltage sweep to failure, the zap voltages at 11.2 V and 9.3 V on both views, the sensitivity on the extracted view |
+| `stack_harm` | 10, 15, 20, 23, 25, 30 dBm (extracted view: the row's 23 dBm) | 1 dB steps 10..30 dBm on both views |
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
 | `clamp_hbm` | 1.2 us record, 0.5 ns max step | 3 us, 0.1 ns, waveform PNGs |
 | `clamp_ftrig` | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us ramps, 100 ns power-up and glitch; issue 18) | 5x finer steps, PNGs |
