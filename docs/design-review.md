@@ -615,8 +615,12 @@ limit) and 9.3 V (the oxide's DC breakdown, section d), bisection in 8 steps of 
 | 12x24 | schematic | 287.1 / 247.8 | 8.34 | 3352 | 2445 | 85.7 / 73.9 |
 | 12x24 | extracted | 322.7 / 283.6 | 10.26 (neg.) | 2305 | 1695 | 140.0 / 123.0 |
 
-(`build/report/sizing.tsv` and `sizing.png` of that run: C against the 11.2 V zap, each sizing's
-drawn point joined to its bare one, the other tub model hollow, the 200 fF and 2 kV lines.)
+The run's table and plot are committed as `docs/review/sizing_extracted.tsv` and
+`docs/review/sizing_extracted.png` (C against the 11.2 V zap, each sizing's drawn point joined to
+its bare one, the other tub model hollow, the 200 fF and 2 kV lines; the green corner where both
+rows would be met is empty of drawn points):
+
+![four-series sizings, extracted](review/sizing_extracted.png)
 
 - **The wiring's share** (extracted minus schematic): 32.4-35.6 fF of C at ss (with either tub
   model: the wiring's C does not depend on it), and 22-31 % of the 11.2 V zap (2164 -> 1680 V on
