@@ -8,7 +8,9 @@
 #   NET   the net the ring must be tied to (a pin/label name)
 #   WHAT  what the ring must enclose: nwell (every NWell polygon not part of
 #         the ring itself), diff (every Activ polygon not part of the ring),
-#         or a comma list of both.
+#         or a comma list of both; nwell@CELL / diff@CELL: only the shapes
+#         drawn in cell CELL itself (e.g. the stack's cell s4x4 inside the
+#         central block, or the top cell's own).
 # the check proves, and prints one RESULT line per item:
 #   closed     some merged polygon of tap diffusion has a hole (a closed ring)
 #   encloses   every shape of WHAT lies inside the hole of one such ring
@@ -42,11 +44,19 @@ if top is None:
 dbu = ly.dbu
 
 
-def region(name):
+def region(name, only=None):
     li = ly.find_layer(*L[name])
     if li is None:
         return pya.Region()
-    return pya.Region(top.begin_shapes_rec(li)).merged()
+    it = top.begin_shapes_rec(li)
+    if only is not None:
+        # the shapes of cell 'only' alone (every instance of it under top)
+        c = ly.cell(only)
+        if c is None:
+            return pya.Region()
+        it.unselect_all_cells()
+        it.select_cells([c.cell_index()])
+    return pya.Region(it).merged()
 
 
 act, psd, nw, cont, m1 = (region(n) for n in ("activ", "psd", "nwell", "cont", "m1"))
@@ -98,10 +108,11 @@ for spec in specs:
     inside.merge()
     want = pya.Region()
     for w in what.split(","):
+        w, _, only = w.partition("@")
         if w == "nwell":
-            want += nw - ringreg.sized(1)
+            want += (region("nwell", only) if only else nw) - ringreg.sized(1)
         elif w == "diff":
-            want += act.not_interacting(ringreg)
+            want += (region("activ", only) if only else act).not_interacting(ringreg)
     outside = want - inside
     n_out = outside.count()
     print("RESULT %s_encloses %d" % (tag, 1 if n_out == 0 and want.count() > 0 else 0))

@@ -528,8 +528,13 @@ proc ::lay::stack::draw {d fault} {
         ::lay::r psc [expr {$gx1 + 0.1}] [expr {$gy1 + 5.1}] [expr {$gx1 + $RING_W - 0.1}] [expr {$gy1 + 5.9}]
     }
     ::lay::pin SUB m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}] 4
+    # (strips and plates: where the central block lands its PAD and RET
+    # metal, layout/central.tcl)
     return [dict create rules $R tubs $tubs ring [list $gx1 $gy1 $gx2 $gy2] ringw $RING_W \
                 bbox [list $sx1 $ry1 $gx2 $py2] \
+                strips [list top [list $xl $ybar_t1 $xr $ybar_t2] ret [list $xl $ybar_b1 $xr $ybar_b2]] \
+                plates [list pad [list [expr {$xc - $PLATE/2.0}] $fy2 [expr {$xc + $PLATE/2.0}] $py2] \
+                             ret [list [expr {$xc - $PLATE/2.0}] $ry1 [expr {$xc + $PLATE/2.0}] $ry2]] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
                 cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS pins $pins nodelabels $nodelabels]
 }

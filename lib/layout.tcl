@@ -283,13 +283,15 @@ proc ::sp::layout::kit_netlist {tg} {
         -extra [list $name [list $ring]]]
 }
 
-# The ring's ptap1 line (kit form): outer box and width from the generator.
-proc ::sp::layout::ring_tie {info} {
+# The ring's ptap1 line (kit form): outer box and width from the generator
+# (info keys ring, ringw); name and net of the tie (TIE terminal): the
+# stack's XRING on SUB, or another ring (the central block's outer p+ ring).
+proc ::sp::layout::ring_tie {info {name XRING} {net SUB}} {
     lassign [dict get $info ring] x1 y1 x2 y2
     set w [dict get $info ringw]
     set a [expr {($x2-$x1)*($y2-$y1) - ($x2-$x1-2*$w)*($y2-$y1-2*$w)}]
     set p [expr {2*(($x2-$x1)+($y2-$y1)) + 2*(($x2-$x1-2*$w)+($y2-$y1-2*$w))}]
-    return [format "XRING SUB sub! ptap1 A=%.4fp P=%.4fu" $a $p]
+    return [format "%s %s sub! ptap1 A=%.4fp P=%.4fu" $name $net $a $p]
 }
 
 # The kit's LVS of a stack: {ok reasons verdict ...} (::sp::kitlvs::check);

@@ -15,12 +15,16 @@
 #     names the missing resistor; on that GDS, with XRG's EXTBlock one 5 nm
 #     grid step short, the kit's full deck runs and reports exactly Rhi.e
 #     once: the rhigh rules apply to the layers the GDS step adds.
-#   * phase 2, the central block: central_layout clean (DRC both decks, netgen
-#     LVS, kit LVS including the guard ring's substrate tie to VSS); planted
-#     faults noret (the stack's RET not strapped to VDD) -> LVS fails; nosub
-#     (the ring's tie to VSS open) -> netgen cannot see it (one substrate
-#     node), the kit's LVS fails on the ring's tie device and the stack's SUB.
-# About 3 min on 2 cores.  The benches at three corners on the extracted
+#   * phase 2, the central block (floorplan of issue 31: MB under the stack's
+#     RET, the double guard ring): central_layout clean (DRC both decks,
+#     netgen LVS, kit LVS including both rings' substrate ties to VSS, the
+#     double-ring check, every part of the discharge path carrying the HBM
+#     current, its IR drop stated); planted faults noret (the stack's RET not
+#     strapped to VDD) -> LVS fails; nosub (the stack ring's tie to VSS open)
+#     -> netgen cannot see it (one substrate node), the kit's LVS fails on
+#     the ring's tie device and the stack's SUB; bighalf (MB drawn at half
+#     its width in the block) -> both LVS runs name MB and its width.
+# About 6 min on 2 cores.  The benches at three corners on the extracted
 # view are 'tclsh stackpad clamp_signoff' (long: ~15 min, not in CI).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) clamp_layout]
@@ -141,14 +145,26 @@ proc ce_report {sub} {
     return $t
 }
 
-test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS match" -body {
+test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS match, double ring, discharge path" -body {
     lassign [cl_in central central_layout] rc out
     if {$rc} { puts $out }
     set t [ce_report central]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tmatch\t} $t] \
-        [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 1, res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t]
-} -result {0 1 1 1 1 1}
+        [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 2, res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t] \
+        [regexp -line {^guard\tpass } $t] [regexp -line {^mb\t100 fingers} $t]
+} -result {0 1 1 1 1 1 1 1}
+
+# the discharge path PAD -> stack -> RET -> VDD bus -> MB -> VSS: every part
+# carries the 2 kV HBM peak by the current rule, and its metal's IR drop is
+# stated; the block's wiring outside the stack stays under 0.35 ohm (0.73
+# ohm by the same figure for the floorplan before issue 31, docs/layout.md)
+test central-layout-discharge "central block: the discharge path carries 1.333 A, IR drop stated" -body {
+    set t [ce_report central]
+    set parts [regexp -all -line {^hbm_path\t.* carries [0-9.]+ A \(needs 1\.33 A\)$} $t]
+    set ok [expr {[regexp -line {^ir_drop\tPAD -> stack -> RET -> VDD bus -> MB -> VSS at 1\.333 A, metal only: ([0-9.]+) ohm, ([0-9.]+) V \(the block's wiring outside the stack ([0-9.]+) ohm} $t -> r v rb]}]
+    list $parts [regexp -line {SHORT} $t] $ok [expr {$ok && abs($v - 4.0/3.0*$r) < 0.002}] [expr {$ok && $rb < 0.35}]
+} -result {9 0 1 1 1}
 
 # The stack's ring as the kit's LVS measures the tie ptap1 (area and perimeter
 # of the closed p+ ring, width w, outer box W x H): A = 2w(W+H) - 4w^2,
@@ -165,20 +181,42 @@ proc ring_ap {sub} {
 # the ring's tie to VSS is compared: the kit's LVS sees the ring as its
 # substrate tie ptap1 (SUB metal to substrate); with the Metal1 jumper from
 # the riser onto the ring left out, the ring's metal is a net of its own
+# (with the block's outer p+ ring, a second ptap1 on VSS, the kit's deck
+# pairs the stack ring's schematic tie with the outer ring's and leaves the
+# stack ring's layout tie without a partner: both lines name it by its size)
 test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
     lassign [cl_in nosub central_layout -fault nosub -drc 0] rc out
     set t [ce_report nosub]
     set ap [string map {. \\.} [ring_ap nosub]]
     list $rc [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line "^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \\S+ \\($ap\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)\$" $t] \
+        [regexp -line "^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \\S+ \\($ap\\) \\| schematic -\$" $t] \
+        [regexp -line "^kit_lvs_problem\tdevice \[a-z \]+: central: layout ptap1 \\S+ \\(\[^)\]*\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)\$" $t] \
         [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout \S+\.SUB \| schematic -$} $t] \
         [regexp {central block layout sign-off failed} $out]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
-test central-layout-fault-noret "planted fault: RET strap left out -> LVS fails" -body {
+test central-layout-fault-noret "planted fault: RET sheet left out -> LVS fails" -body {
     lassign [cl_in noret central_layout -fault noret -drc 0] rc out
     set t [ce_report noret]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^kit_lvs\tFAIL\t} $t]
 } -result {1 1 1}
+
+# the clamp drawn with MB at half its width (50 of 100 fingers of 20 um) in
+# the central block: netgen (hierarchical, the clamp's subcircuit) and the
+# kit's LVS (flat: the schematic device XCL.MB) name MB and both widths
+test central-layout-fault-bighalf "planted fault: MB at half its width in the central block -> both LVS runs name MB and its width, command fails" -body {
+    lassign [cl_in bighalf central_layout -fault bighalf -drc 0] rc out
+    set t [ce_report bighalf]
+    list $rc [regexp -line {^mb\t50 fingers, w 1000\.0 um drawn} $t] [regexp -line {^lvs\tFAIL} $t] \
+        [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0\.001 circuit2: 0\.002 } $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: central: layout sg13_hv_nmos \S+ \(L=0\.45 W=1000 rfmode=0\) \| schematic sg13_hv_nmos XCL\.MB \(L=0\.45 W=2000 rfmode=0\)$} $t] \
+        [regexp {central block layout sign-off failed} $out]
+} -result {1 1 1 1 1 1 1}
+
+test central-layout-bad-fault "unknown central block fault is refused" -body {
+    lassign [cl_in centralbad central_layout -fault bigfet -drc 0] rc out
+    list $rc [regexp {unknown fault 'bigfet' \(allowed: noret, nosub, bighalf\)} $out]
+} -result {1 1}
 
 cleanupTests

@@ -43,10 +43,16 @@ proc ::sp::cllay::draw {tg fault} {
     if {$fault ni [concat {""} $FAULTS]} {
         return -code error "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
     }
+    return [gen $tg [expr {$fault eq "bigfet" ? $fault : ""}] [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
+}
+
+# The clamp generator with its own fault gfault ("", bigfet, or bighalf:
+# MB at half its width, the central block's planted fault) and the GDS
+# step's rskip; returns the GDS step's result.
+proc ::sp::cllay::gen {tg gfault {rskip {}}} {
     set root [::sp::root]
-    set gfault [expr {$fault eq "bigfet" ? $fault : ""}]
     return [::sp::layout::generate $tg [list [file join $root layout magic_util.tcl] [file join $root clamp magic clamp.tcl]] \
-        "::clamp::main [list [dict get $tg dir]] [list $gfault]" [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
+        "::clamp::main [list [dict get $tg dir]] [list $gfault]" $rskip]
 }
 
 # LVS netlist (no parasitics) and the simulation view with R and C.
@@ -402,13 +408,39 @@ proc ::sp::cmd_clamp_signoff {argv} {
 proc ::sp::cllay::block {b} { return s4x4 }
 
 # ---------------------------------------------------------------- central block
-# tclsh stackpad central_layout [-fault noret|nosub] [-drc 0|1]
+# tclsh stackpad central_layout [-fault noret|nosub|bighalf] [-drc 0|1]
 #   the 4x4 stack (tests/cases/stacks/s4x4.stack, layout/stack.tcl) and the
-#   clamp drawn, then cell `central` (layout/central.tcl) placing both whole and
-#   wiring them as layout/central.spice says; full KLayout DRC + Magic DRC,
-#   netgen LVS against stack LVS netlist + clamp/clamp.spice + central.spice.
-#   Report <build>/central/layout/signoff.txt; exit 1 on any failure.
+#   clamp drawn, then cell `central` (layout/central.tcl) placing both whole
+#   and wiring them as layout/central.spice says (MB under the stack's RET,
+#   the double guard ring round the stack: docs/layout.md "Central block");
+#   full KLayout DRC + Magic DRC, netgen LVS against stack LVS netlist +
+#   clamp/clamp.spice + central.spice, the kit's LVS (flat), the guard-ring
+#   check of the double ring, the discharge path's metal (current rule and
+#   IR drop at the HBM peak).  Report <build>/central/layout/signoff.txt;
+#   exit 1 on any failure.
+namespace eval ::sp::cllay {
+    # planted faults of the central block: noret, nosub (layout/central.tcl)
+    # and bighalf (the clamp drawn with MB at half its width)
+    variable CFAULTS {noret nosub bighalf}
+    # the double ring's checks (layout/guardring.py): the n-well ring on VDD
+    # round every NWell and Activ of the stack, the p+ ring on VSS round the
+    # n-well ring (the NWell of the rings' cell gring)
+    variable CRINGS "n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring"
+    # sheet resistances (ohm/sq, metal 1..7) and resistance per cut (ohm)
+    # of the kit's Magic extraction table, default (typical) style:
+    # libs.tech/magic/ihp-sg13g2-extract.tech ('resist (allmN)/metalN',
+    # 'contact ...'), as ::sp::layout::wire_hand uses them
+    variable RSQ {{} 0.110 0.088 0.088 0.088 0.088 0.018 0.011}
+    variable RCUT {cont 17.0 via1 9.0 via2 9.0 via3 9.0 via4 9.0 tv1 2.2 tv2 1.1}
+    # the GDS layers of the cuts
+    variable CUTL {cont {6 0} via1 {19 0} via2 {29 0} via3 {49 0} via4 {66 0} tv1 {125 0} tv2 {133 0}}
+}
+
 proc ::sp::cllay::central {drc {fault {}}} {
+    variable CFAULTS; variable CRINGS
+    if {$fault ni [concat {""} $CFAULTS]} {
+        return -code error "unknown fault '$fault' (allowed: [join $CFAULTS {, }])"
+    }
     set t0 [clock milliseconds]
     set root [::sp::root]
     set s4 [file join $root tests cases stacks s4x4.stack]
@@ -416,26 +448,29 @@ proc ::sp::cllay::central {drc {fault {}}} {
     ::sp::layout::draw $stg ""
     set sinfo [::sp::layout::info_of $stg]
     set ctg [target]
-    draw $ctg ""
+    gen $ctg [expr {$fault eq "bighalf" ? "bighalf" : ""}]
+    set cinfo [::sp::layout::info_of $ctg]
     set dir [file join [::sp::build] central layout]
     file delete -force $dir
     file mkdir $dir
     foreach f [concat [glob -directory [dict get $stg dir] *.mag] [glob -directory [dict get $ctg dir] *.mag]] {
         file copy -force $f $dir
     }
-    # RET terminal: the stack's TopMetal2 landing (10 x 10 um) at its bottom edge
-    lassign [dict get $sinfo bbox] sx1 sy1 sx2 sy2
-    set ret [ret_box [dict get $stg gds]]
+    set sub [dict filter $sinfo key bbox ring ringw pins strips]
+    set gfault [expr {$fault in {noret nosub} ? $fault : ""}]
     ::sp::layout::magic $dir draw [join [list \
         "source [list [file join $root layout magic_util.tcl]]" \
         "source [list [file join $root layout central.tcl]]" \
-        "if {\[catch {::central::main [list $dir] [list [dict get $sinfo bbox]] [list $ret] [list [dict get $sinfo ring]] [list $fault] [list [dict get $sinfo pins]]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
+        "if {\[catch {::central::main [list $dir] [list $sub] [list $cinfo] [list $gfault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
+    set info {}
+    source [file join $dir central.layout.tcl]
     # the rhigh layers over the clamp's resistors (Magic writes the clamp's
     # cells into central.gds again, without them)
     set rh [::sp::layout::rhigh_implants $tg]
-    # the stack ring's sub! text for the kit's LVS (its substrate tie ptap1)
+    # the sub! text of the rings' substrate ties ptap1 for the kit's LVS
+    # (the stack's ring and the block's outer p+ ring)
     ::sp::kitlvs::tie_labels [dict get $tg gds]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
@@ -449,45 +484,236 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set lv [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central]
     set lok [lindex $lv 0]
     # the kit's LVS: the same three sources, flat (the stack's substrate
-    # body is the block's substrate, tied to VSS by the clamp's taps: the
-    # ring's ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit LVS)
+    # body is the block's substrate, tied to VSS by the clamp's taps and the
+    # outer ring: the ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit
+    # LVS), with the two substrate ties only the kit's deck extracts: the
+    # stack's ring (on SUB) and the block's outer p+ ring (on VSS), each
+    # with its drawn area and perimeter.  The n-well ring is no device of
+    # the kit's deck (an n+ tap in NWell without a 'well' text is a plain
+    # tie: its NWell is the VDD net).
     set fh [open $ref r]; set reftext [read $fh]; close $fh
     lassign [lrange [::sp::layout::kit_netlist $stg] 1 end] - metal - extra
+    dict set extra central [list [::sp::layout::ring_tie \
+        [dict create ring [dict get $info pring] ringw [dict get $info pring_w]] XGRP VSS]]
     set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext \
         -metal $metal -extra $extra -flat central -global {sub! VSS}]
+    # the double guard ring
+    lassign [::sp::layout::guard $tg $CRINGS] gok glines
+    # the discharge path's metal: current rule and IR drop at the HBM peak
+    lassign [discharge $tg $stg $sinfo $cinfo $info] pok plines
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
-    set info {}
-    source [file join $dir central.layout.tcl]
-    set L [list "# layout sign-off central (issue 5): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+    set L [list "# layout sign-off central (issue 5, floorplan issue 31): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
-        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
+        "mb\t[dict get $cinfo mb_nf] fingers, w [dict get $cinfo mb_w] um drawn, centred under the stack's RET strip" \
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit] \
+        "guard\t[expr {$gok ? {pass} : {FAIL}}] (double ring round the stack: n-well ring on VDD, p+ ring on VSS; $CRINGS)"]
+    foreach g $glines { lappend L "guard_item\t$g" }
+    lappend L {*}$plines
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}] $L]
+    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $gok && $pok}] $L]
 }
 
-# The stack's RET landing: the TopMetal2 (134/0) shape touching the bottom
-# edge of the cell, from the GDS (KLayout).  Single-threaded: a flat Region merge
-# of one layer (no tiling, no deep mode).
-proc ::sp::cllay::ret_box {gds} {
-    set py [::sp::layout::pyexe]
+# Cuts of each via layer (CUTL) inside each named box of the flattened GDS
+# (KLayout, one flat Region per layer, single-threaded).  boxes: dict name
+# -> {x1 y1 x2 y2} (um).  Returns dict name -> dict layer -> count (a cut
+# counts in a box when its centre lies inside).
+proc ::sp::cllay::cut_counts {gds boxes} {
+    variable CUTL
     set code {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1]); top = ly.top_cell()
-li = ly.find_layer(134, 0)
-r = db.Region(top.begin_shapes_rec(li)).merged()
-bb = top.bbox()
-best = min(r.each(), key=lambda p: p.bbox().bottom)
-b = best.bbox()
-print("RET %.3f %.3f %.3f %.3f" % (b.left*ly.dbu, b.bottom*ly.dbu, b.right*ly.dbu, b.top*ly.dbu))
+layers = dict(a.split("=") for a in sys.argv[2].split())
+boxes = [b.split(":") for b in sys.argv[3].split()]
+for name, lspec in layers.items():
+    l, d = (int(v) for v in lspec.split("/"))
+    li = ly.find_layer(l, d)
+    pts = []
+    if li is not None:
+        pts = [p.bbox().center() for p in db.Region(top.begin_shapes_rec(li)).each()]
+    for bn, bs in boxes:
+        x1, y1, x2, y2 = (float(v) / ly.dbu for v in bs.split(","))
+        n = sum(1 for c in pts if x1 <= c.x <= x2 and y1 <= c.y <= y2)
+        print("COUNT", bn, name, n)
 }
-    set out [exec $py -c $code $gds]
-    if {![regexp {RET (\S+) (\S+) (\S+) (\S+)} $out -> a b c d]} { return -code error "no RET landing in $gds" }
-    return [list $a $b $c $d]
+    set ls [join [lmap {k v} $CUTL {string cat $k = [join $v /]}] { }]
+    set bs [join [lmap {k v} $boxes {string cat $k : [join $v ,]}] { }]
+    set out [exec [::sp::layout::pyexe] -c $code $gds $ls $bs]
+    set r [dict create]
+    foreach {- b l n} [regexp -all -inline -line {^COUNT (\S+) (\S+) (\d+)$} $out] { dict set r $b $l $n }
+    return $r
+}
+
+# Effective resistance (energy: the dissipated power / I^2) of a bus of r
+# ohm per um carrying a current that enters it spread evenly over x in
+# {a1 a2} and leaves it spread evenly over {b1 b2}: the current along the
+# bus at x is I(x) = share entered left of x - share left left of x.
+proc ::sp::cllay::bus_r {r a1 a2 b1 b2} {
+    set lo [expr {min($a1, $b1)}]; set hi [expr {max($a2, $b2)}]
+    set n 2000
+    set dx [expr {($hi - $lo)/$n}]
+    set e 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$lo + ($i + 0.5)*$dx}]
+        set fa [expr {min(1.0, max(0.0, ($x - $a1)/($a2 - $a1)))}]
+        set fb [expr {min(1.0, max(0.0, ($x - $b1)/($b2 - $b1)))}]
+        set e [expr {$e + ($fa - $fb)**2 * $r * $dx}]
+    }
+    return $e
+}
+
+# The discharge path of the central block, PAD -> stack -> RET -> VDD bus ->
+# MB -> VSS, at the 2 kV HBM peak (::lay::stack::I_HBM): each part's metal
+# against the project's current rule (docs/layout.md "HBM current rule":
+# 0.2 A/um^2 of metal section, 50 x the kit's DC limit per cut, the
+# constants of ::lay::stack) and its resistance from the drawn geometry, the
+# cuts counted in the GDS and the kit's sheet and cut resistances (RSQ,
+# RCUT); the stack's own string wiring is ::sp::layout::wire_hand's hand
+# figure.  The junctions (the diodes, MB's channel) are not in it: metal
+# only.  Returns {ok lines}: hbm_path lines (a part that falls short is a
+# failure) and ir_drop lines.
+proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
+    variable RSQ; variable RCUT
+    set hand [::sp::layout::wire_hand [dict get $stg d]]
+    set I $::lay::stack::I_HBM
+    set J $::lay::stack::J_ESD
+    set th $::lay::THICK
+    set ok 1
+    set L {}
+    lassign [dict get $info clamp_origin] ox oy
+    lassign [dict get $cinfo mb_diff] mx0 my0 mx1 myd1
+    set yt [dict get $cinfo yt]
+    set nf [dict get $cinfo mb_nf]
+    set bh [dict get $cinfo bus_h]
+    set mbx [list [expr {$ox+$mx0}] [expr {$ox+$mx1}]]
+    set ret [dict get $info ret_sheet]
+    lassign [dict get [dict get $sinfo strips] ret] rx1 ry1 rx2 ry2
+    # where the RET current lands on the VDD bus: the sheet's width (the
+    # strip's without it: fault noret)
+    lassign [expr {[llength $ret] ? $ret : [list $rx1 - $rx2 -]}] ex1 - ex2 -
+    lassign [dict get $info vdd_bus] - bus1 - bus2
+    lassign [dict get $info vss_bus] - vss1 - vss2
+    set boxes [dict create \
+        pad_plate [dict get [dict get $sinfo plates] pad] \
+        ret_plate [dict get [dict get $sinfo plates] ret] \
+        ret_strip [list $rx1 $ry1 $rx2 $ry2] \
+        vdd_under [list $ex1 $bus1 $ex2 $bus2] \
+        vss_mb [list [lindex $mbx 0] $vss1 [lindex $mbx 1] $vss2] \
+        mb [list [lindex $mbx 0] [expr {$oy+$my0}] [lindex $mbx 1] [expr {$oy+$myd1}]]]
+    set n [cut_counts [dict get $tg gds] $boxes]
+    set cnt [list apply {{n b l} { dict get $n $b $l }} $n]
+    # capacity (A) of metals lo..hi w um wide; of k cuts of one kind
+    set cap [list apply {{th J lo hi w} {
+        set t 0.0
+        for {set m $lo} {$m <= $hi} {incr m} { set t [expr {$t + [lindex $th $m]}] }
+        expr {$J*$t*$w}
+    }} $th $J]
+    set icut [dict create tv2 $::lay::stack::I_TV2 tv1 $::lay::stack::I_TV1 via4 $::lay::stack::I_VIA \
+        via2 $::lay::stack::I_VIA via1 $::lay::stack::I_VIA cont $::lay::stack::I_CNT]
+    # sheet resistance of metals lo..hi in parallel
+    set rsq [list apply {{RSQ lo hi} {
+        set g 0.0
+        for {set m $lo} {$m <= $hi} {incr m} { set g [expr {$g + 1.0/[lindex $RSQ $m]}] }
+        expr {1.0/$g}
+    }} $RSQ]
+    # ---- the parts: {name what capacity_A current_A R_ohm}
+    set P {}
+    # PAD landing (TopMetal2) to the stack's PAD plate: current spread over
+    # the landing, each side to the plate's edge (R = Rsq L / 3W, two sides)
+    lassign [dict get $info pad_landing] lx1 ly1 lx2 ly2
+    lassign [dict get [dict get $sinfo plates] pad] qx1 qy1 qx2 qy2
+    set hl [expr {$ly2 - $ly1}]
+    set ls [expr {max($qx1 - $lx1, $lx2 - $qx2)}]
+    lappend P [list pad_landing [format "TopMetal2 %.1f x %.1f um" [expr {$lx2-$lx1}] $hl] \
+        [{*}$cap 7 7 $hl] $I [expr {[lindex $RSQ 7]*$ls/(3.0*$hl)/2.0}]]
+    set k [{*}$cnt pad_plate tv2]
+    lappend P [list pad_plate_tv2 "$k TopVia2 (the stack's PAD plate)" [expr {$k*[dict get $icut tv2]}] $I \
+        [expr {[dict get $RCUT tv2]/$k}]]
+    lassign [dict get $sinfo force] fx1 fy1 fx2 fy2
+    lappend P [list force_metal [format "TopMetal1 %.2f um x %.3f um (Rforce)" [expr {$fx2-$fx1}] [expr {$fy2-$fy1}]] \
+        [{*}$cap 6 6 [expr {$fx2-$fx1}]] $I [expr {[lindex $RSQ 6]*($fy2-$fy1)/($fx2-$fx1)}]]
+    # the stack's string (hand figure without its plates' TopVia2, the RET
+    # joint and the RET strip's run to the joint: the sheet takes the current
+    # over the strip's whole length)
+    set rs [expr {[dict get $hand total] - [dict get $hand tv2] - [dict get $hand joint] - [dict get $hand strips]/2.0}]
+    lappend P [list stack_string "one string's wiring, hand figure (::sp::layout::wire_hand)" {} $I $rs]
+    if {[llength $ret]} {
+        # RET: TopVia2 row on the strip, in parallel with the stack's own
+        # joint (TopMetal1) and RET plate TopVia2
+        set k [{*}$cnt ret_strip tv2]
+        set kp [{*}$cnt ret_plate tv2]
+        set rrow [expr {[dict get $RCUT tv2]/$k}]
+        set rold [expr {[dict get $hand joint] + [dict get $RCUT tv2]/$kp}]
+        lappend P [list ret_tv2 "$k TopVia2 on the RET strip (|| joint + $kp on the plate)" \
+            [expr {($k+$kp)*[dict get $icut tv2]}] $I [expr {1.0/(1.0/$rrow + 1.0/$rold)}]]
+        lappend P [list ret_sheet [format "TopMetal2 %.1f um wide, %.1f um down to the VDD bus" [expr {$ex2-$ex1}] [expr {$ry1-$bus2}]] \
+            [{*}$cap 7 7 [expr {$ex2-$ex1}]] $I [expr {[lindex $RSQ 7]*($ry1-$bus2)/($ex2-$ex1)}]]
+    }
+    # VDD bus: down from TopMetal2 to Metal4 under the sheet, along the bus
+    # (Metal2..TopMetal2) from the sheet's span to MB's drain straps
+    set rv 0.0
+    set what {}
+    set capv {}
+    foreach c {tv2 tv1 via4} {
+        set k [{*}$cnt vdd_under $c]
+        set rv [expr {$rv + [dict get $RCUT $c]/$k}]
+        lappend what "$k $c"
+        lappend capv [expr {$k*[dict get $icut $c]}]
+    }
+    set rbus [expr {[{*}$rsq 2 7]/$bh}]
+    set rl [bus_r $rbus $ex1 $ex2 {*}$mbx]
+    lappend P [list vdd_bus "cuts under the sheet [join $what {, }]; Metal2..TopMetal2 ${bh} um to MB's span" \
+        [tcl::mathfunc::min {*}$capv [{*}$cap 2 7 $bh]] $I [expr {$rv + $rl}]]
+    # MB: the straps Metal2..Metal4 0.5 um between bus and finger, over the
+    # finger with Metal1 (current taken off evenly: L/3), Via1 and contacts
+    # of each column; nd drain and ns source columns in parallel
+    set nd [expr {$nf/2}]; set nsc [expr {$nf/2 + 1}]
+    set kc [expr {double([{*}$cnt mb cont])/($nf+1)}]
+    set kv [expr {double([{*}$cnt mb via1])/($nf+1)}]
+    set w [expr {$myd1 - $my0}]
+    set rcol [expr {[{*}$rsq 1 4]*$w/(3.0*0.5) + [dict get $RCUT cont]/$kc + [dict get $RCUT via1]/$kv}]
+    set s3 [{*}$rsq 2 4]
+    lappend P [list mb_drain [format "%d drain straps Metal2..Metal4 0.5 x %.1f um, %.0f contacts + %.0f Via1 per column" $nd [expr {$yt-$myd1}] $kc $kv] \
+        [expr {$nd*min([{*}$cap 2 4 0.5], $kc*[dict get $icut cont])}] $I [expr {($s3*($yt-$myd1)/0.5 + $rcol)/$nd}]]
+    lappend P [list mb_source [format "%d source straps Metal2..Metal4 0.5 x %.1f um" $nsc $my0] \
+        [expr {$nsc*min([{*}$cap 2 4 0.5], $kc*[dict get $icut cont])}] $I [expr {($s3*$my0/0.5 + $rcol)/$nsc}]]
+    # VSS bus: up from Metal4 (the straps' Metal2 and Metal3 join it through
+    # their own via strips) to TopMetal2 over MB's span, along the bus to the
+    # VSS pin over MB's middle
+    set rv 0.0
+    set what {}
+    set capv {}
+    foreach c {via4 tv1 tv2} {
+        set k [{*}$cnt vss_mb $c]
+        set rv [expr {$rv + [dict get $RCUT $c]/$k}]
+        lappend what "$k $c"
+        lappend capv [expr {$k*[dict get $icut $c]}]
+    }
+    lassign [dict get [dict get $info pins] VSS] vx1 - vx2 -
+    set rl [bus_r $rbus {*}$mbx $vx1 $vx2]
+    lappend P [list vss_bus "cuts over MB [join $what {, }]; Metal2..TopMetal2 ${bh} um to the VSS pin" \
+        [tcl::mathfunc::min {*}$capv [{*}$cap 2 7 $bh]] $I [expr {$rv + $rl}]]
+    # ---- lines
+    set tot 0.0
+    set parts {}
+    foreach p $P {
+        lassign $p name what c i r
+        set tot [expr {$tot + $r}]
+        lappend parts [format "%s %.4f" $name $r]
+        if {$c eq ""} continue
+        if {$c < $i} { set ok 0 }
+        lappend L [format "hbm_path\t%s: %s carries %.2f A (needs %.2f A)%s" $name $what $c $i [expr {$c < $i ? " SHORT" : ""}]]
+    }
+    set rb [expr {$tot - $rs}]
+    lappend L [format "ir_drop\tPAD -> stack -> RET -> VDD bus -> MB -> VSS at %.3f A, metal only: %.3f ohm, %.3f V (the block's wiring outside the stack %.3f ohm, %.3f V; the stack's string %.3f ohm, %.3f V)" \
+        $I $tot [expr {$I*$tot}] $rb [expr {$I*$rb}] $rs [expr {$I*$rs}]] \
+        "ir_parts\t[join $parts {, }] (ohm; sheet and cut resistances: kit libs.tech/magic/ihp-sg13g2-extract.tech)"
+    if {![llength $ret]} { lappend L "ir_drop_note\tno RET sheet drawn (fault noret): the path is open" }
+    return [list $ok $L]
 }
 
 proc ::sp::cmd_central_layout {argv} {
-    ::sp::layout::command central_layout noret|nosub {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
-        "central block" "DRC, netgen LVS or kit LVS" $argv
+    ::sp::layout::command central_layout noret|nosub|bighalf {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
+        "central block" "DRC, netgen LVS, kit LVS, guard ring or discharge path" $argv
 }

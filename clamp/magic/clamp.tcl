@@ -15,7 +15,9 @@
 # down to VSS, Metal1 gate bar with a poly contact under every finger).
 # Signals X N1 N2 G on Metal3 tracks under the VDD bus, Metal2 drops.
 #
-# Fault (planted, tests only): bigfet = MB drawn with 90 fingers instead of 100.
+# Faults (planted, tests only): bigfet = MB drawn with 90 fingers instead of
+# 100 (the clamp's own sign-off); bighalf = MB drawn with 50 fingers, half its
+# width (the central block's sign-off, layout/central.tcl).
 
 namespace eval ::clamp {
     variable YT 54.0        ;# VDD bus bottom edge (VSS bus top edge is y = 0)
@@ -171,8 +173,8 @@ proc ::clamp::bridge {xa xb y} {
 
 proc ::clamp::main {outdir fault} {
     variable YT; variable BUSH; variable TRACK; variable drops
-    if {$fault ni {"" bigfet}} { error "unknown fault '$fault' (allowed: bigfet)" }
-    set nfb [expr {$fault eq "bigfet" ? 90 : 100}]
+    if {$fault ni {"" bigfet bighalf}} { error "unknown fault '$fault' (allowed: bigfet, bighalf)" }
+    set nfb [dict get {{} 100 bigfet 90 bighalf 50} $fault]
     set drops {}
     cd $outdir
     cellname create clamp
@@ -288,6 +290,7 @@ proc ::clamp::main {outdir fault} {
     set fh [open [file join $outdir clamp.layout.tcl] w]
     puts $fh [list set info [list bbox_um [list 0 [expr {-$BUSH}] $xend [expr {$YT+$BUSH}]] \
         mb_w $wb mb_nf $nfb mb_bbox [list [expr {$x0-2.5}] [expr {$y0-2.0}] [expr {$x1+1.5}] [expr {$yd1+1.1}]] \
+        mb_diff [list $x0 $y0 $x1 $yd1] yt $YT \
         bus_h $BUSH fets $::clamp::fets]]
     close $fh
 }
