@@ -69,6 +69,9 @@ over the fingers (0.167 A per finger for 8 fingers).
   needed).
 - A stack whose fingers cannot carry their share is refused with a clear error (e.g. 2
   fingers of 5 um: "no strap plan carries 0.667 A per finger ...").
+- The central block (stack + clamp) checks every part of its discharge path PAD -> stack ->
+  RET -> VDD bus -> MB -> VSS against the same rule and states its IR drop (`hbm_path`,
+  `ir_drop` lines; section "Central block").
 
 ## Wiring and extraction (issue 15)
 
@@ -261,7 +264,9 @@ and netgen's LVS netlist are unchanged (checked: identical to the `psd` ring's);
 both decks. The latch-up rules
 of the kit (LU.a..LU.d1) ask for no n-well ring here (LU.a: every p+ within 20 um of an n-well
 tie - the n+ stripes are 0.30 um away; the I/O guidelines' double rings concern MOS output
-buffers), so there is none. Check (`layout/guardring.py`, KLayout): for the ring spec
+buffers), so the stack cell has none; the central block puts a double ring (n-well ring on VDD,
+p+ ring on VSS) round it, between the stack and the clamp's trigger (section "Central
+block"; specs with `WHAT@CELL`, the shapes of one cell). Check (`layout/guardring.py`, KLayout): for the ring spec
 `p:SUB:nwell,diff` it proves (1) a merged polygon of p+ tap (Activ and pSD outside NWell) has a
 hole, (2) every NWell and every other Activ shape lies inside that hole, (3) every point of
 the ring is within 3 um of a contact (LU.c1/LU.d1: at most 6 um of tie without a contact) and
@@ -423,16 +428,21 @@ l=20 ...)`).
 | mux slice sp_mux | match | 3 hv nMOS, 3 hv pMOS | 4.9 s |
 | scan register sp_scan8 | match | 162 hv nMOS, 162 hv pMOS (summed over its cells) | 5.6 s |
 | clamp | match | 3 hv nMOS (MB 2000 um, MN2, MN3), 3 hv pMOS, the MIM cap, 21 rhigh (16 x 20 um, RG 34 um, RN1..4 42 um) | 6.3 s |
-| central | match | the 8 stack diodes, force metal, ring tie ptap1 (TIE = WELL = VSS), the clamp's MOS, cap and 21 rhigh | 7.7 s |
+| central | match | the 8 stack diodes, force metal, two ring ties ptap1 (the stack's ring and the block's outer p+ ring, TIE = WELL = VSS), the clamp's MOS, cap and 21 rhigh | 8.8 s |
 | dcpad | match | 10 dpantenna 25 x 1.26 um (combined), 1 dantenna 200 x 1.26 um | 7.1 s |
 
 **The central block's SUB tie is compared.** The ring's `ptap1` has its TIE on the stack's SUB
-(the ring's metal) and its WELL on the substrate, which is VSS through the clamp's taps; the
-schematic (`central.spice`: the stack's SUB on VSS) gives it VSS on both. With the Metal1 jumper
-from the riser onto the ring left out (planted fault `central_layout -fault nosub`), the ring's
-metal is a net of its own: `kit_lvs_problem	device mismatch: central: layout ptap1 $10
-(A=249.536 P=623.84) | schematic PTAP1 XSTK.RING (A=249.536 P=623.84)` and `net mismatch:
-central: layout $2.SUB | schematic -`; the sign-off fails. netgen still matches (below).
+(the ring's metal) and its WELL on the substrate, which is VSS through the clamp's taps and the
+block's outer p+ ring; the schematic (`central.spice`: the stack's SUB on VSS) gives it VSS on
+both. With the Metal2 bridges from the stack's ring onto the outer ring left out (planted fault
+`central_layout -fault nosub`), the ring's metal is a net of its own: `kit_lvs_problem	device
+mismatch: central: layout ptap1 $10 (A=239.936 P=599.84) | schematic -`, `net mismatch:
+central: layout $3.SUB | schematic -` (and, with the outer ring's tie a second ptap1 on VSS
+since issue 31, the schematic's `XSTK.RING` paired with that one: `device parameters differ:
+... layout ptap1 $11 (A=339.12 P=678.24) | schematic PTAP1 XSTK.RING (A=239.936 P=599.84)`);
+the sign-off fails. netgen still matches (below). (Before issue 31, with one ring: `device
+mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.RING
+(A=249.536 P=623.84)`.)
 
 **Where netgen and the kit disagree, and why:**
 - *The SUB tie* (central `nosub`, and the stack's `noring`): Magic's extraction (default
@@ -574,7 +584,7 @@ cell); driver `clamp/bench/_layout.tcl`:
   MB in netgen and in the kit's LVS; planted fault `rnolayers` (XR16's GDS without nSD and
   EXTBlock) -> the kit's LVS names the missing rhigh, and the kit deck's Rhi.e on a 5 nm short
   EXTBlock ("Resistors as fabricated"); the central block below and its planted faults (`noret`,
-  `nosub`).
+  `nosub`, `bighalf`).
 
 **Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
 (y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
@@ -794,40 +804,133 @@ forms): hbm_peak of the DC pad 6.097 V at tt/27 C and 6.615 V at ss/125 C (as no
 (now 0.58 us) and the floating VDD rail charges to 10.7 V; clamp_ftrig 0.495 / 0.514 / 0.493
 uA, clamp_leak unchanged.
 
-## Central block `central` (issue 5, phase 2)
+## Central block `central` (issue 5, phase 2; floorplan issue 31)
 
-`tclsh stackpad central_layout [-fault noret|nosub] [-drc 0|1]` (driver in
-`clamp/bench/_layout.tcl`, generator `layout/central.tcl`, hand netlist
-`layout/central.spice`): draws the 4x4 stack (`tests/cases/stacks/s4x4.stack`,
-`layout/stack.tcl`) and the clamp, then cell `central` holding both whole as instances:
+`tclsh stackpad central_layout [-fault noret|nosub|bighalf] [-drc 0|1]` (driver
+`::sp::cllay::central` in `clamp/bench/_layout.tcl`, generator `layout/central.tcl`, hand
+netlist `layout/central.spice`): draws the 4x4 stack (`tests/cases/stacks/s4x4.stack`,
+`layout/stack.tcl`) and the clamp, then cell `central` holding both whole as instances, with
+the double guard ring as a cell of its own (`gring`), floorplanned for the 2 kV HBM discharge
+(1.333 A, the rule of section "HBM current rule"):
 
-- the clamp 4 um below the stack, its VDD bus under the stack's RET landing; RET -> VDD: a
-  TopMetal2 strap as wide as the landing (10 um x 3 um = 30 um^2: 6 A at 0.2 A/um^2);
-- SUB (the stack's guard ring) -> VSS: the VSS bus extended to the left (Metal2..TopMetal2),
-  a Metal1+Metal2 riser left of both cells, Metal1 onto the ring's left side. (The p-substrate
-  joins SUB and VSS too; Magic extracts one substrate node, so netgen cannot tell whether this
-  metal tie is there; the kit's LVS compares it through the ring's substrate tie `ptap1`:
-  planted fault `nosub`, section "Kit LVS".)
-- pins PAD (TopMetal2) and SENSE (TopMetal1) of the stack, VDD and VSS on the clamp's
-  TopMetal2 buses.
+- **MB under the stack.** The clamp sits below the stack, shifted so that the fingers of its
+  big FET MB (83.3 um of drain and source columns) are centred under the stack's RET strip;
+  MB's drain straps (Metal2..Metal4) run straight up into the clamp's VDD bus, which passes
+  2 um under the stack's RET plate, and the trigger (XR1..XR16, the MIM cap, RN1..RN4, RG,
+  MP1..MP3, MN2, MN3) lies off to the left, below the bus (before: the clamp's left end under
+  the stack, the discharge 80-170 um along the 5 um buses).
+- **RET as wide as the stack.** A TopVia2 row over the RET strip's whole TopMetal1 length
+  (21 cuts; the stack's own 4 um joint and RET plate stay in parallel) and a TopMetal2 sheet as
+  wide as the stack's ring (57.1 um) straight down over the rings and the RET plate onto the
+  VDD bus above MB.
+- **PAD landing as wide as the stack.** TopMetal2, 57.1 x 20.3 um, from the TOP strip's lower
+  edge over the strip and the force metal onto the stack's PAD plate. The current still enters
+  the TOP strip through the stack's force metal (4 um TopMetal1, 1.6 A by the rule): that strap
+  is the netlist's `Rforce PAD SENSE 0.033` (section "LVS: SENSE and PAD"), which both LVS
+  runs compare (`res_topmetal1 w=4 l=7.335`); 33 mOhm of TopMetal1 (18 mOhm/sq) is 1.83
+  squares at any width, so a force metal as wide as the stack would be 105 um long, and TopVia2
+  from the landing onto the TOP strip would short PAD to SENSE. Widening it means another
+  RFORCE in `lib/netlist.tcl` (the stack's netlist and every bench), not a layout change.
+- **Double guard ring** round the stack's own p+ ring (SUB), between the stack and the trigger
+  (cell `gring`, drawn by the same generator): an n-well ring (n+ tap 1 um in NWell enclosing
+  it by 0.5 um, 1 um from the stack's ring, a contact row all round, Metal1) tied to VDD by
+  five Metal2 drops into the VDD bus, and 1 um outside its NWell a p+ substrate-tap ring (1 um,
+  Magic's `ptap`: the kit's `ptap1`, like the stack's ring) tied to VSS by a Metal1+Metal2
+  riser from the VSS bus, which is extended past the clamp's right end (its vias stop 0.5 um
+  short of the clamp's: a via array of the parent must not overlap the clamp's own). The
+  stack's ring (SUB) joins the outer ring through eight Metal2 bridges over the n-well ring
+  (left and right sides). Order from the stack out: p+ (SUB = VSS), n-well (VDD), p+ (VSS).
+  The nearest trigger device (MP3's n-well ring) is now 38 um from the outer ring and 45 um
+  from the stack's ring (before: about 15 um from the stack's only ring).
+- pins PAD (TopMetal2, on the stack's PAD plate), SENSE (TopMetal1: the stack's SENSE tap
+  carried out past the rings), VDD and VSS on the TopMetal2 buses over MB's middle.
 
 Connections as the pad-cell schematic of the HBM bench has them (`::sp::clamp::hbm_lines`,
 kind stack: `Xstk pad sense vddp 0 <stack>`, `Xcl vdd vss clamp`): the stack's RET on VDD,
-its SUB on VSS. (The brief said "RET tied to the clamp's VSS"; the benches put RET on the VDD
-bus and that is what is drawn - one line in `central.spice` and one strap to change if the
-tile wants it the other way.) LVS reference = the stack's LVS netlist (`::sp::netlist::stack
-.. lvs`) + `clamp/clamp.spice` + `layout/central.spice`; netgen compares hierarchically
-(s4x4, clamp, central).
+its SUB on VSS. LVS reference = the stack's LVS netlist (`::sp::netlist::stack .. lvs`) +
+`clamp/clamp.spice` + `layout/central.spice` (unchanged); netgen compares hierarchically
+(s4x4, clamp, central; `gring` holds no device, Magic's netlist has no subcircuit for it).
+The kit's LVS compares the block flat and extracts both p+ rings as substrate ties: its
+reference gets the stack's `XRING SUB sub! ptap1` and the block's `XGRP VSS sub! ptap1`, each
+with its drawn area and perimeter (`::sp::layout::ring_tie`; `-extra` of
+`::sp::kitlvs::check`). The outer ring is drawn in `gring`, not in `central` itself: in the top
+cell its tie has TIE and WELL both on VSS, and the kit's deck dropped it (a device whose
+terminals are one net) while the schematic kept `PTAP1 GRP` (`device mismatch: central:
+layout - | schematic PTAP1 GRP (A=339.12 P=678.24)`); inside `gring` it is extracted like the
+stack's ring inside `s4x4`. The n-well ring is no device of the kit's deck (an n+ tap in NWell
+without a `well` text is a plain tie: its NWell is the VDD net), and none of Magic's.
+The double ring is checked by `layout/guardring.py` with the specs
+`n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring` (WHAT@CELL: the shapes of that cell only):
+a closed n+ ring contacted along its length, tied to VDD, round every NWell and Activ of the
+stack; a closed p+ ring, tied to VSS, round the n-well ring (`guard` lines of `signoff.txt`).
 
-Results: cell 209.2 x 193.5 um (209.2 x 187.5 um since issue 15; the stack's PAD and SENSE
-pins now come from its generator's info) (bounding box; the stack 60 x 125 um sits on the left of
-the clamp's 203 x 64 um, the rest is empty); Magic DRC 0, KLayout full deck 0, LVS "Circuits
-match uniquely", pins PAD SENSE VDD VSS; kit LVS open on the clamp's 21 rhigh, everything
-else matched (section "Kit LVS"). Planted faults: `noret` (the RET strap left out): "Netlists do
-not match" -> FAIL on both LVS runs; `nosub` (the ring's tie to VSS open): the kit's LVS fails
-on the ring's `ptap1`, netgen matches. Via arrays of the parent must not overlap the clamp's own
-(Magic: "can't abut or partially overlap between subcells"; KLayout: V2.a..TV1.b where the
-cut grids meet): the bus extension's vias stop 0.5 um short of the clamp, the metals overlap.
+**The discharge path** PAD -> stack -> RET -> VDD bus -> MB -> VSS at 1.333 A
+(`::sp::cllay::discharge`, `hbm_path`, `ir_drop` and `ir_parts` lines of `signoff.txt`): each
+part's metal against the current rule (a part that falls short fails the sign-off) and its
+resistance from the drawn geometry, with the kit's sheet and cut resistances of its Magic
+extraction table (`libs.tech/magic/ihp-sg13g2-extract.tech`, default style: Metal1 110,
+Metal2..Metal5 88, TopMetal1 18, TopMetal2 11 mOhm/sq; Cont 17, Via1..Via4 9, TopVia1 2.2,
+TopVia2 1.1 ohm per cut) and the cuts counted in the GDS. Metal only: the diodes' and MB's
+junctions are not in it. A bus that takes its current over one span and gives it off over
+another is its dissipation-equivalent resistance (the power along it / I^2, Metal2..TopMetal2
+in parallel: 5.2 mOhm/sq); current taken off evenly along a finger counts L/3.
+
+| part | metal, cuts | carries | R (ohm) | at 1.333 A |
+|---|---|---|---|---|
+| PAD landing to the PAD plate | TopMetal2 57.1 x 20.3 um | 12.2 A | 0.0024 | 3 mV |
+| PAD plate TopVia2 (the stack's) | 16 cuts | 8.0 A | 0.0688 | 92 mV |
+| force metal (Rforce) | TopMetal1 4 x 7.335 um | 1.6 A | 0.0330 | 44 mV |
+| one string's wiring (the stack's hand figure, `::sp::layout::wire_hand`, without its plates, RET joint and RET strip run) | | (stack rule) | 1.1849 | 1.580 V |
+| RET strip to the sheet | 21 TopVia2 (+ joint and 16 on the RET plate) | 18.5 A | 0.0319 | 43 mV |
+| RET sheet | TopMetal2 57.1 um wide, 14.3 um | 34.3 A | 0.0028 | 4 mV |
+| VDD bus: down to Metal4 under the sheet, along to MB's span | 58 TopVia2, 340 TopVia1, 1190 Via4; 5 um bus | 7.0 A | 0.0338 | 45 mV |
+| MB drain side | 50 straps Metal2..Metal4 0.5 um, 58 contacts + 48 Via1 per column | 7.4 A | 0.0369 | 49 mV |
+| MB source side | 51 straps | 7.5 A | 0.0339 | 45 mV |
+| VSS bus: up to TopMetal2 over MB, along to the VSS pin | 1740 Via4, 495 TopVia1, 86 TopVia2; 5 um bus | 7.0 A | 0.0290 | 39 mV |
+| **total** | | | **1.457** | **1.943 V** |
+| of which the block's wiring outside the stack's string | | | **0.272** | **0.363 V** |
+
+The floorplan before (clamp's left end under the stack, a 10 um TopMetal2 strap from the RET
+plate 4 um down to the bus, the VDD pin and VSS pin at the buses' left end), by the same
+figure: RET joint + RET plate TopVia2 0.081 ohm, the strap 0.004, the VDD bus 0.30 (about 10
+TopVia2, 59 TopVia1 and 208 Via4 under the strap: 0.19; along 80-170 um of bus to MB: 0.11),
+MB 0.071, the VSS bus 0.17 (along MB and 111-198 um to the pin at the left end: 0.15), the
+PAD plate and force metal 0.10 as now, and the stack's string with its RET strip run 1.243:
+**1.97 ohm, 2.63 V at 1.333 A; outside the string 0.73 ohm, 0.97 V.** The new floorplan takes
+0.46 ohm (0.61 V) off the block's wiring outside the string and 0.06 ohm off the string (its
+RET strip run to the joint): 1.97 -> 1.46 ohm, 2.63 -> 1.94 V. What is left is mostly the
+stack's own wiring (its vias, straps and contacts, section "Wiring and extraction") and the
+PAD plate's 16 TopVia2 (the stack's; the
+stack's hand figure counts 25: Magic's TopVia2 cut border of 0.5 um comes on top of the
+mstack's 0.5 um inset, 4 x 4 cuts fit on the 10 um plate). The test
+`central-layout-discharge` holds the block's part under 0.35 ohm.
+
+What the landing costs: Magic's plain extraction with coupling (the kit's table, default
+style, flat) gives the PAD net 5.3 fF to VSS, VDD and the tubs in the block
+(4.5 fF of it to VSS: the rings and the substrate under the landing) against 3.0 fF to SUB
+for the stack alone, so about +2.3 fF on the pad node against the 4x4's 7.5 fF of cpad_2g4
+margin at ss after extraction; PAD to SENSE rises from 0.14 to 4.1 fF (across the 33 mOhm
+force metal: one node at 2.4 GHz). To be seen in the block's extracted rows (issue 31, item 2).
+
+Results: cell 209.4 x 185.5 um = 38843 um^2 (bounding box; before 209.2 x 187.5 um);
+Magic DRC 0, KLayout full deck 0 (main + maximal + antenna), netgen "Circuits match uniquely"
+with pins PAD SENSE VDD VSS and sizes, kit LVS match (`cap_cmim 1, dpantenna 8, ptap1 2,
+res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3`), guard pass, every part of the
+discharge path carries its current; 95-102 s on 2 cores. Planted faults:
+- `noret` (the RET sheet left out; the stack's RET then touches nothing): "Netlists do not
+  match" -> FAIL on both LVS runs;
+- `nosub` (the Metal2 bridges from the stack's ring to the outer ring left out): netgen
+  matches (one substrate node); the kit's LVS fails on the stack ring's tie, which it names by
+  its size (`device mismatch: central: layout ptap1 $10 (A=239.936 P=599.84) | schematic -`;
+  with two ptap1 on VSS it pairs the schematic's `XSTK.RING` with the outer ring's:
+  `device parameters differ: ... layout ptap1 $11 (A=339.12 P=678.24) | schematic PTAP1
+  XSTK.RING (A=239.936 P=599.84)`) and on `net mismatch: central: layout $3.SUB | schematic -`;
+- `bighalf` (the clamp drawn with MB at half its width, 50 fingers of 20 um: the clamp
+  generator's fault `bighalf`; the layout stays DRC clean, the cell 179.5 um wide): netgen
+  `property error: layout sg13_hv_nmos:0 vs. schematic sg13_hv_nmos:MB: w circuit1: 0.001
+  circuit2: 0.002 (delta=66.7%, cutoff=1%)`, the kit `device parameters differ: central:
+  layout sg13_hv_nmos $14 (L=0.45 W=1000 rfmode=0) | schematic sg13_hv_nmos XCL.MB (L=0.45
+  W=2000 rfmode=0)`; the sign-off fails.
 
 ## Protected DC pad cell `dcpad` (issue 13)
 
