@@ -563,6 +563,23 @@ proc ::sp::cllay::bus_r {r a1 a2 b1 b2} {
     return $e
 }
 
+# A stack of via arrays in series (cut types cuts, counted in region key by
+# the command prefix cnt): {R what capacities}, R the sum of each type's
+# cut resistance (RCUT) over its count, what "<count> <type>" per type,
+# capacities the current each array carries (icut per cut).
+proc ::sp::cllay::cut_series {cnt RCUT icut key cuts} {
+    set rv 0.0
+    set what {}
+    set capv {}
+    foreach c $cuts {
+        set k [{*}$cnt $key $c]
+        set rv [expr {$rv + [dict get $RCUT $c]/$k}]
+        lappend what "$k $c"
+        lappend capv [expr {$k*[dict get $icut $c]}]
+    }
+    return [list $rv $what $capv]
+}
+
 # The discharge path of the central block, PAD -> stack -> RET -> VDD bus ->
 # MB -> VSS, at the 2 kV HBM peak (::lay::stack::I_HBM): each part's metal
 # against the project's current rule (docs/layout.md "HBM current rule":
@@ -652,15 +669,7 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
     }
     # VDD bus: down from TopMetal2 to Metal4 under the sheet, along the bus
     # (Metal2..TopMetal2) from the sheet's span to MB's drain straps
-    set rv 0.0
-    set what {}
-    set capv {}
-    foreach c {tv2 tv1 via4} {
-        set k [{*}$cnt vdd_under $c]
-        set rv [expr {$rv + [dict get $RCUT $c]/$k}]
-        lappend what "$k $c"
-        lappend capv [expr {$k*[dict get $icut $c]}]
-    }
+    lassign [cut_series $cnt $RCUT $icut vdd_under {tv2 tv1 via4}] rv what capv
     set rbus [expr {[{*}$rsq 2 7]/$bh}]
     set rl [bus_r $rbus $ex1 $ex2 {*}$mbx]
     lappend P [list vdd_bus "cuts under the sheet [join $what {, }]; Metal2..TopMetal2 ${bh} um to MB's span" \
@@ -681,15 +690,7 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
     # VSS bus: up from Metal4 (the straps' Metal2 and Metal3 join it through
     # their own via strips) to TopMetal2 over MB's span, along the bus to the
     # VSS pin over MB's middle
-    set rv 0.0
-    set what {}
-    set capv {}
-    foreach c {via4 tv1 tv2} {
-        set k [{*}$cnt vss_mb $c]
-        set rv [expr {$rv + [dict get $RCUT $c]/$k}]
-        lappend what "$k $c"
-        lappend capv [expr {$k*[dict get $icut $c]}]
-    }
+    lassign [cut_series $cnt $RCUT $icut vss_mb {via4 tv1 tv2}] rv what capv
     lassign [dict get [dict get $info pins] VSS] vx1 - vx2 -
     set rl [bus_r $rbus {*}$mbx $vx1 $vx2]
     lappend P [list vss_bus "cuts over MB [join $what {, }]; Metal2..TopMetal2 ${bh} um to the VSS pin" \
