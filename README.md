@@ -347,7 +347,11 @@ prints a line as it starts (`-> model s4x4 tt: DC I-V`) and as it ends (`<- ... 
 
 ## Time
 
-`make` from a clean clone with an empty home folder (2026-12-17, a26c767; the commits after it change
+`make` from a clean clone with an empty home folder after issue 30 (9c0fb6b, 2026-12-17, `HOME=$(mktemp -d)
+JOBS=4 taskset -c 0-3 make`, other jobs on the other cores): **62 min 9 s on 4 cores**, exit 0; the
+long forms of stack_harm and stack_hbm on the extracted 12x12 and 16x16 (issue 15's extracted
+harmonics, 21 levels; the zap voltages at 11.2 and 9.3 V) take most of it (the 16x16's extracted
+harmonics 9 min per corner). Before issue 15: `make` from a clean clone with an empty home folder (2026-12-17, a26c767; the commits after it change
 docs, committed data and tests only): **61 min 1 s on 2 cores** (`HOME=$(mktemp -d) taskset -c 0,1
 make`: the pool's 2 workers; 101 min of CPU), exit 0, spec check 140 rows, 25 listed in spec/open.tsv,
 0 failing or missing, and `git status` clean afterwards; 28 min 35 s on 4 cores (`taskset -c 2-5`,
