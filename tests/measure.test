@@ -43,6 +43,42 @@ test measure-blocks "the report holds each block of the tile in each view at tt,
 # The list against the real report: a planted list without its first entry
 # (that failing row is then unlisted) and one with a passing row added both
 # fail the check that measure-short passed.
+# issue 31 item 3: the RF pad's 4x4 zapped to VSS with RET on VDD through
+# the extracted clamp, its stack extracted too (clamp_hbm, extracted view):
+# at every corner the report holds the peak pad voltage of both polarities
+# and where the current goes, and the currents add up (Kirchhoff at the pad:
+# the zap's current leaves through the strings to the clamp and through the
+# pad-end tub, the backward string's last, to SUB = VSS); the peaks within
+# 1 V of the schematic view's (an independent netlist of the same circuit)
+test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks of both polarities, the currents add up, near the schematic view's" -body {
+    set out {}
+    foreach c {tt ss ff} {
+        foreach v {schematic extracted} {
+            set f [file join $env(STACKPAD_BUILD) clamp hbm_${v}_$c hbm_report.tsv]
+            set r [dict create]
+            foreach line [split [::sp::sim::readfile $f] \n] {
+                lassign [split $line \t] k x
+                if {[string is double -strict $x]} { dict set r $k $x }
+            }
+            dict set rep $v $r
+        }
+        set e [dict get $rep extracted]
+        set s [dict get $rep schematic]
+        set ok [expr {[dict get $e vpk_sp] > 5 && [dict get $e vpk_sn] < 0
+            && abs([dict get $e vpk_sp] - [dict get $s vpk_sp]) < 1.0
+            && abs([dict get $e vpk_sn] - [dict get $s vpk_sn]) < 1.0}]
+        # +2 kV: clamp + pad-end tub = zap; -2 kV: the pad-end tub carries it
+        set kp [expr {([dict get $e icl_sp] + [dict get $e itub_sp_xb1_4]) / [dict get $e izap_sp]}]
+        set kn [expr {[dict get $e itub_sn_xb1_4] / [dict get $e izap_sn]}]
+        lappend out [list $c $ok [expr {abs($kp - 1) < 0.05}] [expr {abs($kn - 1) < 0.05}] \
+            [expr {abs([dict get $e izap_sp] - 1.3) < 0.05}]]
+        puts [format "zap path %s: +2 kV %.2f V (clamp %.3f A, pad-end tub %.3f A, zap %.3f A); -2 kV %.2f V (pad-end tub %.3f A); schematic %.2f / %.2f V" \
+            $c [dict get $e vpk_sp] [dict get $e icl_sp] [dict get $e itub_sp_xb1_4] [dict get $e izap_sp] \
+            [dict get $e vpk_sn] [dict get $e itub_sn_xb1_4] [dict get $s vpk_sp] [dict get $s vpk_sn]]
+    }
+    set out
+} -result {{tt 1 1 1 1} {ss 1 1 1 1} {ff 1 1 1 1}}
+
 proc open_variant {name edit} {
     set fh [open [file join $::repo spec open.tsv]]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
     set lines [{*}$edit $lines]

@@ -373,6 +373,13 @@ proc ::sp::cmd_clamp_signoff {argv} {
     set fails {}
     if {$run && [catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
     set d [::sp::input::read_stack $s4]
+    # clamp_hbm's extracted view zaps the RF pad through the 4x4's extracted
+    # view too: drawn and extracted here when it is not there yet
+    if {$run && "clamp_hbm" in [dict get $o benches]
+        && ![file exists [file join [::sp::stackdir [dict get $d name]] [dict get $d name].ext.spice]]
+        && [catch {::sp::cmd_layout [list $s4]; ::sp::cmd_pex [list $s4]} msg]} {
+        lappend fails "4x4 extracted view for clamp_hbm: $msg"
+    }
     set rows {}
     foreach b [dict get $o benches] {
         foreach view [expr {$run ? {schematic extracted} : {}}] {

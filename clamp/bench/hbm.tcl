@@ -18,8 +18,12 @@
 # a PNG of the positive dcpad zap.  A deck whose step collapses is rerun with
 # a smaller max step (the report names the step used).
 
-# view extracted: the clamp's extracted view (clamp/bench/_layout.tcl); the
-# RF pad's stack stays in its schematic view (the clamp is what is signed off).
+# view extracted: the clamp's extracted view (clamp/bench/_layout.tcl) and
+# the RF pad's stack in its extracted view (::sp::layout::pex; issue 31 item
+# 3: the 4x4 zapped to VSS with RET on VDD through the extracted clamp, the
+# current of every tub beside the clamp's).  The buses between them stay
+# the bench's RBUS each way (the central block's drawn path outside the
+# stack's string measures 0.27 ohm in all, docs/layout.md).
 proc ::sp::bench::clamp_hbm {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
@@ -35,7 +39,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         ".lib [::sp::root]/models/stackpad.lib esd" \
         ".include [::sp::clamp::netlist $view]" \
         ".include [::sp::root]/clamp/dcpad.spice" \
-        ".include [::sp::stack_netlist $d [expr {$view eq {extracted} ? {schematic} : $view}]]" \
+        ".include [::sp::stack_netlist $d $view]" \
         ".temp $temp" \
         "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
         "* where a faulted rail runs into the drain-junction avalanche" \
@@ -50,9 +54,15 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname] ".control"
             # issue 14 item 4: the current of every tub (n-well/p-sub)
             # junction of the stack (RET on VDD, SUB = VSS)
-            set tubs [expr {$kind eq "stack" ? [::sp::clamp::tub_vecs $d $t] : {}}]
+            set tubs [expr {$kind eq "stack" ? [::sp::clamp::tub_vecs $d $t $view] : {}}]
             if {[llength $tubs]} { lappend lines "save all [join [dict values $tubs]]" }
             lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
+            if {$kind eq "stack"} {
+                # where the current flows: the zap's into the pad, beside the
+                # clamp's (the strings' out of RET: icl) and the tubs'
+                lappend lines "let izap = abs(i(vhbm_$t))" "meas tran m_izap max izap" \
+                    "echo RESULT izap_$t \$&m_izap >> hbm_$t.rows"
+            }
             dict for {dn vec} $tubs {
                 lappend lines "let itub = abs($vec)" "meas tran m_itub max itub" \
                     "echo RESULT itub_${t}_$dn \$&m_itub >> hbm_$t.rows"
@@ -93,6 +103,8 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         }
     }
     foreach t {sp sn} {
+        set what "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS)"
+        lappend rep [list izap_$t [dict get $r izap_$t] A "$what: peak zap current into the pad"]
         foreach k [lsort [dict keys $r itub_${t}_*]] {
             lappend rep [list $k [dict get $r $k] A "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS): peak |I| of tub junction [string range $k 8 end]"]
         }

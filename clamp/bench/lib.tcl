@@ -138,13 +138,36 @@ proc ::sp::clamp::hbm_lines {t kind pol {stackname ""}} {
 }
 
 # The tub (n-well/p-sub) junctions of stack d as zapped by hbm_lines (zap
-# t): dict inst -> ngspice device-current vector.
-proc ::sp::clamp::tub_vecs {d t} {
+# t), in view: dict inst -> ngspice device-current vector.  inst is the
+# schematic diode that owns the tub (xf1_2: its cathode is node f1_2); on
+# the extracted view each tub is an spd_nw instance XT<n> on its cathode's
+# node (::sp::layout::pex), named here by that node: f<p>_<j> and b<p>_<j>
+# own diodes F<p>_<j> and B<p>_<j>, RET the forward strings' last, SENSE
+# the backward strings' last.
+proc ::sp::clamp::tub_vecs {d t {view schematic}} {
     set out [dict create]
-    foreach dv [::sp::stackb::devices $d] {
-        lassign $dv dn a k vec
-        if {![string match *.d_sub $dn]} continue
-        dict set out [lindex [split $dn .] 0] [string map [list @d.xdut. @d.xstk_$t.] $vec]
+    if {$view eq "schematic"} {
+        foreach dv [::sp::stackb::devices $d] {
+            lassign $dv dn a k vec
+            if {![string match *.d_sub $dn]} continue
+            dict set out [lindex [split $dn .] 0] [string map [list @d.xdut. @d.xstk_$t.] $vec]
+        }
+        return $out
+    }
+    set n [dict get $d series]
+    foreach {- xt node} [regexp -all -line -inline {^(XT\d+) ([^.\s]+)(?:\.\S+)? SUB spd_nw } \
+            [::sp::sim::readfile [::sp::stack_netlist $d $view]]] {
+        if {[regexp {^([fb]\d+)_(\d+)$} $node -> s j]} {
+            set inst x${s}_$j
+        } elseif {$node in {RET SENSE}} {
+            set inst x[expr {$node eq "RET" ? "f" : "b"}]1_$n
+            # more than one string per direction: the node name and the
+            # instance keep the tubs apart
+            if {[dict exists $out $inst]} { set inst ${inst}_[string tolower $xt] }
+        } else {
+            return -code error "extracted stack [dict get $d name]: tub $xt on node '$node' (expected f/b<string>_<j>, RET or SENSE)"
+        }
+        dict set out $inst "@d.xstk_$t.[string tolower $xt].d_sub\[id\]"
     }
     return $out
 }

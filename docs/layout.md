@@ -908,9 +908,31 @@ mstack's 0.5 um inset, 4 x 4 cuts fit on the 10 um plate). The test
 What the landing costs: Magic's plain extraction with coupling (the kit's table, default
 style, flat) gives the PAD net 5.3 fF to VSS, VDD and the tubs in the block
 (4.5 fF of it to VSS: the rings and the substrate under the landing) against 3.0 fF to SUB
-for the stack alone, so about +2.3 fF on the pad node against the 4x4's 7.5 fF of cpad_2g4
-margin at ss after extraction; PAD to SENSE rises from 0.14 to 4.1 fF (across the 33 mOhm
-force metal: one node at 2.4 GHz). To be seen in the block's extracted rows (issue 31, item 2).
+for the stack alone, so about +2.3 fF on the pad node, where the 4x4's extracted cpad_2g4
+already fails (219-233 fF with the rows' `ddnwpsub` tubs, design review i); PAD to SENSE rises
+from 0.14 to 4.1 fF (across the 33 mOhm force metal: one node at 2.4 GHz). To be seen in the
+block's extracted rows (issue 31, item 2, not built yet).
+
+**The zap path through the clamp** (issue 31, item 3; a report, not a row): `clamp_hbm` on the
+extracted view zaps the RF pad's 4x4 to VSS with RET on VDD through the clamp's extracted view,
+the 4x4 in its extracted view too (the buses between them the bench's 0.2 ohm each way;
+the block's drawn path outside the stack's string is 0.27 ohm in all, above), VDD floating;
+`<build>/clamp/hbm_extracted_<corner>/hbm_report.tsv` (`vpk_sp`, `vpk_sn`, `icl_*` the clamp,
+`itub_*` every tub, `izap_*` the zap). Short form:
+
+| corner | +2 kV peak | clamp | pad-end tub (xb1_4) | zap | -2 kV peak | pad-end tub | schematic view +/- |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 11.02 V | 0.638 A | 0.653 A | 1.291 A | -1.21 V | 1.300 A | 10.81 / -0.85 V |
+| ss 125 C | 10.88 V | 0.615 A | 0.676 A | 1.291 A | -1.08 V | 1.299 A | 10.67 / -0.72 V |
+| ff -40 C | 11.10 V | 0.659 A | 0.633 A | 1.291 A | -1.29 V | 1.300 A | 10.90 / -0.94 V |
+
+Where the current goes: positive, half through the strings and the clamp, half through the
+backward string's pad-end tub, whose n-well is on the pad, breaking down into SUB = VSS (the
+kit's `dsub_2kv_mod`, bv 10 V); the other tubs carry about 1 mA each. Negative, the whole zap
+forward through that tub's n-well/p-sub junction from VSS: the clamp and the strings carry
+none of it. The currents add up to the zap's at every corner within 5 %
+(tests/measure.test `measure-zap-path`). The +2 kV peak sits 0.10-0.30 V under 11.2 V: the
+pad-end tub's breakdown, not the clamp, sets it.
 
 Results: cell 209.4 x 185.5 um = 38843 um^2 (bounding box; before 209.2 x 187.5 um);
 Magic DRC 0, KLayout full deck 0 (main + maximal + antenna), netgen "Circuits match uniquely"
