@@ -466,7 +466,7 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
 
 | fault | cell | caught by |
 |---|---|---|
-| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | LVS fails (netgen and kit); extracted cpad_2g4 at ss 216.6 fF > 200 fF (checker fails). At tt (198.3 fF) and ff (185.4 fF) the row still passes: the 4x4's capacitance is set by the tubs on the internal nodes as much as by the series chain (design review f), so losing one of four diodes raises it by 12 % only; ss (125 C) has the largest junction capacitance and breaks. |
+| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | Both LVS runs fail and name F1_2 (below); extracted, hd2_hd3 4.12 / 6.30 / 2.43 dB and rl_5g 14.09 / 14.06 / 14.58 dB at tt / ss / ff break at every corner, cpad_2g4 256.8 / 257.9 / 242.0 fF rises 24-26 fF above the intact stack's (which already fails with the rows' `ddnwpsub` tubs, design review i). |
 | series node f1_1 cut in the gap between two diodes | tiny | LVS fails (netgen and kit) |
 | Metal1 finger 0.12 um from its neighbour | tiny | Magic DRC (M1.b, M1.e) and KLayout DRC (M1.b) fail |
 | no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) |
@@ -474,6 +474,21 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
 
 `tiny` = `tests/cases/layout/tiny.stack` (2 diodes per string, 8 fingers of 12 um: small
 and fast; 12 um is about the shortest finger the HBM rule can strap).
+
+**Which diode (issue 30).** A shorted series diode merges two nets, and both LVS tools then
+report nets and, in a string of identical diodes, a device their matchers pick by symmetry:
+netgen names the merged nets f1_1/f1_2, the kit's deck a missing `DPANTENNA B1_4_1` of the
+other string. On a mismatch `::sp::layout::diode_census` (lib/layout.tcl) names the diode from
+each tool's own layout netlist against the generator's diode boxes (`info` keys `diodes`,
+`tubs`, `rules pitch`): Magic's `.ext` (netgen's side) keeps every finger with its place and its
+two nets, and F1_2's eight fingers have anode and cathode on one net; the kit's `.lvsdb` keeps
+every combined device with its place, and none lies in F1_2's box (the deck drops a device whose
+terminals are one net). The lines end the problems of each run:
+
+    diode F1_2 (8 fingers, drawn at x 1.12..24.24, y -39.28..-21.52 um): 8 finger(s) with anode and cathode on one net (w_0_n7980#) in Magic's layout netlist (shorted)
+    diode F1_2 (8 fingers, drawn at x 1.12..24.24, y -39.28..-21.52 um): no device in the kit's layout netlist (missing: shorted or not drawn)
+
+A box with fewer fingers than drawn is named too (`N finger(s) in ...`).
 
 ## Results (view=extracted beside schematic, short forms)
 
