@@ -496,7 +496,7 @@ the tubs' own fall at 125 C.
 
 `tclsh stackpad sizing` (README, "Sizing study"; `stack/bench/sizing.tcl`): per sizing a
 temporary four-series description (finger_l 1.26 um), cpad_2g4 at ss (125 C) with both tub models
-(row model `dsub_2kv` first, `ddnwpsub` beside it, section g) and, at ff (-40 C), the 2 kV peak
+(the row model first - `dsub_2kv` when this section was run, `ddnwpsub` since issue 30, section g - and the other beside it) and, at ff (-40 C), the 2 kV peak
 (both polarities, the worse kept) and the zap voltages at which the peak reaches 11.2 V (the
 hbm_peak limit) and 9.3 V (the oxide's DC breakdown, section d) by `stack_hbm`'s own bisection
 (8 steps of 0..4 kV: +-7.8 V). Wiring on the schematic view: a lumped R in series with each string
