@@ -551,6 +551,20 @@ proc ::sp::layout::guard {tg {rings "p:SUB:nwell,diff"}} {
 #    and put back as the resistor the plain extraction gives it, between PAD
 #    and the SENSE-net node nearest to where it joins the landing.
 proc ::sp::layout::pex {tg} {
+    set name [dict get $tg name]
+    set path [file join [::sp::stackdir $name] $name.ext.spice]
+    ::sp::sim::write_atomic $path [lindex [pex_view $tg] 0]
+    return $path
+}
+
+# The extracted view's text of tg's cell (the stack's generator info
+# <dir>/<name>.layout.tcl and its Magic cell <dir>/<name>.mag; the work in
+# <dir>/pex), and the nodes of its resistor network nearest to the points
+# (dict key -> {net x y}, um in the cell's coordinates: ::sp::layout::
+# nearest_rnode), kept by the reduction.  The central block extracts the
+# stack with its own top-level wiring this way (::sp::cllay::central_pex).
+# Returns {text nodes}, nodes a dict key -> node.
+proc ::sp::layout::pex_view {tg {points {}}} {
     need $tg mag
     set dir [dict get $tg dir]
     set name [dict get $tg name]
@@ -572,15 +586,16 @@ proc ::sp::layout::pex {tg} {
     }
     set raw [magic_rc $tg $pdir [list {*}$labels "box values ${fx1}um ${fy1}um ${fx2}um ${fy2}um" \
         "erase [dict get $info forcelayer]"] [finger_cuts $info [dict get $tg d]]]
+    set resext [file join $pdir $name.res.ext]
     # node nearest to the top end of the force metal (where it joins the landing)
-    set node [nearest_rnode [file join $pdir $name.res.ext] SENSE \
-        [expr {($fx1+$fx2)/2.0}] $fy2]
+    set node [nearest_rnode $resext SENSE [expr {($fx1+$fx2)/2.0}] $fy2]
+    set nodes [dict create]
+    dict for {k p} $points { dict set nodes $k [nearest_rnode $resext {*}$p] }
     set alias [ext_aliases [file join $pdir $name.ext]]
-    set tubnodes [tub_nodes $raw [file join $pdir $name.res.ext] $info [dict get $tg d]]
-    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias $tubnodes]
-    set path [file join [::sp::stackdir $name] $name.ext.spice]
-    ::sp::sim::write_atomic $path $text
-    return $path
+    set tubnodes [tub_nodes $raw $resext $info [dict get $tg d]]
+    set text [convert_pex $raw [file join $pdir $name.rc.spice] $name $info $rf $node [dict get $tg d] $alias $tubnodes \
+        [dict values $nodes]]
+    return [list $text $nodes]
 }
 
 # Magic commands that cut the contact rows of every finger of the
@@ -743,7 +758,7 @@ proc ::sp::layout::tub_nodes {raw resext info d} {
     return $out
 }
 
-proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes {}}} {
+proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes {}} {keepnodes {}}} {
     set out {}
     lappend out "* stack $name -- extracted view (Magic R+C extraction of the generated layout); build product, do not edit"
     lappend out "* p+ fingers -> spd_pn, n-well tubs -> spd_nw (models/stackpad.lib); substrate network merged into SUB;"
@@ -787,7 +802,7 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes
             default { dict set keep [lindex $f 1] 1; dict set keep [lindex $f 2] 1 }
         }
     }
-    foreach n $tubnodes { if {$n ne ""} { dict set keep $n 1 } }
+    foreach n [concat $tubnodes $keepnodes] { if {$n ne ""} { dict set keep $n 1 } }
     foreach tub [dict get $info tubs] { dict set keep [lindex $tub 0] 1 }
     set nr0 $nr
     lassign [reduce_r $body $keep] body nr

@@ -460,7 +460,10 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set dir [file join [::sp::build] central layout]
     file delete -force $dir
     file mkdir $dir
-    foreach f [concat [glob -directory [dict get $stg dir] *.mag] [glob -directory [dict get $ctg dir] *.mag]] {
+    # the cells, and the stack's and the clamp's generator info beside them
+    # (the block's extraction reads them here: ::sp::cllay::central_pex)
+    foreach f [concat [glob -directory [dict get $stg dir] *.mag *.layout.tcl] \
+            [glob -directory [dict get $ctg dir] *.mag *.layout.tcl]] {
         file copy -force $f $dir
     }
     set sub [dict filter $sinfo key bbox ring ringw pins strips]
@@ -724,4 +727,384 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
 proc ::sp::cmd_central_layout {argv} {
     ::sp::layout::command central_layout noret|nosub|bighalf {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
         "central block" "DRC, netgen LVS, kit LVS, guard ring or discharge path" $argv
+}
+
+# ---------------------------------------------------------------- central block: extracted view
+# tclsh stackpad central_pex   (after central_layout, whose folder it reads)
+#   The central block's extracted view <build>/central/central.ext.spice:
+#   the stack with the block's own wiring extracted as one cell, the clamp's
+#   own extracted view, and the capacitances between the two, every element
+#   from Magic (docs/layout.md "Central block: extracted view"):
+#   * cstack: a flat copy of cell central without the clamp instance and
+#     without the block's paint inside the clamp's bounding box (the RET
+#     sheet's and the pins' TopMetal2 over the clamp's buses, the n-well
+#     drops' and the VSS bus extension's overlaps: the clamp's own metal is
+#     there), so the stack, the PAD landing, the RET sheet with its TopVia2
+#     row over the RET strip, the double ring (gring), the bridges, the
+#     riser and the VSS extension are one cell in the stack's coordinates;
+#     extracted by the stack's own flow (::sp::layout::pex_view: R+C, the
+#     fingers spd_pn, the tubs spd_nw, Rforce, the substrate merged into SUB)
+#   * the clamp's extracted view (::sp::cllay::extract of a copy of its
+#     cells), its substrate node 0 (Magic's substrate, the clamp's benches'
+#     ground) on the block's substrate, cstack's SUB
+#   * joined where the cells abut, node to node (no element): the RET sheet's
+#     lower edge and each n-well drop onto the clamp's VDD bus, the VSS
+#     extension onto the clamp's VSS bus, each at the two extracted
+#     networks' nodes nearest the joint (::sp::layout::nearest_rnode)
+#   * the capacitances between the two parts: Magic's plain flat extraction
+#     of the block (cstack with the clamp placed back) less those of cstack
+#     alone and of the clamp alone, per pair of nets, between the nets'
+#     nodes (a pair inside one net of the block, e.g. the RET sheet over the
+#     n-well ring, is cstack's own and stays as cstack has it)
+#   * the n-well ring's junction to the substrate: spd_nw with its drawn
+#     area and perimeter, as the stack's tubs (neither Magic's nor the kit's
+#     deck has an n-well/p-sub device)
+#   Two subcircuits of the same body (::sp::cllay::central_faces): s4x4
+#   PAD SENSE RET SUB, the stack's own pins (RET the stack's RET, which the
+#   RET sheet joins to the clamp's VDD bus at the block's VDD pin: one node;
+#   SUB the stack's SUB, the substrate with the rings, joined to the clamp's
+#   VSS bus at its right end, 45 um from the block's VSS pin: the stack
+#   benches' view 'central', ::sp::stack_netlist) and clamp VDD VSS, the
+#   clamp's pins (the block's VDD and VSS pins; the stack's PAD and SENSE
+#   open: the clamp benches' view 'central', ::sp::clamp::netlist).
+
+# The flat copy cstack: the labels it keeps (flatten prefixes a subcell's
+# labels with its instance name): the stack's pins and the n-well ring's
+# (NWR); the outer ring's VSS label goes (it is the stack's SUB net there).
+namespace eval ::sp::cllay {
+    variable CSTACK_LABELS {PAD PAD SENSE SENSE s4x4_0.SENSE SENSE s4x4_0.RET RET s4x4_0.SUB SUB gring_0.VDD NWR}
+}
+
+proc ::sp::cllay::relabel {mag} {
+    variable CSTACK_LABELS
+    set out {}
+    set skip 0
+    foreach line [split [::sp::sim::readfile $mag] \n] {
+        if {$skip && [string match "port *" $line]} { set skip 0; continue }
+        set skip 0
+        if {[regexp {^(rlabel \S+ \S+ \S+ \S+ \S+ \S+ )(\S+)$} $line -> head txt]} {
+            if {![dict exists $CSTACK_LABELS $txt]} { set skip 1; continue }
+            set line $head[dict get $CSTACK_LABELS $txt]
+        }
+        lappend out $line
+    }
+    ::sp::sim::write_atomic $mag [join $out \n]
+}
+
+# Capacitors of a flat ext2spice netlist: list of {a b farad}.
+proc ::sp::cllay::flat_caps {path} {
+    set t [::sp::sim::readfile $path]
+    regsub -all {\n\+} $t { } t
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b v]} { lappend out [list $a $b [value $v]] }
+    }
+    return $out
+}
+
+# The node tokens' indices of one element line (words w): R and C their two
+# nodes, X every word before the subcircuit name (the last before the
+# first parameter); any other element is an error.
+proc ::sp::cllay::node_idx {w} {
+    switch -glob -- [string toupper [string index [lindex $w 0] 0]] {
+        R - C { return {1 2} }
+        X {
+            set n [llength $w]
+            for {set i 1} {$i < [llength $w]} {incr i} {
+                if {[string match *=* [lindex $w $i]] || [string match "\{*" [lindex $w $i]]} { set n $i; break }
+            }
+            set r {}
+            for {set i 1} {$i < $n - 1} {incr i} { lappend r $i }
+            return $r
+        }
+    }
+    return -code error "central extracted view: element '[lindex $w 0]' is not R, C or X"
+}
+
+# One element line with its nodes through map (a dict; a node not in it
+# through the command prefix f) and its name prefixed after its first
+# letter by pfx.
+proc ::sp::cllay::rename {line map f pfx} {
+    set w [regexp -all -inline {\S+} $line]
+    set idx [node_idx $w]
+    # the value of an R line {max(v, spd_rmin)} has a space: only the
+    # element name and the node words are replaced, the rest kept as text
+    regexp {^(\S+)\s+(.*)$} $line -> name rest
+    set nodes {}
+    set tail $rest
+    foreach i $idx {
+        regexp {^(\S+)\s*(.*)$} $tail -> n tail
+        lappend nodes [expr {[dict exists $map $n] ? [dict get $map $n] : [{*}$f $n]}]
+    }
+    set name [string index $name 0]$pfx[string range $name 1 end]
+    return [string trimright "$name [join $nodes { }] $tail"]
+}
+
+proc ::sp::cllay::central_pex {} {
+    set ldir [file join [::sp::build] central layout]
+    set dir [file join [::sp::build] central pex]
+    foreach f {central.mag central.layout.tcl s4x4.layout.tcl clamp.layout.tcl} {
+        if {![file exists [file join $ldir $f]]} {
+            return -code error "no [file join $ldir $f]: run 'tclsh stackpad central_layout' first"
+        }
+    }
+    set t0 [clock milliseconds]
+    file delete -force $dir
+    file mkdir [file join $dir clamp]
+    foreach f [glob -directory $ldir *.mag *.layout.tcl] { file copy $f $dir }
+    set info {}
+    source [file join $dir central.layout.tcl]
+    set binfo $info
+    set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
+    set d [::sp::input::read_stack $s4]
+    set sinfo [::sp::layout::info_of [dict create dir $dir name [dict get $d name]]]
+    set cinfo [::sp::layout::info_of [dict create dir $dir name clamp]]
+    lassign [dict get $binfo clamp_origin] ox oy
+    lassign [dict get $cinfo bbox_um] cx1 cy1 cx2 cy2
+    set cbox [list [expr {$ox+$cx1}] [expr {$oy+$cy1}] [expr {$ox+$cx2}] [expr {$oy+$cy2}]]
+    lassign $cbox bx1 by1 bx2 by2
+    set um [list apply {{b} { join [lmap v $b {format %.3fum $v}] { } }}]
+
+    # ---- cstack: the block less the clamp, flat, in the stack's coordinates
+    ::sp::layout::magic $dir cstack [join [list "load central" "select top cell" \
+        "select cell clamp_0" "delete" "box values [{*}$um $cbox]" "erase" "erase labels" \
+        "flatten cstack" "load cstack" "select top cell" "save cstack"] \n]
+    relabel [file join $dir cstack.mag]
+    file copy -force [file join $dir [dict get $d name].layout.tcl] [file join $dir cstack.layout.tcl]
+    # the joints (um, block coordinates): the RET sheet's lower edge over
+    # the VDD pin, each n-well drop's foot, the VSS extension's end
+    lassign [dict get [dict get $binfo pins] VDD] vx1 vy1 vx2 vy2
+    lassign [dict get [dict get $binfo pins] VSS] wx1 wy1 wx2 wy2
+    set xv [expr {($vx1+$vx2)/2.0}]
+    lassign [dict get $binfo vss_bus] - vs1 - vs2
+    set points [dict create ret [list RET $xv $by2]]
+    set cpoints [dict create ret [list VDD $xv $by2] vdd [list VDD $xv [expr {($vy1+$vy2)/2.0}]] \
+        vss [list VSS [expr {($wx1+$wx2)/2.0}] [expr {($wy1+$wy2)/2.0}]] sub [list VSS $bx2 [expr {($vs1+$vs2)/2.0}]]]
+    # (the drops nearest the VDD pin first: a node of the n-well ring that
+    # is nearest to several of them is joined at the first)
+    set i 0
+    foreach xc [lsort -real -command [list apply {{x a b} {
+            expr {abs($a-$x) < abs($b-$x) ? -1 : abs($a-$x) > abs($b-$x) ? 1 : 0}}} $xv] [dict get $binfo vdd_drops]] {
+        incr i
+        dict set points nwr$i [list NWR $xc $by2]
+        dict set cpoints nwr$i [list VDD $xc $by2]
+    }
+    set stg [dict create name cstack dir $dir mag [file join $dir cstack.mag] d $d]
+    lassign [::sp::layout::pex_view $stg $points] stext snodes
+
+    # ---- the clamp's extracted view, of the block's copy of its cells
+    foreach f [glob -directory $ldir clamp.mag rhigh_*.mag cap_cmim_*.mag] { file copy $f [file join $dir clamp] }
+    set ctg [dict create name clamp dir [file join $dir clamp] mag [file join $dir clamp clamp.mag]]
+    lassign [extract $ctg] cwhat
+    set cnodes [dict create]
+    dict for {k p} $cpoints {
+        lassign $p net x y
+        dict set cnodes $k [::sp::layout::nearest_rnode [file join $dir clamp clamp.res.ext] $net [expr {$x-$ox}] [expr {$y-$oy}]]
+    }
+
+    # ---- the capacitances between the two: flat plain extractions (with
+    # coupling) of cstack as the stack's flow extracts it (its node labels,
+    # the force metal's rm6 erased: ::sp::layout::pex_view), of cstack with
+    # the clamp placed back, and of the clamp alone
+    set pre {}
+    foreach l [dict get $sinfo nodelabels] {
+        lassign $l n layer x1 y1 x2 y2
+        lappend pre "box values ${x1}um ${y1}um ${x2}um ${y2}um" "label $n c $layer"
+    }
+    lappend pre "box values [{*}$um [dict get $sinfo force]]" "erase [dict get $sinfo forcelayer]"
+    set flat {"extract do capacitance" "extract do coupling" "extract all" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice cthresh 0"}
+    ::sp::layout::magic $dir caps [join [list "load cstack" "select top cell" {*}$pre {*}$flat \
+        "ext2spice -o [file join $dir cstack.flat.spice]" \
+        "box values 0 0 0 0" "getcell clamp child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]" \
+        "select top cell" {*}$flat "ext2spice -o [file join $dir block.flat.spice]" \
+        "load clamp" "select top cell" {*}$flat "ext2spice -o [file join $dir clamp.flat.spice]"] \n]
+    # each name -> the block's net: the nets that meet at the joints (RET,
+    # NWR and the clamp's VDD; SUB and the clamp's VSS) by their pin; the
+    # clamp's others as cl:NAME, cstack's by name
+    set cls [list apply {{part n} {
+        if {$part eq "block" && [string match clamp_0/* $n]} { set part clamp; set n [string range $n 8 end] }
+        if {$part eq "clamp"} {
+            if {$n in {VDD VSS}} { return $n }
+            return cl:$n
+        }
+        if {$n in {RET NWR}} { return VDD }
+        if {$n eq "SUB"} { return VSS }
+        return $n
+    }}]
+    set delta [dict create]
+    foreach {part f sign} [list block block.flat.spice 1 cstack cstack.flat.spice -1 clamp clamp.flat.spice -1] {
+        foreach c [flat_caps [file join $dir $f]] {
+            lassign $c a b v
+            set a [{*}$cls $part $a]; set b [{*}$cls $part $b]
+            if {$a eq $b} continue
+            set k [lsort [list $a $b]]
+            dict set delta $k [expr {([dict exists $delta $k] ? [dict get $delta $k] : 0.0) + $sign*$v}]
+        }
+    }
+
+    # ---- the block's body, one node name space: the stack's nodes as
+    # cstack's network names them (its RET root RET.root), the clamp's
+    # prefixed cl_, the block's pins PAD SENSE VDD VSS (VDD and VSS the
+    # clamp's nodes nearest its pins), SUB the substrate: cstack's SUB (the
+    # stack's flow merges the substrate and every metal of the SUB net, the
+    # rings, bridges, riser and VSS extension, into it), the clamp's node 0
+    # (its substrate) and the clamp's VSS node at the extension's joint: one
+    # substrate node, as in both parts' extractions.  The joints merge a
+    # node of each side.
+    if {[dict get $cnodes sub] eq [dict get $cnodes vss]} {
+        return -code error "central extracted view: the VSS extension's joint is the clamp's VSS pin node ([dict get $cnodes vss])"
+    }
+    set cmap [dict create 0 SUB [dict get $cnodes vdd] VDD [dict get $cnodes vss] VSS [dict get $cnodes sub] SUB]
+    set canon [list apply {{cmap n} { expr {[dict exists $cmap $n] ? [dict get $cmap $n] : "cl_$n"} }} $cmap]
+    set smap [dict create RET RET.root]
+    dict for {k n} $snodes {
+        if {$k ne "ret" && [dict exists $smap $n]} continue
+        dict set smap $n [{*}$canon [dict get $cnodes $k]]
+    }
+    set body {}
+    set ns 0
+    set sbody 0
+    foreach line [split $stext \n] {
+        if {[string match .subckt* $line]} { set sbody 1; continue }
+        if {[string match .ends* $line]} { set sbody 0; continue }
+        if {!$sbody || $line eq "" || [string match {\**} $line]} continue
+        lappend body [rename $line $smap {apply {{n} { set n }}} ""]
+        incr ns
+    }
+    # the clamp: its cells' subcircuits (their substrate node 0 made a pin
+    # SUBS, given the block's VSS) and its top-level body
+    set cells {}
+    set cbody {}
+    set in {}
+    set ctext [::sp::sim::readfile [file join $dir clamp clamp.ext.spice]]
+    regsub -all {\n\+} $ctext { } ctext
+    set cellnames {}
+    foreach line [split $ctext \n] {
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> in pins]} {
+            if {$in ne "clamp"} {
+                lappend cellnames $in
+                lappend cells ".subckt $in $pins SUBS"
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            if {$in ne "clamp"} { lappend cells ".ends $in" }
+            set in {}
+            continue
+        }
+        if {$in eq "" || $line eq "" || [string match {\**} $line]} continue
+        if {$in ne "clamp"} {
+            lappend cells [rename $line {0 SUBS} {apply {{n} { set n }}} ""]
+            continue
+        }
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w end] in $cellnames} { set line "[join [lrange $w 0 end-1] { }] 0 [lindex $w end]" }
+        lappend cbody [rename $line $cmap {apply {{n} { string cat cl_ $n }}} cl_]
+    }
+    # the capacitances between the parts, at the nets' nodes: the pins, the
+    # clamp's cl_ nodes, the stack's roots (RET, SUB merged above)
+    set have [dict create]
+    foreach line [concat $body $cbody] {
+        set w [regexp -all -inline {\S+} $line]
+        foreach i [node_idx $w] { dict set have [lindex $w $i] 1 }
+    }
+    # (the VDD class at the VDD pin's node, the VSS class at the substrate
+    # node: Magic's capacitances to VSS are mostly to the substrate)
+    set node [list apply {{smap n} {
+        if {[string match cl:* $n]} { return cl_[string range $n 3 end] }
+        if {$n eq "VSS"} { return SUB }
+        if {[dict exists $smap $n]} { return [dict get $smap $n] }
+        return $n
+    }} $smap]
+    set dl {}
+    set k 0
+    set dsum 0.0
+    set dneg {}
+    dict for {pair v} $delta {
+        # (Magic prints capacitances to 1e-5 fF: a difference under 0.1 aF
+        # is that rounding)
+        if {abs($v) < 1e-19} continue
+        lassign $pair a b
+        set na [{*}$node $a]; set nb [{*}$node $b]
+        foreach n [list $na $nb] x [list $a $b] {
+            if {![dict exists $have $n]} {
+                return -code error "central extracted view: capacitance between parts on net '$x' ($n), no node of the body"
+            }
+        }
+        if {$v < 0} { lappend dneg [format "%s-%s %.4g fF" $a $b [expr {$v*1e15}]]; continue }
+        lappend dl [format "C_B%d %s %s %.6gf" [incr k] $na $nb [expr {$v*1e15}]]
+        set dsum [expr {$dsum + $v}]
+    }
+    # the n-well ring's junction (its NWell: the n+ tap's ring grown by the
+    # enclosure; width and length of a strip of the same area)
+    set enc [dict get $binfo nring_enc]
+    lassign [dict get $binfo nring] n1 m1 n2 m2
+    set t [expr {[dict get $binfo nring_w] + 2*$enc}]
+    set W [expr {$n2 - $n1 + 2*$enc}]; set H [expr {$m2 - $m1 + 2*$enc}]
+    set anw [expr {$W*$H - ($W-2*$t)*($H-2*$t)}]
+    set pnw [expr {2*($W+$H) + 2*($W-2*$t + $H-2*$t)}]
+    set sub SUB
+    set ring [format "XTNWR NWR %s spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $sub $t [expr {$anw/$t}] $anw $pnw]
+
+    set hdr [list "* central -- extracted view of the central block (4x4 stack + clamp, layout/central.tcl); build product, do not edit" \
+        "* ::sp::cllay::central_pex: the stack with the block's wiring as one flat cell (the stack's flow), the clamp's" \
+        "* extracted view ($cwhat), joined node to node where they abut; [llength $dl] capacitors between the two" \
+        "* ([format %.4g [expr {$dsum*1e15}]] fF; Magic's flat block less its parts)[expr {[llength $dneg] ? ", [llength $dneg] pair(s) whose difference is negative left out: [join $dneg {, }]" : ""}];" \
+        "* the n-well ring's junction spd_nw; joints (stack node = block node): [join [lmap {k v} $smap {string cat $k = $v}] {, }]," \
+        "* SUB = clamp [dict get $cnodes sub] (VSS extension) and clamp 0 (its substrate); pins VDD = clamp [dict get $cnodes vdd], VSS = clamp [dict get $cnodes vss]"]
+    set text [join [concat $hdr $cells [central_faces [concat $body [list $ring] $cbody $dl]]] \n]\n
+    ::sp::sim::write_atomic [file join [::sp::build] central central.ext.spice] $text
+    set nd [llength [lsearch -all -regexp $body {^X\S* .* spd_pn }]]
+    set L [list "extracted_view\t[file join [::sp::build] central central.ext.spice]: stack part $ns elements ($nd fingers),\
+ clamp part [llength $cbody] elements ($cwhat), [llength $dl] capacitors between them ([format %.4g [expr {$dsum*1e15}]] fF),\
+ [llength $dneg] negative differences left out" \
+        "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"]
+    ::sp::sim::write_atomic [file join $dir pex.txt] [join $L \n]\n
+    return $L
+}
+
+# The two subcircuits of the block's body (node names: the stack's as
+# cstack's network has them, the clamp's cl_<name>, pins PAD SENSE VDD
+# VSS, the substrate SUB): s4x4 PAD SENSE RET SUB (VDD -> RET; the stack's
+# element and node names as in its own extracted view: the benches' string
+# nodes f<k>_<j>, b<k>_<j> and tubs XT<n>) and clamp VDD VSS (the clamp's
+# names as in its own extracted view, its roots VDD and VSS VDD.root and
+# VSS.root where they are not the pins' nodes; the stack's stk_<name>).
+proc ::sp::cllay::central_faces {body} {
+    set out {}
+    foreach face {s4x4 clamp} {
+        if {$face eq "s4x4"} {
+            lappend out ".subckt s4x4 PAD SENSE RET SUB"
+            set map [dict create VDD RET]
+        } else {
+            lappend out ".subckt clamp VDD VSS"
+            set map [dict create VDD VDD VSS VSS]
+        }
+        foreach line $body {
+            set w [regexp -all -inline {\S+} $line]
+            set cl [string match ?cl_* [lindex $w 0]]
+            if {$face eq "s4x4"} {
+                lappend out [rename $line $map {apply {{n} { set n }}} ""]
+                continue
+            }
+            # clamp face: strip cl_ from the clamp's names, stk_ on the stack's
+            regexp {^(\S)(\S*)\s+(.*)$} $line -> l0 lr rest
+            set name [expr {$cl ? "$l0[string range $lr 3 end]" : "${l0}stk_$lr"}]
+            set f {apply {{n} {
+                if {[string match cl_* $n]} {
+                    set n [string range $n 3 end]
+                    return [expr {$n in {VDD VSS} ? "$n.root" : $n}]
+                }
+                return stk_$n
+            }}}
+            lappend out [rename "$name $rest" $map $f ""]
+        }
+        lappend out ".ends $face"
+    }
+    return $out
+}
+
+proc ::sp::cmd_central_pex {argv} {
+    if {[llength $argv]} { return -code error -errorcode {STACKPAD INPUT} "central_pex takes no arguments (given: $argv)" }
+    foreach l [::sp::cllay::central_pex] { puts $l }
 }

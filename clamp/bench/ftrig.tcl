@@ -30,20 +30,24 @@ namespace eval ::sp::clamp {}
 
 # view extracted: the big FET is 100 extracted fingers, so the channel
 # current ich is reported as the supply current icl (the same to within the
-# leakage of the rest of the clamp).
+# leakage of the rest of the clamp).  View central (issue 31): the central
+# block's clamp face (::sp::clamp::netlist): the ramp charges everything the
+# block puts on VDD (the 4x4 through RET with its PAD open, the n-well ring;
+# model section esd of models/stackpad.lib), as a supply would; ich as on
+# the extracted view.
 proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
     set c [::sp::corners::get $corner]
     set l [list "* clamp false trigger: $name, corner $corner, [dict get $c temp] C, view $view[tag]" \
         [kit_lines $corner] \
-        ".include [netlist $view]" \
+        [include $view esd] \
         ".temp [dict get $c temp]" \
         $src \
         "Xcl vdd 0 clamp" \
         ".control" \
-        {*}[expr {$view eq "extracted" ? {} : [list "save all @n.xcl.xmb.nsg13_hv_nmos\[ids\]"]}] \
+        {*}[expr {$view ne "schematic" ? {} : [list "save all @n.xcl.xmb.nsg13_hv_nmos\[ids\]"]}] \
         $tran \
         "let icl = -i(vdd)" \
-        [expr {$view eq "extracted" ? "let ich = icl" : "let ich = @n.xcl.xmb.nsg13_hv_nmos\[ids\]"}] \
+        [expr {$view ne "schematic" ? "let ich = icl" : "let ich = @n.xcl.xmb.nsg13_hv_nmos\[ids\]"}] \
         $meas $extra ".endc" ".end"]
     return [join $l \n]\n
 }

@@ -24,6 +24,13 @@
 # current of every tub beside the clamp's).  The buses between them stay
 # the bench's RBUS each way (the central block's drawn path outside the
 # stack's string measures 0.27 ohm in all, docs/layout.md).
+# view central: the central block's extracted view (::sp::cllay::
+# central_pex) on both paths: the DC pad's zaps through its clamp face (the
+# 4x4 there with its PAD open), the RF pad's zaps into the block's stack
+# face itself, its own wiring between the 4x4 and the clamp, RET (the
+# block's VDD pin) floating, SUB (the substrate and rings, on the clamp's
+# VSS bus at its right end) on the bench's VSS bus (RBUS); no clamp current
+# of its own (icl_sp, icl_sn are not reported), the gate inside it.
 proc ::sp::bench::clamp_hbm {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
@@ -37,9 +44,8 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         [::sp::clamp::kit_lines $corner] \
         ".lib [::sp::root]/models/padcell.lib esd" \
         ".lib [::sp::root]/models/stackpad.lib esd" \
-        ".include [::sp::clamp::netlist $view]" \
+        {*}[lsort -unique [list ".include [::sp::clamp::netlist $view esd]" ".include [::sp::stack_netlist $d $view]"]] \
         ".include [::sp::root]/clamp/dcpad.spice" \
-        ".include [::sp::stack_netlist $d $view]" \
         ".temp $temp" \
         "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
         "* where a faulted rail runs into the drain-junction avalanche" \
@@ -49,14 +55,18 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
     set r [dict create]
     set steps {}
     foreach {t kind pol} $zaps {
+        # the stack pad of view central is the block itself: its clamp's
+        # gate inside it, no clamp current of its own (::sp::clamp::hbm_lines)
+        set inblock [expr {$kind eq "stack" && $view eq "central"}]
+        set gate [expr {$inblock ? "xstk_$t.cl_g" : ""}]
         foreach tmax $tmaxes {
             set lines $head
-            lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname] ".control"
+            lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname $view] ".control"
             # issue 14 item 4: the current of every tub (n-well/p-sub)
             # junction of the stack (RET on VDD, SUB = VSS)
             set tubs [expr {$kind eq "stack" ? [::sp::clamp::tub_vecs $d $t $view] : {}}]
             if {[llength $tubs]} { lappend lines "save all [join [dict values $tubs]]" }
-            lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop]
+            lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop $gate [expr {!$inblock}]]
             if {$kind eq "stack"} {
                 # where the current flows: the zap's into the pad, beside the
                 # clamp's (the strings' out of RET: icl) and the tubs'
@@ -67,7 +77,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
                 lappend lines "let itub = abs($vec)" "meas tran m_itub max itub" \
                     "echo RESULT itub_${t}_$dn \$&m_itub >> hbm_$t.rows"
             }
-            if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t] }
+            if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t $gate] }
             if {$form eq "long" && $t eq "dp"} {
                 lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) v(xcl_dp.g) v(xcl_dp.x) i(vic_dp)"
             }
@@ -95,7 +105,9 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         lappend rep [list vpk_$t [dict get $r vpk_$t] V "$what: peak pad voltage"]
         lappend rep [list vdd_$t [dict get $r vdd_$t] V "$what: peak of the floating VDD rail at the clamp"]
         lappend rep [list vddend_$t [dict get $r vddend_$t] V "$what: VDD rail at the end of the transient"]
-        lappend rep [list icl_$t [dict get $r icl_$t] A "$what: peak clamp current"]
+        if {[dict exists $r icl_$t]} {
+            lappend rep [list icl_$t [dict get $r icl_$t] A "$what: peak clamp current"]
+        }
         if {$pol > 0} {
             set ton [dict get $r ton_$t]
             lappend rep [list ton_$t $ton s "$what: clamp on-time = last fall of the gate through $::sp::clamp::VGON V (zap at t = 0)"]

@@ -7,6 +7,11 @@
 # feed the tile standby budget and the per-pad leakage, reported only.
 # Result: clamp_leak (nA) at 27 C.  Report: build/clamp/leak_<view>_<corner>/leak_report.tsv.
 # Short and long forms are the same (four operating points).
+# View central (issue 31): the central block's clamp face (::sp::clamp::
+# netlist): clamp_leak is then all the block draws from VDD at 3.3 V with
+# its RF pad open: the clamp, the 4x4's tubs (RET's directly, the others
+# through the strings; model section leak of models/stackpad.lib) and the
+# n-well ring's junction.
 
 namespace eval ::sp::clamp {}
 
@@ -17,7 +22,7 @@ proc ::sp::bench::clamp_leak {d corner view form} {
     set l [list "* clamp and dcpad leakage at 3.3 V, corner $corner, view $view[::sp::clamp::tag]" \
         [::sp::clamp::kit_lines $corner] \
         ".lib [::sp::root]/models/padcell.lib leak" \
-        ".include [::sp::clamp::netlist $view]" \
+        [::sp::clamp::include $view leak] \
         ".include [::sp::root]/clamp/dcpad.spice" \
         ".option gmin=1e-18" \
         "Vdd vdd 0 3.3" \

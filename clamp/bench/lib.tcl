@@ -48,9 +48,32 @@ proc ::sp::clamp::tag {} {
 }
 
 # Path of the clamp netlist to include (the real one, or a planted fault).
-proc ::sp::clamp::netlist {view} {
+# View central (issue 31): the central block's extracted view (::sp::cllay::
+# central_pex), whose subckt clamp VDD VSS is the clamp with everything the
+# block puts on its rails: the 4x4 with its PAD and SENSE open (RET on VDD,
+# its tubs and the substrate on VSS), the n-well ring, the block's wiring.
+# It needs the stack diode's models: a bench that runs it passes the model
+# section of models/stackpad.lib it loads (section; ::sp::clamp::block_lib),
+# the others are refused.
+proc ::sp::clamp::netlist {view {section {}}} {
     variable faults
     variable NSEG
+    if {$view eq "central"} {
+        if {[fault] ne ""} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "clamp benches: planted fault [fault] exists only in the schematic view"
+        }
+        if {$section eq ""} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "clamp benches: view 'central' is run by clamp_leak, clamp_ftrig and clamp_hbm only"
+        }
+        set p [file join [::sp::build] central central.ext.spice]
+        if {![file exists $p]} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "clamp benches: view 'central' not available (no $p: run 'tclsh stackpad central_layout' and 'tclsh stackpad central_pex' first)"
+        }
+        return $p
+    }
     if {$view eq "extracted"} {
         # the extracted view of the clamp layout (clamp/bench/_layout.tcl)
         if {[fault] ne ""} {
@@ -66,7 +89,7 @@ proc ::sp::clamp::netlist {view} {
     }
     if {$view ne "schematic"} {
         return -code error -errorcode {STACKPAD INPUT} \
-            "clamp benches: unknown view '$view' (allowed: schematic, extracted)"
+            "clamp benches: unknown view '$view' (allowed: schematic, extracted, central)"
     }
     set src [file join [::sp::root] clamp clamp.spice]
     lint $src
@@ -89,6 +112,15 @@ proc ::sp::clamp::netlist {view} {
     set path [file join [::sp::build] clamp clamp_$f.spice]
     ::sp::sim::write_atomic $path "* planted fault $f: trigger resistor segments l x $k (generated from clamp.spice)\n[join $out \n]"
     return $path
+}
+
+# The deck lines that include the clamp netlist of view: on view central
+# also the stack diode's model section (models/stackpad.lib) the bench runs
+# the block's 4x4 with.
+proc ::sp::clamp::include {view section} {
+    set l [list ".include [netlist $view $section]"]
+    if {$view eq "central"} { lappend l ".lib [::sp::root]/models/stackpad.lib $section" }
+    return [join $l \n]
 }
 
 proc ::sp::clamp::dir {bench view corner} {
@@ -120,11 +152,20 @@ proc ::sp::clamp::report {path title rows} {
 # HBM zap circuit lines.  kind: dcpad | stack.  pol: +1 | -1.  Nodes carry
 # the suffix t.  The zapped pad's return is VSS = ground; VDD floats (it is
 # reached only through the pad devices).
-proc ::sp::clamp::hbm_lines {t kind pol {stackname ""}} {
+# On view central the stack pad is the central block itself (its s4x4
+# subckt holds the clamp: RET the block's VDD pin, SUB the substrate and
+# rings, on the clamp's VSS bus): the zap goes in at PAD, RET floats
+# (vdd_t), SUB returns through the bench's VSS bus (Rbs); no bus and no
+# clamp of the bench's own.
+proc ::sp::clamp::hbm_lines {t kind pol {stackname ""} {view ""}} {
     variable RBUS
     set v [expr {$pol * 2000}]
     set l [list "* HBM [expr {$pol > 0 ? {+} : {-}}]2 kV on a $kind pad ($t)" \
         [::sp::hbm::lines _$t pad_$t 0 $v]]
+    if {$kind eq "stack" && $view eq "central"} {
+        lappend l "Xstk_$t pad_$t sense_$t vdd_$t vss_$t $stackname" "Rbs_$t vss_$t 0 $RBUS"
+        return [join $l \n]
+    }
     if {$kind eq "dcpad"} {
         lappend l "Xpad_$t pad_$t vddp_$t 0 dcpad"
     } else {
@@ -155,7 +196,8 @@ proc ::sp::clamp::tub_vecs {d t {view schematic}} {
         return $out
     }
     set n [dict get $d series]
-    foreach {- xt node} [regexp -all -line -inline {^(XT\d+) ([^.\s]+)(?:\.\S+)? SUB spd_nw } \
+    # (on view central the tubs' SUB terminal is a node of the block's VSS)
+    foreach {- xt node} [regexp -all -line -inline {^(XT\d+) ([^.\s]+)(?:\.\S+)? \S+ spd_nw } \
             [::sp::sim::readfile [::sp::stack_netlist $d $view]]] {
         if {[regexp {^([fb]\d+)_(\d+)$} $node -> s j]} {
             set inst x${s}_$j
@@ -175,32 +217,36 @@ proc ::sp::clamp::tub_vecs {d t {view schematic}} {
 # ngspice measurements of one HBM circuit: peak pad voltage (max for +, min
 # for -), peak and final VDD at the clamp, clamp current peak, gate peak.
 # tend: transient stop time (s).
-proc ::sp::clamp::hbm_meas {t pol tend} {
+# gate: the big FET's gate node (the clamp's g; inside the central block
+# zapped at its PAD, xstk_<t>.cl_g); icl 0: no clamp current (the central
+# block's clamp has no source in series).
+proc ::sp::clamp::hbm_meas {t pol tend {gate {}} {icl 1}} {
     variable VGON
+    if {$gate eq ""} { set gate xcl_$t.g }
     # measurement names carry an m_ prefix: a vector named like a node
     # (e.g. vdd_dp) would shadow v(vdd_dp) in later commands (wrdata)
     set ext [expr {$pol > 0 ? "max" : "min"}]
-    return [join [list \
-        "meas tran m_vpk_$t $ext v(pad_$t)" \
+    set l [list "meas tran m_vpk_$t $ext v(pad_$t)" \
         "meas tran m_vdd_$t max v(vdd_$t)" \
-        "meas tran m_vddend_$t find v(vdd_$t) at=[expr {0.999*$tend}]" \
-        "let i_cl_$t = i(vic_$t)" \
-        "meas tran m_icl_$t max i_cl_$t" \
-        "meas tran m_gpk_$t max v(xcl_$t.g)" \
+        "meas tran m_vddend_$t find v(vdd_$t) at=[expr {0.999*$tend}]"]
+    if {$icl} { lappend l "let i_cl_$t = i(vic_$t)" "meas tran m_icl_$t max i_cl_$t" }
+    lappend l "meas tran m_gpk_$t max v($gate)" \
         "echo RESULT vpk_$t \$&m_vpk_$t >> hbm_$t.rows" \
         "echo RESULT vdd_$t \$&m_vdd_$t >> hbm_$t.rows" \
-        "echo RESULT vddend_$t \$&m_vddend_$t >> hbm_$t.rows" \
-        "echo RESULT icl_$t \$&m_icl_$t >> hbm_$t.rows" \
-        "echo RESULT gpk_$t \$&m_gpk_$t >> hbm_$t.rows"] \n]
+        "echo RESULT vddend_$t \$&m_vddend_$t >> hbm_$t.rows"
+    if {$icl} { lappend l "echo RESULT icl_$t \$&m_icl_$t >> hbm_$t.rows" }
+    lappend l "echo RESULT gpk_$t \$&m_gpk_$t >> hbm_$t.rows"
+    return [join $l \n]
 }
 
 # on-time: the gate's last fall through VGON (only for positive zaps, where
 # the clamp conducts).  Prints RESULT ton_t (s) or -1 when the gate never rose.
-proc ::sp::clamp::ton_meas {t} {
+proc ::sp::clamp::ton_meas {t {gate {}}} {
     variable VGON
+    if {$gate eq ""} { set gate xcl_$t.g }
     return [join [list \
         "if m_gpk_$t > $VGON" \
-        "  meas tran m_ton_$t when v(xcl_$t.g)=$VGON fall=LAST" \
+        "  meas tran m_ton_$t when v($gate)=$VGON fall=LAST" \
         "  echo RESULT ton_$t \$&m_ton_$t >> hbm_$t.rows" \
         "else" \
         "  echo RESULT ton_$t -1 >> hbm_$t.rows" \
