@@ -20,7 +20,8 @@
 #     one circuit;
 #   * view central is refused for another stack and for the clamp benches
 #     that do not load the stack diode's models (clamp_tlp, clamp_mc).
-# About 70 s on 2 cores (central_layout -drc 0 most of it).
+# About 55 s on 2 cores (taskset, 2026-12-17: central_layout -drc 0 37 s, central_pex and the
+# 4x4's own extraction 8 s, the benches 15 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) central_pex]
 file delete -force $base
@@ -29,10 +30,16 @@ set s4 [file join $cases stacks s4x4.stack]
 set view [file join $base central central.ext.spice]
 
 # the element lines of subcircuit sub of the view
-proc face {sub} {
-    set t [::sp::sim::readfile $::view]
-    if {![regexp "\\n\\.subckt $sub \[^\\n\]*\\n(.*?)\\n\\.ends $sub\\n" $t -> body]} { return {} }
-    return [split $body \n]
+proc face {sub {file {}}} {
+    if {$file eq ""} { set file $::view }
+    set in 0
+    set out {}
+    foreach line [split [::sp::sim::readfile $file] \n] {
+        if {[regexp "^\\.subckt $sub " $line]} { set in 1; continue }
+        if {$in && [regexp {^\.ends} $line]} { break }
+        if {$in} { lappend out $line }
+    }
+    return $out
 }
 # a row of a bench's results file
 proc row {bench v corner param} {
@@ -68,12 +75,12 @@ test central-pex-devices "central view: the 4x4's fingers, tubs, force metal and
     set s [join [face s4x4] \n]
     set c [join [face clamp] \n]
     # the clamp's own extracted view (its flow, on the block's copy of its cells)
-    set own [::sp::sim::readfile [file join $base central pex clamp clamp.ext.spice]]
-    regexp {\n\.subckt clamp VDD VSS\n(.*?)\n\.ends} $own -> own
+    set own [join [face clamp [file join $base central pex clamp clamp.ext.spice]] \n]
     set kinds {}
-    foreach k {sg13_hv_nmos sg13_hv_pmos rhigh_\S+ cap_cmim_\S+} {
-        lappend kinds [expr {[regexp -all -line "^X\\S* .* $k( |\$)" $s] == [regexp -all -line "^X\\S* .* $k( |\$)" $own]
-            && [regexp -all -line "^X\\S* .* $k( |\$)" $own] > 0}]
+    foreach k {sg13_hv_nmos sg13_hv_pmos {rhigh_\S+} {cap_cmim_\S+}} {
+        set re "^X\\S* .* ${k}( |\$)"
+        set n [regexp -all -line $re $own]
+        lappend kinds [expr {[regexp -all -line $re $s] == $n && $n > 0}]
     }
     set strings [lsort -unique [regexp -all -inline {\m[fb]1_[123]\M} $s]]
     list [regexp -all -line {^X\S* \S+ \S+ spd_pn } $s] [regexp -all -line {^XT[0-9]+ \S+ SUB spd_nw } $s] \

@@ -972,7 +972,7 @@ proc ::sp::cllay::central_pex {} {
         incr ns
     }
     # the clamp: its cells' subcircuits (their substrate node 0 made a pin
-    # SUBS, given the block's VSS) and its top-level body
+    # SUBS, given the block's substrate SUB) and its top-level body
     set cells {}
     set cbody {}
     set in {}
@@ -1002,7 +1002,8 @@ proc ::sp::cllay::central_pex {} {
         lappend cbody [rename $line $cmap {apply {{n} { string cat cl_ $n }}} cl_]
     }
     # the capacitances between the parts, at the nets' nodes: the pins, the
-    # clamp's cl_ nodes, the stack's roots (RET, SUB merged above)
+    # clamp's cl_ nodes, the stack's roots; a negative difference (none
+    # today) is left out and named in the header
     set have [dict create]
     foreach line [concat $body $cbody] {
         set w [regexp -all -inline {\S+} $line]
@@ -1043,8 +1044,7 @@ proc ::sp::cllay::central_pex {} {
     set W [expr {$n2 - $n1 + 2*$enc}]; set H [expr {$m2 - $m1 + 2*$enc}]
     set anw [expr {$W*$H - ($W-2*$t)*($H-2*$t)}]
     set pnw [expr {2*($W+$H) + 2*($W-2*$t + $H-2*$t)}]
-    set sub SUB
-    set ring [format "XTNWR NWR %s spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $sub $t [expr {$anw/$t}] $anw $pnw]
+    set ring [format "XTNWR NWR SUB spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $t [expr {$anw/$t}] $anw $pnw]
 
     set hdr [list "* central -- extracted view of the central block (4x4 stack + clamp, layout/central.tcl); build product, do not edit" \
         "* ::sp::cllay::central_pex: the stack with the block's wiring as one flat cell (the stack's flow), the clamp's" \

@@ -27,10 +27,11 @@
 # view central: the central block's extracted view (::sp::cllay::
 # central_pex) on both paths: the DC pad's zaps through its clamp face (the
 # 4x4 there with its PAD open), the RF pad's zaps into the block's stack
-# face itself, its own wiring between the 4x4 and the clamp, RET (the
-# block's VDD pin) floating, SUB (the substrate and rings, on the clamp's
-# VSS bus at its right end) on the bench's VSS bus (RBUS); no clamp current
-# of its own (icl_sp, icl_sn are not reported), the gate inside it.
+# face itself, its own wiring between the 4x4 and the clamp (in place of
+# the bench's RBUS each way), RET (the block's VDD pin) floating, SUB (the
+# substrate and rings, on the clamp's VSS bus at its right end) the ground
+# as the stack's SUB is on the extracted view; no clamp current of its own
+# (icl_sp, icl_sn are not reported), the gate inside it.
 proc ::sp::bench::clamp_hbm {d corner view form} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]

@@ -155,15 +155,17 @@ proc ::sp::clamp::report {path title rows} {
 # On view central the stack pad is the central block itself (its s4x4
 # subckt holds the clamp: RET the block's VDD pin, SUB the substrate and
 # rings, on the clamp's VSS bus): the zap goes in at PAD, RET floats
-# (vdd_t), SUB returns through the bench's VSS bus (Rbs); no bus and no
-# clamp of the bench's own.
+# (vdd_t), SUB is the ground, as the stack's SUB is above; the bench's two
+# buses (RBUS each way) stood for the wiring between the stack and the
+# clamp, which the block has extracted: no bus and no clamp of the bench's
+# own.
 proc ::sp::clamp::hbm_lines {t kind pol {stackname ""} {view ""}} {
     variable RBUS
     set v [expr {$pol * 2000}]
     set l [list "* HBM [expr {$pol > 0 ? {+} : {-}}]2 kV on a $kind pad ($t)" \
         [::sp::hbm::lines _$t pad_$t 0 $v]]
     if {$kind eq "stack" && $view eq "central"} {
-        lappend l "Xstk_$t pad_$t sense_$t vdd_$t vss_$t $stackname" "Rbs_$t vss_$t 0 $RBUS"
+        lappend l "Xstk_$t pad_$t sense_$t vdd_$t 0 $stackname"
         return [join $l \n]
     }
     if {$kind eq "dcpad"} {

@@ -103,7 +103,7 @@ three recorded attempts or without its best figure; it names every line that sta
 Everything runs through one Tcl driver, `tclsh stackpad COMMAND` (`tclsh stackpad help`):
 `doctor [kit|tools]`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
 commands (`layout`, `drc`, `lvs`, `guard`, `pex`, `signoff`, `clamp_layout`, `clamp_signoff`,
-`central_layout`, `dcpad_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
+`central_layout`, `central_pex`, `dcpad_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
 (or `$STACKPAD_BUILD`); nothing in `build/` is committed.
 
 ## Inputs

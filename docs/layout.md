@@ -920,13 +920,114 @@ stack's hand figure counts 25: Magic's TopVia2 cut border of 0.5 um comes on top
 mstack's 0.5 um inset, 4 x 4 cuts fit on the 10 um plate). The test
 `central-layout-discharge` holds the block's part under 0.35 ohm.
 
-What the landing costs: Magic's plain extraction with coupling (the kit's table, default
-style, flat) gives the PAD net 5.3 fF to VSS, VDD and the tubs in the block
-(4.5 fF of it to VSS: the rings and the substrate under the landing) against 3.0 fF to SUB
-for the stack alone, so about +2.3 fF on the pad node, where the 4x4's extracted cpad_2g4
-already fails (219-233 fF with the rows' `ddnwpsub` tubs, design review i); PAD to SENSE rises
-from 0.14 to 4.1 fF (across the 33 mOhm force metal: one node at 2.4 GHz). To be seen in the
-block's extracted rows (issue 31, item 2, not built yet).
+What the landing costs: about **+7 fF on the pad node** (measured on the block's extracted view
+below: cpad_2g4 +7.1 fF at tt), where the 4x4's extracted cpad_2g4 already fails (219-233 fF
+with the rows' `ddnwpsub` tubs, design review i). By the kit's Magic table (TopMetal2 3.233
+aF/um^2 to the substrate, 31.175 aF/um of edge) the landing's 1162 um^2 and 155 um of edge,
+less the PAD plate's 100 um^2 and 40 um it replaces as the pad's top metal and the 129 um^2
+over the TOP strip (SENSE: coupling, not to ground), come to 3.0 + 3.6 = 6.6 fF. Magic's flat
+extraction of the block gives PAD 9.0 fF to the substrate and rings against 3.1 fF for the
+stack alone, SENSE 7.1 fF to ground against 6.6 fF, PAD to SENSE 4.3 fF (across the 33 mOhm
+force metal: one node at 2.4 GHz). (The estimate written here before, +2.3 fF with PAD 4.5 fF
+to VSS, came from Magic's *hierarchical* extraction of cell `central`, the landing in the
+parent over the stack's PAD plate in the child: its merge line for PAD takes 7.7 fF off the
+landing's own area capacitance; a flat extraction and the table agree on the 9 fF.)
+
+### Central block: extracted view (issue 31, item 2)
+
+`tclsh stackpad central_pex` (after `central_layout`, whose folder it reads; driver
+`::sp::cllay::central_pex` in `clamp/bench/_layout.tcl`) writes the block's extracted view
+`<build>/central/central.ext.spice`. Every element comes from Magic; nothing is estimated:
+
+- **The stack with the block's wiring, one flat cell `cstack`**: a copy of `central` without
+  the clamp instance and without the block's paint inside the clamp's bounding box (the RET
+  sheet's and the pins' TopMetal2 over the clamp's buses, the n-well drops' and the VSS
+  extension's overlaps: the clamp's own metal is there), flattened (the stack sits at the
+  block's origin, so every coordinate of the stack's generator info holds), labels PAD, SENSE,
+  RET, SUB and NWR (the n-well ring). It is extracted by the stack's own flow
+  (`::sp::layout::pex_view`, section "Extracted view": fingers `spd_pn`, tubs `spd_nw`,
+  Rforce, the substrate and every metal of the SUB net merged into SUB), so the PAD landing,
+  the RET sheet with its TopVia2 row over the RET strip, the double ring, the bridges, the
+  riser and the VSS extension are extracted together with the stack, shielding and coupling
+  included.
+- **The clamp**: its own extracted view (`::sp::cllay::extract` on the block's copy of its
+  cells), unchanged but for its substrate node 0 (Magic's substrate; the clamp's benches'
+  ground), which is the block's substrate SUB, also inside its cells' subcircuits.
+- **Joints, node to node (no element)**, where the cells abut, at the two extracted networks'
+  nodes nearest the joint (`::sp::layout::nearest_rnode`): the RET sheet's lower edge over the
+  VDD pin onto the clamp's VDD bus (the stack's RET root, on the RET plate 3 um above the
+  sheet's edge, is that node: the sheet's TopMetal2 57 um wide adds about 1 mOhm), each n-well
+  drop onto the VDD bus (the ring's net carries no device, so extresist gives it one node:
+  it is joined at the drop nearest the VDD pin), the VSS extension onto the clamp's VSS bus at
+  its right end. The block's pins VDD and VSS are the clamp's nodes nearest its pins, where the
+  block's pins are drawn.
+- **Capacitances between the two parts**: Magic's flat plain extraction (with coupling) of
+  `cstack` with the clamp placed back, less those of `cstack` alone and of the clamp alone, per
+  pair of the block's nets (differences under 0.1 aF are Magic's print rounding): one pair,
+  VDD to VSS 0.71 fF (the VDD bus 2 um under the outer ring). A pair inside one net of the
+  block (the RET sheet over the n-well ring, both VDD) stays as `cstack` has it.
+- **The n-well ring's junction** to the substrate: `spd_nw` with its drawn NWell area and
+  perimeter (638 um^2, 638 um; as a strip 2 um wide), as the stack's tubs: neither Magic's
+  deck nor the kit's has an n-well/p-substrate device.
+
+Two subcircuits of one body: **`s4x4 PAD SENSE RET SUB`**, the stack's own pins (RET the
+stack's RET, one node with the block's VDD pin; SUB the stack's SUB, the substrate with the
+rings, on the clamp's VSS bus 45 um from the block's VSS pin; the stack's node and element
+names as in its own extracted view, so the benches' string nodes and tubs are found), the
+stack benches' **`-view central`** (`::sp::stack_netlist`); and **`clamp VDD VSS`**, the
+clamp's pins (the stack's PAD and SENSE open), the clamp benches' `-view central`
+(`::sp::clamp::netlist`; `clamp_leak` with model section leak, `clamp_ftrig` esd, `clamp_hbm`
+esd of `models/stackpad.lib` for the 4x4's diodes; `clamp_tlp` and `clamp_mc` refuse it).
+What the benches' conditions mean with the clamp there (the comment at `::sp::stack_netlist`):
+`stack_sp` and `stack_harm` hold pad DC = RET = VDD 3.3 V above SUB = VSS, the clamp powered as
+in the tile, RET and SUB AC shorts (the clamp and the ring load neither row); `stack_leak` has
+pad = RET = 3.3 V, SUB = 0: the clamp's and the ring's leakage flow from the RET source, the
+rows stay the pad's current; `stack_hbm` zaps the pad to RET = VDD with SUB = VSS floating:
+beside the RET tub's junction the clamp's drain junctions and the ring's now hold SUB within a
+diode drop of RET. `clamp_leak` is all the block draws from VDD with the RF pad open,
+`clamp_ftrig` what a ramp on VDD charges (the clamp, the 4x4 through RET, the ring);
+`clamp_hbm` zaps the DC pad into the clamp face and the RF pad into the stack face with SUB as
+ground (the bench's two 0.2 ohm buses stood for the wiring the block now has extracted).
+About 5 s (central_pex) on 2 cores; `tests/central_pex.test` (55 s on 2 cores) builds it and
+checks the faces, the devices, one capacitance and one leakage figure against the 4x4 alone
+and the two faces against each other.
+
+The 4x4's rows on the block against the 4x4's own extracted view (short forms; 2026-12-17,
+this build; the stack alone's hbm_peak and hd2_hd3 from spec/open.tsv and design review i):
+
+| row | tt block / alone | ss block / alone | ff block / alone | limit |
+|---|---|---|---|---|
+| cpad_2g4 | 239.76 / 232.63 fF | 238.94 / 231.81 fF | 226.51 / 219.38 fF | <= 200 fF |
+| rl_5g | 14.66 / 14.92 dB | 14.69 / 14.95 dB | 15.14 / 15.41 dB | >= 15 dB |
+| hbm_peak | 11.88 / 11.96 V | 11.57 / 11.65 V | 12.08 / 12.17 V | <= 11.2 V |
+| hd2_hd3 | 33.68 / 33.66 dB | 39.68 / 39.66 dB | 30.34 / 30.24 dB | >= 30 dB |
+| leak_27 | 2.137e-05 / 2.137e-05 nA | same | same | <= 1 nA |
+| leak_125 | 2.497 / 2.497 nA | 2.497 / 2.497 nA | 2.497 / 2.497 nA | <= 50 nA |
+
+cpad_2g4 rises by 7.1 fF at every corner (the PAD landing, above) and rl_5g falls by 0.25-0.27
+dB with it: at ff rl_5g, which the 4x4 alone meets, stays above 15 dB by 0.14 dB. hbm_peak falls
+by 0.08-0.09 V: the RET sheet's TopVia2 row takes the RET strip's run to the joint, the joint and
+the RET plate's TopVia2 out of the path (by the hand figures of the discharge table above and of
+the floorplan before, 0.139 -> 0.032 ohm: at most 0.14 V at 1.33 A, less where the peak is not
+the string's IR drop). hd2_hd3 moves by at most 0.1
+dB, the leakage rows not at all (the pad's current is its tubs'; the clamp sits across RET and
+SUB). The rows the 4x4 alone fails fail on the block too, cpad_2g4 by 7 fF more.
+
+The clamp's rows on the block (the clamp face) against the clamp's own extracted view:
+
+| row | tt block / alone | ss block / alone | ff block / alone | limit |
+|---|---|---|---|---|
+| clamp_leak (27 C) | 0.1677 / 0.1679 nA | 0.02891 / 0.02839 nA | 1.1619 / 1.1622 nA | <= 30 nA |
+| clamp_ftrig | 1.292 / 1.218 uA | 1.224 / 1.105 uA | 1.523 / 1.457 uA | <= 10 uA |
+| hbm_peak (DC pad, through the clamp) | 6.873 / 6.955 V | 7.653 / 7.751 V | 6.402 / 6.504 V | <= 11.2 V |
+
+clamp_ftrig rises by 0.07-0.12 uA: the 10 us ramp (0.33 V/us) charges the 4x4's tubs and the
+n-well ring through VDD, about 0.3 pF. All pass. (`clamp_hbm`'s RF-pad zaps into the block, a
+report: +2 kV 11.01 / 10.88 / 11.10 V, -2 kV -1.21 / -1.08 / -1.29 V at tt / ss / ff, within
+0.01 V of the extracted view's bench with its two 0.2 ohm buses: the positive peak is the
+pad-end tub's breakdown straight into SUB, 0.61-0.65 A of the 1.29 A.) These block results carry the view name
+`central`, which the spec checker and `spec/open.tsv` do not know yet: `measure` does not run
+them (issue 31's remaining step).
 
 **The zap path through the clamp** (issue 31, item 3; a report, not a row): `clamp_hbm` on the
 extracted view zaps the RF pad's 4x4 to VSS with RET on VDD through the clamp's extracted view,
