@@ -360,10 +360,10 @@ the same spec check, `git status` clean; its report is identical byte for byte t
 runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
-`make test` from a clean clone, pinned to 2 cores with an empty home folder (775aed9, 2026-12-17,
-`HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, other jobs on the machine's other cores):
-**33 min 29 s**, 344 passed, 0 failed, the brief check 0 problems (b8653b8 before issue 30: 33 min 1 s,
-339 passed). Issue 15 had taken it to 62 min 38 s (a2b4fb0: the 3x3 on RF4,
+`make test` from a clean clone, pinned to 2 cores with an empty home folder (ee65abb, 2026-12-17,
+`HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, a second run on two other cores beside it):
+**33 min 25 s**, 351 passed, 0 failed, the brief check 0 problems (775aed9 before the central block's
+extracted view: 33 min 29 s, 344 passed; b8653b8 before issue 30: 33 min 1 s, 339 passed). Issue 15 had taken it to 62 min 38 s (a2b4fb0: the 3x3 on RF4,
 stack_harm on the extracted view of every stack, the asymmetry sweep to 8 %); back under the limit
 by two cuts of the short form on the extracted view, where the twelve extracted 12x12 and 16x16
 decks cost most: stack_harm runs the row's 23 dBm only (`::sp::stackb::harm_levels`; the curve over
