@@ -341,16 +341,16 @@ proc ::sp::layout::lvs {tg} {
 # whose box holds no device, fewer fingers than drawn, or a finger with
 # anode and cathode on one net.
 
-# The drawn diodes: list of {name x1 y1 x2 y2 nf} (um), name as in the
-# schematic (F1_2: forward string 1, second diode from the pad).
+# The drawn diodes: list of {name x1 y1 x2 y2 nf} (um: the fingers'
+# span), name as in the schematic (F1_2: forward string 1, second diode
+# from the pad).
 proc ::sp::layout::diode_boxes {info} {
     set pitch [dict get [dict get $info rules] pitch]
     set out {}
     foreach dio [dict get $info diodes] tub [dict get $info tubs] {
         lassign $dio ox oy nf fw
         lassign $tub cnet kind p j
-        lappend out [list $kind${p}_[expr {$j+1}] [expr {$ox - 0.5}] [expr {$oy - 0.5}] \
-            [expr {$ox + $fw + 0.5}] [expr {$oy + $nf*$pitch + 1.5}] $nf]
+        lappend out [list $kind${p}_[expr {$j+1}] $ox $oy [expr {$ox + $fw}] [expr {$oy + $nf*$pitch}] $nf]
     }
     return $out
 }
@@ -409,11 +409,14 @@ proc ::sp::layout::diode_census {info devs where} {
         set n 0; set short {}
         foreach dv $devs {
             lassign $dv x y m nets
-            if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+            # a device's place: Magic's a corner of its finger, the kit's
+            # deck the first finger's centre; the margins take both, the
+            # next diode lies a strap gap away
+            if {$x < $x1 - 0.5 || $x > $x2 + 0.5 || $y < $y1 - 0.5 || $y > $y2 + 1.5} continue
             incr n $m
             if {[llength [lsort -unique $nets]] == 1} { lappend short [lindex $nets 0] }
         }
-        set at [format "drawn at x %.2f..%.2f, y %.2f..%.2f um" [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] [expr {$y2 - 1.5}]]
+        set at [format "drawn at x %.2f..%.2f, y %.2f..%.2f um" $x1 $x2 $y1 $y2]
         if {$n == 0} {
             lappend L "diode $name ($nf fingers, $at): no device in $where (missing: shorted or not drawn)"
         } elseif {[llength $short]} {

@@ -117,6 +117,36 @@ test layout-fault-short "short one series diode of the 4x4 (F1_2): both LVS tool
     lappend r $up
 } -result {0 1 1 1 1 1 2 0 0 0 1 3 3 3 3}
 
+# The diode census (::sp::layout::diode_census) at its edges, on a drawn
+# pair of 8-finger diodes (pitch 2 um, 20 um fingers: F1_1 at y 0..16,
+# F1_2 at y 21..37): every finger present -> no line; one finger short ->
+# named with its count; one finger with one net -> named as shorted; no
+# device -> named as missing; the kit's combined device (m = 8) counts as
+# eight fingers; a device 0.5 um past the drawn x counts, 0.6 um past does not.
+test layout-diode-census "diode census: the counts and nets just inside and just past each case" -body {
+    set info [dict create rules {pitch 2.0} diodes {{0 0 8 20 SENSE f1_1} {0 21 8 20 f1_1 f1_2}} \
+        tubs {{f1_1 F 1 0} {f1_2 F 1 1}}]
+    set fingers [list apply {{y0 n {x 1.0} {nets {a b}}} {
+        set out {}
+        for {set i 0} {$i < $n} {incr i} { lappend out [list $x [expr {$y0 + 2.0*$i}] 1 $nets] }
+        return $out
+    }}]
+    set full [concat [{*}$fingers 0 8] [{*}$fingers 21 8]]
+    set r {}
+    lappend r [llength [::sp::layout::diode_census $info $full t]]
+    lappend r [::sp::layout::diode_census $info [concat [{*}$fingers 0 7] [{*}$fingers 21 8]] t]
+    lappend r [::sp::layout::diode_census $info [concat [{*}$fingers 0 7] [{*}$fingers 14 1 1.0 {n n}] [{*}$fingers 21 8]] t]
+    lappend r [::sp::layout::diode_census $info [{*}$fingers 0 8] t]
+    lappend r [llength [::sp::layout::diode_census $info [list {10 1 8 {a b}} {10 22 8 {c d}}] t]]
+    lappend r [llength [::sp::layout::diode_census $info [concat [{*}$fingers 0 7] [{*}$fingers 14 1 20.5] [{*}$fingers 21 8]] t]]
+    lappend r [llength [::sp::layout::diode_census $info [concat [{*}$fingers 0 7] [{*}$fingers 14 1 20.6] [{*}$fingers 21 8]] t]]
+    join $r \n
+} -result [join [list 0 \
+    {{diode F1_1 (8 fingers, drawn at x 0.00..20.00, y 0.00..16.00 um): 7 finger(s) in t}} \
+    {{diode F1_1 (8 fingers, drawn at x 0.00..20.00, y 0.00..16.00 um): 1 finger(s) with anode and cathode on one net (n) in t (shorted)}} \
+    {{diode F1_2 (8 fingers, drawn at x 0.00..20.00, y 21.00..37.00 um): no device in t (missing: shorted or not drawn)}} \
+    0 0 1] \n]
+
 test layout-fault-open "open a series node: LVS fails" -body {
     sp_in open layout $tiny -fault open
     lassign [sp_in open lvs $tiny] rc out

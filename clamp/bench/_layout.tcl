@@ -821,6 +821,9 @@ proc ::sp::cllay::node_idx {w} {
     return -code error "central extracted view: element '[lindex $w 0]' is not R, C or X"
 }
 
+# A node name as it is (the no-change mapping of ::sp::cllay::rename).
+proc ::sp::cllay::same {n} { return $n }
+
 # One element line with its nodes through map (a dict; a node not in it
 # through the command prefix f) and its name prefixed after its first
 # letter by pfx.
@@ -968,7 +971,7 @@ proc ::sp::cllay::central_pex {} {
         if {[string match .subckt* $line]} { set sbody 1; continue }
         if {[string match .ends* $line]} { set sbody 0; continue }
         if {!$sbody || $line eq "" || [string match {\**} $line]} continue
-        lappend body [rename $line $smap {apply {{n} { set n }}} ""]
+        lappend body [rename $line $smap ::sp::cllay::same ""]
         incr ns
     }
     # the clamp: its cells' subcircuits (their substrate node 0 made a pin
@@ -994,7 +997,7 @@ proc ::sp::cllay::central_pex {} {
         }
         if {$in eq "" || $line eq "" || [string match {\**} $line]} continue
         if {$in ne "clamp"} {
-            lappend cells [rename $line {0 SUBS} {apply {{n} { set n }}} ""]
+            lappend cells [rename $line {0 SUBS} ::sp::cllay::same ""]
             continue
         }
         set w [regexp -all -inline {\S+} $line]
@@ -1084,7 +1087,7 @@ proc ::sp::cllay::central_faces {body} {
             set w [regexp -all -inline {\S+} $line]
             set cl [string match ?cl_* [lindex $w 0]]
             if {$face eq "s4x4"} {
-                lappend out [rename $line $map {apply {{n} { set n }}} ""]
+                lappend out [rename $line $map ::sp::cllay::same ""]
                 continue
             }
             # clamp face: strip cl_ from the clamp's names, stk_ on the stack's

@@ -119,7 +119,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         set what "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS)"
         lappend rep [list izap_$t [dict get $r izap_$t] A "$what: peak zap current into the pad"]
         foreach k [lsort [dict keys $r itub_${t}_*]] {
-            lappend rep [list $k [dict get $r $k] A "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS): peak |I| of tub junction [string range $k 8 end]"]
+            lappend rep [list $k [dict get $r $k] A "$what: peak |I| of tub junction [string range $k 8 end]"]
         }
     }
     lappend rep [list hbm_peak_dcpad $peak V "protected DC pad, worst polarity (spec row hbm_peak, limit 11.2 V)"]

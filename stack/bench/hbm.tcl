@@ -113,6 +113,15 @@ proc ::sp::stackb::hbm_at_limit {d corner view dir pol lim {tag hbm_lim} {nbis {
     return [list [expr {$pol*0.5*($lo+$hi)}] $nbis]
 }
 
+# The report line of hbm_at_limit's result {vz n} for the limit lim (V;
+# what: words after it), found with zaps of polarity pol.
+proc ::sp::stackb::zap_line {lim what vz n pol} {
+    variable HBM_VMAX
+    if {!$n} { return "  zap voltage at which the peak reaches $lim V$what: above $HBM_VMAX V" }
+    return "  zap voltage at which the peak reaches $lim V$what ([expr {$pol > 0 ? {positive} : {negative}}] zap,\
+ bisection in $n steps from 0..$HBM_VMAX V): [format %.0f $vz] V"
+}
+
 # Tub geometry of the stack's devices: dict inst -> {anw_um2 pnw_um}.
 proc ::sp::stackb::tub_geometry {d} {
     set g [dict create]
@@ -178,19 +187,10 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     } else {
         lappend rep "  sensitivity: ideal network (no L, no stray C) [format %.3f [dict get $sens ideal]] V;\
  slowest legal source (L [format %g [expr {[dict get [::sp::hbm::network slow] L]*1e6}]] uH) [format %.3f [dict get $sens slow]] V"
-        if {$nbis} {
-            lappend rep "  zap voltage at which the peak reaches $lim V ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nbis steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vlim] V"
-        } else {
-            lappend rep "  zap voltage at which the peak reaches $lim V: above $::sp::stackb::HBM_VMAX V"
-        }
+        lappend rep [::sp::stackb::zap_line $lim "" $vlim $nbis $wpol]
     }
     if {$form eq "long"} {
-        set ox $::sp::stackb::V_OXIDE
-        if {$nox} {
-            lappend rep "  zap voltage at which the peak reaches $ox V, the oxide's estimated DC breakdown ([expr {$wpol > 0 ? {positive} : {negative}}] zap, bisection in $nox steps from 0..$::sp::stackb::HBM_VMAX V): [format %.0f $vox] V"
-        } else {
-            lappend rep "  zap voltage at which the peak reaches $ox V, the oxide's estimated DC breakdown: above $::sp::stackb::HBM_VMAX V"
-        }
+        lappend rep [::sp::stackb::zap_line $::sp::stackb::V_OXIDE ", the oxide's estimated DC breakdown" $vox $nox $wpol]
     }
     lappend rep ""
     lappend rep [format "%-8s %-10s %-10s" zap_V Vpad_pk_V Ipad_pk_A]

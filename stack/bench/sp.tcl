@@ -40,17 +40,17 @@
 # tub_variant.tsv (cpad_2g4 and rl_5g with each model).  Model section per
 # tub: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
 # area and sidewall) -> rf_ddnw.
+namespace eval ::sp::stackb {
+    variable TUB_ROW ddnwpsub
+    variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
+}
+
 # The operating point's Newton tolerance (ngspice's default reltol 1e-3):
 # with ddnwpsub tubs (issue 30) the extracted 16x16's mid-string nodes at
 # 125 C sag far enough that at 1e-3 cpad_2g4 moved by up to 0.003 fF with
 # Magic's element order (213.295 .. 213.301 fF); at 1e-4 it is 213.292 fF
 # in every order, as at 1e-5 (tests/stack_sp_op.test).
 namespace eval ::sp::stackb { variable RELTOL_SP 1e-4 }
-
-namespace eval ::sp::stackb {
-    variable TUB_ROW ddnwpsub
-    variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
-}
 
 # One S-parameter run of stack d with the tub model tub (a key of
 # TUB_SECTION) in the run folder dir.  Returns the dict of post/sparam.py's
