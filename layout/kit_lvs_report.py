@@ -6,9 +6,14 @@
 #
 # Lines ("RESULT" and a tab, then the message; "-" = no counterpart):
 #   circuit <status>: layout <circuit> | schematic <circuit>
-#   device <status>: <circuit>: layout <device> | schematic <device>
+#   device <status>: <circuit>: layout <device> | schematic <device>[: the
+#          primary parameters that differ, each with both values]
 #   net <status>: <circuit>: layout <net> | schematic <net>
 #   pin <status>: <circuit>: layout <pin> | schematic <pin>
+#   device mismatch, nearest unpaired layout device: <circuit>: layout
+#          <device> | schematic <device>: <what differs> (a schematic device
+#          without a counterpart, beside the unpaired layout device of its
+#          class whose primary parameters are nearest)
 #   subcircuit <status>: <circuit>: layout <inst> | schematic <inst>
 #   summary circuits=N mismatched=N
 #   matched devices: <class> <pairs>, ...   (after KLayout combined fingers)
@@ -19,6 +24,7 @@
 # Only pairs whose status is not Match are printed (MatchWithWarning too: an
 # ambiguous net assignment that KLayout resolved by guessing).  A device is
 # named "<class> <name> (<parameters>)" so that a finger count shows.
+import math
 import sys
 import klayout.db as db
 
@@ -44,6 +50,44 @@ def dev(d):
         if p.is_primary:
             ps.append("%s=%.6g" % (p.name, d.parameter(p.id())))
     return "%s %s (%s)" % (cls.name, d.expanded_name(), " ".join(ps))
+
+
+def differ(a, b):
+    # the primary parameters whose values differ between a paired layout
+    # device a and schematic device b: "W layout 2000 schematic 2020.5
+    # (+1.025 %)" (relative to the layout's value; unrounded digits)
+    if a is None or b is None:
+        return ""
+    out = []
+    for p in a.device_class().parameter_definitions():
+        if not p.is_primary:
+            continue
+        va, vb = a.parameter(p.id()), b.parameter(p.id())
+        if va != vb:
+            rel = (vb - va) / va * 100.0 if va != 0 else float("inf")
+            out.append("%s layout %.12g schematic %.12g (%+.6g %%)" % (p.name, va, vb, rel))
+    return "; ".join(out)
+
+
+def nearest(d, cands):
+    # the candidate of d's class (names compared without case) with the
+    # smallest sum of |log(ratio)| over the primary parameters; None if none
+    best, score = None, None
+    for c in cands:
+        if c.device_class().name.lower() != d.device_class().name.lower():
+            continue
+        t = 0.0
+        for p in d.device_class().parameter_definitions():
+            if not p.is_primary:
+                continue
+            a, b = c.parameter(p.id()), d.parameter(p.id())
+            if a > 0 and b > 0:
+                t += abs(math.log(b / a))
+            elif a != b:
+                t += 1e9
+        if score is None or t < score:
+            best, score = c, t
+    return best
 
 
 def nm(o):
@@ -76,12 +120,28 @@ def main(path):
         for p in xref.each_net_pair(cp):
             if p.status() != X.Match:
                 print("RESULT\tnet %s: %s: layout %s | schematic %s" % (st(p.status()), cname, nm(p.first()), nm(p.second())))
+        lay_only, sch_only = [], []
         for p in xref.each_device_pair(cp):
+            if p.first() is not None and p.second() is None:
+                lay_only.append(p.first())
+            if p.first() is None and p.second() is not None:
+                sch_only.append(p.second())
             if p.status() == X.Match and p.first() is not None:
                 k = p.first().device_class().name
                 matched[k] = matched.get(k, 0) + 1
             if p.status() != X.Match:
-                print("RESULT\tdevice %s: %s: layout %s | schematic %s" % (st(p.status(), "device"), cname, dev(p.first()), dev(p.second())))
+                d = differ(p.first(), p.second())
+                print("RESULT\tdevice %s: %s: layout %s | schematic %s%s" % (st(p.status(), "device"), cname, dev(p.first()), dev(p.second()),
+                                                                        (": " + d) if d else ""))
+        # a schematic device left without a counterpart (KLayout pairs by
+        # connections and parameters; a size change on devices that share
+        # nets can leave them all unpaired): the unpaired layout device of
+        # its class whose primary parameters are nearest, and what differs
+        for d in sch_only:
+            near = nearest(d, lay_only)
+            if near is not None:
+                print("RESULT\tdevice mismatch, nearest unpaired layout device: %s: layout %s | schematic %s: %s"
+                      % (cname, dev(near), dev(d), differ(near, d) or "no primary parameter differs"))
         for p in xref.each_subcircuit_pair(cp):
             if p.status() != X.Match:
                 print("RESULT\tsubcircuit %s: %s: layout %s | schematic %s" % (st(p.status()), cname, nm(p.first()), nm(p.second())))

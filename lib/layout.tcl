@@ -439,6 +439,37 @@ proc ::sp::layout::netgen {dir lay sch top} {
     return [judge_comp $out $top]
 }
 
+# The size tolerances each LVS tool's setup applies (issue 42), read by
+# layout/lvs_tolerance.py from the files the runs use: the kit's netgen
+# setup and the kit's KLayout LVS rule decks (a class the deck gives no
+# compare: KLayout's built-in rule, probed with KLayout itself).  devices:
+# kit device names.  Returns a dict {tool device property} -> {relative
+# source}; tool netgen or kit.  A device a tool's files do not describe is
+# an error naming it.
+proc ::sp::layout::tolerances {devices} {
+    set kit [::sp::sim::kit]
+    set out [exec [pyexe] [file join [::sp::root] layout lvs_tolerance.py] \
+        [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] \
+        [file join $kit libs.tech klayout tech lvs rule_decks] {*}$devices 2>@1]
+    set r [dict create]
+    foreach line [split $out \n] {
+        set f [split $line \t]
+        if {[lindex $f 0] ne "RESULT"} continue
+        if {[lindex $f 1] eq "error"} { return -code error "LVS tolerance ([lindex $f 2]): [lindex $f 3]" }
+        lassign $f - tool dev prop tol src
+        if {![string is double -strict $tol] || $tol <= 0} {
+            return -code error "LVS tolerance: unparsed line '$line'"
+        }
+        dict set r [list $tool $dev $prop] [list $tol $src]
+    }
+    foreach d $devices {
+        foreach t {netgen kit} {
+            if {![llength [dict keys $r [list $t $d *]]]} { return -code error "LVS tolerance: no $t tolerance for $d" }
+        }
+    }
+    return $r
+}
+
 # Parse a netgen comp.out: the final verdict, property errors, pin
 # mismatches and black boxes of non-kit cells are failures.
 proc ::sp::layout::judge_comp {out top} {
@@ -493,7 +524,7 @@ proc ::sp::layout::judge_comp {out top} {
 # The DRC and LVS lines of a block's signoff.txt: both decks' counts and
 # rules (drc: {nmag why nkl rules}), the LVS verdict and its problems (lvs:
 # {ok reasons}) with netgen's comp.out.
-proc ::sp::layout::check_lines {drc lvs comp {kit {}}} {
+proc ::sp::layout::check_lines {drc lvs comp {kit {}} {ports {}}} {
     lassign $drc nmag why nkl rules
     lassign $lvs lok lwhy
     set L [list "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
@@ -503,7 +534,53 @@ proc ::sp::layout::check_lines {drc lvs comp {kit {}}} {
     foreach w $lwhy { lappend L "lvs_problem\t$w" }
     # the kit's LVS (::sp::kitlvs::check's result)
     if {$kit ne ""} { lappend L {*}[::sp::kitlvs::report_lines $kit] }
+    # the port order, the third term (::sp::layout::ports_term)
+    if {$ports ne ""} { lappend L {*}[lindex $ports 1] }
     return $L
+}
+
+# The third term of a block's LVS verdict (lib/ports.tcl): the port order of
+# the schematic netgen read (sch), of the kit's CDL (the kit LVS result
+# kit's cdl) and of Magic's LVS extraction (lay), each against the order the
+# benches and parent cells use (kind, ::sp::ports::ORDER).  A file that is
+# not there fails the term.  Returns ::sp::ports::check's {ok lines}.
+proc ::sp::layout::ports_term {cell kind sch kit lay} {
+    set text [list apply {{p} { expr {[file exists $p] ? [::sp::sim::readfile $p] : ""} }}]
+    set s [list [list "netgen's [file tail $sch]" [{*}$text $sch]]]
+    set cdl [expr {[dict exists $kit cdl] ? [dict get $kit cdl] : "(none written)"}]
+    lappend s [list "the kit's [file tail $cdl]" [{*}$text $cdl]]
+    return [::sp::ports::check $cell $kind $s [list "Magic's [file tail $lay]" [{*}$text $lay]]]
+}
+
+# LVS of a drawn block on its layout as it is (no drawing; 'stackpad lvs
+# BLOCK'): Magic's LVS extraction, netgen, the kit's LVS and the port order.
+# block: clamp, dcpad, mux, scan, central.  Returns {ok lines}.
+proc ::sp::layout::block_lvs {block} {
+    switch -- $block {
+        clamp   { set tg [::sp::cllay::target] }
+        dcpad   { set tg [::sp::dplay::target] }
+        mux - scan { set tg [::sp::mxlay::target $block] }
+        central { set tg [::sp::cllay::central_target] }
+        default {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "unknown LVS block '$block' (allowed: a stack description *.stack, clamp, dcpad, mux, scan, central)"
+        }
+    }
+    foreach k {mag gds} {
+        if {![file exists [dict get $tg $k]]} {
+            return -code error "no layout [dict get $tg $k]: run 'stackpad ${block}_layout' first"
+        }
+    }
+    switch -- $block {
+        clamp   { lassign [::sp::cllay::lvs_all $tg] lv kit pt }
+        dcpad   { lassign [::sp::dplay::lvs $tg] ok why kit pt; set lv [list $ok $why] }
+        mux - scan { lassign [::sp::mxlay::lvs_all $tg] lv kit pt }
+        central { lassign [::sp::cllay::central_lvs $tg] lv kit pt }
+    }
+    set L [check_lines {{not run} {} {not run} {}} $lv [file join [dict get $tg dir] comp.out] $kit $pt]
+    set L [lrange $L 2 end]
+    set ok [expr {[lindex $lv 0] && [dict get $kit ok] && [lindex $pt 0]}]
+    return [list $ok $L [lindex $lv 0] [dict get $kit ok] [lindex $pt 0]]
 }
 
 # A block's layout command (clamp_layout, central_layout, mux_layout,
@@ -1029,27 +1106,57 @@ proc ::sp::cmd_drc {argv} {
 }
 
 # Both LVS runs, netgen and the kit's KLayout LVS; fails when either fails.
+# The verdict has three terms: netgen, the kit's LVS and the port order
+# (lib/ports.tcl).  TARGET: a stack description, or a drawn block (clamp,
+# dcpad, mux, scan, central: its layout as the last layout command left it).
 proc ::sp::cmd_lvs {argv} {
-    if {[llength $argv] != 1} { return -code error "usage: stackpad lvs TARGET" }
-    set tg [::sp::layout::target [lindex $argv 0]]
+    if {[llength $argv] != 1} { return -code error "usage: stackpad lvs TARGET (a *.stack, clamp, dcpad, mux, scan or central)" }
+    set t [lindex $argv 0]
+    if {![string match *.stack $t]} {
+        lassign [::sp::layout::block_lvs $t] ok L nok kok pok
+        foreach l $L { puts $l }
+        if {!$ok} { return -code error "LVS failed ([::sp::layout::lvs_terms $nok $kok $pok])" }
+        puts "LVS $t: match (netgen, kit, port order)"
+        return
+    }
+    set tg [::sp::layout::target $t]
+    set name [dict get $tg name]
     lassign [::sp::layout::lvs $tg] ok why
     set out [file join [dict get $tg dir] comp.out]
     set kit [::sp::layout::kit_lvs $tg]
+    set dir [dict get $tg dir]
+    lassign [::sp::layout::ports_term $name stack [file join $dir $name.lvs_ref.spice] $kit [file join $dir $name.lvs.spice]] pok plines
     set L [list "lvs\t[expr {$ok ? "match" : "fail"}]"]
     foreach w $why { lappend L "lvs_problem\t$w" }
     lappend L "kit_lvs\t[expr {[dict get $kit ok] ? "match" : "fail"}]"
     foreach w [dict get $kit reasons] { lappend L "kit_lvs_problem\t$w" }
+    lappend L {*}$plines
     ::sp::sim::write_atomic [file join [dict get $tg dir] lvs.txt] [join $L \n]\n
     if {$ok} {
-        puts "LVS [dict get $tg name]: match (pins and device sizes), $out"
+        puts "LVS $name: match (pins and device sizes), $out"
     } else {
-        puts "LVS [dict get $tg name]: FAIL ($out)"
+        puts "LVS $name: FAIL ($out)"
         foreach w $why { puts "  $w" }
     }
     ::sp::kitlvs::show $kit
-    if {!$ok || ![dict get $kit ok]} {
-        return -code error "LVS failed ([join [concat [expr {$ok ? {} : {netgen}}] [expr {[dict get $kit ok] ? {} : {kit}}]] { and }])"
+    if {$pok} {
+        puts "port order $name: [lindex [split [lindex $plines 0] \t] 1]"
+    } else {
+        puts "port order $name: FAIL"
+        foreach l [lrange $plines 1 end] { puts "  [lindex [split $l \t] 1]" }
     }
+    if {!$ok || ![dict get $kit ok] || !$pok} {
+        return -code error "LVS failed ([::sp::layout::lvs_terms $ok [dict get $kit ok] $pok])"
+    }
+}
+
+# "netgen and kit", "ports", ...: the failing terms of an LVS verdict.
+proc ::sp::layout::lvs_terms {nok kok pok} {
+    set t {}
+    if {!$nok} { lappend t netgen }
+    if {!$kok} { lappend t kit }
+    if {!$pok} { lappend t "port order" }
+    return [join $t { and }]
 }
 
 proc ::sp::cmd_guard {argv} {

@@ -263,9 +263,9 @@ proc ::sp::model::tlp_vlist {ns imax npts} {
 # subcircuit.
 proc ::sp::model::tlp_dut {name pol} {
     if {$pol eq "pos"} {
-        return "Xdut tlp_dut sense 0 sub $name\nRsub sub 0 1e9"
+        return "[::sp::ports::inst Xdut $name stack {PAD tlp_dut SENSE sense RET 0 SUB sub}]\nRsub sub 0 1e9"
     }
-    return "Xdut 0 sense tlp_dut sub $name\nRsub sub 0 1e9"
+    return "[::sp::ports::inst Xdut $name stack {PAD 0 SENSE sense RET tlp_dut SUB sub}]\nRsub sub 0 1e9"
 }
 
 # Cross-check of the thermal failure model against the kit's only robustness
@@ -343,7 +343,7 @@ proc ::sp::model::characterise_and_fit {d corners form out} {
         set cd [dir $name $corner]
         file mkdir $cd
         set setup [tl_setup $d $corner]
-        set dut "Xdut pad sense ret sub $name"
+        set dut [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}]
         ::sp::timed "model $name $corner: capacitance matrix" [list cv_run $cd cv $setup $dut]
         ::sp::timed "model $name $corner: DC I-V" [list dc_run $cd dc $setup $dut $ns]
         # TLP: 100 ns both polarities for the I-V fit; every width for the
@@ -390,7 +390,7 @@ proc ::sp::model::characterise_and_fit {d corners form out} {
 proc ::sp::model::view_text {d corner view {overrides {}} {pfile {}}} {
     set name [dict get $d name]
     switch -- $view {
-        tl { return [list [tl_setup $d $corner] "Xdut pad sense ret sub $name"] }
+        tl { return [list [tl_setup $d $corner] [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}]] }
         bm { return [list [setup $name $corner $overrides $pfile] "Xdut pad sense ret sub ${name}_bm"] }
         default { return -code error "view '$view' (allowed: tl, bm)" }
     }

@@ -71,7 +71,7 @@ test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> both LVS ru
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^lvs_problem\tproperty errors$} $t] \
         [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 } $t] \
         [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line {^kit_lvs_problem\tdevice parameters differ: clamp: layout sg13_hv_nmos \S+ \(L=0.45 W=1800 rfmode=0\) \| schematic sg13_hv_nmos MB \(L=0.45 W=2000 rfmode=0\)$} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: clamp: layout sg13_hv_nmos \S+ \(L=0.45 W=1800 rfmode=0\) \| schematic sg13_hv_nmos MB \(L=0.45 W=2000 rfmode=0\): W layout 1800 schematic 2000 \(\+11.1111 %\)$} $t] \
         [regexp -line {^mb\t90 fingers} $t]
 } -result {1 1 1 1 1 1 1}
 
@@ -210,7 +210,7 @@ test central-layout-fault-bighalf "planted fault: MB at half its width in the ce
     list $rc [regexp -line {^mb\t50 fingers, w 1000\.0 um drawn} $t] [regexp -line {^lvs\tFAIL} $t] \
         [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0\.001 circuit2: 0\.002 } $t] \
         [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line {^kit_lvs_problem\tdevice parameters differ: central: layout sg13_hv_nmos \S+ \(L=0\.45 W=1000 rfmode=0\) \| schematic sg13_hv_nmos XCL\.MB \(L=0\.45 W=2000 rfmode=0\)$} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: central: layout sg13_hv_nmos \S+ \(L=0\.45 W=1000 rfmode=0\) \| schematic sg13_hv_nmos XCL\.MB \(L=0\.45 W=2000 rfmode=0\): W layout 1000 schematic 2000 \(\+100 %\)$} $t] \
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1 1}
 

@@ -16,3 +16,43 @@ proc run_sp {args} {
     set rc [catch {exec [info nameofexecutable] [file join $::repo stackpad] {*}$args 2>@1} out]
     return [list $rc $out]
 }
+
+# ---------------------------------------------------------------- planted faults on a copy
+# A copy of the source tree in dest: the files git knows (tracked, and new
+# ones not ignored) as they are in the work tree, with build/venv linked to
+# this tree's (the Python with klayout).  Planted faults are edit scripts
+# under tests/faults/ applied to such a copy (plant), never to the tree.
+proc copy_tree {dest} {
+    file delete -force $dest
+    file mkdir $dest
+    set files [split [string trim [exec git -C $::repo ls-files --cached --others --exclude-standard]] \n]
+    foreach f $files {
+        set src [file join $::repo $f]
+        if {![file exists $src]} continue
+        file mkdir [file dirname [file join $dest $f]]
+        file copy $src [file join $dest $f]
+    }
+    file mkdir [file join $dest build]
+    file link -symbolic [file join $dest build venv] [file join $::repo build venv]
+    return $dest
+}
+
+# Apply the edit script tests/faults/SCRIPT to the copy at dest; an edit that
+# does not apply is an error (the test fails, nothing is judged).
+proc plant {dest script args} {
+    exec [info nameofexecutable] [file join $::here faults $script] $dest {*}$args 2>@1
+}
+
+# Run the copy's driver (root) in build folder build: {exitcode output}.
+proc run_copy {root build args} {
+    set ::env(STACKPAD_BUILD) $build
+    set rc [catch {exec [info nameofexecutable] [file join $root stackpad] {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+
+# The factor that puts a property's relative difference (to the mean of the
+# two values, as netgen reports it) at k times the tolerance tol.
+proc edge_factor {tol k} {
+    set d [expr {$k * $tol}]
+    return [expr {(2.0 + $d) / (2.0 - $d)}]
+}

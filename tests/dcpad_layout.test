@@ -59,7 +59,7 @@ test dcpad-layout-fault-nshort "planted fault: n+ stripe 10 % short -> both LVS 
         [regexp -line {^lvs_problem\tproperty w: layout dantenna:\S+ 0\.00018, schematic dantenna:DN_1 0\.0002 \(delta=10\.5%, cutoff=1%\)$} $t] \
         [regexp -line {^xdn\tone n\+ stripe 180\.00 x 1\.26 um} $t] [regexp {dcpad layout sign-off failed} $out] \
         [regexp -line {^kit_lvs\tFAIL\t} $t] \
-        [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\)$} $t]
+        [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\): A layout 226.8 schematic 252 \(\+11.1111 %\); P layout 362.52 schematic 402.52 \(\+11.0339 %\)$} $t]
 } -result {1 1 1 1 1 1 1 1}
 
 test dcpad-layout-bad-fault "unknown layout fault is refused before anything is drawn" -body {

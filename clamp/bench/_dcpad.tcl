@@ -97,14 +97,16 @@ proc ::sp::dplay::sizes {} {
 # clamp/dcpad.spice (netgen with the kit setup), and the kit's KLayout LVS
 # on the GDS against the same text.  Returns {ok reasons kit}: netgen's
 # verdict and reasons, and the kit LVS's result (::sp::kitlvs::check); the
-# sign-off needs both.
+# sign-off needs both, and the port order (::sp::layout::ports_term):
+# {ok reasons kit ports}.
 proc ::sp::dplay::lvs {tg} {
     set lay [::sp::layout::extract_lvs $tg]
     set sch [lvs_ref $tg]
     lassign [::sp::layout::netgen [dict get $tg dir] $lay $sch dcpad] ok why
     set fh [open $sch r]; set t [read $fh]; close $fh
     set kit [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] dcpad $t]
-    return [list $ok $why $kit]
+    set pt [::sp::layout::ports_term dcpad dcpad $sch $kit $lay]
+    return [list $ok $why $kit $pt]
 }
 
 # Extracted view (Magic R+C).  extresist crashes on Magic's ndiode (the
@@ -162,7 +164,7 @@ proc ::sp::dplay::dc {net dir} {
         [::sp::corners::spice tt] \
         ".lib [::sp::root]/models/padcell.lib esd" ".lib [::sp::root]/models/stackpad.lib esd" \
         ".include $net" ".temp 27" \
-        "Ip 0 pad dc 0" "Vd vdd 0 0" "X1 pad vdd 0 dcpad" ".control"]
+        "Ip 0 pad dc 0" "Vd vdd 0 0" [::sp::ports::inst X1 dcpad dcpad {PAD pad VDD vdd VSS 0}] ".control"]
     foreach {n v} [list pos $i neg -$i] { lappend l "alter Ip dc=$v" "op" "echo RESULT v$n \$&v(pad) >> dc.rows" }
     lappend l ".endc" ".end"
     set r [::sp::sim::run $dir dc [join $l \n]\n]
@@ -208,12 +210,12 @@ proc ::sp::dplay::run {fault drc} {
     lappend L "extracted_view\t$ext ($nd diodes, $nr resistors, $nc capacitors)" \
         [format "extracted_dc\tPAD at +/-%.3f A DC (tt, 27 C, VDD = VSS = 0): schematic %+.3f / %+.3f V, extracted %+.3f / %+.3f V" \
             [expr {2000.0/$::sp::clamp::HBM_R}] $sp $sn $ep $en] \
-        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] [lindex $lv 2]] \
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] [lindex $lv 2] [lindex $lv 3]] \
         "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round every n-well and diffusion)"
     foreach g $glines { lappend L "guard_item\t$g" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && [lindex $lv 0] && [dict get [lindex $lv 2] ok] && $gok}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && [lindex $lv 0] && [dict get [lindex $lv 2] ok] && [lindex $lv 3 0] && $gok}]
     return [list $ok $L]
 }
 

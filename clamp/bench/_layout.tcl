@@ -302,6 +302,17 @@ proc ::sp::cllay::kit_lvs {tg} {
     return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] clamp $t]
 }
 
+# The clamp's three LVS terms on its extracted LVS netlist clamp.lvs.spice:
+# {netgen kit ports} (netgen's {ok reasons}, the kit's result,
+# ::sp::layout::ports_term's {ok lines}).
+proc ::sp::cllay::lvs_all {tg} {
+    set dir [dict get $tg dir]
+    set lv [lvs $tg]
+    set kit [kit_lvs $tg]
+    set pt [::sp::layout::ports_term clamp clamp [file join [::sp::root] clamp clamp.spice] $kit [file join $dir clamp.lvs.spice]]
+    return [list $lv $kit $pt]
+}
+
 # Sum of drawn MOS widths and counts of the kit devices in an LVS netlist.
 proc ::sp::cllay::census {path} {
     set fh [open $path r]; set t [read $fh]; close $fh
@@ -341,14 +352,13 @@ proc ::sp::cllay::run {fault drc} {
     lassign [extract $tg] what nr nc
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
-    set lv [lvs $tg]
-    set lok [lindex $lv 0]
-    set kit [kit_lvs $tg]
+    lassign [lvs_all $tg] lv kit pt
+    set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
-        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
@@ -472,7 +482,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
         "source [list [file join $root layout magic_util.tcl]]" \
         "source [list [file join $root layout central.tcl]]" \
         "if {\[catch {::central::main [list $dir] [list $sub] [list $cinfo] [list $gfault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
-    set tg [dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central]
+    set tg [central_target]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
     set info {}
     source [file join $dir central.layout.tcl]
@@ -484,7 +494,42 @@ proc ::sp::cllay::central {drc {fault {}}} {
     ::sp::kitlvs::tie_labels [dict get $tg gds]
     catch {::sp::hexec klayout -b -r [file join $root layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir central.png] >& [file join $dir render.log]}
-    # LVS
+    # LVS: netgen, the kit's, the port order
+    lassign [central_lvs $tg] lv kit pt
+    set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
+    # the double guard ring
+    lassign [::sp::layout::guard $tg $CRINGS] gok glines
+    # the discharge path's metal: current rule and IR drop at the HBM peak
+    lassign [discharge $tg $stg $sinfo $cinfo $info] pok plines
+    set dr [::sp::cllay::drc $tg $drc]
+    lassign $dr nmag - nkl
+    set L [list "# layout sign-off central (issue 5, floorplan issue 31): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+        [::sp::layout::cell_line [dict get $info bbox_um]] \
+        "mb\t[dict get $cinfo mb_nf] fingers, w [dict get $cinfo mb_w] um drawn, centred under the stack's RET strip" \
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt] \
+        "guard\t[expr {$gok ? {pass} : {FAIL}}] (double ring round the stack: n-well ring on VDD, p+ ring on VSS; $CRINGS)"]
+    foreach g $glines { lappend L "guard_item\t$g" }
+    lappend L {*}$plines
+    lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
+    ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
+    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $gok && $pok}] $L]
+}
+
+proc ::sp::cllay::central_target {} {
+    set dir [file join [::sp::build] central layout]
+    dict create name central dir $dir gds [file join $dir central.gds] mag [file join $dir central.mag] src central
+}
+
+# The central block's three LVS terms on its drawn layout (tg): Magic's
+# extraction, netgen against the stack's LVS form + clamp/clamp.spice +
+# layout/central.spice, the kit's LVS of the same sources, the port order.
+# Returns {netgen kit ports} as ::sp::cllay::lvs_all.
+proc ::sp::cllay::central_lvs {tg} {
+    set root [::sp::root]
+    set dir [dict get $tg dir]
+    set stg [::sp::layout::target [file join $root tests cases stacks s4x4.stack]]
+    set info {}
+    source [file join $dir central.layout.tcl]
     ::sp::layout::magic $dir extract [join [list "load central" "select top cell" "extract all" \
         "ext2spice lvs" "ext2spice -o [file join $dir central.lvs.spice]"] \n]
     set ref [file join $dir central.lvs_ref.spice]
@@ -492,7 +537,6 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set fh [open [file join $root layout central.spice]]; set ce [read $fh]; close $fh
     ::sp::sim::write_atomic $ref "[::sp::netlist::stack [dict get $stg d] lvs]\n$cl\n$ce"
     set lv [::sp::layout::netgen $dir [file join $dir central.lvs.spice] $ref central]
-    set lok [lindex $lv 0]
     # the kit's LVS: the same three sources, flat (the stack's substrate
     # body is the block's substrate, tied to VSS by the clamp's taps and the
     # outer ring: the ptap1 WELL terminal sub! is VSS; docs/layout.md, Kit
@@ -507,22 +551,18 @@ proc ::sp::cllay::central {drc {fault {}}} {
         [dict create ring [dict get $info pring] ringw [dict get $info pring_w]] XGRP VSS]]
     set kit [::sp::kitlvs::check $dir [dict get $tg gds] central $reftext \
         -metal $metal -extra $extra -flat central -global {sub! VSS}]
-    # the double guard ring
-    lassign [::sp::layout::guard $tg $CRINGS] gok glines
-    # the discharge path's metal: current rule and IR drop at the HBM peak
-    lassign [discharge $tg $stg $sinfo $cinfo $info] pok plines
-    set dr [::sp::cllay::drc $tg $drc]
-    lassign $dr nmag - nkl
-    set L [list "# layout sign-off central (issue 5, floorplan issue 31): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
-        [::sp::layout::cell_line [dict get $info bbox_um]] \
-        "mb\t[dict get $cinfo mb_nf] fingers, w [dict get $cinfo mb_w] um drawn, centred under the stack's RET strip" \
-        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit] \
-        "guard\t[expr {$gok ? {pass} : {FAIL}}] (double ring round the stack: n-well ring on VDD, p+ ring on VSS; $CRINGS)"]
-    foreach g $glines { lappend L "guard_item\t$g" }
-    lappend L {*}$plines
-    lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
-    ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    return [list [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $gok && $pok}] $L]
+    # the port order of the block, and of its two cells as the block's
+    # netlist defines them (the stack's LVS form, clamp/clamp.spice)
+    set lay [file join $dir central.lvs.spice]
+    set pt [::sp::layout::ports_term central central $ref $kit $lay]
+    set sname [dict get $stg name]
+    foreach {cell kind} [list $sname stack clamp clamp] {
+        lassign [::sp::ports::check $cell $kind [list [list "netgen's [file tail $ref]" $reftext]] \
+            [list "Magic's [file tail $lay]" [::sp::sim::readfile $lay]]] ok lines
+        if {!$ok} { set pt [list 0 [concat [lindex $pt 1] [lrange $lines 1 end]]] }
+    }
+    if {![lindex $pt 0]} { set pt [list 0 [concat [list "ports\tFAIL"] [lsearch -all -inline -not [lindex $pt 1] "ports\t*"]]] }
+    return [list $lv $kit $pt]
 }
 
 # Cuts of each via layer (CUTL) inside each named box of the flattened GDS

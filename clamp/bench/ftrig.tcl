@@ -42,7 +42,7 @@ proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
         [include $view esd] \
         ".temp [dict get $c temp]" \
         $src \
-        "Xcl vdd 0 clamp" \
+        [::sp::ports::inst Xcl clamp clamp {VDD vdd VSS 0}] \
         ".control" \
         {*}[expr {$view ne "schematic" ? {} : [list "save all @n.xcl.xmb.nsg13_hv_nmos\[ids\]"]}] \
         $tran \

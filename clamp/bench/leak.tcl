@@ -26,10 +26,10 @@ proc ::sp::bench::clamp_leak {d corner view form} {
         ".include [::sp::root]/clamp/dcpad.spice" \
         ".option gmin=1e-18" \
         "Vdd vdd 0 3.3" \
-        "Xcl vdd 0 clamp" \
+        [::sp::ports::inst Xcl clamp clamp {VDD vdd VSS 0}] \
         "* dual-diode pad at 3.3 V and at 0 V, each on its own VDD source" \
-        "Vph padh 0 3.3" "Vdh vddh 0 3.3" "Xph padh vddh 0 dcpad" \
-        "Vpl padl 0 0"   "Vdl vddl 0 3.3" "Xpl padl vddl 0 dcpad" \
+        "Vph padh 0 3.3" "Vdh vddh 0 3.3" [::sp::ports::inst Xph dcpad dcpad {PAD padh VDD vddh VSS 0}] \
+        "Vpl padl 0 0"   "Vdl vddl 0 3.3" [::sp::ports::inst Xpl dcpad dcpad {PAD padl VDD vddl VSS 0}] \
         ".control"]
     foreach t $temps {
         set n [string map {- m} $t]

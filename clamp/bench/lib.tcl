@@ -165,17 +165,17 @@ proc ::sp::clamp::hbm_lines {t kind pol {stackname ""} {view ""}} {
     set l [list "* HBM [expr {$pol > 0 ? {+} : {-}}]2 kV on a $kind pad ($t)" \
         [::sp::hbm::lines _$t pad_$t 0 $v]]
     if {$kind eq "stack" && $view eq "central"} {
-        lappend l "Xstk_$t pad_$t sense_$t vdd_$t 0 $stackname"
+        lappend l [::sp::ports::inst Xstk_$t $stackname stack [list PAD pad_$t SENSE sense_$t RET vdd_$t SUB 0]]
         return [join $l \n]
     }
     if {$kind eq "dcpad"} {
-        lappend l "Xpad_$t pad_$t vddp_$t 0 dcpad"
+        lappend l [::sp::ports::inst Xpad_$t dcpad dcpad [list PAD pad_$t VDD vddp_$t VSS 0]]
     } else {
-        lappend l "Xstk_$t pad_$t sense_$t vddp_$t 0 $stackname"
+        lappend l [::sp::ports::inst Xstk_$t $stackname stack [list PAD pad_$t SENSE sense_$t RET vddp_$t SUB 0]]
     }
     lappend l "Rbv_$t vddp_$t vddm_$t $RBUS" \
         "Vic_$t vddm_$t vdd_$t 0" \
-        "Xcl_$t vdd_$t vss_$t clamp" \
+        [::sp::ports::inst Xcl_$t clamp clamp [list VDD vdd_$t VSS vss_$t]] \
         "Rbs_$t vss_$t 0 $RBUS"
     return [join $l \n]
 }
@@ -259,7 +259,7 @@ proc ::sp::clamp::ton_meas {t {gate {}}} {
 proc ::sp::clamp::ramp_lines {t tr thold} {
     return [join [list \
         "Vdd_$t vdd_$t 0 pwl(0 0 $tr 3.3 [expr {$tr + $thold}] 3.3)" \
-        "Xcl_$t vdd_$t 0 clamp"] \n]
+        [::sp::ports::inst Xcl_$t clamp clamp [list VDD vdd_$t VSS 0]]] \n]
 }
 
 proc ::sp::clamp::fmt_s {x} { return [format %.4g $x] }

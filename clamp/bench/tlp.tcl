@@ -42,7 +42,7 @@ proc ::sp::clamp::tlp_point {dir corner view k v tmax} {
         "Rs$k s$k a$k 50" \
         "T$k a$k 0 b$k 0 Z0=50 TD=$td" \
         "Vs$k b$k d$k 0" \
-        "Xc$k d$k 0 clamp" \
+        [::sp::ports::inst Xc$k clamp clamp [list VDD d$k VSS 0]] \
         ".control" "tran 0.1n 150n 0 $tmax" \
         "meas tran v$k avg v(d$k) from=$t0 to=$t1" \
         "meas tran i$k avg i(vs$k) from=$t0 to=$t1" \

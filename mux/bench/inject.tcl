@@ -21,10 +21,10 @@ proc ::sp::bench::mux_inject {d corner view form} {
         "Vdd vdd 0 3.3" \
         "Vsel sel 0 pwl(0 3.3 20n 3.3 21n 0)" \
         "Va va 0 0.2" "Ra va a 1k" \
-        "Xm a b sel vdd 0 sp_mux" \
+        [::sp::ports::inst Xm sp_mux sp_mux {A a B b SEL sel VDD vdd VSS 0}] \
         "Cpad b 0 {cpad}" \
         "Vo ao 0 3.3" "Voff soff 0 0"]
-    for {set i 1} {$i < 8} {incr i} { lappend l "Xo$i ao b soff vdd 0 sp_mux" }
+    for {set i 1} {$i < 8} {incr i} { lappend l [::sp::ports::inst Xo$i sp_mux sp_mux {A ao B b SEL soff VDD vdd VSS 0}] }
     lappend l ".control"
     foreach cp {1p 2p} {
         foreach v {0.2 1.65 3.1} {

@@ -18,7 +18,7 @@ proc ::sp::bench::mux_load {d corner view form} {
     set dir [::sp::sim::rundir [file join [::sp::mux::dir] load_${view}_$corner]]
     set l [list [::sp::mux::head "mux slice load on the sense node" $corner $view $t] \
         "Vdd vdd 0 3.3" "Vsel sel 0 0" "Vb b 0 3.3" \
-        "Va a 0 dc 3.3 ac 1" "Xm a b sel vdd 0 sp_mux" \
+        "Va a 0 dc 3.3 ac 1" [::sp::ports::inst Xm sp_mux sp_mux {A a B b SEL sel VDD vdd VSS 0}] \
         ".control" \
         "ac lin 1 2.4e9 2.4e9" \
         "let ca=-imag(i(Va))/(2*pi*2.4e9)" "echo RESULT ca \$&ca >> load.rows"]

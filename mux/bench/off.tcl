@@ -23,8 +23,8 @@ proc ::sp::bench::mux_off {d corner view form} {
         ".include [::sp::mux::netlist $view]" \
         ".option gmin=1e-18 abstol=1e-16" \
         "Vdd vdd 0 3.3" "Vsel sel 0 0" \
-        "Vaf af 0 3.3" "Vbf bf 0 0" "Xf af bf sel vdd 0 sp_mux" \
-        "Var ar 0 0" "Vbr br 0 3.3" "Xr ar br sel vdd 0 sp_mux" \
+        "Vaf af 0 3.3" "Vbf bf 0 0" [::sp::ports::inst Xf sp_mux sp_mux {A af B bf SEL sel VDD vdd VSS 0}] \
+        "Var ar 0 0" "Vbr br 0 3.3" [::sp::ports::inst Xr sp_mux sp_mux {A ar B br SEL sel VDD vdd VSS 0}] \
         ".control"]
     foreach t $temps {
         set tn [string map {- m} $t]

@@ -29,7 +29,7 @@ proc ::sp::bench::mux_ron {d corner view form} {
         "Vsel sel 0 3.3" \
         "Va a 0 0" \
         "Vb b a 1m" \
-        "Xm a b sel vdd 0 sp_mux" \
+        [::sp::ports::inst Xm sp_mux sp_mux {A a B b SEL sel VDD vdd VSS 0}] \
         ".control"]
     for {set k 0} {$k <= $np} {incr k} {
         set v [format %.4g [expr {$k*$step}]]
@@ -65,7 +65,7 @@ proc ::sp::mux::ron_mc {view form step} {
         ".option gmin=1e-18" \
         ".temp 27" \
         "Vdd vdd 0 3.3" "Vsel sel 0 3.3" "Va a 0 0" "Vb b a 1m" \
-        "Xm a b sel vdd 0 sp_mux" \
+        [::sp::ports::inst Xm sp_mux sp_mux {A a B b SEL sel VDD vdd VSS 0}] \
         ".control" \
         "setseed 7" \
         "mc_source" \

@@ -106,6 +106,18 @@ proc ::sp::mxlay::kit_lvs {tg} {
     return [::sp::kitlvs::check [dict get $tg dir] [dict get $tg gds] [dict get $tg name] $t]
 }
 
+# The three LVS terms on the block's extracted LVS netlist: {netgen kit
+# ports} as ::sp::cllay::lvs_all.
+proc ::sp::mxlay::lvs_all {tg} {
+    set dir [dict get $tg dir]
+    set name [dict get $tg name]
+    set lv [lvs $tg]
+    set kit [kit_lvs $tg]
+    set pt [::sp::layout::ports_term $name [expr {[dict get $tg block] eq "scan" ? $name : "sp_mux"}] \
+        [file join $dir $name.lvs_ref.spice] $kit [file join $dir $name.lvs.spice]]
+    return [list $lv $kit $pt]
+}
+
 # Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
 # decks (the planted-fault test, where LVS and the extracted view are the point).
 proc ::sp::mxlay::run {block fault {drc 1}} {
@@ -123,13 +135,12 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
         set dr [list "not run" {} "not run" {}]
     }
     lassign $dr nmag - nkl
-    set lv [lvs $tg]
-    set lok [lindex $lv 0]
-    set kit [kit_lvs $tg]
+    lassign [lvs_all $tg] lv kit pt
+    set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
     set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
-        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit]]
+        {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
     set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]

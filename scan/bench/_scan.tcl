@@ -23,10 +23,15 @@ proc ::sp::scan::stages {} {
     return $n
 }
 
-proc ::sp::scan::pins {n} {
-    set p {VDD VSS SI CLK UPD RSTB SO}
-    for {set i 0} {$i < $n} {incr i} { lappend p SEL$i }
-    return $p
+# The register's ports, in the order benches and parents use
+# (::sp::ports::of: VDD VSS SI CLK UPD RSTB SO SEL0 .. SEL<n-1>).
+proc ::sp::scan::pins {n} { return [::sp::ports::of sp_scan$n] }
+
+# The register's instance line: dict port -> net for the seven fixed pins,
+# SEL<i> on sel<i>.
+proc ::sp::scan::inst {inst n conn} {
+    for {set i 0} {$i < $n} {incr i} { dict set conn SEL$i sel$i }
+    return [::sp::ports::inst $inst sp_scan$n sp_scan$n $conn]
 }
 
 # The register subcircuit sp_scan<N> (text).
@@ -81,9 +86,9 @@ proc ::sp::scan::top {view n} {
     set l {}
     foreach f [netlist_files $view $n] { lappend l ".include $f" }
     lappend l ".include [::sp::mux::netlist $view]"
-    set sel {}
-    for {set i 0} {$i < $n} {incr i} { lappend sel sel$i }
-    lappend l "XREG vdd 0 si clk upd rstb so [join $sel { }] sp_scan$n"
-    for {set i 0} {$i < $n} {incr i} { lappend l "XMUX$i s$i sense sel$i vdd 0 sp_mux" }
+    lappend l [inst XREG $n {VDD vdd VSS 0 SI si CLK clk UPD upd RSTB rstb SO so}]
+    for {set i 0} {$i < $n} {incr i} {
+        lappend l [::sp::ports::inst XMUX$i sp_mux sp_mux [list A s$i B sense SEL sel$i VDD vdd VSS 0]]
+    }
     return [join $l \n]
 }

@@ -34,14 +34,12 @@ proc ::sp::bench::scan_standby {d corner view form} {
         ".option gmin=1e-18 abstol=1e-16"]
     foreach f [::sp::scan::netlist_files $view $n] { lappend l ".include $f" }
     lappend l ".include [::sp::mux::netlist $view]"
-    set sel {}
-    for {set i 0} {$i < $n} {incr i} { lappend sel sel$i }
-    lappend l "XREG vddr 0 si clk upd rstb so [join $sel { }] sp_scan$n" \
+    lappend l [::sp::scan::inst XREG $n {VDD vddr VSS 0 SI si CLK clk UPD upd RSTB rstb SO so}] \
         "VDDR vddr 0 3.3" "VDDM vddm 0 3.3" \
         "VCLK clk 0 0" "VUPD upd 0 0" "VSI si 0 0" "VRSTB rstb 0 3.3" \
         "VPAD sense 0 3.3" "CSO so 0 1p"
     for {set i 0} {$i < $n} {incr i} {
-        lappend l "XMUX$i s$i sense sel$i vddm 0 sp_mux" "VS$i s$i 0 3.3"
+        lappend l [::sp::ports::inst XMUX$i sp_mux sp_mux [list A s$i B sense SEL sel$i VDD vddm VSS 0]] "VS$i s$i 0 3.3"
     }
     # register content all zeros: every node of every storage loop set
     # (flip-flop m mb mf s qi sf qb, Q; latch x xn xf, SEL)

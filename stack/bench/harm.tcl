@@ -145,7 +145,7 @@ proc ::sp::stackb::harm_bench {d} {
         set src "Vs src 0 dc 0 sin(0 {vamp} $HARM_F0[expr {$HARM_HOLD > 0 ? " $th" : ""}])"
     }
     return [list ".param vamp=1" $src "Rs src pad 50" "Rl pad vl 50" "Vl vl 0 0" \
-        "Xdut pad sense ret sub [dict get $d name]" "Vret ret 0 0" "Vsub sub 0 -3.3"]
+        [::sp::ports::inst Xdut [dict get $d name] stack {PAD pad SENSE sense RET ret SUB sub}] "Vret ret 0 0" "Vsub sub 0 -3.3"]
 }
 
 # The bench's operating point (see the header): deck dir/tag_op.sp, model

@@ -35,7 +35,7 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
     set c [::sp::corners::get $corner]
     set lines [list "* HBM zap of stack $name, corner $corner, [dict get $c temp] C, view $view, SUB $sub"]
     lappend lines {*}[preamble $d $corner $view esd]
-    lappend lines ".param vz=1000" [hbm_source $net] "Xdut pad sense ret sub $name" "Vret ret 0 0"
+    lappend lines ".param vz=1000" [hbm_source $net] [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}] "Vret ret 0 0"
     if {$sub eq "float"} {
         lappend lines "Rsub sub ret 1e9"
     } else {

@@ -30,7 +30,7 @@ proc ::sp::stackb::leak_at {d corner view dir temp} {
     set lines [list "* leakage of stack $name, corner $corner, $temp C, view $view"]
     lappend lines {*}[preamble $d $corner $view leak $temp]
     lappend lines {*}[::sp::stackb::nodesets $d $view]
-    lappend lines "Xdut pad sense ret sub $name" \
+    lappend lines [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}] \
         "Vpad pad 0 3.3" "Vret ret 0 3.3" "Vsub sub 0 0" \
         ".option gmin=1e-18 abstol=1e-18 itl1=$::sp::stackb::ITL1" ".control" "op" \
         "let ipad = -i(vpad)" "let iret = -i(vret)" "let isub = -i(vsub)" \

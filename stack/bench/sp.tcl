@@ -70,7 +70,7 @@ proc ::sp::stackb::sp_run {d corner view form tub dir} {
         ".include [::sp::stack_netlist $d $view]" \
         ".temp [dict get $c temp]" \
         "* reference: the string's potential (pad = RET = 0 V, SUB = -3.3 V)" \
-        "Xdut pad sense ret sub $name" \
+        [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}] \
         {*}[nodesets $d $view 0] \
         "Vret ret 0 0" \
         "Vsub sub 0 -3.3" \

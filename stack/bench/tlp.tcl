@@ -190,7 +190,7 @@ proc ::sp::bench::stack_tlp {d corner view form} {
     set dir [::sp::stackb::rundir $d tlp $view $corner]
     file mkdir $dir
     set setup [join [::sp::stackb::preamble $d $corner $view esd] \n]
-    set dut [join [list "Xdut tlp_dut sense 0 sub $name" "Rsub sub 0 1e9"] \n]
+    set dut [join [list [::sp::ports::inst Xdut $name stack {PAD tlp_dut SENSE sense RET 0 SUB sub}] "Rsub sub 0 1e9"] \n]
     # the tub junctions (name -> {vector edge_um})
     set tubs [::sp::tlp::tub_junctions $d]
     set devs [lmap {tn tv} $tubs {list $tn [lindex $tv 0]}]

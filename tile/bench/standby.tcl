@@ -42,14 +42,14 @@ proc ::sp::bench::tile_standby {d corner view form} {
         ".include [::sp::tile::clamp_netlist]" \
         ".include [::sp::root]/clamp/dcpad.spice" \
         [::sp::scan::top schematic $n] \
-        "XCLAMP vdd 0 clamp" "VDD vdd 0 3.3" "VSENSE sense 0 3.3" \
+        [::sp::ports::inst XCLAMP clamp clamp {VDD vdd VSS 0}] "VDD vdd 0 3.3" "VSENSE sense 0 3.3" \
         "VCLK clk 0 0" "VUPD upd 0 0" "VSI si 0 0" "VRSTB rstb 0 3.3"]
-    foreach pin {sense clk upd si rstb so} { lappend l "XPAD_$pin $pin vdd 0 dcpad" }
+    foreach pin {sense clk upd si rstb so} { lappend l [::sp::ports::inst XPAD_$pin dcpad dcpad [list PAD $pin VDD vdd VSS 0]] }
     set i 0
     foreach {pad sd} $plan {
         set name [dict get $sd name]
         lappend l ".include [::sp::stack_netlist $sd schematic]" \
-            "XST_$pad pad_$pad s$i vdd 0 $name"
+            [::sp::ports::inst XST_$pad $name stack [list PAD pad_$pad SENSE s$i RET vdd SUB 0]]
         incr i
     }
     # slices without a stack: their stack side held at VDD

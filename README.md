@@ -313,6 +313,46 @@ clamp, central) the GDS step `layout/rhigh_implants.py` adds the nSD and EXTBloc
 leaves off the rhigh resistors (docs/layout.md, "Resistors as fabricated"). `make` and `make test` sign off every stack of the tile plan. Conventions, the HBM metal rule,
 the extracted view and the planted faults: `docs/layout.md`.
 
+**The LVS verdict has three terms (issue 42):** netgen, the kit's KLayout LVS, and the port
+order. netgen and the kit's LVS pair pins by name, so a `.subckt` line with two ports swapped
+matched in both, while every bench and parent cell instantiates a block by position. The order
+the benches and parents use is declared once, `lib/ports.tcl` (`::sp::ports::ORDER`: a stack
+`PAD SENSE RET SUB`, the clamp `VDD VSS`, the DC pad `PAD VDD VSS`, the mux slice `A B SEL VDD VSS`,
+the register `VDD VSS SI CLK UPD RSTB SO SEL0..`, the central block `PAD SENSE VDD VSS`); every
+instance line of a block in a bench, the model and the tile standby is built from it
+(`::sp::ports::inst`; tests/lvs_ports.test scans the sources for a hand-written one). Each
+block's LVS compares that order with the `.subckt` line of netgen's reference and of the kit's
+CDL, with the layout's pins in the order the generator numbered them (Magic's LVS extraction),
+and the parent netlist `layout/central.spice` with the connection `::sp::ports::PARENTS`
+declares; a difference fails LVS naming both ports (`ports of s4x4: PAD and SENSE swapped: SENSE
+at position 1 and PAD at 2 in the schematic (netgen's s4x4.lvs_ref.spice), PAD at 1 and SENSE at
+2 in the benches and parent cells (::sp::ports)`). `tclsh stackpad lvs TARGET` takes a stack
+description or a drawn block (`clamp`, `dcpad`, `mux`, `scan`, `central`: the layout as its
+layout command left it, not redrawn) and prints the three terms; `signoff.txt` and `lvs.txt`
+carry `ports match|FAIL` and one `ports_problem` line per difference.
+
+**Size tolerances, as each tool's setup applies them** (read at run time by
+`layout/lvs_tolerance.py` through `::sp::layout::tolerances`, never typed into the project):
+
+| device class | netgen (kit setup `ihp-sg13g2_setup.tcl`) | kit KLayout LVS (`rule_decks`) |
+|---|---|---|
+| MOS `sg13_hv_nmos`, `sg13_hv_pmos` | w 1 %, l 1 % (relative to the mean; parallel fingers' w added) | none set by the deck (`mos4`): KLayout's built-in compare of W and L, probed at run time with KLayout's own comparer: relative 1.0001e-6 |
+| diodes `dpantenna`, `dantenna` | w 1 %, l 1 % (parallel fingers' w added) | area A 1 %, perimeter P 1 % (class `EnDiode`, `custom_devices.lvs`) |
+| resistors `rhigh`, `rppd`, `rsil`, taps | w 1 %, l 1 % | not read: the deck's Ruby class `DeviceCustomRes` sets none and cannot be probed from Python (no size fault of this issue is planted on a resistor) |
+
+The W and L faults are planted at 1.02 and 0.98 times these tolerances (the relative difference
+to the mean of the two values), on every block of the sign-off list, every run of `make test`:
+tests/lvs_stacks.test (each stack of the tile plan: F1_2's fingers wider and B1_2's longer),
+tests/lvs_blocks.test (clamp MB / MP3, DC pad XDP / XDN, mux XNS / XPS, register XN1 / XP1 of its
+scan-out buffer) and tests/lvs_central.test (the clamp's MB / MP3 in the central block), through
+the cases of tests/lvs_cases.tcl: past the larger tolerance both tools fail and name the device
+and the property (netgen `w`/`l`, the kit `W`/`L` or a diode's `A`); inside the smaller both
+match; on the MOS blocks, where the two tools differ by four decades, netgen matches at 0.98 of
+its 1 % while the kit fails at 1.02 of its 1.0001e-6 on a third device, named with both W and L.
+Each case is an edit script under `tests/faults/` applied to a copy of the source tree
+(`copy_tree`, `plant` in tests/common.tcl), whose driver runs `stackpad lvs` on the layout the
+intact tree drew; the port swap is `tests/faults/lvs_port_swap.tcl`.
+
 ## Kelvin-sense mux and scan register (issue 7)
 
 `mux/mux.spice` (one slice: transmission gate + drivers), `scan/scan.spice` (register cells;

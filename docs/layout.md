@@ -407,7 +407,13 @@ kit_lvs_problem	device mismatch: clamp: layout - | schematic RHIGH RG (w=0.5 l=3
 ```
 
 (`layout -` / `schematic -`: no counterpart; schematic names are upper case, KLayout's reader's.)
-`stackpad lvs` ends with `LVS failed (netgen)`, `(kit)` or `(netgen and kit)`. netgen's
+`stackpad lvs` ends with `LVS failed (netgen)`, `(kit)`, `(port order)` or the failing terms
+joined by `and` (issue 42: the port order is the third term, README "The LVS verdict has three
+terms"). A kit LVS difference names the primary parameters that differ with both values
+(`W layout 2000 schematic 2020.5 (+1.025 %)`); where changed sizes leave devices unpaired (KLayout
+pairs by connections and parameters), each unpaired schematic device is printed beside the
+unpaired layout device of its class whose parameters are nearest (`device mismatch, nearest
+unpaired layout device: ...`). netgen's
 property errors now name the devices too (`property error: layout sg13_hv_nmos:0 vs. schematic
 sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 (delta=10.5%, cutoff=1%)`).
 
