@@ -190,7 +190,7 @@ test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> ki
     set ap [string map {. \\.} [ring_ap nosub]]
     list $rc [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
         [regexp -line "^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \\S+ \\($ap\\) \\| schematic -\$" $t] \
-        [regexp -line "^kit_lvs_problem\tdevice \[a-z \]+: central: layout ptap1 \\S+ \\(\[^)\]*\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)\$" $t] \
+        [regexp -line "^kit_lvs_problem\tdevice \[a-z \]+: central: layout ptap1 \\S+ \\(\[^)\]*\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)(: \[^\\n\]*)?\$" $t] \
         [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout \S+\.SUB \| schematic -$} $t] \
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1 1}

@@ -197,7 +197,7 @@ test layout-bad-fault "unknown fault: clear error" -body {
 
 test layout-bad-target "unknown target: clear error" -body {
     lassign [sp_in bad lvs nothing.txt] rc out
-    list $rc [regexp {unknown layout target 'nothing.txt'} $out]
+    list $rc [regexp {unknown LVS block 'nothing.txt' \(allowed: a stack description \*.stack, clamp, dcpad, mux, scan, central\)} $out]
 } -result {1 1}
 
 test layout-no-layout "a check before the layout: clear error" -body {
