@@ -45,6 +45,10 @@ namespace eval ::sp::spec {
     variable OPEN_HEADER {kind id block view corner row measured limit best why fix attempts reach}
     variable BRIEF_HEADER {id kind item proof}
     variable KINDS {row part output sign-off fault next-round}
+    # the views a row line of spec/open.tsv and a result the checker takes
+    # may name; the central block's view 'central' is not one of them
+    # (issue 31): its rows are judged by central_signoff only
+    variable VIEWS {schematic extracted model}
 }
 
 # The rows of a tab-separated table with a header line ('#' lines and blank
@@ -103,6 +107,7 @@ proc ::sp::spec::read_table {file} {
 proc ::sp::spec::read_open {file table} {
     variable OPEN_HEADER
     variable KINDS
+    variable VIEWS
     set open [dict create]
     foreach {n r} [read_tsv $file $OPEN_HEADER] {
         dict set r line $n
@@ -115,8 +120,8 @@ proc ::sp::spec::read_open {file table} {
             if {![dict exists $table [dict get $r row]]} {
                 open_bad $file $n row [dict get $r row] "is not a row of the spec table (allowed: [join [dict keys $table] {, }])"
             }
-            if {[dict get $r view] ni {schematic extracted model}} {
-                open_bad $file $n view [dict get $r view] "(allowed: schematic, extracted, model)"
+            if {[dict get $r view] ni $VIEWS} {
+                open_bad $file $n view [dict get $r view] "(allowed: [join $VIEWS {, }])"
             }
             if {[dict get $r corner] ni [::sp::corners::names]} {
                 open_bad $file $n corner [dict get $r corner] "(allowed: [join [::sp::corners::names] {, }])"
@@ -323,8 +328,11 @@ proc ::sp::spec::same_figure {listed meas} {
     expr {abs($meas - $listed) <= 0.5*$q*(1.0 + 1e-9)}
 }
 
-# Results: list of {file rows}; '#' lines are comments.
-proc ::sp::spec::read_results {paths} {
+# Results: list of {file rows}; '#' lines are comments.  views: the views a
+# row may name (the checker's: VIEWS; a sign-off's verdict adds 'central').
+proc ::sp::spec::read_results {paths {views {}}} {
+    variable VIEWS
+    if {![llength $views]} { set views $VIEWS }
     set files {}
     foreach p $paths {
         if {[file isdirectory $p]} {
@@ -354,8 +362,8 @@ proc ::sp::spec::read_results {paths} {
             set r [split $line \t]
             if {[llength $r] != 6} { return -code error "$f: line $n: expected 6 columns" }
             lassign $r block view corner temp param meas
-            if {$view ni {schematic extracted model}} {
-                return -code error "$f: line $n: field 'view': '$view' (allowed: schematic, extracted, model)"
+            if {$view ni $views} {
+                return -code error "$f: line $n: field 'view': '$view' (allowed: [join $views {, }])"
             }
             if {![string is double -strict $meas]} {
                 return -code error "$f: line $n: field 'measured': '$meas' is not a number"
@@ -399,6 +407,15 @@ proc ::sp::spec::fresh {f} {
     expr {[file exists $f] && [stale $f] eq ""}
 }
 
+# The margin of figure meas against spec row s (a row of read_table), in the
+# row's unit, from the unrounded figure: limit - figure for a '<=' limit,
+# figure - limit for '>='; the row passes when it is >= 0.
+proc ::sp::spec::margin {s meas} {
+    set lim [dict get $s value]
+    if {[dict get $s op] eq "<="} { return [expr {$lim - $meas}] }
+    return [expr {$meas - $lim}]
+}
+
 # Returns {exitcode reporttext}; writes out.
 proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
     set table [read_table $specfile]
@@ -434,12 +451,7 @@ proc ::sp::spec::check {specfile out results require corners {openfile {}}} {
             }
             dict set have $key $file
             set s [dict get $table $param]
-            set lim [dict get $s value]
-            if {[dict get $s op] eq "<="} {
-                set margin [expr {$lim - $meas}]
-            } else {
-                set margin [expr {$meas - $lim}]
-            }
+            set margin [margin $s $meas]
             set pass [expr {$margin >= 0 ? "yes" : "no"}]
             set listed [dict exists $open $key]
             if {$openfile eq ""} {
@@ -599,4 +611,181 @@ proc ::sp::spec::release_refusals {openfile brieffile} {
         }
     }
     return $why
+}
+
+# ---------------------------------------------------------------- sign-off verdict (issue 42)
+# The spec rows a sign-off measured (signoff, clamp_signoff, mux_signoff,
+# central_signoff), judged as the checker judges a row: the unrounded
+# figure against the limit of spec/spec.tsv (::sp::spec::margin), a failing
+# row whose block, view, corner and row spec/open.tsv lists is a "listed
+# miss".  items: list of {file bench view corner}, the result files the
+# sign-off's benches write (<build>/results/<folder>/<bench>_<view>_<corner>.tsv).
+# A result that is missing, does not read (::sp::spec::read_results), is
+# stale (::sp::spec::stale), holds no row, lacks a row the spec table gives
+# its bench (column bench: stack/sp is stack_sp), holds a row of another
+# view or corner than its name, a row measured twice or a row that names no
+# spec row, is a failure with its own message, never a pass.
+# Prints the table (block view corner temp_c row figure unit limit margin
+# verdict) and a line per failing row; returns the rows that do not pass,
+# each a dict: block view corner temp row figure unit limit margin verdict
+# listed (1: on the list) name (what the row is) why (the message).
+proc ::sp::spec::verdict {items {specfile {}} {openfile {}}} {
+    variable VIEWS
+    set root [::sp::root]
+    if {$specfile eq ""} { set specfile [file join $root spec spec.tsv] }
+    if {$openfile eq ""} { set openfile [file join $root spec open.tsv] }
+    set table [read_table $specfile]
+    set open [read_open $openfile $table]
+    set oname [relname $openfile]
+    set out {}
+    set have [dict create]
+    foreach it $items {
+        lassign $it file bench view corner
+        set rows {}
+        set why {}
+        if {![file exists $file]} {
+            lassign [list "no result" "no result $file (its bench wrote none)"] tag why
+        } elseif {[catch {read_results [list $file] [concat $VIEWS central]} r]} {
+            lassign [list "unreadable result" "unreadable result: $r"] tag why
+        } elseif {[set st [stale $file]] ne ""} {
+            lassign [list "stale result" "stale result $file: $st (rerun its bench)"] tag why
+        } elseif {![llength [set rows [lindex $r 0 1]]]} {
+            lassign [list "no row" "result $file holds no row"] tag why
+        }
+        if {$why ne ""} {
+            lappend out [vrow - $view $corner - ($bench) - - - - "FAIL ($tag)" 0 "$bench $view $corner ($tag)" $why]
+            continue
+        }
+        set got {}
+        foreach row $rows {
+            lassign $row block v c temp param meas
+            set name "$block $v $c $param"
+            set key [list $block $v $c $param]
+            if {![dict exists $table $param]} {
+                lappend out [vrow $block $v $c $temp $param $meas - - - FAIL 0 $name \
+                    "names no row of the spec table ($file)"]
+                continue
+            }
+            set s [dict get $table $param]
+            set unit [dict get $s unit]
+            set lim [dict get $s limit]
+            if {$v ne $view || $c ne $corner} {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim - FAIL 0 $name \
+                    "a row of view $v corner $c in $file, whose name says view $view corner $corner"]
+                continue
+            }
+            if {[dict exists $have $key]} {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim - FAIL 0 $name \
+                    "measured twice ([dict get $have $key] and $file)"]
+                continue
+            }
+            dict set have $key $file
+            lappend got $param
+            set m [margin $s $meas]
+            set fig "[format %.6g $meas] $unit against $lim $unit (margin [format %.4g $m] $unit)"
+            if {$m >= 0} {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim $m pass 0 $name ""]
+            } elseif {[dict exists $open $key]} {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim $m "listed miss" 1 $name \
+                    "$fig, listed on $oname (line [dict get $open $key line])"]
+            } elseif {$v ni $VIEWS} {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim $m FAIL 0 $name \
+                    "$fig; not on $oname, which cannot list view '$v' (its row lines take [join $VIEWS {, }])"]
+            } else {
+                lappend out [vrow $block $v $c $temp $param $meas $unit $lim $m FAIL 0 $name \
+                    "$fig; not on $oname"]
+            }
+        }
+        set b0 [lindex $rows 0 0]
+        foreach id [bench_rows $table $bench] {
+            if {$id ni $got} {
+                lappend out [vrow $b0 $view $corner - $id - [dict get $table $id unit] [dict get $table $id limit] - \
+                    FAIL 0 "$b0 $view $corner $id" "result $file has no row $id (spec/spec.tsv gives it to bench $bench)"]
+            }
+        }
+    }
+    set fmt "%-10s %-10s %-6s %-6s %-12s %-12s %-5s %-8s %-10s %s"
+    if {![llength $items]} {
+        puts "sign-off verdict: no spec row measured (no bench)"
+    } else {
+        puts "sign-off verdict: [llength $out] row(s) from [llength $items] result(s), against [relname $specfile] and $oname"
+        puts [format $fmt block view corner temp_c row figure unit limit margin verdict]
+        foreach r $out {
+            set fig [dict get $r figure]
+            set mar [dict get $r margin]
+            if {[string is double -strict $fig]} { set fig [format %.6g $fig] }
+            if {[string is double -strict $mar]} { set mar [format %.4g $mar] }
+            puts [format $fmt [dict get $r block] [dict get $r view] [dict get $r corner] [dict get $r temp] \
+                [dict get $r row] $fig [dict get $r unit] [dict get $r limit] $mar [dict get $r verdict]]
+        }
+    }
+    set fails [lmap r $out {expr {[dict get $r verdict] eq "pass" ? [continue] : $r}}]
+    foreach r $fails {
+        puts "[expr {[dict get $r listed] ? {listed miss} : {FAIL}}] [dict get $r name]: [dict get $r why]"
+    }
+    return $fails
+}
+
+proc ::sp::spec::vrow {block view corner temp row figure unit limit margin verdict listed name why} {
+    dict create block $block view $view corner $corner temp $temp row $row figure $figure \
+        unit $unit limit $limit margin $margin verdict $verdict listed $listed name $name why $why
+}
+
+# The spec rows the table gives a bench (column bench "stack/sp": bench
+# stack_sp); {} for a bench the table does not name (clamp_hbm's hbm_peak
+# of the DC pad: the column names the stack's bench).
+proc ::sp::spec::bench_rows {table bench} {
+    set ids {}
+    dict for {id r} $table {
+        if {[string map {/ _} [dict get $r bench]] eq $bench} { lappend ids $id }
+    }
+    return $ids
+}
+
+# A path inside the repository as the repository names it (spec/open.tsv).
+proc ::sp::spec::relname {path} {
+    set root [file normalize [::sp::root]]
+    set p [file normalize $path]
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return $path
+}
+
+# The last line of a sign-off's verdict: how many rows fail and whether
+# spec/open.tsv lists each ("sign-off: 3 rows fail, all listed on
+# spec/open.tsv").  fails: what ::sp::spec::verdict returned.
+proc ::sp::spec::verdict_line {fails {openfile {}}} {
+    if {$openfile eq ""} { set openfile [file join [::sp::root] spec open.tsv] }
+    set oname [relname $openfile]
+    set n [llength $fails]
+    set nu [llength [lmap r $fails {expr {[dict get $r listed] ? [continue] : 1}}]]
+    set rows [expr {$n == 1 ? "1 row fails" : "$n rows fail"}]
+    if {!$n} { return "sign-off: 0 rows fail" }
+    if {!$nu} { return "sign-off: $rows, [expr {$n == 1 ? {listed} : {all listed}}] on $oname" }
+    return "sign-off: $rows, $nu not listed on $oname"
+}
+
+# The end of a sign-off: fails (the verdict's rows) and other (the
+# sign-off's own failures: a layout check, a bench).  With none of the
+# second and no failing row that spec/open.tsv does not list: okline (what
+# the sign-off proved; not printed otherwise), then the count line, and a
+# normal return.  Otherwise each of its own failures on stderr (the rows'
+# lines are the verdict's), the count line, and an error "<what> failed:
+# ..." naming each failing row that is not listed and each own failure.
+proc ::sp::spec::verdict_close {what fails other okline {openfile {}}} {
+    if {$openfile eq ""} { set openfile [file join [::sp::root] spec open.tsv] }
+    set unl [lmap r $fails {expr {[dict get $r listed] ? [continue] : [dict get $r name]}}]
+    if {![llength $unl] && ![llength $other]} {
+        if {$okline ne ""} { puts $okline }
+        puts [verdict_line $fails $openfile]
+        return
+    }
+    foreach f $other { puts stderr "  $f" }
+    puts [verdict_line $fails $openfile]
+    flush stdout
+    set msg {}
+    if {[llength $unl]} {
+        lappend msg "[llength $unl] row(s) fail and are not on [relname $openfile]: [join $unl {, }]"
+    }
+    if {[llength $other]} { lappend msg "[join $other {; }]" }
+    return -code error -errorcode {STACKPAD SIGNOFF} "$what failed: [join $msg {; }]"
 }
