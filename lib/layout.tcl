@@ -1068,19 +1068,89 @@ proc ::sp::cmd_pex {argv} {
     puts "extracted view: $p"
 }
 
-# Sign-off of one target: draw, DRC (full KLayout deck + Magic), LVS, guard
-# ring, extraction, the benches on the extracted view; report
-# build/stacks/<name>/layout/signoff.md.  Exit code non-zero when a check
-# (DRC, LVS, guard ring) fails; spec rows are judged by 'stackpad check'.
-proc ::sp::cmd_signoff {argv} {
-    set o [::sp::opts $argv [list form short corners {tt ss ff} benches $::sp::layout::STACK_BENCHES deck both run 1]]
-    if {[llength [dict get $o args]] != 1} {
-        return -code error "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
+# The options of a sign-off command (signoff, clamp_signoff, mux_signoff,
+# central_signoff), every one checked before anything is drawn, run or
+# deleted (issue 42).  defaults: option -> default value (::sp::opts: an
+# unknown option is refused, naming the allowed ones); allowed: option ->
+# {one WORDS} (one of them), {some WORDS} (a list of one or more of them,
+# each once) or {any WORDS} (a list of none or more, each once); the corners
+# are the ones lib/corners.tcl knows.  A refusal names the option, the
+# value and what is allowed.
+proc ::sp::layout::signoff_opts {argv defaults allowed} {
+    if {[catch {::sp::opts $argv $defaults} o]} {
+        return -code error -errorcode {STACKPAD INPUT} $o
     }
-    ::sp::flag $o run
+    dict for {k a} $allowed {
+        lassign $a how words
+        set v [dict get $o $k]
+        set ok [expr {![catch {llength $v} n]}]
+        if {$ok && $how ne "one"} {
+            # a list ("" or {} from a shell: none)
+            set v [lsearch -all -inline -not $v {}]
+            set n [llength $v]
+            dict set o $k $v
+        }
+        switch -- $how {
+            one {
+                if {$v ni $words} {
+                    return -code error -errorcode {STACKPAD INPUT} "-$k '$v' (allowed: [join $words {, }])"
+                }
+                continue
+            }
+            some { set what "one or more of [join $words {, }]"; if {$ok && !$n} { set ok 0 } }
+            any  { set what "none, or one or more of [join $words {, }]" }
+        }
+        set bad [expr {$ok ? [lmap x $v {expr {$x in $words ? [continue] : $x}}] : {}}]
+        if {$ok && [llength $bad]} {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "-$k '$v': '[lindex $bad 0]' (allowed: $what)"
+        }
+        if {$ok && [llength [lsort -unique $v]] != $n} {
+            return -code error -errorcode {STACKPAD INPUT} "-$k '$v' names one twice (allowed: $what, each once)"
+        }
+        if {!$ok} { return -code error -errorcode {STACKPAD INPUT} "-$k '$v' (allowed: $what)" }
+    }
+    return $o
+}
+
+# The result file of a bench, view and corner of a results folder (a stack
+# description's name: what ::sp::cmd_bench writes).
+proc ::sp::layout::result_file {folder bench view corner} {
+    file join [::sp::build] results $folder ${bench}_${view}_$corner.tsv
+}
+
+# The verdict's items (::sp::spec::verdict) of benches on views at corners,
+# from results folder folder.
+proc ::sp::layout::verdict_items {folder benches views corners} {
+    set items {}
+    foreach b $benches {
+        foreach v $views {
+            foreach c $corners { lappend items [list [result_file $folder $b $v $c] $b $v $c] }
+        }
+    }
+    return $items
+}
+
+# Sign-off of one target: draw, DRC (full KLayout deck + Magic), LVS, guard
+# ring, extraction, the benches on both views; report
+# build/stacks/<name>/layout/signoff.md; then the verdict of every spec row
+# the benches measured (::sp::spec::verdict: the table, judged against
+# spec/spec.tsv, listed misses from spec/open.tsv).  Exit code non-zero
+# when a check (DRC, LVS, guard ring) or a bench fails, or a row fails that
+# spec/open.tsv does not list.  Every option is checked before anything is
+# drawn, run or deleted.
+proc ::sp::cmd_signoff {argv} {
+    set o [::sp::layout::signoff_opts $argv \
+        [list form short corners {tt ss ff} benches $::sp::layout::STACK_BENCHES deck both run 1] \
+        [list form {one {short long}} corners [list some [::sp::corners::names]] \
+            benches [list any $::sp::layout::STACK_BENCHES] deck {one {full magic both}} run {one {0 1}}]]
+    if {[llength [dict get $o args]] != 1} {
+        return -code error -errorcode {STACKPAD INPUT} "usage: stackpad signoff TARGET \[-form short|long\] \[-corners C\] \[-benches B\] \[-deck full|magic|both\] \[-run 0|1\]"
+    }
     set src [lindex [dict get $o args] 0]
     set tg [::sp::layout::target $src]
     set name [dict get $tg name]
+    set corners [dict get $o corners]
     set t0 [clock seconds]
     set fails {}
     set rep {}
@@ -1117,36 +1187,34 @@ proc ::sp::cmd_signoff {argv} {
     }
     set info [::sp::layout::info_of $tg]
     # benches: extracted view, and the schematic view beside it
-    set rows {}
-    # (-benches "" or {} from a shell: none)
-    set benches [lsearch -all -inline -not [concat {*}[dict get $o benches]] {}]
+    # (-benches "" or {} from a shell: none; signoff_opts)
+    set benches [dict get $o benches]
     foreach b [expr {[dict get $o run] ? $benches : {}}] {
         foreach view {schematic extracted} {
             # the schematic view only where no fresh result is there (one
             # whose recorded inputs are all unchanged, ::sp::spec::fresh)
             if {$view eq "schematic"} {
                 set have 1
-                foreach c [dict get $o corners] {
-                    if {![::sp::spec::fresh [file join [::sp::build] results $name ${b}_schematic_$c.tsv]]} { set have 0 }
+                foreach c $corners {
+                    if {![::sp::spec::fresh [::sp::layout::result_file $name $b schematic $c]]} { set have 0 }
                 }
                 if {$have} continue
             }
-            if {[catch {::sp::cmd_bench [list $b $src -corners [dict get $o corners] -view $view -form [dict get $o form]]} msg]} {
+            if {[catch {::sp::cmd_bench [list $b $src -corners $corners -view $view -form [dict get $o form]]} msg]} {
                 lappend fails "bench $b $view: $msg"
             }
         }
     }
-    ::sp::layout::report $tg $info $rep [dict get $o corners] $benches $fails [expr {[clock seconds]-$t0}]
-    if {[llength $fails]} {
-        foreach f $fails { puts stderr "  $f" }
-        return -code error "signoff of $name failed ([llength $fails] item(s), see [file join [dict get $tg dir] signoff.md])"
-    }
-    puts "signoff $name: DRC clean, LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+    set vf [::sp::spec::verdict [::sp::layout::verdict_items $name $benches {schematic extracted} $corners]]
+    set rfails [lmap r $vf {expr {[dict get $r listed] ? [continue] : "row [dict get $r name]: [dict get $r why]"}}]
+    ::sp::layout::report $tg $info $rep $corners $benches [concat $fails $rfails] [expr {[clock seconds]-$t0}]
+    ::sp::spec::verdict_close "signoff of $name" $vf $fails \
+        "signoff $name: DRC clean, LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
 }
 
 # Results of one bench/view/corner as a dict param -> value ({} if missing).
 proc ::sp::layout::results {name bench view corner} {
-    set f [file join [::sp::build] results $name ${bench}_${view}_$corner.tsv]
+    set f [result_file $name $bench $view $corner]
     set r [dict create]
     if {![file exists $f]} { return $r }
     set fh [open $f r]; set t [read $fh]; close $fh

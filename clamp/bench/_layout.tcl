@@ -12,10 +12,12 @@
 #        netgen with the kit setup against clamp/clamp.spice, comp.out judged
 #        by ::sp::layout::judge_comp (final result, property errors, pins).
 #        Report <dir>/signoff.txt; exit 1 on any DRC error or LVS failure.
-#   tclsh stackpad clamp_signoff [-form short|long] [-corners C]
+#   tclsh stackpad clamp_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
 #        clamp_layout, then the clamp benches (clamp_leak, clamp_ftrig,
-#        clamp_hbm) on the extracted view; figures against the schematic view
-#        appended to signoff.txt.
+#        clamp_tlp, clamp_hbm) on both views; figures against the schematic
+#        view appended to signoff.txt; the table of the spec rows measured
+#        (::sp::spec::verdict), non-zero on a failing row spec/open.tsv does
+#        not list.
 # Planted faults (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
 # instead of 100 -> LVS must report the property error (w 1800u vs 2000u);
 # rnolayers = the GDS of XR16 without nSD and EXTBlock (below).
@@ -361,14 +363,32 @@ proc ::sp::cmd_clamp_layout {argv} {
 }
 
 # The layout, then the clamp benches on the extracted view (and the
-# schematic view beside it); pre/post figures appended to signoff.txt.
-# -run 0: no layout and no bench, only the pre/post rows of the results the
-# job pool's clamp jobs wrote (measure runs the layout and every bench,
-# view and corner as jobs of their own, then this).
+# schematic view beside it); pre/post figures appended to signoff.txt; then
+# the verdict of every spec row the row benches measured on both views
+# (::sp::spec::verdict; clamp_tlp has no spec row).  Every option is
+# checked before anything is drawn, run or deleted.
+# -run 0: no layout and no bench, only the pre/post rows and the verdict of
+# the results the job pool's clamp jobs wrote (measure runs the layout and
+# every bench, view and corner as jobs of their own, then this); the
+# layout's own verdict is then clamp_layout's (its exit code, signoff.txt).
+namespace eval ::sp::cllay {
+    variable BENCHES {clamp_leak clamp_ftrig clamp_tlp clamp_hbm}
+    # the benches that measure spec rows (clamp_leak, clamp_ftrig: block
+    # clamp; clamp_hbm: hbm_peak of the protected DC pad, block dcpad)
+    variable ROW_BENCHES {clamp_leak clamp_ftrig clamp_hbm}
+}
 proc ::sp::cmd_clamp_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff} benches {clamp_leak clamp_ftrig clamp_tlp clamp_hbm} run 1}]
+    variable ::sp::cllay::BENCHES
+    variable ::sp::cllay::ROW_BENCHES
+    set o [::sp::layout::signoff_opts $argv [list form short corners {tt ss ff} benches $BENCHES run 1] \
+        [list form {one {short long}} corners [list some [::sp::corners::names]] \
+            benches [list any $BENCHES] run {one {0 1}}]]
+    if {[llength [dict get $o args]]} {
+        return -code error -errorcode {STACKPAD INPUT} "clamp_signoff takes no arguments (given: [dict get $o args])"
+    }
     set form [dict get $o form]
-    set run [::sp::flag $o run]
+    set run [dict get $o run]
+    set corners [dict get $o corners]
     set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
     set fails {}
     if {$run && [catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
@@ -383,12 +403,12 @@ proc ::sp::cmd_clamp_signoff {argv} {
     set rows {}
     foreach b [dict get $o benches] {
         foreach view [expr {$run ? {schematic extracted} : {}}] {
-            if {[catch {::sp::cmd_bench [list $b $s4 -corners [dict get $o corners] -view $view -form $form]} msg]} {
+            if {[catch {::sp::cmd_bench [list $b $s4 -corners $corners -view $view -form $form]} msg]} {
                 lappend fails "$b $view: $msg"
                 continue
             }
         }
-        foreach c [dict get $o corners] {
+        foreach c $corners {
             set s [::sp::layout::results [::sp::cllay::block $b] $b schematic $c]
             set e [::sp::layout::results [::sp::cllay::block $b] $b extracted $c]
             dict for {p v} $e {
@@ -401,14 +421,22 @@ proc ::sp::cmd_clamp_signoff {argv} {
             }
         }
     }
+    foreach r $rows { puts $r }
+    set rb [lmap b [dict get $o benches] {expr {$b in $ROW_BENCHES ? $b : [continue]}}]
+    set vf [::sp::spec::verdict [concat {*}[lmap b $rb {
+        ::sp::layout::verdict_items [::sp::cllay::block $b] [list $b] {schematic extracted} $corners}]]]
     set f [file join [dict get [::sp::cllay::target] dir] signoff.txt]
+    file mkdir [file dirname $f]
     set fh [open $f a]
     foreach r $rows { puts $fh $r }
     foreach x $fails { puts $fh "failure\t$x" }
+    foreach r $vf {
+        puts $fh "[expr {[dict get $r listed] ? {listed_miss} : {failure}}]\trow [dict get $r name]: [dict get $r why]"
+    }
     close $fh
-    foreach r $rows { puts $r }
-    if {[llength $fails]} { return -code error "clamp sign-off: [join $fails {; }]" }
-    puts "clamp signoff: DRC clean, LVS match, benches on the extracted view ($f)"
+    ::sp::spec::verdict_close "clamp sign-off" $vf $fails [expr {$run
+        ? "clamp signoff: DRC clean, LVS match, benches on the extracted view ($f)"
+        : "clamp signoff -run 0: the rows of the results the clamp's bench jobs wrote; the layout's verdict is clamp_layout's ($f)"}]
 }
 
 # results folder (block name) of a clamp bench: the stack file's name
@@ -1111,3 +1139,4 @@ proc ::sp::cmd_central_pex {argv} {
     if {[llength $argv]} { return -code error -errorcode {STACKPAD INPUT} "central_pex takes no arguments (given: $argv)" }
     foreach l [::sp::cllay::central_pex] { puts $l }
 }
+

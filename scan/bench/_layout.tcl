@@ -3,9 +3,10 @@
 #
 #   tclsh stackpad scan_layout [-fault short_data] [-drc 0|1]   register sp_scan<N>
 #   tclsh stackpad mux_layout                        one mux slice sp_mux
-#   tclsh stackpad mux_signoff [-form short|long] [-corners C]
+#   tclsh stackpad mux_signoff [-form short|long] [-corners C] [-run 0|1]
 #        both layouts, then mux_ron / mux_off (three corners) and the pattern
-#        test (tt; long form: the corners) on the extracted view
+#        test (tt; long form: the corners) on the extracted view, then the
+#        table of the spec rows measured (::sp::spec::verdict)
 #
 # Each layout command: Magic generator (scan/magic/rowcells.tcl + register.tcl
 # or mux/magic/slice.tcl; kit layer types, no kit cell) -> GDS, PNG; Magic
@@ -143,23 +144,42 @@ proc ::sp::mxlay::cmd {block argv} {
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }
 proc ::sp::cmd_mux_layout {argv} { ::sp::mxlay::cmd mux $argv }
 
-# Both layouts, then the benches on the extracted view.
+# Both layouts, then the benches on the extracted view (mux_ron, mux_off at
+# the corners; the pattern test at tt, long form: the corners), then the
+# verdict of every spec row mux_ron and mux_off measured there
+# (::sp::spec::verdict; the pattern test has no spec row, its bench fails
+# on a failed check).  Every option is checked before anything is drawn,
+# run or deleted.  -run 0: no layout and no bench, the verdict of the
+# results there (the layouts' and the pattern test's verdicts are then
+# their own commands').
 proc ::sp::cmd_mux_signoff {argv} {
-    set o [::sp::opts $argv {form short corners {tt ss ff}}]
+    set o [::sp::layout::signoff_opts $argv {form short corners {tt ss ff} run 1} \
+        [list form {one {short long}} corners [list some [::sp::corners::names]] run {one {0 1}}]]
+    if {[llength [dict get $o args]]} {
+        return -code error -errorcode {STACKPAD INPUT} "mux_signoff takes no arguments (given: [dict get $o args])"
+    }
     set form [dict get $o form]
+    set corners [dict get $o corners]
+    set run [dict get $o run]
     set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
     set fails {}
-    foreach b {mux scan} {
-        if {[catch {::sp::mxlay::cmd $b {}} msg]} { lappend fails $msg }
-    }
-    foreach b {mux_ron mux_off} {
-        if {[catch {::sp::cmd_bench [list $b $s4 -corners [dict get $o corners] -view extracted -form $form]} msg]} {
-            lappend fails "$b extracted: $msg"
+    if {$run} {
+        foreach b {mux scan} {
+            if {[catch {::sp::mxlay::cmd $b {}} msg]} { lappend fails $msg }
+        }
+        foreach b {mux_ron mux_off} {
+            if {[catch {::sp::cmd_bench [list $b $s4 -corners $corners -view extracted -form $form]} msg]} {
+                lappend fails "$b extracted: $msg"
+            }
+        }
+        set pc [expr {$form eq "long" ? $corners : {tt}}]
+        if {[catch {::sp::cmd_bench [list scan_pattern $s4 -corners $pc -view extracted -form $form]} msg]} {
+            lappend fails "scan_pattern extracted: $msg"
         }
     }
-    set pc [expr {$form eq "long" ? [dict get $o corners] : {tt}}]
-    if {[catch {::sp::cmd_bench [list scan_pattern $s4 -corners $pc -view extracted -form $form]} msg]} {
-        lappend fails "scan_pattern extracted: $msg"
-    }
-    if {[llength $fails]} { return -code error "mux/scan sign-off: [join $fails {; }]" }
+    set vf [::sp::spec::verdict [::sp::layout::verdict_items [dict get [::sp::input::read_stack $s4] name] \
+        {mux_ron mux_off} extracted $corners]]
+    ::sp::spec::verdict_close "mux/scan sign-off" $vf $fails [expr {$run
+        ? "mux/scan signoff: both layouts DRC clean, LVS match (netgen and kit); the pattern test passes on the extracted view"
+        : "mux/scan signoff -run 0: the rows of the results there; the layouts' and the pattern test's verdicts are their own commands'"}]
 }
