@@ -18,6 +18,9 @@
 #        view appended to signoff.txt; the table of the spec rows measured
 #        (::sp::spec::verdict), non-zero on a failing row spec/open.tsv does
 #        not list.
+#   tclsh stackpad central_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
+#        central_layout, central_pex, benches on view 'central', the table of
+#        their spec rows (below).
 # Planted faults (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
 # instead of 100 -> LVS must report the property error (w 1800u vs 2000u);
 # rnolayers = the GDS of XR16 without nSD and EXTBlock (below).
@@ -1140,3 +1143,52 @@ proc ::sp::cmd_central_pex {argv} {
     foreach l [::sp::cllay::central_pex] { puts $l }
 }
 
+# ---------------------------------------------------------------- central block: sign-off
+# tclsh stackpad central_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
+#   central_layout, central_pex, then each bench of -benches (default
+#   stack_sp and clamp_leak) on view 'central' at the corners, then the
+#   verdict of the spec rows they measured against spec/spec.tsv
+#   (::sp::spec::verdict).  spec/open.tsv cannot list a row of view
+#   'central' (its row lines take schematic, extracted, model), so a failing
+#   row here is an unlisted failure and the command exits non-zero, naming
+#   it.  Every option is checked before anything is drawn, run or deleted.
+#   -run 0: no layout and no bench, the verdict of the results there.  Not
+#   a job of 'measure' (the checker does not take view 'central').
+namespace eval ::sp::cllay {
+    # the benches that run on view central and measure spec rows
+    variable CENTRAL_BENCHES {stack_sp stack_leak stack_hbm stack_harm clamp_leak clamp_ftrig clamp_hbm}
+}
+proc ::sp::cmd_central_signoff {argv} {
+    variable ::sp::cllay::CENTRAL_BENCHES
+    set o [::sp::layout::signoff_opts $argv {form short corners {tt ss ff} benches {stack_sp clamp_leak} run 1} \
+        [list form {one {short long}} corners [list some [::sp::corners::names]] \
+            benches [list any $CENTRAL_BENCHES] run {one {0 1}}]]
+    if {[llength [dict get $o args]]} {
+        return -code error -errorcode {STACKPAD INPUT} "central_signoff takes no arguments (given: [dict get $o args])"
+    }
+    set corners [dict get $o corners]
+    set benches [dict get $o benches]
+    set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
+    set name [dict get [::sp::input::read_stack $s4] name]
+    set items [::sp::layout::verdict_items $name $benches central $corners]
+    set fails {}
+    if {[dict get $o run]} {
+        # the rows are measured again: an earlier run's results go first (a
+        # failed layout or extraction leaves none to judge)
+        foreach it $items { file delete -force [lindex $it 0] [lindex $it 0].inputs }
+        if {[catch {::sp::cmd_central_layout {}} msg]} { lappend fails "central_layout: $msg" }
+        if {[catch {::sp::cmd_central_pex {}} msg]} {
+            lappend fails "central_pex: $msg (no bench run)"
+        } else {
+            foreach b $benches {
+                if {[catch {::sp::cmd_bench [list $b $s4 -corners $corners -view central -form [dict get $o form]]} msg]} {
+                    lappend fails "$b central: $msg"
+                }
+            }
+        }
+    }
+    set vf [::sp::spec::verdict $items]
+    ::sp::spec::verdict_close "central block sign-off" $vf $fails [expr {[dict get $o run]
+        ? "central signoff: DRC clean, netgen and kit LVS match, guard ring and discharge path proven, extracted view [file join [::sp::build] central central.ext.spice]"
+        : "central signoff -run 0: the rows of the results on view central; the layout's verdict is central_layout's"}]
+}
