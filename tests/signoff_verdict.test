@@ -210,7 +210,6 @@ proc plant_mux {{override {}}} {
             set k [list mux extracted $c $row]
             dict set fig $row [expr {[dict exists $override $k] ? [dict get $override $k] : [dict exists $L $k] ? [dict get $L $k] : $v}]
         }
-        set temp [dict get [::sp::corners::get $c] temp]
         plant s4x4 mux_ron extracted $c [list [list mux extracted $c 27 mux_ron [dict get $fig mux_ron]]]
         plant s4x4 mux_off extracted $c [list [list mux extracted $c 27 mux_off [dict get $fig mux_off]] \
             [list mux extracted $c 125 mux_off_125 [dict get $fig mux_off_125]]]
@@ -240,6 +239,32 @@ test mux-signoff-missing "mux_signoff -run 0: a missing result fails, named" -bo
     lassign [run_sp mux_signoff -run 0] rc out
     list $rc [regexp {not on spec/open.tsv: mux_off extracted tt \(no result\)\n} $out]
 } -result {1 1}
+
+# clamp_signoff -run 0 (measure's clamp report job): clamp_leak and
+# clamp_ftrig of block clamp, clamp_hbm's hbm_peak of block dcpad, both views
+proc plant_clamp {{override {}}} {
+    foreach v {schematic extracted} {
+        foreach c {tt ss ff} {
+            set temp [dict get [::sp::corners::get $c] temp]
+            foreach {b block row x} {clamp_leak clamp clamp_leak 0.2 clamp_ftrig clamp clamp_ftrig 1.3 clamp_hbm dcpad hbm_peak 7} {
+                set k [list $block $v $c $row]
+                if {[dict exists $override $k]} { set x [dict get $override $k] }
+                plant s4x4 $b $v $c [list [list $block $v $c [expr {$b eq "clamp_leak" ? 27 : $temp}] $row $x]]
+            }
+        }
+    }
+}
+
+test clamp-signoff "clamp_signoff -run 0: 18 rows pass, exit 0; clamp_ftrig above 10 uA at one corner of the extracted view: exit 1, named, in signoff.txt" -body {
+    plant_clamp
+    lassign [run_sp clamp_signoff -run 0 -benches {clamp_leak clamp_ftrig clamp_hbm}] rc1 out1
+    plant_clamp {{clamp extracted ss clamp_ftrig} 12.5}
+    lassign [run_sp clamp_signoff -run 0] rc2 out2
+    set txt [::sp::sim::readfile [file join $env(STACKPAD_BUILD) clamp layout signoff.txt]]
+    list $rc1 [regexp {sign-off verdict: 18 row\(s\) from 18 result\(s\)} $out1] [last_line $out1] \
+        $rc2 [regexp {clamp sign-off failed: 1 row\(s\) fail and are not on spec/open.tsv: clamp extracted ss clamp_ftrig\n} $out2] \
+        [regexp -line {^failure\trow clamp extracted ss clamp_ftrig: 12.5 uA against <=10 uA} $txt]
+} -result {0 1 {sign-off: 0 rows fail} 1 1 1}
 
 # signoff STACK -run 0 (measure's report job): the layout job's verdicts
 # (signoff_checks.tsv) and its generator's layout info are planted in their
