@@ -27,8 +27,9 @@ command (`bench stack_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff"`, `s
 `clamp_signoff ...`, `model ...`) in a process of its own with its run folders and its log
 `build/jobs/<id>.log`; a stack's layout sign-off (layout, DRC, LVS, guard ring, extraction:
 `signoff STACK -benches ""`) runs first, then each extracted bench and corner, then its report
-(`signoff STACK -run 0`, from the verdicts the layout job kept and the results); the clamp's
-layout, each clamp bench per view and corner, then its pre/post rows (`clamp_signoff -run 0`); the mux slice's and the scan register's layouts, then their extracted benches;
+(`signoff STACK -run 0`, from the verdicts the layout job kept and the results, with the table of
+its spec rows: below, "Layout and sign-off"); the clamp's
+layout, each clamp bench per view and corner, then its pre/post rows and its rows' table (`clamp_signoff -run 0`); the mux slice's and the scan register's layouts, then their extracted benches;
 the 4x4's and the clamp's layout after the central block (which redraws their layout folders),
 the views after their model and the comparison. One line per job as it starts and ends (`measure [ 12/23] RF1 s4x4 stack_hbm
 schematic tt ss ff   41 s  ok  (11 left, 300 s elapsed)`); a failed job names its log, the jobs
@@ -103,7 +104,7 @@ three recorded attempts or without its best figure; it names every line that sta
 Everything runs through one Tcl driver, `tclsh stackpad COMMAND` (`tclsh stackpad help`):
 `doctor [kit|tools]`, `validate`, `netlist`, `bench`, `check`, `compare`, `model`, `views`, the layout
 commands (`layout`, `drc`, `lvs`, `guard`, `pex`, `signoff`, `clamp_layout`, `clamp_signoff`,
-`central_layout`, `central_pex`, `dcpad_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
+`central_layout`, `central_pex`, `central_signoff`, `dcpad_layout`, `mux_layout`, `scan_layout`, `mux_signoff`), `measure` and `all`. Products go to `build/`
 (or `$STACKPAD_BUILD`); nothing in `build/` is committed.
 
 ## Inputs
@@ -308,10 +309,35 @@ Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.e
 views and `wire` (each string's wiring R and C from the extraction, with the hand figure from the
 kit's sheet and cut resistances: `build/stacks/<name>/layout/wire.tsv`; issue 15, docs/layout.md
 'Wiring and extraction'), and writes `signoff.md` (cell areas, wiring per string, pre/post table
-and figure). After every block's Magic `gds write` (stack, mux, scan,
+and figure, failures). After every block's Magic `gds write` (stack, mux, scan,
 clamp, central) the GDS step `layout/rhigh_implants.py` adds the nSD and EXTBlock that Magic
 leaves off the rhigh resistors (docs/layout.md, "Resistors as fabricated"). `make` and `make test` sign off every stack of the tile plan. Conventions, the HBM metal rule,
 the extracted view and the planted faults: `docs/layout.md`.
+
+**The sign-off's verdict (issue 42).** `signoff`, `clamp_signoff`, `mux_signoff` and
+`central_signoff` end with a table of every spec row their benches measured (`block view corner
+temp_c row figure unit limit margin verdict`; `::sp::spec::verdict`, lib/spec.tcl): the unrounded
+figure against `spec/spec.tsv`, the margin signed as in the checker's report, a failing row that
+`spec/open.tsv` lists marked `listed miss`; a missing, unreadable, stale or incomplete result fails
+with its own message. A failing row the list does not list, or a failed check or bench, ends the
+command non-zero, naming each, without the line of what it proved (`signoff s4x4: DRC clean, ...`).
+The last line counts the failing rows (`sign-off: 8 rows fail, all listed on spec/open.tsv`;
+`sign-off: 0 rows fail`). Rows judged: `signoff` the four row benches on both views;
+`clamp_signoff` clamp_leak, clamp_ftrig, clamp_hbm on both views (clamp_tlp has no row);
+`mux_signoff` mux_ron and mux_off on the extracted view. `-run 0` (measure's report jobs) runs no
+layout and no bench and judges the results there. Every option is checked before anything is
+drawn, run or deleted (`-form`, `-corners`, `-benches`, `-run`, `-deck`, unknown options), and a
+refusal names the option, the value and what is allowed (`stackpad signoff: -form 'medium'
+(allowed: short, long)`). `central_signoff [-form F] [-corners C] [-benches B] [-run 0|1]` runs
+`central_layout`, `central_pex`, then `stack_sp` and `clamp_leak` (default) on view `central` and
+prints the same table; `spec/open.tsv` cannot list view `central`, so a failing row there (today
+cpad_2g4 at every corner, rl_5g at tt and ss; docs/layout.md "Central block: extracted view")
+fails the command, which says so; it is not a job of `measure`. tests/signoff_verdict.test plants
+results with real input records and runs the report steps and the refusals (no layout, no bench;
+about 3 s). Run after this change: `STACKPAD_JOBS=2 tclsh stackpad measure -form short`, 103
+jobs, 30 min 2 s, exit 0 (check: 185 rows, 46 listed, 0 failing or missing); its report jobs end
+`sign-off: 8 rows fail, all listed on spec/open.tsv` (s4x4), 4 (s3x3), 15 (s12x12, s16x16) and
+`sign-off: 0 rows fail` (clamp).
 
 ## Kelvin-sense mux and scan register (issue 7)
 
@@ -323,8 +349,8 @@ the N-bit register `sp_scan<N>`, N = max(8, pads in the tile plan), is written b
 check), `scan_standby` (standby report for the tile row), `scan_hold`; reports in
 `build/report/mux/`, `build/report/scan/`. Layout: `tclsh stackpad mux_layout|scan_layout`
 (Magic generators `mux/magic/`, `scan/magic/`; full KLayout deck + Magic DRC, netgen and kit LVS,
-extraction -> `-view extracted`), `tclsh stackpad mux_signoff` (both + the benches on the
-extracted view). Sizing, results, spec problems: `docs/mux-review.md`.
+extraction -> `-view extracted`), `tclsh stackpad mux_signoff [-form F] [-corners C] [-run 0|1]`
+(both + the benches on the extracted view, then the table of their spec rows as above). Sizing, results, spec problems: `docs/mux-review.md`.
 
 ## Behavioural model and views (issue 6)
 

@@ -1027,7 +1027,12 @@ report: +2 kV 11.01 / 10.88 / 11.10 V, -2 kV -1.21 / -1.08 / -1.29 V at tt / ss 
 0.01 V of the extracted view's bench with its two 0.2 ohm buses: the positive peak is the
 pad-end tub's breakdown straight into SUB, 0.61-0.65 A of the 1.29 A.) These block results carry the view name
 `central`, which the spec checker and `spec/open.tsv` do not know yet: `measure` does not run
-them (issue 31's remaining step).
+them (issue 31's remaining step). `tclsh stackpad central_signoff` (issue 42) runs the block's
+layout, its extraction, `stack_sp` and `clamp_leak` on view `central` and judges their rows
+against `spec/spec.tsv`; run once on 2026-12-17 in a fresh build folder (2 min 56 s): cpad_2g4 239.756 /
+238.944 / 226.506 fF and rl_5g 14.6631 / 14.6933 / 15.1397 dB at tt / ss / ff, clamp_leak
+0.1677 / 0.02891 / 1.162 nA: five rows fail, none of which the list can carry, so the command
+exits 1 naming them.
 
 **The zap path through the clamp** (issue 31, item 3; a report, not a row): `clamp_hbm` on the
 extracted view zaps the RF pad's 4x4 to VSS with RET on VDD through the clamp's extracted view,
