@@ -26,6 +26,14 @@
 *                            -40..125 C, per finger w x l, m = fingers.
 *       n-well/p-sub       : ddnwpsub (diodes.lib), fitted for reverse bias.
 *
+* The hot bound (issue 43, design review g, stack/bench/tub.tcl): every tub
+* of sections esd, rf, rf_ddnw and dc has a linear capacitor C_hot from its
+* cathode to SUB, spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k, zero unless a
+* bench sets the three parameters after loading the section: stack_sp above
+* 27 C lifts each tub's capacitance from the kit model's own at that
+* temperature to the bound (each capacitance term at 27 C raised to its value
+* with a built-in potential of zero); its conduction stays the kit's.
+*
 * Every section needs the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
 * section) loaded by the bench.  Pins: A anode (p+), C cathode (n-well), SUB.
 * Parameters (um, um^2): nf fingers, w finger width, l finger length,
@@ -37,6 +45,7 @@
 * ac=value: as extracted here (DC and AC); raised to 100 kOhm in the leak section
 * and, for DC only, to 10 ohm in the rf section (see there).
 .param spd_rmin=0
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl esd
 
 .lib rf
@@ -56,6 +65,7 @@
 * largest metal current (about 110 nA, 15 tubs) drops 1.1 uV on it.  The AC
 * (S-parameter) analysis uses each resistor's extracted value (ac=).
 .param spd_rmin=10
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl rf
 
 .lib rf_ddnw
@@ -63,6 +73,7 @@
 * section rf with the tub junction of section leak (ddnwpsub, w/l = tub):
 * the S-parameter bench's variant (design review g); DC floor as in rf.
 .param spd_rmin=10
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl rf_ddnw
 
 .lib dc
@@ -81,6 +92,7 @@
 * for the operating point for the same reason (see stack/bench/harm.tcl).
 * Transients use section esd (the metal as extracted).
 .param spd_rmin=100
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl dc
 
 .lib esd_junctions
@@ -88,6 +100,7 @@
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_pnw
 * The same two junctions apart, for the extracted view (issue 5,
 * docs/layout.md): one spd_pn per extracted p+ finger (each at its own node
@@ -98,6 +111,7 @@ D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
 .subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
 .endl esd_junctions
 
@@ -107,12 +121,14 @@ D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_pnw
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
 .subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
 .endl esd_junctions_ddnw
 

@@ -3,7 +3,9 @@
 # Four zaps:
 #   dcpad +2 kV : pad -> p+/n-well diode -> VDD bus -> clamp -> VSS bus -> ground
 #   dcpad -2 kV : ground (VSS) -> n+/p-sub diode -> pad
-#   stack +/-2 kV: the RF pad: pad -> the stack d (RET on the VDD bus) -> clamp
+#   stack +/-2 kV: the RF pad: pad -> the stack d (RET on the VDD bus) -> clamp;
+#                 the stack's tubs without breakdown, as its HBM row has them
+#                 (issue 43: the breakdown that gives the higher peak)
 # VDD and VSS unpowered: VSS is the grounded return, VDD floats.  HBM network
 # the one network ::sp::hbm (lib/hbm.tcl), from 0 V everywhere (uic).  Bus metal 0.2 ohm
 # each way (wire estimate, lib.tcl).
@@ -67,6 +69,10 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             # junction of the stack (RET on VDD, SUB = VSS)
             set tubs [expr {$kind eq "stack" ? [::sp::clamp::tub_vecs $d $t $view] : {}}]
             if {[llength $tubs]} { lappend lines "save all [join [dict values $tubs]]" }
+            # the stack's tubs as the stack's HBM row has them (issue 43):
+            # without breakdown, the bound that gives the higher peak
+            # (::sp::stackb::tub_nobv, stack/bench/hbm.tcl)
+            if {$kind eq "stack"} { lappend lines [::sp::stackb::tub_nobv] }
             lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop $gate [expr {!$inblock}]]
             if {$kind eq "stack"} {
                 # where the current flows: the zap's into the pad, beside the

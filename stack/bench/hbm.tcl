@@ -11,7 +11,8 @@
 #   carries the positive one.  The SUB = RET case (n-well/p-sub junction of
 #   the pad's tub conducts) is run too and written to the report only.
 # Figures: hbm_peak = max |V(pad) - V(RET)| over both polarities at 2 kV
-#   (spec row).  Report (build/stacks/<name>/hbm_<view>_<corner>/report.txt):
+#   (spec row), the larger of the zaps with the bound's tubs (no breakdown:
+#   ::sp::stackb::tub_nobv, issue 43) and with the kit's dsub_2kv_mod.  Report (build/stacks/<name>/hbm_<view>_<corner>/report.txt):
 #   peak current, peak voltage per polarity, peak current and dissipated
 #   energy of every junction of the stack (esd model section).
 # short form: 2 kV, both polarities (on an extracted view without the
@@ -29,11 +30,12 @@ proc ::sp::stackb::hbm_source {{net {}}} {
 # One HBM deck: zaps at the voltages vlist (signed, V); sub is 'float' or
 # 'ret'.  Returns a list of dicts: vz vpk (V, signed extreme of V(pad)) ipk
 # (A, signed extreme) dev (dict name -> {ipk_A energy_J}).
-proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}} {
+proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}} {tub bound}} {
     set T $::sp::hbm::T
     set name [dict get $d name]
     set c [::sp::corners::get $corner]
-    set lines [list "* HBM zap of stack $name, corner $corner, [dict get $c temp] C, view $view, SUB $sub"]
+    if {$tub ni {kit bound}} { return -code error "hbm_run: tub '$tub' (allowed: kit, bound)" }
+    set lines [list "* HBM zap of stack $name, corner $corner, [dict get $c temp] C, view $view, SUB $sub, tubs: [expr {$tub eq {kit} ? {the kit's dsub_2kv_mod} : {dsub_2kv_mod without breakdown (the bound)}}]"]
     lappend lines {*}[preamble $d $corner $view esd]
     lappend lines ".param vz=1000" [hbm_source $net] [::sp::ports::inst Xdut $name stack {PAD pad SENSE sense RET ret SUB sub}] "Vret ret 0 0"
     if {$sub eq "float"} {
@@ -50,7 +52,9 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
     }
     lappend lines $save ".options reltol=1e-4" ".control"
     foreach v $vlist {
-        lappend lines "alterparam vz=$v" "reset" "tran 0.05n $T uic" \
+        lappend lines "alterparam vz=$v" "reset"
+        if {$tub eq "bound"} { lappend lines [tub_nobv] }
+        lappend lines "tran 0.05n $T uic" \
             "meas tran vmax max v(pad)" "meas tran vmin min v(pad)" \
             "meas tran imax max i(vhbmz)" "meas tran imin min i(vhbmz)" \
             "echo ZAP $v \$&vmax \$&vmin \$&imax \$&imin >> $tag.rows"
@@ -85,6 +89,29 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
         lappend out $r
     }
     return $out
+}
+
+# The tubs of the HBM row (issue 43, design review g).  The kit has two
+# models of the n-well/p-sub junction: dsub_2kv_mod (sg13g2_esd.lib) breaks
+# down at bv = 10 V (ibv 1e-19 A), ddnwpsub (diodes.lib, documented and
+# fitted) at its n-well/p-well edge at 13.54 V (bottom 94.7 V).  A tub that
+# breaks down diverts zap current past the string (with SUB floating, into
+# SUB and on through the other tubs' forward junctions), so the higher peak
+# comes with the later breakdown.  ddnwpsub does not run the zap: its corner
+# element (doutcapcorner_mod, sidewall capacitance only) stops ngspice's
+# transient ("timestep too small") the moment a tub is forward biased past
+# fcs x php = 0.5 x 0.51 V (tests/hbm_tub.test shows it on one tub), which a
+# floating SUB does within 54 ps of the zap; no integration method, step,
+# gmin or series resistance moves it (design review g).  The row is
+# therefore judged by a bound: the zap with every tub as dsub_2kv_mod
+# without breakdown (bv raised to BV_OFF by altermod in the deck; the kit's
+# file is not touched), whose peak is not below that of any tub that breaks
+# down later than the pad reaches; the kit's dsub_2kv_mod figure is written
+# beside it, and a bound below it is an error.
+namespace eval ::sp::stackb { variable BV_OFF 1000 }
+proc ::sp::stackb::tub_nobv {} {
+    variable BV_OFF
+    return "altermod dsub_2kv_mod bv=$BV_OFF"
 }
 
 # The zap voltage (V, signed as pol) at which the peak |V(pad)| reaches lim:
@@ -148,8 +175,10 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     set lim [dict get [dict get [::sp::spec::read_table [file join [::sp::root] spec spec.tsv]] hbm_peak] value]
     # per-junction currents and energies need the schematic's device names
     set withdev [expr {$view eq "schematic"}]
+    # the row's zaps with the bound's tubs, the kit's dsub_2kv_mod beside them
     set zaps [::sp::stackb::hbm_run $d $corner $view $dir hbm {2000 -2000} float $withdev]
-    set zret [::sp::stackb::hbm_run $d $corner $view $dir hbm_subret {2000 -2000} ret 0]
+    set zkit [::sp::stackb::hbm_run $d $corner $view $dir hbm_kit {2000 -2000} float 0 {} kit]
+    set zret [::sp::stackb::hbm_run $d $corner $view $dir hbm_subret {2000 -2000} ret 0 {} kit]
     set peak 0.0; set wpol 1
     foreach z $zaps {
         if {abs([dict get $z vpk]) > $peak} {
@@ -157,6 +186,14 @@ proc ::sp::bench::stack_hbm {d corner view form} {
             set wpol [expr {[dict get $z vz] >= 0 ? 1 : -1}]
         }
     }
+    set pkit 0.0
+    foreach z $zkit { set pkit [expr {max($pkit, abs([dict get $z vpk]))}] }
+    # the bound is not below the kit model's figure (1 mV: the transient's
+    # own scatter between two decks)
+    if {$peak < $pkit - 1e-3} {
+        return -code error "stack_hbm [dict get $d name] $view $corner: the bound's peak [format %.4f $peak] V is below the kit dsub_2kv_mod's [format %.4f $pkit] V"
+    }
+    set peak [expr {max($peak, $pkit)}]
     # sensitivity to the source: the ideal network and the slowest legal one,
     # and the zap voltage at the limit; on an extracted view in the long
     # form only (9 of its 12 decks, 11 of its 15 zaps; CI's short form of three extracted
@@ -180,8 +217,10 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
     lappend rep [::sp::hbm::describe $cal]
-    lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case)"
-    lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit $lim V)"
+    lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case); zaps, sensitivity, zap voltages and junction currents with the row's tubs (without breakdown) unless said"
+    lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit $lim V), the larger of:"
+    lappend rep "  tubs without breakdown (the bound, the row's; ddnwpsub breaks down at 13.54 V and does not run the zap) [format %.3f [expr {max(abs([dict get [lindex $zaps 0] vpk]), abs([dict get [lindex $zaps 1] vpk]))}]] V"
+    lappend rep "  tubs as the kit's dsub_2kv_mod (bv 10 V) [format %.3f $pkit] V"
     if {!$full} {
         lappend rep "  sensitivity to the source and zap voltage at the limit: long form only on the $view view"
     } else {
@@ -220,7 +259,7 @@ proc ::sp::bench::stack_hbm {d corner view form} {
             lappend rep "tub (n-well/p-sub) junction currents at [dict get $z vz] V: peak |I|, per tub perimeter and area, energy" {*}$tub
         }
     }
-    lappend rep "" "SUB tied to RET (information only):"
+    lappend rep "" "SUB tied to RET (information only; tubs as the kit's dsub_2kv_mod):"
     foreach z $zret {
         lappend rep [format "  %-8s Vpad_pk %.3f V  Ipad_pk %.3f A" [dict get $z vz] [dict get $z vpk] [dict get $z ipk]]
     }

@@ -30,16 +30,20 @@
 # Views: sp.csv (f, C, Q, RL, ML), cq.png (C and Q against frequency) and
 # op.csv (the operating point: pad, RET and every string node, volts above
 # SUB; ::sp::stackb::op_csv).
-# Tub model: the row's (TUB_ROW, below) and, in the long form, beside it the
-# kit's other n-well/p-sub model, in tub_<model>/ with both figures in
-# tub_variant.tsv (docs/design-review.md g).
+# Tub model (issue 43, docs/design-review.md g): both of the kit's n-well/p-sub
+# models at every corner in both forms, each in tub_<model>_kit/, and above
+# 27 C each model's hot bound (stack/bench/tub.tcl) in tub_<model>_bound/;
+# the row takes the worse figure (the larger cpad_2g4, the smaller rl_5g) of
+# the kit models at 27 C and below, of the bounds above it; every figure in
+# tub_variant.tsv (basis kit or bound; role row, variant, or kit: the kit
+# model's own figure beside a bound), the row's run's views copied into the
+# run folder.
 
-# The tub (n-well/p-sub) model of the row and its variant (docs/design-
-# review.md g): TUB_ROW names the model cpad_2g4 and rl_5g are judged with,
-# the other one is run beside it and written to the run folder's
-# tub_variant.tsv (cpad_2g4 and rl_5g with each model).  Model section per
-# tub: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
-# area and sidewall) -> rf_ddnw.
+# The tub (n-well/p-sub) models (docs/design-review.md g) and their model
+# sections: dsub_2kv (sg13g2_esd.lib, area only) -> rf, ddnwpsub (diodes.lib,
+# area and sidewall) -> rf_ddnw.  stack_sp judges cpad_2g4 and rl_5g with the
+# worse of the two (issue 43); TUB_ROW names the one the sizing study and
+# the thesis comparison run (the larger capacitance at every corner so far).
 namespace eval ::sp::stackb {
     variable TUB_ROW ddnwpsub
     variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
@@ -55,7 +59,7 @@ namespace eval ::sp::stackb { variable RELTOL_SP 1e-4 }
 # One S-parameter run of stack d with the tub model tub (a key of
 # TUB_SECTION) in the run folder dir.  Returns the dict of post/sparam.py's
 # RESULT lines (cpad_2g4, rl_5g, ...).
-proc ::sp::stackb::sp_run {d corner view form tub dir} {
+proc ::sp::stackb::sp_run {d corner view form tub dir {hot {}}} {
     variable TUB_SECTION
     if {![dict exists $TUB_SECTION $tub]} {
         return -code error -errorcode {STACKPAD INPUT} "tub model '$tub' (allowed: [join [dict keys $TUB_SECTION] {, }])"
@@ -67,6 +71,7 @@ proc ::sp::stackb::sp_run {d corner view form tub dir} {
         "* S-parameters of stack $name, corner $corner, [dict get $c temp] C, view $view, tub model $tub" \
         [::sp::corners::spice $corner] \
         ".lib [::sp::root]/models/stackpad.lib [dict get $TUB_SECTION $tub]" \
+        [expr {[llength $hot] ? "* the hot bound of the tubs (stack/bench/tub.tcl)\n[::sp::tub::hot_param $hot]" : "* the tubs as the kit models them"}] \
         ".include [::sp::stack_netlist $d $view]" \
         ".temp [dict get $c temp]" \
         "* reference: the string's potential (pad = RET = 0 V, SUB = -3.3 V)" \
@@ -96,21 +101,63 @@ proc ::sp::bench::stack_sp {d corner view form} {
     set name [dict get $d name]
     set dir [::sp::sim::rundir [::sp::stackdir $name]/sp_${view}_$corner]
     set c [::sp::corners::get $corner]
-    set row $::sp::stackb::TUB_ROW
-    set r [::sp::stackb::sp_run $d $corner $view $form $row $dir]
-    # the other tub model beside the row (report only; long form: the short
-    # form of CI keeps one run per corner, the sizing study runs both)
-    set tv [list [join {tub role corner temp_c cpad_2g4_fF rl_5g_dB} \t]]
-    lappend tv [join [list $row row $corner [dict get $c temp] [dict get $r cpad_2g4] [dict get $r rl_5g]] \t]
+    set T [dict get $c temp]
+    # every tub model (issue 43, design review g): the kit model's own
+    # figure, and above the cards' tnom (27 C) the hot bound beside it; the
+    # row takes the worse figure of all (the larger cpad_2g4, the smaller
+    # rl_5g), the others are written beside it to tub_variant.tsv
+    set tv [list [join {tub basis role corner temp_c cpad_2g4_fF rl_5g_dB} \t]]
+    set figs {}
     foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
-        if {$tub eq $row || $form ne "long"} continue
-        set vdir [::sp::sim::rundir $dir/tub_$tub]
-        set rv [::sp::stackb::sp_run $d $corner $view $form $tub $vdir]
-        lappend tv [join [list $tub variant $corner [dict get $c temp] [dict get $rv cpad_2g4] [dict get $rv rl_5g]] \t]
+        set r [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_kit]]
+        lappend figs [list $tub kit $r]
+        if {$T > 27} {
+            set h [::sp::tub::hot $tub $corner $dir]
+            if {[llength [dict get $h problems]]} {
+                return -code error "stack_sp $name $view $corner: the hot bound is not a bound: [join [dict get $h problems] {; }]"
+            }
+            set rb [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_bound] [dict get $h hot]]
+            lappend figs [list $tub bound $rb]
+        }
+    }
+    # the figures that count: above 27 C the bounds (each at least its kit
+    # model's own: ::sp::tub::hot checks the coefficients, and here the
+    # stack's figure), else the kit models'
+    set count [expr {$T > 27 ? "bound" : "kit"}]
+    set worst {}
+    foreach f $figs {
+        lassign $f tub basis r
+        if {$basis ne $count} continue
+        if {$worst eq "" || [dict get $r cpad_2g4] > [dict get [lindex $worst 2] cpad_2g4]} { set worst $f }
+    }
+    set rl_min {}
+    foreach f $figs {
+        lassign $f tub basis r
+        if {$basis ne $count} continue
+        if {$rl_min eq "" || [dict get $r rl_5g] < $rl_min} { set rl_min [dict get $r rl_5g] }
+    }
+    if {$T > 27} {
+        foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
+            set k [lindex [lsearch -inline -index 0 -all $figs $tub] 0 2]
+            set b [lindex [lsearch -inline -index 0 -all $figs $tub] 1 2]
+            if {[dict get $b cpad_2g4] < [dict get $k cpad_2g4]} {
+                return -code error "stack_sp $name $view $corner: the $tub bound's cpad_2g4 [dict get $b cpad_2g4] fF is below the kit model's own [dict get $k cpad_2g4] fF"
+            }
+        }
+    }
+    foreach f $figs {
+        lassign $f tub basis r
+        set role [expr {$basis ne $count ? "kit" : ($f eq $worst ? "row" : "variant")}]
+        lappend tv [join [list $tub $basis $role $corner $T [dict get $r cpad_2g4] [dict get $r rl_5g]] \t]
     }
     ::sp::sim::write_atomic $dir/tub_variant.tsv [join $tv \n]\n
+    # the row's run's views in the run folder itself (sp.csv, cq.png, op.csv)
+    lassign $worst wtub wbasis
+    foreach v {sp.csv cq.png op.csv} {
+        file copy -force $dir/tub_${wtub}_$wbasis/$v $dir/$v
+    }
     set rows {}
-    lappend rows [list $name $view $corner [dict get $c temp] cpad_2g4 [dict get $r cpad_2g4]]
-    lappend rows [list $name $view $corner [dict get $c temp] rl_5g [dict get $r rl_5g]]
+    lappend rows [list $name $view $corner $T cpad_2g4 [dict get [lindex $worst 2] cpad_2g4]]
+    lappend rows [list $name $view $corner $T rl_5g $rl_min]
     return $rows
 }

@@ -1,0 +1,225 @@
+# tub.tcl -- the tub (n-well/p-substrate) junction's capacitance when hot,
+# bounded (issue 43 item 2; docs/design-review.md g).
+#
+# Both of the kit's tub models lower their junction potentials linearly with
+# temperature (level-1 diodes, tlevc 0), and with them their capacitance: the
+# 4x4's ddnwpsub tub falls from 41.85 fF at 27 C to 35.00 fF at 125 C.  At a
+# fixed reverse bias a depletion capacitance rises a little when hot.  The
+# bound: each capacitance-only term of the tub at the cards' tnom (27 C),
+#     C(V) = C0 / (1 + V/phi)^m  =  K (phi + V)^-m,  K = C0 phi^m (doping),
+# raised to the most it can reach if its built-in potential fell to zero,
+#     C_bound = K V^-m = C(V) ((V + phi)/V)^m = C0 (phi/V)^m,
+# while everything that conducts stays at the corner's temperature.  In a
+# bench the tub is the kit's model at the corner's temperature plus a linear
+# capacitor from its cathode to SUB that lifts its capacitance to the bound:
+#     C_hot = spd_hot_a anw + spd_hot_p pnw + spd_hot_k
+# (models/stackpad.lib: spd_nw and spd_pnw; 0 unless a bench sets the three
+# parameters).  The coefficients are the bound's per-term figures minus the
+# kit model's own at the corner's temperature, which ngspice gives for three
+# tub sizes (a capacitance linear in area, perimeter and a constant corner).
+#
+# Which elements carry the capacitance is read from the kit's files:
+#   ddnwpsub (diodes.lib): doutcaparea (cj, mj, vj on the area abus; cjsw,
+#     mjsw, php on the perimeter pbs) and doutcapcorner (cjsw, mjsw, php on
+#     pj = 14.4 um); douter and douteredge0 conduct and carry no junction
+#     capacitance (no cj or cjsw on their cards);
+#   dsub_2kv (sg13g2_esd.lib): dsub_2kv_mod, cj and vj on the area (m the
+#     level-1 default 0.5; no cjsw, so its pj adds nothing).
+# The pWellBlock gap xd enters ddnwpsub's expressions (xds = xd / 1 um); the
+# stacks draw none: xd = 0.
+
+namespace eval ::sp::tub {
+    variable VR 3.3        ;# the tubs' reverse bias (pad DC = VDD = 3.3 V above VSS)
+    variable FREQ 2.4e9    ;# the row's frequency
+    # tub model -> the model section of models/stackpad.lib with its junctions
+    variable SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
+    # three tub sizes {wnw lnw} (um) for the kit's own coefficients
+    variable SIZES {{10 10} {30 10} {20 40}}
+}
+
+# A .model card of a kit file as a dict (names lower case, values as
+# written, quotes removed); an error naming the file when it is not there.
+proc ::sp::tub::card {file name} {
+    set path [file join [::sp::sim::kit] libs.tech ngspice models $file]
+    set t [::sp::sim::readfile $path]
+    regsub -all {\n\+} $t { } t
+    set hit {}
+    foreach l [split $t \n] {
+        if {[regexp -nocase "^\\s*\\.model\\s+$name\\s+d\\s*(.*)$" $l -> rest]} { lappend hit $rest }
+    }
+    if {[llength $hit] != 1} {
+        return -code error "tub model: $path has [llength $hit] cards '.model $name' (expected one)"
+    }
+    set rest [string map {( " " ) " "} [lindex $hit 0]]
+    set d [dict create]
+    foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*('[^']*'|[^\s']+)} [lindex $hit 0]] {
+        dict set d [string tolower $k] [string trim $v ']
+    }
+    return $d
+}
+
+# A card's value (an expression of xds in the kit's ngspice syntax) as a
+# number; def when the card has no such key.
+proc ::sp::tub::value {card key xds {def {}}} {
+    if {![dict exists $card $key]} {
+        if {$def eq ""} { return -code error "tub model: no '$key' on the card" }
+        return $def
+    }
+    set e [dict get $card $key]
+    set e [regsub -all {\mln\(} $e {log(}]
+    set e [regsub -all {\mxds\M} $e {$xds}]
+    if {[catch {expr $e} v] || ![string is double -strict $v]} {
+        return -code error "tub model: cannot evaluate $key = '[dict get $card $key]' ($v)"
+    }
+    return $v
+}
+
+# The capacitance terms of a tub model at the cards' tnom: list of {term
+# c0 phi m}, term area (c0 in F per um^2 of anw), perim (F per um of pnw)
+# or corner (F).  xd: the pWellBlock gap (um).
+proc ::sp::tub::terms {tub {xd 0}} {
+    set xds [expr {double($xd)}]
+    switch -- $tub {
+        ddnwpsub {
+            # the elements as the kit's subcircuit instantiates them
+            set path [file join [::sp::sim::kit] libs.tech ngspice models diodes.lib]
+            set t [::sp::sim::readfile $path]
+            if {![regexp -line {^doutcaparea\s+bn\s+NWell\s+doutcaparea_mod\s+area=mf\*abus\s+pj=mf\*pbs\s*$} $t]} {
+                return -code error "tub model: $path: doutcaparea is not 'area=mf*abus pj=mf*pbs' (the terms read here)"
+            }
+            if {![regexp -line {^doutcapcorner\s+bn\s+NWell\s+doutcapcorner_mod\s+area=(\S+)\s+pj=mf\*([0-9.]+)\s*$} $t -> ca pjc]} {
+                return -code error "tub model: $path: doutcapcorner is not 'area=A pj=mf*P' (the terms read here)"
+            }
+            set a [card diodes.lib doutcaparea_mod]
+            set c [card diodes.lib doutcapcorner_mod]
+            foreach k {cj} { if {[dict exists $c $k] && [value $c $k $xds] != 0} { return -code error "tub model: doutcapcorner_mod has an area cj" } }
+            set vj [value $a vj $xds]
+            return [list \
+                [list area   [value $a cj $xds]   $vj [value $a mj $xds 0.5]] \
+                [list perim  [value $a cjsw $xds] [value $a php $xds] [value $a mjsw $xds]] \
+                [list corner [expr {$pjc * [value $c cjsw $xds]}] [value $c php $xds] [value $c mjsw $xds]]]
+        }
+        dsub_2kv {
+            set c [card sg13g2_esd.lib dsub_2kv_mod]
+            if {[value $c cjsw 0 0] != 0} { return -code error "tub model: dsub_2kv_mod has a cjsw" }
+            return [list [list area [value $c cj 0] [value $c vj 0] [value $c m 0 0.5]]]
+        }
+        default { return -code error -errorcode {STACKPAD INPUT} "tub model '$tub' (allowed: dsub_2kv, ddnwpsub)" }
+    }
+}
+
+# The tub's capacitance coefficients at the cards' tnom and reverse bias VR
+# from the terms ({a p k}: F/um^2, F/um, F), and the bound's: C0 (phi/VR)^m.
+proc ::sp::tub::coeffs27 {terms} {
+    variable VR
+    set r [dict create a 0.0 p 0.0 k 0.0]
+    set b [dict create a 0.0 p 0.0 k 0.0]
+    foreach t $terms {
+        lassign $t term c0 phi m
+        set key [dict get {area a perim p corner k} $term]
+        dict set r $key [expr {[dict get $r $key] + $c0 / pow(1.0 + $VR/$phi, $m)}]
+        dict set b $key [expr {[dict get $b $key] + $c0 * pow($phi/$VR, $m)}]
+    }
+    return [list $r $b]
+}
+
+# The kit model's own coefficients {a p k} at corner's temperature: one
+# ngspice run (dir/tubc_<tub>) of three tubs of SIZES at VR reverse, AC at
+# FREQ; C = Im(I)/(2 pi f) of each, solved for a, p, k.
+proc ::sp::tub::kit_coeffs {tub corner dir {temp {}}} {
+    variable SECTION; variable SIZES; variable VR; variable FREQ
+    set c [::sp::corners::get $corner]
+    if {$temp eq ""} { set temp [dict get $c temp] }
+    set L [list "* tub capacitance of $tub at $VR V reverse, corner $corner, $temp C (stack/bench/tub.tcl)" \
+        [::sp::corners::spice $corner] \
+        ".lib [::sp::root]/models/stackpad.lib [dict get $SECTION $tub]" ".temp $temp"]
+    set i 0
+    foreach s $SIZES {
+        lassign $s w l
+        incr i
+        lappend L [format "X%d n%d 0 spd_nw wnw=%g lnw=%g anw=%g pnw=%g" $i $i $w $l [expr {$w*$l}] [expr {2.0*($w+$l)}]] \
+            "V$i n$i 0 dc $VR ac 1"
+    }
+    lappend L ".control" "ac lin 1 $FREQ $FREQ"
+    for {set k 1} {$k <= $i} {incr k} {
+        lappend L "let c$k = -imag(i(v$k))/(2*pi*$FREQ)" "echo RESULT c$k \$&c$k >> tubc.rows"
+    }
+    lappend L ".endc" ".end"
+    set r [::sp::sim::run [::sp::sim::rundir [file join $dir tubc_${tub}_${corner}_$temp]] tubc [join $L \n]\n]
+    # C = a A + p P + k for the three sizes
+    set rows {}
+    set k 0
+    foreach s $SIZES {
+        incr k
+        lassign $s w l
+        lappend rows [list [expr {$w*$l}] [expr {2.0*($w+$l)}] 1.0 [dict get $r c$k]]
+    }
+    return [solve3 $rows]
+}
+
+# Solve a A + p P + k = C for three rows {A P 1 C} (Cramer's rule).
+proc ::sp::tub::solve3 {rows} {
+    lassign $rows r1 r2 r3
+    set det [list apply {{m} {
+        lassign $m a b c
+        expr {[lindex $a 0]*([lindex $b 1]*[lindex $c 2]-[lindex $b 2]*[lindex $c 1]) \
+            - [lindex $a 1]*([lindex $b 0]*[lindex $c 2]-[lindex $b 2]*[lindex $c 0]) \
+            + [lindex $a 2]*([lindex $b 0]*[lindex $c 1]-[lindex $b 1]*[lindex $c 0])}
+    }}]
+    set m [list [lrange $r1 0 2] [lrange $r2 0 2] [lrange $r3 0 2]]
+    set d [{*}$det $m]
+    if {$d == 0} { return -code error "tub model: the three sizes do not separate area, perimeter and corner" }
+    set out {}
+    foreach col {0 1 2} key {a p k} {
+        set mm {}
+        foreach r [list $r1 $r2 $r3] { lappend mm [lreplace [lrange $r 0 2] $col $col [lindex $r 3]] }
+        dict set out $key [expr {[{*}$det $mm] / $d}]
+    }
+    return $out
+}
+
+# The capacitance of one tub (anw um^2, pnw um) from coefficients {a p k}.
+proc ::sp::tub::cap {co anw pnw} {
+    expr {[dict get $co a]*$anw + [dict get $co p]*$pnw + [dict get $co k]}
+}
+
+# The hot bound of tub model tub at corner (at its temperature, or temp):
+# dict with kit (the kit model's own coefficients there), bound (the
+# bound's), c27 (the kit's terms at the cards' tnom), hot (bound minus kit,
+# the bench's spd_hot_a/p/k; {} at or below 27 C, where the kit's figure is
+# the row's), temp, and problems (::sp::tub::problems).
+proc ::sp::tub::hot {tub corner dir {xd 0} {temp {}}} {
+    set kit [kit_coeffs $tub $corner $dir $temp]
+    lassign [coeffs27 [terms $tub $xd]] c27 bound
+    set T [expr {$temp eq "" ? [dict get [::sp::corners::get $corner] temp] : $temp}]
+    set hot {}
+    if {$T > 27} {
+        set hot [dict create a [expr {[dict get $bound a]-[dict get $kit a]}] \
+            p [expr {[dict get $bound p]-[dict get $kit p]}] k [expr {[dict get $bound k]-[dict get $kit k]}]]
+    }
+    return [dict create kit $kit bound $bound c27 $c27 hot $hot temp $T \
+        problems [problems $tub $T $kit $bound]]
+}
+
+# A bound below the kit model's own figure at temperature T, for any tub
+# of SIZES, each named (the bound must hold wherever the kit's model
+# solves): list of messages.
+proc ::sp::tub::problems {tub T kit bound} {
+    variable SIZES
+    set out {}
+    foreach s $SIZES {
+        lassign $s w l
+        set A [expr {$w*$l}]; set P [expr {2.0*($w+$l)}]
+        set cb [cap $bound $A $P]; set ck [cap $kit $A $P]
+        if {$cb < $ck} {
+            lappend out [format "%s tub %gx%g um at %s C: bound %.4f fF below the kit model's own %.4f fF" \
+                $tub $w $l $T [expr {$cb*1e15}] [expr {$ck*1e15}]]
+        }
+    }
+    return $out
+}
+
+# The deck line that sets the bench's hot capacitor (models/stackpad.lib).
+proc ::sp::tub::hot_param {hot} {
+    format ".param spd_hot_a=%.10e spd_hot_p=%.10e spd_hot_k=%.10e" [dict get $hot a] [dict get $hot p] [dict get $hot k]
+}
