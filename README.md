@@ -279,6 +279,10 @@ also runs the kit's other tub model beside the row (`dsub_2kv`, section `rf`; ru
 `tub_dsub_2kv/`, both figures in `tub_variant.tsv` and in the datasheet's "The tub model's
 sensitivity"). The conduction benches (HBM, TLP, harmonics) and the behavioural model's fit keep
 `dsub_2kv` (design review g; spec/open.tsv, output.s4x4.model.tub).
+`tests/cpad_ladder.test` computes the 4x4's cpad_2g4 by a second route, the capacitive ladder of
+design review c from the kit's model cards (ngspice's level-1 temperature law), and holds it within
+1 % of `stack_sp` at tt, ss and ff; a factor of two on the pad-end tub, or on an inner tub of a
+string's pad half, fails it at every corner (issue 43 item 5).
 
 **Sizing study (issue 30).** `tclsh stackpad sizing [-view schematic|extracted] [-sizes "8x23.12
 8x24 2x4x23.12 ..."] [-rwire "0 0.5 1.0" -cwire "0 10 30"] [-nbis 8] [-out F]`: four in series,

@@ -97,6 +97,46 @@ Thesis (SOI): two anti-parallel strings of N diodes from pad to ground. On bulk:
 | clamp_ftrig | displacement C.dV/dt: 5 pF x 3.3 V/10 us = 1.7 uA; channel off (RC node lags 3 mV on 1 ms, 0.33 V on 10 us) | issue 4 | 10 uA |
 | clamp_leak | 2000 um x 0.084 pA/um = 0.17 nA | issue 4 | 30 nA |
 
+**cpad_2g4 by a second route: the ladder from the kit's cards (issue 43 item 5).** The hand figure
+of the table (145.1 fF) is milestone 1's, with the area-only tub `dsub_2kv_mod`; since issue 30 the
+row is judged with `ddnwpsub` (section g). `tests/cpad_ladder.test` computes the ladder again, for
+the 4x4 on the schematic view, from the kit's model files parsed at run time (no figure typed in):
+per string four p+/n-well junctions `diodevdd_mod` (area = fingers x w x l) at 0 V, each inner
+node carrying its tub to SUB at the bench deck's V(RET) - V(SUB) = 3.3 V reverse, the pad-end tub
+(the backward string's last diode) on the pad; the tub is every element of the kit's `ddnwpsub`
+at xd = 0 (area and sidewall of `doutcaparea`, sidewall of `doutcapcorner` on pj = 14.4;
+`douter` and `douteredge0` carry no capacitance), each from its card's expressions; ngspice's
+level-1 temperature law with tlevc = 0 (the ngspice manual, section 7.3, eqs. 7.6-7.14, in the
+form of ngspice's `diotemp.c`; the formulas are in the test's header). The current into a string is
+its inner tubs' capacitance weighted by their AC voltage (the capacitive divider) plus the last
+junction's into RET. Figures (fF) from `STACKPAD_BUILD=/tmp/wd/t TESTS='cpad_ladder.test'
+STACKPAD_JOBS=2 tclsh tests/all.tcl` on e5b04c0 (7 passed), whose bench is `tclsh stackpad bench
+stack_sp tests/cases/stacks/s4x4.stack -corners "tt ss ff"`:
+
+| corner | Cd, junction at 0 V | Cs, tub at 3.3 V: area + sidewall + corner | AC voltage of the inner nodes from the pad | per string: inner tubs + last junction into RET | pad-end tub | ladder | bench | ladder - bench | ladder at the bench's operating point |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 203.126 | 41.853 = 13.682 + 25.118 + 3.053 | 0.611, 0.349, 0.158 | 46.808 + 32.120 = 78.929 | 41.853 | 199.709 | 199.71 | -0.0003 % | 199.711 (+0.0004 %) |
+| ss 125 C | 226.562 | 34.997 = 6.919 + 25.139 + 2.939 | 0.640, 0.379, 0.176 | 41.790 + 39.807 = 81.597 | 34.997 | 198.190 | 199.378 | -0.596 % | 199.379 (+0.0005 %) |
+| ff -40 C | 187.912 | 39.533 = 12.125 + 24.478 + 2.931 | 0.609, 0.347, 0.157 | 43.980 + 29.459 = 73.440 | 39.533 | 186.412 | 186.412 | +0.0002 % | 186.412 (+0.0002 %) |
+
+The tubs are section g's ngspice figures (41.85 / 35.00 / 39.53 fF) and Cd at -40 C section f's
+(187.9 fF). At tt and ff the string nodes sit within 0.5 mV of the ends and the ladder is the
+bench's to 3 ppm. At ss the tubs' 5.0 nA of leakage (the deck's SUB current) drawn through the
+p+/n-well junctions puts the inner nodes 0.11 / 0.20 / 0.26 V below the ends (op.csv), the
+junctions off 0 V: the ladder at 0 V is 0.6 % low, and the same ladder with every junction and
+tub at the bench's operating point is within 0.0005 % (test ladder-op). The temperature law is
+`diotemp.c`'s: with the manual's eq. 7.7 as printed in the copy read (TNOM + 1108 in the bandgap's
+denominator) the operating-point ladder is 0.55 % low at 125 C and 0.07 % at -40 C (a check run of
+the test's computation); the cards' tlev (2 on `ddnwpsub`) and eg do not enter the capacitance.
+Planted (same run): a factor of two on the pad-end tub (B1_4) puts the ladder +21.0 / +17.0 /
++21.2 % above the bench at tt / ss / ff, on the inner tub next to the pad (F1_1, B1_3) +7.0 / +5.9
+/ +7.0 %, on the middle one (F1_2, B1_2) +2.2 / +1.6 / +2.2 %: each fails at every corner; on the
+tub next to RET (F1_3, B1_1; AC voltage 0.16) +0.47 / -0.10 / +0.46 %, which a 1 % comparison does
+not see. The pad-end tub doubled on the bench side (`tests/faults/tub_factor.tcl` on a copy)
+puts the bench at 241.562 / 234.375 / 225.945 fF, the intact ladder 17.3 / 15.4 / 17.5 % below it. (The
+comparison reads the kit model's figure as the row reports it today; should the row come to report
+another figure at 125 C, the test reads the kit model's under its new name.)
+
 Added rows and why: **mux_off_125** - the brief's 100 pA names no temperature; it is kept at
 27 C. At 125 C no transmission gate can meet both: for a gate with the pmos twice the nmos,
 Ron x Ioff = 45.8 ohm x 10.7 nA = 0.49 uV at 125 C and does not depend on W, so Ron <= 50 ohm
