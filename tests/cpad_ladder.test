@@ -229,7 +229,7 @@ proc ::ladder::mp {card names def vars} {
 # Depletion capacitance (F) of one diode element of model card, instance
 # area and pj, at vd (anode - cathode, V) and tc (C): {area_term
 # sidewall_term}, ngspice's level-1 law (head of this file).
-proc ::ladder::dcap {card area pj vd tc vars} {
+proc ::ladder::dcap {card area pj vd tc vars {bound 0}} {
     variable CHARGE; variable BOLTZ; variable REFTEMP; variable CTOK
     if {[set lev [mp $card level 1 $vars]] != 1} { return -code error "diode level $lev: only level 1 is implemented" }
     if {[set tlevc [mp $card tlevc 0 $vars]] != 0} { return -code error "tlevc $tlevc: only tlevc 0 is implemented" }
@@ -258,6 +258,14 @@ proc ::ladder::dcap {card area pj vd tc vars} {
     set out {}
     foreach c0 [list [expr {$cj*$area}] [expr {$cjsw*$pj}]] p [list $vj $php] g [list $mj $mjsw] f [list $fc $fcs] {
         if {$c0 == 0} { lappend out 0.0; continue }
+        if {$bound} {
+            # the hot bound (issue 43; stack/bench/tub.tcl, written here again
+            # from its definition): the card's term at its tnom, reverse
+            # biased, with its built-in potential gone: c0 (p / |vd|)^g
+            if {$vd >= 0} { return -code error "bound: reverse bias only (vd $vd V)" }
+            lappend out [expr {$c0 * pow($p / (-$vd), $g)}]
+            continue
+        }
         set pbo [expr {($p - $pbfact1) / $fact1}]
         set gmaold [expr {($p - $pbo) / $pbo}]
         set ct [expr {$c0 / (1 + $g*(400e-6*($tnom - $REFTEMP) - $gmaold))}]
@@ -282,16 +290,16 @@ proc ::ladder::junction {nf w l vd tc} {
 
 # the tub (ddnwpsub, w x l um) at reverse bias vr and tc: dict total (F) and
 # terms {element area_F sidewall_F} per diode element of the subcircuit
-proc ::ladder::tub {wnw lnw vr tc} {
+proc ::ladder::tub {wnw lnw vr tc {bound 0}} {
     variable cache
-    set key [list tub $wnw $lnw $vr $tc]
+    set key [list tub $wnw $lnw $vr $tc $bound]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set k [kit]
     lassign [subckt [dict get $k diotext] ddnwpsub [dict create w [expr {$wnw*1e-6}] l [expr {$lnw*1e-6}]]] vars els
     set tot 0.0; set terms {}
     foreach e $els {
         lassign $e el a c mod area pj
-        lassign [dcap [dict get $k dio $mod] $area $pj [expr {-$vr}] $tc $vars] ca cs
+        lassign [dcap [dict get $k dio $mod] $area $pj [expr {-$vr}] $tc $vars $bound] ca cs
         lappend terms [list $el $ca $cs]
         set tot [expr {$tot + $ca + $cs}]
     }
@@ -348,7 +356,7 @@ proc ::ladder::deck_bias {deck} {
 # the planted fault of the test's own computation.  Returns a dict: cpad,
 # padtub, strings {F1 {cin tubs ret v} B1 ...}, cd (junction at the row's
 # bias, F), cs (tub, F), tubterms.
-proc ::ladder::cpad {d tc bias {op {}} {plant {}}} {
+proc ::ladder::cpad {d tc bias {op {}} {plant {}} {bound 0}} {
     set n [dict get $d series]
     set np [dict get $d parallel]
     set fl [dict get $d finger_l]
@@ -388,7 +396,7 @@ proc ::ladder::cpad {d tc bias {op {}} {plant {}}} {
             }
             set sh {}
             foreach node $inner inst $tubi {
-                set cs [dict get [tub $wnw $lnw [{*}$V $node] $tc] total]
+                set cs [dict get [tub $wnw $lnw [{*}$V $node] $tc $bound] total]
                 if {[dict exists $plant $inst]} { set cs [expr {$cs * [dict get $plant $inst]}] }
                 lappend sh $cs
             }
@@ -403,7 +411,7 @@ proc ::ladder::cpad {d tc bias {op {}} {plant {}}} {
             if {$dir eq "B"} {
                 # the pad-end tub: the last diode's (B_N), its n-well the pad
                 set inst B${p}_$n
-                set cs [dict get [tub $wnw $lnw [{*}$V pad] $tc] total]
+                set cs [dict get [tub $wnw $lnw [{*}$V pad] $tc $bound] total]
                 if {[dict exists $plant $inst]} { set cs [expr {$cs * [dict get $plant $inst]}] }
                 dict set out padtub [expr {[dict get $out padtub] + $cs}]
                 dict set out cpad [expr {[dict get $out cpad] + $cs}]
@@ -470,19 +478,21 @@ proc ::ladder::bench {{build {}} {root {}}} {
     if {$rc} { return -code error "stack_sp failed: $out" }
     set r [dict create]
     foreach corner {tt ss ff} {
-        # the kit model's own figure, as stack_sp reports it today (row
-        # cpad_2g4); should the row come to report another figure (issue 43
-        # item 2: an upper bound at 125 C), the name of the kit model's
-        # figure is the one to read here
-        set f [file join $build results s4x4 stack_sp_schematic_$corner.tsv]
-        set v ""
-        foreach line [lrange [split [string trim [readf $f]] \n] 1 end] {
-            lassign [split $line \t] blk view c t param meas
-            if {$param eq "cpad_2g4" && $c eq $corner && $view eq "schematic"} { set v $meas }
-        }
-        if {$v eq ""} { return -code error "$f: no cpad_2g4 at $corner" }
+        # the kit model's own figure of TUB_ROW (ddnwpsub) and, above 27 C,
+        # its hot bound (issue 43), as stack_sp writes them beside the row
+        # (tub_variant.tsv: tub, basis kit or bound); the row itself is the
+        # worse of all (the results file)
         set dir [file join $build stacks s4x4 sp_schematic_$corner]
-        dict set r $corner [dict create cpad $v deck [file join $dir sp.sp] op [file join $dir op.csv]]
+        set f [file join $dir tub_variant.tsv]
+        set v ""; set vb ""
+        foreach line [lrange [split [string trim [readf $f]] \n] 1 end] {
+            lassign [split $line \t] tub basis role c t cp rl
+            if {$tub ne $::sp::stackb::TUB_ROW || $c ne $corner} continue
+            if {$basis eq "kit"} { set v $cp } elseif {$basis eq "bound"} { set vb $cp }
+        }
+        if {$v eq ""} { return -code error "$f: no $::sp::stackb::TUB_ROW kit cpad_2g4 at $corner" }
+        set kd [file join $dir tub_$::sp::stackb::TUB_ROW\_kit]
+        dict set r $corner [dict create cpad $v bound $vb deck [file join $kd sp.sp] op [file join $kd op.csv]]
     }
     dict set cache bench $build $r
     return $r
@@ -627,6 +637,21 @@ test ladder-fault-bench "the pad-end tub (B1_4) x 2 on the bench side (edit scri
     ::ladder::show "intact ladder against the planted bench:" $rows
     list [regexp -all {tubm=2} $spice] $bad
 } -result {1 {tt ss ff}}
+
+test ladder-bound "above 27 C (ss, 125 C): the ladder with every tub at its hot bound (each capacitance term of the kit's card at its tnom, its built-in potential gone) within 1 % of the bench's bound" -body {
+    set b [::ladder::bench]
+    set d [::sp::input::read_stack $::s4x4]
+    set lad [dict create]; set ben [dict create]
+    dict for {corner x} $b {
+        if {[dict get $x bound] eq ""} continue
+        set tc [dict get [::sp::corners::get $corner] temp]
+        dict set lad $corner [expr {[dict get [::ladder::cpad $d $tc [::ladder::deck_bias [dict get $x deck]] {} {} 1] cpad] * 1e15}]
+        dict set ben $corner [dict get $x bound]
+    }
+    lassign [::ladder::judge $lad $ben] bad rows
+    ::ladder::show "cpad_2g4 at the hot bound, ladder against the bench's (tub_variant.tsv, basis bound), tolerance 1 %:" $rows
+    list [dict keys $ben] $bad
+} -result {ss {}}
 
 test ladder-judge-edge "the judgement: one corner just over 1 % fails, naming it, while the others pass; just inside 1 % passes" -body {
     set bench [::ladder::benchfigs [::ladder::bench]]
