@@ -1,10 +1,15 @@
 # stack/bench/hbm.tcl -- human-body-model zap of a stack, pad to RET.
 #
 # Source: the one HBM network, ::sp::hbm (lib/hbm.tcl): 100 pF, 1500 ohm,
-#   1.6 uH, 1 pF stray -- the fastest source JS-001 allows (rise 2.1 ns into
-#   a short).  The bench measures it on a short first and refuses it outside
-#   the JS-001 window.  Sensitivity (report only): the 2 kV peak with the
-#   ideal network (no L, no stray) and with the slowest legal source (8.6 uH).
+#   1.6 uH, 1 pF stray -- the row's network: inside JS-001's short-circuit
+#   window (rise 2.1 ns into a short) and outside its 500 ohm rise window by
+#   design (1.85 ns, the window 5-25 ns), so faster than any legal tester: a
+#   bound, not a tester.  The bench measures it on a short first and refuses
+#   it outside the short-circuit window; its figures into 500 ohm are
+#   reported.  Sensitivity (report only): the 2 kV peak with the ideal
+#   network (no L, no stray), with the slowest legal source (8.6 uH) and with
+#   the fastest legal network (lib/hbm.tcl `legal`, 5.3 uH: inside both
+#   windows, calibrated into both loads first and refused outside either).
 # DUT: the stack alone, VDD and VSS unpowered: RET = 0 V reference, SUB
 #   floating (1 GOhm to RET for DC).  Floating SUB is the worst case for the
 #   negative zap: the backward string must carry it, as the forward string
@@ -145,6 +150,9 @@ proc ::sp::bench::stack_hbm {d corner view form} {
     if {[llength $bad]} {
         return -code error "HBM source fails its calibration on a short (JS-001 window): [join $bad {; }]"
     }
+    # the row's network into 500 ohm: reported, not judged (its rise is
+    # outside the window by design, lib/hbm.tcl)
+    set c500 [::sp::hbm::cal500 $dir]
     set lim [dict get [dict get [::sp::spec::read_table [file join [::sp::root] spec spec.tsv]] hbm_peak] value]
     # per-junction currents and energies need the schematic's device names
     set withdev [expr {$view eq "schematic"}]
@@ -157,14 +165,21 @@ proc ::sp::bench::stack_hbm {d corner view form} {
             set wpol [expr {[dict get $z vz] >= 0 ? 1 : -1}]
         }
     }
-    # sensitivity to the source: the ideal network and the slowest legal one,
-    # and the zap voltage at the limit; on an extracted view in the long
-    # form only (9 of its 12 decks, 11 of its 15 zaps; CI's short form of three extracted
+    # sensitivity to the source: the ideal network, the slowest legal one and
+    # the fastest legal one (issue 43), and the zap voltage at the limit; on
+    # an extracted view in the long form only (12 of its 16 decks, 13 of its
+    # 17 zaps; CI's short form of three extracted
     # stacks does not fit 60 minutes on 2 cores, README, Time; the
     # datasheets come from long runs)
     set full [expr {$form eq "long" || $view eq "schematic"}]
+    if {$full} {
+        set jl [::sp::hbm::judge $dir [::sp::hbm::network legal] 2.0 legal]
+        if {[llength [dict get $jl bad]]} {
+            return -code error "the fastest legal HBM network (lib/hbm.tcl, legal) fails its calibration (JS-001 windows into a short and into 500 ohm): [join [dict get $jl bad] {; }]"
+        }
+    }
     set sens {}
-    foreach w [expr {$full ? {ideal slow} : {}}] {
+    foreach w [expr {$full ? {ideal slow legal} : {}}] {
         set zs [::sp::stackb::hbm_run $d $corner $view $dir hbm_$w {2000 -2000} float 0 [::sp::hbm::network $w]]
         set p 0.0
         foreach z $zs { set p [expr {max($p, abs([dict get $z vpk]))}] }
@@ -179,14 +194,19 @@ proc ::sp::bench::stack_hbm {d corner view form} {
 
     set rep {}
     lappend rep "HBM of stack [dict get $d name] ([dict get $d file]), view $view, corner $corner, $temp C"
-    lappend rep [::sp::hbm::describe $cal]
+    lappend rep [::sp::hbm::describe $cal {} $c500]
     lappend rep "DUT: stack alone, pad to RET = 0 V, VDD/VSS unpowered, SUB floating (spec case)"
     lappend rep "hbm_peak = max |V(pad)| over both polarities at 2 kV = [format %.3f $peak] V (limit $lim V)"
     if {!$full} {
-        lappend rep "  sensitivity to the source and zap voltage at the limit: long form only on the $view view"
+        lappend rep "  sensitivity to the source (ideal, slowest and fastest legal networks) and zap voltage at the limit: long form only on the $view view"
     } else {
         lappend rep "  sensitivity: ideal network (no L, no stray C) [format %.3f [dict get $sens ideal]] V;\
  slowest legal source (L [format %g [expr {[dict get [::sp::hbm::network slow] L]*1e6}]] uH) [format %.3f [dict get $sens slow]] V"
+        set jr [dict get $jl r500]; set js [dict get $jl short]
+        lappend rep "  fastest legal network (L [format %g [expr {[dict get [::sp::hbm::network legal] L]*1e6}]] uH; inside JS-001's windows\
+ into a short, rise [format %.2f [expr {[dict get $js rise]*1e9}]] ns, and into 500 ohm, rise [format %.2f [expr {[dict get $jr rise]*1e9}]] ns,\
+ peak [format %.3f [dict get $jr ipk]] A) [format %.3f [dict get $sens legal]] V, max |V(pad)| at 2 kV (not a spec row;\
+ the row's network is faster than any legal tester: a bound)"
         lappend rep [::sp::stackb::zap_line $lim "" $vlim $nbis $wpol]
     }
     if {$form eq "long"} {
