@@ -273,27 +273,32 @@ def main(meta_path, out):
     else:
         md += [f"HBM sweep (long form of stack_hbm): {MISSING} for `{name}`.", ""]
     # issue 14: the row's peak beside the ideal network and the slowest legal
-    # source (the source sensitivity), and the zap voltage at which the peak
-    # reaches the limit, from each stack_hbm report
+    # source (the source sensitivity), issue 43: and the fastest legal
+    # network, and the zap voltage at which the peak reaches the limit, from
+    # each stack_hbm report
     srows = []
     for view, c, t in hbm_reports(sd, corners):
         pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
         se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
+        lg = re.search(r"fastest legal network \(L ([0-9.]+) uH;[^\n]*\) ([-0-9.]+) V, max \|V\(pad\)\| at 2 kV", t)
         z11, z93 = zaps_of(t)
         srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
                      f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
+                     f"{lg.group(2) if lg else MISSING} | "
                      f"{z11 or MISSING} | {z93 or MISSING} |")
     if srows:
         md += ["### HBM: source sensitivity and the zap voltage at the limit", "",
-               "The row's network is JS-001's fastest legal source (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, "
-               "1 pF stray); beside it the peak with the ideal network (no L, no stray: a current step, no "
-               "tester) and with the slowest legal source (8.6 uH), and the zap voltage at which the peak "
+               "The row's network (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, 1 pF stray) is inside JS-001's "
+               "short-circuit window and outside its 500 ohm rise window by design: faster than any legal "
+               "tester, a bound, not a tester (issue 43). Beside it the peak with the ideal network (no L, no "
+               "stray: a current step, no tester), with the slowest legal source (8.6 uH) and with the fastest "
+               "legal network (5.3 uH, inside both windows; not a spec row), and the zap voltage at which the peak "
                "reaches the 11.2 V limit and the one at which it reaches 9.3 V, the gate oxide's estimated DC "
                "breakdown (design review d: for a reader who holds a more conservative oxide figure; "
                "bisection by count, 6 steps, 0..4000 V, the polarity worse at 2 kV; stack_hbm report.txt). "
                "Stack alone, pad to RET = 0 V, SUB floating, both polarities.", "",
-               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | zap at 11.2 V (V) | zap at 9.3 V (V) |",
-               "|---|---|---|---|---|---|---|"] + srows + [""]
+               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | fastest legal network (V) | zap at 11.2 V (V) | zap at 9.3 V (V) |",
+               "|---|---|---|---|---|---|---|---|"] + srows + [""]
     else:
         md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
 

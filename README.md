@@ -215,7 +215,7 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 | bench | short form (CI) | long form (`make`) adds |
 |---|---|---|
 | `stack_sp` | 96 frequency points 0.5..10 GHz | 951 points; cpad_2g4 and rl_5g with the other tub model beside the row |
-| `stack_hbm` | 2 kV, both polarities; on the schematic view also the source sensitivity and the zap voltage at 11.2 V | the zap-voltage sweep to failure, the zap voltages at 11.2 V and 9.3 V on both views, the sensitivity on the extracted view |
+| `stack_hbm` | 2 kV, both polarities; on the schematic view also the source sensitivity (ideal, slowest and fastest legal networks) and the zap voltage at 11.2 V | the zap-voltage sweep to failure, the zap voltages at 11.2 V and 9.3 V on both views, the sensitivity on the extracted view |
 | `stack_harm` | 10, 15, 20, 23, 25, 30 dBm (extracted view: the row's 23 dBm) | 1 dB steps 10..30 dBm on both views |
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
 | `clamp_hbm` | 1.2 us record, 0.5 ns max step | 3 us, 0.1 ns, waveform PNGs |
@@ -245,10 +245,25 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 | bench | spec rows | views |
 |---|---|---|
 | `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png`, `op.csv` (operating point: string nodes, volts above SUB) |
-| `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (peak I, energy per junction), long: `hbm_sweep.csv` |
+| `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (the network into a short and into 500 ohm, the fastest legal network's peak beside the row, peak I, energy per junction), long: `hbm_sweep.csv` |
 | `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`, the tub junctions' currents `tlp_<w>ns_tubs.csv` (issue 14 item 4); `::sp::tlp::sweep` is reusable for any DUT |
 | `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %, schematic view), `harm_op.csv` (operating point: string nodes, volts above SUB) |
 | `stack_leak` | leak_27 (27 C), leak_125 (125 C) | `leak.csv`, `leak.png` |
+
+**The HBM source (issues 14, 43).** Every HBM bench zaps through one network, `::sp::hbm`
+(lib/hbm.tcl): 100 pF, 1500 ohm, 1.6 uH series, 1 pF stray at the pin. JS-001 bounds a tester
+by its waveform into a short and into 500 ohm; this network is inside the short-circuit window
+(2 kV: 1.296 A, rise 2.14 ns, decay 149.9 ns) and outside the 500 ohm rise window by design
+(0.987 A, rise 1.85 ns; the window 5-25 ns), so it is faster than any legal tester: a bound,
+not a tester, and it stays the condition of row hbm_peak (spec/spec.tsv). The windows are a
+tester maker's published JS-001 limits and the text of issues 14 and 43, not a copy of the
+standard; lib/hbm.tcl says where each figure was read. The fastest legal network of the same
+topology, `legal`, 5.3 uH (a bisection on L, `::sp::hbm::fastest`), is inside both windows;
+stack_hbm calibrates it into both loads and reports its 2 kV peak beside the row in
+`report.txt` (schematic view and long form; not a spec row): on the 4x4's schematic view
+10.24 / 9.96 / 10.41 V at tt / ss / ff against the row's 10.50 / 10.22 / 10.67 V
+(`tclsh stackpad bench stack_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff" -form short`).
+tests/hbm_source.test measures every network into both loads; docs/design-review.md d.
 
 `stack_sp`'s operating point is the devices' (issue 14, design review f): gmin 1e-22 S (below
 0.2 % of the smallest device current, the tub's 1.7e-19 A at -40 C; the figures are the same at

@@ -72,7 +72,8 @@ box, so a ring round the pad would extract as 51 x 51 um and fail LVS. Whether s
 ### 3.1 HBM current
 2 kV / 1500 ohm = 1.33 A. This section was sized with a 7.5 uH series inductor (L/R = 5 ns,
 peak 1.18 A hand, 1.217 A at 17.7 ns simulated). Since issue 14 every HBM bench uses the one
-network of lib/hbm.tcl (1.6 uH, 1 pF stray: JS-001's fastest source, L/R = 1.07 ns): 1.296 A
+network of lib/hbm.tcl (1.6 uH, 1 pF stray, L/R = 1.07 ns: inside JS-001's short-circuit
+window, faster than its 500 ohm rise window allows, a bound, not a tester; issue 43): 1.296 A
 peak into a short; the table below keeps the 7.5 uH figures of the sizing, the bench's
 figures with the one network are in its report (docs/design-review.md d).
 

@@ -121,21 +121,58 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   step may miss.
 - The limit applies to the stack alone (pad to RET, issue 3) and to a protected DC pad through
   the real clamp path (issue 4).
-- **The HBM source (issue 14).** JS-001 defines HBM by the current into a short, not by a
-  circuit: at 2 kV a peak of 1.20-1.47 A, a 10-90 % rise of 2-10 ns and a decay of
-  130-170 ns (figures from the issue's brief and from memory of the standard; cao2019
-  line 951 quotes the 0.67 A/kV, line 1135 the cable inductance and board capacitance of an
-  HBM source). The benches used 2.5 uH (stack), 7.5 uH (DC pad, review deck); the row now
-  names one network, `::sp::hbm` (lib/hbm.tcl): 100 pF, 1500 ohm, **1.6 uH** series and
-  **1 pF** stray from the pin to the return, which measures 1.296 A, a 2.14 ns rise and a
-  149.9 ns decay into a short (the fastest legal source: 1.4 uH gives 1.89 ns and fails).
-  The fastest source is the worst case for a pad with a few hundred fF; the stray is the
-  smallest a socketed pin sees, a larger one only slows the pin's edge. Each stack HBM report
-  gives beside the row the peak with the ideal network (no L: a current step, no tester) and
-  with the slowest legal source (8.6 uH, rise 9.71 ns), the zap voltage at which the peak
-  reaches 11.2 V (bisection, 6 steps) and the energy per junction. tests/hbm_source.test
-  measures the network into a short and fails sources 1 ns outside the rise window and
-  decays outside 130-170 ns.
+- **The HBM source (issue 14).** JS-001 bounds a tester by its current waveform into two
+  loads, not by a circuit. Into a short at 2 kV: a peak of 1.20-1.47 A, a 10-90 % rise of
+  2-10 ns and a decay of 130-170 ns (figures from issue 14's brief and from memory of the
+  standard; cao2019 line 951 quotes the 0.67 A/kV, line 1135 the cable inductance and board
+  capacitance of an HBM source). The benches used 2.5 uH (stack), 7.5 uH (DC pad, review
+  deck); the row now names one network, `::sp::hbm` (lib/hbm.tcl): 100 pF, 1500 ohm,
+  **1.6 uH** series and **1 pF** stray from the pin to the return, which measures 1.296 A, a
+  2.14 ns rise and a 149.9 ns decay into a short (1.4 uH gives 1.89 ns and fails that
+  window). A faster source charges the pad's few hundred fF faster and gives a higher pad
+  voltage; the stray is the smallest a socketed pin sees, a larger one only slows the pin's
+  edge.
+- **The same network into 500 ohm (issue 43).** The project holds no copy of JS-001. The
+  500 ohm window used, 0.375-0.55 A/kV (375-550 mA at 1 kV, 1.5-2.2 A at 4 kV; at 2 kV
+  0.75-1.1 A by linear interpolation, issue 43), a 5-25 ns rise and Ipr/Ips >= 63 %, is a
+  tester maker's published JS-001 limits (the 3ctest EDS-10IC HBM/MM simulator's product page
+  as a reseller carries it; lib/hbm.tcl names the page), not the standard's table; the
+  same page's short-circuit limits (1.33 A +/-10 % at 2 kV, rise 2-10 ns, pulse width
+  150 +/- 20 ns) agree with the window above. Into 500 ohm at 2 kV the row's network peaks
+  at 0.987 A (inside) and rises in 1.85 ns, **outside the 5-25 ns window by design**: it is
+  faster than any legal tester of its topology, **a bound on the pad voltage, not a
+  tester**. It stays the row's condition (a condition is never eased). The fastest legal
+  network of this topology (`legal`, C, R and stray as the row's) is **5.3 uH**: bisection
+  on L, both windows judged at every step, 12 steps from 1.6 to 8.6 uH, last bracket
+  5.269-5.271 uH, rounded up to 0.1 uH; the 500 ohm rise is the only figure that binds. At
+  5.3 uH and 2 kV: into a short 1.244 A, rise 6.38 ns, decay 150.0 ns; into 500 ohm 0.957 A,
+  rise 5.02 ns (5.2 uH: 4.94 ns, outside). Issue 43's figures (from decks outside the
+  project: 0.99 A and 1.39 ns for 1.6 uH; about 5.5 uH, 5.0 ns into 500 ohm, 6.6 ns and
+  1.24 A into a short) are reproduced exactly by the current at the network's output, before
+  the 1 pF stray (0.990 A, 1.39 ns; 5.5 uH: 5.01 ns, 6.59 ns, 1.242 A); the current in the
+  500 ohm load, which a probe on the load reads and which lib/hbm.tcl judges, rises slower
+  because the stray takes the first charge of the edge (1.85 ns; 5.5 uH: 5.19 ns), hence
+  5.3 uH rather than 5.5 uH. Figures: `STACKPAD_BUILD=/tmp/wc/t TESTS=hbm_source.test
+  STACKPAD_JOBS=2 tclsh tests/all.tcl` (tests/hbm_source.test prints them).
+  Each stack HBM report gives beside the row the peak with the ideal network (no L: a current
+  step, no tester), with the slowest legal source (8.6 uH, rise 9.71 ns into a short, 7.75 ns
+  into 500 ohm) and with the fastest legal network, the zap voltage at which the peak
+  reaches 11.2 V (bisection, 6 steps) and the energy per junction. The 4x4 on the schematic
+  view at 2 kV (`tclsh stackpad bench stack_hbm tests/cases/stacks/s4x4.stack -corners
+  "tt ss ff" -form short`, report.txt):
+
+  | corner | row's network, 1.6 uH (V) | fastest legal, 5.3 uH (V) | slowest legal, 8.6 uH (V) | ideal (V) |
+  |---|---|---|---|---|
+  | tt (27 C) | 10.505 | 10.242 | 10.070 | 10.694 |
+  | ss (125 C) | 10.225 | 9.960 | 9.787 | 10.415 |
+  | ff (-40 C) | 10.671 | 10.410 | 10.239 | 10.860 |
+
+  The bound costs the row about 0.26 V against the fastest legal tester.
+  tests/hbm_source.test measures every network into both loads, expects the row's network
+  outside the 500 ohm rise window and nothing else, the legal network inside both, and
+  fails planted networks 1 ns outside the short's rise window, decays outside 130-170 ns,
+  and networks just outside each 500 ohm limit (rise, peak high and low, Ipr/Ips); networks
+  just inside pass.
 - **Where the current goes when an RF pad is zapped to VSS with RET on VDD (issue 14).** What
   this section said before, that the clamp's voltage adds to the stack's, is wrong: the
   pad-end tub of the backward string (its n-well on the pad) avalanches into the p-substrate
