@@ -11,18 +11,19 @@
 #     from memory of the standard (cao2019 line 951: 0.67 A/kV).  A tester
 #     maker's published JS-001 limits agree (below): Ips 1.33 A +/-10 % at
 #     2 kV (1.197 .. 1.463 A), rise 2 .. 10 ns, pulse width 150 +/- 20 ns;
-#     the project keeps issue 14's window, which that page does not widen.
+#     the project keeps issue 14's peak window, within 0.01 A of the page's
+#     at either end (1.20 against 1.197 A, 1.47 against 1.463 A).
 #   into 500 ohm (the window `check500` judges; issue 43):
 #     peak Ipr 375 .. 550 mA at 1 kV and 1.5 .. 2.2 A at 4 kV, Ipr/Ips
 #     >= 63 %, 10-90 % rise 5 .. 25 ns: the JS-001 waveform limits as a
 #     tester maker publishes them for its HBM/MM simulator, 3ctest EDS-10IC
 #     (the product page as a reseller carries it,
 #     parts.ttech.vn/thiet-bi-mo-phong-phong-tinh-dien-3ctest-eds-10ic-p149130.aspx,
-#     read through the project's search tool; the page prints the short's
-#     tolerance as "+10%", read as +/-10 % as issue 43 reads it).  Not a copy
-#     of the standard.  Both 500 ohm peak windows are 0.375 .. 0.550 A/kV; the
-#     2 kV window 0.75 .. 1.1 A is their linear interpolation (issue 43's
-#     text), kept per kV here.
+#     read in a public web-page index for issue 43; its stored text prints
+#     the short's tolerance as "+10%", read as +/-10 % as issue 43 reads
+#     it).  Not a copy of the standard.  Both 500 ohm peak windows are
+#     0.375 .. 0.550 A/kV; the 2 kV window 0.75 .. 1.1 A is their linear
+#     interpolation (issue 43's text), kept per kV here.
 # The network: C = 100 pF charged to the zap voltage, R = 1500 ohm, a series
 # inductance L and a stray capacitance CS from the tester's output (the DUT
 # pin) to the return (socket and board; cao2019 line 1135: "cable inductance
@@ -47,7 +48,8 @@
 # Three more networks, reported beside hbm_peak, never the row's condition:
 #   ideal: no L, no CS (not a tester: a current step)
 #   slow:  L = 8.6 uH, rise 9.71 ns into a short -- the slowest network
-#          inside the short-circuit window (9 uH gives 10.09 ns and fails);
+#          inside the short-circuit window (9 uH gives 10.09 ns and fails),
+#          and inside the 500 ohm window too;
 #          decay 150.1 ns, peak 1.210 A (0.605 A/kV); into 500 ohm peak
 #          0.938 A, rise 7.75 ns.
 #   legal: L = 5.3 uH -- the fastest network of this topology (C, R, CS as
@@ -68,7 +70,8 @@
 # which a probe on the 500 ohm resistor reads and this file judges, rises
 # slower by the stray's charge: 0.987 A, 1.85 ns for 1.6 uH; 5.19 ns for
 # 5.5 uH; hence 5.3 uH, not 5.5 uH.  Either way the row's network is
-# outside the 500 ohm rise window by a factor of about three.
+# outside the 500 ohm rise window (1.85 ns in the load, 1.39 ns at the
+# output, against the window's 5 ns).
 # The figures of 1.6, 5.2, 5.3, 5.5 and 8.6 uH and of the bisection were
 # made by `STACKPAD_BUILD=/tmp/wc/t TESTS=hbm_source.test STACKPAD_JOBS=2
 # tclsh tests/all.tcl` (ngspice, this file's cal and cal500 decks;
@@ -323,7 +326,7 @@ proc ::sp::hbm::describe {cal {net {}} {c500 {}}} {
         fast  "the row's HBM network (a bound, not a tester: inside JS-001's short-circuit window, faster than its 500 ohm rise window)"
         legal "the fastest legal HBM network (inside JS-001's windows into a short and into 500 ohm)"
         ideal "the ideal HBM network (not a tester)"
-        slow  "the slowest legal HBM network into a short"
+        slow  "the slowest legal HBM network (inside JS-001's windows into a short and into 500 ohm; the short's rise binds)"
         ""    "HBM network"
     } [which $net]]
     dict with net {}

@@ -137,8 +137,8 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
   0.75-1.1 A by linear interpolation, issue 43), a 5-25 ns rise and Ipr/Ips >= 63 %, is a
   tester maker's published JS-001 limits (the 3ctest EDS-10IC HBM/MM simulator's product page
   as a reseller carries it; lib/hbm.tcl names the page), not the standard's table; the
-  same page's short-circuit limits (1.33 A +/-10 % at 2 kV, rise 2-10 ns, pulse width
-  150 +/- 20 ns) agree with the window above. Into 500 ohm at 2 kV the row's network peaks
+  same page's short-circuit limits (1.33 A +/-10 % at 2 kV, i.e. 1.197-1.463 A, rise 2-10 ns,
+  pulse width 150 +/- 20 ns) agree with the window above to within 0.01 A. Into 500 ohm at 2 kV the row's network peaks
   at 0.987 A (inside) and rises in 1.85 ns, **outside the 5-25 ns window by design**: it is
   faster than any legal tester of its topology, **a bound on the pad voltage, not a
   tester**. It stays the row's condition (a condition is never eased). The fastest legal
