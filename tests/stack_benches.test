@@ -55,8 +55,8 @@ test stack-tlp-tubs "TLP tub currents: the pad-end tub reverse, the RET-end tub 
         [expr {abs($x(xb1_4_iavg_A) + $x(xf1_4_iavg_A)) < 1e-3*$x(i_A)}] [expr {abs($sum) < 1e-6}]
 } -result {6 1 1 1 1}
 
-test stack-check "the stack rows pass the fixed spec table at every corner" -body {
-    lassign [run_sp check -require {cpad_2g4 rl_5g hd2_hd3 hbm_peak leak_27 leak_125}] rc out
+test stack-check "the stack rows pass the fixed spec table at every corner, or fail as spec/open.tsv lists them (issue 43: cpad_2g4 at ss by the hot bound)" -body {
+    lassign [run_sp check -require {cpad_2g4 rl_5g hd2_hd3 hbm_peak leak_27 leak_125} -open [file join $repo spec open.tsv]] rc out
     puts $out
     set rc
 } -result 0

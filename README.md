@@ -214,7 +214,7 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 
 | bench | short form (CI) | long form (`make`) adds |
 |---|---|---|
-| `stack_sp` | 96 frequency points 0.5..10 GHz | 951 points; cpad_2g4 and rl_5g with the other tub model beside the row |
+| `stack_sp` | 96 frequency points 0.5..10 GHz, both tub models (and above 27 C their hot bounds) | 951 points |
 | `stack_hbm` | 2 kV, both polarities; on the schematic view also the source sensitivity (ideal, slowest and fastest legal networks) and the zap voltage at 11.2 V | the zap-voltage sweep to failure, the zap voltages at 11.2 V and 9.3 V on both views, the sensitivity on the extracted view |
 | `stack_harm` | 10, 15, 20, 23, 25, 30 dBm (extracted view: the row's 23 dBm) | 1 dB steps 10..30 dBm on both views |
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
@@ -288,16 +288,23 @@ the schematic view only.
 
 `tclsh stackpad compare [-form long] [-out docs/stack-comparison.md]`: the thesis comparison.
 
-The rows cpad_2g4 and rl_5g are judged with the kit's `ddnwpsub` tubs (section `rf_ddnw` of
-`models/stackpad.lib`; `::sp::stackb::TUB_ROW`, design review g, issue 30). `stack_sp -form long`
-also runs the kit's other tub model beside the row (`dsub_2kv`, section `rf`; run folder
-`tub_dsub_2kv/`, both figures in `tub_variant.tsv` and in the datasheet's "The tub model's
-sensitivity"). The conduction benches (HBM, TLP, harmonics) and the behavioural model's fit keep
-`dsub_2kv` (design review g; spec/open.tsv, output.s4x4.model.tub).
-`tests/cpad_ladder.test` computes the 4x4's cpad_2g4 by a second route, the capacitive ladder of
-design review c from the kit's model cards (ngspice's level-1 temperature law), and holds it within
-1 % of `stack_sp` at tt, ss and ff; a factor of two on the pad-end tub, or on an inner tub of a
-string's pad half, fails it at every corner (issue 43 item 5).
+**The tub rows by the worse model (issue 43; design review g, "One rule for every row").**
+`stack_sp` runs both of the kit's n-well/p-substrate models (`ddnwpsub`, section `rf_ddnw`;
+`dsub_2kv_mod`, section `rf`) at every corner in both forms and, above 27 C, each model's hot
+bound (`stack/bench/tub.tcl`: every capacitance term of the kit's card at its tnom raised to its
+value with a built-in potential of zero, the conduction at the corner's temperature; a linear
+capacitor `C_hot` per tub in `models/stackpad.lib` lifts the kit model to it); cpad_2g4 and
+rl_5g are the worse figures, every figure in the run folder's `tub_variant.tsv` (tub, basis kit
+or bound, role row / variant / kit). `stack_hbm` judges hbm_peak with every tub as
+`dsub_2kv_mod` without breakdown (`altermod ... bv=1000` in the deck, `::sp::stackb::tub_nobv`):
+`ddnwpsub`, which breaks down later (13.54 V), does not run the zap; the kit's `dsub_2kv_mod`
+peak is written beside it in `report.txt`, and a bound below the kit's figure, or a hot bound
+below the kit's capacitance, stops the bench. The clamp path's stack zaps take the same tubs.
+hd2_hd3 stays with `dsub_2kv_mod` (the rule is not met for it: `spec/open.tsv`,
+signoff.tub.harm). tests/tub_bound.test holds each part; tests/cpad_ladder.test is cpad_2g4's
+second route (the ladder of design review c, within 1 % of the kit model at tt, ss, ff and of
+the bound at ss). The sizing study and the thesis comparison still run `TUB_ROW` (`ddnwpsub`)
+without the hot bound.
 
 **Sizing study (issue 30).** `tclsh stackpad sizing [-view schematic|extracted] [-sizes "8x23.12
 8x24 2x4x23.12 ..."] [-rwire "0 0.5 1.0" -cwire "0 10 30"] [-nbis 8] [-out F]`: four in series,

@@ -567,7 +567,74 @@ cpad_2g4 199.71 / 199.38 / 186.41 fF at tt / ss / ff against 145.16 / 160.40 / 1
 `dsub_2kv`; extracted 232.63 / 231.81 / 219.38 fF against 176.3 / 192.5 / 164.8 fF), and every
 stack's extracted cpad_2g4 now fails (section i, `spec/open.tsv`). With `ddnwpsub` the 4x4's
 worst cpad_2g4 corner is tt (27 C), not ss: its capacitance has no temperature rise to outweigh
-the tubs' own fall at 125 C.
+the tubs' own fall at 125 C. (Issue 43 replaced this: below.)
+
+### One rule for every row (issue 43)
+
+Where the kit's two models of the tub disagree and its documentation does not settle which is
+right, each row is judged with the model that gives the worse figure for that row, and the other
+figure is written beside it. Row by row, as built (the figures: `tclsh stackpad bench ...` on the
+4x4 of `tests/cases/stacks/s4x4.stack`, the extracted view after `tclsh stackpad layout` and
+`pex`; tests/tub_bound.test holds each claim below):
+
+| row | judged with | why | beside it |
+|---|---|---|---|
+| cpad_2g4, rl_5g | the worse of `ddnwpsub` and `dsub_2kv` (the larger C, the smaller RL), at 27 C and below the kit models' own figures, above 27 C each model's hot bound (below) | both models run the S-parameter bench; the larger capacitance is `ddnwpsub` at every corner so far | `tub_variant.tsv` of each run folder: every model's kit figure and, above 27 C, its bound |
+| hbm_peak | the zap with every tub as `dsub_2kv_mod` without breakdown (bv raised to 1000 V by `altermod` in the deck; `::sp::stackb::tub_nobv`), a bound | `ddnwpsub` breaks down at its n-well/p-well edge at 13.54 V (bottom 94.7 V), `dsub_2kv_mod` at 10 V; a tub's breakdown diverts zap current past the string, so the later breakdown gives the higher peak. `ddnwpsub` does not run the zap (next paragraph). The bound's peak is not below that of any tub that breaks down later than the pad gets: where the bound stays below 13.54 V, as on every stack of the plan, it is what `ddnwpsub`'s breakdown would give | the kit's `dsub_2kv_mod` peak in `report.txt`; a bound below it stops the bench |
+| hd2_hd3 | still `dsub_2kv_mod` (sections `dc` and `esd`) | `ddnwpsub` does not run the harmonic transient at the row's 23 dBm (the pad swings 4.47 V around 3.3 V, 1.17 V below the substrate: the pad-end tub is forward biased past 0.255 V), and no bound of the harmonic margin is derived: the rule is **not met** for this row (`spec/open.tsv`, signoff.tub.harm) | - |
+| leak_27, leak_125 | `ddnwpsub` (section `leak`) | its fitted reverse range; `dsub_2kv_mod` states none | - |
+
+**Why `ddnwpsub` does not run a transient that forward-biases a tub.** Its corner element
+`doutcapcorner` (`doutcapcorner_mod`, sidewall capacitance only, pj = 14.4 um, php 0.51 V, mjsw
+0.303 at xd = 0) stops ngspice's transient ("timestep too small") the moment its junction is
+forward biased past fcs x php = 0.5 x 0.51 = 0.255 V: tests/tub_bound.test drives one 4x4 tub
+forward through 1 kohm and ngspice stops at 0.2550 V, while `dsub_2kv_mod` runs the same ramp
+into forward conduction. A floating SUB forward-biases the inner tubs within 54 ps of a zap
+(the stack's HBM deck stops at 53.6 ps at tt). Tried on the 4x4's 2 kV deck and the one-tub ramp,
+none of which moves it: `method=gear` (maxord 2), a 1 ps and a 0.1 ps maximum step, gmin
+1e-15 S, reltol 1e-3 and 1e-5, abstol 1e-15 with chgtol 1e-18, xmu 0.49, itl4 100, and 0.1 to
+100 ohm in series with each tub. Dropping the corner element from a scratch copy of the
+subcircuit lets the zap run (10.505 V at tt, as `dsub_2kv_mod`), but a copy of a kit model is
+not used in any bench. With SUB on RET every tub stays reverse biased in the positive zap and
+`ddnwpsub` runs: 10.5045 V at tt and 10.6711 V at ff on the 4x4 schematic, equal to the bound's
+(tests/tub_bound.test, tub-hbm-bound).
+
+**The bound's figures.** 4x4, 2 kV, SUB floating (`tclsh stackpad bench stack_hbm
+tests/cases/stacks/s4x4.stack -corners "tt ss ff" -view extracted`, 2026-12-17): bound 12.37 /
+12.09 / 12.53 V at tt / ss / ff against the kit's `dsub_2kv_mod` 11.965 / 11.65 / 12.17 V; the
+schematic does not move (10.50 / 10.22 / 10.67 V both ways: its peak stays below where
+`dsub_2kv_mod` conducts in breakdown). The bound stays below `ddnwpsub`'s 13.54 V edge
+breakdown on the 4x4 and the 3x3 (10.15-10.48 V extracted); the 12x12 and 16x16 reach 30-48 V
+with the bound (spec/open.tsv), past that edge, where `ddnwpsub`'s tubs would conduct and the
+bound lies above what that model would give. The clamp path's stack zaps (clamp_hbm, the central block's
+zap path) take the same tubs (`::sp::stackb::tub_nobv`).
+
+**The hot capacitance, bounded** (`stack/bench/tub.tcl`). Both tub models lower their junction
+potentials linearly with temperature (level 1, tlevc 0), and with them their capacitance: the
+4x4's `ddnwpsub` tub falls from 41.85 fF at 27 C to 35.00 fF at 125 C, `dsub_2kv_mod`'s from
+17.05 to 14.75 fF, where a depletion capacitance at a fixed 3.3 V reverse bias rises a little
+when hot. Each capacitance-only term is C(V) = C0 / (1 + V/phi)^m = K (phi + V)^-m with K = C0
+phi^m set by the doping; the most it can reach if its built-in potential fell to zero is
+K V^-m = C0 (phi/V)^m. The bound takes every term of the kit's card at its tnom (27 C), read
+from the kit's files (`ddnwpsub`: `doutcaparea` area cj 70.13 aF/um^2, vj 0.3357 V, mj 0.3874
+and sidewall cjsw 471.3 aF/um, php 0.637 V, mjsw 0.284; `doutcapcorner` 14.4 um at 389.8 aF/um,
+php 0.51 V, mjsw 0.303; `dsub_2kv_mod` cj 99.77 aF/um^2, vj 0.4547 V, m 0.5), raised so; the
+terms at 27 C match ngspice's capacitance of the same tub to 1e-4 (tests/tub_bound.test,
+tub-terms-27). Everything that conducts stays at the corner's temperature: in the bench each
+tub is the kit model at 125 C plus a linear capacitor (`C_hot` of `models/stackpad.lib`,
+`spd_hot_a anw + spd_hot_p pnw + spd_hot_k`) that lifts it to the bound, its coefficients the
+bound's minus the kit model's own at that temperature (three tub sizes, one ngspice AC run).
+The 4x4 tub: bound 43.80 fF (`ddnwpsub`) and 18.18 fF (`dsub_2kv`) against the kit's 41.97 /
+40.90 / 35.00 fF and 17.13 / 16.65 / 14.75 fF at 40 / 85 / 125 C; a bound below the kit's own
+figure stops the bench (`::sp::tub::problems`; a planted figure 1e-6 above the bound is named).
+A pWellBlock gap (issue 44) enters the same cards' expressions through xd; none is drawn today.
+
+The 4x4's cpad_2g4 at ss (125 C): **217.77 fF** with `ddnwpsub`'s bound (the row), 199.38 fF
+with the kit's own `ddnwpsub`, 168.59 / 160.39 fF with `dsub_2kv`'s bound / kit model; rl_5g
+15.47 dB. ss, not tt, is now the worst corner; the schematic 4x4, 12x12, 16x16 and 3x3 all fail
+cpad_2g4 at ss (217.8, 202.5, 202.5, 209.2 fF). The second route, the ladder of section c
+(tests/cpad_ladder.test), reproduces the kit model's figures within 1 % at tt, ss and ff and the
+bound at ss.
 
 ## h. Four-series sizing study: capacitance against HBM (issue 30, item 1, the analysis)
 
