@@ -256,7 +256,10 @@ proc ::sp::kitlvs::check {dir gds top netlist args} {
 }
 
 # Judge a finished run: the deck's log, run_lvs.py's summary and exit code,
-# the LVS database.  Returns dict ok reasons.
+# the LVS database.  Returns dict ok reasons.  Each part that is missing
+# fails with its own reason naming the file: no log, a log without the
+# verdict line, no output of run_lvs.py or no 'Status' line in it, no LVS
+# database, a database whose reader gives no summary line.
 proc ::sp::kitlvs::judge {rdir gds out rc} {
     set bad {}
     set base [lindex [split [file tail $gds] .] 0]
@@ -269,16 +272,29 @@ proc ::sp::kitlvs::judge {rdir gds out rc} {
     set nomatch [regexp {ERROR : Netlists don't match} $text]
     regexp {\|\s*Status\s*\|\s*(\S+)} $sum -> status
     if {![info exists status]} { set status none }
-    if {!$match && !$nomatch} {
-        lappend bad "the deck gave no verdict (no 'Netlists match' line in $log)"
+    if {![file exists $log]} {
+        lappend bad "the kit's LVS deck wrote no log $log"
+    } elseif {!$match && !$nomatch} {
+        lappend bad "the deck gave no verdict: the kit's LVS log $log has no verdict line ('Congratulations! Netlists match.' or 'ERROR : Netlists don't match')"
+    } elseif {$match && $nomatch} {
+        lappend bad "the kit's LVS log $log says both 'Netlists match' and 'Netlists don't match': undecided"
     } elseif {$nomatch} {
         lappend bad "netlists don't match"
     }
     if {$rc} { lappend bad "run_lvs.py exited with an error (see $out)" }
-    if {$match && $status ne "PASS"} { lappend bad "run_lvs.py summary status $status, not PASS" }
+    if {![file exists $out]} {
+        lappend bad "run_lvs.py wrote no output $out"
+    } elseif {$status eq "none"} {
+        lappend bad "run_lvs.py's output $out has no summary 'Status' line"
+    } elseif {$match && $status ne "PASS"} {
+        lappend bad "run_lvs.py summary status $status, not PASS"
+    } elseif {$nomatch && $status eq "PASS"} {
+        lappend bad "run_lvs.py summary status PASS, but the deck's log says the netlists don't match"
+    }
     if {[regexp -line {^.*\| ERROR\s*\|.*Unhandled exception.*$} $sum m]} { lappend bad [string trim $m] }
     # what did not match, from the LVS database
     set db [file join $rdir $base.lvsdb]
+    set summary 0
     if {[file exists $db]} {
         if {[catch {exec [::sp::layout::pyexe] [file join [::sp::root] layout kit_lvs_report.py] $db 2>@1} rep]} {
             lappend bad "cannot read $db: $rep"
@@ -289,6 +305,7 @@ proc ::sp::kitlvs::judge {rdir gds out rc} {
                     continue
                 }
                 if {[string match "RESULT\tsummary *" $l]} {
+                    set summary 1
                     if {$match && ![regexp {mismatched=0} $l]} { lappend bad "database: $l" }
                     continue
                 }
@@ -301,9 +318,12 @@ proc ::sp::kitlvs::judge {rdir gds out rc} {
                     lappend bad $r
                 }
             }
+            if {!$summary} {
+                lappend bad "the LVS database $db gave no summary line (layout/kit_lvs_report.py: [string range $rep 0 200])"
+            }
         }
-    } elseif {$match || $nomatch} {
-        lappend bad "run_lvs.py wrote no database $db"
+    } else {
+        lappend bad "run_lvs.py wrote no LVS database (.lvsdb): $db is missing"
     }
     if {![info exists matched]} { set matched none }
     return [dict create ok [expr {[llength $bad] == 0}] reasons $bad status $status matched $matched]

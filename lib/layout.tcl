@@ -181,24 +181,55 @@ proc ::sp::layout::render {tg} {
 
 # ---------------------------------------------------------------- DRC
 # Magic DRC: count of errors of the whole cell (Magic's own rule deck).
+# The script prints the count, one MAGIC-DRC line per rule and then the
+# report's end line 'RESULT magic_drc_rules K' (K: the rules listed); the
+# log is judged by judge_drc_magic.
 proc ::sp::layout::drc_magic {tg} {
     need $tg mag
     set dir [dict get $tg dir]
     set name [dict get $tg name]
-    set log [magic $dir drc_magic [join [list \
+    magic $dir drc_magic [join [list \
         "load $name" "select top cell" "drc on" "drc check" "drc catchup" \
         "set n \[drc list count total\]" \
         "puts \"RESULT magic_drc \$n\"" \
-        "foreach {why boxes} \[drc listall why\] { puts \"MAGIC-DRC: \$why: \[llength \$boxes\]\" }"] \n]]
-    if {![regexp {RESULT magic_drc (\d+)} $log -> n]} {
-        return -code error "magic DRC gave no count (see $dir/drc_magic.log)"
+        "set k 0" \
+        "foreach {why boxes} \[drc listall why\] { puts \"MAGIC-DRC: \$why: \[llength \$boxes\]\"; incr k }" \
+        "puts \"RESULT magic_drc_rules \$k\""] \n]
+    return [judge_drc_magic [file join $dir drc_magic.log]]
+}
+
+# Judge a Magic DRC log (drc_magic's): {count whylines}, or an error naming
+# the log and what is missing: no log, no count line, a count but no end
+# line of the report (Magic ended before it), a report whose rule lines do
+# not add up to its end line, a non-zero count without a rule (or rules
+# listed beside a zero count): never a count of 0 read from an incomplete log.
+proc ::sp::layout::judge_drc_magic {log} {
+    if {![file exists $log]} { return -code error "Magic DRC wrote no log $log" }
+    set text [::sp::sim::readfile $log]
+    set counts [regexp -all -inline -line {^RESULT magic_drc (\S+)$} $text]
+    if {![llength $counts]} {
+        return -code error "magic DRC gave no count: no 'RESULT magic_drc N' line in $log"
     }
-    set why [lmap l [split $log \n] {expr {[string match MAGIC-DRC:* $l] ? $l : [continue]}}]
+    if {[llength $counts] != 2 || ![string is digit -strict [lindex $counts 1]]} {
+        return -code error "Magic DRC log $log: the count line is not one 'RESULT magic_drc N' with N a whole number: [join [lmap {l -} $counts {set l}] {; }]"
+    }
+    set n [lindex $counts 1]
+    set why [lmap l [split $text \n] {expr {[string match MAGIC-DRC:* $l] ? $l : [continue]}}]
+    if {![regexp -line {^RESULT magic_drc_rules (\d+)$} $text -> k]} {
+        return -code error "Magic DRC log $log ends without its report: a count of $n but no end line 'RESULT magic_drc_rules K' (Magic stopped before listing the rules; [llength $why] rule line(s) read)"
+    }
+    if {$k != [llength $why]} {
+        return -code error "Magic DRC log $log: the report lists [llength $why] rule line(s), its end line says $k"
+    }
+    if {($n > 0) != ($k > 0)} {
+        return -code error "Magic DRC log $log: a count of $n with $k rule(s) listed: undecided"
+    }
     return [list $n $why]
 }
 
 # The kit's KLayout deck, full form: main rules + extra (maximal) rules +
 # antenna; density and fill wait for the finished tile (--no_density).
+# Returns {count rules} from judge_drc_klayout.
 proc ::sp::layout::drc_klayout {tg} {
     need $tg gds
     set rdir [file join [dict get $tg dir] drc_klayout]
@@ -211,21 +242,59 @@ proc ::sp::layout::drc_klayout {tg} {
     # decks' threads(): without it their tiling takes every core)
     set rc [catch {::sp::hexec $py $deck --path=[dict get $tg gds] --topcell=[dict get $tg name] \
         --run_dir=$rdir --antenna --no_density --mp=1 --density_thr=1 >& $log} msg]
-    set fh [open $log r]; set text [read $fh]; close $fh
-    # count the violations in every result database the deck wrote
-    set n 0
-    set rules {}
-    foreach db [glob -nocomplain -directory $rdir *.lyrdb] {
-        set fh [open $db r]; set x [read $fh]; close $fh
-        foreach {- cat} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
-            incr n
-            dict incr rules $cat
-        }
-    }
+    return [judge_drc_klayout $rdir [file rootname [file tail [dict get $tg gds]]] [dict get $tg name] $rc]
+}
+
+# Judge a finished run of the kit's KLayout deck in rdir (run_drc.log, the
+# log run_drc.py's output went to; the result database the deck merges from
+# its three runs, <stem>_<top>_full.lyrdb, stem the GDS file's name without
+# extension; rc the exit code).  Returns {count rules} (rules: dict rule ->
+# count), or an error naming the file and what is missing or wrong: no log;
+# a log without the full deck's completion lines; no report database (the
+# run ended without its report); a report cut short (no closing tag); an
+# item of the report without a category this reader understands; a log
+# without the deck's verdict line, or a verdict that disagrees with the
+# report; a result database the deck skipped (run_drc.py merges around a
+# database it cannot parse, logging "Error parsing"); an error exit
+# without violations.
+proc ::sp::layout::judge_drc_klayout {rdir stem top rc} {
+    set log [file join $rdir run_drc.log]
+    if {![file exists $log]} { return -code error "KLayout DRC wrote no log $log" }
+    set text [::sp::sim::readfile $log]
     set ran [expr {[regexp {Number of DRC errors for maximum rule set} $text]
                    && [regexp {Completed running Antenna checks} $text]}]
     if {!$ran} {
-        return -code error "KLayout DRC did not complete the full deck (see $log)"
+        return -code error "KLayout DRC did not complete the full deck (no 'Completed running Antenna checks' and 'Number of DRC errors for maximum rule set' lines in $log)"
+    }
+    if {[regexp -line {^.*Error parsing.*$} $text m]} {
+        return -code error "KLayout DRC skipped a result database it could not parse ($log: [string trim $m])"
+    }
+    set db [file join $rdir ${stem}_${top}_full.lyrdb]
+    if {![file exists $db]} {
+        return -code error "KLayout DRC ended without its report: no result database $db (see $log)"
+    }
+    set x [::sp::sim::readfile $db]
+    if {![regexp {</items>\s*</report-database>\s*$} $x]} {
+        return -code error "KLayout DRC report $db is cut short: it does not end with </items></report-database> (see $log)"
+    }
+    # count the violations: one <item> per violation, its rule the category
+    set n 0
+    set rules {}
+    foreach {- cat} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
+        incr n
+        dict incr rules $cat
+    }
+    set nitem [regexp -all {<item>} $x]
+    if {$nitem != $n} {
+        return -code error "KLayout DRC report $db: [expr {$nitem - $n}] of $nitem <item> element(s) without a category this reader understands"
+    }
+    set passed [regexp {KLayout DRC Check Passed} $text]
+    set failed [regexp {KLayout DRC Check Failed} $text]
+    if {!$passed && !$failed} {
+        return -code error "KLayout DRC log $log has no verdict line ('KLayout DRC Check Passed' or 'KLayout DRC Check Failed')"
+    }
+    if {$passed == ($n > 0) || $failed == ($n == 0)} {
+        return -code error "KLayout DRC: the deck's verdict ([expr {$passed ? {Passed} : {Failed}}], $log) disagrees with its report $db ($n violation(s))"
     }
     if {$rc && $n == 0} {
         # the deck failed without writing violations: report, don't pass
@@ -443,14 +512,18 @@ proc ::sp::layout::netgen {dir lay sch top} {
 # mismatches and black boxes of non-kit cells are failures.
 proc ::sp::layout::judge_comp {out top} {
     variable KIT_DEVICES
-    if {![file exists $out]} { return [list 0 [list "netgen wrote no $out"]] }
+    if {![file exists $out]} {
+        return [list 0 [list "netgen wrote no comp.out: $out does not exist (netgen did not run or stopped before its report; see netgen.log beside it)"]]
+    }
     set fh [open $out r]; set text [read $fh]; close $fh
     set bad {}
     if {![regexp {Final result:\s*\n?\s*Circuits match uniquely} $text]} {
-        if {[regexp {Final result:\s*([^\n]*)} $text -> v]} {
+        if {![regexp {Final result:} $text]} {
+            lappend bad "no final result: $out has no 'Final result' verdict line (cut short, or netgen stopped before its verdict)"
+        } elseif {[regexp {Final result:[ \t]*\n?[ \t]*([^\n]*\S)} $text -> v]} {
             lappend bad "final result: $v"
         } else {
-            lappend bad "no final result"
+            lappend bad "final result without a verdict: $out ends after 'Final result:'"
         }
     }
     if {[regexp -nocase {property errors|Property error|has property mismatch|mismatch in property} $text]} {

@@ -82,6 +82,6 @@ test kit-judge-log "a run is judged on the deck's log and run_lvs.py's summary, 
     # 'match' in the log but run_lvs.py's summary says otherwise
     set fh [open [file join $d x.log] w]; puts $fh "INFO : Congratulations! Netlists match."; close $fh
     lappend r [dict get [::sp::kitlvs::judge $d x.gds $out 0] reasons]
-} -match glob -result {0 {the deck gave no verdict*} {{run_lvs.py summary status FAIL, not PASS} {run_lvs.py wrote no database *x.lvsdb}}}
+} -match glob -result {0 {the deck gave no verdict*} {{run_lvs.py summary status FAIL, not PASS} {run_lvs.py wrote no LVS database (.lvsdb): *x.lvsdb is missing}}}
 
 cleanupTests
