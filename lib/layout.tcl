@@ -569,7 +569,7 @@ proc ::sp::layout::judge_comp {out top} {
 proc ::sp::layout::check_lines {drc lvs comp {kit {}}} {
     lassign $drc nmag why nkl rules
     lassign $lvs lok lwhy
-    set L [list "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    set L [list "magic_drc\t[drc_word $nmag]" "klayout_drc_full\t[drc_word $nkl]"]
     dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$comp"
@@ -579,10 +579,20 @@ proc ::sp::layout::check_lines {drc lvs comp {kit {}}} {
     return $L
 }
 
+# A DRC count as a signoff.txt field: the count, or "DRC not run (-drc 0)"
+# for a deck the caller switched off (count "not run").
+proc ::sp::layout::drc_word {n} {
+    return [expr {$n eq "not run" ? "DRC not run (-drc 0)" : $n}]
+}
+
 # A block's layout command (clamp_layout, central_layout, mux_layout,
 # scan_layout, dcpad_layout): options [-fault F] [-drc 0|1]; run, a command
-# prefix, gets the fault and the drc flag and returns {ok lines}; the lines
-# are printed; not ok is an error "<what> layout sign-off failed (<checks>)".
+# prefix, gets the fault and the drc flag and returns {ok lines} (ok: every
+# check that ran passed); the lines are printed; not ok is an error "<what>
+# layout sign-off failed (<checks>)".  -drc 0 (both DRC decks skipped: the
+# tests' shortcut where LVS or the extracted view is the point) is no
+# sign-off: an error "DRC not run" in any case, saying whether the checks
+# that ran passed.
 proc ::sp::layout::command {cmd faults run what checks argv} {
     set o [::sp::opts $argv {fault {} drc 1}]
     if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
@@ -590,7 +600,38 @@ proc ::sp::layout::command {cmd faults run what checks argv} {
     }
     lassign [{*}$run [dict get $o fault] [dict get $o drc]] ok L
     foreach l $L { puts $l }
-    if {!$ok} { return -code error "$what layout sign-off failed ($checks)" }
+    set nodrc "DRC not run (-drc 0: neither the kit's KLayout deck nor Magic's)"
+    if {!$ok} {
+        return -code error "$what layout sign-off failed ($checks)[expr {[dict get $o drc] ? {} : "; $nodrc"}]"
+    }
+    if {![dict get $o drc]} {
+        return -code error "$what layout not signed off: $nodrc; the checks that ran passed"
+    }
+}
+
+# The failures of a block's signoff.txt (::sp::layout::check_lines): both
+# DRC counts 0, netgen's and the kit's LVS match; a check whose line is
+# missing, or whose count is not a number (DRC not run), is a failure
+# naming the line and the file.  For a sign-off that reads the verdicts its
+# layout job kept (clamp_signoff -run 0) before it says "DRC clean".
+proc ::sp::layout::signoff_txt_fails {f} {
+    if {![file exists $f]} { return [list "no $f: the layout sign-off did not run"] }
+    set t [::sp::sim::readfile $f]
+    set out {}
+    foreach {k what} {magic_drc {Magic DRC} klayout_drc_full {KLayout DRC (full deck)} lvs {netgen LVS} kit_lvs {kit LVS}} {
+        if {![regexp -line "^$k\t(\[^\t\]*)" $t -> v]} {
+            lappend out "$what not run: no '$k' line in $f"
+        } elseif {$k in {magic_drc klayout_drc_full}} {
+            if {![string is digit -strict $v]} {
+                lappend out "$what: $v ($f)"
+            } elseif {$v != 0} {
+                lappend out "$what: $v error(s) ($f)"
+            }
+        } elseif {![string match match* $v]} {
+            lappend out "$what: $v ($f)"
+        }
+    }
+    return $out
 }
 
 # "cell" line of a signoff.txt: the bounding box {x1 y1 x2 y2} (um).
@@ -1083,12 +1124,18 @@ proc ::sp::cmd_drc {argv} {
     if {$deck ni {full magic both}} { return -code error "unknown -deck '$deck' (allowed: full, magic, both)" }
     set bad 0
     set rep {}
+    # a deck left out by -deck is said so, in the output and in drc.txt
+    # (never counted as 0); the command judges the decks it ran, a sign-off
+    # needs both (cmd_signoff)
     if {$deck in {magic both}} {
         lassign [::sp::layout::drc_magic $tg] n why
         lappend rep "magic_drc\t$n"
         puts "Magic DRC [dict get $tg name]: $n error(s)"
         foreach w $why { puts "  $w" }
         if {$n} { incr bad }
+    } else {
+        lappend rep "magic_drc\tDRC not run (-deck $deck)"
+        puts "Magic DRC [dict get $tg name]: DRC not run (-deck $deck)"
     }
     if {$deck in {full both}} {
         lassign [::sp::layout::drc_klayout $tg] n rules
@@ -1096,9 +1143,17 @@ proc ::sp::cmd_drc {argv} {
         puts "KLayout DRC (main + extra rules + antenna) [dict get $tg name]: $n error(s)"
         dict for {r c} $rules { puts "  $r: $c" }
         if {$n} { incr bad }
+    } else {
+        lappend rep "klayout_drc_full\tDRC not run (-deck $deck)"
+        puts "KLayout DRC (main + extra rules + antenna) [dict get $tg name]: DRC not run (-deck $deck)"
     }
     ::sp::sim::write_atomic [file join [dict get $tg dir] drc.txt] [join $rep \n]\n
     if {$bad} { return -code error "DRC failed" }
+}
+
+# The deck a '-deck' choice leaves out ("" for both), as a sign-off names it.
+proc ::sp::layout::deck_not_run {deck} {
+    return [dict get {both {} magic {the kit's KLayout deck} full {Magic's deck}} $deck]
 }
 
 # Both LVS runs, netgen and the kit's KLayout LVS; fails when either fails.
@@ -1160,9 +1215,11 @@ proc ::sp::cmd_signoff {argv} {
     # the verdicts of DRC, LVS and the guard ring, kept beside the layout
     # for the report of a later '-run 0' (the job pool's last step)
     set checks [file join [dict get $tg dir] signoff_checks.tsv]
+    set deck [dict get $o deck]
+    if {$deck ni {full magic both}} { return -code error "unknown -deck '$deck' (allowed: full, magic, both)" }
     if {[dict get $o run]} {
         ::sp::cmd_layout [list $src]
-        foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck [dict get $o deck]]] \
+        foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck $deck]] \
                                  lvs [list ::sp::cmd_lvs [list $src]] \
                                  guard [list ::sp::cmd_guard [list $src]]] {
             if {[catch $cmd msg]} {
@@ -1171,6 +1228,13 @@ proc ::sp::cmd_signoff {argv} {
             } else {
                 dict set rep $step pass
             }
+        }
+        # a sign-off with one DRC deck left out is no sign-off: its verdict
+        # says which deck did not run (the report of '-run 0' reads it)
+        set skip [::sp::layout::deck_not_run $deck]
+        if {$skip ne ""} {
+            lappend fails "drc: DRC not run: $skip (-deck $deck)"
+            dict set rep drc "[expr {[dict get $rep drc] eq {pass} ? {} : {FAIL; }}]DRC not run: $skip (-deck $deck)"
         }
         ::sp::sim::write_atomic $checks [join [lmap {k v} $rep {string cat $k \t $v}] \n]\n
         ::sp::cmd_pex [list $src]
@@ -1186,6 +1250,12 @@ proc ::sp::cmd_signoff {argv} {
             lassign [split $line \t] k v
             dict set rep $k $v
             if {$v ne "pass"} { lappend fails "$k: $v (signoff_checks.tsv)" }
+        }
+        # a check without its verdict line did not run
+        foreach k {drc lvs guard} {
+            if {![dict exists $rep $k]} {
+                lappend fails "$k: [::sp::layout::check_name $k] not run (no '$k' line in $checks)"
+            }
         }
     }
     set info [::sp::layout::info_of $tg]
@@ -1214,7 +1284,14 @@ proc ::sp::cmd_signoff {argv} {
         foreach f $fails { puts stderr "  $f" }
         return -code error "signoff of $name failed ([llength $fails] item(s), see [file join [dict get $tg dir] signoff.md])"
     }
-    puts "signoff $name: DRC clean, LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+    # reached only with both DRC decks run and clean (a deck left out is a
+    # failure above, and so is a verdict other than pass in -run 0)
+    puts "signoff $name: DRC clean (the kit's KLayout deck and Magic's), LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+}
+
+# The name of a sign-off check in a "not run" line.
+proc ::sp::layout::check_name {k} {
+    return [dict get {drc DRC lvs LVS guard {guard-ring check}} $k]
 }
 
 # Results of one bench/view/corner as a dict param -> value ({} if missing).
@@ -1246,7 +1323,7 @@ proc ::sp::layout::report {tg info rep corners benches fails secs} {
     lappend L [format "| HBM 2 kV current | %.3f A per string, %.3f A per finger, %.3f A per strap |" [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
     lappend L [format "| metal | Metal1 fingers %.2f um; %d+%d straps/diode on Metal3..Metal%d, %.2f um; %d Via1/crossing |" [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
     foreach k {drc lvs guard} {
-        set v [expr {[dict exists $rep $k] ? [dict get $rep $k] : "not run"}]
+        set v [expr {[dict exists $rep $k] ? [dict get $rep $k] : "[check_name $k] not run"}]
         lappend L "| $k | $v |"
     }
     foreach f {drc.txt lvs.txt guard.txt} {

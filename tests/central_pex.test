@@ -57,13 +57,16 @@ proc leak_at {v temp} {
     }
 }
 
-test central-pex-build "central block: layout, then its extracted view and the 4x4's own" -body {
+# central_layout -drc 0 (the DRC decks skipped: the extracted view is the
+# point here) is no sign-off and exits 1; every check that ran passed
+test central-pex-build "central block: layout (every check but DRC passed), then its extracted view and the 4x4's own" -body {
     lassign [run_sp central_layout -drc 0] rc1 out1
     lassign [run_sp central_pex] rc2 out2
     lassign [run_sp pex $s4] rc3 out3
-    foreach rc [list $rc1 $rc2 $rc3] out [list $out1 $out2 $out3] { if {$rc} { puts $out } }
-    list $rc1 $rc2 $rc3 [file exists $view] [regexp -line {^extracted_view\t} $out2]
-} -result {0 0 0 1 1}
+    set ran [regexp {central block layout not signed off: DRC not run \(-drc 0[^)]*\); the checks that ran passed} $out1]
+    foreach rc [list [expr {!$ran}] $rc2 $rc3] out [list $out1 $out2 $out3] { if {$rc} { puts $out } }
+    list $rc1 $ran $rc2 $rc3 [file exists $view] [regexp -line {^extracted_view\t} $out2]
+} -result {1 1 0 0 1 1}
 
 test central-pex-pins "central view: the stack face on the stack's pins, the clamp face on the clamp's" -body {
     set t [::sp::sim::readfile $view]

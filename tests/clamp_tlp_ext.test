@@ -42,8 +42,10 @@ test clamp-tlp-ext-negative-c "a negative capacitor in the extracted view is an 
 } -result {1 {extracted clamp (x.spice): 1 negative capacitor(s), first: C7 VSS.t154 0 -0.12445f (a negative capacitance is a right-half-plane pole: the transient step collapses)}}
 
 test clamp-tlp-ext-view "extracted clamp: no negative capacitor, none from a VSS node to node 0" -body {
+    # -drc 0 is no sign-off (exit 1, DRC not run); every check that ran passed
     lassign [run_sp clamp_layout -drc 0] rc out
-    if {$rc} { puts $out }
+    set ran [regexp {clamp layout not signed off: DRC not run \(-drc 0[^)]*\); the checks that ran passed} $out]
+    if {!$ran} { puts $out }
     set fh [open [file join $env(STACKPAD_BUILD) clamp layout clamp.ext.spice]]; set t [read $fh]; close $fh
     set neg 0; set vss0 0
     foreach line [split $t \n] {
@@ -51,8 +53,8 @@ test clamp-tlp-ext-view "extracted clamp: no negative capacitor, none from a VSS
         if {[::sp::cllay::value $v] < 0} { incr neg }
         if {($a eq "0" && [regexp {^VSS(\.\S+)?$} $b]) || ($b eq "0" && [regexp {^VSS(\.\S+)?$} $a])} { incr vss0 }
     }
-    list $rc $neg $vss0 [regexp -line {^\* dropped: \d+ capacitors of the substrate net to the substrate} $t]
-} -result {0 0 0 1}
+    list $rc $ran $neg $vss0 [regexp -line {^\* dropped: \d+ capacitors of the substrate net to the substrate} $t]
+} -result {1 1 0 0 1}
 
 test clamp-tlp-ext-ff-long "extracted clamp: TLP long form at ff converges at every amplitude, 32 V included, I-V monotonic" -body {
     lassign [run_sp bench clamp_tlp $s4 -corners ff -view extracted -form long] rc out

@@ -9,13 +9,16 @@ file delete -force $env(STACKPAD_BUILD)
 test scan-fault-short-data "data line shorted: LVS fails, extracted pattern test fails" -body {
     lassign [run_sp scan_layout -fault short_data] rc1 out1
     puts $out1
+    # the mux slice without its DRC decks: no sign-off (exit 1, DRC not run),
+    # every check that ran passed
     lassign [run_sp mux_layout -drc 0] rc2 out2
+    set ran2 [regexp {mux layout not signed off: DRC not run \(-drc 0[^)]*\); the checks that ran passed} $out2]
     lassign [run_sp bench scan_pattern [file join $cases stacks s4x4.stack] -corners tt -view extracted] rc3 out3
     puts $out3
     set fh [open $env(STACKPAD_BUILD)/report/scan/pattern_extracted_tt_10MHz.tsv]; set p [read $fh]; close $fh
     list $rc1 [regexp -line {^lvs\tFAIL} $out1] [regexp -line {^kit_lvs\tFAIL\t} $out1] \
-        [regexp -line {^klayout_drc_full\t0$} $out1] $rc2 $rc3 \
+        [regexp -line {^klayout_drc_full\t0$} $out1] $rc2 $ran2 $rc3 \
         [regexp {checks, ([1-9]\d*) failed -> FAIL} $p]
-} -result {1 1 1 1 0 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 cleanupTests

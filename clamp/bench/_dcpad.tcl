@@ -170,7 +170,8 @@ proc ::sp::dplay::dc {net dir} {
 }
 
 # Full layout flow; returns {ok lines}.  drc 0 skips both DRC decks (the
-# planted-fault test, where LVS is the point).
+# planted-fault test, where LVS is the point; signoff.txt then says "DRC not
+# run" and the command fails with it: ::sp::layout::command).
 proc ::sp::dplay::run {fault drc} {
     variable FAULTS
     if {$fault ni [concat {""} $FAULTS]} {

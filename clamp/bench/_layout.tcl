@@ -316,7 +316,8 @@ proc ::sp::cllay::census {path} {
     return $c
 }
 
-# Both DRC decks of target tg (drc 0: not run); returns {nmag why nkl rules}.
+# Both DRC decks of target tg (drc 0: not run, the counts "not run", which
+# signoff.txt shows as "DRC not run (-drc 0)"); returns {nmag why nkl rules}.
 # KLayout 0.30.8 occasionally dies (SIGSEGV, multi-threaded boolean in the
 # maximal deck) on the clamp; a deck that did not complete is run once more
 # before it counts as a failure.
@@ -371,7 +372,14 @@ proc ::sp::cmd_clamp_signoff {argv} {
     set run [::sp::flag $o run]
     set s4 [file join [::sp::root] tests cases stacks s4x4.stack]
     set fails {}
-    if {$run && [catch {::sp::cmd_clamp_layout {}} msg]} { lappend fails $msg }
+    set lfail [expr {$run && [catch {::sp::cmd_clamp_layout {}} msg]}]
+    if {$lfail} { lappend fails $msg }
+    # the layout's verdicts as its signoff.txt holds them (with -run 0 the
+    # clamp layout job wrote it): both DRC decks 0, netgen and the kit's
+    # LVS match; a deck not run (-drc 0) or a line missing is a failure
+    if {!$lfail} {
+        lappend fails {*}[::sp::layout::signoff_txt_fails [file join [dict get [::sp::cllay::target] dir] signoff.txt]]
+    }
     set d [::sp::input::read_stack $s4]
     # clamp_hbm's extracted view zaps the RF pad through the 4x4's extracted
     # view too: drawn and extracted here when it is not there yet

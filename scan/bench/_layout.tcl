@@ -16,7 +16,8 @@
 # the kit setup against the schematic (scan/scan.spice + ::sp::scan::netlist,
 # mux/mux.spice), comp.out judged by ::sp::layout::judge_comp (final result,
 # property errors, pins).  The extracted view is written even when DRC or
-# LVS fail (the planted-fault test simulates it); the command then exits 1.
+# LVS fail (the planted-fault test simulates it); the command then exits 1,
+# and so it does with -drc 0 (DRC not run: no sign-off).
 # Report: <dir>/signoff.txt.
 
 namespace eval ::sp::mxlay {}
@@ -107,7 +108,9 @@ proc ::sp::mxlay::kit_lvs {tg} {
 }
 
 # Full layout flow of one block; returns {ok lines}.  drc 0 skips both DRC
-# decks (the planted-fault test, where LVS and the extracted view are the point).
+# decks (the tests' shortcut, where LVS and the extracted view are the point;
+# signoff.txt then says "DRC not run" and the command fails with it:
+# ::sp::layout::command).
 proc ::sp::mxlay::run {block fault {drc 1}} {
     set tg [target $block]
     set name [dict get $tg name]
