@@ -204,7 +204,15 @@ to about 900 Newton iterations at the old 3.3 V reference; stack_leak 189). KLay
 runs on one: measured; the project's own KLayout scripts are single-threaded and say so).
 Magic's, netgen's and KLayout's results are parsed, not their exit codes (netgen, run_drc.py
 and run_lvs.py exit 0 on failures: the kit LVS's verdict is its deck's log line checked against
-run_lvs.py's summary, the differences are read from its `.lvsdb`).
+run_lvs.py's summary, the differences are read from its `.lvsdb`). A report that is missing or
+cut short is a failure with its own message naming the file, never a count of 0 (issue 42):
+netgen's `comp.out` missing, or without its `Final result` verdict; the kit LVS's log without
+its verdict line, its `.lvsdb` or run_lvs.py's summary missing; Magic's DRC log without its
+count or without the end line of its report (`RESULT magic_drc_rules K`); the KLayout deck's
+merged report (`<gds>_<top>_full.lyrdb`) missing, cut short, with an item it cannot read, or
+disagreeing with the deck's verdict line (`::sp::layout::judge_comp`, `judge_drc_magic`,
+`judge_drc_klayout`, `::sp::kitlvs::judge`). tests/cannot_run.test plants one case of each,
+with a complete report just inside.
 
 ## Short forms: what CI drops
 
@@ -310,7 +318,14 @@ kit's sheet and cut resistances: `build/stacks/<name>/layout/wire.tsv`; issue 15
 'Wiring and extraction'), and writes `signoff.md` (cell areas, wiring per string, pre/post table
 and figure). After every block's Magic `gds write` (stack, mux, scan,
 clamp, central) the GDS step `layout/rhigh_implants.py` adds the nSD and EXTBlock that Magic
-leaves off the rhigh resistors (docs/layout.md, "Resistors as fabricated"). `make` and `make test` sign off every stack of the tile plan. Conventions, the HBM metal rule,
+leaves off the rhigh resistors (docs/layout.md, "Resistors as fabricated"). `make` and `make test` sign off every stack of the tile plan. A DRC deck that did not run is
+never clean (issue 42): `drc -deck magic|full` says "DRC not run" for the other deck, and
+`signoff -deck magic|full` fails with it (output, `signoff.md`); the block commands' `-drc 0`
+(`clamp_layout`, `central_layout`, `dcpad_layout`, `mux_layout`, `scan_layout`: a shortcut of
+the tests, where LVS or the extracted view is the point; `measure` never uses it) writes
+"DRC not run (-drc 0)" for both decks in `signoff.txt` and exits 1 even when every check that
+ran passed; `clamp_signoff` reads its layout's `signoff.txt` before it says "DRC clean".
+Conventions, the HBM metal rule,
 the extracted view and the planted faults: `docs/layout.md`.
 
 ## Kelvin-sense mux and scan register (issue 7)

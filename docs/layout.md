@@ -13,6 +13,13 @@ tclsh stackpad signoff STACK [-form F] [-corners C] all of it + the benches on b
                                                    -> build/stacks/<name>/layout/signoff.md
 ```
 
+A check that cannot run fails (issue 42): `drc -deck magic|full` reports the other deck as
+"DRC not run" (never 0) and `signoff` with one deck left out fails; every block command's
+`-drc 0` (a shortcut of the tests) writes "DRC not run (-drc 0)" for both decks and exits 1
+even when every check that ran passed. A missing or cut-short report of Magic, KLayout, netgen
+or the kit's LVS fails with its own message naming the file (README, "Tools are judged";
+`tests/cannot_run.test`).
+
 Files: `layout/stack.tcl` (the generator, runs inside Magic), `layout/magic_util.tcl`
 (paint helpers), `layout/guardring.py` and `layout/render.py` (KLayout), `lib/layout.tcl`
 (driver side: running Magic/KLayout/netgen, judging their output, the extracted view),
