@@ -1,10 +1,11 @@
 # Planted inputs of tests/cannot_run.test (issue 42: a check that cannot run fails)
 
-Each folder holds what one judge reads; the test calls the judge on it. All
-files come from real runs on `tests/cases/layout/tiny.stack` (2026-12-17,
-the kit at /opt/pdk/ihp-sg13g2, KLayout 0.30.8, Magic 8.3.629, netgen
-1.5.321) and were then cut or trimmed as said here; the paths inside them
-are those of the build folders they were made in (no judge reads them).
+Each folder holds what one judge reads; the test calls the judge on it. The
+tools' files come from real runs on `tests/cases/layout/tiny.stack`
+(2026-12-17, the kit at /opt/pdk/ihp-sg13g2, KLayout 0.30.8, Magic 8.3
+revision 629, netgen 1.5.321) and were then cut or trimmed as said here; the
+paths inside them are those of the build folders they were made in (no judge
+reads them). The two `clamp_signoff` files are written by hand.
 
 | file | what it is | judged by |
 |---|---|---|
