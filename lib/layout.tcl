@@ -181,24 +181,55 @@ proc ::sp::layout::render {tg} {
 
 # ---------------------------------------------------------------- DRC
 # Magic DRC: count of errors of the whole cell (Magic's own rule deck).
+# The script prints the count, one MAGIC-DRC line per rule and then the
+# report's end line 'RESULT magic_drc_rules K' (K: the rules listed); the
+# log is judged by judge_drc_magic.
 proc ::sp::layout::drc_magic {tg} {
     need $tg mag
     set dir [dict get $tg dir]
     set name [dict get $tg name]
-    set log [magic $dir drc_magic [join [list \
+    magic $dir drc_magic [join [list \
         "load $name" "select top cell" "drc on" "drc check" "drc catchup" \
         "set n \[drc list count total\]" \
         "puts \"RESULT magic_drc \$n\"" \
-        "foreach {why boxes} \[drc listall why\] { puts \"MAGIC-DRC: \$why: \[llength \$boxes\]\" }"] \n]]
-    if {![regexp {RESULT magic_drc (\d+)} $log -> n]} {
-        return -code error "magic DRC gave no count (see $dir/drc_magic.log)"
+        "set k 0" \
+        "foreach {why boxes} \[drc listall why\] { puts \"MAGIC-DRC: \$why: \[llength \$boxes\]\"; incr k }" \
+        "puts \"RESULT magic_drc_rules \$k\""] \n]
+    return [judge_drc_magic [file join $dir drc_magic.log]]
+}
+
+# Judge a Magic DRC log (drc_magic's): {count whylines}, or an error naming
+# the log and what is missing: no log, no count line, a count but no end
+# line of the report (Magic ended before it), a report whose rule lines do
+# not add up to its end line, a non-zero count without a rule (or rules
+# listed beside a zero count): never a count of 0 read from an incomplete log.
+proc ::sp::layout::judge_drc_magic {log} {
+    if {![file exists $log]} { return -code error "Magic DRC wrote no log $log" }
+    set text [::sp::sim::readfile $log]
+    set counts [regexp -all -inline -line {^RESULT magic_drc (\S+)$} $text]
+    if {![llength $counts]} {
+        return -code error "magic DRC gave no count: no 'RESULT magic_drc N' line in $log"
     }
-    set why [lmap l [split $log \n] {expr {[string match MAGIC-DRC:* $l] ? $l : [continue]}}]
+    if {[llength $counts] != 2 || ![string is digit -strict [lindex $counts 1]]} {
+        return -code error "Magic DRC log $log: the count line is not one 'RESULT magic_drc N' with N a whole number: [join [lmap {l -} $counts {set l}] {; }]"
+    }
+    set n [lindex $counts 1]
+    set why [lmap l [split $text \n] {expr {[string match MAGIC-DRC:* $l] ? $l : [continue]}}]
+    if {![regexp -line {^RESULT magic_drc_rules (\d+)$} $text -> k]} {
+        return -code error "Magic DRC log $log ends without its report: a count of $n but no end line 'RESULT magic_drc_rules K' (Magic stopped before listing the rules; [llength $why] rule line(s) read)"
+    }
+    if {$k != [llength $why]} {
+        return -code error "Magic DRC log $log: the report lists [llength $why] rule line(s), its end line says $k"
+    }
+    if {($n > 0) != ($k > 0)} {
+        return -code error "Magic DRC log $log: a count of $n with $k rule(s) listed: undecided"
+    }
     return [list $n $why]
 }
 
 # The kit's KLayout deck, full form: main rules + extra (maximal) rules +
 # antenna; density and fill wait for the finished tile (--no_density).
+# Returns {count rules} from judge_drc_klayout.
 proc ::sp::layout::drc_klayout {tg} {
     need $tg gds
     set rdir [file join [dict get $tg dir] drc_klayout]
@@ -211,21 +242,59 @@ proc ::sp::layout::drc_klayout {tg} {
     # decks' threads(): without it their tiling takes every core)
     set rc [catch {::sp::hexec $py $deck --path=[dict get $tg gds] --topcell=[dict get $tg name] \
         --run_dir=$rdir --antenna --no_density --mp=1 --density_thr=1 >& $log} msg]
-    set fh [open $log r]; set text [read $fh]; close $fh
-    # count the violations in every result database the deck wrote
-    set n 0
-    set rules {}
-    foreach db [glob -nocomplain -directory $rdir *.lyrdb] {
-        set fh [open $db r]; set x [read $fh]; close $fh
-        foreach {- cat} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
-            incr n
-            dict incr rules $cat
-        }
-    }
+    return [judge_drc_klayout $rdir [file rootname [file tail [dict get $tg gds]]] [dict get $tg name] $rc]
+}
+
+# Judge a finished run of the kit's KLayout deck in rdir (run_drc.log, the
+# log run_drc.py's output went to; the result database the deck merges from
+# its three runs, <stem>_<top>_full.lyrdb, stem the GDS file's name without
+# extension; rc the exit code).  Returns {count rules} (rules: dict rule ->
+# count), or an error naming the file and what is missing or wrong: no log;
+# a log without the full deck's completion lines; no report database (the
+# run ended without its report); a report cut short (no closing tag); an
+# item of the report without a category this reader understands; a log
+# without the deck's verdict line, or a verdict that disagrees with the
+# report; a result database the deck skipped (run_drc.py merges around a
+# database it cannot parse, logging "Error parsing"); an error exit
+# without violations.
+proc ::sp::layout::judge_drc_klayout {rdir stem top rc} {
+    set log [file join $rdir run_drc.log]
+    if {![file exists $log]} { return -code error "KLayout DRC wrote no log $log" }
+    set text [::sp::sim::readfile $log]
     set ran [expr {[regexp {Number of DRC errors for maximum rule set} $text]
                    && [regexp {Completed running Antenna checks} $text]}]
     if {!$ran} {
-        return -code error "KLayout DRC did not complete the full deck (see $log)"
+        return -code error "KLayout DRC did not complete the full deck (no 'Completed running Antenna checks' and 'Number of DRC errors for maximum rule set' lines in $log)"
+    }
+    if {[regexp -line {^.*Error parsing.*$} $text m]} {
+        return -code error "KLayout DRC skipped a result database it could not parse ($log: [string trim $m])"
+    }
+    set db [file join $rdir ${stem}_${top}_full.lyrdb]
+    if {![file exists $db]} {
+        return -code error "KLayout DRC ended without its report: no result database $db (see $log)"
+    }
+    set x [::sp::sim::readfile $db]
+    if {![regexp {</items>\s*</report-database>\s*$} $x]} {
+        return -code error "KLayout DRC report $db is cut short: it does not end with </items></report-database> (see $log)"
+    }
+    # count the violations: one <item> per violation, its rule the category
+    set n 0
+    set rules {}
+    foreach {- cat} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $x] {
+        incr n
+        dict incr rules $cat
+    }
+    set nitem [regexp -all {<item>} $x]
+    if {$nitem != $n} {
+        return -code error "KLayout DRC report $db: [expr {$nitem - $n}] of $nitem <item> element(s) without a category this reader understands"
+    }
+    set passed [regexp {KLayout DRC Check Passed} $text]
+    set failed [regexp {KLayout DRC Check Failed} $text]
+    if {!$passed && !$failed} {
+        return -code error "KLayout DRC log $log has no verdict line ('KLayout DRC Check Passed' or 'KLayout DRC Check Failed')"
+    }
+    if {$passed == ($n > 0) || $failed == ($n == 0)} {
+        return -code error "KLayout DRC: the deck's verdict ([expr {$passed ? {Passed} : {Failed}}], $log) disagrees with its report $db ($n violation(s))"
     }
     if {$rc && $n == 0} {
         # the deck failed without writing violations: report, don't pass
@@ -474,14 +543,18 @@ proc ::sp::layout::tolerances {devices} {
 # mismatches and black boxes of non-kit cells are failures.
 proc ::sp::layout::judge_comp {out top} {
     variable KIT_DEVICES
-    if {![file exists $out]} { return [list 0 [list "netgen wrote no $out"]] }
+    if {![file exists $out]} {
+        return [list 0 [list "netgen wrote no comp.out: $out does not exist (netgen did not run or stopped before its report; see netgen.log beside it)"]]
+    }
     set fh [open $out r]; set text [read $fh]; close $fh
     set bad {}
     if {![regexp {Final result:\s*\n?\s*Circuits match uniquely} $text]} {
-        if {[regexp {Final result:\s*([^\n]*)} $text -> v]} {
+        if {![regexp {Final result:} $text]} {
+            lappend bad "no final result: $out has no 'Final result' verdict line (cut short, or netgen stopped before its verdict)"
+        } elseif {[regexp {Final result:[ \t]*\n?[ \t]*([^\n]*\S)} $text -> v]} {
             lappend bad "final result: $v"
         } else {
-            lappend bad "no final result"
+            lappend bad "final result without a verdict: $out ends after 'Final result:'"
         }
     }
     if {[regexp -nocase {property errors|Property error|has property mismatch|mismatch in property} $text]} {
@@ -527,7 +600,7 @@ proc ::sp::layout::judge_comp {out top} {
 proc ::sp::layout::check_lines {drc lvs comp {kit {}} {ports {}}} {
     lassign $drc nmag why nkl rules
     lassign $lvs lok lwhy
-    set L [list "magic_drc\t$nmag" "klayout_drc_full\t$nkl"]
+    set L [list "magic_drc\t[drc_word $nmag]" "klayout_drc_full\t[drc_word $nkl]"]
     dict for {r c} $rules { lappend L "klayout_rule\t$r: $c" }
     foreach w $why { lappend L "magic_rule\t$w" }
     lappend L "lvs\t[expr {$lok ? {match (pins and device sizes)} : {FAIL}}]\t$comp"
@@ -583,10 +656,20 @@ proc ::sp::layout::block_lvs {block} {
     return [list $ok $L [lindex $lv 0] [dict get $kit ok] [lindex $pt 0]]
 }
 
+# A DRC count as a signoff.txt field: the count, or "DRC not run (-drc 0)"
+# for a deck the caller switched off (count "not run").
+proc ::sp::layout::drc_word {n} {
+    return [expr {$n eq "not run" ? "DRC not run (-drc 0)" : $n}]
+}
+
 # A block's layout command (clamp_layout, central_layout, mux_layout,
 # scan_layout, dcpad_layout): options [-fault F] [-drc 0|1]; run, a command
-# prefix, gets the fault and the drc flag and returns {ok lines}; the lines
-# are printed; not ok is an error "<what> layout sign-off failed (<checks>)".
+# prefix, gets the fault and the drc flag and returns {ok lines} (ok: every
+# check that ran passed); the lines are printed; not ok is an error "<what>
+# layout sign-off failed (<checks>)".  -drc 0 (both DRC decks skipped: the
+# tests' shortcut where LVS or the extracted view is the point) is no
+# sign-off: an error "DRC not run" in any case, saying whether the checks
+# that ran passed.
 proc ::sp::layout::command {cmd faults run what checks argv} {
     set o [::sp::opts $argv {fault {} drc 1}]
     if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
@@ -594,7 +677,38 @@ proc ::sp::layout::command {cmd faults run what checks argv} {
     }
     lassign [{*}$run [dict get $o fault] [dict get $o drc]] ok L
     foreach l $L { puts $l }
-    if {!$ok} { return -code error "$what layout sign-off failed ($checks)" }
+    set nodrc "DRC not run (-drc 0: neither the kit's KLayout deck nor Magic's)"
+    if {!$ok} {
+        return -code error "$what layout sign-off failed ($checks)[expr {[dict get $o drc] ? {} : "; $nodrc"}]"
+    }
+    if {![dict get $o drc]} {
+        return -code error "$what layout not signed off: $nodrc; the checks that ran passed"
+    }
+}
+
+# The failures of a block's signoff.txt (::sp::layout::check_lines): both
+# DRC counts 0, netgen's and the kit's LVS match; a check whose line is
+# missing, or whose count is not a number (DRC not run), is a failure
+# naming the line and the file.  For a sign-off that reads the verdicts its
+# layout job kept (clamp_signoff -run 0) before it says "DRC clean".
+proc ::sp::layout::signoff_txt_fails {f} {
+    if {![file exists $f]} { return [list "no $f: the layout sign-off did not run"] }
+    set t [::sp::sim::readfile $f]
+    set out {}
+    foreach {k what} {magic_drc {Magic DRC} klayout_drc_full {KLayout DRC (full deck)} lvs {netgen LVS} kit_lvs {kit LVS}} {
+        if {![regexp -line "^$k\t(\[^\t\]*)" $t -> v]} {
+            lappend out "$what not run: no '$k' line in $f"
+        } elseif {$k in {magic_drc klayout_drc_full}} {
+            if {![string is digit -strict $v]} {
+                lappend out "$what: $v ($f)"
+            } elseif {$v != 0} {
+                lappend out "$what: $v error(s) ($f)"
+            }
+        } elseif {![string match match* $v]} {
+            lappend out "$what: $v ($f)"
+        }
+    }
+    return $out
 }
 
 # "cell" line of a signoff.txt: the bounding box {x1 y1 x2 y2} (um).
@@ -1087,12 +1201,18 @@ proc ::sp::cmd_drc {argv} {
     if {$deck ni {full magic both}} { return -code error "unknown -deck '$deck' (allowed: full, magic, both)" }
     set bad 0
     set rep {}
+    # a deck left out by -deck is said so, in the output and in drc.txt
+    # (never counted as 0); the command judges the decks it ran, a sign-off
+    # needs both (cmd_signoff)
     if {$deck in {magic both}} {
         lassign [::sp::layout::drc_magic $tg] n why
         lappend rep "magic_drc\t$n"
         puts "Magic DRC [dict get $tg name]: $n error(s)"
         foreach w $why { puts "  $w" }
         if {$n} { incr bad }
+    } else {
+        lappend rep "magic_drc\tDRC not run (-deck $deck)"
+        puts "Magic DRC [dict get $tg name]: DRC not run (-deck $deck)"
     }
     if {$deck in {full both}} {
         lassign [::sp::layout::drc_klayout $tg] n rules
@@ -1100,9 +1220,17 @@ proc ::sp::cmd_drc {argv} {
         puts "KLayout DRC (main + extra rules + antenna) [dict get $tg name]: $n error(s)"
         dict for {r c} $rules { puts "  $r: $c" }
         if {$n} { incr bad }
+    } else {
+        lappend rep "klayout_drc_full\tDRC not run (-deck $deck)"
+        puts "KLayout DRC (main + extra rules + antenna) [dict get $tg name]: DRC not run (-deck $deck)"
     }
     ::sp::sim::write_atomic [file join [dict get $tg dir] drc.txt] [join $rep \n]\n
     if {$bad} { return -code error "DRC failed" }
+}
+
+# The deck a '-deck' choice leaves out ("" for both), as a sign-off names it.
+proc ::sp::layout::deck_not_run {deck} {
+    return [dict get {both {} magic {the kit's KLayout deck} full {Magic's deck}} $deck]
 }
 
 # Both LVS runs, netgen and the kit's KLayout LVS; fails when either fails.
@@ -1264,9 +1392,11 @@ proc ::sp::cmd_signoff {argv} {
     # the verdicts of DRC, LVS and the guard ring, kept beside the layout
     # for the report of a later '-run 0' (the job pool's last step)
     set checks [file join [dict get $tg dir] signoff_checks.tsv]
+    set deck [dict get $o deck]
+    if {$deck ni {full magic both}} { return -code error "unknown -deck '$deck' (allowed: full, magic, both)" }
     if {[dict get $o run]} {
         ::sp::cmd_layout [list $src]
-        foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck [dict get $o deck]]] \
+        foreach {step cmd} [list drc [list ::sp::cmd_drc [list $src -deck $deck]] \
                                  lvs [list ::sp::cmd_lvs [list $src]] \
                                  guard [list ::sp::cmd_guard [list $src]]] {
             if {[catch $cmd msg]} {
@@ -1275,6 +1405,13 @@ proc ::sp::cmd_signoff {argv} {
             } else {
                 dict set rep $step pass
             }
+        }
+        # a sign-off with one DRC deck left out is no sign-off: its verdict
+        # says which deck did not run (the report of '-run 0' reads it)
+        set skip [::sp::layout::deck_not_run $deck]
+        if {$skip ne ""} {
+            lappend fails "drc: DRC not run: $skip (-deck $deck)"
+            dict set rep drc "[expr {[dict get $rep drc] eq {pass} ? {} : {FAIL; }}]DRC not run: $skip (-deck $deck)"
         }
         ::sp::sim::write_atomic $checks [join [lmap {k v} $rep {string cat $k \t $v}] \n]\n
         ::sp::cmd_pex [list $src]
@@ -1290,6 +1427,12 @@ proc ::sp::cmd_signoff {argv} {
             lassign [split $line \t] k v
             dict set rep $k $v
             if {$v ne "pass"} { lappend fails "$k: $v (signoff_checks.tsv)" }
+        }
+        # a check without its verdict line did not run
+        foreach k {drc lvs guard} {
+            if {![dict exists $rep $k]} {
+                lappend fails "$k: [::sp::layout::check_name $k] not run (no '$k' line in $checks)"
+            }
         }
     }
     set info [::sp::layout::info_of $tg]
@@ -1316,7 +1459,12 @@ proc ::sp::cmd_signoff {argv} {
     set rfails [lmap r $vf {expr {[dict get $r listed] ? [continue] : "row [dict get $r name]: [dict get $r why]"}}]
     ::sp::layout::report $tg $info $rep $corners $benches [concat $fails $rfails] [expr {[clock seconds]-$t0}]
     ::sp::spec::verdict_close "signoff of $name" $vf $fails \
-        "signoff $name: DRC clean, LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+        "signoff $name: DRC clean (the kit's KLayout deck and Magic's), LVS match, guard ring proven, extracted view [file join [::sp::stackdir $name] $name.ext.spice]"
+}
+
+# The name of a sign-off check in a "not run" line.
+proc ::sp::layout::check_name {k} {
+    return [dict get {drc DRC lvs LVS guard {guard-ring check}} $k]
 }
 
 # Results of one bench/view/corner as a dict param -> value ({} if missing).
@@ -1348,7 +1496,7 @@ proc ::sp::layout::report {tg info rep corners benches fails secs} {
     lappend L [format "| HBM 2 kV current | %.3f A per string, %.3f A per finger, %.3f A per strap |" [dict get $R istring] [dict get $R ifinger] [dict get $R istrap]]
     lappend L [format "| metal | Metal1 fingers %.2f um; %d+%d straps/diode on Metal3..Metal%d, %.2f um; %d Via1/crossing |" [dict get $R w1] [dict get $R ns] [dict get $R ns] [dict get $R top] [dict get $R ws] [dict get $R nvia]]
     foreach k {drc lvs guard} {
-        set v [expr {[dict exists $rep $k] ? [dict get $rep $k] : "not run"}]
+        set v [expr {[dict exists $rep $k] ? [dict get $rep $k] : "[check_name $k] not run"}]
         lappend L "| $k | $v |"
     }
     foreach f {drc.txt lvs.txt guard.txt} {
