@@ -62,8 +62,9 @@ proc ::sp::sim::kit {} {
 # name is the name of a file under the kit's libs.tech (models, OSDI,
 # .spiceinit, the KLayout/Magic/netgen tech files ...) must be byte for byte
 # one of the kit's files of that name; anything else is a modified copy.
-# Names that say nothing of a process (README, LICENSE, Python packaging)
-# are not judged.
+# Names that say nothing of a process (README, LICENSE, Python packaging,
+# .gitignore: a copy of this source tree that a test plants a fault in
+# holds the project's own) are not judged.
 
 # The kit's libs.tech files by name: dict name -> list of paths (read once
 # per kit folder and process).
@@ -74,7 +75,7 @@ proc ::sp::sim::kit_names {{k {}}} {
     if {[dict exists $knames $k]} { return [dict get $knames $k] }
     set names [dict create]
     foreach f [files_under [file join $k libs.tech]] {
-        if {[regexp {^(README.*|LICENSE.*|__init__\.py|setup\.py|install\.py|Makefile)$} [file tail $f]]} continue
+        if {[regexp {^(README.*|LICENSE.*|__init__\.py|setup\.py|install\.py|Makefile|\.gitignore)$} [file tail $f]]} continue
         dict lappend names [file tail $f] $f
     }
     dict set knames $k $names

@@ -55,7 +55,7 @@ test cannot-run-signoff-deck-magic "signoff -deck magic: 'DRC not run' for the K
     list $rc [regexp {KLayout DRC \(main \+ extra rules \+ antenna\) tiny: DRC not run \(-deck magic\)} $out] \
         [regexp {Magic DRC tiny: 0 error\(s\)} $out] \
         [regexp -line {^  drc: DRC not run: the kit's KLayout deck \(-deck magic\)$} $out] \
-        [regexp {signoff of tiny failed \(1 item\(s\)} $out] [regexp -nocase {clean} $out] \
+        [regexp {signoff of tiny failed: drc: DRC not run: the kit's KLayout deck \(-deck magic\)} $out] [regexp -nocase {clean} $out] \
         [regexp -line {^\| drc \| DRC not run: the kit's KLayout deck \(-deck magic\) \|$} $md] \
         [regexp -line {^drc\tDRC not run: the kit's KLayout deck \(-deck magic\)$} $ck] \
         [regexp -line {^klayout_drc_full\tDRC not run \(-deck magic\)$} $drc] [regexp -line {^lvs\tpass$} $ck] \
@@ -156,20 +156,14 @@ test cannot-run-magic-noreport "Magic DRC: a log that ends after its count witho
     "magic DRC gave no count: no 'RESULT magic_drc N' line in [file join $cr magic nocount.log]" \
     "Magic DRC wrote no log [file join $cr magic absent.log]"]
 
-# The whole flow with the planted bug: a copy of the source tree (git
-# ls-files), the edit script tests/faults/magic_drc_quits_early.tcl applied
-# to it; the copy draws the tiny stack and runs Magic's DRC, which quits
+# The whole flow with the planted bug: a copy of the source tree
+# (copy_tree), the edit script tests/faults/magic_drc_quits_early.tcl applied
+# to it (plant); the copy draws the tiny stack and runs Magic's DRC, which quits
 # after its count.
 test cannot-run-magic-flow "planted bug in a copy of the tree: Magic quits after its DRC count -> 'stackpad drc -deck magic' fails, the report missing" -body {
-    set copy [file join $base tree]
-    foreach f [split [exec git -C $repo ls-files] \n] {
-        file mkdir [file dirname [file join $copy $f]]
-        file copy -force [file join $repo $f] [file join $copy $f]
-    }
-    # the copy uses this tree's Python environment (build/venv)
-    file mkdir [file join $copy build]
-    file link -symbolic [file join $copy build venv] [file join $repo build venv]
-    exec [info nameofexecutable] [file join $repo tests faults magic_drc_quits_early.tcl] $copy
+    # the copy and its planted edit: copy_tree and plant (tests/common.tcl)
+    set copy [copy_tree [file join $base tree]]
+    plant $copy magic_drc_quits_early.tcl
     set ::env(STACKPAD_BUILD) [file join $base flow]
     set sp [file join $copy stackpad]
     set t [file join $copy tests cases layout tiny.stack]

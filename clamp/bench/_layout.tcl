@@ -457,7 +457,7 @@ proc ::sp::cmd_clamp_signoff {argv} {
     close $fh
     ::sp::spec::verdict_close "clamp sign-off" $vf $fails [expr {$run
         ? "clamp signoff: DRC clean, LVS match, benches on the extracted view ($f)"
-        : "clamp signoff -run 0: the rows of the results the clamp's bench jobs wrote; the layout's verdict is clamp_layout's ($f)"}]
+        : "clamp signoff: DRC clean, LVS match (-run 0: the layout's verdicts in $f as the clamp layout job wrote them, the rows of the results the clamp's bench jobs wrote)"}]
 }
 
 # results folder (block name) of a clamp bench: the stack file's name
