@@ -126,7 +126,7 @@ test verdict-listed "failing rows on the list: listed misses, the close passes a
     lassign [capture {::sp::spec::verdict_close "signoff of vl" $fails {} "signoff vl: checks" $of}] code res out
     list [lmap r $fails {dict get $r listed}] [regexp -all -line {^vl\s+extracted\s+\S+\s+27\s+cpad_2g4\s+227\s+fF\s+<=200\s+-27\s+listed miss$} $text] \
         $code [split [string trim $out] \n]
-} -result [list {1 1 1} 3 0 [list "signoff vl: checks" "sign-off: 3 rows fail, all listed on [file join $env(STACKPAD_BUILD) open_vl.tsv]"]]
+} -result [list {1 1 1} 3 0 [list "signoff vl: checks" "sign-off: 3 rows fail, all listed on [::sp::spec::relname [file join $env(STACKPAD_BUILD) open_vl.tsv]]"]]
 
 test verdict-none-fail "no failing row: the count line says so" -body {
     set items [list [plant vp stack_sp extracted tt [list [list vp extracted tt 27 cpad_2g4 150] [list vp extracted tt 27 rl_5g 20]]]]
@@ -256,6 +256,11 @@ proc plant_clamp {{override {}}} {
 }
 
 test clamp-signoff "clamp_signoff -run 0: 18 rows pass, exit 0; clamp_ftrig above 10 uA at one corner of the extracted view: exit 1, named, in signoff.txt" -body {
+    # the layout job's verdicts as clamp_layout writes them (both DRC decks
+    # 0, both LVS match), which -run 0 reads before it says DRC clean
+    set ldir [file join $env(STACKPAD_BUILD) clamp layout]
+    file mkdir $ldir
+    file copy -force [file join $cases cannot_run clamp_signoff complete.txt] [file join $ldir signoff.txt]
     plant_clamp
     lassign [run_sp clamp_signoff -run 0 -benches {clamp_leak clamp_ftrig clamp_hbm}] rc1 out1
     plant_clamp {{clamp extracted ss clamp_ftrig} 12.5}
@@ -300,7 +305,7 @@ test signoff-stack-listed "signoff s4x4 -run 0: 24 results, the list's rows list
     set L [split [string trim $out] \n]
     list $rc [regexp {sign-off verdict: 36 row\(s\) from 24 result\(s\)} $out] \
         [regexp -all -line {^s4x4\s+(schematic|extracted)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+listed miss$} $out] \
-        [string match "signoff s4x4: DRC clean, LVS match, guard ring proven, *" [lindex $L end-1]] \
+        [string match "signoff s4x4: DRC clean (the kit's KLayout deck and Magic's), LVS match, guard ring proven, *" [lindex $L end-1]] \
         [expr {[lindex $L end] eq "sign-off: $n rows fail, all listed on spec/open.tsv"}]
 } -result [list 0 1 [dict size [dict merge [listed_figures s4x4 schematic] [listed_figures s4x4 extracted]]] 1 1]
 
