@@ -43,18 +43,21 @@ test $prefix-tolerance "the tolerances read from the kit's setup files: MOS netg
         [lindex [dict get $tol {netgen dantenna l}] 0] [lindex [dict get $tol {kit dantenna A}] 0]
 } -result {0.01 0.01 1.0001e-06 1.0001e-06 1 0.01 0.01}
 
-test $prefix-intact "each block drawn (DRC not run), then 'stackpad lvs BLOCK' on it: both tools and the port order match" -body {
+test $prefix-intact "each block drawn (DRC not run: no sign-off, exit 1, every other check passed), then 'stackpad lvs BLOCK' on it: both tools and the port order match" -body {
     set ::env(STACKPAD_BUILD) [file join $base ok]
     set r {}
     dict for {b spec} $blocks {
         lassign $spec cmd cell
         lassign [run_sp $cmd -drc 0] rc1 out1
         lassign [run_sp lvs $b] rc2 out2
-        if {$rc1 || $rc2} { puts "$out1\n$out2" }
-        lappend r $b $rc1 $rc2 [regexp -line {^ports\tmatch \(} $out2] [regexp "LVS $b: match \\(netgen, kit, port order\\)" $out2]
+        # -drc 0 is no sign-off (exit 1, "DRC not run") even when every
+        # other check passed, which the message says
+        set quiet [regexp {layout not signed off: DRC not run \([^)]*\); the checks that ran passed} $out1]
+        if {!$quiet || $rc2} { puts "$out1\n$out2" }
+        lappend r $b $rc1 $quiet $rc2 [regexp -line {^ports\tmatch \(} $out2] [regexp "LVS $b: match \\(netgen, kit, port order\\)" $out2]
     }
     set r
-} -result [concat {*}[lmap b [dict keys $blocks] {list $b 0 0 1 1}]]
+} -result [concat {*}[lmap b [dict keys $blocks] {list $b 1 1 0 1 1}]]
 
 # one copy of the tree and of the intact build per block and case
 proc case_run {b c args} {
