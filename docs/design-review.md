@@ -739,6 +739,17 @@ name (1.33 A on 35 um^2): well below the densities its model is meant for. Reaso
 
 ## i. The 4x4 after issue 15's wiring: trade, attempts and decision (issue 30)
 
+**Issue 43 (not re-run here).** The sizing study below ran before issue 43's rule (section g, "One
+rule for every row"): its C at ss is the kit models' own, its peaks the kit's `dsub_2kv_mod`. Under
+the rule the 4x4's extracted rows are (`STACKPAD_JOBS=4 tclsh stackpad measure -form short` on
+6ae845a): cpad_2g4 232.6 / **250.9** / 219.4 fF at tt / ss / ff (ss the hot bound, against 231.8
+fF with the kit's own `ddnwpsub`), rl_5g 14.92 / 14.29 dB at tt / ss, hbm_peak **12.37 / 12.09 /
+12.53 V** (tubs without breakdown, against 11.96 / 11.65 / 12.17 V); the schematic 4x4 now fails
+cpad_2g4 at ss (217.8 fF). Every figure moves away from the limits, so the decision below (keep
+8x23.12, the 4x4's extracted rows out of reach) stands; the study's table, its C per kV and
+`docs/review/sizing_extracted.{tsv,png}` are not re-run with the rule (`tclsh stackpad sizing`
+still takes the kit models, `TUB_ROW` without the hot bound, and the bound's tubs for its peaks).
+
 **The trade on the extracted view.** `tclsh stackpad sizing -view extracted -sizes "8x23.12 8x24
 9x24 10x25 12x24"` (issue 15's generator: ESD-grade straps, honest extraction; 4 workers, about
 3 min): per sizing the schematic point without wiring and the drawn, extracted one. C at 2.4 GHz
