@@ -68,16 +68,20 @@ test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks 
             && abs([dict get $e vpk_sp] - [dict get $s vpk_sp]) < 1.0
             && abs([dict get $e vpk_sn] - [dict get $s vpk_sn]) < 1.0}]
         # +2 kV: clamp + pad-end tub = zap; -2 kV: the pad-end tub carries it
+        # (forward); the stack's tubs as its HBM row has them, without
+        # breakdown (issue 43), on both views
         set kp [expr {([dict get $e icl_sp] + [dict get $e itub_sp_xb1_4]) / [dict get $e izap_sp]}]
         set kn [expr {[dict get $e itub_sn_xb1_4] / [dict get $e izap_sn]}]
+        set bound [expr {[dict get $e tubs_bound_sp] == 1 && [dict get $e tubs_bound_sn] == 1
+            && [dict get $s tubs_bound_sp] == 1 && [dict get $s tubs_bound_sn] == 1}]
         lappend out [list $c $ok [expr {abs($kp - 1) < 0.05}] [expr {abs($kn - 1) < 0.05}] \
-            [expr {abs([dict get $e izap_sp] - 1.3) < 0.05}]]
+            [expr {abs([dict get $e izap_sp] - 1.3) < 0.05}] $bound]
         puts [format "zap path %s: +2 kV %.2f V (clamp %.3f A, pad-end tub %.3f A, zap %.3f A); -2 kV %.2f V (pad-end tub %.3f A); schematic %.2f / %.2f V" \
             $c [dict get $e vpk_sp] [dict get $e icl_sp] [dict get $e itub_sp_xb1_4] [dict get $e izap_sp] \
             [dict get $e vpk_sn] [dict get $e itub_sn_xb1_4] [dict get $s vpk_sp] [dict get $s vpk_sn]]
     }
     set out
-} -result {{tt 1 1 1 1} {ss 1 1 1 1} {ff 1 1 1 1}}
+} -result {{tt 1 1 1 1 1} {ss 1 1 1 1 1} {ff 1 1 1 1 1}}
 
 proc open_variant {name edit} {
     set fh [open [file join $::repo spec open.tsv]]; set lines [split [string trimright [read $fh] \n] \n]; close $fh

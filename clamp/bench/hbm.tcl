@@ -62,6 +62,12 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         # gate inside it, no clamp current of its own (::sp::clamp::hbm_lines)
         set inblock [expr {$kind eq "stack" && $view eq "central"}]
         set gate [expr {$inblock ? "xstk_$t.cl_g" : ""}]
+        # the stack's tubs: without breakdown (the bound of its HBM row,
+        # issue 43) and, only where that zap does not run at any max step
+        # (a planted clamp fault that lets the pad run past 18 V, where the
+        # p+/n-well junctions' own breakdown stops the step), the kit's
+        # dsub_2kv_mod; the report says which (tubs_bound_<zap>, 1 or 0)
+        foreach basis [expr {$kind eq "stack" ? {bound kit} : {-}}] {
         foreach tmax $tmaxes {
             set lines $head
             lappend lines [::sp::clamp::hbm_lines $t $kind $pol $sname $view] ".control"
@@ -72,7 +78,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             # the stack's tubs as the stack's HBM row has them (issue 43):
             # without breakdown, the bound that gives the higher peak
             # (::sp::stackb::tub_nobv, stack/bench/hbm.tcl)
-            if {$kind eq "stack"} { lappend lines [::sp::stackb::tub_nobv] }
+            if {$basis eq "bound"} { lappend lines [::sp::stackb::tub_nobv] }
             lappend lines "tran 0.1n $tstop 0 $tmax uic" [::sp::clamp::hbm_meas $t $pol $tstop $gate [expr {!$inblock}]]
             if {$kind eq "stack"} {
                 # where the current flows: the zap's into the pad, beside the
@@ -95,6 +101,9 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             # that failure is retried with a smaller max step
             if {![string match "*Timestep too small*" [lindex $rt 1]]} break
         }
+        if {[lindex $rt 0] ne "ERROR" || ![string match "*Timestep too small*" [lindex $rt 1]]} break
+        }
+        if {$kind eq "stack"} { dict set rt tubs_bound_$t [expr {$basis eq "bound" ? 1 : 0}] }
         if {[lindex $rt 0] eq "ERROR"} {
             return -code error "clamp_hbm: zap $t ($kind) failed (max step $tmax of $tmaxes): [lindex $rt 1]"
         }
@@ -124,6 +133,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
     foreach t {sp sn} {
         set what "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS)"
         lappend rep [list izap_$t [dict get $r izap_$t] A "$what: peak zap current into the pad"]
+        lappend rep [list tubs_bound_$t [dict get $r tubs_bound_$t] - "$what: 1 = the stack's tubs without breakdown (its HBM row's bound, issue 43), 0 = that zap did not run at any max step and the figures are with the kit's dsub_2kv_mod"]
         foreach k [lsort [dict keys $r itub_${t}_*]] {
             lappend rep [list $k [dict get $r $k] A "$what: peak |I| of tub junction [string range $k 8 end]"]
         }
