@@ -26,13 +26,19 @@
 *                            -40..125 C, per finger w x l, m = fingers.
 *       n-well/p-sub       : ddnwpsub (diodes.lib), fitted for reverse bias.
 *
-* The hot bound (issue 43, design review g, stack/bench/tub.tcl): every tub
-* of sections esd, rf, rf_ddnw and dc has a linear capacitor C_hot from its
-* cathode to SUB, spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k, zero unless a
-* bench sets the three parameters after loading the section: stack_sp above
-* 27 C lifts each tub's capacitance from the kit model's own at that
-* temperature to the bound (each capacitance term at 27 C raised to its value
-* with a built-in potential of zero); its conduction stays the kit's.
+*   .lib stackpad.lib rf_hot, rf_ddnw_hot  the hot bound (issue 43, design
+*                            review g, stack/bench/tub.tcl): sections rf and
+*                            rf_ddnw with a linear capacitor C_hot from every
+*                            tub's cathode to SUB, spd_hot_a*anw +
+*                            spd_hot_p*pnw + spd_hot_k (the bench sets the
+*                            three after loading the section): stack_sp above
+*                            27 C lifts each tub from the kit model's own
+*                            capacitance there to the bound, its conduction
+*                            the kit's.  Apart from rf and rf_ddnw, whose
+*                            decks stay as they were: a zero-valued C_hot in
+*                            them changed the sparse matrix's order and the
+*                            extracted 16x16's operating point fell back to a
+*                            transient op in one element order (issue 43).
 *
 * Every section needs the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
 * section) loaded by the bench.  Pins: A anode (p+), C cathode (n-well), SUB.
@@ -45,7 +51,6 @@
 * ac=value: as extracted here (DC and AC); raised to 100 kOhm in the leak section
 * and, for DC only, to 10 ohm in the rf section (see there).
 .param spd_rmin=0
-.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl esd
 
 .lib rf
@@ -65,7 +70,6 @@
 * largest metal current (about 110 nA, 15 tubs) drops 1.1 uV on it.  The AC
 * (S-parameter) analysis uses each resistor's extracted value (ac=).
 .param spd_rmin=10
-.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl rf
 
 .lib rf_ddnw
@@ -73,7 +77,6 @@
 * section rf with the tub junction of section leak (ddnwpsub, w/l = tub):
 * the S-parameter bench's variant (design review g); DC floor as in rf.
 .param spd_rmin=10
-.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl rf_ddnw
 
 .lib dc
@@ -92,15 +95,25 @@
 * for the operating point for the same reason (see stack/bench/harm.tcl).
 * Transients use section esd (the metal as extracted).
 .param spd_rmin=100
-.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl dc
+
+.lib rf_hot
+.lib stackpad.lib esd_junctions_hot
+.param spd_rmin=10
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
+.endl rf_hot
+
+.lib rf_ddnw_hot
+.lib stackpad.lib esd_junctions_ddnw_hot
+.param spd_rmin=10
+.param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
+.endl rf_ddnw_hot
 
 .lib esd_junctions
 * the junctions of sections esd, rf and dc
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
-C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_pnw
 * The same two junctions apart, for the extracted view (issue 5,
 * docs/layout.md): one spd_pn per extracted p+ finger (each at its own node
@@ -111,13 +124,42 @@ D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
 .subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
-C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
 .endl esd_junctions
 
 .lib esd_junctions_ddnw
 * the junctions of section rf_ddnw: diodevdd_mod as in esd_junctions, the
 * tub as ddnwpsub (diodes.lib; pins NWell bn; ab = w x l, pb = 2 (w + l))
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+D_pn  A   C diodevdd_mod area={nf*w*l}
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.ends spd_pnw
+.subckt spd_pn A C nf=1 w=23.12 l=1.26
+D_pn  A   C diodevdd_mod area={nf*w*l}
+.ends spd_pn
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.ends spd_nw
+.endl esd_junctions_ddnw
+
+.lib esd_junctions_hot
+* the junctions of esd_junctions with the hot bound's C_hot on every tub
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+D_pn  A   C diodevdd_mod area={nf*w*l}
+D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
+.ends spd_pnw
+.subckt spd_pn A C nf=1 w=23.12 l=1.26
+D_pn  A   C diodevdd_mod area={nf*w*l}
+.ends spd_pn
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
+C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
+.ends spd_nw
+.endl esd_junctions_hot
+
+.lib esd_junctions_ddnw_hot
+* the junctions of esd_junctions_ddnw with the hot bound's C_hot on every tub
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
 D_pn  A   C diodevdd_mod area={nf*w*l}
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
@@ -130,7 +172,7 @@ D_pn  A   C diodevdd_mod area={nf*w*l}
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
 C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
-.endl esd_junctions_ddnw
+.endl esd_junctions_ddnw_hot
 
 .lib leak
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92

@@ -50,7 +50,7 @@ test measure-blocks "the report holds each block of the tile in each view at tt,
 # the zap's current leaves through the strings to the clamp and through the
 # pad-end tub, the backward string's last, to SUB = VSS); the peaks within
 # 1 V of the schematic view's (an independent netlist of the same circuit)
-test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks of both polarities, the currents add up, near the schematic view's" -body {
+test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks of both polarities, the currents add up, the extracted peak above the schematic's by the drawn path's IR drop (+2 kV) or near it (-2 kV), the stack's tubs without breakdown" -body {
     set out {}
     foreach c {tt ss ff} {
         foreach v {schematic extracted} {
@@ -64,8 +64,16 @@ test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks 
         }
         set e [dict get $rep extracted]
         set s [dict get $rep schematic]
+        # +2 kV: with the tubs without breakdown the whole zap runs through
+        # the strings and the clamp, and the extracted view's drawn path
+        # (the stack's wiring, the clamp's metal) adds its IR drop at the
+        # zap's 1.29 A: the extracted peak is above the schematic's, by
+        # less than 2.5 ohm x the zap current (the central block's whole
+        # discharge path measures 1.457 ohm, docs/layout.md); -2 kV: the
+        # pad-end tub's forward junction, within 1 V of the schematic's
+        set dp [expr {[dict get $e vpk_sp] - [dict get $s vpk_sp]}]
         set ok [expr {[dict get $e vpk_sp] > 5 && [dict get $e vpk_sn] < 0
-            && abs([dict get $e vpk_sp] - [dict get $s vpk_sp]) < 1.0
+            && $dp > 0 && $dp < 2.5 * [dict get $e izap_sp]
             && abs([dict get $e vpk_sn] - [dict get $s vpk_sn]) < 1.0}]
         # +2 kV: clamp + pad-end tub = zap; -2 kV: the pad-end tub carries it
         # (forward); the stack's tubs as its HBM row has them, without

@@ -100,7 +100,7 @@ test sp-op-deck-reltol "the reltol knob reached the deck, after the bench's own 
     set ::extra "reltol=1e-5"
     catch {sp16 tt}
     set ::extra ""
-    set fh [open [file join $env(STACKPAD_BUILD) stacks s16x16 sp_extracted_tt sp.sp]]; set t [read $fh]; close $fh
+    set fh [open [file join $env(STACKPAD_BUILD) stacks s16x16 sp_extracted_tt tub_ddnwpsub_kit sp.sp]]; set t [read $fh]; close $fh
     regexp {\n\.option reltol=1e-4\n\.option reltol=1e-5\n\.option gmin=} $t
 } -result 1
 

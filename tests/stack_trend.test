@@ -81,7 +81,7 @@ test trend-c-row "with the rows' tub model (ddnwpsub, the bench's deck) C falls 
         lassign [run_sp bench stack_sp [file join $::cases stacks $n.stack] -corners tt] rc out
         if {$rc || ![regexp {schematic\s+tt\s+\S+\s+cpad_2g4\s+(\S+)} $out -> x]} { return "bench failed: $out" }
         lappend cs $x
-        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt sp.sp]
+        set f [file join $env(STACKPAD_BUILD) stacks $n sp_schematic_tt tub_ddnwpsub_kit sp.sp]
         set fh [open $f]; set deck [read $fh]; close $fh
         if {![regexp -line {stackpad\.lib rf_ddnw$} $deck]} { return "$n: the bench's deck does not load section rf_ddnw" }
     }

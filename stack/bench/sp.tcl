@@ -47,6 +47,8 @@
 namespace eval ::sp::stackb {
     variable TUB_ROW ddnwpsub
     variable TUB_SECTION {dsub_2kv rf ddnwpsub rf_ddnw}
+    # the same with the hot bound's capacitor on every tub (models/stackpad.lib)
+    variable HOT_SECTION {dsub_2kv rf_hot ddnwpsub rf_ddnw_hot}
 }
 
 # The operating point's Newton tolerance (ngspice's default reltol 1e-3):
@@ -70,7 +72,7 @@ proc ::sp::stackb::sp_run {d corner view form tub dir {hot {}}} {
     set deck [join [list \
         "* S-parameters of stack $name, corner $corner, [dict get $c temp] C, view $view, tub model $tub" \
         [::sp::corners::spice $corner] \
-        ".lib [::sp::root]/models/stackpad.lib [dict get $TUB_SECTION $tub]" \
+        ".lib [::sp::root]/models/stackpad.lib [dict get [expr {[llength $hot] ? $::sp::stackb::HOT_SECTION : $TUB_SECTION}] $tub]" \
         [expr {[llength $hot] ? "* the hot bound of the tubs (stack/bench/tub.tcl)\n[::sp::tub::hot_param $hot]" : "* the tubs as the kit models them"}] \
         ".include [::sp::stack_netlist $d $view]" \
         ".temp [dict get $c temp]" \
