@@ -607,7 +607,18 @@ schematic does not move (10.50 / 10.22 / 10.67 V both ways: its peak stays below
 breakdown on the 4x4 and the 3x3 (10.15-10.48 V extracted); the 12x12 and 16x16 reach 30-48 V
 with the bound (spec/open.tsv), past that edge, where `ddnwpsub`'s tubs would conduct and the
 bound lies above what that model would give. The clamp path's stack zaps (clamp_hbm, the central block's
-zap path) take the same tubs (`::sp::stackb::tub_nobv`).
+zap path) take the same tubs (`::sp::stackb::tub_nobv`), and that moves the zap path: with the
+pad-end tub no longer breaking down into SUB = VSS, the whole +2 kV zap runs through the string
+and the clamp (1.288 A in the clamp of a 1.288 A zap at tt), and the RF pad peaks at 14.60 /
+14.97 / 14.38 V on the schematic view and 17.06 / 17.42 / 16.77 V on the extracted one at tt /
+ss / ff (clamp_hbm in `tclsh stackpad measure -form short` through `make test` on 3b5384e,
+tests/measure.test's zap path), against 10.81 / 11.02 V before (half the zap through that tub's
+breakdown at 10 V). The -2 kV zap is unchanged (the pad-end tub's forward junction carries it,
+-1.21 V at tt). These are reported figures of the clamp path, not spec rows; they say that the
+RF pad's +2 kV peak through the clamp depends on where the tub breaks down, which only a
+measurement of the tub's breakdown on silicon settles. Where that zap does not run with the
+bound at any max step (the planted rcut100 clamp lets the pad pass 18 V), clamp_hbm takes the
+kit's tubs and its report says so (`tubs_bound_<zap>` 0).
 
 **The hot capacitance, bounded** (`stack/bench/tub.tcl`). Both tub models lower their junction
 potentials linearly with temperature (level 1, tlevc 0), and with them their capacitance: the
