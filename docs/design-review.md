@@ -612,8 +612,8 @@ pad-end tub no longer breaking down into SUB = VSS, the whole +2 kV zap runs thr
 and the clamp (1.288 A in the clamp of a 1.288 A zap at tt), and the RF pad peaks at 14.60 /
 14.97 / 14.38 V on the schematic view and 17.06 / 17.42 / 16.77 V on the extracted one at tt /
 ss / ff (clamp_hbm in `tclsh stackpad measure -form short` through `make test` on 3b5384e,
-tests/measure.test's zap path), against 10.81 / 11.02 V before (half the zap through that tub's
-breakdown at 10 V). The -2 kV zap is unchanged (the pad-end tub's forward junction carries it,
+tests/measure.test's zap path), against 10.81 V (schematic) and 11.02 V (extracted) at tt before (half the
+zap through that tub's breakdown at 10 V). The -2 kV zap is unchanged (the pad-end tub's forward junction carries it,
 -1.21 V at tt). These are reported figures of the clamp path, not spec rows; they say that the
 RF pad's +2 kV peak through the clamp depends on where the tub breaks down, which only a
 measurement of the tub's breakdown on silicon settles. Where that zap does not run with the
