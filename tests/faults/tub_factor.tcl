@@ -1,9 +1,10 @@
 # DELIBERATE TEST BUG (issue 43) -- an edit script that tests/cpad_ladder.test
 # applies to a COPY of the source tree, never to the tree itself.  It
 # multiplies the tub (n-well/p-sub junction, ddnwpsub) of one diode of the
-# stack netlist by FACTOR in the S-parameter bench's model section: the
-# subcircuit spd_pnw of section esd_junctions_ddnw (models/stackpad.lib,
-# loaded by rf_ddnw, the row's) gets a parameter tubm (default 1) as the
+# stack netlist by FACTOR in the S-parameter bench's model sections: the
+# subcircuit spd_pnw of sections esd_junctions_ddnw and esd_junctions_ddnw_hot
+# (models/stackpad.lib, loaded by rf_ddnw and rf_ddnw_hot) gets a parameter
+# tubm (default 1) as the
 # multiplier m of its ddnwpsub instance, and the netlist generator
 # (lib/netlist.tcl, simulation form) passes tubm=FACTOR on that diode's line.
 #
@@ -22,21 +23,25 @@ if {![regexp {^[FB][0-9]+_[0-9]+$} $inst] || ![string is double -strict $fac] ||
     fail "bad arguments '$inst $fac' (INSTANCE like B1_4, FACTOR > 0)"
 }
 proc readf {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
-# models/stackpad.lib: within section esd_junctions_ddnw only
+# models/stackpad.lib: the ddnwpsub instance of spd_pnw in section
+# esd_junctions_ddnw (the kit model's runs) and in esd_junctions_ddnw_hot
+# (the hot bound's runs above 27 C, whose C_hot line follows it)
 set lib [file join $root models stackpad.lib]
 set t [readf $lib]
-if {![regexp -indices "(?s)\n\\.lib esd_junctions_ddnw\n.*?\n\\.endl esd_junctions_ddnw\n" $t range]} {
-    fail "no section esd_junctions_ddnw in models/stackpad.lib"
-}
-lassign $range a b
-set sec [string range $t $a $b]
 set old1 {.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92}
 set old2 "$old1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}\n"
-if {[set n [llength [regexp -all -inline -indices [string map {. \\. * \\* \{ \\\{ \} \\\}} $old2] $sec]]] != 1} {
-    fail "spd_pnw of section esd_junctions_ddnw occurs $n times as expected (expected once)"
-}
 set new2 "$old1 tubm=1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} m={tubm}\n"
-set t [string replace $t $a $b [string map [list $old2 $new2] $sec]]
+foreach secname {esd_junctions_ddnw esd_junctions_ddnw_hot} {
+    if {![regexp -indices "(?s)\n\\.lib $secname\n.*?\n\\.endl $secname\n" $t range]} {
+        fail "no section $secname in models/stackpad.lib"
+    }
+    lassign $range a b
+    set sec [string range $t $a $b]
+    if {[set n [llength [regexp -all -inline -indices [string map {. \\. * \\* \{ \\\{ \} \\\}} $old2] $sec]]] != 1} {
+        fail "spd_pnw of section $secname occurs $n times as expected (expected once)"
+    }
+    set t [string replace $t $a $b [string map [list $old2 $new2] $sec]]
+}
 # lib/netlist.tcl: the simulation-form line of the one instance
 set gen [file join $root lib netlist.tcl]
 set g [readf $gen]
@@ -54,4 +59,4 @@ append g [join [list "" \
     "}" ""] \n]
 set h [open $lib w]; puts -nonewline $h $t; close $h
 set h [open $gen w]; puts -nonewline $h $g; close $h
-puts "planted: models/stackpad.lib esd_junctions_ddnw spd_pnw tubm; lib/netlist.tcl: tub of $inst x $fac"
+puts "planted: models/stackpad.lib esd_junctions_ddnw and esd_junctions_ddnw_hot spd_pnw tubm; lib/netlist.tcl: tub of $inst x $fac"
