@@ -69,7 +69,12 @@
 * it adds no conductance the devices do not already have; at 125 C the
 * largest metal current (about 110 nA, 15 tubs) drops 1.1 uV on it.  The AC
 * (S-parameter) analysis uses each resistor's extracted value (ac=).
-.param spd_rmin=10
+* With these dsub_2kv_mod tubs the floor is 100 ohm, the dc section's (issue
+* 43: stack_sp runs this section at every corner since; at 10 ohm the
+* extracted 16x16's operating point at tt fell back to a transient op at
+* reltol 1e-5, tests/stack_sp_op.test, and converges at 100 ohm); the largest
+* metal current then drops 11 uV at 125 C.  Section rf_ddnw keeps 10 ohm.
+.param spd_rmin=100
 .endl rf
 
 .lib rf_ddnw
@@ -99,7 +104,7 @@
 
 .lib rf_hot
 .lib stackpad.lib esd_junctions_hot
-.param spd_rmin=10
+.param spd_rmin=100
 .param spd_hot_a=0 spd_hot_p=0 spd_hot_k=0
 .endl rf_hot
 

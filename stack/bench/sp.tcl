@@ -20,7 +20,8 @@
 #    string's ends, by Magic's element order); at the string's potential
 #    the internal nodes sit within the devices' own offsets of 0 V.
 #  * model section rf (models/stackpad.lib): the extracted metal's DC
-#    resistance floored at 10 ohm, its S-parameters with the extracted values.
+#    resistance floored at 10 ohm (rf_ddnw; 100 ohm with the dsub_2kv tubs of
+#    section rf), its S-parameters with the extracted values.
 #  * every string node started at the ends' potential (.nodeset,
 #    ::sp::stackb::nodesets), the stack benches' DC iteration limit
 #    (::sp::stackb::ITL1).

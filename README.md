@@ -276,8 +276,8 @@ tests/hbm_source.test measures every network into both loads; docs/design-review
 `stack_sp`'s operating point is the devices' (issue 14, design review f): gmin 1e-22 S (below
 0.2 % of the smallest device current, the tub's 1.7e-19 A at -40 C; the figures are the same at
 1e-23 S), the deck's reference at the string's potential (pad = RET = 0 V, SUB = -3.3 V: ngspice's
-rounding scales with the node voltages), model section `rf` (the extracted metal's DC resistance
-at least 10 ohm, its AC value as extracted) and every string node started at the ends' potential.
+rounding scales with the node voltages), model sections `rf_ddnw` and `rf` (the extracted metal's DC
+resistance at least 10 ohm with the ddnwpsub tubs, 100 ohm with the dsub_2kv tubs; its AC value as extracted) and every string node started at the ends' potential.
 `tests/stack_sp_op.test` shows the extracted 16x16's figures unchanged in three element orders and
 at gmin 1e-23 S (tt, ss, ff), and within 1e-4 at reltol 1e-4.
 
