@@ -467,6 +467,16 @@ the same spec check, `git status` clean; its report is identical byte for byte t
 runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
+**After issues 42 and 43 (this is over the brief's 60 minutes on 2 cores).** `make test` from a clean
+clone with an empty home folder on all 8 cores (e4836db, 2026-12-17, `HOME=$(mktemp -d) CI=true bash
+.ci/run`): **19 min 12 s**, 457 passed, 0 failed, the brief check 0 problems, 128 min of CPU. Pinned to
+2 cores (`taskset -c 0,1`, the same commit) the run had finished 21 of its 47 test files after 49 min
+when this was written; with 128 min of CPU it cannot end below 64 min. What grew: the LVS edge cases of
+issue 42 on every block (lvs_blocks, lvs_stacks, lvs_central: about 19 min of wall time on the 8
+cores, each drawing its own intact layouts), and issue 43's second tub model and hot bound in
+stack_sp and the bound's zaps in stack_hbm inside measure.test. Issue 52 (each intact layout drawn
+once per run) is the way back under the limit.
+
 `make test` from a clean clone, pinned to 2 cores with an empty home folder (ee65abb, 2026-12-17,
 `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`, a second run on two other cores beside it):
 **33 min 25 s**, 351 passed, 0 failed, the brief check 0 problems (775aed9 before the central block's
