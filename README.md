@@ -470,8 +470,8 @@ failed (issue 37).
 **After issues 42 and 43 (this is over the brief's 60 minutes on 2 cores).** `make test` from a clean
 clone with an empty home folder on all 8 cores (e4836db, 2026-12-17, `HOME=$(mktemp -d) CI=true bash
 .ci/run`): **19 min 12 s**, 457 passed, 0 failed, the brief check 0 problems, 128 min of CPU. Pinned to
-2 cores (`taskset -c 0,1`, the same commit) the run had finished 21 of its 47 test files after 49 min
-when this was written; with 128 min of CPU it cannot end below 64 min. What grew: the LVS edge cases of
+2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, the same commit, the other cores
+idle): **72 min 40 s**, 457 passed, 0 failed, the brief check 0 problems, exit 0 (136 min of CPU). What grew: the LVS edge cases of
 issue 42 on every block (lvs_blocks, lvs_stacks, lvs_central: about 19 min of wall time on the 8
 cores, each drawing its own intact layouts), and issue 43's second tub model and hot bound in
 stack_sp and the bound's zaps in stack_hbm inside measure.test. Issue 52 (each intact layout drawn
