@@ -175,16 +175,33 @@ test cannot-run-magic-flow "planted bug in a copy of the tree: Magic quits after
 } -result {0 1 1 0}
 
 # ---------------------------------------------------------------- KLayout DRC
+# The complete reports come from real runs of the kit's deck made here (the
+# tiny stack as drawn, and with its planted Metal1 spacing), not from
+# committed result databases; the cut report is the spacing run's with its
+# closing tags taken off.
+proc kl_run {name args} {
+    sp_in kl_$name layout $::tiny {*}$args
+    sp_in kl_$name drc $::tiny -deck full
+    return [file join $::base kl_$name stacks tiny layout drc_klayout]
+}
+set kl_clean [kl_run clean]
+set kl_spacing [kl_run spacing -fault spacing]
+set kl_cut [file join $base kl_cut]
+file delete -force $kl_cut
+file copy $kl_spacing $kl_cut
+set db [file join $kl_cut tiny_tiny_full.lyrdb]
+::sp::sim::write_atomic $db [string range [set t [::sp::sim::readfile $db]] 0 [string first "</items>" $t]-1]
+
 test cannot-run-klayout-complete "KLayout DRC just inside: complete runs, clean and with violations, give their counts and rules" -body {
-    list [::sp::layout::judge_drc_klayout [file join $cr klayout clean] tiny tiny 0] \
-        [::sp::layout::judge_drc_klayout [file join $cr klayout spacing] tiny tiny 1]
+    list [::sp::layout::judge_drc_klayout $kl_clean tiny tiny 0] \
+        [::sp::layout::judge_drc_klayout $kl_spacing tiny tiny 1]
 } -result {{0 {}} {2 {M1.b 2}}}
 
 test cannot-run-klayout-noreport "KLayout DRC: a run that ends without its report database, and a report cut short: each its own failure" -body {
     list [err {::sp::layout::judge_drc_klayout [file join $cr klayout noreport] tiny tiny 0}] \
-        [err {::sp::layout::judge_drc_klayout [file join $cr klayout cut] tiny tiny 1}]
+        [err {::sp::layout::judge_drc_klayout $kl_cut tiny tiny 1}]
 } -result [list \
     "KLayout DRC ended without its report: no result database [file join $cr klayout noreport tiny_tiny_full.lyrdb] (see [file join $cr klayout noreport run_drc.log])" \
-    "KLayout DRC report [file join $cr klayout cut tiny_tiny_full.lyrdb] is cut short: it does not end with </items></report-database> (see [file join $cr klayout cut run_drc.log])"]
+    "KLayout DRC report [file join $kl_cut tiny_tiny_full.lyrdb] is cut short: it does not end with </items></report-database> (see [file join $kl_cut run_drc.log])"]
 
 cleanupTests

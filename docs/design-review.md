@@ -154,7 +154,7 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
 - DC (ramped) breakdown of thermal SiO2: about 12.5 MV/cm -> 9.3 V at 7.4 nm.
 - Under ~100 ns pulses the breakdown voltage of thin oxides is about 1.5 x the DC figure
   (published TLP studies of gate oxides, e.g. Ille et al., Microelectronics Reliability 49,
-  2009, cao2019 reference [13]): V_BD,100ns ~ 14 V. This is an estimate from the literature,
+  2009, cited in the reference list of "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies"): V_BD,100ns ~ 14 V. This is an estimate from the literature,
   not a kit figure; the next tile should carry an HV gate-oxide capacitor for TLP to measure it.
 - Margin rule: the peak pad voltage stays 20 % below V_BD,100ns: **limit 11.2 V**. The rule
   also covers the 5-15 % spread between HBM testers and the overshoot that a 1 ns simulation
@@ -164,8 +164,9 @@ figure. The PSP model's toxo for sg13_hv_nmos is 7.43 nm (sg13g2_moshv_parm.lib)
 - **The HBM source (issue 14).** JS-001 bounds a tester by its current waveform into two
   loads, not by a circuit. Into a short at 2 kV: a peak of 1.20-1.47 A, a 10-90 % rise of
   2-10 ns and a decay of 130-170 ns (figures from issue 14's brief and from memory of the
-  standard; cao2019 line 951 quotes the 0.67 A/kV, line 1135 the cable inductance and board
-  capacitance of an HBM source). The benches used 2.5 uH (stack), 7.5 uH (DC pad, review
+  standard; "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies"
+  quotes the 0.67 A/kV in section 3.2 and the cable inductance and board capacitance of an HBM
+  source in section 3.3). The benches used 2.5 uH (stack), 7.5 uH (DC pad, review
   deck); the row now names one network, `::sp::hbm` (lib/hbm.tcl): 100 pF, 1500 ohm,
   **1.6 uH** series and **1 pF** stray from the pin to the return, which measures 1.296 A, a
   2.14 ns rise and a 149.9 ns decay into a short (1.4 uH gives 1.89 ns and fails that
@@ -519,7 +520,7 @@ f). The kit has two models for it, and they disagree by 2.5x on that capacitance
 |---|---|---|
 | where in the kit | sg13g2_esd.lib:24, the substrate diode of the ESD cell `diodevdd_2kv` (lines 29-34: `dsub_2kv VSS VDD dsub_2kv_mod area=sub_A pj=sub_P`, sub_A = 224.9559, sub_P = 81.12, line 30) | diodes.lib:225-306, the outer junction of `isolbox` (line 139: `xdnwpsub NWell bn ddnwpsub`) |
 | which silicon | the n-well of the kit's own p+/n-well ESD diode: sub_A and sub_P are exactly its drawn NWell box, 6.63 x 33.93 um (libs.tech/magic/diodevdd_2kv.tcl:27-28, 1326 x 6786 units of 5 nm); the kit's LVS recognises that diode only without nBuLay (libs.tech/klayout/tech/lvs/rule_decks/esd_derivations.lvs:36, 42, 50) - plain NWell on p-substrate, as our tubs | the isolation box: LVS recognises it only with nBuLay (diode_derivations.lvs:62) and its n terminal is the nBuLay (line 74); the model's area term (`ab = w x l` of the box, diodes.lib:229, 247) is the buried layer's bottom, its sidewall term (`pb`, 247) the NWell ring facing p-well, its width `xd` the pWellBlock gap (0 here: our generator draws no pWellBlock, the tub meets p-well as at xd = 0) |
-| documentation | none: no header, no fitting range, no statement of what was fitted (sg13g2_esd.lib:1-21 is the licence and "COMMON ESD MODELS") | diodes.lib:90-106: testfield T327, lot PQE701, "all IHP 0u13 technologies (SG13S, SG13G2)", -40..125 C, DC -80..1 V, "designed for reverse direction" |
+| documentation | none: no header, no fitting range, no statement of what was fitted (sg13g2_esd.lib:1-21 is the licence and "COMMON ESD MODELS") | diodes.lib:90-106: testfield T327, lot PQE701, its scope line naming this kit (SG13G2) among the vendor's 0.13 um processes, -40..125 C, DC -80..1 V, "designed for reverse direction" |
 | capacitance terms | area only: cj = 99.77 aF/um^2, vj = 0.4547 V, m = 0.5 (default); no cjsw, so the `pj=sub_P` the kit passes adds nothing (ngspice level 1: cjsw defaults to 0) | area cj = 70.13 aF/um^2 (mj 0.387, vj 0.336; line 297), sidewall cjsw = 471.3 aF/um at xd = 0 (mjsw 0.284, php 0.637; line 300), 14.4 um of corner at 389.8 aF/um (lines 246, 289) |
 | the 4x4's tub (19.36 x 25.36 um, 491 um^2, 89.4 um), 3.3 V reverse, 27 C | 17.05 fF (all area) | 41.85 fF: area 13.7, sidewall 25.1, corner 3.1 fF |
 | at -40 / 125 C | 15.53 / 14.75 fF | 39.53 / 35.00 fF |

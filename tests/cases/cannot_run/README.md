@@ -16,9 +16,7 @@ reads them). The two `clamp_signoff` files are written by hand.
 | `magic/clean.log`, `magic/spacing.log` | `drc_magic.log` of the tiny stack and of its planted fault `spacing` (6 errors, 2 rules), unchanged | `judge_drc_magic`: their counts (just inside) |
 | `magic/cut.log` | `spacing.log` cut after its first rule line: the count, no end line | `judge_drc_magic`: ends without its report |
 | `magic/nocount.log` | `spacing.log` cut before its count line | `judge_drc_magic`: no count |
-| `klayout/clean/`, `klayout/spacing/` | the kit deck's `run_drc.log` (trimmed to run_drc.py's own lines and the maximal deck's count line, every line the judge reads) and the merged report `tiny_tiny_full.lyrdb` (its rule list trimmed to M1.a and M1.b; items, cells and header unchanged: 0 items clean, 2 M1.b items for `spacing`) | `judge_drc_klayout`: 0, and 2 M1.b (just inside) |
-| `klayout/noreport/` | `clean/run_drc.log` cut after the maximal deck's completion line (run_drc.py ended before merging and judging its report); no report database | `judge_drc_klayout`: ended without its report |
-| `klayout/cut/` | `spacing/run_drc.log`, and `spacing`'s report cut inside its first item | `judge_drc_klayout`: report cut short |
+| `klayout/noreport/` | a kit deck `run_drc.log` cut after the maximal deck's completion line (run_drc.py ended before merging and judging its report); no report database | `judge_drc_klayout`: ended without its report |
 | `kit_lvs/nodb/` | the last lines of the kit LVS log `tiny.log` (its verdict `Congratulations! Netlists match.`) and run_lvs.py's summary `run_lvs.out` (Status PASS); no `tiny.lvsdb` | `::sp::kitlvs::judge`: no LVS database |
 | `kit_lvs/noverdict/` | `tiny.log` cut just after the comparison started (no verdict line); `run_lvs.out`: the summary above with Status `UNKNOWN` and the outcome run_lvs.py writes when the log has neither verdict (its `evaluate_run_outcome`), edited by hand; no `tiny.lvsdb` | `::sp::kitlvs::judge`: no verdict line (and no database) |
 | `clamp_signoff/complete.txt` | the check lines of a clamp `signoff.txt` (`::sp::layout::check_lines` form), written by hand: both DRC counts 0, both LVS match | `clamp_signoff -run 0`: passes (just inside) |
@@ -28,3 +26,6 @@ The kit LVS's complete case (just inside) is not a file here: the `.lvsdb`
 is 450 kB; the test judges the real run of the tiny stack's sign-off it
 makes anyway. The whole-flow case of Magic's DRC is an edit script,
 `tests/faults/magic_drc_quits_early.tcl`, applied to a copy of the tree.
+
+
+The complete KLayout reports (clean, with the planted Metal1 spacing) and the cut one are no longer committed: tests/cannot_run.test makes them with real runs of the kit's deck on the tiny stack and cuts the spacing run's report itself (result databases are build products).
