@@ -1,14 +1,14 @@
 # hbm.tcl -- the one HBM network of every HBM bench (issue 14, item 3), and
 # the network judged against JS-001's two loads (issue 43, item 4).
 #
-# ANSI/ESDA/JEDEC JS-001 (cited by docs/reference cao2019 [85], JS-001-2017)
+# ANSI/ESDA/JEDEC JS-001 (cited in the reference list of "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies" as JS-001-2017)
 # defines HBM by a tester's current waveform into two loads, a short and
 # 500 ohm, not by a circuit.  The project holds no copy of the standard.
 # Where each figure below was read:
 #   into a short, at 2 kV (the window `check` judges):
 #     peak Ips 1.20 .. 1.47 A (0.600 .. 0.735 A/kV), 10-90 % rise 2 .. 10 ns,
 #     decay (Ips -> 36.8 %) 130 .. 170 ns: from the brief of issue 14 and
-#     from memory of the standard (cao2019 line 951: 0.67 A/kV).  A tester
+#     from memory of the standard (that document, section 3.2: 0.67 A/kV).  A tester
 #     maker's published JS-001 limits agree (below): Ips 1.33 A +/-10 % at
 #     2 kV (1.197 .. 1.463 A), rise 2 .. 10 ns, pulse width 150 +/- 20 ns;
 #     the project keeps issue 14's peak window, within 0.01 A of the page's
@@ -26,7 +26,7 @@
 #     interpolation (issue 43's text), kept per kV here.
 # The network: C = 100 pF charged to the zap voltage, R = 1500 ohm, a series
 # inductance L and a stray capacitance CS from the tester's output (the DUT
-# pin) to the return (socket and board; cao2019 line 1135: "cable inductance
+# pin) to the return (socket and board; that document, section 3.3: "cable inductance
 # and test board capacitance modeled in the HBM source").  The current
 # judged is the current in the load (a probe on the short or on the 500 ohm
 # resistor); CS is the tester's, at the pin, in parallel with the load.

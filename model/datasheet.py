@@ -354,7 +354,7 @@ def main(meta_path, out):
         md += [f"Wiring R and C of each string: {MISSING} (no layout/wire.tsv: `tclsh stackpad wire` not run).", ""]
 
     # ------------------------------------------------------------ thesis comparison
-    md += ["## Thesis comparison (mehmood2013; comparison only, never a pass mark)", ""]
+    md += ["## Thesis comparison (the thesis 'Characterization, Modeling And Implementation Of ESD Protection Of An RF Circuit'; comparison only, never a pass mark)", ""]
     cmp_rows = []
     if os.path.exists(meta["comparison"]):
         with open(meta["comparison"]) as fh:
@@ -385,7 +385,7 @@ def main(meta_path, out):
            "spec rows' `ddnwpsub`**: at the tile's bias the model's pad C is the `dsub_2kv` column of \"The tub "
            "model's sensitivity\" above, lower than the rows' figure; its one junction law per inner tub, "
            "divided linearly along both strings, fits `ddnwpsub`'s tubs to about 6 %, outside the 3 % its check "
-           "asks: spec/open.tsv, output model lines) and the Wunsch-Bell failure limit (cao2019 section 4.2): "
+           "asks: spec/open.tsv, output model lines) and the Wunsch-Bell failure limit (High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies, section 4.2): "
            "turn-on when |I(pad)| > ion, tw = time conducting, E = integral of V*I, failure when "
            "E >= E_f(tw) = efa + ef0 (tw/100 ns)^mef + pss tw (adiabatic, Wunsch-Bell and steady-state "
            "terms, Dwyer's three regions); then a latch (internal node, never falls) switches "
@@ -426,7 +426,7 @@ def main(meta_path, out):
            "(fingers for a diode, the tub footprint for a tub in breakdown, 1 um deep, adiabatic top, "
            "k = 1.5 W/cm K, rho c = 1.63 J/cm^3 K). It2 at a width is where the first element "
            "(stack diode or breakdown tub) reaches its failure power on the transistor-level TLP I-V; "
-           "cao2019 Figure 3.8 is the reference for the slope (P_f ~ t^-0.8 for pn-diodes); its "
+           "Figure 3.8 of High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies is the reference for the slope (P_f ~ t^-0.8 for pn-diodes); its "
            "per-area levels are in arbitrary units and give no absolute figure. No silicon data: "
            "these are predictions to be checked by the tile's TLP measurements.", ""]
     kit = []

@@ -3,7 +3,8 @@
 # grid points).  Pad DC = RET = VDD = 3.3 V (the tile's RF-pad bias).
 # Touchstone written by ngspice (wrs2p), read by post/sparam.py (scikit-rf):
 # C = -1/(2 pi f Im Z21), Q = -Im Z21 / Re Z21, RL = -20 log|S11|,
-# ML = 1/(1-|S11|^2)  (mehmood2013 section 1.7 and 3.3).
+# ML = 1/(1-|S11|^2)  (Characterization, Modeling And Implementation Of ESD Protection Of An RF
+# Circuit, sections 1.7 and 3.3).
 #
 # Operating point (issue 14; docs/design-review.md f), set by the devices:
 #  * gmin ::sp::stackb::GMIN_SP (1e-22 S), below 0.2 % of the smallest

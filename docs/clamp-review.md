@@ -30,13 +30,13 @@ VDD ─┬──[XR1..XR16: rhigh 0.5 x 20 um, 1.04 MΩ]──┬─ X ──[XC
   about VDD/2). At ss/125 C it fired on the 10 us ramp: while VDD was 0.6-0.8 V the RC lag
   (0.4 V) was more than half the supply, and the clamp drew 12.9 mA. A PMOS sensing VDD - X
   with a resistor load trips when the lag exceeds about |Vtp| (~0.6 V), whatever VDD is. This is
-  the false-triggering problem of cao2019 3.3 (dynamic trigger circuits, "slew rate
+  the false-triggering problem of "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies", section 3.3 (dynamic trigger circuits, "slew rate
   detection"), solved at the detector rather than by a static (Zener) trigger, which 3.3 V
   devices do not offer.
 - **XRG** holds G low while VDD is below the inverters' threshold during power-up. Without it G
   floated to 0.18 V through XMB's Cgd and its later discharge drew a 2.3 uA spike on the 10 us
   ramp.
-- Time-out (cao2019 3.3): the clamp turns itself off once X has charged to within V_on of
+- Time-out ("High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies", section 3.3): the clamp turns itself off once X has charged to within V_on of
   VDD, so a fast power-up or a supply step cannot hold it on.
 - All devices are kit devices as Magic extracts them (sg13_hv_nmos/pmos w l ng, rhigh w l,
   cap_cmim w l); `::sp::clamp::lint` checks this before every bench and is tested with six
@@ -93,7 +93,7 @@ Negative zap (VSS -> n+/p-sub -> pad): hand 1.03 x 25.9 mV x ln(1.33 / 2.27e-16)
 ### 3.3 Big-FET width
 The budget leaves 11.2 - 2.2 - 0.5 = 8.5 V for the clamp, but the clamp should stay far below
 it: the hv nmos drain junction avalanches at about 10 V in the model (juncap vbr = 10 V), a real
-FET snaps back (parasitic NPN, not modelled; cao2019 3.1.3: the SOA boundary is the failure
+FET snaps back (parasitic NPN, not modelled; "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies", section 3.1: the SOA boundary is the failure
 point), and XMB's own gate sees VDD. Target VDS <= ~4 V at tt for 1.33 A: W = 1.33 A /
 0.65 mA/um = 2050 um -> **W = 2000 um, L = 0.45 um (minimum hv), 100 fingers of 20 um**. At
 ss/125 C the same FET needs 4.4 V (0.51 mA/um).
@@ -253,7 +253,7 @@ agree within 0.06 V on the faulted runs and 0.002 V on the healthy ones.
 - Extracted view and layout (the layout designer scripts it against `clamp/clamp.spice`;
   netgen compares the sixteen trigger segments, four load segments and XRG one by one).
 - No SOA / snapback model of the hv nmos: the TLP I-V above 2 A and the faulted runs are
-  model statements, not failure predictions (cao2019 3.1.3 makes the same point for SPICE).
+  model statements, not failure predictions ("High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies", section 3.1, makes the same point for SPICE).
 - The VDD rail capacitance of the tile (decap, other blocks) is not in the HBM bench; it only
   helps the healthy clamp and it would mask the planted fault.
 - The RF pad + clamp path relies on the tub breakdown model (section 4).
