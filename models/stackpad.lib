@@ -21,6 +21,8 @@
 *   .lib stackpad.lib dc    operating points at tight tolerances (stack_harm's
 *                            start): the junctions of section esd, the
 *                            extracted metal floored at 100 ohm (below).
+*   .lib stackpad.lib esd_ddnw, dc_ddnw  sections esd and dc with ddnwpsub
+*                            tubs: stack_harm's second tub model (issue 43).
 *   .lib stackpad.lib leak  reverse leakage over temperature
 *       p+/n-well junction : dpantenna (diodes.lib), fitted -15..1 V,
 *                            -40..125 C, per finger w x l, m = fingers.
@@ -83,6 +85,21 @@
 * the S-parameter bench's variant (design review g); DC floor as in rf.
 .param spd_rmin=10
 .endl rf_ddnw
+
+.lib esd_ddnw
+.lib stackpad.lib esd_junctions_ddnw
+* section esd with the tub junction of section leak (ddnwpsub, w/l = tub):
+* the harmonic bench's second tub model (issue 43; design review g, 'One rule
+* for every row'); the metal as extracted, as in esd.
+.param spd_rmin=0
+.endl esd_ddnw
+
+.lib dc_ddnw
+.lib stackpad.lib esd_junctions_ddnw
+* section dc with ddnwpsub tubs: the operating point of section esd_ddnw's
+* transient (the floating string nodes settle on these tubs' leakage).
+.param spd_rmin=100
+.endl dc_ddnw
 
 .lib dc
 .lib stackpad.lib esd_junctions

@@ -11,13 +11,13 @@ proc ::sp::stackb::rundir {d bench view corner} {
 }
 
 # The deck lines every stack bench starts with: the kit corner sections, the
-# stack diode's model section (esd, rf, dc or leak, models/stackpad.lib), the stack
-# netlist and the temperature.
+# stack diode's model section (esd, rf, dc, leak, esd_ddnw or dc_ddnw,
+# models/stackpad.lib), the stack netlist and the temperature.
 proc ::sp::stackb::preamble {d corner view section {temp {}}} {
     set c [::sp::corners::get $corner]
     if {$temp eq ""} { set temp [dict get $c temp] }
-    if {$section ni {esd rf dc leak}} {
-        return -code error "model section '$section' (allowed: esd, rf, dc, leak)"
+    if {$section ni {esd rf dc leak esd_ddnw dc_ddnw}} {
+        return -code error "model section '$section' (allowed: esd, rf, dc, leak, esd_ddnw, dc_ddnw)"
     }
     return [list \
         [::sp::corners::spice $corner] \

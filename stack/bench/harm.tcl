@@ -96,6 +96,13 @@
 #   asymmetry sweep 0..1 % (thesis Table 7: 0.86 % on the 4x4) at 23 dBm
 #   (asym.csv): the kit has no statistical diode model, so matching is
 #   covered by this deterministic sweep.
+# Tub model (issue 43; docs/design-review.md g, 'One rule for every row'):
+#   the curve and the sweep take dsub_2kv_mod tubs (sections dc, esd); the
+#   row's level is run again with the kit's ddnwpsub tubs (sections dc_ddnw,
+#   esd_ddnw; harm_ddnw), its corner element's ngspice charge step removed
+#   (stack/bench/tub.tcl) and a bound over its area element's step
+#   (post/tub_step.py), and the row takes the smaller margin of the two
+#   (tub_judge), both written in tub_harm.csv and report.txt.
 
 namespace eval ::sp::stackb {
     variable HARM_F0 900e6
@@ -127,6 +134,37 @@ namespace eval ::sp::stackb {
     # kit junction models whose series resistance the operating point leaves
     # out (see the header)
     variable HARM_OP_RS0 diodevdd_mod
+    # the bench's two tub models (issue 43; docs/design-review.md g, 'One
+    # rule for every row'): model -> {operating point section, transient
+    # section} of models/stackpad.lib
+    variable HARM_TUBS {dsub_2kv {dc esd} ddnwpsub {dc_ddnw esd_ddnw}}
+    # the most the pad's impedance can be at a harmonic, ohm: the source and
+    # the load in parallel, and the factor on it for the stack's conversion
+    # between harmonics (post/tub_step.py)
+    variable HARM_ZH 25.0
+    variable HARM_STEP_K 2.0
+}
+
+# The n-well tubs of stack d's netlist on view: list of {inst node wnw lnw},
+# inst the path ngspice gives the tub's ddnwpsub in the bench
+# (xdut.<instance>.x_sub), node its cathode as the bench names it (a port by
+# its bench net, an internal node as xdut.<node>).  Every spd_pnw / spd_nw
+# line must parse; a netlist without tubs is an error.
+proc ::sp::stackb::tubs {d view} { tubs_file [::sp::stack_netlist $d $view] }
+proc ::sp::stackb::tubs_file {f} {
+    set ports {PAD pad SENSE sense RET ret SUB sub}
+    set out {}
+    foreach l [split [::sp::sim::readfile $f] \n] {
+        if {![regexp -nocase {^\s*X\S*\s.*\mspd_(pnw|nw)\M} $l]} continue
+        if {![regexp -nocase {^\s*(X\S+)\s+\S+\s+(\S+)\s+\S+\s+spd_pnw\s.*\mwnw=([0-9.eE+-]+)\s+lnw=([0-9.eE+-]+)} $l -> x c w ln]
+            && ![regexp -nocase {^\s*(X\S+)\s+(\S+)\s+\S+\s+spd_nw\s.*\mwnw=([0-9.eE+-]+)\s+lnw=([0-9.eE+-]+)} $l -> x c w ln]} {
+            return -code error "$f: tub line not understood (expected 'X A C SUB spd_pnw ... wnw= lnw=' or 'X C SUB spd_nw wnw= lnw='): $l"
+        }
+        set node [expr {[dict exists $ports $c] ? [dict get $ports $c] : "xdut.[string tolower $c]"}]
+        lappend out [list "xdut.[string tolower $x].x_sub" $node $w $ln]
+    }
+    if {![llength $out]} { return -code error "$f: no n-well tub (spd_pnw or spd_nw)" }
+    return $out
 }
 
 # The bench around stack d (instantiated as Xdut) without the model lines:
@@ -149,16 +187,16 @@ proc ::sp::stackb::harm_bench {d} {
 }
 
 # The bench's operating point (see the header): deck dir/tag_op.sp, model
-# section dc without the p+/n-well junctions' series resistance, every
+# section dc (or section, dc_ddnw for ddnwpsub tubs) without the p+/n-well junctions' series resistance, every
 # string node started at the ends' potential.  Writes dir/tag_op.csv (pad,
 # RET and every string node, volts above SUB) and returns the dict of the
 # string nodes' voltages in the deck's reference (string node -> volts).
-proc ::sp::stackb::harm_op {d corner view dir tag} {
+proc ::sp::stackb::harm_op {d corner view dir tag {section dc}} {
     variable GMIN_HARM; variable HARM_OP_RELTOL; variable HARM_OP_RS0
     set c [::sp::corners::get $corner]
     set nodes [string_nodes $d $view]
     set op [list "* operating point of the harmonic bench, stack [dict get $d name], corner $corner, [dict get $c temp] C, view $view" \
-        {*}[preamble $d $corner $view dc] {*}[harm_bench $d] {*}[nodesets $d $view 0] \
+        {*}[preamble $d $corner $view $section] {*}[harm_bench $d] {*}[nodesets $d $view 0] \
         ".options reltol=$HARM_OP_RELTOL gmin=$GMIN_HARM abstol=1e-15 vntol=1e-9 itl1=$::sp::stackb::ITL1" ".control" \
         {*}[lmap m $HARM_OP_RS0 {string cat "altermod $m rs=0"}] "op" \
         "let vpad = v(pad)" "echo RESULT vpad \$&vpad >> ${tag}_op.rows"]
@@ -181,10 +219,27 @@ proc ::sp::stackb::harm_op {d corner view dir tag} {
 
 # Run the harmonic deck of stack d at the powers plist (dBm); returns the
 # list of per-power dicts from post/harm.py's CSV (pav P1..P5 floor HD2 HD3
-# hd2_hd3 settle) and writes dir/tag.csv (+ dir/tag.png when png is set).
-proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
+# hd2_hd3 settle, dat: the pad's data file) and writes dir/tag.csv (+
+# dir/tag.png when png is set).  tub: the tubs' model (HARM_TUBS).  With
+# ddnwpsub the corner element's charge step is removed after every reset
+# (::sp::tub::fix_lines; stack/bench/tub.tcl) and the tubs' cathode nodes
+# are written beside the pad (tubs_dat, in the order of ::sp::stackb::tubs).
+proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}} {tub dsub_2kv}} {
     variable HARM_F0; variable HARM_M; variable HARM_SETTLE; variable HARM_WIN
     variable HARM_HOLD; variable HARM_RAMP; variable HARM_STEPS; variable GMIN_HARM
+    variable HARM_TUBS
+    if {![dict exists $HARM_TUBS $tub]} {
+        return -code error "harmonic bench: tub model '$tub' (allowed: [join [dict keys $HARM_TUBS] {, }])"
+    }
+    lassign [dict get $HARM_TUBS $tub] opsec trsec
+    set fix {}
+    set tubn {}
+    if {$tub eq "ddnwpsub"} {
+        foreach t [tubs $d $view] {
+            lappend fix {*}[::sp::tub::fix_lines [lindex $t 0]]
+            lappend tubn "v([lindex $t 1])"
+        }
+    }
     set name [dict get $d name]
     set c [::sp::corners::get $corner]
     set T [expr {1.0/$HARM_F0}]
@@ -194,25 +249,28 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
     set tstop [format %.12e [expr {($t0+$HARM_SETTLE+$HARM_WIN)*$T}]]
     # the starting point (see the header): the operating point, then the
     # transient from it (.ic on the string nodes), model section esd
-    set ic [lmap {n x} [harm_op $d $corner $view $dir $tag] {string cat "v(xdut.$n)=$x"}]
-    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view" \
-        {*}[preamble $d $corner $view esd] {*}[harm_bench $d]]
+    set ic [lmap {n x} [harm_op $d $corner $view $dir $tag $opsec] {string cat "v(xdut.$n)=$x"}]
+    set lines [list "* harmonics of stack $name, corner $corner, [dict get $c temp] C, view $view, tubs $tub" \
+        {*}[preamble $d $corner $view $trsec] {*}[harm_bench $d]]
     if {[llength $ic]} { lappend lines ".ic [join $ic { }]" }
     lappend lines ".options reltol=1e-6 gmin=$GMIN_HARM abstol=1e-15 vntol=1e-9" ".control"
     set files {}
     foreach p $plist {
         set vamp [expr {sqrt(8.0*50.0*1e-3*pow(10.0, $p/10.0))}]
         set f [file join $dir ${tag}_[string map {. p - m} $p]dBm.dat]
+        set ft [file join $dir ${tag}_[string map {. p - m} $p]dBm_tubs.dat]
         lappend files $p $f
-        lappend lines "alterparam vamp=$vamp" "reset" \
+        lappend lines "alterparam vamp=$vamp" "reset" {*}$fix \
             "tran $step $tstop $tstart $step" \
             "meas tran vmin min v(pad)" "meas tran vmax max v(pad)" \
             "let vmin = vmin + 3.3" "let vmax = vmax + 3.3" \
             "echo PADV $p \$&vmin \$&vmax >> $tag.rows" \
-            "linearize v(pad)" "wrdata $f v(pad)" "destroy all"
+            "linearize v(pad) [join $tubn]" "wrdata $f v(pad)"
+        if {[llength $tubn]} { lappend lines "wrdata $ft [join $tubn]" }
+        lappend lines "destroy all"
     }
     lappend lines "echo RESULT done 1 >> $tag.rows" ".endc" ".end"
-    foreach {p f} $files { file delete -force $f }
+    foreach {p f} $files { file delete -force $f [string map {.dat _tubs.dat} $f] }
     ::sp::sim::run $dir $tag [join $lines \n] $HARM_STEPS
     set args [list $dir/$tag.csv $HARM_F0 $HARM_M $HARM_WIN]
     if {$png ne ""} {
@@ -232,6 +290,8 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}}} {
                 lassign [dict get $padv $p] vmin vmax
                 dict set x vpad_min $vmin
                 dict set x vpad_max $vmax
+                dict set x dat $f
+                if {[llength $tubn]} { dict set x tubs_dat [string map {.dat _tubs.dat} $f] }
             }
         }
         lappend out $x
@@ -281,6 +341,49 @@ proc ::sp::stackb::harm_at {res p field} {
     return -code error "no harmonic result at $p dBm"
 }
 
+# hd2_hd3 at HARM_TOP with ddnwpsub tubs (issue 43; docs/design-review.md
+# g, 'One rule for every row'): the deck tag harm_ddnw (the kit's ddnwpsub,
+# its corner element's charge step removed), the steps of its area element
+# at the corner's temperature (::sp::tub::steps) and the bound over them
+# (post/tub_step.py).  Returns a dict: run (the deck's hd2_hd3, dB), bound
+# (dB), delta (V), crossings, vpad_min, vpad_max.
+proc ::sp::stackb::harm_ddnw {d corner view dir} {
+    variable HARM_TOP; variable HARM_F0; variable HARM_M; variable HARM_WIN; variable HARM_ZH; variable HARM_STEP_K
+    set r [lindex [harm_run $d $corner $view $dir harm_ddnw [list $HARM_TOP] {} ddnwpsub] 0]
+    set tubs [tubs $d $view]
+    set st [::sp::tub::steps $corner $dir [lsort -unique [lmap t $tubs {lrange $t 2 3}]]]
+    set args [list $dir/harm_ddnw_step.csv $HARM_F0 $HARM_M $HARM_WIN $HARM_ZH $HARM_STEP_K -3.3 [dict get $r dat] [dict get $r tubs_dat]]
+    foreach t $tubs {
+        lassign $t inst node w l
+        lassign [dict get $st [list $w $l]] vth dq
+        lappend args $inst:$vth:$dq
+    }
+    ::sp::python post/tub_step.py {*}$args
+    lassign [read_csv $dir/harm_ddnw_step.csv] hdr rows
+    if {[llength $rows] != 1} { return -code error "$dir/harm_ddnw_step.csv: [llength $rows] rows (expected 1)" }
+    set x [dict create]
+    foreach h $hdr v [lindex $rows 0] { dict set x $h $v }
+    foreach k {hd2_hd3_run_dB hd2_hd3_bound_dB delta_V crossings} {
+        if {![dict exists $x $k] || ![string is double -strict [dict get $x $k]]} {
+            return -code error "$dir/harm_ddnw_step.csv: no number in column $k"
+        }
+    }
+    return [dict create run [dict get $x hd2_hd3_run_dB] bound [dict get $x hd2_hd3_bound_dB] \
+        delta [dict get $x delta_V] crossings [dict get $x crossings] \
+        vpad_min [dict get $r vpad_min] vpad_max [dict get $r vpad_max]]
+}
+
+# The row's hd2_hd3 from dsub_2kv_mod's figure and ddnwpsub's bound (dB):
+# {figure model}, the smaller margin and the model that gives it (dsub_2kv
+# on a tie).
+proc ::sp::stackb::tub_judge {dsub ddnw} {
+    foreach x [list $dsub $ddnw] {
+        if {![string is double -strict $x] || $x != $x} { return -code error "hd2_hd3 by tub model: '$x' is not a number" }
+    }
+    if {$ddnw < $dsub} { return [list $ddnw ddnwpsub] }
+    return [list $dsub dsub_2kv]
+}
+
 proc ::sp::bench::stack_harm {d corner view form} {
     variable ::sp::stackb::HARM_TOP
     ::sp::stackb::form $form
@@ -300,13 +403,25 @@ proc ::sp::bench::stack_harm {d corner view form} {
         set alist {0 0.25 0.5 0.865 1.0 2 4 8}
     }
     set res [::sp::stackb::harm_run $d $corner $view $dir harm $plist $dir/harm.png]
-    set top [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
+    set kit [::sp::stackb::harm_at $res $HARM_TOP hd2_hd3_dB]
+    # the row by the worse of the two tub models (issue 43): dsub_2kv_mod's
+    # figure and ddnwpsub's bound
+    set dd [::sp::stackb::harm_ddnw $d $corner $view $dir]
+    lassign [::sp::stackb::tub_judge $kit [dict get $dd bound]] top judge
+    ::sp::stackb::csv $dir/tub_harm.csv {tub role hd2_hd3_dB} [list \
+        [list dsub_2kv [expr {$judge eq "dsub_2kv" ? "row" : "beside"}] $kit] \
+        [list ddnwpsub [expr {$judge eq "ddnwpsub" ? "row" : "beside"}] [dict get $dd bound]] \
+        [list ddnwpsub run [dict get $dd run]]]
     set rep [list "harmonics of stack $name ([dict get $d file]), view $view, corner $corner, $temp C" \
         "900 MHz, 50 ohm source and load, stack in shunt at the pad, pad DC = VDD = RET = 3.3 V above SUB" \
         "operating point set by the devices: gmin $::sp::stackb::GMIN_HARM S (operating point and transient), reference at the string's potential, string nodes started at the ends' ($dir/harm_op.csv)" \
         "drive held at the operating point for $::sp::stackb::HARM_HOLD period(s), ramped in over $::sp::stackb::HARM_RAMP (raised cosine)" \
         "FFT: rectangular window over 20 settled periods (after 40 at full drive), T/256 grid; floor = largest non-harmonic bin" \
-        "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB; resolution $::sp::stackb::HARM_RES dB)" "" \
+        "hd2_hd3 at $HARM_TOP dBm = [format %.2f $top] dB (limit >= 30 dB; resolution $::sp::stackb::HARM_RES dB), judged with the worse of the kit's two tub models ($judge; $dir/tub_harm.csv):" \
+        [format "  dsub_2kv_mod tubs: %.2f dB (the table below)" $kit] \
+        [format "  ddnwpsub tubs: %.2f dB bound (deck harm_ddnw: %.2f dB as ngspice runs it, %d crossings of the area element's charge step in the window, at most %.3g mV at a harmonic; pad %.3f .. %.3f V)" \
+            [dict get $dd bound] [dict get $dd run] [dict get $dd crossings] [expr {1e3*[dict get $dd delta]}] [dict get $dd vpad_min] [dict get $dd vpad_max]] \
+        "  (ddnwpsub: its corner element's charge step, an ngspice artefact that stopped the transient, removed by altermod of two parameters it does not use; its area element's step bounded, stack/bench/tub.tcl, post/tub_step.py)" "" \
         "powers in dBm into the 50 ohm load; Vmin/Vmax: pad voltage extremes (V) over the window" "" \
         [format "%-7s %8s %8s %8s %8s %8s %9s %8s %8s %7s %7s" P_av P1 P2 P3 P4 P5 floor HD3-HD2 settle Vmin Vmax]]
     foreach r $res {

@@ -102,12 +102,15 @@ proc ::sp::stackb::hbm_run {d corner view dir tag vlist sub {withdev 1} {net {}}
 # fitted) at its n-well/p-well edge at 13.54 V (bottom 94.7 V).  A tub that
 # breaks down diverts zap current past the string (with SUB floating, into
 # SUB and on through the other tubs' forward junctions), so the higher peak
-# comes with the later breakdown.  ddnwpsub does not run the zap: its corner
-# element (doutcapcorner_mod, sidewall capacitance only) stops ngspice's
-# transient ("timestep too small") the moment a tub is forward biased past
-# fcs x php = 0.5 x 0.51 V (tests/hbm_tub.test shows it on one tub), which a
-# floating SUB does within 54 ps of the zap; no integration method, step,
-# gmin or series resistance moves it (design review g).  The row is
+# comes with the later breakdown.  The kit's ddnwpsub as it is does not run
+# the zap: its corner element (doutcapcorner_mod, sidewall capacitance only)
+# stops ngspice's transient ("timestep too small") the moment a tub is
+# forward biased past fcs x php = 0.5 x 0.51 V (tests/tub_bound.test shows
+# it on one tub), which a floating SUB does within 54 ps of the zap; no
+# integration method, step, gmin or series resistance moves it.  The cause
+# is a charge step of ngspice's own, which the harmonic bench removes
+# (stack/bench/tub.tcl, ::sp::tub::corner_fix; design review g); the zap
+# was not tried with it in issue 43.  The row is
 # therefore judged by a bound: the zap with every tub as dsub_2kv_mod
 # without breakdown (bv raised to BV_OFF by altermod in the deck; the kit's
 # file is not touched), whose peak is not below that of any tub that breaks

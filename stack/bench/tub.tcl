@@ -223,3 +223,98 @@ proc ::sp::tub::problems {tub T kit bound} {
 proc ::sp::tub::hot_param {hot} {
     format ".param spd_hot_a=%.10e spd_hot_p=%.10e spd_hot_k=%.10e" [dict get $hot a] [dict get $hot p] [dict get $hot k]
 }
+
+# --- ddnwpsub in a forward-biased transient (issue 43, hd2_hd3) ---------
+#
+# ngspice's level-1 junction (ngspice-45) writes a sidewall's depletion
+# charge past its forward transition fcs x php as czeroSW x F1 + ..., with F1
+# the *bottom* junction's, phi (1 - (1 - fc)^(1 - m)) / (1 - m) of vj, m and
+# fc, where the SPICE formula continues the sidewall's own charge (php, mjsw,
+# fcs).  The charge therefore steps, at v = fcs x php, by
+#     dq = czeroSW (F1(vj, m, fc) - F1(php, mjsw, fcs)).
+# ddnwpsub's corner element doutcapcorner_mod has no bottom junction (cj 0,
+# so vj and m keep the defaults 1 V and 0.5): its charge steps up by 1.7 fC
+# (14.4 um x 389.8 aF/um x (0.586 - 0.281) V at 27 C) and ngspice's
+# transient stops there ("timestep too small"), which is why ddnwpsub did
+# not run a transient that forward-biases a tub.  With cj 0 the corner's vj
+# and m enter nothing else (its bottom charge is czero x ... = 0): setting
+# them by altermod to the corner's own php and mjsw (corner_fix) removes the
+# step and changes no capacitance or current of the model (tests/
+# tub_harm.test holds both).  doutcaparea_mod has a bottom junction of its
+# own (vj 0.3357 V, mj 0.3874): its sidewall charge steps down by about
+# cjsw P (0.190 - 0.348) V at 0.3186 V (27 C), which ngspice runs through;
+# that step is not the kit's model and cannot be removed without changing the
+# bottom junction, so the harmonic bench bounds its effect (stack/bench/
+# harm.tcl, harm_step_bound; post/tub_step.py).
+
+# The altermod settings that remove doutcapcorner_mod's step: list of
+# {parameter value}, the corner's php and mjsw from the kit's card (xd).
+proc ::sp::tub::corner_fix {{xd 0}} {
+    foreach t [terms ddnwpsub $xd] {
+        lassign $t term c0 phi m
+        if {$term eq "corner"} { return [list [list vj $phi] [list m $m]] }
+    }
+    return -code error "tub model: ddnwpsub has no corner term"
+}
+
+# altermod lines for one ddnwpsub instance path inst (as ngspice names its
+# subcircuit's models: xdut.xb1_4.x_sub).  ngspice's altermod sets only the
+# first parameter of a line, so one line per parameter.
+proc ::sp::tub::fix_lines {inst {xd 0}} {
+    lmap pv [corner_fix $xd] { lassign $pv p v; format "altermod %s:doutcapcorner_mod %s=%.10g" $inst $p $v }
+}
+
+# The charge step of ddnwpsub as ngspice runs it (corner fixed) at corner's
+# temperature for each tub size {wnw lnw} (um) of sizes: one ngspice run
+# (dir/tubstep_<corner>_<temp>) ramping each tub 0 -> RAMP_V forward over
+# RAMP_T through RAMP_R at a maximum step of RAMP_H (an ideal source across
+# the step stops ngspice; RAMP_R C is about 5 fs).  The step shows as one
+# current spike: the ramp's voltage at its leading edge (half its height)
+# gives the threshold vth (volts forward; the tub's own node jumps with the
+# spike), the change of the integrated current across it (+-STEP_W, long
+# after the spike has settled) less the smooth capacitance's share over the
+# same span (the charge's slope over the 2 STEP_W before) the step dq (C).  Returns a dict
+# "wnw lnw" -> {vth dq}.
+namespace eval ::sp::tub {
+    variable RAMP_V 0.5
+    variable RAMP_T 5e-9
+    variable RAMP_H 1e-13
+    variable STEP_W 1e-11
+    variable RAMP_R 0.1
+}
+proc ::sp::tub::steps {corner dir sizes {temp {}}} {
+    variable RAMP_V; variable RAMP_T; variable RAMP_H; variable STEP_W; variable RAMP_R
+    set c [::sp::corners::get $corner]
+    if {$temp eq ""} { set temp [dict get $c temp] }
+    set L [list "* ddnwpsub's charge step in forward bias, corner $corner, $temp C (stack/bench/tub.tcl)" \
+        [::sp::corners::spice $corner] ".temp $temp"]
+    set i 0
+    set sizes [lsort -unique $sizes]
+    foreach s $sizes {
+        lassign $s w l
+        incr i
+        lappend L [format "X%d 0 a%d ddnwpsub w=%gu l=%gu" $i $i $w $l] "R$i s$i a$i $RAMP_R" \
+            "V$i s$i 0 pwl(0 0 $RAMP_T $RAMP_V)"
+    }
+    lappend L ".options reltol=1e-6 abstol=1e-15" ".control"
+    for {set k 1} {$k <= $i} {incr k} { lappend L {*}[fix_lines x$k] }
+    lappend L "tran $RAMP_H $RAMP_T 0 $RAMP_H"
+    for {set k 1} {$k <= $i} {incr k} {
+        lappend L "let id$k = -i(v$k)" "let q$k = integ(id$k)" "meas tran im$k min id$k" "let ih$k = im$k/2" "meas tran ts$k when id$k=\$&ih$k fall=1" \
+            "let t0$k = ts$k - 3*$STEP_W" "let ta$k = ts$k - $STEP_W" "let tb$k = ts$k + $STEP_W" \
+            "meas tran q0$k find q$k at=\$&t0$k" "meas tran qa$k find q$k at=\$&ta$k" "meas tran qb$k find q$k at=\$&tb$k" \
+            "meas tran v0$k find v(s$k) at=\$&t0$k" "meas tran va$k find v(s$k) at=\$&ta$k" "meas tran vb$k find v(s$k) at=\$&tb$k" \
+            "meas tran vth$k find v(s$k) at=\$&ts$k" "let dq$k = qb$k - qa$k - (qa$k - q0$k)*(vb$k - va$k)/(va$k - v0$k)" \
+            "echo RESULT vth$k \$&vth$k >> tubstep.rows" "echo RESULT dq$k \$&dq$k >> tubstep.rows"
+    }
+    lappend L ".endc" ".end"
+    set steps [expr {int(2.0*$RAMP_T/$RAMP_H) + 100}]
+    set r [::sp::sim::run [::sp::sim::rundir [file join $dir tubstep_${corner}_$temp]] tubstep [join $L \n]\n $steps]
+    set out [dict create]
+    set k 0
+    foreach s $sizes {
+        incr k
+        dict set out $s [list [dict get $r vth$k] [dict get $r dq$k]]
+    }
+    return $out
+}

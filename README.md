@@ -224,7 +224,7 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 |---|---|---|
 | `stack_sp` | 96 frequency points 0.5..10 GHz, both tub models (and above 27 C their hot bounds) | 951 points |
 | `stack_hbm` | 2 kV, both polarities; on the schematic view also the source sensitivity (ideal, slowest and fastest legal networks) and the zap voltage at 11.2 V | the zap-voltage sweep to failure, the zap voltages at 11.2 V and 9.3 V on both views, the sensitivity on the extracted view |
-| `stack_harm` | 10, 15, 20, 23, 25, 30 dBm (extracted view: the row's 23 dBm) | 1 dB steps 10..30 dBm on both views |
+| `stack_harm` | 10, 15, 20, 23, 25, 30 dBm (extracted view: the row's 23 dBm); the row's 23 dBm with `ddnwpsub` tubs | 1 dB steps 10..30 dBm on both views |
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
 | `clamp_hbm` | 1.2 us record, 0.5 ns max step | 3 us, 0.1 ns, waveform PNGs |
 | `clamp_ftrig` | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us ramps, 100 ns power-up and glitch; issue 18) | 5x finer steps, PNGs |
@@ -255,7 +255,7 @@ CSVs, PNG and a `report.txt` with the figures that are not spec rows.
 | `stack_sp` | cpad_2g4, rl_5g | `sp.csv` (f, C, Q, RL, ML), `cq.png`, `op.csv` (operating point: string nodes, volts above SUB) |
 | `stack_hbm` | hbm_peak (2 kV, both polarities, SUB floating) | `report.txt` (the network into a short and into 500 ohm, the fastest legal network's peak beside the row, peak I, energy per junction), long: `hbm_sweep.csv` |
 | `stack_tlp` | - (characterisation) | `tlp_<w>ns.csv` (10/30/100/300/1000 ns long, 100 ns short), `tlp_iv.png`, the tub junctions' currents `tlp_<w>ns_tubs.csv` (issue 14 item 4); `::sp::tlp::sweep` is reusable for any DUT |
-| `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %, schematic view), `harm_op.csv` (operating point: string nodes, volts above SUB) |
+| `stack_harm` | hd2_hd3 (23 dBm) | `harm.csv`, `harm.png`, `asym.csv` (width asymmetry 0..1 %, schematic view), `harm_op.csv` (operating point: string nodes, volts above SUB), `tub_harm.csv` (hd2_hd3 by tub model), `harm_ddnw_step.csv` (the bound over ngspice's charge step) |
 | `stack_leak` | leak_27 (27 C), leak_125 (125 C) | `leak.csv`, `leak.png` |
 
 **The HBM source (issues 14, 43).** Every HBM bench zaps through one network, `::sp::hbm`
@@ -308,8 +308,11 @@ or bound, role row / variant / kit). `stack_hbm` judges hbm_peak with every tub 
 `ddnwpsub`, which breaks down later (13.54 V), does not run the zap; the kit's `dsub_2kv_mod`
 peak is written beside it in `report.txt`, and a bound below the kit's figure, or a hot bound
 below the kit's capacitance, stops the bench. The clamp path's stack zaps take the same tubs.
-hd2_hd3 stays with `dsub_2kv_mod` (the rule is not met for it: `spec/open.tsv`,
-signoff.tub.harm). tests/tub_bound.test holds each part; tests/cpad_ladder.test is cpad_2g4's
+`stack_harm` runs the row's 23 dBm again with `ddnwpsub` tubs (sections `dc_ddnw`, `esd_ddnw`):
+the corner element's charge step, an artefact of ngspice's level-1 sidewall charge that stopped
+the transient, removed by `altermod` of two parameters the element does not use, and a bound over
+the area element's step (`post/tub_step.py`); hd2_hd3 is the smaller margin, both figures in
+`tub_harm.csv` and `report.txt` (tests/tub_harm.test). tests/tub_bound.test holds each part; tests/cpad_ladder.test is cpad_2g4's
 second route (the ladder of design review c, within 1 % of the kit model at tt, ss, ff and of
 the bound at ss). The sizing study and the thesis comparison still run `TUB_ROW` (`ddnwpsub`)
 without the hot bound.

@@ -582,23 +582,66 @@ figure is written beside it. Row by row, as built (the figures: `tclsh stackpad 
 |---|---|---|---|
 | cpad_2g4, rl_5g | the worse of `ddnwpsub` and `dsub_2kv` (the larger C, the smaller RL), at 27 C and below the kit models' own figures, above 27 C each model's hot bound (below) | both models run the S-parameter bench; the larger capacitance is `ddnwpsub` at every corner so far | `tub_variant.tsv` of each run folder: every model's kit figure and, above 27 C, its bound |
 | hbm_peak | the zap with every tub as `dsub_2kv_mod` without breakdown (bv raised to 1000 V by `altermod` in the deck; `::sp::stackb::tub_nobv`), a bound | `ddnwpsub` breaks down at its n-well/p-well edge at 13.54 V (bottom 94.7 V), `dsub_2kv_mod` at 10 V; a tub's breakdown diverts zap current past the string, so the later breakdown gives the higher peak. `ddnwpsub` does not run the zap (next paragraph). The bound's peak is not below that of any tub that breaks down later than the pad gets: where the bound stays below 13.54 V, as on every stack of the plan, it is what `ddnwpsub`'s breakdown would give | the kit's `dsub_2kv_mod` peak in `report.txt`; a bound below it stops the bench |
-| hd2_hd3 | still `dsub_2kv_mod` (sections `dc` and `esd`) | `ddnwpsub` does not run the harmonic transient at the row's 23 dBm (the pad swings 4.47 V around 3.3 V, 1.17 V below the substrate: the pad-end tub is forward biased past 0.255 V), and no bound of the harmonic margin is derived: the rule is **not met** for this row (`spec/open.tsv`, signoff.tub.harm) | - |
+| hd2_hd3 | the worse of `dsub_2kv_mod` (sections `dc`, `esd`) and `ddnwpsub` (sections `dc_ddnw`, `esd_ddnw`), the latter as a bound over ngspice's charge step in its area element (below) | both now run the harmonic transient at 23 dBm, where the pad-end tub is forward biased (the pad swings to -0.63 V against SUB on the 4x4 at ff); `ddnwpsub` gives the smaller margin on every stack and corner so far | `tub_harm.csv` of each run folder and stack_harm's `report.txt`: `dsub_2kv_mod`'s figure, `ddnwpsub`'s deck figure and its bound |
 | leak_27, leak_125 | `ddnwpsub` (section `leak`) | its fitted reverse range; `dsub_2kv_mod` states none | - |
 
-**Why `ddnwpsub` does not run a transient that forward-biases a tub.** Its corner element
-`doutcapcorner` (`doutcapcorner_mod`, sidewall capacitance only, pj = 14.4 um, php 0.51 V, mjsw
-0.303 at xd = 0) stops ngspice's transient ("timestep too small") the moment its junction is
-forward biased past fcs x php = 0.5 x 0.51 = 0.255 V: tests/tub_bound.test drives one 4x4 tub
-forward through 1 kohm and ngspice stops at 0.2550 V, while `dsub_2kv_mod` runs the same ramp
-into forward conduction. A floating SUB forward-biases the inner tubs within 54 ps of a zap
-(the stack's HBM deck stops at 53.6 ps at tt). Tried on the 4x4's 2 kV deck and the one-tub ramp,
-none of which moves it: `method=gear` (maxord 2), a 1 ps and a 0.1 ps maximum step, gmin
-1e-15 S, reltol 1e-3 and 1e-5, abstol 1e-15 with chgtol 1e-18, xmu 0.49, itl4 100, and 0.1 to
-100 ohm in series with each tub. Dropping the corner element from a scratch copy of the
-subcircuit lets the zap run (10.505 V at tt, as `dsub_2kv_mod`), but a copy of a kit model is
-not used in any bench. With SUB on RET every tub stays reverse biased in the positive zap and
-`ddnwpsub` runs: 10.5045 V at tt and 10.6711 V at ff on the 4x4 schematic, equal to the bound's
-(tests/tub_bound.test, tub-hbm-bound).
+**Why `ddnwpsub` did not run a transient that forward-biases a tub, and how it runs now.** Its
+corner element `doutcapcorner` (`doutcapcorner_mod`, sidewall capacitance only, pj = 14.4 um, php
+0.51 V, mjsw 0.303 at xd = 0) stopped ngspice's transient ("timestep too small") the moment its
+junction was forward biased past fcs x php = 0.5 x 0.51 = 0.255 V; none of `method=gear`, a 1 ps
+or 0.1 ps maximum step, gmin 1e-15 S, reltol 1e-3 and 1e-5, abstol 1e-15 with chgtol 1e-18, xmu
+0.49, itl4 100, or 0.1 to 100 ohm in series with each tub moved it. The cause is ngspice's, not the
+kit's: ngspice-45's level-1 junction continues a sidewall's depletion charge past fcs x php as
+czeroSW x F1 + ..., with F1 = phi (1 - (1 - fc)^(1 - m)) / (1 - m) of the *bottom* junction (vj,
+m, fc), where the SPICE formula continues the sidewall's own charge (php, mjsw, fcs). The charge
+therefore steps at the transition by czeroSW (F1(vj, m) - F1(php, mjsw)). The corner card has no
+bottom junction (cj 0), so vj and m keep ngspice's defaults 1 V and 0.5 and its charge steps *up*
+by 5.61 fF x (0.586 - 0.281) V = 1.71 fC at 27 C, which the transient cannot cross. ngspice's
+published source (dioload.c) writes the forward branch as `czeroSW*here->DIOtF1`; the area
+element's step, measured against the same formula from the kit's card, agrees to 0.01 %
+(tests/tub_harm.test, tub-step-formula).
+With cj 0 the corner's vj and m enter nothing else (its bottom charge is 0 x ...): the harmonic
+bench sets them by `altermod` to the corner's own php and mjsw (`::sp::tub::corner_fix`, read from
+the kit's card; ngspice's `altermod` sets only the first parameter of a line, so two lines per
+tub), which removes the step and changes no capacitance and no current of the tub
+(tests/tub_harm.test: DC current and 2.4 GHz capacitance of a 4x4 tub at -3.3, -1, 0 and 0.2 V
+forward, at -40, 27 and 125 C, identical; the forward ramp that stopped at 0.255 V runs to 0.79 V).
+The kit's files are not touched and no copy of them is used.
+
+The area element `doutcaparea` has a bottom junction of its own (vj 0.3357 V, mj 0.3874), so its
+sidewall charge steps too, *down* by cjsw P (0.190 - 0.348) V at fcs x php = 0.3186 V (27 C):
+-6.686 fC on the 4x4's tub. ngspice runs through a downward step, but the step is ngspice's, not
+the kit model's, and it cannot be removed without changing the bottom junction. `::sp::tub::steps`
+measures it at each corner's temperature (a ramp across it: -6.685 fC and 0.31860 V at 27 C
+against -6.686 fC and 0.31861 V from the card; -4.63 fC at 0.388 V at -40 C, -10.2 fC at 0.212 V
+at 125 C), and the row takes a bound over it (`post/tub_step.py`): a tub that crosses its threshold
+c times in the 20-period window injects charge impulses whose current at any harmonic is at most
+2 |dq| c / (20 T); times the pad's impedance at a harmonic (at most 25 ohm: the source and load in
+parallel, a passive stack beside them only lowers it) and a factor K = 2 for the stack's conversion
+between harmonics, that is delta, and the bound is P3(|V3| - delta) - max(P2(|V2| + delta), floor).
+K = 2 is measured, not derived: the step's effect on a lone junction of an own card (the card with
+the step against the same card without it) reached 0.52 of delta (1.04 x ZH x the impulses), and
+charge pulses of the step's size injected at the 4x4's pad-end crossings at ff moved the 2nd and 3rd
+harmonics by 0.40-0.48 of delta / K (tests/tub_harm.test, tub-step-junction and tub-step-stack; a
+factor of two in the step fails the first).
+
+**hd2_hd3 with both tub models** (`tclsh stackpad measure -form short`, issue 43, working tree on
+1d793bb; `tub_harm.csv` of each stack_harm run folder), dB at 23 dBm, schematic / extracted:
+
+| stack, corner | `dsub_2kv_mod` | `ddnwpsub` deck | `ddnwpsub` bound (row) |
+|---|---|---|---|
+| 4x4 tt (27 C) | 34.40 / 33.66 | 32.51 / 31.88 | **30.94 / 30.35** |
+| 4x4 ss (125 C) | 40.50 / 39.66 | 38.85 / 37.84 | **38.85 / 37.84** (no crossing) |
+| 4x4 ff (-40 C) | 30.92 / 30.24 | 29.09 / 28.35 | **28.03 / 27.32** (fails) |
+| 3x3 tt / ss / ff | 49.41 / 53.11 / 48.37 (schematic) | 46.39 / 50.82 / 45.15 | same (no crossing) |
+
+The 4x4 fails hd2_hd3 at ff on both views with `ddnwpsub` (`spec/open.tsv`); its deck figure 29.09 dB
+on the bare schematic is the study's 29.13 dB of issue 43 within 0.05 dB (that study folded the
+corner element into the area element, whose sidewall has php 0.637 V instead of 0.51 V). Even
+without its step the kit's `ddnwpsub` gives 1.6-3.3 dB less margin than `dsub_2kv_mod`: its larger
+capacitance and its sidewall terms in forward bias. The 12x12 and 16x16 fail by 30 dB either way.
+The HBM row keeps its bound (tubs without breakdown): with the corner's fix `ddnwpsub` may now run
+the zap, which was not tried in issue 43.
 
 **The bound's figures.** 4x4, 2 kV, SUB floating (`tclsh stackpad bench stack_hbm
 tests/cases/stacks/s4x4.stack -corners "tt ss ff" -view extracted`, 2026-12-17): bound 12.37 /
