@@ -173,8 +173,9 @@ def main(meta_path, out):
         md += [f"{MISSING}: no `extracted` rows for `{name}` in the spec report (extraction of issue 5 "
                "not run for this stack); schematic only.", ""]
 
-    # issue 30: the tub model's sensitivity, cpad_2g4 and rl_5g with the
-    # kit's two n-well/p-sub models (stack_sp long form: tub_variant.tsv)
+    # issues 30 and 43: cpad_2g4 and rl_5g with the kit's two n-well/p-sub
+    # models (stack_sp: tub_variant.tsv), the row the worse of the two, above
+    # 27 C each model's hot bound with its kit figure beside it
     sd = meta["stack_dir"]
     trows = []
     for view in ("schematic", "extracted"):
@@ -182,23 +183,41 @@ def main(meta_path, out):
             p = os.path.join(sd, f"sp_{view}_{c}", "tub_variant.tsv")
             if not os.path.exists(p):
                 continue
-            tv = {r["role"]: r for r in read_tsv(p)}
-            if "row" not in tv or "variant" not in tv:
+            tv = read_tsv(p)
+            fig = {}
+            for r in tv:
+                fig[(r["tub"], r["basis"])] = r
+            row = [r for r in tv if r["role"] == "row"]
+            if len(row) != 1:
                 continue
-            r, v = tv["row"], tv["variant"]
-            trows.append(f"| {view} | {c} ({temps[c]} C) | {fnum(r['cpad_2g4_fF'])} | {fnum(v['cpad_2g4_fF'])} | "
-                         f"{fnum(r['rl_5g_dB'])} | {fnum(v['rl_5g_dB'])} |")
-            tubs = (r["tub"], v["tub"])
+            basis = row[0]["basis"]
+            cells = []
+            for tub in ("ddnwpsub", "dsub_2kv"):
+                b = fig.get((tub, basis))
+                k = fig.get((tub, "kit"))
+                mark = " (row)" if b is row[0] else ""
+                if b is None:
+                    cells += [MISSING, MISSING]
+                    continue
+                if basis == "bound":
+                    cells.append(f"{fnum(b['cpad_2g4_fF'])}{mark} (kit {fnum(k['cpad_2g4_fF']) if k else MISSING})")
+                    cells.append(f"{fnum(b['rl_5g_dB'])} (kit {fnum(k['rl_5g_dB']) if k else MISSING})")
+                else:
+                    cells.append(f"{fnum(b['cpad_2g4_fF'])}{mark}")
+                    cells.append(fnum(b["rl_5g_dB"]))
+            trows.append(f"| {view} | {c} ({temps[c]} C) | {basis} | " + " | ".join(cells) + " |")
     md += ["### The tub model's sensitivity", ""]
     if trows:
-        md += [f"The stack's n-well tubs sit on the p-substrate; the kit models that junction twice and the two disagree "
-               f"by about 2.5x on its capacitance. The rows are judged with `{tubs[0]}` (area and sidewall, documented "
-               f"and fitted for this use; design review g); beside it `{tubs[1]}` (area only). "
-               "stack_sp long form, 2.4 GHz and 5 GHz, pad DC = RET = 3.3 V.", "",
-               f"| view | corner | cpad_2g4, {tubs[0]} (row) (fF) | cpad_2g4, {tubs[1]} (fF) | rl_5g, {tubs[0]} (row) (dB) | rl_5g, {tubs[1]} (dB) |",
-               "|---|---|---|---|---|---|"] + trows + [""]
+        md += ["The stack's n-well tubs sit on the p-substrate; the kit models that junction twice (`ddnwpsub`: area "
+               "and sidewall; `dsub_2kv_mod`: area only) and the two disagree by about 2.5x on its capacitance. Each "
+               "row is judged with the model that gives the worse figure (issue 43; design review g, 'One rule for "
+               "every row'); above 27 C both models' capacitance falls with their junction potentials, so each is "
+               "taken at its hot bound (every capacitance term of the kit's card at 27 C with its built-in potential "
+               "gone), the kit model's own figure in brackets. stack_sp, 2.4 GHz and 5 GHz, pad DC = RET = 3.3 V.", "",
+               "| view | corner | basis | cpad_2g4, ddnwpsub (fF) | rl_5g, ddnwpsub (dB) | cpad_2g4, dsub_2kv (fF) | rl_5g, dsub_2kv (dB) |",
+               "|---|---|---|---|---|---|---|"] + trows + [""]
     else:
-        md += [f"The tub model's sensitivity: {MISSING} (no `tub_variant.tsv` of a long-form stack_sp run).", ""]
+        md += [f"The tub model's sensitivity: {MISSING} (no `tub_variant.tsv` of a stack_sp run).", ""]
 
     # ------------------------------------------------------------ long-form benches
 
@@ -281,13 +300,18 @@ def main(meta_path, out):
         pk = re.search(r"^hbm_peak = .* = ([-0-9.]+) V", t, re.M)
         se = re.search(r"sensitivity: ideal network \(no L, no stray C\) ([-0-9.]+) V; slowest legal source \(L ([0-9.]+) uH\) ([-0-9.]+) V", t)
         lg = re.search(r"fastest legal network \(L ([0-9.]+) uH;[^\n]*\) ([-0-9.]+) V, max \|V\(pad\)\| at 2 kV", t)
+        kt = re.search(r"^\s*tubs as the kit's dsub_2kv_mod \(bv [0-9.]+ V\) ([-0-9.]+) V", t, re.M)
         z11, z93 = zaps_of(t)
         srows.append(f"| {view} | {c} ({temps[c]} C) | {pk.group(1) if pk else MISSING} | "
+                     f"{kt.group(1) if kt else MISSING} | "
                      f"{se.group(1) if se else MISSING} | {se.group(3) if se else MISSING} | "
                      f"{lg.group(2) if lg else MISSING} | "
                      f"{z11 or MISSING} | {z93 or MISSING} |")
     if srows:
         md += ["### HBM: source sensitivity and the zap voltage at the limit", "",
+               "The peak is judged with every tub without breakdown (a bound: the kit's `ddnwpsub` breaks down "
+               "later than `dsub_2kv_mod`, at 13.54 V, and was not run in the zap; issue 43, design review g), the "
+               "kit's `dsub_2kv_mod` tubs (breakdown 10 V) beside it. "
                "The row's network (lib/hbm.tcl: 100 pF, 1500 ohm, 1.6 uH, 1 pF stray) is inside JS-001's "
                "short-circuit window and outside its 500 ohm rise window by design: faster than any legal "
                "tester, a bound, not a tester (issue 43). Beside it the peak with the ideal network (no L, no "
@@ -297,8 +321,8 @@ def main(meta_path, out):
                "breakdown (design review d: for a reader who holds a more conservative oxide figure; "
                "bisection by count, 6 steps, 0..4000 V, the polarity worse at 2 kV; stack_hbm report.txt). "
                "Stack alone, pad to RET = 0 V, SUB floating, both polarities.", "",
-               "| view | corner | peak at 2 kV (V) | ideal network (V) | slowest source (V) | fastest legal network (V) | zap at 11.2 V (V) | zap at 9.3 V (V) |",
-               "|---|---|---|---|---|---|---|---|"] + srows + [""]
+               "| view | corner | peak at 2 kV, row (V) | dsub_2kv_mod tubs (V) | ideal network (V) | slowest source (V) | fastest legal network (V) | zap at 11.2 V (V) | zap at 9.3 V (V) |",
+               "|---|---|---|---|---|---|---|---|---|"] + srows + [""]
     else:
         md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
 
@@ -315,6 +339,17 @@ def main(meta_path, out):
                 with open(p) as fh:
                     m = re.search(r"^hd2_hd3 at [0-9.]+ dBm = ([-0-9.]+) dB", fh.read(), re.M)
             hd[view] = m.group(1) if m else MISSING
+            # issue 43: both tub models (tub_harm.csv)
+            th = os.path.join(sd, f"harm_{view}_{c}", "tub_harm.csv")
+            if m and os.path.exists(th):
+                with open(th) as fh:
+                    t = {(r["tub"], r["role"]): r["hd2_hd3_dB"] for r in csv.DictReader(fh)}
+                ds = t.get(("dsub_2kv", "row"), t.get(("dsub_2kv", "beside")))
+                db = t.get(("ddnwpsub", "row"), t.get(("ddnwpsub", "beside")))
+                dr = t.get(("ddnwpsub", "run"))
+                hd[view] += f" (dsub_2kv {fnum(ds, '{:.2f}')}; ddnwpsub {fnum(db, '{:.2f}')} bound, {fnum(dr, '{:.2f}')} deck)"
+            elif m:
+                hd[view] += f" (by tub model: {MISSING}, no tub_harm.csv)"
         af = os.path.join(sd, f"harm_schematic_{c}", "asym_fail.csv")
         fail = MISSING
         if os.path.exists(af):
@@ -324,10 +359,12 @@ def main(meta_path, out):
             fail = {"at": f"{a:.2f} %", "below": "fails at 0 %", "above": f"> {a:g} % (passes the sweep)"}[r["kind"]]
         arows.append(f"| {c} ({temps[c]} C) | {hd['schematic']} | {hd['extracted']} | {fail} |")
     md += ["### Harmonics and the strings' asymmetry", "",
-           "hd2_hd3 (HD3 - HD2 at 23 dBm, limit >= 30 dB) on both views, and the backward string's width "
-           "asymmetry at which the row fails on the schematic view (stack_harm's sweep 0..8 %, linear between "
-           "its points; thesis Table 7: 0.86 %).", "",
-           "| corner | schematic (dB) | extracted (dB) | row fails at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
+           "hd2_hd3 (HD3 - HD2 at 23 dBm, limit >= 30 dB) on both views, the smaller margin of the kit's two tub "
+           "models (issue 43; in brackets: `dsub_2kv_mod`'s figure, `ddnwpsub`'s bound over ngspice's charge step "
+           "in its area element and its deck's own figure; design review g), and the backward string's width "
+           "asymmetry at which the row fails on the schematic view (stack_harm's sweep 0..8 % with `dsub_2kv_mod` "
+           "tubs, linear between its points; thesis Table 7: 0.86 %).", "",
+           "| corner | schematic (dB) | extracted (dB) | dsub_2kv_mod's figure falls below 30 dB at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
     st = os.path.join(sd, "layout", "wire.tsv")
     if os.path.exists(st):
         w = {(r["item"], r["quantity"]): float(r["value"]) for r in read_tsv(st)}

@@ -6,10 +6,10 @@ SIZING.tsv: the table 'tclsh stackpad sizing' writes (tab separated, one
 line per sizing, view and wiring; columns named in stack/bench/sizing.tcl).
 One point per sizing and wiring: x = zap_11v2_V (kV, the corner and
 temperature of hbm_corner/hbm_temp_c), y = cpad_2g4_fF (the row's tub
-model, cpad_corner/cpad_temp_c); each sizing's wired points are joined to
-its zero-wiring point (the wiring's share, marked by marker shape and
-labelled R/C). The other tub model's C is drawn as a hollow marker above
-each point. Lines: the cpad_2g4 limit and 2 kV. Prints RESULT lines: the
+model, the larger C, at its hot bound above 27 C: cpad_corner/cpad_temp_c);
+each sizing's wired points are joined to its zero-wiring point (the
+wiring's share, marked by marker shape and labelled R/C). The other tub
+model's C is drawn as a hollow marker below each point. Lines: the cpad_2g4 limit and 2 kV. Prints RESULT lines: the
 fitted fF per kV of the zero-wiring schematic points.
 """
 import csv
@@ -83,7 +83,7 @@ def main(tsv, out, climit, vlimit):
     r0 = rows[0]
     ax.set_xlabel(f"zap voltage at which the HBM peak reaches {vlimit:g} V [kV] "
                   f"({r0['hbm_corner']}, {r0['hbm_temp_c']} C)")
-    ax.set_ylabel(f"C at 2.4 GHz [fF] ({r0['cpad_corner']}, {r0['cpad_temp_c']} C, tub {r0['tub_row']})")
+    ax.set_ylabel(f"C at 2.4 GHz [fF] ({r0['cpad_corner']}, {r0['cpad_temp_c']} C, hot bound, tub {r0['tub_row']})")
     ax.set_title("Four-series sizings: pad capacitance against HBM capability; "
                  "lines join each sizing's wiring points (the wiring's share)", fontsize=9)
     ax.grid(True, alpha=0.3)

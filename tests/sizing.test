@@ -17,14 +17,20 @@ set step [expr {$::sp::stackb::HBM_VMAX / double(1 << $NB)}]
 set p0 [::sp::sizing::point $planted schematic 0 0 $NB]
 set p1 [::sp::sizing::point $planted schematic 0.5 10 $NB]
 
-test sizing-bounds "planted 8x20: its 2 kV peak at ff above 11.2 V, so 1.6 kV < zap(11.2 V) < 2 kV; 1.0 kV < zap(9.3 V) < zap(11.2 V); C at ss 177 fF with the rows' ddnwpsub tubs, 139 fF with dsub_2kv" -body {
+test sizing-bounds "planted 8x20: its 2 kV peak at ff above 11.2 V, so 1.6 kV < zap(11.2 V) < 2 kV; 1.0 kV < zap(9.3 V) < zap(11.2 V); C at ss by stack_sp's rule (issue 43): each tub model at its hot bound, ddnwpsub's the larger and the row's (160..200 fF), dsub_2kv's beside it (120..160 fF)" -body {
     set z [dict get $p0 zap_11v2_V]; set z9 [dict get $p0 zap_9v3_V]
+    set hotdecks [lmap f [glob -directory [file join $env(STACKPAD_BUILD) stacks] */sizing_schematic/sp_ddnwpsub/sp.sp] {
+        if {![regexp {\n\.param spd_hot_a=} [::sp::sim::readfile $f]]} continue
+        set f
+    }]
     list [dict get $p0 hbm_corner] [dict get $p0 hbm_temp_c] [dict get $p0 cpad_corner] [dict get $p0 cpad_temp_c] \
         [expr {[dict get $p0 hbm_peak_2kv_V] > 11.2}] [expr {$z > 1600 && $z < 2000}] \
         [expr {$z9 > 1000 && $z9 < $z}] \
         [expr {[dict get $p0 tub_row] eq "ddnwpsub" && [dict get $p0 cpad_2g4_fF] > 160 && [dict get $p0 cpad_2g4_fF] < 200}] \
-        [expr {[dict get $p0 tub_other] eq "dsub_2kv" && [dict get $p0 cpad_2g4_other_fF] > 120 && [dict get $p0 cpad_2g4_other_fF] < 160}]
-} -result {ff -40 ss 125 1 1 1 1 1}
+        [expr {[dict get $p0 tub_other] eq "dsub_2kv" && [dict get $p0 cpad_2g4_other_fF] > 120 && [dict get $p0 cpad_2g4_other_fF] < 160}] \
+        [expr {[dict get $p0 cpad_2g4_fF] >= [dict get $p0 cpad_2g4_other_fF]}] \
+        [expr {[llength $hotdecks] > 0}]
+} -result {ff -40 ss 125 1 1 1 1 1 1 1}
 
 test sizing-bisection "the bisection: NB steps, the zap the middle of a bracket of 4 kV / 2^NB (to its 0.1 V print), the peak under the limit at its low end and not at its high end" -body {
     set z [dict get $p0 zap_11v2_V]

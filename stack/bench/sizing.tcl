@@ -14,8 +14,10 @@
 # stack description) and, for each wiring point (the i-th R of -rwire with
 # the i-th C of -cwire), runs one job 'sizing_point' on the job pool
 # (STACKPAD_JOBS workers): each measures
-#   * cpad_2g4 at ss (125 C) with stack_sp's deck (::sp::stackb::sp_run),
-#     with the row's tub model and with the other one (design review g);
+#   * cpad_2g4 at ss (125 C) with stack_sp's deck (::sp::stackb::sp_run)
+#     by stack_sp's rule (issue 43; design review g): both tub models, each
+#     at its hot bound (stack/bench/tub.tcl), the larger C the row's
+#     (tub_row), the other beside it; rl_5g the smaller of the two;
 #   * the 2 kV HBM peak at ff (-40 C), both polarities, and the zap
 #     voltages at which the peak reaches 11.2 V (the hbm_peak limit, read
 #     from spec/spec.tsv) and 9.3 V (the oxide's DC breakdown, design
@@ -130,20 +132,35 @@ proc ::sp::sizing::point {sfile view rw cw nbis} {
     set r [dict create sizing [expr {[dict get $d parallel] == 1 ? "" : "[dict get $d parallel]x"}][dict get $d fingers]x[dict get $d finger_w] \
         parallel [dict get $d parallel] fingers [dict get $d fingers] finger_w_um [dict get $d finger_w] \
         ap_um2 [format %.2f [dict get $g ap]] view $view rwire_ohm $rw cwire_fF $cw]
-    # capacitance at ss, both tub models (row first)
+    # capacitance at ss by stack_sp's rule (issue 43; design review g, 'One
+    # rule for every row'): both tub models, above 27 C each at its hot bound
+    # (stack/bench/tub.tcl), the row the larger C, the other beside it
     set cc [::sp::corners::get $CPAD_CORNER]
-    set row $::sp::stackb::TUB_ROW
-    set other [lindex [lsearch -inline -all -not -exact [dict keys $::sp::stackb::TUB_SECTION] $row] 0]
     set base [file join [::sp::stackdir $name] sizing_${view}]
-    set sr [::sp::stackb::sp_run $d $CPAD_CORNER $view short $row [::sp::sim::rundir $base/sp_$row]]
-    set so [::sp::stackb::sp_run $d $CPAD_CORNER $view short $other [::sp::sim::rundir $base/sp_$other]]
+    set figs {}
+    foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
+        set hot {}
+        if {[dict get $cc temp] > 27} {
+            set h [::sp::tub::hot $tub $CPAD_CORNER $base]
+            if {[llength [dict get $h problems]]} {
+                return -code error "sizing $name: the hot bound is not a bound: [join [dict get $h problems] {; }]"
+            }
+            set hot [dict get $h hot]
+        }
+        lappend figs [list $tub [::sp::stackb::sp_run $d $CPAD_CORNER $view short $tub [::sp::sim::rundir $base/sp_$tub] $hot]]
+    }
+    set figs [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get [lindex $a 1] cpad_2g4] < [dict get [lindex $b 1] cpad_2g4] ? -1 : ([dict get [lindex $a 1] cpad_2g4] > [dict get [lindex $b 1] cpad_2g4] ? 1 : 0)}
+    }}} $figs]
+    lassign [lindex $figs 0] row sr
+    lassign [lindex $figs 1] other so
     dict set r cpad_corner $CPAD_CORNER
     dict set r cpad_temp_c [dict get $cc temp]
     dict set r cpad_2g4_fF [dict get $sr cpad_2g4]
     dict set r cpad_2g4_other_fF [dict get $so cpad_2g4]
     dict set r tub_row $row
     dict set r tub_other $other
-    dict set r rl_5g_dB [dict get $sr rl_5g]
+    dict set r rl_5g_dB [expr {min([dict get $sr rl_5g], [dict get $so rl_5g])}]
     # HBM at ff: the 2 kV peak, the worse polarity, the two zap voltages
     set hc [::sp::corners::get $HBM_CORNER]
     set hdir [::sp::sim::rundir $base/hbm]

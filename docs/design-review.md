@@ -794,36 +794,33 @@ name (1.33 A on 35 um^2): well below the densities its model is meant for. Reaso
 
 ## i. The 4x4 after issue 15's wiring: trade, attempts and decision (issue 30)
 
-**Issue 43 (not re-run here).** The sizing study below ran before issue 43's rule (section g, "One
-rule for every row"): its C at ss is the kit models' own, its peaks the kit's `dsub_2kv_mod`. Under
-the rule the 4x4's extracted rows are (`STACKPAD_JOBS=4 tclsh stackpad measure -form short` on
-6ae845a): cpad_2g4 232.6 / **250.9** / 219.4 fF at tt / ss / ff (ss the hot bound, against 231.8
-fF with the kit's own `ddnwpsub`), rl_5g 14.92 / 14.29 dB at tt / ss, hbm_peak **12.37 / 12.09 /
-12.53 V** (tubs without breakdown, against 11.96 / 11.65 / 12.17 V); the schematic 4x4 now fails
-cpad_2g4 at ss (217.8 fF). Every figure moves away from the limits, so the decision below (keep
-8x23.12, the 4x4's extracted rows out of reach) stands; the study's table, its C per kV and
-`docs/review/sizing_extracted.{tsv,png}` are not re-run with the rule (`tclsh stackpad sizing`
-still takes the kit models, `TUB_ROW` without the hot bound, and the bound's tubs for its peaks).
+**Re-run under issue 43's rule** (section g, "One rule for every row"): the study's C at ss is
+now stack_sp's, each tub model at its hot bound and the larger the row's; its peaks take the tubs
+without breakdown, as hbm_peak does. The table below, its C per kV and
+`docs/review/sizing_extracted.{tsv,png}` are that run's (`STACKPAD_JOBS=2 tclsh stackpad sizing
+-view extracted -sizes "8x23.12 8x24 9x24 10x25 12x24"`, working tree after 7df8dba, 2026-12-18,
+about 4 min); the figures before the rule are in git history (828bee0).
 
 **The trade on the extracted view.** `tclsh stackpad sizing -view extracted -sizes "8x23.12 8x24
 9x24 10x25 12x24"` (issue 15's generator: ESD-grade straps, honest extraction; 4 workers, about
 3 min): per sizing the schematic point without wiring and the drawn, extracted one. C at 2.4 GHz
-at ss (125 C) with the rows' `ddnwpsub` tubs (section g) and with `dsub_2kv` beside it; the 2 kV
+at ss (125 C), each tub model at its hot bound, `ddnwpsub` the larger (the row's) and `dsub_2kv`
+beside it; rl_5g not shown (below 15 dB on every extracted point); the 2 kV
 peak at ff (-40 C), the worse polarity; the zap voltages at which the peak reaches 11.2 V (the
 limit) and 9.3 V (the oxide's DC breakdown, section d), bisection in 8 steps of 0..4 kV.
 
-| sizing | view | C ss, ddnwpsub / dsub_2kv | 2 kV peak ff | zap at 11.2 V | zap at 9.3 V | C per kV at 11.2 V, ddnwpsub / dsub_2kv |
+| sizing | view | C ss, ddnwpsub / dsub_2kv (hot bounds) | 2 kV peak ff | zap at 11.2 V | zap at 9.3 V | C per kV at 11.2 V, ddnwpsub / dsub_2kv |
 |---|---|---|---|---|---|---|
-| 8x23.12 (the 4x4) | schematic | 199.4 / 160.4 fF | 10.67 V | 2164 V | 1586 V | 92.1 / 74.1 fF/kV |
-| 8x23.12 (the 4x4) | extracted | 231.8 / 192.5 fF | 12.17 V (neg.) | 1680 V | 1242 V | 138.0 / 114.6 fF/kV |
-| 8x24 | schematic | 205.7 / 166.4 | 10.43 | 2242 | 1648 | 91.7 / 74.2 |
-| 8x24 | extracted | 238.4 / 198.8 | 12.10 (neg.) | 1742 | 1273 | 136.8 / 114.1 |
-| 9x24 | schematic | 226.1 / 186.7 | 9.74 | 2523 | 1852 | 89.6 / 74.0 |
-| 9x24 | extracted | 260.1 / 220.6 | 11.49 | 1930 | 1414 | 134.8 / 114.3 |
-| 10x25 | schematic | 255.0 / 215.5 | 8.98 | 2914 | 2133 | 87.5 / 74.0 |
-| 10x25 | extracted | 289.8 / 250.4 | 10.79 (neg.) | 2117 | 1555 | 136.9 / 118.3 |
-| 12x24 | schematic | 287.1 / 247.8 | 8.34 | 3352 | 2445 | 85.7 / 73.9 |
-| 12x24 | extracted | 322.7 / 283.6 | 10.26 (neg.) | 2305 | 1695 | 140.0 / 123.0 |
+| 8x23.12 (the 4x4) | schematic | 217.8 / 168.6 fF | 10.67 V | 2164 V | 1586 V | 100.6 / 77.9 fF/kV |
+| 8x23.12 (the 4x4) | extracted | 250.9 / 200.9 fF | 12.53 V (neg.) | 1680 V | 1242 V | 149.3 / 119.6 fF/kV |
+| 8x24 | schematic | 224.7 / 174.8 | 10.43 | 2242 | 1648 | 100.2 / 78.0 |
+| 8x24 | extracted | 258.1 / 207.5 | 12.25 | 1742 | 1273 | 148.1 / 119.1 |
+| 9x24 | schematic | 247.3 / 196.2 | 9.74 | 2523 | 1852 | 98.0 / 77.7 |
+| 9x24 | extracted | 282.0 / 230.2 | 11.49 | 1930 | 1414 | 146.1 / 119.3 |
+| 10x25 | schematic | 279.3 / 226.4 | 8.98 | 2914 | 2133 | 95.9 / 77.7 |
+| 10x25 | extracted | 314.8 / 261.4 | 10.79 (neg.) | 2117 | 1555 | 148.7 / 123.5 |
+| 12x24 | schematic | 314.9 / 260.2 | 8.34 | 3352 | 2445 | 94.0 / 77.6 |
+| 12x24 | extracted | 351.2 / 296.2 | 10.26 (neg.) | 2305 | 1695 | 152.4 / 128.5 |
 
 The run's table and plot are committed as `docs/review/sizing_extracted.tsv` and
 `docs/review/sizing_extracted.png` (C against the 11.2 V zap, each sizing's drawn point joined to
@@ -832,16 +829,17 @@ rows would be met is empty of drawn points):
 
 ![four-series sizings, extracted](review/sizing_extracted.png)
 
-- **The wiring's share** (extracted minus schematic): 32.4-35.6 fF of C at ss (with either tub
-  model: the wiring's C does not depend on it), and 22-31 % of the 11.2 V zap (2164 -> 1680 V on
-  the 4x4): 1.43 ohm per string at the 1.29 A peak, and the backward string's extracted
-  wiring, which makes the negative zap the worse one on four of the five sizings.
-- **C per kV.** Drawn and extracted, a four-series stack costs 135-140 fF per kV of the zap that
-  reaches 11.2 V with `ddnwpsub` tubs (114-123 fF/kV with `dsub_2kv`), against 86-92 (74) fF/kV
-  bare. At 2 kV that is 270-280 fF (228-246 fF); within 200 fF a four-series stack takes 1.43-1.48
-  kV (1.63-1.75 kV with `dsub_2kv`). **No four-series sizing meets cpad_2g4 and hbm_peak together
-  after extraction, with either tub model**: the rows need C per kV at or below 100 fF/kV, and
-  the wiring alone (32-36 fF and 22-31 % of the zap) takes that away from the best bare figure.
+- **The wiring's share** (extracted minus schematic): 33.1-36.3 fF of C at ss (32.3-36.0 fF with
+  `dsub_2kv`: the wiring's C hardly depends on the tub model), and 22-31 % of the 11.2 V zap (2164
+  -> 1680 V on the 4x4): 1.43 ohm per string at the 1.29 A peak, and the backward string's
+  extracted wiring, which makes the negative zap the worse one on three of the five sizings.
+- **C per kV.** Drawn and extracted, a four-series stack costs 146-152 fF per kV of the zap that
+  reaches 11.2 V with `ddnwpsub` tubs at their hot bound (119-129 fF/kV with `dsub_2kv`), against
+  94-101 (78) fF/kV bare. At 2 kV that is 292-305 fF (238-257 fF); within 200 fF a four-series
+  stack takes 1.31-1.37 kV (1.56-1.68 kV with `dsub_2kv`). **No four-series sizing meets cpad_2g4
+  and hbm_peak together after extraction, with either tub model**: the rows need C per kV at or
+  below 100 fF/kV, which the bare stacks only just reach, and the wiring (33-36 fF and 22-31 % of
+  the zap) takes it away.
 - **What would change it.** (1) A drawn wiring at or under 0.16 ohm and 4 fF per string
   (section h's budget with `ddnwpsub` tubs): the contacts alone are 0.24 ohm per string, and the
   strap and strip metal that carries 2 kV at 0.2 A/um^2 (issue 15) couples about 16 fF per
@@ -854,37 +852,40 @@ rows would be met is empty of drawn points):
   before 125 C), so the row cannot be judged at its hot corner with the kit's files, and a
   patched copy is not allowed. (3) Diodes without a tub: SOI, the thesis's process, not this one.
 - **The attempts** (the three spec/open.tsv counts for the 4x4's rows): (1) the 4x4 (8x23.12)
-  with issue 15's wiring: cpad_2g4 232.6 / 231.8 / 219.4 fF at tt / ss / ff, hbm_peak 11.96 /
-  11.65 / 12.17 V; (2) the same generator at 8x24, 9x24, 10x25 and 12x24 (table); (3) the
+  with issue 15's wiring: cpad_2g4 232.6 / 250.9 / 219.4 fF at tt / ss / ff (ss the hot bound),
+  hbm_peak 12.37 / 12.09 / 12.53 V (tubs without breakdown; 11.96 / 11.65 / 12.17 V with the kit's
+  `dsub_2kv_mod`); (2) the same generator at 8x24, 9x24, 10x25 and 12x24 (table); (3) the
   PWell:block tub at xd = 1 and 2 um (above). Before them: the generator before issue 15 at
   8x23.12, 8x24 and 9x24 (section h: 11.87-11.89 V, 192.7-220.5 fF with `dsub_2kv`).
 
-**Decision: the 4x4 stays 8 fingers x 23.12 um per diode, four in series each way.** It is the
-only sizing here that meets every row on the schematic view (cpad_2g4 199.71 fF at tt with
-`ddnwpsub`, 0.29 fF inside the limit; hbm_peak 10.67 V at ff); after extraction its worst
-shortfalls are the smallest of the sizings tried, counted as a fraction of each limit: cpad_2g4
-by 16 % (232.6 fF at tt) and hbm_peak by 9 % (12.17 V at ff), where 8x24 misses by 19 % / 8 %,
-9x24 by 30 % / 3 %, 10x25 meets hbm_peak (10.79 V) and misses cpad_2g4 by 45 %. It is also the
-thesis's size, so the comparison with the SOI figures stays one to one. The rows it misses stay
-on spec/open.tsv, marked out of reach with the analysis above and the three attempts, each with
-its best figure. The 3x3 on RF4 stays as the lower-swing candidate; with `ddnwpsub` tubs its
-extracted cpad_2g4 fails too (226.8 / 230.7 / 214.0 fF), while its hbm_peak keeps 0.7-1.0 V of
-margin, so it can shrink: that re-size is open (spec/open.tsv, row.s3x3.cpad_2g4).
+**Decision: the 4x4 stays 8 fingers x 23.12 um per diode, four in series each way.** Under issue
+43's rule no sizing here meets every row even on the schematic view: the 4x4's schematic misses
+cpad_2g4 at ss by 8.9 % (217.8 fF, the hot bound) and hd2_hd3 at ff by 1.97 dB (28.03 dB,
+`ddnwpsub`'s bound), and every larger sizing has more C. After extraction its worst shortfalls are
+still among the smallest, counted as a fraction of each limit: cpad_2g4 by 25 % (250.9 fF at ss)
+and hbm_peak by 12 % (12.53 V at ff), where 8x24 misses by 29 % / 9 %, 9x24 by 41 % / 3 %, 10x25
+meets hbm_peak (10.79 V) and misses cpad_2g4 by 57 %. hd2_hd3 was not run on the other sizings. It is
+also the thesis's size, so the comparison with the SOI figures stays one to one. The rows it
+misses stay on spec/open.tsv with the analysis above and the three attempts, each with its best
+figure. The 3x3 on RF4 stays as the lower-swing candidate; with `ddnwpsub` tubs its extracted
+cpad_2g4 fails too, while its hbm_peak keeps 0.7-1.0 V of margin and its hd2_hd3 15 dB, so it can
+shrink: that re-size is open (spec/open.tsv, row.s3x3.cpad_2g4).
 
-Margins of every row of the 4x4 (8x23.12), short form, both views (`make test`'s measure;
-margin = distance to the limit, negative where it fails):
+Margins of every row of the 4x4 (8x23.12), short form, both views (`tclsh stackpad measure -form
+short` on the working tree after 7df8dba, the figures `make test`'s measure gives; margin = distance to the
+limit, negative where it fails; each row by issue 43's rule, the other tub model's figure in the
+run folders' `tub_variant.tsv`, `tub_harm.csv` and stack_hbm's `report.txt`):
 
 | row | view | tt 27 C | ss 125 C | ff -40 C | limit | worst margin |
 |---|---|---|---|---|---|---|
-| cpad_2g4 (ddnwpsub) | schematic | 199.71 fF | 199.38 fF | 186.41 fF | <= 200 fF | 0.29 fF at tt |
-| cpad_2g4 (ddnwpsub) | extracted | 232.63 fF | 231.81 fF | 219.38 fF | <= 200 fF | -32.63 fF at tt |
-| cpad_2g4 (dsub_2kv, beside) | schematic / extracted | 145.2 / 176.3 fF | 160.4 / 192.5 fF | 133.7 / 164.8 fF | <= 200 fF | 39.6 / 7.5 fF at ss |
-| rl_5g (ddnwpsub) | schematic | 16.20 dB | 16.22 dB | 16.79 dB | >= 15 dB | 1.20 dB at tt |
-| rl_5g (ddnwpsub) | extracted | 14.92 dB | 14.95 dB | 15.41 dB | >= 15 dB | -0.08 dB at tt |
-| hbm_peak | schematic | 10.50 V | 10.22 V | 10.67 V | <= 11.2 V | 0.53 V at ff |
-| hbm_peak | extracted | 11.96 V | 11.65 V | 12.17 V | <= 11.2 V | -0.97 V at ff |
-| hd2_hd3 | schematic | 34.40 dB | 40.50 dB | 30.92 dB | >= 30 dB | 0.92 dB at ff |
-| hd2_hd3 | extracted | 33.66 dB | 39.66 dB | 30.24 dB | >= 30 dB | 0.24 dB at ff |
+| cpad_2g4 (ddnwpsub; hot bound at ss) | schematic | 199.71 fF | 217.77 fF | 186.41 fF | <= 200 fF | -17.77 fF at ss |
+| cpad_2g4 (ddnwpsub; hot bound at ss) | extracted | 232.63 fF | 250.86 fF | 219.38 fF | <= 200 fF | -50.86 fF at ss |
+| rl_5g | schematic | 16.20 dB | 15.47 dB | 16.79 dB | >= 15 dB | 0.47 dB at ss |
+| rl_5g | extracted | 14.92 dB | 14.29 dB | 15.41 dB | >= 15 dB | -0.71 dB at ss |
+| hbm_peak (tubs without breakdown) | schematic | 10.50 V | 10.22 V | 10.67 V | <= 11.2 V | 0.53 V at ff |
+| hbm_peak (tubs without breakdown) | extracted | 12.37 V | 12.09 V | 12.53 V | <= 11.2 V | -1.33 V at ff |
+| hd2_hd3 (ddnwpsub bound) | schematic | 30.94 dB | 38.85 dB | 28.03 dB | >= 30 dB | -1.97 dB at ff |
+| hd2_hd3 (ddnwpsub bound) | extracted | 30.35 dB | 37.84 dB | 27.32 dB | >= 30 dB | -2.68 dB at ff |
 | leak_27 | schematic / extracted | 0.043 / 0.021 pA | same | same | <= 1 nA | 1.0 nA |
 | leak_125 | schematic / extracted | 2.50 nA | 2.50 nA | 2.50 nA | <= 50 nA | 47.5 nA |
 
