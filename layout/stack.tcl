@@ -241,10 +241,12 @@ proc ::lay::stack::pos {fw ns s} {
 }
 
 # One diode: active region from (ox, oy), nf fingers of width fw (x) and
-# length fl (y).  Draws the n-well tub (labelled tubnet), the stripes, their
-# contacts and the Metal1 fingers.  Returns the y centres of the n+ and p+
-# stripes: {nplus pplus}.
-proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault} {
+# length fl (y).  Draws the n-well tub (labelled tubnet), with gap > 0 a
+# PWell:block ring of that width around it (issue 44: Magic's pblock, GDS
+# 46/21; painted first, the n-well over it keeps its own area), the stripes,
+# their contacts and the Metal1 fingers.  Returns the y centres of the n+
+# and p+ stripes: {nplus pplus}.
+proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault {gap 0}} {
     set NT $::sp::geom::NTAP_W
     set SP $::sp::geom::PN_SP
     set EX $::sp::geom::EXT_Y
@@ -252,6 +254,9 @@ proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault} {
     set P  [::sp::geom::pitch $fl]
     set H  [expr {$nf*$P + $NT}]
     set w1 [dict get $R w1]
+    if {$gap > 0} {
+        ::lay::r pblock [expr {$ox-$EX-$NE-$gap}] [expr {$oy-$NE-$gap}] [expr {$ox+$fw+$EX+$NE+$gap}] [expr {$oy+$H+$NE+$gap}]
+    }
     ::lay::r nwell [expr {$ox-$EX-$NE}] [expr {$oy-$NE}] [expr {$ox+$fw+$EX+$NE}] [expr {$oy+$H+$NE}]
     if {$tubnet ne ""} {
         ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
@@ -365,6 +370,10 @@ proc ::lay::stack::draw {d fault} {
     set EX $::sp::geom::EXT_Y
     set fl [dict get $d finger_l]
     set P  [::sp::geom::pitch $fl]
+    # the PWell:block gap around every tub (issue 44, lib/geometry.tcl): the
+    # slots and the columns move apart by twice the gap, so the p-well
+    # between two tubs keeps NW_SP
+    set G  [::sp::geom::gap $d]
 
     # columns: {kind p nf fw}
     set cols {}
@@ -378,7 +387,7 @@ proc ::lay::stack::draw {d fault} {
         if {$h > $hmax} { set hmax $h }
     }
     # slot s occupies y [-(s)*DY - hmax, -(s)*DY]: slot 0 at the top
-    set DY [expr {$hmax + 2*$NE + $NW_SP}]
+    set DY [expr {$hmax + 2*$NE + $NW_SP + 2*$G}]
     set ytopcol [expr {$NE}]                              ;# top of the n-wells of slot 0
     set ybotcol [expr {-($N-1)*$DY - $hmax - $NE}]        ;# bottom of the last slot
     set ybar_t1 [expr {$ytopcol + $END_GAP}]
@@ -394,7 +403,7 @@ proc ::lay::stack::draw {d fault} {
     set xbars {}
     foreach c $cols {
         lassign $c kind p nf fw
-        set ox [expr {$x + $EX + $NE}]
+        set ox [expr {$x + $G + $EX + $NE}]
         lappend colx $ox
         set H [expr {$nf*$P + $NT}]
         set pfx [string tolower $kind]$p
@@ -416,7 +425,7 @@ proc ::lay::stack::draw {d fault} {
             # extraction puts the net's port (RET and SENSE at a tub, not at
             # their pins); internal nodes are named on their straps, in the
             # extraction copy only
-            lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault]
+            lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault $G]
             lappend diodes [list $ox $oy $nf $fw [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}] $cnet]
             lappend tubs [list $cnet $kind $p $j]
             dict set box $j [list $oy [expr {$oy + $H}]]
@@ -469,11 +478,11 @@ proc ::lay::stack::draw {d fault} {
             foreach xs $ps { strap $xs $y1 $y2 $R $ys }
             lappend xbars [expr {[lindex $ps 0] - $ws/2.0}] [expr {[lindex $ps end] + $ws/2.0}]
         }
-        set x [expr {$ox + $fw + $EX + $NE + $NW_SP}]
+        set x [expr {$ox + $fw + $EX + $NE + $G + $NW_SP}]
     }
     set xl [lindex [lsort -real $xbars] 0]
     set xr [lindex [lsort -real $xbars] end]
-    set x0 [expr {[lindex $colx 0] - $EX - $NE}]
+    set x0 [expr {[lindex $colx 0] - $EX - $NE - $G}]
     set x1 [expr {$x - $NW_SP}]
     # TOP (SENSE net) and RET strips: the straps' top metal..TopMetal1 with
     # via farms over their whole length, across all columns (few TopVia2 in

@@ -25,6 +25,7 @@ namespace eval ::sp::input {
         fingers_bwd {int    1    32   0 {}    "p+ fingers per diode of the backward string (default: fingers)"}
         finger_w_bwd {real  1.0  50.0 0 {}    "finger width of the backward string, um (default: finger_w)"}
         wire_weight {real   0.0  1.0  0 {}    "ohm per fF: the layout's strap plan minimises wiring R per string + wire_weight x anode-cathode C per diode (default 0.028, docs/layout.md)"}
+        pwb_gap     {gap    0.62 2.0  0 {}    "PWell:block gap around every n-well tub, um: 0 (none, the default) or 0.62..2.0 on the 0.005 um grid (issue 44; lib/geometry.tcl)"}
     }
 }
 
@@ -88,6 +89,19 @@ proc ::sp::input::check_value {file field spec value} {
                 fail $file $field "'$value' is not allowed (allowed: [join $min {, }])"
             }
         }
+        gap {
+            # 0, or min..max on the layout grid (0.005 um)
+            set allowed "0 or $min..$max on the 0.005 um grid"
+            if {![string is double -strict $value]} {
+                fail $file $field "'$value' is not a number (allowed: $allowed)"
+            }
+            if {$value != 0 && ($value < $min || $value > $max)} {
+                fail $file $field "$value is out of range (allowed: $allowed)"
+            }
+            if {abs($value/0.005 - round($value/0.005)) > 1e-6} {
+                fail $file $field "$value is not on the 0.005 um grid (allowed: $allowed)"
+            }
+        }
     }
 }
 
@@ -111,6 +125,7 @@ proc ::sp::input::read_stack {file} {
     }
     if {![dict exists $d fingers_bwd]}  { dict set d fingers_bwd  [dict get $d fingers] }
     if {![dict exists $d finger_w_bwd]} { dict set d finger_w_bwd [dict get $d finger_w] }
+    if {![dict exists $d pwb_gap]}      { dict set d pwb_gap 0 }
     dict set d file $file
     return $d
 }

@@ -1009,13 +1009,12 @@ proc ::sp::layout::convert_pex {raw rc name info rf fnode d {alias {}} {tubnodes
         if {[dict exists $alias $net]} { set net [dict get $alias $net] }
         if {[lindex $tubnodes $i] ne ""} { set net [lindex $tubnodes $i] }
         if {$kind eq "F"} {
-            set g [::sp::geom::diode [dict get $d fingers] [dict get $d finger_w] [dict get $d finger_l]]
+            set g [::sp::geom::diode [dict get $d fingers] [dict get $d finger_w] [dict get $d finger_l] [::sp::geom::gap $d]]
         } else {
-            set g [::sp::geom::diode [dict get $d fingers_bwd] [dict get $d finger_w_bwd] [dict get $d finger_l]]
+            set g [::sp::geom::diode [dict get $d fingers_bwd] [dict get $d finger_w_bwd] [dict get $d finger_l] [::sp::geom::gap $d]]
         }
         incr i
-        lappend out [format "XT%d %s SUB spd_nw wnw=%.3f lnw=%.3f anw=%.3f pnw=%.3f" $i $net \
-            [dict get $g wnw] [dict get $g lnw] [dict get $g anw] [dict get $g pnw]]
+        lappend out [format "XT%d %s SUB spd_nw %s" $i $net [::sp::geom::tub_params $g]]
     }
     lappend out "Rforce PAD $fnode {max($rf, spd_rmin)} ac=$rf"
     lappend out ".ends $name"

@@ -45,7 +45,9 @@
 * Every section needs the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
 * section) loaded by the bench.  Pins: A anode (p+), C cathode (n-well), SUB.
 * Parameters (um, um^2): nf fingers, w finger width, l finger length,
-* wnw/lnw n-well tub size, anw/pnw its area and perimeter (lib/geometry.tcl).
+* wnw/lnw n-well tub size, anw/pnw its area and perimeter, xd the PWell:block
+* gap around the tub (issue 44; 0 = none; lib/geometry.tcl).  ddnwpsub takes
+* xd; dsub_2kv_mod has no such parameter, so the sections with it ignore xd.
 
 .lib esd
 .lib stackpad.lib esd_junctions
@@ -133,7 +135,7 @@
 
 .lib esd_junctions
 * the junctions of sections esd, rf and dc
-.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .ends spd_pnw
@@ -144,7 +146,7 @@ D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
-.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .ends spd_nw
 .endl esd_junctions
@@ -152,21 +154,21 @@ D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .lib esd_junctions_ddnw
 * the junctions of section rf_ddnw: diodevdd_mod as in esd_junctions, the
 * tub as ddnwpsub (diodes.lib; pins NWell bn; ab = w x l, pb = 2 (w + l))
-.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 .ends spd_pnw
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
-.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92 xd=0
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 .ends spd_nw
 .endl esd_junctions_ddnw
 
 .lib esd_junctions_hot
 * the junctions of esd_junctions with the hot bound's C_hot on every tub
-.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
@@ -174,7 +176,7 @@ C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
-.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
@@ -182,30 +184,30 @@ C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 
 .lib esd_junctions_ddnw_hot
 * the junctions of esd_junctions_ddnw with the hot bound's C_hot on every tub
-.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_pnw
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 D_pn  A   C diodevdd_mod area={nf*w*l}
 .ends spd_pn
-.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92 xd=0
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .ends spd_nw
 .endl esd_junctions_ddnw_hot
 
 .lib leak
-.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92
+.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 X_pn  A C   dpantenna w={w*1e-6} l={l*1e-6} m={nf}
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 .ends spd_pnw
 .subckt spd_pn A C nf=1 w=23.12 l=1.26
 X_pn  A C   dpantenna w={w*1e-6} l={l*1e-6} m={nf}
 .ends spd_pn
-.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92
-X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}
+.subckt spd_nw C SUB wnw=20 lnw=26 anw=520 pnw=92 xd=0
+X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 .ends spd_nw
 * Extracted metal resistors (milliohms) next to fA junction currents cannot
 * meet abstol=1e-18 in double precision (3.3 V x 2e-16 / 0.01 ohm = 7e-14 A):

@@ -3,8 +3,10 @@
 usage: sparam.py FILE.s2p OUT.csv [OUT.png TITLE]
 Prints 'RESULT cpad_2g4 <fF>' and 'RESULT rl_5g <dB>' (and q_2g4, ml_2g4);
 writes the per-frequency table (f, C, Q, RL, ML) to OUT.csv and, when OUT.png
-is given, C and Q against frequency.  Formulas: mehmood2013 sections 1.7
-and 3.3.
+is given, C and Q against frequency.  Formulas: "Characterization, Modeling
+And Implementation Of ESD Protection Of An RF Circuit", sections 1.7 and 3.3.
+S-parameters that are not finite (a deck whose models gave no solution) are
+refused with a message, before any figure is written.
 """
 import sys
 import numpy as np
@@ -13,6 +15,10 @@ import skrf as rf
 
 def main(s2p, out, png=None, title=None):
     n = rf.Network(s2p)
+    bad = ~np.all(np.isfinite(n.s.reshape(len(n.f), -1)), axis=1)
+    if bad.any():
+        sys.exit(f"{s2p}: S-parameters not finite (NaN or inf) at {int(bad.sum())} of {len(n.f)} frequencies, "
+                 f"from {n.f[bad][0]/1e9:g} GHz: the deck's models gave no solution")
     f = n.f
     z21 = n.z[:, 1, 0]
     c = -1.0 / (2 * np.pi * f * np.imag(z21))

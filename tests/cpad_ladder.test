@@ -530,7 +530,7 @@ proc ::ladder::benchfigs {b} {
 
 # ---------------------------------------------------------------- tests
 
-test ladder-model "the ladder models the row's devices: the bench's deck loads the section of TUB_ROW (ddnwpsub), whose spd_pnw is diodevdd_mod area nf*w*l and the tub ddnwpsub w/l; pad DC = RET, the tubs at the deck's VDD - VSS" -body {
+test ladder-model "the ladder models the row's devices: the bench's deck loads the section of TUB_ROW (ddnwpsub), whose spd_pnw is diodevdd_mod area nf*w*l and the tub ddnwpsub w/l with the PWell:block gap xd (issue 44; none on the 4x4, so the ladder's xd = 0 holds); pad DC = RET, the tubs at the deck's VDD - VSS" -body {
     set b [::ladder::bench]
     set r {}
     lappend r $::sp::stackb::TUB_ROW
@@ -551,7 +551,7 @@ test ladder-model "the ladder models the row's devices: the bench's deck loads t
     # the spec row's condition names the same VDD
     set spec [::ladder::readf [file join $::repo spec spec.tsv]]
     lappend r [regexp {(?n)^cpad_2g4\t[^\t]*\t[^\t]*pad DC = VDD = 3\.3 V} $spec]
-} -result {ddnwpsub 1 1 1 3.3 1 1 1 3.3 1 1 1 3.3 {D_pn A C diodevdd_mod area={nf*w*l}} {X_sub C SUB ddnwpsub w={wnw*1e-6} l={lnw*1e-6}} 1}
+} -result {ddnwpsub 1 1 1 3.3 1 1 1 3.3 1 1 1 3.3 {D_pn A C diodevdd_mod area={nf*w*l}} {X_sub C SUB ddnwpsub w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}} 1}
 # (3.3: the deck's V(RET) - V(SUB), read from it; the last check ties it to
 # the spec row's words)
 

@@ -141,7 +141,7 @@ proc ::sp::sizing::point {sfile view rw cw nbis} {
     foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
         set hot {}
         if {[dict get $cc temp] > 27} {
-            set h [::sp::tub::hot $tub $CPAD_CORNER $base]
+            set h [::sp::tub::hot $tub $CPAD_CORNER $base [expr {$tub eq "ddnwpsub" ? [::sp::geom::gap $d] : 0}]]
             if {[llength [dict get $h problems]]} {
                 return -code error "sizing $name: the hot bound is not a bound: [join [dict get $h problems] {; }]"
             }

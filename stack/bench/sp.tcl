@@ -116,7 +116,7 @@ proc ::sp::bench::stack_sp {d corner view form} {
         set r [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_kit]]
         lappend figs [list $tub kit $r]
         if {$T > 27} {
-            set h [::sp::tub::hot $tub $corner $dir]
+            set h [::sp::tub::hot $tub $corner $dir [expr {$tub eq "ddnwpsub" ? [::sp::geom::gap $d] : 0}]]
             if {[llength [dict get $h problems]]} {
                 return -code error "stack_sp $name $view $corner: the hot bound is not a bound: [join [dict get $h problems] {; }]"
             }

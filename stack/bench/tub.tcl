@@ -126,10 +126,11 @@ proc ::sp::tub::coeffs27 {terms} {
 # The kit model's own coefficients {a p k} at corner's temperature: one
 # ngspice run (dir/tubc_<tub>) of three tubs of SIZES at VR reverse, AC at
 # FREQ; C = Im(I)/(2 pi f) of each, solved for a, p, k.
-proc ::sp::tub::kit_coeffs {tub corner dir {temp {}}} {
+proc ::sp::tub::kit_coeffs {tub corner dir {temp {}} {xd 0}} {
     variable SECTION; variable SIZES; variable VR; variable FREQ
     set c [::sp::corners::get $corner]
     if {$temp eq ""} { set temp [dict get $c temp] }
+    set xdp [expr {$xd > 0 ? [format " xd=%g" $xd] : ""}]
     set L [list "* tub capacitance of $tub at $VR V reverse, corner $corner, $temp C (stack/bench/tub.tcl)" \
         [::sp::corners::spice $corner] \
         ".lib [::sp::root]/models/stackpad.lib [dict get $SECTION $tub]" ".temp $temp"]
@@ -137,7 +138,7 @@ proc ::sp::tub::kit_coeffs {tub corner dir {temp {}}} {
     foreach s $SIZES {
         lassign $s w l
         incr i
-        lappend L [format "X%d n%d 0 spd_nw wnw=%g lnw=%g anw=%g pnw=%g" $i $i $w $l [expr {$w*$l}] [expr {2.0*($w+$l)}]] \
+        lappend L [format "X%d n%d 0 spd_nw wnw=%g lnw=%g anw=%g pnw=%g%s" $i $i $w $l [expr {$w*$l}] [expr {2.0*($w+$l)}] $xdp] \
             "V$i n$i 0 dc $VR ac 1"
     }
     lappend L ".control" "ac lin 1 $FREQ $FREQ"
@@ -145,7 +146,13 @@ proc ::sp::tub::kit_coeffs {tub corner dir {temp {}}} {
         lappend L "let c$k = -imag(i(v$k))/(2*pi*$FREQ)" "echo RESULT c$k \$&c$k >> tubc.rows"
     }
     lappend L ".endc" ".end"
-    set r [::sp::sim::run [::sp::sim::rundir [file join $dir tubc_${tub}_${corner}_$temp]] tubc [join $L \n]\n]
+    set r [::sp::sim::run [::sp::sim::rundir [file join $dir tubc_${tub}_${corner}_$temp[expr {$xd > 0 ? "_xd$xd" : ""}]]] tubc [join $L \n]\n]
+    for {set k 1} {$k <= $i} {incr k} {
+        set v [dict get $r c$k]
+        if {![string is double -strict $v] || $v != $v || $v <= 0} {
+            return -code error "tub model $tub with a PWell:block gap of $xd um at $temp C: the kit's model gives no capacitance ('$v'; with a gap its sidewall junction potential falls below zero when hot, issue 44), so the hot bound cannot be referred to it"
+        }
+    }
     # C = a A + p P + k for the three sizes
     set rows {}
     set k 0
@@ -189,7 +196,7 @@ proc ::sp::tub::cap {co anw pnw} {
 # the bench's spd_hot_a/p/k; {} at or below 27 C, where the kit's figure is
 # the row's), temp, and problems (::sp::tub::problems).
 proc ::sp::tub::hot {tub corner dir {xd 0} {temp {}}} {
-    set kit [kit_coeffs $tub $corner $dir $temp]
+    set kit [kit_coeffs $tub $corner $dir $temp $xd]
     lassign [coeffs27 [terms $tub $xd]] c27 bound
     set T [expr {$temp eq "" ? [dict get [::sp::corners::get $corner] temp] : $temp}]
     set hot {}

@@ -28,9 +28,9 @@ proc readf {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
 # (the hot bound's runs above 27 C, whose C_hot line follows it)
 set lib [file join $root models stackpad.lib]
 set t [readf $lib]
-set old1 {.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92}
-set old2 "$old1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6}\n"
-set new2 "$old1 tubm=1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} m={tubm}\n"
+set old1 {.subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0}
+set old2 "$old1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}\n"
+set new2 "$old1 tubm=1\nD_pn  A   C diodevdd_mod area={nf*w*l}\nX_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6} m={tubm}\n"
 foreach secname {esd_junctions_ddnw esd_junctions_ddnw_hot} {
     if {![regexp -indices "(?s)\n\\.lib $secname\n.*?\n\\.endl $secname\n" $t range]} {
         fail "no section $secname in models/stackpad.lib"

@@ -57,6 +57,21 @@ Metal2) brought it to 35 fF per diode. The strap plan (`::lay::stack::rules`) pi
 strap count, Metal1 width and strap metals that carry the current (below) with the least
 estimated coupling.
 
+**PWell:block gap (issue 44).** A stack description's `pwb_gap` (0, or 0.62..2.0 um) draws a
+PWell:block ring of that width around every n-well tub (Magic's `pblock`, GDS 46/21; painted
+before the n-well, so the ring ends at the tub's edge and never overlaps it): the p-well starts
+`pwb_gap` away from the tub, the kit's `ddnwpsub` parameter `xd`, which the simulation view
+passes from `::sp::geom::diode` (`xd=` on every `spd_pnw` / `spd_nw` line; the `dsub_2kv_mod`
+sections have no such parameter and ignore it). The slots and the columns move apart by twice
+the gap, so the p-well between two tubs keeps its 1.8 um (NW.b1), and the guard ring keeps its
+1.5 um from the rings (PWB.a/b/c 0.62, PWB.e/f 0.31/0.24 um all hold). The tiny stack at 0.62
+and 2.0 um signs off on the kit's full deck, Magic's deck and both LVS tools; at 0.615 um (only
+through a planted fault, the description refuses it) both DRC decks name PWB.a
+(tests/gap.test). On the tiny stack at tt a 0.62 um gap lowers cpad_2g4 from 148.0 to 137.3 fF
+(`tclsh stackpad bench stack_sp tests/cases/gap/tiny_gap0p62.stack -corners tt`, working tree
+after c0bfbc6); at 125 C the kit's `ddnwpsub` has no solution with a gap and the bench stops
+(spec/open.tsv, part.gap.hot).
+
 ## HBM current rule (metal sizing)
 
 2 kV HBM: I = 2000 V / 1500 ohm = 1.333 A peak, divided over `parallel` strings and then
