@@ -4,9 +4,11 @@
 # GDS 46/21) at both ends of the range signed off on the kit's full DRC deck,
 # Magic's DRC, both LVS tools, the guard ring and the extraction; a gap one
 # grid step under PWB.a reaches both DRC decks only through a planted fault
-# on a copy and is named there; the S-parameter bench takes the gap and, at
-# 125 C where the kit's model has no solution with a gap, stops with a
-# message (spec/open.tsv, issue 44).
+# on a copy and is named there; at 125 C, where the kit's ddnwpsub has no
+# capacitance with a gap, the S-parameter bench takes the tubs' conduction
+# with the hot bound as their capacitance (held against the kit where it
+# still solves), and the harmonic bench stops with a message (spec/open.tsv,
+# part.gap.hot.harm).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set base [file join $env(STACKPAD_BUILD) gap]
@@ -92,15 +94,68 @@ test gap-drc-fault "planted (tests/faults/gap_narrow.tcl on a copy): a gap of 0.
         [regexp {LVS tinygap0p615: match} $out] [regexp {signoff of tinygap0p615 failed: drc: DRC failed} $out]
 } -result {1 1 1 1 1 1}
 
-test gap-sp "stack_sp with the gap: at tt (27 C) the pad capacitance falls against the same stack without a gap (the tub's sidewall against the p-well); at ss (125 C), where the kit's ddnwpsub has no solution with a gap, the bench stops and names the cause" -body {
+# one 4x4-size tub with a 0.62 um gap at 125 C, the kit's as it is (Xk)
+# and with neutral_lines (Xn): DC currents, and the 2.4 GHz capacitance of
+# the one named (c: k or n)
+proc neutral_tub {c} {
+    set dir [file join $::base neutral_$c]
+    set L [list "* ddnwpsub with a gap at 125 C, as the kit has it and neutral (tests/gap.test)" [::sp::corners::spice ss] ".temp 125" \
+        "Xk n1 0 ddnwpsub w=19.36u l=25.36u xd=0.62u" "Vk n1 0 dc 3.3 ac [expr {$c eq "k"}]" \
+        "Xn n2 0 ddnwpsub w=19.36u l=25.36u xd=0.62u" "Vn n2 0 dc 3.3 ac [expr {$c eq "n"}]" ".options abstol=1e-18 reltol=1e-9" ".control" \
+        {*}[::sp::tub::neutral_lines xn] "op" "let ik = -i(vk)" "let in = -i(vn)" \
+        "echo RESULT ik \$&ik >> n.rows" "echo RESULT in \$&in >> n.rows" "ac lin 1 2.4e9 2.4e9" \
+        "let c = -imag(i(v$c))/(2*pi*2.4e9)" "echo RESULT c \$&c >> n.rows" ".endc" ".end"]
+    list [catch {::sp::sim::run [::sp::sim::rundir $dir] n [join $L \n]\n} r] $r
+}
+
+test gap-neutral "a 4x4 tub with a 0.62 um gap at 125 C: the kit's capacitance is not a number (the run is refused); with its capacitance elements set to zero (::sp::tub::neutral_lines) the capacitance is zero and the DC current the kit's to 1e-9" -body {
+    lassign [neutral_tub k] rck mk
+    lassign [neutral_tub n] rcn r
+    puts "kit: $mk\nneutral: $r"
+    list $rck [regexp {RESULT c NAN} $mk] $rcn [expr {abs([dict get $r c]) < 1e-21}] \
+        [expr {abs([dict get $r in]/[dict get $r ik] - 1) < 1e-9}] [expr {[dict get $r ik] > 0}]
+} -result {1 1 0 1 1 1}
+
+test gap-bound-where-kit-solves "the hot bound with a gap is not below the kit's own capacitance wherever the kit solves (xd 0.62 um to 100 C, 1 um to 80 C, 2 um to 40 C), three tub sizes; 10 C further the kit has no solution and says so; a bound planted 1e-6 under the kit's figure is named" -body {
+    set r {}
+    foreach {xd temps past} {0.62 {27 60 100} 110 1.0 {27 80} 90 2.0 {27 40} 60} {
+        lassign [::sp::tub::coeffs27 [::sp::tub::terms ddnwpsub $xd]] c27 b
+        foreach T $temps {
+            set k [::sp::tub::kit_coeffs ddnwpsub tt [file join $base kit] $T $xd]
+            lappend r [llength [::sp::tub::problems ddnwpsub $T $k $b]]
+        }
+        set rc [catch {::sp::tub::kit_coeffs ddnwpsub tt [file join $base kit] $past $xd} m]
+        lappend r $rc [regexp {gives no capacitance} $m]
+    }
+    # planted: the bound 1e-6 under the kit's own at xd 0.62 um, 100 C
+    set k [::sp::tub::kit_coeffs ddnwpsub tt [file join $base kit] 100 0.62]
+    set low [dict create a [expr {[dict get $k a]*(1 - 1e-6)}] p [expr {[dict get $k p]*(1 - 1e-6)}] k [expr {[dict get $k k]*(1 - 1e-6)}]]
+    set p [::sp::tub::problems ddnwpsub 100 $k $low]
+    lappend r [llength $p] [regexp {bound .* below the kit model's own} [lindex $p 0]]
+} -result {0 0 0 1 1 0 0 1 1 0 0 1 1 3 1}
+
+test gap-sp "stack_sp with the gap: at tt (27 C) the pad capacitance falls against the same stack without a gap; at ss (125 C) the kit's ddnwpsub gives no figure (NaN in tub_variant.tsv) and the row is the hot bound with the tubs' capacitance elements zeroed (the deck carries the altermods), between the gapped stack's tt figure and the ungapped stack's ss figure" -body {
     set ::env(STACKPAD_BUILD) [file join $base sp]
     lassign [run_sp bench stack_sp [file join $cdir tiny_gap0p62.stack] -corners tt] rc1 o1
-    lassign [run_sp bench stack_sp $tiny -corners tt] rc2 o2
+    lassign [run_sp bench stack_sp $tiny -corners "tt ss"] rc2 o2
     lassign [run_sp bench stack_sp [file join $cdir tiny_gap0p62.stack] -corners ss] rc3 o3
-    regexp {cpad_2g4\s+([0-9.]+)} $o1 -> c1
-    regexp {cpad_2g4\s+([0-9.]+)} $o2 -> c2
-    puts "cpad_2g4 at tt: $c1 fF with a 0.62 um gap, $c2 fF without; ss: $o3"
-    list $rc1 $rc2 [expr {$c1 < 0.95*$c2 && $c1 > 0.8*$c2}] $rc3 [regexp {S-parameters not finite \(NaN or inf\)} $o3]
-} -result {0 0 1 1 1}
+    regexp {tt\s+27\s+cpad_2g4\s+([0-9.]+)} $o1 -> c1
+    regexp {tt\s+27\s+cpad_2g4\s+([0-9.]+)} $o2 -> c2
+    regexp {ss\s+125\s+cpad_2g4\s+([0-9.]+)} $o2 -> c2s
+    regexp {ss\s+125\s+cpad_2g4\s+([0-9.]+)} $o3 -> c3
+    set run [file join $base sp stacks tinygap0p62 sp_schematic_ss]
+    set tv [readf [file join $run tub_variant.tsv]]
+    set deck [readf [file join $run tub_ddnwpsub_bound sp.sp]]
+    puts "cpad_2g4: gap 0.62 um $c1 fF (tt), $c3 fF (ss, bound); no gap $c2 fF (tt), $c2s fF (ss)"
+    list $rc1 $rc2 $rc3 [expr {$c1 < 0.95*$c2 && $c1 > 0.8*$c2}] [expr {$c3 > $c1 && $c3 < $c2s}] \
+        [regexp -line {^ddnwpsub\tkit\tkit\tss\t125\tNaN\tNaN$} $tv] [regexp -line {^ddnwpsub\tbound\trow\tss\t125\t} $tv] \
+        [regexp -all -line {^altermod xdut\.x[fb]1_\d\.x_sub:doutcaparea_mod cjsw=0$} $deck]
+} -result {0 0 0 1 1 1 1 4}
+
+test gap-harm-hot "stack_harm with a gap at ss (125 C) stops and names why: no bound of the harmonic margin without the kit's capacitance (spec/open.tsv, part.gap.hot.harm)" -body {
+    set ::env(STACKPAD_BUILD) [file join $base harm]
+    lassign [run_sp bench stack_harm [file join $cdir tiny_gap0p62.stack] -corners ss] rc o
+    list $rc [regexp {has no capacitance at 125 C .* part\.gap\.hot\.harm} $o]
+} -result {1 1}
 
 cleanupTests

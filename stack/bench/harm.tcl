@@ -349,6 +349,10 @@ proc ::sp::stackb::harm_at {res p field} {
 # (dB), delta (V), crossings, vpad_min, vpad_max.
 proc ::sp::stackb::harm_ddnw {d corner view dir} {
     variable HARM_TOP; variable HARM_F0; variable HARM_M; variable HARM_WIN; variable HARM_ZH; variable HARM_STEP_K
+    set T [dict get [::sp::corners::get $corner] temp]
+    if {[::sp::geom::gap $d] > 0 && $T > 27} {
+        return -code error "stack_harm [dict get $d name] $view $corner: with a PWell:block gap ([::sp::geom::gap $d] um) the kit's ddnwpsub has no capacitance at $T C (its sidewall junction potential falls below zero), and no bound of the harmonic margin without it is built (spec/open.tsv, part.gap.hot.harm; issue 44)"
+    }
     set r [lindex [harm_run $d $corner $view $dir harm_ddnw [list $HARM_TOP] {} ddnwpsub] 0]
     set tubs [tubs $d $view]
     set st [::sp::tub::steps $corner $dir [lsort -unique [lmap t $tubs {lrange $t 2 3}]]]

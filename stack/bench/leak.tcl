@@ -72,12 +72,13 @@ proc ::sp::bench::stack_leak {d corner view form} {
  n-well of the backward string) leaks from the pad straight into SUB, RET's tub (last n-well of the\
  forward string) likewise from RET; the internal tubs are fed through the p+/n-well diodes from both\
  ends (their nodes settle a little below 3.3 V), so I_pad ~ I_RET ~ -I_SUB/2.  leak_27/leak_125 =\
- I_pad.  Below about 2e-14 A the figure is the numerical resolution (KCL residue), not a leakage."
+ |I_pad| (a pad current in either direction is leakage).  Below about 2e-14 A the figure is the numerical\
+ resolution (KCL residue), not a leakage, and its sign means nothing."
     lappend rep "" "plot: $dir/leak.png"
     ::sp::sim::write_atomic $dir/report.txt [join $rep \n]\n
     set out {}
     foreach {param t} {leak_27 27 leak_125 125} {
-        set i [dict get $res $t ipad]
+        set i [expr {abs([dict get $res $t ipad])}]
         lappend out [::sp::stackb::row $d $view $corner $t $param [format %.4g [expr {$i*1e9}]]]
     }
     return $out

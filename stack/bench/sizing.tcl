@@ -146,6 +146,7 @@ proc ::sp::sizing::point {sfile view rw cw nbis} {
                 return -code error "sizing $name: the hot bound is not a bound: [join [dict get $h problems] {; }]"
             }
             set hot [dict get $h hot]
+            if {[dict get $h neutral]} { dict set hot neutral 1 }
         }
         lappend figs [list $tub [::sp::stackb::sp_run $d $CPAD_CORNER $view short $tub [::sp::sim::rundir $base/sp_$tub] $hot]]
     }

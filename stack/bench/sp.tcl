@@ -88,6 +88,7 @@ proc ::sp::stackb::sp_run {d corner view form tub dir {hot {}}} {
         ".option reltol=$::sp::stackb::RELTOL_SP" \
         ".option gmin=$::sp::stackb::GMIN_SP itl1=$::sp::stackb::ITL1" \
         ".control" \
+        {*}[expr {[llength $hot] && [dict exists $hot neutral] && [dict get $hot neutral] ? [concat {*}[lmap t [tubs $d $view] {::sp::tub::neutral_lines [lindex $t 0]}]] : {}}] \
         "sp lin $npts 0.5e9 10e9" \
         "let Rbase=50" \
         "wrs2p $name.s2p" \
@@ -113,14 +114,23 @@ proc ::sp::bench::stack_sp {d corner view form} {
     set tv [list [join {tub basis role corner temp_c cpad_2g4_fF rl_5g_dB} \t]]
     set figs {}
     foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
-        set r [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_kit]]
-        lappend figs [list $tub kit $r]
+        set xd [expr {$tub eq "ddnwpsub" ? [::sp::geom::gap $d] : 0}]
+        if {$xd > 0 && $T > 27} {
+            # the kit's ddnwpsub with a gap has no solution when hot (issue
+            # 44; stack/bench/tub.tcl, neutral_lines): no kit figure
+            lappend figs [list $tub kit [dict create cpad_2g4 NaN rl_5g NaN]]
+        } else {
+            set r [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_kit]]
+            lappend figs [list $tub kit $r]
+        }
         if {$T > 27} {
-            set h [::sp::tub::hot $tub $corner $dir [expr {$tub eq "ddnwpsub" ? [::sp::geom::gap $d] : 0}]]
+            set h [::sp::tub::hot $tub $corner $dir $xd]
             if {[llength [dict get $h problems]]} {
                 return -code error "stack_sp $name $view $corner: the hot bound is not a bound: [join [dict get $h problems] {; }]"
             }
-            set rb [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_bound] [dict get $h hot]]
+            set hh [dict get $h hot]
+            if {[dict get $h neutral]} { dict set hh neutral 1 }
+            set rb [::sp::stackb::sp_run $d $corner $view $form $tub [::sp::sim::rundir $dir/tub_${tub}_bound] $hh]
             lappend figs [list $tub bound $rb]
         }
     }
@@ -144,6 +154,7 @@ proc ::sp::bench::stack_sp {d corner view form} {
         foreach tub [dict keys $::sp::stackb::TUB_SECTION] {
             set k [lindex [lsearch -inline -index 0 -all $figs $tub] 0 2]
             set b [lindex [lsearch -inline -index 0 -all $figs $tub] 1 2]
+            if {[dict get $k cpad_2g4] eq "NaN"} continue
             if {[dict get $b cpad_2g4] < [dict get $k cpad_2g4]} {
                 return -code error "stack_sp $name $view $corner: the $tub bound's cpad_2g4 [dict get $b cpad_2g4] fF is below the kit model's own [dict get $k cpad_2g4] fF"
             }

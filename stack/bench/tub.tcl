@@ -126,7 +126,7 @@ proc ::sp::tub::coeffs27 {terms} {
 # The kit model's own coefficients {a p k} at corner's temperature: one
 # ngspice run (dir/tubc_<tub>) of three tubs of SIZES at VR reverse, AC at
 # FREQ; C = Im(I)/(2 pi f) of each, solved for a, p, k.
-proc ::sp::tub::kit_coeffs {tub corner dir {temp {}} {xd 0}} {
+proc ::sp::tub::kit_coeffs {tub corner dir {temp {}} {xd 0} {neutral 0}} {
     variable SECTION; variable SIZES; variable VR; variable FREQ
     set c [::sp::corners::get $corner]
     if {$temp eq ""} { set temp [dict get $c temp] }
@@ -141,16 +141,26 @@ proc ::sp::tub::kit_coeffs {tub corner dir {temp {}} {xd 0}} {
         lappend L [format "X%d n%d 0 spd_nw wnw=%g lnw=%g anw=%g pnw=%g%s" $i $i $w $l [expr {$w*$l}] [expr {2.0*($w+$l)}] $xdp] \
             "V$i n$i 0 dc $VR ac 1"
     }
-    lappend L ".control" "ac lin 1 $FREQ $FREQ"
+    lappend L ".control"
+    if {$neutral} {
+        for {set k 1} {$k <= $i} {incr k} { lappend L {*}[neutral_lines x$k.x_sub] }
+    }
+    lappend L "ac lin 1 $FREQ $FREQ"
     for {set k 1} {$k <= $i} {incr k} {
         lappend L "let c$k = -imag(i(v$k))/(2*pi*$FREQ)" "echo RESULT c$k \$&c$k >> tubc.rows"
     }
     lappend L ".endc" ".end"
-    set r [::sp::sim::run [::sp::sim::rundir [file join $dir tubc_${tub}_${corner}_$temp[expr {$xd > 0 ? "_xd$xd" : ""}]]] tubc [join $L \n]\n]
+    set why "the kit's model gives no capacitance (with a gap its sidewall junction potential falls below zero when hot, issue 44), so the hot bound cannot be referred to it"
+    if {[catch {::sp::sim::run [::sp::sim::rundir [file join $dir tubc_${tub}_${corner}_$temp[expr {$xd > 0 ? "_xd$xd" : ""}][expr {$neutral ? "_neutral" : ""}]]] tubc [join $L \n]\n} r]} {
+        if {[regexp {RESULT c\d+ (NAN|-?INF)} $r]} {
+            return -code error "tub model $tub with a PWell:block gap of $xd um at $temp C: $why ($r)"
+        }
+        return -code error $r
+    }
     for {set k 1} {$k <= $i} {incr k} {
         set v [dict get $r c$k]
-        if {![string is double -strict $v] || $v != $v || $v <= 0} {
-            return -code error "tub model $tub with a PWell:block gap of $xd um at $temp C: the kit's model gives no capacitance ('$v'; with a gap its sidewall junction potential falls below zero when hot, issue 44), so the hot bound cannot be referred to it"
+        if {![string is double -strict $v] || $v != $v || ($v <= 0 && !$neutral) || ($neutral && abs($v) > 1e-18)} {
+            return -code error "tub model $tub with a PWell:block gap of $xd um at $temp C: $why ('$v')"
         }
     }
     # C = a A + p P + k for the three sizes
@@ -196,15 +206,20 @@ proc ::sp::tub::cap {co anw pnw} {
 # the bench's spd_hot_a/p/k; {} at or below 27 C, where the kit's figure is
 # the row's), temp, and problems (::sp::tub::problems).
 proc ::sp::tub::hot {tub corner dir {xd 0} {temp {}}} {
-    set kit [kit_coeffs $tub $corner $dir $temp $xd]
-    lassign [coeffs27 [terms $tub $xd]] c27 bound
     set T [expr {$temp eq "" ? [dict get [::sp::corners::get $corner] temp] : $temp}]
+    # with a PWell:block gap ddnwpsub has no capacitance when hot (its
+    # sidewall junction potential falls below zero): the tub is then its
+    # conduction alone (neutral_lines) and the bound carries all of its
+    # capacitance
+    set neutral [expr {$tub eq "ddnwpsub" && $xd > 0 && $T > 27}]
+    set kit [kit_coeffs $tub $corner $dir $temp $xd $neutral]
+    lassign [coeffs27 [terms $tub $xd]] c27 bound
     set hot {}
     if {$T > 27} {
         set hot [dict create a [expr {[dict get $bound a]-[dict get $kit a]}] \
             p [expr {[dict get $bound p]-[dict get $kit p]}] k [expr {[dict get $bound k]-[dict get $kit k]}]]
     }
-    return [dict create kit $kit bound $bound c27 $c27 hot $hot temp $T \
+    return [dict create kit $kit bound $bound c27 $c27 hot $hot temp $T neutral $neutral \
         problems [problems $tub $T $kit $bound]]
 }
 
@@ -324,4 +339,26 @@ proc ::sp::tub::steps {corner dir sizes {temp {}}} {
         dict set out $s [list [dict get $r vth$k] [dict get $r dq$k]]
     }
     return $out
+}
+
+# --- ddnwpsub with a PWell:block gap when hot (issue 44) ----------------
+#
+# With a gap xd the kit's ddnwpsub has no solution when hot: the sidewall
+# junction potential of doutcaparea (php 0.255 V at xd = 0.62 um, 27 C; of
+# doutcapcorner at larger gaps) falls below zero under its temperature law
+# (tlevc 0), and its depletion charge is then not a number.  Its capacitance
+# elements carry nothing else (no conduction beyond is = 1e-25 A per um^2 of
+# area, which no php or cj enters): setting cj and cjsw to zero, and php to
+# the cards' value at xd = 0 so that it stays positive, leaves the tub's
+# conduction exactly as the kit has it and removes its capacitance (the
+# bench's C_hot then carries the bound's; ::sp::tub::hot).  ngspice's
+# altermod sets one parameter per line.  tests/tub_hot_gap.test holds: the
+# DC current unchanged, the capacitance zero.
+proc ::sp::tub::neutral_lines {inst} {
+    set a [card diodes.lib doutcaparea_mod]
+    set c [card diodes.lib doutcapcorner_mod]
+    list "altermod $inst:doutcaparea_mod cjo=0" "altermod $inst:doutcaparea_mod cjsw=0" \
+        [format "altermod %s:doutcaparea_mod php=%.10g" $inst [value $a php 0]] \
+        "altermod $inst:doutcapcorner_mod cjsw=0" \
+        [format "altermod %s:doutcapcorner_mod php=%.10g" $inst [value $c php 0]]
 }

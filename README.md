@@ -125,7 +125,7 @@ Stack description (`*.stack`), e.g. `tests/cases/stacks/s4x4.stack`:
 | fingers_bwd | integer 1..32, optional | fingers of the backward string (default: fingers) |
 | finger_w_bwd | 1.0..50.0 um, optional | finger width of the backward string (thesis Table 7 asymmetry) |
 | wire_weight | 0.0..1.0 ohm/fF, optional | the strap plan's weight of anode-cathode C against wiring R (default 0.028, docs/layout.md) |
-| pwb_gap | 0, or 0.62..2.0 um on the 0.005 um grid, optional | PWell:block ring of this width around every n-well tub (issue 44; PWB.a 0.62 um; the kit's `ddnwpsub` xd); default 0 (none). With a gap the kit's `ddnwpsub` has no solution at 125 C, so a gapped stack's ss rows do not run yet (spec/open.tsv, part.gap.hot) |
+| pwb_gap | 0, or 0.62..2.0 um on the 0.005 um grid, optional | PWell:block ring of this width around every n-well tub (issue 44; PWB.a 0.62 um; the kit's `ddnwpsub` xd); default 0 (none). With a gap the kit's `ddnwpsub` has no capacitance at 125 C: stack_sp takes the hot bound as the tubs' whole capacitance there, stack_harm stops (spec/open.tsv, part.gap.hot.harm) |
 
 Tile plan (`tile/tile.plan`): one line per pad, `PAD STACKFILE` (path relative to the plan);
 pad names `[A-Z][A-Z0-9_]*`, each once. Today: RF1 the 4x4 (the product), RF2 and RF3 the thesis's

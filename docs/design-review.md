@@ -682,7 +682,12 @@ bound's minus the kit model's own at that temperature (three tub sizes, one ngsp
 The 4x4 tub: bound 43.80 fF (`ddnwpsub`) and 18.18 fF (`dsub_2kv`) against the kit's 41.97 /
 40.90 / 35.00 fF and 17.13 / 16.65 / 14.75 fF at 40 / 85 / 125 C; a bound below the kit's own
 figure stops the bench (`::sp::tub::problems`; a planted figure 1e-6 above the bound is named).
-A pWellBlock gap (issue 44) enters the same cards' expressions through xd; none is drawn today.
+A pWellBlock gap (issue 44) enters the same cards' expressions through xd; with a gap the kit's
+`ddnwpsub` has no capacitance when hot (its sidewall junction potential falls below zero above
+100 / 80 / 40 C for 0.62 / 1 / 2 um), and the bench then takes the tub's conduction alone (its
+capacitance elements zeroed by `altermod`, `::sp::tub::neutral_lines`: the DC current unchanged)
+with the bound as its whole capacitance, the kit's figure NaN beside it; the bound is held against
+the kit's own figure up to where the kit solves (tests/gap.test).
 
 The 4x4's cpad_2g4 at ss (125 C): **217.77 fF** with `ddnwpsub`'s bound (the row), 199.38 fF
 with the kit's own `ddnwpsub`, 168.59 / 160.39 fF with `dsub_2kv`'s bound / kit model; rl_5g

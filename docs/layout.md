@@ -69,8 +69,13 @@ and 2.0 um signs off on the kit's full deck, Magic's deck and both LVS tools; at
 through a planted fault, the description refuses it) both DRC decks name PWB.a
 (tests/gap.test). On the tiny stack at tt a 0.62 um gap lowers cpad_2g4 from 148.0 to 137.3 fF
 (`tclsh stackpad bench stack_sp tests/cases/gap/tiny_gap0p62.stack -corners tt`, working tree
-after c0bfbc6); at 125 C the kit's `ddnwpsub` has no solution with a gap and the bench stops
-(spec/open.tsv, part.gap.hot).
+after c0bfbc6). With a gap the kit's `ddnwpsub` has no capacitance when hot (its sidewall junction
+potential falls below zero: above 100 / 80 / 40 C for 0.62 / 1 / 2 um, tests/gap.test); at 125 C
+stack_sp then takes the tubs' conduction as the kit has it with their capacitance elements set to
+zero (`::sp::tub::neutral_lines`) and the hot bound as their whole capacitance (150.5 fF at ss
+on the tiny stack with 0.62 um, 162.6 fF without a gap), the kit's figure beside it NaN;
+stack_leak runs as it is (DC); stack_harm stops with a message (spec/open.tsv,
+part.gap.hot.harm).
 
 ## HBM current rule (metal sizing)
 
