@@ -236,7 +236,7 @@ proc ::sp::stackb::harm_run {d corner view dir tag plist {png {}} {tub dsub_2kv}
     set tubn {}
     if {$tub eq "ddnwpsub"} {
         foreach t [tubs $d $view] {
-            lappend fix {*}[::sp::tub::fix_lines [lindex $t 0]]
+            lappend fix {*}[::sp::tub::fix_lines [lindex $t 0] [::sp::geom::gap $d]]
             lappend tubn "v([lindex $t 1])"
         }
     }

@@ -876,6 +876,53 @@ figure. The 3x3 on RF4 stays as the lower-swing candidate; with `ddnwpsub` tubs 
 cpad_2g4 fails too, while its hbm_peak keeps 0.7-1.0 V of margin and its hd2_hd3 15 dB, so it can
 shrink: that re-size is open (spec/open.tsv, row.s3x3.cpad_2g4).
 
+**The 3x3 with a PWell:block gap (issue 44, first figures; not adopted).** With the gap drawn
+(`pwb_gap`, docs/layout.md) the 3x3's tubs lose most of their sidewall against the p-well. Each
+candidate signed off (`tclsh stackpad signoff FILE -benches ""`: the kit's full deck and Magic's
+at zero, both LVS tools, guard ring, extraction) and measured with the short benches, `tclsh
+stackpad bench stack_sp|stack_hbm|stack_harm|stack_leak FILE -corners "tt ss ff" -view
+schematic|extracted` on the working tree after 94f3cae (the files are in tests/cases/gap/);
+cpad_2g4 and rl_5g at ss are the hot bound (with a gap the kit's `ddnwpsub` has none there),
+hbm_peak the tubs without breakdown:
+
+| 3x3, gap 2 um | view | cpad_2g4 tt / ss / ff (fF) | rl_5g ss (dB) | hbm_peak tt / ss / ff (V) | hd2_hd3 tt / ff (dB) |
+|---|---|---|---|---|---|
+| 8 x 20 um (s3g2p0) | schematic | 159.4 / 174.8 / 141.5 | 17.33 | 8.66 / 8.46 / 8.78 | - |
+| 8 x 20 um (s3g2p0) | extracted | 196.8 / **212.3** / 178.8 | 15.69 | 10.44 / 10.24 / 10.56 | - |
+| 8 x 18 um (s3_8x18) | extracted | 182.1 / 196.1 / 165.4 | 16.36 | 11.07 / 10.87 / 11.19 | - |
+| 8 x 18.25 um (s3_8x18p25) | schematic | 146.6 / 160.8 / 129.8 | 18.05 | 9.20 / 9.00 / 9.32 | 49.80 / 48.70 |
+| 8 x 18.25 um (s3_8x18p25) | extracted | 183.9 / 198.1 / 167.0 | 16.28 | 10.98 / 10.78 / 11.10 | 49.16 / 48.24 |
+
+Without a gap the 3x3 (8 x 20 um) extracts to 245.1 fF at ss; a 2 um gap takes 33 fF off. At the
+largest gap the extracted rows meet cpad_2g4 and hbm_peak together only in a window of finger
+width of about 0.5 um (8 x 18.0..18.5 um: about 8.1 fF and 0.32 V per um of finger). At 8 x 18.25
+um every row measured passes on both views, with margins of 1 % (1.9 fF at ss) and 0.9 % (0.10 V
+at ff); leak_27 and leak_125 as the 3x3's (1.6 nA at 125 C). **Not adopted**: hd2_hd3 at ss (125
+C) cannot be judged with a gap (spec/open.tsv, part.gap.hot.harm: the kit's `ddnwpsub` has no
+capacitance there, and no bound of the harmonic margin without it is built), and margins of 1 %
+leave nothing for the tub's capacitance on silicon.
+
+**The 4x4 with a PWell:block gap (issue 44, the fourth attempt).** Same commands, files
+tests/cases/gap/s4g_8x23p12.stack and s4g_8x20.stack (four in series, 2 um gap):
+
+| 4x4, gap 2 um | view | cpad_2g4 tt / ss / ff (fF) | rl_5g ss (dB) | hbm_peak tt / ss / ff (V) |
+|---|---|---|---|---|
+| 8 x 23.12 um | schematic | 159.9 / 174.2 / 140.4 | 17.36 | 10.50 / 10.22 / 10.67 |
+| 8 x 23.12 um | extracted | 195.1 / **209.7** / 175.5 | 15.79 | 12.45 / 12.17 / **12.61** |
+| 8 x 20 um | schematic | 140.4 / 153.0 / 122.7 | 18.48 | 11.52 / 11.25 / 11.68 |
+| 8 x 20 um | extracted | 174.1 / 186.8 / 156.3 | 16.77 | 13.60 / 13.33 / 13.76 |
+
+The gap takes 41 fF off the 4x4's extracted cpad_2g4 at ss (250.9 -> 209.7 fF), but not enough, and
+the peak is the wiring's (12.61 V against 10.67 V on the schematic): no four-series sizing meets both
+rows after extraction with the gap either; the 8 x 23.12 um stays (four attempts on spec/open.tsv,
+part.s4x4.gap). hd2_hd3 with `ddnwpsub` does not run on it: with any gap the area element's ngspice
+charge step is upward (section g) and the transient stops once the pad-end tub is forward biased past
+0.07 V (part.gap.hot.harm). Which measurement on silicon would settle the 4x4: the diode's series
+resistance at the stack's 0.30 um p+/n+ spacing (it and the wiring set the peak), the tub's
+capacitance against temperature and gap (the hot bound puts the schematic 4x4's cpad_2g4 at ss 9 % above the kit's
+own figure), and the
+tub's breakdown (the peak's bound assumes none).
+
 Margins of every row of the 4x4 (8x23.12), short form, both views (`tclsh stackpad measure -form
 short` on the working tree after 7df8dba, the figures `make test`'s measure gives; margin = distance to the
 limit, negative where it fails; each row by issue 43's rule, the other tub model's figure in the
