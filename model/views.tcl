@@ -79,9 +79,15 @@ proc ::sp::views::symbol_netlist {sym dir} {
     set rc [file join [::sp::sim::kit] libs.tech xschem xschemrc]
     set args [list -n -s -q -x -o $dir]
     if {[file exists $rc]} { set args [linsert $args 0 --rcfile $rc] }
-    # xschem writes ~/.xschem (recent files, a copy of its xschemrc): HOME is
-    # the driver's private <build>/home (::sp::private_env), made by hexec
-    if {[catch {::sp::hexec xschem {*}$args $sch 2>@1} msg]} {
+    # xschem writes ~/.xschem (recent files, a copy of its xschemrc) on its
+    # first run: HOME is a folder of this run's own (dir/home), since the
+    # views of several stacks run as parallel jobs and a shared ~/.xschem
+    # made one of four first runs fail in a fresh clone's make (issue 43's
+    # datasheet run, 2026-12-18)
+    set home [file join [file normalize $dir] home]
+    file mkdir $home
+    set rc [catch {::sp::hexec env HOME=$home xschem {*}$args $sch 2>@1} msg]
+    if {$rc} {
         return -code error "xschem failed on $sch: $msg"
     }
     set net [file join $dir symtest.spice]
