@@ -379,9 +379,53 @@ def main(meta_path, out):
            "hd2_hd3 (HD3 - HD2 at 23 dBm, limit >= 30 dB) on both views, the smaller margin of the kit's two tub "
            "models (issue 43; in brackets: `dsub_2kv_mod`'s figure, `ddnwpsub`'s bound over ngspice's charge step "
            "in its area element and its deck's own figure; design review g), and the backward string's width "
-           "asymmetry at which the row fails on the schematic view (stack_harm's sweep 0..8 % with `dsub_2kv_mod` "
-           "tubs, linear between its points; thesis Table 7: 0.86 %).", "",
-           "| corner | schematic (dB) | extracted (dB) | dsub_2kv_mod's figure falls below 30 dB at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
+           "asymmetry at which the row fails on the schematic view, the string-mismatch budget (stack_harm's sweep "
+           "0..8 %, each point by the same rule, linear between its points; thesis Table 7: 0.86 %; issue 24).", "",
+           "| corner | schematic (dB) | extracted (dB) | the row falls below 30 dB at an asymmetry of |", "|---|---|---|---|"] + arows + [""]
+    # issue 24 item 3: HD3-HD2 against the string mismatch, the budget and
+    # what the silicon can have (asym.csv, asym_fail.csv, asym_silicon.csv)
+    curves = []
+    for c in corners:
+        p = os.path.join(sd, f"harm_schematic_{c}", "asym.csv")
+        if os.path.exists(p):
+            with open(p) as fh:
+                rr = list(csv.DictReader(fh))
+            if rr and "hd2_hd3_dB" in rr[0]:
+                curves.append((c, [float(r["asym_pct"]) for r in rr], [float(r["hd2_hd3_dB"]) for r in rr]))
+    sil = {}
+    for c in corners:
+        p = os.path.join(sd, f"harm_schematic_{c}", "asym_silicon.csv")
+        if os.path.exists(p):
+            with open(p) as fh:
+                sil = {r["estimate"]: r for r in csv.DictReader(fh)}
+            break
+    if curves and sil:
+        fig, ax = plt.subplots(figsize=(6.4, 3.8))
+        for c, x, y in curves:
+            ax.plot(x, y, "o-", ms=3, label=f"{c} ({temps[c]} C)")
+        ax.axhline(30, color="C3", ls="--", lw=0.9, label="limit 30 dB")
+        loc = float(sil["local_3sigma"]["asym_pct"])
+        ax.axvline(loc, color="k", ls=":", lw=0.9, label=f"local p+ tolerance, 3 sigma: {loc:.2f} %")
+        ex = sil["extracted_c"]["asym_pct"]
+        if ex != "none":
+            ax.axvline(abs(float(ex)), color="grey", ls="-.", lw=0.9, label=f"extracted C asymmetry |{float(ex):.2f}| %")
+        ax.set_xlabel("backward string wider by [%] (p+ area)")
+        ax.set_ylabel("HD3 - HD2 at 23 dBm [dB] (the row's)")
+        ax.set_title(f"{name}: hd2_hd3 against string mismatch, schematic", fontsize=9)
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+        md += [f"![hd2_hd3 against string mismatch]({png(fig, 'asym.png')})", ""]
+        exs = "none (no extraction)" if ex == "none" else f"{float(ex):.2f} %"
+        exr = sil["extracted_r"]["asym_pct"]
+        exr = "none" if exr == "none" else f"{float(exr):.2f} %"
+        md += ["What the silicon can have, against that budget: the strings' p+ area differs by "
+               f"{loc:.2f} % at three sigma from local edge tolerance ({sil['local_3sigma']['source']}; the kit has "
+               "no diode mismatch model, so the hv devices' Activ edge mismatch stands in for the p+ stripe's), and the "
+               f"drawn strings' extracted anode-cathode coupling differs by {exs} (their wiring R by {exr}; backward "
+               "against forward, a wiring asymmetry, not a junction area, already in the extracted view's hd2_hd3). "
+               "The sweep covers the backward string wider only.", ""]
+    else:
+        md += [f"hd2_hd3 against string mismatch: {MISSING} (no asym.csv with the row's column, or no asym_silicon.csv).", ""]
     st = os.path.join(sd, "layout", "wire.tsv")
     if os.path.exists(st):
         w = {(r["item"], r["quantity"]): float(r["value"]) for r in read_tsv(st)}

@@ -94,9 +94,10 @@ test clamp-bad-view "the extracted view is refused with a clear message" -body {
     list $rc [regexp {view 'extracted' not available} $out]
 } -result {1 1}
 
-test clamp-mc-corner "the Monte Carlo refuses a corner other than tt" -body {
-    lassign [run_sp bench clamp_mc $s4 -corners ss] rc out
-    list $rc [regexp {around the typical corner only} $out]
-} -result {1 1}
+test clamp-mc-corner "the Monte Carlo refuses a corner it does not know, and the kit's global statistics anywhere but tt (issue 24: mismatch runs at every corner)" -body {
+    lassign [run_sp bench clamp_mc $s4 -corners xx] rc out
+    set rc2 [catch {::sp::corners::mc_sections stat ss} m2]
+    list $rc [regexp {unknown corner 'xx'} $out] $rc2 [regexp {global statistics at tt only} $m2]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -88,3 +88,26 @@ test stack-asym-csv "the 4x4's harmonic bench states where the row fails over it
     }
     set out
 } -result {{tt asym_fail_pct,kind 1 8} {ss asym_fail_pct,kind 1 8} {ff asym_fail_pct,kind 1 8}}
+
+test stack-asym-row "issue 24: every point of the asymmetry sweep is judged as the row is, the smaller of dsub_2kv_mod's figure and ddnwpsub's bound, and the budget is taken on that; the silicon's estimates beside it: the local p+ tolerance's three sigma from the kit's hv edge mismatch (computed here from dw_mm = dl_mm = 3 nm), and the extracted strings' asymmetry or none" -body {
+    set out {}
+    foreach c {tt ss ff} {
+        set dir [file join $env(STACKPAD_BUILD) stacks s4x4 harm_schematic_$c]
+        lassign [::sp::stackb::read_csv [file join $dir asym.csv]] hdr rows
+        set ok 1
+        foreach r $rows {
+            set ds [lindex $r [lsearch $hdr hd2_hd3_dsub_dB]]; set dd [lindex $r [lsearch $hdr hd2_hd3_ddnw_dB]]
+            if {[lindex $r [lsearch $hdr hd2_hd3_dB]] != min($ds, $dd)} { set ok 0 }
+        }
+        lassign [::sp::stackb::read_csv [file join $dir asym_fail.csv]] - af
+        set a [lindex $af 0 0]; set kind [lindex $af 0 1]
+        # the budget against the row's column: first failing point's neighbours
+        set row [lmap r $rows {list [lindex $r 0] [lindex $r 6]}]
+        lappend out $ok [expr {[::sp::stackb::asym_fail $row 30.0] eq [list $a $kind]}]
+    }
+    set sil [::sp::stackb::read_csv [file join $env(STACKPAD_BUILD) stacks s4x4 harm_schematic_tt asym_silicon.csv]]
+    set loc [lindex [lsearch -inline -index 0 [lindex $sil 1] local_3sigma] 1]
+    set want [expr {300.0*hypot(3e-9/1.26e-6, 3e-9/23.12e-6)*sqrt(2.0/32)}]
+    set ex [lindex [lsearch -inline -index 0 [lindex $sil 1] extracted_c] 1]
+    lappend out [expr {abs($loc/$want - 1) < 1e-3}] [expr {$ex eq "none" || [string is double -strict $ex]}]
+} -result {1 1 1 1 1 1 1 1}

@@ -130,13 +130,6 @@ proc ::sp::clamp::dir {bench view corner} {
 # Kit sections of a corner, as lines.
 proc ::sp::clamp::kit_lines {corner} { return [::sp::corners::spice $corner] }
 
-# Kit sections of the Monte Carlo (lib/corners.tcl: mc).
-proc ::sp::clamp::mc_lines {} {
-    lassign $::sp::corners::mc mos res cap dio
-    return [join [list ".lib cornerMOShv.lib $mos" ".lib cornerRES.lib $res" \
-        ".lib cornerCAP.lib $cap" ".lib cornerDIO.lib $dio"] \n]
-}
-
 # A report file (not a results file: extra figures with no spec row).
 # rows: list of {name value unit note}
 proc ::sp::clamp::report {path title rows} {

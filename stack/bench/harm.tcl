@@ -316,6 +316,64 @@ proc ::sp::stackb::asym_fail {pts lim} {
     return [list $a0 above]
 }
 
+# What the silicon's strings can differ by (issue 24 item 3), against the
+# asymmetry sweep's budget: a dict
+#   local_3sigma_pct  three sigma of the forward/backward difference of the
+#                     strings' p+ area from local width tolerance: each
+#                     finger's p+ stripe (finger_l x finger_w) with one-sigma
+#                     edge tolerances sw (its width) and sl (its length),
+#                     sigma_A/A = sqrt((sw/finger_l)^2 + (sl/finger_w)^2),
+#                     averaged over the string's series x fingers stripes,
+#                     times sqrt(2) for the difference of two strings.  sw =
+#                     sl = the kit's hv MOS width and length mismatch (dw_mm,
+#                     dl_mm of sg13g2_moshv_mismatch.lib, one sigma; the kit
+#                     has no diode mismatch model, so its Activ edge
+#                     tolerance of the hv devices stands in for the p+
+#                     stripe's).
+#   extracted_c_pct   the extracted backward string's anode-cathode coupling
+#                     against the forward's (layout/wire.tsv c_ak_mean, %),
+#                     or "none" without an extraction: the drawn strings'
+#                     asymmetry (wiring, not junction area).
+#   extracted_r_pct   the same for the strings' wiring resistance (r_bwd
+#                     against r_fwd).
+proc ::sp::stackb::string_balance {d} {
+    set f [file join [::sp::sim::kit] libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    set t [::sp::sim::readfile $f]
+    foreach k {dw dl} {
+        if {![regexp -line "^\\.param\\s+sg13g2_hv_nmos_${k}_mm\\s*=\\s*(\\S+)\\s*$" $t -> v($k)] || ![string is double -strict $v($k)]} {
+            return -code error "$f: no 'sg13g2_hv_nmos_${k}_mm' (the p+ edge tolerance of the string-balance estimate)"
+        }
+    }
+    set fl [expr {[dict get $d finger_l]*1e-6}]
+    set fw [expr {[dict get $d finger_w]*1e-6}]
+    set sfin [expr {hypot($v(dw)/$fl, $v(dl)/$fw)}]
+    set n [expr {[dict get $d series]*[dict get $d fingers]}]
+    set out [dict create local_3sigma_pct [expr {300.0*$sfin*sqrt(2.0/$n)}] sw_m $v(dw) sl_m $v(dl) \
+        extracted_c_pct none extracted_r_pct none]
+    set w [file join [::sp::stackdir [dict get $d name]] layout wire.tsv]
+    if {[file exists $w]} {
+        lassign [read_tsv_rows $w] hdr rows
+        set q [dict create]
+        foreach r $rows {
+            lassign $r blk item quantity value
+            dict set q $item,$quantity $value
+        }
+        if {[dict exists $q F1,c_ak_mean] && [dict exists $q B1,c_ak_mean]} {
+            dict set out extracted_c_pct [expr {100.0*([dict get $q B1,c_ak_mean]/[dict get $q F1,c_ak_mean] - 1.0)}]
+        }
+        if {[dict exists $q F1,r_fwd] && [dict exists $q B1,r_bwd]} {
+            dict set out extracted_r_pct [expr {100.0*([dict get $q B1,r_bwd]/[dict get $q F1,r_fwd] - 1.0)}]
+        }
+    }
+    return $out
+}
+
+# The rows of a tab-separated file with a header: {header rows}.
+proc ::sp::stackb::read_tsv_rows {path} {
+    set lines [split [string trim [::sp::sim::readfile $path]] \n]
+    return [list [split [lindex $lines 0] \t] [lmap l [lrange $lines 1 end] {split $l \t}]]
+}
+
 # The drive levels (available power, dBm) of a form of the bench, on a
 # view.  The short form of an extracted view runs the row's level only
 # (HARM_TOP): the curve over power is the schematic's and the long form's
@@ -347,29 +405,29 @@ proc ::sp::stackb::harm_at {res p field} {
 # at the corner's temperature (::sp::tub::steps) and the bound over them
 # (post/tub_step.py).  Returns a dict: run (the deck's hd2_hd3, dB), bound
 # (dB), delta (V), crossings, vpad_min, vpad_max.
-proc ::sp::stackb::harm_ddnw {d corner view dir} {
+proc ::sp::stackb::harm_ddnw {d corner view dir {tag harm_ddnw}} {
     variable HARM_TOP; variable HARM_F0; variable HARM_M; variable HARM_WIN; variable HARM_ZH; variable HARM_STEP_K
     set T [dict get [::sp::corners::get $corner] temp]
     if {[::sp::geom::gap $d] > 0 && $T > 27} {
         return -code error "stack_harm [dict get $d name] $view $corner: with a PWell:block gap ([::sp::geom::gap $d] um) the kit's ddnwpsub has no capacitance at $T C (its sidewall junction potential falls below zero), and no bound of the harmonic margin without it is built (spec/open.tsv, part.gap.hot.harm; issue 44)"
     }
-    set r [lindex [harm_run $d $corner $view $dir harm_ddnw [list $HARM_TOP] {} ddnwpsub] 0]
+    set r [lindex [harm_run $d $corner $view $dir $tag [list $HARM_TOP] {} ddnwpsub] 0]
     set tubs [tubs $d $view]
     set st [::sp::tub::steps $corner $dir [lsort -unique [lmap t $tubs {lrange $t 2 3}]]]
-    set args [list $dir/harm_ddnw_step.csv $HARM_F0 $HARM_M $HARM_WIN $HARM_ZH $HARM_STEP_K -3.3 [dict get $r dat] [dict get $r tubs_dat]]
+    set args [list $dir/${tag}_step.csv $HARM_F0 $HARM_M $HARM_WIN $HARM_ZH $HARM_STEP_K -3.3 [dict get $r dat] [dict get $r tubs_dat]]
     foreach t $tubs {
         lassign $t inst node w l
         lassign [dict get $st [list $w $l]] vth dq
         lappend args $inst:$vth:$dq
     }
     ::sp::python post/tub_step.py {*}$args
-    lassign [read_csv $dir/harm_ddnw_step.csv] hdr rows
-    if {[llength $rows] != 1} { return -code error "$dir/harm_ddnw_step.csv: [llength $rows] rows (expected 1)" }
+    lassign [read_csv $dir/${tag}_step.csv] hdr rows
+    if {[llength $rows] != 1} { return -code error "$dir/${tag}_step.csv: [llength $rows] rows (expected 1)" }
     set x [dict create]
     foreach h $hdr v [lindex $rows 0] { dict set x $h $v }
     foreach k {hd2_hd3_run_dB hd2_hd3_bound_dB delta_V crossings} {
         if {![dict exists $x $k] || ![string is double -strict [dict get $x $k]]} {
-            return -code error "$dir/harm_ddnw_step.csv: no number in column $k"
+            return -code error "$dir/${tag}_step.csv: no number in column $k"
         }
     }
     return [dict create run [dict get $x hd2_hd3_run_dB] bound [dict get $x hd2_hd3_bound_dB] \
@@ -439,8 +497,8 @@ proc ::sp::bench::stack_harm {d corner view form} {
     # symmetric stack: an asymmetric one has no extracted netlist)
     if {$view ne "schematic"} { set alist {} }
     set arows {}
-    lappend rep "" "width asymmetry (backward string wider), $HARM_TOP dBm ($dir/asym.csv):" \
-        [format "  %-8s %-10s %8s %8s %8s" asym_% finger_w_bwd P2 P3 HD3-HD2]
+    lappend rep "" "width asymmetry (backward string wider), $HARM_TOP dBm ($dir/asym.csv; P2, P3 with dsub_2kv_mod tubs, HD3-HD2 the row's: the smaller of dsub_2kv_mod's and ddnwpsub's bound, issue 24):" \
+        [format "  %-8s %-10s %8s %8s %8s %8s %8s" asym_% finger_w_bwd P2 P3 dsub ddnwpsub row]
     if {![llength $alist]} {
         lappend rep "  (schematic view only: the layout draws the symmetric stack, an asymmetric one has no $view netlist)"
     }
@@ -448,13 +506,21 @@ proc ::sp::bench::stack_harm {d corner view form} {
         set da [::sp::stackb::asym $d $a]
         set ra [::sp::stackb::harm_run $da $corner $view $dir asym_[dict get $da name] [list $HARM_TOP]]
         set r [lindex $ra 0]
-        lappend arows [list $a [dict get $da finger_w_bwd] [dict get $r P2_dBm] [dict get $r P3_dBm] [dict get $r hd2_hd3_dB]]
-        lappend rep [format "  %-8s %-10s %8.2f %8.2f %8.2f" {*}[lindex $arows end]]
+        set dda [::sp::stackb::harm_ddnw $da $corner $view $dir asymd_[dict get $da name]]
+        lassign [::sp::stackb::tub_judge [dict get $r hd2_hd3_dB] [dict get $dda bound]] arow -
+        lappend arows [list $a [dict get $da finger_w_bwd] [dict get $r P2_dBm] [dict get $r P3_dBm] \
+            [dict get $r hd2_hd3_dB] [dict get $dda bound] $arow]
+        lappend rep [format "  %-8s %-10s %8.2f %8.2f %8.2f %8.2f %8.2f" {*}[lindex $arows end]]
     }
-    ::sp::stackb::csv $dir/asym.csv {asym_pct finger_w_bwd_um P2_dBm P3_dBm hd2_hd3_dB} $arows
+    ::sp::stackb::csv $dir/asym.csv {asym_pct finger_w_bwd_um P2_dBm P3_dBm hd2_hd3_dsub_dB hd2_hd3_ddnw_dB hd2_hd3_dB} $arows
     if {[llength $arows]} {
-        lassign [::sp::stackb::asym_fail [lmap r $arows {list [lindex $r 0] [lindex $r 4]}] 30.0] af kind
+        lassign [::sp::stackb::asym_fail [lmap r $arows {list [lindex $r 0] [lindex $r 6]}] 30.0] af kind
         ::sp::stackb::csv $dir/asym_fail.csv {asym_fail_pct kind} [list [list $af $kind]]
+        set sb [::sp::stackb::string_balance $d]
+        ::sp::stackb::csv $dir/asym_silicon.csv {estimate asym_pct source} [list \
+            [list local_3sigma [format %.4g [dict get $sb local_3sigma_pct]] "kit hv MOS edge mismatch dw_mm [dict get $sb sw_m] m / dl_mm [dict get $sb sl_m] m (one sigma) over the strings' p+ stripes"] \
+            [list extracted_c [expr {[dict get $sb extracted_c_pct] eq "none" ? "none" : [format %.4g [dict get $sb extracted_c_pct]]}] "layout/wire.tsv c_ak_mean B1 against F1"] \
+            [list extracted_r [expr {[dict get $sb extracted_r_pct] eq "none" ? "none" : [format %.4g [dict get $sb extracted_r_pct]]}] "layout/wire.tsv r_bwd against r_fwd"]]
         lappend rep "  the row (>= 30 dB) [dict get [list \
             at [format "fails at a width asymmetry of %.3g %% (linear between the sweep's points)" $af] \
             below "fails on the symmetric stack already" \

@@ -230,7 +230,7 @@ conditions (bias, frequency, temperature, network, corners), with fewer sweep po
 | `stack_leak` | -40, 27, 85, 125 C | every 15 C between |
 | `clamp_hbm` | 1.2 us record, 0.5 ns max step | 3 us, 0.1 ns, waveform PNGs |
 | `clamp_ftrig` | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us ramps, 100 ns power-up and glitch; issue 18) | 5x finer steps, PNGs |
-| `clamp_mc` | 8 samples | 40 samples |
+| `clamp_mc` | 8 samples per kind (tt: the kit's global statistics and its mismatch; ss, ff: its mismatch; issue 24) | 40 samples per kind |
 | `mux_ron` | 0.05 V signal steps, 10 Monte Carlo samples | 0.01 V steps, 100 samples |
 | `mux_off` | 27 and 125 C (the rows' temperatures) | -40 and 85 C beside them |
 | `scan_pattern` on the extracted view | tt, 10 MHz | tt, ss, ff, 10 and 100 MHz |

@@ -192,20 +192,45 @@ Notes.
 - PNGs (long form, titles carry corner and temperature): `build/clamp/hbm_schematic_<c>/hbm_dp.png`,
   `build/clamp/tlp_schematic_<c>/tlp_iv.png`, `build/clamp/ftrig_schematic_<c>/{r10u,r100n,glitch}.png`.
 
-## 5. Monte Carlo (kit statistics, 27 C, seed 4242)
+## 5. Monte Carlo: the kit's process statistics and its mismatch (issues 4, 24)
 
-`mos_tt_stat` / `res_typ_stat` / `cap_typ_stat` (global process spread: hv MOS, rhigh sheet
-8.3 % sigma, MIM area capacitance 3.3 %), each sample one +2 kV HBM on the DC pad and one
-10 us ramp (`clamp_mc`). The mismatch sections were not used: a clamp's figures depend on one
-tau and one threshold, which the global spread moves; local mismatch in 2000 um of XMB averages out.
+Two kinds of the kit's Monte Carlo sections (`::sp::corners::mc_sections`): its global process
+statistics (`mos_tt_stat` / `res_typ_stat` / `cap_typ_stat`: hv MOS, rhigh sheet 8.3 % sigma, MIM
+area 3.3 %; the kit has them at tt only) and its device mismatch (`mos_<c>_mismatch`,
+`res_<r>_mismatch`, `cap_<c>_mismatch`: per device, threshold, mobility, W and L of the hv MOS, the
+resistors' sheet and width, the MIM area; at every corner). The kit has no section with both, so
+tt runs the two apart and ss (125 C) and ff (-40 C) run the mismatch. Per sample: the +2 kV and
+the -2 kV HBM on the protected DC pad (peak |V(pad)|, the clamp's on-time of the positive zap), the
+10 us and the 1 ms supply ramps (peak clamp current); two decks per kind (zaps, ramps), each clamp
+instance its own mismatch draw (`clamp/bench/mc.tcl`). Fixed seeds: stat 4242, mismatch 4343 /
+4444 / 4545 at tt / ss / ff. Every sample is judged against hbm_peak <= 11.2 V and clamp_ftrig
+<= 10 uA (`mc_yield.tsv`; the bound: every sample); the yield's one-sided 95 % lower bound
+(Clopper-Pearson) beside it.
 
-| figure | 8 samples (CI) mean / sigma / max | 40 samples (long) mean / sigma / min / max |
-|---|---|---|
-| hbm_peak | 6.11 / 0.047 / 6.15 V | 6.09 / 0.045 / 6.00 / 6.22 V |
-| clamp on-time | 0.61 / 0.018 / 0.65 us | 0.60 / 0.028 / 0.55 / 0.67 us |
-| clamp_ftrig (10 us ramp) | 0.51 / 0.011 / 0.53 uA | 0.52 / 0.022 / 0.49 / 0.58 uA |
+Long form, 40 samples per kind (`STACKPAD_JOBS=3 tclsh stackpad bench clamp_mc
+tests/cases/stacks/s4x4.stack -corners tt|ss|ff -form long`, working tree after 94ca23e,
+2026-12-18), mean / sigma / min / max:
 
-The worst samples go to the results (`dcpad_mc`, `clamp_mc`, corner tt) and pass.
+| corner, kind | hbm_peak, DC pad +-2 kV (V) | on-time (us) | clamp current, 10 us ramp (uA) | 1 ms ramp (uA) | yield (95 % lower bound) |
+|---|---|---|---|---|---|
+| tt 27 C, global statistics | 6.668 / 0.036 / 6.583 / 6.751 | 0.695 / 0.048 / 0.619 / 0.809 | 0.521 / 0.022 / 0.491 / 0.578 | 0.00497 / 0.00007 / 0.00483 / 0.00512 | 80 of 80 with the mismatch (96.3 %) |
+| tt 27 C, mismatch | 6.667 / 0.024 / 6.597 / 6.712 | 0.703 / 0.023 / 0.664 / 0.750 | 0.511 / 0.004 / 0.502 / 0.519 | 0.00495 / 0.000002 / 0.00494 / 0.00495 | |
+| ss 125 C, mismatch | 7.472 / 0.021 / 7.434 / 7.541 | 0.695 / 0.022 / 0.662 / 0.724 | 0.506 / 0.0004 / 0.505 / 0.508 | 0.0182 / 0.0004 / 0.0175 / 0.0192 | 40 of 40 (92.8 %) |
+| ff -40 C, mismatch | 6.031 / 0.019 / 5.992 / 6.069 | 0.686 / 0.026 / 0.629 / 0.759 | 0.584 / 0.012 / 0.564 / 0.612 | 0.00482 / 0.000003 / 0.00481 / 0.00483 | 40 of 40 (92.8 %) |
+
+Every sample passes both rows with wide margins: the worst hbm_peak 7.54 V (ss) against 11.2 V, the
+worst clamp current 0.61 uA (ff, 10 us ramp) against 10 uA; the positive zap sets the peak (the
+negative one stays near -2.1 V, the pad diode's forward drop). The mismatch moves the clamp less
+than the global spread at tt (on-time sigma 23 against 48 ns; 10 us ramp current 4 against 22 nA):
+the trigger's one tau and its inverters' thresholds are set by large devices, so local mismatch
+averages out. The Monte Carlo's mean hbm_peak agrees with the deterministic bench (clamp_hbm,
+schematic DC pad: 6.661 / 7.467 / 6.027 V at tt / ss / ff, `make test`'s measure) within 0.1 %
+(tests/clamp_mc.test holds it at tt). The 1 ms ramp's current is displacement only (5-18 nA),
+about 100x below the 10 us ramp's. Before issue 24 the Monte Carlo ran the global statistics at tt
+only, the +2 kV zap and the 10 us ramp in one deck (hbm_peak 6.09-6.11 V then, about 0.55 V below
+today's deterministic bench; the cause was not looked into); the figures above replace it.
+
+The worst samples go to the results (`dcpad_mc`, `clamp_mc`, corners tt, ss, ff) and pass.
 
 ## 6. Benches and forms
 
@@ -215,7 +240,7 @@ The worst samples go to the results (`dcpad_mc`, `clamp_mc`, corner tt) and pass
 | clamp_tlp | 8 pulses 5..120 V | 30 pulses 4..120 V, PNG |
 | clamp_ftrig | max step 1 us / 5 ns / 2.5 ns (1 ms / 10 us / 100 ns and glitch; 0.5 ns before issue 18) | 5x finer, PNGs |
 | clamp_leak | -40, 27, 85, 125 C | same |
-| clamp_mc | 8 samples | 40 samples |
+| clamp_mc | 8 samples per kind (tt: statistics and mismatch; ss, ff: mismatch) | 40 samples per kind |
 
 `tclsh stackpad bench clamp_hbm tests/cases/stacks/s4x4.stack -corners "tt ss ff"` (the stack
 file only names the RF pad's stack for the reported stack-pad zap; the other benches ignore it).
