@@ -70,7 +70,7 @@ proc ::sp::scan::expect_sense {n sel} {
 }
 
 # Returns {ok nfailed reportpath}
-proc ::sp::scan::pattern {corner view fclk} {
+proc ::sp::scan::pattern {corner view fclk {mc {}}} {
     variable RS; variable RL
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
@@ -172,23 +172,41 @@ proc ::sp::scan::pattern {corner view fclk} {
             "RS$i vs$i s$i $RS"
     }
     set fmhz [format %g [expr {$fclk/1e6}]]
-    set dir [::sp::sim::rundir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz]]
+    # a mismatch sample (issue 24): mc = {seed}: the kit's mismatch sections
+    # of the corner, one mc_source after setseed.  Its operating point starts
+    # from the nominal corner's (.nodeset on every node, from an op of the
+    # same circuit with the corner's sections, folder op/): from ngspice's
+    # own start the DC operating point of the register's latches with
+    # mismatch did not converge for most draws (gmin and source stepping
+    # failed, seeds 7301-7303 at ff).
+    set mtag [expr {[llength $mc] ? "_mc[lindex $mc 0]" : ""}]
+    set dir [::sp::sim::rundir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz$mtag]]
+    set circuit [list [top $view $n] ".temp $temp" ".option reltol=3e-3" "Vdd vdd 0 3.3" {*}$pwl {*}$src \
+        "RL sense 0 $RL" "CL sense 0 1p" "CSO so 0 1p"]
+    set nodeset {}
+    if {[llength $mc]} {
+        set odir [::sp::sim::rundir [file join $dir op]]
+        ::sp::sim::run $odir op [join [list "* operating point for the mismatch samples' start, corner $corner" \
+            [::sp::corners::spice $corner] {*}$circuit ".control" "op" "print all > op.txt" "echo RESULT done 1 >> op.rows" ".endc" ".end"] \n]
+        foreach line [split [::sp::sim::readfile [file join $odir op.txt]] \n] {
+            if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> nd v] && ![string match *#branch $nd] && [string is double -strict $v]} {
+                lappend nodeset "v($nd)=$v"
+            }
+        }
+        if {![llength $nodeset]} { return -code error "scan pattern: no node voltage in [file join $odir op.txt]" }
+    }
     set ctl {}
     foreach m $meas {
         lassign $m name node tm
         lappend ctl "meas tran $name find $node at=[format %.6g $tm]" "echo RESULT $name \$&$name >> pattern.rows"
     }
     set deck [join [list \
-        "* scan register + $n mux slices: pattern test, corner $corner, $temp C, view $view, scan clock $fmhz MHz" \
-        [::sp::corners::spice $corner] \
-        [top $view $n] \
-        ".temp $temp" \
-        ".option reltol=3e-3" \
-        "Vdd vdd 0 3.3" \
-        {*}$pwl \
-        {*}$src \
-        "RL sense 0 $RL" "CL sense 0 1p" "CSO so 0 1p" \
+        "* scan register + $n mux slices: pattern test, corner $corner, $temp C, view $view, scan clock $fmhz MHz[expr {[llength $mc] ? ", mismatch sample of seed [lindex $mc 0]" : ""}]" \
+        {*}[expr {[llength $mc] ? [::sp::corners::mc_sections mismatch $corner] : [list [::sp::corners::spice $corner]]}] \
+        {*}$circuit \
+        {*}[lmap ns $nodeset {string cat ".nodeset " $ns}] \
         ".control" \
+        {*}[expr {[llength $mc] ? [list "setseed [lindex $mc 0]" "mc_source"] : {}}] \
         "tran [format %.4g [expr {$T/20}]] [format %.6g $tstop] 0 [format %.4g [expr {$T/10}]]" \
         {*}$ctl \
         ".endc" ".end"] \n]
@@ -197,22 +215,63 @@ proc ::sp::scan::pattern {corner view fclk} {
     set rep [list "# scan pattern test: $n stages + $n mux slices, corner $corner ([dict get $c mos], $temp C), view $view, scan clock $fmhz MHz, VDD 3.3 V" \
         "check\tkind\texpected\tmeasured_V\tpass\twhat"]
     set nfail 0
+    # the smallest margin of each kind of check (V: its tolerance less the
+    # distance from the expected value)
+    set tol {so 0.66 sel 0.33 sense 0.05}
+    set margin [dict create so Inf sel Inf sense Inf]
     foreach ch $checks {
         lassign $ch name kind exp what
         if {![dict exists $r $name]} {
             set v NaN; set ok 0
+            dict set margin $kind -Inf
         } else {
             set v [dict get $r $name]
-            switch -- $kind {
-                so    { set ok [expr {abs($v - 3.3*$exp) < 0.66}] }
-                sel   { set ok [expr {abs($v - 3.3*$exp) < 0.33}] }
-                sense { set ok [expr {abs($v - $exp) < 0.05}] }
-            }
+            set x [expr {$kind eq "sense" ? $exp : 3.3*$exp}]
+            set m [expr {[dict get $tol $kind] - abs($v - $x)}]
+            set ok [expr {$m > 0}]
+            if {$m < [dict get $margin $kind]} { dict set margin $kind $m }
         }
         if {!$ok} { incr nfail }
         lappend rep [format "%s\t%s\t%.4g\t%s\t%s\t%s" $name $kind $exp $v [expr {$ok ? "yes" : "NO"}] $what]
     }
+    lappend rep "# smallest margins (V): [join [lmap k {so sel sense} {format "%s %.4g" $k [dict get $margin $k]}] {, }]"
     lappend rep "# [llength $checks] checks, $nfail failed -> [expr {$nfail ? {FAIL} : {PASS}}]"
-    set rp [report pattern_${view}_${corner}_${fmhz}MHz.tsv $rep]
-    return [list [expr {$nfail == 0}] $nfail $rp]
+    set rp [report pattern_${view}_${corner}_${fmhz}MHz$mtag.tsv $rep]
+    return [list [expr {$nfail == 0}] $nfail $rp $margin]
+}
+
+# The pattern test over the kit's device mismatch (issue 24 item 2): at the
+# corner, SCAN_MC samples (short form 1, long form 10), each a deck of its
+# own with the corner's mismatch sections and seed SCAN_SEED(corner) + k
+# (mc_source after setseed), schematic view, 10 MHz.  Every sample must
+# pass every check; the report (report/scan/pattern_mc_<view>_<corner>.tsv)
+# gives each sample's verdict and its smallest margin per kind of check,
+# and the smallest over the samples.  No spec row.
+namespace eval ::sp::scan {
+    variable SCAN_MC {short 1 long 10}
+    variable SCAN_SEED {tt 7100 ss 7200 ff 7300}
+}
+proc ::sp::bench::scan_mc {d corner view form} {
+    variable ::sp::scan::SCAN_MC; variable ::sp::scan::SCAN_SEED
+    if {$view ne "schematic"} { return -code error "scan_mc: schematic view only (the kit's mismatch on extracted devices is the same draw)" }
+    set n [dict get $SCAN_MC [::sp::stackb::form $form]]
+    set c [::sp::corners::get $corner]
+    set rep [list "# scan pattern test over the kit's mismatch: corner $corner ([dict get $c mos]_mismatch, [dict get $c temp] C), view $view, 10 MHz, $n sample(s)" \
+        "sample\tseed\tpass\tfailed_checks\tmargin_so_V\tmargin_sel_V\tmargin_sense_V"]
+    set bad {}
+    set least [dict create so Inf sel Inf sense Inf]
+    for {set k 1} {$k <= $n} {incr k} {
+        set seed [expr {[dict get $SCAN_SEED $corner] + $k}]
+        lassign [::sp::scan::pattern $corner $view 10e6 [list $seed]] ok nfail rp margin
+        lappend rep [format "%d\t%d\t%s\t%d\t%.4g\t%.4g\t%.4g" $k $seed [expr {$ok ? "yes" : "NO"}] $nfail \
+            [dict get $margin so] [dict get $margin sel] [dict get $margin sense]]
+        foreach kk {so sel sense} { if {[dict get $margin $kk] < [dict get $least $kk]} { dict set least $kk [dict get $margin $kk] } }
+        if {!$ok} { lappend bad "sample $k (seed $seed): $nfail checks failed (see $rp)" }
+    }
+    lappend rep "# smallest margins over the samples (V): [join [lmap kk {so sel sense} {format "%s %.4g" $kk [dict get $least $kk]}] {, }]"
+    ::sp::scan::report pattern_mc_${view}_$corner.tsv $rep
+    if {[llength $bad]} {
+        return -code error "scan pattern test over mismatch FAILED at corner $corner: [join $bad {; }]"
+    }
+    return {}
 }
