@@ -37,6 +37,14 @@ test scan-mc-deck "the sample's deck: the corner's mismatch sections, setseed an
         [expr {[regexp -all -line {^\.nodeset v\(} $deck] > 100}] $rc [llength $vn] [expr {$vn ne $vm}]
 } -result {1 1 1 0 11 1}
 
+test scan-mc-hold "the hold sweep over a mismatch sample (long form's part, here at 0 and 1.0 ns): the corner's mismatch sections and the sample's seed in each deck, the chain delivers its pattern at both skews (the nominal corners hold to 1.0 ns)" -body {
+    set dir [::sp::sim::rundir [file join $env(STACKPAD_BUILD) hold_mc]]
+    lassign [::sp::scan::hold_sweep ff $dir {7301} {0 1.0}] margin rep
+    set deck [::sp::sim::readfile [file join $dir h1p0.sp]]
+    list $margin [regexp {mos_ff_mismatch, seed 7301} [lindex $rep 0]] [regexp -line {^\.lib cornerMOShv\.lib mos_ff_mismatch$} $deck] \
+        [regexp {setseed 7301\nmc_source\n(stop after \d+\n)?tran } $deck]
+} -result {1.0 1 1 1}
+
 test scan-mc-fault "planted (tests/faults/scan_sense_tight.tcl on a copy): the sense tolerance narrowed to 1 mV; the Monte Carlo at ff fails and names sample 1 and seed 7301" -body {
     set dir [file join $env(STACKPAD_BUILD) fault]
     set root [copy_tree [file join $dir tree]]

@@ -13,18 +13,28 @@
 
 proc ::sp::bench::scan_hold {d corner view form} {
     if {$view ne "schematic"} { return -code error "scan_hold: schematic view only" }
+    lassign [::sp::scan::hold_sweep $corner [::sp::sim::rundir [file join [::sp::scan::dir] hold_$corner]]] margin rep
+    ::sp::scan::report hold_${view}_$corner.tsv $rep
+    return {}
+}
+
+# The hold sweep at corner in folder dir over deltas (ns, ascending):
+# {margin report_lines}, margin the largest delta with every smaller delta
+# passing (-1: none).  mc =
+# {seed}: a mismatch sample (issue 24): the corner's mismatch sections, one
+# mc_source after setseed in each delta's deck (the same draw in every
+# deck: the same seed and circuit).
+proc ::sp::scan::hold_sweep {corner dir {mc {}} {deltas {0 0.25 0.5 0.75 1.0 1.5 2.0 3.0}}} {
     set c [::sp::corners::get $corner]
     set temp [dict get $c temp]
-    set deltas {0 0.25 0.5 0.75 1.0 1.5 2.0 3.0}
-    set rep [list "# flip-flop hold margin against clock skew (receiver late by delta per stage), corner $corner ([dict get $c mos], $temp C)" \
+    set rep [list "# flip-flop hold margin against clock skew (receiver late by delta per stage), corner $corner ([dict get $c mos][expr {[llength $mc] ? "_mismatch, seed [lindex $mc 0]" : ""}], $temp C)" \
         "delta_ns\tpattern_out\tpass"]
     set margin -1
     set failed 0
-    set dir [::sp::sim::rundir [file join [::sp::scan::dir] hold_$corner]]
     foreach dl $deltas {
         set name h[string map {. p} $dl]
         set l [list "* sp_dff chain, skew $dl ns per stage, corner $corner" \
-            [::sp::corners::spice $corner] \
+            {*}[expr {[llength $mc] ? [::sp::corners::mc_sections mismatch $corner] : [list [::sp::corners::spice $corner]]}] \
             ".include [file join [::sp::root] scan scan.spice]" \
             ".temp $temp" ".option reltol=3e-3" \
             "Vdd vdd 0 3.3" \
@@ -39,7 +49,7 @@ proc ::sp::bench::scan_hold {d corner view form} {
         # step collapses ("Timestep too small", docs/mux-review.md, issue 21);
         # in a skew sweep (0..3 ns by 0.1 ns, tt ss ff: 93 decks) 3 failed with
         # 1 ns, 1 with 0.2 ns, none with 0.1 ns
-        lappend l ".control" "tran 0.1n 1.2u 0 0.1n"
+        lappend l ".control" {*}[expr {[llength $mc] ? [list "setseed [lindex $mc 0]" "mc_source"] : {}}] "tran 0.1n 1.2u 0 0.1n"
         foreach k {1 2 3 4 5 6} {
             set tm [expr {(50+100*($k+3)+80)*1e-9}]
             lappend l "meas tran o$k find v(d4) at=$tm" "echo RESULT o$k \$&o$k >> $name.rows"
@@ -53,6 +63,5 @@ proc ::sp::bench::scan_hold {d corner view form} {
         if {$ok && !$failed} { set margin $dl }
     }
     lappend rep "# hold margin: [expr {$margin < 0 ? {none} : "$margin ns"}] (largest delta with every smaller delta passing)"
-    ::sp::scan::report hold_${view}_$corner.tsv $rep
-    return {}
+    return [list $margin $rep]
 }

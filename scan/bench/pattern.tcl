@@ -178,7 +178,10 @@ proc ::sp::scan::pattern {corner view fclk {mc {}}} {
     # same circuit with the corner's sections, folder op/): from ngspice's
     # own start the DC operating point of the register's latches with
     # mismatch did not converge for most draws (gmin and source stepping
-    # failed, seeds 7301-7303 at ff).
+    # failed, seeds 7301-7303 at ff).  Its largest time step is T/50 (the
+    # nominal deck's T/10): at T/10 the sample of seed 7303 at ff stopped at
+    # 452 ns ("Timestep too small" in a flip-flop, the OSDI PSP runaway of
+    # the head of this file); at T/50 and T/100 it runs every check.
     set mtag [expr {[llength $mc] ? "_mc[lindex $mc 0]" : ""}]
     set dir [::sp::sim::rundir [file join [dir] pattern_${view}_${corner}_${fmhz}MHz$mtag]]
     set circuit [list [top $view $n] ".temp $temp" ".option reltol=3e-3" "Vdd vdd 0 3.3" {*}$pwl {*}$src \
@@ -207,7 +210,7 @@ proc ::sp::scan::pattern {corner view fclk {mc {}}} {
         {*}[lmap ns $nodeset {string cat ".nodeset " $ns}] \
         ".control" \
         {*}[expr {[llength $mc] ? [list "setseed [lindex $mc 0]" "mc_source"] : {}}] \
-        "tran [format %.4g [expr {$T/20}]] [format %.6g $tstop] 0 [format %.4g [expr {$T/10}]]" \
+        "tran [format %.4g [expr {$T/20}]] [format %.6g $tstop] 0 [format %.4g [expr {[llength $mc] ? $T/50 : $T/10}]]" \
         {*}$ctl \
         ".endc" ".end"] \n]
     set r [::sp::sim::run $dir pattern $deck]
@@ -243,12 +246,19 @@ proc ::sp::scan::pattern {corner view fclk {mc {}}} {
 # The pattern test over the kit's device mismatch (issue 24 item 2): at the
 # corner, SCAN_MC samples (short form 1, long form 10), each a deck of its
 # own with the corner's mismatch sections and seed SCAN_SEED(corner) + k
-# (mc_source after setseed), schematic view, 10 MHz.  Every sample must
-# pass every check; the report (report/scan/pattern_mc_<view>_<corner>.tsv)
-# gives each sample's verdict and its smallest margin per kind of check,
-# and the smallest over the samples.  No spec row.
+# (mc_source after setseed), schematic view, 10 MHz, and, in the long form,
+# the flip-flop hold sweep of scan_hold with the same seed over
+# HOLD_MC_DELTAS (::sp::scan::hold_sweep).  Every
+# sample must pass every check and hold at zero skew; the report
+# (report/scan/pattern_mc_<view>_<corner>.tsv) gives each sample's verdict,
+# its smallest margin per kind of check and its hold margin, and the
+# smallest over the samples.  No spec row; no setup sweep (the pattern runs
+# at 10 MHz here; 100 MHz is the nominal long form's).
 namespace eval ::sp::scan {
     variable SCAN_MC {short 1 long 10}
+    # the hold sweep's steps over mismatch (long form only: about 12 s per
+    # deck), around the nominal corners' 1.0 ns margin
+    variable HOLD_MC_DELTAS {0 0.5 0.75 1.0 1.5}
     variable SCAN_SEED {tt 7100 ss 7200 ff 7300}
 }
 proc ::sp::bench::scan_mc {d corner view form} {
@@ -256,19 +266,28 @@ proc ::sp::bench::scan_mc {d corner view form} {
     if {$view ne "schematic"} { return -code error "scan_mc: schematic view only (the kit's mismatch on extracted devices is the same draw)" }
     set n [dict get $SCAN_MC [::sp::stackb::form $form]]
     set c [::sp::corners::get $corner]
-    set rep [list "# scan pattern test over the kit's mismatch: corner $corner ([dict get $c mos]_mismatch, [dict get $c temp] C), view $view, 10 MHz, $n sample(s)" \
-        "sample\tseed\tpass\tfailed_checks\tmargin_so_V\tmargin_sel_V\tmargin_sense_V"]
+    set rep [list "# scan pattern test and flip-flop hold sweep over the kit's mismatch: corner $corner ([dict get $c mos]_mismatch, [dict get $c temp] C), view $view, 10 MHz, $n sample(s)" \
+        "sample\tseed\tpass\tfailed_checks\tmargin_so_V\tmargin_sel_V\tmargin_sense_V\thold_margin_ns"]
+    set hmin Inf
     set bad {}
     set least [dict create so Inf sel Inf sense Inf]
     for {set k 1} {$k <= $n} {incr k} {
         set seed [expr {[dict get $SCAN_SEED $corner] + $k}]
         lassign [::sp::scan::pattern $corner $view 10e6 [list $seed]] ok nfail rp margin
-        lappend rep [format "%d\t%d\t%s\t%d\t%.4g\t%.4g\t%.4g" $k $seed [expr {$ok ? "yes" : "NO"}] $nfail \
-            [dict get $margin so] [dict get $margin sel] [dict get $margin sense]]
+        set hm skipped
+        if {$form eq "long"} {
+            lassign [::sp::scan::hold_sweep $corner [::sp::sim::rundir [file join [::sp::scan::dir] hold_${corner}_mc$seed]] [list $seed] $::sp::scan::HOLD_MC_DELTAS] hm hrep
+            ::sp::scan::report hold_${view}_${corner}_mc$seed.tsv $hrep
+            if {$hm < $hmin} { set hmin $hm }
+        }
+        lappend rep [format "%d\t%d\t%s\t%d\t%.4g\t%.4g\t%.4g\t%s" $k $seed [expr {$ok ? "yes" : "NO"}] $nfail \
+            [dict get $margin so] [dict get $margin sel] [dict get $margin sense] [expr {$hm eq "skipped" ? "short form: not run" : $hm < 0 ? "none" : $hm}]]
         foreach kk {so sel sense} { if {[dict get $margin $kk] < [dict get $least $kk]} { dict set least $kk [dict get $margin $kk] } }
         if {!$ok} { lappend bad "sample $k (seed $seed): $nfail checks failed (see $rp)" }
     }
-    lappend rep "# smallest margins over the samples (V): [join [lmap kk {so sel sense} {format "%s %.4g" $kk [dict get $least $kk]}] {, }]"
+    lappend rep "# smallest margins over the samples (V): [join [lmap kk {so sel sense} {format "%s %.4g" $kk [dict get $least $kk]}] {, }]" \
+        "# smallest hold margin over the samples: [expr {$form ne "long" ? {not run (long form only)} : $hmin < 0 ? {none} : "$hmin ns"}] (clock skew per stage, receiver late; steps [join $::sp::scan::HOLD_MC_DELTAS { }] ns)"
+    if {$hmin < 0} { lappend bad "a sample's flip-flop chain fails with no skew (hold margin none)" }
     ::sp::scan::report pattern_mc_${view}_$corner.tsv $rep
     if {[llength $bad]} {
         return -code error "scan pattern test over mismatch FAILED at corner $corner: [join $bad {; }]"
