@@ -426,7 +426,23 @@ def main(meta_path, out):
                "no diode mismatch model, so the hv devices' Activ edge mismatch stands in for the p+ stripe's), and the "
                f"drawn strings' extracted anode-cathode coupling differs by {exs} (their wiring R by {exr}; backward "
                "against forward, a wiring asymmetry, not a junction area, already in the extracted view's hd2_hd3). "
-               "The sweep covers the backward string wider only.", ""]
+               "The sweep covers the backward string wider only."]
+        marg = []
+        for c in corners:
+            af = os.path.join(sd, f"harm_schematic_{c}", "asym_fail.csv")
+            if not os.path.exists(af):
+                marg.append(f"{c} {MISSING}")
+                continue
+            with open(af) as fh:
+                r = next(csv.DictReader(fh))
+            a = float(r["asym_fail_pct"])
+            if r["kind"] == "below":
+                marg.append(f"{c}: none, the row fails at 0 %")
+            elif r["kind"] == "above":
+                marg.append(f"{c}: more than {a - loc:.2f} % (the sweep passes to {a:g} %)")
+            else:
+                marg.append(f"{c}: {a - loc:.2f} % ({a:.2f} % less {loc:.2f} %)")
+        md += ["The budget's margin over the local tolerance's three sigma: " + "; ".join(marg) + ".", ""]
     else:
         md += [f"hd2_hd3 against string mismatch: {MISSING} (no asym.csv with the row's column, or no asym_silicon.csv).", ""]
     st = os.path.join(sd, "layout", "wire.tsv")
