@@ -238,6 +238,32 @@ Simulator settings: the kit's own models, unmodified (no copy of a kit file is l
 or written: `tests/kit_copies.test`); reltol = 3e-3 (results within 2 mV of 1e-3); every
 input edge written as 10 linear segments (next section).
 
+### Pattern test and hold over the kit's mismatch (`scan_mc`, issue 24)
+
+The pattern test above with the kit's device mismatch (`mos_<c>_mismatch`, `res_<r>_mismatch`,
+`cap_<c>_mismatch`; every transistor its own draw of threshold, mobility, W and L), one deck per
+sample (fixed seeds 7101.. / 7201.. / 7301.. at tt / ss / ff), and in the long form the hold sweep
+of `scan_hold` with the same seed (steps 0, 0.5, 0.75, 1.0, 1.5 ns). Two things the nominal decks
+did not need: each sample's operating point starts from the nominal corner's (`.nodeset` on every
+node; from ngspice's own start the latches' operating point with mismatch failed for most draws),
+and its largest time step is T/50 (at T/10 the sample of seed 7303 at ff stopped at 452 ns with
+"Timestep too small" in a flip-flop, the runaway of the next section; at T/50 and T/100 it runs).
+Long form, 10 samples per corner (`tclsh stackpad bench scan_mc tests/cases/stacks/s4x4.stack
+-corners tt|ss|ff -form long`, working tree of 341f694 with the T/50 step, 2026-12-18,
+`build/report/scan/pattern_mc_schematic_<c>.tsv`):
+
+| corner | samples passing every check | smallest margin SO / SEL / sense pad (V; tolerance 0.66 / 0.33 / 0.05) | smallest hold margin over the samples |
+|---|---|---|---|
+| tt 27 C | 10 of 10 | 0.66 / 0.33 / 0.0473 | 1.0 ns (every sample; nominal 1.0 ns) |
+| ss 125 C | 10 of 10 | 0.66 / 0.33 / 0.0487 | at least 1.5 ns (every sample passes the sweep's largest step; nominal 1.5 ns) |
+| ff -40 C | 10 of 10 | 0.66 / 0.33 / 0.0465 | 1.0 ns (every sample; nominal 1.0 ns) |
+
+SO and SEL sit on their rails in every sample (their margins are the whole tolerance); the sense
+pad is 2.5-3.5 mV from the divider value, as nominally: the mismatch moves none of them by more
+than 0.1 mV. No setup margin is swept (the samples run the 10 MHz pattern; the nominal long form
+runs 100 MHz). The short form in CI runs one sample per corner without the hold sweep
+(tests/scan_mc.test; a planted 1 mV sense tolerance on a copy fails it, naming the sample).
+
 ### "Timestep too small" at the clock edges: the cause (issue 21)
 
 Until issue 21 the transient decks of the register (pattern, hold) loaded a copy of the
