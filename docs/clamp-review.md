@@ -208,7 +208,7 @@ instance its own mismatch draw (`clamp/bench/mc.tcl`). Fixed seeds: stat 4242, m
 (Clopper-Pearson) beside it.
 
 Long form, 40 samples per kind (`STACKPAD_JOBS=3 tclsh stackpad bench clamp_mc
-tests/cases/stacks/s4x4.stack -corners tt|ss|ff -form long`, working tree after 94ca23e,
+tests/cases/stacks/s4x4.stack -corners tt|ss|ff -form long`, the code committed as 018a7e6, run just before that commit,
 2026-12-18), mean / sigma / min / max:
 
 | corner, kind | hbm_peak, DC pad +-2 kV (V) | on-time (us) | clamp current, 10 us ramp (uA) | 1 ms ramp (uA) | yield (95 % lower bound) |

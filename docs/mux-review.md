@@ -249,7 +249,7 @@ node; from ngspice's own start the latches' operating point with mismatch failed
 and its largest time step is T/50 (at T/10 the sample of seed 7303 at ff stopped at 452 ns with
 "Timestep too small" in a flip-flop, the runaway of the next section; at T/50 and T/100 it runs).
 Long form, 10 samples per corner (`tclsh stackpad bench scan_mc tests/cases/stacks/s4x4.stack
--corners tt|ss|ff -form long`, working tree of 341f694 with the T/50 step, 2026-12-18,
+-corners tt|ss|ff -form long` on 60e43e7, 2026-12-18,
 `build/report/scan/pattern_mc_schematic_<c>.tsv`):
 
 | corner | samples passing every check | smallest margin SO / SEL / sense pad (V; tolerance 0.66 / 0.33 / 0.05) | smallest hold margin over the samples |
