@@ -20,6 +20,13 @@ namespace eval ::sp::corners {
     variable mc {mos_tt_stat res_typ_stat cap_typ_stat dio_tt}
 }
 
+# The Monte Carlo kinds at a corner: the global statistics (tt only) and
+# the mismatch.
+proc ::sp::corners::mc_kinds {corner} {
+    get $corner
+    return [expr {$corner eq "tt" ? {stat mismatch} : {mismatch}}]
+}
+
 # SPICE lines loading the kit's Monte Carlo sections of kind (stat or
 # mismatch) at corner, as a list of lines.
 proc ::sp::corners::mc_sections {kind corner} {

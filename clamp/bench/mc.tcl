@@ -31,11 +31,8 @@ namespace eval ::sp::clamp {
     variable MC_N {short 8 long 40}
 }
 
-# The Monte Carlo kinds run at a corner.
-proc ::sp::clamp::mc_kinds {corner} {
-    ::sp::corners::get $corner
-    return [expr {$corner eq "tt" ? {stat mismatch} : {mismatch}}]
-}
+# The Monte Carlo kinds run at a corner (::sp::corners::mc_kinds).
+proc ::sp::clamp::mc_kinds {corner} { ::sp::corners::mc_kinds $corner }
 
 # The yield verdict of a Monte Carlo: samples is a list of dicts (kind seed
 # k and the figures), limits a dict figure -> {op value} (op <= or >=).

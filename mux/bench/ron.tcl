@@ -8,9 +8,12 @@
 #   short form: 0.05 V steps (67 points); long form: 0.01 V steps.
 # Also written: <build>/mux/ron_<view>_<corner>.csv (V, Ron) and the plot
 # <build>/report/mux/mux_ron_<view>.png of every corner simulated so far.
-# Monte Carlo (corner tt only): mos_tt_stat (process statistics, fixed seed 7),
-# 10 runs short / 100 long, worst point of each run ->
-# <build>/report/mux/mux_ron_mc_<view>.tsv (not a spec row: its corner is tt_stat).
+# Monte Carlo at every corner (issue 24; ::sp::corners::mc_kinds): at tt the
+# kit's global statistics (mos_tt_stat, seed 7) and its device mismatch, at
+# ss and ff the mismatch (mos_<c>_mismatch, seeds 17 / 27 / 37 at tt / ss /
+# ff), 10 runs short / 100 long per kind, at the corner's temperature, worst
+# point of each run -> <build>/report/mux/mux_ron_mc_<view>_<corner>.tsv, one
+# line per kind (no spec row: a report beside the row).
 
 proc ::sp::bench::mux_ron {d corner view form} {
     set c [::sp::corners::get $corner]
@@ -51,23 +54,41 @@ proc ::sp::bench::mux_ron {d corner view form} {
     }
     file mkdir [file join [::sp::build] report mux]
     ::sp::python post/mux_ron.py [file join [::sp::build] report mux mux_ron_$view.png] $view {*}$csvs
-    if {$corner eq "tt"} { ::sp::mux::ron_mc $view $form $step }
+    ::sp::mux::ron_mc $view $form $step $corner
     return $rows
 }
 
-proc ::sp::mux::ron_mc {view form step} {
+namespace eval ::sp::mux { variable RON_MC_SEED {stat_tt 7 mismatch_tt 17 mismatch_ss 27 mismatch_ff 37} }
+
+proc ::sp::mux::ron_mc {view form step corner} {
+    variable RON_MC_SEED
     set n [expr {$form eq "long" ? 100 : 10}]
-    set dir [::sp::sim::rundir [file join [dir] ron_mc_$view]]
+    set t [dict get [::sp::corners::get $corner] temp]
+    set lines [list "# mux_ron Monte Carlo at $corner ($t C), view $view, $n runs per kind, worst point over 0..3.3 V per run" \
+        "kind\tseed\truns\tmean_ohm\tsigma_ohm\tmax_ohm\tmean_plus_3sigma_ohm\tlimit_ohm"]
+    foreach kind [::sp::corners::mc_kinds $corner] {
+        set seed [dict get $RON_MC_SEED ${kind}_$corner]
+        lassign [ron_mc_run $view $n $step $corner $kind $seed] m s mx
+        lappend lines [format "%s\t%d\t%d\t%.2f\t%.2f\t%.2f\t%.2f\t50" $kind $seed $n $m $s $mx [expr {$m+3*$s}]]
+    }
+    report mux_ron_mc_${view}_$corner.tsv $lines
+}
+
+# One Monte Carlo deck of the on-resistance: {mean sigma max} of the runs'
+# worst points (ohm).
+proc ::sp::mux::ron_mc_run {view n step corner kind seed} {
+    set t [dict get [::sp::corners::get $corner] temp]
+    set dir [::sp::sim::rundir [file join [dir] ron_mc_${view}_${corner}_$kind]]
     set deck [join [list \
-        "* mux on-resistance Monte Carlo, mos_tt_stat, seed 7, $n runs, 27 C, view $view" \
-        ".lib cornerMOShv.lib mos_tt_stat" \
+        "* mux on-resistance Monte Carlo, $kind, seed $seed, $n runs, corner $corner, $t C, view $view" \
+        {*}[::sp::corners::mc_sections $kind $corner] \
         ".include [netlist $view]" \
         ".option gmin=1e-18" \
-        ".temp 27" \
+        ".temp $t" \
         "Vdd vdd 0 3.3" "Vsel sel 0 3.3" "Va a 0 0" "Vb b a 1m" \
         [::sp::ports::inst Xm sp_mux sp_mux {A a B b SEL sel VDD vdd VSS 0}] \
         ".control" \
-        "setseed 7" \
+        "setseed $seed" \
         "mc_source" \
         "let run=0" \
         "while run < $n" \
@@ -82,12 +103,9 @@ proc ::sp::mux::ron_mc {view form step} {
         ".endc" ".end"] \n]
     set r [::sp::sim::run $dir ron_mc $deck]
     set v [lmap k [lsort -dictionary [dict keys $r]] {dict get $r $k}]
-    if {[llength $v] != $n} { return -code error "mux_ron Monte Carlo: [llength $v] of $n runs reported (see $dir)" }
+    if {[llength $v] != $n} { return -code error "mux_ron Monte Carlo ($kind at $corner): [llength $v] of $n runs reported (see $dir)" }
     set m [expr {[::tcl::mathop::+ {*}$v] / double($n)}]
     set s [expr {sqrt([::tcl::mathop::+ {*}[lmap x $v {expr {($x-$m)**2}}]] / max(1,$n-1))}]
     set mx [::tcl::mathfunc::max {*}$v]
-    report mux_ron_mc_$view.tsv [list \
-        "# mux_ron Monte Carlo: mos_tt_stat, seed 7, $n runs, 27 C, view $view, worst point over 0..3.3 V per run" \
-        "runs\tmean_ohm\tsigma_ohm\tmax_ohm\tmean_plus_3sigma_ohm\tlimit_ohm" \
-        [format "%d\t%.2f\t%.2f\t%.2f\t%.2f\t50" $n $m $s $mx [expr {$m+3*$s}]]]
+    return [list $m $s $mx]
 }

@@ -84,9 +84,15 @@ was written into the same file as the figures and cut them (`RON 8.86357Note: ..
 Since issue 28 the figures go to a file of their own (`ron.rows`) and the note stays in
 `ron.err`, where the runner judges it.
 
-Monte Carlo (`mos_tt_stat`, process statistics, fixed seed 7, 27 C, worst point per run;
-`build/report/mux/mux_ron_mc_schematic.tsv`): short form 10 runs: mean 32.24 ohm,
-sigma 1.34 ohm, max 35.14 ohm; long form 100 runs: mean 32.27 ohm, sigma 1.19 ohm, max 35.52 ohm (mean + 3 sigma 35.8 ohm). Ron matters for matching only
+Monte Carlo (worst point per run; `build/report/mux/mux_ron_mc_schematic_<corner>.tsv`): before
+issue 24 the global statistics at tt only (`mos_tt_stat`, seed 7): short form 10 runs: mean 32.24
+ohm, sigma 1.34 ohm, max 35.14 ohm; long form 100 runs: mean 32.27 ohm, sigma 1.19 ohm, max 35.52
+ohm (mean + 3 sigma 35.8 ohm). Since issue 24 also the kit's device mismatch at every corner
+(`mos_<c>_mismatch`, seeds 17 / 27 / 37), short form, 10 runs each (`tclsh stackpad bench mux_ron
+tests/cases/stacks/s4x4.stack -corners "tt ss ff"`, working tree after b14bbf8): tt statistics
+31.98 / 0.86 / 33.33 ohm (mean / sigma / max), tt mismatch 32.12 / 0.30 / 32.52, ss mismatch 43.75 /
+0.50 / 44.58, ff mismatch 23.87 / 0.22 / 24.29 ohm; the worst run at ss stays 5.4 ohm under the
+limit. Ron matters for matching only
 in the sense that every slice must stay under the limit; it does not enter the Kelvin
 reading (next paragraph).
 
