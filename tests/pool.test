@@ -105,14 +105,15 @@ test pool-signoff-report-alone "signoff -run 0 (the pool's report step) without 
 
 # measure's jobs: per stack of the plan its 4 schematic benches, the layout
 # sign-off, the 4 row benches x 3 corners on the extracted view and the
-# report (18); the rest 33: the central block, the mux and scan layouts, 2
+# report (18); the rest 35: the central block, the mux and scan layouts, 2
 # mux and 1 scan pattern extracted bench, the clamp layout, its 3 benches x 2
 # views x 3 corners, its sign-off report, its Monte Carlo at 3 corners (issue
-# 24), the DC pad, the 2 mux schematic benches and the tile standby
+# 24), the DC pad and its leakage on 2 views (issue 50), the 2 mux schematic
+# benches and the tile standby
 test pool-flow-lists "measure's and the main job's lists: no shared run folder, every need earlier" -body {
     set nstack [expr {[llength [::sp::input::read_plan [file join $repo tile tile.plan]]] / 2}]
     list [::sp::pool::validate [::sp::measure_jobs short]] [::sp::pool::validate [::sp::all_jobs long]] \
         [expr {[llength [::sp::measure_jobs short]] - 18*$nstack}]
-} -result {{} {} 33}
+} -result {{} {} 35}
 
 cleanupTests

@@ -67,6 +67,23 @@ leak_27's 1 nA per pad; one stripe leaks 0.47 nA. The layout draws it as one str
 (docs/layout.md, "Protected DC pad cell"): Magic gives a diode the w and l of its bounding
 box, so a ring round the pad would extract as 51 x 51 um and fail LVS. Whether silicon has this corner leakage is for the tile to measure.
 
+**The pad's own leakage rows (issue 50; `dcpad_leak`, `clamp/bench/dcleak.tcl`).** leak_27 and
+leak_125 of block `dcpad`, pad = VDD = 3.3 V, at the corner's sections, schematic view
+(`clamp/dcpad.spice`) and extracted view (`dcpad.ext.spice` of `stackpad dcpad_layout`), the
+`leak` views above. At pad = VDD the n+/p-sub diode is reverse biased by 3.3 V and the p+/n-well
+diode sits at 0 V: the pad current is the n+ stripe's, **0.473 nA at 27 C and 2.55 nA at 125 C at
+tt, ss and ff on both views** (the kit's diode corners do not move these diodes; `tclsh stackpad
+bench dcpad_leak tests/cases/stacks/s4x4.stack -corners "tt ss ff" [-view extracted]`, working tree
+after 477c3d8), within 0.1 % of the lone `dantenna` stripe and the p+ stripes at 0 V
+(tests/dcpad_leak.test); the tub's 0.77 nA at 125 C flows from VDD, not the pad. No row of the
+pad depends on device matching (the diodes have no mismatch model and the clamp is not in this
+path), so there is no Monte Carlo of these rows; the pad's HBM rows over the clamp's mismatch are
+section 5's. As the shared Kelvin sense pad on the tile the pad also carries its 8 off mux slices:
+with their stack sides at 3.3 V they add nothing measurable, with 3.3 V across each (stack sides at
+0 V) the pad draws 0.65 / 0.51 / 1.31 nA at 27 C and 92.5 / 31.8 / 289.8 nA at 125 C at tt / ss /
+ff, over the rows' limits at ff (27 C) and at tt and ff (125 C): spec/open.tsv, part.dcpad.sense
+(the slices' off-leakage, docs/mux-review.md).
+
 ## 3. Hand sizing
 
 ### 3.1 HBM current
