@@ -40,6 +40,18 @@ test clamp-hbm-report "the HBM report holds both polarities, the on-time and the
         [string is double -strict [report_value $r hbm_peak_stack]]
 } -result {1 1 1}
 
+test clamp-hbm-dcpad-peak "issue 50: what the DC pad's +2 kV peak is: a turn-on overshoot well before the zap current's peak (under 1 ns, at under a quarter of the peak current), the pad lower at the current's peak; the pad at the current's peak within 1 % of the independent decks of issue 50 (6.29 / 6.87 / 5.94 V at tt / ss / ff); the report names the bench's rail buses" -body {
+    set r {}
+    foreach c {tt ss ff} want {6.29 6.87 5.94} {
+        set f [file join $env(STACKPAD_BUILD) clamp hbm_schematic_$c hbm_report.tsv]
+        set tv [report_value $f tvpk_dp]; set iv [report_value $f izatvpk_dp]; set ip [report_value $f izap_dp]
+        set ti [report_value $f tizpk_dp]; set va [report_value $f vatipk_dp]; set vp [report_value $f vpk_dp]
+        lappend r [expr {$tv < 1e-9 && $iv < 0.25*$ip && $tv < $ti && $va < $vp}] [expr {abs($va/$want - 1) < 0.01}]
+    }
+    set fh [open [file join $env(STACKPAD_BUILD) clamp hbm_schematic_tt hbm_report.tsv]]; set t [read $fh]; close $fh
+    lappend r [regexp {a bus of 0\.2 ohm in each rail between the pad and the clamp} $t]
+} -result {1 1 1 1 1 1 1}
+
 test clamp-tlp-iv "the TLP I-V rises monotonically to more than the HBM peak current" -body {
     set fh [open [file join $env(STACKPAD_BUILD) clamp tlp_schematic_tt tlp_iv.tsv]]
     set rows [lrange [split [string trim [read $fh]] \n] 2 end]; close $fh

@@ -85,6 +85,18 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
                 # clamp's (the strings' out of RET: icl) and the tubs'
                 lappend lines "let izap = abs(i(vhbm_$t))" "meas tran m_izap max izap" \
                     "echo RESULT izap_$t \$&m_izap >> hbm_$t.rows"
+            } else {
+                # issue 50 item 3: what the DC pad's peak is. The pad's peak
+                # and the zap current then, the zap current's peak and the pad
+                # then (each time: the first crossing of 99.99 % of the peak)
+                lappend lines "let izap = abs(i(vhbm_$t))" "meas tran m_izap max izap" \
+                    "let izh = m_izap*0.9999" "meas tran m_tizpk when izap=\$&izh cross=1" \
+                    "meas tran m_vatipk find v(pad_$t) at=\$&m_tizpk" \
+                    "let vph = m_vpk_$t*0.9999" "meas tran m_tvpk when v(pad_$t)=\$&vph cross=1" \
+                    "meas tran m_izatvpk find izap at=\$&m_tvpk" \
+                    "echo RESULT izap_$t \$&m_izap >> hbm_$t.rows" "echo RESULT tizpk_$t \$&m_tizpk >> hbm_$t.rows" \
+                    "echo RESULT vatipk_$t \$&m_vatipk >> hbm_$t.rows" "echo RESULT tvpk_$t \$&m_tvpk >> hbm_$t.rows" \
+                    "echo RESULT izatvpk_$t \$&m_izatvpk >> hbm_$t.rows"
             }
             dict for {dn vec} $tubs {
                 lappend lines "let itub = abs($vec)" "meas tran m_itub max itub" \
@@ -130,6 +142,14 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
             lappend rep [list ton_ratio_$t [expr {$ton/$tau_hbm}] - "$what: on-time / HBM decay (150 ns)"]
         }
     }
+    foreach t {dp dn} {
+        set what "dcpad [expr {$t eq {dp} ? {+2} : {-2}}] kV"
+        lappend rep [list tvpk_$t [dict get $r tvpk_$t] s "$what: time of the pad's peak (zap at t = 0; its first 99.99 %)"] \
+            [list izatvpk_$t [dict get $r izatvpk_$t] A "$what: zap current at the pad's peak"] \
+            [list izap_$t [dict get $r izap_$t] A "$what: peak zap current"] \
+            [list tizpk_$t [dict get $r tizpk_$t] s "$what: time of the zap current's peak"] \
+            [list vatipk_$t [dict get $r vatipk_$t] V "$what: pad voltage at the zap current's peak"]
+    }
     foreach t {sp sn} {
         set what "stack [expr {$t eq {sp} ? {+2} : {-2}}] kV (RET on VDD, SUB = VSS)"
         lappend rep [list izap_$t [dict get $r izap_$t] A "$what: peak zap current into the pad"]
@@ -143,7 +163,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         "RF pad with stack $sname, RET on VDD, through the clamp (reported, not a spec row)"]
     lappend rep [list max_step [join $steps ,] s "transient max step used per zap"]
     ::sp::clamp::report $dir/hbm_report.tsv \
-        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname" $rep
+        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname; the zap path has a bus of $::sp::clamp::RBUS ohm in each rail between the pad and the clamp (a wire estimate, clamp/bench/lib.tcl RBUS; not on view central)" $rep
     if {$form eq "long"} {
         ::sp::python post/clamp_plot.py hbm $dir/hbm_dp.txt $dir/hbm_dp.png \
             "2 kV HBM on the protected DC pad, corner $corner, $temp C[::sp::clamp::tag]"

@@ -84,6 +84,16 @@ with their stack sides at 3.3 V they add nothing measurable, with 3.3 V across e
 ff, over the rows' limits at ff (27 C) and at tt and ff (125 C): spec/open.tsv, part.dcpad.sense
 (the slices' off-leakage, docs/mux-review.md).
 
+**What the pad's HBM peak is (issue 50 item 3, partly).** `clamp_hbm` puts a bus of 0.2 ohm in
+each rail between the pad and the clamp (`RBUS`, a wire estimate until the tile is drawn; the
+report's title says so). The DC pad's +2 kV peak is a turn-on overshoot: 0.21 ns into the zap,
+when the zap current is 0.24 A and the trigger is still turning on; at the zap current's peak
+(1.30 A, about 5 ns) the pad sits lower, 6.30 / 6.87 / 5.94 V at tt / ss / ff (clamp_hbm's report,
+`tvpk_dp`, `izatvpk_dp`, `vatipk_dp`; within 1 % of the independent decks the issue quotes,
+tests/clamp_bench.test). The figure therefore rests on the source's first slope and the trigger's
+turn-on. The pad-to-VDD and VDD-to-VSS zap paths and the waveform in a datasheet are not built
+(spec/open.tsv, part.dcpad.hbm.says).
+
 ## 3. Hand sizing
 
 ### 3.1 HBM current
