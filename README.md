@@ -472,6 +472,15 @@ the same spec check, `git status` clean; its report is identical byte for byte t
 runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
+**After this session's work on issues 43, 44, 24 and 50 (2026-12-18).** `make test` from a clean clone
+with an empty home folder pinned to 2 cores (b14bbf8, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, the other six cores busy with a second run and benches of this session): **44 min 9 s**, 487
+passed, 0 failed, the brief check 0 problems, exit 0; on six cores (bcdff24, `taskset -c 2-7`, the
+2-core run beside it part of the time): **18 min 36 s**, 491 passed, 0 failed, the brief check 0
+problems, exit 0. The 72 min 40 s below was measured on e4836db
+with the other cores idle; the reason for the difference was not looked into (the test list grew in
+between), so the 2-core figure is not known to be stable: issue 52 remains the way to a margin.
+
 **After issues 42 and 43 (this is over the brief's 60 minutes on 2 cores).** `make test` from a clean
 clone with an empty home folder on all 8 cores (e4836db, 2026-12-17, `HOME=$(mktemp -d) CI=true bash
 .ci/run`): **19 min 12 s**, 457 passed, 0 failed, the brief check 0 problems, 128 min of CPU. Pinned to
