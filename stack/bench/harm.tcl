@@ -352,11 +352,9 @@ proc ::sp::stackb::string_balance {d} {
         extracted_c_pct none extracted_r_pct none]
     set w [file join [::sp::stackdir [dict get $d name]] layout wire.tsv]
     if {[file exists $w]} {
-        lassign [read_tsv_rows $w] hdr rows
         set q [dict create]
-        foreach r $rows {
-            lassign $r blk item quantity value
-            dict set q $item,$quantity $value
+        foreach {- r} [::sp::spec::read_tsv $w {block item quantity value unit}] {
+            dict set q [dict get $r item],[dict get $r quantity] [dict get $r value]
         }
         if {[dict exists $q F1,c_ak_mean] && [dict exists $q B1,c_ak_mean]} {
             dict set out extracted_c_pct [expr {100.0*([dict get $q B1,c_ak_mean]/[dict get $q F1,c_ak_mean] - 1.0)}]
@@ -366,12 +364,6 @@ proc ::sp::stackb::string_balance {d} {
         }
     }
     return $out
-}
-
-# The rows of a tab-separated file with a header: {header rows}.
-proc ::sp::stackb::read_tsv_rows {path} {
-    set lines [split [string trim [::sp::sim::readfile $path]] \n]
-    return [list [split [lindex $lines 0] \t] [lmap l [lrange $lines 1 end] {split $l \t}]]
 }
 
 # The drive levels (available power, dBm) of a form of the bench, on a
