@@ -34,25 +34,26 @@ Failure energy: physical basis (the kit gives none)
   RHO_C = 1.63 J/(cm^3 K) (Wunsch & Bell 1968; constant-property model).
   Short pulses: adiabatic (P_f ~ 1/t); pulses longer than the stripe and
   depth diffusion times: Wunsch-Bell region (P_f ~ t^-1/2) and then 2-D/3-D
-  spreading.  cao2019 section 3.1 (Figure 3.8) finds for pn-diodes a P_f
+  spreading.  The book "High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies",
+  section 3.1 (Figure 3.8), finds for pn-diodes a P_f
   slope of about -0.8 on a log-log scale in the ESD range (E_f ~ t^0.2),
   between the adiabatic and Wunsch-Bell slopes, and failure levels per area
   that do not depend on the voltage class; its figure gives per-area levels
   in arbitrary units only, so the absolute level here comes from the thermal
-  model and the slope is compared with cao2019 (report).
+  model and the slope is compared with that book's section 3.1 (report).
   E_f of the stack at a TLP width t_w: ns diodes of the conducting string
   each fail at P_f(t_w) (identical diodes share the string power), so the
   string fails at a string power ns*P_f(t_w): It2(t_w) is read off the
-  transistor-level TLP I-V at that width, E_f = Vt2*It2*t_w (cao2019
+  transistor-level TLP I-V at that width, E_f = Vt2*It2*t_w (that book,
   section 3.1's definition, strings only, force metal excluded as in the
   model), and E_f(t_w) = efa + ef0*(t_w/100 ns)^0.5 + pss*t_w is fitted to
   the TLP widths (non-negative least squares on the relative error).  The
-  three terms are Dwyer's three regions (cao2019 section 4.2 cites them):
+  three terms are Dwyer's three regions (that book's section 4.2 cites them):
   the adiabatic energy efa (short pulses, E_f flat), the Wunsch-Bell power
-  law (P_f ~ t^-1/2, cao2019 eq. 4.2 within the Wunsch-Bell region) and the
+  law (P_f ~ t^-1/2, that book's equation 4.2 within the Wunsch-Bell region) and the
   steady-state failure power pss (long pulses, P_f flat).  The 10 ns..1 us
   widths span all three, so one power law over them misses by up to 17 %
-  (4x4, tt); cao2019 4.2.1: "the fitting function of failure power does not
+  (4x4, tt); that book's section 4.2.1: "the fitting function of failure power does not
   have to follow the power law".
 """
 import math
@@ -528,7 +529,7 @@ def do_fit(d, out):
         efs = np.array([p[1] for p in pts])
         efa, ef0, mef, pss = ef_fit(tws, efs)
         ferr = np.abs(ef_law(tws, efa, ef0, mef, pss) / efs - 1) * 100
-        # one power law over the widths, for the comparison with cao2019 Figure 3.8
+        # one power law over the widths, for the comparison with Figure 3.8 of the book 'High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies'
         if len(pts) > 1:
             slope = float(np.polyfit(np.log(tws), np.log(efs), 1)[0]) - 1
         else:
@@ -537,7 +538,8 @@ def do_fit(d, out):
                    f"{D_HEAT*1e4:g} um, Si k {K_SI} W/cmK, rho*c {RHO_C} J/cm3K): E_f = {efa*1e6:.3f} uJ + "
                    f"{ef0*1e6:.3f} uJ * (t_w/100 ns)^{mef:.1f} + {pss:.2f} W * t_w; error max {ferr.max():.1f} % "
                    f"over the widths; P_f slope of one power law over them {slope:.2f} "
-                   f"(cao2019 Figure 3.8, pn-diodes: about -0.8)")
+                   f"(High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies, "
+                   f"section 3.1, Figure 3.8, pn-diodes: about -0.8)")
         for kv in (2, 4):
             kk = meta.get(f"kit{kv}kv_{corner}")
             if kk:

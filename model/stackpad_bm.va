@@ -18,15 +18,17 @@
 //               reverse breakdown (bvs, nbvs, rbd): above about bvs + 0.8 V the
 //               pad tub -> SUB -> RET tub path clamps the stack (kit
 //               dsub_2kv_mod bv = 10 V)
-//   failure     Wunsch-Bell energy limit (cao2019 section 4.2), the stack
+//   failure     Wunsch-Bell energy limit ("High-Voltage ESD Structures and
+//               ESD Protection Concepts in Smart Power Technologies",
+//               section 4.2), the stack
 //               as a black box: conduction flag when the pad current
 //               |I| > ion (turn-on t0 = when it first rises),
 //               tw = time conducting since t0, E = integral of
 //               V(SENSE,RET)*I(pad) over the conduction, Ef(tw) =
 //               efa + ef0*(tw/100 ns)^mef + pss*tw (Dwyer's three regions:
 //               adiabatic energy efa, the Wunsch-Bell power law, steady-state
-//               power pss; efa = pss = 0 is the plain power law of cao2019
-//               eq. 4.2); E >= Ef sets a latch that only ever
+//               power pss; efa = pss = 0 is the plain power law of that
+//               book's equation 4.2); E >= Ef sets a latch that only ever
 //               rises and switches an rfail (1 ohm) path SENSE-RET in.
 //               failmode=0 keeps the bookkeeping but never fails.
 // State lives on internal nodes (OpenVAF/ngspice do not keep hidden state
