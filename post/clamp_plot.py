@@ -1,7 +1,7 @@
 """Plots of the rail-clamp benches (issue 4).  Post-processing only.
 
 usage: clamp_plot.py hbm|ramp|tlp IN OUT.png TITLE
-  hbm   IN = ngspice wrdata of v(pad) v(vdd) v(g) v(x) i(clamp)
+  hbm   IN = ngspice wrdata of v(pad) v(vdd) i(clamp) i(zap) v(g) v(x)
   ramp  IN = ngspice wrdata of v(vdd) v(x) v(g) i(clamp) i(channel)
   tlp   IN = tlp_iv.tsv (v_tlp v_dut i_dut v_dut_max, '#' comment line)
 TITLE carries the corner and temperature (the bench writes it).
@@ -24,7 +24,7 @@ def wrdata(path, n):
 def main(kind, src, out, title):
     fig, ax = plt.subplots(figsize=(8, 5))
     if kind == "hbm":
-        t, (pad, vdd, g, x, i) = wrdata(src, 5)
+        t, (pad, vdd, i, izap, g, x) = wrdata(src, 6)
         t = t * 1e9
         ax.plot(t, pad, label="pad")
         ax.plot(t, vdd, label="VDD at clamp")
@@ -35,7 +35,8 @@ def main(kind, src, out, title):
         ax.set_ylabel("V")
         ax2 = ax.twinx()
         ax2.plot(t, i, "k:", label="clamp current")
-        ax2.set_ylabel("clamp current (A)")
+        ax2.plot(t, np.abs(izap), "m:", label="|zap current|")
+        ax2.set_ylabel("A")
         ax2.legend(loc="center right")
     elif kind == "ramp":
         t, (vdd, x, g, i, ich) = wrdata(src, 5)

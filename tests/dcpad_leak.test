@@ -56,7 +56,7 @@ test dcpad-leak-sense "beside the row: the sense pad with the tile's off mux sli
 test dcpad-leak-view "a view the pad has none of is refused with a message; the extracted view without a layout names the command that makes it" -body {
     lassign [run_sp bench dcpad_leak $s4 -corners tt -view central] rc1 o1
     lassign [run_sp bench dcpad_leak $s4 -corners tt -view extracted] rc2 o2
-    list $rc1 [regexp {view 'central' \(allowed: schematic, extracted\)} $o1] $rc2 [regexp {run 'stackpad dcpad_layout' first} $o2]
+    list $rc1 [regexp {view 'central' \(allowed: schematic, extracted\)} $o1] $rc2 [regexp {run 'tclsh stackpad dcpad_layout' first} $o2]
 } -result {1 1 1 1}
 
 cleanupTests

@@ -91,6 +91,101 @@ test measure-zap-path "the 4x4 zapped to VSS through the extracted clamp: peaks 
     set out
 } -result {{tt 1 1 1 1 1} {ss 1 1 1 1 1} {ff 1 1 1 1 1}}
 
+# The DC pad's datasheet (issue 50 item 4) from this run's results: every
+# row at every corner and view, each figure the report's, the least margin
+# the smallest of the line's (with the corners in both orders), the +2 kV
+# waveform of each view and corner plotted, the overshoot before the zap
+# current's peak; the committed datasheet within 1 % of today's figures
+# (short against long form); garbled or missing input fails, leaving what
+# was there.
+proc report_rows {block} {
+    set out [dict create]
+    foreach r [::sp::spec::read_report $::report] {
+        if {[dict get $r block] eq $block} { dict set out [list [dict get $r param] [dict get $r view] [dict get $r corner]] $r }
+    }
+    return $out
+}
+
+test measure-dcpad-datasheet "the DC pad's datasheet from this run: no part missing, every figure the report's, the least margin the smallest (corners in both orders), six waveforms, what the +2 kV peak is as the report's times say (on the schematic view an overshoot before the zap current's peak)" -body {
+    set r {}
+    foreach order {{tt ss ff} {ff ss tt}} {
+        lassign [run_sp dcpad_datasheet -corners $order -report $report] rc out
+        if {$rc} { puts $out }
+        set md [::sp::sim::readfile [file join $env(STACKPAD_BUILD) views dcpad dcpad.md]]
+        set rep [report_rows dcpad]
+        set ok 1
+        set least {}
+        foreach l [split $md \n] {
+            if {![regexp {^\| (hbm_peak|leak_27|leak_125) \| ([^|]*) \| [^|]* \| (schematic|extracted) \| (.*)$} $l -> row cond view rest]} continue
+            if {[string match "*Monte Carlo*" $cond]} continue
+            set f [lmap x [split [string trim $rest { |}] |] {string trim $x}]
+            foreach c $order cell [lrange $f 0 2] {
+                set m [dict get $rep [list $row $view $c]]
+                if {$cell ne "[dict get $m measured] [dict get $m unit]"} { set ok 0 }
+            }
+            set want [::tcl::mathfunc::min {*}[lmap c $order {dict get [dict get $rep [list $row $view $c]] margin}]]
+            lassign [lindex $f 3] lm
+            if {abs($lm - $want) > 1e-3*max(1e-9, abs($want))} { set ok 0 }
+            lappend least $row.$view
+        }
+        lappend r $rc [regexp -all {\*\*MISSING\*\*} $md] $ok [llength $least] \
+            [llength [glob -nocomplain [file join $env(STACKPAD_BUILD) views dcpad dcpad hbm_*.png]]]
+    }
+    # what the +2 kV peak is, as the datasheet says it, against the report's
+    # times: before half the zap current's peak time an overshoot (the pad
+    # at the current's peak lower), else at the current's peak; on the
+    # schematic view an overshoot at every corner (issue 50's independent
+    # decks)
+    foreach v {schematic extracted} {
+        foreach c {tt ss ff} {
+            set h [dict create]
+            foreach line [split [::sp::sim::readfile [file join $env(STACKPAD_BUILD) clamp hbm_${v}_$c hbm_report.tsv]] \n] {
+                lassign [split $line \t] k x
+                if {[string is double -strict $x]} { dict set h $k $x }
+            }
+            set over [expr {[dict get $h tvpk_dp] < 0.5*[dict get $h tizpk_dp]}]
+            set says [regexp -line "^\\| $v \\| $c \\|(\[^|\]*\\|){6} [expr {$over ? {a turn-on overshoot} : {at the zap current's peak}}] \\|" $md]
+            lappend r [expr {$says && (!$over || [dict get $h vpk_dp] > [dict get $h vatipk_dp]) && ($v ne "schematic" || $over)}]
+        }
+    }
+    set r
+} -result {0 0 1 6 6 0 0 1 6 6 1 1 1 1 1 1}
+
+test measure-dcpad-datasheet-committed "the committed docs/datasheet/dcpad.md: each row figure within 1 % of this run's (the long form's against the short's), no part missing" -body {
+    set md [::sp::sim::readfile [file join $repo docs datasheet dcpad.md]]
+    set bad {}
+    set n 0
+    set pad [report_rows dcpad]
+    set mc [report_rows dcpad_mc]
+    foreach l [split $md \n] {
+        if {![regexp {^\| (hbm_peak|leak_27|leak_125) \| ([^|]*) \| [^|]* \| (schematic|extracted) \| (.*)$} $l -> row cond view rest]} continue
+        set src [expr {[string match "*Monte Carlo*" $cond] ? $mc : $pad}]
+        foreach c {tt ss ff} cell [lrange [lmap x [split [string trim $rest { |}] |] {string trim $x}] 0 2] {
+            set m [dict get [dict get $src [list $row $view $c]] measured]
+            lassign $cell x
+            incr n
+            if {![string is double -strict $x] || abs($x - $m) > 0.01*abs($m)} { lappend bad "$row $view $c: $cell against $m" }
+        }
+    }
+    list $n $bad [regexp -all {\*\*MISSING\*\*} $md]
+} -result {21 {} 0}
+
+test measure-dcpad-datasheet-garbled "a garbled waveform fails the datasheet, naming the file, and leaves the datasheet there was" -body {
+    set b [file join $env(STACKPAD_BUILD) ds_garbled]
+    file delete -force $b
+    foreach sub {clamp dcpad} { file mkdir $b; file copy [file join $env(STACKPAD_BUILD) $sub] [file join $b $sub] }
+    set w [file join $b clamp hbm_extracted_ff hbm_dp.txt]
+    set fh [open $w w]; puts $fh "0 1 2\n1 2 3"; close $fh
+    set out [file join $b views dcpad dcpad.md]
+    file mkdir [file dirname $out]
+    set fh [open $out w]; puts -nonewline $fh "the datasheet there was"; close $fh
+    set env(STACKPAD_BUILD) $b
+    lassign [run_sp dcpad_datasheet -report $report] rc msg
+    set env(STACKPAD_BUILD) [file dirname $b]
+    list $rc [regexp {hbm_extracted_ff/hbm_dp.txt: expected 8 or 12 columns} $msg] [::sp::sim::readfile $out] \
+        [file exists [file join $b views dcpad dcpad.md.new]] [file exists [file join $b views dcpad dcpad.new]]
+} -result {1 1 {the datasheet there was} 0 0}
+
 proc open_variant {name edit} {
     set fh [open [file join $::repo spec open.tsv]]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
     set lines [{*}$edit $lines]

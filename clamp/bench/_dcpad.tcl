@@ -223,3 +223,64 @@ proc ::sp::dplay::run {fault drc} {
 proc ::sp::cmd_dcpad_layout {argv} {
     ::sp::layout::command dcpad_layout nshort ::sp::dplay::run dcpad "DRC, netgen LVS, kit LVS or guard ring" $argv
 }
+
+# ---------------------------------------------------------------- datasheet
+# tclsh stackpad dcpad_datasheet [-corners "tt ss ff"] [-report FILE] [-commit 0|1]
+#   The protected DC pad's datasheet (issue 50 item 4; post/dcpad_datasheet.py)
+#   from this build folder's results: the spec report (blocks dcpad and
+#   dcpad_mc, as 'measure' or 'make' wrote it; default build/report/spec.tsv), clamp_hbm's reports and the
+#   +2 kV waveform of each view and corner (build/clamp/hbm_<view>_<c>/),
+#   dcpad_leak's (build/clamp/dcleak_<view>_<c>/), the clamp Monte Carlo's
+#   (build/clamp/mc_schematic_<c>/) and the cell's layout sign-off
+#   (build/dcpad/layout/signoff.txt, dcpad.png).  Into build/views/dcpad/
+#   (dcpad.md, dcpad/*.png); -commit 1: docs/datasheet/, refused unless every
+#   input exists for every view and corner tt ss ff (nothing written then).
+proc ::sp::dplay::datasheet_inputs {corners report} {
+    set b [::sp::build]
+    set in [list spec_report $report \
+        signoff [file join $b dcpad layout signoff.txt] \
+        layout_png [file join $b dcpad layout dcpad.png]]
+    foreach c $corners {
+        foreach v {schematic extracted} {
+            lappend in hbm_${v}_$c [file join $b clamp hbm_${v}_$c hbm_report.tsv] \
+                wave_${v}_$c [file join $b clamp hbm_${v}_$c hbm_dp.txt] \
+                leak_${v}_$c [file join $b clamp dcleak_${v}_$c leak_report.tsv]
+        }
+        lappend in mc_$c [file join $b clamp mc_schematic_$c mc_report.tsv] \
+            mcy_$c [file join $b clamp mc_schematic_$c mc_yield.tsv]
+    }
+    return $in
+}
+
+proc ::sp::cmd_dcpad_datasheet {argv} {
+    set o [opts $argv [list corners {tt ss ff} commit 0 report [file join [::sp::build] report spec.tsv]]]
+    if {[llength [dict get $o args]]} {
+        return -code error -errorcode {STACKPAD INPUT} "usage: stackpad dcpad_datasheet \[-corners C\] \[-report FILE\] \[-commit 0|1\] (given: [dict get $o args])"
+    }
+    set corners [dict get $o corners]
+    foreach c $corners { ::sp::corners::get $c }
+    set commit [::sp::flag $o commit]
+    if {$commit && [lsort $corners] ne {ff ss tt}} {
+        return -code error -errorcode {STACKPAD INPUT} "dcpad_datasheet -commit 1: the committed datasheet needs\
+ every corner tt ss ff (given: -corners \"$corners\"): nothing written"
+    }
+    set in [::sp::dplay::datasheet_inputs $corners [file normalize [dict get $o report]]]
+    set miss [lmap {k p} $in {expr {[file exists $p] ? [continue] : $p}}]
+    if {$commit && [llength $miss]} {
+        return -code error -errorcode {STACKPAD INPUT} "dcpad_datasheet -commit 1: missing input(s) [join $miss {, }]\
+ (run 'make' or the benches that write them first): nothing written"
+    }
+    set dir [expr {$commit ? [::sp::views::dsdir] : [file join [::sp::build] views dcpad]}]
+    set meta [list [list key value] [list corners [join $corners ,]] \
+        [list spec_table [file join [::sp::root] spec spec.tsv]] \
+        [list netlist [file join [::sp::root] clamp dcpad.spice]] \
+        [list rbus $::sp::clamp::RBUS] [list build [::sp::build]]]
+    foreach {k p} $in { lappend meta [list $k $p] }
+    foreach c $corners { lappend meta [list temp_$c [dict get [::sp::corners::get $c] temp]] }
+    set mdir [file join [::sp::build] views dcpad]
+    file mkdir $mdir
+    set mf [file join $mdir datasheet_meta.tsv]
+    ::sp::sim::write_atomic $mf [join [lmap r $meta {join $r \t}] \n]\n
+    ::sp::python post/dcpad_datasheet.py $mf [file join $dir dcpad.md]
+    puts "datasheet: [file join $dir dcpad.md]"
+}

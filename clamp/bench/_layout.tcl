@@ -421,6 +421,12 @@ proc ::sp::cmd_clamp_signoff {argv} {
         && [catch {::sp::cmd_layout [list $s4]; ::sp::cmd_pex [list $s4]} msg]} {
         lappend fails "4x4 extracted view for clamp_hbm: $msg"
     }
+    # and the DC pad through its own extracted view (issue 50)
+    if {$run && "clamp_hbm" in [dict get $o benches]
+        && ![file exists [file join [::sp::build] dcpad layout dcpad.ext.spice]]
+        && [catch {::sp::cmd_dcpad_layout {}} msg]} {
+        lappend fails "DC pad extracted view for clamp_hbm: $msg"
+    }
     set rows {}
     foreach b [dict get $o benches] {
         foreach view [expr {$run ? {schematic extracted} : {}}] {

@@ -27,17 +27,11 @@
 
 proc ::sp::bench::dcpad_leak {d corner view form} {
     set c [::sp::corners::get $corner]
-    switch -- $view {
-        schematic { set net [file join [::sp::root] clamp dcpad.spice]; set extra {} }
-        extracted {
-            set net [file join [::sp::build] dcpad layout dcpad.ext.spice]
-            if {![file exists $net]} {
-                return -code error "dcpad_leak: no extracted view $net (run 'stackpad dcpad_layout' first)"
-            }
-            set extra [list ".lib [::sp::root]/models/stackpad.lib leak"]
-        }
-        default { return -code error -errorcode {STACKPAD INPUT} "dcpad_leak: view '$view' (allowed: schematic, extracted)" }
+    if {$view ni {schematic extracted}} {
+        return -code error -errorcode {STACKPAD INPUT} "dcpad_leak: view '$view' (allowed: schematic, extracted)"
     }
+    set net [::sp::clamp::dcpad_netlist $view]
+    set extra [expr {$view eq "schematic" ? {} : [list ".lib [::sp::root]/models/stackpad.lib leak"]}]
     set n [::sp::scan::stages]
     set dir [::sp::sim::rundir [::sp::clamp::dir dcleak $view $corner]]
     set l [list "* protected DC pad leakage at pad = VDD = 3.3 V, corner $corner, view $view" \

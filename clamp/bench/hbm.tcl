@@ -17,13 +17,17 @@
 # checked).
 # One deck per zap (hbm_dp, hbm_dn, hbm_sp, hbm_sn).
 # short form: 1.2 us, 0.5 ns max step.  long form: 3 us, 0.1 ns max step, plus
-# a PNG of the positive dcpad zap.  A deck whose step collapses is rerun with
+# a PNG of the positive dcpad zap.  Both forms write that zap's waveform
+# (hbm_dp.txt: pad, VDD at the clamp, clamp current, zap current; the long
+# form adds the clamp's gate and RC node).  A deck whose step collapses is rerun with
 # a smaller max step (the report names the step used).
 
-# view extracted: the clamp's extracted view (clamp/bench/_layout.tcl) and
-# the RF pad's stack in its extracted view (::sp::layout::pex; issue 31 item
-# 3: the 4x4 zapped to VSS with RET on VDD through the extracted clamp, the
-# current of every tub beside the clamp's).  The buses between them stay
+# view extracted: the clamp's extracted view (clamp/bench/_layout.tcl), the
+# DC pad's (<build>/dcpad/layout/dcpad.ext.spice of 'stackpad dcpad_layout',
+# issue 50; on view central too) and the RF pad's stack in its extracted
+# view (::sp::layout::pex; issue 31 item 3: the 4x4 zapped to VSS with RET
+# on VDD through the extracted clamp, the current of every tub beside the
+# clamp's).  The buses between them stay
 # the bench's RBUS each way (the central block's drawn path outside the
 # stack's string measures 0.27 ohm in all, docs/layout.md).
 # view central: the central block's extracted view (::sp::cllay::
@@ -48,7 +52,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         ".lib [::sp::root]/models/padcell.lib esd" \
         ".lib [::sp::root]/models/stackpad.lib esd" \
         {*}[lsort -unique [list ".include [::sp::clamp::netlist $view esd]" ".include [::sp::stack_netlist $d $view]"]] \
-        ".include [::sp::root]/clamp/dcpad.spice" \
+        ".include [::sp::clamp::dcpad_netlist $view]" \
         ".temp $temp" \
         "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
         "* where a faulted rail runs into the drain-junction avalanche" \
@@ -103,8 +107,12 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
                     "echo RESULT itub_${t}_$dn \$&m_itub >> hbm_$t.rows"
             }
             if {$pol > 0} { lappend lines [::sp::clamp::ton_meas $t $gate] }
-            if {$form eq "long" && $t eq "dp"} {
-                lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) v(xcl_dp.g) v(xcl_dp.x) i(vic_dp)"
+            # the DC pad's +2 kV waveform (both forms; the DC pad's
+            # datasheet plots it with both peaks): pad, VDD at the clamp,
+            # clamp current, zap current; the long form adds the clamp's
+            # gate and RC node
+            if {$t eq "dp"} {
+                lappend lines "wrdata $dir/hbm_dp.txt v(pad_dp) v(vdd_dp) i(vic_dp) i(vhbm_dp)[expr {$form eq "long" ? " v(xcl_dp.g) v(xcl_dp.x)" : ""}]"
             }
             lappend lines ".endc" ".end"
             if {![catch {::sp::sim::run $dir hbm_$t [join $lines \n]\n} rt]} break
@@ -163,7 +171,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         "RF pad with stack $sname, RET on VDD, through the clamp (reported, not a spec row)"]
     lappend rep [list max_step [join $steps ,] s "transient max step used per zap"]
     ::sp::clamp::report $dir/hbm_report.tsv \
-        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname; the zap path has a bus of $::sp::clamp::RBUS ohm in each rail between the pad and the clamp (a wire estimate, clamp/bench/lib.tcl RBUS; not on view central)" $rep
+        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname, form $form; the zap path has a bus of $::sp::clamp::RBUS ohm in each rail between the pad and the clamp (a wire estimate, clamp/bench/lib.tcl RBUS; not on view central)" $rep
     if {$form eq "long"} {
         ::sp::python post/clamp_plot.py hbm $dir/hbm_dp.txt $dir/hbm_dp.png \
             "2 kV HBM on the protected DC pad, corner $corner, $temp C[::sp::clamp::tag]"

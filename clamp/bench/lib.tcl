@@ -114,6 +114,28 @@ proc ::sp::clamp::netlist {view {section {}}} {
     return $path
 }
 
+# The protected DC pad's netlist for a view: schematic clamp/dcpad.spice;
+# extracted and central <build>/dcpad/layout/dcpad.ext.spice (Magic R+C of
+# 'stackpad dcpad_layout', subckt 'dcpad PAD VDD VSS' on stackpad.lib's
+# spd_pn / spd_nw and padcell.lib's spd_dvss: the bench loads their
+# section).  Error when the extracted view is not there.
+proc ::sp::clamp::dcpad_netlist {view} {
+    switch -- $view {
+        schematic { return [file join [::sp::root] clamp dcpad.spice] }
+        extracted - central {
+            set p [file join [::sp::build] dcpad layout dcpad.ext.spice]
+            if {![file exists $p]} {
+                return -code error -errorcode {STACKPAD INPUT} \
+                    "DC pad: view '$view' needs its extracted view $p (run 'tclsh stackpad dcpad_layout' first)"
+            }
+            return $p
+        }
+        default {
+            return -code error -errorcode {STACKPAD INPUT} "DC pad: unknown view '$view' (allowed: schematic, extracted, central)"
+        }
+    }
+}
+
 # The deck lines that include the clamp netlist of view: on view central
 # also the stack diode's model section (models/stackpad.lib) the bench runs
 # the block's 4x4 with.

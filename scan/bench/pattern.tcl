@@ -244,50 +244,76 @@ proc ::sp::scan::pattern {corner view fclk {mc {}}} {
 }
 
 # The pattern test over the kit's device mismatch (issue 24 item 2): at the
-# corner, SCAN_MC samples (short form 1, long form 10), each a deck of its
-# own with the corner's mismatch sections and seed SCAN_SEED(corner) + k
-# (mc_source after setseed), schematic view, 10 MHz, and, in the long form,
-# the flip-flop hold sweep of scan_hold with the same seed over
-# HOLD_MC_DELTAS (::sp::scan::hold_sweep).  Every
-# sample must pass every check and hold at zero skew; the report
+# corner, SCAN_MC samples (short form 1, long form 10), each with the
+# corner's mismatch sections and seed SCAN_SEED(corner) + k (mc_source
+# after setseed), schematic view: the pattern test at 10 MHz, and the
+# flip-flop chain's hold and setup sweeps (::sp::scan::chain_sweep, hold at
+# 100 ns period, setup at 100 MHz) with the same seed over MC_DELTAS of the
+# form.  Every sample must pass every check of the pattern and its chain
+# must deliver the pattern at zero skew in both sweeps; the report
 # (report/scan/pattern_mc_<view>_<corner>.tsv) gives each sample's verdict,
-# its smallest margin per kind of check and its hold margin, and the
-# smallest over the samples.  No spec row; no setup sweep (the pattern runs
-# at 10 MHz here; 100 MHz is the nominal long form's).
+# its smallest margin per kind of check, its hold and setup margins, and
+# the least of each over the samples (::sp::scan::mc_least).  No spec row.
 namespace eval ::sp::scan {
     variable SCAN_MC {short 1 long 10}
-    # the hold sweep's steps over mismatch (long form only: about 12 s per
-    # deck), around the nominal corners' 1.0 ns margin
-    variable HOLD_MC_DELTAS {0 0.5 0.75 1.0 1.5}
+    # the sweeps' steps over mismatch (ns), around the nominal corners'
+    # margins (hold 1.0 / 1.5 / 1.0 ns, setup 8 / 7.5 / 8.5 ns at tt / ss /
+    # ff): the short form checks zero skew and one step below the nominal
+    # margins
+    variable MC_DELTAS {
+        short {hold {0 1.0} setup {0 7}}
+        long  {hold {0 0.5 0.75 1.0 1.5} setup {0 5 6 7 7.5 8 8.5}}
+    }
     variable SCAN_SEED {tt 7100 ss 7200 ff 7300}
 }
+
+# The least of each margin over the samples: records is a list of dicts
+# with keys so sel sense (V) hold setup (ns, -1 = none); returns a dict
+# with the smallest of each ({} for no record).
+proc ::sp::scan::mc_least {records} {
+    set least {}
+    foreach r $records {
+        foreach k {so sel sense hold setup} {
+            set v [dict get $r $k]
+            if {![dict exists $least $k] || $v < [dict get $least $k]} { dict set least $k $v }
+        }
+    }
+    return $least
+}
+
 proc ::sp::bench::scan_mc {d corner view form} {
-    variable ::sp::scan::SCAN_MC; variable ::sp::scan::SCAN_SEED
+    variable ::sp::scan::SCAN_MC; variable ::sp::scan::SCAN_SEED; variable ::sp::scan::MC_DELTAS
     if {$view ne "schematic"} { return -code error "scan_mc: schematic view only (the kit's mismatch on extracted devices is the same draw)" }
-    set n [dict get $SCAN_MC [::sp::stackb::form $form]]
+    set f [::sp::stackb::form $form]
+    set n [dict get $SCAN_MC $f]
+    set steps [dict get $MC_DELTAS $f]
     set c [::sp::corners::get $corner]
-    set rep [list "# scan pattern test and flip-flop hold sweep over the kit's mismatch: corner $corner ([dict get $c mos]_mismatch, [dict get $c temp] C), view $view, 10 MHz, $n sample(s)" \
-        "sample\tseed\tpass\tfailed_checks\tmargin_so_V\tmargin_sel_V\tmargin_sense_V\thold_margin_ns"]
-    set hmin Inf
+    set rep [list "# scan pattern test, flip-flop hold and setup sweeps over the kit's mismatch: corner $corner ([dict get $c mos]_mismatch, [dict get $c temp] C), view $view, pattern at 10 MHz, hold at 100 ns period (steps [dict get $steps hold] ns), setup at 100 MHz (steps [dict get $steps setup] ns), $n sample(s)" \
+        "sample\tseed\tpass\tfailed_checks\tmargin_so_V\tmargin_sel_V\tmargin_sense_V\thold_margin_ns\tsetup_margin_ns"]
     set bad {}
-    set least [dict create so Inf sel Inf sense Inf]
+    set records {}
     for {set k 1} {$k <= $n} {incr k} {
         set seed [expr {[dict get $SCAN_SEED $corner] + $k}]
         lassign [::sp::scan::pattern $corner $view 10e6 [list $seed]] ok nfail rp margin
-        set hm skipped
-        if {$form eq "long"} {
-            lassign [::sp::scan::hold_sweep $corner [::sp::sim::rundir [file join [::sp::scan::dir] hold_${corner}_mc$seed]] [list $seed] $::sp::scan::HOLD_MC_DELTAS] hm hrep
-            ::sp::scan::report hold_${view}_${corner}_mc$seed.tsv $hrep
-            if {$hm < $hmin} { set hmin $hm }
+        set r $margin
+        foreach kind {hold setup} {
+            lassign [::sp::scan::chain_sweep $kind $corner [::sp::sim::rundir [file join [::sp::scan::dir] ${kind}_${corner}_mc$seed]] [list $seed] [dict get $steps $kind]] m krep
+            ::sp::scan::report ${kind}_${view}_${corner}_mc$seed.tsv $krep
+            dict set r $kind $m
+            if {$m < 0} { lappend bad "sample $k (seed $seed): the flip-flop chain fails the $kind sweep at zero skew ($kind margin none, see [file join [::sp::build] report scan ${kind}_${view}_${corner}_mc$seed.tsv])" }
         }
-        lappend rep [format "%d\t%d\t%s\t%d\t%.4g\t%.4g\t%.4g\t%s" $k $seed [expr {$ok ? "yes" : "NO"}] $nfail \
-            [dict get $margin so] [dict get $margin sel] [dict get $margin sense] [expr {$hm eq "skipped" ? "short form: not run" : $hm < 0 ? "none" : $hm}]]
-        foreach kk {so sel sense} { if {[dict get $margin $kk] < [dict get $least $kk]} { dict set least $kk [dict get $margin $kk] } }
+        lappend records $r
+        lappend rep [format "%d\t%d\t%s\t%d\t%.4g\t%.4g\t%.4g\t%s\t%s" $k $seed [expr {$ok ? "yes" : "NO"}] $nfail \
+            [dict get $r so] [dict get $r sel] [dict get $r sense] \
+            {*}[lmap kind {hold setup} {expr {[dict get $r $kind] < 0 ? "none" : [dict get $r $kind]}}]]
         if {!$ok} { lappend bad "sample $k (seed $seed): $nfail checks failed (see $rp)" }
     }
-    lappend rep "# smallest margins over the samples (V): [join [lmap kk {so sel sense} {format "%s %.4g" $kk [dict get $least $kk]}] {, }]" \
-        "# smallest hold margin over the samples: [expr {$form ne "long" ? {not run (long form only)} : $hmin < 0 ? {none} : "$hmin ns"}] (clock skew per stage, receiver late; steps [join $::sp::scan::HOLD_MC_DELTAS { }] ns)"
-    if {$hmin < 0} { lappend bad "a sample's flip-flop chain fails with no skew (hold margin none)" }
+    set least [::sp::scan::mc_least $records]
+    lappend rep "# smallest margins over the samples (V): [join [lmap kk {so sel sense} {format "%s %.4g" $kk [dict get $least $kk]}] {, }]"
+    foreach kind {hold setup} {
+        set m [dict get $least $kind]
+        lappend rep "# smallest $kind margin over the samples: [expr {$m < 0 ? {none} : "$m ns"}] (clock skew per stage, receiver [expr {$kind eq {hold} ? {late} : {early}}]; steps [dict get $steps $kind] ns[expr {$m == [lindex [dict get $steps $kind] end] ? {; every sample passes the largest step} : {}}])"
+    }
     ::sp::scan::report pattern_mc_${view}_$corner.tsv $rep
     if {[llength $bad]} {
         return -code error "scan pattern test over mismatch FAILED at corner $corner: [join $bad {; }]"

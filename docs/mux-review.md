@@ -208,6 +208,14 @@ p 1.2/0.4; NAND2 n 0.6 p 1.2.
   (with the first, equal-sized buffer it was below 0.3 ns at ff). The clock edges inside
   a bit differ by wire RC only (picoseconds across the 361 um register). The layout brings CLK in from the scan-out end, so on silicon the skew has the
   safe sign.
+- **Setup.** The same chain at 100 MHz (10 ns period, 0.2 ns edges: the pattern test's
+  fastest clock), the receiving flip-flop clocked early by delta per stage, so each stage
+  has T - delta for clock-to-Q plus setup (`scan_setup`, delta swept 0..9.5 ns): **setup
+  margin 8 ns at tt 27 C, 7.5 ns at ss 125 C, 8.5 ns at ff -40 C** (steps of 0.5 ns above
+  6 ns; clock-to-Q plus setup about 2, 2.5 and 1.5 ns), from `tclsh stackpad bench
+  scan_setup tests/cases/stacks/s4x4.stack -corners tt|ss|ff` on the working tree of
+  issue 24 over 4698ce4, 2026-12-18, `build/report/scan/setup_schematic_<c>.tsv`. The
+  same runs' hold sweep (`scan_hold`) gave the margins above again.
 - **Latch with clear.** `sp_lat`: transmission gate (UPD), NAND2 with RSTB, weak feedback;
   RSTB = 0 forces SEL = 0 whatever UPD does.
 
