@@ -691,10 +691,19 @@ proc ::sp::layout::command {cmd faults run what checks argv} {
 # missing, or whose count is not a number (DRC not run), is a failure
 # naming the line and the file.  For a sign-off that reads the verdicts its
 # layout job kept (clamp_signoff -run 0) before it says "DRC clean".
-proc ::sp::layout::signoff_txt_fails {f} {
+proc ::sp::layout::signoff_txt_fails {f {need {}}} {
     if {![file exists $f]} { return [list "no $f: the layout sign-off did not run"] }
     set t [::sp::sim::readfile $f]
     set out {}
+    # further checks of the block whose line must read 'pass ...' (the
+    # clamp's pex: its R+C extraction, issue 21 item 6)
+    foreach k $need {
+        if {![regexp -line "^$k\t(\[^\t\]*)" $t -> v]} {
+            lappend out "$k not run: no '$k' line in $f"
+        } elseif {![string match pass* $v]} {
+            lappend out "$k: $v ($f)"
+        }
+    }
     foreach {k what} {magic_drc {Magic DRC} klayout_drc_full {KLayout DRC (full deck)} lvs {netgen LVS} kit_lvs {kit LVS}} {
         if {![regexp -line "^$k\t(\[^\t\]*)" $t -> v]} {
             lappend out "$what not run: no '$k' line in $f"

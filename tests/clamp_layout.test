@@ -24,6 +24,11 @@
 #     -> netgen cannot see it (one substrate node), the kit's LVS fails on
 #     the ring's tie device and the stack's SUB; bighalf (MB drawn at half
 #     its width in the block) -> both LVS runs name MB and its width.
+#   * the R+C extraction (issue 21 item 6): the clean run's pex line passes
+#     and its extracted view carries the resistors; planted
+#     (tests/faults/clamp_no_extresist.tcl on a copy) a netlist without
+#     extresist's resistors fails the pex line and writes no extracted view;
+#     a signoff.txt without a pex line fails clamp_signoff's reading of it.
 # About 6 min on 2 cores.  The benches at three corners on the extracted
 # view are 'tclsh stackpad clamp_signoff' (long: ~15 min, not in CI).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -64,6 +69,37 @@ test clamp-layout-extracted-leak "extracted clamp view: clamp_leak at tt passes 
     if {$rc2} { puts $out2 }
     list $rc $rc2 [regexp {clamp\s+extracted\s+tt\s+27\s+clamp_leak} $out]
 } -result {0 0 1}
+
+# issue 21 item 6: the clamp's extracted view has parasitic R and C, or
+# there is none and the sign-off fails
+test clamp-layout-pex "clamp: the R+C extraction passes (pex line), the extracted view carries resistors" -body {
+    set t [cl_report ok]
+    list [regexp -line {^pex\tpass \(parasitic R and C\)$} $t] \
+        [expr {[regexp -line {^extracted_view\t\S+clamp.ext.spice \(parasitic R and C: (\d+) resistors, \d+ capacitors\)$} $t -> nr] && $nr > 100}] \
+        [::sp::layout::signoff_txt_fails [file join $base ok clamp layout signoff.txt] {pex}] \
+        [apply {{f} {
+            # the same signoff.txt without its pex line: the check says it did not run
+            set t [::sp::sim::readfile $f]
+            regsub -line {^pex\t.*\n} $t {} t
+            set g [file join [file dirname $f] signoff_nopex.txt]
+            ::sp::sim::write_atomic $g $t
+            lsearch -all -inline -glob [::sp::layout::signoff_txt_fails $g {pex}] "pex not run*"
+        }} [file join $base ok clamp layout signoff.txt]]
+} -result [list 1 1 {} [list "pex not run: no 'pex' line in [file join $base ok clamp layout signoff_nopex.txt]"]]
+
+test clamp-layout-fault-no-extresist "planted (tests/faults/clamp_no_extresist.tcl on a copy): the R+C netlist written without extresist's resistors -> the pex line fails, no extracted view is written, the command and clamp_signoff's reading of signoff.txt name it" -body {
+    set dir [file join $base no_extresist]
+    set root [copy_tree [file join $dir tree]]
+    puts [plant $root clamp_no_extresist.tcl]
+    lassign [run_copy $root [file join $dir build] clamp_layout -drc 0] rc out
+    set f [file join $dir build clamp layout signoff.txt]
+    set t [::sp::sim::readfile $f]
+    set fails [::sp::layout::signoff_txt_fails $f {pex}]
+    list $rc [regexp {clamp layout sign-off failed \(DRC, netgen LVS, kit LVS or the R\+C extraction\)} $out] \
+        [regexp -line {^pex\tFAIL: resistance extraction wrote no resistor into \S+clamp.pex.spice} $t] \
+        [regexp -line {^extracted_view\tnone$} $t] [file exists [file join $dir build clamp layout clamp.ext.spice]] \
+        [regexp -line {^lvs\tmatch} $t] [llength [lsearch -all -glob $fails "pex: FAIL: resistance extraction wrote no resistor*"]]
+} -result {1 1 1 1 0 1 1}
 
 test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> both LVS runs name MB, command fails" -body {
     lassign [cl_in bigfet clamp_layout -fault bigfet -drc 0] rc out

@@ -11,7 +11,9 @@
 #        rules + antenna, ::sp::layout::drc_klayout) and Magic's deck; LVS:
 #        netgen with the kit setup against clamp/clamp.spice, comp.out judged
 #        by ::sp::layout::judge_comp (final result, property errors, pins).
-#        Report <dir>/signoff.txt; exit 1 on any DRC error or LVS failure.
+#        Report <dir>/signoff.txt; exit 1 on any DRC error or LVS failure,
+#        and when the resistance extraction fails or writes no resistor (no
+#        C-only fallback: the pex line, issue 21 item 6).
 #   tclsh stackpad clamp_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
 #        clamp_layout, then the clamp benches (clamp_leak, clamp_ftrig,
 #        clamp_tlp, clamp_hbm) on both views; figures against the schematic
@@ -60,27 +62,34 @@ proc ::sp::cllay::gen {tg gfault {rskip {}}} {
         "::clamp::main [list [dict get $tg dir]] [list $gfault]" $rskip]
 }
 
-# LVS netlist (no parasitics) and the simulation view with R and C.
-# extresist (R) is tried; if Magic fails on it the view has C only (said in
-# the header and the report).
+# LVS netlist (no parasitics) and the simulation view with R and C:
+# {ok what nr nc}; ok 0 (what: why) when the resistance extraction fails.
 proc ::sp::cllay::extract {tg} {
     set dir [dict get $tg dir]
     ::sp::layout::magic $dir extract [join [list "load clamp" "select top cell" \
         "extract do capacitance" "extract do coupling" "extract all" \
-        "ext2spice lvs" "ext2spice -o [file join $dir clamp.lvs.spice]" \
-        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice -o [file join $dir clamp.rc.spice]"] \n]
-    set what "parasitic C"
-    set src [file join $dir clamp.rc.spice]
-    if {![catch {::sp::layout::magic $dir extres [join [list "load clamp" "select top cell" \
+        "ext2spice lvs" "ext2spice -o [file join $dir clamp.lvs.spice]"] \n]
+    # the simulation view with parasitic R and C (extresist): no fallback to
+    # the C-only netlist (issue 21 item 6): when the resistance extraction
+    # fails or writes no resistor, no extracted view is written and the
+    # sign-off fails (pex line of signoff.txt)
+    set src [file join $dir clamp.pex.spice]
+    file delete -force $src [file join $dir clamp.ext.spice]
+    if {[catch {::sp::layout::magic $dir extres [join [list "load clamp" "select top cell" \
             "extract do capacitance" "extract do coupling" "extract do resistance" "extract all" \
             "ext2sim labels on" "ext2sim" "extresist tolerance 10" "extresist all" \
             "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
-            "ext2spice -o [file join $dir clamp.pex.spice]"] \n]}] \
-        && [file exists [file join $dir clamp.pex.spice]]} {
-        set what "parasitic R and C"
-        set src [file join $dir clamp.pex.spice]
+            "ext2spice -o $src"] \n]} msg]} {
+        return [list 0 "resistance extraction failed: $msg" 0 0]
     }
+    if {![file exists $src]} {
+        return [list 0 "resistance extraction wrote no $src (see [file join $dir extres.log])" 0 0]
+    }
+    set what "parasitic R and C"
     set fh [open $src r]; set t [read $fh]; close $fh
+    if {![regexp -line {^R} $t]} {
+        return [list 0 "resistance extraction wrote no resistor into $src (extresist did not run; see [file join $dir extres.log])" 0 0]
+    }
     set t [fix_bodies [fix_wells $t]]
     lassign [fix_substrate $t [substrate_net [file join $dir clamp.ext]]] t ndrop cdrop
     no_negative_c $t $src
@@ -92,7 +101,7 @@ proc ::sp::cllay::extract {tg} {
         append hdr "* dropped: $ndrop capacitors of the substrate net to the substrate (sum [format %.4g [expr {$cdrop*1e15}]] fF; ::sp::cllay::fix_substrate)\n"
     }
     ::sp::sim::write_atomic [file join $dir clamp.ext.spice] "$hdr$t"
-    return [list $what $nr $nc]
+    return [list 1 $what $nr $nc]
 }
 
 # extresist splits the rhigh cells' well/substrate terminal into a node
@@ -355,7 +364,7 @@ proc ::sp::cllay::run {fault drc} {
     set rh [draw $tg $fault]
     set info {}
     source [file join $dir clamp.layout.tcl]
-    lassign [extract $tg] what nr nc
+    lassign [extract $tg] pok what nr nc
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
     lassign [lvs_all $tg] lv kit pt
@@ -363,17 +372,18 @@ proc ::sp::cllay::run {fault drc} {
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
-        "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" \
+        [expr {$pok ? "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" : "extracted_view\tnone"}] \
+        "pex\t[expr {$pok ? {pass (parasitic R and C)} : "FAIL: $what"}]" \
         [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $pok}]
     return [list $ok $L]
 }
 
 proc ::sp::cmd_clamp_layout {argv} {
-    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS or kit LVS" $argv
+    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS, kit LVS or the R+C extraction" $argv
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -411,7 +421,7 @@ proc ::sp::cmd_clamp_signoff {argv} {
     # clamp layout job wrote it): both DRC decks 0, netgen and the kit's
     # LVS match; a deck not run (-drc 0) or a line missing is a failure
     if {!$lfail} {
-        lappend fails {*}[::sp::layout::signoff_txt_fails [file join [dict get [::sp::cllay::target] dir] signoff.txt]]
+        lappend fails {*}[::sp::layout::signoff_txt_fails [file join [dict get [::sp::cllay::target] dir] signoff.txt] {pex}]
     }
     set d [::sp::input::read_stack $s4]
     # clamp_hbm's extracted view zaps the RF pad through the 4x4's extracted

@@ -213,9 +213,9 @@ p 1.2/0.4; NAND2 n 0.6 p 1.2.
   has T - delta for clock-to-Q plus setup (`scan_setup`, delta swept 0..9.5 ns): **setup
   margin 8 ns at tt 27 C, 7.5 ns at ss 125 C, 8.5 ns at ff -40 C** (steps of 0.5 ns above
   6 ns; clock-to-Q plus setup about 2, 2.5 and 1.5 ns), from `tclsh stackpad bench
-  scan_setup tests/cases/stacks/s4x4.stack -corners tt|ss|ff` on the working tree of
-  issue 24 over 4698ce4, 2026-12-18, `build/report/scan/setup_schematic_<c>.tsv`. The
-  same runs' hold sweep (`scan_hold`) gave the margins above again.
+  scan_setup tests/cases/stacks/s4x4.stack -corners tt|ss|ff` on b15021e, 2026-12-18,
+  `build/report/scan/setup_schematic_<c>.tsv`. The hold sweep of the same decks (working
+  tree before that commit) gave the hold margins above again.
 - **Latch with clear.** `sp_lat`: transmission gate (UPD), NAND2 with RSTB, weak feedback;
   RSTB = 0 forces SEL = 0 whatever UPD does.
 
@@ -252,31 +252,38 @@ Simulator settings: the kit's own models, unmodified (no copy of a kit file is l
 or written: `tests/kit_copies.test`); reltol = 3e-3 (results within 2 mV of 1e-3); every
 input edge written as 10 linear segments (next section).
 
-### Pattern test and hold over the kit's mismatch (`scan_mc`, issue 24)
+### Pattern test, hold and setup over the kit's mismatch (`scan_mc`, issue 24)
 
 The pattern test above with the kit's device mismatch (`mos_<c>_mismatch`, `res_<r>_mismatch`,
 `cap_<c>_mismatch`; every transistor its own draw of threshold, mobility, W and L), one deck per
-sample (fixed seeds 7101.. / 7201.. / 7301.. at tt / ss / ff), and in the long form the hold sweep
-of `scan_hold` with the same seed (steps 0, 0.5, 0.75, 1.0, 1.5 ns). Two things the nominal decks
-did not need: each sample's operating point starts from the nominal corner's (`.nodeset` on every
-node; from ngspice's own start the latches' operating point with mismatch failed for most draws),
-and its largest time step is T/50 (at T/10 the sample of seed 7303 at ff stopped at 452 ns with
-"Timestep too small" in a flip-flop, the runaway of the next section; at T/50 and T/100 it runs).
-Long form, 10 samples per corner (`tclsh stackpad bench scan_mc tests/cases/stacks/s4x4.stack
--corners tt|ss|ff -form long` on 60e43e7, 2026-12-18,
+sample (fixed seeds 7101.. / 7201.. / 7301.. at tt / ss / ff), and the flip-flop chain's hold and
+setup sweeps (`scan_hold`, `scan_setup`; `::sp::scan::chain_sweep`) with the same seed. Two things
+the nominal decks did not need: each sample's pattern deck starts from the nominal corner's
+operating point (`.nodeset` on every node; from ngspice's own start the latches' operating point
+with mismatch failed for most draws), and its largest time step is T/50 (at T/10 the sample of
+seed 7303 at ff stopped at 452 ns with "Timestep too small" in a flip-flop, the runaway of the next
+section; at T/50 and T/100 it runs). The gate: every check of every sample passes, and each
+sample's chain delivers its pattern at zero skew in both sweeps; the least margins over the
+samples are reported (`::sp::scan::mc_least`).
+
+Long form, 10 samples per corner, hold steps 0, 0.5, 0.75, 1.0, 1.5 ns, setup steps 0, 5, 6, 7,
+7.5, 8, 8.5 ns (`tclsh stackpad bench scan_mc tests/cases/stacks/s4x4.stack -corners tt|ss|ff
+-form long`, the code of b15021e, 2026-12-18, about 33 min per corner on one core,
 `build/report/scan/pattern_mc_schematic_<c>.tsv`):
 
-| corner | samples passing every check | smallest margin SO / SEL / sense pad (V; tolerance 0.66 / 0.33 / 0.05) | smallest hold margin over the samples |
-|---|---|---|---|
-| tt 27 C | 10 of 10 | 0.66 / 0.33 / 0.0473 | 1.0 ns (every sample; nominal 1.0 ns) |
-| ss 125 C | 10 of 10 | 0.66 / 0.33 / 0.0487 | at least 1.5 ns (every sample passes the sweep's largest step; nominal 1.5 ns) |
-| ff -40 C | 10 of 10 | 0.66 / 0.33 / 0.0465 | 1.0 ns (every sample; nominal 1.0 ns) |
+| corner | samples passing every check | smallest margin SO / SEL / sense pad (V; tolerance 0.66 / 0.33 / 0.05) | smallest hold margin | smallest setup margin at 100 MHz |
+|---|---|---|---|---|
+| tt 27 C | 10 of 10 | 0.66 / 0.33 / 0.0473 | 1.0 ns (every sample; nominal 1.0 ns) | 8 ns (every sample; nominal 8 ns) |
+| ss 125 C | 10 of 10 | 0.66 / 0.33 / 0.0487 | at least 1.5 ns (every sample passes the sweep's largest step; nominal 1.5 ns) | 7.5 ns (every sample; nominal 7.5 ns) |
+| ff -40 C | 10 of 10 | 0.66 / 0.33 / 0.0465 | 1.0 ns (every sample; nominal 1.0 ns) | at least 8.5 ns (every sample passes the sweep's largest step; nominal 8.5 ns) |
 
 SO and SEL sit on their rails in every sample (their margins are the whole tolerance); the sense
 pad is 2.5-3.5 mV from the divider value, as nominally: the mismatch moves none of them by more
-than 0.1 mV. No setup margin is swept (the samples run the 10 MHz pattern; the nominal long form
-runs 100 MHz). The short form in CI runs one sample per corner without the hold sweep
-(tests/scan_mc.test; a planted 1 mV sense tolerance on a copy fails it, naming the sample).
+than 0.1 mV, and no sample's hold or setup margin leaves the nominal step. The short form in CI
+runs one sample per corner with hold steps 0 and 1.0 ns and setup steps 0 and 7 ns
+(tests/scan_mc.test); planted on a copy, a 1 mV sense tolerance (tests/faults/scan_sense_tight.tcl),
+the hold chain's receivers 1.5 ns late (scan_hold_late.tcl) and a 2.0 ns setup period
+(scan_setup_fast.tcl) each fail the gate with its own message, naming the sample.
 
 ### "Timestep too small" at the clock edges: the cause (issue 21)
 
