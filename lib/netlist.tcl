@@ -10,9 +10,10 @@
 #
 # Pins:  PAD SENSE RET SUB
 #   SENSE is the Kelvin sense node: the stack's top node, tapped by its own
-#   metal.  PAD reaches it through the force metal, modelled here as the
-#   routing resistance rforce (a wire, not a device; in view=extracted it is
-#   replaced by the extracted metal).
+#   metal.  PAD reaches it through the force metal, a TopMetal1 strap drawn
+#   as the kit's metal resistor res_topmetal1 (sp_rtm1 in the simulation
+#   view, models/stackpad.lib section metal; in view=extracted the extracted
+#   metal replaces it).
 
 namespace eval ::sp::netlist {
     # force-path metal from the pad to the stack top, about 33 mOhm: drawn
@@ -83,7 +84,17 @@ proc ::sp::netlist::stack {d {form sim}} {
  C = $cw fF from the pad end to RET (ideal elements; not a signed-off netlist)"
     }
     lappend out ".subckt $name PAD SENSE RET SUB"
-    lappend out "Rforce PAD SENSE $RFORCE"
+    # the force metal: in the simulation view the drawn TopMetal1 resistor
+    # (sp_rtm1, models/stackpad.lib section metal: the kit's res_topmetal1
+    # with its drawn w and l, issue 21 item 5); in the LVS form the plain
+    # resistor Magic extracts from it (the kit's LVS reads it as
+    # res_topmetal1 w l, ::sp::layout::kit_netlist)
+    variable FORCE_W
+    if {$form eq "lvs"} {
+        lappend out "Rforce PAD SENSE $RFORCE"
+    } else {
+        lappend out "XRforce PAD SENSE sp_rtm1 w=[format %.2f $FORCE_W] l=[force_l]"
+    }
     for {set p 1} {$p <= $np} {incr p} {
         # forward string SENSE -> RET
         set a [wire_end out $wire wf$p]
@@ -118,4 +129,106 @@ proc ::sp::netlist::wire_end {linesv wire node} {
         return $node
     }
     return SENSE
+}
+
+# ---------------------------------------------------------------- lint
+# Ideal-element lint of a signed-off netlist (issue 21 item 5): every
+# element of every subckt in the files is an instance (X) of a device the
+# layout draws and extracts (DEVICES: the kit's devices as Magic extracts
+# them and the project's views of drawn devices, models/stackpad.lib and
+# models/padcell.lib) or of a subckt defined in the files (or named in
+# externals: cell -> pin count, a signed-off block linted on its own); no
+# R, C, L, V, I, D, M ... element, no continuation line, no text outside a
+# subckt, plain numbers for the parameters.  allowed: the device names this
+# block may use; top {NAME PINS}: the block's subckt and its pins in order.
+# Returns the number of device instances; an error names the file, the line
+# and the rule.
+namespace eval ::sp::netlist {
+    # device -> {pins parameters}
+    variable DEVICES {
+        sg13_hv_nmos {4 {w l ng}}
+        sg13_hv_pmos {4 {w l ng}}
+        rhigh        {3 {w l}}
+        rppd         {3 {w l}}
+        cap_cmim     {2 {w l}}
+        dantenna     {2 {w l}}
+        spd_pnw      {3 {nf w l wnw lnw anw pnw xd}}
+        spd_dvdd     {3 {nf w l wnw lnw anw pnw}}
+        spd_dvss     {2 {nf w l}}
+        sp_rtm1      {2 {w l}}
+    }
+}
+
+proc ::sp::netlist::lint {files allowed top {externals {}}} {
+    variable DEVICES
+    set bad [list -code error -errorcode {STACKPAD INPUT}]
+    foreach dev $allowed {
+        if {![dict exists $DEVICES $dev]} { return {*}$bad "netlist lint: device '$dev' is not in the lint's table" }
+    }
+    # pass 1: the subckts and their pins
+    set subs [dict create]
+    set lines {}
+    foreach file $files {
+        if {![file readable $file]} { return {*}$bad "$file: cannot read file" }
+        set n 0
+        foreach line [split [::sp::sim::readfile $file] \n] {
+            incr n
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            set w [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $w 0]] eq ".subckt"} {
+                if {[dict exists $subs [lindex $w 1]]} { return {*}$bad "$file: line $n: subckt '[lindex $w 1]' defined twice" }
+                dict set subs [lindex $w 1] [lrange $w 2 end]
+            }
+            lappend lines [list $file $n $line $w]
+        }
+    }
+    lassign $top tname tpins
+    if {![dict exists $subs $tname]} {
+        return {*}$bad "[join $files {, }]: no '.subckt $tname' (expected: the block's subckt with pins $tpins)"
+    }
+    if {[dict get $subs $tname] ne $tpins} {
+        return {*}$bad "[join $files {, }]: subckt pins '[dict get $subs $tname]' of $tname (expected: $tpins)"
+    }
+    # pass 2: every element
+    set ndev 0
+    set insub ""
+    foreach l $lines {
+        lassign $l file n line w
+        set where "$file: line $n"
+        set key [string tolower [lindex $w 0]]
+        if {[string index $line 0] eq "+"} { return {*}$bad "$where: continuation lines are not allowed (one device per line)" }
+        if {$key eq ".subckt"} { set insub [lindex $w 1]; continue }
+        if {$key eq ".ends"} { set insub ""; continue }
+        if {$key eq ".end"} continue
+        if {$insub eq ""} { return {*}$bad "$where: '$line' outside a subckt" }
+        if {![string match x* $key]} {
+            return {*}$bad "$where: element '[lindex $w 0]' is not a kit subcircuit instance (ideal elements are not allowed in a signed-off block)"
+        }
+        set params {}
+        set nodes {}
+        foreach t [lrange $w 1 end] {
+            if {[string first = $t] >= 0} { lappend params $t } else { lappend nodes $t }
+        }
+        set cell [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        if {[dict exists $subs $cell] || [dict exists $externals $cell]} {
+            set np [expr {[dict exists $subs $cell] ? [llength [dict get $subs $cell]] : [dict get $externals $cell]}]
+            if {[llength $nodes] != $np} { return {*}$bad "$where: $cell has [llength $nodes] pins (expected $np)" }
+            if {[llength $params]} { return {*}$bad "$where: parameters '[join $params { }]' on subckt $cell (a block's cells take none)" }
+            continue
+        }
+        if {$cell ni $allowed} {
+            return {*}$bad "$where: device '$cell' is not one Magic extracts for this block (allowed: [join $allowed {, }])"
+        }
+        lassign [dict get $DEVICES $cell] np pallowed
+        if {[llength $nodes] != $np} { return {*}$bad "$where: $cell has [llength $nodes] pins (expected $np)" }
+        foreach p $params {
+            lassign [split $p =] k v
+            if {$k ni $pallowed} { return {*}$bad "$where: parameter '$k' of $cell (allowed: [join $pallowed {, }])" }
+            if {![regexp {^[0-9]+(\.[0-9]+)?u?$} $v]} { return {*}$bad "$where: value '$v' of $k is not a plain number (um with 'u')" }
+        }
+        incr ndev
+    }
+    return $ndev
 }

@@ -42,6 +42,10 @@
 *                            extracted 16x16's operating point fell back to a
 *                            transient op in one element order (issue 43).
 *
+*   .lib stackpad.lib metal  sp_rtm1, the force metal (a TopMetal1 strap drawn
+*                            as the kit's res_topmetal1); every section above
+*                            includes it.
+*
 * Every section needs the kit's  .lib cornerDIO.lib dio_tt  (or another dio_*
 * section) loaded by the bench.  Pins: A anode (p+), C cathode (n-well), SUB.
 * Parameters (um, um^2): nf fingers, w finger width, l finger length,
@@ -134,6 +138,7 @@
 .endl rf_ddnw_hot
 
 .lib esd_junctions
+.lib stackpad.lib metal
 * the junctions of sections esd, rf and dc
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
@@ -152,6 +157,7 @@ D_sub SUB C dsub_2kv_mod area={anw} pj={pnw}
 .endl esd_junctions
 
 .lib esd_junctions_ddnw
+.lib stackpad.lib metal
 * the junctions of section rf_ddnw: diodevdd_mod as in esd_junctions, the
 * tub as ddnwpsub (diodes.lib; pins NWell bn; ab = w x l, pb = 2 (w + l))
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
@@ -167,6 +173,7 @@ X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 .endl esd_junctions_ddnw
 
 .lib esd_junctions_hot
+.lib stackpad.lib metal
 * the junctions of esd_junctions with the hot bound's C_hot on every tub
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
@@ -183,6 +190,7 @@ C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .endl esd_junctions_hot
 
 .lib esd_junctions_ddnw_hot
+.lib stackpad.lib metal
 * the junctions of esd_junctions_ddnw with the hot bound's C_hot on every tub
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 D_pn  A   C diodevdd_mod area={nf*w*l}
@@ -199,6 +207,7 @@ C_hot C SUB {spd_hot_a*anw + spd_hot_p*pnw + spd_hot_k}
 .endl esd_junctions_ddnw_hot
 
 .lib leak
+.lib stackpad.lib metal
 .subckt spd_pnw A C SUB nf=8 w=23.12 l=1.26 wnw=20 lnw=26 anw=520 pnw=92 xd=0
 X_pn  A C   dpantenna w={w*1e-6} l={l*1e-6} m={nf}
 X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
@@ -222,3 +231,15 @@ X_sub C SUB ddnwpsub  w={wnw*1e-6} l={lnw*1e-6} xd={xd*1e-6}
 * its leak_27 0.03 % from 10 kOhm (docs/layout.md).
 .param spd_rmin=1e5
 .endl leak
+
+.lib metal
+* sp_rtm1 -- the stack's force metal (lib/netlist.tcl): a TopMetal1 strap
+* drawn as the kit's metal resistor res_topmetal1 (its LVS device: w and l in
+* um, lib/kitlvs.tcl), which the kit gives no simulation model.  R = 18 mOhm
+* per square (the kit's TopMetal1 sheet resistance in its extraction table,
+* lib/netlist.tcl RSQ_TM1; tests/input.test holds the two equal) x l / w.
+* Included by every section that defines spd_pnw.
+.subckt sp_rtm1 PLUS MINUS w=4 l=7.335
+R1 PLUS MINUS {0.018*l/w}
+.ends sp_rtm1
+.endl metal

@@ -128,6 +128,7 @@ test measure-dcpad-datasheet "the DC pad's datasheet from this run: no part miss
             if {abs($lm - $want) > 1e-3*max(1e-9, abs($want))} { set ok 0 }
             lappend least $row.$view
         }
+        # (one MISSING: the header's legend of the mark)
         lappend r $rc [regexp -all {\*\*MISSING\*\*} $md] $ok [llength $least] \
             [llength [glob -nocomplain [file join $env(STACKPAD_BUILD) views dcpad dcpad hbm_*.png]]]
     }
@@ -149,7 +150,7 @@ test measure-dcpad-datasheet "the DC pad's datasheet from this run: no part miss
         }
     }
     set r
-} -result {0 0 1 6 6 0 0 1 6 6 1 1 1 1 1 1}
+} -result {0 1 1 6 6 0 1 1 6 6 1 1 1 1 1 1}
 
 test measure-dcpad-datasheet-committed "the committed docs/datasheet/dcpad.md: each row figure within 1 % of this run's (the long form's against the short's), no part missing" -body {
     set md [::sp::sim::readfile [file join $repo docs datasheet dcpad.md]]
@@ -168,7 +169,7 @@ test measure-dcpad-datasheet-committed "the committed docs/datasheet/dcpad.md: e
         }
     }
     list $n $bad [regexp -all {\*\*MISSING\*\*} $md]
-} -result {21 {} 0}
+} -result {21 {} 1}
 
 test measure-dcpad-datasheet-garbled "a garbled waveform fails the datasheet, naming the file, and leaves the datasheet there was" -body {
     set b [file join $env(STACKPAD_BUILD) ds_garbled]

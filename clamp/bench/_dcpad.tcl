@@ -179,6 +179,8 @@ proc ::sp::dplay::run {fault drc} {
     if {$fault ni [concat {""} $FAULTS]} {
         return -code error -errorcode {STACKPAD INPUT} "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
     }
+    # the LVS reference is a signed-off netlist: no ideal element
+    ::sp::clamp::dcpad_netlist schematic
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]

@@ -358,6 +358,8 @@ proc ::sp::cllay::drc {tg drc} {
 }
 
 proc ::sp::cllay::run {fault drc} {
+    # the LVS reference is a signed-off netlist: no ideal element
+    ::sp::clamp::lint [file join [::sp::root] clamp clamp.spice]
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]
@@ -508,6 +510,18 @@ namespace eval ::sp::cllay {
     variable CUTL {cont {6 0} via1 {19 0} via2 {29 0} via3 {49 0} via4 {66 0} tv1 {125 0} tv2 {133 0}}
 }
 
+# No ideal element in the central block (issue 21 item 5): its own netlist
+# layout/central.spice holds its two cells and nothing else, and each cell
+# is linted on its own (the stack's simulation view by ::sp::stack_netlist,
+# the clamp by ::sp::clamp::lint).  stg: the stack's layout target.
+proc ::sp::cllay::lint {stg} {
+    set root [::sp::root]
+    ::sp::stack_netlist [dict get $stg d] schematic
+    ::sp::clamp::lint [file join $root clamp clamp.spice]
+    ::sp::netlist::lint [list [file join $root layout central.spice]] {} {central {PAD SENSE VDD VSS}} \
+        [list [dict get $stg d name] 4 clamp 2]
+}
+
 proc ::sp::cllay::central {drc {fault {}}} {
     variable CFAULTS; variable CRINGS
     if {$fault ni [concat {""} $CFAULTS]} {
@@ -517,6 +531,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     set root [::sp::root]
     set s4 [file join $root tests cases stacks s4x4.stack]
     set stg [::sp::layout::target $s4]
+    lint $stg
     ::sp::layout::draw $stg ""
     set sinfo [::sp::layout::info_of $stg]
     set ctg [target]

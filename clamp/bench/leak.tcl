@@ -23,7 +23,7 @@ proc ::sp::bench::clamp_leak {d corner view form} {
         [::sp::clamp::kit_lines $corner] \
         ".lib [::sp::root]/models/padcell.lib leak" \
         [::sp::clamp::include $view leak] \
-        ".include [::sp::root]/clamp/dcpad.spice" \
+        ".include [::sp::clamp::dcpad_netlist schematic]" \
         ".option gmin=1e-18" \
         "Vdd vdd 0 3.3" \
         [::sp::ports::inst Xcl clamp clamp {VDD vdd VSS 0}] \

@@ -121,7 +121,11 @@ proc ::sp::clamp::netlist {view {section {}}} {
 # section).  Error when the extracted view is not there.
 proc ::sp::clamp::dcpad_netlist {view} {
     switch -- $view {
-        schematic { return [file join [::sp::root] clamp dcpad.spice] }
+        schematic {
+            set p [file join [::sp::root] clamp dcpad.spice]
+            ::sp::netlist::lint [list $p] {spd_dvdd spd_dvss} {dcpad {PAD VDD VSS}}
+            return $p
+        }
         extracted - central {
             set p [file join [::sp::build] dcpad layout dcpad.ext.spice]
             if {![file exists $p]} {
@@ -282,69 +286,9 @@ proc ::sp::clamp::fmt_s {x} { return [format %.4g $x] }
 # LVS-friendliness of a hand-written clamp netlist: every element is a kit
 # device as Magic extracts it (ihp-sg13g2-extract.tech 'device' lines), with
 # its pin count and only the parameters Magic writes; no ideal element, no
-# expression.  Returns the number of devices; raises an error naming the
-# file, line and problem otherwise.
-namespace eval ::sp::clamp {
-    # device -> {pins allowed-params}
-    variable KIT {
-        sg13_hv_nmos {4 {w l ng}}
-        sg13_hv_pmos {4 {w l ng}}
-        rhigh        {3 {w l}}
-        rppd         {3 {w l}}
-        cap_cmim     {2 {w l}}
-        dantenna     {2 {w l}}
-    }
-}
-
+# expression (::sp::netlist::lint, the lint of every signed-off netlist).
+# Returns the number of devices; raises an error naming the file, line and
+# problem otherwise.
 proc ::sp::clamp::lint {file {pins {VDD VSS}}} {
-    variable KIT
-    if {![file readable $file]} { return -code error -errorcode {STACKPAD INPUT} "$file: cannot read file" }
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set n 0; set ndev 0; set insub 0; set seen 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set bad [list -code error -errorcode {STACKPAD INPUT}]
-        if {[string index $line 0] eq "+"} { return {*}$bad "$file: line $n: continuation lines are not allowed (one device per line)" }
-        set w [regexp -all -inline {\S+} $line]
-        set key [string tolower [lindex $w 0]]
-        if {$key eq ".subckt"} {
-            if {[lrange $w 2 end] ne $pins} {
-                return {*}$bad "$file: line $n: subckt pins '[lrange $w 2 end]' (expected: $pins)"
-            }
-            set insub 1; incr seen; continue
-        }
-        if {$key eq ".ends"} { set insub 0; continue }
-        if {!$insub} { return {*}$bad "$file: line $n: '$line' outside the subckt" }
-        if {![string match x* $key]} {
-            return {*}$bad "$file: line $n: element '[lindex $w 0]' is not a kit subcircuit instance (ideal elements are not allowed in a signed-off block)"
-        }
-        set params {}
-        set nodes {}
-        foreach t [lrange $w 1 end] {
-            if {[string first = $t] >= 0} { lappend params $t } else { lappend nodes $t }
-        }
-        set dev [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        if {![dict exists $KIT $dev]} {
-            return {*}$bad "$file: line $n: device '$dev' is not one Magic extracts (allowed: [join [dict keys $KIT] {, }])"
-        }
-        lassign [dict get $KIT $dev] np allowed
-        if {[llength $nodes] != $np} {
-            return {*}$bad "$file: line $n: $dev has [llength $nodes] pins (expected $np)"
-        }
-        foreach p $params {
-            lassign [split $p =] k v
-            if {$k ni $allowed} {
-                return {*}$bad "$file: line $n: parameter '$k' of $dev (allowed: [join $allowed {, }])"
-            }
-            if {![regexp {^[0-9]+(\.[0-9]+)?u?$} $v]} {
-                return {*}$bad "$file: line $n: value '$v' of $k is not a plain number (um with 'u')"
-            }
-        }
-        incr ndev
-    }
-    if {$seen != 1} { return -code error -errorcode {STACKPAD INPUT} "$file: expected exactly one .subckt, found $seen" }
-    return $ndev
+    return [::sp::netlist::lint [list $file] {sg13_hv_nmos sg13_hv_pmos rhigh rppd cap_cmim dantenna} [list clamp $pins]]
 }

@@ -84,7 +84,7 @@ proc ::sp::clamp::mc_run {kind corner view n dir} {
     set head [list {*}[::sp::corners::mc_sections $kind $corner] \
         ".lib [::sp::root]/models/padcell.lib esd" \
         ".include [::sp::clamp::netlist $view]" \
-        ".include [::sp::root]/clamp/dcpad.spice" \
+        ".include [::sp::clamp::dcpad_netlist schematic]" \
         ".temp $temp" ".option method=gear abstol=1e-10 vntol=1e-5"]
     set res [dict create]
     foreach part {hbm ramp} {

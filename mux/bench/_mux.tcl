@@ -36,6 +36,10 @@ proc ::sp::mux::netlist {view} {
     if {![file readable $p]} {
         return -code error -errorcode {STACKPAD INPUT} "mux netlist '$p' cannot be read"
     }
+    # the signed-off slice: no ideal element (issue 21 item 5)
+    if {$view eq "schematic"} {
+        ::sp::netlist::lint [list $p] {sg13_hv_nmos sg13_hv_pmos} [list sp_mux [::sp::ports::of sp_mux]]
+    }
     return [file normalize $p]
 }
 

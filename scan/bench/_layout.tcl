@@ -125,6 +125,8 @@ proc ::sp::mxlay::lvs_all {tg} {
 # signoff.txt then says "DRC not run" and the command fails with it:
 # ::sp::layout::command).
 proc ::sp::mxlay::run {block fault {drc 1}} {
+    # the LVS reference is a signed-off netlist: no ideal element
+    if {$block eq "mux"} { ::sp::mux::netlist schematic } else { ::sp::scan::netlist_files schematic [::sp::scan::stages] }
     set tg [target $block]
     set name [dict get $tg name]
     set dir [dict get $tg dir]

@@ -57,7 +57,10 @@ proc ::sp::scan::netlist_files {view n} {
         schematic {
             set p [file join [dir] sp_scan$n.spice]
             ::sp::sim::write_atomic $p "[netlist $n]"
-            return [list [file join [::sp::root] scan scan.spice] $p]
+            set files [list [file join [::sp::root] scan scan.spice] $p]
+            # the signed-off register: no ideal element (issue 21 item 5)
+            ::sp::netlist::lint $files {sg13_hv_nmos sg13_hv_pmos} [list sp_scan$n [pins $n]]
+            return $files
         }
         extracted {
             set p [file join [dir] layout sp_scan$n.ext.spice]

@@ -8,15 +8,10 @@
 # its pex line (no C-only fallback) and write no extracted view.
 #
 #   tclsh clamp_no_extresist.tcl COPYROOT
-# The edit must match exactly once; otherwise the script fails and writes
-# nothing.
-if {[llength $argv] != 1} { puts stderr "usage: tclsh clamp_no_extresist.tcl COPYROOT"; exit 2 }
-set f [file join [lindex $argv 0] clamp bench _layout.tcl]
-set h [open $f r]; set t [read $h]; close $h
-set old {"ext2spice extresist on"}
-set new {"ext2spice extresist off"}
-if {[set n [llength [regexp -all -inline -indices -- [string map {\" \\\"} $old] $t]]] != 1} {
-    puts stderr "clamp_no_extresist.tcl: the ext2spice extresist step occurs $n times in clamp/bench/_layout.tcl (expected once)"; exit 1
-}
-set h [open $f w]; puts -nonewline $h [string map [list $old $new] $t]; close $h
-puts "planted: clamp/bench/_layout.tcl, the clamp's R+C netlist written with 'ext2spice extresist off'"
+#
+# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# script fails and writes nothing.
+source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+edit_once clamp_no_extresist.tcl clamp/bench/_layout.tcl {"ext2spice extresist on"} \
+    {"ext2spice extresist off"} \
+    {the clamp's R+C netlist written with 'ext2spice extresist off'}

@@ -9,15 +9,10 @@
 # sweep.
 #
 #   tclsh scan_hold_late.tcl COPYROOT
-# The edit must match exactly once; otherwise the script fails and writes
-# nothing.
-if {[llength $argv] != 1} { puts stderr "usage: tclsh scan_hold_late.tcl COPYROOT"; exit 2 }
-set f [file join [lindex $argv 0] scan bench hold.tcl]
-set h [open $f r]; set t [read $h]; close $h
-set old {set s [expr {[dict get $k sign]*$dl*1e-9}]}
-set new {set s [expr {[dict get $k sign]*$dl*1e-9 + ($kind eq "hold" ? 1.5e-9 : 0.0)}]}
-if {[set n [llength [regexp -all -inline -indices -- [string map {\{ \\\{ \} \\\} . \\. [ \\[ ] \\] * \\* $ \\$} $old] $t]]] != 1} {
-    puts stderr "scan_hold_late.tcl: the skew line occurs $n times in scan/bench/hold.tcl (expected once)"; exit 1
-}
-set h [open $f w]; puts -nonewline $h [string map [list $old $new] $t]; close $h
-puts "planted: scan/bench/hold.tcl, hold chain's receivers 1.5 ns later than the sweep's delta"
+#
+# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# script fails and writes nothing.
+source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+edit_once scan_hold_late.tcl scan/bench/hold.tcl {set s [expr {[dict get $k sign]*$dl*1e-9}]} \
+    {set s [expr {[dict get $k sign]*$dl*1e-9 + ($kind eq "hold" ? 1.5e-9 : 0.0)}]} \
+    {hold chain's receivers 1.5 ns later than the sweep's delta}

@@ -8,15 +8,10 @@
 # fail and name the sample and the setup sweep.
 #
 #   tclsh scan_setup_fast.tcl COPYROOT
-# The edit must match exactly once; otherwise the script fails and writes
-# nothing.
-if {[llength $argv] != 1} { puts stderr "usage: tclsh scan_setup_fast.tcl COPYROOT"; exit 2 }
-set f [file join [lindex $argv 0] scan bench hold.tcl]
-set h [open $f r]; set t [read $h]; close $h
-set old "setup \{period 10e-9 "
-set new "setup \{period 2.0e-9"
-if {[set n [llength [regexp -all -inline -indices -- [string map {\{ \\\{ . \\.} $old] $t]]] != 1} {
-    puts stderr "scan_setup_fast.tcl: the setup period occurs $n times in scan/bench/hold.tcl (expected once)"; exit 1
-}
-set h [open $f w]; puts -nonewline $h [string map [list $old $new] $t]; close $h
-puts "planted: scan/bench/hold.tcl, setup sweep's clock period 2.0 ns"
+#
+# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# script fails and writes nothing.
+source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+edit_once scan_setup_fast.tcl scan/bench/hold.tcl "setup \{period 10e-9 " \
+    "setup \{period 2.0e-9" \
+    {setup sweep's clock period 2.0 ns}

@@ -345,6 +345,11 @@ match: netgen against the LVS form of the netlist (`comp.out` judged) and the ki
 the clamp, the protected DC pad `dcpad_layout`, the central block, the mux slice and the scan
 register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
+No signed-off netlist holds an ideal element (issue 21 item 5; `::sp::netlist::lint`, `tests/lint.test`):
+the stacks' simulation view (the force metal is `sp_rtm1`, the kit's `res_topmetal1` as drawn, in
+`models/stackpad.lib` section `metal`), the clamp, the DC pad, the mux slice and the scan register
+are linted before every bench and layout flow that reads them, the central block's netlist before its
+layout is drawn; a planted ideal element in each (`tests/faults/lint_*.tcl` on a copy) is refused.
 `signoff` does all of it plus the four row benches (S-parameters, leakage, HBM, harmonics) on both
 views and `wire` (each string's wiring R and C from the extraction, with the hand figure from the
 kit's sheet and cut resistances: `build/stacks/<name>/layout/wire.tsv`; issue 15, docs/layout.md

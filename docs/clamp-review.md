@@ -39,8 +39,10 @@ VDD ─┬──[XR1..XR16: rhigh 0.5 x 20 um, 1.04 MΩ]──┬─ X ──[XC
 - Time-out ("High-Voltage ESD Structures and ESD Protection Concepts in Smart Power Technologies", section 3.3): the clamp turns itself off once X has charged to within V_on of
   VDD, so a fast power-up or a supply step cannot hold it on.
 - All devices are kit devices as Magic extracts them (sg13_hv_nmos/pmos w l ng, rhigh w l,
-  cap_cmim w l); `::sp::clamp::lint` checks this before every bench and is tested with six
-  planted bad netlists (`tests/cases/clamp/`). rhigh bodies are on p-sub (bn = VSS).
+  cap_cmim w l); `::sp::clamp::lint` (the clamp's call of `::sp::netlist::lint`, the lint of
+  every signed-off netlist) checks this before every bench and layout flow and is tested with six
+  planted bad netlists (`tests/cases/clamp/`) and, on a copy of the tree, an ideal resistor in
+  `clamp/clamp.spice` (`tests/lint.test`). rhigh bodies are on p-sub (bn = VSS).
   The trigger resistor is sixteen equal devices so the layout draws the same sixteen.
 
 ## 2. Protected DC pad cell (dual diode)
@@ -84,15 +86,28 @@ with their stack sides at 3.3 V they add nothing measurable, with 3.3 V across e
 ff, over the rows' limits at ff (27 C) and at tt and ff (125 C): spec/open.tsv, part.dcpad.sense
 (the slices' off-leakage, docs/mux-review.md).
 
-**What the pad's HBM peak is (issue 50 item 3, partly).** `clamp_hbm` puts a bus of 0.2 ohm in
-each rail between the pad and the clamp (`RBUS`, a wire estimate until the tile is drawn; the
-report's title says so). The DC pad's +2 kV peak is a turn-on overshoot: 0.21 ns into the zap,
-when the zap current is 0.24 A and the trigger is still turning on; at the zap current's peak
-(1.30 A, about 5 ns) the pad sits lower, 6.30 / 6.87 / 5.94 V at tt / ss / ff (clamp_hbm's report,
-`tvpk_dp`, `izatvpk_dp`, `vatipk_dp`; within 1 % of the independent decks the issue quotes,
-tests/clamp_bench.test). The figure therefore rests on the source's first slope and the trigger's
-turn-on. The pad-to-VDD and VDD-to-VSS zap paths and the waveform in a datasheet are not built
-(spec/open.tsv, part.dcpad.hbm.says).
+**What the pad's HBM peak is (issue 50 item 3).** `clamp_hbm` puts a bus of 0.2 ohm in each
+rail between the pad and the clamp (`RBUS`): a wire estimate of the tile's rails until the tile
+is drawn, kept (it adds 0.09-0.10 V to the peak: without it the figure would rest on wiring that
+cannot be zero) and stated in the row's condition as the DC pad's datasheet prints it. The
+extracted view now zaps the pad's own extracted netlist (`dcpad.ext.spice`) with the extracted
+clamp (before, the pad's diodes were the schematic's on both views). The +2 kV peak on the
+schematic view is a turn-on overshoot: 0.21 ns into the zap, when the zap current is 0.24 A and
+the trigger is still turning on; at the zap current's peak (1.29 A, 5.15 ns) the pad sits lower,
+6.29 / 6.87 / 5.95 V at tt / ss / ff. On the extracted view the pad cell's own wiring (its DC
+drop at 1.33 A is 0.40 V above the schematic's, `dcpad_layout`'s extracted_dc line) lifts the
+pad at full current, so at tt and ff the peak comes at the zap current's peak (7.29 / 6.88 V)
+and at ss it is still the overshoot (7.91 V). The DC pad's datasheet `docs/datasheet/dcpad.md`
+gives both peaks per view and corner and the waveform with both marked (its run named there).
+The pad against VDD and VDD against VSS are not zapped (issue 17, spec/open.tsv part.zaps).
+
+**The DC pad's datasheet (issue 50 item 4).** `tclsh stackpad dcpad_datasheet [-commit 1]`
+(post/dcpad_datasheet.py): the cell (pins in port order, devices, drawn size 204.5 x 91.2 um,
+the layout sign-off's lines), every row (hbm_peak, leak_27, leak_125) at tt, ss and ff on both
+views with its margin and the clamp Monte Carlo's worst sample, what the HBM peak is with the
+waveforms, the leakage with the sense pad's mux slices, the Monte Carlo's spread; `make` writes
+it into the build folder, tests/measure.test checks it on CI's own run and holds the committed
+one within 1 % of that run.
 
 ## 3. Hand sizing
 
@@ -174,6 +189,10 @@ Pad cell: the tub 23.8 x 27.2 um = 650 um^2 plus a 200 um n+ stripe (drawn: 204.
 with a 66 um pad, docs/layout.md).
 
 ## 4. Results (schematic, short and long forms agree within 0.1 %)
+
+The table is the run of issue 4 (commit 9149a6e), whose HBM benches had a 7.5 uH series
+inductor (section 3.1), before issue 14 gave every bench the one network of the spec row; the DC
+pad's figures with that network, on both views, are in `docs/datasheet/dcpad.md`.
 
 | figure | tt 27 C | ss 125 C | ff -40 C | limit |
 |---|---|---|---|---|
