@@ -94,6 +94,11 @@ test cannot-run-clamp-signoff "clamp_signoff -run 0: a layout whose signoff.txt 
         [regexp {KLayout DRC \(full deck\): DRC not run \(-drc 0\)} $out2] [regexp -nocase {clean} $out2]
 } -result {0 1 1 1 1 0}
 
+test cannot-run-clamp-signoff-nopex "clamp_signoff -run 0: a signoff.txt without its pex line (the R+C extraction's verdict, issue 21 item 6) fails naming it" -body {
+    lassign [clamp_signoff_on cs_nopex nopex.txt] rc out
+    list $rc [regexp {pex not run: no 'pex' line in \S+signoff.txt} $out] [regexp -nocase {DRC clean} $out]
+} -result {1 1 0}
+
 # ---------------------------------------------------------------- netgen
 test cannot-run-netgen-complete "netgen just inside: a real run on the tiny stack's netlists matches; its complete comp.out passes" -body {
     set d [file join $base netgen_ok]

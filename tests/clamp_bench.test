@@ -7,7 +7,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) clamp]
 file delete -force $env(STACKPAD_BUILD)
 set s4 [file join $cases stacks s4x4.stack]
-catch {unset env(STACKPAD_CLAMP_FAULT)}
 
 proc report_value {file name} {
     set fh [open $file]; set text [read $fh]; close $fh
@@ -93,13 +92,6 @@ test clamp-dcpad-geometry "dcpad.spice's tub numbers are lib/geometry.tcl's" -bo
     }
     set ok
 } -result 1
-
-test clamp-bad-fault "an unknown planted fault is refused by name" -body {
-    set env(STACKPAD_CLAMP_FAULT) rcut3
-    lassign [run_sp bench clamp_leak $s4 -corners tt] rc out
-    unset env(STACKPAD_CLAMP_FAULT)
-    list $rc [regexp {STACKPAD_CLAMP_FAULT: 'rcut3' is not a planted fault \(allowed: none, rcut10, rcut100\)} $out]
-} -result {1 1}
 
 test clamp-bad-view "the extracted view is refused with a clear message" -body {
     lassign [run_sp bench clamp_leak $s4 -corners tt -view extracted] rc out

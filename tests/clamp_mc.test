@@ -10,7 +10,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) clamp_mc]
 file delete -force $env(STACKPAD_BUILD)
 set s4 [file join $cases stacks s4x4.stack]
-catch {unset env(STACKPAD_CLAMP_FAULT)}
 
 # the sample lines of a corner's run: {kind seed sample hbm_peak ... clamp_ftrig}
 proc samples {corner} {

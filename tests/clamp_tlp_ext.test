@@ -20,7 +20,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set env(STACKPAD_BUILD) [file join $env(STACKPAD_BUILD) clamp_tlp_ext]
 file delete -force $env(STACKPAD_BUILD)
-catch {unset env(STACKPAD_CLAMP_FAULT)}
 set s4 [file join $cases stacks s4x4.stack]
 
 test clamp-tlp-ext-fix-substrate "fix_substrate drops the substrate net's capacitors to node 0, nothing else" -body {

@@ -16,10 +16,11 @@ test scan-standby-tt "standby report at tt: 27 C nominal total well below 100 nA
     list $rc {*}$ok
 } -result {0 1 1 1}
 
-test scan-standby-fault "a latch left selected is caught" -body {
-    set ::sp::scan::STANDBY_SELECTED 3
-    set rc [catch {::sp::bench::scan_standby {} tt schematic short} m]
-    set ::sp::scan::STANDBY_SELECTED -1
+test scan-standby-fault "planted (tests/faults/scan_standby_selected.tcl on a copy): a latch started selected is caught by the bench's own check" -body {
+    set dir [file join $env(STACKPAD_BUILD) selected]
+    set root [copy_tree [file join $dir tree]]
+    puts [plant $root scan_standby_selected.tcl]
+    lassign [run_copy $root [file join $dir build] bench scan_standby [file join $cases stacks s4x4.stack] -corners tt] rc m
     list $rc [string match {*a SEL is at*} $m]
 } -result {1 1}
 

@@ -37,7 +37,7 @@ namespace eval ::sp::clamp {}
 # the extracted view.
 proc ::sp::clamp::ftrig_deck {corner view name tran src meas extra} {
     set c [::sp::corners::get $corner]
-    set l [list "* clamp false trigger: $name, corner $corner, [dict get $c temp] C, view $view[tag]" \
+    set l [list "* clamp false trigger: $name, corner $corner, [dict get $c temp] C, view $view" \
         [kit_lines $corner] \
         [include $view esd] \
         ".temp [dict get $c temp]" \
@@ -121,12 +121,12 @@ proc ::sp::bench::clamp_ftrig {d corner view form} {
     }
     set ftrig [expr {max([dict get $res r1m ipk], [dict get $res r10u ipk])*1e6}]
     lappend rep [list clamp_ftrig $ftrig uA "worst of the 1 ms and 10 us ramps (spec row clamp_ftrig)"]
-    ::sp::clamp::report $dir/ftrig_report.tsv "clamp false trigger, corner $corner, $temp C, view $view[::sp::clamp::tag]" $rep
+    ::sp::clamp::report $dir/ftrig_report.tsv "clamp false trigger, corner $corner, $temp C, view $view" $rep
     if {$long} {
         foreach name {r10u r100n glitch} {
             ::sp::python post/clamp_plot.py ramp $dir/$name.txt $dir/$name.png \
-                "clamp on VDD: $name, corner $corner, $temp C[::sp::clamp::tag]"
+                "clamp on VDD: $name, corner $corner, $temp C"
         }
     }
-    return [list [list clamp[::sp::clamp::tag] $view $corner $temp clamp_ftrig $ftrig]]
+    return [list [list clamp $view $corner $temp clamp_ftrig $ftrig]]
 }

@@ -47,7 +47,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
     # drain-junction avalanche, where a step size occasionally collapses
     # ("timestep too small"); a smaller max step then gets through.
     lassign [expr {$form eq "long" ? {3e-6 {0.1n 0.05n 0.02n}} : {1.2e-6 {0.5n 0.2n 0.1n 0.05n}}}] tstop tmaxes
-    set head [list "* 2 kV HBM, clamp path, corner $corner, $temp C, view $view[::sp::clamp::tag]" \
+    set head [list "* 2 kV HBM, clamp path, corner $corner, $temp C, view $view" \
         [::sp::clamp::kit_lines $corner] \
         ".lib [::sp::root]/models/padcell.lib esd" \
         ".lib [::sp::root]/models/stackpad.lib esd" \
@@ -171,10 +171,10 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         "RF pad with stack $sname, RET on VDD, through the clamp (reported, not a spec row)"]
     lappend rep [list max_step [join $steps ,] s "transient max step used per zap"]
     ::sp::clamp::report $dir/hbm_report.tsv \
-        "2 kV HBM, corner $corner, $temp C, view $view[::sp::clamp::tag], stack $sname, form $form; the zap path has a bus of $::sp::clamp::RBUS ohm in each rail between the pad and the clamp (a wire estimate, clamp/bench/lib.tcl RBUS; not on view central)" $rep
+        "2 kV HBM, corner $corner, $temp C, view $view, stack $sname, form $form; the zap path has a bus of $::sp::clamp::RBUS ohm in each rail between the pad and the clamp (a wire estimate, clamp/bench/lib.tcl RBUS; not on view central)" $rep
     if {$form eq "long"} {
         ::sp::python post/clamp_plot.py hbm $dir/hbm_dp.txt $dir/hbm_dp.png \
-            "2 kV HBM on the protected DC pad, corner $corner, $temp C[::sp::clamp::tag]"
+            "2 kV HBM on the protected DC pad, corner $corner, $temp C"
     }
-    return [list [list dcpad[::sp::clamp::tag] $view $corner $temp hbm_peak $peak]]
+    return [list [list dcpad $view $corner $temp hbm_peak $peak]]
 }

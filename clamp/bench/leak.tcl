@@ -19,7 +19,7 @@ proc ::sp::bench::clamp_leak {d corner view form} {
     ::sp::corners::get $corner
     set dir [::sp::sim::rundir [::sp::clamp::dir leak $view $corner]]
     set temps {-40 27 85 125}
-    set l [list "* clamp and dcpad leakage at 3.3 V, corner $corner, view $view[::sp::clamp::tag]" \
+    set l [list "* clamp and dcpad leakage at 3.3 V, corner $corner, view $view" \
         [::sp::clamp::kit_lines $corner] \
         ".lib [::sp::root]/models/padcell.lib leak" \
         [::sp::clamp::include $view leak] \
@@ -52,7 +52,7 @@ proc ::sp::bench::clamp_leak {d corner view form} {
         lappend rep [list dcpad_pad0_$n [expr {[dict get $r padl_$n]*1e9}] nA "dual-diode pad at 0 V, VDD 3.3 V, $t C: current out of the pad"]
         lappend rep [list dcpad_vdd_$n [expr {-[dict get $r vddh_$n]*1e9}] nA "dual-diode pad at 3.3 V: VDD current (n-well tub to p-sub), $t C"]
     }
-    ::sp::clamp::report $dir/leak_report.tsv "leakage at 3.3 V, corner $corner (mos/res/cap), view $view[::sp::clamp::tag]" $rep
+    ::sp::clamp::report $dir/leak_report.tsv "leakage at 3.3 V, corner $corner (mos/res/cap), view $view" $rep
     set leak27 [expr {-[dict get $r clamp_27]*1e9}]
-    return [list [list clamp[::sp::clamp::tag] $view $corner 27 clamp_leak $leak27]]
+    return [list [list clamp $view $corner 27 clamp_leak $leak27]]
 }

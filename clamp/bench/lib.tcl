@@ -5,12 +5,9 @@
 # 'dcpad PAD VDD VSS', devices from models/padcell.lib).  Sizing and the
 # choices behind every bench: docs/clamp-review.md.
 #
-# Planted faults (tests only): STACKPAD_CLAMP_FAULT selects a clamp variant
-# written from clamp.spice into the build folder:
-#   rcut10   every trigger-resistor segment (XR1..XR16) cut to a tenth of its l
-#   rcut100  the same, to a hundredth
-# Results of a faulted run carry the fault in their block name
-# (e.g. dcpad_rcut100), and their folders end in _<fault>.
+# The clamp carries no planted fault: tests/clamp_fault.test cuts the
+# trigger resistor in a copy of clamp/clamp.spice (tests/faults/clamp_rcut*.tcl,
+# issue 45) and runs that copy's benches.
 
 namespace eval ::sp::clamp {
     # HBM network: the one network of every HBM bench, ::sp::hbm (lib/hbm.tcl).
@@ -22,32 +19,9 @@ namespace eval ::sp::clamp {
     variable RBUS 0.2
     # the gate counts as 'on' above this voltage (hv nmos Vth ~0.7 V at tt)
     variable VGON 1.0
-    # trigger-resistor segments in clamp.spice (checked when a fault is written)
-    variable NSEG 16
-    variable faults {rcut10 0.1 rcut100 0.01}
 }
 
-proc ::sp::clamp::fault {} {
-    variable faults
-    global env
-    if {![info exists env(STACKPAD_CLAMP_FAULT)] || $env(STACKPAD_CLAMP_FAULT) in {"" none}} {
-        return ""
-    }
-    set f $env(STACKPAD_CLAMP_FAULT)
-    if {![dict exists $faults $f]} {
-        return -code error -errorcode {STACKPAD INPUT} \
-            "STACKPAD_CLAMP_FAULT: '$f' is not a planted fault (allowed: none, [join [dict keys $faults] {, }])"
-    }
-    return $f
-}
-
-# suffix for block names and folders
-proc ::sp::clamp::tag {} {
-    set f [fault]
-    return [expr {$f eq "" ? "" : "_$f"}]
-}
-
-# Path of the clamp netlist to include (the real one, or a planted fault).
+# Path of the clamp netlist to include.
 # View central (issue 31): the central block's extracted view (::sp::cllay::
 # central_pex), whose subckt clamp VDD VSS is the clamp with everything the
 # block puts on its rails: the 4x4 with its PAD and SENSE open (RET on VDD,
@@ -56,13 +30,7 @@ proc ::sp::clamp::tag {} {
 # section of models/stackpad.lib it loads (section; ::sp::clamp::block_lib),
 # the others are refused.
 proc ::sp::clamp::netlist {view {section {}}} {
-    variable faults
-    variable NSEG
     if {$view eq "central"} {
-        if {[fault] ne ""} {
-            return -code error -errorcode {STACKPAD INPUT} \
-                "clamp benches: planted fault [fault] exists only in the schematic view"
-        }
         if {$section eq ""} {
             return -code error -errorcode {STACKPAD INPUT} \
                 "clamp benches: view 'central' is run by clamp_leak, clamp_ftrig and clamp_hbm only"
@@ -76,10 +44,6 @@ proc ::sp::clamp::netlist {view {section {}}} {
     }
     if {$view eq "extracted"} {
         # the extracted view of the clamp layout (clamp/bench/_layout.tcl)
-        if {[fault] ne ""} {
-            return -code error -errorcode {STACKPAD INPUT} \
-                "clamp benches: planted fault [fault] exists only in the schematic view"
-        }
         set p [file join [::sp::build] clamp layout clamp.ext.spice]
         if {![file exists $p]} {
             return -code error -errorcode {STACKPAD INPUT} \
@@ -93,25 +57,7 @@ proc ::sp::clamp::netlist {view {section {}}} {
     }
     set src [file join [::sp::root] clamp clamp.spice]
     lint $src
-    set f [fault]
-    if {$f eq ""} { return $src }
-    set k [dict get $faults $f]
-    set fh [open $src r]; set text [read $fh]; close $fh
-    set out {}
-    set n 0
-    foreach line [split $text \n] {
-        if {[regexp {^(XR\d+\s.*\srhigh\s.*\sl=)([0-9.]+)u(.*)$} $line -> a l b]} {
-            set line "$a[format %g [expr {$l*$k}]]u$b"
-            incr n
-        }
-        lappend out $line
-    }
-    if {$n != $NSEG} {
-        return -code error "planted fault $f: found $n trigger-resistor segments XR* in $src, expected $NSEG"
-    }
-    set path [file join [::sp::build] clamp clamp_$f.spice]
-    ::sp::sim::write_atomic $path "* planted fault $f: trigger resistor segments l x $k (generated from clamp.spice)\n[join $out \n]"
-    return $path
+    return $src
 }
 
 # The protected DC pad's netlist for a view: schematic clamp/dcpad.spice;
@@ -150,7 +96,7 @@ proc ::sp::clamp::include {view section} {
 }
 
 proc ::sp::clamp::dir {bench view corner} {
-    return [file join [::sp::build] clamp ${bench}_${view}_$corner[tag]]
+    return [file join [::sp::build] clamp ${bench}_${view}_$corner]
 }
 
 # Kit sections of a corner, as lines.

@@ -89,7 +89,7 @@ proc ::sp::clamp::mc_run {kind corner view n dir} {
     set res [dict create]
     foreach part {hbm ramp} {
         set tag mc_${kind}_$part
-        set l [list "* clamp Monte Carlo, $kind, $part ($n samples, seed $seed), corner $corner, $temp C, view $view[::sp::clamp::tag]" {*}$head]
+        set l [list "* clamp Monte Carlo, $kind, $part ($n samples, seed $seed), corner $corner, $temp C, view $view" {*}$head]
         if {$part eq "hbm"} {
             lappend l [::sp::clamp::hbm_lines dp dcpad 1] [::sp::clamp::hbm_lines dn dcpad -1]
         } else {
@@ -214,7 +214,7 @@ proc ::sp::bench::clamp_mc {d corner view form} {
     lappend rep [list yield_pct [expr {100.0*$npass/[llength $samples]}] % "samples meeting both rows, of [llength $samples] (bound: 100 %)"] \
         [list yield_low95_pct [expr {100.0*[::sp::clamp::yield_low $npass [llength $samples]]}] % "one-sided 95 % lower confidence bound of the yield (Clopper-Pearson)"]
     ::sp::clamp::report $dir/mc_report.tsv \
-        "clamp Monte Carlo at $corner, $temp C, kinds [join [::sp::clamp::mc_kinds $corner] { and }], $n samples each, view $view[::sp::clamp::tag]" $rep
+        "clamp Monte Carlo at $corner, $temp C, kinds [join [::sp::clamp::mc_kinds $corner] { and }], $n samples each, view $view" $rep
     set worst [dict create hbm_peak {} clamp_ftrig {}]
     foreach s $samples {
         foreach f {hbm_peak clamp_ftrig} {
@@ -222,6 +222,6 @@ proc ::sp::bench::clamp_mc {d corner view form} {
         }
     }
     return [list \
-        [list dcpad_mc[::sp::clamp::tag] $view $corner $temp hbm_peak [format %.6g [dict get $worst hbm_peak]]] \
-        [list clamp_mc[::sp::clamp::tag] $view $corner $temp clamp_ftrig [format %.6g [dict get $worst clamp_ftrig]]]]
+        [list dcpad_mc $view $corner $temp hbm_peak [format %.6g [dict get $worst hbm_peak]]] \
+        [list clamp_mc $view $corner $temp clamp_ftrig [format %.6g [dict get $worst clamp_ftrig]]]]
 }

@@ -34,7 +34,7 @@ proc ::sp::clamp::tlp_point {dir corner view k v tmax} {
     set td 10e-9
     set t0 [expr {$td + 70e-9}]
     set t1 [expr {$td + 90e-9}]
-    set l [list "* TLP of the clamp alone, $v V, corner $corner, $temp C, view $view[::sp::clamp::tag]" \
+    set l [list "* TLP of the clamp alone, $v V, corner $corner, $temp C, view $view" \
         [::sp::clamp::kit_lines $corner] \
         ".include [::sp::clamp::netlist $view]" \
         ".temp $temp" \
@@ -65,7 +65,7 @@ proc ::sp::bench::clamp_tlp {d corner view form} {
         set amps {5 10 20 40 60 80 100 120}
         set tmax 0.1n
     }
-    set rows [list "# TLP I-V of the clamp alone, corner $corner, $temp C, view $view[::sp::clamp::tag]; 100 ns, 10 ns rise, average 70-90 ns" \
+    set rows [list "# TLP I-V of the clamp alone, corner $corner, $temp C, view $view; 100 ns, 10 ns rise, average 70-90 ns" \
         "v_tlp_V\tv_dut_V\ti_dut_A\tv_dut_max_V"]
     set k 0
     foreach v $amps {
@@ -76,7 +76,7 @@ proc ::sp::bench::clamp_tlp {d corner view form} {
     ::sp::sim::write_atomic $dir/tlp_iv.tsv [join $rows \n]\n
     if {$form eq "long"} {
         ::sp::python post/clamp_plot.py tlp $dir/tlp_iv.tsv $dir/tlp_iv.png \
-            "TLP I-V of the clamp (100 ns, 70-90 ns average), corner $corner, $temp C[::sp::clamp::tag]"
+            "TLP I-V of the clamp (100 ns, 70-90 ns average), corner $corner, $temp C"
     }
     return {}
 }

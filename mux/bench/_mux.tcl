@@ -4,22 +4,17 @@
 # Views:  schematic  mux/mux.spice (hand-written)
 #         extracted  <build>/mux/layout/sp_mux.ext.spice (Magic, with
 #                    parasitic C; 'tclsh stackpad mux_layout' writes it)
-# The schematic netlist can be replaced for a planted-fault run by setting
-# STACKPAD_MUX_SPICE to another file (tests/mux_fault.test does).
+# The planted fault of tests/mux_fault.test edits a copy of the source tree
+# (tests/faults/mux_nmos_tenth.tcl); no bench reads another netlist.
 
 namespace eval ::sp::mux {}
 
 proc ::sp::mux::dir {} { return [file join [::sp::build] mux] }
 
 proc ::sp::mux::netlist {view} {
-    global env
     switch -- $view {
         schematic {
-            if {[info exists env(STACKPAD_MUX_SPICE)] && $env(STACKPAD_MUX_SPICE) ne ""} {
-                set p $env(STACKPAD_MUX_SPICE)
-            } else {
-                set p [file join [::sp::root] mux mux.spice]
-            }
+            set p [file join [::sp::root] mux mux.spice]
         }
         extracted {
             set p [file join [dir] layout sp_mux.ext.spice]

@@ -17,13 +17,6 @@
 # Temperatures -40 27 85 125 C (short form: 27 and 125 C).
 # Report: <build>/report/scan/standby_<view>_<corner>.tsv
 
-namespace eval ::sp::scan {
-    # latch state the .nodeset asks for: bit index to start selected, or -1
-    # (none).  Only tests/scan_standby.test changes it (planted fault that
-    # proves the "no slice selected" check).
-    variable STANDBY_SELECTED -1
-}
-
 proc ::sp::bench::scan_standby {d corner view form} {
     ::sp::corners::get $corner
     set n [::sp::scan::stages]
@@ -45,17 +38,16 @@ proc ::sp::bench::scan_standby {d corner view form} {
     # (flip-flop m mb mf s qi sf qb, Q; latch x xn xf, SEL)
     set ns {}
     for {set i 0} {$i < $n} {incr i} {
-        set on [expr {$i == $::sp::scan::STANDBY_SELECTED}]
+        # bit i's latch cleared: SEL low (tests/faults/scan_standby_selected.tcl
+        # starts one selected on a copy, to prove the check below)
+        set latch {x 0 xn 3.3 xf 0 sel 0}
         set q [expr {$i == $n-1 ? "xreg.qlast" : "xreg.q$i"}]
         if {$view eq "schematic"} {
             foreach {nd v} {m 0 mb 3.3 mf 0 s 3.3 qi 0 sf 3.3 qb 3.3} { lappend ns "v(xreg.xb$i.xf.$nd)=$v" }
-            foreach {nd v} {x 0 xn 3.3 xf 0} {
-                if {$on} { set v [expr {$v == 0 ? 3.3 : 0}] }
-                lappend ns "v(xreg.xb$i.xl.$nd)=$v"
-            }
+            foreach nd {x xn xf} { lappend ns "v(xreg.xb$i.xl.$nd)=[dict get $latch $nd]" }
             lappend ns "v($q)=0"
         }
-        lappend ns "v(sel$i)=[expr {$on ? 3.3 : 0}]"
+        lappend ns "v(sel$i)=[dict get $latch sel]"
     }
     lappend l ".nodeset [join $ns { }]" ".control"
     foreach t $temps {

@@ -16,14 +16,11 @@
 # .option gmin=1e-18.  Report: <build>/report/tile/standby_<corner>.tsv
 
 namespace eval ::sp::tile {}
-# The clamp netlist; STACKPAD_TILE_CLAMP substitutes another file (tests only:
-# the planted-fault test of tests/tile_standby.test).
+# The clamp netlist: the clamp benches' schematic view (linted: no ideal
+# element).  tests/tile_standby.test plants its leak in a copy of the tree
+# (tests/faults/tile_clamp_leak.tcl).
 proc ::sp::tile::clamp_netlist {} {
-    global env
-    if {[info exists env(STACKPAD_TILE_CLAMP)] && $env(STACKPAD_TILE_CLAMP) ne ""} {
-        return $env(STACKPAD_TILE_CLAMP)
-    }
-    return [file join [::sp::root] clamp clamp.spice]
+    return [::sp::clamp::netlist schematic]
 }
 
 proc ::sp::bench::tile_standby {d corner view form} {

@@ -145,7 +145,7 @@ range: `tests/cases/bad/series_zero.stack: field 'series': 0 is out of range (al
 | `spec/` | `spec.tsv`, the one specification table (fixed at milestone 1); `brief.tsv`, the brief as a checklist; `open.tsv`, the one list of what is not met or not built |
 | `models/stackpad.lib` | simulation view of one stack diode (two model sections, design review a) |
 | `stack/` | the diode-stack block: benches in `stack/bench/` |
-| `clamp/` | RC-triggered rail clamp `clamp.spice` and the protected DC pad `dcpad.spice` (issue 4); Magic generators `magic/clamp.tcl`, `magic/dcpad.tcl` (issues 5, 13); diode views `models/padcell.lib`; benches `clamp_hbm`, `clamp_tlp`, `clamp_ftrig`, `clamp_leak`, `clamp_mc`, `dcpad_leak` (the DC pad's leakage rows, issue 50) in `clamp/bench/`; the DC pad's datasheet `dcpad_datasheet` (`post/dcpad_datasheet.py` -> `docs/datasheet/dcpad.md`); review `docs/clamp-review.md`; planted faults via `STACKPAD_CLAMP_FAULT=rcut10|rcut100` (tests only) |
+| `clamp/` | RC-triggered rail clamp `clamp.spice` and the protected DC pad `dcpad.spice` (issue 4); Magic generators `magic/clamp.tcl`, `magic/dcpad.tcl` (issues 5, 13); diode views `models/padcell.lib`; benches `clamp_hbm`, `clamp_tlp`, `clamp_ftrig`, `clamp_leak`, `clamp_mc`, `dcpad_leak` (the DC pad's leakage rows, issue 50) in `clamp/bench/`; the DC pad's datasheet `dcpad_datasheet` (`post/dcpad_datasheet.py` -> `docs/datasheet/dcpad.md`); review `docs/clamp-review.md`; its planted faults are edit scripts on a copy (`tests/faults/clamp_rcut10.tcl`, `clamp_rcut100.tcl`) |
 | `mux/`, `scan/` | Kelvin-sense mux slice and scan register (issue 7): netlists, benches in `*/bench/`, Magic generators in `*/magic/` |
 | `post/` | Python post-processing only (scikit-rf, numpy) |
 | `layout/` | layout generators (Magic Tcl) and KLayout scripts (guard-ring check, PNG render, the rhigh layers Magic's GDS lacks: `rhigh_implants.py`), issue 5 |

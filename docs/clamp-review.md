@@ -295,8 +295,9 @@ Reports (extra figures, no spec row) sit next to the decks:
 
 ## 7. Planted fault: trigger resistor cut to a tenth
 
-`STACKPAD_CLAMP_FAULT=rcut10` rewrites XR1..XR16 with l / 10 (tau 0.535 us -> ~55 ns); `rcut100`
-with l / 100. `tests/clamp_fault.test` runs both through the checker at tt, ss and ff.
+`tests/faults/clamp_rcut10.tcl` rewrites XR1..XR16 with l / 10 (tau 0.535 us -> ~55 ns) in a
+copy of the source tree, `clamp_rcut100.tcl` with l / 100 (issue 45: the product carries no fault
+switch). `tests/clamp_fault.test` runs both copies' clamp_hbm through the checker at tt, ss and ff.
 
 | | tt | ss | ff |
 |---|---|---|---|
