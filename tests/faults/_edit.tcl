@@ -14,3 +14,25 @@ proc edit_once {script rel old new what} {
     set h [open $f w]; puts -nonewline $h [string replace $t $i [expr {$i + [string length $old] - 1}] $new]; close $h
     puts "planted: $rel, $what"
 }
+
+# The clamp's sixteen trigger-resistor segments XR1..XR16 in the copy's
+# clamp/clamp.spice, each l times k (clamp_rcut10.tcl, clamp_rcut100.tcl);
+# the script exits 1 and writes nothing unless exactly sixteen are found.
+proc clamp_rcut {script k what} {
+    global argv
+    if {[llength $argv] != 1} { puts stderr "usage: tclsh $script COPYROOT"; exit 2 }
+    set f [file join [lindex $argv 0] clamp clamp.spice]
+    set h [open $f r]; set t [read $h]; close $h
+    set out {}
+    set n 0
+    foreach line [split $t \n] {
+        if {[regexp {^(XR\d+\s.*\srhigh\s.*\sl=)([0-9.]+)u(.*)$} $line -> a l b]} {
+            set line "$a[format %g [expr {$l*$k}]]u$b"
+            incr n
+        }
+        lappend out $line
+    }
+    if {$n != 16} { puts stderr "$script: $n trigger-resistor segments XR* in clamp/clamp.spice (expected 16)"; exit 1 }
+    set h [open $f w]; puts -nonewline $h [join $out \n]; close $h
+    puts "planted: clamp/clamp.spice, $what"
+}

@@ -8,20 +8,7 @@
 # docs/clamp-review.md section 7).
 #
 #   tclsh clamp_rcut100.tcl COPYROOT
-# Exactly sixteen segments must be found; otherwise the script fails and
-# writes nothing.
-if {[llength $argv] != 1} { puts stderr "usage: tclsh clamp_rcut100.tcl COPYROOT"; exit 2 }
-set f [file join [lindex $argv 0] clamp clamp.spice]
-set h [open $f r]; set t [read $h]; close $h
-set out {}
-set n 0
-foreach line [split $t \n] {
-    if {[regexp {^(XR\d+\s.*\srhigh\s.*\sl=)([0-9.]+)u(.*)$} $line -> a l b]} {
-        set line "$a[format %g [expr {$l*0.01}]]u$b"
-        incr n
-    }
-    lappend out $line
-}
-if {$n != 16} { puts stderr "clamp_rcut100.tcl: $n trigger-resistor segments XR* in clamp/clamp.spice (expected 16)"; exit 1 }
-set h [open $f w]; puts -nonewline $h [join $out \n]; close $h
-puts "planted: clamp/clamp.spice, the 16 trigger-resistor segments at 1/100 of their length"
+# Exactly sixteen segments must be found (tests/faults/_edit.tcl); otherwise
+# the script fails and writes nothing.
+source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+clamp_rcut clamp_rcut100.tcl 0.01 {the 16 trigger-resistor segments at 1/100 of their length}
