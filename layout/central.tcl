@@ -34,12 +34,13 @@
 # layout/magic_util.tcl, run in a folder holding s4x4.mag, clamp.mag and the
 # clamp's device cells; the driver (::sp::cllay::central) passes the stack's
 # and the clamp's generator info (sinfo, cinfo).
-# Planted faults (tests only): noret = the RET sheet left out -> LVS fails;
-# nosub = the Metal2 bridges from the stack's ring to the outer p+ ring left
-# out (the ring's tie to VSS open) -> the kit's LVS fails on the ring's
-# substrate tie ptap1 (netgen cannot see it: Magic extracts one substrate
-# node).  (The block's third fault, bighalf, is the clamp's: the driver
-# draws the clamp with its generator's fault bighalf, MB at half its width.)
+# No planted fault here (issue 45): tests/clamp_layout.test edits a copy of
+# this file (tests/faults/central_noret.tcl: the RET sheet left out -> LVS
+# fails; central_nosub.tcl: the Metal2 bridges from the stack's ring to the
+# outer p+ ring left out, the ring's tie to VSS open -> the kit's LVS fails
+# on the ring's substrate tie ptap1, which netgen cannot see: Magic extracts
+# one substrate node) and of the clamp's generator (central_bighalf.tcl: MB
+# at half its width).
 
 namespace eval ::central {
     variable GAP_NW  1.00   ;# stack ring to the n-well ring's NWell (NW.f 0.24)
@@ -49,7 +50,6 @@ namespace eval ::central {
     variable TAP_P   1.00   ;# p+ ring width
     variable BUS_GAP 2.00   ;# the stack's RET plate to the VDD bus (TM1.b 1.64, TM2.b 2.0)
     variable RISER_W 3.00   ;# VSS riser (Metal1+Metal2)
-    variable FAULTS {noret nosub}
 }
 
 proc ::central::r {args} { ::lay::r {*}$args }
@@ -105,10 +105,9 @@ proc ::central::jumper {dir a1 a2 b1 b2 c1 c2} {
     }
 }
 
-proc ::central::main {outdir sinfo cinfo {fault {}}} {
+proc ::central::main {outdir sinfo cinfo} {
     variable GAP_NW; variable NW_ENC; variable TAP_N; variable GAP_P; variable TAP_P
-    variable BUS_GAP; variable RISER_W; variable FAULTS
-    if {$fault ni [concat {{}} $FAULTS]} { error "unknown fault '$fault' (allowed: [join $FAULTS {, }])" }
+    variable BUS_GAP; variable RISER_W
     cd $outdir
     set G [dict get $sinfo ring]
     lassign $G gx1 gy1 gx2 gy2
@@ -160,14 +159,10 @@ proc ::central::main {outdir sinfo cinfo {fault {}}} {
     set xm [expr {$ox + ($mx0 + $mx1)/2.0}]  ;# MB's middle (snapped origin)
 
     # ---------------- RET -> VDD bus: TopMetal2 sheet over the whole RET strip
-    # (TopVia2 row on its TopMetal1), down onto the VDD bus (planted fault
-    # noret: left out)
-    set ret {}
-    if {$fault ne "noret"} {
-        ::lay::mstack 6 7 $rx1 $ry1 $rx2 $ry2
-        r m7 $gx1 $bus1 $gx2 $ry1
-        set ret [list $gx1 $bus1 $gx2 $ry1]
-    }
+    # (TopVia2 row on its TopMetal1), down onto the VDD bus
+    ::lay::mstack 6 7 $rx1 $ry1 $rx2 $ry2
+    r m7 $gx1 $bus1 $gx2 $ry1
+    set ret [list $gx1 $bus1 $gx2 $ry1]
 
     # ---------------- PAD landing: TopMetal2 as wide as the stack's ring,
     # over the TOP strip and the force metal, onto the stack's PAD plate
@@ -187,15 +182,13 @@ proc ::central::main {outdir sinfo cinfo {fault {}}} {
     }
 
     # ---------------- SUB (stack ring) -> outer p+ ring: Metal2 bridges over
-    # the n-well ring on the left and right sides (planted fault nosub: left out)
+    # the n-well ring on the left and right sides
     set bridges {}
-    if {$fault ne "nosub"} {
-        foreach f {0.2 0.4 0.6 0.8} {
-            set yc [expr {$gy1 + $f*($gy2 - $gy1)}]
-            jumper x $px1 [expr {$px1+$TAP_P}] $gx1 [expr {$gx1+$gw}] [expr {$yc-0.5}] [expr {$yc+0.5}]
-            jumper x [expr {$gx2-$gw}] $gx2 [expr {$px2-$TAP_P}] $px2 [expr {$yc-0.5}] [expr {$yc+0.5}]
-            lappend bridges $yc
-        }
+    foreach f {0.2 0.4 0.6 0.8} {
+        set yc [expr {$gy1 + $f*($gy2 - $gy1)}]
+        jumper x $px1 [expr {$px1+$TAP_P}] $gx1 [expr {$gx1+$gw}] [expr {$yc-0.5}] [expr {$yc+0.5}]
+        jumper x [expr {$gx2-$gw}] $gx2 [expr {$px2-$TAP_P}] $px2 [expr {$yc-0.5}] [expr {$yc+0.5}]
+        lappend bridges $yc
     }
 
     # ---------------- VSS: the VSS bus extended past the clamp's right end

@@ -1,7 +1,7 @@
 # rhigh_implants.py -- the layers of the kit's rhigh that Magic's GDS lacks
 # (KLayout is the tool; run by the driver, ::sp::layout::rhigh_implants):
 #   klayout -b -r layout/rhigh_implants.py -rd gds=IN.gds -rd out=OUT.gds \
-#           -rd rhigh=CELL,CELL,... [-rd skip=INSTANCE]
+#           -rd rhigh=CELL,CELL,...
 #
 # The kit recognises rhigh where PolyRes (128/0), EXTBlock (111/0), pSD
 # (14/0), nSD (7/0) and SalBlock (28/0) overlap (KLayout LVS
@@ -20,13 +20,11 @@
 # shape (so nSD is identical to pSD, rule Rhi.b).  A PolyRes shape in any
 # other cell is an error (a resistor this step does not know).
 #
-# skip=INSTANCE (planted fault rnolayers): the instance of that name (GDS
-# property 61, Magic's instance id) gets a private copy of its cell,
-# "<cell>_nolayers", without the two layers; the layout is otherwise
-# unchanged.
+# (tests/faults/clamp_rnolayers.py, a planted fault, strips the two layers
+# off one instance in a copy of the GDS this step wrote.)
 #
-# Output: RESULT lines (rhigh_cells, rhigh_instances, fixed_instances,
-# skipped, gds), or "RESULT error TEXT" and exit code 1.
+# Output: RESULT lines (rhigh_cells, rhigh_instances, fixed_instances, gds),
+# or "RESULT error TEXT" and exit code 1.
 # Threads: flat Region booleans of single cells (no tiling, no deep mode):
 # single-threaded.
 import sys
@@ -45,7 +43,6 @@ def fail(msg):
 ly = pya.Layout()
 ly.read(gds)
 names = [n for n in globals().get("rhigh", "").split(",") if n]
-skip = globals().get("skip", "")
 enc = int(round(ENC_UM / ly.dbu))
 
 
@@ -69,35 +66,17 @@ for c in ly.each_cell():
     if not c.shapes(lpolyres).is_empty() and c.cell_index() not in rcells:
         fail("PolyRes (128/0) in cell %s, which Magic's database does not hold as rhigh (xres)" % c.name)
 
-# instances of every cell in the whole tree (flat count) and by name
+# instances of every cell in the whole tree (flat count)
 top = ly.top_cells()
 if len(top) != 1:
     fail("%d top cells in %s" % (len(top), gds))
 top = top[0]
 count = {}
-named = []
 it = top.begin_instances_rec()
 while not it.at_end():
     ci = it.inst_cell().cell_index()
     count[ci] = count.get(ci, 0) + 1
-    if skip and it.current_inst_element().inst().property(61) == skip:
-        named.append((it.inst_cell(), it.current_inst_element().inst()))
     it.next()
-
-skipped = ""
-if skip:
-    if len(named) != 1:
-        fail("instance %s: %d found (property 61), need exactly one" % (skip, len(named)))
-    cell, inst = named[0]
-    if cell.cell_index() not in rcells:
-        fail("instance %s is of cell %s, not a rhigh cell" % (skip, cell.name))
-    # the instance gets its own copy of the cell, left without the layers
-    copy = ly.create_cell(cell.name + "_nolayers")
-    copy.copy_shapes(cell)
-    inst.cell_index = copy.cell_index()
-    skipped = "%s:%s" % (skip, copy.name)
-    count[copy.cell_index()] = 1
-    count[cell.cell_index()] = count[cell.cell_index()] - 1
 
 ncells = 0
 ninst = 0
@@ -124,7 +103,6 @@ opt = pya.SaveLayoutOptions()
 opt.format = "GDS2"
 ly.write(out, opt)
 print("RESULT rhigh_cells %d" % ncells)
-print("RESULT rhigh_instances %d" % (ninst + (1 if skipped else 0)))
+print("RESULT rhigh_instances %d" % ninst)
 print("RESULT fixed_instances %d" % ninst)
-print("RESULT skipped %s" % (skipped or "-"))
 print("RESULT gds %s" % out)

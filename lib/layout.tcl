@@ -101,8 +101,7 @@ proc ::sp::layout::draw {tg fault} {
 # kit's PCell draws them, to every cell whose Magic database (its .mag in the
 # block's folder) holds the xres type, and fails on a PolyRes shape anywhere
 # else.  The GDS is rewritten in place; <dir>/rhigh.txt records the result.
-# skip: an instance name left without the two layers (planted fault
-# rnolayers).  Returns a dict cells instances fixed skipped.
+# Returns a dict cells instances fixed.
 proc ::sp::layout::rhigh_cells {dir} {
     set cells {}
     foreach f [lsort [glob -nocomplain -directory $dir *.mag]] {
@@ -115,13 +114,12 @@ proc ::sp::layout::rhigh_cells {dir} {
     return $cells
 }
 
-proc ::sp::layout::rhigh_implants {tg {skip {}}} {
+proc ::sp::layout::rhigh_implants {tg} {
     set dir [dict get $tg dir]
     set gds [dict get $tg gds]
     set cells [rhigh_cells $dir]
     set tmp $gds.tmp
     set args [list -rd gds=$gds -rd out=$tmp -rd rhigh=[join $cells ,]]
-    if {$skip ne ""} { lappend args -rd skip=$skip }
     set rc [catch {::sp::hexec klayout -b -r [file join [::sp::root] layout rhigh_implants.py] {*}$args 2>@1} out]
     set r [dict create]
     foreach line [split $out \n] {
@@ -137,9 +135,9 @@ proc ::sp::layout::rhigh_implants {tg {skip {}}} {
     }
     file rename -force $tmp $gds
     set res [dict create cells [dict get $r rhigh_cells] instances [dict get $r rhigh_instances] \
-        fixed [dict get $r fixed_instances] skipped [dict get $r skipped]]
+        fixed [dict get $r fixed_instances]]
     ::sp::sim::write_atomic [file join $dir rhigh.txt] \
-        "rhigh_cells\t[dict get $res cells]\t[join $cells { }]\nrhigh_instances\t[dict get $res instances]\nrhigh_with_nsd_extblock\t[dict get $res fixed]\nrhigh_without\t[dict get $res skipped]\n"
+        "rhigh_cells\t[dict get $res cells]\t[join $cells { }]\nrhigh_instances\t[dict get $res instances]\nrhigh_with_nsd_extblock\t[dict get $res fixed]\n"
     return $res
 }
 
@@ -156,7 +154,7 @@ proc ::sp::layout::info_of {tg} {
 # the rhigh layers (returns rhigh_implants' result) and the PNG <name>.png
 # (KLayout; a failed render is logged in render.log, not a failure).  For
 # the blocks drawn by one call (clamp, mux, scan, dcpad).
-proc ::sp::layout::generate {tg sources call {rskip {}}} {
+proc ::sp::layout::generate {tg sources call} {
     set dir [dict get $tg dir]
     file delete -force $dir
     file mkdir $dir
@@ -164,9 +162,8 @@ proc ::sp::layout::generate {tg sources call {rskip {}}} {
     lappend s "if {\[catch {$call} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"
     magic $dir draw [join $s \n]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
-    # the rhigh layers Magic's GDS lacks (rhigh_implants; rskip: the planted
-    # fault's instance left without them)
-    set rh [rhigh_implants $tg $rskip]
+    # the rhigh layers Magic's GDS lacks (rhigh_implants)
+    set rh [rhigh_implants $tg]
     catch {::sp::hexec klayout -b -r [file join [::sp::root] layout render.py] \
         -rd gds=[dict get $tg gds] -rd png=[file join $dir [dict get $tg name].png] >& [file join $dir render.log]}
     return $rh
@@ -663,19 +660,19 @@ proc ::sp::layout::drc_word {n} {
 }
 
 # A block's layout command (clamp_layout, central_layout, mux_layout,
-# scan_layout, dcpad_layout): options [-fault F] [-drc 0|1]; run, a command
-# prefix, gets the fault and the drc flag and returns {ok lines} (ok: every
+# scan_layout, dcpad_layout): option [-drc 0|1] (no planted fault: issue 45);
+# run, a command prefix, gets the drc flag and returns {ok lines} (ok: every
 # check that ran passed); the lines are printed; not ok is an error "<what>
 # layout sign-off failed (<checks>)".  -drc 0 (both DRC decks skipped: the
 # tests' shortcut where LVS or the extracted view is the point) is no
 # sign-off: an error "DRC not run" in any case, saying whether the checks
 # that ran passed.
-proc ::sp::layout::command {cmd faults run what checks argv} {
-    set o [::sp::opts $argv {fault {} drc 1}]
+proc ::sp::layout::command {cmd run what checks argv} {
+    set o [::sp::opts $argv {drc 1}]
     if {[llength [dict get $o args]] || [dict get $o drc] ni {0 1}} {
-        return -code error "usage: stackpad $cmd \[-fault $faults\] \[-drc 0|1\]"
+        return -code error "usage: stackpad $cmd \[-drc 0|1\]"
     }
-    lassign [{*}$run [dict get $o fault] [dict get $o drc]] ok L
+    lassign [{*}$run [dict get $o drc]] ok L
     foreach l $L { puts $l }
     set nodrc "DRC not run (-drc 0: neither the kit's KLayout deck nor Magic's)"
     if {!$ok} {

@@ -5,12 +5,15 @@
 #     LVS (issue 13) matches every device, the 21 rhigh included; the
 #     extracted R+C view runs the leakage bench and passes clamp_leak through
 #     the checker;
-#   * planted fault bigfet: the big nMOS drawn with 90 fingers instead of 100
+#   * planted faults are edit scripts on a copy (issue 45; the layout
+#     commands take no -fault): bigfet (tests/faults/clamp_bigfet.tcl on a
+#     copy of the tree), the big nMOS drawn with 90 fingers instead of 100
 #     -> both LVS runs name MB (netgen: w 0.0018 against 0.002; kit: W 1800
 #     against 2000) and the command fails.
 #   * the rhigh layers (docs/layout.md "Resistors as fabricated"): the clean
 #     GDS carries nSD and EXTBlock over all 21 resistors, and the kit's LVS
-#     sees all 21 as rhigh of the drawn sizes; planted fault rnolayers leaves
+#     sees all 21 as rhigh of the drawn sizes; planted fault rnolayers
+#     (tests/faults/clamp_rnolayers.py on a copy of the drawn GDS) leaves
 #     them off XR16 only (Magic and netgen cannot see it): the kit's LVS
 #     names the missing resistor; on that GDS, with XRG's EXTBlock one 5 nm
 #     grid step short, the kit's full deck runs and reports exactly Rhi.e
@@ -19,7 +22,8 @@
 #     RET, the double guard ring): central_layout clean (DRC both decks,
 #     netgen LVS, kit LVS including both rings' substrate ties to VSS, the
 #     double-ring check, every part of the discharge path carrying the HBM
-#     current, its IR drop stated); planted faults noret (the stack's RET not
+#     current, its IR drop stated); planted faults (tests/faults/central_*.tcl
+#     on a copy of the tree) noret (the stack's RET not
 #     strapped to VDD) -> LVS fails; nosub (the stack ring's tie to VSS open)
 #     -> netgen cannot see it (one substrate node), the kit's LVS fails on
 #     the ring's tie device and the stack's SUB; bighalf (MB drawn at half
@@ -39,6 +43,13 @@ proc cl_in {sub args} {
     set ::env(STACKPAD_BUILD) [file join $::base $sub]
     return [run_sp {*}$args]
 }
+# A planted fault (tests/faults/SCRIPT on a copy of the source tree, issue
+# 45): the copy's driver runs args with build folder base/sub.
+proc cl_fault {sub script args} {
+    set root [copy_tree [file join $::base $sub tree]]
+    puts [plant $root $script]
+    return [run_copy $root [file join $::base $sub] {*}$args]
+}
 proc cl_report {sub} {
     set fh [open [file join $::base $sub clamp layout signoff.txt]]; set t [read $fh]; close $fh
     return $t
@@ -50,7 +61,7 @@ test clamp-layout-clean "clamp: full KLayout DRC 0, Magic DRC 0, LVS match" -bod
     set t [cl_report ok]
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^mb\t100 fingers} $t] \
-        [regexp -line {^gds_rhigh\t21 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: -$} $t]
+        [regexp -line {^gds_rhigh\t21 of 21 rhigh with nSD and EXTBlock \(3 cells\)$} $t]
 } -result {0 1 1 1 1 1}
 
 # the kit's LVS of the same layout: every device matches, the 21 rhigh as
@@ -101,8 +112,8 @@ test clamp-layout-fault-no-extresist "planted (tests/faults/clamp_no_extresist.t
         [regexp -line {^lvs\tmatch} $t] [llength [lsearch -all -glob $fails "pex: FAIL: resistance extraction wrote no resistor*"]]
 } -result {1 1 1 1 0 1 1}
 
-test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> both LVS runs name MB, command fails" -body {
-    lassign [cl_in bigfet clamp_layout -fault bigfet -drc 0] rc out
+test clamp-layout-fault-bigfet "planted (tests/faults/clamp_bigfet.tcl on a copy): MB with 90 fingers -> both LVS runs name MB, command fails" -body {
+    lassign [cl_fault bigfet clamp_bigfet.tcl clamp_layout -drc 0] rc out
     set t [cl_report bigfet]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^lvs_problem\tproperty errors$} $t] \
         [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0.0018 circuit2: 0.002 } $t] \
@@ -111,10 +122,11 @@ test clamp-layout-fault-bigfet "planted fault: MB with 90 fingers -> both LVS ru
         [regexp -line {^mb\t90 fingers} $t]
 } -result {1 1 1 1 1 1 1}
 
-test clamp-layout-bad-fault "unknown layout fault is refused" -body {
-    lassign [cl_in bad clamp_layout -fault nosuch -drc 0] rc out
-    list $rc [regexp {unknown fault 'nosuch' \(allowed: bigfet, rnolayers\)} $out]
-} -result {1 1}
+test clamp-layout-no-fault-option "the layout commands take no planted fault (issue 45): -fault is refused, naming the one option" -body {
+    lassign [cl_in bad clamp_layout -fault bigfet -drc 0] rc out
+    lassign [cl_in bad central_layout -fault noret -drc 0] rc2 out2
+    list $rc [regexp {clamp_layout: unknown option -fault \(allowed: -drc\)} $out] $rc2 [regexp {central_layout: unknown option -fault \(allowed: -drc\)} $out2]
+} -result {1 1 1 1}
 
 # The rhigh layers of each named instance's cell in a GDS: "NAME CELL nsd ext"
 # per line (nsd/ext: 1 when the cell has nSD 7/0 / EXTBlock 111/0 over its
@@ -148,22 +160,28 @@ if out:
     return [exec [::sp::layout::pyexe] -c $code $gds $plant $out]
 }
 
-test clamp-layout-fault-rnolayers "planted fault rnolayers: XR16 without nSD and EXTBlock in the GDS, the other 20 with them; the kit's LVS names R16 (XR16), Magic's side still matches" -body {
-    lassign [cl_in rnolayers clamp_layout -fault rnolayers -drc 0] rc out
-    if {$rc} { puts $out }
-    set t [cl_report rnolayers]
-    set lines [split [cl_rhigh [file join $::base rnolayers clamp layout clamp.gds]] \n]
+# planted on a copy of the intact clamp's drawn layout (the 'ok' run above):
+# tests/faults/clamp_rnolayers.py strips nSD and EXTBlock off XR16 in the
+# copied GDS, then the copy's 'lvs clamp' runs both LVS tools on it
+test clamp-layout-fault-rnolayers "planted (tests/faults/clamp_rnolayers.py on a copy of the drawn GDS): XR16 without nSD and EXTBlock, the other 20 with them; the kit's LVS names R16 (XR16), Magic's side still matches" -body {
+    set dir [file join $::base rnolayers clamp layout]
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    file copy [file join $::base ok clamp layout] $dir
+    set gds [file join $dir clamp.gds]
+    puts [::sp::hexec klayout -b -r [file join $here faults clamp_rnolayers.py] -rd gds=$gds]
+    lassign [cl_in rnolayers lvs clamp] rc t
+    set lines [split [cl_rhigh $gds] \n]
     set with 0; set without {}
     foreach l $lines {
         lassign $l inst cell nsd ext
         if {$nsd && $ext} { incr with } elseif {!$nsd && !$ext} { lappend without $inst $cell }
     }
-    list $rc [regexp -line {^gds_rhigh\t20 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: XR16:rhigh_\w+_nolayers$} $t] \
-        [llength $lines] $with [lindex $without 0] [string match *_nolayers [lindex $without 1]] \
+    list $rc [llength $lines] $with [lindex $without 0] [string match *_nolayers [lindex $without 1]] \
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
         [regexp -line {^kit_lvs_problem\tdevice mismatch: clamp: layout - \| schematic RHIGH R16 \(w=0.5 l=20 } $t] \
-        [regexp -all -line {^kit_lvs_problem\tdevice } $t]
-} -result {1 1 21 20 XR16 1 1 1 1 1}
+        [regexp -all -line {^kit_lvs_problem\tdevice } $t] [regexp {LVS failed \(kit\)} $t]
+} -result {1 21 20 XR16 1 1 1 1 1 1}
 
 test clamp-layout-rhi-applies "kit's full deck on the rnolayers GDS with XRG's EXTBlock 5 nm short: exactly Rhi.e, once" -body {
     set dir [file join $::base rnolayers rhi]
@@ -220,8 +238,8 @@ proc ring_ap {sub} {
 # (with the block's outer p+ ring, a second ptap1 on VSS, the kit's deck
 # pairs the stack ring's schematic tie with the outer ring's and leaves the
 # stack ring's layout tie without a partner: both lines name it by its size)
-test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
-    lassign [cl_in nosub central_layout -fault nosub -drc 0] rc out
+test central-layout-fault-nosub "planted (tests/faults/central_nosub.tcl on a copy): the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
+    lassign [cl_fault nosub central_nosub.tcl central_layout -drc 0] rc out
     set t [ce_report nosub]
     set ap [string map {. \\.} [ring_ap nosub]]
     list $rc [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tFAIL\t} $t] \
@@ -231,8 +249,8 @@ test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> ki
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1 1}
 
-test central-layout-fault-noret "planted fault: RET sheet left out -> LVS fails" -body {
-    lassign [cl_in noret central_layout -fault noret -drc 0] rc out
+test central-layout-fault-noret "planted (tests/faults/central_noret.tcl on a copy): RET sheet left out -> LVS fails" -body {
+    lassign [cl_fault noret central_noret.tcl central_layout -drc 0] rc out
     set t [ce_report noret]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^kit_lvs\tFAIL\t} $t]
 } -result {1 1 1}
@@ -240,8 +258,8 @@ test central-layout-fault-noret "planted fault: RET sheet left out -> LVS fails"
 # the clamp drawn with MB at half its width (50 of 100 fingers of 20 um) in
 # the central block: netgen (hierarchical, the clamp's subcircuit) and the
 # kit's LVS (flat: the schematic device XCL.MB) name MB and both widths
-test central-layout-fault-bighalf "planted fault: MB at half its width in the central block -> both LVS runs name MB and its width, command fails" -body {
-    lassign [cl_in bighalf central_layout -fault bighalf -drc 0] rc out
+test central-layout-fault-bighalf "planted (tests/faults/central_bighalf.tcl on a copy): MB at half its width in the central block -> both LVS runs name MB and its width, command fails" -body {
+    lassign [cl_fault bighalf central_bighalf.tcl central_layout -drc 0] rc out
     set t [ce_report bighalf]
     list $rc [regexp -line {^mb\t50 fingers, w 1000\.0 um drawn} $t] [regexp -line {^lvs\tFAIL} $t] \
         [regexp -line {^lvs_problem\tproperty error: layout sg13_hv_nmos:\S+ vs\. schematic sg13_hv_nmos:MB: w circuit1: 0\.001 circuit2: 0\.002 } $t] \
@@ -249,10 +267,5 @@ test central-layout-fault-bighalf "planted fault: MB at half its width in the ce
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: central: layout sg13_hv_nmos \S+ \(L=0\.45 W=1000 rfmode=0\) \| schematic sg13_hv_nmos XCL\.MB \(L=0\.45 W=2000 rfmode=0\): W layout 1000 schematic 2000 \(\+100 %\)$} $t] \
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1 1}
-
-test central-layout-bad-fault "unknown central block fault is refused" -body {
-    lassign [cl_in centralbad central_layout -fault bigfet -drc 0] rc out
-    list $rc [regexp {unknown fault 'bigfet' \(allowed: noret, nosub, bighalf\)} $out]
-} -result {1 1}
 
 cleanupTests

@@ -6,7 +6,8 @@
 #     the p+ guard ring on VSS is closed, contacted, encloses every n-well
 #     and diffusion and is tied to VSS; the extracted view simulates (DC at
 #     the 2 kV HBM peak current, both polarities);
-#   * planted fault nshort: the n+ stripe drawn 10 % short -> LVS names the
+#   * planted fault nshort (tests/faults/dcpad_nshort.tcl on a copy of the
+#     tree, issue 45): the n+ stripe drawn 10 % short -> LVS names the
 #     property error (dantenna w 180 um against 200 um), the command fails.
 # About 1 min on 2 cores (the full KLayout deck ~40 s, the fault ~8 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -52,8 +53,10 @@ test dcpad-layout-extracted "extracted view: subckt dcpad PAD VDD VSS on the ben
         [expr {$sp > 2.0 && $ep >= $sp && $ep < $sp + 0.6}] [expr {$sn < -2.0 && $en <= $sn && $en > $sn - 0.3}]
 } -result {1 10 1 1 1 1}
 
-test dcpad-layout-fault-nshort "planted fault: n+ stripe 10 % short -> both LVS runs name DN_1 (netgen w, kit area/perimeter), command fails" -body {
-    lassign [dp_in nshort dcpad_layout -fault nshort -drc 0] rc out
+test dcpad-layout-fault-nshort "planted (tests/faults/dcpad_nshort.tcl on a copy): n+ stripe 10 % short -> both LVS runs name DN_1 (netgen w, kit area/perimeter), command fails" -body {
+    set root [copy_tree [file join $base nshort tree]]
+    puts [plant $root dcpad_nshort.tcl]
+    lassign [run_copy $root [file join $base nshort] dcpad_layout -drc 0] rc out
     set t [dp_file nshort signoff.txt]
     list $rc [regexp -line {^lvs\tFAIL} $t] [regexp -line {^lvs_problem\tproperty errors$} $t] \
         [regexp -line {^lvs_problem\tproperty w: layout dantenna:\S+ 0\.00018, schematic dantenna:DN_1 0\.0002 \(delta=10\.5%, cutoff=1%\)$} $t] \
@@ -62,9 +65,9 @@ test dcpad-layout-fault-nshort "planted fault: n+ stripe 10 % short -> both LVS 
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\): A layout 226.8 schematic 252 \(\+11.1111 %\); P layout 362.52 schematic 402.52 \(\+11.0339 %\)$} $t]
 } -result {1 1 1 1 1 1 1 1}
 
-test dcpad-layout-bad-fault "unknown layout fault is refused before anything is drawn" -body {
-    lassign [dp_in bad dcpad_layout -fault nosuch] rc out
-    list $rc [regexp {unknown fault 'nosuch' \(allowed: nshort\)} $out] \
+test dcpad-layout-no-fault-option "dcpad_layout takes no planted fault (issue 45): -fault is refused, naming the one option, before anything is drawn" -body {
+    lassign [dp_in bad dcpad_layout -fault nshort] rc out
+    list $rc [regexp {dcpad_layout: unknown option -fault \(allowed: -drc\)} $out] \
         [file exists [file join $base bad dcpad layout]]
 } -result {1 1 0}
 

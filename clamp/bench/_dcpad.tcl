@@ -1,7 +1,7 @@
 # clamp/bench/_dcpad.tcl -- layout and sign-off of the protected DC pad cell
 # (issue 13).  Driver command (defined here, sourced by the driver):
 #
-#   tclsh stackpad dcpad_layout [-fault nshort] [-drc 0|1]
+#   tclsh stackpad dcpad_layout [-drc 0|1]
 #        Magic generator clamp/magic/dcpad.tcl (devices and sizes read from
 #        clamp/dcpad.spice) -> <build>/dcpad/layout/dcpad.{mag,gds,png};
 #        DRC: the kit's full KLayout deck (main + extra rules + antenna,
@@ -15,12 +15,12 @@
 #        padcell.lib spd_dvss; section esd or leak), for a later
 #        '-view extracted' of clamp_hbm.  Report <dir>/signoff.txt; exit 1 on
 #        any DRC error, LVS or guard-ring failure.
-# Planted fault (tests/dcpad_layout.test): nshort = the n+ stripe (XDN) drawn
-# 10 % short -> LVS property error on dantenna w (180 um against 200 um).
+# No planted fault in the flow (issue 45): tests/dcpad_layout.test draws the
+# n+ stripe (XDN) 10 % short in a copy of the generator
+# (tests/faults/dcpad_nshort.tcl) -> LVS property error on dantenna w (180 um
+# against 200 um).
 
-namespace eval ::sp::dplay {
-    variable FAULTS {nshort}
-}
+namespace eval ::sp::dplay {}
 
 proc ::sp::dplay::target {} {
     set dir [file join [::sp::build] dcpad layout]
@@ -174,11 +174,7 @@ proc ::sp::dplay::dc {net dir} {
 # Full layout flow; returns {ok lines}.  drc 0 skips both DRC decks (the
 # planted-fault test, where LVS is the point; signoff.txt then says "DRC not
 # run" and the command fails with it: ::sp::layout::command).
-proc ::sp::dplay::run {fault drc} {
-    variable FAULTS
-    if {$fault ni [concat {""} $FAULTS]} {
-        return -code error -errorcode {STACKPAD INPUT} "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
-    }
+proc ::sp::dplay::run {drc} {
     # the LVS reference is a signed-off netlist: no ideal element
     ::sp::clamp::dcpad_netlist schematic
     set tg [target]
@@ -186,7 +182,7 @@ proc ::sp::dplay::run {fault drc} {
     set t0 [clock milliseconds]
     set root [::sp::root]
     ::sp::layout::generate $tg [lmap f {layout/magic_util.tcl layout/stack.tcl clamp/magic/dcpad.tcl} {file join $root $f}] \
-        "::dcpad::main [list $root] [list $dir] [list [sizes]] [list $fault]"
+        "::dcpad::main [list $root] [list $dir] [list [sizes]]"
     set info [::sp::layout::info_of $tg]
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
@@ -197,7 +193,7 @@ proc ::sp::dplay::run {fault drc} {
     lassign [dict get $info opening] ox1 oy1 ox2 oy2
     lassign [dict get $info xdn] nx1 ny1 nx2 ny2
     set R [dict get $info rules]
-    set L [list "# layout sign-off dcpad (issue 13), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+    set L [list "# layout sign-off dcpad (issue 13)" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         [format "pad\tTopMetal2 plate %.1f x %.1f um, passivation opening %.1f x %.1f um, TopMetal1 frame %.1f um with TopVia2" \
             [expr {$px2-$px1}] [expr {$py2-$py1}] [expr {$ox2-$ox1}] [expr {$oy2-$oy1}] [dict get $info frame]] \
@@ -223,7 +219,7 @@ proc ::sp::dplay::run {fault drc} {
 }
 
 proc ::sp::cmd_dcpad_layout {argv} {
-    ::sp::layout::command dcpad_layout nshort ::sp::dplay::run dcpad "DRC, netgen LVS, kit LVS or guard ring" $argv
+    ::sp::layout::command dcpad_layout ::sp::dplay::run dcpad "DRC, netgen LVS, kit LVS or guard ring" $argv
 }
 
 # ---------------------------------------------------------------- datasheet

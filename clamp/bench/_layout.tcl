@@ -1,7 +1,7 @@
 # clamp/bench/_layout.tcl -- layout and sign-off of the rail clamp (issue 5).
 # Driver commands (defined here, sourced by the driver):
 #
-#   tclsh stackpad clamp_layout [-fault bigfet|rnolayers] [-drc 0|1]
+#   tclsh stackpad clamp_layout [-drc 0|1]
 #        Magic generator clamp/magic/clamp.tcl -> <build>/clamp/layout/clamp.gds,
 #        the GDS step that adds nSD and EXTBlock over the 21 rhigh
 #        (::sp::layout::rhigh_implants, docs/layout.md "Resistors as
@@ -23,9 +23,11 @@
 #   tclsh stackpad central_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
 #        central_layout, central_pex, benches on view 'central', the table of
 #        their spec rows (below).
-# Planted faults (tests/clamp_layout.test): bigfet = MB drawn with 90 fingers
-# instead of 100 -> LVS must report the property error (w 1800u vs 2000u);
-# rnolayers = the GDS of XR16 without nSD and EXTBlock (below).
+# No planted fault in these flows (issue 45): tests/clamp_layout.test draws
+# MB with 90 fingers in a copy of the generator (tests/faults/clamp_bigfet.tcl:
+# LVS must report the property error, w 1800u vs 2000u) and strips nSD and
+# EXTBlock off XR16 in a copy of the drawn GDS (clamp_rnolayers.py: the kit's
+# LVS finds one rhigh fewer, Magic's database and netgen do not see it).
 
 namespace eval ::sp::cllay {}
 
@@ -35,31 +37,11 @@ proc ::sp::cllay::target {} {
         mag [file join $dir clamp.mag] src clamp
 }
 
-# Planted faults of the clamp layout: bigfet (the generator draws MB with 90
-# fingers) and rnolayers (the GDS step leaves nSD and EXTBlock off the one
-# resistor RNOLAYERS names, XR16, the trigger resistor's segment at X: Magic's
-# database and netgen LVS do not see it, the kit's LVS finds one rhigh fewer).
-namespace eval ::sp::cllay {
-    variable FAULTS {bigfet rnolayers}
-    variable RNOLAYERS XR16
-}
-
-proc ::sp::cllay::draw {tg fault} {
-    variable FAULTS
-    variable RNOLAYERS
-    if {$fault ni [concat {""} $FAULTS]} {
-        return -code error "unknown fault '$fault' (allowed: [join $FAULTS {, }])"
-    }
-    return [gen $tg [expr {$fault eq "bigfet" ? $fault : ""}] [expr {$fault eq "rnolayers" ? $RNOLAYERS : ""}]]
-}
-
-# The clamp generator with its own fault gfault ("", bigfet, or bighalf:
-# MB at half its width, the central block's planted fault) and the GDS
-# step's rskip; returns the GDS step's result.
-proc ::sp::cllay::gen {tg gfault {rskip {}}} {
+# The clamp generator into target tg; returns the GDS step's result.
+proc ::sp::cllay::gen {tg} {
     set root [::sp::root]
     return [::sp::layout::generate $tg [list [file join $root layout magic_util.tcl] [file join $root clamp magic clamp.tcl]] \
-        "::clamp::main [list [dict get $tg dir]] [list $gfault]" $rskip]
+        "::clamp::main [list [dict get $tg dir]]"]
 }
 
 # LVS netlist (no parasitics) and the simulation view with R and C:
@@ -300,7 +282,7 @@ proc ::sp::cllay::value {v} {
 
 # signoff.txt line of the GDS step's result (::sp::layout::rhigh_implants)
 proc ::sp::cllay::rhigh_line {rh} {
-    return "gds_rhigh\t[dict get $rh fixed] of [dict get $rh instances] rhigh with nSD and EXTBlock ([dict get $rh cells] cells); without: [dict get $rh skipped]"
+    return "gds_rhigh\t[dict get $rh fixed] of [dict get $rh instances] rhigh with nSD and EXTBlock ([dict get $rh cells] cells)"
 }
 
 proc ::sp::cllay::lvs {tg} {
@@ -357,13 +339,13 @@ proc ::sp::cllay::drc {tg drc} {
     return [list $nmag $why $nkl $rules]
 }
 
-proc ::sp::cllay::run {fault drc} {
+proc ::sp::cllay::run {drc} {
     # the LVS reference is a signed-off netlist: no ideal element
     ::sp::clamp::lint [file join [::sp::root] clamp clamp.spice]
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]
-    set rh [draw $tg $fault]
+    set rh [gen $tg]
     set info {}
     source [file join $dir clamp.layout.tcl]
     lassign [extract $tg] pok what nr nc
@@ -371,7 +353,7 @@ proc ::sp::cllay::run {fault drc} {
     lassign $dr nmag - nkl
     lassign [lvs_all $tg] lv kit pt
     set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
-    set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+    set L [list "# layout sign-off clamp (issue 5)" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         [expr {$pok ? "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" : "extracted_view\tnone"}] \
@@ -385,7 +367,7 @@ proc ::sp::cllay::run {fault drc} {
 }
 
 proc ::sp::cmd_clamp_layout {argv} {
-    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS, kit LVS or the R+C extraction" $argv
+    ::sp::layout::command clamp_layout ::sp::cllay::run clamp "DRC, netgen LVS, kit LVS or the R+C extraction" $argv
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -482,7 +464,7 @@ proc ::sp::cmd_clamp_signoff {argv} {
 proc ::sp::cllay::block {b} { return s4x4 }
 
 # ---------------------------------------------------------------- central block
-# tclsh stackpad central_layout [-fault noret|nosub|bighalf] [-drc 0|1]
+# tclsh stackpad central_layout [-drc 0|1]
 #   the 4x4 stack (tests/cases/stacks/s4x4.stack, layout/stack.tcl) and the
 #   clamp drawn, then cell `central` (layout/central.tcl) placing both whole
 #   and wiring them as layout/central.spice says (MB under the stack's RET,
@@ -493,9 +475,6 @@ proc ::sp::cllay::block {b} { return s4x4 }
 #   IR drop at the HBM peak).  Report <build>/central/layout/signoff.txt;
 #   exit 1 on any failure.
 namespace eval ::sp::cllay {
-    # planted faults of the central block: noret, nosub (layout/central.tcl)
-    # and bighalf (the clamp drawn with MB at half its width)
-    variable CFAULTS {noret nosub bighalf}
     # the double ring's checks (layout/guardring.py): the n-well ring on VDD
     # round every NWell and Activ of the stack, the p+ ring on VSS round the
     # n-well ring (the NWell of the rings' cell gring)
@@ -522,11 +501,8 @@ proc ::sp::cllay::lint {stg} {
         [list [dict get $stg d name] 4 clamp 2]
 }
 
-proc ::sp::cllay::central {drc {fault {}}} {
-    variable CFAULTS; variable CRINGS
-    if {$fault ni [concat {""} $CFAULTS]} {
-        return -code error "unknown fault '$fault' (allowed: [join $CFAULTS {, }])"
-    }
+proc ::sp::cllay::central {drc} {
+    variable CRINGS
     set t0 [clock milliseconds]
     set root [::sp::root]
     set s4 [file join $root tests cases stacks s4x4.stack]
@@ -535,7 +511,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     ::sp::layout::draw $stg ""
     set sinfo [::sp::layout::info_of $stg]
     set ctg [target]
-    gen $ctg [expr {$fault eq "bighalf" ? "bighalf" : ""}]
+    gen $ctg
     set cinfo [::sp::layout::info_of $ctg]
     set dir [file join [::sp::build] central layout]
     file delete -force $dir
@@ -547,11 +523,10 @@ proc ::sp::cllay::central {drc {fault {}}} {
         file copy -force $f $dir
     }
     set sub [dict filter $sinfo key bbox ring ringw pins strips]
-    set gfault [expr {$fault in {noret nosub} ? $fault : ""}]
     ::sp::layout::magic $dir draw [join [list \
         "source [list [file join $root layout magic_util.tcl]]" \
         "source [list [file join $root layout central.tcl]]" \
-        "if {\[catch {::central::main [list $dir] [list $sub] [list $cinfo] [list $gfault]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
+        "if {\[catch {::central::main [list $dir] [list $sub] [list $cinfo]} e\]} { puts \"STACKPAD-ERROR: \$e \$::errorInfo\" }"] \n]
     set tg [central_target]
     if {![file exists [dict get $tg gds]]} { return -code error "the generator wrote no [dict get $tg gds]" }
     set info {}
@@ -573,7 +548,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
     lassign [discharge $tg $stg $sinfo $cinfo $info] pok plines
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
-    set L [list "# layout sign-off central (issue 5, floorplan issue 31): 4x4 stack + rail clamp, fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+    set L [list "# layout sign-off central (issue 5, floorplan issue 31): 4x4 stack + rail clamp" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $cinfo mb_nf] fingers, w [dict get $cinfo mb_w] um drawn, centred under the stack's RET strip" \
         [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt] \
@@ -727,7 +702,7 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
     set ret [dict get $info ret_sheet]
     lassign [dict get [dict get $sinfo strips] ret] rx1 ry1 rx2 ry2
     # where the RET current lands on the VDD bus: the sheet's width (the
-    # strip's without it: fault noret)
+    # strip's when no sheet is drawn: tests/faults/central_noret.tcl)
     lassign [expr {[llength $ret] ? $ret : [list $rx1 - $rx2 -]}] ex1 - ex2 -
     lassign [dict get $info vdd_bus] - bus1 - bus2
     lassign [dict get $info vss_bus] - vss1 - vss2
@@ -830,12 +805,12 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
     lappend L [format "ir_drop\tPAD -> stack -> RET -> VDD bus -> MB -> VSS at %.3f A, metal only: %.3f ohm, %.3f V (the block's wiring outside the stack %.3f ohm, %.3f V; the stack's string %.3f ohm, %.3f V)" \
         $I $tot [expr {$I*$tot}] $rb [expr {$I*$rb}] $rs [expr {$I*$rs}]] \
         "ir_parts\t[join $parts {, }] (ohm; sheet and cut resistances: kit libs.tech/magic/ihp-sg13g2-extract.tech)"
-    if {![llength $ret]} { lappend L "ir_drop_note\tno RET sheet drawn (fault noret): the path is open" }
+    if {![llength $ret]} { lappend L "ir_drop_note\tno RET sheet drawn: the path is open" }
     return [list $ok $L]
 }
 
 proc ::sp::cmd_central_layout {argv} {
-    ::sp::layout::command central_layout noret|nosub|bighalf {apply {{fault drc} {::sp::cllay::central $drc $fault}}} \
+    ::sp::layout::command central_layout ::sp::cllay::central \
         "central block" "DRC, netgen LVS, kit LVS, guard ring or discharge path" $argv
 }
 

@@ -15,9 +15,8 @@
 # down to VSS, Metal1 gate bar with a poly contact under every finger).
 # Signals X N1 N2 G on Metal3 tracks under the VDD bus, Metal2 drops.
 #
-# Faults (planted, tests only): bigfet = MB drawn with 90 fingers instead of
-# 100 (the clamp's own sign-off); bighalf = MB drawn with 50 fingers, half its
-# width (the central block's sign-off, layout/central.tcl).
+# No planted fault here (issue 45): tests/faults/clamp_bigfet.tcl and
+# central_bighalf.tcl change MB's finger count in a copy of this file.
 
 namespace eval ::clamp {
     variable YT 54.0        ;# VDD bus bottom edge (VSS bus top edge is y = 0)
@@ -171,10 +170,9 @@ proc ::clamp::bridge {xa xb y} {
     r m2 [expr {min($xa,$xb)-0.18}] [expr {$y-0.185}] [expr {max($xa,$xb)+0.18}] [expr {$y+0.185}]
 }
 
-proc ::clamp::main {outdir fault} {
+proc ::clamp::main {outdir} {
     variable YT; variable BUSH; variable TRACK; variable drops
-    if {$fault ni {"" bigfet bighalf}} { error "unknown fault '$fault' (allowed: bigfet, bighalf)" }
-    set nfb [dict get {{} 100 bigfet 90 bighalf 50} $fault]
+    set nfb 100
     set drops {}
     cd $outdir
     cellname create clamp

@@ -49,7 +49,8 @@
 # kit's DC limit per cut): ::dcpad::metal lists each path and refuses a
 # path that cannot carry its current.
 #
-# Fault (planted, tests only): nshort = the n+ stripe drawn 10 % short.
+# No planted fault here (issue 45): tests/faults/dcpad_nshort.tcl draws the
+# n+ stripe 10 % short in a copy of this file.
 
 namespace eval ::dcpad {
     variable NP_SP   0.99   ;# p+ tap to n+ stripe (both sides)
@@ -114,7 +115,7 @@ proc ::dcpad::metal {paths} {
 }
 
 # devs: dict XDP {nf w l} XDN {nf w l} (from clamp/dcpad.spice)
-proc ::dcpad::draw {devs fault} {
+proc ::dcpad::draw {devs} {
     variable NP_SP; variable TAP_W; variable NCOL_W; variable BAR_M; variable SIDE_W
     variable BUSH; variable PAD_W; variable PAD_IN; variable FRAME_W; variable PAD_ACT
     variable TM_SP; variable ASTRIP; variable VGAP
@@ -129,7 +130,7 @@ proc ::dcpad::draw {devs fault} {
     set yb1 [expr {$yn2 + $NP_SP}]; set yb2 [expr {$yb1 + $TAP_W}]
     set xn1 [expr {$TAP_W + $NP_SP}]
     set xn2 [expr {$xn1 + $nw}]
-    set nwd [expr {$fault eq "nshort" ? 0.9*$nw : $nw}]
+    set nwd $nw
     r ndiode $xn1 $yn1 [expr {$xn1 + $nwd}] $yn2
     r ndic [expr {$xn1+0.07}] [expr {$yn1+0.07}] [expr {$xn1+$nwd-0.07}] [expr {$yn2-0.07}]
     # its metal column Metal1..Metal5 and TopVia1 into the PAD strip
@@ -222,20 +223,19 @@ proc ::dcpad::draw {devs fault} {
         xdn [list $xn1 $yn1 [expr {$xn1+$nwd}] $yn2] xdp_tub [list [expr {$ox - $::sp::geom::EXT_Y - $::sp::geom::NW_ENC}] [expr {$oy - $::sp::geom::NW_ENC}] \
             [expr {$ox + $pw + $::sp::geom::EXT_Y + $::sp::geom::NW_ENC}] [expr {$oy + $H + $::sp::geom::NW_ENC}]] \
         xdn_col [list $yc1 $yc2] xdp [list $pnf $pw $pl] frame $FRAME_W np_sp $NP_SP \
-        rules $R metal [metal $paths] fault $fault]
+        rules $R metal [metal $paths]]
 }
 
 # Entry point (inside Magic): draw cell dcpad into outdir (dcpad.mag, .gds)
 # and write outdir/dcpad.layout.tcl (what the reports need).
-proc ::dcpad::main {root outdir devs fault} {
-    if {$fault ni {"" nshort}} { error "unknown fault '$fault' (allowed: nshort)" }
+proc ::dcpad::main {root outdir devs} {
     namespace eval ::sp {}
     source [file join $root lib geometry.tcl]
     cd $outdir
     drc off
     cellname create dcpad
     load dcpad
-    set info [draw $devs $fault]
+    set info [draw $devs]
     select top cell
     save dcpad
     gds write dcpad.gds

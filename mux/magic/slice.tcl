@@ -61,9 +61,8 @@ proc ::mxl::mux::gatecontact {x y} {
     ::mxl::r m2 [expr {$x-0.13}] [expr {$y-0.3}] [expr {$x+0.13}] [expr {$y+0.3}]
 }
 
-proc ::mxl::mux::main {outdir fault} {
+proc ::mxl::mux::main {outdir} {
     variable YD0; variable W; variable NN; variable LN; variable NP; variable LP
-    if {$fault ne ""} { error "unknown fault '$fault' (the mux slice has no layout fault)" }
     set name sp_mux
     cellname create $name
     load $name

@@ -1,7 +1,7 @@
 # scan/bench/_layout.tcl -- layout and sign-off of the scan register and the
 # mux slice (issue 7).  Driver commands (defined here, sourced by the driver):
 #
-#   tclsh stackpad scan_layout [-fault short_data] [-drc 0|1]   register sp_scan<N>
+#   tclsh stackpad scan_layout [-drc 0|1]            register sp_scan<N>
 #   tclsh stackpad mux_layout                        one mux slice sp_mux
 #   tclsh stackpad mux_signoff [-form short|long] [-corners C] [-run 0|1]
 #        both layouts, then mux_ron / mux_off (three corners) and the pattern
@@ -17,8 +17,10 @@
 # the kit setup against the schematic (scan/scan.spice + ::sp::scan::netlist,
 # mux/mux.spice), comp.out judged by ::sp::layout::judge_comp (final result,
 # property errors, pins).  The extracted view is written even when DRC or
-# LVS fail (the planted-fault test simulates it); the command then exits 1,
-# and so it does with -drc 0 (DRC not run: no sign-off).
+# LVS fail (the planted-fault test, tests/scan_fault.test with
+# tests/faults/scan_short_data.tcl on a copy of the generator, simulates it);
+# the command then exits 1, and so it does with -drc 0 (DRC not run: no
+# sign-off).
 # Report: <dir>/signoff.txt.
 
 namespace eval ::sp::mxlay {}
@@ -52,14 +54,14 @@ proc ::sp::mxlay::schematic {tg} {
     return $path
 }
 
-proc ::sp::mxlay::draw {tg fault} {
+proc ::sp::mxlay::draw {tg} {
     set root [::sp::root]
     set dir [dict get $tg dir]
     if {[dict get $tg block] eq "scan"} {
-        set call "::mxl::reg::main [::sp::scan::stages] [list $dir] [list $fault]"
+        set call "::mxl::reg::main [::sp::scan::stages] [list $dir]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root scan magic register.tcl]]
     } else {
-        set call "::mxl::mux::main [list $dir] [list $fault]"
+        set call "::mxl::mux::main [list $dir]"
         set src [list [file join $root scan magic rowcells.tcl] [file join $root mux magic slice.tcl]]
     }
     ::sp::layout::generate $tg $src $call
@@ -124,14 +126,14 @@ proc ::sp::mxlay::lvs_all {tg} {
 # decks (the tests' shortcut, where LVS and the extracted view are the point;
 # signoff.txt then says "DRC not run" and the command fails with it:
 # ::sp::layout::command).
-proc ::sp::mxlay::run {block fault {drc 1}} {
+proc ::sp::mxlay::run {block {drc 1}} {
     # the LVS reference is a signed-off netlist: no ideal element
     if {$block eq "mux"} { ::sp::mux::netlist schematic } else { ::sp::scan::netlist_files schematic [::sp::scan::stages] }
     set tg [target $block]
     set name [dict get $tg name]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]
-    draw $tg $fault
+    draw $tg
     set info {}
     source [file join $dir $name.layout.tcl]
     lassign [extract $tg] nd nr nc
@@ -143,7 +145,7 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
     lassign $dr nmag - nkl
     lassign [lvs_all $tg] lv kit pt
     set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
-    set L [list "# layout sign-off $name (issue 7), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
+    set L [list "# layout sign-off $name (issue 7)" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
         {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
@@ -154,7 +156,7 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
 }
 
 proc ::sp::mxlay::cmd {block argv} {
-    ::sp::layout::command ${block}_layout F [list ::sp::mxlay::run $block] $block "DRC, netgen LVS or kit LVS" $argv
+    ::sp::layout::command ${block}_layout [list ::sp::mxlay::run $block] $block "DRC, netgen LVS or kit LVS" $argv
 }
 
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }

@@ -9,8 +9,9 @@
 # the clock reaches the last bit first (skew against the data direction:
 # hold-safe).  SEL<i> leaves each bit on Metal2 at the top edge.
 #
-# Planted fault (-fault short_data): a Metal3 bar shorts the data line of
-# bit 3 (track 0) to its neighbour track 1 (CLK).
+# No planted fault here (issue 45): tests/faults/scan_short_data.tcl adds, in
+# a copy of this file, a Metal3 bar that shorts the data line of bit 3
+# (track 0) to its neighbour track 1 (CLK).
 
 namespace eval ::mxl::reg {
     variable LN 0.45
@@ -78,7 +79,7 @@ proc ::mxl::reg::place {x0 cells} {
     return [expr {$x - $::mxl::CGAP/2.0}]
 }
 
-proc ::mxl::reg::main {n outdir fault} {
+proc ::mxl::reg::main {n outdir} {
     set name sp_scan$n
     cellname create $name
     load $name
@@ -140,13 +141,6 @@ proc ::mxl::reg::main {n outdir fault} {
     foreach {net k idx} {CLK 1 4 UPD 2 5 RSTB 3 6} {
         set y [::mxl::ty $k]
         ::mxl::lbl $net m3 [expr {$xend-0.3}] [expr {$y-0.13}] $xend [expr {$y+0.13}] $idx
-    }
-    # planted fault: data line of bit 3 shorted to its neighbour track (CLK)
-    if {$fault eq "short_data"} {
-        set xs [expr {3*$W + 1.0}]
-        ::mxl::r m3 $xs [::mxl::ty 0] [expr {$xs+0.3}] [::mxl::ty 1]
-    } elseif {$fault ne ""} {
-        error "unknown fault '$fault' (allowed: short_data)"
     }
     select top cell
     set bb [box values]

@@ -468,7 +468,7 @@ l=20 ...)`).
 (the ring's metal) and its WELL on the substrate, which is VSS through the clamp's taps and the
 block's outer p+ ring; the schematic (`central.spice`: the stack's SUB on VSS) gives it VSS on
 both. With the Metal2 bridges from the stack's ring onto the outer ring left out (planted fault
-`central_layout -fault nosub`), the ring's metal is a net of its own: `kit_lvs_problem	device
+`nosub`, `tests/faults/central_nosub.tcl` on a copy of the tree), the ring's metal is a net of its own: `kit_lvs_problem	device
 mismatch: central: layout ptap1 $10 (A=239.936 P=599.84) | schematic -`, `net mismatch:
 central: layout $3.SUB | schematic -` (and, with the outer ring's tie a second ptap1 on VSS
 since issue 31, the schematic's `XSTK.RING` paired with that one: `device parameters differ:
@@ -613,7 +613,7 @@ Generator `clamp/magic/clamp.tcl` (Magic Tcl, kit layer types; rhigh and cap_cmi
 kit device generators `sg13g2::rhigh` / `sg13g2::cap_cmim` via `magic::gencell`, no kit
 cell); driver `clamp/bench/_layout.tcl`:
 
-- `tclsh stackpad clamp_layout [-fault bigfet|rnolayers] [-drc 0|1]`: draw, the GDS step
+- `tclsh stackpad clamp_layout [-drc 0|1]`: draw, the GDS step
   that adds nSD and EXTBlock over the 21 rhigh ("Resistors as fabricated" below), PNG, extraction (LVS
   netlist; R+C simulation view `<build>/clamp/layout/clamp.ext.spice`), Magic DRC, the kit's
   full KLayout deck (main + maximal + antenna, no density), netgen LVS against
@@ -628,11 +628,13 @@ cell); driver `clamp/bench/_layout.tcl`:
   is reported as the supply current.
 - Test `tests/clamp_layout.test` (about 3 min on 2 cores): clean layout (with nSD and EXTBlock
   over 21 of 21 rhigh; the kit's LVS matches), extracted `clamp_leak` through the checker,
-  planted fault `bigfet` (MB drawn with 90 fingers) -> `lvs FAIL` with `property errors` naming
-  MB in netgen and in the kit's LVS; planted fault `rnolayers` (XR16's GDS without nSD and
-  EXTBlock) -> the kit's LVS names the missing rhigh, and the kit deck's Rhi.e on a 5 nm short
-  EXTBlock ("Resistors as fabricated"); the central block below and its planted faults (`noret`,
-  `nosub`, `bighalf`).
+  planted fault `bigfet` (MB drawn with 90 fingers; `tests/faults/clamp_bigfet.tcl` on a copy of
+  the tree) -> `lvs FAIL` with `property errors` naming MB in netgen and in the kit's LVS;
+  planted fault `rnolayers` (XR16's GDS without nSD and EXTBlock; `tests/faults/clamp_rnolayers.py`
+  on a copy of the drawn GDS, then `lvs clamp`) -> the kit's LVS names the missing rhigh, and
+  the kit deck's Rhi.e on a 5 nm short EXTBlock ("Resistors as fabricated"); the central block
+  below and its planted faults (`noret`, `nosub`, `bighalf`). No layout command takes a planted
+  fault (issue 45): each is an edit script under `tests/faults/` applied to a copy.
 
 **Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
 (y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
@@ -814,15 +816,15 @@ gives exactly `Rhi.e` once (test `clamp-layout-rhi-applies`). The kit's LVS
 reader's R/C/M forms, `--no_series_res` so that the segments stay apart) "Congratulations!
 Netlists match." (the project's kit-LVS step comes from another branch).
 
-**Planted fault `rnolayers`** (`tclsh stackpad clamp_layout -fault rnolayers`): the GDS step
-gives XR16 (the trigger resistor's segment at X) a private copy of its cell,
-`rhigh_<id>_nolayers`, without nSD and EXTBlock; the other 20 keep them
-(`gds_rhigh 20 of 21 ... without: XR16:rhigh_<id>_nolayers`). Magic DRC, the kit's DRC (0) and
+**Planted fault `rnolayers`** (`tests/faults/clamp_rnolayers.py`, a KLayout script on a copy of
+the drawn GDS; until issue 45 a `-fault` of the GDS step): XR16 (the trigger resistor's segment
+at X) gets a private copy of its cell, `rhigh_<id>_nolayers`, without nSD and EXTBlock; the
+other 20 keep them. Magic DRC, the kit's DRC (0) and
 netgen LVS (match) do not see it; the kit's LVS does: "ERROR : Netlists don't match", its
 cross-reference (the `.lvsdb`) holding the schematic device `R16` (rhigh w=0.5 l=20) without
 layout partner, the nets `R15`, `X` and `VSS` mismatched, 20 rhigh in the layout against 21. Test
 `clamp-layout-fault-rnolayers`: the faulted GDS has both layers over 20 instances and neither
-over XR16; the LVS assertion waits for the kit-LVS step.
+over XR16; netgen matches and the kit's LVS names R16.
 
 **Trigger RC before and after** (kit sheet resistances: `cornerRES.lib`, `rsh_rhigh` 1360 /
 1700 / 1020 and `rsh_rppd` 260 / 286 / 234 ohm/sq for res_typ / res_wcs / res_bcs;
@@ -854,7 +856,7 @@ uA, clamp_leak unchanged.
 
 ## Central block `central` (issue 5, phase 2; floorplan issue 31)
 
-`tclsh stackpad central_layout [-fault noret|nosub|bighalf] [-drc 0|1]` (driver
+`tclsh stackpad central_layout [-drc 0|1]` (driver
 `::sp::cllay::central` in `clamp/bench/_layout.tcl`, generator `layout/central.tcl`, hand
 netlist `layout/central.spice`): draws the 4x4 stack (`tests/cases/stacks/s4x4.stack`,
 `layout/stack.tcl`) and the clamp, then cell `central` holding both whole as instances, with
@@ -1101,8 +1103,8 @@ discharge path carries its current; 95-102 s on 2 cores. Planted faults:
   with two ptap1 on VSS it pairs the schematic's `XSTK.RING` with the outer ring's:
   `device parameters differ: ... layout ptap1 $11 (A=339.12 P=678.24) | schematic PTAP1
   XSTK.RING (A=239.936 P=599.84)`) and on `net mismatch: central: layout $3.SUB | schematic -`;
-- `bighalf` (the clamp drawn with MB at half its width, 50 fingers of 20 um: the clamp
-  generator's fault `bighalf`; the layout stays DRC clean, the cell 179.5 um wide): netgen
+- `bighalf` (the clamp drawn with MB at half its width, 50 fingers of 20 um:
+  `tests/faults/central_bighalf.tcl` on a copy of the clamp's generator; the layout stays DRC clean, the cell 179.5 um wide): netgen
   `property error: layout sg13_hv_nmos:0 vs. schematic sg13_hv_nmos:MB: w circuit1: 0.001
   circuit2: 0.002 (delta=66.7%, cutoff=1%)`, the kit `device parameters differ: central:
   layout sg13_hv_nmos $14 (L=0.45 W=1000 rfmode=0) | schematic sg13_hv_nmos XCL.MB (L=0.45
@@ -1114,7 +1116,7 @@ Generator `clamp/magic/dcpad.tcl` (Magic Tcl, kit layer types, no kit cell; the 
 diode drawn by the stack generator's `::lay::stack::diode`, `strap`, `rules` and `ring`),
 driver `clamp/bench/_dcpad.tcl`, test `tests/dcpad_layout.test`:
 
-- `tclsh stackpad dcpad_layout [-fault nshort] [-drc 0|1]`: draw, PNG, the kit's full KLayout
+- `tclsh stackpad dcpad_layout [-drc 0|1]`: draw, PNG, the kit's full KLayout
   deck (main + maximal + antenna, no density) and Magic's deck, netgen LVS with pins and sizes
   (`::sp::layout::judge_comp`), guard-ring check, extracted view, report; products in
   `<build>/dcpad/layout/` (`dcpad.{mag,gds,png}`, `dcpad.lvs_ref.spice`, `comp.out`,
@@ -1235,10 +1237,11 @@ regions less than about 1.4 um apart came out interleaved in the GDS (1152 V3.b 
 anode strip ran 0.6 um under a cathode strap): the anode blocks stop 1.5 um short of the
 cathode straps.
 
-**Planted fault** `nshort`: the n+ stripe drawn 180 um (10 % short). LVS: "Netlists match
+**Planted fault** `nshort` (`tests/faults/dcpad_nshort.tcl` on a copy of the generator, issue
+45): the n+ stripe drawn 180 um (10 % short). LVS: "Netlists match
 uniquely with property errors", `lvs_problem	property w: layout dantenna:2 0.00018, schematic
 dantenna:DN_1 0.0002 (delta=10.5%, cutoff=1%)` (judge_comp now names every mismatch netgen
-lists) -> FAIL, exit 1. A fault name other than `nshort` is refused before anything is drawn.
+lists) -> FAIL, exit 1. The command takes no `-fault` (refused with its usage).
 
 **Times** (8-core machine, `taskset -c 2-7`): `dcpad_layout` 47 s (KLayout deck 38 s, the rest
-under 10 s); `-fault nshort -drc 0` 8 s; `tests/dcpad_layout.test` 46 s.
+under 10 s); the nshort copy with `-drc 0` 8 s; `tests/dcpad_layout.test` 46 s (before issue 45).

@@ -389,8 +389,8 @@ metal now adds 0.9 ohm.
 
 Planted faults (CI): `tests/mux_fault.test` (switch nMOS at a tenth of its width: mux_ron
 204/324/132 ohm at tt/ss/ff, all fail the checker), `tests/scan_fault.test`
-(`scan_layout -fault short_data`: a Metal3 bar shorts bit 3's data input to the CLK track:
-LVS fails, the pattern test on the extracted view fails).
+(`tests/faults/scan_short_data.tcl` on a copy of the generator: a Metal3 bar shorts bit 3's
+data input to the CLK track: LVS fails, the pattern test on the extracted view fails).
 
 ## 5. Tests and run times
 
