@@ -315,6 +315,104 @@ proc ::sp::spec::brief_check {brieffile openfile table passed ran report} {
     return $problems
 }
 
+# The README's table of planted faults (issue 45 item 2): the table under
+# the heading "## Planted faults", columns fault | design | planted by |
+# check that must fail | test.  Returns a list of {line fault design by
+# check test} (cells trimmed); an error names the file and line of a row
+# with another cell count, a missing section or an empty table.
+proc ::sp::spec::fault_table {readme} {
+    if {![file readable $readme]} { return -code error "$readme: cannot read file" }
+    set lines [split [::sp::sim::readfile $readme] \n]
+    set i [lsearch -exact $lines "## Planted faults"]
+    if {$i < 0} { return -code error "$readme: no section '## Planted faults'" }
+    set rows {}
+    set header 0
+    for {set n [expr {$i + 1}]} {$n < [llength $lines]} {incr n} {
+        set l [lindex $lines $n]
+        if {[string match "## *" $l]} break
+        if {![string match "|*" $l]} continue
+        set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {[llength $cells] != 5} {
+            return -code error "$readme line [expr {$n + 1}]: fault table row with [llength $cells] cells (expected 5: fault, design, planted by, check that must fail, test)"
+        }
+        if {!$header} {
+            if {$cells ne {fault design {planted by} {check that must fail} test}} {
+                return -code error "$readme line [expr {$n + 1}]: fault table header '[join $cells { | }]' (expected: fault | design | planted by | check that must fail | test)"
+            }
+            set header 1
+            continue
+        }
+        if {[regexp {^-+$} [lindex $cells 0]]} continue
+        lappend rows [list [expr {$n + 1}] {*}$cells]
+    }
+    if {![llength $rows]} { return -code error "$readme: the fault table under '## Planted faults' has no row" }
+    return $rows
+}
+
+# Does test file f define a test named tn?  A name written with a variable
+# (lint-flow-$block, in a loop) stands for any word in its place.
+proc ::sp::spec::test_named {f tn} {
+    foreach t [regexp -all -inline -line {^\s*test (\S+) } [::sp::sim::readfile $f]] {
+        if {[string match "test *" [string trim $t]]} continue
+        set re "^[regsub -all {\\\$(\\\{\w+\\\}|\w+)} [regsub -all {[][{}()*+?.^$|\\]} $t {\\&}] {\S+}]\$"
+        if {[regexp -- $re $tn]} { return 1 }
+    }
+    return 0
+}
+
+# Problems of the fault table against the run: a row whose 'planted by'
+# names no file under faultsdir (or is not 'in the test: ...'), a fault file
+# (not _*) no row names, a row whose test (`FILE NAME`) is not in FILE or,
+# when FILE ran, did not pass, a passed test whose name has the word
+# 'fault' (a planted case: clamp-layout-fault-bigfet) that no row names, a
+# fault named twice.  passed: dict "FILE NAME" -> 1;
+# ran: the test files that ran.
+proc ::sp::spec::fault_check {readme faultsdir testsdir passed ran} {
+    set rows [fault_table $readme]
+    set problems {}
+    set named {}
+    set tests {}
+    set faults {}
+    foreach r $rows {
+        lassign $r n fault design by check test
+        set where "[file tail $readme] line $n ($fault)"
+        if {$fault in $faults} { lappend problems "$where: fault '$fault' has two rows" }
+        lappend faults $fault
+        set files [regexp -all -inline {`tests/faults/[^`]+`} $by]
+        if {![llength $files] && ![string match "in the test: *" $by]} {
+            lappend problems "$where: 'planted by' names no file under tests/faults/ ('$by')"
+        }
+        foreach f $files {
+            set f [file tail [string trim $f `]]
+            lappend named $f
+            if {![file exists [file join $faultsdir $f]]} { lappend problems "$where: tests/faults/$f is not there" }
+        }
+        if {![regexp {^`(\S+\.test) (\S+)`$} $test -> tf tn]} {
+            lappend problems "$where: test '$test' (expected: `FILE.test NAME`)"
+            continue
+        }
+        lappend tests [list $tf $tn]
+        if {![file exists [file join $testsdir $tf]]} {
+            lappend problems "$where: no test file $tf"
+        } elseif {$tf in $ran && ![dict exists $passed [list $tf $tn]]} {
+            lappend problems "$where: test $tn of $tf did not pass in this run"
+        } elseif {$tf ni $ran && ![test_named [file join $testsdir $tf] $tn]} {
+            lappend problems "$where: $tf has no test $tn"
+        }
+    }
+    foreach f [lsort [glob -nocomplain -tails -directory $faultsdir *]] {
+        if {[string match _* $f]} continue
+        if {$f ni $named} { lappend problems "tests/faults/$f: no row of the fault table in [file tail $readme] names it" }
+    }
+    dict for {k -} $passed {
+        lassign $k tf tn
+        if {[regexp {(^|-)fault(-|$)} $tn] && $k ni $tests} {
+            lappend problems "test $tn of $tf (a planted case) has no row in the fault table of [file tail $readme]"
+        }
+    }
+    return $problems
+}
+
 # Is today's figure the listed one, at the digits the list prints?  listed:
 # the list's text (11.7, -0.9145, 813.2, 1.2e-15).
 proc ::sp::spec::same_figure {listed meas} {

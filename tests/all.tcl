@@ -2,8 +2,9 @@
 # counts, judge the checklist spec/brief.tsv against the list spec/open.tsv
 # (issue 29: a line without a passing proof that is not listed, or a listed
 # line whose proof passes, is a failure; the proofs are the tests that
-# passed in this run and the report measure.test leaves), print the list
-# and then "N passed, N failed"; exit non-zero on any failure.
+# passed in this run and the report measure.test leaves), judge the README's
+# table of planted faults (issue 45), print the list and then "N passed,
+# N failed"; exit non-zero on any failure.
 # (tcltest's own summary exits 0 on failure, so we count ourselves.)
 # Select files with TESTS='glob' in the environment.  The files run side by
 # side as jobs of the driver's pool (lib/pool.tcl, issue 18) on
@@ -75,6 +76,15 @@ if {[catch {::sp::spec::brief_check $bfile $ofile [::sp::spec::read_table [file 
 } else {
     foreach p $problems { puts "BRIEF: $p" }
     puts "brief check: [llength $problems] problem(s) ([llength $ran] test file(s) ran[expr {[llength $report] ? ", with the measured report" : ""}])"
+    if {[llength $problems]} { incr failed }
+}
+# the README's table of planted faults against this run (issue 45 item 2)
+if {[catch {::sp::spec::fault_check [file join $root README.md] [file join $dir faults] $dir $passed_tests $ran} problems]} {
+    puts "README.md, fault table: $problems"
+    incr failed
+} else {
+    foreach p $problems { puts "FAULTS: $p" }
+    puts "fault table: [llength $problems] problem(s)"
     if {[llength $problems]} { incr failed }
 }
 if {[catch {::sp::spec::open_text $ofile} text]} {

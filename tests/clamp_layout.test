@@ -122,7 +122,7 @@ test clamp-layout-fault-bigfet "planted (tests/faults/clamp_bigfet.tcl on a copy
         [regexp -line {^mb\t90 fingers} $t]
 } -result {1 1 1 1 1 1 1}
 
-test clamp-layout-no-fault-option "the layout commands take no planted fault (issue 45): -fault is refused, naming the one option" -body {
+test clamp-layout-options "the layout commands take no planted fault (issue 45): -fault is refused, naming the one option" -body {
     lassign [cl_in bad clamp_layout -fault bigfet -drc 0] rc out
     lassign [cl_in bad central_layout -fault noret -drc 0] rc2 out2
     list $rc [regexp {clamp_layout: unknown option -fault \(allowed: -drc\)} $out] $rc2 [regexp {central_layout: unknown option -fault \(allowed: -drc\)} $out2]

@@ -65,7 +65,7 @@ test dcpad-layout-fault-nshort "planted (tests/faults/dcpad_nshort.tcl on a copy
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\): A layout 226.8 schematic 252 \(\+11.1111 %\); P layout 362.52 schematic 402.52 \(\+11.0339 %\)$} $t]
 } -result {1 1 1 1 1 1 1 1}
 
-test dcpad-layout-no-fault-option "dcpad_layout takes no planted fault (issue 45): -fault is refused, naming the one option, before anything is drawn" -body {
+test dcpad-layout-options "dcpad_layout takes no planted fault (issue 45): -fault is refused, naming the one option, before anything is drawn" -body {
     lassign [dp_in bad dcpad_layout -fault nshort] rc out
     list $rc [regexp {dcpad_layout: unknown option -fault \(allowed: -drc\)} $out] \
         [file exists [file join $base bad dcpad layout]]

@@ -465,6 +465,60 @@ partial set (the short form, or not every corner tt ss ff) before anything runs,
 written (tests/model_unit.test). Every step of the characterisation, the models and the views
 prints a line as it starts (`-> model s4x4 tt: DC I-V`) and as it ends (`<- ...  12 s  ok`).
 
+## Planted faults
+
+Every planted fault is a file under `tests/faults/` (its first lines say it is a deliberate test
+bug and which check must catch it) that its test applies to a copy: of the source tree, of a drawn
+layout or of a netlist in the test's own build folder; or, where the table says so, an input the
+test itself writes. No product file carries a fault switch (issue 45). `make test` judges this table
+(`::sp::spec::fault_check`, tests/all.tcl): a row whose file or test is not there, a row whose test
+did not pass in the run, a file under `tests/faults/` no row names, or a passing test whose name
+has the word `fault` that no row names fails the run.
+
+| fault | design | planted by | check that must fail | test |
+|---|---|---|---|---|
+| clamp-rcut10 | rail clamp | `tests/faults/clamp_rcut10.tcl` (copy of the tree) | hbm_peak of the DC pad at ff (checker) | `clamp_fault.test clamp-fault-rcut10` |
+| clamp-rcut100 | rail clamp | `tests/faults/clamp_rcut100.tcl` (copy of the tree) | hbm_peak of the DC pad at tt, ss, ff (checker) | `clamp_fault.test clamp-fault-rcut100` |
+| clamp-bigfet | rail clamp layout | `tests/faults/clamp_bigfet.tcl` (copy of the generator) | netgen and kit LVS name MB's width | `clamp_layout.test clamp-layout-fault-bigfet` |
+| clamp-rnolayers | rail clamp layout | `tests/faults/clamp_rnolayers.py` (copy of the drawn GDS) | kit LVS names R16 | `clamp_layout.test clamp-layout-fault-rnolayers` |
+| clamp-no-extresist | rail clamp extraction | `tests/faults/clamp_no_extresist.tcl` (copy of the tree) | the sign-off's pex line | `clamp_layout.test clamp-layout-fault-no-extresist` |
+| central-bighalf | central block layout | `tests/faults/central_bighalf.tcl` (copy of the clamp's generator) | netgen and kit LVS name MB's width | `clamp_layout.test central-layout-fault-bighalf` |
+| central-noret | central block layout | `tests/faults/central_noret.tcl` (copy of the generator) | netgen and kit LVS | `clamp_layout.test central-layout-fault-noret` |
+| central-nosub | central block layout | `tests/faults/central_nosub.tcl` (copy of the generator) | kit LVS names the ring's tie and SUB | `clamp_layout.test central-layout-fault-nosub` |
+| dcpad-nshort | DC pad layout | `tests/faults/dcpad_nshort.tcl` (copy of the generator) | netgen and kit LVS name DN_1 | `dcpad_layout.test dcpad-layout-fault-nshort` |
+| scan-short-data | scan register layout | `tests/faults/scan_short_data.tcl` (copy of the generator) | netgen and kit LVS; the extracted pattern test | `scan_fault.test scan-fault-short-data` |
+| mux-nmos-tenth | mux slice | `tests/faults/mux_nmos_tenth.tcl` (copy of the tree) | mux_ron at tt, ss, ff (checker) | `mux_fault.test mux-fault-nmos-tenth` |
+| tile-clamp-leak | tile standby | `tests/faults/tile_clamp_leak.tcl` (copy of the tree) | standby (checker) | `tile_standby.test standby-fault` |
+| scan-standby-selected | scan register standby | `tests/faults/scan_standby_selected.tcl` (copy of the tree) | the bench's no-slice-selected check | `scan_standby.test scan-standby-fault` |
+| scan-sense-tight | scan register Monte Carlo | `tests/faults/scan_sense_tight.tcl` (copy of the tree) | the pattern test's gate over mismatch | `scan_mc.test scan-mc-fault` |
+| scan-hold-late | scan register Monte Carlo | `tests/faults/scan_hold_late.tcl` (copy of the tree) | the hold sweep's zero-skew gate | `scan_mc.test scan-mc-fault-hold` |
+| scan-setup-fast | scan register Monte Carlo | `tests/faults/scan_setup_fast.tcl` (copy of the tree) | the setup sweep's zero-skew gate | `scan_mc.test scan-mc-fault-setup` |
+| lint-stack | stack netlist | `tests/faults/lint_stack_ideal.tcl` (copy of the tree) | the netlist lint (ideal Rforce) | `lint.test lint-flow-stack` |
+| lint-clamp | rail clamp netlist | `tests/faults/lint_clamp_ideal.tcl` (copy of the tree) | the netlist lint | `lint.test lint-flow-clamp` |
+| lint-dcpad | DC pad netlist | `tests/faults/lint_dcpad_ideal.tcl` (copy of the tree) | the netlist lint | `lint.test lint-flow-dcpad` |
+| lint-mux | mux slice netlist | `tests/faults/lint_mux_ideal.tcl` (copy of the tree) | the netlist lint | `lint.test lint-flow-mux` |
+| lint-scan | scan register netlist | `tests/faults/lint_scan_ideal.tcl` (copy of the tree) | the netlist lint | `lint.test lint-flow-scan` |
+| lint-central | central block netlist | `tests/faults/lint_central_ideal.tcl` (copy of the tree) | the netlist lint, before drawing | `lint.test lint-flow-central` |
+| lvs-size | every stack of the plan | `tests/faults/lvs_size.tcl` (copy of the schematic netlist) | netgen and kit LVS just past their W/L tolerance | `lvs_stacks.test lvs-stacks-past` |
+| lvs-port-swap | every signed-off block | `tests/faults/lvs_port_swap.tcl` (copy of the schematic netlist) | the port-order term of LVS | `lvs_ports.test ports-parent` |
+| magic-drc-quits | the DRC runner | `tests/faults/magic_drc_quits_early.tcl` (copy of the tree) | Magic DRC without its report fails | `cannot_run.test cannot-run-magic-flow` |
+| gap-narrow | stack with a PWell:block gap | `tests/faults/gap_narrow.tcl` (copy of the tree) | the kit's DRC (PWB.a) | `gap.test gap-drc-fault` |
+| tub-factor | 4x4 cpad ladder | `tests/faults/tub_factor.tcl` (copy of the tree) | the ladder comparison of cpad_2g4 | `cpad_ladder.test ladder-fault-bench` |
+| tub-judge-max | hd2_hd3 row rule | `tests/faults/tub_judge_max.tcl` (copy of the tree) | the row's judgement of two tub models | `tub_harm.test tub-fault-judge` |
+| tub-step-factor | hd2_hd3 tub bound | `tests/faults/tub_step_factor.tcl` (copy of the tree) | the bound's step against the formula | `tub_harm.test tub-fault-step` |
+| ladder-tub | 4x4 cpad ladder | in the test: one tub x 2 in the ladder's own computation | the ladder comparison at every corner | `cpad_ladder.test ladder-fault-tub` |
+| stack-drop2 | 4x4 string balance | in the test: the stack description `tests/cases/faults/s4x4_drop2.stack` | hd2_hd3 (checker) | `stack_fault.test fault-drop2` |
+| model-cv | behavioural model | in the test: model parameters cj x 1.3 | the model's C(V) check | `model_cv.test model-cv-fault` |
+| model-fail | behavioural model | in the test: model parameter failmode 0 | the failure-latch check | `model_fail.test model-fail-fault` |
+| model-iv | behavioural model | in the test: model parameters, series R x 2 | the model's I-V check | `model_iv.test model-iv-fault` |
+| model-symbol | xschem symbol | in the test: a symbol written without its SUB pin | the symbol check | `model_unit.test model-symbol-fault` |
+| model-lef | LEF | in the test: `tests/cases/model/bad_nouse.lef` | the LEF check | `model_unit.test model-lef-fault` |
+| stack-short | 4x4 layout | in the test: `layout -fault short` (a switch of layout/stack.tcl until issue 21 item 3 lands) | netgen and kit LVS | `layout_stack.test layout-fault-short` |
+| stack-open | test stack layout | in the test: `layout -fault open` (a switch, as above) | LVS | `layout_stack.test layout-fault-open` |
+| stack-spacing | test stack layout | in the test: `layout -fault spacing` (a switch, as above) | Magic and kit DRC | `layout_stack.test layout-fault-spacing` |
+| stack-noring | test stack layout | in the test: `layout -fault noring` (a switch, as above) | the guard-ring check | `layout_stack.test layout-fault-noring` |
+| stack-size | test stack layout | in the test: `layout -fault size` (a switch, as above) | LVS property error | `layout_stack.test layout-fault-size` |
+
 ## Time
 
 `make` from a clean clone with an empty home folder after issue 30 (9c0fb6b, 2026-12-17, `HOME=$(mktemp -d)
