@@ -245,8 +245,10 @@ proc ::lay::stack::pos {fw ns s} {
 # PWell:block ring of that width around it (issue 44: Magic's pblock, GDS
 # 46/21; painted first, the n-well over it keeps its own area), the stripes,
 # their contacts and the Metal1 fingers.  Returns the y centres of the n+
-# and p+ stripes: {nplus pplus}.
-proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault {gap 0}} {
+# and p+ stripes and the drawn rectangles {x1 y1 x2 y2} (um, snapped as
+# painted, bottom to top) of the p+ stripes and of the Metal1 fingers on the
+# p+ and on the n+ stripes: {nplus pplus {pplus RECTS m1p RECTS m1n RECTS}}.
+proc ::lay::stack::diode {ox oy nf fw fl R tubnet {gap 0}} {
     set NT $::sp::geom::NTAP_W
     set SP $::sp::geom::PN_SP
     set EX $::sp::geom::EXT_Y
@@ -262,6 +264,7 @@ proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault {gap 0}} {
         ::lay::netlabel $tubnet nwell [expr {$ox-$EX-$NE+0.1}] [expr {$oy-$NE+0.1}] [expr {$ox-$EX-$NE+0.2}] [expr {$oy-$NE+0.2}]
     }
     set yn {}; set yp {}
+    set rects [dict create pplus {} m1p {} m1n {}]
     for {set i 0} {$i <= $nf} {incr i} {
         set y0 [expr {$oy + $i*$P}]
         set y1 [expr {$y0 + $NT}]
@@ -270,27 +273,22 @@ proc ::lay::stack::diode {ox oy nf fw fl R tubnet fault {gap 0}} {
         ::lay::r nsd [expr {$ox-$EX}] $y0 [expr {$ox+$fw+$EX}] $y1
         ::lay::r nsc [expr {$ox-$EX+0.07}] [expr {$y0+0.07}] [expr {$ox+$fw+$EX-0.07}] [expr {$y1-0.07}]
         ::lay::r m1 [expr {$ox-$EX+0.02}] [expr {$yc-$w1/2.0}] [expr {$ox+$fw+$EX-0.02}] [expr {$yc+$w1/2.0}]
+        dict lappend rects m1n [lrange [lindex $::lay::painted end] 1 end]
     }
     for {set i 0} {$i < $nf} {incr i} {
         set y0 [expr {$oy + $i*$P + $NT + $SP}]
         set y1 [expr {$y0 + $fl}]
         set yc [expr {($y0+$y1)/2.0}]
         lappend yp $yc
-        set fwi $fw
-        if {$fault eq "size" && $i == 0} { set fwi [expr {$fw * 0.8}] }
-        ::lay::r pdiode $ox $y0 [expr {$ox+$fwi}] $y1
+        ::lay::r pdiode $ox $y0 [expr {$ox+$fw}] $y1
+        dict lappend rects pplus [lrange [lindex $::lay::painted end] 1 end]
         # contact tile inside the stripe (0.07) and the finger's metal (0.05)
         set hc [expr {min($fl/2.0 - 0.07, $w1/2.0 - 0.05)}]
-        ::lay::r pdic [expr {$ox+0.07}] [expr {$yc-$hc}] [expr {$ox+$fwi-0.07}] [expr {$yc+$hc}]
-        ::lay::r m1 [expr {$ox+0.02}] [expr {$yc-$w1/2.0}] [expr {$ox+$fwi-0.02}] [expr {$yc+$w1/2.0}]
-        if {$fault eq "spacing" && $i == 0} {
-            # planted fault: this anode finger widened to 0.12 um from the
-            # n+ finger above it (M1.b 0.18)
-            set top [expr {$yc + $fl/2.0 + $SP + $NT/2.0 - $w1/2.0 - 0.12}]
-            ::lay::r m1 [expr {$ox+1.0}] $yc [expr {$ox+3.0}] $top
-        }
+        ::lay::r pdic [expr {$ox+0.07}] [expr {$yc-$hc}] [expr {$ox+$fw-0.07}] [expr {$yc+$hc}]
+        ::lay::r m1 [expr {$ox+0.02}] [expr {$yc-$w1/2.0}] [expr {$ox+$fw-0.02}] [expr {$yc+$w1/2.0}]
+        dict lappend rects m1p [lrange [lindex $::lay::painted end] 1 end]
     }
-    return [list $yn $yp]
+    return [list $yn $yp $rects]
 }
 
 # A vertical strap at global x centre xc from y1 to y2 on Metal3..Mtop with
@@ -353,8 +351,16 @@ proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
     }
 }
 
-# Draw the whole stack cell for stack dict d.  fault: "" or one of
-# short open spacing noring size (planted faults for the tests).
+# Draw the whole stack cell for stack dict d.  fault: "" or noring (a
+# planted fault for the tests).  Besides the cell's geometry the returned
+# info holds, for the checks and for the tests' edit scripts (planted
+# faults on a copy of the drawn cell, tests/faults/layout_*.tcl):
+#   fingers  a dict: diode name (F1_2: forward string 1, second diode from
+#            the pad) -> its anode and cathode nets and the rectangles
+#            ::lay::stack::diode drew (keys pplus m1p m1n: p+ stripes,
+#            Metal1 on p+ and on n+);
+#   straps   one {node x1 y1 x2 y2 lo hi} per vertical strap (node: the
+#            schematic's net, f1_1 or SENSE or RET; metals lo..hi).
 proc ::lay::stack::draw {d fault} {
     variable NW_SP; variable END_GAP; variable BAR; variable RING_GAP
     variable RING_W; variable PLATE; variable TAP_W
@@ -401,6 +407,9 @@ proc ::lay::stack::draw {d fault} {
     set diodes {}
     set nodelabels {}
     set xbars {}
+    set fingers {}
+    set straps {}
+    set sbot [expr {[dict exists $R sbot] ? [dict get $R sbot] : 3}]
     foreach c $cols {
         lassign $c kind p nf fw
         set ox [expr {$x + $G + $EX + $NE}]
@@ -419,14 +428,15 @@ proc ::lay::stack::draw {d fault} {
             } else {
                 set cnet ${pfx}_[expr {$j+1}]
             }
-            set dfault ""
-            if {$fault in {size spacing} && $kind eq "F" && $p == 1 && $j == 1} { set dfault $fault }
             # no label on the tub: a label there is where Magic's R
             # extraction puts the net's port (RET and SENSE at a tub, not at
             # their pins); internal nodes are named on their straps, in the
             # extraction copy only
-            lappend yc [diode $ox $oy $nf $fw $fl $R "" $dfault $G]
-            lappend diodes [list $ox $oy $nf $fw [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}] $cnet]
+            set dd [diode $ox $oy $nf $fw $fl $R "" $G]
+            lappend yc [lrange $dd 0 1]
+            set anet [expr {$j == 0 ? ($kind eq "F" ? "SENSE" : "RET") : "${pfx}_$j"}]
+            lappend diodes [list $ox $oy $nf $fw $anet $cnet]
+            dict set fingers $kind${p}_[expr {$j+1}] [dict create anode $anet cathode $cnet {*}[lindex $dd 2]]
             lappend tubs [list $cnet $kind $p $j]
             dict set box $j [list $oy [expr {$oy + $H}]]
         }
@@ -445,22 +455,8 @@ proc ::lay::stack::draw {d fault} {
             lappend nodelabels [list ${pfx}_[expr {$j+1}] [lindex $::lay::MET [dict get $R top]] \
                 {*}[lmap v [list [expr {$lx + 0.01}] $ly [expr {$lx + 0.04}] [expr {$ly + 0.03}]] {::lay::snap $v}]]
             foreach xs $ps {
-                if {$fault eq "open" && $kind eq "F" && $p == 1 && $j == 0} {
-                    # planted fault: the node f1_1 cut in the gap between the
-                    # two diodes
-                    set ym [expr {($a1 + $b2)/2.0}]
-                    if {$b2 > $a1} { set ym [expr {($a2 + $b1)/2.0}] }
-                    strap $xs $y1 [expr {$ym - 0.5}] $R [lmap v $vias {expr {$v < $ym ? $v : [continue]}}]
-                    strap $xs [expr {$ym + 0.5}] $y2 $R [lmap v $vias {expr {$v > $ym ? $v : [continue]}}]
-                } else {
-                    strap $xs $y1 $y2 $R $vias
-                }
-            }
-            if {$fault eq "short" && $kind eq "F" && $p == 1 && $j == 1} {
-                # planted fault: diode F1_2 shorted by a Metal3 bar across
-                # its anode (P1) and cathode (P0) straps
-                set ym [expr {($a1+$a2)/2.0}]
-                ::lay::r m3 [expr {$ox}] [expr {$ym-0.5}] [expr {$ox+$fw}] [expr {$ym+0.5}]
+                strap $xs $y1 $y2 $R $vias
+                lappend straps [strap_rec ${pfx}_[expr {$j+1}] $xs $y1 $y2 $ws $sbot [dict get $R top]]
             }
         }
         # terminal straps: anode of diode 0 (set 0), cathode of diode N-1
@@ -475,7 +471,13 @@ proc ::lay::stack::draw {d fault} {
             } else {
                 set y1 $ybar_b1; set y2 [expr {$a2 + 0.3}]
             }
-            foreach xs $ps { strap $xs $y1 $y2 $R $ys }
+            # the terminal's net: F starts at SENSE and ends at RET, B the
+            # other way round
+            set tnet [expr {($kind eq "F") == ($node eq "start") ? "SENSE" : "RET"}]
+            foreach xs $ps {
+                strap $xs $y1 $y2 $R $ys
+                lappend straps [strap_rec $tnet $xs $y1 $y2 $ws $sbot [dict get $R top]]
+            }
             lappend xbars [expr {[lindex $ps 0] - $ws/2.0}] [expr {[lindex $ps end] + $ws/2.0}]
         }
         set x [expr {$ox + $fw + $EX + $NE + $G + $NW_SP}]
@@ -545,7 +547,14 @@ proc ::lay::stack::draw {d fault} {
                 plates [list pad [list [expr {$xc - $PLATE/2.0}] $fy2 [expr {$xc + $PLATE/2.0}] $py2] \
                              ret [list [expr {$xc - $PLATE/2.0}] $ry1 [expr {$xc + $PLATE/2.0}] $ry2]] \
                 force [list [expr {$xc - $FORCE_W/2.0}] $fy1 [expr {$xc + $FORCE_W/2.0}] $fy2] forcelayer rm6 \
-                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS pins $pins nodelabels $nodelabels]
+                cols $cols colx $colx DY $DY diodes $diodes viacuts $VIACUTS pins $pins nodelabels $nodelabels \
+                fingers $fingers straps $straps]
+}
+
+# A strap as drawn by ::lay::stack::strap (centre xc, width ws, y1..y2,
+# metals lo..hi), for the info's straps: {node x1 y1 x2 y2 lo hi}, snapped.
+proc ::lay::stack::strap_rec {node xc y1 y2 ws lo hi} {
+    return [list $node {*}[lmap v [list [expr {$xc - $ws/2.0}] $y1 [expr {$xc + $ws/2.0}] $y2] {::lay::snap $v}] $lo $hi]
 }
 
 # Closed p+ substrate-tap ring: ptap active (Magic's substrate tie type:

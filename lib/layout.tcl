@@ -68,10 +68,10 @@ proc ::sp::layout::need {tg what} {
 
 # ---------------------------------------------------------------- draw
 proc ::sp::layout::draw {tg fault} {
-    set faults {"" short open spacing noring size}
+    set faults {"" noring}
     if {$fault ni $faults} {
         return -code error -errorcode {STACKPAD INPUT} \
-            "unknown fault '$fault' (allowed: short, open, spacing, noring, size)"
+            "unknown fault '$fault' (allowed: noring)"
     }
     set dir [dict get $tg dir]
     file delete -force $dir
@@ -84,12 +84,19 @@ proc ::sp::layout::draw {tg fault} {
         "if {\[catch {::lay::stack::main [list $root] [list [file normalize [dict get $tg src]]] [list $dir] [list $fault]} e\]} {" \
         "    puts \"STACKPAD-ERROR: \$e\"" \
         "}"] \n]
-    # the ring's sub! text for the kit's LVS (its substrate tie ptap1)
-    ::sp::kitlvs::tie_labels [dict get $tg gds]
+    gds_step $tg
     set info [info_of $tg]
-    rhigh_implants $tg
     render $tg
     return $info
+}
+
+# The steps after Magic's 'gds write' of a stack: the ring's sub! text for
+# the kit's LVS (its substrate tie ptap1), the rhigh layers.  Also run by
+# the tests after a planted edit of a copy of the cell (plant_layout,
+# tests/common.tcl).
+proc ::sp::layout::gds_step {tg} {
+    ::sp::kitlvs::tie_labels [dict get $tg gds]
+    rhigh_implants $tg
 }
 
 # ---------------------------------------------------------------- rhigh layers
@@ -579,6 +586,9 @@ proc ::sp::layout::judge_comp {out top} {
             lappend bad "property $p: layout $d1 $v1, schematic $d2 $v2 $how"
         }
     }
+    # the nets netgen could not match, by name: each fragment row of its
+    # "NET mismatches" tables, layout (circuit 1) | schematic (circuit 2)
+    lappend bad {*}[net_mismatches $text]
     if {[regexp {Cell pin lists for [^\n]* altered to match|pins (?:do not|don't) match|Pin mismatch|not equivalent} $text m]} {
         lappend bad "pins: $m"
     }
@@ -592,6 +602,38 @@ proc ::sp::layout::judge_comp {out top} {
         lappend bad "no pin comparison of $top"
     }
     return [list [expr {[llength $bad] == 0}] [lsort -unique $bad]]
+}
+
+# The rows of the "NET mismatches" tables of a netgen comp.out (text) that
+# name a net on either side: "net mismatch: layout A | schematic B", A and
+# B the nets' names or "-" for "(no matching net)".
+proc ::sp::layout::net_mismatches {text} {
+    set L {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match "NET mismatches:*" $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp {^-+$} $line]} {
+            # the table's rule under its header, then its end
+            if {[incr in] > 2} { set in 0 }
+            continue
+        }
+        if {$in < 2 || ![regexp {^([^|]*)\|(.*)$} $line -> a b]} continue
+        set side {}
+        foreach c [list $a $b] {
+            set c [string trim $c]
+            if {[regexp {^Net: (\S+)$} $c -> n]} {
+                lappend side $n
+            } elseif {$c eq "(no matching net)"} {
+                lappend side -
+            } else {
+                lappend side {}
+            }
+        }
+        lassign $side l s
+        if {$l ne "" && $s ne ""} { lappend L "net mismatch: layout $l | schematic $s" }
+    }
+    return $L
 }
 
 # The DRC and LVS lines of a block's signoff.txt: both decks' counts and

@@ -176,16 +176,18 @@ test cannot-run-magic-flow "planted bug in a copy of the tree: Magic quits after
 
 # ---------------------------------------------------------------- KLayout DRC
 # The complete reports come from real runs of the kit's deck made here (the
-# tiny stack as drawn, and with its planted Metal1 spacing), not from
-# committed result databases; the cut report is the spacing run's with its
-# closing tags taken off.
-proc kl_run {name args} {
-    sp_in kl_$name layout $::tiny {*}$args
+# tiny stack as drawn, and a copy of it with a planted Metal1 spacing:
+# tests/faults/layout_spacing.tcl, plant_layout), not from committed result
+# databases; the cut report is the spacing run's with its closing tags
+# taken off.
+proc kl_run {name} {
     sp_in kl_$name drc $::tiny -deck full
     return [file join $::base kl_$name stacks tiny layout drc_klayout]
 }
+sp_in kl_clean layout $tiny
 set kl_clean [kl_run clean]
-set kl_spacing [kl_run spacing -fault spacing]
+plant_layout [file join $base kl_clean stacks tiny layout] [file join $base kl_spacing] tiny layout_spacing.tcl F1_2 0.12
+set kl_spacing [kl_run spacing]
 set kl_cut [file join $base kl_cut]
 file delete -force $kl_cut
 file copy $kl_spacing $kl_cut
@@ -195,7 +197,7 @@ set db [file join $kl_cut tiny_tiny_full.lyrdb]
 test cannot-run-klayout-complete "KLayout DRC just inside: complete runs, clean and with violations, give their counts and rules" -body {
     list [::sp::layout::judge_drc_klayout $kl_clean tiny tiny 0] \
         [::sp::layout::judge_drc_klayout $kl_spacing tiny tiny 1]
-} -result {{0 {}} {2 {M1.b 2}}}
+} -result {{0 {}} {1 {M1.b 1}}}
 
 test cannot-run-klayout-noreport "KLayout DRC: a run that ends without its report database, and a report cut short: each its own failure" -body {
     list [err {::sp::layout::judge_drc_klayout [file join $cr klayout noreport] tiny tiny 0}] \

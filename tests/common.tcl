@@ -50,6 +50,30 @@ proc run_copy {root build args} {
     return [list $rc $out]
 }
 
+# ---------------------------------------------------------------- planted layout faults
+# A copy of a drawn stack's cell (<name>.mag and the generator's info
+# <name>.layout.tcl from the layout folder src) in the build folder build,
+# where 'stackpad lvs|drc' find it (build/stacks/<name>/layout/), edited by
+# the Magic Tcl edit script tests/faults/SCRIPT with argv args (inside
+# Magic, the cell loaded, the info in $info); then the cell is saved, its
+# GDS written (the only GDS there) and the flow's GDS step run
+# (::sp::layout::gds_step).  An edit that does not apply is an error (the
+# test fails, nothing is judged).  Returns the edit's "planted:" line.
+proc plant_layout {src build name script args} {
+    set dir [file join $build stacks $name layout]
+    file delete -force [file join $build stacks $name]
+    file mkdir $dir
+    foreach f [list $name.mag $name.layout.tcl] { file copy [file join $src $f] $dir }
+    set log [::sp::layout::magic $dir plant [join [list \
+        "drc off" "load $name" "set info {}" "source $name.layout.tcl" [list set argv $args] \
+        "if {\[catch {source [list [file join $::here faults $script]]; save $name; gds write $name.gds} e\]} {" \
+        "    puts \"STACKPAD-ERROR: $script: \$e\"" "}"] \n]]
+    if {![file exists [file join $dir $name.gds]]} { return -code error "Magic wrote no [file join $dir $name.gds] ([file join $dir plant.log])" }
+    ::sp::layout::gds_step [dict create dir $dir gds [file join $dir $name.gds]]
+    if {![regexp -line {^planted: .*$} $log line]} { return -code error "$script wrote no 'planted:' line ([file join $dir plant.log])" }
+    return $line
+}
+
 # The factor that puts a property's relative difference (to the mean of the
 # two values, as netgen reports it) at k times the tolerance tol.
 proc edge_factor {tol k} {

@@ -4,20 +4,30 @@
 #     netgen and the kit's KLayout LVS (run_lvs.py, issue 13), guard ring
 #     proven, extracted view simulated (cpad_2g4, rl_5g at tt through the
 #     checker with the one list, spec/open.tsv);
-#   * the five planted faults, each caught by its check:
-#       short one series diode (4x4)   -> LVS fails, both tools name F1_2
-#                                         (::sp::layout::diode_census); the
-#                                         extracted hd2_hd3 and rl_5g break at
-#                                         every corner, cpad_2g4 (failing
-#                                         without the fault, spec/open.tsv)
-#                                         rises above its listed figure
-#       open a series node (tiny)      -> LVS fails (netgen and kit)
-#       spacing below M1.b (tiny)      -> DRC fails (Magic and KLayout)
-#       no guard ring (tiny)           -> guard-ring check fails; netgen still
-#                                         matches, the kit's LVS misses the
-#                                         ring's substrate tie ptap1
-#       one finger mis-sized (tiny)    -> LVS property error (netgen), the
-#                                         finger's parameters (kit)
+#   * the planted faults, each caught by its check.  short, open, spacing
+#     and size are Magic edit scripts (tests/faults/layout_*.tcl) run on a
+#     copy of the drawn cell of the 4x4 (the product stack, RF1 of
+#     tile/tile.plan) and of tiny, in a build folder of their own
+#     (plant_layout, tests/common.tcl); the copy's lvs or drc judges it:
+#       short one series diode (F1_2)  -> LVS fails, both tools name F1_2
+#                                         (::sp::layout::diode_census),
+#                                         netgen the merged nets; on the 4x4
+#                                         the extracted hd2_hd3 and rl_5g
+#                                         break at every corner, cpad_2g4
+#                                         (failing without the fault,
+#                                         spec/open.tsv) rises above its
+#                                         listed figure
+#       open a series node (f1_1)      -> LVS fails, both tools name the net
+#                                         f1_1, the kit the diode F1_2_1
+#       spacing below M1.b (F1_2)      -> DRC fails, the kit's full KLayout
+#                                         deck naming M1.b only, Magic's
+#                                         M1.b (and M1.e)
+#       one finger mis-sized (F1_2)    -> LVS: netgen's property error on
+#                                         F1_2_1's w, the kit's parameters of
+#                                         F1_2_1 and of the short finger
+#     and no guard ring (tiny; the generator's -fault noring): the
+#     guard-ring check fails; netgen still matches, the kit's LVS misses the
+#     ring's substrate tie ptap1
 #   * clear errors on bad requests.
 # tiny = tests/cases/layout/tiny.stack (2 diodes per string: fast checks).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -86,8 +96,23 @@ test layout-4x4-extracted-netlist "extracted view: subckt name and pins as the s
         [regexp -line {^Rforce PAD SENSE\S* } $t]
 } -result {1 64 8 1}
 
-test layout-fault-short "short one series diode of the 4x4 (F1_2): both LVS tools name it; the extracted hd2_hd3 and rl_5g break at tt, ss and ff, cpad_2g4 rises above the listed figure" -body {
-    lassign [sp_in short layout $s4 -fault short] rc0 out0
+# The drawn cells the planted faults copy: the 4x4's of layout-4x4-clean,
+# tiny's of layout-tiny-clean.
+set src4 [file join $base ok stacks s4x4 layout]
+set srct [file join $base tiny stacks tiny layout]
+
+test layout-tiny-clean "the tiny stack itself is clean (the faults below are the only difference)" -body {
+    set res {}
+    foreach step {layout lvs guard} {
+        lassign [sp_in tiny $step $tiny] rc out
+        lappend res $rc
+    }
+    lassign [sp_in tiny drc $tiny -deck magic] rc out
+    lappend res $rc
+} -result {0 0 0 0}
+
+test layout-fault-short "short one series diode of the 4x4 (F1_2, tests/faults/layout_short.tcl on a copy): both LVS tools name it, netgen the merged nets f1_1 and f1_2; the extracted hd2_hd3 and rl_5g break at tt, ss and ff, cpad_2g4 rises above the listed figure" -body {
+    set rc0 [regexp {^planted: F1_2 shorted} [plant_layout $src4 [file join $base short] s4x4 layout_short.tcl F1_2]]
     lassign [sp_in short lvs $s4] rc1 out1
     lassign [sp_in short pex $s4] rc2 out2
     lassign [sp_in short bench stack_harm $s4 -view extracted -corners {tt ss ff}] rc3 out3
@@ -99,6 +124,11 @@ test layout-fault-short "short one series diode of the 4x4 (F1_2): both LVS tool
     lappend r [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): 8 finger\(s\) with anode and cathode on one net \([^)]+\) in Magic's layout netlist \(shorted\)} $out1] \
         [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): no device in the kit's layout netlist \(missing: shorted or not drawn\)} $out1] \
         [regexp -all {\n  diode } $out1]
+    # netgen: f1_2 and f1_1 one net in the layout; the kit: a net of the
+    # schematic missing (its matcher picks one by symmetry)
+    lappend r [regexp {\n  net mismatch: layout \S+ \| schematic f1_2\n} $out1] \
+        [regexp {\n  net mismatch: layout - \| schematic f1_1\n} $out1] \
+        [regexp {\n  net mismatch: s4x4: layout - \| schematic \S+\n} $out1]
     lappend r $rc2 $rc3 $rc4 $rc5
     set fails {}
     foreach line [split $out5 \n] {
@@ -115,7 +145,17 @@ test layout-fault-short "short one series diode of the 4x4 (F1_2): both LVS tool
         incr up [expr {$f > $listed + 10}]
     }
     lappend r $up
-} -result {0 1 1 1 1 1 2 0 0 0 1 3 3 3 3}
+} -result {1 1 1 1 1 1 2 1 1 1 0 0 0 1 3 3 3 3}
+
+test layout-fault-short-tiny "short F1_2 of tiny (tests/faults/layout_short.tcl on a copy): both LVS tools name F1_2, netgen f1_1 (merged into RET)" -body {
+    set p [plant_layout $srct [file join $base short_tiny] tiny layout_short.tcl F1_2]
+    lassign [sp_in short_tiny lvs $tiny] rc out
+    list [regexp {^planted: F1_2 shorted} $p] $rc [regexp {LVS tiny: FAIL} $out] [regexp {kit LVS tiny: FAIL} $out] \
+        [regexp {\n  net mismatch: layout - \| schematic f1_1\n} $out] \
+        [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): 8 finger\(s\) with anode and cathode on one net \([^)]+\) in Magic's layout netlist \(shorted\)} $out] \
+        [regexp {\n  diode F1_2 \(8 fingers, [^\n]*\): no device in the kit's layout netlist \(missing: shorted or not drawn\)} $out] \
+        [regexp -all {\n  diode } $out]
+} -result {1 1 1 1 1 1 1 2}
 
 # The diode census (::sp::layout::diode_census) at its edges, on a drawn
 # pair of 8-finger diodes (pitch 2 um, 20 um fingers: F1_1 at y 0..16,
@@ -147,19 +187,50 @@ test layout-diode-census "diode census: the counts and nets just inside and just
     {{diode F1_2 (8 fingers, drawn at x 0.00..20.00, y 21.00..37.00 um): no device in t (missing: shorted or not drawn)}} \
     0 0 1] \n]
 
-test layout-fault-open "open a series node: LVS fails" -body {
-    sp_in open layout $tiny -fault open
-    lassign [sp_in open lvs $tiny] rc out
-    list $rc [regexp {LVS tiny: FAIL} $out] [regexp {kit LVS tiny: FAIL} $out] \
-        [regexp {stackpad lvs: LVS failed \(netgen and kit\)} $out]
-} -result {1 1 1 1}
+# open: the node f1_1 cut between F1_1 and F1_2 (tests/faults/layout_open.tcl
+# on a copy of cell name's layout in src); LVS of the copy in build folder sub
+proc fault_open {src sub stack name} {
+    set p [plant_layout $src [file join $::base $sub] $name layout_open.tcl f1_1]
+    lassign [sp_in $sub lvs $stack] rc out
+    list [regexp {^planted: node f1_1 open: [1-9]} $p] $rc [regexp "LVS $name: FAIL" $out] [regexp "kit LVS $name: FAIL" $out] \
+        [regexp {stackpad lvs: LVS failed \(netgen and kit\)} $out] \
+        [regexp {\n  net mismatch: layout \S+ \| schematic f1_1\n} $out] \
+        [regexp {\n  net mismatch: layout \S+ \| schematic -\n} $out] \
+        [regexp "\n  net mismatch: $name: layout \\S+ \\| schematic F1_1\n" $out] \
+        [regexp "\n  device mismatch: $name: layout dpantenna \\S+ \\(\[^)\]*\\) \\| schematic DPANTENNA F1_2_1 " $out] \
+        [regexp -all {\n  diode } $out]
+}
 
-test layout-fault-spacing "a Metal1 spacing below M1.b: Magic and KLayout DRC fail" -body {
-    sp_in spacing layout $tiny -fault spacing
-    lassign [sp_in spacing drc $tiny -deck magic] rc1 out1
-    lassign [sp_in spacing drc $tiny -deck full] rc2 out2
-    list $rc1 [regexp {M1\.b} $out1] $rc2 [regexp {M1\.b: [1-9]} $out2]
-} -result {1 1 1 1}
+test layout-fault-open "open the series node f1_1 of tiny (tests/faults/layout_open.tcl on a copy): LVS fails, netgen and the kit name f1_1, the kit F1_2_1" -body {
+    fault_open $srct open $tiny tiny
+} -result {1 1 1 1 1 1 1 1 1 0}
+
+test layout-fault-open-4x4 "open the series node f1_1 of the 4x4 (tests/faults/layout_open.tcl on a copy): LVS fails, netgen and the kit name f1_1, the kit F1_2_1" -body {
+    fault_open $src4 open4 $s4 s4x4
+} -result {1 1 1 1 1 1 1 1 1 0}
+
+# spacing: F1_2's first p+ finger's Metal1 0.12 um from the n+ finger's
+# (tests/faults/layout_spacing.tcl on a copy); each deck on its own: the
+# kit's full deck names M1.b and no other rule, Magic's deck M1.b
+proc fault_spacing {src sub stack name} {
+    set p [plant_layout $src [file join $::base $sub] $name layout_spacing.tcl F1_2 0.12]
+    lassign [sp_in $sub drc $stack -deck magic] rc1 out1
+    lassign [sp_in $sub drc $stack -deck full] rc2 out2
+    set n -1; set nb -2
+    regexp {KLayout DRC \(main \+ extra rules \+ antenna\) \S+: (\d+) error} $out2 -> n
+    regexp {\n  M1\.b: (\d+)} $out2 -> nb
+    list [regexp {^planted: F1_2's first p\+ finger's Metal1 widened to y \S+ um, 0.12 um from} $p] \
+        $rc1 [regexp {M1\.b} $out1] [regexp {\n  MAGIC-DRC: Metal1 spacing < 0.18 \(M1\.b\): [1-9]} $out1] \
+        $rc2 [regexp {M1\.b: [1-9]} $out2] [expr {$n == $nb}]
+}
+
+test layout-fault-spacing "a Metal1 spacing below M1.b on tiny (tests/faults/layout_spacing.tcl on a copy): Magic and KLayout DRC fail naming M1.b" -body {
+    fault_spacing $srct spacing $tiny tiny
+} -result {1 1 1 1 1 1 1}
+
+test layout-fault-spacing-4x4 "a Metal1 spacing below M1.b on the 4x4 (tests/faults/layout_spacing.tcl on a copy): the kit's full KLayout deck fails naming M1.b only, Magic's deck M1.b" -body {
+    fault_spacing $src4 spacing4 $s4 s4x4
+} -result {1 1 1 1 1 1 1}
 
 test layout-fault-noring "no guard ring: the ring check fails; netgen matches, the kit's LVS misses the ring's tie" -body {
     sp_in noring layout $tiny -fault noring
@@ -171,28 +242,54 @@ test layout-fault-noring "no guard ring: the ring check fails; netgen matches, t
         [regexp {stackpad lvs: LVS failed \(kit\)} $out2]
 } -result {1 1 1 1 1 1 1}
 
-test layout-fault-size "one finger 20 % short: LVS property error" -body {
-    sp_in size layout $tiny -fault size
-    lassign [sp_in size lvs $tiny] rc out
-    set fh [open [file join $base size stacks tiny layout comp.out]]; set t [read $fh]; close $fh
-    list $rc [regexp {property errors} $out] [regexp {Property errors were found} $t] \
-        [regexp {property error: layout dpantenna:\S+ vs\. schematic dpantenna:F1_2_1: w circuit1: 9.36e-05 circuit2: 9.6e-05} $out] \
-        [regexp {device parameters differ: tiny: layout dpantenna \S+ \(A=15.12 P=26.52 m=7\) \| schematic DPANTENNA F1_2_1 \(A=15.12 P=26.52 m=8\)} $out]
-} -result {1 1 1 1 1}
+# size: F1_2's first p+ stripe cut to 80 % of its length
+# (tests/faults/layout_size.tcl on a copy).  The figures each tool must name,
+# from the copy's own geometry (the generator's info, the planted line):
+# netgen F1_2_1's w, the sum of its fingers (7 as drawn + the short one)
+# against 8 as drawn; the kit F1_2_1 (A, P of one finger, m=8) against the
+# layout's 7 fingers (m=7) and the short finger (m=1) with its A and P.
+proc fault_size {src sub stack name} {
+    set p [plant_layout $src [file join $::base $sub] $name layout_size.tcl F1_2 0.8]
+    lassign [sp_in $sub lvs $stack] rc out
+    set dir [file join $::base $sub stacks $name layout]
+    set fh [open [file join $dir comp.out]]; set t [read $fh]; close $fh
+    set f [dict get [::sp::layout::info_of [dict create dir $dir name $name]] fingers F1_2]
+    lassign [lindex [dict get $f pplus] 0] x1 y1 x2 y2
+    set nf [llength [dict get $f pplus]]
+    set xe $x2
+    regexp {x \S+\.\.(\S+) um \(drawn} $p -> xe
+    set w [expr {$x2 - $x1}]; set l [expr {$y2 - $y1}]; set ws [expr {$xe - $x1}]
+    set near [list apply {{a b} {expr {abs($a - $b) <= 1e-4 * abs($b)}}}]
+    set r [list [regexp {^planted: F1_2's first p\+ stripe} $p] [expr {$ws > 0.79*$w && $ws < 0.81*$w}] \
+        $rc [regexp {property errors} $out] [regexp {Property errors were found} $t]]
+    # netgen: F1_2_1's w (m), layout against schematic
+    lappend r [expr {[regexp {property error: layout dpantenna:\S+ vs\. schematic dpantenna:F1_2_1: w circuit1: (\S+) circuit2: (\S+) } $out -> wl wsch]
+        && [{*}$near [expr {$wl*1e6}] [expr {($nf-1)*$w + $ws}]] && [{*}$near [expr {$wsch*1e6}] [expr {$nf*$w}]]}]
+    # the kit: F1_2_1 as drawn, the 7 fingers, the short finger
+    lappend r [expr {[regexp "schematic DPANTENNA F1_2_1 \\(A=(\\S+) P=(\\S+) m=$nf\\)" $out -> a pp]
+        && [{*}$near $a [expr {$w*$l}]] && [{*}$near $pp [expr {2*($w + $l)}]]}]
+    lappend r [expr {[regexp "\n  device \[^\n\]*: $name: layout dpantenna \\S+ \\(A=(\\S+) P=(\\S+) m=[expr {$nf-1}]\\)" $out -> a pp]
+        && [{*}$near $a [expr {$w*$l}]] && [{*}$near $pp [expr {2*($w + $l)}]]}]
+    lappend r [expr {[regexp "\n  device \[^\n\]*: $name: layout dpantenna \\S+ \\(A=(\\S+) P=(\\S+) m=1\\)" $out -> a pp]
+        && [{*}$near $a [expr {$ws*$l}]] && [{*}$near $pp [expr {2*($ws + $l)}]]}]
+    lappend r [regexp "\n  diode F1_2 \\($nf fingers, \[^\n\]*\\): [expr {$nf-1}] finger\\(s\\) in the kit's layout netlist" $out]
+    return [list $r $out]
+}
 
-test layout-tiny-clean "the tiny stack itself is clean (the faults above are the only difference)" -body {
-    set res {}
-    foreach step {layout lvs guard} {
-        lassign [sp_in tiny $step $tiny] rc out
-        lappend res $rc
-    }
-    lassign [sp_in tiny drc $tiny -deck magic] rc out
-    lappend res $rc
-} -result {0 0 0 0}
+test layout-fault-size "one finger of tiny's F1_2 20 % short (tests/faults/layout_size.tcl on a copy): netgen's property error on F1_2_1's w, the kit's parameters of F1_2_1 and of the short finger" -body {
+    lassign [fault_size $srct size $tiny tiny] r out
+    # tiny's figures as drawn (fingers of 12 um x 1.26 um)
+    lappend r [regexp {property error: layout dpantenna:\S+ vs\. schematic dpantenna:F1_2_1: w circuit1: 9.36e-05 circuit2: 9.6e-05} $out] \
+        [regexp {device parameters differ: tiny: layout dpantenna \S+ \(A=15.12 P=26.52 m=7\) \| schematic DPANTENNA F1_2_1 \(A=15.12 P=26.52 m=8\)} $out]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test layout-fault-size-4x4 "one finger of the 4x4's F1_2 20 % short (tests/faults/layout_size.tcl on a copy): netgen's property error on F1_2_1's w, the kit's parameters of F1_2_1 and of the short finger" -body {
+    lindex [fault_size $src4 size4 $s4 s4x4] 0
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test layout-bad-fault "unknown fault: clear error" -body {
     lassign [sp_in bad layout $tiny -fault melt] rc out
-    list $rc [regexp {unknown fault 'melt' \(allowed: short, open, spacing, noring, size\)} $out]
+    list $rc [regexp {unknown fault 'melt' \(allowed: noring\)} $out]
 } -result {1 1}
 
 test layout-bad-target "unknown target: clear error" -body {

@@ -173,7 +173,7 @@ proc ::dcpad::draw {devs fault} {
     set ya2 [expr {$ya1 + $ASTRIP}]
     set oy  [expr {$ya2 + 0.3 + 0.5}]              ;# first n+ stripe of XDP
     set H   [expr {$pnf*[::sp::geom::pitch $pl] + $::sp::geom::NTAP_W}]
-    lassign [::lay::stack::diode $ox $oy $pnf $pw $pl $R VDD ""] ycn ycp
+    lassign [::lay::stack::diode $ox $oy $pnf $pw $pl $R VDD] ycn ycp
     set ns [dict get $R ns]; set ws [dict get $R ws]
     set pa [lmap v [::lay::stack::pos $pw $ns 0] {expr {$ox + $v}}]
     set pc [lmap v [::lay::stack::pos $pw $ns 1] {expr {$ox + $v}}]

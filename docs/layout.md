@@ -487,9 +487,10 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
   it also changes how every other kit device is written; not used.)
 - *rhigh* (clamp, central): Magic recognises rhigh by its own `xres` type and netgen matches
   all 21; the kit's deck needs nSD and EXTBlock in the GDS (open, above).
-- *A mis-sized finger* (stack `size`): netgen pairs the finger and reports its `w`; the kit's
-  deck combines equal parallel fingers first, so it reports the diode with one finger fewer
-  (`m=7` against `m=8`) and the short finger as a layout device of its own.
+- *A mis-sized finger* (the planted `size`, below): netgen merges the diode's parallel fingers
+  and reports their summed `w`; the kit's deck combines equal parallel fingers first, so it
+  reports the diode with one finger fewer (`m=7` against `m=8`) and the short finger as a layout
+  device of its own.
 - *Tolerances*: netgen compares w and l of every device within 1 % (the kit's netgen setup);
   the kit's deck compares diode A and P within 1 % (`EnDiode`), MOS W and L and the tie's A and
   P as KLayout's default (exact within rounding), metal resistors by w and l (Magic's netgen
@@ -497,16 +498,41 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
 
 ## Planted faults (tests/layout_stack.test)
 
-| fault | cell | caught by |
-|---|---|---|
-| one series diode (F1_2) shorted by a Metal3 bar | 4x4 | Both LVS runs fail and name F1_2 (below); extracted, hd2_hd3 4.12 / 6.30 / 2.43 dB and rl_5g 14.09 / 14.06 / 14.58 dB at tt / ss / ff break at every corner, cpad_2g4 256.8 / 257.9 / 242.0 fF rises 24-26 fF above the intact stack's (which already fails with the rows' `ddnwpsub` tubs, design review i). |
-| series node f1_1 cut in the gap between two diodes | tiny | LVS fails (netgen and kit) |
-| Metal1 finger 0.12 um from its neighbour | tiny | Magic DRC (M1.b, M1.e) and KLayout DRC (M1.b) fail |
-| no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) |
-| one p+ finger 20 % short | tiny | netgen property error on the finger's w; kit: the diode's parameters differ (m=7 against 8) |
+The short, open, spacing and size faults are not in the generator (issue 45; issue 21 item 3):
+each is a Magic Tcl edit script under `tests/faults/` (`layout_short.tcl`, `layout_open.tcl`,
+`layout_spacing.tcl`, `layout_size.tcl`; their first lines say DELIBERATE TEST BUG and which
+check must catch it) that the test runs on a copy of the drawn cell in a build folder of its
+own (`plant_layout`, tests/common.tcl): the cell's `.mag` and the generator's info
+`<name>.layout.tcl` are copied from the layout the test drew for its clean checks, Magic loads
+the copy, the script edits it, the cell is saved and its GDS written again, the flow's GDS step
+runs (`::sp::layout::gds_step`: the ring's `sub!` text, the rhigh layers), and `stackpad lvs`
+or `stackpad drc` judges that build folder. A script finds what it edits from the generator's
+info, not from coordinates of its own: `fingers` (per diode, F1_2 = forward string 1, second
+diode: its anode and cathode nets and the rectangles of its p+ stripes and Metal1 fingers) and
+`straps` (every vertical strap: net, box, metals); one that does not find its feature (or finds
+another net where it would cut or bridge) fails, and nothing is judged. Each runs on the 4x4
+(the product stack, RF1 of tile/tile.plan) and on tiny. The Magic round trip alone (load, save,
+GDS write, GDS step, no edit) gave a GDS equal to the generator's for both cells (KLayout's
+LayoutDiff, run once by hand). The ring fault is still the generator's `layout -fault noring`.
+
+| fault (script and arguments) | the edit | caught by | tests |
+|---|---|---|---|
+| short (`layout_short.tcl F1_2`) | a Metal3 bar, 1 um high, across the middle of F1_2 from its first to its last strap: anode straps (f1_1) and cathode straps (f1_2 on the 4x4, RET on tiny) on one net | Both LVS runs fail; the diode census names F1_2 in each (below). netgen names the merged nets: on the 4x4 `net mismatch: layout w_0_n7980# \| schematic f1_2` and `layout - \| schematic f1_1`; on tiny `layout - \| schematic f1_1` (f1_1 merged into the pin RET: netgen's pin matching fails too). The kit names a net of the other string, picked by symmetry (`layout - \| schematic B1_3` on the 4x4, `B1_1` on tiny). 4x4 extracted (the run timed below): hd2_hd3 4.04 / 6.29 / 2.37 dB and rl_5g 14.09 / 13.44 / 14.58 dB at tt / ss / ff break at every corner, cpad_2g4 256.8 / 277.7 / 242.0 fF rises above the intact stack's listed figure (which already fails with the rows' `ddnwpsub` tubs, design review i) | `layout-fault-short` (4x4), `layout-fault-short-tiny` |
+| open (`layout_open.tcl f1_1`) | both straps of node f1_1 cut over 1 um (Metal3 to the top strap metal and their vias erased) in the middle of the gap between F1_1 and F1_2 | Both LVS runs fail, and both name f1_1: netgen `net mismatch: layout w_0_n3748# \| schematic f1_1` and the cut-off part `layout a_224_n7724# \| schematic -`; the kit `net mismatch: s4x4: layout $12 \| schematic F1_1` (`$7` on tiny) and the diode on the cut-off part, `device mismatch: ... \| schematic DPANTENNA F1_2_1`. No diode census line (no diode is missing or shorted) | `layout-fault-open` (tiny), `layout-fault-open-4x4` |
+| spacing (`layout_spacing.tcl F1_2 0.12`) | the Metal1 of F1_2's first p+ finger widened to 0.12 um from the Metal1 of the n+ finger above it (M1.b: 0.18 um), over the widest stretch of the finger 0.5 um clear of the cathode net's straps (6.33 um on the 4x4, 2.845 um on tiny) | The kit's full KLayout deck (main + extra rules + antenna): 1 error, `M1.b: 1`, no other rule; Magic's deck: `Metal1 spacing < 0.18 (M1.b): 4`, `... spacing to unrelated m1 < 0.22 (M1.e): 2`. Each deck is run alone (`drc -deck magic`, `drc -deck full`); the full deck runs once on the 4x4's copy | `layout-fault-spacing` (tiny), `layout-fault-spacing-4x4` |
+| size (`layout_size.tcl F1_2 0.8`) | F1_2's first p+ stripe and its contact cut back to 80 % of the finger's length (18.495 of 23.12 um on the 4x4, 9.6 of 12 um on tiny); its Metal1 keeps the drawn length | netgen names the diode and its w (netgen merges the parallel fingers and compares their summed w; l is unchanged and not reported): `property error: layout dpantenna:19 vs. schematic dpantenna:F1_2_1: w circuit1: 0.000180335 circuit2: 0.00018496 (delta=2.53%, cutoff=1%)` (7 x 23.12 + 18.495 um against 8 x 23.12 um). The kit's deck compares a diode by A, P and m (it has no W or L for it): on the 4x4 `device parameters differ: s4x4: layout dpantenna $5 (A=23.3037 P=39.51 m=1) \| schematic DPANTENNA F1_2_1 (A=29.1312 P=48.76 m=8)` and the other seven fingers unpaired, `layout dpantenna $7 (A=29.1312 P=48.76 m=7) \| schematic -`; on tiny it pairs the other way round (F1_2_1 against the seven fingers, `m=7`; the short finger `A=12.096 P=21.72 m=1` unpaired); the census says F1_2 has 7 finger(s) in the kit's netlist. The tests compute each figure from the copy's geometry (the info's stripe, the planted end) | `layout-fault-size` (tiny), `layout-fault-size-4x4` |
+| noring (the generator's `layout -fault noring`) | no guard ring; one small substrate tap keeps SUB | The guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) | `layout-fault-noring` (tiny) |
+
+netgen's unmatched nets come from the `NET mismatches` tables of its comp.out
+(`::sp::layout::net_mismatches`, read by `judge_comp`): each row that names a net on either
+side is listed among netgen's problems as `net mismatch: layout A | schematic B` (`-` for
+"no matching net"), in the form of the kit's lines.
 
 `tiny` = `tests/cases/layout/tiny.stack` (2 diodes per string, 8 fingers of 12 um: small
-and fast; 12 um is about the shortest finger the HBM rule can strap).
+and fast; 12 um is about the shortest finger the HBM rule can strap). The whole file took
+237 s alone and 191 s beside cannot_run.test, with STACKPAD_JOBS=2 on 2 cores (`TESTS=...
+tclsh tests/all.tcl`); 213 s alone before, with the generator's switches and the open, spacing
+and size faults on tiny only.
 
 **Which diode (issue 30).** A shorted series diode merges two nets, and both LVS tools then
 report nets and, in a string of identical diodes, a device their matchers pick by symmetry:

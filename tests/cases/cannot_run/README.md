@@ -13,7 +13,7 @@ reads them). The two `clamp_signoff` files are written by hand.
 | `netgen/comp_complete.out` | netgen's comp.out of that run, unchanged | `judge_comp`: passes (just inside) |
 | `netgen/comp_cut.out` | the same, cut before its `Final result` line (its first 41 lines) | `judge_comp`: no final result |
 | `netgen/comp_cut_verdict.out` | the same 41 lines and `Final result: ` with nothing after it | `judge_comp`: final result without a verdict |
-| `magic/clean.log`, `magic/spacing.log` | `drc_magic.log` of the tiny stack and of its planted fault `spacing` (6 errors, 2 rules), unchanged | `judge_drc_magic`: their counts (just inside) |
+| `magic/clean.log`, `magic/spacing.log` | `drc_magic.log` of the tiny stack and of its planted fault `spacing` as the generator's former switch `-fault spacing` drew it (6 errors, 2 rules), unchanged | `judge_drc_magic`: their counts (just inside) |
 | `magic/cut.log` | `spacing.log` cut after its first rule line: the count, no end line | `judge_drc_magic`: ends without its report |
 | `magic/nocount.log` | `spacing.log` cut before its count line | `judge_drc_magic`: no count |
 | `klayout/noreport/` | a kit deck `run_drc.log` cut after the maximal deck's completion line (run_drc.py ended before merging and judging its report); no report database | `judge_drc_klayout`: ended without its report |
