@@ -506,6 +506,15 @@ has the word `fault` that no row names fails the run.
 | tub-factor | 4x4 cpad ladder | `tests/faults/tub_factor.tcl` (copy of the tree) | the ladder comparison of cpad_2g4 | `cpad_ladder.test ladder-fault-bench` |
 | tub-judge-max | hd2_hd3 row rule | `tests/faults/tub_judge_max.tcl` (copy of the tree) | the row's judgement of two tub models | `tub_harm.test tub-fault-judge` |
 | tub-step-factor | hd2_hd3 tub bound | `tests/faults/tub_step_factor.tcl` (copy of the tree) | the bound's step against the formula | `tub_harm.test tub-fault-step` |
+| stack-short-4x4 | 4x4 layout | `tests/faults/layout_short.tcl` (copy of the drawn cell) | netgen and kit LVS name F1_2 | `layout_stack.test layout-fault-short` |
+| stack-short-tiny | test stack layout | `tests/faults/layout_short.tcl` (copy of the drawn cell) | netgen and kit LVS name F1_2 | `layout_stack.test layout-fault-short-tiny` |
+| stack-open-4x4 | 4x4 layout | `tests/faults/layout_open.tcl` (copy of the drawn cell) | netgen and kit LVS name f1_1 | `layout_stack.test layout-fault-open-4x4` |
+| stack-open-tiny | test stack layout | `tests/faults/layout_open.tcl` (copy of the drawn cell) | netgen and kit LVS name f1_1 | `layout_stack.test layout-fault-open` |
+| stack-spacing-4x4 | 4x4 layout | `tests/faults/layout_spacing.tcl` (copy of the drawn cell) | the kit's full deck names M1.b | `layout_stack.test layout-fault-spacing-4x4` |
+| stack-spacing-tiny | test stack layout | `tests/faults/layout_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M1.b | `layout_stack.test layout-fault-spacing` |
+| stack-size-4x4 | 4x4 layout | `tests/faults/layout_size.tcl` (copy of the drawn cell) | netgen names F1_2_1's w, the kit its area | `layout_stack.test layout-fault-size-4x4` |
+| stack-size-tiny | test stack layout | `tests/faults/layout_size.tcl` (copy of the drawn cell) | LVS property error | `layout_stack.test layout-fault-size` |
+| stack-noring | test stack layout | in the test: `layout -fault noring` (a switch of layout/stack.tcl until the guard-ring faults of issue 21 item 2 land) | the guard-ring check | `layout_stack.test layout-fault-noring` |
 | ladder-tub | 4x4 cpad ladder | in the test: one tub x 2 in the ladder's own computation | the ladder comparison at every corner | `cpad_ladder.test ladder-fault-tub` |
 | stack-drop2 | 4x4 string balance | in the test: the stack description `tests/cases/faults/s4x4_drop2.stack` | hd2_hd3 (checker) | `stack_fault.test fault-drop2` |
 | model-cv | behavioural model | in the test: model parameters cj x 1.3 | the model's C(V) check | `model_cv.test model-cv-fault` |
@@ -513,11 +522,6 @@ has the word `fault` that no row names fails the run.
 | model-iv | behavioural model | in the test: model parameters, series R x 2 | the model's I-V check | `model_iv.test model-iv-fault` |
 | model-symbol | xschem symbol | in the test: a symbol written without its SUB pin | the symbol check | `model_unit.test model-symbol-fault` |
 | model-lef | LEF | in the test: `tests/cases/model/bad_nouse.lef` | the LEF check | `model_unit.test model-lef-fault` |
-| stack-short | 4x4 layout | in the test: `layout -fault short` (a switch of layout/stack.tcl until issue 21 item 3 lands) | netgen and kit LVS | `layout_stack.test layout-fault-short` |
-| stack-open | test stack layout | in the test: `layout -fault open` (a switch, as above) | LVS | `layout_stack.test layout-fault-open` |
-| stack-spacing | test stack layout | in the test: `layout -fault spacing` (a switch, as above) | Magic and kit DRC | `layout_stack.test layout-fault-spacing` |
-| stack-noring | test stack layout | in the test: `layout -fault noring` (a switch, as above) | the guard-ring check | `layout_stack.test layout-fault-noring` |
-| stack-size | test stack layout | in the test: `layout -fault size` (a switch, as above) | LVS property error | `layout_stack.test layout-fault-size` |
 
 ## Time
 
