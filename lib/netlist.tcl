@@ -140,8 +140,9 @@ proc ::sp::netlist::wire_end {linesv wire node} {
 # externals: cell -> pin count, a signed-off block linted on its own); no
 # R, C, L, V, I, D, M ... element, no continuation line, no text outside a
 # subckt, plain numbers for the parameters.  allowed: the device names this
-# block may use; top {NAME PINS}: the block's subckt and its pins in order.
-# Returns the number of device instances; an error names the file, the line
+# block may use; top {NAME PINS}: the block's subckt and its pins in order
+# (PINS empty: the order is not judged here, as for an LVS reference, whose
+# port order LVS's own term judges).  Returns the number of device instances; an error names the file, the line
 # and the rule.
 namespace eval ::sp::netlist {
     # device -> {pins parameters}
@@ -187,7 +188,7 @@ proc ::sp::netlist::lint {files allowed top {externals {}}} {
     if {![dict exists $subs $tname]} {
         return {*}$bad "[join $files {, }]: no '.subckt $tname' (expected: the block's subckt with pins $tpins)"
     }
-    if {[dict get $subs $tname] ne $tpins} {
+    if {[llength $tpins] && [dict get $subs $tname] ne $tpins} {
         return {*}$bad "[join $files {, }]: subckt pins '[dict get $subs $tname]' of $tname (expected: $tpins)"
     }
     # pass 2: every element

@@ -175,8 +175,9 @@ proc ::sp::dplay::dc {net dir} {
 # planted-fault test, where LVS is the point; signoff.txt then says "DRC not
 # run" and the command fails with it: ::sp::layout::command).
 proc ::sp::dplay::run {drc} {
-    # the LVS reference is a signed-off netlist: no ideal element
-    ::sp::clamp::dcpad_netlist schematic
+    # the LVS reference is a signed-off netlist: no ideal element (its port
+    # order: LVS's own term)
+    ::sp::netlist::lint [list [file join [::sp::root] clamp dcpad.spice]] {spd_dvdd spd_dvss} {dcpad {}}
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]

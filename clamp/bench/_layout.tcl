@@ -340,8 +340,9 @@ proc ::sp::cllay::drc {tg drc} {
 }
 
 proc ::sp::cllay::run {drc} {
-    # the LVS reference is a signed-off netlist: no ideal element
-    ::sp::clamp::lint [file join [::sp::root] clamp clamp.spice]
+    # the LVS reference is a signed-off netlist: no ideal element (its port
+    # order: LVS's own term)
+    ::sp::clamp::lint [file join [::sp::root] clamp clamp.spice] {}
     set tg [target]
     set dir [dict get $tg dir]
     set t0 [clock milliseconds]
@@ -496,8 +497,8 @@ namespace eval ::sp::cllay {
 proc ::sp::cllay::lint {stg} {
     set root [::sp::root]
     ::sp::stack_netlist [dict get $stg d] schematic
-    ::sp::clamp::lint [file join $root clamp clamp.spice]
-    ::sp::netlist::lint [list [file join $root layout central.spice]] {} {central {PAD SENSE VDD VSS}} \
+    ::sp::clamp::lint [file join $root clamp clamp.spice] {}
+    ::sp::netlist::lint [list [file join $root layout central.spice]] {} {central {}} \
         [list [dict get $stg d name] 4 clamp 2]
 }
 

@@ -48,9 +48,12 @@ proc ::sp::mxlay::schematic {tg} {
         set fh [open [file join [::sp::root] scan scan.spice] r]; set t [read $fh]; close $fh
         append t \n [::sp::scan::netlist [::sp::scan::stages]]
     } else {
-        set fh [open [::sp::mux::netlist schematic] r]; set t [read $fh]; close $fh
+        set fh [open [file join [::sp::root] mux mux.spice] r]; set t [read $fh]; close $fh
     }
     ::sp::sim::write_atomic $path $t
+    # a signed-off netlist: no ideal element (issue 21 item 5; its port
+    # order is LVS's own term)
+    ::sp::netlist::lint [list $path] {sg13_hv_nmos sg13_hv_pmos} [list [dict get $tg name] {}]
     return $path
 }
 
@@ -127,8 +130,6 @@ proc ::sp::mxlay::lvs_all {tg} {
 # signoff.txt then says "DRC not run" and the command fails with it:
 # ::sp::layout::command).
 proc ::sp::mxlay::run {block {drc 1}} {
-    # the LVS reference is a signed-off netlist: no ideal element
-    if {$block eq "mux"} { ::sp::mux::netlist schematic } else { ::sp::scan::netlist_files schematic [::sp::scan::stages] }
     set tg [target $block]
     set name [dict get $tg name]
     set dir [dict get $tg dir]

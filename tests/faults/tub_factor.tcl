@@ -5,8 +5,10 @@
 # subcircuit spd_pnw of sections esd_junctions_ddnw and esd_junctions_ddnw_hot
 # (models/stackpad.lib, loaded by rf_ddnw and rf_ddnw_hot) gets a parameter
 # tubm (default 1) as the
-# multiplier m of its ddnwpsub instance, and the netlist generator
-# (lib/netlist.tcl, simulation form) passes tubm=FACTOR on that diode's line.
+# multiplier m of its ddnwpsub instance, the netlist generator
+# (lib/netlist.tcl, simulation form) passes tubm=FACTOR on that diode's line,
+# and the copy's netlist lint (its device table in lib/netlist.tcl) takes
+# tubm as a parameter of spd_pnw, so that the copy's benches run it.
 #
 #   tclsh tub_factor.tcl COPYROOT INSTANCE FACTOR
 #   INSTANCE a diode of the stack netlist (B1_4: the backward string's last
@@ -49,6 +51,11 @@ set anchor "proc ::sp::netlist::diode_line \{inst a c d nf w \{form sim\} \{dev 
 if {[set n [llength [regexp -all -inline -indices [string map {. \\. * \\* \{ \\\{ \} \\\} \[ \\\[ \] \\\]} $anchor] $g]]] != 1} {
     fail "the head of ::sp::netlist::diode_line occurs $n times in lib/netlist.tcl (expected once)"
 }
+set dev {spd_pnw      {3 {nf w l wnw lnw anw pnw xd}}}
+if {[set n [llength [regexp -all -inline -indices [string map {\{ \\\{ \} \\\}} $dev] $g]]] != 1} {
+    fail "the lint's entry of spd_pnw occurs $n times in lib/netlist.tcl (expected once)"
+}
+set g [string map [list $dev {spd_pnw      {3 {nf w l wnw lnw anw pnw xd tubm}}}] $g]
 append g [join [list "" \
     "# DELIBERATE TEST BUG (tests/faults/tub_factor.tcl): the tub of $inst x $fac" \
     "rename ::sp::netlist::diode_line ::sp::netlist::diode_line_intact" \
