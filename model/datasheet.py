@@ -4,9 +4,12 @@ usage: datasheet.py META.tsv OUT.md
 META.tsv (written by 'tclsh stackpad views', model/views.tcl) names the
 inputs: the spec report, the spec table, the thesis comparison CSV, the
 model parameter set, the model folder (fit plots, validation.tsv,
-hbm_fail.tsv, transistor-level TLP CSVs), the stack's bench folder.  PNGs go
-to OUT.md's folder/<name>/.  Whatever an input lacks is written as MISSING,
-never filled in.
+hbm_fail.tsv, transistor-level TLP CSVs), the stack's bench folder, the
+hd2_hd3 row's drive level (harm_top).  PNGs go to OUT.md's folder/<name>/.
+Whatever an input lacks is written as MISSING, never filled in; but a
+stack_harm run of a view and corner that ran (its run folder or its report
+row exists) whose inputs are missing or do not add up stops the datasheet
+before anything is written, naming the file (post/harm_sweep.py).
 """
 import csv
 import glob
@@ -20,7 +23,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "post"))
+import harm_sweep  # noqa: E402
+
 MISSING = "**MISSING**"
+VIEWS = ("schematic", "extracted")
 
 
 def read_tsv(path):
@@ -83,16 +90,164 @@ def zaps_of(t):
     return ((zl.group(2) or zl.group(4)) if zl else None, zo.group(2) if zo else None)
 
 
+def harm_sweeps(meta, name, corners, spec, rep):
+    """The harmonics over the drive sweep (issue 21 item 7) of every view and
+    corner: {(view, corner): None or {h, rows, rep, dir}} with the row's
+    level and limit.  A view and corner is required when its stack_harm run
+    folder exists or the report has its hd2_hd3 row: then every input must
+    be there and add up (post/harm_sweep.py), and the report's figure must
+    be the run folder's row (harm_sweep.InputError names the file); with
+    neither it is None (written as MISSING)."""
+    E = harm_sweep.InputError
+    if "harm_top" not in meta:
+        raise E(f"{meta['_path']}: no key harm_top (the row's drive level; written by 'tclsh stackpad views')")
+    try:
+        level = float(meta["harm_top"])
+    except ValueError:
+        raise E(f"{meta['_path']}: harm_top '{meta['harm_top']}' is not a number")
+    m = re.fullmatch(r"\s*>=\s*([-0-9.eE+]+)\s*", spec.get("hd2_hd3", {}).get("limit", ""))
+    if not m:
+        raise E(f"{meta['spec_table']}: no row hd2_hd3 with a limit '>=N'")
+    limit = float(m.group(1))
+    out = {}
+    for view in VIEWS:
+        for c in corners:
+            d = os.path.join(meta["stack_dir"], f"harm_{view}_{c}")
+            rr = [r for r in rep if r["param"] == "hd2_hd3" and r["view"] == view and r["corner"] == c]
+            if len(rr) > 1:
+                raise E(f"{meta['spec_report']}: {len(rr)} rows hd2_hd3 of {name} {view} {c}")
+            rr = rr[0] if rr else None
+            if not os.path.isdir(d) and rr is None:
+                out[(view, c)] = None
+                continue
+            if not os.path.isdir(d):
+                raise E(f"{d}: missing (the report {meta['spec_report']} has hd2_hd3 of {name} {view} {c}, "
+                        "but no stack_harm run folder is here)")
+            h = harm_sweep.load(d, level)
+            tub, basis, val = h["row"]
+            if rr is not None:
+                try:
+                    same = float(rr["measured"]) == float(f"{val:.4g}")
+                except ValueError:
+                    same = False
+                if not same:
+                    raise E(f"{meta['spec_report']}: hd2_hd3 of {name} {view} {c} is '{rr['measured']}' dB, but "
+                            f"{os.path.join(d, 'tub_harm.csv')} gives the row {val:.6g} dB ({tub} {basis}): "
+                            "the report is not this run folder's")
+            out[(view, c)] = {"h": h, "rows": harm_sweep.table(h), "rep": rr, "dir": d}
+    return {"level": level, "limit": limit, "runs": out}
+
+
+def harm_section(hs, name, corners, temps, pngdir, rel):
+    """The datasheet's section 'Harmonics over the drive sweep': per view and
+    corner the plot (and its table, harm_sweep_<view>_<corner>.csv beside
+    the PNG) and the figures at the row's point."""
+    level, limit, runs = hs["level"], hs["limit"], hs["runs"]
+    T = harm_sweep.TUBNAME
+    md = ["### Harmonics over the drive sweep (hd2_hd3)", "",
+          f"The row hd2_hd3 is judged at one drive level, P_av = {level:g} dBm (limit >= {limit:g} dB); here "
+          "HD2 and HD3 (dBc, to the fundamental at the load) and HD3-HD2 (dB) over the whole drive sweep of "
+          "stack_harm at every corner, so that the row's single point is read with the curve around it. "
+          "**Which tub model:** the curves are the bench's sweep with the kit's `dsub_2kv_mod` tubs (model "
+          "sections dc, esd), every level; the kit's `ddnwpsub` tubs are run at the row's level only (the bench "
+          f"runs that model at {level:g} dBm only, so no `ddnwpsub` curve exists), drawn as points there: its "
+          "deck's own figure and the bound over ngspice's charge step in its area element (post/tub_step.py). "
+          "The row takes the worse of `dsub_2kv_mod`'s figure and `ddnwpsub`'s bound (issue 43; design review g, "
+          "'One rule for every row'): circled in the plot, the limit dashed, the model it takes in the table. "
+          "HD2 is max(P2, floor) - P1, the HD2 the row takes (HD3 - HD2 is then the bench's hd2_hd3 at every "
+          "level); a hollow marker is a level whose P2 is below the simulation's numerical floor. Each plot's "
+          f"data: `{name}/harm_sweep_<view>_<corner>.csv`. The extracted view's short form runs the row's level "
+          "only (its long form the sweep).", ""]
+    for view in VIEWS:
+        have = [c for c in corners if runs.get((view, c))]
+        if not have:
+            md += [f"{view} view: {MISSING} (no stack_harm run folder and no hd2_hd3 row in the report "
+                   f"for any corner).", ""]
+            continue
+        md += [f"#### {view} view", ""]
+        trows, srows = [], []
+        for c in corners:
+            r = runs.get((view, c))
+            if r is None:
+                md += [f"{view} {c}: {MISSING} (no stack_harm run folder harm_{view}_{c} and no hd2_hd3 row "
+                       "in the report).", ""]
+                trows.append(f"| {c} ({temps[c]} C) | - | {MISSING} | {MISSING} | {MISSING} | {MISSING} |")
+                continue
+            h, rows = r["h"], r["rows"]
+            tub, basis, val = h["row"]
+            base = f"harm_sweep_{view}_{c}"
+            harm_sweep.write_table(rows, os.path.join(pngdir, base + ".csv"))
+            harm_sweep.plot(rows, level, limit,
+                            f"{name}, {view}, {c} ({temps[c]} C): HD2, HD3, HD3-HD2 over the drive sweep, 900 MHz, "
+                            f"50 ohm\ncurves {T['dsub_2kv']} tubs; ddnwpsub at {level:g} dBm only; "
+                            f"the row: {T[tub]} {basis}", os.path.join(pngdir, base + ".png"))
+            md += [f"![harmonics over the drive sweep, {view} {c}]({rel(base + '.png')})", ""]
+            rp = r["rep"]
+            if rp is not None:
+                rowcell = (f"**row**: {rp['measured']} dB in the report (limit >= {limit:g} dB; pass: "
+                           f"{rp['pass']})")
+            else:
+                rowcell = f"**row**: {MISSING} in the report (no hd2_hd3 row of {view} {c}; the run folder's {val:.4g} dB)"
+            cells = {("dsub_2kv", "figure"): "beside", ("ddnwpsub", "deck"): "beside (the deck the bound is taken over)",
+                     ("ddnwpsub", "bound"): "beside"}
+            for x in rows:
+                if abs(x[0] - level) > 1e-6:
+                    continue
+                lab = {"figure": "", "deck": ", deck", "bound": ", bound"}[x[2]]
+                cell = rowcell if x[7] else cells[(x[1], x[2])]
+                trows.append(f"| {c} ({temps[c]} C) | {T[x[1]]}{lab} | {x[3]:.2f} | {x[4]:.2f} | {x[5]:.2f} | {cell} |")
+            sw = [x for x in rows if x[1] == "dsub_2kv"]
+            lo = min(sw, key=lambda x: x[5])
+            hi = max(sw, key=lambda x: x[5])
+            below = [f"{x[0]:g}" for x in sw if x[5] < limit]
+            fl = [f"{x[0]:g}" for x in sw if x[6]]
+            srows.append(f"| {c} ({temps[c]} C) | {', '.join(f'{x[0]:g}' for x in sw)} | {lo[5]:.2f} at {lo[0]:g} | "
+                         f"{hi[5]:.2f} at {hi[0]:g} | {', '.join(below) or 'none'} | {', '.join(fl) or 'none'} |")
+        md += [f"At the row's point ({level:g} dBm), {view} view: every tub model's figures and the one the row "
+               "takes (its figure as the report states it):", "",
+               "| corner | tub model | HD2 (dBc) | HD3 (dBc) | HD3-HD2 (dB) | the row |",
+               "|---|---|---|---|---|---|"] + trows + [""]
+        md += [f"Over the sweep, {view} view (`dsub_2kv_mod` tubs, the only model run at every level):", "",
+               "| corner | levels run (dBm) | HD3-HD2 least (dB at dBm) | most (dB at dBm) | "
+               f"levels below {limit:g} dB | levels with HD2 at the floor |",
+               "|---|---|---|---|---|---|"] + srows + [""]
+    bp = []
+    for c in corners:
+        p = os.path.join(hs["runs"][("schematic", c)]["dir"], "harm.png") if hs["runs"].get(("schematic", c)) else ""
+        if p and os.path.exists(p):
+            t = f"harm_schematic_{c}_harm.png"
+            shutil.copy(p, os.path.join(pngdir, t))
+            bp.append(f"![bench plot {c}]({rel(t)})")
+    if bp:
+        md += ["The bench's own plot (stack_harm, schematic view, `dsub_2kv_mod` tubs): the harmonics' absolute "
+               "power into the 50 ohm load (dBm), H1..H5 and the numerical floor, per corner.", ""]
+        for b in bp:
+            md += [b, ""]
+    return md
+
+
 def main(meta_path, out):
     meta = {r["key"]: r["value"] for r in read_tsv(meta_path)}
+    meta["_path"] = meta_path
     name = meta["name"]
     ns = int(meta["series"])
     corners = meta["corners"].split(",")
     temps = {c: meta.get("temp_" + c, "?") for c in corners}
     outdir = os.path.dirname(os.path.abspath(out))
     pngdir = os.path.join(outdir, name)
+    # the harmonics over the drive sweep (issue 21 item 7), read and checked
+    # before anything is written: a missing or garbled input stops the
+    # datasheet here, naming the file, and leaves the one there was
+    spec = {r["id"]: r for r in read_tsv(meta["spec_table"])}
+    rep = []
+    if os.path.exists(meta["spec_report"]):
+        rep = [r for r in read_tsv(meta["spec_report"]) if r["block"] == name]
+    try:
+        hs = harm_sweeps(meta, name, corners, spec, rep)
+    except harm_sweep.InputError as e:
+        sys.exit(f"datasheet.py: {name}: harmonics over the drive sweep: {e}")
     os.makedirs(pngdir, exist_ok=True)
-    for f in glob.glob(os.path.join(pngdir, "*.png")):
+    for f in glob.glob(os.path.join(pngdir, "*.png")) + glob.glob(os.path.join(pngdir, "harm_sweep_*.csv")):
         os.remove(f)
     md = []
     rel = lambda p: os.path.join(name, os.path.basename(p))
@@ -127,10 +282,6 @@ def main(meta_path, out):
         md += [f"Layout picture: {MISSING} (no layout render in the build folder).", ""]
 
     # ------------------------------------------------------------ spec rows
-    spec = {r["id"]: r for r in read_tsv(meta["spec_table"])}
-    rep = []
-    if os.path.exists(meta["spec_report"]):
-        rep = [r for r in read_tsv(meta["spec_report"]) if r["block"] == name]
     md += ["## Specification (spec/spec.tsv against build/report/spec.tsv)", ""]
     if rep:
         md += ["| id | condition | view | corner | temp (C) | measured | limit | unit | margin | pass |",
@@ -290,8 +441,8 @@ def main(meta_path, out):
         md += [f"TLP I-V: {MISSING}.", ""]
     others = []
     for p in sorted(glob.glob(os.path.join(sd, "*_schematic_*", "*.png"))):
-        if os.path.basename(p) in ("tlp_iv.png", "cq.png"):
-            continue   # drawn here from the same CSVs
+        if os.path.basename(p) in ("tlp_iv.png", "cq.png", "harm.png"):
+            continue   # drawn here from the same CSVs; harm.png in its section
         tag = os.path.basename(os.path.dirname(p)) + "_" + os.path.basename(p)
         shutil.copy(p, os.path.join(pngdir, tag))
         others.append(tag)
@@ -345,6 +496,8 @@ def main(meta_path, out):
                "|---|---|---|---|---|---|---|---|---|"] + srows + [""]
     else:
         md += [f"HBM source sensitivity and zap voltage at the limit: {MISSING} (no stack_hbm report).", ""]
+
+    md += harm_section(hs, name, corners, temps, pngdir, rel)
 
     # issue 15: hd2_hd3 on both views, the asymmetry at which the row fails
     # (the schematic's width sweep) and the strings' asymmetry the

@@ -2,6 +2,7 @@
 # datasheet.
 #
 #   tclsh stackpad views STACK [-corners "tt ss ff"] [-params FILE] [-commit 1]
+#                              [-report FILE] [-parts all|datasheet]
 #
 # Writes, into build/views/<name>/ by default (the source tree untouched):
 #   <name>.sym                  symbol; netlists as "Xn PAD SENSE RET SUB <name>"
@@ -15,6 +16,14 @@
 # committed model/params/<name>.tsv; 'make' gives the one it just fitted).
 # In build/model/<name>/: validation.tsv (model against transistor level)
 # and hbm_fail.tsv (HBM level to failure of the behavioural model).
+# -report: the spec report the datasheet quotes (default
+# build/report/spec.tsv).  -parts datasheet: the datasheet alone, from the
+# results the build folder holds (no symbol, LEF or model run; the model
+# folder's validation.tsv and hbm_fail.tsv as they are, MISSING when
+# absent), into build/views/<name>/ (refused with -commit 1: the committed
+# views are made whole).  The datasheet fails, naming the file, when a
+# stack_harm input of a view and corner that ran is missing or garbled
+# (model/datasheet.py, post/harm_sweep.py).
 
 namespace eval ::sp::views {
     # pin: class use (LEF), side of the symbol
@@ -210,10 +219,15 @@ proc ::sp::views::validate {d corner dir {pfile {}} {overrides {}}} {
 }
 
 proc ::sp::cmd_views {argv} {
-    set o [opts $argv {corners {tt ss ff} lef auto params {} commit 0}]
+    set o [opts $argv [list corners {tt ss ff} lef auto params {} commit 0 parts all \
+        report [file join [::sp::build] report spec.tsv]]]
     lassign [dict get $o args] sfile
     if {$sfile eq "" || [llength [dict get $o args]] != 1} {
-        return -code error "usage: stackpad views STACK \[-corners \"tt ss ff\"\] \[-params FILE\] \[-commit 1\]"
+        return -code error "usage: stackpad views STACK \[-corners \"tt ss ff\"\] \[-params FILE\] \[-commit 1\] \[-report FILE\] \[-parts all|datasheet\]"
+    }
+    set parts [dict get $o parts]
+    if {$parts ni {all datasheet}} {
+        return -code error -errorcode {STACKPAD INPUT} "views: -parts '$parts' (allowed: all, datasheet)"
     }
     set d [::sp::input::read_stack $sfile]
     foreach c [dict get $o corners] { ::sp::corners::get $c }
@@ -222,6 +236,10 @@ proc ::sp::cmd_views {argv} {
     if {$commit && [lsort [dict get $o corners]] ne {ff ss tt}} {
         return -code error -errorcode {STACKPAD INPUT} "views -commit 1: the committed views of $name need\
  every corner tt ss ff (given: -corners \"[dict get $o corners]\"): nothing written"
+    }
+    if {$commit && $parts ne "all"} {
+        return -code error -errorcode {STACKPAD INPUT} "views -commit 1 -parts $parts: the committed views of $name\
+ are made whole (-parts all): nothing written"
     }
     set pfile [expr {[dict get $o params] eq "" ? [::sp::model::params_file $name] : [file normalize [dict get $o params]]}]
     ::sp::model::read_params $pfile [lindex [dict get $o corners] 0]
@@ -232,32 +250,39 @@ proc ::sp::cmd_views {argv} {
     }
     set md [::sp::model::dir $name]
     file mkdir $md
-    # symbol, checked by netlisting it
-    set sym [::sp::views::symbol $d $symd]
-    set net [::sp::views::symbol_netlist $sym [file join [::sp::build] views $name]]
-    ::sp::views::check_symbol_netlist $net $name
-    puts "symbol: $sym"
-    set lef [::sp::views::lef $d $lefd]
-    puts [expr {$lef eq "" ? "LEF: no layout of $name in [::sp::stackdir $name]/layout (run 'stackpad layout'): not written" : "LEF: $lef"}]
-    # model validation and HBM failure level, per corner
-    set vrows [list [list corner quantity condition transistor model err_pct]]
-    set hrows [list [list corner polarity pass_kV fail_kV]]
-    foreach c [dict get $o corners] {
-        lappend vrows {*}[::sp::timed "views $name $c: model against transistor level" \
-            [list ::sp::views::validate $d $c [file join $md val_$c] $pfile]]
-        set h [::sp::timed "views $name $c: HBM level to failure (model)" \
-            [list ::sp::views::hbm_fail $d $c [file join $md hbmfail_$c] $pfile]]
-        foreach pol {pos neg} { lappend hrows [list $c $pol {*}[dict get $h $pol]] }
+    if {$parts eq "all"} {
+        # symbol, checked by netlisting it
+        set sym [::sp::views::symbol $d $symd]
+        set net [::sp::views::symbol_netlist $sym [file join [::sp::build] views $name]]
+        ::sp::views::check_symbol_netlist $net $name
+        puts "symbol: $sym"
+        set lef [::sp::views::lef $d $lefd]
+        puts [expr {$lef eq "" ? "LEF: no layout of $name in [::sp::stackdir $name]/layout (run 'stackpad layout'): not written" : "LEF: $lef"}]
+        # model validation and HBM failure level, per corner
+        set vrows [list [list corner quantity condition transistor model err_pct]]
+        set hrows [list [list corner polarity pass_kV fail_kV]]
+        foreach c [dict get $o corners] {
+            lappend vrows {*}[::sp::timed "views $name $c: model against transistor level" \
+                [list ::sp::views::validate $d $c [file join $md val_$c] $pfile]]
+            set h [::sp::timed "views $name $c: HBM level to failure (model)" \
+                [list ::sp::views::hbm_fail $d $c [file join $md hbmfail_$c] $pfile]]
+            foreach pol {pos neg} { lappend hrows [list $c $pol {*}[dict get $h $pol]] }
+        }
+        ::sp::sim::write_atomic [file join $md validation.tsv] [join [lmap r $vrows {join $r \t}] \n]\n
+        ::sp::sim::write_atomic [file join $md hbm_fail.tsv] [join [lmap r $hrows {join $r \t}] \n]\n
+    } else {
+        # the datasheet alone: the symbol and LEF as the build folder holds them
+        set sym [file join $symd $name.sym]
+        set lef [file join $lefd $name.lef]
+        if {![file exists $lef]} { set lef "" }
     }
-    ::sp::sim::write_atomic [file join $md validation.tsv] [join [lmap r $vrows {join $r \t}] \n]\n
-    ::sp::sim::write_atomic [file join $md hbm_fail.tsv] [join [lmap r $hrows {join $r \t}] \n]\n
     # datasheet
     set meta [list [list key value]]
     foreach k {name series parallel fingers finger_w finger_l fingers_bwd finger_w_bwd file} {
         lappend meta [list $k [dict get $d $k]]
     }
     lappend meta [list corners [join [dict get $o corners] ,]]
-    lappend meta [list spec_report [file join [::sp::build] report spec.tsv]]
+    lappend meta [list spec_report [file normalize [dict get $o report]]]
     lappend meta [list spec_table [file join [::sp::root] spec spec.tsv]]
     lappend meta [list comparison [file join [::sp::build] report stack-comparison.csv]]
     lappend meta [list params $pfile]
@@ -267,6 +292,8 @@ proc ::sp::cmd_views {argv} {
     lappend meta [list lef $lef]
     lappend meta [list layout_png [file join [::sp::stackdir $name] layout $name.png]]
     foreach c [dict get $o corners] { lappend meta [list temp_$c [dict get [::sp::corners::get $c] temp]] }
+    # the hd2_hd3 row's drive level (stack/bench/harm.tcl)
+    lappend meta [list harm_top $::sp::stackb::HARM_TOP]
     set mf [file join $md datasheet_meta.tsv]
     ::sp::sim::write_atomic $mf [join [lmap r $meta {join $r \t}] \n]\n
     set r [::sp::timed "views $name: datasheet" [list ::sp::python model/datasheet.py $mf [file join $dsd $name.md]]]

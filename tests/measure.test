@@ -186,6 +186,188 @@ test measure-dcpad-datasheet-garbled "a garbled waveform fails the datasheet, na
         [file exists [file join $b views dcpad dcpad.md.new]] [file exists [file join $b views dcpad dcpad.new]]
 } -result {1 1 {the datasheet there was} 0 0}
 
+# Issue 21 item 7: each stack's datasheet shows HD2, HD3 and HD3-HD2 over
+# stack_harm's whole drive sweep at every view and corner, the row's point
+# (23 dBm) and limit marked, from this run's results: 'views -parts
+# datasheet' (the datasheet alone, no simulation; a few seconds a stack) on
+# the run folders and the report measure-short left.  The plot's table
+# (harm_sweep_<view>_<corner>.csv beside the PNG) is what the plot reads;
+# the PNG carries the row's point and the limit as drawn (its text chunks,
+# read back from the plotted artists by post/harm_sweep.py).
+proc png_text {f} {
+    set fh [open $f rb]; set b [read $fh]; close $fh
+    if {[string range $b 0 7] ne "\x89PNG\r\n\x1a\n"} { return -code error "$f: not a PNG" }
+    set out [dict create]
+    set i 8
+    while {$i + 8 <= [string length $b]} {
+        binary scan $b @${i}Iua4 len type
+        if {$type eq "tEXt"} {
+            set data [string range $b [expr {$i + 8}] [expr {$i + 7 + $len}]]
+            set k [string first \x00 $data]
+            dict set out [string range $data 0 [expr {$k - 1}]] [string range $data [expr {$k + 1}] end]
+        }
+        if {$type eq "IEND"} break
+        incr i [expr {12 + $len}]
+    }
+    return $out
+}
+proc csv_dicts {f} {
+    set lines [split [string trim [::sp::sim::readfile $f]] \n]
+    set hdr [split [lindex $lines 0] ,]
+    lmap l [lrange $lines 1 end] {
+        set x [dict create]
+        foreach h $hdr v [split $l ,] { dict set x $h $v }
+        set x
+    }
+}
+proc harm_sheet_check {s view c md} {
+    set b $::env(STACKPAD_BUILD)
+    set run [file join $b stacks $s harm_${view}_$c]
+    set base [file join $b views $s $s harm_sweep_${view}_$c]
+    set bad {}
+    foreach e {png csv} {
+        if {![file exists $base.$e]} { return [list "$s $view $c: no [file tail $base].$e"] }
+    }
+    set rep [dict get [report_rows $s] [list hd2_hd3 $view $c]]
+    set meas [dict get $rep measured]
+    set temp [dict get $rep temp_c]
+    # the table's figure at the row's point is the report's (the view's
+    # part of the section: from its heading to the next)
+    set i [string first "\n#### $view view\n" $md]
+    if {$i < 0} { return [list "$s $view $c: no heading '#### $view view'"] }
+    set md [string range $md [expr {$i + 1}] end]
+    set j [string first "\n###" $md]
+    if {$j > 0} { set md [string range $md 0 $j] }
+    if {![regexp -line "^\\| $c \\($temp C\\) \\| (\[^|\]*) \\| \[^|\]* \\| \[^|\]* \\| (\[-0-9.\]+) \\| \\*\\*row\\*\\*: (\\S+) dB in the report" $md -> model x m]} {
+        lappend bad "$s $view $c: no row line in the table at the row's point"
+    } elseif {$m ne $meas || abs($x - $meas) > 0.01} {
+        lappend bad "$s $view $c: table row $m / $x dB, report $meas dB"
+    }
+    # the data the plot reads: HD3-HD2 = HD3 - HD2 at every line; the
+    # dsub_2kv_mod lines are the bench's whole sweep with its figures; one
+    # row point, at 23 dBm, the run folder's row figure and the report's
+    set rows [csv_dicts $base.csv]
+    foreach r $rows {
+        if {abs([dict get $r hd3_hd2_dB] - ([dict get $r HD3_dBc] - [dict get $r HD2_dBc])) > 2e-3} {
+            lappend bad "$s $view $c: [dict get $r pav_dBm] dBm [dict get $r tubs] [dict get $r basis]: HD3-HD2 [dict get $r hd3_hd2_dB] is not HD3 - HD2"
+        }
+    }
+    set sweep [lmap r $rows {expr {[dict get $r tubs] eq "dsub_2kv" ? $r : [continue]}}]
+    set bench [csv_dicts [file join $run harm.csv]]
+    set lv [lmap r $sweep {expr {double([dict get $r pav_dBm])}}]
+    set want [lmap p [::sp::stackb::harm_levels short $view] {expr {double($p)}}]
+    if {$lv ne [lmap r $bench {expr {double([dict get $r pav_dBm])}}] || $lv ne $want} {
+        lappend bad "$s $view $c: plotted levels $lv, bench's [lmap r $bench {dict get $r pav_dBm}], short form's $want"
+    }
+    foreach r $sweep q $bench {
+        if {abs([dict get $r hd3_hd2_dB] - [dict get $q hd2_hd3_dB]) > 1e-3} {
+            lappend bad "$s $view $c: [dict get $r pav_dBm] dBm: plotted [dict get $r hd3_hd2_dB], bench [dict get $q hd2_hd3_dB]"
+        }
+    }
+    set pt [lmap r $rows {expr {[dict get $r row] == 1 ? $r : [continue]}}]
+    set tub [dict create]
+    foreach r [csv_dicts [file join $run tub_harm.csv]] { dict set tub [dict get $r role] [list [dict get $r tub] [dict get $r hd2_hd3_dB]] }
+    lassign [dict get $tub row] rtub rval
+    if {[llength $pt] != 1} {
+        lappend bad "$s $view $c: [llength $pt] row points"
+    } else {
+        set r [lindex $pt 0]
+        if {[dict get $r pav_dBm] != $::sp::stackb::HARM_TOP || [dict get $r tubs] ne $rtub
+            || abs([dict get $r hd3_hd2_dB] - $rval) > 1e-3 || [format %.4g [dict get $r hd3_hd2_dB]] != $meas
+            || ($rtub eq "ddnwpsub") != ([dict get $r basis] eq "bound") || ![string match "[dict get {dsub_2kv dsub_2kv_mod ddnwpsub ddnwpsub} $rtub]*" $model]} {
+            lappend bad "$s $view $c: row point $r, tub_harm.csv's row $rtub $rval, report $meas, table $model"
+        }
+    }
+    # the plot as drawn: the row's point at 23 dBm and the run's figure, the limit 30 dB
+    set t [png_text $base.png]
+    lassign [expr {[dict exists $t stackpad-row-point] ? [dict get $t stackpad-row-point] : {none none}}] px py
+    if {![string is double -strict $px] || $px != $::sp::stackb::HARM_TOP || abs($py - $rval) > 1e-3
+        || ![dict exists $t stackpad-limit] || [dict get $t stackpad-limit] != 30} {
+        lappend bad "$s $view $c: the plot marks [dict get $t] (want the row at $::sp::stackb::HARM_TOP dBm, $rval dB; limit 30)"
+    }
+    return $bad
+}
+
+test measure-harm-sweep "each stack's datasheet from this run: HD2, HD3, HD3-HD2 over the whole drive sweep per view and corner, the plot's data adding up, the row's point at 23 dBm and the limit drawn, the table's figure the report's (issue 21 item 7)" -body {
+    set bad {}
+    set n 0
+    set t0 [clock seconds]
+    foreach {pad d} [::sp::input::read_plan [file join $repo tile tile.plan]] {
+        set s [dict get $d name]
+        lassign [run_sp views [dict get $d file] -parts datasheet -report $report] rc out
+        if {$rc} { lappend bad "$s: views -parts datasheet failed: $out"; continue }
+        set md [::sp::sim::readfile [file join $env(STACKPAD_BUILD) views $s $s.md]]
+        if {![regexp {### Harmonics over the drive sweep \(hd2_hd3\)} $md]} { lappend bad "$s: no section" }
+        foreach v {schematic extracted} {
+            foreach c {tt ss ff} {
+                incr n
+                lappend bad {*}[harm_sheet_check $s $v $c $md]
+            }
+        }
+    }
+    puts "measure-harm-sweep: [expr {[clock seconds] - $t0}] s"
+    list $n $bad
+} -result {24 {}}
+
+# A garbled or missing input fails the datasheet step, naming the file,
+# and leaves the datasheet there was: the 4x4's harmonic inputs of this run
+# in a build folder of their own, one fault at a time.
+test measure-harm-sweep-garbled "a column missing, a number garbled, a file or run folder missing, a report not the run's: each fails the datasheet naming the file, the one there was left" -body {
+    set b [file join $env(STACKPAD_BUILD) harm_garbled]
+    file delete -force $b
+    set src [file join $env(STACKPAD_BUILD) stacks s4x4]
+    set s4 [file join $repo tests cases stacks s4x4.stack]
+    foreach v {schematic extracted} {
+        foreach c {tt ss ff} {
+            file mkdir [file join $b stacks s4x4 harm_${v}_$c]
+            foreach f {harm.csv tub_harm.csv harm_ddnw.csv harm_ddnw_step.csv harm.png} {
+                file copy [file join $src harm_${v}_$c $f] [file join $b stacks s4x4 harm_${v}_$c $f]
+            }
+        }
+    }
+    set saved $env(STACKPAD_BUILD)
+    set env(STACKPAD_BUILD) $b
+    set out [file join $b views s4x4 s4x4.md]
+    lassign [run_sp views $s4 -parts datasheet -report $report] rc0 m0
+    set before [::sp::sim::readfile $out]
+    set pngs [lsort [glob -directory [file join $b views s4x4 s4x4] *.png]]
+    set r [list $rc0 [regexp {### Harmonics over the drive sweep} $before]]
+    set fsc [file join $b stacks s4x4 harm_schematic_ff harm.csv]
+    set keep [::sp::sim::readfile $fsc]
+    set lines [split [string trim $keep] \n]
+    set col [lsearch [split [lindex $lines 0] ,] HD3_dBc]
+    set cut [lmap l $lines {join [lreplace [split $l ,] $col $col] ,}]
+    set badnum [lreplace $lines 2 2 [join [lreplace [split [lindex $lines 2] ,] 7 7 abc] ,]]
+    set ftub [file join $b stacks s4x4 harm_extracted_tt tub_harm.csv]
+    set fss [file join $b stacks s4x4 harm_schematic_ss]
+    set frep [file join $b stale_report.tsv]
+    set rl [split [string trim [::sp::sim::readfile $report]] \n]
+    set i [lsearch -regexp $rl "^s4x4\tschematic\ttt\t\[^\t\]*\thd2_hd3\t"]
+    set f [split [lindex $rl $i] \t]
+    set fh [open $frep w]; puts $fh [join [lreplace $rl $i $i [join [lreplace $f 5 5 [expr {[lindex $f 5] + 1}]] \t]] \n]; close $fh
+    foreach {what plant undo rep pat} [list \
+        column {::sp::sim::write_atomic $fsc [join $cut \n]\n} {::sp::sim::write_atomic $fsc $keep} $report \
+            {harm_schematic_ff/harm\.csv: no column HD3_dBc} \
+        number {::sp::sim::write_atomic $fsc [join $badnum \n]\n} {::sp::sim::write_atomic $fsc $keep} $report \
+            {harm_schematic_ff/harm\.csv: line 3: column HD2_dBc is 'abc', not a number} \
+        file {file rename $ftub $ftub.x} {file rename $ftub.x $ftub} $report \
+            {harm_extracted_tt/tub_harm\.csv: missing} \
+        folder {file rename $fss $fss.x} {file rename $fss.x $fss} $report \
+            {harm_schematic_ss: missing \(the report \S+ has hd2_hd3 of s4x4 schematic ss} \
+        report {} {} $frep \
+            {stale_report\.tsv: hd2_hd3 of s4x4 schematic tt is '[0-9.]+' dB, but \S+harm_schematic_tt/tub_harm\.csv gives the row}] {
+        eval $plant
+        lassign [run_sp views $s4 -parts datasheet -report $rep] rc msg
+        eval $undo
+        lappend r $what $rc [regexp "datasheet\\.py: s4x4: harmonics over the drive sweep: \\S*$pat" $msg] \
+            [expr {[::sp::sim::readfile $out] eq $before}] \
+            [expr {[lsort [glob -directory [file join $b views s4x4 s4x4] *.png]] eq $pngs}]
+        if {!$rc || ![lindex $r end-2]} { puts $msg }
+    }
+    set env(STACKPAD_BUILD) $saved
+    set r
+} -result {0 1 column 1 1 1 1 number 1 1 1 1 file 1 1 1 1 folder 1 1 1 1 report 1 1 1 1}
+
 proc open_variant {name edit} {
     set fh [open [file join $::repo spec open.tsv]]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
     set lines [{*}$edit $lines]

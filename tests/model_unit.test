@@ -95,8 +95,17 @@ test views-build "views writes symbol and datasheet into the build folder; the s
     set md [::sp::sim::readfile $vd/s4x4.md]
     list $rc [file exists $vd/s4x4.sym] [file exists $vd/s4x4.md] [expr {[tree_sums] eq $before}] \
         [regexp -line {^<- views s4x4 tt: model against transistor level  \d+ s  ok$} $out] \
-        [regexp {HBM source sensitivity and zap voltage at the limit|### HBM: source sensitivity} $md]
-} -result {0 1 1 1 1 1}
+        [regexp {HBM source sensitivity and zap voltage at the limit|### HBM: source sensitivity} $md] \
+        [regexp {\nschematic view: \*\*MISSING\*\* \(no stack_harm run folder and no hd2_hd3 row} $md]
+} -result {0 1 1 1 1 1 1}
+test views-parts "views -parts takes all or datasheet; -parts datasheet with -commit 1 is refused, the committed views unchanged" -body {
+    set before [tree_sums]
+    lassign [run_sp views $cases/stacks/s4x4.stack -parts nope] rc1 out1
+    lassign [run_sp views $cases/stacks/s4x4.stack -parts datasheet -commit 1] rc2 out2
+    list $rc1 [string match "*views: -parts 'nope' (allowed: all, datasheet)*" $out1] $rc2 \
+        [string match "*views -commit 1 -parts datasheet: the committed views of s4x4 are made whole (-parts all): nothing written*" $out2] \
+        [expr {[tree_sums] eq $before}]
+} -result {1 1 1 1 1}
 
 # the xschem symbol: generated, netlisted by xschem, checked; planted fault:
 # a symbol with one pin less must fail the check

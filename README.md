@@ -459,6 +459,15 @@ sets are replaced only when asked: `model STACK -commit 1` writes `model/params/
 partial set (the short form, or not every corner tt ss ff) before anything runs, with nothing
 written (tests/model_unit.test). Every step of the characterisation, the models and the views
 prints a line as it starts (`-> model s4x4 tt: DC I-V`) and as it ends (`<- ...  12 s  ok`).
+`views STACK -parts datasheet [-report FILE]` writes the datasheet alone from the results the build
+folder holds (no symbol, LEF or model run; refused with `-commit 1`). The datasheet's "Harmonics over
+the drive sweep" (issue 21 item 7; `post/harm_sweep.py`) plots, per view and corner, HD2, HD3 (dBc)
+and HD3-HD2 (dB) over stack_harm's whole drive sweep with `dsub_2kv_mod` tubs, `ddnwpsub`'s deck and
+bound at the row's 23 dBm (the only level that model runs), the row's point by the worse-tub rule and
+the 30 dB limit, with the figures at the row's point in a table and each plot's data beside its PNG
+(`harm_sweep_<view>_<corner>.csv`); a stack_harm input of a view and corner that ran (its run folder or
+its report row exists) that is missing or does not add up fails the datasheet, naming the file
+(tests/measure.test measure-harm-sweep, measure-harm-sweep-garbled, on the short form's run).
 
 ## Time
 
