@@ -953,7 +953,11 @@ box (the deck drops a device whose terminals are one net; its matcher, resolving
 symmetry, named B1_4 instead). Extracted with the short: hd2_hd3 4.12 / 6.30 / 2.43 dB and
 rl_5g 14.09 / 14.06 / 14.58 dB at tt / ss / ff, both breaking at every corner where the intact 4x4
 passes them (hd2_hd3) or passes at ff (rl_5g); cpad_2g4 256.8 / 257.9 / 242.0 fF, 24-26 fF above
-the intact stack's, which already fails (above).
+the intact stack's, which already fails (above). These figures are of the run written down with
+commit 9b5d36f; the short is now an edit script on a copy of the drawn cell
+(tests/faults/layout_short.tcl, issue 21 item 3) and the test checks that the rows break, not
+these figures, which have moved since (a run of the test on 8163db4 read cpad_2g4 277.7 fF and
+rl_5g 13.44 dB at ss).
 
 ## Left open (known, not modelled)
 
