@@ -354,7 +354,8 @@ proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
 }
 
 # Draw the whole stack cell for stack dict d.  fault: "" or one of
-# short open spacing noring size (planted faults for the tests).
+# short open spacing size (planted faults for the tests; the guard ring's
+# faults are edit scripts on a copy of the drawn cell, tests/faults/ring_*.tcl).
 proc ::lay::stack::draw {d fault} {
     variable NW_SP; variable END_GAP; variable BAR; variable RING_GAP
     variable RING_W; variable PLATE; variable TAP_W
@@ -502,9 +503,7 @@ proc ::lay::stack::draw {d fault} {
     set gx2 [expr {max($x1, $xr) + $RING_GAP + $RING_W}]
     set gy1 [expr {$ybar_b1 - $RING_GAP - $RING_W}]
     set gy2 [expr {$ybar_t2 + $RING_GAP + $RING_W}]
-    if {$fault ne "noring"} {
-        ring $gx1 $gy1 $gx2 $gy2 $RING_W
-    }
+    ring $gx1 $gy1 $gx2 $gy2 $RING_W
     set xc [expr {($xl + $xr)/2.0}]
     # PAD: force metal (TopMetal1 marked rm6) drawn as the schematic's
     # Rforce, then the plate (TopMetal1 + TopMetal2, TopVia2 farm)
@@ -529,13 +528,6 @@ proc ::lay::stack::draw {d fault} {
     ::lay::r m6 [expr {$xc - $FORCE_W/2.0}] $ry2 [expr {$xc + $FORCE_W/2.0}] [expr {$ybar_b1 + 0.5}]
     ::lay::pin RET m7 [expr {$xc - 1}] [expr {$ry1 + 1}] [expr {$xc + 1}] [expr {$ry1 + 3}] 3
     # SUB pin on the ring
-    if {$fault eq "noring"} {
-        # planted fault: no ring; a single small substrate tap keeps SUB
-        # connected, so LVS still matches and only the ring check can fail
-        ::lay::r psd $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}]
-        ::lay::r m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}]
-        ::lay::r psc [expr {$gx1 + 0.1}] [expr {$gy1 + 5.1}] [expr {$gx1 + $RING_W - 0.1}] [expr {$gy1 + 5.9}]
-    }
     ::lay::pin SUB m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}] 4
     # (strips and plates: where the central block lands its PAD and RET
     # metal, layout/central.tcl)

@@ -68,10 +68,10 @@ proc ::sp::layout::need {tg what} {
 
 # ---------------------------------------------------------------- draw
 proc ::sp::layout::draw {tg fault} {
-    set faults {"" short open spacing noring size}
+    set faults {"" short open spacing size}
     if {$fault ni $faults} {
         return -code error -errorcode {STACKPAD INPUT} \
-            "unknown fault '$fault' (allowed: short, open, spacing, noring, size)"
+            "unknown fault '$fault' (allowed: short, open, spacing, size)"
     }
     set dir [dict get $tg dir]
     file delete -force $dir
@@ -727,15 +727,81 @@ proc ::sp::layout::cell_line {bbox} {
 }
 
 # ---------------------------------------------------------------- guard ring
-# rings: the ring specs of layout/guardring.py (TYPE:NET:WHAT ...); a stack's
-# is its p+ ring on SUB round every n-well and diffusion.
-proc ::sp::layout::guard {tg {rings "p:SUB:nwell,diff"}} {
-    need $tg gds
-    set out [::sp::hexec klayout -b -r [file join [::sp::root] layout guardring.py] \
-        -rd gds=[dict get $tg gds] -rd cell=[dict get $tg name] -rd rings=$rings 2>@1]
+# The guard-ring check (layout/guardring.py; docs/layout.md "The guard-ring check"):
+# each ring closed round what it guards, its contacts counted along its own
+# length (the longest spacing between neighbouring contacts at most
+# RING_PITCH um), Metal1 over it, and its net from KLayout's extraction of
+# the drawn conductors the net of the intended pin and of no other.
+# RINGS: the ring specs (TYPE:NET:WHAT[:NAME], layout/guardring.py) of each
+# block that draws rings; a stack's is its p+ ring on SUB round every n-well
+# and diffusion.  The mux slice and the scan register draw tap columns and
+# rails, no ring: they are not here.
+namespace eval ::sp::layout {
+    variable RING_PITCH 6.0
+    variable RINGS [dict create \
+        stack   "p:SUB:nwell,diff" \
+        clamp   "p:VSS:ndiff n:VDD:pdiff" \
+        dcpad   "p:VSS:nwell,diff" \
+        central "n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring p:VSS:nwell@s4x4,diff@s4x4:stack"]
+}
+
+# The target of a block's guard-ring check: a stack description or a block
+# with rings (clamp, dcpad, central).
+proc ::sp::layout::guard_target {t} {
+    variable RINGS
+    switch -- $t {
+        clamp   { return [::sp::cllay::target] }
+        dcpad   { return [::sp::dplay::target] }
+        central { return [::sp::cllay::central_target] }
+        mux - scan {
+            return -code error -errorcode {STACKPAD INPUT} \
+                "$t: no guard ring drawn (tap columns and rails; docs/layout.md \"The guard-ring check\"): nothing to check"
+        }
+    }
+    if {![string match *.stack $t]} {
+        return -code error -errorcode {STACKPAD INPUT} \
+            "unknown guard-ring target '$t' (allowed: a stack description *.stack, [join [lrange [dict keys $RINGS] 1 end] {, }])"
+    }
+    return [target $t]
+}
+
+# The ring specs of target tg (a stack's, or its block's).
+proc ::sp::layout::guard_rings {tg} {
+    variable RINGS
+    if {[dict exists $tg kind] && [dict get $tg kind] eq "stack"} { return [dict get $RINGS stack] }
+    return [dict get $RINGS [dict get $tg name]]
+}
+
+# Run the check on tg's GDS (rings: its specs; default the target's own).
+# Returns {ok lines}: lines the check's RESULT lines, also written to
+# <dir>/guard.txt.  A check that cannot run fails with its own line: KLayout
+# exiting with an error, or a run without its verdict line.
+proc ::sp::layout::guard {tg {rings {}}} {
+    variable RING_PITCH
+    if {$rings eq ""} { set rings [guard_rings $tg] }
+    set name [dict get $tg name]
+    set rc [catch {::sp::hexec klayout -b -r [file join [::sp::root] layout guardring.py] \
+        -rd gds=[dict get $tg gds] -rd cell=$name -rd block=$name -rd pitch=$RING_PITCH \
+        -rd rings=$rings 2>@1} out]
     set lines [lmap l [split $out \n] {expr {[string match RESULT* $l] ? $l : [continue]}}]
+    set ok [regexp -line {^RESULT guard pass$} $out]
+    if {$rc} {
+        set ok 0
+        set why [lindex [lmap l [split $out \n] {expr {[regexp {Error|error|exception} $l] ? $l : [continue]}}] 0]
+        lappend lines "RESULT error $name: KLayout exited with an error: [expr {$why ne {} ? $why : [lindex [split $out \n] end]}]"
+    } elseif {![regexp -line {^RESULT guard (pass|fail)$} $out]} {
+        set ok 0
+        lappend lines "RESULT error $name: the guard-ring check wrote no verdict line (cut short)"
+    }
+    if {$rc || ![regexp -line {^RESULT guard (pass|fail)$} $out]} { lappend lines "RESULT guard fail" }
+    file mkdir [dict get $tg dir]
     ::sp::sim::write_atomic [file join [dict get $tg dir] guard.txt] [join $lines \n]\n
-    return [list [regexp {RESULT guard pass} $out] $lines]
+    return [list $ok $lines]
+}
+
+# The failure lines of a guard result (for a command's error message).
+proc ::sp::layout::guard_fails {lines} {
+    return [lmap l $lines {expr {[regexp {^RESULT (fail|error) (.*)$} $l -> - m] ? $m : [continue]}}]
 }
 
 # ---------------------------------------------------------------- extraction
@@ -1296,12 +1362,14 @@ proc ::sp::layout::lvs_terms {nok kok pok} {
 }
 
 proc ::sp::cmd_guard {argv} {
-    if {[llength $argv] != 1} { return -code error "usage: stackpad guard TARGET" }
-    set tg [::sp::layout::target [lindex $argv 0]]
+    if {[llength $argv] != 1} { return -code error "usage: stackpad guard TARGET (a stack description, clamp, dcpad or central)" }
+    set tg [::sp::layout::guard_target [lindex $argv 0]]
     lassign [::sp::layout::guard $tg] ok lines
     foreach l $lines { puts "  $l" }
-    if {!$ok} { return -code error "guard-ring check failed" }
-    puts "guard ring [dict get $tg name]: closed, contacted, encloses the stack, tied to SUB"
+    if {!$ok} {
+        return -code error "guard-ring check of [dict get $tg name] failed: [join [::sp::layout::guard_fails $lines] {; }]"
+    }
+    puts "guard ring [dict get $tg name]: closed, contacts along the ring within $::sp::layout::RING_PITCH um, Metal1 over it, on the net of its pin alone ([::sp::layout::guard_rings $tg])"
 }
 
 proc ::sp::cmd_pex {argv} {

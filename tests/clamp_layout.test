@@ -5,6 +5,11 @@
 #     LVS (issue 13) matches every device, the 21 rhigh included; the
 #     extracted R+C view runs the leakage bench and passes clamp_leak through
 #     the checker;
+#   * the guard rings (issue 21 item 2): six rings (p+ on VSS round each
+#     nMOS, n+ on VDD round each pMOS) closed, contacted along their length
+#     within the 6 um pitch, each on its pin's net alone; a copy of the cell
+#     with a gap cut in MB's ring (tests/faults/ring_gap.tcl) fails 'closed'
+#     and the gap is named;
 #   * planted fault bigfet: the big nMOS drawn with 90 fingers instead of 100
 #     -> both LVS runs name MB (netgen: w 0.0018 against 0.002; kit: W 1800
 #     against 2000) and the command fails.
@@ -22,7 +27,9 @@
 #     current, its IR drop stated); planted faults noret (the stack's RET not
 #     strapped to VDD) -> LVS fails; nosub (the stack ring's tie to VSS open)
 #     -> netgen cannot see it (one substrate node), the kit's LVS fails on
-#     the ring's tie device and the stack's SUB; bighalf (MB drawn at half
+#     the ring's tie device and the stack's SUB, the guard-ring check finds
+#     the stack's ring on no pin's net (its SUB label inside the stack's
+#     cell names no net of the block); bighalf (MB drawn at half
 #     its width in the block) -> both LVS runs name MB and its width.
 #   * the R+C extraction (issue 21 item 6): the clean run's pex line passes
 #     and its extracted view carries the resistors; planted
@@ -53,6 +60,37 @@ test clamp-layout-clean "clamp: full KLayout DRC 0, Magic DRC 0, LVS match" -bod
         [regexp -line {^gds_rhigh\t21 of 21 rhigh with nSD and EXTBlock \(3 cells\); without: -$} $t]
 } -result {0 1 1 1 1 1}
 
+# the guard rings (issue 21 item 2, layout/guardring.py): a p+ ring on VSS
+# round each of the three nMOS, an n+ ring on VDD round each of the three
+# pMOS, each closed, contacted along its length within the 6 um pitch and on
+# its pin's net alone; on a copy of the clean cell with a 2 um gap cut
+# across MB's ring (tests/faults/ring_gap.tcl) the check fails on 'closed'
+# and names the gap's place
+test clamp-layout-ring "clamp: six rings closed, contacted within the pitch, each on its pin's net alone" -body {
+    set t [cl_report ok]
+    list [regexp -line {^guard\tpass } $t] [regexp -line {^guard_item\tRESULT p_VSS_closed 1 rings 3$} $t] \
+        [regexp -line {^guard_item\tRESULT n_VDD_closed 1 rings 3$} $t] \
+        [regexp -all -line {^guard_item\tRESULT [pn]_(VSS|VDD)_\d_contacts 1 longest 0\.\d+ um \(pitch 6\.00 um\)} $t] \
+        [regexp -all -line {^guard_item\tRESULT p_VSS_\d_net 1 VSS$} $t] [regexp -all -line {^guard_item\tRESULT n_VDD_\d_net 1 VDD$} $t] \
+        [regexp -all -line {^guard_item\tRESULT fail} $t]
+} -result {1 1 1 6 3 3 0}
+
+test clamp-layout-ring-gap "clamp: MB's ring with a 2 um gap (tests/faults/ring_gap.tcl on a copy): the check fails on 'closed' and names the gap" -body {
+    set src [file join $base ok clamp layout]
+    set dest [file join $base ringgap clamp layout]
+    plant_cell $src $dest clamp ring_gap.tcl
+    lassign [cl_in ringgap guard clamp] rc out
+    set info {}
+    source [file join $dest clamp.layout.tcl]
+    lassign [dict get $info mb_bbox] x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set m [regexp -line {^  RESULT fail clamp ring p:VSS: closed: not closed: a gap in the p\+ tap at \(([-0-9.]+), ([-0-9.]+)\)-\(([-0-9.]+), ([-0-9.]+)\) um \(the tap round ndiff at } $out -> a b c d]
+    # the gap: the ring's left side (0.5 um wide), 2 um half way up
+    set near [expr {$m && abs($a - $x1) < 0.011 && abs($c - $x1 - 0.5) < 0.011 && abs($b - $ym + 1) < 0.011 && abs($d - $ym - 1) < 0.011}]
+    list $rc $m $near [regexp -line {^  RESULT p_VSS_closed 0 rings 2$} $out] [regexp -line {^  RESULT n_VDD_closed 1 rings 3$} $out] \
+        [regexp {guard-ring check of clamp failed: clamp ring p:VSS: closed: not closed} $out]
+} -result {1 1 1 1 1 1}
+
 # the kit's LVS of the same layout: every device matches, the 21 rhigh as
 # rhigh of the drawn sizes (the GDS step's nSD and EXTBlock over them)
 test clamp-layout-kit-lvs "clamp: kit LVS matches, 21 rhigh among the devices" -body {
@@ -76,7 +114,7 @@ test clamp-layout-pex "clamp: the R+C extraction passes (pex line), the extracte
     set t [cl_report ok]
     list [regexp -line {^pex\tpass \(parasitic R and C\)$} $t] \
         [expr {[regexp -line {^extracted_view\t\S+clamp.ext.spice \(parasitic R and C: (\d+) resistors, \d+ capacitors\)$} $t -> nr] && $nr > 100}] \
-        [::sp::layout::signoff_txt_fails [file join $base ok clamp layout signoff.txt] {pex}] \
+        [::sp::layout::signoff_txt_fails [file join $base ok clamp layout signoff.txt] {pex guard}] \
         [apply {{f} {
             # the same signoff.txt without its pex line: the check says it did not run
             set t [::sp::sim::readfile $f]
@@ -95,7 +133,7 @@ test clamp-layout-fault-no-extresist "planted (tests/faults/clamp_no_extresist.t
     set f [file join $dir build clamp layout signoff.txt]
     set t [::sp::sim::readfile $f]
     set fails [::sp::layout::signoff_txt_fails $f {pex}]
-    list $rc [regexp {clamp layout sign-off failed \(DRC, netgen LVS, kit LVS or the R\+C extraction\)} $out] \
+    list $rc [regexp {clamp layout sign-off failed \(DRC, netgen LVS, kit LVS, guard ring or the R\+C extraction\)} $out] \
         [regexp -line {^pex\tFAIL: resistance extraction wrote no resistor into \S+clamp.pex.spice} $t] \
         [regexp -line {^extracted_view\tnone$} $t] [file exists [file join $dir build clamp layout clamp.ext.spice]] \
         [regexp -line {^lvs\tmatch} $t] [llength [lsearch -all -glob $fails "pex: FAIL: resistance extraction wrote no resistor*"]]
@@ -188,8 +226,9 @@ test central-layout-clean "central block: full KLayout DRC 0, Magic DRC 0, LVS m
     list $rc [regexp -line {^klayout_drc_full\t0$} $t] [regexp -line {^magic_drc\t0$} $t] \
         [regexp -line {^lvs\tmatch} $t] [regexp -line {^kit_lvs\tmatch\t} $t] \
         [regexp -line {^kit_lvs_matched\tcap_cmim 1, dpantenna 8, ptap1 2, res_topmetal1 1, rhigh 21, sg13_hv_nmos 3, sg13_hv_pmos 3$} $t] \
-        [regexp -line {^guard\tpass } $t] [regexp -line {^mb\t100 fingers} $t]
-} -result {0 1 1 1 1 1 1 1}
+        [regexp -line {^guard\tpass } $t] [regexp -line {^mb\t100 fingers} $t] \
+        [regexp -all -line {^guard_item\tRESULT (n_VDD|p_VSS|p_VSS_stack_\d)_net 1 (VDD|VSS)$} $t]
+} -result {0 1 1 1 1 1 1 1 4}
 
 # the discharge path PAD -> stack -> RET -> VDD bus -> MB -> VSS: every part
 # carries the 2 kV HBM peak by the current rule, and its metal's IR drop is
@@ -220,7 +259,7 @@ proc ring_ap {sub} {
 # (with the block's outer p+ ring, a second ptap1 on VSS, the kit's deck
 # pairs the stack ring's schematic tie with the outer ring's and leaves the
 # stack ring's layout tie without a partner: both lines name it by its size)
-test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it" -body {
+test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> kit LVS names the ring's tie and SUB; netgen cannot see it; the guard-ring check finds the stack's ring on no pin's net" -body {
     lassign [cl_in nosub central_layout -fault nosub -drc 0] rc out
     set t [ce_report nosub]
     set ap [string map {. \\.} [ring_ap nosub]]
@@ -228,8 +267,10 @@ test central-layout-fault-nosub "planted fault: the ring's tie to VSS open -> ki
         [regexp -line "^kit_lvs_problem\tdevice mismatch: central: layout ptap1 \\S+ \\($ap\\) \\| schematic -\$" $t] \
         [regexp -line "^kit_lvs_problem\tdevice \[a-z \]+: central: layout ptap1 \\S+ \\(\[^)\]*\\) \\| schematic PTAP1 XSTK.RING \\($ap\\)(: \[^\\n\]*)?\$" $t] \
         [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout \S+\.SUB \| schematic -$} $t] \
-        [regexp {central block layout sign-off failed} $out]
-} -result {1 1 1 1 1 1 1}
+        [regexp {central block layout sign-off failed} $out] \
+        [regexp -line {^guard\tFAIL } $t] \
+        [regexp -line {^guard_item\tRESULT fail central ring p:VSS \(stack\) at \([^)]*\)-\([^)]*\) um: net: the ring reaches no pin of central through drawn conductors \(expected VSS\)$} $t]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test central-layout-fault-noret "planted fault: RET sheet left out -> LVS fails" -body {
     lassign [cl_in noret central_layout -fault noret -drc 0] rc out

@@ -43,6 +43,25 @@ proc plant {dest script args} {
     exec [info nameofexecutable] [file join $::here faults $script] $dest {*}$args 2>@1
 }
 
+# A copy of a drawn cell's folder src (its .mag files and the generator's
+# info CELL.layout.tcl) at dest, and the Magic edit script
+# tests/faults/SCRIPT run on it inside Magic there (argv: this tree's root,
+# the cell, args); the script saves the copy and writes its GDS again.  An
+# edit that does not apply is an error (the test fails, nothing is judged).
+# Returns Magic's log.
+proc plant_cell {src dest cell script args} {
+    file delete -force $dest
+    file mkdir [file dirname $dest]
+    file copy $src $dest
+    set log [::sp::layout::magic $dest plant [join [list \
+        [list set argv [list $::repo $cell {*}$args]] \
+        [list source [file join $::here faults $script]]] \n]]
+    if {![regexp -line {^planted: .*$} $log p]} {
+        return -code error "plant_cell $script: no 'planted:' line in Magic's log ([file join $dest plant.log])"
+    }
+    return $p
+}
+
 # Run the copy's driver (root) in build folder build: {exitcode output}.
 proc run_copy {root build args} {
     set ::env(STACKPAD_BUILD) $build

@@ -4,7 +4,7 @@
 #     netgen and the kit's KLayout LVS (run_lvs.py, issue 13), guard ring
 #     proven, extracted view simulated (cpad_2g4, rl_5g at tt through the
 #     checker with the one list, spec/open.tsv);
-#   * the five planted faults, each caught by its check:
+#   * the four planted faults, each caught by its check:
 #       short one series diode (4x4)   -> LVS fails, both tools name F1_2
 #                                         (::sp::layout::diode_census); the
 #                                         extracted hd2_hd3 and rl_5g break at
@@ -13,11 +13,14 @@
 #                                         rises above its listed figure
 #       open a series node (tiny)      -> LVS fails (netgen and kit)
 #       spacing below M1.b (tiny)      -> DRC fails (Magic and KLayout)
-#       no guard ring (tiny)           -> guard-ring check fails; netgen still
-#                                         matches, the kit's LVS misses the
-#                                         ring's substrate tie ptap1
 #       one finger mis-sized (tiny)    -> LVS property error (netgen), the
 #                                         finger's parameters (kit)
+#   * the guard-ring check (issue 21 item 2) on copies of the drawn 4x4
+#     edited by Magic scripts tests/faults/ring_{gap,nocont,wrongnet}.tcl:
+#     a gap -> 'closed' fails, naming the gap; one side without contacts ->
+#     'contacts' fails, naming the stretch; the ring tied to RET -> 'net'
+#     fails, naming RET; a stretch just inside the 6 um pitch passes, one
+#     just past it fails; a GDS cut short, and none, fail with their lines;
 #   * clear errors on bad requests.
 # tiny = tests/cases/layout/tiny.stack (2 diodes per string: fast checks).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -161,15 +164,90 @@ test layout-fault-spacing "a Metal1 spacing below M1.b: Magic and KLayout DRC fa
     list $rc1 [regexp {M1\.b} $out1] $rc2 [regexp {M1\.b: [1-9]} $out2]
 } -result {1 1 1 1}
 
-test layout-fault-noring "no guard ring: the ring check fails; netgen matches, the kit's LVS misses the ring's tie" -body {
-    sp_in noring layout $tiny -fault noring
-    lassign [sp_in noring guard $tiny] rc1 out1
-    lassign [sp_in noring lvs $tiny] rc2 out2
-    list $rc1 [regexp {RESULT p_SUB_closed 0} $out1] $rc2 [regexp {LVS tiny: match} $out2] \
-        [regexp {kit LVS tiny: FAIL} $out2] \
-        [regexp {device mismatch: tiny: layout - \| schematic PTAP1 RING } $out2] \
-        [regexp {stackpad lvs: LVS failed \(kit\)} $out2]
-} -result {1 1 1 1 1 1 1}
+# The guard-ring check (layout/guardring.py, issue 21 item 2) on copies of
+# the 4x4 drawn above, each edited by a Magic script of tests/faults/ and
+# its GDS written again: a gap, one side without contacts, the ring tied to
+# RET; contacts left out over a stretch just inside the pitch (passes) and
+# just past it; a GDS cut short and none at all.  Each asserts its own line.
+proc ring_copy {sub script args} {
+    set src [file join $::base ok stacks s4x4 layout]
+    if {![file exists [file join $src s4x4.gds]]} { sp_in ok layout $::s4 }
+    set dest [file join $::base $sub stacks s4x4 layout]
+    plant_cell $src $dest s4x4 $script {*}$args
+    set info {}
+    source [file join $dest s4x4.layout.tcl]
+    return $info
+}
+# the 4x4's ring as drawn: its outer box and the failure line's name of it
+proc ring_name {info} {
+    lassign [dict get $info ring] x1 y1 x2 y2
+    return [format {p:SUB at (%.2f, %.2f)-(%.2f, %.2f) um} $x1 $y1 $x2 $y2]
+}
+proc ring_re {s} { return [string map {( \\( ) \\) . \\. + \\+ | \\|} $s] }
+
+test layout-ring-clean "4x4 ring: closed, contacts along it within the 6 um pitch, Metal1 over it, on SUB's net alone" -body {
+    set t [::sp::sim::readfile [file join $base ok stacks s4x4 layout guard.txt]]
+    list [regexp -line {^RESULT p_SUB_closed 1 rings 1$} $t] \
+        [expr {[regexp -line {^RESULT p_SUB_contacts 1 longest ([0-9.]+) um \(pitch 6\.00 um\)} $t -> l] && $l < 1.0}] \
+        [regexp -line {^RESULT p_SUB_metal1 1$} $t] \
+        [regexp -line {^RESULT p_SUB_net 1 SUB \(pin SUB on the ring itself\)$} $t] \
+        [regexp -line {^RESULT guard pass$} $t] [regexp {guard ring s4x4: closed} $::out_guard]
+} -result {1 1 1 1 1 1}
+
+test layout-ring-gap "4x4 ring with a 2 um gap (tests/faults/ring_gap.tcl): the check fails on 'closed' and names the gap" -body {
+    set info [ring_copy ringgap ring_gap.tcl]
+    lassign [sp_in ringgap guard $s4] rc out
+    lassign [dict get $info ring] x1 y1 x2 y2
+    set w [dict get $info ringw]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set gap [format {(%.2f, %.2f)-(%.2f, %.2f) um} $x1 [expr {$ym - 1}] [expr {$x1 + $w}] [expr {$ym + 1}]]
+    list $rc [regexp -line "^  RESULT fail s4x4 ring p:SUB: closed: not closed: a gap in the p\\+ tap at [ring_re $gap] " $out] \
+        [regexp -line {^  RESULT p_SUB_closed 0 rings 0$} $out] \
+        [regexp {guard-ring check of s4x4 failed: s4x4 ring p:SUB: closed: not closed} $out] \
+        [regexp {contacts:|net:} $out]
+} -result {1 1 1 1 0}
+
+test layout-ring-nocont "4x4 ring without contacts over its left side (tests/faults/ring_nocont.tcl): the check fails on 'contacts' and names the stretch" -body {
+    set info [ring_copy ringnocont ring_nocont.tcl side]
+    lassign [sp_in ringnocont guard $s4] rc out
+    lassign [dict get $info ring] x1 y1 x2 y2
+    set xm [format %.2f [expr {$x1 + [dict get $info ringw] / 2.0}]]
+    set m [regexp -line "^  RESULT fail s4x4 ring [ring_re [ring_name $info]]: contacts: (\[0-9.\]+) um of ring without a contact \\(longest spacing along the ring, centre to centre\\) from \\([ring_re $xm], (\[-0-9.\]+)\\) to \\([ring_re $xm], (\[-0-9.\]+)\\) um; pitch 6\\.00 um$" $out -> l ya yb]
+    # the stretch runs along the left side, nearly its whole length
+    list $rc $m [expr {$m && $l > ($y2 - $y1) - 3.0 && $ya < $y1 + 1.5 && $yb > $y2 - 1.5}] \
+        [regexp -line {^  RESULT p_SUB_closed 1 rings 1$} $out] [regexp -line {^  RESULT p_SUB_net 1 SUB} $out]
+} -result {1 1 1 1 1}
+
+test layout-ring-pitch-edge "4x4 ring: contacts left out over 5.0 um (spacing 5.44 um, just inside the 6 um pitch) pass; over 5.5 um (6.12 um) fail" -body {
+    ring_copy ringin ring_nocont.tcl 5.0
+    lassign [sp_in ringin guard $s4] rc1 out1
+    set info [ring_copy ringout ring_nocont.tcl 5.5]
+    lassign [sp_in ringout guard $s4] rc2 out2
+    list $rc1 [regexp -line {^  RESULT p_SUB_contacts 1 longest 5\.44 um \(pitch 6\.00 um\)} $out1] \
+        $rc2 [regexp -line "^  RESULT fail s4x4 ring [ring_re [ring_name $info]]: contacts: 6\\.12 um of ring without a contact " $out2]
+} -result {0 1 1 1}
+
+test layout-ring-wrongnet "4x4 ring tied to RET (tests/faults/ring_wrongnet.tcl): the check fails on 'net' and names RET" -body {
+    set info [ring_copy ringnet ring_wrongnet.tcl]
+    lassign [sp_in ringnet guard $s4] rc out
+    list $rc [regexp -line "^  RESULT fail s4x4 ring [ring_re [ring_name $info]]: net: the ring is on the net of RET, SUB: tied to RET besides SUB$" $out] \
+        [regexp -line {^  RESULT p_SUB_net 0 RET\|SUB } $out] \
+        [regexp -line {^  RESULT p_SUB_contacts 1 } $out] [regexp -line {^  RESULT p_SUB_closed 1 } $out]
+} -result {1 1 1 1 1}
+
+test layout-ring-input "the check's input cut short or missing: each fails with its own line, never a pass" -body {
+    set src [file join $base ok stacks s4x4 layout s4x4.gds]
+    if {![file exists $src]} { sp_in ok layout $s4 }
+    set dir [file join $base ringinput]
+    file mkdir $dir
+    set cut [file join $dir s4x4.gds]
+    set fh [open $src rb]; set b [read $fh]; close $fh
+    set fh [open $cut wb]; puts -nonewline $fh [string range $b 0 [expr {[string length $b] / 2}]]; close $fh
+    lassign [::sp::layout::guard [dict create name s4x4 dir $dir gds $cut kind stack]] ok1 l1
+    lassign [::sp::layout::guard [dict create name s4x4 dir $dir gds [file join $dir none.gds] kind stack]] ok2 l2
+    list $ok1 [regexp {^RESULT error s4x4: cannot read the GDS \S+s4x4\.gds: Unexpected end-of-file} [lindex $l1 0]] \
+        [lindex $l1 end] $ok2 [lindex $l2 0] [lindex $l2 end]
+} -result [list 0 1 {RESULT guard fail} 0 "RESULT error s4x4: no GDS file [file join $base ringinput none.gds]" {RESULT guard fail}]
 
 test layout-fault-size "one finger 20 % short: LVS property error" -body {
     sp_in size layout $tiny -fault size
@@ -192,7 +270,7 @@ test layout-tiny-clean "the tiny stack itself is clean (the faults above are the
 
 test layout-bad-fault "unknown fault: clear error" -body {
     lassign [sp_in bad layout $tiny -fault melt] rc out
-    list $rc [regexp {unknown fault 'melt' \(allowed: short, open, spacing, noring, size\)} $out]
+    list $rc [regexp {unknown fault 'melt' \(allowed: short, open, spacing, size\)} $out]
 } -result {1 1}
 
 test layout-bad-target "unknown target: clear error" -body {

@@ -189,7 +189,7 @@ proc ::sp::dplay::run {fault drc} {
     set dr [::sp::cllay::drc $tg $drc]
     lassign $dr nmag - nkl
     set lv [lvs $tg]
-    lassign [::sp::layout::guard $tg "p:VSS:nwell,diff"] gok glines
+    lassign [::sp::layout::guard $tg] gok glines
     lassign [pex $tg $info [file join $dir dcpad.lvs.spice]] ext nd nr nc
     lassign [dict get $info pad] px1 py1 px2 py2
     lassign [dict get $info opening] ox1 oy1 ox2 oy2
@@ -212,7 +212,7 @@ proc ::sp::dplay::run {fault drc} {
         [format "extracted_dc\tPAD at +/-%.3f A DC (tt, 27 C, VDD = VSS = 0): schematic %+.3f / %+.3f V, extracted %+.3f / %+.3f V" \
             [expr {2000.0/$::sp::clamp::HBM_R}] $sp $sn $ep $en] \
         {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] [lindex $lv 2] [lindex $lv 3]] \
-        "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round every n-well and diffusion)"
+        "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round every n-well and diffusion: closed, contacts within $::sp::layout::RING_PITCH um along it, on VSS's net alone)"
     foreach g $glines { lappend L "guard_item\t$g" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n

@@ -369,21 +369,26 @@ proc ::sp::cllay::run {fault drc} {
     lassign $dr nmag - nkl
     lassign [lvs_all $tg] lv kit pt
     set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
+    # the rings: a p+ ring on VSS round every nMOS, an n+ ring on VDD round
+    # every pMOS (::sp::layout::RINGS clamp)
+    lassign [::sp::layout::guard $tg] gok glines
     set L [list "# layout sign-off clamp (issue 5), fault '[expr {$fault eq {} ? {none} : $fault}]'" \
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $info mb_nf] fingers, w [dict get $info mb_w] um drawn" \
         [expr {$pok ? "extracted_view\t[file join $dir clamp.ext.spice] ($what: $nr resistors, $nc capacitors)" : "extracted_view\tnone"}] \
         "pex\t[expr {$pok ? {pass (parasitic R and C)} : "FAIL: $what"}]" \
-        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
+        [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt] \
+        "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round every nMOS, n+ ring on VDD round every pMOS: closed, contacts within $::sp::layout::RING_PITCH um along each, each on its pin's net alone)"]
+    foreach g $glines { lappend L "guard_item\t$g" }
     dict for {k v} [census [file join $dir clamp.lvs.spice]] { lappend L "layout_$k\t$v" }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $pok}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $pok && $gok}]
     return [list $ok $L]
 }
 
 proc ::sp::cmd_clamp_layout {argv} {
-    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS, kit LVS or the R+C extraction" $argv
+    ::sp::layout::command clamp_layout bigfet|rnolayers ::sp::cllay::run clamp "DRC, netgen LVS, kit LVS, guard ring or the R+C extraction" $argv
 }
 
 # The layout, then the clamp benches on the extracted view (and the
@@ -421,7 +426,7 @@ proc ::sp::cmd_clamp_signoff {argv} {
     # clamp layout job wrote it): both DRC decks 0, netgen and the kit's
     # LVS match; a deck not run (-drc 0) or a line missing is a failure
     if {!$lfail} {
-        lappend fails {*}[::sp::layout::signoff_txt_fails [file join [dict get [::sp::cllay::target] dir] signoff.txt] {pex}]
+        lappend fails {*}[::sp::layout::signoff_txt_fails [file join [dict get [::sp::cllay::target] dir] signoff.txt] {pex guard}]
     }
     set d [::sp::input::read_stack $s4]
     # clamp_hbm's extracted view zaps the RF pad through the 4x4's extracted
@@ -494,10 +499,6 @@ namespace eval ::sp::cllay {
     # planted faults of the central block: noret, nosub (layout/central.tcl)
     # and bighalf (the clamp drawn with MB at half its width)
     variable CFAULTS {noret nosub bighalf}
-    # the double ring's checks (layout/guardring.py): the n-well ring on VDD
-    # round every NWell and Activ of the stack, the p+ ring on VSS round the
-    # n-well ring (the NWell of the rings' cell gring)
-    variable CRINGS "n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring"
     # sheet resistances (ohm/sq, metal 1..7) and resistance per cut (ohm)
     # of the kit's Magic extraction table, default (typical) style:
     # libs.tech/magic/ihp-sg13g2-extract.tech ('resist (allmN)/metalN',
@@ -509,7 +510,7 @@ namespace eval ::sp::cllay {
 }
 
 proc ::sp::cllay::central {drc {fault {}}} {
-    variable CFAULTS; variable CRINGS
+    variable CFAULTS
     if {$fault ni [concat {""} $CFAULTS]} {
         return -code error "unknown fault '$fault' (allowed: [join $CFAULTS {, }])"
     }
@@ -552,8 +553,11 @@ proc ::sp::cllay::central {drc {fault {}}} {
     # LVS: netgen, the kit's, the port order
     lassign [central_lvs $tg] lv kit pt
     set lok [expr {[lindex $lv 0] && [lindex $pt 0]}]
-    # the double guard ring
-    lassign [::sp::layout::guard $tg $CRINGS] gok glines
+    # the double guard ring and the stack's ring (::sp::layout::RINGS
+    # central): the n-well ring on VDD round every NWell and Activ of the
+    # stack, the p+ ring on VSS round the n-well ring (the NWell of the
+    # rings' cell gring), the stack's p+ ring on VSS through the bridges
+    lassign [::sp::layout::guard $tg] gok glines
     # the discharge path's metal: current rule and IR drop at the HBM peak
     lassign [discharge $tg $stg $sinfo $cinfo $info] pok plines
     set dr [::sp::cllay::drc $tg $drc]
@@ -562,7 +566,7 @@ proc ::sp::cllay::central {drc {fault {}}} {
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "mb\t[dict get $cinfo mb_nf] fingers, w [dict get $cinfo mb_w] um drawn, centred under the stack's RET strip" \
         [rhigh_line $rh] {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt] \
-        "guard\t[expr {$gok ? {pass} : {FAIL}}] (double ring round the stack: n-well ring on VDD, p+ ring on VSS; $CRINGS)"]
+        "guard\t[expr {$gok ? {pass} : {FAIL}}] (double ring round the stack: n-well ring on VDD, p+ ring on VSS; the stack's ring on VSS; [::sp::layout::guard_rings $tg])"]
     foreach g $glines { lappend L "guard_item\t$g" }
     lappend L {*}$plines
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"

@@ -343,7 +343,10 @@ match: netgen against the LVS form of the netlist (`comp.out` judged) and the ki
 (`run_lvs.py --run_mode=deep`) against the same netlist in the kit's form (issue 13,
 `lib/kitlvs.tcl`; every block's sign-off runs both and fails when either fails: the stacks,
 the clamp, the protected DC pad `dcpad_layout`, the central block, the mux slice and the scan
-register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
+register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`: each ring
+closed, its contacts along its own length within 6 um, its net from the extracted conductors;
+also `guard clamp|dcpad|central`, and in those blocks' sign-offs; docs/layout.md "The guard-ring
+check"), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
 `signoff` does all of it plus the four row benches (S-parameters, leakage, HBM, harmonics) on both
 views and `wire` (each string's wiring R and C from the extraction, with the hand figure from the

@@ -7,7 +7,7 @@ Commands (all through the driver, each an exit code):
 tclsh stackpad layout  STACK [-fault F]            draw (Magic Tcl) -> build/stacks/<name>/layout/<name>.{mag,gds,png}
 tclsh stackpad drc     STACK [-deck full|magic|both]
 tclsh stackpad lvs     STACK
-tclsh stackpad guard   STACK
+tclsh stackpad guard   STACK|clamp|dcpad|central  guard-ring check (section "The guard-ring check")
 tclsh stackpad pex     STACK                       -> build/stacks/<name>/<name>.ext.spice (-view extracted)
 tclsh stackpad signoff STACK [-form F] [-corners C] all of it + the benches on both views
                                                    -> build/stacks/<name>/layout/signoff.md
@@ -293,12 +293,82 @@ of the kit (LU.a..LU.d1) ask for no n-well ring here (LU.a: every p+ within 20 u
 tie - the n+ stripes are 0.30 um away; the I/O guidelines' double rings concern MOS output
 buffers), so the stack cell has none; the central block puts a double ring (n-well ring on VDD,
 p+ ring on VSS) round it, between the stack and the clamp's trigger (section "Central
-block"; specs with `WHAT@CELL`, the shapes of one cell). Check (`layout/guardring.py`, KLayout): for the ring spec
-`p:SUB:nwell,diff` it proves (1) a merged polygon of p+ tap (Activ and pSD outside NWell) has a
-hole, (2) every NWell and every other Activ shape lies inside that hole, (3) every point of
-the ring is within 3 um of a contact (LU.c1/LU.d1: at most 6 um of tie without a contact) and
-the ring is covered by Metal1 over its whole length, (4) the ring's net, traced
-Activ-Cont-Metal1-...-TopMetal2 and named by the pin labels, is SUB.
+block").
+
+### The guard-ring check (issue 21 item 2)
+
+`tclsh stackpad guard TARGET` (a stack description, `clamp`, `dcpad` or `central`;
+`::sp::layout::guard`, `layout/guardring.py`, KLayout). Each block's ring specs are one table,
+`::sp::layout::RINGS` in `lib/layout.tcl` (`TYPE:NET:WHAT[:NAME]`: `p` a p+ substrate-tap ring,
+`n` an n+ ring in NWell; `NET` the pin whose net it must be on; `WHAT` what it must enclose:
+`nwell`, `diff`, `ndiff` (nMOS source/drain), `pdiff` (p+ in NWell), `@CELL` for one cell's
+shapes). For every ring of a spec (a block may have several: the clamp has one per MOS) it proves,
+one `RESULT` line per item, a `RESULT fail BLOCK ring SPEC at BOX: ITEM: why` line per failure:
+
+- **closed**: every shape of `WHAT` lies in the hole of a closed ring of the tap type. A tap
+  polygon that would enclose them but has no hole is named with its gap (the part of its
+  bounding frame the tap leaves open): `closed: not closed: a gap in the p+ tap at (x1, y1)-(x2,
+  y2) um`.
+- **contacts**, along the ring's own length: every Cont inside the ring's tap and under Metal1
+  is projected onto the ring's centre line (its outer edge moved in by half its width, the width
+  from the ring's area and perimeters); the longest spacing between two neighbouring contacts
+  along that line, centre to centre, must not exceed the pitch, **6 um**, and the failure names
+  it and where it runs: `contacts: 93.16 um of ring without a contact (longest spacing along the
+  ring, centre to centre) from (-1.90, -87.38) to (-1.90, 5.78) um; pitch 6.00 um` (the 4x4 with
+  its left side's contacts removed). (Before, a ring whose every point lay within 3 um of any
+  contact, in or beside the ring, in any direction, passed.)
+- **metal1**: Metal1 covers the whole ring.
+- **net**: KLayout extracts the block's netlist from the drawn conductors only (Activ without
+  GatPoly, so a MOS channel joins nothing; Cont, Metal1..TopMetal2 and their vias); no text is
+  attached to it, so a label neither joins nor names a net. The top cell's pins (its own texts
+  on the metals' text layers; a subcell's labels are not the block's pins) are each probed on
+  their metal; the ring's net must be the net of the pin `NET` and of no other pin: `net: the
+  ring is on the net of RET, SUB: tied to RET besides SUB`, or `net: the ring reaches no pin of
+  central through drawn conductors (expected VSS)`. In a stack the SUB pin is the ring's own
+  Metal1 (the cell's substrate terminal is its ring; the line says `pin SUB on the ring
+  itself`): there the check proves that no other pin shares its net; in the central block the
+  stack's SUB label is inside cell `s4x4`, no pin of the block, and the stack's ring must reach
+  the block's VSS pin through the Metal2 bridges (with `central_layout -fault nosub` it does
+  not: `reaches no pin`).
+
+A check that cannot run fails with its own line and never passes: no GDS (`RESULT error s4x4:
+no GDS file ...`), a GDS KLayout cannot read (`cannot read the GDS ...: Unexpected
+end-of-file ...`), a ring spec or pitch that does not parse, KLayout exiting with an error, or a
+run without its `RESULT guard` verdict line.
+
+**The pitch, 6 um.** The kit's latch-up rules (SG13G2 layout rules rev 0.4, section 7.2.2)
+let a substrate or n-well tie extend at most 6 um beyond a contact (LU.c1, LU.d1, LU.c, LU.d);
+the kit's maximal deck, which the flow's full DRC runs, checks them, and they pass a stretch of
+up to 12 um between two contacts. The check asks for half of that: no point of a ring farther
+than 3 um from a contact along the ring, so a ring stays a low-resistance collector all round
+and a contact row with a side missing cannot hide behind the deck's figure. What the generators
+draw is far inside it: contact rows without a break except at the corners, longest spacing
+0.34 um on the stacks' rings (the 4x4: 884 contacts over 299.92 um of ring), the DC pad's and
+the central block's double ring, 0.57..0.68 um on the clamp's six rings (their corners, where the
+side rows stop 0.67 um short of the outer edge); measured by the check
+(`tclsh stackpad guard tests/cases/stacks/s4x4.stack`, `clamp_layout -drc 0`, `dcpad_layout
+-drc 0`, `central_layout -drc 0`; working tree on top of 4c496bf). The edge: contacts left out over 5.0 um of the 4x4's left side give a
+spacing of 5.44 um (passes), over 5.5 um 6.12 um (fails); the cuts sit on a 0.34 um grid
+(`layout-ring-pitch-edge`, same tree).
+
+**Where it runs.** Every block that draws a ring, in its sign-off: the stacks (`signoff`, its
+`guard` step; `stackpad guard`), the clamp (`clamp_layout`: `guard` and `guard_item` lines of
+`signoff.txt`; `clamp_signoff` requires a `guard` line reading pass), the DC pad
+(`dcpad_layout`), the central block (`central_layout`: the n-well ring on VDD and the p+ ring on
+VSS round the stack, and the stack's own ring, which must reach VSS). A failed ring fails the
+block's layout sign-off. The mux slice and the scan register draw no ring (tap columns and
+rails, LU.a/LU.b by the full DRC deck): `stackpad guard mux` says so and fails; see
+spec/open.tsv `part.guard.proof`.
+
+**Planted rings** (Magic scripts under `tests/faults/`, each run inside Magic on a copy of the
+drawn cell in the test's own build folder, the copy's GDS written again; `tests/common.tcl`
+`plant_cell`): `ring_gap.tcl` (a 2 um gap across the ring's left side: the 4x4,
+`layout-ring-gap`, and MB's ring in the clamp, `clamp-layout-ring-gap`), `ring_nocont.tcl`
+(the left side's contacts removed, tap and Metal1 left: `layout-ring-nocont`; over 5.0 and 5.5
+um: `layout-ring-pitch-edge`), `ring_wrongnet.tcl` (the 4x4's ring tied to RET by a via stack
+under the RET joint: `layout-ring-wrongnet`); a GDS cut short and none:
+`layout-ring-input` (`tests/layout_stack.test`, `tests/clamp_layout.test`). Each test asserts
+its own failure line.
 
 ## DRC
 
@@ -478,12 +548,13 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
 (A=249.536 P=623.84)`.)
 
 **Where netgen and the kit disagree, and why:**
-- *The SUB tie* (central `nosub`, and the stack's `noring`): Magic's extraction (default
+- *The SUB tie* (central `nosub`, and the stack's former `noring` switch, replaced by the
+  ring edit scripts above): Magic's extraction (default
   style) puts every p+ tap and the substrate on one node, so netgen sees the ring and VSS as one
   net whether the metal tie is there or not, and a stack without its ring still has SUB on the
   substrate: netgen matches both. The kit's deck extracts the ring as `ptap1` (TIE and WELL
-  separate) and fails both: `nosub` as above, `noring` with `device mismatch: tiny: layout - |
-  schematic PTAP1 RING`. (Magic's `ngspice(lvs)` extraction style would extract `ptap1` too, but
+  separate) and fails both: `nosub` as above, `noring` (when it was a switch) with `device
+  mismatch: tiny: layout - | schematic PTAP1 RING`. (Magic's `ngspice(lvs)` extraction style would extract `ptap1` too, but
   it also changes how every other kit device is written; not used.)
 - *rhigh* (clamp, central): Magic recognises rhigh by its own `xres` type and netgen matches
   all 21; the kit's deck needs nSD and EXTBlock in the GDS (open, above).
@@ -502,7 +573,7 @@ mismatch: central: layout ptap1 $10 (A=249.536 P=623.84) | schematic PTAP1 XSTK.
 | one series diode (F1_2) shorted by a Metal3 bar | 4x4 | Both LVS runs fail and name F1_2 (below); extracted, hd2_hd3 4.12 / 6.30 / 2.43 dB and rl_5g 14.09 / 14.06 / 14.58 dB at tt / ss / ff break at every corner, cpad_2g4 256.8 / 257.9 / 242.0 fF rises 24-26 fF above the intact stack's (which already fails with the rows' `ddnwpsub` tubs, design review i). |
 | series node f1_1 cut in the gap between two diodes | tiny | LVS fails (netgen and kit) |
 | Metal1 finger 0.12 um from its neighbour | tiny | Magic DRC (M1.b, M1.e) and KLayout DRC (M1.b) fail |
-| no guard ring (one small substrate tap keeps SUB) | tiny | guard-ring check fails; netgen still matches; the kit's LVS fails (the ring's tie `ptap1` missing) |
+| the ring with a gap, one side without contacts, tied to RET (edit scripts on a copy, section "The guard-ring check") | 4x4 | the guard-ring check, each on its own item and line |
 | one p+ finger 20 % short | tiny | netgen property error on the finger's w; kit: the diode's parameters differ (m=7 against 8) |
 
 `tiny` = `tests/cases/layout/tiny.stack` (2 diodes per string, 8 fingers of 12 um: small
@@ -657,7 +728,9 @@ ran along the bus.
 **Latch-up / guard rings**: a closed p+ tap ring (hvpsd, contacted on all four sides, Metal1
 over it) round every nMOS (tied to VSS through Via1 where the source straps cross it), a closed
 n+ tap ring (hvnsd) round every pMOS inside its n-well (tied to VDD the same way); every
-diffusion within 11 um of its ring (LU.a/LU.b: 20 um).
+diffusion within 11 um of its ring (LU.a/LU.b: 20 um). The guard-ring check runs on all six
+(`clamp_layout`, spec `p:VSS:ndiff n:VDD:pdiff`; section "The guard-ring check"): each closed,
+its longest contact spacing along it 0.57..0.68 um, on its pin's net alone.
 
 **Antenna rule on X and a generator fix** (both found by the full deck):
 - Antenna: X carries the MIM top plate (327 um^2 TopMetal1) and MP1's gate. With MP1 at
@@ -908,9 +981,11 @@ layout - | schematic PTAP1 GRP (A=339.12 P=678.24)`); inside `gring` it is extra
 stack's ring inside `s4x4`. The n-well ring is no device of the kit's deck (an n+ tap in NWell
 without a `well` text is a plain tie: its NWell is the VDD net), and none of Magic's.
 The double ring is checked by `layout/guardring.py` with the specs
-`n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring` (WHAT@CELL: the shapes of that cell only):
-a closed n+ ring contacted along its length, tied to VDD, round every NWell and Activ of the
-stack; a closed p+ ring, tied to VSS, round the n-well ring (`guard` lines of `signoff.txt`).
+`n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring p:VSS:nwell@s4x4,diff@s4x4:stack` (WHAT@CELL: the
+shapes of that cell only; section "The guard-ring check"): a closed n+ ring contacted along its
+length, on VDD's net, round every NWell and Activ of the stack; a closed p+ ring on VSS's net
+round the n-well ring; and the stack's own ring on VSS's net through the bridges (`guard` lines
+of `signoff.txt`).
 
 **The discharge path** PAD -> stack -> RET -> VDD bus -> MB -> VSS at 1.333 A
 (`::sp::cllay::discharge`, `hbm_path`, `ir_drop` and `ir_parts` lines of `signoff.txt`): each
@@ -1189,8 +1264,8 @@ corner):
 
 **Rings.** One closed p+ guard ring (psd 1.26 um, a contact row all round, Metal1 over it) round
 every n-well and diffusion, on VSS; with the inner tap it frames the n+ stripe on all sides.
-Check `layout/guardring.py` with the ring spec `p:VSS:nwell,diff` (`::sp::layout::guard` takes
-the spec): closed, encloses, contacted, net VSS - pass. **No n-well ring round XDP**: its tub is
+Check `layout/guardring.py` with the ring spec `p:VSS:nwell,diff` (`::sp::layout::RINGS`):
+closed, contacts within the pitch (longest spacing 0.34 um), Metal1, on VSS's net alone - pass. **No n-well ring round XDP**: its tub is
 the VDD n-well itself, with an n+ tie 0.30 um from each p+ stripe on both long sides (eleven n+
 stripes); a ring would change the tub that the schematic, the ESD model's `dsub_2kv_mod` area
 and the extracted view describe (`lib/geometry.tcl`), and the hole current of the vertical

@@ -19,7 +19,7 @@ reads them). The two `clamp_signoff` files are written by hand.
 | `klayout/noreport/` | a kit deck `run_drc.log` cut after the maximal deck's completion line (run_drc.py ended before merging and judging its report); no report database | `judge_drc_klayout`: ended without its report |
 | `kit_lvs/nodb/` | the last lines of the kit LVS log `tiny.log` (its verdict `Congratulations! Netlists match.`) and run_lvs.py's summary `run_lvs.out` (Status PASS); no `tiny.lvsdb` | `::sp::kitlvs::judge`: no LVS database |
 | `kit_lvs/noverdict/` | `tiny.log` cut just after the comparison started (no verdict line); `run_lvs.out`: the summary above with Status `UNKNOWN` and the outcome run_lvs.py writes when the log has neither verdict (its `evaluate_run_outcome`), edited by hand; no `tiny.lvsdb` | `::sp::kitlvs::judge`: no verdict line (and no database) |
-| `clamp_signoff/complete.txt` | the check lines of a clamp `signoff.txt` (`::sp::layout::check_lines` form), written by hand: both DRC counts 0, both LVS match | `clamp_signoff -run 0`: passes (just inside) |
+| `clamp_signoff/complete.txt` | the check lines of a clamp `signoff.txt` (`::sp::layout::check_lines` form), written by hand: both DRC counts 0, both LVS match, the `pex` and `guard` lines pass (clamp_signoff requires both) | `clamp_signoff -run 0`: passes (just inside) |
 | `clamp_signoff/nodrc.txt` | the same with both DRC counts `DRC not run (-drc 0)`, as `clamp_layout -drc 0` writes them | `clamp_signoff -run 0`: DRC not run |
 
 The kit LVS's complete case (just inside) is not a file here: the `.lvsdb`
