@@ -12,7 +12,10 @@
 #         part of the ring), ndiff (n+ Activ outside NWell: nMOS source and
 #         drain), pdiff (p+ Activ inside NWell: pMOS source and drain, diode
 #         anodes); WHAT@CELL: only the shapes drawn in cell CELL itself (e.g.
-#         the stack's cell s4x4 inside the central block).
+#         the stack's cell s4x4 inside the central block); WHAT=P1+P2: only
+#         the diffusions one of whose pieces (Activ without GatPoly) is on
+#         the net of pin P1 or P2 (the MOS tied to those pins: the mux's
+#         switches, tied to pads, and not its gate drivers).
 #   NAME  optional, tells two specs of one TYPE and NET apart (tag, messages)
 # A ring of the spec is a merged polygon of its tap type with a hole round
 # some of WHAT; a block may have several (the clamp: one per MOS).  What the
@@ -103,7 +106,7 @@ for spec in (g.get("rings") or "").split():
     if len(parts) != 4 or parts[0] not in ("p", "n") or not parts[1] or not parts[2]:
         error("ring spec '%s' does not parse (TYPE:NET:WHAT[:NAME], TYPE p or n)" % spec)
     for w in parts[2].split(","):
-        if w.partition("@")[0] not in ("nwell", "diff", "ndiff", "pdiff"):
+        if w.partition("=")[0].partition("@")[0] not in ("nwell", "diff", "ndiff", "pdiff"):
             error("ring spec '%s': '%s' is not nwell, diff, ndiff or pdiff" % (spec, w))
     SPECS.append(parts)
 if not SPECS:
@@ -254,6 +257,21 @@ def gap_of(poly):
     return (frame - pya.Region(poly)).merged()
 
 
+def tied_to(reg, names):
+    """The polygons of reg one of whose pieces without GatPoly lies on the
+    net of one of the pins names."""
+    keys = {cid for nm, n, p, cid in PINS if nm in names and cid is not None}
+    gate = region("gatpoly")
+    out = pya.Region()
+    for poly in reg.each():
+        for piece in (pya.Region(poly) - gate).each():
+            c = piece.decompose_trapezoids()[0].bbox().center()
+            if netkey(l2n.probe_net(lay["activ"], c)) in keys:
+                out.insert(poly)
+                break
+    return out
+
+
 # ---------------------------------------------------------------- the rings
 ok = True
 
@@ -276,17 +294,23 @@ for typ, net, what, sname in SPECS:
             closedtap.insert(p)
     want = pya.Region()
     for w in what.split(","):
+        w, _, tied = w.partition("=")
         w, _, only = w.partition("@")
         only = only or None
         a = region("activ", only)
         if w == "nwell":
-            want += region("nwell", only) - closedtap.sized(1)
+            r = region("nwell", only) - closedtap.sized(1)
         elif w == "diff":
-            want += a.not_interacting(closedtap)
+            r = a.not_interacting(closedtap)
         elif w == "ndiff":
-            want += ((a - psd) - nw).not_interacting(closedtap)
-        elif w == "pdiff":
-            want += ((a & psd) & nw).not_interacting(closedtap)
+            r = ((a - psd) - nw).not_interacting(closedtap)
+        else:
+            r = ((a & psd) & nw).not_interacting(closedtap)
+        if tied:
+            r = tied_to(r, tied.split("+"))
+            if r.is_empty():
+                fail(label, "closed: no diffusion of %s is on the net of %s" % (w, ", ".join(tied.split("+"))))
+        want += r
     want = want.merged()
     rings = []
     for p in tap.each():

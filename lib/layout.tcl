@@ -734,28 +734,31 @@ proc ::sp::layout::cell_line {bbox} {
 # the drawn conductors the net of the intended pin and of no other.
 # RINGS: the ring specs (TYPE:NET:WHAT[:NAME], layout/guardring.py) of each
 # block that draws rings; a stack's is its p+ ring on SUB round every n-well
-# and diffusion.  The mux slice and the scan register draw tap columns and
-# rails, no ring: they are not here.
+# and diffusion; the mux slice's are its switches' rings, round the MOS tied
+# to the pads A and B (its gate drivers are not).  The scan register draws
+# tap rails, no ring: it is not here.
 namespace eval ::sp::layout {
     variable RING_PITCH 6.0
     variable RINGS [dict create \
         stack   "p:SUB:nwell,diff" \
         clamp   "p:VSS:ndiff n:VDD:pdiff" \
         dcpad   "p:VSS:nwell,diff" \
+        mux     "p:VSS:ndiff=A+B n:VDD:pdiff=A+B" \
         central "n:VDD:nwell@s4x4,diff@s4x4 p:VSS:nwell@gring p:VSS:nwell@s4x4,diff@s4x4:stack"]
 }
 
 # The target of a block's guard-ring check: a stack description or a block
-# with rings (clamp, dcpad, central).
+# with rings (clamp, dcpad, mux, central).
 proc ::sp::layout::guard_target {t} {
     variable RINGS
     switch -- $t {
         clamp   { return [::sp::cllay::target] }
         dcpad   { return [::sp::dplay::target] }
         central { return [::sp::cllay::central_target] }
-        mux - scan {
+        mux     { return [::sp::mxlay::target mux] }
+        scan {
             return -code error -errorcode {STACKPAD INPUT} \
-                "$t: no guard ring drawn (tap columns and rails; docs/layout.md \"The guard-ring check\"): nothing to check"
+                "$t: no guard ring drawn (tap rails; docs/layout.md \"The guard-ring check\"): nothing to check"
         }
     }
     if {![string match *.stack $t]} {
@@ -769,6 +772,7 @@ proc ::sp::layout::guard_target {t} {
 proc ::sp::layout::guard_rings {tg} {
     variable RINGS
     if {[dict exists $tg kind] && [dict get $tg kind] eq "stack"} { return [dict get $RINGS stack] }
+    if {[dict exists $tg block]} { return [dict get $RINGS [dict get $tg block]] }
     return [dict get $RINGS [dict get $tg name]]
 }
 
@@ -1362,7 +1366,7 @@ proc ::sp::layout::lvs_terms {nok kok pok} {
 }
 
 proc ::sp::cmd_guard {argv} {
-    if {[llength $argv] != 1} { return -code error "usage: stackpad guard TARGET (a stack description, clamp, dcpad or central)" }
+    if {[llength $argv] != 1} { return -code error "usage: stackpad guard TARGET (a stack description, clamp, dcpad, mux or central)" }
     set tg [::sp::layout::guard_target [lindex $argv 0]]
     lassign [::sp::layout::guard $tg] ok lines
     foreach l $lines { puts "  $l" }

@@ -8,7 +8,8 @@ namespace eval ::ringfault {}
 # Magic types of its tap and its contact.  A stack: its p+ ring (info ring,
 # ringw; Magic's ptap/ptapc, layout/stack.tcl ::lay::stack::ring).  The
 # clamp: the p+ ring round MB (info mb_bbox; 0.5 um of hvpsd/hvpsc,
-# clamp/magic/clamp.tcl ::clamp::ring).
+# clamp/magic/clamp.tcl ::clamp::ring).  The mux slice: the p+ ring round
+# the nMOS switch (info pring; 0.5 um of hvpsd/hvpsc, mux/magic/slice.tcl).
 proc ::ringfault::ring {cell} {
     set f $cell.layout.tcl
     if {![file exists $f]} { error "ring_where.tcl: no $f in [pwd]" }
@@ -20,5 +21,8 @@ proc ::ringfault::ring {cell} {
     if {[dict exists $info mb_bbox]} {
         return [list {*}[dict get $info mb_bbox] 0.5 hvpsd hvpsc]
     }
-    error "ring_where.tcl: $f names no ring (keys ring/ringw or mb_bbox)"
+    if {[dict exists $info pring]} {
+        return [list {*}[dict get $info pring] 0.5 hvpsd hvpsc]
+    }
+    error "ring_where.tcl: $f names no ring (keys ring/ringw, mb_bbox or pring)"
 }

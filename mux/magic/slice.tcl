@@ -10,6 +10,16 @@
 #   Drivers: row cells (rowcells.tcl) under the switch: SEL -> ENB -> EN.
 #   Taps: p-tap column left of the nMOS (VSS), n-tap columns both sides of
 #   the pMOS (VDD) (latch-up rule LU.a/b: every diffusion < 20 um from a tap).
+#   Guard rings (issue 21 item 2): both switches are tied to pads (A to a
+#   stack's sense node, the RF pad; B to the shared DC sense pad), and the
+#   layout rules' latch-up guidelines for MOS tied to a pad (SG13G2 layout
+#   rules rev 0.4, 7.2.1) ask for a guard ring round each and a double ring
+#   between the n- and p-channel devices: a closed p+ ring (hvpsd, VSS) round
+#   the nMOS, the p-tap column its left side; a closed n+ ring (hvnsd, VDD)
+#   in the n-well round the pMOS, the n-tap columns its sides.  Both rings
+#   run outside the A and B buses (no strap crosses them; the buses and the
+#   EN/ENB routes cross over them on Metal2..Metal4), contacted all round
+#   with Metal1 over them.
 # (The planted fault of the mux, its nMOS at a tenth of its width, is a
 # schematic fault: tests/mux_fault.test.)
 
@@ -52,6 +62,21 @@ proc ::mxl::mux::fingers {type x0 nf l} {
     return [list $x $acols $bcols $gx1 $gx2]
 }
 
+# Closed tap ring, outer box (x1, y1)-(x2, y2), width w: p = hvpsd (p-sub),
+# n = hvnsd (in the n-well the caller draws); contact tiles inset so that
+# they are 0.16 um wide, full length on every side; Metal1 over the ring.
+proc ::mxl::mux::ring {type x1 y1 x2 y2 w} {
+    set tap [expr {$type eq "p" ? "hvpsd" : "hvnsd"}]
+    set tc  [expr {$type eq "p" ? "hvpsc" : "hvnsc"}]
+    set e [expr {($w - 0.16) / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}]  $x1 [expr {$y2-$w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+$w}] $y2  [expr {$x2-$w}] $y1 $x2 $y2] {
+        ::mxl::r $tap $a $b $c $d
+        ::mxl::r m1 $a $b $c $d
+        ::mxl::r $tc [expr {$a+$e}] [expr {$b+$e}] [expr {$c-$e}] [expr {$d-$e}]
+    }
+}
+
 # Via stack Metal3 -> poly contact at (x, y).
 proc ::mxl::mux::gatecontact {x y} {
     ::mxl::r poly [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
@@ -76,8 +101,14 @@ proc ::mxl::mux::main {outdir fault} {
     set xen [expr {$X0n-0.75}]
     set ybar [expr {$YD0-0.675}]
     gatecontact $xen $ybar
+    # ---------------- the rings' extent: outside the A bus (top, yd1+2.2)
+    # and the B bus (bottom, YD0-3.1), 0.3 um clear of them; the p+ ring's
+    # right side 0.8 um from the nMOS, the pMOS n-well 1.0 um beyond it
+    set yrb [expr {$YD0-3.1-0.3-0.5}]
+    set yrt [expr {$yd1+2.2+0.3+0.5}]
+    set xpr [expr {$X1n+0.8}]
     # ---------------- switch pMOS in its n-well, n-taps both sides
-    set xtl [expr {$X1n+1.24}]
+    set xtl [expr {$xpr+0.5+1.0+0.62}]
     set X0p [expr {$xtl+0.4+0.46}]
     lassign [fingers p $X0p $NP $LP] X1p ap bp gp1 gp2
     ::mxl::r poly $gp1 [expr {$YD0-0.85}] [expr {$X1p+1.0}] [expr {$YD0-0.5}]
@@ -85,17 +116,19 @@ proc ::mxl::mux::main {outdir fault} {
     gatecontact $xenb $ybar
     set xtr [expr {$X1p+1.5}]
     foreach xt [list $xtl $xtr] {
-        ::mxl::r hvnsd $xt $YD0 [expr {$xt+0.4}] $yd1
-        ::mxl::r hvnsc [expr {$xt+0.12}] [expr {$YD0+0.15}] [expr {$xt+0.28}] [expr {$yd1-0.15}]
-        ::mxl::r m1 [expr {$xt+0.05}] $::mxl::YVDD [expr {$xt+0.35}] [expr {$yd1-0.1}]
+        # the ring's sides, their Metal1 down to the VDD rail
+        ::mxl::r m1 [expr {$xt+0.05}] $::mxl::YVDD [expr {$xt+0.35}] $yrb
     }
-    ::mxl::r nwell [expr {$xtl-0.62}] [expr {$YD0-0.62}] [expr {$xtr+0.4+0.62}] [expr {$yd1+0.62}]
+    ring n $xtl $yrb [expr {$xtr+0.4}] [expr {$yrt-0.1}] 0.4
+    ::mxl::r nwell [expr {$xtl-0.62}] [expr {$yrb-0.62}] [expr {$xtr+0.4+0.62}] [expr {$yrt-0.1+0.62}]
     # ---------------- p-tap column (VSS) left of the nMOS
     set xpt 1.0
     set yptb [expr {$::mxl::YNW1 + 0.8}]
     ::mxl::r hvpsd $xpt $yptb [expr {$xpt+0.5}] $yd1
     ::mxl::r hvpsc [expr {$xpt+0.17}] [expr {$yptb+0.15}] [expr {$xpt+0.33}] [expr {$yd1-0.15}]
     ::mxl::r m1 $xpt [expr {$::mxl::YTAP-0.35}] [expr {$xpt+0.5}] [expr {$yd1-0.1}]
+    # the p+ ring round the nMOS, the p-tap column its left side
+    ring p $xpt $yrb [expr {$xpr+0.5}] $yrt 0.5
     # ---------------- straps and buses
     # straps: Metal1 + Metal2 (0.5 um) with a Via1 strip along the finger;
     # buses: Metal2 + Metal3 + Metal4, 1.8 um, Via2/Via3 strips.  The metal
@@ -172,6 +205,7 @@ proc ::mxl::mux::main {outdir fault} {
     gds write $name.gds
     set bb [box values]
     set fh [open [file join $outdir $name.layout.tcl] w]
-    puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] [expr {$xtr+1.02}] [expr {$ya+0.9}]] nmos_w [expr {$NN*$W}] pmos_w [expr {$NP*$W}]]]
+    puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] [expr {$xtr+1.02}] [expr {$yrt-0.1+0.62}]] nmos_w [expr {$NN*$W}] pmos_w [expr {$NP*$W}] \
+        pring [list $xpt $yrb [expr {$xpr+0.5}] $yrt] nring [list $xtl $yrb [expr {$xtr+0.4}] [expr {$yrt-0.1}]]]]
     close $fh
 }

@@ -16,9 +16,11 @@
 # no density: ::sp::layout::drc_klayout) and Magic's deck; LVS: netgen with
 # the kit setup against the schematic (scan/scan.spice + ::sp::scan::netlist,
 # mux/mux.spice), comp.out judged by ::sp::layout::judge_comp (final result,
-# property errors, pins).  The extracted view is written even when DRC or
-# LVS fail (the planted-fault test simulates it); the command then exits 1,
-# and so it does with -drc 0 (DRC not run: no sign-off).
+# property errors, pins); the mux slice's guard rings: the guard-ring check
+# (::sp::layout::guard, ::sp::layout::RINGS mux; the scan register draws no
+# ring).  The extracted view is written even when DRC or LVS fail (the
+# planted-fault test simulates it); the command then exits 1, and so it does
+# with -drc 0 (DRC not run: no sign-off).
 # Report: <dir>/signoff.txt.
 
 namespace eval ::sp::mxlay {}
@@ -145,14 +147,23 @@ proc ::sp::mxlay::run {block fault {drc 1}} {
         [::sp::layout::cell_line [dict get $info bbox_um]] \
         "extracted_view\t[file join $dir $name.ext.spice] ($nd devices, $nr resistors, $nc capacitors)" \
         {*}[::sp::layout::check_lines $dr $lv [file join $dir comp.out] $kit $pt]]
+    # the mux slice's guard rings (its switches are tied to pads); the scan
+    # register draws none (tap rails)
+    set gok 1
+    if {$block eq "mux"} {
+        lassign [::sp::layout::guard $tg] gok glines
+        lappend L "guard\t[expr {$gok ? {pass} : {FAIL}}] (p+ ring on VSS round the nMOS switch, n+ ring on VDD round the pMOS switch: closed, contacts within $::sp::layout::RING_PITCH um along each, each on its pin's net alone)"
+        foreach g $glines { lappend L "guard_item\t$g" }
+    }
     lappend L "time_s\t[format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
     ::sp::sim::write_atomic [file join $dir signoff.txt] [join $L \n]\n
-    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok]}]
+    set ok [expr {(!$drc || ($nmag == 0 && $nkl == 0)) && $lok && [dict get $kit ok] && $gok}]
     return [list $ok $L]
 }
 
 proc ::sp::mxlay::cmd {block argv} {
-    ::sp::layout::command ${block}_layout F [list ::sp::mxlay::run $block] $block "DRC, netgen LVS or kit LVS" $argv
+    ::sp::layout::command ${block}_layout F [list ::sp::mxlay::run $block] $block \
+        [expr {$block eq "mux" ? "DRC, netgen LVS, kit LVS or guard ring" : "DRC, netgen LVS or kit LVS"}] $argv
 }
 
 proc ::sp::cmd_scan_layout {argv} { ::sp::mxlay::cmd scan $argv }

@@ -297,12 +297,13 @@ block").
 
 ### The guard-ring check (issue 21 item 2)
 
-`tclsh stackpad guard TARGET` (a stack description, `clamp`, `dcpad` or `central`;
+`tclsh stackpad guard TARGET` (a stack description, `clamp`, `dcpad`, `mux` or `central`;
 `::sp::layout::guard`, `layout/guardring.py`, KLayout). Each block's ring specs are one table,
 `::sp::layout::RINGS` in `lib/layout.tcl` (`TYPE:NET:WHAT[:NAME]`: `p` a p+ substrate-tap ring,
 `n` an n+ ring in NWell; `NET` the pin whose net it must be on; `WHAT` what it must enclose:
 `nwell`, `diff`, `ndiff` (nMOS source/drain), `pdiff` (p+ in NWell), `@CELL` for one cell's
-shapes). For every ring of a spec (a block may have several: the clamp has one per MOS) it proves,
+shapes, `=P1+P2` for the diffusions on the net of pin P1 or P2: the mux's switches, tied to its
+pads A and B, and not its gate drivers). For every ring of a spec (a block may have several: the clamp has one per MOS) it proves,
 one `RESULT` line per item, a `RESULT fail BLOCK ring SPEC at BOX: ITEM: why` line per failure:
 
 - **closed**: every shape of `WHAT` lies in the hole of a closed ring of the tap type. A tap
@@ -354,21 +355,27 @@ spacing of 5.44 um (passes), over 5.5 um 6.12 um (fails); the cuts sit on a 0.34
 **Where it runs.** Every block that draws a ring, in its sign-off: the stacks (`signoff`, its
 `guard` step; `stackpad guard`), the clamp (`clamp_layout`: `guard` and `guard_item` lines of
 `signoff.txt`; `clamp_signoff` requires a `guard` line reading pass), the DC pad
-(`dcpad_layout`), the central block (`central_layout`: the n-well ring on VDD and the p+ ring on
-VSS round the stack, and the stack's own ring, which must reach VSS). A failed ring fails the
-block's layout sign-off. The mux slice and the scan register draw no ring (tap columns and
-rails, LU.a/LU.b by the full DRC deck): `stackpad guard mux` says so and fails; see
-spec/open.tsv `part.guard.proof`.
+(`dcpad_layout`), the mux slice (`mux_layout`: spec `p:VSS:ndiff=A+B n:VDD:pdiff=A+B`, its
+two rings drawn for issue 21 item 2, docs/mux-review.md; longest contact spacing 0.38 and 0.42
+um), the central block (`central_layout`: the n-well ring on VDD and the p+ ring on VSS round
+the stack, and the stack's own ring, which must reach VSS). A failed ring fails the block's
+layout sign-off. The scan register draws no ring (one row between a p-tap rail and an n-tap
+rail, LU.a/LU.b by the full DRC deck): `stackpad guard scan` says so and fails. Its scan-out
+buffer drives the SO pad, and the layout rules' 7.2.1 ask for rings round MOS tied to a pad;
+the row plan (the nMOS strip 0.45 um above the p-tap rail, the n-well 0.65 um above the widest
+nMOS) leaves no room for one: the buffer would have to be drawn as a block of its own
+(spec/open.tsv `part.guard.proof`).
 
 **Planted rings** (Magic scripts under `tests/faults/`, each run inside Magic on a copy of the
 drawn cell in the test's own build folder, the copy's GDS written again; `tests/common.tcl`
 `plant_cell`): `ring_gap.tcl` (a 2 um gap across the ring's left side: the 4x4,
-`layout-ring-gap`, and MB's ring in the clamp, `clamp-layout-ring-gap`), `ring_nocont.tcl`
+`layout-ring-gap`, MB's ring in the clamp, `clamp-layout-ring-gap`, and the mux's nMOS ring,
+`mux-ring-gap`), `ring_nocont.tcl`
 (the left side's contacts removed, tap and Metal1 left: `layout-ring-nocont`; over 5.0 and 5.5
 um: `layout-ring-pitch-edge`), `ring_wrongnet.tcl` (the 4x4's ring tied to RET by a via stack
 under the RET joint: `layout-ring-wrongnet`); a GDS cut short and none:
-`layout-ring-input` (`tests/layout_stack.test`, `tests/clamp_layout.test`). Each test asserts
-its own failure line.
+`layout-ring-input` (`tests/layout_stack.test`, `tests/clamp_layout.test`,
+`tests/mux_layout.test`). Each test asserts its own failure line.
 
 ## DRC
 

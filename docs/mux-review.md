@@ -52,9 +52,14 @@ signal, its body effect raises Vtn to about 1.05 V at mid-rail; |Vtp| about 0.85
 
 | corner (temp) | schematic | extracted (R+C) | limit |
 |---|---|---|---|
-| tt (27 C) | 32.10 ohm | 33.00 ohm | 50 ohm |
-| ss (125 C) | 43.88 ohm | 44.80 ohm | 50 ohm |
-| ff (-40 C) | 23.70 ohm | 24.64 ohm | 50 ohm |
+| tt (27 C) | 32.10 ohm | 33.06 ohm | 50 ohm |
+| ss (125 C) | 43.88 ohm | 44.85 ohm | 50 ohm |
+| ff (-40 C) | 23.70 ohm | 24.69 ohm | 50 ohm |
+
+(Extracted view with the slice's guard rings, issue 21 item 2: `tclsh stackpad bench mux_ron
+tests/cases/stacks/s4x4.stack -view extracted -corners "tt ss ff"` after `mux_layout`, working
+tree on top of 4c496bf; without the rings the same command gave 33.00 / 44.79 / 24.63 ohm: the
+rings move the pMOS 1.68 um to the right and the A and B buses grow by as much.)
 
 Worst point at 2.15-2.25 V signal at every corner. Plot: `build/report/mux/mux_ron_schematic.png`
 and `..._extracted.png` (corner and temperature in the legend). The pMOS sets the worst
@@ -375,9 +380,16 @@ By script (Magic Tcl, kit layer types, no kit cell, no kit generator):
 pitch 45 um), 328 devices (the buffer's fingers merge to the schematic's 324).
 - `sp_mux`: nMOS and pMOS switch blocks side by side (vertical 10 um fingers, S/D columns
   alternating A/B), straps Metal1+Metal2 with Via1 strips, A and B buses Metal2-4 1.8 um
-  wide with their ports at the middle, p-tap column (VSS) and n-tap columns (VDD) within
-  the latch-up distance, the two drivers in a row cell underneath. 44.2 um x 24.8 um =
-1096 um^2.
+  wide with their ports at the middle, the two drivers in a row cell underneath. Guard rings
+  (issue 21 item 2): both switches are tied to pads (A to a stack's sense node, B to the
+  shared DC sense pad), and the layout rules' latch-up guidelines for MOS tied to a pad
+  (SG13G2 layout rules rev 0.4, 7.2.1) ask for a ring round each and a double ring between
+  the n- and p-channel devices: a closed p+ ring on VSS (0.5 um, the former p-tap column its
+  left side) round the nMOS and a closed n+ ring on VDD (0.4 um, the former n-tap columns its
+  sides) in the n-well round the pMOS, both outside the A and B buses, contacted all round
+  with Metal1 over them; checked by the guard-ring check in `mux_layout` (docs/layout.md
+  "The guard-ring check"). 45.9 um x 26.1 um = 1198 um^2 (44.2 um x 24.8 um = 1096 um^2
+  before the rings).
 
 Sign-off (`tclsh stackpad mux_layout`, `scan_layout`; report `build/<block>/layout/signoff.txt`):
 the kit's full KLayout deck (run_drc.py main + extra rules + antenna, no density) 0 errors,
