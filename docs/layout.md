@@ -303,8 +303,9 @@ block").
 `n` an n+ ring in NWell; `NET` the pin whose net it must be on; `WHAT` what it must enclose:
 `nwell`, `diff`, `ndiff` (nMOS source/drain), `pdiff` (p+ in NWell), `@CELL` for one cell's
 shapes, `=P1+P2` for the diffusions on the net of pin P1 or P2: the mux's switches, tied to its
-pads A and B, and not its gate drivers). For every ring of a spec (a block may have several: the clamp has one per MOS) it proves,
-one `RESULT` line per item, a `RESULT fail BLOCK ring SPEC at BOX: ITEM: why` line per failure:
+pads A and B, and not its gate drivers). For every ring of a spec (a block may have several:
+the clamp has one per MOS) it proves, one `RESULT` line per item, a `RESULT fail BLOCK ring
+SPEC at BOX: ITEM: why` line per failure:
 
 - **closed**: every shape of `WHAT` lies in the hole of a closed ring of the tap type. A tap
   polygon that would enclose them but has no hole is named with its gap (the part of its
@@ -346,18 +347,18 @@ and a contact row with a side missing cannot hide behind the deck's figure. What
 draw is far inside it: contact rows without a break except at the corners, longest spacing
 0.34 um on the stacks' rings (the 4x4: 884 contacts over 299.92 um of ring), the DC pad's and
 the central block's double ring, 0.57..0.68 um on the clamp's six rings (their corners, where the
-side rows stop 0.67 um short of the outer edge); measured by the check
-(`tclsh stackpad guard tests/cases/stacks/s4x4.stack`, `clamp_layout -drc 0`, `dcpad_layout
--drc 0`, `central_layout -drc 0`; working tree on top of 4c496bf). The edge: contacts left out over 5.0 um of the 4x4's left side give a
-spacing of 5.44 um (passes), over 5.5 um 6.12 um (fails); the cuts sit on a 0.34 um grid
+side rows stop 0.67 um short of the outer edge), 0.38 and 0.42 um on the mux slice's two;
+measured by the check (`tclsh stackpad guard tests/cases/stacks/s4x4.stack`, `clamp_layout
+-drc 0`, `dcpad_layout -drc 0`, `central_layout -drc 0`, `mux_layout`; working tree on top of
+4c496bf). The edge: contacts left out over 5.0 um of the 4x4's left side give a spacing of
+5.44 um (passes), over 5.5 um 6.12 um (fails); the cuts sit on a 0.34 um grid
 (`layout-ring-pitch-edge`, same tree).
 
 **Where it runs.** Every block that draws a ring, in its sign-off: the stacks (`signoff`, its
 `guard` step; `stackpad guard`), the clamp (`clamp_layout`: `guard` and `guard_item` lines of
 `signoff.txt`; `clamp_signoff` requires a `guard` line reading pass), the DC pad
 (`dcpad_layout`), the mux slice (`mux_layout`: spec `p:VSS:ndiff=A+B n:VDD:pdiff=A+B`, its
-two rings drawn for issue 21 item 2, docs/mux-review.md; longest contact spacing 0.38 and 0.42
-um), the central block (`central_layout`: the n-well ring on VDD and the p+ ring on VSS round
+two rings drawn for issue 21 item 2, docs/mux-review.md), the central block (`central_layout`: the n-well ring on VDD and the p+ ring on VSS round
 the stack, and the stack's own ring, which must reach VSS). A failed ring fails the block's
 layout sign-off. The scan register draws no ring (one row between a p-tap rail and an n-tap
 rail, LU.a/LU.b by the full DRC deck): `stackpad guard scan` says so and fails. Its scan-out
@@ -370,11 +371,10 @@ nMOS) leaves no room for one: the buffer would have to be drawn as a block of it
 drawn cell in the test's own build folder, the copy's GDS written again; `tests/common.tcl`
 `plant_cell`): `ring_gap.tcl` (a 2 um gap across the ring's left side: the 4x4,
 `layout-ring-gap`, MB's ring in the clamp, `clamp-layout-ring-gap`, and the mux's nMOS ring,
-`mux-ring-gap`), `ring_nocont.tcl`
-(the left side's contacts removed, tap and Metal1 left: `layout-ring-nocont`; over 5.0 and 5.5
-um: `layout-ring-pitch-edge`), `ring_wrongnet.tcl` (the 4x4's ring tied to RET by a via stack
-under the RET joint: `layout-ring-wrongnet`); a GDS cut short and none:
-`layout-ring-input` (`tests/layout_stack.test`, `tests/clamp_layout.test`,
+`mux-ring-gap`), `ring_nocont.tcl` (the left side's contacts removed, tap and Metal1 left:
+`layout-ring-nocont`; over 5.0 and 5.5 um: `layout-ring-pitch-edge`), `ring_wrongnet.tcl` (the
+4x4's ring tied to RET by a via stack under the RET joint: `layout-ring-wrongnet`); a GDS cut
+short and none: `layout-ring-input` (`tests/layout_stack.test`, `tests/clamp_layout.test`,
 `tests/mux_layout.test`). Each test asserts its own failure line.
 
 ## DRC
