@@ -351,17 +351,17 @@ proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
     }
 }
 
-# Draw the whole stack cell for stack dict d.  fault: "" or noring (a
-# planted fault for the tests).  Besides the cell's geometry the returned
-# info holds, for the checks and for the tests' edit scripts (planted
-# faults on a copy of the drawn cell, tests/faults/layout_*.tcl):
+# Draw the whole stack cell for stack dict d (no planted fault: issue 45;
+# the faults are edit scripts on a copy of the drawn cell,
+# tests/faults/layout_*.tcl and ring_*.tcl).  Besides the cell's geometry the
+# returned info holds, for the checks and for those edit scripts:
 #   fingers  a dict: diode name (F1_2: forward string 1, second diode from
 #            the pad) -> its anode and cathode nets and the rectangles
 #            ::lay::stack::diode drew (keys pplus m1p m1n: p+ stripes,
 #            Metal1 on p+ and on n+);
 #   straps   one {node x1 y1 x2 y2 lo hi} per vertical strap (node: the
 #            schematic's net, f1_1 or SENSE or RET; metals lo..hi).
-proc ::lay::stack::draw {d fault} {
+proc ::lay::stack::draw {d} {
     variable NW_SP; variable END_GAP; variable BAR; variable RING_GAP
     variable RING_W; variable PLATE; variable TAP_W
     set FORCE_W $::sp::netlist::FORCE_W
@@ -504,9 +504,7 @@ proc ::lay::stack::draw {d fault} {
     set gx2 [expr {max($x1, $xr) + $RING_GAP + $RING_W}]
     set gy1 [expr {$ybar_b1 - $RING_GAP - $RING_W}]
     set gy2 [expr {$ybar_t2 + $RING_GAP + $RING_W}]
-    if {$fault ne "noring"} {
-        ring $gx1 $gy1 $gx2 $gy2 $RING_W
-    }
+    ring $gx1 $gy1 $gx2 $gy2 $RING_W
     set xc [expr {($xl + $xr)/2.0}]
     # PAD: force metal (TopMetal1 marked rm6) drawn as the schematic's
     # Rforce, then the plate (TopMetal1 + TopMetal2, TopVia2 farm)
@@ -531,13 +529,6 @@ proc ::lay::stack::draw {d fault} {
     ::lay::r m6 [expr {$xc - $FORCE_W/2.0}] $ry2 [expr {$xc + $FORCE_W/2.0}] [expr {$ybar_b1 + 0.5}]
     ::lay::pin RET m7 [expr {$xc - 1}] [expr {$ry1 + 1}] [expr {$xc + 1}] [expr {$ry1 + 3}] 3
     # SUB pin on the ring
-    if {$fault eq "noring"} {
-        # planted fault: no ring; a single small substrate tap keeps SUB
-        # connected, so LVS still matches and only the ring check can fail
-        ::lay::r psd $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}]
-        ::lay::r m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}]
-        ::lay::r psc [expr {$gx1 + 0.1}] [expr {$gy1 + 5.1}] [expr {$gx1 + $RING_W - 0.1}] [expr {$gy1 + 5.9}]
-    }
     ::lay::pin SUB m1 $gx1 [expr {$gy1 + 5}] [expr {$gx1 + $RING_W}] [expr {$gy1 + 6}] 4
     # (strips and plates: where the central block lands its PAD and RET
     # metal, layout/central.tcl)
@@ -578,7 +569,7 @@ proc ::lay::stack::ring {x1 y1 x2 y2 w} {
 
 # Entry point (inside Magic): draw stack file sfile into outdir/<name>.mag
 # and .gds; write outdir/<name>.layout.tcl with what the checks need.
-proc ::lay::stack::main {root sfile outdir fault {cellname {}}} {
+proc ::lay::stack::main {root sfile outdir {cellname {}}} {
     namespace eval ::sp {}
     source [file join $root lib input.tcl]
     source [file join $root lib geometry.tcl]
@@ -593,7 +584,7 @@ proc ::lay::stack::main {root sfile outdir fault {cellname {}}} {
     cellname filepath $name $outdir
     select top cell
     erase *
-    set info [draw $d $fault]
+    set info [draw $d]
     select top cell
     property FIXED_BBOX {}
     save $name

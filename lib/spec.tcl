@@ -349,6 +349,28 @@ proc ::sp::spec::fault_table {readme} {
     return $rows
 }
 
+# Fault switches in product files (issue 45: no fault in the product): a
+# fault option of a command, a fault variable (a list of fault names, an
+# environment variable of a fault) or one of the overrides the tests used
+# to set.  The patterns are put together from pieces, so that this proc
+# does not match itself.  files: paths (the tracked files outside tests/,
+# docs/ and spec/, README.md); returns "FILE:LINE: TEXT" for each hit.
+proc ::sp::spec::fault_switches {files} {
+    set f fault
+    set F [string toupper $f]
+    set re [join [list "\\\[-$f\\M" "\"-$f\"" "\\x7b$f \\x7b\\x7d" "\\m${F}S\\M" "env\\(STACKPAD_\\w*$F" \
+        STANDBY_SELEC[set t TED] STACKPAD_MUX_SPI[set c CE] STACKPAD_TILE_CLA[set m MP]] |]
+    set out {}
+    foreach p $files {
+        set n 0
+        foreach line [split [::sp::sim::readfile $p] \n] {
+            incr n
+            if {[regexp "($re)" $line]} { lappend out "$p:$n: [string trim $line]" }
+        }
+    }
+    return $out
+}
+
 # Does test file f define a test named tn?  A name written with a variable
 # (lint-flow-$block, in a loop) stands for any word in its place.
 proc ::sp::spec::test_named {f tn} {

@@ -51,14 +51,17 @@ test ftable-no-test "a row naming a test its file has not (the file did not run)
     lindex [check $p] 0
 } -match regexp -result {^notest\.md line \d+ \(clamp-bigfet\): clamp_layout\.test has no test clamp-layout-fault-bigfeet$}
 
-test ftable-not-passed "a row whose test file ran and whose test did not pass; the same with the test passed: no problem (just inside)" -body {
+test ftable-not-passed "a row whose test file ran and whose test did not pass, for every row of clamp_layout.test; the same with their tests passed: no problem (just inside)" -body {
     set p [file join $repo README.md]
+    set mine [dict create]
+    foreach r [::sp::spec::fault_table $p] {
+        if {[regexp {^`clamp_layout\.test (\S+)`$} [lindex $r 5] -> tn]} { dict set mine [list clamp_layout.test $tn] 1 }
+    }
     set r1 [check $p {} {clamp_layout.test}]
-    set r2 [check $p [dict create {clamp_layout.test clamp-layout-fault-bigfet} 1 {clamp_layout.test clamp-layout-fault-rnolayers} 1 \
-        {clamp_layout.test clamp-layout-fault-no-extresist} 1 {clamp_layout.test central-layout-fault-bighalf} 1 \
-        {clamp_layout.test central-layout-fault-noret} 1 {clamp_layout.test central-layout-fault-nosub} 1] {clamp_layout.test}]
-    list [llength $r1] [regexp {\(clamp-bigfet\): test clamp-layout-fault-bigfet of clamp_layout.test did not pass in this run} [join $r1 \n]] $r2
-} -result {6 1 {}}
+    set r2 [check $p $mine {clamp_layout.test}]
+    list [expr {[llength $r1] == [dict size $mine] && [dict size $mine] >= 6}] \
+        [regexp {\(clamp-bigfet\): test clamp-layout-fault-bigfet of clamp_layout.test did not pass in this run} [join $r1 \n]] $r2
+} -result {1 1 {}}
 
 test ftable-unlisted-case "a passed test with the word 'fault' in its name and no row fails; a name that only contains it (default) does not" -body {
     set p [file join $repo README.md]
@@ -84,5 +87,24 @@ test ftable-garbled "a row with four cells, another header, no section, a sectio
     }
     set r
 } -result {1 1 1 1}
+
+# the product's files carry no fault switch (issue 45 item 1); a planted
+# '-fault' option and a planted fault variable in a copy are found
+proc product_files {root} {
+    set out {}
+    foreach f [split [string trim [exec git -C $root ls-files]] \n] {
+        if {[regexp {^(tests|docs|spec)/|^README\.md$|\.(png|gds|tsv|csv|lef|sym|mag)$} $f]} continue
+        lappend out [file join $root $f]
+    }
+    return $out
+}
+test ftable-no-switch "no product file has a fault switch (no -fault option, no fault variable, no override the tests used to set); a planted option and a planted variable are found" -body {
+    set none [::sp::spec::fault_switches [product_files $repo]]
+    set p [file join $env(STACKPAD_BUILD) switch.tcl]
+    set fh [open $p w]
+    puts $fh "set o \[::sp::opts \$argv {fault {} drc 1}\]\nusage: stackpad x \[-fault F\]\nif {\[info exists env(STACKPAD_CLAMP_FAULT)\]} {}"
+    close $fh
+    list $none [llength [::sp::spec::fault_switches [list $p]]]
+} -result {{} 3}
 
 cleanupTests

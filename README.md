@@ -343,7 +343,10 @@ match: netgen against the LVS form of the netlist (`comp.out` judged) and the ki
 (`run_lvs.py --run_mode=deep`) against the same netlist in the kit's form (issue 13,
 `lib/kitlvs.tcl`; every block's sign-off runs both and fails when either fails: the stacks,
 the clamp, the protected DC pad `dcpad_layout`, the central block, the mux slice and the scan
-register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`), `pex` the
+register; no difference is waived), `guard` the guard-ring check (`layout/guardring.py`: each ring
+closed, its contacts along its own length within 6 um, its net from the extracted conductors;
+also `guard clamp|dcpad|central`, and in those blocks' sign-offs; docs/layout.md "The guard-ring
+check"), `pex` the
 Magic R+C extraction that `-view extracted` reads (`build/stacks/<name>/<name>.ext.spice`);
 No signed-off netlist holds an ideal element (issue 21 item 5; `::sp::netlist::lint`, `tests/lint.test`):
 the stacks' simulation view (the force metal is `sp_rtm1`, the kit's `res_topmetal1` as drawn, in
@@ -523,7 +526,11 @@ has the word `fault` that no row names fails the run.
 | stack-spacing-tiny | test stack layout | `tests/faults/layout_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M1.b | `layout_stack.test layout-fault-spacing` |
 | stack-size-4x4 | 4x4 layout | `tests/faults/layout_size.tcl` (copy of the drawn cell) | netgen names F1_2_1's w, the kit its area | `layout_stack.test layout-fault-size-4x4` |
 | stack-size-tiny | test stack layout | `tests/faults/layout_size.tcl` (copy of the drawn cell) | LVS property error | `layout_stack.test layout-fault-size` |
-| stack-noring | test stack layout | in the test: `layout -fault noring` (a switch of layout/stack.tcl until the guard-ring faults of issue 21 item 2 land) | the guard-ring check | `layout_stack.test layout-fault-noring` |
+| ring-gap-4x4 | 4x4 guard ring | `tests/faults/ring_gap.tcl` (copy of the drawn cell) | the guard-ring check: closed, the gap named | `layout_stack.test layout-ring-gap` |
+| ring-nocont-4x4 | 4x4 guard ring | `tests/faults/ring_nocont.tcl` (copy of the drawn cell) | the guard-ring check: contacts, the stretch named | `layout_stack.test layout-ring-nocont` |
+| ring-wrongnet-4x4 | 4x4 guard ring | `tests/faults/ring_wrongnet.tcl` (copy of the drawn cell) | the guard-ring check: net, RET named | `layout_stack.test layout-ring-wrongnet` |
+| ring-gap-clamp | rail clamp guard ring | `tests/faults/ring_gap.tcl` (copy of the drawn cell) | the guard-ring check: closed | `clamp_layout.test clamp-layout-ring-gap` |
+| ring-gap-mux | mux slice guard ring | `tests/faults/ring_gap.tcl` (copy of the drawn cell) | the guard-ring check: closed | `mux_layout.test mux-ring-gap` |
 | ladder-tub | 4x4 cpad ladder | in the test: one tub x 2 in the ladder's own computation | the ladder comparison at every corner | `cpad_ladder.test ladder-fault-tub` |
 | stack-drop2 | 4x4 string balance | in the test: the stack description `tests/cases/faults/s4x4_drop2.stack` | hd2_hd3 (checker) | `stack_fault.test fault-drop2` |
 | model-cv | behavioural model | in the test: model parameters cj x 1.3 | the model's C(V) check | `model_cv.test model-cv-fault` |
