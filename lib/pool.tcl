@@ -27,8 +27,8 @@ namespace eval ::sp::pool {
 # needs (ids of jobs that must end well first).  A job whose cmd starts
 # with "-exec" runs the command that follows instead of the driver (the
 # test runner's test files).  done: a command prefix called at the global
-# level with the job's id, exit code and log when it ends (the test runner
-# prints each file's output then).
+# level with the job's id, exit code, log and wall time (s) when it ends
+# (the test runner prints each file's output then and keeps the time).
 proc ::sp::pool::job {id label cmd {dirs {}} {needs {}} {done {}}} {
     return [dict create id $id label $label cmd $cmd dirs $dirs needs $needs done $done]
 }
@@ -167,7 +167,7 @@ proc ::sp::pool::collect {p pipe j log} {
         set v "FAILED (exit $code, log $log)"
         lappend P(bad) [list $id [dict get $j label] "FAILED (exit $code)" $log]
     }
-    if {[dict get $j done] ne ""} { uplevel #0 [list {*}[dict get $j done] $id $code $log] }
+    if {[dict get $j done] ne ""} { uplevel #0 [list {*}[dict get $j done] $id $code $log $dt] }
     puts [format "%s \[%3d/%d\] %-44s %6.0f s  %s  (%d left, %.0f s elapsed)" $P(tag) $P(done) $P(total) \
         [dict get $j label] $dt $v [expr {$P(total) - $P(done)}] $el]
     flush stdout

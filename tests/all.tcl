@@ -3,8 +3,8 @@
 # (issue 29: a line without a passing proof that is not listed, or a listed
 # line whose proof passes, is a failure; the proofs are the tests that
 # passed in this run and the report measure.test leaves), judge the README's
-# table of planted faults (issue 45), print the list and then "N passed,
-# N failed"; exit non-zero on any failure.
+# table of planted faults (issue 45), print the list, the time per test
+# file and then "N passed, N failed"; exit non-zero on any failure.
 # (tcltest's own summary exits 0 on failure, so we count ourselves.)
 # Select files with TESTS='glob' in the environment.  The files run side by
 # side as jobs of the driver's pool (lib/pool.tcl, issue 18) on
@@ -27,10 +27,12 @@ set queue [concat $first [lmap f $files {expr {$f in $first ? [continue] : $f}}]
 set passed 0; set failed 0; set skipped 0
 set ran {}
 set passed_tests [dict create]
+set times [dict create]
 
 # a test file ended: print its output, count its tests
-proc collect {f id code log} {
+proc collect {f id code log dt} {
     global passed failed skipped
+    dict set ::times [file tail $f] $dt
     set out [::sp::sim::readfile $log]
     puts "==== [file tail $f]"
     # tcltest -verbose p: "++++ NAME PASSED" per passed test (not printed)
@@ -92,6 +94,13 @@ if {[catch {::sp::spec::open_text $ofile} text]} {
     incr failed
 } else {
     puts $text
+}
+# the time of each test file (issue 52 item 4): wall seconds on the pool and
+# the share of the files' sum, longest first
+set tsum [::tcl::mathop::+ 0 {*}[dict values $times]]
+puts "time per test file (wall s on [llength [dict keys $times]] file(s), $jobs worker(s); share of their sum [format %.0f $tsum] s):"
+foreach {f t} [lsort -stride 2 -index 1 -real -decreasing $times] {
+    puts [format "  %-28s %7.0f s  %5.1f %%" $f $t [expr {$tsum > 0 ? 100.0*$t/$tsum : 0}]]
 }
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed ? 1 : 0}]

@@ -46,8 +46,10 @@ the 16x16's layout sign-off then its extracted HBM bench (about 50 + 105 s); the
 peak memory is 0.57 GB (`/usr/bin/time -v`, the largest child process).
 
 `make test` runs the same `stackpad measure` in its short form (tests/measure.test) beside the
-planted-fault and unit tests, prints `spec/open.tsv` just before its closing `N passed, N failed`
-line and leaves the combined report of all non-fault rows at `build/report/spec.tsv`.
+planted-fault and unit tests, judges the table of planted faults (section "Planted faults"), prints
+`spec/open.tsv` and the wall time of each test file with its share (longest first) just before its
+closing `N passed, N failed` line and leaves the combined report of all non-fault rows at
+`build/report/spec.tsv`.
 
 Both need the `chip` machine's EDA tools (ngspice, magic, netgen, klayout, openvaf, xschem) and
 the kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). Before anything else
