@@ -40,7 +40,9 @@
 # outer p+ ring left out, the ring's tie to VSS open -> the kit's LVS fails
 # on the ring's substrate tie ptap1, which netgen cannot see: Magic extracts
 # one substrate node) and of the clamp's generator (central_bighalf.tcl: MB
-# at half its width).
+# at half its width); tests/faults/block_short.tcl and block_spacing.tcl
+# edit a copy of the drawn block (the rings shorted, too close), finding the
+# rings and bridges in this generator's info.
 
 namespace eval ::central {
     variable GAP_NW  1.00   ;# stack ring to the n-well ring's NWell (NW.f 0.24)

@@ -678,6 +678,12 @@ proc ::sp::layout::block_lvs {block} {
             return -code error "no layout [dict get $tg $k]: run 'stackpad ${block}_layout' first"
         }
     }
+    # Magic's LVS netlist of the cell as it is now (the layout flows of the
+    # clamp, mux and scan write one beside their extracted view, and LVS
+    # reads that file: a cell edited since, a planted fault on a copy,
+    # would be judged by a stale netlist; dcpad's and central's LVS extract
+    # it themselves)
+    if {$block in {clamp mux scan}} { extract_lvs $tg }
     switch -- $block {
         clamp   { lassign [::sp::cllay::lvs_all $tg] lv kit pt }
         dcpad   { lassign [::sp::dplay::lvs $tg] ok why kit pt; set lv [list $ok $why] }
@@ -1348,7 +1354,8 @@ proc ::sp::layout::deck_not_run {deck} {
 # Both LVS runs, netgen and the kit's KLayout LVS; fails when either fails.
 # The verdict has three terms: netgen, the kit's LVS and the port order
 # (lib/ports.tcl).  TARGET: a stack description, or a drawn block (clamp,
-# dcpad, mux, scan, central: its layout as the last layout command left it).
+# dcpad, mux, scan, central: its layout folder as it is, the cell extracted
+# again; ::sp::layout::block_lvs).
 proc ::sp::cmd_lvs {argv} {
     if {[llength $argv] != 1} { return -code error "usage: stackpad lvs TARGET (a *.stack, clamp, dcpad, mux, scan or central)" }
     set t [lindex $argv 0]

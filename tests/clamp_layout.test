@@ -14,7 +14,13 @@
 #     commands take no -fault): bigfet (tests/faults/clamp_bigfet.tcl on a
 #     copy of the tree), the big nMOS drawn with 90 fingers instead of 100
 #     -> both LVS runs name MB (netgen: w 0.0018 against 0.002; kit: W 1800
-#     against 2000) and the command fails.
+#     against 2000) and the command fails; the required faults (issue 45
+#     item 2) as Magic edit scripts on a copy of the drawn clamp
+#     (plant_block, tests/common.tcl), judged by the copy's 'lvs clamp' or
+#     both DRC decks: N2's Metal3 track shorted to G's (block_short.tcl) ->
+#     netgen and the kit name G and N2; G's track cut before MB's gate
+#     (block_open.tcl) -> both name G; N1's track 0.12 um from N2's
+#     (block_spacing.tcl) -> both decks name M3.b and nothing else.
 #   * the rhigh layers (docs/layout.md "Resistors as fabricated"): the clean
 #     GDS carries nSD and EXTBlock over all 21 resistors, and the kit's LVS
 #     sees all 21 as rhigh of the drawn sizes; planted fault rnolayers
@@ -34,13 +40,18 @@
 #     the ring's tie device and the stack's SUB, the guard-ring check finds
 #     the stack's ring on no pin's net (its SUB label inside the stack's
 #     cell names no net of the block); bighalf (MB drawn at half
-#     its width in the block) -> both LVS runs name MB and its width.
+#     its width in the block) -> both LVS runs name MB and its width;
+#     on a copy of the drawn block (plant_block) the n-well ring shorted to
+#     the outer p+ ring (block_short.tcl) -> netgen and the kit name VDD and
+#     VSS; the n-well ring's Metal1 0.12 um from the p+ ring's
+#     (block_spacing.tcl) -> both decks name M1.b and nothing else.
 #   * the R+C extraction (issue 21 item 6): the clean run's pex line passes
 #     and its extracted view carries the resistors; planted
 #     (tests/faults/clamp_no_extresist.tcl on a copy) a netlist without
 #     extresist's resistors fails the pex line and writes no extracted view;
 #     a signoff.txt without a pex line fails clamp_signoff's reading of it.
-# About 6 min on 2 cores.  The benches at three corners on the extracted
+# About 5 min (288 s beside two other test files on 4 cores, taskset -c
+# 2-5; the five faults of issue 45 item 2 take 87 s of it).  The benches at three corners on the extracted
 # view are 'tclsh stackpad clamp_signoff' (long: ~15 min, not in CI).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) clamp_layout]
@@ -159,6 +170,43 @@ test clamp-layout-fault-bigfet "planted (tests/faults/clamp_bigfet.tcl on a copy
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: clamp: layout sg13_hv_nmos \S+ \(L=0.45 W=1800 rfmode=0\) \| schematic sg13_hv_nmos MB \(L=0.45 W=2000 rfmode=0\): W layout 1800 schematic 2000 \(\+11.1111 %\)$} $t] \
         [regexp -line {^mb\t90 fingers} $t]
 } -result {1 1 1 1 1 1 1}
+
+# issue 45 item 2, the required faults on the clamp's drawn layout: each an
+# edit script under tests/faults/ applied to a copy of the intact layout the
+# 'ok' run drew (plant_block, tests/common.tcl: the edited cell's GDS
+# written again, the rhigh layers added), judged by the copy's 'stackpad
+# lvs clamp' (Magic's extraction of the edited cell, netgen, the kit's LVS)
+# or by both DRC decks on it
+test clamp-layout-fault-short "planted (tests/faults/block_short.tcl on a copy of the drawn clamp): N2's Metal3 track shorted to G's -> netgen and the kit's LVS both name G and N2" -body {
+    set p [plant_block [file join $base ok] [file join $base short] clamp clamp block_short.tcl]
+    lassign [cl_in short lvs clamp] rc t
+    list [regexp {^planted: clamp, a Metal3 bar x \S+ um from N2's track} $p] $rc [regexp -line {^lvs\tFAIL\t} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout - \| schematic G$} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout N2 \| schematic N2$} $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] \
+        [regexp -line {^kit_lvs_problem\tnet mismatch: clamp: layout G,N2 \| schematic N2$} $t] \
+        [regexp -line {^kit_lvs_problem\tnet mismatch: clamp: layout - \| schematic G$} $t] \
+        [regexp {LVS failed \(netgen and kit\)} $t]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test clamp-layout-fault-open "planted (tests/faults/block_open.tcl on a copy of the drawn clamp): G's Metal3 track cut before MB's gate -> netgen and the kit's LVS both name G, the kit MB" -body {
+    set p [plant_block [file join $base ok] [file join $base open] clamp clamp block_open.tcl]
+    lassign [cl_in open lvs clamp] rc t
+    list [regexp {^planted: clamp, G's Metal3 track cut at x \S+ um, between its drops at x \S+ and \S+ \(MB's gate\)$} $p] $rc \
+        [regexp -line {^lvs\tFAIL\t} $t] [regexp -line {^lvs_problem\tnet mismatch: layout G \| schematic G$} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout \S+ \| schematic -$} $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] [regexp -line {^kit_lvs_problem\tnet mismatch: clamp: layout G \| schematic G$} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice mismatch: clamp: layout sg13_hv_nmos \S+ \(L=0.45 W=2000 rfmode=0\) \| schematic sg13_hv_nmos MB } $t] \
+        [regexp {LVS failed \(netgen and kit\)} $t]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test clamp-layout-fault-spacing "planted (tests/faults/block_spacing.tcl on a copy of the drawn clamp): N1's Metal3 track 0.12 um from N2's -> the kit's full deck and Magic's name M3.b, and no other rule" -body {
+    set p [plant_block [file join $base ok] [file join $base spacing] clamp clamp block_spacing.tcl 0.12]
+    lassign [block_drc [file join $base spacing] clamp clamp] nm why nk rules
+    list [regexp {^planted: clamp, N1's Metal3 track widened to y \S+ um over x \S+ um, 0.12 um from N2's} $p] \
+        [expr {$nm > 0}] [llength $why] [string match {MAGIC-DRC: Metal3 spacing < 0.21 (M3.b): *} [lindex $why 0]] \
+        [expr {$nk > 0}] [dict keys $rules]
+} -result {1 1 1 1 1 M3.b}
 
 test clamp-layout-options "the layout commands take no planted fault (issue 45): -fault is refused, naming the one option" -body {
     lassign [cl_in bad clamp_layout -fault bigfet -drc 0] rc out
@@ -308,5 +356,26 @@ test central-layout-fault-bighalf "planted (tests/faults/central_bighalf.tcl on 
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: central: layout sg13_hv_nmos \S+ \(L=0\.45 W=1000 rfmode=0\) \| schematic sg13_hv_nmos XCL\.MB \(L=0\.45 W=2000 rfmode=0\): W layout 1000 schematic 2000 \(\+100 %\)$} $t] \
         [regexp {central block layout sign-off failed} $out]
 } -result {1 1 1 1 1 1 1}
+
+# the required faults on the central block's drawn layout (issue 45 item 2),
+# on a copy of the intact block the 'central' run drew (plant_block: the
+# GDS written again, the rhigh layers and the rings' sub! texts added)
+test central-layout-fault-short "planted (tests/faults/block_short.tcl on a copy of the drawn central block): the n-well ring (VDD) shorted to the outer p+ ring (VSS) -> netgen and the kit's LVS both name VDD and VSS" -body {
+    set p [plant_block [file join $base central] [file join $base cshort] central central block_short.tcl]
+    lassign [cl_in cshort lvs central] rc t
+    list [regexp {^planted: central, a Metal1 bar x \S+ um, y \S+ um from the p\+ ring \(VSS\) to the n-well ring \(VDD\)$} $p] $rc \
+        [regexp -line {^lvs\tFAIL\t} $t] [regexp -line {^lvs_problem\tnet mismatch: layout - \| schematic VDD$} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout VSS \| schematic VSS$} $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] [regexp -line {^kit_lvs_problem\tnet mismatch: central: layout VDD,VSS \| schematic VDD$} $t] \
+        [regexp -line {^ports\tFAIL$} $t] [regexp {LVS failed \(netgen and kit and port order\)} $t]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test central-layout-fault-spacing "planted (tests/faults/block_spacing.tcl on a copy of the drawn central block): the n-well ring's Metal1 0.12 um from the p+ ring's -> the kit's full deck and Magic's name M1.b, and no other rule" -body {
+    set p [plant_block [file join $base central] [file join $base cspacing] central central block_spacing.tcl 0.12]
+    lassign [block_drc [file join $base cspacing] central central] nm why nk rules
+    list [regexp {^planted: central, the n-well ring's Metal1 widened out to x \S+ um over y \S+ um, 0.12 um from the p\+ ring's} $p] \
+        [expr {$nm > 0}] [llength $why] [string match {MAGIC-DRC: Metal1 spacing < 0.18 (M1.b): *} [lindex $why 0]] \
+        [expr {$nk > 0}] [dict keys $rules]
+} -result {1 1 1 1 1 M1.b}
 
 cleanupTests

@@ -62,6 +62,46 @@ proc plant_cell {src dest cell script args} {
     return $p
 }
 
+# A planted block layout (issue 45): the layout folder of a drawn block
+# (clamp, dcpad, mux, scan, central) in the intact build folder srcbuild
+# copied to build/BLOCK/layout, where 'stackpad lvs BLOCK' reads it, and
+# edited there by tests/faults/SCRIPT (plant_cell: argv this tree's root,
+# the cell, args); then the flow's GDS steps on the GDS the edit wrote: the
+# rhigh layers (::sp::layout::rhigh_implants, as ::sp::layout::generate
+# and the central block's flow run it) and, for the central block, the
+# rings' sub! texts (::sp::kitlvs::tie_labels) and the stack's generator
+# info beside it (its LVS reads build/stacks/s4x4/layout/s4x4.layout.tcl).
+# Returns the edit's "planted:" line.
+proc plant_block {srcbuild build block cell script args} {
+    set dir [file join $build $block layout]
+    file delete -force $build
+    set p [plant_cell [file join $srcbuild $block layout] $dir $cell $script {*}$args]
+    set tg [block_tg $build $block $cell]
+    ::sp::layout::rhigh_implants $tg
+    if {$block eq "central"} {
+        ::sp::kitlvs::tie_labels [dict get $tg gds]
+        file mkdir [file join $build stacks s4x4 layout]
+        file copy [file join $srcbuild stacks s4x4 layout s4x4.layout.tcl] [file join $build stacks s4x4 layout]
+    }
+    return $p
+}
+
+# The layout target (::sp::layout's dict) of a block's cell in build.
+proc block_tg {build block cell} {
+    set dir [file join $build $block layout]
+    return [dict create name $cell dir $dir gds [file join $dir $cell.gds] mag [file join $dir $cell.mag]]
+}
+
+# Both DRC decks on a block's cell in build (Magic's, then the kit's full
+# KLayout deck): {nmagic magic_why_lines nkit kit_rules}; a deck that does
+# not complete is an error (the test fails).
+proc block_drc {build block cell} {
+    set tg [block_tg $build $block $cell]
+    lassign [::sp::layout::drc_magic $tg] nm why
+    lassign [::sp::layout::drc_klayout $tg] nk rules
+    return [list $nm $why $nk $rules]
+}
+
 # Run the copy's driver (root) in build folder build: {exitcode output}.
 proc run_copy {root build args} {
     set ::env(STACKPAD_BUILD) $build

@@ -8,8 +8,17 @@
 #     the 2 kV HBM peak current, both polarities);
 #   * planted fault nshort (tests/faults/dcpad_nshort.tcl on a copy of the
 #     tree, issue 45): the n+ stripe drawn 10 % short -> LVS names the
-#     property error (dantenna w 180 um against 200 um), the command fails.
-# About 1 min on 2 cores (the full KLayout deck ~40 s, the fault ~8 s).
+#     property error (dantenna w 180 um against 200 um), the command fails;
+#   * the required faults (issue 45 item 2), Magic edit scripts on a copy of
+#     the drawn cell (plant_block, tests/common.tcl): XDN's metal (PAD)
+#     shorted to the inner tap's (VSS) (block_short.tcl) -> the copy's 'lvs
+#     dcpad' fails in netgen and the kit's LVS naming PAD and VSS; the PAD
+#     strip cut between XDN and XDP (block_open.tcl) -> both name PAD;
+#     XDN's Metal2 0.12 um from the inner tap's (block_spacing.tcl) -> both
+#     DRC decks name M2.b and nothing else.
+# About 1.5 min (83 s beside two other test files on 4 cores, taskset -c
+# 2-5: the full KLayout deck ~40 s, nshort ~8 s, the three faults of issue
+# 45 item 2 44 s, the spacing case 30 s of it).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set base [file join $env(STACKPAD_BUILD) dcpad_layout]
 file delete -force $base
@@ -64,6 +73,41 @@ test dcpad-layout-fault-nshort "planted (tests/faults/dcpad_nshort.tcl on a copy
         [regexp -line {^kit_lvs\tFAIL\t} $t] \
         [regexp -line {^kit_lvs_problem\tdevice parameters differ: dcpad: layout dantenna \S+ \(A=226.8 P=362.52 m=1\) \| schematic DANTENNA DN_1 \(A=252 P=402.52 m=1\): A layout 226.8 schematic 252 \(\+11.1111 %\); P layout 362.52 schematic 402.52 \(\+11.0339 %\)$} $t]
 } -result {1 1 1 1 1 1 1 1}
+
+# issue 45 item 2, the required faults on the DC pad's drawn layout: each an
+# edit script under tests/faults/ applied to a copy of the intact layout the
+# 'ok' run drew (plant_block, tests/common.tcl: the edited cell's GDS
+# written again), judged by the copy's 'stackpad lvs dcpad' or by both DRC
+# decks on it
+test dcpad-layout-fault-short "planted (tests/faults/block_short.tcl on a copy of the drawn DC pad): XDN's metal (PAD) shorted to the inner tap's (VSS) -> netgen names PAD and VSS, the kit's LVS PAD, VSS and DN_1" -body {
+    set p [plant_block [file join $base ok] [file join $base short] dcpad dcpad block_short.tcl]
+    lassign [dp_in short lvs dcpad] rc t
+    list [regexp {^planted: dcpad, a Metal2 bar x \S+ um from XDN's column \(PAD, y \S+\) to the inner tap's metal \(VSS, y \S+\)$} $p] $rc \
+        [regexp -line {^lvs\tFAIL\t} $t] [regexp -line {^lvs_problem\tnet mismatch: layout - \| schematic PAD$} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout VSS \| schematic VSS$} $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] [regexp -line {^kit_lvs_problem\tnet mismatch: dcpad: layout PAD,VSS \| schematic PAD$} $t] \
+        [regexp -line {^kit_lvs_problem\tdevice mismatch: dcpad: layout - \| schematic DANTENNA DN_1 } $t] \
+        [regexp {LVS failed \(netgen and kit and port order\)} $t]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test dcpad-layout-fault-open "planted (tests/faults/block_open.tcl on a copy of the drawn DC pad): the PAD strip cut between XDN and XDP -> netgen and the kit's LVS both name PAD" -body {
+    set p [plant_block [file join $base ok] [file join $base open] dcpad dcpad block_open.tcl]
+    lassign [dp_in open lvs dcpad] rc t
+    list [regexp {^planted: dcpad, the PAD strip \(TopMetal1, x \S+ um\) cut at y \S+ um, between XDN's column and XDP's anode blocks$} $p] $rc \
+        [regexp -line {^lvs\tFAIL\t} $t] [regexp -line {^lvs_problem\tnet mismatch: layout PAD \| schematic PAD$} $t] \
+        [regexp -line {^lvs_problem\tnet mismatch: layout \S+ \| schematic -$} $t] \
+        [regexp -line {^kit_lvs\tFAIL\t} $t] [regexp -line {^kit_lvs_problem\tnet mismatch: dcpad: layout \S+ \| schematic PAD$} $t] \
+        [regexp -line {^kit_lvs_problem\tnet mismatch: dcpad: layout PAD \| schematic -$} $t] \
+        [regexp {LVS failed \(netgen and kit\)} $t]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test dcpad-layout-fault-spacing "planted (tests/faults/block_spacing.tcl on a copy of the drawn DC pad): XDN's Metal2 0.12 um from the inner tap's -> the kit's full deck and Magic's name M2.b, and no other rule" -body {
+    set p [plant_block [file join $base ok] [file join $base spacing] dcpad dcpad block_spacing.tcl 0.12]
+    lassign [block_drc [file join $base spacing] dcpad dcpad] nm why nk rules
+    list [regexp {^planted: dcpad, XDN's Metal2 widened to y \S+ um over x \S+ um, 0.12 um from the inner tap's} $p] \
+        [expr {$nm > 0}] [llength $why] [string match {MAGIC-DRC: Metal2 spacing < 0.21 (M2.b): *} [lindex $why 0]] \
+        [expr {$nk > 0}] [dict keys $rules]
+} -result {1 1 1 1 1 M2.b}
 
 test dcpad-layout-options "dcpad_layout takes no planted fault (issue 45): -fault is refused, naming the one option, before anything is drawn" -body {
     lassign [dp_in bad dcpad_layout -fault nshort] rc out

@@ -16,7 +16,9 @@
 # Signals X N1 N2 G on Metal3 tracks under the VDD bus, Metal2 drops.
 #
 # No planted fault here (issue 45): tests/faults/clamp_bigfet.tcl and
-# central_bighalf.tcl change MB's finger count in a copy of this file.
+# central_bighalf.tcl change MB's finger count in a copy of this file;
+# tests/faults/block_short.tcl, block_open.tcl and block_spacing.tcl edit a
+# copy of the drawn cell, finding the tracks in this generator's info.
 
 namespace eval ::clamp {
     variable YT 54.0        ;# VDD bus bottom edge (VSS bus top edge is y = 0)
@@ -260,11 +262,14 @@ proc ::clamp::main {outdir} {
     drop G [dict get $f gx] [dict get $f gy]
     set xend [expr {$x1 + 3.0}]
     # ---------------- Metal3 tracks
+    set tracks {}
     foreach net [dict keys $TRACK] {
         set xsn [lmap d $drops {expr {[lindex $d 0] eq $net ? [lindex $d 1] : [continue]}}]
         set yt [dict get $TRACK $net]
-        r m3 [expr {[tcl::mathfunc::min {*}$xsn]-0.18}] [expr {$yt-0.2}] \
-             [expr {[tcl::mathfunc::max {*}$xsn]+0.18}] [expr {$yt+0.2}]
+        set tb [list [expr {[tcl::mathfunc::min {*}$xsn]-0.18}] [expr {$yt-0.2}] \
+             [expr {[tcl::mathfunc::max {*}$xsn]+0.18}] [expr {$yt+0.2}]]
+        r m3 {*}$tb
+        dict set tracks $net $tb
         # net name (the benches probe X and G of the clamp by name)
         set xl [tcl::mathfunc::min {*}$xsn]
         ::lay::netlabel $net m3 $xl [expr {$yt-0.1}] [expr {$xl+0.1}] [expr {$yt+0.1}]
@@ -283,12 +288,14 @@ proc ::clamp::main {outdir} {
     writeall force clamp
     foreach c [cellname list children clamp] { writeall force $c }
     gds write clamp.gds
-    # geometry for the reports
+    # geometry for the reports (and for the planted-fault scripts of
+    # tests/faults/, which find a signal's Metal3 track and its drops here:
+    # tracks, net -> the track's box; drops, {net x} per Metal2 drop)
     set wb [expr {$nfb*20.0}]
     set fh [open [file join $outdir clamp.layout.tcl] w]
     puts $fh [list set info [list bbox_um [list 0 [expr {-$BUSH}] $xend [expr {$YT+$BUSH}]] \
         mb_w $wb mb_nf $nfb mb_bbox [list [expr {$x0-2.5}] [expr {$y0-2.0}] [expr {$x1+1.5}] [expr {$yd1+1.1}]] \
         mb_diff [list $x0 $y0 $x1 $yd1] yt $YT \
-        bus_h $BUSH fets $::clamp::fets]]
+        bus_h $BUSH fets $::clamp::fets tracks $tracks drops $drops]]
     close $fh
 }

@@ -50,7 +50,9 @@
 # path that cannot carry its current.
 #
 # No planted fault here (issue 45): tests/faults/dcpad_nshort.tcl draws the
-# n+ stripe 10 % short in a copy of this file.
+# n+ stripe 10 % short in a copy of this file; tests/faults/block_short.tcl,
+# block_open.tcl and block_spacing.tcl edit a copy of the drawn cell, finding
+# XDN's metal, the inner tap's and the PAD strip in this generator's info.
 
 namespace eval ::dcpad {
     variable NP_SP   0.99   ;# p+ tap to n+ stripe (both sides)
@@ -218,11 +220,17 @@ proc ::dcpad::draw {devs} {
         [list "XDN TopVia1 row" cut [cuts [expr {$nw - 0.84}] 0.42 0.42] $::lay::stack::I_TV1 $I] \
         [list "pad TopVia2, one side of the frame (one row counted)" cut [cuts [expr {$PAD_W - 1.0}] 0.9 1.06] $::lay::stack::I_TV2 [expr {$I/2.0}]] \
         [list "ring bottom side Via1 into the VSS bus (one row counted)" cut [cuts [expr {$W - 0.1}] 0.19 0.22] $::lay::stack::I_VIA [expr {$I/2.0}]]]
+    # the geometry for the reports, and where the planted-fault scripts of
+    # tests/faults/ find XDN's metal column (xdn_metal, Metal1..TopMetal1),
+    # the inner tap's metal (tap_bar, Metal1..Metal3), the PAD strip
+    # (pad_strip, TopMetal1) and the bottom of XDP's anode blocks (anode_y1)
     return [dict create bbox_um [list 0 [expr {-$BUSH}] $W $vy2] ring [list 0 0 $W $gy2] \
         pad [list $px1 $py1 $px2 $py2] opening [list [expr {$px1+$PAD_IN}] [expr {$py1+$PAD_IN}] [expr {$px2-$PAD_IN}] [expr {$py2-$PAD_IN}]] \
         xdn [list $xn1 $yn1 [expr {$xn1+$nwd}] $yn2] xdp_tub [list [expr {$ox - $::sp::geom::EXT_Y - $::sp::geom::NW_ENC}] [expr {$oy - $::sp::geom::NW_ENC}] \
             [expr {$ox + $pw + $::sp::geom::EXT_Y + $::sp::geom::NW_ENC}] [expr {$oy + $H + $::sp::geom::NW_ENC}]] \
         xdn_col [list $yc1 $yc2] xdp [list $pnf $pw $pl] frame $FRAME_W np_sp $NP_SP \
+        xdn_metal [list $xn1 $yc1 $xn2 $yc2] tap_bar [list $TAP_W $yb1 [expr {$W-$TAP_W}] [expr {$yb1+$BAR_M}]] \
+        pad_strip [list $xn1 $yc1 $xn2 [expr {$py1 + $FRAME_W}]] anode_y1 $ya1 \
         rules $R metal [metal $paths]]
 }
 

@@ -20,8 +20,11 @@
 #   run outside the A and B buses (no strap crosses them; the buses and the
 #   EN/ENB routes cross over them on Metal2..Metal4), contacted all round
 #   with Metal1 over them.
-# (The planted fault of the mux, its nMOS at a tenth of its width, is a
-# schematic fault: tests/mux_fault.test.)
+# (No planted fault here, issue 45: the mux's nMOS at a tenth of its width is
+# a schematic fault, tests/mux_fault.test; a short, an open and a spacing
+# cut are Magic edit scripts on a copy of the drawn cell,
+# tests/faults/block_*.tcl in tests/mux_layout.test, which find the switch,
+# straps and buses in this generator's info.)
 
 namespace eval ::mxl::mux {
     variable YD0 12.1      ;# switch diffusion bottom
@@ -204,7 +207,14 @@ proc ::mxl::mux::main {outdir} {
     gds write $name.gds
     set bb [box values]
     set fh [open [file join $outdir $name.layout.tcl] w]
+    # (switch, buses and straps: where the planted-fault scripts of
+    # tests/faults/ find them; nmos/pmos: diffusion x0 x1, A and B contact
+    # columns; straps 0.5 um wide on Metal1 + Metal2, A's y range astrap_y,
+    # B's bstrap_y; buses Metal2..Metal4)
     puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] [expr {$xtr+1.02}] [expr {$yrt-0.1+0.62}]] nmos_w [expr {$NN*$W}] pmos_w [expr {$NP*$W}] \
-        pring [list $xpt $yrb [expr {$xpr+0.5}] $yrt] nring [list $xtl $yrb [expr {$xtr+0.4}] [expr {$yrt-0.1}]]]]
+        pring [list $xpt $yrb [expr {$xpr+0.5}] $yrt] nring [list $xtl $yrb [expr {$xtr+0.4}] [expr {$yrt-0.1}]] \
+        nmos [list $X0n $X1n $an $bn] pmos [list $X0p $X1p $ap $bp] yd [list $YD0 $yd1] strap_w 0.5 \
+        astrap_y [list [expr {$YD0+0.02}] $ya] bstrap_y [list $yb [expr {$yd1-0.02}]] \
+        abus [list $xa1 [expr {$ya-0.9}] $xa2 [expr {$ya+0.9}]] bbus [list $xb1 [expr {$yb-0.9}] $xb2 [expr {$yb+0.9}]]]]
     close $fh
 }

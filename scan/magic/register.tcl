@@ -11,7 +11,10 @@
 #
 # No planted fault here (issue 45): tests/faults/scan_short_data.tcl adds, in
 # a copy of this file, a Metal3 bar that shorts the data line of bit 3
-# (track 0) to its neighbour track 1 (CLK).
+# (track 0) to its neighbour track 1 (CLK); tests/faults/block_open.tcl,
+# block_spacing.tcl and scan_size.tcl edit a copy of the drawn cell (the
+# data line cut, the data line too close to CLK, a clock inverter's nMOS
+# narrowed), found from this generator's info (routes, gates).
 
 namespace eval ::mxl::reg {
     variable LN 0.45
@@ -88,6 +91,8 @@ proc ::mxl::reg::main {n outdir} {
     set sels {}
     set W 0
     set ntr 0
+    set routes {}
+    set ::mxl::gates {}
     for {set i 0} {$i < $n} {incr i} {
         set ::mxl::pins {}
         set d [expr {$i == 0 ? "SI" : "q[expr {$i-1}]"}]
@@ -96,6 +101,7 @@ proc ::mxl::reg::main {n outdir} {
         set fixed [dict create $d [list 0 $x {}] $q [list 0 {} $x1] \
             CLK [list 1 $x $x1] UPD [list 2 $x $x1] RSTB [list 3 $x $x1]]
         lassign [::mxl::route $fixed [list SEL$i] 4] used iv
+        dict for {net v} $iv { lappend routes [list $i $net {*}$v] }
         set ntr [expr {max($ntr,$used)}]
         # SEL pin: Metal2 up to the top edge (drawn below, once the height is known)
         foreach p $::mxl::pins { if {[lindex $p 0] eq "SEL$i"} { lappend sels [list $i {*}[lrange $p 1 2]] } }
@@ -149,6 +155,11 @@ proc ::mxl::reg::main {n outdir} {
     save $name
     gds write $name.gds
     set fh [open [file join $outdir $name.layout.tcl] w]
-    puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] $xend $ytop] bit_w $W tracks $ntr]]
+    # (routes: {bit net track x1 x2} per Metal3 route of a bit, the track at
+    # y = ::mxl::ty track, 0.26 um wide, from x1-0.18 to x2+0.18; gates: the
+    # row cells' gate log ::mxl::gates; for the planted-fault scripts of
+    # tests/faults/)
+    puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] $xend $ytop] bit_w $W tracks $ntr \
+        track0 $::mxl::TRACK0 tpitch $::mxl::TPITCH routes $routes gates $::mxl::gates]]
     close $fh
 }

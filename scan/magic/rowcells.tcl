@@ -49,6 +49,11 @@ namespace eval ::mxl {
     # log of drawn pins: list {net x y}
     variable pins {}
     variable devices {}
+    # log of drawn gate columns (where the planted-fault scripts of
+    # tests/faults/ find a device): list {ng pg xa ln lp yn0 yn1 yp0 yp1 nl nr},
+    # the nMOS channel xa..xa+ln, yn0..yn1, the pMOS's xa..xa+lp, yp0..yp1,
+    # nl/nr the nMOS-side nets of the contact columns left and right ("" none)
+    variable gates {}
 }
 
 proc ::mxl::s {v} { variable G; format %.3f [expr {round($v/$G)*$G}] }
@@ -122,7 +127,7 @@ proc ::mxl::colw {col prev next} {
 proc ::mxl::cell {name x0 wn wp cols} {
     variable YN0; variable YP0; variable WNMAX; variable WPMAX
     variable ROWA; variable ROWB; variable ROWC; variable YTAP; variable YVDD
-    variable devices
+    variable devices; variable gates
     if {$wn > $WNMAX + 1e-9 || $wp > $WPMAX + 1e-9} { error "cell $name: strip wider than the row allows" }
     set yn1 [expr {$YN0 + $wn}]
     set yp1 [expr {$YP0 + $wp}]
@@ -176,6 +181,12 @@ proc ::mxl::cell {name x0 wn wp cols} {
                     polypin $pg $xp $ROWC
                 }
                 lappend devices [list $name $ng $pg $ln $lp $wn $wp]
+                set nb {}
+                foreach j [list [expr {$i-1}] [expr {$i+1}]] {
+                    set cj [expr {$j >= 0 && $j < $n ? [lindex $cols $j] : {}}]
+                    lappend nb [expr {[lindex $cj 0] eq "c" ? [lindex $cj 1] : ""}]
+                }
+                lappend gates [list $ng $pg [s $xa] $ln $lp $YN0 [s $yn1] $YP0 [s $yp1] {*}$nb]
             }
             c {
                 lassign $col - nn pn

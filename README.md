@@ -385,8 +385,9 @@ and the parent netlist `layout/central.spice` with the connection `::sp::ports::
 declares; a difference fails LVS naming both ports (`ports of s4x4: PAD and SENSE swapped: SENSE
 at position 1 and PAD at 2 in the schematic (netgen's s4x4.lvs_ref.spice), PAD at 1 and SENSE at
 2 in the benches and parent cells (::sp::ports)`). `tclsh stackpad lvs TARGET` takes a stack
-description or a drawn block (`clamp`, `dcpad`, `mux`, `scan`, `central`: the layout as its
-layout command left it, not redrawn) and prints the three terms; `signoff.txt` and `lvs.txt`
+description or a drawn block (`clamp`, `dcpad`, `mux`, `scan`, `central`: the block's layout
+folder as it is, not redrawn, its cell extracted again by Magic, so an edited copy is judged as
+edited) and prints the three terms; `signoff.txt` and `lvs.txt`
 carry `ports match|FAIL` and one `ports_problem` line per difference.
 
 **Size tolerances, as each tool's setup applies them** (read at run time by
@@ -501,6 +502,20 @@ has the word `fault` that no row names fails the run.
 | central-nosub | central block layout | `tests/faults/central_nosub.tcl` (copy of the generator) | kit LVS names the ring's tie and SUB | `clamp_layout.test central-layout-fault-nosub` |
 | dcpad-nshort | DC pad layout | `tests/faults/dcpad_nshort.tcl` (copy of the generator) | netgen and kit LVS name DN_1 | `dcpad_layout.test dcpad-layout-fault-nshort` |
 | scan-short-data | scan register layout | `tests/faults/scan_short_data.tcl` (copy of the generator) | netgen and kit LVS; the extracted pattern test | `scan_fault.test scan-fault-short-data` |
+| clamp-short | rail clamp layout | `tests/faults/block_short.tcl` (copy of the drawn cell) | netgen and kit LVS name G and N2 | `clamp_layout.test clamp-layout-fault-short` |
+| clamp-open | rail clamp layout | `tests/faults/block_open.tcl` (copy of the drawn cell) | netgen and kit LVS name G, the kit MB | `clamp_layout.test clamp-layout-fault-open` |
+| clamp-spacing | rail clamp layout | `tests/faults/block_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M3.b | `clamp_layout.test clamp-layout-fault-spacing` |
+| central-short | central block layout | `tests/faults/block_short.tcl` (copy of the drawn cell) | netgen and kit LVS name VDD and VSS | `clamp_layout.test central-layout-fault-short` |
+| central-spacing | central block layout | `tests/faults/block_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M1.b | `clamp_layout.test central-layout-fault-spacing` |
+| dcpad-short | DC pad layout | `tests/faults/block_short.tcl` (copy of the drawn cell) | netgen names PAD and VSS, kit LVS PAD, VSS and DN_1 | `dcpad_layout.test dcpad-layout-fault-short` |
+| dcpad-open | DC pad layout | `tests/faults/block_open.tcl` (copy of the drawn cell) | netgen and kit LVS name PAD | `dcpad_layout.test dcpad-layout-fault-open` |
+| dcpad-spacing | DC pad layout | `tests/faults/block_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M2.b | `dcpad_layout.test dcpad-layout-fault-spacing` |
+| mux-short | mux slice layout | `tests/faults/block_short.tcl` (copy of the drawn cell) | netgen and kit LVS name A and B | `mux_layout.test mux-layout-fault-short` |
+| mux-open | mux slice layout | `tests/faults/block_open.tcl` (copy of the drawn cell) | netgen and kit LVS name A, the kit NS | `mux_layout.test mux-layout-fault-open` |
+| mux-spacing | mux slice layout | `tests/faults/block_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M1.b | `mux_layout.test mux-layout-fault-spacing` |
+| scan-open | scan register layout | `tests/faults/block_open.tcl` (copy of the drawn cell) | netgen and kit LVS name q2 | `mux_layout.test scan-layout-fault-open` |
+| scan-spacing | scan register layout | `tests/faults/block_spacing.tcl` (copy of the drawn cell) | Magic's and the kit's deck name M3.b | `mux_layout.test scan-layout-fault-spacing` |
+| scan-size | scan register layout | `tests/faults/scan_size.tcl` (copy of the drawn cell) | netgen and kit LVS name bit 3's clock inverter nMOS and its w | `mux_layout.test scan-layout-fault-size` |
 | mux-nmos-tenth | mux slice | `tests/faults/mux_nmos_tenth.tcl` (copy of the tree) | mux_ron at tt, ss, ff (checker) | `mux_fault.test mux-fault-nmos-tenth` |
 | tile-clamp-leak | tile standby | `tests/faults/tile_clamp_leak.tcl` (copy of the tree) | standby (checker) | `tile_standby.test standby-fault` |
 | scan-standby-selected | scan register standby | `tests/faults/scan_standby_selected.tcl` (copy of the tree) | the bench's no-slice-selected check | `scan_standby.test scan-standby-fault` |

@@ -628,6 +628,58 @@ terminals are one net). The lines end the problems of each run:
 
 A box with fewer fingers than drawn is named too (`N finger(s) in ...`).
 
+## Planted faults on the blocks (issue 45 item 2)
+
+The short, open, spacing and size faults of the other signed-off blocks are Magic edit scripts
+too (`tests/faults/block_short.tcl`, `block_open.tcl`, `block_spacing.tcl GAP`,
+`scan_size.tcl FRACTION`, with the helpers of `tests/faults/_cell.tcl`), each run on a copy of
+the layout folder its test file drew for its clean checks (`plant_block`, tests/common.tcl: the
+copy in a build folder of its own, the script inside Magic there, the cell saved and its GDS
+written again, then the rhigh layers and, for the central block, the rings' `sub!` texts, as
+the flows add them). The copy's `stackpad lvs BLOCK` judges it (Magic extracts the edited cell
+again: `::sp::layout::block_lvs`; before, the clamp's, the mux slice's and the register's LVS
+read the netlist their layout command had written, and netgen matched the clamp with a short
+in it), or both DRC decks (`block_drc`: `::sp::layout::drc_magic`, `::sp::layout::drc_klayout`,
+the kit's full deck once per block). Each script finds its feature in the generator's info,
+whose keys were added for it without changing the drawing (the GDS of the clamp, the DC pad,
+the mux slice, the register and the central block as before but for the dates in its header;
+Magic's `.mag` the same but for its timestamp): the clamp's `tracks` and `drops`, the DC pad's
+`xdn_metal`, `tap_bar`, `pad_strip` and `anode_y1`, the mux slice's `nmos`, `pmos`, `yd`,
+`strap_w`, `astrap_y`, `bstrap_y`, `abus` and `bbus`, the register's `routes`, `gates` (the row
+cells' gate log `::mxl::gates`), `track0` and `tpitch`; the central block's own `pring`,
+`nring` and `sub_bridges`. A script that does not find its feature, or finds metal of another
+net where it would bridge, widen or cut, fails, and nothing is judged. What the tools said
+(the runs of the three test files, `taskset -c 2-5`):
+
+| block, fault | the edit | what fails, in the tools' words | test |
+|---|---|---|---|
+| clamp, short | a Metal3 bar from N2's track to G's (MP3/MN3's input to its output) | netgen `net mismatch: layout - \| schematic G`, `layout N2 \| schematic N2`; the kit `layout G,N2 \| schematic N2`, `layout - \| schematic G` | clamp_layout.test `clamp-layout-fault-short` |
+| clamp, open | G's Metal3 track cut over 1 um between its last two drops (the last one MB's gate) | netgen `net mismatch: layout G \| schematic G` and the cut-off part `layout a_23185_3000# \| schematic -`; the kit `layout G \| schematic G` and `device mismatch: ... \| schematic sg13_hv_nmos MB` | `clamp-layout-fault-open` |
+| clamp, spacing | N1's Metal3 track widened over 1 um to 0.12 um from N2's | the kit's deck `M3.b: 1`, no other rule; Magic `Metal3 spacing < 0.21 (M3.b)` | `clamp-layout-fault-spacing` |
+| central block, short | a Metal1 bar across the gap from the outer p+ ring (VSS) to the n-well ring (VDD), left side | netgen `net mismatch: layout - \| schematic VDD`, `layout VSS \| schematic VSS`; the kit `layout VDD,VSS \| schematic VDD`; the port order fails (the layout has no pin VDD left) | `central-layout-fault-short` |
+| central block, spacing | the n-well ring's Metal1 widened out over 1 um to 0.12 um from the p+ ring's | the kit's deck `M1.b: 2`, no other rule; Magic `Metal1 spacing < 0.18 (M1.b)` | `central-layout-fault-spacing` |
+| DC pad, short | a Metal2 bar from XDN's metal column (PAD) to the inner tap's metal (VSS) | netgen `net mismatch: layout - \| schematic PAD`, `layout VSS \| schematic VSS`; the kit `layout PAD,VSS \| schematic PAD` and `device mismatch: dcpad: layout - \| schematic DANTENNA DN_1` | dcpad_layout.test `dcpad-layout-fault-short` |
+| DC pad, open | the PAD strip (TopMetal1, 200 um wide) cut over 1 um between XDN's column and XDP's anode blocks | netgen `net mismatch: layout PAD \| schematic PAD` and `layout a_450_450# \| schematic -`; the kit `layout $2 \| schematic PAD`, `layout PAD \| schematic -` | `dcpad-layout-fault-open` |
+| DC pad, spacing | XDN's Metal2 widened over 1 um to 0.12 um from the inner tap's | the kit's deck `M2.b: 1`, no other rule; Magic `Metal2 spacing < 0.21 (M2.b)` | `dcpad-layout-fault-spacing` |
+| mux slice, short | a Metal1 bar across the nMOS switch's middle A strap and the B strap right of it | netgen `net mismatch: layout - \| schematic A`, `layout B \| schematic B`; the kit `layout A,B \| schematic -`, `layout - \| schematic A`, `layout - \| schematic B` | mux_layout.test `mux-layout-fault-short` |
+| mux slice, open | the A bus (Metal2..Metal4, vias) cut over 1 um between the nMOS's last A strap and the pMOS's first | netgen `net mismatch: layout A \| schematic A` and `layout a_600_2420# \| schematic -`; the kit `layout - \| schematic A` and `device mismatch: ... \| schematic sg13_hv_nmos NS` | `mux-layout-fault-open` |
+| mux slice, spacing | the middle A strap's Metal1 widened over 1 um to 0.12 um from the B strap | the kit's deck `M1.b: 1`, no other rule; Magic `Metal1 spacing < 0.18 (M1.b)` | `mux-layout-fault-spacing` |
+| scan register, open | the data line (Metal3 track 0) cut over 0.5 um at the boundary of bits 2 and 3 | netgen `net mismatch: layout a_23424_700# \| schematic q2`; the kit `layout $6 \| schematic Q2` | `scan-layout-fault-open` |
+| scan register, spacing | the data line widened over 1 um in bit 3 to 0.12 um from CLK's track | the kit's deck `M3.b: 1`, no other rule; Magic `Metal3 spacing < 0.21 (M3.b)` | `scan-layout-fault-spacing` |
+| scan register, size | the nMOS of bit 3's clock inverter (CLK -> b3_cb, w 1.2 um): the top 20 % of its channel made poly without diffusion | netgen `property w: layout sg13_hv_nmos:116 9.6e-07, schematic sp_sbit:B3/sp_dff:F/sp_inv2:C1/sg13_hv_nmos:N 1.2e-06 (delta=22.2%, cutoff=1%)`; the kit `device parameters differ: ... schematic sg13_hv_nmos B3.F.C1.N (L=0.45 W=1.2 rfmode=0): W layout 0.96 schematic 1.2 (+25 %)` | `scan-layout-fault-size` |
+
+Time per test (`-verbose msec`, the three files side by side, `taskset -c 2-5`): each LVS case
+6-8 s, each spacing case (the edit and both decks on the block) 15-34 s: the mux slice 15 s,
+the register 17 s, the clamp 29 s, the DC pad 30 s, the central block 34 s; 186 s for the
+fourteen.
+
+The other faults of the checklist line `fault.required` were there before: the mis-sized MB of
+the clamp and of the central block (`clamp_bigfet.tcl`, `central_bighalf.tcl`), the DC pad's
+short n+ stripe (`dcpad_nshort.tcl`) and the mux slice's nMOS at a tenth of its width (a
+schematic fault, `mux_nmos_tenth.tcl`), each a copy of the tree; the register's data line
+shorted to CLK (`scan_short_data.tcl`); the central block's RET and ring tie left open
+(`central_noret.tcl`, `central_nosub.tcl`).
+
 ## Results (view=extracted beside schematic, short forms)
 
 (Issue 5's drawing and extraction. Issue 15's wiring and honest extraction: section
@@ -738,8 +790,10 @@ cell); driver `clamp/bench/_layout.tcl`:
   planted fault `rnolayers` (XR16's GDS without nSD and EXTBlock; `tests/faults/clamp_rnolayers.py`
   on a copy of the drawn GDS, then `lvs clamp`) -> the kit's LVS names the missing rhigh, and
   the kit deck's Rhi.e on a 5 nm short EXTBlock ("Resistors as fabricated"); the central block
-  below and its planted faults (`noret`, `nosub`, `bighalf`). No layout command takes a planted
-  fault (issue 45): each is an edit script under `tests/faults/` applied to a copy.
+  below and its planted faults (`noret`, `nosub`, `bighalf`), and the short, open and spacing
+  faults of the clamp and the central block (section "Planted faults on the blocks"). No layout
+  command takes a planted fault (issue 45): each is an edit script under `tests/faults/` applied
+  to a copy.
 
 **Floor plan** (203.2 x 64.0 um = 13005 um^2, pins included): VSS bus (y -5..0) and VDD bus
 (y 54..59), each Metal2..TopMetal2 stacked with via arrays over the whole width; pins VDD and
@@ -1350,7 +1404,8 @@ cathode straps.
 45): the n+ stripe drawn 180 um (10 % short). LVS: "Netlists match
 uniquely with property errors", `lvs_problem	property w: layout dantenna:2 0.00018, schematic
 dantenna:DN_1 0.0002 (delta=10.5%, cutoff=1%)` (judge_comp now names every mismatch netgen
-lists) -> FAIL, exit 1. The command takes no `-fault` (refused with its usage).
+lists) -> FAIL, exit 1. The command takes no `-fault` (refused with its usage). A short, an
+open and a spacing cut on a copy of the drawn cell: section "Planted faults on the blocks".
 
 **Times** (8-core machine, `taskset -c 2-7`): `dcpad_layout` 47 s (KLayout deck 38 s, the rest
 under 10 s); the nshort copy with `-drc 0` 8 s; `tests/dcpad_layout.test` 46 s (before issue 45).
