@@ -571,6 +571,15 @@ the same spec check, `git status` clean; its report is identical byte for byte t
 runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make` of 87c63ab took 2 h 22 min on 2 cores and
 failed (issue 37).
 
+**After issues 24, 50, 21 and 45 (2026-12-18, second session).** `make test` from a clean clone with
+an empty home folder pinned to 2 cores (ec3ec9c, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, the other cores running a helper's tests part of the time): **39 min 57 s** (2397 s), 544
+passed, 0 failed, the brief check and the fault table 0 problems, exit 0; on all 8 cores (the same
+commit, `HOME=$(mktemp -d) CI=true bash .ci/run`, the machine otherwise busy with helpers): 17 min.
+The longest test files on 8 cores: scan_mc.test 600 s, measure.test 567 s, clamp_tlp_ext.test 454 s,
+clamp_layout.test 445 s (the runner now prints the time of every file; issue 52 remains the way to
+a wider margin).
+
 **After this session's work on issues 43, 44, 24 and 50 (2026-12-18).** `make test` from a clean clone
 with an empty home folder pinned to 2 cores (b14bbf8, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`, the other six cores busy with a second run and benches of this session): **44 min 9 s**, 487
