@@ -572,13 +572,14 @@ runs' (and `measure -form short` with 1 and 8 workers, above). The serial `make`
 failed (issue 37).
 
 **After issues 24, 50, 21 and 45 (2026-12-18, second session).** `make test` from a clean clone with
-an empty home folder pinned to 2 cores (ec3ec9c, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`, the other cores running a helper's tests part of the time): **39 min 57 s** (2397 s), 544
-passed, 0 failed, the brief check and the fault table 0 problems, exit 0; on all 8 cores (the same
-commit, `HOME=$(mktemp -d) CI=true bash .ci/run`, the machine otherwise busy with helpers): 17 min.
-The longest test files on 8 cores: scan_mc.test 600 s, measure.test 567 s, clamp_tlp_ext.test 454 s,
-clamp_layout.test 445 s (the runner now prints the time of every file; issue 52 remains the way to
-a wider margin).
+an empty home folder pinned to 2 cores (e472a5d, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, a second run on the other six cores for its first 23 minutes): **47 min 18 s** (2838 s), 558
+passed, 0 failed, the brief check and the fault table 0 problems, exit 0; the runner's time per file
+(2 workers): measure.test 1623 s, scan_mc.test 620 s, clamp_layout.test 572 s, clamp_tlp_ext.test
+397 s, mux_layout.test 254 s, the rest under 210 s each. The same commit on six cores (`STACKPAD_JOBS=6
+taskset -c 2-7`): 23 min 23 s, 558 passed. Before the required faults of every block and the
+re-extraction in `lvs BLOCK` (ec3ec9c, 2 cores, the other cores busy with a helper part of the time):
+39 min 57 s, 544 passed. Issue 52 remains the way to a wider margin below 60 minutes.
 
 **After this session's work on issues 43, 44, 24 and 50 (2026-12-18).** `make test` from a clean clone
 with an empty home folder pinned to 2 cores (b14bbf8, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
