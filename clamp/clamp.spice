@@ -18,8 +18,6 @@
 *  Steady state: X = VDD, N1 = 0, N2 = VDD, G = 0: MB off.
 * The trigger resistor is 16 equal series segments XR1..XR16 so that the
 * layout draws the same sixteen devices (netgen compares them one by one).
-* The planted faults (tests/clamp_fault.test) rewrite the l of exactly these
-* sixteen lines (clamp/bench/lib.tcl, ::sp::clamp::netlist).
 .subckt clamp VDD VSS
 * RC detector
 XR1 VDD r1  VSS rhigh w=0.5u l=20u

@@ -34,15 +34,6 @@
 # layout/magic_util.tcl, run in a folder holding s4x4.mag, clamp.mag and the
 # clamp's device cells; the driver (::sp::cllay::central) passes the stack's
 # and the clamp's generator info (sinfo, cinfo).
-# No planted fault here (issue 45): tests/clamp_layout.test edits a copy of
-# this file (tests/faults/central_noret.tcl: the RET sheet left out -> LVS
-# fails; central_nosub.tcl: the Metal2 bridges from the stack's ring to the
-# outer p+ ring left out, the ring's tie to VSS open -> the kit's LVS fails
-# on the ring's substrate tie ptap1, which netgen cannot see: Magic extracts
-# one substrate node) and of the clamp's generator (central_bighalf.tcl: MB
-# at half its width); tests/faults/block_short.tcl and block_spacing.tcl
-# edit a copy of the drawn block (the rings shorted, too close), finding the
-# rings and bridges in this generator's info.
 
 namespace eval ::central {
     variable GAP_NW  1.00   ;# stack ring to the n-well ring's NWell (NW.f 0.24)

@@ -33,12 +33,6 @@ proc ::lay::r {layer x1 y1 x2 y2} {
     lappend painted [list $layer $x1 $y1 $x2 $y2]
 }
 
-# Erase layer on a rectangle (used by planted faults).
-proc ::lay::erase_r {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    erase $layer
-}
-
 # A pin: label on layer at the centre of the rectangle, made a port.
 proc ::lay::pin {name layer x1 y1 x2 y2 {index {}}} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um

@@ -20,9 +20,6 @@
 # shape (so nSD is identical to pSD, rule Rhi.b).  A PolyRes shape in any
 # other cell is an error (a resistor this step does not know).
 #
-# (tests/faults/clamp_rnolayers.py, a planted fault, strips the two layers
-# off one instance in a copy of the GDS this step wrote.)
-#
 # Output: RESULT lines (rhigh_cells, rhigh_instances, fixed_instances, gds),
 # or "RESULT error TEXT" and exit code 1.
 # Threads: flat Region booleans of single cells (no tiling, no deep mode):

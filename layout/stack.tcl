@@ -351,10 +351,8 @@ proc ::lay::stack::viacut {a1 b a2 lo hi dir} {
     }
 }
 
-# Draw the whole stack cell for stack dict d (no planted fault: issue 45;
-# the faults are edit scripts on a copy of the drawn cell,
-# tests/faults/layout_*.tcl and ring_*.tcl).  Besides the cell's geometry the
-# returned info holds, for the checks and for those edit scripts:
+# Draw the whole stack cell for stack dict d.  Besides the cell's geometry
+# the returned info holds:
 #   fingers  a dict: diode name (F1_2: forward string 1, second diode from
 #            the pad) -> its anode and cathode nets and the rectangles
 #            ::lay::stack::diode drew (keys pplus m1p m1n: p+ stripes,

@@ -86,9 +86,7 @@ proc ::sp::layout::draw {tg} {
 }
 
 # The steps after Magic's 'gds write' of a stack: the ring's sub! text for
-# the kit's LVS (its substrate tie ptap1), the rhigh layers.  Also run by
-# the tests after a planted edit of a copy of the cell (plant_layout,
-# tests/common.tcl).
+# the kit's LVS (its substrate tie ptap1), the rhigh layers.
 proc ::sp::layout::gds_step {tg} {
     ::sp::kitlvs::tie_labels [dict get $tg gds]
     rhigh_implants $tg
@@ -680,9 +678,8 @@ proc ::sp::layout::block_lvs {block} {
     }
     # Magic's LVS netlist of the cell as it is now (the layout flows of the
     # clamp, mux and scan write one beside their extracted view, and LVS
-    # reads that file: a cell edited since, a planted fault on a copy,
-    # would be judged by a stale netlist; dcpad's and central's LVS extract
-    # it themselves)
+    # reads that file: a cell edited since would be judged by a stale
+    # netlist; dcpad's and central's LVS extract it themselves)
     if {$block in {clamp mux scan}} { extract_lvs $tg }
     switch -- $block {
         clamp   { lassign [::sp::cllay::lvs_all $tg] lv kit pt }
@@ -703,7 +700,7 @@ proc ::sp::layout::drc_word {n} {
 }
 
 # A block's layout command (clamp_layout, central_layout, mux_layout,
-# scan_layout, dcpad_layout): option [-drc 0|1] (no planted fault: issue 45);
+# scan_layout, dcpad_layout): option [-drc 0|1];
 # run, a command prefix, gets the drc flag and returns {ok lines} (ok: every
 # check that ran passed); the lines are printed; not ok is an error "<what>
 # layout sign-off failed (<checks>)".  -drc 0 (both DRC decks skipped: the

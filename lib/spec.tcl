@@ -384,8 +384,9 @@ proc ::sp::spec::test_named {f tn} {
 
 # Problems of the fault table against the run: a row whose 'planted by'
 # names no file under faultsdir (or is not 'in the test: ...'), a fault file
-# (not _*) no row names, a row whose test (`FILE NAME`) is not in FILE or,
-# when FILE ran, did not pass, a passed test whose name has the word
+# no row names (the scripts' helpers are tests/fault_*.tcl, outside it), a
+# row whose test (`FILE NAME`) is not in FILE or, when FILE ran, did not
+# pass, a passed test whose name has the word
 # 'fault' (a planted case: clamp-layout-fault-bigfet) that no row names, a
 # fault named twice.  passed: dict "FILE NAME" -> 1;
 # ran: the test files that ran.
@@ -423,7 +424,6 @@ proc ::sp::spec::fault_check {readme faultsdir testsdir passed ran} {
         }
     }
     foreach f [lsort [glob -nocomplain -tails -directory $faultsdir *]] {
-        if {[string match _* $f]} continue
         if {$f ni $named} { lappend problems "tests/faults/$f: no row of the fault table in [file tail $readme] names it" }
     }
     dict for {k -} $passed {

@@ -12,9 +12,6 @@
 *   SEL -> inverter -> ENB -> inverter -> EN        (local gate drivers)
 *   transmission gate A-B: nmos gate EN (16 fingers x 10 um, L 0.6 um),
 *                          pmos gate ENB (26 fingers x 10 um, L 0.4 um)
-*
-* The switch lines XNS / XPS are read by the planted-fault test
-* (tests/mux_fault.test), which cuts XNS's w to a tenth.
 .subckt sp_mux A B SEL VDD VSS
 * gate drivers
 XND1 ENB SEL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1

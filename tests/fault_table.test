@@ -27,8 +27,8 @@ test ftable-real "the README's table: every row's file and test are there, every
     list [llength [::sp::spec::fault_table [file join $repo README.md]]] [check [file join $repo README.md]]
 } -result [list [llength [regexp -all -inline -line {^\| [a-z0-9-]+ \| .* \| `\S+\.test \S+` \|$} $readme]] {}]
 
-test ftable-row-count "as many rows as files under tests/faults/ (not _*) and planted cases written in the tests" -body {
-    set files [lsearch -all -inline -not [glob -tails -directory $fdir *] _*]
+test ftable-row-count "as many rows as files under tests/faults/ and planted cases written in the tests" -body {
+    set files [glob -tails -directory $fdir *]
     set rows [::sp::spec::fault_table [file join $repo README.md]]
     set byfile [lsearch -all -inline -glob [lmap r $rows {lindex $r 3}] *tests/faults/*]
     expr {[llength $byfile] >= [llength $files]}

@@ -15,10 +15,6 @@
 #        padcell.lib spd_dvss; section esd or leak), for a later
 #        '-view extracted' of clamp_hbm.  Report <dir>/signoff.txt; exit 1 on
 #        any DRC error, LVS or guard-ring failure.
-# No planted fault in the flow (issue 45): tests/dcpad_layout.test draws the
-# n+ stripe (XDN) 10 % short in a copy of the generator
-# (tests/faults/dcpad_nshort.tcl) -> LVS property error on dantenna w (180 um
-# against 200 um).
 
 namespace eval ::sp::dplay {}
 
@@ -171,9 +167,9 @@ proc ::sp::dplay::dc {net dir} {
     return [list [dict get $r vpos] [dict get $r vneg]]
 }
 
-# Full layout flow; returns {ok lines}.  drc 0 skips both DRC decks (the
-# planted-fault test, where LVS is the point; signoff.txt then says "DRC not
-# run" and the command fails with it: ::sp::layout::command).
+# Full layout flow; returns {ok lines}.  drc 0 skips both DRC decks (a run
+# where LVS is the point; signoff.txt then says "DRC not run" and the
+# command fails with it: ::sp::layout::command).
 proc ::sp::dplay::run {drc} {
     # the LVS reference is a signed-off netlist: no ideal element (its port
     # order: LVS's own term)

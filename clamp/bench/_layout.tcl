@@ -23,11 +23,6 @@
 #   tclsh stackpad central_signoff [-form short|long] [-corners C] [-benches B] [-run 0|1]
 #        central_layout, central_pex, benches on view 'central', the table of
 #        their spec rows (below).
-# No planted fault in these flows (issue 45): tests/clamp_layout.test draws
-# MB with 90 fingers in a copy of the generator (tests/faults/clamp_bigfet.tcl:
-# LVS must report the property error, w 1800u vs 2000u) and strips nSD and
-# EXTBlock off XR16 in a copy of the drawn GDS (clamp_rnolayers.py: the kit's
-# LVS finds one rhigh fewer, Magic's database and netgen do not see it).
 
 namespace eval ::sp::cllay {}
 
@@ -706,7 +701,7 @@ proc ::sp::cllay::discharge {tg stg sinfo cinfo info} {
     set ret [dict get $info ret_sheet]
     lassign [dict get [dict get $sinfo strips] ret] rx1 ry1 rx2 ry2
     # where the RET current lands on the VDD bus: the sheet's width (the
-    # strip's when no sheet is drawn: tests/faults/central_noret.tcl)
+    # strip's when no sheet is drawn)
     lassign [expr {[llength $ret] ? $ret : [list $rx1 - $rx2 -]}] ex1 - ex2 -
     lassign [dict get $info vdd_bus] - bus1 - bus2
     lassign [dict get $info vss_bus] - vss1 - vss2

@@ -43,8 +43,8 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
     set temp [dict get $c temp]
     set dir [::sp::sim::rundir [::sp::clamp::dir hbm $view $corner]]
     set sname [dict get $d name]
-    # max steps tried in turn: in a faulted clamp the rail can run into the
-    # drain-junction avalanche, where a step size occasionally collapses
+    # max steps tried in turn: a clamp that times out during the zap lets the
+    # rail run into the drain-junction avalanche, where a step size occasionally collapses
     # ("timestep too small"); a smaller max step then gets through.
     lassign [expr {$form eq "long" ? {3e-6 {0.1n 0.05n 0.02n}} : {1.2e-6 {0.5n 0.2n 0.1n 0.05n}}}] tstop tmaxes
     set head [list "* 2 kV HBM, clamp path, corner $corner, $temp C, view $view" \
@@ -55,7 +55,7 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         ".include [::sp::clamp::dcpad_netlist $view]" \
         ".temp $temp" \
         "* gear and looser abstol/vntol (amperes flow here): the trapezoidal rule rings" \
-        "* where a faulted rail runs into the drain-junction avalanche" \
+        "* where a rail runs into the drain-junction avalanche" \
         ".option method=gear abstol=1e-10 vntol=1e-5"]
     # one deck per zap: a circuit that fails to converge cannot spoil the others
     set zaps {dp dcpad 1 dn dcpad -1 sp stack 1 sn stack -1}
@@ -68,8 +68,8 @@ proc ::sp::bench::clamp_hbm {d corner view form} {
         set gate [expr {$inblock ? "xstk_$t.cl_g" : ""}]
         # the stack's tubs: without breakdown (the bound of its HBM row,
         # issue 43) and, only where that zap does not run at any max step
-        # (a planted clamp fault that lets the pad run past 18 V, where the
-        # p+/n-well junctions' own breakdown stops the step), the kit's
+        # (a clamp that lets the pad run past 18 V, where the p+/n-well
+        # junctions' own breakdown stops the step), the kit's
         # dsub_2kv_mod; the report says which (tubs_bound_<zap>, 1 or 0)
         foreach basis [expr {$kind eq "stack" ? {bound kit} : {-}}] {
         foreach tmax $tmaxes {

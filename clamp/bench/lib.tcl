@@ -4,10 +4,6 @@
 # VSS'); the protected DC pad's dual diode is clamp/dcpad.spice (subckt
 # 'dcpad PAD VDD VSS', devices from models/padcell.lib).  Sizing and the
 # choices behind every bench: docs/clamp-review.md.
-#
-# The clamp carries no planted fault: tests/clamp_fault.test cuts the
-# trigger resistor in a copy of clamp/clamp.spice (tests/faults/clamp_rcut*.tcl,
-# issue 45) and runs that copy's benches.
 
 namespace eval ::sp::clamp {
     # HBM network: the one network of every HBM bench, ::sp::hbm (lib/hbm.tcl).

@@ -14,11 +14,6 @@
 # the big nMOS MB (100 fingers 20/0.45, drain straps up to VDD, source straps
 # down to VSS, Metal1 gate bar with a poly contact under every finger).
 # Signals X N1 N2 G on Metal3 tracks under the VDD bus, Metal2 drops.
-#
-# No planted fault here (issue 45): tests/faults/clamp_bigfet.tcl and
-# central_bighalf.tcl change MB's finger count in a copy of this file;
-# tests/faults/block_short.tcl, block_open.tcl and block_spacing.tcl edit a
-# copy of the drawn cell, finding the tracks in this generator's info.
 
 namespace eval ::clamp {
     variable YT 54.0        ;# VDD bus bottom edge (VSS bus top edge is y = 0)
@@ -288,9 +283,8 @@ proc ::clamp::main {outdir} {
     writeall force clamp
     foreach c [cellname list children clamp] { writeall force $c }
     gds write clamp.gds
-    # geometry for the reports (and for the planted-fault scripts of
-    # tests/faults/, which find a signal's Metal3 track and its drops here:
-    # tracks, net -> the track's box; drops, {net x} per Metal2 drop)
+    # the drawn geometry (tracks: net -> its Metal3 track's box; drops:
+    # {net x} per Metal2 drop)
     set wb [expr {$nfb*20.0}]
     set fh [open [file join $outdir clamp.layout.tcl] w]
     puts $fh [list set info [list bbox_um [list 0 [expr {-$BUSH}] $xend [expr {$YT+$BUSH}]] \

@@ -48,11 +48,6 @@
 # the rule of docs/layout.md: 0.2 A/um^2 of metal cross-section, 50 x the
 # kit's DC limit per cut): ::dcpad::metal lists each path and refuses a
 # path that cannot carry its current.
-#
-# No planted fault here (issue 45): tests/faults/dcpad_nshort.tcl draws the
-# n+ stripe 10 % short in a copy of this file; tests/faults/block_short.tcl,
-# block_open.tcl and block_spacing.tcl edit a copy of the drawn cell, finding
-# XDN's metal, the inner tap's and the PAD strip in this generator's info.
 
 namespace eval ::dcpad {
     variable NP_SP   0.99   ;# p+ tap to n+ stripe (both sides)
@@ -220,8 +215,7 @@ proc ::dcpad::draw {devs} {
         [list "XDN TopVia1 row" cut [cuts [expr {$nw - 0.84}] 0.42 0.42] $::lay::stack::I_TV1 $I] \
         [list "pad TopVia2, one side of the frame (one row counted)" cut [cuts [expr {$PAD_W - 1.0}] 0.9 1.06] $::lay::stack::I_TV2 [expr {$I/2.0}]] \
         [list "ring bottom side Via1 into the VSS bus (one row counted)" cut [cuts [expr {$W - 0.1}] 0.19 0.22] $::lay::stack::I_VIA [expr {$I/2.0}]]]
-    # the geometry for the reports, and where the planted-fault scripts of
-    # tests/faults/ find XDN's metal column (xdn_metal, Metal1..TopMetal1),
+    # the drawn geometry: XDN's metal column (xdn_metal, Metal1..TopMetal1),
     # the inner tap's metal (tap_bar, Metal1..Metal3), the PAD strip
     # (pad_strip, TopMetal1) and the bottom of XDP's anode blocks (anode_y1)
     return [dict create bbox_um [list 0 [expr {-$BUSH}] $W $vy2] ring [list 0 0 $W $gy2] \

@@ -4,8 +4,6 @@
 # Views:  schematic  mux/mux.spice (hand-written)
 #         extracted  <build>/mux/layout/sp_mux.ext.spice (Magic, with
 #                    parasitic C; 'tclsh stackpad mux_layout' writes it)
-# The planted fault of tests/mux_fault.test edits a copy of the source tree
-# (tests/faults/mux_nmos_tenth.tcl); no bench reads another netlist.
 
 namespace eval ::sp::mux {}
 

@@ -20,11 +20,6 @@
 #   run outside the A and B buses (no strap crosses them; the buses and the
 #   EN/ENB routes cross over them on Metal2..Metal4), contacted all round
 #   with Metal1 over them.
-# (No planted fault here, issue 45: the mux's nMOS at a tenth of its width is
-# a schematic fault, tests/mux_fault.test; a short, an open and a spacing
-# cut are Magic edit scripts on a copy of the drawn cell,
-# tests/faults/block_*.tcl in tests/mux_layout.test, which find the switch,
-# straps and buses in this generator's info.)
 
 namespace eval ::mxl::mux {
     variable YD0 12.1      ;# switch diffusion bottom
@@ -207,9 +202,8 @@ proc ::mxl::mux::main {outdir} {
     gds write $name.gds
     set bb [box values]
     set fh [open [file join $outdir $name.layout.tcl] w]
-    # (switch, buses and straps: where the planted-fault scripts of
-    # tests/faults/ find them; nmos/pmos: diffusion x0 x1, A and B contact
-    # columns; straps 0.5 um wide on Metal1 + Metal2, A's y range astrap_y,
+    # (the drawn switch, buses and straps; nmos/pmos: diffusion x0 x1, A and
+    # B contact columns; straps 0.5 um wide on Metal1 + Metal2, A's y range astrap_y,
     # B's bstrap_y; buses Metal2..Metal4)
     puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] [expr {$xtr+1.02}] [expr {$yrt-0.1+0.62}]] nmos_w [expr {$NN*$W}] pmos_w [expr {$NP*$W}] \
         pring [list $xpt $yrb [expr {$xpr+0.5}] $yrt] nring [list $xtl $yrb [expr {$xtr+0.4}] [expr {$yrt-0.1}]] \

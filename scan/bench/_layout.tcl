@@ -18,10 +18,9 @@
 # mux/mux.spice), comp.out judged by ::sp::layout::judge_comp (final result,
 # property errors, pins); the mux slice's guard rings: the guard-ring check
 # (::sp::layout::guard, ::sp::layout::RINGS mux; the scan register draws no
-# ring).  The extracted view is written even when DRC or LVS fail (the
-# planted-fault test, tests/scan_fault.test with tests/faults/scan_short_data.tcl
-# on a copy of the generator, simulates it); the command then exits 1, and so
-# it does with -drc 0 (DRC not run: no sign-off).
+# ring).  The extracted view is written even when DRC or LVS fail; the
+# command then exits 1, and so it does with -drc 0 (DRC not run: no
+# sign-off).
 # Report: <dir>/signoff.txt.
 
 namespace eval ::sp::mxlay {}

@@ -38,8 +38,7 @@ proc ::sp::bench::scan_standby {d corner view form} {
     # (flip-flop m mb mf s qi sf qb, Q; latch x xn xf, SEL)
     set ns {}
     for {set i 0} {$i < $n} {incr i} {
-        # bit i's latch cleared: SEL low (tests/faults/scan_standby_selected.tcl
-        # starts one selected on a copy, to prove the check below)
+        # bit i's latch cleared: SEL low
         set latch {x 0 xn 3.3 xf 0 sel 0}
         set q [expr {$i == $n-1 ? "xreg.qlast" : "xreg.q$i"}]
         if {$view eq "schematic"} {

@@ -8,13 +8,6 @@
 # nets.  CLK, UPD, RSTB and SO have their pins at the buffer (right) end, so
 # the clock reaches the last bit first (skew against the data direction:
 # hold-safe).  SEL<i> leaves each bit on Metal2 at the top edge.
-#
-# No planted fault here (issue 45): tests/faults/scan_short_data.tcl adds, in
-# a copy of this file, a Metal3 bar that shorts the data line of bit 3
-# (track 0) to its neighbour track 1 (CLK); tests/faults/block_open.tcl,
-# block_spacing.tcl and scan_size.tcl edit a copy of the drawn cell (the
-# data line cut, the data line too close to CLK, a clock inverter's nMOS
-# narrowed), found from this generator's info (routes, gates).
 
 namespace eval ::mxl::reg {
     variable LN 0.45
@@ -157,8 +150,7 @@ proc ::mxl::reg::main {n outdir} {
     set fh [open [file join $outdir $name.layout.tcl] w]
     # (routes: {bit net track x1 x2} per Metal3 route of a bit, the track at
     # y = ::mxl::ty track, 0.26 um wide, from x1-0.18 to x2+0.18; gates: the
-    # row cells' gate log ::mxl::gates; for the planted-fault scripts of
-    # tests/faults/)
+    # row cells' gate log ::mxl::gates)
     puts $fh [list set info [list bbox_um [list 0 [::mxl::ty 0] $xend $ytop] bit_w $W tracks $ntr \
         track0 $::mxl::TRACK0 tpitch $::mxl::TPITCH routes $routes gates $::mxl::gates]]
     close $fh

@@ -49,8 +49,7 @@ namespace eval ::mxl {
     # log of drawn pins: list {net x y}
     variable pins {}
     variable devices {}
-    # log of drawn gate columns (where the planted-fault scripts of
-    # tests/faults/ find a device): list {ng pg xa ln lp yn0 yn1 yp0 yp1 nl nr},
+    # log of drawn gate columns: list {ng pg xa ln lp yn0 yn1 yp0 yp1 nl nr},
     # the nMOS channel xa..xa+ln, yn0..yn1, the pMOS's xa..xa+lp, yp0..yp1,
     # nl/nr the nMOS-side nets of the contact columns left and right ("" none)
     variable gates {}

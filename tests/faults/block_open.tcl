@@ -23,10 +23,8 @@
 # fails and nothing is written.
 #
 #   magic (in the copy's folder):  set argv {ROOT CELL}; source block_open.tcl
-lassign $argv root cell
-source [file join $root tests faults _cell.tcl]
-set info [::cf::readinfo $cell]
-load $cell
+source [file join [lindex $argv 0] tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info
 switch -- $cell {
     clamp {
         lassign [dict get $info tracks G] x1 y1 x2 y2
@@ -36,8 +34,7 @@ switch -- $cell {
         if {abs($b - ([lindex [dict get $info mb_diff] 0] - 1.0)) > 0.01} { error "G's last drop (x $b) is not MB's gate pad" }
         if {$b - $a < 2.0} { error "G's last two drops are [expr {$b - $a}] um apart" }
         set xc [expr {($a + $b)/2.0}]
-        ::cf::clear "G's track" {^via[23]$} [expr {$xc-0.5}] [expr {$y1-0.1}] [expr {$xc+0.5}] [expr {$y2+0.1}]
-        ::cf::cut "G's track" m3 {^metal3$} [expr {$xc-0.5}] [expr {$y1-0.1}] [expr {$xc+0.5}] [expr {$y2+0.1}]
+        ::cf::open_net "G's track" {^via[23]$} m3 {^metal3$} [expr {$xc-0.5}] [expr {$y1-0.1}] [expr {$xc+0.5}] [expr {$y2+0.1}]
         set what "G's Metal3 track cut at x [::cf::snap [expr {$xc-0.5}]]..[::cf::snap [expr {$xc+0.5}]] um, between its drops at x [::cf::snap $a] and [::cf::snap $b] (MB's gate)"
     }
     dcpad {
@@ -46,8 +43,7 @@ switch -- $cell {
         set ya [dict get $info anode_y1]
         if {$ya - $cy2 < 2.0} { error "XDN's column (y ..$cy2) and XDP's anode blocks (y $ya..) are [expr {$ya - $cy2}] um apart" }
         set yc [expr {($cy2 + $ya)/2.0}]
-        ::cf::clear "the PAD strip" {^via[56]$} [expr {$x1-0.1}] [expr {$yc-0.5}] [expr {$x2+0.1}] [expr {$yc+0.5}]
-        ::cf::cut "the PAD strip" m6 {^metal6$} [expr {$x1-0.1}] [expr {$yc-0.5}] [expr {$x2+0.1}] [expr {$yc+0.5}]
+        ::cf::open_net "the PAD strip" {^via[56]$} m6 {^metal6$} [expr {$x1-0.1}] [expr {$yc-0.5}] [expr {$x2+0.1}] [expr {$yc+0.5}]
         set what "the PAD strip (TopMetal1, x $x1..$x2 um) cut at y [::cf::snap [expr {$yc-0.5}]]..[::cf::snap [expr {$yc+0.5}]] um, between XDN's column and XDP's anode blocks"
     }
     sp_mux {
@@ -68,8 +64,7 @@ switch -- $cell {
         set xb [lindex [lsearch -inline -index 0 $segs 2] 4]
         if {abs($xb - [lindex [lsearch -inline -index 0 $segs 3] 3]) > 0.001} { error "q2's two routes do not meet: $segs" }
         set y [expr {[dict get $info track0]}]
-        ::cf::clear "the data line" {^via[23]$} [expr {$xb-0.25}] [expr {$y-0.2}] [expr {$xb+0.25}] [expr {$y+0.2}]
-        ::cf::cut "the data line" m3 {^metal3$} [expr {$xb-0.25}] [expr {$y-0.2}] [expr {$xb+0.25}] [expr {$y+0.2}]
+        ::cf::open_net "the data line" {^via[23]$} m3 {^metal3$} [expr {$xb-0.25}] [expr {$y-0.2}] [expr {$xb+0.25}] [expr {$y+0.2}]
         set what "the data line q2 (Metal3 track 0, y $y um) cut at x [::cf::snap [expr {$xb-0.25}]]..[::cf::snap [expr {$xb+0.25}]] um, the boundary of bits 2 and 3"
     }
     default { error "block_open.tcl: no open for cell $cell (clamp, dcpad, sp_mux, sp_scan8)" }

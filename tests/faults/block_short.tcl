@@ -23,10 +23,8 @@
 # script fails and nothing is written.
 #
 #   magic (in the copy's folder):  set argv {ROOT CELL}; source block_short.tcl
-lassign $argv root cell
-source [file join $root tests faults _cell.tcl]
-set info [::cf::readinfo $cell]
-load $cell
+source [file join [lindex $argv 0] tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info
 switch -- $cell {
     clamp {
         lassign [::cf::track_pair $info N2 G 0.4] a b xc

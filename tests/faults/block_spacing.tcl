@@ -29,9 +29,8 @@
 #   magic (in the copy's folder):  set argv {ROOT CELL GAP}; source block_spacing.tcl
 lassign $argv root cell gap
 if {!([string is double -strict $gap] && $gap > 0.01 && $gap < 0.3)} { error "GAP '$gap': a spacing in um (0.01..0.3)" }
-source [file join $root tests faults _cell.tcl]
-set info [::cf::readinfo $cell]
-load $cell
+source [file join $root tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info
 # paint layer on the box x1 y1 x2 y2 (the space the widened shape takes
 # beyond its drawn edge), after checking that it holds nothing matching pat
 proc widen {what layer pat x1 y1 x2 y2} {

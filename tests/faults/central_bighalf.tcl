@@ -7,8 +7,8 @@
 #
 #   tclsh central_bighalf.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once central_bighalf.tcl clamp/magic/clamp.tcl {    set nfb 100} {    set nfb 50} \
     {MB drawn with 50 fingers (half its width)}

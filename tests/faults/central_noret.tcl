@@ -6,9 +6,9 @@
 #
 #   tclsh central_noret.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once central_noret.tcl layout/central.tcl "    ::lay::mstack 6 7 \$rx1 \$ry1 \$rx2 \$ry2\n    r m7 \$gx1 \$bus1 \$gx2 \$ry1\n    set ret \[list \$gx1 \$bus1 \$gx2 \$ry1\]" \
     {    set ret {}} \
     {the RET sheet left out}

@@ -8,8 +8,8 @@
 #
 #   tclsh central_nosub.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once central_nosub.tcl layout/central.tcl "    foreach f \{0.2 0.4 0.6 0.8\} \{" "    foreach f \{\} \{" \
     {no Metal2 bridge from the stack's ring to the outer p+ ring}

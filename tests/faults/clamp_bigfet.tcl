@@ -7,8 +7,8 @@
 #
 #   tclsh clamp_bigfet.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once clamp_bigfet.tcl clamp/magic/clamp.tcl {    set nfb 100} {    set nfb 90} \
     {MB drawn with 90 fingers}

@@ -9,9 +9,9 @@
 #
 #   tclsh clamp_no_extresist.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once clamp_no_extresist.tcl clamp/bench/_layout.tcl {"ext2spice extresist on"} \
     {"ext2spice extresist off"} \
     {the clamp's R+C netlist written with 'ext2spice extresist off'}

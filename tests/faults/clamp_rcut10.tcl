@@ -8,7 +8,7 @@
 # docs/clamp-review.md section 7).
 #
 #   tclsh clamp_rcut10.tcl COPYROOT
-# Exactly sixteen segments must be found (tests/faults/_edit.tcl); otherwise
+# Exactly sixteen segments must be found (tests/fault_edit.tcl); otherwise
 # the script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 clamp_rcut clamp_rcut10.tcl 0.1 {the 16 trigger-resistor segments at 1/10 of their length}

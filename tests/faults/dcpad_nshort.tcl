@@ -7,8 +7,8 @@
 #
 #   tclsh dcpad_nshort.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once dcpad_nshort.tcl clamp/magic/dcpad.tcl {    set nwd $nw} {    set nwd [expr {0.9*$nw}]} \
     {the n+ stripe drawn 10 % short}

@@ -6,9 +6,9 @@
 #
 #   tclsh lint_central_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_central_ideal.tcl layout/central.spice {.ends central} \
     "Rtie VDD VSS 1e9\n.ends central" \
     {an ideal Rtie VDD VSS 1e9}

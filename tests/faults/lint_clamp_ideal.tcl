@@ -6,9 +6,9 @@
 #
 #   tclsh lint_clamp_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_clamp_ideal.tcl clamp/clamp.spice {.ends clamp} \
     "Rbleed VDD VSS 10meg\n.ends clamp" \
     {an ideal Rbleed VDD VSS 10meg}

@@ -6,9 +6,9 @@
 #
 #   tclsh lint_dcpad_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_dcpad_ideal.tcl clamp/dcpad.spice {.ends dcpad} \
     "Rpd PAD VSS 1e12\n.ends dcpad" \
     {an ideal Rpd PAD VSS 1e12}

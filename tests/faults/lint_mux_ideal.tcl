@@ -6,9 +6,9 @@
 #
 #   tclsh lint_mux_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_mux_ideal.tcl mux/mux.spice {.ends sp_mux} \
     "Cpar A B 10f\n.ends sp_mux" \
     {an ideal Cpar A B 10f}

@@ -6,9 +6,9 @@
 #
 #   tclsh lint_scan_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_scan_ideal.tcl scan/scan.spice ".ends sp_inv\n" \
     "Rkeep Y VSS 1e9\n.ends sp_inv\n" \
     {an ideal Rkeep Y VSS 1e9 in sp_inv}

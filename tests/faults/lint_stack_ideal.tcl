@@ -7,9 +7,9 @@
 #
 #   tclsh lint_stack_ideal.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once lint_stack_ideal.tcl lib/netlist.tcl {lappend out "XRforce PAD SENSE sp_rtm1 w=[format %.2f $FORCE_W] l=[force_l]"} \
     {lappend out "Rforce PAD SENSE $RFORCE"} \
     {the force metal written as the ideal 'Rforce PAD SENSE $RFORCE'}

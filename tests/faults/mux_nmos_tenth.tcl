@@ -7,9 +7,9 @@
 #
 #   tclsh mux_nmos_tenth.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once mux_nmos_tenth.tcl mux/mux.spice {XNS A EN  B VSS sg13_hv_nmos w=160u} \
     {XNS A EN  B VSS sg13_hv_nmos w=16u} \
     {the switch nMOS XNS at w = 16u (a tenth)}

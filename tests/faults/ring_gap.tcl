@@ -12,17 +12,10 @@
 # The ring comes from the generator's info in CELL.layout.tcl: a stack's
 # `ring` and `ringw` (its p+ ring on SUB), the clamp's `mb_bbox` (the p+
 # ring on VSS round MB, 0.5 um wide) or the mux slice's `pring` (its p+ ring
-# on VSS round the nMOS switch, 0.5 um wide); tests/ring_where.tcl.
-lassign $argv root cell
-source [file join $root layout magic_util.tcl]
-source [file join $root tests ring_where.tcl]
-lassign [::ringfault::ring $cell] x1 y1 x2 y2 w tap tapc
-load $cell
+# on VSS round the nMOS switch, 0.5 um wide); ::cf::ring, tests/fault_cell.tcl.
+source [file join [lindex $argv 0] tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info
+lassign [::cf::ring $info] x1 y1 x2 y2 w tap tapc
 set ym [expr {($y1 + $y2) / 2.0}]
-::lay::erase_r $tapc $x1 [expr {$ym - 1.0}] [expr {$x1 + $w}] [expr {$ym + 1.0}]
-::lay::erase_r $tap $x1 [expr {$ym - 1.0}] [expr {$x1 + $w}] [expr {$ym + 1.0}]
-::lay::erase_r m1 $x1 [expr {$ym - 1.0}] [expr {$x1 + $w}] [expr {$ym + 1.0}]
-select top cell
-save $cell
-gds write $cell.gds
-puts "planted: $cell, a 2 um gap across the ring's left side at y [::lay::snap [expr {$ym - 1.0}]]..[::lay::snap [expr {$ym + 1.0}]] um"
+foreach l [list $tapc $tap m1] { ::cf::erase_box $l $x1 [expr {$ym - 1.0}] [expr {$x1 + $w}] [expr {$ym + 1.0}] }
+::cf::done $cell "a 2 um gap across the ring's left side at y [::cf::snap [expr {$ym - 1.0}]]..[::cf::snap [expr {$ym + 1.0}]] um"

@@ -12,12 +12,12 @@
 #
 #   magic (in the copy's folder):  set argv {ROOT CELL LENGTH}; source ring_nocont.tcl
 #   LENGTH  um of side without contacts, or "side"
-# The ring: tests/ring_where.tcl.
-lassign $argv root cell len
+# The ring: ::cf::ring, tests/fault_cell.tcl.
+source [file join [lindex $argv 0] tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info args
+lassign $args len
 source [file join $root layout magic_util.tcl]
-source [file join $root tests ring_where.tcl]
-lassign [::ringfault::ring $cell] x1 y1 x2 y2 w tap tapc
-load $cell
+lassign [::cf::ring $info] x1 y1 x2 y2 w tap tapc
 if {$len eq "side"} {
     set ya [expr {$y1 + $w}]
     set yb [expr {$y2 - $w}]
@@ -26,10 +26,7 @@ if {$len eq "side"} {
     set ya [expr {$ym - $len / 2.0}]
     set yb [expr {$ym + $len / 2.0}]
 }
-::lay::erase_r $tapc $x1 $ya [expr {$x1 + $w}] $yb
+::cf::erase_box $tapc $x1 $ya [expr {$x1 + $w}] $yb
 ::lay::r $tap $x1 $ya [expr {$x1 + $w}] $yb
 ::lay::r m1 $x1 $ya [expr {$x1 + $w}] $yb
-select top cell
-save $cell
-gds write $cell.gds
-puts "planted: $cell, no contact on the ring's left side at y [::lay::snap $ya]..[::lay::snap $yb] um"
+::cf::done $cell "no contact on the ring's left side at y [::cf::snap $ya]..[::cf::snap $yb] um"

@@ -10,9 +10,9 @@
 #
 #   tclsh scan_hold_late.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once scan_hold_late.tcl scan/bench/hold.tcl {set s [expr {[dict get $k sign]*$dl*1e-9}]} \
     {set s [expr {[dict get $k sign]*$dl*1e-9 + ($kind eq "hold" ? 1.5e-9 : 0.0)}]} \
     {hold chain's receivers 1.5 ns later than the sweep's delta}

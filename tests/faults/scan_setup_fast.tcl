@@ -9,9 +9,9 @@
 #
 #   tclsh scan_setup_fast.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once scan_setup_fast.tcl scan/bench/hold.tcl "setup \{period 10e-9 " \
     "setup \{period 2.0e-9" \
     {setup sweep's clock period 2.0 ns}

@@ -17,9 +17,8 @@
 # the script fails and nothing is written.
 lassign $argv root cell frac
 if {!([string is double -strict $frac] && $frac > 0.3 && $frac < 1)} { error "fraction '$frac': a number between 0.3 and 1" }
-source [file join $root tests faults _cell.tcl]
-set info [::cf::readinfo $cell]
-load $cell
+source [file join $root tests fault_cell.tcl]
+lassign [::cf::start $argv] root cell info
 set g [lmap e [dict get $info gates] {expr {[lindex $e 0] eq "CLK" && [lindex $e 10] eq "b3_cb" ? $e : [continue]}}]
 if {[llength $g] != 1} { error "[llength $g] gate(s) with nMOS gate CLK and drain b3_cb in the gate log (expected 1)" }
 lassign [lindex $g 0] ng pg xa ln lp yn0 yn1

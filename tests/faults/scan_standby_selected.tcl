@@ -7,9 +7,9 @@
 #
 #   tclsh scan_standby_selected.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once scan_standby_selected.tcl scan/bench/standby.tcl {set latch {x 0 xn 3.3 xf 0 sel 0}} \
     {set latch [expr {$i == 3 ? {x 3.3 xn 0 xf 3.3 sel 3.3} : {x 0 xn 3.3 xf 0 sel 0}}]} \
     {bit 3's latch started selected}

@@ -9,9 +9,9 @@
 #
 #   tclsh tile_clamp_leak.tcl COPYROOT
 #
-# The edit must match exactly once (tests/faults/_edit.tcl); otherwise the
+# The edit must match exactly once (tests/fault_edit.tcl); otherwise the
 # script fails and writes nothing.
-source [file join [file dirname [file normalize [info script]]] _edit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] fault_edit.tcl]
 edit_once tile_clamp_leak.tcl clamp/clamp.spice {.ends clamp} \
     "XRLEAK VDD VSS VSS rhigh w=0.5u l=9000u\n.ends clamp" \
     {a rhigh leak VDD-VSS of about 29 MOhm}

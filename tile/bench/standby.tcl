@@ -17,8 +17,7 @@
 
 namespace eval ::sp::tile {}
 # The clamp netlist: the clamp benches' schematic view (linted: no ideal
-# element).  tests/tile_standby.test plants its leak in a copy of the tree
-# (tests/faults/tile_clamp_leak.tcl).
+# element).
 proc ::sp::tile::clamp_netlist {} {
     return [::sp::clamp::netlist schematic]
 }

@@ -1,8 +1,18 @@
-# tests/faults/_cell.tcl -- helpers of the block edit scripts
-# (tests/faults/block_*.tcl, scan_size.tcl; no fault itself), sourced inside
-# Magic in the folder of a COPY of a drawn block (plant_cell,
-# tests/common.tcl).  Coordinates in um, snapped to the 5 nm grid.
+# tests/fault_cell.tcl -- helpers of the Magic edit scripts of tests/faults/
+# (block_*.tcl, scan_size.tcl, ring_*.tcl; a helper of the tests, no fault
+# itself), sourced inside Magic in the folder of a COPY of a drawn cell
+# (plant_cell, tests/common.tcl).  Coordinates in um, snapped to the 5 nm
+# grid.
 namespace eval ::cf {}
+
+# Start an edit script: argv {ROOT CELL ARGS...}; loads the cell and returns
+# {root cell info args}, info the generator's info of the cell.
+proc ::cf::start {argv} {
+    set args [lassign $argv root cell]
+    set info [readinfo $cell]
+    load $cell
+    return [list $root $cell $info $args]
+}
 
 # The generator's info of cell (CELL.layout.tcl in the copy's folder).
 proc ::cf::readinfo {cell} {
@@ -36,6 +46,11 @@ proc ::cf::clear {what pattern x1 y1 x2 y2} {
     if {[llength $hit]} { error "$what: [join $hit {, }] at x [snap $x1]..[snap $x2], y [snap $y1]..[snap $y2] um" }
 }
 
+proc ::cf::erase_box {layer x1 y1 x2 y2} {
+    ::cf::setbox $x1 $y1 $x2 $y2
+    erase $layer
+}
+
 proc ::cf::fill {layer x1 y1 x2 y2} {
     ::cf::setbox $x1 $y1 $x2 $y2
     paint $layer
@@ -47,6 +62,35 @@ proc ::cf::cut {what layers pattern x1 y1 x2 y2} {
     ::cf::setbox $x1 $y1 $x2 $y2
     foreach l $layers { erase $l }
     clear "$what: left in the cut" $pattern $x1 $y1 $x2 $y2
+}
+
+# Open a net's metal in the box: fail when a via of the net (vias, a type
+# pattern) sits there, then erase layers and check that none of pattern is
+# left.
+proc ::cf::open_net {what vias layers pattern x1 y1 x2 y2} {
+    clear $what $vias $x1 $y1 $x2 $y2
+    cut $what $layers $pattern $x1 $y1 $x2 $y2
+}
+
+# {x1 y1 x2 y2 w tap contact}: the guard ring a ring_*.tcl script edits,
+# from info: its outer box and width (um) and the Magic types of its tap and
+# its contact.  A stack: its p+ ring (info ring, ringw; Magic's
+# ptap/ptapc, layout/stack.tcl ::lay::stack::ring).  The clamp: the p+ ring
+# round MB (info mb_bbox; 0.5 um of hvpsd/hvpsc, clamp/magic/clamp.tcl
+# ::clamp::ring).  The mux slice: the p+ ring round the nMOS switch (info
+# pring; 0.5 um of hvpsd/hvpsc, mux/magic/slice.tcl).  The DC pad's info
+# has a 'ring' but no 'ringw': it is not one of these rings.
+proc ::cf::ring {info} {
+    if {[dict exists $info ring] && [dict exists $info ringw]} {
+        return [list {*}[dict get $info ring] [dict get $info ringw] ptap ptapc]
+    }
+    if {[dict exists $info mb_bbox]} {
+        return [list {*}[dict get $info mb_bbox] 0.5 hvpsd hvpsc]
+    }
+    if {[dict exists $info pring]} {
+        return [list {*}[dict get $info pring] 0.5 hvpsd hvpsc]
+    }
+    error "the cell's info names no ring (keys ring and ringw, mb_bbox or pring)"
 }
 
 # The widest stretch of {a b} that none of xs (each widened by h either

@@ -1,7 +1,8 @@
-# tests/faults/_edit.tcl -- the one edit a planted-fault script makes (sourced
-# by the scripts; no fault itself): in file REL under the copy's root (the
-# script's one argument), the text OLD, which must occur exactly once,
-# becomes NEW; otherwise the script exits 1 and writes nothing.
+# tests/fault_edit.tcl -- the one edit a planted-fault script of tests/faults/
+# makes (sourced by those scripts; a helper of the tests, no fault itself):
+# in file REL under the copy's root (the script's one argument), the text
+# OLD, which must occur exactly once, becomes NEW; otherwise the script
+# exits 1 and writes nothing.
 proc edit_once {script rel old new what} {
     global argv
     if {[llength $argv] != 1} { puts stderr "usage: tclsh $script COPYROOT"; exit 2 }
@@ -16,7 +17,8 @@ proc edit_once {script rel old new what} {
 }
 
 # The clamp's sixteen trigger-resistor segments XR1..XR16 in the copy's
-# clamp/clamp.spice, each l times k (clamp_rcut10.tcl, clamp_rcut100.tcl);
+# clamp/clamp.spice, each l times k (tests/faults/clamp_rcut10.tcl,
+# clamp_rcut100.tcl);
 # the script exits 1 and writes nothing unless exactly sixteen are found.
 proc clamp_rcut {script k what} {
     global argv

@@ -632,7 +632,7 @@ A box with fewer fingers than drawn is named too (`N finger(s) in ...`).
 
 The short, open, spacing and size faults of the other signed-off blocks are Magic edit scripts
 too (`tests/faults/block_short.tcl`, `block_open.tcl`, `block_spacing.tcl GAP`,
-`scan_size.tcl FRACTION`, with the helpers of `tests/faults/_cell.tcl`), each run on a copy of
+`scan_size.tcl FRACTION`, with the helpers of `tests/fault_cell.tcl`), each run on a copy of
 the layout folder its test file drew for its clean checks (`plant_block`, tests/common.tcl: the
 copy in a build folder of its own, the script inside Magic there, the cell saved and its GDS
 written again, then the rhigh layers and, for the central block, the rings' `sub!` texts, as
